@@ -1,0 +1,153 @@
+from dataclasses import dataclass
+
+from ..errors import RunError, StimulusError
+from ..search import Outcome, Search, accuracy_bound, floor_for
+
+SETTLE_TAU = 20
+LEAD_TAU = 5
+COLD_TAU = 8
+
+
+@dataclass
+class Entry:
+    kind: str
+    constrained_slew: float
+    related_slew: float
+
+
+class AsyncBench:
+    """Release of an asynchronous pin against the clock edge of a flip-flop."""
+
+    def __init__(self, bench, runner, pin, clock, data, output, forced, criteria):
+        self.bench = bench
+        self.runner = runner
+        self.pin = pin
+        self.clock = clock
+        self.data = data
+        self.output = output.lower()
+        self.forced = forced
+        self.criteria = criteria
+        self.records = {}
+
+    @property
+    def tau(self):
+        return self.bench.tau
+
+    def cold_margin(self, entry):
+        return COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew) + self.bench.ramp(entry.related_slew)
+
+    def times(self, entry, value):
+        """50% times of the release and the clock edge for a constraint value in Liberty's sign."""
+        release_ramp = self.bench.ramp(entry.constrained_slew)
+        clock_ramp = self.bench.ramp(entry.related_slew)
+        base = LEAD_TAU * self.tau + max(release_ramp, clock_ramp)
+        # recovery: clock minus release; removal: release minus clock
+        offset = value if entry.kind == "recovery" else -value
+        release = base + max(0.0, -offset)
+        clock = release + offset
+        return release, clock, release_ramp, clock_ramp
+
+    def build(self, entry, value):
+        vdd = self.bench.vdd
+        release, clock, release_ramp, clock_ramp = self.times(entry, value)
+        # active-low pin asserted from the start; data held opposite to the forced level
+        pin = self.bench.waveform(self.pin, 0).ramp(release, vdd, release_ramp)
+        clk = self.bench.waveform(self.clock, 0).ramp(clock, vdd, clock_ramp)
+        data = self.bench.waveform(self.data, 1 - self.forced)
+        start = min(release - release_ramp / 2, clock - clock_ramp / 2) - self.tau
+        end = max(release + release_ramp / 2, clock + clock_ramp / 2)
+        tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
+        probes = self.bench.probes(nodes=[self.output, self.clock, self.pin],
+                                   marks={"start": start}, windows={"after": [start, tstop]})
+        name = f"{entry.kind} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps"
+        return self.bench.run(name, [pin, clk, data], {}, tstop, probes), release, clock
+
+    def record(self, entry, value):
+        key = (entry.kind, entry.constrained_slew, entry.related_slew, value)
+        if key not in self.records:
+            run, release, clock = self.build(entry, value)
+            record = self.runner.run(run)
+            self.check_start(run, record)
+            self.records[key] = (run, record, release, clock)
+        return self.records[key]
+
+    def check_start(self, run, record):
+        level = record["marks"]["start"][self.output]
+        expected = self.forced * self.bench.vdd
+        if abs(level - expected) > 0.1 * self.bench.vdd:
+            raise StimulusError(
+                f"deck {run.name}: starting state wrong, {self.output.upper()} at {level:.3f} V "
+                f"before the release where the reset level is {expected:.3f} V")
+
+    def clock_to_output(self, run, record, clock, clock_ramp):
+        edge = "rise" if self.forced == 0 else "fall"
+        level = self.bench.level("output", edge)
+        times = [t for t in record["crossings"][self.output][f"{edge}{self.bench.header[f'output_threshold_pct_{edge}']:g}"]
+                 if t >= clock - clock_ramp / 2]
+        return times[0] - clock if times else None
+
+    def outcome(self, entry, value, criterion, relaxed=None):
+        run, record, release, clock = self.record(entry, value)
+        vdd = self.bench.vdd
+        final = record["final"][self.output]
+        reset_level = self.forced * vdd
+        captured = (1 - self.forced) * vdd
+        detail = {"final": final}
+        if entry.kind == "recovery":
+            passed = abs(final - captured) <= 0.1 * vdd
+            if criterion == "margin" and passed:
+                delay = self.clock_to_output(run, record, clock, self.bench.ramp(entry.related_slew))
+                limit = relaxed * (1 + self.criteria["pushout_pct"] / 100)
+                detail["delay"] = delay
+                passed = delay is not None and delay <= limit
+        else:
+            passed = abs(final - reset_level) <= 0.1 * vdd
+            if criterion == "margin" and passed:
+                low, high = record["windows"]["after"][self.output]
+                excursion = high - reset_level if self.forced == 0 else reset_level - low
+                detail["excursion"] = excursion
+                passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
+        return Outcome(value, passed, detail)
+
+    def relaxed_delay(self, entry):
+        relaxed_entry = Entry("recovery", entry.constrained_slew, entry.related_slew)
+        value = self.cold_margin(entry)
+        run, record, release, clock = self.record(relaxed_entry, value)
+        delay = self.clock_to_output(run, record, clock, self.bench.ramp(entry.related_slew))
+        if delay is None or abs(record["final"][self.output] - (1 - self.forced) * self.bench.vdd) > 0.1 * self.bench.vdd:
+            raise RunError(f"deck {run.name}: no capture at the relaxed offset {value * 1e12:.1f} ps")
+        return delay
+
+    def search(self, entry, guess=None):
+        """Pass-fail and margin boundaries of one entry, sharing their runs."""
+        floor = floor_for(entry.kind)
+        relaxed = self.relaxed_delay(entry) if entry.kind == "recovery" else None
+        name = f"{self.bench.cell} {entry.kind} {entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns"
+
+        pass_fail = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{name} pass-fail")
+        if guess is None:
+            result = pass_fail.run(0.0, self.cold_margin(entry))
+        else:
+            result = pass_fail.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+
+        margin = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin")
+        step = max(accuracy_bound(result.value, floor), self.tau / 4)
+        failing, passing = margin.upward(result.failing, result.passing, step)
+        margin_result = margin.bisect(failing, passing)
+
+        pass_fail_values = {trial.value for trial in result.trials}
+        margin_only = {trial.value for trial in margin_result.trials} - pass_fail_values
+        entry_record = {
+            "pass_fail": result.value,
+            "margin": margin_result.value,
+            "bracket_pass_fail": [result.passing, result.failing],
+            "bracket_margin": [margin_result.passing, margin_result.failing],
+            "runs_pass_fail": len(pass_fail_values),
+            "runs_margin": len(margin_only) + (1 if relaxed is not None else 0),
+        }
+        if relaxed is not None:
+            entry_record["relaxed_delay"] = relaxed
+            entry_record["margin_delay"] = margin.trial(margin_result.value).detail.get("delay")
+        else:
+            entry_record["margin_excursion"] = margin.trial(margin_result.value).detail.get("excursion")
+        return entry_record

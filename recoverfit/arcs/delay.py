@@ -1,0 +1,108 @@
+from ..errors import RunError
+
+SETTLE_TAU = 20
+LEAD_TAU = 5
+LOAD_SCALE = 0.045e-12
+
+
+def worst(values):
+    """The slowest of several side states: the largest delay or transition."""
+    if not values:
+        raise ValueError("no side state to pick from")
+    return max(values)
+
+
+class ClockedBench:
+    """Clock-to-output and asynchronous-to-output edges of a flip-flop with a clear pin."""
+
+    def __init__(self, bench, runner, clock, data, clear, outputs):
+        self.bench = bench
+        self.runner = runner
+        self.clock = clock
+        self.data = data
+        self.clear = clear
+        self.outputs = [output.lower() for output in outputs]
+
+    def spacing(self, slew, load):
+        tau = self.bench.tau
+        return self.bench.ramp(slew) + SETTLE_TAU * tau + 3 * tau * (1 + load / LOAD_SCALE)
+
+    def build(self, slew, load, output):
+        """One run with every edge this output needs, loaded on `output` alone."""
+        vdd = self.bench.vdd
+        tau = self.bench.tau
+        ramp = self.bench.ramp(slew)
+        data_ramp = self.bench.ramp(self.bench.header["delay_template"]["index_1"][0] * 1e-9)
+        step = self.spacing(slew, load)
+        edge = [LEAD_TAU * tau + ramp + step * k for k in range(13)]
+
+        clear = self.bench.waveform(self.clear, 0)
+        clock = self.bench.waveform(self.clock, 0)
+        data = self.bench.waveform(self.data, 1)
+
+        clear.ramp(edge[0], vdd, ramp)
+        clock.ramp(edge[1], vdd, ramp)
+        data.ramp(edge[1] + step / 2, 0, data_ramp)
+        clock.ramp(edge[2], 0, ramp)
+        clock.ramp(edge[3], vdd, ramp)
+        data.ramp(edge[3] + step / 2, vdd, data_ramp)
+        clock.ramp(edge[4], 0, ramp)
+        clock.ramp(edge[5], vdd, ramp)
+        clear.ramp(edge[6], 0, ramp)
+        clear.ramp(edge[7], vdd, ramp)
+        clock.ramp(edge[8], 0, ramp)
+        clock.ramp(edge[9], vdd, ramp)
+        clock.ramp(edge[10], 0, ramp)
+        clear.ramp(edge[11], 0, ramp)
+        tstop = self.bench.stop(edge[12])
+
+        events = {
+            "clock_rise_q_rise": (edge[1], self.clock),
+            "clock_rise_q_fall": (edge[3], self.clock),
+            "clear_clock_high": (edge[6], self.clear),
+            "clear_clock_low": (edge[11], self.clear),
+        }
+        probes = self.bench.probes(nodes=[*self.outputs, self.clock.lower(), self.clear.lower()])
+        name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF"
+        run = self.bench.run(name, [clear, clock, data], {output: load}, tstop, probes)
+        return run, events, edge, ramp
+
+    def transition(self, run, record, output, start, stop, direction):
+        """Delay from the input's 50% time and 20-80 transition of the output's first edge in a window."""
+        crossings = record["crossings"][output]
+        header = self.bench.header
+        levels = {
+            "mid": header[f"output_threshold_pct_{direction}"],
+            "low": header[f"slew_lower_threshold_pct_{direction}"],
+            "high": header[f"slew_upper_threshold_pct_{direction}"],
+        }
+        found = {}
+        for key, level in levels.items():
+            times = [t for t in crossings[f"{direction}{level:g}"] if start <= t <= stop]
+            if not times:
+                raise RunError(f"deck {run.name}: no {level:g}% {direction} of {output.upper()} "
+                               f"between {start:.4e} and {stop:.4e} s")
+            found[key] = times[0]
+        # rising: 20% first, falling: 80% first
+        first, last = (found["low"], found["high"]) if direction == "rise" else (found["high"], found["low"])
+        return found["mid"], last - first
+
+    def measure(self, slew, load, output):
+        run, events, edge, ramp = self.build(slew, load, output)
+        record = self.runner.run(run)
+        output = output.lower()
+        high = output == self.outputs[0]
+        results = {}
+        for event, (t50, pin) in events.items():
+            index = edge.index(t50)
+            window = (t50 - ramp / 2, edge[index + 1] - ramp / 2)
+            # Q rises on the first clock edge and falls on the second; Q_N the opposite
+            if event == "clock_rise_q_rise":
+                direction = "rise" if high else "fall"
+            elif event == "clock_rise_q_fall":
+                direction = "fall" if high else "rise"
+            else:
+                direction = "fall" if high else "rise"
+            crossing, transition = self.transition(run, record, output, *window, direction)
+            results[event] = {"delay": crossing - t50, "transition": transition, "direction": direction}
+        return results

@@ -1,0 +1,119 @@
+import functools
+import hashlib
+import json
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .errors import RunError
+
+SCHEMA = 1
+
+_include = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
+
+
+def _unquote(name):
+    return name.strip("'\"")
+
+
+def included_files(text, base, search_path=()):
+    """Every file a deck reads through .lib and .include, recursively, in order of reading."""
+    seen = []
+    _walk(text, Path(base), [Path(p) for p in search_path], seen)
+    return seen
+
+
+def _walk(text, base, search_path, seen):
+    for line in text.splitlines():
+        match = _include.match(line)
+        if not match:
+            continue
+        # a .lib line with one word inside a library file opens a section, not a file
+        if match.group(1).lower() == "lib" and len(line.split()) < 3:
+            continue
+        name = os.path.expandvars(_unquote(match.group(2)))
+        path = _resolve(name, base, search_path)
+        if path is None:
+            raise RunError(f"included file {name} not found from {base}")
+        if path in seen:
+            continue
+        seen.append(path)
+        _walk(path.read_text(errors="replace"), path.parent, search_path, seen)
+
+
+def _resolve(name, base, search_path):
+    candidate = Path(name)
+    if candidate.is_absolute():
+        return candidate.resolve() if candidate.is_file() else None
+    for folder in [base, *search_path]:
+        if (folder / candidate).is_file():
+            return (folder / candidate).resolve()
+    return None
+
+
+@functools.lru_cache(maxsize=None)
+def _file_digest(path, size, mtime):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def file_digest(path):
+    stat = os.stat(path)
+    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(executable="ngspice"):
+    result = subprocess.run([executable, "-v"], capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip("* ").strip()
+    raise RunError(f"cannot read the version of {executable}: {result.stdout!r}")
+
+
+def run_key(deck, base, kit, probes, search_path=()):
+    """SHA-256 over the deck, every file it reads, the kit's shared inputs, ngspice and the schema."""
+    digest = hashlib.sha256()
+    digest.update(f"schema {SCHEMA}\n".encode())
+    digest.update(f"{ngspice_version()}\n".encode())
+    digest.update(deck.encode())
+    for path in included_files(deck, base, search_path):
+        digest.update(f"\nfile {path.name} {file_digest(path)}".encode())
+    for path in [kit.cdl, kit.spiceinit, *kit.osdi]:
+        digest.update(f"\nkit {Path(path).name} {file_digest(path)}".encode())
+    digest.update(json.dumps(probes, sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+class Cache:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            record = json.loads(path.read_text())
+        except (json.JSONDecodeError, UnicodeDecodeError):
+            return None
+        if record.get("schema") != SCHEMA:
+            return None
+        return record
+
+    def put(self, key, record):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        # temporary name and rename, so a cut run leaves no half entry
+        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
+        with os.fdopen(handle, "w") as stream:
+            json.dump(record, stream, separators=(",", ":"))
+        os.replace(temporary, path)

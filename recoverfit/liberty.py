@@ -1,0 +1,210 @@
+import re
+
+from .errors import RecoverfitError
+
+HEADER_ATTRIBUTES = [
+    "delay_model", "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit",
+    "leakage_power_unit", "capacitive_load_unit",
+    "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise",
+    "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+]
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def unit_seconds(text):
+    match = re.fullmatch(r'"?\s*(\d*\.?\d+)\s*([fpnum]?)s\s*"?', str(text).strip())
+    if not match:
+        raise RecoverfitError(f"cannot read the time unit {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def unit_farads(pair):
+    value, unit = pair
+    unit = str(unit).lower().rstrip("f")
+    if unit not in SCALE:
+        raise RecoverfitError(f"cannot read the capacitive load unit {pair!r}")
+    return float(value) * SCALE[unit]
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def corner_tag(corner):
+    vdd = f"{corner['vdd']:.2f}".replace(".", "p")
+    temp = f"{corner['temp']:g}".replace("-", "m")
+    return f"{corner['process']}_{vdd}V_{temp}C"
+
+
+class Writer:
+    def __init__(self, header):
+        self.header = header
+        self.time = unit_seconds(header["time_unit"])
+        self.capacitance = unit_farads(header["capacitive_load_unit"])
+        self.lines = []
+        self.depth = 0
+
+    def line(self, text):
+        self.lines.append("  " * self.depth + text)
+
+    def open(self, text):
+        self.line(text + " {")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.line("}")
+
+    def attribute(self, name, value):
+        self.line(f"{name} : {value};")
+
+    def block(self, text):
+        for line in text.splitlines():
+            self.line(line)
+
+    def table(self, group, template, indices, rows):
+        self.open(f"{group} ({template['name']})")
+        for number_, index in enumerate(indices, 1):
+            self.line(f'index_{number_} ("{", ".join(number(v) for v in index)}");')
+        formatted = [", ".join(number(value) for value in row) for row in rows]
+        self.line("values ( \\")
+        for position, row in enumerate(formatted):
+            self.line(f'  "{row}"' + (", \\" if position < len(formatted) - 1 else " \\"))
+        self.line(");")
+        self.close()
+
+    def times(self, table):
+        return [[value / self.time for value in row] for row in table]
+
+
+def header_value(header, name):
+    for attribute, text in header["attributes"]:
+        if attribute == name:
+            return text
+    raise RecoverfitError(f"kit header has no {name}")
+
+
+def write_library(kitdata, results_list, cells_config, name, comment):
+    header = kitdata["header"]
+    if not results_list:
+        raise RecoverfitError("no results to write")
+    corner = results_list[0]["corner"]
+    if any(results["corner"] != corner for results in results_list):
+        raise RecoverfitError("results of several corners cannot share one library")
+    criteria = results_list[0]["criteria"]
+    writer = Writer(header)
+    writer.line(f"/* {comment} */")
+    writer.open(f"library ({name})")
+    for attribute in HEADER_ATTRIBUTES:
+        text = header_value(header, attribute)
+        if text.startswith("("):
+            writer.line(f"{attribute} {text};")
+        else:
+            writer.attribute(attribute, text)
+    writer.attribute("nom_process", "1")
+    writer.attribute("nom_temperature", number(corner["temp"]))
+    writer.attribute("nom_voltage", number(corner["vdd"]))
+    writer.line("define (recoverfit_pushout_pct, library, float);")
+    writer.line("define (recoverfit_glitch_pct, library, float);")
+    writer.attribute("recoverfit_pushout_pct", number(criteria["pushout_pct"]))
+    writer.attribute("recoverfit_glitch_pct", number(criteria["glitch_pct"]))
+    writer.line(f"voltage_map (VDD, {number(corner['vdd'])});")
+    writer.line("voltage_map (VSS, 0);")
+    conditions = corner_tag(corner)
+    writer.open(f"operating_conditions ({conditions})")
+    writer.attribute("process", "1")
+    writer.attribute("temperature", number(corner["temp"]))
+    writer.attribute("voltage", number(corner["vdd"]))
+    writer.close()
+    writer.attribute("default_operating_conditions", conditions)
+    for key in ("delay_template", "constraint_template"):
+        template = next(t for t in header["templates"] if t["name"] == header[key]["name"])
+        writer.block(template["text"])
+    for results in results_list:
+        write_cell(writer, kitdata, results, cells_config[results["cell"]])
+    writer.close()
+    return "\n".join(writer.lines) + "\n"
+
+
+def write_cell(writer, kitdata, results, config):
+    header = kitdata["header"]
+    cell = results["cell"]
+    delay = header["delay_template"]
+    constraint = header["constraint_template"]
+    writer.open(f"cell ({cell})")
+    writer.attribute("area", number(kitdata["cells"][cell]["area"]))
+    for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        writer.open(f"pg_pin ({pin})")
+        writer.attribute("pg_type", kind)
+        writer.attribute("voltage_name", pin)
+        writer.close()
+
+    storage = dict(config["storage"])
+    group = storage.pop("group")
+    variables = storage.pop("variables")
+    writer.open(f"{group} ({', '.join(variables)})")
+    for attribute in sorted(storage):
+        writer.attribute(attribute, f'"{storage[attribute]}"')
+    writer.close()
+
+    for pin in config["inputs"]:
+        writer.open(f"pin ({pin})")
+        writer.attribute("direction", "input")
+        writer.attribute("related_power_pin", "VDD")
+        writer.attribute("related_ground_pin", "VSS")
+        if pin == config["clock"]:
+            writer.attribute("clock", "true")
+        writer.attribute("max_transition", number(delay["index_1"][-1]))
+        measured = results["capacitance"][pin]
+        rise, fall = measured["rise"] / writer.capacitance, measured["fall"] / writer.capacitance
+        writer.attribute("capacitance", number((rise + fall) / 2))
+        writer.attribute("rise_capacitance", number(rise))
+        writer.attribute("fall_capacitance", number(fall))
+        for kind, table in results["constraints"].items():
+            if table["pin"] != pin:
+                continue
+            writer.open("timing ()")
+            writer.attribute("related_pin", f'"{table["related_pin"]}"')
+            writer.attribute("timing_type", f"{kind}_rising")
+            rows = [[0.0] * len(table["index_2"]) for _ in table["index_1"]]
+            for entry in table["entries"]:
+                rows[entry["row"]][entry["column"]] = entry["margin"]
+            writer.table("rise_constraint", constraint, [table["index_1"], table["index_2"]], writer.times(rows))
+            writer.close()
+        writer.close()
+
+    for output in config["outputs"]:
+        writer.open(f"pin ({output})")
+        writer.attribute("direction", "output")
+        writer.attribute("related_power_pin", "VDD")
+        writer.attribute("related_ground_pin", "VSS")
+        writer.attribute("function", f'"{config["functions"][output]}"')
+        writer.attribute("max_capacitance", number(delay["index_2"][-1]))
+        edges = results["edges"][output]
+        indices = [delay["index_1"], delay["index_2"]]
+        if "rising_edge" in edges:
+            writer.open("timing ()")
+            writer.attribute("related_pin", f'"{config["clock"]}"')
+            writer.attribute("timing_type", "rising_edge")
+            writer.attribute("timing_sense", "non_unate")
+            for direction in ("rise", "fall"):
+                table = edges["rising_edge"][direction]
+                writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
+                writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
+            writer.close()
+        if "clear" in edges:
+            (direction, table), = edges["clear"].items()
+            writer.open("timing ()")
+            writer.attribute("related_pin", f'"{config["clear"]}"')
+            # the clear pin drives the inverted output high, which Liberty calls preset
+            writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
+            writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
+            writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
+            writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
+            writer.close()
+        writer.close()
+    writer.close()

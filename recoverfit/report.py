@@ -1,0 +1,33 @@
+def criteria_report(results):
+    """Pass-fail and margin values of recovery and removal, side by side."""
+    criteria = results["criteria"]
+    corner = results["corner"]
+    lines = [
+        f"# Recovery and removal of {results['cell']} at {corner['name']}",
+        "",
+        f"Run {results['run_id']}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
+        f"tau {results['tau'] * 1e12:.1f} ps. Pass-fail is Q ending at the captured data (recovery) or at the "
+        f"reset level (removal). The margin criterion, which the Liberty tables carry, allows a clock-to-Q "
+        f"pushout of {criteria['pushout_pct']:g}% (recovery) and a glitch of {criteria['glitch_pct']:g}% of VDD "
+        f"(removal). Values are in ps, with the ngspice runs of each search.",
+        "",
+    ]
+    for kind, table in results["constraints"].items():
+        lines += [
+            f"## {kind.capitalize()} of {table['pin']} to {table['related_pin']}",
+            "",
+            f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | margin | difference | runs pass-fail | runs margin |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        for entry in table["entries"]:
+            pass_fail = entry["pass_fail"] * 1e12
+            margin = entry["margin"] * 1e12
+            lines.append(
+                f"| {table['index_1'][entry['row']]:g} | {table['index_2'][entry['column']]:g} | {pass_fail:.1f} | "
+                f"{margin:.1f} | {margin - pass_fail:.1f} | {entry['runs_pass_fail']} | {entry['runs_margin']} |")
+        lines.append("")
+    stats = results["stats"]
+    lines.append(
+        f"The run made {stats['runs']} ngspice runs ({stats['cached']} more came from the cache) in "
+        f"{stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers.")
+    return "\n".join(lines) + "\n"

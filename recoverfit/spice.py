@@ -1,0 +1,168 @@
+import os
+import resource
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from . import waveform
+from .cache import SCHEMA, Cache, run_key
+from .errors import CrossingError, RawError, RunError
+from .raw import read_raw
+
+DECKS = Path(__file__).parent / "decks"
+
+
+def deck_template(name):
+    return Template((DECKS / f"{name}.sp").read_text())
+
+
+@dataclass
+class Probes:
+    """What the measurement record of a run keeps."""
+
+    vdd: float
+    nodes: list
+    currents: list = field(default_factory=list)
+    marks: dict = field(default_factory=dict)
+    windows: dict = field(default_factory=dict)
+    levels: list = field(default_factory=lambda: [20.0, 50.0, 80.0])
+
+    def as_dict(self):
+        return {"vdd": self.vdd, "nodes": list(self.nodes), "currents": list(self.currents),
+                "levels": list(self.levels),
+                "marks": dict(self.marks), "windows": {k: list(v) for k, v in self.windows.items()}}
+
+
+@dataclass
+class Run:
+    name: str
+    deck: str
+    probes: Probes
+    tstop: float
+
+
+@dataclass
+class RunStats:
+    runs: int = 0
+    cached: int = 0
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+
+    def add(self, other):
+        self.runs += other.runs
+        self.cached += other.cached
+        self.cpu_seconds += other.cpu_seconds
+        self.wall_seconds += other.wall_seconds
+
+    def as_dict(self):
+        return {"runs": self.runs, "cached": self.cached,
+                "cpu_seconds": round(self.cpu_seconds, 3), "wall_seconds": round(self.wall_seconds, 3)}
+
+
+def make_record(plot, probes, tstop, source=""):
+    """Crossings, final levels, marked values, window extremes and charges of one run."""
+    time_vector = plot.vector("time")
+    if time_vector.size < 2 or time_vector[-1] < tstop * (1 - 1e-9):
+        end = time_vector[-1] if time_vector.size else 0.0
+        raise RunError(f"{source}: run stopped at {end:.4e} s before tstop {tstop:.4e} s")
+    vdd = probes.vdd
+    record = {"schema": SCHEMA, "tstop": float(time_vector[-1]), "crossings": {}, "final": {},
+              "marks": {}, "windows": {}}
+    for node in probes.nodes:
+        values = plot.vector(f"v({node})").real
+        crossings = {}
+        for level in probes.levels:
+            for edge in ("rise", "fall"):
+                times = waveform.crossings(time_vector, values, vdd * level / 100, edge)
+                crossings[f"{edge}{level:g}"] = [float(t) for t in times]
+        record["crossings"][node] = crossings
+        record["final"][node] = float(values[-1])
+    for mark, moment in probes.marks.items():
+        record["marks"][mark] = {
+            node: float(waveform.value_at(time_vector, plot.vector(f"v({node})").real, moment))
+            for node in probes.nodes}
+    for window, (start, stop) in probes.windows.items():
+        entry = {}
+        for node in probes.nodes:
+            low, high = waveform.window_extremes(time_vector, plot.vector(f"v({node})").real, start, stop)
+            entry[node] = [float(low), float(high)]
+        for source_name in probes.currents:
+            current = plot.vector(f"i({source_name})").real
+            entry[f"charge:{source_name}"] = float(waveform.window_integral(time_vector, current, start, stop))
+        record["windows"][window] = entry
+    return record
+
+
+class Runner:
+    """Runs decks in one worker's own folder, through the cache."""
+
+    def __init__(self, kit, folder, cache_folder=None, executable="ngspice"):
+        self.kit = kit
+        self.folder = Path(folder)
+        self.cache = Cache(cache_folder) if cache_folder else None
+        self.executable = executable
+        self.stats = RunStats()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(kit.spiceinit, self.folder / ".spiceinit")
+
+    def environment(self):
+        env = dict(os.environ)
+        env["PDK"] = self.kit.name
+        env["PDK_ROOT"] = str(self.kit.root.parent)
+        env["OMP_NUM_THREADS"] = "1"
+        return env
+
+    def key(self, run):
+        return run_key(run.deck, self.folder, self.kit, run.probes.as_dict(), self.search_path())
+
+    def search_path(self):
+        return [Path(self.kit.corner_lib).parent]
+
+    def run(self, run):
+        key = self.key(run)
+        if self.cache:
+            record = self.cache.get(key)
+            if record is not None:
+                self.stats.cached += 1
+                return record
+        record = self.simulate(run)
+        if self.cache:
+            self.cache.put(key, record)
+        return record
+
+    def simulate(self, run):
+        deck_path = self.folder / "deck.sp"
+        raw_path = self.folder / "run.raw"
+        deck_path.write_text(run.deck)
+        if raw_path.exists():
+            raw_path.unlink()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
+                                   cwd=self.folder, env=self.environment(),
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        output, _ = process.communicate()
+        wall = time.monotonic() - start
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.stats.runs += 1
+        self.stats.cpu_seconds += cpu
+        self.stats.wall_seconds += wall
+        self.last_cpu, self.last_wall = cpu, wall
+        (self.folder / "ngspice.log").write_text(output)
+        if process.returncode != 0:
+            tail = " | ".join(output.strip().splitlines()[-4:])
+            raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {tail}")
+        try:
+            plots = read_raw(raw_path)
+            transient = [plot for plot in plots if plot.plotname.lower().startswith("transient")]
+            if not transient:
+                raise RawError(f"{raw_path}: no transient plot")
+            return make_record(transient[-1], run.probes, run.tstop, source=f"deck {run.name}")
+        except (RawError, CrossingError) as error:
+            raise RunError(f"deck {run.name}: {error}") from error

@@ -1,0 +1,49 @@
+from dataclasses import dataclass, field
+
+from .errors import StimulusError
+
+
+def full_ramp(slew, lower_pct=20.0, upper_pct=80.0, derate=1.0):
+    """Full 0-100% duration of a straight ramp whose lower-upper slew is `slew`."""
+    return slew * derate / ((upper_pct - lower_pct) / 100.0)
+
+
+@dataclass
+class Waveform:
+    """Piecewise-linear voltage of one pin, built edge by edge."""
+
+    name: str
+    level: float
+    points: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.points = [(0.0, self.level)]
+
+    def ramp(self, t50, target, duration):
+        # straight ramp centred on its 50% crossing
+        start = t50 - duration / 2
+        end = t50 + duration / 2
+        last_time = self.points[-1][0]
+        if start < last_time:
+            raise StimulusError(
+                f"{self.name}: edge at {t50:.4e} s starts at {start:.4e} s, "
+                f"before the previous point at {last_time:.4e} s")
+        if start > last_time:
+            self.points.append((start, self.level))
+        self.points.append((end, target))
+        self.level = target
+        return self
+
+    def pulse(self, t50_first, width, target, duration):
+        """Trapezoid whose 50% width is `width`, returning to the present level."""
+        rest = self.level
+        self.ramp(t50_first, target, duration)
+        self.ramp(t50_first + width, rest, duration)
+        return self
+
+    def spice(self):
+        pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in self.points)
+        return f"v{self.name.lower()} {self.name.lower()} 0 pwl({pairs})"
+
+    def last_time(self):
+        return self.points[-1][0]
