@@ -6,6 +6,7 @@ from ..search import Outcome, Search, accuracy_bound, floor_for
 SETTLE_TAU = 20
 LEAD_TAU = 5
 COLD_TAU = 8
+PREPARE_TAU = 10
 
 
 @dataclass
@@ -40,26 +41,39 @@ class AsyncBench:
         """50% times of the release and the clock edge for a constraint value in Liberty's sign."""
         release_ramp = self.bench.ramp(entry.constrained_slew)
         clock_ramp = self.bench.ramp(entry.related_slew)
-        base = LEAD_TAU * self.tau + max(release_ramp, clock_ramp)
+        base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(release_ramp, clock_ramp)
         # recovery: clock minus release; removal: release minus clock
         offset = value if entry.kind == "recovery" else -value
         release = base + max(0.0, -offset)
         clock = release + offset
         return release, clock, release_ramp, clock_ramp
 
+    def fast_ramp(self):
+        return self.bench.ramp(self.bench.header["constraint_template"]["index_1"][0] * 1e-9)
+
     def build(self, entry, value):
         vdd = self.bench.vdd
         release, clock, release_ramp, clock_ramp = self.times(entry, value)
-        # active-low pin asserted from the start; data held opposite to the forced level
-        pin = self.bench.waveform(self.pin, 0).ramp(release, vdd, release_ramp)
-        clk = self.bench.waveform(self.clock, 0).ramp(clock, vdd, clock_ramp)
+        fast = self.fast_ramp()
+        capture = LEAD_TAU * self.tau + fast
+        clock_low = capture + PREPARE_TAU * self.tau
+        assertion = clock_low + PREPARE_TAU * self.tau
+        asserted_level = 0.0
+
+        # capture the opposite of the forced level, assert the pin, then release it against the clock
         data = self.bench.waveform(self.data, 1 - self.forced)
+        clk = self.bench.waveform(self.clock, 0).ramp(capture, vdd, fast).ramp(clock_low, 0, fast)
+        clk.ramp(clock, vdd, clock_ramp)
+        pin = self.bench.waveform(self.pin, 1).ramp(assertion, asserted_level, fast)
+        pin.ramp(release, vdd, release_ramp)
+
         start = min(release - release_ramp / 2, clock - clock_ramp / 2) - self.tau
         end = max(release + release_ramp / 2, clock + clock_ramp / 2)
         tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
         probes = self.bench.probes(nodes=[self.output, self.clock, self.pin],
                                    marks={"start": start}, windows={"after": [start, tstop]})
-        name = f"{entry.kind} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps"
+        name = (f"{entry.kind} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/"
+                f"{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
         return self.bench.run(name, [pin, clk, data], {}, tstop, probes), release, clock
 
     def record(self, entry, value):

@@ -1,0 +1,71 @@
+import json
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .arcs.bench import Bench
+from .arcs.constraint import AsyncBench, Entry
+from .errors import RecoverfitError
+from .kit import load_kit
+from .liberty import unit_seconds
+from .search import accuracy_bound, floor_for
+from .spice import Runner
+
+KINDS = ("recovery", "removal")
+
+
+def written_entry(library_text, cell, pin, related_pin, kind, row, column):
+    """One entry of a written constraint table, in seconds."""
+    library = parse_liberty(library_text)
+    time_unit = unit_seconds(library["time_unit"])
+    for cell_group in library.get_groups("cell"):
+        if str(cell_group.args[0]).strip('"') != cell:
+            continue
+        for pin_group in cell_group.get_groups("pin"):
+            if str(pin_group.args[0]).strip('"') != pin:
+                continue
+            for timing in pin_group.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                if str(timing["timing_type"]) == f"{kind}_rising" and related == related_pin:
+                    table = timing.get_group("rise_constraint")
+                    values = table.get_array("values")
+                    return float(values[row][column]) * time_unit
+    raise RecoverfitError(f"no {kind}_rising table of {cell} {pin} to {related_pin} in the library")
+
+
+def check_entry(kitdata, cell, config, corner, project, library, row, column, build):
+    """Search one entry afresh, with no cache, and compare both timing types with the written tables."""
+    library = Path(library)
+    if not library.is_file():
+        raise RecoverfitError(f"{library} is missing")
+    text = library.read_text()
+    kit = load_kit(kitdata["kit"])
+    header = kitdata["header"]
+    results = Path(build) / "results" / corner.name / f"{cell}.json"
+    tau = _tau(results)
+    bench = Bench(kit, header, cell, kitdata["cells"][cell]["ports"], corner,
+                  project["simulation"]["options"], tau=tau)
+    runner = Runner(kit, Path(build) / "runs" / "check")
+    asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
+                              config["outputs"][0], 0, project["criteria"])
+    index = header["constraint_template"]
+    failures = []
+    for kind in KINDS:
+        entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
+        measured = asynchronous.search(entry)["margin"]
+        written = written_entry(text, cell, config["clear"], config["clock"], kind, row, column)
+        bound = accuracy_bound(measured, floor_for(kind))
+        line = (f"{kind}_rising {config['clear']}-{config['clock']} at {entry.constrained_slew * 1e9:g}/"
+                f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps, "
+                f"bound {bound * 1e12:.1f} ps")
+        print(line)
+        if abs(written - measured) > bound:
+            failures.append(f"direct run disagrees with the table: {line}")
+    print(f"check-entry: {runner.stats.runs} ngspice runs")
+    return failures
+
+
+def _tau(results):
+    if not results.is_file():
+        raise RecoverfitError(f"{results} is missing: the direct run takes tau from the characterisation")
+    return json.loads(results.read_text())["tau"]
