@@ -142,11 +142,13 @@ def capacitance_states(config):
     return states
 
 
-def characterise(kitdata, cell, config, corner, options, criteria, build, workers, pdk_root=None, log=print):
+def characterise(kitdata, cell, config, corner, options, criteria, build, workers, pdk_root=None, log=print,
+                 grid=None):
     """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json."""
     started = time.monotonic()
     header = kitdata["header"]
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
     context = Context(kitdata["kit"], pdk_root, header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
                       corner, options, criteria)
     pool = Pool(build, kitdata["kit"], pdk_root, workers)
@@ -203,6 +205,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
             for kind in tables
         },
         "edges": _edge_tables(edges, config, delay),
+        "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
         "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2), "workers": workers},
     }

@@ -60,12 +60,36 @@ def command_characterise(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     for cell in selected_cells(arguments, config, kitdata):
         results = characterise(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
-                               config["criteria"], arguments.build, arguments.workers)
+                               config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config))
         stats = results["stats"]
         simulated = stats["runs"]
         per_run = stats["cpu_seconds"] / simulated if simulated else 0.0
         print(f"{cell} {corner.name}: {simulated} ngspice runs, {stats['cached']} from the cache, "
               f"{per_run:.2f} CPU seconds per run, {stats['minutes']:.1f} minutes on {stats['workers']} workers")
+
+
+def delay_grid(config):
+    grid = config.get("grid", {})
+    return {f"index_{n}": grid[f"delay_index_{n}"] for n in (1, 2) if f"delay_index_{n}" in grid}
+
+
+def command_grid(arguments, config, cells):
+    from .grid import grid_study, grid_report
+    kitdata = read_kitdata(arguments.build)
+    kit = load_kit(kitdata["kit"])
+    corner = make_corner(kit, config, arguments.corner)
+    for cell in selected_cells(arguments, config, kitdata):
+        path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
+        if not path.is_file():
+            raise RecoverfitError(f"{path} is missing: run 'recoverfit characterise' first")
+        results = json.loads(path.read_text())
+        rows, stats = grid_study(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
+                                 config["criteria"], arguments.build, arguments.workers, results)
+        target = Path(arguments.build) / "reports" / f"grid_{cell}_{arguments.corner}.md"
+        write_atomic(target, grid_report(results, rows, stats))
+        misses = sum(abs(row["error"]) > row["bound"] for row in rows)
+        print(f"grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the bound, "
+              f"{stats.runs} ngspice runs: {target}")
 
 
 def command_liberty(arguments, config, cells):
@@ -135,6 +159,7 @@ def main(argv=None):
             ("characterise", command_characterise, "run ngspice on every arc of the cells"),
             ("liberty", command_liberty, "write the Liberty of one corner from its results"),
             ("report", command_report, "write the criteria report of one corner"),
+            ("grid", command_grid, "run the centre of every delay grid cell against the table lookup"),
             ("all", command_all, "kit, characterise, liberty and report")):
         sub = add(name, function, help_text)
         sub.add_argument("--corner", default="tt")

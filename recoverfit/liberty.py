@@ -124,16 +124,34 @@ def write_library(kitdata, results_list, cells_config, name, comment):
     for key in ("delay_template", "constraint_template"):
         template = next(t for t in header["templates"] if t["name"] == header[key]["name"])
         writer.block(template["text"])
+    delay = delay_template(header, results_list[0]["edges_index"])
+    if delay["name"] != header["delay_template"]["name"]:
+        writer.open(f"lu_table_template ({delay['name']})")
+        for number_, variable in enumerate(delay["variables"], 1):
+            writer.attribute(f"variable_{number_}", variable)
+        for number_ in (1, 2):
+            writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
+        writer.close()
     for results in results_list:
-        write_cell(writer, kitdata, results, cells_config[results["cell"]])
+        if results["edges_index"] != results_list[0]["edges_index"]:
+            raise RecoverfitError(f"{results['cell']} was characterised on another delay grid")
+        write_cell(writer, kitdata, results, cells_config[results["cell"]], delay)
     writer.close()
     return "\n".join(writer.lines) + "\n"
 
 
-def write_cell(writer, kitdata, results, config):
+def delay_template(header, grid):
+    """The kit's delay template, or one of the same variables on a grid with added points."""
+    kit = header["delay_template"]
+    if grid["index_1"] == kit["index_1"] and grid["index_2"] == kit["index_2"]:
+        return kit
+    name = f"recoverfit_delay_{len(grid['index_1'])}x{len(grid['index_2'])}"
+    return {"name": name, "variables": kit["variables"], **grid}
+
+
+def write_cell(writer, kitdata, results, config, delay):
     header = kitdata["header"]
     cell = results["cell"]
-    delay = header["delay_template"]
     constraint = header["constraint_template"]
     writer.open(f"cell ({cell})")
     writer.attribute("area", number(kitdata["cells"][cell]["area"]))

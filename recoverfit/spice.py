@@ -86,7 +86,11 @@ def make_record(plot, probes, tstop, source=""):
         record["marks"][mark] = {
             node: float(waveform.value_at(time_vector, plot.vector(f"v({node})").real, moment))
             for node in probes.nodes}
+    end = float(time_vector[-1])
     for window, (start, stop) in probes.windows.items():
+        # a window that ends at tstop ends at the last point, which ngspice may place a rounding short of it
+        if end < stop <= tstop * (1 + 1e-9):
+            stop = end
         entry = {}
         for node in probes.nodes:
             low, high = waveform.window_extremes(time_vector, plot.vector(f"v({node})").real, start, stop)

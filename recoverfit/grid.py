@@ -1,0 +1,95 @@
+import bisect
+import json
+from pathlib import Path
+
+from .characterise import Context, Pool, task_edges, _edge_tables
+from .kit import write_atomic
+from .search import accuracy_bound
+
+
+def bilinear(index_1, index_2, table, x, y):
+    """Liberty's table lookup: linear in each axis, extrapolated linearly past the ends."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("a table needs two points in each axis")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - u) * (1 - v) * table[i][j] + u * (1 - v) * table[i + 1][j]
+            + (1 - u) * v * table[i][j + 1] + u * v * table[i + 1][j + 1])
+
+
+def midpoints(index):
+    return [(low + high) / 2 for low, high in zip(index, index[1:])]
+
+
+def interpolation_errors(tables, mid_tables, index_1, index_2, floor):
+    """Error of the table lookup at the centre of every grid cell, against a run there."""
+    rows = []
+    mid_1, mid_2 = midpoints(index_1), midpoints(index_2)
+    for key, table in tables.items():
+        for i, x in enumerate(mid_1):
+            for j, y in enumerate(mid_2):
+                measured = mid_tables[key][i][j]
+                predicted = bilinear(index_1, index_2, table, x, y)
+                error = predicted - measured
+                rows.append({"table": key, "slew": x, "load": y, "measured": measured, "table_value": predicted,
+                             "error": error, "bound": accuracy_bound(measured, floor)})
+    return rows
+
+
+def flatten(edge_tables):
+    flat = {}
+    for output, arcs in edge_tables.items():
+        for timing_type, directions in arcs.items():
+            for direction, values in directions.items():
+                for quantity in ("delay", "transition"):
+                    flat[f"{output} {timing_type} {direction} {quantity}"] = values[quantity]
+    return flat
+
+
+def grid_study(kitdata, cell, config, corner, options, criteria, build, workers, results, floor=2e-12):
+    """Run the centre of every delay grid cell and compare it with the table lookup."""
+    header = kitdata["header"]
+    index_1 = results["edges_index"]["index_1"]
+    index_2 = results["edges_index"]["index_2"]
+    context = Context(kitdata["kit"], None, header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
+                      corner, options, criteria, tau=results["tau"])
+    pool = Pool(build, kitdata["kit"], None, workers)
+    mid_1, mid_2 = midpoints(index_1), midpoints(index_2)
+    try:
+        futures = {(i, j, output): pool.submit(task_edges, context, x * 1e-9, y * 1e-12, output)
+                   for i, x in enumerate(mid_1) for j, y in enumerate(mid_2) for output in config["outputs"]}
+        measured = {key: pool.result(future) for key, future in futures.items()}
+    finally:
+        pool.close()
+    mid_tables = flatten(_edge_tables(measured, config, {"index_1": mid_1, "index_2": mid_2}))
+    tables = flatten(results["edges"])
+    rows = interpolation_errors(tables, mid_tables, index_1, index_2, floor)
+    return rows, pool.stats
+
+
+def grid_report(results, rows, stats):
+    misses = [row for row in rows if abs(row["error"]) > row["bound"]]
+    worst = {}
+    for row in rows:
+        ratio = abs(row["error"]) / row["bound"]
+        if row["table"] not in worst or ratio > worst[row["table"]][0]:
+            worst[row["table"]] = (ratio, row)
+    lines = [
+        f"# Delay grid of {results['cell']} at {results['corner']['name']}",
+        "",
+        f"The table lookup was compared with ngspice at the centre of every cell of the delay grid, "
+        f"using the tables of run {results['run_id']}. The bound is 5% or 2 ps, whichever is larger. "
+        f"The study made {stats.runs} ngspice runs, and {len(misses)} of {len(rows)} points were beyond the bound.",
+        "",
+        f"Slew index (ns): {', '.join(f'{v:g}' for v in results['edges_index']['index_1'])}. "
+        f"Load index (pF): {', '.join(f'{v:g}' for v in results['edges_index']['index_2'])}.",
+        "",
+        "| table | worst point (ns, pF) | ngspice (ps) | lookup (ps) | error | in bounds |",
+        "|---|---|---|---|---|---|",
+    ]
+    for table, (ratio, row) in sorted(worst.items()):
+        lines.append(f"| {table} | {row['slew']:.4g}, {row['load']:.4g} | {row['measured'] * 1e12:.2f} | "
+                     f"{row['table_value'] * 1e12:.2f} | {100 * row['error'] / row['measured']:+.1f}% | {ratio:.2f} |")
+    return "\n".join(lines) + "\n"
