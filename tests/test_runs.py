@@ -1,0 +1,180 @@
+import dataclasses
+import re
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+import recoverfit.spice
+from recoverfit.cli import main
+from recoverfit.errors import KitError, RunError
+from recoverfit.kit import load_kit
+from recoverfit.raw import read_raw
+from recoverfit.spice import Probes, Runner
+
+CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
+CELL = "sg13g2_dfrbp_1"
+RELAXED = 200e-12
+
+
+def release_run(setup, value=RELAXED):
+    run, _, _ = setup.asynchronous(None).build(setup.entry("recovery", 0, 0), value)
+    return run
+
+
+def names_deck(run):
+    return re.escape(f"deck {run.name}")
+
+
+def cache_files(folder):
+    return [path for path in folder.rglob("*") if path.is_file()]
+
+
+# threads and cpu time
+
+@pytest.mark.spice
+def test_one_thread_a_run(setup, folder):
+    runner = Runner(setup.kit, folder)
+    runner.run(release_run(setup))
+    assert runner.stats.runs == 1
+    assert runner.last_cpu <= 1.3 * runner.last_wall + 0.05, (runner.last_cpu, runner.last_wall)
+
+
+# failed runs
+
+@pytest.mark.spice
+def test_unknown_cell_names_deck(setup, folder, tmp_path):
+    run = release_run(setup)
+    dut = setup.bench().dut()
+    run = dataclasses.replace(run, deck=run.deck.replace(dut, dut.replace(CELL, "nocell")))
+    cache = tmp_path / "cache"
+    runner = Runner(setup.kit, folder, cache)
+    with pytest.raises(RunError, match=names_deck(run) + ".*exited with"):
+        runner.run(run)
+    assert runner.stats.runs == 1
+    assert cache_files(cache) == []
+
+
+@pytest.mark.xfail(strict=True, reason="a missing .include fails in the cache key, whose error names no deck")
+@pytest.mark.spice
+def test_missing_include_names_deck(setup, folder, tmp_path):
+    run = release_run(setup)
+    run = dataclasses.replace(run, deck=run.deck.replace(f"{CELL}.sp", "absent.sp"))
+    cache = tmp_path / "cache"
+    runner = Runner(setup.kit, folder, cache)
+    try:
+        with pytest.raises(RunError, match=names_deck(run)):
+            runner.run(run)
+    finally:
+        assert cache_files(cache) == []
+
+
+def cut(path):
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+
+
+def garble(path):
+    data = path.read_bytes()
+    path.write_bytes(data.replace(b"No. Points:", b"No. Pints:", 1))
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("damage", [cut, garble])
+def test_damaged_raw_names_deck(setup, folder, tmp_path, monkeypatch, damage):
+    def damaged(path):
+        damage(Path(path))
+        return read_raw(path)
+
+    monkeypatch.setattr(recoverfit.spice, "read_raw", damaged)
+    run = release_run(setup)
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    runner = Runner(setup.kit, folder, cache)
+    with pytest.raises(RunError, match=names_deck(run)):
+        runner.run(run)
+    assert runner.stats.runs == 1
+    assert cache_files(cache) == []
+
+
+@pytest.mark.spice
+def test_missing_vector_names_deck(setup, folder, tmp_path):
+    run = release_run(setup)
+    probes = Probes(vdd=run.probes.vdd, nodes=[*run.probes.nodes, "unsaved"])
+    run = dataclasses.replace(run, probes=probes)
+    cache = tmp_path / "cache"
+    runner = Runner(setup.kit, folder, cache)
+    with pytest.raises(RunError, match=names_deck(run) + ".*unsaved"):
+        runner.run(run)
+    assert cache_files(cache) == []
+
+
+# cache
+
+@pytest.mark.spice
+def test_second_run_from_cache(setup, folder, tmp_path):
+    run = release_run(setup)
+    runner = Runner(setup.kit, folder, tmp_path / "cache")
+    first = runner.run(run)
+    second = runner.run(run)
+    assert (runner.stats.runs, runner.stats.cached) == (1, 1)
+    assert second == first
+
+    key = runner.key(run)
+    netlist = folder.parents[1] / "netlist" / f"{CELL}.sp"
+    with open(netlist, "a") as stream:
+        stream.write("* changed\n")
+    changed = runner.key(run)
+    assert changed != key
+    assert runner.cache.get(changed) is None
+
+
+# wrong kit
+
+def test_wrong_kit(tmp_path, capsys):
+    code = main(["--config", str(CONFIG), "--build", str(tmp_path), "kit", "--kit", "nokit"])
+    assert code == 2
+    error = capsys.readouterr().err
+    assert error.startswith("recoverfit:") and "'nokit'" in error
+    assert not (tmp_path / "kit.json").exists()
+    with pytest.raises(KitError, match="nokit"):
+        load_kit("nokit")
+
+
+# constraint signs against the kit
+
+def kit_constraint(kit, kind, row, column):
+    """One entry of a shipped constraint table of sg13g2_dfrbp_1 RESET_B, read from that cell's text alone."""
+    text = kit.liberty.read_text()
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{CELL}\"?\s*\)", text, re.MULTILINE)
+    end = re.compile(r"^\s*cell\s*\(", re.MULTILINE).search(text, start.end())
+    library = parse_liberty("library (kit) {\n" + text[start.start():end.start()] + "}\n")
+    cell, = library.get_groups("cell")
+    pin, = [group for group in cell.get_groups("pin") if str(group.args[0]).strip('"') == "RESET_B"]
+    timing, = [group for group in pin.get_groups("timing")
+               if str(group["timing_type"]) == f"{kind}_rising" and str(group["related_pin"]).strip('"') == "CLK"]
+    return float(timing.get_group("rise_constraint").get_array("values")[row][column])
+
+
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_constraint_signs(setup, folder, recovery_search, kind):
+    """Both criteria at entries (0,0) and (0,3) carry the signs of the kit's tables.
+
+    Column 3 starts from the pass-fail value of column 0, as the characterisation does along a row.
+    """
+    asynchronous = setup.asynchronous(Runner(setup.kit, folder))
+    if kind == "recovery":
+        first = recovery_search[1]
+    else:
+        first = asynchronous.search(setup.entry(kind, 0, 0))
+    last = asynchronous.search(setup.entry(kind, 0, 3), first["pass_fail"])
+
+    for column, result in ((0, first), (3, last)):
+        shipped = kit_constraint(setup.kit, kind, 0, column)
+        measured = (result["pass_fail"], result["margin"])
+        assert [sign(value) for value in measured] == [sign(shipped)] * 2, (kind, column, shipped, measured)
