@@ -53,18 +53,12 @@ def _resolve(name, base, search_path):
     return None
 
 
-@functools.lru_cache(maxsize=None)
-def _file_digest(path, size, mtime):
+def file_digest(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
             digest.update(block)
     return digest.hexdigest()
-
-
-def file_digest(path):
-    stat = os.stat(path)
-    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
 
 
 @functools.lru_cache(maxsize=None)
@@ -105,7 +99,7 @@ class Cache:
             record = json.loads(path.read_text())
         except (json.JSONDecodeError, UnicodeDecodeError):
             return None
-        if record.get("schema") != SCHEMA:
+        if not isinstance(record, dict) or record.get("schema") != SCHEMA:
             return None
         return record
 
@@ -114,6 +108,10 @@ class Cache:
         path.parent.mkdir(parents=True, exist_ok=True)
         # temporary name and rename, so a cut run leaves no half entry
         handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
-        with os.fdopen(handle, "w") as stream:
-            json.dump(record, stream, separators=(",", ":"))
-        os.replace(temporary, path)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                json.dump(record, stream, separators=(",", ":"))
+            os.replace(temporary, path)
+        finally:
+            if os.path.exists(temporary):
+                os.unlink(temporary)

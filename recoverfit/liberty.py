@@ -24,10 +24,10 @@ def unit_seconds(text):
 
 def unit_farads(pair):
     value, unit = pair
-    unit = str(unit).lower().rstrip("f")
-    if unit not in SCALE:
+    match = re.fullmatch(r"([fpnum]?)f", str(unit).strip().lower())
+    if not match:
         raise RecoverfitError(f"cannot read the capacitive load unit {pair!r}")
-    return float(value) * SCALE[unit]
+    return float(value) * SCALE[match[1]]
 
 
 def number(value):

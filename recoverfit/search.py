@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from .errors import SearchError
 
-FLOOR_PS = {"recovery": 5.0, "removal": 5.0, "setup": 5.0, "hold": 5.0}
+FLOOR_PS = {"recovery": 5.0, "removal": 5.0}
 DEFAULT_FLOOR_PS = 2.0
 SMALLEST_BRACKET = 0.2e-12
 MOST_HALVINGS = 24

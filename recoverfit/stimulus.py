@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 from .errors import StimulusError
 
+TOUCH = 1e-18
+
 
 def full_ramp(slew, lower_pct=20.0, upper_pct=80.0, derate=1.0):
     """Full 0-100% duration of a straight ramp whose lower-upper slew is `slew`."""
@@ -21,10 +23,13 @@ class Waveform:
 
     def ramp(self, t50, target, duration):
         # straight ramp centred on its 50% crossing
+        if duration <= 0:
+            raise StimulusError(f"{self.name}: edge at {t50:.4e} s has a ramp of {duration:.4e} s")
         start = t50 - duration / 2
         end = t50 + duration / 2
         last_time = self.points[-1][0]
-        if start < last_time:
+        # edges that meet end to end may differ by a rounding
+        if start < last_time - TOUCH:
             raise StimulusError(
                 f"{self.name}: edge at {t50:.4e} s starts at {start:.4e} s, "
                 f"before the previous point at {last_time:.4e} s")

@@ -9,7 +9,7 @@ FLOOR = 5 * PS
 
 
 class Predicate:
-    """Passes at and above `boundary`, keeping every value it was asked about."""
+    """Passes from `boundary` up, or down, and keeps every value it was asked about."""
 
     def __init__(self, boundary, larger_passes=True):
         self.boundary = boundary
@@ -75,7 +75,7 @@ def test_bisect_with_passing_end_below():
 
 
 def test_smaller_passes_through_negated_variable():
-    # removal passes as the release moves earlier, so the search runs on minus the offset
+    # removal passes below its boundary in clock-minus-release time, so the search runs on minus that time
     removal = Predicate(-42 * PS, larger_passes=False)
     result = Search(lambda value: removal(-value), FLOOR).run(0.0, 20 * PS)
     assert converged(result, 42 * PS)

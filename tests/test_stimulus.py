@@ -46,7 +46,6 @@ def test_ramp_starting_at_previous_point():
     assert clock.points[-2][1] == 1.2
 
 
-@pytest.mark.xfail(strict=True, reason="start and previous point are compared exactly, so rounding rejects back-to-back edges")
 def test_back_to_back_edges_after_rounding():
     clock = Waveform("CLK", 0.0).pulse(1 * NS, 0.7 * NS, 1.2, 0.7 * NS)
     assert clock.points[-1] == approx_points([(2.05 * NS, 0)])[0]
@@ -63,7 +62,6 @@ def test_ramp_before_zero():
         Waveform("RESET_B", 1.2).ramp(0.4 * NS, 0.0, 1 * NS)
 
 
-@pytest.mark.xfail(strict=True, reason="ramp accepts a negative duration and writes a pwl whose time runs backwards")
 def test_ramp_negative_duration():
     with pytest.raises(StimulusError):
         Waveform("CLK", 0.0).ramp(2 * NS, 1.2, full_ramp(0.6 * NS, 80.0, 20.0))

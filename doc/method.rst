@@ -1,0 +1,107 @@
+Method
+======
+
+recoverfit measures each arc of a cell on the kit's transistor netlist with ngspice and writes the result
+into Liberty with the kit's own thresholds, units and index grids. This page describes the measurements as
+they are built. The fit across supplies and the generator come in later steps and are described with them.
+
+Netlists and decks
+------------------
+
+The kit stage reads each cell's subcircuit from the kit CDL and confirms its ports and PININFO directions
+against ``configs/cells.toml``. Every MOS line becomes a call of the kit's PSP subcircuit of the same name
+(``sg13_lv_nmos``, ``sg13_lv_pmos``) with its w, l, ng and m, in ``build/netlist/CELL.sp``. signoff simulates
+the same file, so both sides see the same devices.
+
+Every run uses one template, ``recoverfit/decks/transient.sp``. It calls the corner from ``cornerMOSlv.lib``
+(``mos_tt`` for tt), includes the netlist, sets the temperature and the options, drives the supplies and
+pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1``. The gear
+method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol place
+enough points on each edge for crossings within about 1 ps at the smallest slew (measured at tt, 1.2 V
+against a 1 ps fixed step: clock-to-Q 178.8 ps against 179.0 ps, Q slew 20.2 ps against 19.3 ps). The
+largest step is a fiftieth of the run unless a bench sets it. signoff's configuration gives the same options
+in its ``[spice]`` table.
+
+The ``.control`` block sets ``num_threads=1``, because ngspice starts two OpenMP threads whatever
+``OMP_NUM_THREADS`` says. Each worker owns a folder ``build/runs/wNN`` with the kit's ``.spiceinit``, and
+every run has ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in its environment. ngspice runs as
+``ngspice -b -r run.raw deck.sp``. A non-zero exit, a raw file that is cut or garbled, a missing vector or a
+run that stops before its end raises an error that names the deck, and no value is kept.
+
+Records and cache
+-----------------
+
+The binary raw file is read with NumPy. Crossings are bracketed on the samples and solved with SciPy on the
+linear interpolant. A run leaves a measurement record: the rising and falling crossings of every saved pin at
+20%, 50% and 80% of VDD, the final levels, the levels at marked times, and the extremes and source charges
+inside marked windows. Records are cached under the SHA-256 of the deck text expanded with every file that
+it reads through ``.lib`` and ``.include`` (so ``cornerMOSlv.lib`` and the netlist), the CDL, the OSDI files,
+``.spiceinit``, ngspice's version line, the record schema and the list of what the record keeps. An entry is
+written to a temporary name and renamed. Decks hold no path of a worker, run id or date, so their keys stay
+stable between runs.
+
+Stimulus
+--------
+
+An input edge is a straight ramp. A slew s of the index, from 20% to 80% with a derate of 1, becomes a full
+ramp of s / 0.6, centred on its 50% crossing. Delays are measured between 50% crossings, and output slews
+between the 20% and 80% crossings.
+
+The time unit tau of a corner is the clock-to-Q delay of sg13g2_dfrbp_1 at the smallest slew and load, Q
+rising, and is measured first. Leads, settling times and the first brackets of searches are set in tau.
+
+Recovery and removal
+--------------------
+
+The bench first captures the opposite of the forced level (D = 1 for RESET_B) with a fast clock edge, lowers
+the clock, and asserts the pin. Q must then sit at the reset level. The deck measures Q just before the
+release, and a wrong level is a stimulus error that reports the measured voltage. The pin is then released
+with the constrained slew, and the clock rises with the related slew, at an offset given by the constraint
+value in Liberty's sign.
+
+============ =============================================== =================================================
+constraint   value                                           passes when
+============ =============================================== =================================================
+recovery     t(CLK at 50%) minus t(RESET_B at 50%)           Q ends within 10% of VDD of the captured 1
+removal      t(RESET_B at 50%) minus t(CLK at 50%)           Q ends within 10% of VDD of the reset level
+============ =============================================== =================================================
+
+Larger values pass for both, so one bisection serves both. The margin criterion is stricter: for recovery the
+clock-to-Q delay may be at most 10% above its value at a relaxed offset (8 tau plus both ramps), and for
+removal Q may never leave the reset level by more than 10% of VDD. The Liberty tables carry the margin
+values, and the header states both limits as the user attributes ``recoverfit_pushout_pct`` and
+``recoverfit_glitch_pct``.
+
+A search keeps a bracket with one passing and one failing end. The first entry of a table starts from plus
+and minus 8 tau plus both ramps. Every other entry starts from the finished entry before it, plus and minus
+the larger of its accuracy bound and tau / 4, and the margin doubles until the bracket straddles, at most four
+times. The search then halves until the bracket is below a tenth of the accuracy bound at its passing end
+(the larger of 5% of the value and 5 ps), and returns the passing end. The margin search starts from the
+pass-fail bracket and steps upwards, because its boundary lies on the passing side of the pass-fail one.
+Both criteria read the same runs where their offsets coincide. A direct search of one entry with no cache
+(``recoverfit check-entry``) compares both written tables with a fresh run.
+
+The entries are searched column by column in a fixed order, so the result does not depend on the number of
+workers.
+
+Clock-to-output and clear arcs
+------------------------------
+
+One run per grid point and output holds every edge that the output needs. After a reset and its release, two
+clock edges capture 1 and then 0 (Q rising and falling, the rising_edge arc), RESET_B is asserted with CLK
+high, and, after a further capture of 1, with CLK low. The clear arc of Q and the preset arc of Q_N take the
+slower of the two clock levels at each point, delay and slew each. Only the measured output is loaded. The
+edges are spaced by the ramp, 20 tau and three times the estimated output time, and a missing crossing within
+its window is an error.
+
+The delay grid is the kit's 7 by 7 grid with 0.0066 and 0.0122 pF added to the load index. ``recoverfit grid``
+runs the centre of every grid cell and compares it with the table lookup. With the kit's points alone, the
+falling transition of Q_N missed the bound of 5% or 2 ps between 0.001 and 0.0234 pF by up to 7.6%.
+``reports/grid_sg13g2_dfrbp_1_tt.md`` gives the result on the present grid.
+
+Pin capacitance
+---------------
+
+The rise and fall capacitance of an input is the charge delivered by its source over the edge, divided by
+VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
+CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.

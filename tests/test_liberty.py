@@ -1,0 +1,196 @@
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from recoverfit.errors import RecoverfitError
+from recoverfit.kit import kit_stage, load_kit
+from recoverfit.liberty import corner_tag, delay_template, unit_farads, unit_seconds, write_library
+
+CELL = "sg13g2_dfrbp_1"
+PS = 1e-12
+CORNER = {"name": "tt_1p20V_25C", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temp": 25.0}
+CRITERIA = {"pushout_pct": 10.0, "glitch_pct": 25.0}
+
+
+@pytest.fixture(scope="module")
+def cells_config():
+    with open(Path(__file__).parents[1] / "configs" / "cells.toml", "rb") as stream:
+        return tomllib.load(stream)
+
+
+@pytest.fixture(scope="module")
+def kitdata(cells_config, tmp_path_factory):
+    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL], tmp_path_factory.mktemp("kit") / "build")
+
+
+def margin(kind, row, column):
+    return (300 if kind == "recovery" else 40) * PS + row * 100 * PS + column * 10 * PS
+
+
+def edge_table(base):
+    return {"delay": [[base + (10 * i + j) * PS for j in range(7)] for i in range(7)],
+            "transition": [[base / 2 + (10 * i + j) * PS for j in range(7)] for i in range(7)]}
+
+
+def make_results(header, corner=CORNER):
+    constraint = header["constraint_template"]
+    delay = header["delay_template"]
+    constraints = {}
+    for kind in ("recovery", "removal"):
+        # entries out of row order, so placement must follow their row and column
+        entries = [{"row": row, "column": column, "margin": margin(kind, row, column),
+                    "pass_fail": margin(kind, row, column) - 30 * PS}
+                   for column in range(4) for row in reversed(range(4))]
+        constraints[kind] = {"pin": "RESET_B", "related_pin": "CLK", "index_1": constraint["index_1"],
+                             "index_2": constraint["index_2"], "entries": entries}
+    return {
+        "cell": CELL,
+        "corner": dict(corner),
+        "criteria": CRITERIA,
+        "constraints": constraints,
+        "edges": {
+            "Q": {"rising_edge": {"rise": edge_table(200 * PS), "fall": edge_table(210 * PS)},
+                  "clear": {"fall": edge_table(150 * PS)}},
+            "Q_N": {"rising_edge": {"rise": edge_table(230 * PS), "fall": edge_table(220 * PS)},
+                    "clear": {"rise": edge_table(180 * PS)}},
+        },
+        "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
+        "capacitance": {pin: {"rise": 2e-15, "fall": 3e-15, "slew": 0.0966e-9} for pin in ("CLK", "D", "RESET_B")},
+    }
+
+
+@pytest.fixture(scope="module")
+def library(kitdata, cells_config):
+    text = write_library(kitdata, [make_results(kitdata["header"])], cells_config, "recoverfit_tt", "test library")
+    return parse_liberty(text)
+
+
+def plain(value):
+    return str(value).strip('"')
+
+
+def pin(library, name):
+    (cell,) = library.get_groups("cell")
+    return next(group for group in cell.get_groups("pin") if plain(group.args[0]) == name)
+
+
+def timing(group, timing_type):
+    (found,) = [entry for entry in group.get_groups("timing") if plain(entry["timing_type"]) == timing_type]
+    return found
+
+
+# units
+
+@pytest.mark.parametrize("text, seconds", [("1ns", 1e-9), ('"1ps"', 1e-12), ("10ps", 1e-11), (" 1 us ", 1e-6)])
+def test_unit_seconds(text, seconds):
+    assert unit_seconds(text) == pytest.approx(seconds)
+
+
+@pytest.mark.parametrize("text", ["ns", "1xs", "1 nsec", "", "1NS", None])
+def test_unit_seconds_garbage(text):
+    with pytest.raises(RecoverfitError, match="time unit"):
+        unit_seconds(text)
+
+
+@pytest.mark.parametrize("pair, farads", [((1, "pf"), 1e-12), ((1.0, "PF"), 1e-12), (("1", "nf"), 1e-9)])
+def test_unit_farads(pair, farads):
+    assert unit_farads(pair) == pytest.approx(farads)
+
+
+def test_unit_farads_femto():
+    assert unit_farads((1, "ff")) == pytest.approx(1e-15)
+
+
+@pytest.mark.parametrize("pair", [(1, "xf"), (1, "kf"), (1, "pico")])
+def test_unit_farads_garbage(pair):
+    with pytest.raises(RecoverfitError, match="capacitive load unit"):
+        unit_farads(pair)
+
+
+@pytest.mark.parametrize("corner, tag", [
+    ({"process": "tt", "vdd": 1.2, "temp": 25.0}, "tt_1p20V_25C"),
+    ({"process": "ff", "vdd": 1.32, "temp": -40.0}, "ff_1p32V_m40C"),
+    ({"process": "ss", "vdd": 1.08, "temp": 125.0}, "ss_1p08V_125C"),
+])
+def test_corner_tag(corner, tag):
+    assert corner_tag(corner) == tag
+
+
+# delay template
+
+def test_delay_template_of_kit(kitdata):
+    header = kitdata["header"]
+    grid = {key: list(header["delay_template"][key]) for key in ("index_1", "index_2")}
+    assert delay_template(header, grid) is header["delay_template"]
+
+
+def test_delay_template_with_added_points(kitdata):
+    header = kitdata["header"]
+    kit = header["delay_template"]
+    index_1 = sorted(kit["index_1"] + [0.9])
+    template = delay_template(header, {"index_1": index_1, "index_2": kit["index_2"]})
+    assert template["name"] == "recoverfit_delay_8x7"
+    assert template["variables"] == kit["variables"]
+    assert (template["index_1"], template["index_2"]) == (index_1, kit["index_2"])
+
+
+def test_delay_template_with_moved_points(kitdata):
+    kit = kitdata["header"]["delay_template"]
+    index_2 = kit["index_2"][:-1] + [0.35]
+    assert delay_template(kitdata["header"], {"index_1": kit["index_1"], "index_2": index_2})["name"] == \
+        "recoverfit_delay_7x7"
+
+
+# written library
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_constraint_tables_carry_margin(library, kitdata, kind):
+    entry = timing(pin(library, "RESET_B"), f"{kind}_rising")
+    table = entry.get_group("rise_constraint")
+    expected = np.array([[margin(kind, row, column) / 1e-9 for column in range(4)] for row in range(4)])
+    assert plain(entry["related_pin"]) == "CLK"
+    assert table.get_array("values") == pytest.approx(expected, rel=1e-5)
+    assert table.get_array("values") != pytest.approx(expected - 0.03, rel=1e-5)
+    assert table.get_array("index_1")[0].tolist() == kitdata["header"]["constraint_template"]["index_1"]
+    assert kitdata["header"]["constraint_template"]["variables"][0] == "constrained_pin_transition"
+
+
+@pytest.mark.parametrize("output, timing_type, sense, direction, base", [
+    ("Q", "clear", "positive_unate", "fall", 150),
+    ("Q_N", "preset", "negative_unate", "rise", 180),
+])
+def test_clear_arc_by_direction(library, output, timing_type, sense, direction, base):
+    entry = timing(pin(library, output), timing_type)
+    assert plain(entry["related_pin"]) == "RESET_B"
+    assert plain(entry["timing_sense"]) == sense
+    values = entry.get_group(f"cell_{direction}").get_array("values")
+    assert (values[0, 0], values[1, 0], values[0, 1]) == pytest.approx((base / 1000, (base + 10) / 1000,
+                                                                        (base + 1) / 1000))
+
+
+def test_user_attributes(library):
+    assert [define.attribute_name for define in library.defines] == ["recoverfit_pushout_pct",
+                                                                    "recoverfit_glitch_pct"]
+    assert library["recoverfit_pushout_pct"] == 10
+    assert library["recoverfit_glitch_pct"] == 25
+
+
+def test_voltage_map(library):
+    assert [[plain(name), value] for name, value in library.get_attributes("voltage_map")] == [["VDD", 1.2],
+                                                                                               ["VSS", 0]]
+    assert plain(library["default_operating_conditions"]) == "tt_1p20V_25C"
+
+
+def test_two_corners_refused(kitdata, cells_config):
+    low = {**CORNER, "name": "tt_1p08V_25C", "vdd": 1.08}
+    results = [make_results(kitdata["header"]), make_results(kitdata["header"], low)]
+    with pytest.raises(RecoverfitError, match="several corners"):
+        write_library(kitdata, results, cells_config, "recoverfit_tt", "test library")
+
+
+def test_no_results_refused(kitdata, cells_config):
+    with pytest.raises(RecoverfitError, match="no results"):
+        write_library(kitdata, [], cells_config, "recoverfit_tt", "test library")
