@@ -128,7 +128,10 @@ class Runner:
         return [Path(self.kit.corner_lib).parent]
 
     def run(self, run):
-        key = self.key(run)
+        try:
+            key = self.key(run)
+        except RunError as error:
+            raise RunError(f"deck {run.name}: {error}") from error
         if self.cache:
             record = self.cache.get(key)
             if record is not None:
@@ -160,7 +163,9 @@ class Runner:
         self.last_cpu, self.last_wall = cpu, wall
         (self.folder / "ngspice.log").write_text(output)
         if process.returncode != 0:
-            tail = " | ".join(output.strip().splitlines()[-4:])
+            lines = output.strip().splitlines()
+            errors = [line.strip() for line in lines if "error" in line.lower()]
+            tail = " | ".join(errors[:4] or lines[-4:])
             raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {tail}")
         try:
             plots = read_raw(raw_path)

@@ -18,7 +18,7 @@ TAU = 180.9e-12
 
 
 @pytest.fixture(scope="session")
-def setup(tmp_path_factory):
+def testbed(tmp_path_factory):
     project = tomllib.loads((CONFIGS / "sg13g2.toml").read_text())
     cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
     build = tmp_path_factory.mktemp("build")
@@ -49,13 +49,13 @@ def setup(tmp_path_factory):
 
 
 @pytest.fixture
-def folder(setup, tmp_path):
-    return setup.folder(tmp_path)
+def folder(testbed, tmp_path):
+    return testbed.folder(tmp_path)
 
 
 @pytest.fixture(scope="session")
-def recovery_search(setup, tmp_path_factory):
+def recovery_search(testbed, tmp_path_factory):
     """Both criteria of recovery at the smallest slews, shared by the sign test and the hand checks."""
-    runner = Runner(setup.kit, setup.folder(tmp_path_factory.mktemp("search")))
-    corner_entry = setup.entry("recovery", 0, 0)
-    return corner_entry, setup.asynchronous(runner).search(corner_entry)
+    runner = Runner(testbed.kit, testbed.folder(tmp_path_factory.mktemp("search")))
+    corner_entry = testbed.entry("recovery", 0, 0)
+    return corner_entry, testbed.asynchronous(runner).search(corner_entry)

@@ -17,8 +17,8 @@ CELL = "sg13g2_dfrbp_1"
 RELAXED = 200e-12
 
 
-def release_run(setup, value=RELAXED):
-    run, _, _ = setup.asynchronous(None).build(setup.entry("recovery", 0, 0), value)
+def release_run(testbed, value=RELAXED):
+    run, _, _ = testbed.asynchronous(None).build(testbed.entry("recovery", 0, 0), value)
     return run
 
 
@@ -33,35 +33,36 @@ def cache_files(folder):
 # threads and cpu time
 
 @pytest.mark.spice
-def test_one_thread_a_run(setup, folder):
-    runner = Runner(setup.kit, folder)
-    runner.run(release_run(setup))
+def test_one_thread_a_run(testbed, folder):
+    runner = Runner(testbed.kit, folder)
+    runner.run(release_run(testbed))
     assert runner.stats.runs == 1
+
+    # without num_threads=1 in the deck ngspice runs two OpenMP threads, whatever OMP_NUM_THREADS says
     assert runner.last_cpu <= 1.3 * runner.last_wall + 0.05, (runner.last_cpu, runner.last_wall)
 
 
 # failed runs
 
 @pytest.mark.spice
-def test_unknown_cell_names_deck(setup, folder, tmp_path):
-    run = release_run(setup)
-    dut = setup.bench().dut()
+def test_unknown_cell_names_deck(testbed, folder, tmp_path):
+    run = release_run(testbed)
+    dut = testbed.bench().dut()
     run = dataclasses.replace(run, deck=run.deck.replace(dut, dut.replace(CELL, "nocell")))
     cache = tmp_path / "cache"
-    runner = Runner(setup.kit, folder, cache)
+    runner = Runner(testbed.kit, folder, cache)
     with pytest.raises(RunError, match=names_deck(run) + ".*exited with"):
         runner.run(run)
     assert runner.stats.runs == 1
     assert cache_files(cache) == []
 
 
-@pytest.mark.xfail(strict=True, reason="a missing .include fails in the cache key, whose error names no deck")
 @pytest.mark.spice
-def test_missing_include_names_deck(setup, folder, tmp_path):
-    run = release_run(setup)
+def test_missing_include_names_deck(testbed, folder, tmp_path):
+    run = release_run(testbed)
     run = dataclasses.replace(run, deck=run.deck.replace(f"{CELL}.sp", "absent.sp"))
     cache = tmp_path / "cache"
-    runner = Runner(setup.kit, folder, cache)
+    runner = Runner(testbed.kit, folder, cache)
     try:
         with pytest.raises(RunError, match=names_deck(run)):
             runner.run(run)
@@ -80,30 +81,30 @@ def garble(path):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("damage", [cut, garble])
-def test_damaged_raw_names_deck(setup, folder, tmp_path, monkeypatch, damage):
+@pytest.mark.parametrize("damage, fragment", [(cut, "cut short"), (garble, "No. Points")])
+def test_damaged_raw_names_deck(testbed, folder, tmp_path, monkeypatch, damage, fragment):
     def damaged(path):
         damage(Path(path))
         return read_raw(path)
 
     monkeypatch.setattr(recoverfit.spice, "read_raw", damaged)
-    run = release_run(setup)
+    run = release_run(testbed)
     cache = tmp_path / "cache"
     cache.mkdir()
-    runner = Runner(setup.kit, folder, cache)
-    with pytest.raises(RunError, match=names_deck(run)):
+    runner = Runner(testbed.kit, folder, cache)
+    with pytest.raises(RunError, match=names_deck(run) + ".*" + fragment):
         runner.run(run)
     assert runner.stats.runs == 1
     assert cache_files(cache) == []
 
 
 @pytest.mark.spice
-def test_missing_vector_names_deck(setup, folder, tmp_path):
-    run = release_run(setup)
+def test_missing_vector_names_deck(testbed, folder, tmp_path):
+    run = release_run(testbed)
     probes = Probes(vdd=run.probes.vdd, nodes=[*run.probes.nodes, "unsaved"])
     run = dataclasses.replace(run, probes=probes)
     cache = tmp_path / "cache"
-    runner = Runner(setup.kit, folder, cache)
+    runner = Runner(testbed.kit, folder, cache)
     with pytest.raises(RunError, match=names_deck(run) + ".*unsaved"):
         runner.run(run)
     assert cache_files(cache) == []
@@ -112,9 +113,9 @@ def test_missing_vector_names_deck(setup, folder, tmp_path):
 # cache
 
 @pytest.mark.spice
-def test_second_run_from_cache(setup, folder, tmp_path):
-    run = release_run(setup)
-    runner = Runner(setup.kit, folder, tmp_path / "cache")
+def test_second_run_from_cache(testbed, folder, tmp_path):
+    run = release_run(testbed)
+    runner = Runner(testbed.kit, folder, tmp_path / "cache")
     first = runner.run(run)
     second = runner.run(run)
     assert (runner.stats.runs, runner.stats.cached) == (1, 1)
@@ -135,7 +136,7 @@ def test_wrong_kit(tmp_path, capsys):
     code = main(["--config", str(CONFIG), "--build", str(tmp_path), "kit", "--kit", "nokit"])
     assert code == 2
     error = capsys.readouterr().err
-    assert error.startswith("recoverfit:") and "'nokit'" in error
+    assert error.startswith("recoverfit: unknown kit 'nokit'")
     assert not (tmp_path / "kit.json").exists()
     with pytest.raises(KitError, match="nokit"):
         load_kit("nokit")
@@ -162,19 +163,19 @@ def sign(value):
 
 @pytest.mark.spice
 @pytest.mark.parametrize("kind", ["recovery", "removal"])
-def test_constraint_signs(setup, folder, recovery_search, kind):
+def test_constraint_signs(testbed, folder, recovery_search, kind):
     """Both criteria at entries (0,0) and (0,3) carry the signs of the kit's tables.
 
     Column 3 starts from the pass-fail value of column 0, as the characterisation does along a row.
     """
-    asynchronous = setup.asynchronous(Runner(setup.kit, folder))
+    asynchronous = testbed.asynchronous(Runner(testbed.kit, folder))
     if kind == "recovery":
         first = recovery_search[1]
     else:
-        first = asynchronous.search(setup.entry(kind, 0, 0))
-    last = asynchronous.search(setup.entry(kind, 0, 3), first["pass_fail"])
+        first = asynchronous.search(testbed.entry(kind, 0, 0))
+    last = asynchronous.search(testbed.entry(kind, 0, 3), first["pass_fail"])
 
     for column, result in ((0, first), (3, last)):
-        shipped = kit_constraint(setup.kit, kind, 0, column)
+        shipped = kit_constraint(testbed.kit, kind, 0, column)
         measured = (result["pass_fail"], result["margin"])
         assert [sign(value) for value in measured] == [sign(shipped)] * 2, (kind, column, shipped, measured)

@@ -1,0 +1,115 @@
+import re
+
+import pytest
+
+from recoverfit.arcs.capacitance import CapacitanceBench
+from recoverfit.characterise import capacitance_states
+from recoverfit.errors import StimulusError
+from recoverfit.spice import Run, Runner
+
+PS = 1e-12
+
+
+def near(value, rel):
+    # pytest.approx adds an absolute 1e-12 by default, which would pass any femtofarad or picosecond
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def clock_to_q(record):
+    """Q rising after the last clock edge, from the recorded 50% crossings alone."""
+    clock = record["crossings"]["clk"]["rise50"][-1]
+    later = [time for time in record["crossings"]["q"]["rise50"] if time > clock]
+    return later[0] - clock
+
+
+# recovery
+
+@pytest.mark.spice
+def test_recovery_inside_and_outside(testbed, folder, recovery_search):
+    entry, result = recovery_search
+    asynchronous = testbed.asynchronous(Runner(testbed.kit, folder))
+    vdd = testbed.corner.vdd
+
+    inside = asynchronous.outcome(entry, result["pass_fail"] + 1 * PS, "pass_fail")
+    outside = asynchronous.outcome(entry, result["pass_fail"] - 2 * PS, "pass_fail")
+    assert inside.passed and not outside.passed
+
+    # D is high, so a pass captures 1 and a fail keeps the reset level
+    _, record, _, _ = asynchronous.record(entry, inside.value)
+    assert record["final"]["q"] > 0.9 * vdd
+    _, record, _, _ = asynchronous.record(entry, outside.value)
+    assert record["final"]["q"] < 0.1 * vdd
+
+
+@pytest.mark.spice
+def test_pushout_from_two_delays(testbed, folder, recovery_search):
+    entry, result = recovery_search
+    asynchronous = testbed.asynchronous(Runner(testbed.kit, folder))
+
+    _, relaxed_record, _, _ = asynchronous.record(entry, asynchronous.cold_margin(entry))
+    _, margin_record, _, _ = asynchronous.record(entry, result["margin"])
+    relaxed = clock_to_q(relaxed_record)
+    delay = clock_to_q(margin_record)
+
+    assert relaxed == near(asynchronous.tau, 0.1)
+    pushout = (delay - relaxed) / relaxed
+    assert 0.09 < pushout <= 0.10
+
+    # the deck prints its breakpoints to seven digits, so the recorded clock edge can sit up to a
+    # femtosecond from the time the search measures from
+    assert result["relaxed_delay"] == pytest.approx(relaxed, rel=0, abs=2e-15)
+    assert result["margin_delay"] == pytest.approx(delay, rel=0, abs=2e-15)
+
+
+# capacitance
+
+@pytest.mark.spice
+def test_known_capacitor(testbed, folder):
+    slew = testbed.kitdata["header"]["delay_template"]["index_1"][1] * 1e-9
+    capacitance = CapacitanceBench(testbed.bench(), Runner(testbed.kit, folder), capacitance_states(testbed.cell),
+                                   reset=testbed.cell["clear"])
+    small = capacitance.measure("CLK", slew, dut="cknown clk 0 5f")
+    large = capacitance.measure("CLK", slew, dut="cknown clk 0 10f")
+    for edge in ("rise", "fall"):
+        assert small[edge] == near(5e-15, 0.01), edge
+        assert large[edge] == near(2 * small[edge], 0.01), edge
+
+
+# stimulus
+
+@pytest.mark.spice
+def test_ramp_slew(testbed, folder):
+    slew = 0.51636e-9
+    bench = testbed.bench()
+    ramp = bench.ramp(slew)
+    rise = 1e-9 + ramp
+    fall = rise + 2e-9
+    clock = bench.waveform("CLK", 0).ramp(rise, bench.vdd, ramp).ramp(fall, 0, ramp)
+    held = [bench.waveform("RESET_B", 0), bench.waveform("D", 0)]
+    run = bench.run("slew", [clock, *held], {}, fall + 2e-9, bench.probes(nodes=["CLK"]))
+    crossings = Runner(testbed.kit, folder).run(run)["crossings"]["clk"]
+
+    assert crossings["rise80"][0] - crossings["rise20"][0] == near(slew, 1e-3)
+    assert crossings["fall20"][0] - crossings["fall80"][0] == near(slew, 1e-3)
+    assert crossings["rise50"] == [pytest.approx(rise, abs=0.1 * PS)]
+    assert crossings["fall50"] == [pytest.approx(fall, abs=0.1 * PS)]
+
+
+# starting state
+
+def start_record(level):
+    return {"marks": {"start": {"q": level, "clk": 0.0, "reset_b": 0.0}}}
+
+
+@pytest.mark.parametrize("level, shown", [(1.2, "1.200 V"), (0.121, "0.121 V")])
+def test_wrong_starting_state(testbed, level, shown):
+    asynchronous = testbed.asynchronous(None)
+    run = Run("sg13g2_dfrbp_1 tt recovery start", "", None, 0.0)
+    with pytest.raises(StimulusError, match=re.escape(f"deck {run.name}") + ".*Q at " + re.escape(shown)):
+        asynchronous.check_start(run, start_record(level))
+
+
+def test_right_starting_state(testbed):
+    asynchronous = testbed.asynchronous(None)
+    run = Run("sg13g2_dfrbp_1 tt recovery start", "", None, 0.0)
+    asynchronous.check_start(run, start_record(0.119))
