@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .errors import RunError
 
-SCHEMA = 1
+SCHEMA = 2
 
 _include = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
 

@@ -64,6 +64,11 @@ class RunStats:
                 "cpu_seconds": round(self.cpu_seconds, 3), "wall_seconds": round(self.wall_seconds, 3)}
 
 
+def _short(value):
+    # ten digits keep a 10 ns crossing to 1e-18 s and the record near a few hundred bytes
+    return float(f"{float(value):.10g}")
+
+
 def make_record(plot, probes, tstop, source=""):
     """Crossings, final levels, marked values, window extremes and charges of one run."""
     time_vector = plot.vector("time")
@@ -71,7 +76,7 @@ def make_record(plot, probes, tstop, source=""):
         end = time_vector[-1] if time_vector.size else 0.0
         raise RunError(f"{source}: run stopped at {end:.4e} s before tstop {tstop:.4e} s")
     vdd = probes.vdd
-    record = {"schema": SCHEMA, "tstop": float(time_vector[-1]), "crossings": {}, "final": {},
+    record = {"schema": SCHEMA, "tstop": _short(time_vector[-1]), "crossings": {}, "final": {},
               "marks": {}, "windows": {}}
     for node in probes.nodes:
         values = plot.vector(f"v({node})").real
@@ -79,12 +84,12 @@ def make_record(plot, probes, tstop, source=""):
         for level in probes.levels:
             for edge in ("rise", "fall"):
                 times = waveform.crossings(time_vector, values, vdd * level / 100, edge)
-                crossings[f"{edge}{level:g}"] = [float(t) for t in times]
+                crossings[f"{edge}{level:g}"] = [_short(t) for t in times]
         record["crossings"][node] = crossings
-        record["final"][node] = float(values[-1])
+        record["final"][node] = _short(values[-1])
     for mark, moment in probes.marks.items():
         record["marks"][mark] = {
-            node: float(waveform.value_at(time_vector, plot.vector(f"v({node})").real, moment))
+            node: _short(waveform.value_at(time_vector, plot.vector(f"v({node})").real, moment))
             for node in probes.nodes}
     end = float(time_vector[-1])
     for window, (start, stop) in probes.windows.items():
@@ -94,10 +99,10 @@ def make_record(plot, probes, tstop, source=""):
         entry = {}
         for node in probes.nodes:
             low, high = waveform.window_extremes(time_vector, plot.vector(f"v({node})").real, start, stop)
-            entry[node] = [float(low), float(high)]
+            entry[node] = [_short(low), _short(high)]
         for source_name in probes.currents:
             current = plot.vector(f"i({source_name})").real
-            entry[f"charge:{source_name}"] = float(waveform.window_integral(time_vector, current, start, stop))
+            entry[f"charge:{source_name}"] = _short(waveform.window_integral(time_vector, current, start, stop))
         record["windows"][window] = entry
     return record
 

@@ -194,3 +194,22 @@ def test_two_corners_refused(kitdata, cells_config):
 def test_no_results_refused(kitdata, cells_config):
     with pytest.raises(RecoverfitError, match="no results"):
         write_library(kitdata, [], cells_config, "recoverfit_tt", "test library")
+
+
+def test_header_written_back_unchanged(library, kitdata):
+    shipped = parse_liberty(_shipped_header(load_kit("ihp-sg13g2").liberty))
+    for name in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
+                 "slew_derate_from_library", *[f"{kind}_threshold_pct_{edge}" for kind in
+                                               ("input", "output", "slew_lower", "slew_upper")
+                                               for edge in ("rise", "fall")]):
+        assert str(library[name]) == str(shipped[name]), name
+    assert library["capacitive_load_unit"] == shipped["capacitive_load_unit"]
+    written = {str(group.args[0]): str(group) for group in library.get_groups("lu_table_template")}
+    for group in shipped.get_groups("lu_table_template"):
+        if str(group.args[0]) in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4"):
+            assert written[str(group.args[0])] == str(group)
+
+
+def _shipped_header(path):
+    text = path.read_text()
+    return text[:text.index("  cell (")] + "}"

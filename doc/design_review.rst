@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan was reviewed before it was built, by reviewers who had only the specification and the plan, and
+again in a second review of the plan against the specification. Each finding below gives the case that
+failed, its severity, the fix, and the test or run that covers it. A finding whose part is not built yet
+names its step of the build order, and its row in ``signoff/pending`` carries the rule.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Recovery of sg13g2_dfrbp_1 at RESET_B 0.0186 ns and CLK 2.5074 ns changes sign over the sweep
+       (-30 ps at 1.2 V, +45 ns at 0.4 V), and eqs. 11 and 12 keep one sign. Values near zero blew up the
+       relative error.
+     - serious
+     - Each entry fitted as v0 plus the slew term, the limit applied to their sum. Errors taken against the
+       larger of 5% and the floor.
+     - Step 7 (``recoverfit-plan:supply_sweep``). The bound with its floor is built:
+       ``tests/test_search.py`` (accuracy bound just past the crossover). At tt this entry measured
+       -28.7 ps (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
+   * - R2
+     - One offset definition gave removal +102 ps where Liberty means -103 ps.
+     - serious
+     - Recovery is t(related) minus t(constrained), removal t(constrained) minus t(related).
+     - ``tests/test_runs.py::test_constraint_signs`` against the signs of the kit's tables at two entries.
+   * - R3
+     - Minimum pulse width with clipped triangles measured the input threshold (836 ps against 4.138 ns).
+     - serious
+     - Full-swing trapezoids, bisection of the flat top from zero, the full ramp as a slew-limited entry.
+     - Step 2 (``recoverfit-plan:min_pulse_width``). ``tests/test_stimulus.py`` holds the pulse's width
+       between 50% points.
+   * - R4
+     - The near-threshold form fitted above the boundary still passed the held-out check (2.1%).
+     - serious
+     - A synthetic eq. 12 test and a hand evaluation of eq. 12 at one entry above the boundary.
+     - Step 7 (``recoverfit-plan:fault_fit_form``).
+   * - R5
+     - The boundary search could not reach 0.6 V and favoured its lowest candidate.
+     - serious
+     - Supplies from 0.35 V, midpoint candidates, leave-one-out scoring, a flag at either end.
+     - Step 7 (``recoverfit-plan:supply_sweep``).
+   * - R6
+     - A stale cache entry survived a retuned corner or a resized transistor.
+     - serious
+     - The key hashes the deck with every file it reads, recursively, the CDL, the OSDI files,
+       ``.spiceinit``, ngspice's version and the record schema.
+     - ``tests/test_cache.py::test_key_follows_inner_include``, ``::test_key_follows_kit_file``,
+       ``tests/test_runs.py::test_second_run_from_cache`` (an edited netlist changes the key).
+   * - R7
+     - ngspice runs two OpenMP threads whatever OMP_NUM_THREADS says, 19 times slower with two workers on
+       two cores.
+     - serious
+     - ``set num_threads=1`` in the ``.control`` block of the deck template.
+     - ``tests/test_runs.py::test_one_thread_a_run`` (CPU time at most 1.3 times wall time).
+   * - R8
+     - The CI budget did not close (13 to 37 minutes where 8 were planned).
+     - serious
+     - Warm brackets and the stop rule on the accuracy bound, CI sized from measured runs.
+     - CI prints its ngspice runs, CPU seconds per run and its minutes (``.ci/run``).
+   * - R9
+     - The full sweep took 5 to 19 hours, and waveforms in the cache 14 to 50 GB.
+     - serious
+     - The cache holds measurement records, the sweep resumes from the cache and states its cost.
+     - Records are built (``tests/test_spice_record.py``). The sweep is step 7 and its cost step 9
+       (``recoverfit-plan:run_cost``).
+   * - R10
+     - CI could not write a complete generated Liberty afresh.
+     - serious
+     - The fit file of the full run is committed and CI generates from it.
+     - Step 8 (``recoverfit-plan:generator``).
+   * - R11
+     - With D at the reset level recovery and removal pass at every offset.
+     - minor
+     - D is held opposite to the forced level, and the bench captures that level before it asserts the pin.
+     - The fault ``reset_level_inverted`` fails on the measured voltage of Q.
+   * - R12
+     - The generator extrapolated to 0.30 V 18.6% high.
+     - minor
+     - A supply outside 0.35 V to 1.20 V is refused.
+     - Step 8 (``recoverfit-plan:generator``).
+   * - R13
+     - A release of SET_B and RESET_B together had no check.
+     - minor
+     - The pair is characterised with the scan flip-flop.
+     - Step 4 (``recoverfit-plan:sg13g2_sdfbbp_1``).
+
+Findings of the second review
+-----------------------------
+
+The second review's cases were each tried with the shortest simulation that shows them, at tt and 1.2 V
+unless stated. The three that held are listed here with the review's numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The pulse width of RESET_B was to be searched at one clock level. The pulse that clears
+       sg13g2_dfrbp_1 after a capture of 1 at 0.0186 ns measured 88.4 ps with CLK low and 98.1 ps with
+       CLK high (``tests/cases/review/reset_pulse_clock_level.py``, 28 runs), 11% apart.
+     - serious
+     - Search every asynchronous pulse width with the clock low and with the clock high after a capture
+       of the opposite value, and write the larger.
+     - Step 2 (``recoverfit-plan:min_pulse_width``).
+   * - S3
+     - The generator read the fit error at the fit supplies only, so an arc that missed at a held-out
+       supply would still be written.
+     - serious
+     - Each arc stores its worst held-out error beside its coefficients, and the generator leaves out an
+       arc whose error is missing or above its limit.
+     - Step 8 (``recoverfit-plan:generator``).
+   * - S4
+     - Candidate boundaries on either side of a held-out supply tie, and the tie rule makes eq. 12
+       extrapolate into the gap: the plan's own coefficients (d = 0.431, e = 2.08, f = 0.0857) give
+       3.94 ns at 0.55 V against 3.3 ns measured, 19% high.
+     - serious
+     - Fit the supplies on both sides of a candidate boundary in both regions, and keep d below the lowest
+       supply included.
+     - Step 7 (``recoverfit-plan:supply_sweep``).
+
+The review's second case, that the delays of the support cells change sign over the sweep, did not hold.
+sg13g2_inv_1 at an input slew of 2.5074 ns and 0.001 pF measured +145 ps at 1.2 V, +605 ps at 0.8 V,
++1.37 ns at 0.6 V and +4.19 ns at 0.4 V with its output falling, and +103 ps to +3.20 ns with its output
+rising. sg13g2_nand2_1 and sg13g2_nor2_1 stayed positive on both edges at the same points
+(``tests/cases/review/gate_delay_sign.sp``). Step 6 measures these arcs at every supply.
