@@ -17,8 +17,9 @@ Every run uses one template, ``recoverfit/decks/transient.sp``. It calls the cor
 (``mos_tt`` for tt), includes the netlist, sets the temperature and the options, drives the supplies and
 pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1``. The gear
 method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol place
-enough points on each edge for crossings within about 1 ps at the smallest slew (measured at tt, 1.2 V
-against a 1 ps fixed step: clock-to-Q 178.8 ps against 179.0 ps, Q slew 20.2 ps against 19.3 ps). The
+enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
+``tests/cases/method/timestep.sp`` gave a clock-to-Q of 181.0 ps and a Q slew of 19.5 ps at tt, 1.2 V,
+against 181.2 ps and 18.6 ps with a fixed 1 ps step and the gear method alone. The
 largest step is a fiftieth of the run unless a bench sets it. signoff's configuration gives the same options
 in its ``[spice]`` table.
 
@@ -95,8 +96,9 @@ edges are spaced by the ramp, 20 tau and three times the estimated output time, 
 its window is an error.
 
 The delay grid is the kit's 7 by 7 grid with 0.0066 and 0.0122 pF added to the load index. ``recoverfit grid``
-runs the centre of every grid cell and compares it with the table lookup. With the kit's points alone, the
-falling transition of Q_N missed the bound of 5% or 2 ps between 0.001 and 0.0234 pF by up to 7.6%.
+runs the centre of every grid cell and compares it with the table lookup. On the kit's points alone (run
+tt-20261220T183508Z), the falling transition of Q_N missed the bound of 5% or 2 ps between 0.001 and
+0.0234 pF by up to 7.6%.
 ``reports/grid_sg13g2_dfrbp_1_tt.md`` gives the result on the present grid.
 
 Pin capacitance

@@ -26,6 +26,14 @@ def criteria_report(results):
                 f"| {table['index_1'][entry['row']]:g} | {table['index_2'][entry['column']]:g} | {pass_fail:.1f} | "
                 f"{margin:.1f} | {margin - pass_fail:.1f} | {entry['runs_pass_fail']} | {entry['runs_margin']} |")
         lines.append("")
+    lines.append("| timing type | entries | runs pass-fail, mean | runs margin, mean |")
+    lines.append("|---|---|---|---|")
+    for kind, table in results["constraints"].items():
+        entries = table["entries"]
+        pass_fail = sum(entry["runs_pass_fail"] for entry in entries) / len(entries)
+        margin = sum(entry["runs_margin"] for entry in entries) / len(entries)
+        lines.append(f"| {kind} | {len(entries)} | {pass_fail:.1f} | {margin:.1f} |")
+    lines.append("")
     stats = results["stats"]
     lines.append(
         f"The run made {stats['runs']} ngspice runs ({stats['cached']} more came from the cache) in "
