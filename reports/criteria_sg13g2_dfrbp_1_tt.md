@@ -1,13 +1,13 @@
 # Recovery and removal of sg13g2_dfrbp_1 at tt
 
-Run tt-20261220T183508Z: tt, 1.2 V, 25 C, tau 180.9 ps. Pass-fail is Q ending at the captured data (recovery) or at the reset level (removal). The margin criterion, which the Liberty tables carry, allows a clock-to-Q pushout of 10% (recovery) and a glitch of 10% of VDD (removal). Values are in ps, with the ngspice runs of each search.
+Run tt-20261220T191520Z: tt, 1.2 V, 25 C, tau 180.9 ps. Pass-fail is Q ending at the captured data (recovery) or at the reset level (removal). The margin criterion, which the Liberty tables carry, allows a clock-to-Q pushout of 10% (recovery) and a glitch of 10% of VDD (removal). Values are in ps, with the ngspice runs of each search.
 
 ## Recovery of RESET_B to CLK
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | margin | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 99.5 | 128.1 | 28.6 | 15 | 9 |
-| 0.0186 | 0.51636 | 40.8 | 54.6 | 13.8 | 10 | 8 |
+| 0.0186 | 0.51636 | 40.8 | 54.6 | 13.8 | 10 | 9 |
 | 0.0186 | 1.263 | 5.1 | 12.9 | 7.8 | 10 | 9 |
 | 0.0186 | 2.5074 | -32.7 | -29.5 | 3.2 | 10 | 9 |
 | 0.51636 | 0.0186 | 247.2 | 281.1 | 33.9 | 11 | 7 |
@@ -20,7 +20,7 @@ Run tt-20261220T183508Z: tt, 1.2 V, 25 C, tau 180.9 ps. Pass-fail is Q ending at
 | 1.263 | 2.5074 | 229.5 | 235.2 | 5.7 | 9 | 8 |
 | 2.5074 | 0.0186 | 535.5 | 609.0 | 73.5 | 10 | 8 |
 | 2.5074 | 0.51636 | 466.3 | 504.5 | 38.2 | 8 | 7 |
-| 2.5074 | 1.263 | 426.7 | 446.5 | 19.8 | 8 | 6 |
+| 2.5074 | 1.263 | 426.7 | 446.5 | 19.8 | 8 | 7 |
 | 2.5074 | 2.5074 | 387.1 | 394.2 | 7.1 | 8 | 7 |
 
 ## Removal of RESET_B to CLK
@@ -44,4 +44,9 @@ Run tt-20261220T183508Z: tt, 1.2 V, 25 C, tau 180.9 ps. Pass-fail is Q ending at
 | 2.5074 | 1.263 | -425.6 | -425.6 | 0.0 | 8 | 0 |
 | 2.5074 | 2.5074 | -384.6 | -384.6 | 0.0 | 8 | 0 |
 
-The run made 23 ngspice runs (510 more came from the cache) in 0.4 CPU minutes on 8 workers.
+| timing type | entries | runs pass-fail, mean | runs margin, mean |
+|---|---|---|---|
+| recovery | 16 | 9.6 | 7.9 |
+| removal | 16 | 9.6 | 0.0 |
+
+The run made 560 ngspice runs (3 more came from the cache) in 9.3 CPU minutes on 2 workers.

@@ -1,6 +1,6 @@
 # Delay grid of sg13g2_dfrbp_1 at tt
 
-The table lookup was compared with ngspice at the centre of every cell of the delay grid, using the tables of run tt-20261220T184055Z. The bound is 5% or 2 ps, whichever is larger. The study made 24 ngspice runs, and 0 of 576 points were beyond the bound.
+The table lookup was compared with ngspice at the centre of every cell of the delay grid, using the tables of run tt-20261220T191520Z. The bound is 5% or 2 ps, whichever is larger. The study made 96 ngspice runs, and 0 of 576 points were beyond the bound.
 
 Slew index (ns): 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074. Load index (pF): 0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3.
 
