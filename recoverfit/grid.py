@@ -1,9 +1,6 @@
 import bisect
-import json
-from pathlib import Path
 
 from .characterise import Context, Pool, task_edges, _edge_tables
-from .kit import write_atomic
 from .search import accuracy_bound
 
 

@@ -7,7 +7,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-import numpy as np
 
 from . import waveform
 from .cache import SCHEMA, Cache, run_key
