@@ -3,7 +3,7 @@ import multiprocessing
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, asdict
+from dataclasses import asdict, dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -24,7 +24,6 @@ class Context:
     """Everything a worker needs to build a cell's benches, in picklable form."""
 
     kit: str
-    pdk_root: str
     header: dict
     cell: str
     ports: tuple
@@ -60,7 +59,7 @@ def task_tau(kit, runner, context):
     smallest_slew = context.header["delay_template"]["index_1"][0] * 1e-9
     smallest_load = context.header["delay_template"]["index_2"][0] * 1e-12
     for _ in range(TAU_TRIES):
-        bench = Bench(kit, context.header, context.cell, list(context.ports), context.corner, context.options, tau=guess)
+        bench = replace(context, tau=guess).bench(kit)
         clocked = ClockedBench(bench, runner, context.config["clock"], context.config["data"][0],
                                context.config["clear"], context.config["outputs"])
         try:
@@ -149,13 +148,13 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
     header = kitdata["header"]
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
-    context = Context(kitdata["kit"], pdk_root, header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
+    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
                       corner, options, criteria)
     pool = Pool(build, kitdata["kit"], pdk_root, workers)
     try:
         tau = pool.result(pool.submit(task_tau, context))
         log(f"{cell} {corner.name}: tau {tau * 1e12:.1f} ps")
-        context = Context(**{**context.__dict__, "tau": tau})
+        context = replace(context, tau=tau)
 
         constraint = header["constraint_template"]
         rows, columns = len(constraint["index_1"]), len(constraint["index_2"])

@@ -33,6 +33,11 @@ def written_entry(library_text, cell, pin, related_pin, kind, row, column):
     raise RecoverfitError(f"no {kind}_rising table of {cell} {pin} to {related_pin} in the library")
 
 
+def disagrees(written, measured, kind):
+    """A written entry further from the direct run than the accuracy bound of its kind."""
+    return abs(written - measured) > accuracy_bound(measured, floor_for(kind))
+
+
 def check_entry(kitdata, cell, config, corner, project, library, row, column, build):
     """Search one entry afresh, with no cache, and compare both timing types with the written tables."""
     library = Path(library)
@@ -54,12 +59,11 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
         entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
         measured = asynchronous.search(entry)["margin"]
         written = written_entry(text, cell, config["clear"], config["clock"], kind, row, column)
-        bound = accuracy_bound(measured, floor_for(kind))
         line = (f"{kind}_rising {config['clear']}-{config['clock']} at {entry.constrained_slew * 1e9:g}/"
                 f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps, "
-                f"bound {bound * 1e12:.1f} ps")
+                f"bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")
         print(line)
-        if abs(written - measured) > bound:
+        if disagrees(written, measured, kind):
             failures.append(f"direct run disagrees with the table: {line}")
     print(f"check-entry: {runner.stats.runs} ngspice runs")
     return failures

@@ -50,7 +50,7 @@ def grid_study(kitdata, cell, config, corner, options, criteria, build, workers,
     header = kitdata["header"]
     index_1 = results["edges_index"]["index_1"]
     index_2 = results["edges_index"]["index_2"]
-    context = Context(kitdata["kit"], None, header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
+    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
                       corner, options, criteria, tau=results["tau"])
     pool = Pool(build, kitdata["kit"], None, workers)
     mid_1, mid_2 = midpoints(index_1), midpoints(index_2)

@@ -122,7 +122,6 @@ class Runner:
         env = dict(os.environ)
         env["PDK"] = self.kit.name
         env["PDK_ROOT"] = str(self.kit.root.parent)
-        env["OMP_NUM_THREADS"] = "1"
         return env
 
     def key(self, run):

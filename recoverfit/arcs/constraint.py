@@ -95,9 +95,8 @@ class AsyncBench:
 
     def clock_to_output(self, run, record, clock, clock_ramp):
         edge = "rise" if self.forced == 0 else "fall"
-        level = self.bench.level("output", edge)
-        times = [t for t in record["crossings"][self.output][f"{edge}{self.bench.header[f'output_threshold_pct_{edge}']:g}"]
-                 if t >= clock - clock_ramp / 2]
+        threshold = self.bench.header[f"output_threshold_pct_{edge}"]
+        times = [t for t in record["crossings"][self.output][f"{edge}{threshold:g}"] if t >= clock - clock_ramp / 2]
         return times[0] - clock if times else None
 
     def outcome(self, entry, value, criterion, relaxed=None):
