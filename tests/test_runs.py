@@ -44,30 +44,30 @@ def test_one_thread_a_run(testbed, folder):
 
 # failed runs
 
+def assert_fails_uncached(testbed, folder, tmp_path, run, pattern, runs=1):
+    cache = tmp_path / "cache"
+    cache.mkdir()
+    runner = Runner(testbed.kit, folder, cache)
+    with pytest.raises(RunError, match=names_deck(run) + pattern):
+        runner.run(run)
+    assert runner.stats.runs == runs
+    assert cache_files(cache) == []
+
+
 @pytest.mark.spice
 def test_unknown_cell_names_deck(testbed, folder, tmp_path):
     run = release_run(testbed)
     dut = testbed.bench().dut()
     run = dataclasses.replace(run, deck=run.deck.replace(dut, dut.replace(CELL, "nocell")))
-    cache = tmp_path / "cache"
-    runner = Runner(testbed.kit, folder, cache)
-    with pytest.raises(RunError, match=names_deck(run) + ".*exited with"):
-        runner.run(run)
-    assert runner.stats.runs == 1
-    assert cache_files(cache) == []
+    assert_fails_uncached(testbed, folder, tmp_path, run, ".*exited with")
 
 
 @pytest.mark.spice
 def test_missing_include_names_deck(testbed, folder, tmp_path):
     run = release_run(testbed)
     run = dataclasses.replace(run, deck=run.deck.replace(f"{CELL}.sp", "absent.sp"))
-    cache = tmp_path / "cache"
-    runner = Runner(testbed.kit, folder, cache)
-    try:
-        with pytest.raises(RunError, match=names_deck(run)):
-            runner.run(run)
-    finally:
-        assert cache_files(cache) == []
+    # the cache key reads every included file, so the deck fails before ngspice starts
+    assert_fails_uncached(testbed, folder, tmp_path, run, "", runs=0)
 
 
 def cut(path):
@@ -89,13 +89,7 @@ def test_damaged_raw_names_deck(testbed, folder, tmp_path, monkeypatch, damage, 
 
     monkeypatch.setattr(recoverfit.spice, "read_raw", damaged)
     run = release_run(testbed)
-    cache = tmp_path / "cache"
-    cache.mkdir()
-    runner = Runner(testbed.kit, folder, cache)
-    with pytest.raises(RunError, match=names_deck(run) + ".*" + fragment):
-        runner.run(run)
-    assert runner.stats.runs == 1
-    assert cache_files(cache) == []
+    assert_fails_uncached(testbed, folder, tmp_path, run, ".*" + fragment)
 
 
 @pytest.mark.spice
@@ -103,11 +97,7 @@ def test_missing_vector_names_deck(testbed, folder, tmp_path):
     run = release_run(testbed)
     probes = Probes(vdd=run.probes.vdd, nodes=[*run.probes.nodes, "unsaved"])
     run = dataclasses.replace(run, probes=probes)
-    cache = tmp_path / "cache"
-    runner = Runner(testbed.kit, folder, cache)
-    with pytest.raises(RunError, match=names_deck(run) + ".*unsaved"):
-        runner.run(run)
-    assert cache_files(cache) == []
+    assert_fails_uncached(testbed, folder, tmp_path, run, ".*unsaved")
 
 
 # cache
