@@ -16,7 +16,10 @@ KINDS = ("recovery", "removal")
 
 def written_entry(library_text, cell, pin, related_pin, kind, row, column):
     """One entry of a written constraint table, in seconds."""
-    library = parse_liberty(library_text)
+    try:
+        library = parse_liberty(library_text)
+    except Exception as error:
+        raise RecoverfitError(f"cannot parse the written library: {error}") from error
     time_unit = unit_seconds(library["time_unit"])
     for cell_group in library.get_groups("cell"):
         if str(cell_group.args[0]).strip('"') != cell:
@@ -29,6 +32,9 @@ def written_entry(library_text, cell, pin, related_pin, kind, row, column):
                 if str(timing["timing_type"]) == f"{kind}_rising" and related == related_pin:
                     table = timing.get_group("rise_constraint")
                     values = table.get_array("values")
+                    if not (0 <= row < len(values) and 0 <= column < len(values[row])):
+                        raise RecoverfitError(f"no entry {row}, {column} in the {kind}_rising table of {cell} {pin} "
+                                              f"to {related_pin}, which has {len(values)} rows")
                     return float(values[row][column]) * time_unit
     raise RecoverfitError(f"no {kind}_rising table of {cell} {pin} to {related_pin} in the library")
 
@@ -54,11 +60,15 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
     asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
                               config["outputs"][0], 0, project["criteria"])
     index = header["constraint_template"]
+    if not (0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
+        raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
+                              f"{len(index['index_2'])} constraint template")
+    # the written tables are read before any run, so a missing table costs no search
+    tables = {kind: written_entry(text, cell, config["clear"], config["clock"], kind, row, column) for kind in KINDS}
     failures = []
-    for kind in KINDS:
+    for kind, written in tables.items():
         entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
         measured = asynchronous.search(entry)["margin"]
-        written = written_entry(text, cell, config["clear"], config["clock"], kind, row, column)
         line = (f"{kind}_rising {config['clear']}-{config['clock']} at {entry.constrained_slew * 1e9:g}/"
                 f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps, "
                 f"bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")

@@ -1,8 +1,14 @@
+import json
+import tomllib
+from pathlib import Path
+from types import SimpleNamespace
+
 import pytest
 
+from recoverfit.arcs.constraint import AsyncBench
 from recoverfit.arcs.delay import ClockedBench
-from recoverfit.check import disagrees, written_entry
-from recoverfit.errors import RecoverfitError, RunError
+from recoverfit.check import check_entry, disagrees, written_entry
+from recoverfit.errors import RecoverfitError, RunError, StimulusError
 from recoverfit.liberty import write_library
 from tests.test_liberty import make_results
 
@@ -67,7 +73,7 @@ def test_removal_glitch_limit(testbed, glitch, passed):
 
 
 def test_wrong_start_is_not_an_outcome(testbed):
-    with pytest.raises(Exception, match="starting state wrong, Q at 1.200 V"):
+    with pytest.raises(StimulusError, match="starting state wrong, Q at 1.200 V"):
         outcome(testbed, "recovery", "pass_fail", q_start=VDD, q_final=VDD)
 
 
@@ -79,7 +85,7 @@ def edge_record(crossings):
 
 def test_transition_orders_levels_by_direction(testbed):
     clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", ["Q", "Q_N"])
-    run = type("Run", (), {"name": "edges"})()
+    run = SimpleNamespace(name="edges")
     rising = {"rise20": [1.0e-9], "rise50": [1.1e-9], "rise80": [1.3e-9]}
     falling = {"fall80": [2.0e-9], "fall50": [2.1e-9], "fall20": [2.4e-9]}
     middle, transition = clocked.transition(run, edge_record(rising), "q", 0.5e-9, 1.5e-9, "rise")
@@ -90,7 +96,7 @@ def test_transition_orders_levels_by_direction(testbed):
 
 def test_transition_outside_window_fails(testbed):
     clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", ["Q", "Q_N"])
-    run = type("Run", (), {"name": "edges"})()
+    run = SimpleNamespace(name="edges")
     late = {"rise20": [3.0e-9], "rise50": [3.1e-9], "rise80": [3.3e-9]}
     with pytest.raises(RunError, match="deck edges: no 50% rise of Q between"):
         clocked.transition(run, edge_record(late), "q", 0.5e-9, 1.5e-9, "rise")
@@ -114,8 +120,6 @@ def test_disagreement_just_past_bound(kind, written, measured, result):
 
 @pytest.fixture(scope="module")
 def library_text(testbed):
-    import tomllib
-    from pathlib import Path
     cells = tomllib.loads((Path(__file__).parents[1] / "configs" / "cells.toml").read_text())
     return write_library(testbed.kitdata, [make_results(testbed.kitdata["header"])], cells, "lib", "test")
 
@@ -133,6 +137,51 @@ def test_written_entry_missing_table(library_text):
         written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "GATE", "recovery", 0, 0)
 
 
+@pytest.mark.parametrize("row, column", [(4, 0), (0, 4), (-1, 0)])
+def test_written_entry_outside_table(library_text, row, column):
+    with pytest.raises(RecoverfitError, match=f"no entry {row}, {column}"):
+        written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", row, column)
+
+
+def test_written_entry_last_row_and_column(library_text):
+    assert written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", 3, 3) == \
+        pytest.approx(630 * PS, abs=1e-18)
+
+
 def test_written_entry_garbled_library():
-    with pytest.raises(Exception):
+    with pytest.raises(RecoverfitError, match="cannot parse the written library"):
         written_entry("library (x) { cell (", "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", 0, 0)
+
+
+# check-entry refuses an entry it cannot compare before it runs a search
+
+@pytest.fixture
+def check_inputs(testbed, library_text, tmp_path, monkeypatch):
+    def no_search(self, entry):
+        raise AssertionError("check-entry searched before reading the written tables")
+
+    monkeypatch.setattr(AsyncBench, "search", no_search)
+    results = tmp_path / "results" / "tt"
+    results.mkdir(parents=True)
+    (results / "sg13g2_dfrbp_1.json").write_text(json.dumps({"tau": 180.9e-12}))
+    project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
+
+    def check(text, row, column):
+        library = tmp_path / "written.lib"
+        library.write_text(text)
+        return check_entry(testbed.kitdata, "sg13g2_dfrbp_1", testbed.cell, testbed.corner, project, library,
+                           row, column, tmp_path)
+
+    return check
+
+
+@pytest.mark.parametrize("row, column", [(4, 0), (0, 4), (-1, 0)])
+def test_check_entry_outside_template(check_inputs, library_text, row, column):
+    with pytest.raises(RecoverfitError, match=f"entry {row}, {column} is outside the 4 by 4"):
+        check_inputs(library_text, row, column)
+
+
+def test_check_entry_missing_table_before_search(check_inputs, library_text):
+    without_removal = library_text.replace("removal_rising", "non_seq_setup_rising")
+    with pytest.raises(RecoverfitError, match="no removal_rising table"):
+        check_inputs(without_removal, 0, 0)
