@@ -26,8 +26,9 @@ Findings of the first review
      - Each entry fitted as v0 plus the slew term, the limit applied to their sum. Errors taken against the
        larger of 5% and the floor.
      - Step 7 (``recoverfit-plan:supply_sweep``). The bound with its floor is built:
-       ``tests/test_search.py`` (accuracy bound just past the crossover). At tt this entry measured
-       -28.7 ps (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
+       ``tests/test_search.py`` (accuracy bound just past the crossover). In run tt-20261220T191520Z this entry
+       measured -29.5 ps under the margin criterion and -32.7 ps under pass-fail
+       (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
    * - R2
      - One offset definition gave removal +102 ps where Liberty means -103 ps.
      - serious
