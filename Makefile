@@ -3,12 +3,17 @@ VENV := .venv
 PY := $(VENV)/bin/python
 WORKERS ?= $(shell nproc)
 CORNER ?= tt
+CELL ?= sg13g2_dfrbp_1
+ROW ?= 0
+COLUMN ?= 0
+KIND ?= recovery removal
 
 .PHONY: setup kit library liberty report test check-entry signoff
 
-$(VENV)/installed: pyproject.toml
+# editable, so that the command runs the sources as they are and pip writes nothing into build/
+$(VENV)/installed: pyproject.toml Makefile
 	$(PYTHON) -m venv $(VENV)
-	$(PY) -m pip install --quiet --disable-pip-version-check ".[test]"
+	$(PY) -m pip install --quiet --disable-pip-version-check --editable ".[test]"
 	touch $@
 
 setup: $(VENV)/installed
@@ -29,7 +34,8 @@ test: setup
 	$(PY) -m pytest -q
 
 check-entry: setup
-	$(PY) -m recoverfit check-entry --corner $(CORNER) --row 0 --column 0
+	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) --row $(ROW) --column $(COLUMN) \
+		$(addprefix --kind ,$(KIND))
 
 signoff: library
 	signoff run signoff/recoverfit.toml

@@ -139,3 +139,76 @@ sg13g2_inv_1 at an input slew of 2.5074 ns and 0.001 pF measured +145 ps at 1.2 
 +1.37 ns at 0.6 V and +4.19 ns at 0.4 V with its output falling, and +103 ps to +3.20 ns with its output
 rising. sg13g2_nand2_1 and sg13g2_nor2_1 stayed positive on both edges at the same points
 (``tests/cases/review/gate_delay_sign.sp``). Step 6 measures these arcs at every supply.
+
+Findings of the review of step 1
+--------------------------------
+
+Step 1 was reviewed after it landed, with runs of its own. The margin figures below are from run
+tt-20261221T005954Z (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The margin criteria judged Q only. At tt, 1.2 V and entry (0, 0) of recovery the relaxed
+       clock-to-output is 176.0 ps on Q and 127.9 ps on Q_N. The written 128.1 ps pushed Q out by 9.97% and
+       Q_N by 12.8%, so the table was 5.7 ps short on Q_N. Entry (3, 0) was 8.5 ps short.
+     - serious
+     - Every output gets its own relaxed delay, and an entry passes only when every output meets the
+       pushout limit (recovery) or the glitch limit (removal) and ends at its level (pass-fail). The results
+       and the criteria report name the outputs that bound each entry. Entry (0, 0) is now 133.8 ps and
+       entry (3, 0) 617.5 ps, both bound by Q_N.
+     - ``tests/test_criteria.py`` (Q passes and Q_N fails and the reverse, each output's own relaxed delay,
+       the binding output named from synthetic boundaries in both orders);
+       ``tests/test_hand_checks.py::test_recovery_margin_inside_and_outside_on_binding_output``.
+   * - V2
+     - ``test_accuracy_bound_crossover`` could not fail. ``pytest.approx`` allows 1e-12 absolute by default,
+       which is 1 ps on a value in seconds, so dropping ``abs()`` from ``accuracy_bound`` or writing
+       ``0.04 * abs(value)`` passed every test outside the ngspice ones.
+     - serious
+     - Every ``approx`` on a time, capacitance or charge in SI units has an absolute tolerance at the scale
+       of the quantity.
+     - Both mutations, applied to a copy, fail ``tests/test_search.py::test_accuracy_bound_crossover``;
+       the second also fails four cases of ``tests/test_grid.py::test_error_bound`` and two of
+       ``tests/test_criteria.py::test_disagreement_just_past_bound``.
+   * - V3
+     - Falling input edges used the rising slew thresholds, and a measured output transition was not
+       divided by ``slew_derate_from_library``. The kit's header (derate 1, 20% and 80% both ways) hides
+       both, and another header would not.
+     - minor
+     - The edge direction chooses the thresholds of the ramp, and a transition is divided by the derate.
+       A header whose input thresholds are not 50% is refused.
+     - ``tests/test_thresholds.py`` (derate 0.5, 10% to 90% rising and 30% to 70% falling, against a hand
+       calculation).
+   * - V4
+     - ``doc/method.rst`` gave the largest time step as a fiftieth of the run, where the deck uses
+       tstop / 200.
+     - minor
+     - The document follows the deck.
+     - Read against ``recoverfit/arcs/bench.py``.
+   * - V5
+     - Bad input ended in a traceback or a misleading message: ``vdd = "high"``, ``pushout_pct = "ten"``
+       (after the first run), ``pushout_pct = -10`` ("nothing passes up to 7.78e-10 s" after 195 runs), a
+       negative slew or load, ngspice not on PATH, ``WORKERS=0``, a read-only build folder (with a second
+       error chained from its cleanup), and a cell with no section that did not name ``configs/cells.toml``.
+       A failed ngspice run quoted its memory statistics.
+     - minor
+     - Both configuration files are checked whole before the kit stage or any run, and every bad key is
+       listed in one line that names the file. The tool, the worker count and an unwritable folder each get
+       one line. A failed run quotes ngspice's own error line, and an unreadable cache entry is counted,
+       rerun and reported.
+     - ``tests/test_config.py``, ``tests/test_environment.py`` (each case, with no ngspice run started where
+       the input is refused).
+   * - V6
+     - ``make library`` printed one line in 5.7 minutes. ``pip install .`` ran a stale copy after a source
+       edit. ``make check-entry`` ignored ROW.
+     - minor
+     - One line per finished table (a live line on a terminal) with searches, tables, runs and minutes; an
+       editable install; ROW, COLUMN, KIND and CELL passed by make.
+     - CI's log of ``make library``; ``tests/test_environment.py``.

@@ -20,7 +20,7 @@ method avoids a "timestep too small" stop at the largest clock slew, and the tig
 enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
 ``tests/cases/method/timestep.sp`` gave a clock-to-Q of 181.0 ps and a Q slew of 19.5 ps at tt, 1.2 V,
 against 181.2 ps and 18.6 ps with a fixed 1 ps step and the gear method alone. The
-largest step is a fiftieth of the run unless a bench sets it. signoff's configuration gives the same options
+largest step is a two-hundredth of the run unless a bench sets it. signoff's configuration gives the same options
 in its ``[spice]`` table.
 
 The ``.control`` block sets ``num_threads=1``, because ngspice starts two OpenMP threads whatever
@@ -44,9 +44,12 @@ stable between runs.
 Stimulus
 --------
 
-An input edge is a straight ramp. A slew s of the index, from 20% to 80% with a derate of 1, becomes a full
-ramp of s / 0.6, centred on its 50% crossing. Delays are measured between 50% crossings, and output slews
-between the 20% and 80% crossings.
+An input edge is a straight ramp, centred on its 50% crossing. A slew s of the index becomes a full ramp of
+s times the derate over the share of the swing between the slew thresholds of the edge's own direction, so
+with the kit's header (20% and 80% both ways, ``slew_derate_from_library`` 1) a full ramp of s / 0.6. Delays
+are measured between 50% crossings. An output slew is the time between the slew thresholds of its direction,
+divided by the derate. The kit stage refuses a header whose input thresholds are not 50%, because every
+stimulus edge is timed by its 50% crossing.
 
 The time unit tau of a corner is the clock-to-Q delay of sg13g2_dfrbp_1 at the smallest slew and load, Q
 rising, and is measured first. Leads, settling times and the first brackets of searches are set in tau.
@@ -63,15 +66,20 @@ value in Liberty's sign.
 ============ =============================================== =================================================
 constraint   value                                           passes when
 ============ =============================================== =================================================
-recovery     t(CLK at 50%) minus t(RESET_B at 50%)           Q ends within 10% of VDD of the captured 1
-removal      t(RESET_B at 50%) minus t(CLK at 50%)           Q ends within 10% of VDD of the reset level
+recovery     t(CLK at 50%) minus t(RESET_B at 50%)           every output ends within 10% of VDD of the
+                                                             captured value (Q at 1, Q_N at 0)
+removal      t(RESET_B at 50%) minus t(CLK at 50%)           every output ends within 10% of VDD of its reset
+                                                             level (Q at 0, Q_N at 1)
 ============ =============================================== =================================================
 
-Larger values pass for both, so one bisection serves both. The margin criterion is stricter: for recovery the
-clock-to-Q delay may be at most 10% above its value at a relaxed offset (8 tau plus both ramps), and for
-removal Q may never leave the reset level by more than 10% of VDD. The Liberty tables carry the margin
-values, and the header states both limits as the user attributes ``recoverfit_pushout_pct`` and
-``recoverfit_glitch_pct``.
+Larger values pass for both, so one bisection serves both. The margin criterion is stricter and is also judged
+on every output. For recovery each output's clock-to-output delay may be at most 10% above its own delay at a
+relaxed offset (8 tau plus both ramps), and for removal no output may leave its reset level by more than 10%
+of VDD. The outputs differ: at tt, 1.2 V and the smallest slews the relaxed delay was 176.0 ps on Q and
+127.9 ps on Q_N in run tt-20261221T005954Z, and Q_N reached its limit at the larger offset. The outputs that fail at the failing end of the
+final bracket are the ones whose own boundary lies inside it, and the results file and the criteria report
+name them as the outputs that bound the entry. The Liberty tables carry the margin values, and the header
+states both limits as the user attributes ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
 
 A search keeps a bracket with one passing and one failing end. The first entry of a table starts from plus
 and minus 8 tau plus both ramps. Every other entry starts from the finished entry before it, plus and minus

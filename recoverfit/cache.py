@@ -63,7 +63,12 @@ def file_digest(path):
 
 @functools.lru_cache(maxsize=None)
 def ngspice_version(executable="ngspice"):
-    result = subprocess.run([executable, "-v"], capture_output=True, text=True)
+    try:
+        result = subprocess.run([executable, "-v"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise RunError(f"{executable} is not on PATH") from None
+    except OSError as error:
+        raise RunError(f"cannot run {executable}: {error.strerror or error}") from None
     for line in result.stdout.splitlines():
         if "ngspice-" in line:
             return line.strip("* ").strip()
@@ -87,6 +92,7 @@ def run_key(deck, base, kit, probes, search_path=()):
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
+        self.unreadable = 0
 
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
@@ -97,21 +103,28 @@ class Cache:
             return None
         try:
             record = json.loads(path.read_text())
-        except (json.JSONDecodeError, UnicodeDecodeError):
-            return None
+        except (OSError, json.JSONDecodeError, UnicodeDecodeError):
+            record = None
         if not isinstance(record, dict) or record.get("schema") != SCHEMA:
+            self.unreadable += 1
             return None
         return record
 
     def put(self, key, record):
         path = self.path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        # temporary name and rename, so a cut run leaves no half entry
-        handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
+        temporary = None
         try:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            # temporary name and rename, so a cut run leaves no half entry
+            handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".part-")
             with os.fdopen(handle, "w") as stream:
                 json.dump(record, stream, separators=(",", ":"))
             os.replace(temporary, path)
+        except OSError as error:
+            raise RunError(f"cannot write the cache entry {path}: {error.strerror or error}") from None
         finally:
-            if os.path.exists(temporary):
-                os.unlink(temporary)
+            if temporary is not None and os.path.exists(temporary):
+                try:
+                    os.unlink(temporary)
+                except OSError:
+                    pass

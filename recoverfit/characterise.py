@@ -1,6 +1,8 @@
 import json
 import multiprocessing
 import os
+import sys
+import threading
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, replace
@@ -9,9 +11,9 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import AsyncBench, Entry
+from .arcs.constraint import AsyncBench, Entry, output_senses
 from .arcs.delay import ClockedBench, worst
-from .errors import RunError
+from .errors import RecoverfitError, RunError
 from .kit import load_kit, write_atomic
 from .spice import Runner, RunStats
 
@@ -41,13 +43,19 @@ _worker = {}
 
 
 def _start_worker(folders, kit_name, pdk_root, cache_folder):
-    folder = folders.get()
-    kit = load_kit(kit_name, pdk_root)
-    _worker["kit"] = kit
-    _worker["runner"] = Runner(kit, folder, cache_folder)
+    # an error here would break the pool with no message, so it is kept and raised by the first task
+    try:
+        folder = folders.get()
+        kit = load_kit(kit_name, pdk_root)
+        _worker["kit"] = kit
+        _worker["runner"] = Runner(kit, folder, cache_folder)
+    except RecoverfitError as error:
+        _worker["error"] = error
 
 
 def _call(function, *args):
+    if "error" in _worker:
+        raise _worker["error"]
     runner = _worker["runner"]
     runner.stats = RunStats()
     result = function(_worker["kit"], runner, *args)
@@ -89,7 +97,7 @@ def task_constraints(kit, runner, context, kind, entries, guess):
     bench = context.bench(kit)
     config = context.config
     asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
-                              config["outputs"][0], 0, context.criteria)
+                              output_senses(config), 0, context.criteria)
     index = context.header["constraint_template"]
     results = []
     for row, column in entries:
@@ -101,8 +109,49 @@ def task_constraints(kit, runner, context, kind, entries, guess):
     return results
 
 
+class Progress:
+    """Finished searches and tables of one characterisation, printed as they finish."""
+
+    def __init__(self, name, log=print, terminal=None):
+        self.name = name
+        self.log = log
+        self.terminal = sys.stdout.isatty() if terminal is None else terminal
+        self.started = time.monotonic()
+        self.tables = {}
+        self.runs = 0
+        self.lock = threading.Lock()
+
+    def add(self, table, units, searches=False):
+        self.tables[table] = {"units": units, "done": 0, "searches": searches}
+
+    def advance(self, table, units, runs):
+        with self.lock:
+            entry = self.tables[table]
+            entry["done"] += units
+            self.runs += runs
+            finished = entry["done"] >= entry["units"]
+            if self.terminal:
+                self.log("\r" + self.line(), end="", flush=True)
+            elif finished:
+                self.log(self.line(f"{table} finished"), flush=True)
+
+    def line(self, event=None):
+        searches = [entry for entry in self.tables.values() if entry["searches"]]
+        done = sum(entry["done"] for entry in searches)
+        total = sum(entry["units"] for entry in searches)
+        tables = sum(entry["done"] >= entry["units"] for entry in self.tables.values())
+        minutes = (time.monotonic() - self.started) / 60
+        head = f"{self.name}: " + (f"{event}, " if event else "")
+        return (f"{head}{done}/{total} searches, {tables}/{len(self.tables)} tables, {self.runs} ngspice runs, "
+                f"{minutes:.1f} minutes")
+
+    def close(self):
+        if self.terminal:
+            self.log("", flush=True)
+
+
 class Pool:
-    def __init__(self, build, kit_name, pdk_root, workers, cache=True):
+    def __init__(self, build, kit_name, pdk_root, workers, cache=True, progress=None):
         self.workers = workers
         manager = multiprocessing.Manager()
         folders = manager.Queue()
@@ -113,9 +162,18 @@ class Pool:
             initargs=(folders, kit_name, pdk_root, str(Path(build) / "cache") if cache else None))
         self.manager = manager
         self.stats = RunStats()
+        self.progress = progress
 
-    def submit(self, function, *args):
-        return self.executor.submit(_call, function, *args)
+    def submit(self, function, *args, table=None, units=1):
+        future = self.executor.submit(_call, function, *args)
+        if self.progress is not None and table is not None:
+            future.add_done_callback(lambda done: self._advance(done, table, units))
+        return future
+
+    def _advance(self, future, table, units):
+        if future.cancelled() or future.exception() is not None:
+            return
+        self.progress.advance(table, units, future.result()[1].runs)
 
     def result(self, future):
         result, stats = future.result()
@@ -150,26 +208,36 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
                       corner, options, criteria)
-    pool = Pool(build, kitdata["kit"], pdk_root, workers)
+    progress = Progress(f"{cell} {corner.name}", log)
+    pool = Pool(build, kitdata["kit"], pdk_root, workers, progress=progress)
     try:
         tau = pool.result(pool.submit(task_tau, context))
         log(f"{cell} {corner.name}: tau {tau * 1e12:.1f} ps")
         context = replace(context, tau=tau)
 
         constraint = header["constraint_template"]
+        delay = header["delay_template"]
         rows, columns = len(constraint["index_1"]), len(constraint["index_2"])
-        first_column = {kind: pool.submit(task_constraints, context, kind, [(row, 0) for row in range(rows)], None)
+        for kind in ("recovery", "removal"):
+            progress.add(kind, rows * columns, searches=True)
+        for output in config["outputs"]:
+            progress.add(f"edges {output}", len(delay["index_1"]) * len(delay["index_2"]))
+        progress.add("capacitance", len(config["inputs"]))
+
+        first_column = {kind: pool.submit(task_constraints, context, kind, [(row, 0) for row in range(rows)], None,
+                                          table=kind, units=rows)
                         for kind in ("recovery", "removal")}
 
-        delay = header["delay_template"]
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
             for j, load in enumerate(delay["index_2"]):
                 for output in config["outputs"]:
-                    edge_futures[(i, j, output)] = pool.submit(task_edges, context, slew * 1e-9, load * 1e-12, output)
+                    edge_futures[(i, j, output)] = pool.submit(task_edges, context, slew * 1e-9, load * 1e-12, output,
+                                                               table=f"edges {output}")
         capacitance_slew = delay["index_1"][1] * 1e-9
         states = capacitance_states(config)
-        capacitance_futures = {pin: pool.submit(task_capacitance, context, pin, capacitance_slew, states)
+        capacitance_futures = {pin: pool.submit(task_capacitance, context, pin, capacitance_slew, states,
+                                                table="capacitance")
                                for pin in config["inputs"]}
 
         tables = {kind: {} for kind in first_column}
@@ -180,7 +248,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                 if columns > 1:
                     row_futures.append((kind, pool.submit(
                         task_constraints, context, kind, [(result["row"], column) for column in range(1, columns)],
-                        result["pass_fail"])))
+                        result["pass_fail"], table=kind, units=columns - 1)))
         for kind, future in row_futures:
             for result in pool.result(future):
                 tables[kind][(result["row"], result["column"])] = result
@@ -189,6 +257,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         capacitance = {pin: pool.result(future) for pin, future in capacitance_futures.items()}
     finally:
         pool.close()
+        progress.close()
 
     results = {
         "cell": cell,

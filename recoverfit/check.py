@@ -4,7 +4,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
-from .arcs.constraint import AsyncBench, Entry
+from .arcs.constraint import AsyncBench, Entry, output_senses
 from .errors import RecoverfitError
 from .kit import load_kit
 from .liberty import unit_seconds
@@ -44,8 +44,8 @@ def disagrees(written, measured, kind):
     return abs(written - measured) > accuracy_bound(measured, floor_for(kind))
 
 
-def check_entry(kitdata, cell, config, corner, project, library, row, column, build):
-    """Search one entry afresh, with no cache, and compare both timing types with the written tables."""
+def check_entry(kitdata, cell, config, corner, project, library, row, column, build, kinds=KINDS):
+    """Search one entry afresh, with no cache, and compare each timing type with its written table."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
@@ -58,20 +58,25 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
                   project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")
     asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
-                              config["outputs"][0], 0, project["criteria"])
+                              output_senses(config), 0, project["criteria"])
     index = header["constraint_template"]
     if not (0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
         raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
                               f"{len(index['index_2'])} constraint template")
     # the written tables are read before any run, so a missing table costs no search
-    tables = {kind: written_entry(text, cell, config["clear"], config["clock"], kind, row, column) for kind in KINDS}
+    unknown = [kind for kind in kinds if kind not in KINDS]
+    if unknown or not kinds:
+        raise RecoverfitError(f"check-entry compares {', '.join(KINDS)}, not {', '.join(unknown) or 'nothing'}")
+    tables = {kind: written_entry(text, cell, config["clear"], config["clock"], kind, row, column) for kind in kinds}
     failures = []
     for kind, written in tables.items():
         entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
-        measured = asynchronous.search(entry)["margin"]
+        result = asynchronous.search(entry)
+        measured = result["margin"]
         line = (f"{kind}_rising {config['clear']}-{config['clock']} at {entry.constrained_slew * 1e9:g}/"
-                f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps, "
-                f"bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")
+                f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps "
+                f"bound by {' and '.join(result['bound_margin'])}, "
+                f"accuracy bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")
         print(line)
         if disagrees(written, measured, kind):
             failures.append(f"direct run disagrees with the table: {line}")

@@ -2,18 +2,17 @@ import argparse
 import json
 import os
 import sys
-import tomllib
+import tempfile
 from pathlib import Path
 
 from .arcs.bench import Corner
+from .check import KINDS, check_entry
+from .config import cells_path, load_config
 from .errors import RecoverfitError
 from .kit import corner_section, kit_stage, load_kit, write_atomic
+from .spice import require_ngspice
 
-
-def load_config(path):
-    config = tomllib.loads(Path(path).read_text())
-    cells = tomllib.loads((Path(path).parent / "cells.toml").read_text())
-    return config, cells
+SIMULATING = ("characterise", "grid", "all", "check-entry")
 
 
 def make_corner(kit, config, name):
@@ -31,13 +30,23 @@ def read_kitdata(build):
     return json.loads(path.read_text())
 
 
+def require_writable(build, *names):
+    for folder in [Path(build) / name for name in names]:
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryFile(dir=folder):
+                pass
+        except OSError as error:
+            raise RecoverfitError(f"cannot write in {folder}: {error.strerror or error}") from None
+
+
 def library_path(build, corner):
     return Path(build) / "liberty" / corner / f"recoverfit_sg13g2_{corner}.lib"
 
 
 def command_kit(arguments, config, cells):
     kit = load_kit(arguments.kit or config["kit"])
-    record = kit_stage(kit, cells, config["cells"], arguments.build)
+    record = kit_stage(kit, cells, config["cells"], arguments.build, cells_path(arguments.config))
     print(f"kit {kit.name}: {len(record['cells'])} cells confirmed")
     for name in record["absent"]:
         print(f"kit {kit.name}: {name} is absent from the CDL")
@@ -58,6 +67,7 @@ def command_characterise(arguments, config, cells):
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
+    require_writable(arguments.build, "runs", "cache", "results")
     for cell in selected_cells(arguments, config, kitdata):
         results = characterise(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config))
@@ -65,7 +75,12 @@ def command_characterise(arguments, config, cells):
         simulated = stats["runs"]
         per_run = stats["cpu_seconds"] / simulated if simulated else 0.0
         print(f"{cell} {corner.name}: {simulated} ngspice runs, {stats['cached']} from the cache, "
-              f"{per_run:.2f} CPU seconds per run, {stats['minutes']:.1f} minutes on {stats['workers']} workers")
+              f"{per_run:.2f} CPU seconds per run, {stats['minutes']:.1f} minutes on {stats['workers']} workers, "
+              f"{unreadable_text(stats['unreadable'])}")
+
+
+def unreadable_text(count):
+    return f"{count} cache {'entry' if count == 1 else 'entries'} unreadable and rerun"
 
 
 def delay_grid(config):
@@ -78,6 +93,7 @@ def command_grid(arguments, config, cells):
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
+    require_writable(arguments.build, "runs", "cache", "reports")
     for cell in selected_cells(arguments, config, kitdata):
         path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
         if not path.is_file():
@@ -89,7 +105,7 @@ def command_grid(arguments, config, cells):
         write_atomic(target, grid_report(results, rows, stats))
         misses = sum(abs(row["error"]) > row["bound"] for row in rows)
         print(f"grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the bound, "
-              f"{stats.runs} ngspice runs: {target}")
+              f"{stats.runs} ngspice runs, {unreadable_text(stats.unreadable)}: {target}")
 
 
 def command_liberty(arguments, config, cells):
@@ -115,6 +131,8 @@ def command_report(arguments, config, cells):
     kitdata = read_kitdata(arguments.build)
     for cell in selected_cells(arguments, config, kitdata):
         path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
+        if not path.is_file():
+            raise RecoverfitError(f"{path} is missing: run 'recoverfit characterise' first")
         results = json.loads(path.read_text())
         target = Path(arguments.build) / "reports" / f"criteria_{cell}_{arguments.corner}.md"
         write_atomic(target, criteria_report(results))
@@ -122,13 +140,14 @@ def command_report(arguments, config, cells):
 
 
 def command_check_entry(arguments, config, cells):
-    from .check import check_entry
     kitdata = read_kitdata(arguments.build)
+    if arguments.cell not in kitdata["cells"]:
+        raise RecoverfitError(f"cells not confirmed in the kit: {arguments.cell}")
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     library = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, arguments.corner)
     failures = check_entry(kitdata, arguments.cell, cells[arguments.cell], corner, config, library,
-                           arguments.row, arguments.column, arguments.build)
+                           arguments.row, arguments.column, arguments.build, arguments.kind or KINDS)
     if failures:
         for line in failures:
             print(line)
@@ -164,7 +183,7 @@ def main(argv=None):
         sub = add(name, function, help_text)
         sub.add_argument("--corner", default="tt")
         sub.add_argument("--cell", action="append")
-        sub.add_argument("--workers", type=int, default=os.cpu_count())
+        sub.add_argument("--workers", type=int, default=os.cpu_count() or 1)
         if name == "all":
             sub.add_argument("--kit")
     check = add("check-entry", command_check_entry, "search one constraint entry afresh against a written table")
@@ -172,11 +191,17 @@ def main(argv=None):
     check.add_argument("--cell", default="sg13g2_dfrbp_1")
     check.add_argument("--row", type=int, required=True)
     check.add_argument("--column", type=int, required=True)
+    check.add_argument("--kind", action="append", choices=KINDS)
     check.add_argument("--liberty")
 
     arguments = parser.parse_args(argv)
     try:
-        config, cells = load_config(arguments.config)
+        config, cells = load_config(arguments.config, getattr(arguments, "corner", None))
+        workers = getattr(arguments, "workers", 1)
+        if workers < 1:
+            raise RecoverfitError(f"--workers must be at least 1, not {workers} (WORKERS when run through make)")
+        if arguments.command in SIMULATING:
+            require_ngspice()
         arguments.function(arguments, config, cells)
     except RecoverfitError as error:
         print(f"recoverfit: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from recoverfit.errors import KitError
+from recoverfit.errors import KitError, RecoverfitError
 from recoverfit.netlist import to_ngspice
 
 KITS = {
@@ -257,6 +257,10 @@ def read_header(kit):
         raise KitError(f"Liberty header of {kit.liberty} lacks {', '.join(missing)}")
     for name in THRESHOLDS + ["slew_derate_from_library", "nom_voltage", "nom_temperature", "nom_process"]:
         header[name] = float(_plain(values[name]))
+    # every stimulus edge is placed by its 50% crossing
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall"):
+        if header[name] != 50:
+            raise KitError(f"Liberty header of {kit.liberty}: {name} is {header[name]:g}, and only 50 is supported")
     for name in UNITS:
         header[name] = str(_plain(values[name]))
     value, unit = values["capacitive_load_unit"]
@@ -337,20 +341,26 @@ def lef_area(kit, cell):
 
 def write_atomic(path, text):
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     try:
+        path.parent.mkdir(parents=True, exist_ok=True)
         temporary.write_text(text)
         os.replace(temporary, path)
+    except OSError as error:
+        raise RecoverfitError(f"cannot write {path}: {error.strerror or error}") from None
     finally:
-        temporary.unlink(missing_ok=True)
+        # on a read-only file system even the unlink of an absent file fails, and would hide the first error
+        try:
+            temporary.unlink(missing_ok=True)
+        except OSError:
+            pass
 
 
-def kit_stage(kit, cells_config, cell_names, build_dir):
+def kit_stage(kit, cells_config, cell_names, build_dir, cells_source="cells.toml"):
     build_dir = Path(build_dir).resolve()
     unknown = [name for name in cell_names if name not in cells_config]
     if unknown:
-        raise KitError(f"cells without a configuration: {', '.join(unknown)}")
+        raise KitError(f"{cells_source}: cells without a configuration: {', '.join(unknown)}")
 
     subckts = parse_cdl(kit.cdl.read_text(), source=str(kit.cdl))
     confirmed, absent, problems = confirm_cells(subckts, {name: cells_config[name] for name in cell_names})

@@ -1,4 +1,5 @@
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -14,6 +15,13 @@ from .errors import CrossingError, RawError, RunError
 from .raw import read_raw
 
 DECKS = Path(__file__).parent / "decks"
+
+FAULT = re.compile(r"error|timestep too small|singular matrix|could not find|not found", re.IGNORECASE)
+
+# what ngspice prints after any fault, naming none
+AFTERMATH = re.compile(r"there aren't any circuits loaded|simulation interrupted due to error|fatal error in ngspice"
+                       r"|circuit not parsed|operating point could not be simulated|run simulation\(s\) aborted",
+                       re.IGNORECASE)
 
 
 def deck_template(name):
@@ -49,18 +57,46 @@ class Run:
 class RunStats:
     runs: int = 0
     cached: int = 0
+    unreadable: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
 
     def add(self, other):
         self.runs += other.runs
         self.cached += other.cached
+        self.unreadable += other.unreadable
         self.cpu_seconds += other.cpu_seconds
         self.wall_seconds += other.wall_seconds
 
     def as_dict(self):
-        return {"runs": self.runs, "cached": self.cached,
+        return {"runs": self.runs, "cached": self.cached, "unreadable": self.unreadable,
                 "cpu_seconds": round(self.cpu_seconds, 3), "wall_seconds": round(self.wall_seconds, 3)}
+
+
+def ngspice_faults(output, limit=3):
+    """The lines of ngspice's output that name why a run failed, each with its indented continuation."""
+    lines = output.splitlines()
+    faults, aftermath = [], []
+    for number, line in enumerate(lines):
+        if line[:1].isspace() or not FAULT.search(line):
+            continue
+        if AFTERMATH.search(line):
+            aftermath.append(" ".join(line.split()))
+            continue
+        words = line.split()
+        for following in lines[number + 1:]:
+            if not following[:1].isspace() or not following.strip() or AFTERMATH.search(following):
+                break
+            words += following.split()
+        text = " ".join(words)
+        if text not in faults:
+            faults.append(text)
+    return (faults or list(dict.fromkeys(aftermath)))[:limit]
+
+
+def require_ngspice(executable="ngspice"):
+    if shutil.which(executable) is None:
+        raise RunError(f"{executable} is not on PATH")
 
 
 def _short(value):
@@ -115,8 +151,12 @@ class Runner:
         self.cache = Cache(cache_folder) if cache_folder else None
         self.executable = executable
         self.stats = RunStats()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(kit.spiceinit, self.folder / ".spiceinit")
+        require_ngspice(executable)
+        try:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(kit.spiceinit, self.folder / ".spiceinit")
+        except OSError as error:
+            raise RunError(f"cannot set up the run folder {self.folder}: {error.strerror or error}") from None
 
     def environment(self):
         env = dict(os.environ)
@@ -136,7 +176,9 @@ class Runner:
         except RunError as error:
             raise RunError(f"deck {run.name}: {error}") from error
         if self.cache:
+            unreadable = self.cache.unreadable
             record = self.cache.get(key)
+            self.stats.unreadable += self.cache.unreadable - unreadable
             if record is not None:
                 self.stats.cached += 1
                 return record
@@ -148,14 +190,19 @@ class Runner:
     def simulate(self, run):
         deck_path = self.folder / "deck.sp"
         raw_path = self.folder / "run.raw"
-        deck_path.write_text(run.deck)
-        if raw_path.exists():
-            raw_path.unlink()
+        try:
+            deck_path.write_text(run.deck)
+            raw_path.unlink(missing_ok=True)
+        except OSError as error:
+            raise RunError(f"deck {run.name}: cannot write in {self.folder}: {error.strerror or error}") from None
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
-        process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
-                                   cwd=self.folder, env=self.environment(),
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
+                                       cwd=self.folder, env=self.environment(),
+                                       stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise RunError(f"deck {run.name}: cannot start {self.executable}: {error.strerror or error}") from None
         output, _ = process.communicate()
         wall = time.monotonic() - start
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -166,10 +213,8 @@ class Runner:
         self.last_cpu, self.last_wall = cpu, wall
         (self.folder / "ngspice.log").write_text(output)
         if process.returncode != 0:
-            lines = output.strip().splitlines()
-            errors = [line.strip() for line in lines if "error" in line.lower()]
-            tail = " | ".join(errors[:4] or lines[-4:])
-            raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {tail}")
+            faults = " | ".join(ngspice_faults(output)) or "no error line in its output"
+            raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {faults}")
         try:
             plots = read_raw(raw_path)
             transient = [plot for plot in plots if plot.plotname.lower().startswith("transient")]

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import pytest
 
 from recoverfit.arcs.bench import Bench, Corner
-from recoverfit.arcs.constraint import AsyncBench, Entry
+from recoverfit.arcs.constraint import AsyncBench, Entry, output_senses
 from recoverfit.kit import kit_stage, load_kit
 from recoverfit.spice import Runner
 
@@ -38,7 +38,7 @@ def testbed(tmp_path_factory):
         return base / "runs" / "w00"
 
     def asynchronous(runner):
-        return AsyncBench(bench(), runner, cell["clear"], cell["clock"], cell["data"][0], cell["outputs"][0], 0,
+        return AsyncBench(bench(), runner, cell["clear"], cell["clock"], cell["data"][0], output_senses(cell), 0,
                           project["criteria"])
 
     def entry(kind, row, column):

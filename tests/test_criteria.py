@@ -1,4 +1,5 @@
 import json
+import re
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -14,7 +15,8 @@ from tests.test_liberty import make_results
 
 PS = 1e-12
 VDD = 1.2
-RELAXED = 200 * PS
+# relaxed clock-to-output of each output, unequal as at tt, 1.2 V (Q 176.0 ps, Q_N 127.9 ps)
+RELAXED = {"Q": 176 * PS, "Q_N": 128 * PS}
 
 
 class FakeRunner:
@@ -27,54 +29,152 @@ class FakeRunner:
         return self.shape(run)
 
 
-def record(q_final=0.0, q_start=0.0, q_rise=None, q_high=0.0):
-    rise = [q_rise] if q_rise is not None else []
-    return {"final": {"q": q_final}, "marks": {"start": {"q": q_start}},
-            "crossings": {"q": {"rise50": rise}}, "windows": {"after": {"q": [0.0, q_high]}}}
+def trace(start, final, edge=None, direction="rise", window=None):
+    """One output's part of a record: its starting and final levels, one output edge and its window extremes."""
+    return {"start": start, "final": final, "crossings": {f"{direction}50": [edge] if edge is not None else []},
+            "window": window if window is not None else [min(start, final), max(start, final)]}
 
 
-def outcome(testbed, kind, criterion, **levels):
+def recovery_traces(clock, q_pushout=1.0, q_n_pushout=1.0):
+    return {"q": trace(0.0, VDD, clock + RELAXED["Q"] * q_pushout, "rise"),
+            "q_n": trace(VDD, 0.0, clock + RELAXED["Q_N"] * q_n_pushout, "fall")}
+
+
+def removal_traces():
+    return {"q": trace(0.0, 0.0), "q_n": trace(VDD, VDD)}
+
+
+def shape(traces):
+    return {"final": {node: part["final"] for node, part in traces.items()},
+            "marks": {"start": {node: part["start"] for node, part in traces.items()}},
+            "crossings": {node: part["crossings"] for node, part in traces.items()},
+            "windows": {"after": {node: part["window"] for node, part in traces.items()}}}
+
+
+def judge(testbed, kind, criterion, change=None):
+    """Outcome of one trial at 100 ps on a synthetic record; `change` edits the traces first."""
     asynchronous = testbed.asynchronous(None)
     entry = testbed.entry(kind, 0, 0)
     value = 100 * PS
     _, clock, _, _ = asynchronous.times(entry, value)
-    delay = levels.pop("delay", None)
-    shaped = record(q_rise=clock + delay if delay is not None else None, **levels)
-    asynchronous.runner = FakeRunner(lambda run: shaped)
-    return asynchronous.outcome(entry, value, criterion, RELAXED).passed
+    traces = recovery_traces(clock) if kind == "recovery" else removal_traces()
+    if change:
+        change(traces, clock)
+    asynchronous.runner = FakeRunner(lambda run: shape(traces))
+    return asynchronous.outcome(entry, value, criterion, RELAXED)
 
 
-# recovery: captured level and pushout
+def setter(node, **values):
+    def change(traces, clock):
+        traces[node].update(values)
+    return change
 
-@pytest.mark.parametrize("final, passed", [(VDD * 0.9 + 1e-3, True), (VDD * 0.9 - 1e-3, False)])
-def test_recovery_capture_limit(testbed, final, passed):
-    assert outcome(testbed, "recovery", "pass_fail", q_final=final) is passed
+
+# recovery: captured level and pushout, every output
+
+@pytest.mark.parametrize("node, final, passed", [
+    ("q", VDD * 0.9 + 1e-3, True), ("q", VDD * 0.9 - 1e-3, False),
+    ("q_n", VDD * 0.1 - 1e-3, True), ("q_n", VDD * 0.1 + 1e-3, False),
+])
+def test_recovery_capture_limit(testbed, node, final, passed):
+    assert judge(testbed, "recovery", "pass_fail", setter(node, final=final)).passed is passed
 
 
 @pytest.mark.parametrize("pushout, passed", [(1.099, True), (1.101, False)])
 def test_recovery_pushout_limit(testbed, pushout, passed):
-    assert outcome(testbed, "recovery", "margin", q_final=VDD, delay=RELAXED * pushout) is passed
+    def change(traces, clock):
+        traces.update(recovery_traces(clock, pushout, pushout))
+    assert judge(testbed, "recovery", "margin", change).passed is passed
 
 
-def test_recovery_margin_without_output_edge_fails(testbed):
-    assert outcome(testbed, "recovery", "margin", q_final=VDD) is False
+@pytest.mark.parametrize("q, q_n, failed", [(1.05, 1.12, ["Q_N"]), (1.12, 1.05, ["Q"]), (1.12, 1.12, ["Q", "Q_N"])],
+                         ids=["Q passes, Q_N fails", "Q fails, Q_N passes", "both fail"])
+def test_recovery_pushout_every_output(testbed, q, q_n, failed):
+    def change(traces, clock):
+        traces.update(recovery_traces(clock, q, q_n))
+    result = judge(testbed, "recovery", "margin", change)
+    assert not result.passed and result.detail["failed"] == failed
 
 
-# removal: reset level and glitch
-
-@pytest.mark.parametrize("final, passed", [(VDD * 0.1 - 1e-3, True), (VDD * 0.1 + 1e-3, False)])
-def test_removal_reset_limit(testbed, final, passed):
-    assert outcome(testbed, "removal", "pass_fail", q_final=final) is passed
-
-
-@pytest.mark.parametrize("glitch, passed", [(VDD * 0.1 - 1e-3, True), (VDD * 0.1 + 1e-3, False)])
-def test_removal_glitch_limit(testbed, glitch, passed):
-    assert outcome(testbed, "removal", "margin", q_high=glitch) is passed
+def test_recovery_pushout_against_own_relaxed_delay(testbed):
+    # 1.12 times Q_N's relaxed 128 ps is 143 ps, inside 110% of Q's 176 ps but not of its own
+    def change(traces, clock):
+        traces.update(recovery_traces(clock, 1.0, 1.12))
+    result = judge(testbed, "recovery", "margin", change)
+    assert result.detail["delay"]["Q_N"] == pytest.approx(1.12 * 128 * PS, rel=1e-9, abs=0)
+    assert result.detail["failed"] == ["Q_N"]
 
 
-def test_wrong_start_is_not_an_outcome(testbed):
-    with pytest.raises(StimulusError, match="starting state wrong, Q at 1.200 V"):
-        outcome(testbed, "recovery", "pass_fail", q_start=VDD, q_final=VDD)
+@pytest.mark.parametrize("node", ["q", "q_n"])
+def test_recovery_margin_without_output_edge_fails(testbed, node):
+    result = judge(testbed, "recovery", "margin", setter(node, crossings={"rise50": [], "fall50": []}))
+    assert not result.passed and result.detail["failed"] == [node.upper()]
+
+
+# removal: reset level and glitch, every output
+
+@pytest.mark.parametrize("node, final, passed", [
+    ("q", VDD * 0.1 - 1e-3, True), ("q", VDD * 0.1 + 1e-3, False),
+    ("q_n", VDD * 0.9 + 1e-3, True), ("q_n", VDD * 0.9 - 1e-3, False),
+])
+def test_removal_reset_limit(testbed, node, final, passed):
+    assert judge(testbed, "removal", "pass_fail", setter(node, final=final)).passed is passed
+
+
+@pytest.mark.parametrize("node, window, passed", [
+    ("q", [0.0, VDD * 0.1 - 1e-3], True), ("q", [0.0, VDD * 0.1 + 1e-3], False),
+    ("q_n", [VDD * 0.9 + 1e-3, VDD], True), ("q_n", [VDD * 0.9 - 1e-3, VDD], False),
+])
+def test_removal_glitch_limit(testbed, node, window, passed):
+    assert judge(testbed, "removal", "margin", setter(node, window=window)).passed is passed
+
+
+@pytest.mark.parametrize("glitched, failed", [("q", ["Q"]), ("q_n", ["Q_N"])])
+def test_removal_glitch_every_output(testbed, glitched, failed):
+    window = [0.0, 0.3 * VDD] if glitched == "q" else [0.7 * VDD, VDD]
+    result = judge(testbed, "removal", "margin", setter(glitched, window=window))
+    assert not result.passed and result.detail["failed"] == failed
+
+
+@pytest.mark.parametrize("node, failed", [("q", ["Q"]), ("q_n", ["Q_N"])])
+def test_pass_fail_every_output(testbed, node, failed):
+    # the other output ends where it should, so only this one can fail the entry
+    final = VDD if node == "q" else 0.0
+    result = judge(testbed, "removal", "pass_fail", setter(node, final=final))
+    assert not result.passed and result.detail["failed"] == failed
+
+
+@pytest.mark.parametrize("node, level, shown", [("q", VDD, "Q at 1.200 V"), ("q_n", 0.0, "Q_N at 0.000 V")])
+def test_wrong_start_is_not_an_outcome(testbed, node, level, shown):
+    with pytest.raises(StimulusError, match=f"starting state wrong before the release, {shown}"):
+        judge(testbed, "recovery", "pass_fail", setter(node, start=level))
+
+
+# the output that bounds an entry
+
+def boundary_runner(asynchronous, entry, capture, boundaries):
+    """Every output captures from `capture` up, and meets the pushout limit from its own boundary up."""
+    def shape_at(run):
+        value = float(re.search(r"at (-?[\d.]+)ps$", run.name)[1]) * PS
+        _, clock, _, _ = asynchronous.times(entry, value)
+        if value < capture:
+            return shape({"q": trace(0.0, 0.0), "q_n": trace(VDD, VDD)})
+        pushout = {node: 1.0 if value >= boundary else 1.2 for node, boundary in boundaries.items()}
+        return shape(recovery_traces(clock, pushout["q"], pushout["q_n"]))
+    return FakeRunner(shape_at)
+
+
+@pytest.mark.parametrize("q, q_n, bound", [(120, 133, ["Q_N"]), (133, 120, ["Q"])],
+                         ids=["Q_N later", "Q later"])
+def test_search_names_binding_output(testbed, q, q_n, bound):
+    asynchronous = testbed.asynchronous(None)
+    entry = testbed.entry("recovery", 0, 0)
+    asynchronous.runner = boundary_runner(asynchronous, entry, 100 * PS, {"q": q * PS, "q_n": q_n * PS})
+    result = asynchronous.search(entry, guess=100 * PS)
+    assert result["bound_margin"] == bound
+    assert result["bound_pass_fail"] == ["Q", "Q_N"]
+    assert max(q, q_n) * PS <= result["margin"] < max(q, q_n) * PS + 0.5 * PS
+    assert 100 * PS <= result["pass_fail"] < 100.5 * PS
 
 
 # clock-to-output windows

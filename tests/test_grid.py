@@ -106,8 +106,8 @@ def errors(table, measured):
 def test_error_bound(table, measured, beyond):
     row = errors([[value * PS for value in line] for line in table], measured * PS)
     centre = sum(sum(line) for line in table) / 4
-    assert row["table_value"] == pytest.approx(centre * PS)
-    assert row["bound"] == pytest.approx(max(0.05 * measured * PS, FLOOR))
+    assert row["table_value"] == pytest.approx(centre * PS, rel=1e-9, abs=0)
+    assert row["bound"] == pytest.approx(max(0.05 * measured * PS, FLOOR), rel=1e-9, abs=0)
     assert (abs(row["error"]) > row["bound"]) is beyond
     assert (row["slew"], row["load"]) == pytest.approx((0.3, 0.03))
 

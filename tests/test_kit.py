@@ -159,6 +159,22 @@ def test_header_missing_threshold(kit, tmp_path):
         read_header(dataclasses.replace(kit, liberty=broken))
 
 
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("threshold, accepted", [(50, True), (49.9, False), (50.1, False)])
+def test_header_input_threshold(kit, tmp_path, edge, threshold, accepted):
+    name = f"input_threshold_pct_{edge}"
+    with open(kit.liberty) as stream:
+        lines = itertools.takewhile(lambda line: not re.match(r"\s*cell\s*\(", line), stream)
+        text = "".join(re.sub(rf"({name}\s*:\s*)[\d.]+", rf"\g<1>{threshold}", line) for line in lines)
+    header = tmp_path / "header.lib"
+    header.write_text(text)
+    if accepted:
+        assert read_header(dataclasses.replace(kit, liberty=header))[name] == 50
+    else:
+        with pytest.raises(KitError, match=f"{name} is {threshold:g}, and only 50 is supported"):
+            read_header(dataclasses.replace(kit, liberty=header))
+
+
 def test_lef_area(kit):
     assert lef_area(kit, "sg13g2_dfrbp_1") == pytest.approx(52.6176, abs=1e-3)
     with pytest.raises(KitError, match="nocell"):

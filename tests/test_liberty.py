@@ -86,7 +86,7 @@ def timing(group, timing_type):
 
 @pytest.mark.parametrize("text, seconds", [("1ns", 1e-9), ('"1ps"', 1e-12), ("10ps", 1e-11), (" 1 us ", 1e-6)])
 def test_unit_seconds(text, seconds):
-    assert unit_seconds(text) == pytest.approx(seconds)
+    assert unit_seconds(text) == pytest.approx(seconds, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("text", ["ns", "1xs", "1 nsec", "", "1NS", None])
@@ -97,11 +97,11 @@ def test_unit_seconds_garbage(text):
 
 @pytest.mark.parametrize("pair, farads", [((1, "pf"), 1e-12), ((1.0, "PF"), 1e-12), (("1", "nf"), 1e-9)])
 def test_unit_farads(pair, farads):
-    assert unit_farads(pair) == pytest.approx(farads)
+    assert unit_farads(pair) == pytest.approx(farads, rel=1e-9, abs=0)
 
 
 def test_unit_farads_femto():
-    assert unit_farads((1, "ff")) == pytest.approx(1e-15)
+    assert unit_farads((1, "ff")) == pytest.approx(1e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("pair", [(1, "xf"), (1, "kf"), (1, "pico")])

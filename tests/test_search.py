@@ -8,6 +8,11 @@ PS = 1e-12
 FLOOR = 5 * PS
 
 
+def near(value):
+    # drop the absolute slack, since the default 1e-12 of pytest.approx is a whole picosecond
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
 class Predicate:
     """Passes from `boundary` up, or down, and keeps every value it was asked about."""
 
@@ -88,7 +93,7 @@ def test_smaller_passes_through_negated_variable():
                          ids=["both pass", "both fail"])
 def test_bracket_found_at_fourth_doubling(boundary, low, high):
     search = Search(Predicate(boundary), FLOOR)
-    assert search.bracket(100 * PS, 10 * PS) == (pytest.approx(low), pytest.approx(high))
+    assert search.bracket(100 * PS, 10 * PS) == (near(low), near(high))
     assert len(search.trials) == 6
 
 
@@ -114,8 +119,8 @@ def test_non_monotone_predicate():
 def test_upward_doubles_its_step():
     search = Search(Predicate(159.9 * PS), FLOOR)
     failing, passing = search.upward(0.0, 10 * PS, 10 * PS)
-    assert (failing, passing) == (pytest.approx(80 * PS), pytest.approx(160 * PS))
-    assert [trial.value for trial in search.trials] == pytest.approx([10 * PS, 20 * PS, 40 * PS, 80 * PS, 160 * PS])
+    assert (failing, passing) == (near(80 * PS), near(160 * PS))
+    assert [trial.value for trial in search.trials] == near([10 * PS, 20 * PS, 40 * PS, 80 * PS, 160 * PS])
 
 
 def test_upward_gives_up():
@@ -150,13 +155,13 @@ def test_outcome_detail_kept():
 # accuracy bound
 
 def test_accuracy_bound_crossover():
-    assert accuracy_bound(100 * PS, FLOOR) == pytest.approx(5 * PS)
+    assert accuracy_bound(100 * PS, FLOOR) == near(5 * PS)
     assert accuracy_bound(99.9 * PS, FLOOR) == FLOOR
-    assert accuracy_bound(100.1 * PS, FLOOR) == pytest.approx(5.005 * PS)
-    assert accuracy_bound(-100.1 * PS, FLOOR) == pytest.approx(5.005 * PS)
+    assert accuracy_bound(100.1 * PS, FLOOR) == near(5.005 * PS)
+    assert accuracy_bound(-100.1 * PS, FLOOR) == near(5.005 * PS)
 
 
 @pytest.mark.parametrize("kind, floor", [("recovery", 5 * PS), ("removal", 5 * PS), ("delay", 2 * PS),
                                          ("min_pulse_width", 2 * PS)])
 def test_floor_for(kind, floor):
-    assert floor_for(kind) == pytest.approx(floor)
+    assert floor_for(kind) == near(floor)

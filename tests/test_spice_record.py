@@ -33,7 +33,7 @@ def test_crossings_both_edges():
     expected = {"rise20": 1.4, "rise50": 2.0, "rise80": 2.6, "fall20": 7.6, "fall50": 7.0, "fall80": 6.4}
     assert set(crossings) == set(expected)
     for key, time in expected.items():
-        assert crossings[key] == pytest.approx([time * NS]), key
+        assert crossings[key] == pytest.approx([time * NS], rel=1e-9, abs=0), key
 
 
 def test_final_level_and_mark():
@@ -46,7 +46,7 @@ def test_final_level_and_mark():
 def test_window_extremes_and_charge():
     window = make_record(plot(), probes(), 10 * NS, DECK)["windows"]["after"]
     assert window["q"] == pytest.approx([0.3, 1.2])
-    assert window["charge:vclk"] == pytest.approx(2.5e-11)
+    assert window["charge:vclk"] == pytest.approx(2.5e-11, rel=1e-9, abs=0)
 
 
 # end of the run

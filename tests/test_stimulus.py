@@ -6,14 +6,18 @@ from recoverfit.stimulus import Waveform, full_ramp
 NS = 1e-9
 
 
+def near(t):
+    return pytest.approx(t, rel=1e-12, abs=1e-24)
+
+
 def approx_points(points):
-    return [(pytest.approx(t, rel=1e-12, abs=1e-24), pytest.approx(v)) for t, v in points]
+    return [(near(t), pytest.approx(v)) for t, v in points]
 
 
 # full ramp
 
 def test_full_ramp_20_80():
-    assert full_ramp(0.6 * NS) == pytest.approx(1 * NS)
+    assert full_ramp(0.6 * NS) == near(1 * NS)
 
 
 @pytest.mark.parametrize("slew, lower, upper, derate, full", [
@@ -22,7 +26,7 @@ def test_full_ramp_20_80():
     (0.6 * NS, 20.0, 80.0, 0.5, 0.5 * NS),
 ])
 def test_full_ramp_other_thresholds(slew, lower, upper, derate, full):
-    assert full_ramp(slew, lower, upper, derate) == pytest.approx(full)
+    assert full_ramp(slew, lower, upper, derate) == near(full)
 
 
 def test_full_ramp_equal_thresholds():
@@ -36,8 +40,8 @@ def test_ramp_centred_on_50_percent():
     clock = Waveform("CLK", 0.0).ramp(2 * NS, 1.2, 1 * NS)
     assert clock.points == approx_points([(0, 0), (1.5 * NS, 0), (2.5 * NS, 1.2)])
     (start, low), (end, high) = clock.points[-2:]
-    assert (start + end) / 2 == pytest.approx(2 * NS)
-    assert clock.level == 1.2 and clock.last_time() == pytest.approx(2.5 * NS)
+    assert (start + end) / 2 == near(2 * NS)
+    assert clock.level == 1.2 and clock.last_time() == near(2.5 * NS)
 
 
 def test_ramp_starting_at_previous_point():
@@ -74,7 +78,7 @@ def test_pulse_width_between_50_percent_points():
     assert reset.points == approx_points([(0, 1.2), (1.5 * NS, 1.2), (2.5 * NS, 0), (4.5 * NS, 0), (5.5 * NS, 1.2)])
     falling = (reset.points[1][0] + reset.points[2][0]) / 2
     rising = (reset.points[3][0] + reset.points[4][0]) / 2
-    assert rising - falling == pytest.approx(3 * NS)
+    assert rising - falling == near(3 * NS)
     assert reset.level == 1.2
 
 

@@ -75,8 +75,8 @@ def test_value_at():
 def test_triangle_integral():
     time = np.array([0, 1, 2]) * NS
     current = np.array([0, 1e-3, 0])
-    assert window_integral(time, current, 0, 2 * NS) == pytest.approx(1e-12, rel=1e-12)
-    assert window_integral(time, current, 0.5 * NS, 1.5 * NS) == pytest.approx(0.75e-12, rel=1e-12)
+    assert window_integral(time, current, 0, 2 * NS) == pytest.approx(1e-12, rel=1e-12, abs=0)
+    assert window_integral(time, current, 0.5 * NS, 1.5 * NS) == pytest.approx(0.75e-12, rel=1e-12, abs=0)
     assert window_integral(time, current, 1 * NS, 1 * NS) == 0
     with pytest.raises(CrossingError):
         window_integral(time, current, 1.5 * NS, 0.5 * NS)

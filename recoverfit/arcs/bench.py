@@ -30,10 +30,19 @@ class Bench:
     def level(self, name, edge):
         return self.vdd * self.header[f"{name}_threshold_pct_{edge}"] / 100
 
-    def ramp(self, slew, edge="rise"):
+    def ramp(self, slew, edge):
+        """Full ramp of an input edge whose library slew is `slew`, by the thresholds of its direction."""
         return full_ramp(slew, self.header[f"slew_lower_threshold_pct_{edge}"],
                          self.header[f"slew_upper_threshold_pct_{edge}"],
                          self.header["slew_derate_from_library"])
+
+    def edge(self, waveform, t50, target, slew):
+        direction = "rise" if target > waveform.level else "fall"
+        return waveform.ramp(t50, target, self.ramp(slew, direction))
+
+    def transition(self, first, last):
+        """Library transition of an edge from its slew-threshold crossings."""
+        return (last - first) / self.header["slew_derate_from_library"]
 
     def levels(self):
         names = [f"{kind}_threshold_pct_{edge}" for kind in ("input", "output", "slew_lower", "slew_upper")

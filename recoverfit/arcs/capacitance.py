@@ -14,19 +14,19 @@ class CapacitanceBench:
     def build(self, pin, slew, dut=None):
         vdd = self.bench.vdd
         tau = self.bench.tau
-        ramp = self.bench.ramp(slew)
+        ramp = max(self.bench.ramp(slew, "rise"), self.bench.ramp(slew, "fall"))
         step = ramp + SETTLE_TAU * tau
         start = LEAD_TAU * tau + ramp
         waveforms = [self.bench.waveform(other, level) for other, level in self.states[pin].items()]
         # the reset pin is asserted at the start to set the state, then released
         if self.reset and self.reset != pin:
-            waveforms.append(self.bench.waveform(self.reset, 0).ramp(start, vdd, ramp))
+            waveforms.append(self.bench.edge(self.bench.waveform(self.reset, 0), start, vdd, slew))
             start += step
         driven = self.bench.waveform(pin, 0)
         waveforms.append(driven)
         rise, fall = start + step, start + 2 * step
-        driven.ramp(rise, vdd, ramp)
-        driven.ramp(fall, 0, ramp)
+        self.bench.edge(driven, rise, vdd, slew)
+        self.bench.edge(driven, fall, 0, slew)
         tstop = self.bench.stop(fall + step)
         windows = {
             "rise": (rise - ramp / 2, rise - ramp / 2 + step * 0.95),

@@ -16,16 +16,22 @@ class Entry:
     related_slew: float
 
 
-class AsyncBench:
-    """Release of an asynchronous pin against the clock edge of a flip-flop."""
+def output_senses(config):
+    """Each output of a cell and whether it carries the inverted state."""
+    inverted = config["storage"]["variables"][1]
+    return {output: config["functions"][output] == inverted for output in config["outputs"]}
 
-    def __init__(self, bench, runner, pin, clock, data, output, forced, criteria):
+
+class AsyncBench:
+    """Release of an asynchronous pin against the clock edge of a flip-flop, judged on every output."""
+
+    def __init__(self, bench, runner, pin, clock, data, outputs, forced, criteria):
         self.bench = bench
         self.runner = runner
         self.pin = pin
         self.clock = clock
         self.data = data
-        self.output = output.lower()
+        self.outputs = dict(outputs)
         self.forced = forced
         self.criteria = criteria
         self.records = {}
@@ -34,13 +40,17 @@ class AsyncBench:
     def tau(self):
         return self.bench.tau
 
+    def level(self, output, state):
+        return (state ^ self.outputs[output]) * self.bench.vdd
+
     def cold_margin(self, entry):
-        return COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew) + self.bench.ramp(entry.related_slew)
+        return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, "rise")
+                + self.bench.ramp(entry.related_slew, "rise"))
 
     def times(self, entry, value):
         """50% times of the release and the clock edge for a constraint value in Liberty's sign."""
-        release_ramp = self.bench.ramp(entry.constrained_slew)
-        clock_ramp = self.bench.ramp(entry.related_slew)
+        release_ramp = self.bench.ramp(entry.constrained_slew, "rise")
+        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
         base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(release_ramp, clock_ramp)
         # recovery: clock minus release; removal: release minus clock
         offset = value if entry.kind == "recovery" else -value
@@ -48,30 +58,36 @@ class AsyncBench:
         clock = release + offset
         return release, clock, release_ramp, clock_ramp
 
+    def fast_slew(self):
+        return self.bench.header["constraint_template"]["index_1"][0] * 1e-9
+
     def fast_ramp(self):
-        return self.bench.ramp(self.bench.header["constraint_template"]["index_1"][0] * 1e-9)
+        return max(self.bench.ramp(self.fast_slew(), "rise"), self.bench.ramp(self.fast_slew(), "fall"))
 
     def build(self, entry, value):
         vdd = self.bench.vdd
         release, clock, release_ramp, clock_ramp = self.times(entry, value)
-        fast = self.fast_ramp()
-        capture = LEAD_TAU * self.tau + fast
+        fast = self.fast_slew()
+        capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
         assertion = clock_low + PREPARE_TAU * self.tau
         asserted_level = 0.0
 
         # capture the opposite of the forced level, assert the pin, then release it against the clock
         data = self.bench.waveform(self.data, 1 - self.forced)
-        clk = self.bench.waveform(self.clock, 0).ramp(capture, vdd, fast).ramp(clock_low, 0, fast)
-        clk.ramp(clock, vdd, clock_ramp)
-        pin = self.bench.waveform(self.pin, 1).ramp(assertion, asserted_level, fast)
-        pin.ramp(release, vdd, release_ramp)
+        clk = self.bench.waveform(self.clock, 0)
+        self.bench.edge(clk, capture, vdd, fast)
+        self.bench.edge(clk, clock_low, 0, fast)
+        self.bench.edge(clk, clock, vdd, entry.related_slew)
+        pin = self.bench.waveform(self.pin, 1)
+        self.bench.edge(pin, assertion, asserted_level, fast)
+        self.bench.edge(pin, release, vdd, entry.constrained_slew)
 
         start = min(release - release_ramp / 2, clock - clock_ramp / 2) - self.tau
         end = max(release + release_ramp / 2, clock + clock_ramp / 2)
         tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
-        probes = self.bench.probes(nodes=[self.output, self.clock, self.pin],
-                                   marks={"start": start}, windows={"after": [start, tstop]})
+        nodes = [output.lower() for output in self.outputs] + [self.clock, self.pin]
+        probes = self.bench.probes(nodes=nodes, marks={"start": start}, windows={"after": [start, tstop]})
         name = (f"{entry.kind} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/"
                 f"{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
         return self.bench.run(name, [pin, clk, data], {}, tstop, probes), release, clock
@@ -86,50 +102,64 @@ class AsyncBench:
         return self.records[key]
 
     def check_start(self, run, record):
-        level = record["marks"]["start"][self.output]
-        expected = self.forced * self.bench.vdd
-        if abs(level - expected) > 0.1 * self.bench.vdd:
-            raise StimulusError(
-                f"deck {run.name}: starting state wrong, {self.output.upper()} at {level:.3f} V "
-                f"before the release where the reset level is {expected:.3f} V")
+        wrong = []
+        for output in self.outputs:
+            level = record["marks"]["start"][output.lower()]
+            expected = self.level(output, self.forced)
+            if abs(level - expected) > 0.1 * self.bench.vdd:
+                wrong.append(f"{output} at {level:.3f} V where the reset level is {expected:.3f} V")
+        if wrong:
+            raise StimulusError(f"deck {run.name}: starting state wrong before the release, {', '.join(wrong)}")
 
-    def clock_to_output(self, run, record, clock, clock_ramp):
-        edge = "rise" if self.forced == 0 else "fall"
+    def clock_to_output(self, record, output, clock, clock_ramp):
+        edge = "rise" if self.level(output, 1 - self.forced) > 0 else "fall"
         threshold = self.bench.header[f"output_threshold_pct_{edge}"]
-        times = [t for t in record["crossings"][self.output][f"{edge}{threshold:g}"] if t >= clock - clock_ramp / 2]
+        times = [t for t in record["crossings"][output.lower()][f"{edge}{threshold:g}"] if t >= clock - clock_ramp / 2]
         return times[0] - clock if times else None
 
     def outcome(self, entry, value, criterion, relaxed=None):
+        """Passes only when every output meets the criterion; `failed` names those that do not."""
         run, record, release, clock = self.record(entry, value)
         vdd = self.bench.vdd
-        final = record["final"][self.output]
-        reset_level = self.forced * vdd
-        captured = (1 - self.forced) * vdd
-        detail = {"final": final}
-        if entry.kind == "recovery":
-            passed = abs(final - captured) <= 0.1 * vdd
-            if criterion == "margin" and passed:
-                delay = self.clock_to_output(run, record, clock, self.bench.ramp(entry.related_slew))
-                limit = relaxed * (1 + self.criteria["pushout_pct"] / 100)
-                detail["delay"] = delay
-                passed = delay is not None and delay <= limit
-        else:
-            passed = abs(final - reset_level) <= 0.1 * vdd
-            if criterion == "margin" and passed:
-                low, high = record["windows"]["after"][self.output]
-                excursion = high - reset_level if self.forced == 0 else reset_level - low
-                detail["excursion"] = excursion
-                passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
-        return Outcome(value, passed, detail)
+        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
+        detail = {"final": {}, "failed": []}
+        for output in self.outputs:
+            final = record["final"][output.lower()]
+            detail["final"][output] = final
+            if entry.kind == "recovery":
+                passed = abs(final - self.level(output, 1 - self.forced)) <= 0.1 * vdd
+                if criterion == "margin" and passed:
+                    delay = self.clock_to_output(record, output, clock, clock_ramp)
+                    detail.setdefault("delay", {})[output] = delay
+                    limit = relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
+                    passed = delay is not None and delay <= limit
+            else:
+                reset_level = self.level(output, self.forced)
+                passed = abs(final - reset_level) <= 0.1 * vdd
+                if criterion == "margin" and passed:
+                    low, high = record["windows"]["after"][output.lower()]
+                    excursion = high - reset_level if reset_level == 0 else reset_level - low
+                    detail.setdefault("excursion", {})[output] = excursion
+                    passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
+            if not passed:
+                detail["failed"].append(output)
+        return Outcome(value, not detail["failed"], detail)
 
     def relaxed_delay(self, entry):
+        """Clock-to-output of every output at an offset far on the passing side."""
         relaxed_entry = Entry("recovery", entry.constrained_slew, entry.related_slew)
         value = self.cold_margin(entry)
         run, record, release, clock = self.record(relaxed_entry, value)
-        delay = self.clock_to_output(run, record, clock, self.bench.ramp(entry.related_slew))
-        if delay is None or abs(record["final"][self.output] - (1 - self.forced) * self.bench.vdd) > 0.1 * self.bench.vdd:
-            raise RunError(f"deck {run.name}: no capture at the relaxed offset {value * 1e12:.1f} ps")
-        return delay
+        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
+        delays = {}
+        for output in self.outputs:
+            delay = self.clock_to_output(record, output, clock, clock_ramp)
+            captured = self.level(output, 1 - self.forced)
+            if delay is None or abs(record["final"][output.lower()] - captured) > 0.1 * self.bench.vdd:
+                raise RunError(f"deck {run.name}: {output} does not capture at the relaxed offset "
+                               f"{value * 1e12:.1f} ps")
+            delays[output] = delay
+        return delays
 
     def search(self, entry, guess=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
@@ -150,11 +180,14 @@ class AsyncBench:
 
         pass_fail_values = {trial.value for trial in result.trials}
         margin_only = {trial.value for trial in margin_result.trials} - pass_fail_values
+        # the outputs that fail at the failing end of a bracket are those whose own boundary lies inside it
         entry_record = {
             "pass_fail": result.value,
             "margin": margin_result.value,
             "bracket_pass_fail": [result.passing, result.failing],
             "bracket_margin": [margin_result.passing, margin_result.failing],
+            "bound_pass_fail": pass_fail.trial(result.failing).detail["failed"],
+            "bound_margin": margin.trial(margin_result.failing).detail["failed"],
             "runs_pass_fail": len(pass_fail_values),
             "runs_margin": len(margin_only) + (1 if relaxed is not None else 0),
         }

@@ -25,35 +25,39 @@ class ClockedBench:
 
     def spacing(self, slew, load):
         tau = self.bench.tau
-        return self.bench.ramp(slew) + SETTLE_TAU * tau + 3 * tau * (1 + load / LOAD_SCALE)
+        return self.longest_ramp(slew) + SETTLE_TAU * tau + 3 * tau * (1 + load / LOAD_SCALE)
+
+    def longest_ramp(self, slew):
+        return max(self.bench.ramp(slew, "rise"), self.bench.ramp(slew, "fall"))
 
     def build(self, slew, load, output):
         """One run with every edge this output needs, loaded on `output` alone."""
         vdd = self.bench.vdd
         tau = self.bench.tau
-        ramp = self.bench.ramp(slew)
-        data_ramp = self.bench.ramp(self.bench.header["delay_template"]["index_1"][0] * 1e-9)
+        ramp = self.longest_ramp(slew)
+        data_slew = self.bench.header["delay_template"]["index_1"][0] * 1e-9
         step = self.spacing(slew, load)
         edge = [LEAD_TAU * tau + ramp + step * k for k in range(13)]
 
         clear = self.bench.waveform(self.clear, 0)
         clock = self.bench.waveform(self.clock, 0)
         data = self.bench.waveform(self.data, 1)
+        to = self.bench.edge
 
-        clear.ramp(edge[0], vdd, ramp)
-        clock.ramp(edge[1], vdd, ramp)
-        data.ramp(edge[1] + step / 2, 0, data_ramp)
-        clock.ramp(edge[2], 0, ramp)
-        clock.ramp(edge[3], vdd, ramp)
-        data.ramp(edge[3] + step / 2, vdd, data_ramp)
-        clock.ramp(edge[4], 0, ramp)
-        clock.ramp(edge[5], vdd, ramp)
-        clear.ramp(edge[6], 0, ramp)
-        clear.ramp(edge[7], vdd, ramp)
-        clock.ramp(edge[8], 0, ramp)
-        clock.ramp(edge[9], vdd, ramp)
-        clock.ramp(edge[10], 0, ramp)
-        clear.ramp(edge[11], 0, ramp)
+        to(clear, edge[0], vdd, slew)
+        to(clock, edge[1], vdd, slew)
+        to(data, edge[1] + step / 2, 0, data_slew)
+        to(clock, edge[2], 0, slew)
+        to(clock, edge[3], vdd, slew)
+        to(data, edge[3] + step / 2, vdd, data_slew)
+        to(clock, edge[4], 0, slew)
+        to(clock, edge[5], vdd, slew)
+        to(clear, edge[6], 0, slew)
+        to(clear, edge[7], vdd, slew)
+        to(clock, edge[8], 0, slew)
+        to(clock, edge[9], vdd, slew)
+        to(clock, edge[10], 0, slew)
+        to(clear, edge[11], 0, slew)
         tstop = self.bench.stop(edge[12])
 
         events = {
@@ -68,7 +72,7 @@ class ClockedBench:
         return run, events, edge, ramp
 
     def transition(self, run, record, output, start, stop, direction):
-        """Delay from the input's 50% time and 20-80 transition of the output's first edge in a window."""
+        """Output threshold time and library transition of the output's first edge in a window."""
         crossings = record["crossings"][output]
         header = self.bench.header
         levels = {
@@ -83,9 +87,9 @@ class ClockedBench:
                 raise RunError(f"deck {run.name}: no {level:g}% {direction} of {output.upper()} "
                                f"between {start:.4e} and {stop:.4e} s")
             found[key] = times[0]
-        # rising: 20% first, falling: 80% first
+        # rising: lower threshold first, falling: upper threshold first
         first, last = (found["low"], found["high"]) if direction == "rise" else (found["high"], found["low"])
-        return found["mid"], last - first
+        return found["mid"], self.bench.transition(first, last)
 
     def measure(self, slew, load, output):
         run, events, edge, ramp = self.build(slew, load, output)

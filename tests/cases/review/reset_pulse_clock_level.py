@@ -21,7 +21,7 @@ runner = Runner(kit, "build/runs/review")
 
 
 def cleared(width, clock_high):
-    ramp = bench.ramp(SLEW)
+    ramp = bench.ramp(SLEW, "rise")
     capture = 5 * TAU + ramp
     clock = bench.waveform("CLK", 0).ramp(capture, 1.2, ramp)
     if not clock_high:
@@ -41,5 +41,5 @@ def cleared(width, clock_high):
 for clock_high in (False, True):
     search = Search(lambda width: cleared(width, clock_high), 2e-12, "reset pulse")
     result = search.bisect(0.0, 20 * TAU)
-    print(f"CLK {'high' if clock_high else 'low'}: 50% width {(result.value + bench.ramp(SLEW)) * 1e12:.1f} ps "
+    print(f"CLK {'high' if clock_high else 'low'}: 50% width {(result.value + bench.ramp(SLEW, 'rise')) * 1e12:.1f} ps "
           f"after {len(search.trials)} runs")

@@ -1,0 +1,200 @@
+import math
+import tomllib
+from pathlib import Path
+
+from .errors import RecoverfitError
+from .kit import KITS
+
+PROJECT_KEYS = ("kit", "cells", "characterised", "corners", "criteria", "grid", "simulation")
+CORNER_KEYS = ("process", "vdd", "temp")
+CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
+GRID_KEYS = {"delay_index_1": "slews in ns", "delay_index_2": "loads in pF"}
+SIMULATION_KEYS = ("options",)
+CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "storage", "functions")
+KINDS = ("flip-flop", "latch")
+EDGES = ("rising", "falling", "high", "low")
+GROUPS = ("ff", "latch")
+
+MISSING = object()
+
+
+class ConfigError(RecoverfitError):
+    pass
+
+
+def shown(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, dict):
+        return "a table"
+    return repr(value)
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_positive(value):
+    return is_number(value) and value > 0
+
+
+def is_text(value):
+    return isinstance(value, str) and value.strip() != ""
+
+
+def is_names(value):
+    return isinstance(value, list) and len(value) > 0 and all(is_text(item) for item in value)
+
+
+def is_index(value):
+    return (isinstance(value, list) and len(value) >= 2 and all(is_positive(item) for item in value)
+            and all(low < high for low, high in zip(value, value[1:])))
+
+
+class Problems(list):
+    def unknown(self, table, known, prefix=""):
+        for key in table:
+            if key not in known:
+                self.append(f"{prefix}{key} is not a known key ({', '.join(known)})")
+
+    def value(self, table, key, name, test, requirement, required=True):
+        """The value of a key, or None after noting why it cannot be used."""
+        value = table.get(key, MISSING)
+        if value is MISSING:
+            if required:
+                self.append(f"{name} is missing")
+            return None
+        if not test(value):
+            self.append(f"{name} must be {requirement}, not {shown(value)}")
+            return None
+        return value
+
+    def table(self, parent, key, name, required=True):
+        return self.value(parent, key, name, lambda value: isinstance(value, dict), "a table", required)
+
+
+def project_problems(config, corner=None):
+    problems = Problems()
+    problems.unknown(config, PROJECT_KEYS)
+    problems.value(config, "kit", "kit", lambda value: isinstance(value, str) and value in KITS,
+                   f"a known kit ({', '.join(sorted(KITS))})")
+
+    cells = problems.value(config, "cells", "cells", is_names, "a list of cell names")
+    characterised = problems.value(config, "characterised", "characterised", is_names, "a list of cell names")
+    for key, names in (("cells", cells), ("characterised", characterised)):
+        repeated = sorted({name for name in names or [] if names.count(name) > 1})
+        if repeated:
+            problems.append(f"{key} repeats {', '.join(repeated)}")
+    if cells and characterised:
+        outside = [name for name in characterised if name not in cells]
+        if outside:
+            problems.append(f"characterised names {', '.join(outside)}, which cells does not list")
+
+    corners = problems.table(config, "corners", "corners")
+    if corners is not None:
+        if not corners:
+            problems.append("corners holds no corner")
+        for name, values in corners.items():
+            prefix = f"corners.{name}"
+            if not isinstance(values, dict):
+                problems.append(f"{prefix} must be a table, not {shown(values)}")
+                continue
+            problems.unknown(values, CORNER_KEYS, f"{prefix}.")
+            problems.value(values, "process", f"{prefix}.process", is_text, "a process name")
+            problems.value(values, "vdd", f"{prefix}.vdd", is_positive, "a positive number")
+            problems.value(values, "temp", f"{prefix}.temp", is_number, "a number")
+        if corner is not None and corner not in corners:
+            problems.append(f"--corner {corner} is not among the corners ({', '.join(corners) or 'none'})")
+
+    criteria = problems.table(config, "criteria", "criteria")
+    if criteria is not None:
+        problems.unknown(criteria, CRITERIA_KEYS, "criteria.")
+        problems.value(criteria, "pushout_pct", "criteria.pushout_pct", is_positive, "a number above 0")
+        problems.value(criteria, "glitch_pct", "criteria.glitch_pct", lambda value: is_positive(value) and value < 100,
+                       "a number above 0 and below 100")
+
+    grid = problems.table(config, "grid", "grid", required=False)
+    if grid is not None:
+        problems.unknown(grid, GRID_KEYS, "grid.")
+        for key, quantity in GRID_KEYS.items():
+            problems.value(grid, key, f"grid.{key}", is_index,
+                           f"a list of at least two positive {quantity} in increasing order", required=False)
+
+    simulation = problems.table(config, "simulation", "simulation")
+    if simulation is not None:
+        problems.unknown(simulation, SIMULATION_KEYS, "simulation.")
+        problems.value(simulation, "options", "simulation.options", lambda value: isinstance(value, str), "a string")
+    return problems
+
+
+def cell_problems(config, cells):
+    problems = Problems()
+    names = config.get("cells")
+    if not is_names(names):
+        return problems
+    for name in dict.fromkeys(names):
+        section = cells.get(name, MISSING)
+        if section is MISSING:
+            problems.append(f"{name} has no section")
+            continue
+        if not isinstance(section, dict):
+            problems.append(f"{name} must be a table, not {shown(section)}")
+            continue
+        problems.unknown(section, CELL_KEYS, f"{name}.")
+        problems.value(section, "kind", f"{name}.kind", lambda value: value in KINDS, f"one of {', '.join(KINDS)}")
+        problems.value(section, "edge", f"{name}.edge", lambda value: value in EDGES, f"one of {', '.join(EDGES)}")
+
+        inputs = problems.value(section, "inputs", f"{name}.inputs", is_names, "a list of pin names")
+        outputs = problems.value(section, "outputs", f"{name}.outputs", is_names, "a list of pin names")
+        for key in ("clock", "clear", "preset"):
+            pin = problems.value(section, key, f"{name}.{key}", is_text, "a pin name", required=key != "preset")
+            if pin and inputs and pin not in inputs:
+                problems.append(f"{name}.{key} {pin} is not among the inputs")
+        data = problems.value(section, "data", f"{name}.data", is_names, "a list of pin names")
+        for pin in data if data and inputs else []:
+            if pin not in inputs:
+                problems.append(f"{name}.data {pin} is not among the inputs")
+
+        storage = problems.table(section, "storage", f"{name}.storage")
+        if storage is not None:
+            problems.value(storage, "group", f"{name}.storage.group", lambda value: value in GROUPS,
+                           f"one of {', '.join(GROUPS)}")
+            problems.value(storage, "variables", f"{name}.storage.variables",
+                           lambda value: is_names(value) and len(value) == 2, "a list of two variable names")
+            for key, value in storage.items():
+                if key not in ("group", "variables") and not is_text(value):
+                    problems.append(f"{name}.storage.{key} must be a string, not {shown(value)}")
+
+        functions = problems.table(section, "functions", f"{name}.functions")
+        if functions is not None and outputs:
+            if sorted(functions) != sorted(outputs):
+                problems.append(f"{name}.functions must have the outputs as keys ({', '.join(outputs)}), "
+                                f"not {', '.join(functions) or 'none'}")
+            for key, value in functions.items():
+                if not is_text(value):
+                    problems.append(f"{name}.functions.{key} must be a string, not {shown(value)}")
+    return problems
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as error:
+        raise ConfigError(f"{path}: cannot read: {error.strerror or error}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{path}: not valid TOML: {error}") from None
+
+
+def cells_path(path):
+    return Path(path).parent / "cells.toml"
+
+
+def load_config(path, corner=None):
+    """Both configuration files, checked whole; every problem of either is listed in one error."""
+    config = read_toml(path)
+    cells = read_toml(cells_path(path))
+    found = [(path, project_problems(config, corner)), (cells_path(path), cell_problems(config, cells))]
+    text = "; ".join(f"{name}: {'; '.join(problems)}" for name, problems in found if problems)
+    if text:
+        raise ConfigError(text)
+    return config, cells

@@ -1,0 +1,247 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from recoverfit.cli import main
+from recoverfit.config import ConfigError, load_config
+from recoverfit.errors import KitError
+from recoverfit.kit import kit_stage, load_kit
+
+CONFIGS = Path(__file__).parents[1] / "configs"
+INDEX = "delay_index_2 = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]"
+DFRBP_FUNCTIONS = 'functions = { Q = "IQ", Q_N = "IQN" }'
+
+
+def configure(tmp_path, project=(), cells=()):
+    """Copies of both configuration files, each (old, new) replaced once."""
+    folder = tmp_path / "configs"
+    folder.mkdir(exist_ok=True)
+    for name, edits in (("sg13g2.toml", project), ("cells.toml", cells)):
+        text = (CONFIGS / name).read_text()
+        for old, new in edits:
+            assert old in text, old
+            text = text.replace(old, new, 1)
+        (folder / name).write_text(text)
+    return folder / "sg13g2.toml"
+
+
+def refusal(path, corner=None):
+    with pytest.raises(ConfigError) as caught:
+        load_config(path, corner)
+    return str(caught.value)
+
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def refuse(*args, **keywords):
+        raise AssertionError(f"a process started: {args}")
+
+    monkeypatch.setattr(subprocess, "Popen", refuse)
+
+
+# shipped files
+
+def test_shipped_configuration_passes():
+    config, cells = load_config(CONFIGS / "sg13g2.toml", "tt")
+    assert config["kit"] == "ihp-sg13g2"
+    assert set(config["characterised"]) <= set(cells)
+
+
+# limits of each value
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("vdd = 1.2", 'vdd = "high"', "corners.tt.vdd must be a positive number, not 'high'"),
+    ("vdd = 1.2", "vdd = 0", "corners.tt.vdd must be a positive number, not 0"),
+    ("vdd = 1.2", "vdd = true", "corners.tt.vdd must be a positive number, not true"),
+    ("vdd = 1.2", "vdd = inf", "corners.tt.vdd must be a positive number, not inf"),
+    ("vdd = 1.2", "vdd = nan", "corners.tt.vdd must be a positive number, not nan"),
+    ("temp = 25", 'temp = "hot"', "corners.tt.temp must be a number, not 'hot'"),
+    ("temp = 25", "temp = false", "corners.tt.temp must be a number, not false"),
+    ('process = "tt"', "process = 1", "corners.tt.process must be a process name, not 1"),
+    ("pushout_pct = 10", 'pushout_pct = "ten"', "criteria.pushout_pct must be a number above 0, not 'ten'"),
+    ("pushout_pct = 10", "pushout_pct = -10", "criteria.pushout_pct must be a number above 0, not -10"),
+    ("pushout_pct = 10", "pushout_pct = 0", "criteria.pushout_pct must be a number above 0, not 0"),
+    ("pushout_pct = 10", "pushout_pct = true", "criteria.pushout_pct must be a number above 0, not true"),
+    ("glitch_pct = 10", "glitch_pct = 0", "criteria.glitch_pct must be a number above 0 and below 100, not 0"),
+    ("glitch_pct = 10", "glitch_pct = 100", "criteria.glitch_pct must be a number above 0 and below 100, not 100"),
+    ("glitch_pct = 10", 'glitch_pct = "10"', "criteria.glitch_pct must be a number above 0 and below 100, not '10'"),
+    ('options = "method=gear reltol=1e-4 trtol=1"', "options = 1", "simulation.options must be a string, not 1"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit must be a known kit (ihp-sg13g2), not 'nokit'"),
+])
+def test_one_problem(tmp_path, old, new, problem):
+    path = configure(tmp_path, [(old, new)])
+    assert refusal(path) == f"{path}: {problem}"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("vdd = 1.2", "vdd = 1e-6"),
+    ("temp = 25", "temp = -40"),
+    ("temp = 25", "temp = 0"),
+    ("pushout_pct = 10", "pushout_pct = 1e-6"),
+    ("glitch_pct = 10", "glitch_pct = 1e-6"),
+    ("glitch_pct = 10", "glitch_pct = 99.999"),
+    ('options = "method=gear reltol=1e-4 trtol=1"', 'options = ""'),
+    (INDEX, "delay_index_2 = [1e-9, 0.3]"),
+    ("[grid]\n", "[grid]\ndelay_index_1 = [1e-9, 2.5074]\n"),
+])
+def test_value_accepted(tmp_path, old, new):
+    config, _ = load_config(configure(tmp_path, [(old, new)]))
+    assert config
+
+
+# delay grid
+
+@pytest.mark.parametrize("index", [
+    "[-0.001, 0.0066, 0.3]", "[0, 0.0066, 0.3]", "[0.3, 0.0066]", "[0.001, 0.001, 0.3]", "[0.001]", "[]",
+    '["0.001", 0.3]', "[true, 0.3]", "0.3",
+], ids=["negative", "zero", "decreasing", "repeated", "one point", "empty", "string", "boolean", "not a list"])
+def test_index_refused(tmp_path, index):
+    path = configure(tmp_path, [(INDEX, f"delay_index_2 = {index}")])
+    assert refusal(path).startswith(
+        f"{path}: grid.delay_index_2 must be a list of at least two positive loads in pF in increasing order, not ")
+
+
+def test_negative_slew_refused(tmp_path):
+    path = configure(tmp_path, [("[grid]\n", "[grid]\ndelay_index_1 = [-0.0186, 0.51636]\n")])
+    assert refusal(path) == (f"{path}: grid.delay_index_1 must be a list of at least two positive slews in ns in "
+                             f"increasing order, not [-0.0186, 0.51636]")
+
+
+# whole-file checks
+
+def test_every_problem_in_one_line(tmp_path):
+    path = configure(tmp_path, [("vdd = 1.2", 'vdd = "high"'), ("pushout_pct = 10", "pushout_pct = -10")])
+    message = refusal(path)
+    assert message == (f"{path}: corners.tt.vdd must be a positive number, not 'high'; "
+                       f"criteria.pushout_pct must be a number above 0, not -10")
+    assert "\n" not in message
+
+
+def test_both_files_in_one_line(tmp_path):
+    path = configure(tmp_path, [("glitch_pct = 10", "glitch_pct = 100")],
+                     [(DFRBP_FUNCTIONS, 'functions = { Q = "IQ" }')])
+    assert refusal(path) == (
+        f"{path}: criteria.glitch_pct must be a number above 0 and below 100, not 100; "
+        f"{path.parent / 'cells.toml'}: sg13g2_dfrbp_1.functions must have the outputs as keys (Q, Q_N), not Q")
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('kit = "ihp-sg13g2"', 'kits = "ihp-sg13g2"',
+     "kits is not a known key (kit, cells, characterised, corners, criteria, grid, simulation); kit is missing"),
+    ("pushout_pct = 10", "pushout_pc = 10",
+     "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
+    ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2)"),
+    ("temp = 25", "temperature = 25",
+     "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
+    ("[criteria]", "[criterion]",
+     "criterion is not a known key (kit, cells, characterised, corners, criteria, grid, simulation); "
+     "criteria is missing"),
+])
+def test_unknown_key_refused(tmp_path, old, new, problem):
+    path = configure(tmp_path, [(old, new)])
+    assert refusal(path) == f"{path}: {problem}"
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = ["nokit"]',
+     "characterised names nokit, which cells does not list"),
+    ('characterised = ["sg13g2_dfrbp_1"]', "characterised = []", "characterised must be a list of cell names, not []"),
+    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = "sg13g2_dfrbp_1"',
+     "characterised must be a list of cell names, not 'sg13g2_dfrbp_1'"),
+    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1"]',
+     "characterised repeats sg13g2_dfrbp_1"),
+    ('cells = ["sg13g2_dfrbp_1", ', 'cells = [1, ', "cells must be a list of cell names, not [1, "),
+    ("[corners.tt]", "[corners]", "corners.process must be a table, not 'tt'"),
+])
+def test_cell_lists(tmp_path, old, new, problem):
+    path = configure(tmp_path, [(old, new)])
+    assert refusal(path).startswith(f"{path}: {problem}")
+
+
+# cells.toml
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('data = ["D"]\n', "", "sg13g2_dfrbp_1.data is missing"),
+    ('clock = "CLK"', 'clock = "CLOCK"', "sg13g2_dfrbp_1.clock CLOCK is not among the inputs"),
+    ('kind = "flip-flop"', 'kind = "flipflop"', "sg13g2_dfrbp_1.kind must be one of flip-flop, latch, not 'flipflop'"),
+    ('edge = "rising"', 'edge = "rise"', "sg13g2_dfrbp_1.edge must be one of rising, falling, high, low, not 'rise'"),
+    ('outputs = ["Q", "Q_N"]', 'outputs = "Q"', "sg13g2_dfrbp_1.outputs must be a list of pin names, not 'Q'"),
+    ('variables = ["IQ", "IQN"], clocked_on', 'clocked_on',
+     "sg13g2_dfrbp_1.storage.variables is missing"),
+    ('storage = { group = "ff"', 'storage = { group = "flop"',
+     "sg13g2_dfrbp_1.storage.group must be one of ff, latch, not 'flop'"),
+    (DFRBP_FUNCTIONS, 'functions = { Q = "IQ", QN = "IQN" }',
+     "sg13g2_dfrbp_1.functions must have the outputs as keys (Q, Q_N), not Q, QN"),
+    (DFRBP_FUNCTIONS, 'functions = { Q = "IQ", Q_N = 1 }', "sg13g2_dfrbp_1.functions.Q_N must be a string, not 1"),
+    ('clear = "RESET_B"\ninputs', 'reset = "RESET_B"\ninputs',
+     "sg13g2_dfrbp_1.reset is not a known key (kind, clock, edge, data, clear, preset, inputs, outputs, storage, "
+     "functions); sg13g2_dfrbp_1.clear is missing"),
+    ("[sg13g2_dfrbp_1]", "[sg13g2_dfrbp_l]", "sg13g2_dfrbp_1 has no section"),
+])
+def test_cell_section_refused(tmp_path, old, new, problem):
+    path = configure(tmp_path, cells=[(old, new)])
+    assert refusal(path) == f"{path.parent / 'cells.toml'}: {problem}"
+
+
+def test_listed_cell_without_section(tmp_path):
+    path = configure(tmp_path, [('cells = ["sg13g2_dfrbp_1", ', 'cells = ["nokit", "sg13g2_dfrbp_1", ')])
+    assert refusal(path) == f"{path.parent / 'cells.toml'}: nokit has no section"
+
+
+def test_kit_stage_names_cells_file(tmp_path):
+    cells = load_config(CONFIGS / "sg13g2.toml")[1]
+    with pytest.raises(KitError, match="^configs/cells.toml: cells without a configuration: nokit$"):
+        kit_stage(load_kit("ihp-sg13g2"), cells, ["sg13g2_dfrbp_1", "nokit"], tmp_path, "configs/cells.toml")
+    assert list(tmp_path.iterdir()) == []
+
+
+# unreadable files
+
+def test_garbled_toml(tmp_path):
+    path = configure(tmp_path, [("vdd = 1.2", "vdd = = 1.2")])
+    assert refusal(path).startswith(f"{path}: not valid TOML: ")
+
+
+def test_missing_config(tmp_path):
+    path = tmp_path / "configs" / "sg13g2.toml"
+    assert refusal(path) == f"{path}: cannot read: No such file or directory"
+
+
+def test_missing_cells_file(tmp_path):
+    path = configure(tmp_path)
+    (path.parent / "cells.toml").unlink()
+    assert refusal(path) == f"{path.parent / 'cells.toml'}: cannot read: No such file or directory"
+
+
+# command line
+
+def test_corner_not_configured(tmp_path, capsys, no_ngspice):
+    path = configure(tmp_path)
+    assert refusal(path, "ff") == f"{path}: --corner ff is not among the corners (tt)"
+    code = main(["--config", str(path), "--build", str(tmp_path / "build"), "characterise", "--corner", "ff"])
+    assert code == 2
+    assert capsys.readouterr().err == f"recoverfit: {path}: --corner ff is not among the corners (tt)\n"
+
+
+@pytest.mark.parametrize("edits, cells", [
+    ([("pushout_pct = 10", "pushout_pct = -10")], []),
+    ([("vdd = 1.2", 'vdd = "high"')], []),
+    ([(INDEX, "delay_index_2 = [-0.001, 0.3]")], []),
+    ([('cells = ["sg13g2_dfrbp_1", ', 'cells = ["nokit", "sg13g2_dfrbp_1", ')], []),
+    ([], [(DFRBP_FUNCTIONS, 'functions = { Q = "IQ" }')]),
+], ids=["pushout", "vdd", "load", "nokit", "functions"])
+def test_refused_before_kit_stage_and_runs(tmp_path, capsys, no_ngspice, edits, cells):
+    path = configure(tmp_path, edits, cells)
+    build = tmp_path / "build"
+    code = main(["--config", str(path), "--build", str(build), "all", "--workers", "1"])
+    error = capsys.readouterr().err
+    assert code == 2
+    assert error.startswith(f"recoverfit: {path.parent}/") and error.count("\n") == 1
+    assert not build.exists()
+
+
+def test_nokit_names_cells_file(tmp_path, capsys, no_ngspice):
+    path = configure(tmp_path, [('cells = ["sg13g2_dfrbp_1", ', 'cells = ["nokit", "sg13g2_dfrbp_1", ')])
+    assert main(["--config", str(path), "--build", str(tmp_path / "build"), "kit"]) == 2
+    assert capsys.readouterr().err == f"recoverfit: {path.parent}/cells.toml: nokit has no section\n"

@@ -1,0 +1,428 @@
+import builtins
+import errno
+import io
+import json
+import os
+import re
+import subprocess
+from multiprocessing import Queue
+from pathlib import Path
+
+import pytest
+
+import recoverfit.characterise
+from recoverfit import cache
+from recoverfit.cache import SCHEMA, Cache, ngspice_version
+from recoverfit.cli import main
+from recoverfit.errors import KitError, RecoverfitError, RunError
+from recoverfit.kit import load_kit, write_atomic
+from recoverfit.spice import Probes, Run, Runner, RunStats, ngspice_faults
+
+CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
+CASES = Path(__file__).parent / "cases" / "ngspice"
+CELL = "sg13g2_dfrbp_1"
+KEY = "cd" + "0" * 62
+REFUSED = "(Read-only file system|Permission denied)"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit("ihp-sg13g2")
+
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    def refuse(*args, **keywords):
+        raise AssertionError(f"a process started: {args}")
+
+    monkeypatch.setattr(subprocess, "Popen", refuse)
+
+
+@pytest.fixture
+def fake_ngspice(monkeypatch, tmp_path):
+    """An ngspice on PATH that is never run, for the tests that stop short of a simulation."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text("#!/bin/sh\nexit 1\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def one_line(text):
+    return text.count("\n") == 1 and "Traceback" not in text
+
+
+def fake_kitdata(build):
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {}, "cells": {CELL: {"ports": []}}}))
+
+
+def plain_run(deck="* plain\n.end\n", name="plain"):
+    return Run(name=name, deck=deck, probes=Probes(vdd=1.2, nodes=["q"]), tstop=4e-9)
+
+
+# ngspice not on PATH
+
+@pytest.fixture
+def empty_path(monkeypatch, tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    monkeypatch.setenv("PATH", str(folder))
+
+
+@pytest.mark.parametrize("command", ["characterise", "all"])
+def test_ngspice_not_on_path(tmp_path, capsys, empty_path, command):
+    build = tmp_path / "build"
+    code = main(["--config", str(CONFIG), "--build", str(build), command, "--workers", "1"])
+    assert code == 2
+    assert capsys.readouterr().err == "recoverfit: ngspice is not on PATH\n"
+    assert not build.exists()
+
+
+def test_runner_without_ngspice(kit, tmp_path, empty_path):
+    with pytest.raises(RunError, match="^ngspice is not on PATH$"):
+        Runner(kit, tmp_path / "w00")
+    assert not (tmp_path / "w00").exists()
+
+
+def test_version_without_ngspice(empty_path):
+    # a version read earlier in the session stays cached until cleared
+    ngspice_version.cache_clear()
+    try:
+        with pytest.raises(RunError, match="^ngspice is not on PATH$"):
+            ngspice_version()
+    finally:
+        ngspice_version.cache_clear()
+
+
+# workers
+
+@pytest.mark.parametrize("workers", ["0", "-1"])
+def test_workers_below_one(tmp_path, capsys, no_ngspice, fake_ngspice, workers):
+    build = tmp_path / "build"
+    code = main(["--config", str(CONFIG), "--build", str(build), "all", "--workers", workers])
+    assert code == 2
+    assert capsys.readouterr().err == (f"recoverfit: --workers must be at least 1, not {workers} "
+                                       f"(WORKERS when run through make)\n")
+    assert not build.exists()
+
+
+def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngspice):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    calls = []
+
+    def characterise(kitdata, cell, config, corner, options, criteria, build, workers, **keywords):
+        calls.append(workers)
+        stats = {**RunStats(runs=4, cached=6, unreadable=3, cpu_seconds=8.0).as_dict(), "minutes": 0.5, "workers": 1}
+        return {"stats": stats}
+
+    monkeypatch.setattr(recoverfit.characterise, "characterise", characterise)
+    code = main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1"])
+    assert (code, calls) == (0, [1])
+    assert capsys.readouterr().out == (f"{CELL} tt: 4 ngspice runs, 6 from the cache, 2.00 CPU seconds per run, "
+                                       f"0.5 minutes on 1 workers, 3 cache entries unreadable and rerun\n")
+
+
+# check-entry
+
+def test_check_entry_unknown_cell(tmp_path, capsys, no_ngspice, fake_ngspice):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    code = main(["--config", str(CONFIG), "--build", str(build), "check-entry", "--cell", "nokit", "--row", "0",
+                 "--column", "0"])
+    assert code == 2
+    assert capsys.readouterr().err == "recoverfit: cells not confirmed in the kit: nokit\n"
+
+
+# read-only build folder
+
+def refuse_writes(monkeypatch, folder):
+    """Every call that would change something under the folder fails with EROFS, as on a read-only mount."""
+    root = os.path.abspath(folder)
+
+    def under(path):
+        if isinstance(path, int):
+            return False
+        path = os.path.abspath(os.fsdecode(path))
+        return path == root or path.startswith(root + os.sep)
+
+    def refuse(path):
+        raise OSError(errno.EROFS, os.strerror(errno.EROFS), os.fsdecode(path))
+
+    def guard(function, writes):
+        def guarded(path, *args, **keywords):
+            if under(path) and writes(path, *args, **keywords):
+                refuse(path)
+            return function(path, *args, **keywords)
+        return guarded
+
+    def opens_for_writing(path, mode="r", *args, **keywords):
+        return bool(set(mode) & set("wax+"))
+
+    def flags_write(path, flags, *args, **keywords):
+        return bool(flags & (os.O_WRONLY | os.O_RDWR | os.O_CREAT | os.O_TRUNC))
+
+    def always(*args, **keywords):
+        return True
+
+    # an existing folder answers EEXIST before EROFS, as the kernel does
+    monkeypatch.setattr(os, "mkdir", guard(os.mkdir, lambda path, *args, **keywords: not os.path.exists(path)))
+    monkeypatch.setattr(os, "open", guard(os.open, flags_write))
+    monkeypatch.setattr(io, "open", guard(io.open, opens_for_writing))
+    monkeypatch.setattr(builtins, "open", guard(builtins.open, opens_for_writing))
+    for name in ("unlink", "remove", "rmdir"):
+        monkeypatch.setattr(os, name, guard(getattr(os, name), always))
+    for name in ("replace", "rename"):
+        function = getattr(os, name)
+        monkeypatch.setattr(os, name, lambda source, target, function=function, **keywords: (
+            refuse(source) if under(source) or under(target) else function(source, target, **keywords)))
+
+
+@pytest.fixture
+def read_only(monkeypatch):
+    """Makes a folder refuse writes: by its mode where that binds, else, as for root, by EROFS from every write."""
+    folders = []
+
+    def make(folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        folder.chmod(0o555)
+        folders.append(folder)
+        probe = folder / "probe"
+        try:
+            probe.write_text("")
+        except PermissionError:
+            return
+        probe.unlink()
+        refuse_writes(monkeypatch, folder)
+
+    yield make
+    for folder in folders:
+        folder.chmod(0o755)
+
+
+def assert_clean(error):
+    assert error.__cause__ is None and error.__suppress_context__
+
+
+def test_write_atomic_read_only(tmp_path, read_only):
+    build = tmp_path / "build"
+    read_only(build)
+    for target in (build / "kit.json", build / "netlist" / f"{CELL}.sp"):
+        with pytest.raises(RecoverfitError, match=f"^cannot write {re.escape(str(target))}: {REFUSED}$") as caught:
+            write_atomic(target, "text\n")
+        assert_clean(caught.value)
+    assert list(build.iterdir()) == []
+
+
+def test_cache_put_read_only(tmp_path, read_only):
+    store = Cache(tmp_path / "build" / "cache")
+    read_only(tmp_path / "build")
+    with pytest.raises(RunError, match=f"^cannot write the cache entry {re.escape(str(store.path(KEY)))}: "
+                                       f"{REFUSED}$") as caught:
+        store.put(KEY, {"schema": SCHEMA, "final": {}})
+    assert_clean(caught.value)
+
+
+def test_runner_read_only(kit, tmp_path, read_only, fake_ngspice):
+    folder = tmp_path / "build" / "runs" / "w00"
+    read_only(tmp_path / "build")
+    with pytest.raises(RunError, match=f"^cannot set up the run folder {re.escape(str(folder))}: {REFUSED}$") as caught:
+        Runner(kit, folder)
+    assert_clean(caught.value)
+
+
+def test_kit_stage_read_only(tmp_path, capsys, read_only):
+    build = tmp_path / "build"
+    read_only(build)
+    assert main(["--config", str(CONFIG), "--build", str(build), "kit"]) == 2
+    error = capsys.readouterr().err
+    netlist = build.resolve() / "netlist" / f"{CELL}.sp"
+    assert re.fullmatch(f"recoverfit: cannot write {re.escape(str(netlist))}: {REFUSED}\n", error)
+    assert one_line(error)
+
+
+def test_characterise_read_only(tmp_path, capsys, monkeypatch, read_only, no_ngspice, fake_ngspice):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    read_only(build)
+    monkeypatch.setattr(recoverfit.characterise, "characterise", lambda *args, **keywords: pytest.fail("ran"))
+    assert main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1"]) == 2
+    error = capsys.readouterr().err
+    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'runs'))}: {REFUSED}\n", error)
+
+
+# ngspice's own error lines
+
+@pytest.mark.parametrize("case, faults", [
+    ("timestep_too_small", ['doAnalyses: TRAN: Timestep too small; time = 2.70331e-09, timestep = 4.88737e-23: '
+                            'trouble with node "xdut.net12"']),
+    ("unknown_subckt", ["Error: unknown subckt: xdut q q_n clk d reset_b vdd vss nocell "
+                        "in line no. 13 from file deck.sp"]),
+    ("missing_model", ["Error on line 3 or its substitute: m1 vdd vdd 0 0 nomodel w=1u l=1u",
+                       "could not find a valid modelname"]),
+    ("singular_matrix", ["Warning: singular matrix: check node v1#branch",
+                         "Error: Transient op failed, timestep too small",
+                         "doAnalyses: TRAN: Timestep too small; initial timepoint: cause unrecorded."]),
+    ("missing_osdi", ['Error opening osdi lib "/opt/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi": '
+                      'No such file or directory!',
+                      "Error: Library /opt/pdk/nokit/libs.tech/ngspice/osdi/psp103.osdi couldn't be loaded!",
+                      'Error opening osdi lib "/opt/pdk/nokit/libs.tech/ngspice/osdi/psp103_nqs.osdi": '
+                      'No such file or directory!']),
+])
+def test_fault_lines(case, faults):
+    assert ngspice_faults((CASES / f"{case}.out").read_text()) == faults
+
+
+def test_fault_lines_keep_carriage_returns():
+    # ngspice ends its progress lines with a carriage return and prints the timestep error straight after
+    text = (CASES / "timestep_too_small.out").read_bytes().decode()
+    assert "\r" in text
+    assert ngspice_faults(text)[0].startswith("doAnalyses: TRAN: Timestep too small")
+
+
+def test_fault_lines_aftermath_only():
+    text = "Circuit: * plain\n\nError: circuit not parsed.\n\nTotal DRAM available = 24103.855 MB.\n"
+    assert ngspice_faults(text) == ["Error: circuit not parsed."]
+
+
+def test_fault_lines_none():
+    assert ngspice_faults("Total DRAM available = 24103.855 MB.\nStack = 0 bytes.\n") == []
+
+
+class FailedProcess:
+    returncode = 1
+
+    def __init__(self, output):
+        self.output = output
+
+    def communicate(self):
+        return self.output, None
+
+
+@pytest.mark.parametrize("case, quoted", [
+    ("timestep_too_small", "doAnalyses: TRAN: Timestep too small; time = 2.70331e-09"),
+    ("unknown_subckt", "Error: unknown subckt: xdut q q_n clk d reset_b vdd vss nocell"),
+])
+def test_failed_run_quotes_ngspice(kit, tmp_path, monkeypatch, fake_ngspice, case, quoted):
+    output = (CASES / f"{case}.out").read_text()
+    runner = Runner(kit, tmp_path / "w00")
+    monkeypatch.setattr(subprocess, "Popen", lambda *args, **keywords: FailedProcess(output))
+    with pytest.raises(RunError, match="^" + re.escape(f"deck plain: ngspice exited with 1: {quoted}")) as caught:
+        runner.simulate(plain_run())
+    assert "DRAM" not in str(caught.value)
+    assert (tmp_path / "w00" / "ngspice.log").read_text() == output
+
+
+def test_failed_run_without_error_line(kit, tmp_path, monkeypatch, fake_ngspice):
+    runner = Runner(kit, tmp_path / "w00")
+    monkeypatch.setattr(subprocess, "Popen", lambda *args, **keywords: FailedProcess("Stack = 0 bytes.\n"))
+    with pytest.raises(RunError, match="^deck plain: ngspice exited with 1: no error line in its output$"):
+        runner.simulate(plain_run())
+
+
+def edges_deck(kit, ports, load="1f", cell=CELL):
+    nodes = " ".join(port.lower() for port in ports)
+    return f"""* recoverfit edges Q with a {load} load
+.lib {kit.corner_lib} mos_tt
+.include ../../netlist/{CELL}.sp
+.temp 25
+.options method=gear reltol=1e-4 trtol=1
+
+vvdd vdd 0 1.2
+vvss vss 0 0
+vreset_b reset_b 0 pwl(0 0 0.92n 0 0.951n 1.2)
+vclk clk 0 pwl(0 0 1.4937n 0 1.5247n 1.2 2.0674n 1.2 2.0984n 0 2.6411n 0 2.6721n 1.2)
+vd d 0 pwl(0 1.2 1.78055n 1.2 1.81155n 0)
+
+xdut {nodes} {cell}
+cload_q q 0 {load}
+
+.save v(q)
+.tran 4p 4n 0 40p
+
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("load, cell, quoted", [
+    ("-0.3p", CELL, "Timestep too small"),
+    ("1f", "nocell", "Error: unknown subckt: xdut q q_n clk d reset_b vdd vss nocell"),
+], ids=["negative load", "unknown cell"])
+def test_ngspice_fault_quoted(testbed, folder, load, cell, quoted):
+    runner = Runner(testbed.kit, folder)
+    run = plain_run(edges_deck(testbed.kit, testbed.kitdata["cells"][CELL]["ports"], load, cell), "edges")
+    with pytest.raises(RunError, match=re.escape(f"deck edges: ngspice exited with 1: ") + ".*" + re.escape(quoted)):
+        runner.run(run)
+    assert runner.stats.runs == 1
+
+
+# unreadable cache entries
+
+def test_unreadable_entry_counted(tmp_path):
+    store = Cache(tmp_path)
+    assert store.get(KEY) is None and store.unreadable == 0
+    store.path(KEY).parent.mkdir(parents=True)
+    store.path(KEY).write_text('{"schema": 2, "final": {"q"')
+    assert store.get(KEY) is None and store.unreadable == 1
+    store.put(KEY, {"schema": SCHEMA, "final": {}})
+    assert store.get(KEY) is not None and store.unreadable == 1
+
+
+def test_stats_add_unreadable():
+    total = RunStats(runs=1, unreadable=2)
+    total.add(RunStats(cached=1, unreadable=3))
+    assert (total.runs, total.cached, total.unreadable) == (1, 1, 5)
+    assert total.as_dict()["unreadable"] == 5
+
+
+@pytest.mark.parametrize("content", ['{"schema": 2, "final": {"q"', json.dumps({"schema": SCHEMA + 1})],
+                         ids=["garbled", "other schema"])
+def test_unreadable_entry_rerun(kit, tmp_path, monkeypatch, fake_ngspice, content):
+    monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
+    simulated = []
+
+    def simulate(runner, run):
+        runner.stats.runs += 1
+        simulated.append(run.name)
+        return {"schema": SCHEMA, "final": {"q": 1.2}}
+
+    monkeypatch.setattr(Runner, "simulate", simulate)
+    run = plain_run()
+    Runner(kit, tmp_path / "w00", tmp_path / "cache").run(run)
+
+    runner = Runner(kit, tmp_path / "w00", tmp_path / "cache")
+    runner.cache.path(runner.key(run)).write_text(content)
+    assert runner.run(run) == {"schema": SCHEMA, "final": {"q": 1.2}}
+    assert (runner.stats.runs, runner.stats.cached, runner.stats.unreadable) == (1, 0, 1)
+    runner.run(run)
+    assert (runner.stats.runs, runner.stats.cached, runner.stats.unreadable) == (1, 1, 1)
+    assert simulated == ["plain", "plain"]
+
+
+@pytest.mark.spice
+def test_garbled_entry_rerun_by_ngspice(testbed, folder, tmp_path):
+    run = plain_run(edges_deck(testbed.kit, testbed.kitdata["cells"][CELL]["ports"]), "edges")
+    first = Runner(testbed.kit, folder, tmp_path / "cache").run(run)
+    runner = Runner(testbed.kit, folder, tmp_path / "cache")
+    path = runner.cache.path(runner.key(run))
+    path.write_bytes(path.read_bytes()[:40])
+    assert runner.run(run) == first
+    assert (runner.stats.runs, runner.stats.cached, runner.stats.unreadable) == (1, 0, 1)
+
+
+def test_worker_start_error_reaches_first_task(tmp_path):
+    # a worker whose set-up fails keeps its error, so the task raises it rather than breaking the pool
+    folders = Queue()
+    folders.put(str(tmp_path / "w00"))
+    recoverfit.characterise._worker.clear()
+    try:
+        recoverfit.characterise._start_worker(folders, "nokit", str(tmp_path), None)
+        with pytest.raises(KitError, match="unknown kit 'nokit'"):
+            recoverfit.characterise._call(lambda kit, runner: None)
+    finally:
+        recoverfit.characterise._worker.clear()

@@ -4,14 +4,16 @@ recoverfit characterises the asynchronous constraints of the IHP SG13G2 sequenti
 
 ## Setting up a machine
 
-The machine needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk/ihp-sg13g2`), Python 3.11 as `python3.11`, GNU make, and `signoff`, the sign-off command installed on the machine. `signoff` is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off.
+The machine needs ngspice 45, the IHP SG13G2 kit, Python 3.11 as `python3.11`, GNU make, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` names the folder that holds `ihp-sg13g2` (`/opt/pdk` here), not the kit folder itself. `signoff` is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off.
 
 Two commands set up a fresh machine and use it:
 
     make library    # main job: sg13g2_dfrbp_1 at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
     make test       # unit tests and the ngspice hand checks
 
-Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser and pytest from PyPI). `make library WORKERS=N` sets the number of ngspice workers (one per core by default). `signoff run signoff/recoverfit.toml` judges the library once it is written, and `.ci/run` does all of this as CI does.
+Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser and pytest from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `make library WORKERS=N` sets the number of ngspice workers (one per core by default).
+
+The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line. `signoff run signoff/recoverfit.toml` judges the library once it is written, and `-j N` gives it N cores (it takes every core by default). `.ci/run` does all of this as CI does.
 
 ## Stages
 
@@ -24,7 +26,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 | liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
-| check-entry | a written Liberty | a direct search of one constraint entry against its tables |
+| check-entry | a written Liberty | a direct search of one constraint entry against its tables (`make check-entry CELL=... ROW=... COLUMN=... KIND=recovery`) |
 
 `recoverfit all` runs kit, characterise, liberty and report. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped.
 
