@@ -7,8 +7,11 @@ CELL ?= sg13g2_dfrbp_1
 ROW ?= 0
 COLUMN ?= 0
 KIND ?= recovery removal
+# SAMPLE=1 limits a stage to the configuration's sample, the cells that CI characterises
+SAMPLE ?=
+ONLY := $(if $(SAMPLE),--sample)
 
-.PHONY: setup kit library liberty report test check-entry signoff
+.PHONY: setup kit library sample liberty report kit-report test check-entry signoff
 
 # editable, so that the command runs the sources as they are and pip writes nothing into build/
 $(VENV)/installed: pyproject.toml Makefile
@@ -22,20 +25,29 @@ kit: setup
 	$(PY) -m recoverfit kit
 
 library: setup
-	$(PY) -m recoverfit all --corner $(CORNER) --workers $(WORKERS)
+	$(PY) -m recoverfit all --corner $(CORNER) --workers $(WORKERS) $(ONLY)
+
+sample: setup
+	$(PY) -m recoverfit all --corner $(CORNER) --workers $(WORKERS) --sample
 
 liberty: setup
-	$(PY) -m recoverfit liberty --corner $(CORNER)
+	$(PY) -m recoverfit liberty --corner $(CORNER) $(ONLY)
 
 report: setup
-	$(PY) -m recoverfit report --corner $(CORNER)
+	$(PY) -m recoverfit report --corner $(CORNER) $(ONLY)
 
+# after signoff has judged the committed library
+kit-report: setup
+	$(PY) -m recoverfit kit-report --corner $(CORNER) --library liberty/recoverfit_sg13g2_$(CORNER).lib \
+		--reference build/signoff/recoverfit-committed/models/reference.$(CORNER).csv
+
+# the ngspice tests run one per worker
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $(WORKERS)
 
 check-entry: setup
 	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) --row $(ROW) --column $(COLUMN) \
 		$(addprefix --kind ,$(KIND))
 
-signoff: library
+signoff: sample
 	signoff run signoff/recoverfit.toml

@@ -38,8 +38,9 @@ Findings of the first review
      - Minimum pulse width with clipped triangles measured the input threshold (836 ps against 4.138 ns).
      - serious
      - Full-swing trapezoids, bisection of the flat top from zero, the full ramp as a slew-limited entry.
-     - Step 2 (``recoverfit-plan:min_pulse_width``). ``tests/test_stimulus.py`` holds the pulse's width
-       between 50% points.
+     - ``tests/test_pulse.py``: every generated pulse reaches both rails at its requested 50% width, the
+       pulse with no flat top is s / 0.6 wide, and ngspice measures that stimulus at s / 0.6 with the index
+       slew on both edges.
    * - R4
      - The near-threshold form fitted above the boundary still passed the held-out check (2.1%).
      - serious
@@ -117,7 +118,9 @@ unless stated. The three that held are listed here with the review's numbers.
      - serious
      - Search every asynchronous pulse width with the clock low and with the clock high after a capture
        of the opposite value, and write the larger.
-     - Step 2 (``recoverfit-plan:min_pulse_width``).
+     - ``tests/test_pulse.py`` (the side states of a flip-flop, the widest picked in both orders, and the
+       RESET_B width with CLK high confirmed by a run just inside and one just outside). In run RUN_ID the
+       widths were 89.3 ps and 98.1 ps, and 98.1 ps was written.
    * - S3
      - The generator read the fit error at the fit supplies only, so an arc that missed at a held-out
        supply would still be written.

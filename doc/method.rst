@@ -54,44 +54,74 @@ stimulus edge is timed by its 50% crossing.
 The time unit tau of a corner is the clock-to-Q delay of sg13g2_dfrbp_1 at the smallest slew and load, Q
 rising, and is measured first. Leads, settling times and the first brackets of searches are set in tau.
 
-Recovery and removal
---------------------
+Recovery, removal, setup and hold
+---------------------------------
 
-The bench first captures the opposite of the forced level (D = 1 for RESET_B) with a fast clock edge, lowers
-the clock, and asserts the pin. Q must then sit at the reset level. The deck measures Q just before the
-release, and a wrong level is a stimulus error that reports the measured voltage. The pin is then released
-with the constrained slew, and the clock rises with the related slew, at an offset given by the constraint
-value in Liberty's sign.
+Each of these constraints is a constrained edge against the clock edge, and one bench builds all four. It
+first stores a known state with a fast clock pulse, then prepares the pins, and then moves the constrained pin
+with its slew and raises the clock with its slew, at an offset given by the constraint value in Liberty's
+sign. The deck measures every output just before the first of the two edges, and a state other than the one
+prepared is a stimulus error that reports the measured voltages.
 
-============ =============================================== =================================================
-constraint   value                                           passes when
-============ =============================================== =================================================
-recovery     t(CLK at 50%) minus t(RESET_B at 50%)           every output ends within 10% of VDD of the
-                                                             captured value (Q at 1, Q_N at 0)
-removal      t(RESET_B at 50%) minus t(CLK at 50%)           every output ends within 10% of VDD of its reset
-                                                             level (Q at 0, Q_N at 1)
-============ =============================================== =================================================
+============ ============================== =================================== =================================
+constraint   value                          prepared state                      passes when every output ends at
+============ ============================== =================================== =================================
+recovery     t(CLK) minus t(RESET_B)        D = 1 stored, then RESET_B asserted the stored 1 (Q at 1, Q_N at 0)
+removal      t(RESET_B) minus t(CLK)        as for recovery                     the reset level (Q at 0, Q_N at 1)
+setup        t(CLK) minus t(D)              the old level of D stored           the new level of D
+hold         t(D) minus t(CLK)              the new level stored, D at the old  the old level of D
+============ ============================== =================================== =================================
 
-Larger values pass for both, so one bisection serves both. The margin criterion is stricter and is also judged
-on every output. For recovery each output's clock-to-output delay may be at most 10% above its own delay at a
-relaxed offset (8 tau plus both ramps), and for removal no output may leave its reset level by more than 10%
-of VDD. The outputs differ: at tt, 1.2 V and the smallest slews the relaxed delay was 176.0 ps on Q and
-127.9 ps on Q_N in run tt-20261221T005954Z, and Q_N reached its limit at the larger offset. The outputs that fail at the failing end of the
-final bracket are the ones whose own boundary lies inside it, and the results file and the criteria report
-name them as the outputs that bound the entry. The Liberty tables carry the margin values, and the header
-states both limits as the user attributes ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
+All times are taken at 50% of the swing. Hold stores the new level first, so that taking the old one at the
+clock edge switches the outputs and gives a clock-to-output delay to judge. Setup and hold have a
+rise_constraint (D rising) and a fall_constraint (D falling) each. Larger values pass for every constraint,
+so one bisection serves all of them.
+
+The margin criterion is stricter and is also judged on every output. For recovery, setup and hold each
+output's clock-to-output delay may be at most 10% above its own delay at a relaxed offset (8 tau plus both
+ramps), and for removal no output may leave its reset level by more than 10% of VDD. The outputs differ: at
+tt, 1.2 V and the smallest slews the relaxed delay of recovery was 176.0 ps on Q and 127.9 ps on Q_N in run
+tt-20261221T005954Z, and Q_N reached its limit at the larger offset. The outputs that fail at the failing end
+of the final bracket are the ones whose own boundary lies inside it, and the results file and the criteria
+report name them as the outputs that bound the entry. The Liberty tables carry the margin values, the report
+prints pass-fail beside them, and the header states both limits as the user attributes
+``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
 
 A search keeps a bracket with one passing and one failing end. The first entry of a table starts from plus
 and minus 8 tau plus both ramps. Every other entry starts from the finished entry before it, plus and minus
 the larger of its accuracy bound and tau / 4, and the margin doubles until the bracket straddles, at most four
 times. The search then halves until the bracket is below a tenth of the accuracy bound at its passing end
-(the larger of 5% of the value and 5 ps), and returns the passing end. The margin search starts from the
-pass-fail bracket and steps upwards, because its boundary lies on the passing side of the pass-fail one.
-Both criteria read the same runs where their offsets coincide. A direct search of one entry with no cache
-(``recoverfit check-entry``) compares both written tables with a fresh run.
+(the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for setup and hold), and returns the
+passing end. The margin search starts from the pass-fail bracket and steps upwards, because its boundary lies
+on the passing side of the pass-fail one. Both criteria read the same runs where their offsets coincide. A
+direct search of one entry with no cache (``recoverfit check-entry``) compares the written tables with a
+fresh run.
 
 The entries are searched column by column in a fixed order, so the result does not depend on the number of
 workers.
+
+Minimum pulse width
+-------------------
+
+A pulse is a full-swing trapezoid: two ramps of the index slew, each by the thresholds of its own direction,
+joined by a flat top at the rail. Its width is taken between its 50% crossings, and the search bisects that
+width from the pulse with no flat top upwards, until the stored state changes on every output. A pulse with no
+flat top that still changes the state is written as slew-limited, and its width is then the full ramp
+(s / 0.6 with the kit's thresholds). A pulse that never reaches the rail is never tried, because its result
+would follow the input switching threshold rather than time.
+
+============ =========== ========================================================== =======================
+pin          pulse       side states                                                Liberty
+============ =========== ========================================================== =======================
+CLK          high        0 stored and D at 1, 1 stored and D at 0                   rise_constraint
+CLK          low         as for high, with the clock high before the pulse          fall_constraint
+RESET_B      low         1 stored, D at 1, with CLK low and with CLK high           fall_constraint
+============ =========== ========================================================== =======================
+
+The written width is the widest of the side states, and the report prints every side. The clock level matters
+for RESET_B: at tt, 1.2 V and 0.0186 ns the pulse that clears sg13g2_dfrbp_1 was 89.3 ps wide with CLK low and
+98.1 ps with CLK high in run RUN_ID. Each table is a min_pulse_width group on the pin itself, on the kit's
+one-axis ``mpw_CONSTRAINT_4x4`` template.
 
 Clock-to-output and clear arcs
 ------------------------------

@@ -11,7 +11,8 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import AsyncBench, Entry, output_senses
+from .arcs.constraint import ConstraintBench, Entry, output_senses
+from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, worst
 from .errors import RecoverfitError, RunError
 from .kit import load_kit, write_atomic
@@ -69,7 +70,7 @@ def task_tau(kit, runner, context):
     for _ in range(TAU_TRIES):
         bench = replace(context, tau=guess).bench(kit)
         clocked = ClockedBench(bench, runner, context.config["clock"], context.config["data"][0],
-                               context.config["clear"], context.config["outputs"])
+                               context.config["clear"], output_senses(context.config))
         try:
             result = clocked.measure(smallest_slew, smallest_load, context.config["outputs"][0])
         except RunError as error:
@@ -83,7 +84,7 @@ def task_tau(kit, runner, context):
 def task_edges(kit, runner, context, slew, load, output):
     bench = context.bench(kit)
     clocked = ClockedBench(bench, runner, context.config["clock"], context.config["data"][0],
-                           context.config["clear"], context.config["outputs"])
+                           context.config["clear"], output_senses(context.config))
     return clocked.measure(slew, load, output)
 
 
@@ -92,21 +93,78 @@ def task_capacitance(kit, runner, context, pin, slew, states):
     return CapacitanceBench(bench, runner, states, reset=context.config["clear"]).measure(pin, slew)
 
 
-def task_constraints(kit, runner, context, kind, entries, guess):
+def constraint_bench(kit, runner, context, table):
+    return ConstraintBench(context.bench(kit), runner, context.config, context.criteria, table["pin"],
+                           table.get("forced"))
+
+
+def task_constraints(kit, runner, context, table, entries, guess):
     """Entries of one table in order, each warm from the one before."""
-    bench = context.bench(kit)
-    config = context.config
-    asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
-                              output_senses(config), 0, context.criteria)
+    bench = constraint_bench(kit, runner, context, table)
     index = context.header["constraint_template"]
     results = []
     for row, column in entries:
-        entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
-        result = asynchronous.search(entry, guess)
+        entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"])
+        result = bench.search(entry, guess)
         result.update(row=row, column=column)
         results.append(result)
         guess = result["pass_fail"]
     return results
+
+
+def task_pulses(kit, runner, context, side):
+    """One side state of a pulse over every slew, each search warm from the one before."""
+    bench = PulseBench(context.bench(kit), runner, context.config, context.criteria)
+    results = []
+    guess = None
+    for slew in context.header["pulse_template"]["index_1"]:
+        pulse = Pulse(side["pin"], side["sense"], slew * 1e-9, side["state"], side.get("clock_level", 0))
+        result = bench.search(pulse, guess)
+        results.append(result)
+        guess = result["width"]
+    return results
+
+
+def constraint_tables(config):
+    """Recovery and removal of each asynchronous pin, and setup and hold of the first data pin on both edges."""
+    tables = []
+    for key, forced in (("clear", 0), ("preset", 1)):
+        if config.get(key):
+            tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced}
+                       for kind in ("recovery", "removal")]
+    for pin in config["data"][:1]:
+        tables += [{"kind": kind, "pin": pin, "edge": edge} for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    return tables
+
+
+def pulse_tables(config):
+    """Pulses of the clock high and low from either stored state, and of each asynchronous pin low with the
+    clock low and high after storing the state that the pin does not force."""
+    clock = config["clock"]
+    tables = [{"pin": clock, "sense": sense, "sides": [{"pin": clock, "sense": sense, "state": state}
+                                                        for state in (0, 1)]}
+              for sense in ("high", "low")]
+    for key, forced in (("clear", 0), ("preset", 1)):
+        if config.get(key):
+            pin = config[key]
+            tables.append({"pin": pin, "sense": "low", "sides": [
+                {"pin": pin, "sense": "low", "state": 1 - forced, "clock_level": level} for level in (0, 1)]})
+    return tables
+
+
+def side_name(side):
+    if "clock_level" in side:
+        return f"clock {'high' if side['clock_level'] else 'low'}"
+    return f"stored {side['state']}"
+
+
+def worst_side(sides):
+    """The widest pulse over the side states, with the names of those that set it."""
+    if not sides:
+        raise ValueError("no side state to pick from")
+    widest = max(side["width"] for side in sides.values())
+    names = [name for name, side in sides.items() if side["width"] == widest]
+    return names, sides[names[0]]
 
 
 class Progress:
@@ -217,17 +275,24 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
 
         constraint = header["constraint_template"]
         delay = header["delay_template"]
+        pulse_index = header["pulse_template"]["index_1"]
         rows, columns = len(constraint["index_1"]), len(constraint["index_2"])
-        for kind in ("recovery", "removal"):
-            progress.add(kind, rows * columns, searches=True)
+        tables = constraint_tables(config)
+        pulses = pulse_tables(config)
+        for table in tables:
+            progress.add(table_name(table), rows * columns, searches=True)
+        for table in pulses:
+            progress.add(pulse_name(table), len(table["sides"]) * len(pulse_index), searches=True)
         for output in config["outputs"]:
             progress.add(f"edges {output}", len(delay["index_1"]) * len(delay["index_2"]))
         progress.add("capacitance", len(config["inputs"]))
 
-        first_column = {kind: pool.submit(task_constraints, context, kind, [(row, 0) for row in range(rows)], None,
-                                          table=kind, units=rows)
-                        for kind in ("recovery", "removal")}
-
+        first_column = [(table, pool.submit(task_constraints, context, table, [(row, 0) for row in range(rows)],
+                                            None, table=table_name(table), units=rows))
+                        for table in tables]
+        pulse_futures = [(table, [pool.submit(task_pulses, context, side, table=pulse_name(table),
+                                              units=len(pulse_index)) for side in table["sides"]])
+                         for table in pulses]
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
             for j, load in enumerate(delay["index_2"]):
@@ -240,25 +305,27 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                                                 table="capacitance")
                                for pin in config["inputs"]}
 
-        tables = {kind: {} for kind in first_column}
+        found = {table_name(table): {} for table in tables}
         row_futures = []
-        for kind, future in first_column.items():
+        for table, future in first_column:
             for result in pool.result(future):
-                tables[kind][(result["row"], result["column"])] = result
+                found[table_name(table)][(result["row"], result["column"])] = result
                 if columns > 1:
-                    row_futures.append((kind, pool.submit(
-                        task_constraints, context, kind, [(result["row"], column) for column in range(1, columns)],
-                        result["pass_fail"], table=kind, units=columns - 1)))
-        for kind, future in row_futures:
+                    row_futures.append((table, pool.submit(
+                        task_constraints, context, table, [(result["row"], column) for column in range(1, columns)],
+                        result["pass_fail"], table=table_name(table), units=columns - 1)))
+        for table, future in row_futures:
             for result in pool.result(future):
-                tables[kind][(result["row"], result["column"])] = result
+                found[table_name(table)][(result["row"], result["column"])] = result
 
+        pulse_results = [(table, [pool.result(future) for future in futures]) for table, futures in pulse_futures]
         edges = {key: pool.result(future) for key, future in edge_futures.items()}
         capacitance = {pin: pool.result(future) for pin, future in capacitance_futures.items()}
     finally:
         pool.close()
         progress.close()
 
+    edge_word = "rising" if config["edge"] in ("rising", "high") else "falling"
     results = {
         "cell": cell,
         "corner": asdict(corner),
@@ -266,12 +333,14 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         "tau": tau,
         "criteria": criteria,
         "options": options,
-        "constraints": {
-            kind: {"pin": config["clear"], "related_pin": config["clock"],
-                   "index_1": constraint["index_1"], "index_2": constraint["index_2"],
-                   "entries": [tables[kind][(row, column)] for row in range(rows) for column in range(columns)]}
-            for kind in tables
-        },
+        "constraints": [
+            {"kind": table["kind"], "timing_type": f"{table['kind']}_{edge_word}", "pin": table["pin"],
+             "related_pin": config["clock"], "edge": table["edge"],
+             "index_1": constraint["index_1"], "index_2": constraint["index_2"],
+             "entries": [found[table_name(table)][(row, column)] for row in range(rows) for column in range(columns)]}
+            for table in tables
+        ],
+        "pulses": [_pulse_table(table, sides, pulse_index) for table, sides in pulse_results],
         "edges": _edge_tables(edges, config, delay),
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
@@ -280,6 +349,25 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
     path = Path(build) / "results" / corner.name / f"{cell}.json"
     write_atomic(path, json.dumps(results, indent=1) + "\n")
     return results
+
+
+def table_name(table):
+    return f"{table['kind']} {table['edge']} {table['pin']}"
+
+
+def pulse_name(table):
+    return f"pulse {table['sense']} {table['pin']}"
+
+
+def _pulse_table(table, sides, index):
+    """Each slew's widest pulse over the side states, with every side's own result."""
+    entries = []
+    for row in range(len(index)):
+        found = {side_name(side): results[row] for side, results in zip(table["sides"], sides)}
+        names, worst_result = worst_side(found)
+        entries.append({"row": row, "width": worst_result["width"], "slew_limited": worst_result["slew_limited"],
+                        "bound_by": names, "sides": found})
+    return {"pin": table["pin"], "sense": table["sense"], "index_1": index, "entries": entries}
 
 
 def _edge_tables(edges, config, delay):

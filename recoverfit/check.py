@@ -4,23 +4,26 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
-from .arcs.constraint import AsyncBench, Entry, output_senses
+from .arcs.constraint import ConstraintBench, Entry
+from .arcs.pulse import Pulse, PulseBench
+from .characterise import constraint_tables, pulse_tables, side_name, worst_side
 from .errors import RecoverfitError
 from .kit import load_kit
 from .liberty import unit_seconds
 from .search import accuracy_bound, floor_for
 from .spice import Runner
 
-KINDS = ("recovery", "removal")
+KINDS = ("recovery", "removal", "setup", "hold", "min_pulse_width")
 
 
-def written_entry(library_text, cell, pin, related_pin, kind, row, column):
-    """One entry of a written constraint table, in seconds."""
+def written_entry(library_text, cell, pin, related_pin, timing_type, group, row, column=None):
+    """One entry of a written constraint table, in seconds; `column` is None for a one-axis table."""
     try:
         library = parse_liberty(library_text)
     except Exception as error:
         raise RecoverfitError(f"cannot parse the written library: {error}") from error
     time_unit = unit_seconds(library["time_unit"])
+    where = f"{timing_type} {group} of {cell} {pin} to {related_pin}"
     for cell_group in library.get_groups("cell"):
         if str(cell_group.args[0]).strip('"') != cell:
             continue
@@ -29,14 +32,21 @@ def written_entry(library_text, cell, pin, related_pin, kind, row, column):
                 continue
             for timing in pin_group.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                if str(timing["timing_type"]) == f"{kind}_rising" and related == related_pin:
-                    table = timing.get_group("rise_constraint")
-                    values = table.get_array("values")
-                    if not (0 <= row < len(values) and 0 <= column < len(values[row])):
-                        raise RecoverfitError(f"no entry {row}, {column} in the {kind}_rising table of {cell} {pin} "
-                                              f"to {related_pin}, which has {len(values)} rows")
-                    return float(values[row][column]) * time_unit
-    raise RecoverfitError(f"no {kind}_rising table of {cell} {pin} to {related_pin} in the library")
+                if str(timing["timing_type"]) != timing_type or related != related_pin:
+                    continue
+                tables = timing.get_groups(group)
+                if not tables:
+                    break
+                values = tables[0].get_array("values")
+                place = 0 if column is None else column
+                if column is None and len(values) != 1:
+                    raise RecoverfitError(f"the {where} has {len(values)} rows where one was expected")
+                if not (0 <= row < len(values[0]) if column is None else
+                        0 <= row < len(values) and 0 <= place < len(values[row])):
+                    raise RecoverfitError(f"no entry {row}{'' if column is None else f', {column}'} in the {where}")
+                value = values[0][row] if column is None else values[row][place]
+                return float(value) * time_unit
+    raise RecoverfitError(f"no {where} in the library")
 
 
 def disagrees(written, measured, kind):
@@ -44,41 +54,74 @@ def disagrees(written, measured, kind):
     return abs(written - measured) > accuracy_bound(measured, floor_for(kind))
 
 
-def check_entry(kitdata, cell, config, corner, project, library, row, column, build, kinds=KINDS):
-    """Search one entry afresh, with no cache, and compare each timing type with its written table."""
+def comparisons(config, kinds, pin=None):
+    """What to compare: (kind, pin, related pin, timing type, table group, what searches it)."""
+    edge_word = "rising" if config["edge"] in ("rising", "high") else "falling"
+    found = []
+    for table in constraint_tables(config):
+        if table["kind"] in kinds and (pin is None or table["pin"] == pin):
+            found.append((table["kind"], table["pin"], config["clock"], f"{table['kind']}_{edge_word}",
+                          f"{table['edge']}_constraint", table))
+    if "min_pulse_width" in kinds:
+        for table in pulse_tables(config):
+            if table["pin"] == (pin or config["clock"]):
+                group = "rise_constraint" if table["sense"] == "high" else "fall_constraint"
+                found.append(("min_pulse_width", table["pin"], table["pin"], "min_pulse_width", group, table))
+    return found
+
+
+def check_entry(kitdata, cell, config, corner, project, library, row, column, build, kinds=KINDS, pin=None):
+    """Search one entry afresh, with no cache, and compare it with each written table that holds it."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
-    text = library.read_text()
-    kit = load_kit(kitdata["kit"])
-    header = kitdata["header"]
-    results = Path(build) / "results" / corner.name / f"{cell}.json"
-    tau = _tau(results)
-    bench = Bench(kit, header, cell, kitdata["cells"][cell]["ports"], corner,
-                  project["simulation"]["options"], tau=tau)
-    runner = Runner(kit, Path(build) / "runs" / "check")
-    asynchronous = AsyncBench(bench, runner, config["clear"], config["clock"], config["data"][0],
-                              output_senses(config), 0, project["criteria"])
-    index = header["constraint_template"]
-    if not (0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
-        raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
-                              f"{len(index['index_2'])} constraint template")
-    # the written tables are read before any run, so a missing table costs no search
     unknown = [kind for kind in kinds if kind not in KINDS]
     if unknown or not kinds:
         raise RecoverfitError(f"check-entry compares {', '.join(KINDS)}, not {', '.join(unknown) or 'nothing'}")
-    tables = {kind: written_entry(text, cell, config["clear"], config["clock"], kind, row, column) for kind in kinds}
+    header = kitdata["header"]
+    index = header["constraint_template"]
+    pulse_index = header["pulse_template"]["index_1"]
+    wanted = comparisons(config, kinds, pin)
+    if not wanted:
+        raise RecoverfitError(f"{cell} has no {' or '.join(kinds)} table on {pin}")
+    if any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
+            0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
+        raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
+                              f"{len(index['index_2'])} constraint template")
+    if any(kind == "min_pulse_width" for kind, *_ in wanted) and not 0 <= row < len(pulse_index):
+        raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
+
+    # the written tables are read before any run, so a missing table costs no search
+    text = library.read_text()
+    written = [written_entry(text, cell, pin_name, related, timing_type, group, row,
+                             None if kind == "min_pulse_width" else column)
+               for kind, pin_name, related, timing_type, group, _ in wanted]
+
+    kit = load_kit(kitdata["kit"])
+    tau = _tau(Path(build) / "results" / corner.name / f"{cell}.json")
+    bench = Bench(kit, header, cell, kitdata["cells"][cell]["ports"], corner, project["simulation"]["options"], tau=tau)
+    runner = Runner(kit, Path(build) / "runs" / "check")
     failures = []
-    for kind, written in tables.items():
-        entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
-        result = asynchronous.search(entry)
-        measured = result["margin"]
-        line = (f"{kind}_rising {config['clear']}-{config['clock']} at {entry.constrained_slew * 1e9:g}/"
-                f"{entry.related_slew * 1e9:g} ns: table {written * 1e12:.1f} ps, direct run {measured * 1e12:.1f} ps "
-                f"bound by {' and '.join(result['bound_margin'])}, "
+    for (kind, pin_name, related, timing_type, group, table), value in zip(wanted, written):
+        if kind == "min_pulse_width":
+            pulses = PulseBench(bench, runner, config, project["criteria"])
+            slew = pulse_index[row] * 1e-9
+            sides = {side_name(side): pulses.search(Pulse(side["pin"], side["sense"], slew, side["state"],
+                                                          side.get("clock_level", 0)))
+                     for side in table["sides"]}
+            names, result = worst_side(sides)
+            measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
+        else:
+            constraints = ConstraintBench(bench, runner, config, project["criteria"], pin_name, table.get("forced"))
+            entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"])
+            result = constraints.search(entry)
+            measured, bound_by = result["margin"], " and ".join(result["bound_margin"])
+            where = f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g} ns"
+        line = (f"{timing_type} {group} {pin_name}-{related} at {where}: table {value * 1e12:.1f} ps, "
+                f"direct run {measured * 1e12:.1f} ps bound by {bound_by}, "
                 f"accuracy bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")
         print(line)
-        if disagrees(written, measured, kind):
+        if disagrees(value, measured, kind):
             failures.append(f"direct run disagrees with the table: {line}")
     print(f"check-entry: {runner.stats.runs} ngspice runs")
     return failures

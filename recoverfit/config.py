@@ -5,7 +5,7 @@ from pathlib import Path
 from .errors import RecoverfitError
 from .kit import KITS
 
-PROJECT_KEYS = ("kit", "cells", "characterised", "corners", "criteria", "grid", "simulation")
+PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria", "grid", "simulation")
 CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
 GRID_KEYS = {"delay_index_1": "slews in ns", "delay_index_2": "loads in pF"}
@@ -81,7 +81,8 @@ def project_problems(config, corner=None):
 
     cells = problems.value(config, "cells", "cells", is_names, "a list of cell names")
     characterised = problems.value(config, "characterised", "characterised", is_names, "a list of cell names")
-    for key, names in (("cells", cells), ("characterised", characterised)):
+    sample = problems.value(config, "sample", "sample", is_names, "a list of cell names")
+    for key, names in (("cells", cells), ("characterised", characterised), ("sample", sample)):
         repeated = sorted({name for name in names or [] if names.count(name) > 1})
         if repeated:
             problems.append(f"{key} repeats {', '.join(repeated)}")
@@ -89,6 +90,10 @@ def project_problems(config, corner=None):
         outside = [name for name in characterised if name not in cells]
         if outside:
             problems.append(f"characterised names {', '.join(outside)}, which cells does not list")
+    if characterised and sample:
+        outside = [name for name in sample if name not in characterised]
+        if outside:
+            problems.append(f"sample names {', '.join(outside)}, which characterised does not list")
 
     corners = problems.table(config, "corners", "corners")
     if corners is not None:

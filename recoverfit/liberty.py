@@ -89,6 +89,7 @@ def header_value(header, name):
 
 
 def write_library(kitdata, results_list, cells_config, name, comment):
+    """The library text, and each cell group alone with the same comment, keyed by cell."""
     header = kitdata["header"]
     if not results_list:
         raise RecoverfitError("no results to write")
@@ -121,7 +122,7 @@ def write_library(kitdata, results_list, cells_config, name, comment):
     writer.attribute("voltage", number(corner["vdd"]))
     writer.close()
     writer.attribute("default_operating_conditions", conditions)
-    for key in ("delay_template", "constraint_template"):
+    for key in ("delay_template", "constraint_template", "pulse_template"):
         template = next(t for t in header["templates"] if t["name"] == header[key]["name"])
         writer.block(template["text"])
     delay = delay_template(header, results_list[0]["edges_index"])
@@ -132,12 +133,18 @@ def write_library(kitdata, results_list, cells_config, name, comment):
         for number_ in (1, 2):
             writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
         writer.close()
+    fragments = {}
     for results in results_list:
         if results["edges_index"] != results_list[0]["edges_index"]:
             raise RecoverfitError(f"{results['cell']} was characterised on another delay grid")
-        write_cell(writer, kitdata, results, cells_config[results["cell"]], delay)
+        alone = Writer(header)
+        alone.line(f"/* {comment} */")
+        write_cell(alone, kitdata, results, cells_config[results["cell"]], delay)
+        fragments[results["cell"]] = "\n".join(alone.lines) + "\n"
+        for line in alone.lines[1:]:
+            writer.line(line)
     writer.close()
-    return "\n".join(writer.lines) + "\n"
+    return "\n".join(writer.lines) + "\n", fragments
 
 
 def delay_template(header, grid):
@@ -152,7 +159,6 @@ def delay_template(header, grid):
 def write_cell(writer, kitdata, results, config, delay):
     header = kitdata["header"]
     cell = results["cell"]
-    constraint = header["constraint_template"]
     writer.open(f"cell ({cell})")
     writer.attribute("area", number(kitdata["cells"][cell]["area"]))
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
@@ -182,17 +188,7 @@ def write_cell(writer, kitdata, results, config, delay):
         writer.attribute("capacitance", number((rise + fall) / 2))
         writer.attribute("rise_capacitance", number(rise))
         writer.attribute("fall_capacitance", number(fall))
-        for kind, table in results["constraints"].items():
-            if table["pin"] != pin:
-                continue
-            writer.open("timing ()")
-            writer.attribute("related_pin", f'"{table["related_pin"]}"')
-            writer.attribute("timing_type", f"{kind}_rising")
-            rows = [[0.0] * len(table["index_2"]) for _ in table["index_1"]]
-            for entry in table["entries"]:
-                rows[entry["row"]][entry["column"]] = entry["margin"]
-            writer.table("rise_constraint", constraint, [table["index_1"], table["index_2"]], writer.times(rows))
-            writer.close()
+        write_constraints(writer, header, results, pin)
         writer.close()
 
     for output in config["outputs"]:
@@ -226,3 +222,40 @@ def write_cell(writer, kitdata, results, config, delay):
             writer.close()
         writer.close()
     writer.close()
+
+
+def constraint_groups(results, pin):
+    """The timing groups of one input pin: each constraint table under its related pin and timing type,
+    and the pin's own minimum pulse widths."""
+    groups = {}
+    for table in results["constraints"]:
+        if table["pin"] == pin:
+            groups.setdefault((table["related_pin"], table["timing_type"]), []).append(table)
+    for table in results.get("pulses", []):
+        if table["pin"] == pin:
+            groups.setdefault((pin, "min_pulse_width"), []).append(table)
+    return groups
+
+
+def write_constraints(writer, header, results, pin):
+    for (related_pin, timing_type), tables in constraint_groups(results, pin).items():
+        writer.open("timing ()")
+        writer.attribute("related_pin", f'"{related_pin}"')
+        writer.attribute("timing_type", timing_type)
+        if timing_type == "min_pulse_width":
+            # a high pulse is the rise constraint and a low pulse the fall constraint
+            for table in sorted(tables, key=lambda table: table["sense"] != "high"):
+                group = "rise_constraint" if table["sense"] == "high" else "fall_constraint"
+                widths = [[entry["width"] for entry in sorted(table["entries"], key=lambda entry: entry["row"])]]
+                writer.table(group, header["pulse_template"], [table["index_1"]], writer.times(widths))
+        else:
+            for table in sorted(tables, key=lambda table: table["edge"] != "rise"):
+                rows = [[None] * len(table["index_2"]) for _ in table["index_1"]]
+                for entry in table["entries"]:
+                    rows[entry["row"]][entry["column"]] = entry["margin"]
+                if any(value is None for row in rows for value in row):
+                    raise RecoverfitError(f"{results['cell']}: the {timing_type} table of {pin} "
+                                          f"{table['edge']} lacks entries")
+                writer.table(f"{table['edge']}_constraint", header["constraint_template"],
+                             [table["index_1"], table["index_2"]], writer.times(rows))
+        writer.close()

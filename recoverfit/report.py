@@ -1,28 +1,31 @@
+EDGE_WORDS = {"rise": "rising", "fall": "falling"}
+
+
 def criteria_report(results):
-    """Pass-fail and margin values of recovery and removal, side by side."""
+    """Pass-fail and margin values of every constraint side by side, and the pulse widths of every side state."""
     criteria = results["criteria"]
     corner = results["corner"]
     lines = [
-        f"# Recovery and removal of {results['cell']} at {corner['name']}",
+        f"# Constraints of {results['cell']} at {corner['name']}",
         "",
         f"Run {results['run_id']}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-        f"tau {results['tau'] * 1e12:.1f} ps. Pass-fail is every output ending at the captured data (recovery) "
-        f"or at the reset level (removal). The margin criterion, which the Liberty tables carry, allows each "
-        f"output a clock-to-output pushout of {criteria['pushout_pct']:g}% over its own relaxed delay (recovery) "
-        f"and a glitch of {criteria['glitch_pct']:g}% of VDD (removal). Values are in ps, with the outputs that "
-        f"fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of "
-        f"each search.",
+        f"tau {results['tau'] * 1e12:.1f} ps. Pass-fail is every output ending at the level that the constrained "
+        f"edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, "
+        f"which the Liberty tables carry, allows each output a clock-to-output pushout of "
+        f"{criteria['pushout_pct']:g}% over its own relaxed delay (recovery, setup and hold) and a glitch of "
+        f"{criteria['glitch_pct']:g}% of VDD (removal). Values are in ps, with the outputs that fail at the "
+        f"failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.",
         "",
     ]
-    for kind, table in results["constraints"].items():
+    for table in results["constraints"]:
         lines += [
-            f"## {kind.capitalize()} of {table['pin']} to {table['related_pin']}",
+            f"## {table['kind'].capitalize()} of {table['pin']} {EDGE_WORDS[table['edge']]} to {table['related_pin']}",
             "",
             f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | bound by | margin | "
             f"bound by | difference | runs pass-fail | runs margin |",
             "|---|---|---|---|---|---|---|---|---|",
         ]
-        for entry in table["entries"]:
+        for entry in sorted(table["entries"], key=lambda entry: (entry["row"], entry["column"])):
             pass_fail = entry["pass_fail"] * 1e12
             margin = entry["margin"] * 1e12
             lines.append(
@@ -30,13 +33,39 @@ def criteria_report(results):
                 f"{', '.join(entry['bound_pass_fail'])} | {margin:.1f} | {', '.join(entry['bound_margin'])} | "
                 f"{margin - pass_fail:.1f} | {entry['runs_pass_fail']} | {entry['runs_margin']} |")
         lines.append("")
-    lines.append("| timing type | entries | runs pass-fail, mean | runs margin, mean |")
+
+    for table in results.get("pulses", []):
+        sides = list(table["entries"][0]["sides"])
+        lines += [
+            f"## Minimum pulse width of {table['pin']} {table['sense']}",
+            "",
+            "The written width is the widest of the side states. A slew-limited width is a pulse with no flat top, "
+            "which still changes the stored state.",
+            "",
+            f"| {table['pin']} slew (ns) | " + " | ".join(f"{side} (ps)" for side in sides)
+            + " | written (ps) | bound by | runs |",
+            "|---|" + "---|" * len(sides) + "---|---|---|",
+        ]
+        for entry in sorted(table["entries"], key=lambda entry: entry["row"]):
+            widths = [f"{entry['sides'][side]['width'] * 1e12:.1f}"
+                      + (" slew-limited" if entry["sides"][side]["slew_limited"] else "") for side in sides]
+            runs = sum(entry["sides"][side]["runs"] for side in sides)
+            lines.append(f"| {table['index_1'][entry['row']]:g} | " + " | ".join(widths)
+                         + f" | {entry['width'] * 1e12:.1f} | {', '.join(entry['bound_by'])} | {runs} |")
+        lines.append("")
+
+    lines.append("| table | entries | runs pass-fail, mean | runs margin, mean |")
     lines.append("|---|---|---|---|")
-    for kind, table in results["constraints"].items():
+    for table in results["constraints"]:
         entries = table["entries"]
         pass_fail = sum(entry["runs_pass_fail"] for entry in entries) / len(entries)
         margin = sum(entry["runs_margin"] for entry in entries) / len(entries)
-        lines.append(f"| {kind} | {len(entries)} | {pass_fail:.1f} | {margin:.1f} |")
+        lines.append(f"| {table['kind']} {table['edge']} {table['pin']} | {len(entries)} | {pass_fail:.1f} | "
+                     f"{margin:.1f} |")
+    for table in results.get("pulses", []):
+        searches = [side for entry in table["entries"] for side in entry["sides"].values()]
+        mean = sum(side["runs"] for side in searches) / len(searches)
+        lines.append(f"| pulse {table['sense']} {table['pin']} | {len(searches)} | {mean:.1f} | |")
     lines.append("")
     stats = results["stats"]
     lines.append(

@@ -33,7 +33,7 @@ class Waveform:
             raise StimulusError(
                 f"{self.name}: edge at {t50:.4e} s starts at {start:.4e} s, "
                 f"before the previous point at {last_time:.4e} s")
-        if start > last_time:
+        if start > last_time + TOUCH:
             self.points.append((start, self.level))
         self.points.append((end, target))
         self.level = target

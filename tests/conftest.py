@@ -1,12 +1,15 @@
+import re
 import shutil
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
 from recoverfit.arcs.bench import Bench, Corner
-from recoverfit.arcs.constraint import AsyncBench, Entry, output_senses
+from recoverfit.arcs.constraint import ConstraintBench, Entry
+from recoverfit.arcs.pulse import PulseBench
 from recoverfit.kit import kit_stage, load_kit
 from recoverfit.spice import Runner
 
@@ -38,14 +41,20 @@ def testbed(tmp_path_factory):
         return base / "runs" / "w00"
 
     def asynchronous(runner):
-        return AsyncBench(bench(), runner, cell["clear"], cell["clock"], cell["data"][0], output_senses(cell), 0,
-                          project["criteria"])
+        return ConstraintBench(bench(), runner, cell, project["criteria"], cell["clear"], 0)
 
-    def entry(kind, row, column):
-        return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9)
+    def data(runner):
+        return ConstraintBench(bench(), runner, cell, project["criteria"], cell["data"][0])
+
+    def pulses(runner):
+        return PulseBench(bench(), runner, cell, project["criteria"])
+
+    def entry(kind, row, column, edge="rise"):
+        return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, edge)
 
     return SimpleNamespace(kit=kit, kitdata=kitdata, corner=corner, cell=cell, criteria=project["criteria"],
-                           bench=bench, folder=folder, asynchronous=asynchronous, entry=entry)
+                           bench=bench, folder=folder, asynchronous=asynchronous, data=data, pulses=pulses,
+                           entry=entry)
 
 
 @pytest.fixture
@@ -59,3 +68,15 @@ def recovery_search(testbed, tmp_path_factory):
     runner = Runner(testbed.kit, testbed.folder(tmp_path_factory.mktemp("search")))
     corner_entry = testbed.entry("recovery", 0, 0)
     return corner_entry, testbed.asynchronous(runner).search(corner_entry)
+
+
+def kit_entry(kit, pin, timing_type, group, row, column, cell=CELL):
+    """One entry of a shipped constraint table, read from that cell's text alone (its sign is all a test uses)."""
+    text = kit.liberty.read_text()
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{cell}\"?\s*\)", text, re.MULTILINE)
+    end = re.compile(r"^\s*cell\s*\(", re.MULTILINE).search(text, start.end())
+    library = parse_liberty("library (kit) {\n" + text[start.start():end.start()] + "}\n")
+    found, = library.get_groups("cell")
+    pin_group, = [group for group in found.get_groups("pin") if str(group.args[0]).strip('"') == pin]
+    timing, = [entry for entry in pin_group.get_groups("timing") if str(entry["timing_type"]) == timing_type]
+    return float(timing.get_group(group).get_array("values")[row][column])

@@ -11,6 +11,8 @@ from recoverfit.kit import kit_stage, load_kit
 CONFIGS = Path(__file__).parents[1] / "configs"
 INDEX = "delay_index_2 = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]"
 DFRBP_FUNCTIONS = 'functions = { Q = "IQ", Q_N = "IQN" }'
+CHARACTERISED = 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1"]'
+SAMPLE = 'sample = ["sg13g2_dfrbp_1"]'
 
 
 def configure(tmp_path, project=(), cells=()):
@@ -128,14 +130,14 @@ def test_both_files_in_one_line(tmp_path):
 
 @pytest.mark.parametrize("old, new, problem", [
     ('kit = "ihp-sg13g2"', 'kits = "ihp-sg13g2"',
-     "kits is not a known key (kit, cells, characterised, corners, criteria, grid, simulation); kit is missing"),
+     "kits is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation); kit is missing"),
     ("pushout_pct = 10", "pushout_pc = 10",
      "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
     ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2)"),
     ("temp = 25", "temperature = 25",
      "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
     ("[criteria]", "[criterion]",
-     "criterion is not a known key (kit, cells, characterised, corners, criteria, grid, simulation); "
+     "criterion is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation); "
      "criteria is missing"),
 ])
 def test_unknown_key_refused(tmp_path, old, new, problem):
@@ -144,13 +146,16 @@ def test_unknown_key_refused(tmp_path, old, new, problem):
 
 
 @pytest.mark.parametrize("old, new, problem", [
-    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = ["nokit"]',
+    (CHARACTERISED, 'characterised = ["nokit"]',
      "characterised names nokit, which cells does not list"),
-    ('characterised = ["sg13g2_dfrbp_1"]', "characterised = []", "characterised must be a list of cell names, not []"),
-    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = "sg13g2_dfrbp_1"',
+    (CHARACTERISED, "characterised = []", "characterised must be a list of cell names, not []"),
+    (CHARACTERISED, 'characterised = "sg13g2_dfrbp_1"',
      "characterised must be a list of cell names, not 'sg13g2_dfrbp_1'"),
-    ('characterised = ["sg13g2_dfrbp_1"]', 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1"]',
+    (CHARACTERISED, 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1"]',
      "characterised repeats sg13g2_dfrbp_1"),
+    (SAMPLE, 'sample = ["sg13g2_dlhrq_1"]', "sample names sg13g2_dlhrq_1, which characterised does not list"),
+    (SAMPLE, "sample = []", "sample must be a list of cell names, not []"),
+    (SAMPLE, "", "sample is missing"),
     ('cells = ["sg13g2_dfrbp_1", ', 'cells = [1, ', "cells must be a list of cell names, not [1, "),
     ("[corners.tt]", "[corners]", "corners.process must be a table, not 'tt'"),
 ])

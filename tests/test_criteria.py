@@ -6,9 +6,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from recoverfit.arcs.constraint import AsyncBench
+from recoverfit.arcs.constraint import ConstraintBench
+from recoverfit.arcs.pulse import PulseBench
 from recoverfit.arcs.delay import ClockedBench
-from recoverfit.check import check_entry, disagrees, written_entry
+from recoverfit.check import KINDS, check_entry, disagrees, written_entry
 from recoverfit.errors import RecoverfitError, RunError, StimulusError
 from recoverfit.liberty import write_library
 from tests.test_liberty import make_results
@@ -184,7 +185,7 @@ def edge_record(crossings):
 
 
 def test_transition_orders_levels_by_direction(testbed):
-    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", ["Q", "Q_N"])
+    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
     run = SimpleNamespace(name="edges")
     rising = {"rise20": [1.0e-9], "rise50": [1.1e-9], "rise80": [1.3e-9]}
     falling = {"fall80": [2.0e-9], "fall50": [2.1e-9], "fall20": [2.4e-9]}
@@ -195,7 +196,7 @@ def test_transition_orders_levels_by_direction(testbed):
 
 
 def test_transition_outside_window_fails(testbed):
-    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", ["Q", "Q_N"])
+    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
     run = SimpleNamespace(name="edges")
     late = {"rise20": [3.0e-9], "rise50": [3.1e-9], "rise80": [3.3e-9]}
     with pytest.raises(RunError, match="deck edges: no 50% rise of Q between"):
@@ -221,56 +222,82 @@ def test_disagreement_just_past_bound(kind, written, measured, result):
 @pytest.fixture(scope="module")
 def library_text(testbed):
     cells = tomllib.loads((Path(__file__).parents[1] / "configs" / "cells.toml").read_text())
-    return write_library(testbed.kitdata, [make_results(testbed.kitdata["header"])], cells, "lib", "test")
+    return write_library(testbed.kitdata, [make_results(testbed.kitdata["header"])], cells, "lib", "test")[0]
+
+
+def entry_of(text, pin, timing_type, group, row, column=None, related="CLK"):
+    return written_entry(text, "sg13g2_dfrbp_1", pin, related, timing_type, group, row, column)
 
 
 def test_written_entry_by_row_and_column(library_text):
-    # make_results writes 300 + 100 row + 10 column ps for recovery
-    assert written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", 2, 1) == \
-        pytest.approx(510 * PS, abs=1e-18)
-    assert written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "removal", 1, 2) == \
-        pytest.approx(160 * PS, abs=1e-18)
+    # make_results writes the base + 100 row + 10 column ps
+    assert entry_of(library_text, "RESET_B", "recovery_rising", "rise_constraint", 2, 1) == \
+        pytest.approx(510 * PS, rel=1e-9, abs=0)
+    assert entry_of(library_text, "RESET_B", "removal_rising", "rise_constraint", 1, 2) == \
+        pytest.approx(160 * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("group, value", [("rise_constraint", 60 + 310), ("fall_constraint", 80 + 310)])
+def test_written_entry_by_edge(library_text, group, value):
+    assert entry_of(library_text, "D", "setup_rising", group, 3, 1) == pytest.approx(value * PS, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("group, value", [("rise_constraint", 110 + 800), ("fall_constraint", 130 + 800)])
+def test_written_pulse_width(library_text, group, value):
+    assert entry_of(library_text, "CLK", "min_pulse_width", group, 2, related="CLK") == \
+        pytest.approx(value * PS, rel=1e-9, abs=0)
+
+
+def test_written_pulse_width_last_and_past(library_text):
+    assert entry_of(library_text, "RESET_B", "min_pulse_width", "fall_constraint", 3, related="RESET_B") == \
+        pytest.approx((95 + 1200) * PS, rel=1e-9, abs=0)
+    with pytest.raises(RecoverfitError, match="no entry 4 in the min_pulse_width"):
+        entry_of(library_text, "RESET_B", "min_pulse_width", "fall_constraint", 4, related="RESET_B")
+    with pytest.raises(RecoverfitError, match="no min_pulse_width rise_constraint of sg13g2_dfrbp_1 RESET_B"):
+        entry_of(library_text, "RESET_B", "min_pulse_width", "rise_constraint", 0, related="RESET_B")
 
 
 def test_written_entry_missing_table(library_text):
-    with pytest.raises(RecoverfitError, match="no recovery_rising table"):
-        written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "GATE", "recovery", 0, 0)
+    with pytest.raises(RecoverfitError, match="no recovery_rising rise_constraint"):
+        entry_of(library_text, "RESET_B", "recovery_rising", "rise_constraint", 0, 0, related="GATE")
 
 
 @pytest.mark.parametrize("row, column", [(4, 0), (0, 4), (-1, 0)])
 def test_written_entry_outside_table(library_text, row, column):
     with pytest.raises(RecoverfitError, match=f"no entry {row}, {column}"):
-        written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", row, column)
+        entry_of(library_text, "RESET_B", "recovery_rising", "rise_constraint", row, column)
 
 
 def test_written_entry_last_row_and_column(library_text):
-    assert written_entry(library_text, "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", 3, 3) == \
-        pytest.approx(630 * PS, abs=1e-18)
+    assert entry_of(library_text, "RESET_B", "recovery_rising", "rise_constraint", 3, 3) == \
+        pytest.approx(630 * PS, rel=1e-9, abs=0)
 
 
 def test_written_entry_garbled_library():
     with pytest.raises(RecoverfitError, match="cannot parse the written library"):
-        written_entry("library (x) { cell (", "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery", 0, 0)
+        written_entry("library (x) { cell (", "sg13g2_dfrbp_1", "RESET_B", "CLK", "recovery_rising",
+                      "rise_constraint", 0, 0)
 
 
 # check-entry refuses an entry it cannot compare before it runs a search
 
 @pytest.fixture
 def check_inputs(testbed, library_text, tmp_path, monkeypatch):
-    def no_search(self, entry):
+    def no_search(self, *arguments):
         raise AssertionError("check-entry searched before reading the written tables")
 
-    monkeypatch.setattr(AsyncBench, "search", no_search)
+    monkeypatch.setattr(ConstraintBench, "search", no_search)
+    monkeypatch.setattr(PulseBench, "search", no_search)
     results = tmp_path / "results" / "tt"
     results.mkdir(parents=True)
     (results / "sg13g2_dfrbp_1.json").write_text(json.dumps({"tau": 180.9e-12}))
     project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
 
-    def check(text, row, column):
+    def check(text, row, column, kinds=KINDS, pin=None):
         library = tmp_path / "written.lib"
         library.write_text(text)
         return check_entry(testbed.kitdata, "sg13g2_dfrbp_1", testbed.cell, testbed.corner, project, library,
-                           row, column, tmp_path)
+                           row, column, tmp_path, kinds, pin)
 
     return check
 
@@ -281,7 +308,19 @@ def test_check_entry_outside_template(check_inputs, library_text, row, column):
         check_inputs(library_text, row, column)
 
 
-def test_check_entry_missing_table_before_search(check_inputs, library_text):
-    without_removal = library_text.replace("removal_rising", "non_seq_setup_rising")
-    with pytest.raises(RecoverfitError, match="no removal_rising table"):
-        check_inputs(without_removal, 0, 0)
+def test_check_entry_pulse_outside_template(check_inputs, library_text):
+    with pytest.raises(RecoverfitError, match="entry 4 is outside the 4-point pulse width template"):
+        check_inputs(library_text, 4, 0, ("min_pulse_width",))
+
+
+@pytest.mark.parametrize("kind, timing_type", [("removal", "removal_rising"), ("hold", "hold_rising"),
+                                               ("min_pulse_width", "min_pulse_width")])
+def test_check_entry_missing_table_before_search(check_inputs, library_text, kind, timing_type):
+    without = library_text.replace(f"timing_type : {timing_type};", "timing_type : non_seq_setup_rising;")
+    with pytest.raises(RecoverfitError, match=f"no {timing_type} "):
+        check_inputs(without, 0, 0, (kind,))
+
+
+def test_check_entry_pin_without_kind(check_inputs, library_text):
+    with pytest.raises(RecoverfitError, match="has no setup table on RESET_B"):
+        check_inputs(library_text, 0, 0, ("setup",), "RESET_B")

@@ -118,7 +118,7 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
         return {"stats": stats}
 
     monkeypatch.setattr(recoverfit.characterise, "characterise", characterise)
-    code = main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1"])
+    code = main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1", "--cell", CELL])
     assert (code, calls) == (0, [1])
     assert capsys.readouterr().out == (f"{CELL} tt: 4 ngspice runs, 6 from the cache, 2.00 CPU seconds per run, "
                                        f"0.5 minutes on 1 workers, 3 cache entries unreadable and rerun\n")

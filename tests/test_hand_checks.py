@@ -38,9 +38,9 @@ def test_recovery_inside_and_outside(testbed, folder, recovery_search):
     assert inside.passed and not outside.passed
 
     # D is high, so a pass captures 1 on Q and 0 on Q_N, and a fail keeps the reset levels
-    _, record, _, _ = asynchronous.record(entry, inside.value)
+    _, _, record = asynchronous.record(entry, inside.value)
     assert record["final"]["q"] > 0.9 * vdd and record["final"]["q_n"] < 0.1 * vdd
-    _, record, _, _ = asynchronous.record(entry, outside.value)
+    _, _, record = asynchronous.record(entry, outside.value)
     assert record["final"]["q"] < 0.1 * vdd and record["final"]["q_n"] > 0.9 * vdd
 
 
@@ -52,11 +52,11 @@ def test_recovery_margin_inside_and_outside_on_binding_output(testbed, folder, r
     asynchronous = testbed.asynchronous(Runner(testbed.kit, folder))
     node, direction = OUTPUT_EDGES["Q_N"]
 
-    _, relaxed_record, _, _ = asynchronous.record(entry, asynchronous.cold_margin(entry))
+    _, _, relaxed_record = asynchronous.record(entry, asynchronous.cold_margin(entry))
     relaxed = clock_to_output(relaxed_record, node, direction)
     limit = relaxed * (1 + testbed.criteria["pushout_pct"] / 100)
-    _, inside, _, _ = asynchronous.record(entry, result["margin"] + 1 * PS)
-    _, outside, _, _ = asynchronous.record(entry, result["margin"] - 2 * PS)
+    _, _, inside = asynchronous.record(entry, result["margin"] + 1 * PS)
+    _, _, outside = asynchronous.record(entry, result["margin"] - 2 * PS)
     assert clock_to_output(inside, node, direction) <= limit < clock_to_output(outside, node, direction)
 
     # Q alone would pass the outside run, so judging Q only would have written a smaller value
@@ -70,8 +70,8 @@ def test_pushout_from_two_delays(testbed, folder, recovery_search):
     entry, result = recovery_search
     asynchronous = testbed.asynchronous(Runner(testbed.kit, folder))
 
-    _, relaxed_record, _, _ = asynchronous.record(entry, asynchronous.cold_margin(entry))
-    _, margin_record, _, _ = asynchronous.record(entry, result["margin"])
+    _, _, relaxed_record = asynchronous.record(entry, asynchronous.cold_margin(entry))
+    _, _, margin_record = asynchronous.record(entry, result["margin"])
     assert clock_to_output(relaxed_record, "q", "rise") == near(asynchronous.tau, 0.1)
     for output, (node, direction) in OUTPUT_EDGES.items():
         relaxed = clock_to_output(relaxed_record, node, direction)
@@ -136,10 +136,10 @@ def test_wrong_starting_state(testbed, level, inverted, shown):
     asynchronous = testbed.asynchronous(None)
     run = Run("sg13g2_dfrbp_1 tt recovery start", "", None, 0.0)
     with pytest.raises(StimulusError, match=re.escape(f"deck {run.name}") + ".*" + re.escape(shown)):
-        asynchronous.check_start(run, start_record(level, inverted))
+        asynchronous.check_start(run, start_record(level, inverted), 0, "release")
 
 
 def test_right_starting_state(testbed):
     asynchronous = testbed.asynchronous(None)
     run = Run("sg13g2_dfrbp_1 tt recovery start", "", None, 0.0)
-    asynchronous.check_start(run, start_record(0.119, 1.081))
+    asynchronous.check_start(run, start_record(0.119, 1.081), 0, "release")

@@ -23,11 +23,21 @@ def cells_config():
 
 @pytest.fixture(scope="module")
 def kitdata(cells_config, tmp_path_factory):
-    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL], tmp_path_factory.mktemp("kit") / "build")
+    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL, "sg13g2_dfrbpq_1"],
+                     tmp_path_factory.mktemp("kit") / "build")
 
 
-def margin(kind, row, column):
-    return (300 if kind == "recovery" else 40) * PS + row * 100 * PS + column * 10 * PS
+BASES = {("recovery", "rise"): 300, ("removal", "rise"): 40, ("setup", "rise"): 60, ("setup", "fall"): 80,
+         ("hold", "rise"): -20, ("hold", "fall"): -30}
+PULSES = {("CLK", "high"): 110, ("CLK", "low"): 130, ("RESET_B", "low"): 95}
+
+
+def margin(kind, row, column, edge="rise"):
+    return BASES[(kind, edge)] * PS + row * 100 * PS + column * 10 * PS
+
+
+def width(pin, sense, row):
+    return (PULSES[(pin, sense)] + 400 * row) * PS
 
 
 def edge_table(base):
@@ -35,28 +45,35 @@ def edge_table(base):
             "transition": [[base / 2 + (10 * i + j) * PS for j in range(7)] for i in range(7)]}
 
 
-def make_results(header, corner=CORNER):
+def make_results(header, corner=CORNER, cell=CELL, outputs=("Q", "Q_N")):
     constraint = header["constraint_template"]
     delay = header["delay_template"]
-    constraints = {}
-    for kind in ("recovery", "removal"):
+    constraints = []
+    for (kind, edge) in BASES:
+        pin = "RESET_B" if kind in ("recovery", "removal") else "D"
         # entries out of row order, so placement must follow their row and column
-        entries = [{"row": row, "column": column, "margin": margin(kind, row, column),
-                    "pass_fail": margin(kind, row, column) - 30 * PS}
+        entries = [{"row": row, "column": column, "margin": margin(kind, row, column, edge),
+                    "pass_fail": margin(kind, row, column, edge) - 30 * PS}
                    for column in range(4) for row in reversed(range(4))]
-        constraints[kind] = {"pin": "RESET_B", "related_pin": "CLK", "index_1": constraint["index_1"],
-                             "index_2": constraint["index_2"], "entries": entries}
+        constraints.append({"kind": kind, "timing_type": f"{kind}_rising", "pin": pin, "related_pin": "CLK",
+                            "edge": edge, "index_1": constraint["index_1"], "index_2": constraint["index_2"],
+                            "entries": entries})
+    pulses = [{"pin": pin, "sense": sense, "index_1": header["pulse_template"]["index_1"],
+               "entries": [{"row": row, "width": width(pin, sense, row), "slew_limited": False,
+                            "bound_by": ["stored 0"], "sides": {}} for row in reversed(range(4))]}
+              for (pin, sense) in PULSES]
     return {
-        "cell": CELL,
+        "cell": cell,
         "corner": dict(corner),
         "criteria": CRITERIA,
         "constraints": constraints,
-        "edges": {
+        "pulses": pulses,
+        "edges": {output: edges for output, edges in {
             "Q": {"rising_edge": {"rise": edge_table(200 * PS), "fall": edge_table(210 * PS)},
                   "clear": {"fall": edge_table(150 * PS)}},
             "Q_N": {"rising_edge": {"rise": edge_table(230 * PS), "fall": edge_table(220 * PS)},
                     "clear": {"rise": edge_table(180 * PS)}},
-        },
+        }.items() if output in outputs},
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {"rise": 2e-15, "fall": 3e-15, "slew": 0.0966e-9} for pin in ("CLK", "D", "RESET_B")},
     }
@@ -64,7 +81,7 @@ def make_results(header, corner=CORNER):
 
 @pytest.fixture(scope="module")
 def library(kitdata, cells_config):
-    text = write_library(kitdata, [make_results(kitdata["header"])], cells_config, "recoverfit_tt", "test library")
+    text, _ = write_library(kitdata, [make_results(kitdata["header"])], cells_config, "recoverfit_tt", "test library")
     return parse_liberty(text)
 
 
@@ -146,16 +163,55 @@ def test_delay_template_with_moved_points(kitdata):
 
 # written library
 
-@pytest.mark.parametrize("kind", ["recovery", "removal"])
-def test_constraint_tables_carry_margin(library, kitdata, kind):
-    entry = timing(pin(library, "RESET_B"), f"{kind}_rising")
-    table = entry.get_group("rise_constraint")
-    expected = np.array([[margin(kind, row, column) / 1e-9 for column in range(4)] for row in range(4)])
+@pytest.mark.parametrize("kind, pin_name, edge", [("recovery", "RESET_B", "rise"), ("removal", "RESET_B", "rise"),
+                                                    ("setup", "D", "rise"), ("setup", "D", "fall"),
+                                                    ("hold", "D", "rise"), ("hold", "D", "fall")])
+def test_constraint_tables_carry_margin(library, kitdata, kind, pin_name, edge):
+    entry = timing(pin(library, pin_name), f"{kind}_rising")
+    table = entry.get_group(f"{edge}_constraint")
+    expected = np.array([[margin(kind, row, column, edge) / 1e-9 for column in range(4)] for row in range(4)])
     assert plain(entry["related_pin"]) == "CLK"
     assert table.get_array("values") == pytest.approx(expected, rel=1e-5)
     assert table.get_array("values") != pytest.approx(expected - 0.03, rel=1e-5)
     assert table.get_array("index_1")[0].tolist() == kitdata["header"]["constraint_template"]["index_1"]
     assert kitdata["header"]["constraint_template"]["variables"][0] == "constrained_pin_transition"
+
+
+def test_setup_and_hold_one_group_each(library):
+    groups = [plain(entry["timing_type"]) for entry in pin(library, "D").get_groups("timing")]
+    assert sorted(groups) == ["hold_rising", "setup_rising"]
+
+
+@pytest.mark.parametrize("pin_name, sense, group", [("CLK", "high", "rise_constraint"), ("CLK", "low", "fall_constraint"),
+                                                    ("RESET_B", "low", "fall_constraint")])
+def test_pulse_width_tables(library, kitdata, pin_name, sense, group):
+    entry = timing(pin(library, pin_name), "min_pulse_width")
+    assert plain(entry["related_pin"]) == pin_name
+    table = entry.get_group(group)
+    assert plain(table.args[0]) == kitdata["header"]["pulse_template"]["name"]
+    expected = [width(pin_name, sense, row) / 1e-9 for row in range(4)]
+    assert table.get_array("values")[0].tolist() == pytest.approx(expected, rel=1e-5, abs=0)
+    assert table.get_array("index_1")[0].tolist() == kitdata["header"]["pulse_template"]["index_1"]
+
+
+def test_reset_pulse_has_no_high_width(library):
+    assert not timing(pin(library, "RESET_B"), "min_pulse_width").get_groups("rise_constraint")
+
+
+def test_incomplete_table_refused(kitdata, cells_config):
+    results = make_results(kitdata["header"])
+    results["constraints"][2]["entries"].pop()
+    with pytest.raises(RecoverfitError, match="setup_rising table of D rise lacks entries"):
+        write_library(kitdata, [results], cells_config, "recoverfit_tt", "test library")
+
+
+def test_fragment_holds_the_cell_alone(kitdata, cells_config):
+    text, fragments = write_library(kitdata, [make_results(kitdata["header"])], cells_config, "recoverfit_tt",
+                                    "test library")
+    fragment = fragments[CELL]
+    assert fragment.startswith("/* test library */\ncell (sg13g2_dfrbp_1) {")
+    assert "library" not in fragment.split("\n", 1)[1]
+    assert "\n".join("  " + line for line in fragment.splitlines()[1:]) in text
 
 
 @pytest.mark.parametrize("output, timing_type, sense, direction, base", [
@@ -206,10 +262,21 @@ def test_header_written_back_unchanged(library, kitdata):
     assert library["capacitive_load_unit"] == shipped["capacitive_load_unit"]
     written = {str(group.args[0]): str(group) for group in library.get_groups("lu_table_template")}
     for group in shipped.get_groups("lu_table_template"):
-        if str(group.args[0]) in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4"):
+        if str(group.args[0]) in ("TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4"):
             assert written[str(group.args[0])] == str(group)
 
 
 def _shipped_header(path):
     text = path.read_text()
     return text[:text.index("  cell (")] + "}"
+
+
+def test_flip_flop_without_q_n(kitdata, cells_config):
+    # the kit CDL gives the cell one output
+    ports = kitdata["cells"]["sg13g2_dfrbpq_1"]["ports"]
+    pininfo = kitdata["cells"]["sg13g2_dfrbpq_1"]["pininfo"]
+    assert "Q_N" not in ports and [pin for pin, direction in pininfo.items() if direction == "O"] == ["Q"]
+    results = make_results(kitdata["header"], cell="sg13g2_dfrbpq_1", outputs=("Q",))
+    text, _ = write_library(kitdata, [results], cells_config, "recoverfit_tt", "test library")
+    (cell,) = parse_liberty(text).get_groups("cell")
+    assert [plain(group.args[0]) for group in cell.get_groups("pin")] == ["CLK", "D", "RESET_B", "Q"]

@@ -1,3 +1,4 @@
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -15,9 +16,10 @@ def test_committed_list_reads_and_holds_no_accuracy_check():
 
 
 def test_plan_rows_name_every_cell_not_built():
+    config = tomllib.loads((PENDING.parents[1] / "configs" / "sg13g2.toml").read_text())
     keys = {key for key, _ in read_pending(PENDING.read_text())}
-    for cell in ["sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhrq_1"]:
-        assert f"recoverfit-plan:{cell}" in keys
+    for cell in config["cells"]:
+        assert (f"recoverfit-plan:{cell}" in keys) is (cell not in config["characterised"]), cell
 
 
 @pytest.mark.parametrize("key", [

@@ -3,7 +3,6 @@ import re
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
 import recoverfit.spice
 from recoverfit.cli import main
@@ -11,6 +10,7 @@ from recoverfit.errors import KitError, RunError
 from recoverfit.kit import load_kit
 from recoverfit.raw import read_raw
 from recoverfit.spice import Probes, Runner
+from tests.conftest import kit_entry
 
 CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
 CELL = "sg13g2_dfrbp_1"
@@ -18,7 +18,7 @@ RELAXED = 200e-12
 
 
 def release_run(testbed, value=RELAXED):
-    run, _, _ = testbed.asynchronous(None).build(testbed.entry("recovery", 0, 0), value)
+    run, _ = testbed.asynchronous(None).build(testbed.entry("recovery", 0, 0), value)
     return run
 
 
@@ -134,19 +134,6 @@ def test_wrong_kit(tmp_path, capsys):
 
 # constraint signs against the kit
 
-def kit_constraint(kit, kind, row, column):
-    """One entry of a shipped constraint table of sg13g2_dfrbp_1 RESET_B, read from that cell's text alone."""
-    text = kit.liberty.read_text()
-    start = re.search(rf"^\s*cell\s*\(\s*\"?{CELL}\"?\s*\)", text, re.MULTILINE)
-    end = re.compile(r"^\s*cell\s*\(", re.MULTILINE).search(text, start.end())
-    library = parse_liberty("library (kit) {\n" + text[start.start():end.start()] + "}\n")
-    cell, = library.get_groups("cell")
-    pin, = [group for group in cell.get_groups("pin") if str(group.args[0]).strip('"') == "RESET_B"]
-    timing, = [group for group in pin.get_groups("timing")
-               if str(group["timing_type"]) == f"{kind}_rising" and str(group["related_pin"]).strip('"') == "CLK"]
-    return float(timing.get_group("rise_constraint").get_array("values")[row][column])
-
-
 def sign(value):
     return (value > 0) - (value < 0)
 
@@ -166,6 +153,6 @@ def test_constraint_signs(testbed, folder, recovery_search, kind):
     last = asynchronous.search(testbed.entry(kind, 0, 3), first["pass_fail"])
 
     for column, result in ((0, first), (3, last)):
-        shipped = kit_constraint(testbed.kit, kind, 0, column)
+        shipped = kit_entry(testbed.kit, "RESET_B", f"{kind}_rising", "rise_constraint", 0, column)
         measured = (result["pass_fail"], result["margin"])
         assert [sign(value) for value in measured] == [sign(shipped)] * 2, (kind, column, shipped, measured)

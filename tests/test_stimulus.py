@@ -92,3 +92,12 @@ def test_pulse_narrower_than_its_ramp():
 def test_spice_text():
     clock = Waveform("CLK", 0.0).ramp(2 * NS, 1.2, 1 * NS)
     assert clock.spice() == "vclk clk 0 pwl(0.000000e+00 0 1.500000e-09 0 2.500000e-09 1.2)"
+
+
+def test_touching_edges_share_their_point():
+    # a pulse with no flat top: the second edge starts a rounding after the first one ends
+    clock = Waveform("CLK", 0.0).ramp(2 * NS, 1.2, 0.86 * NS)
+    clock.ramp(2 * NS + 0.86 * NS * (1 + 1e-16), 0.0, 0.86 * NS)
+    times = [t for t, _ in clock.points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert len(clock.points) == 4

@@ -52,7 +52,7 @@ def test_edges_measure_their_slew(bench):
 
 
 def test_output_transition_divided_by_derate(bench):
-    clocked = ClockedBench(bench, None, "CLK", "D", "RESET_B", ["Q"])
+    clocked = ClockedBench(bench, None, "CLK", "D", "RESET_B", {"Q": False})
     run = SimpleNamespace(name="edges")
     record = {"crossings": {"q": {
         "rise10": [1.0 * NS], "rise50": [1.2 * NS], "rise90": [1.4 * NS],

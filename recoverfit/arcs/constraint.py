@@ -8,12 +8,30 @@ LEAD_TAU = 5
 COLD_TAU = 8
 PREPARE_TAU = 10
 
+# Liberty's sign: recovery and setup are t(related) - t(constrained), removal and hold the reverse,
+# so larger values pass for every kind
+RELATED_LATER = ("recovery", "setup")
+CONSTRAINED_LATER = ("removal", "hold")
+KINDS = RELATED_LATER + CONSTRAINED_LATER
 
-@dataclass
+
+@dataclass(frozen=True)
 class Entry:
     kind: str
     constrained_slew: float
     related_slew: float
+    edge: str = "rise"
+
+
+@dataclass
+class Plan:
+    waveforms: list
+    constrained: float
+    related: float
+    start_state: int
+    passed_state: int
+    reference: float
+    reference_ramp: float
 
 
 def output_senses(config):
@@ -22,18 +40,26 @@ def output_senses(config):
     return {output: config["functions"][output] == inverted for output in config["outputs"]}
 
 
-class AsyncBench:
-    """Release of an asynchronous pin against the clock edge of a flip-flop, judged on every output."""
+def held_levels(config, driven):
+    """Quiet levels of the inputs a bench does not drive: asynchronous pins inactive, data low."""
+    levels = {}
+    for pin in config["inputs"]:
+        if pin in driven:
+            continue
+        levels[pin] = 1 if pin in (config.get("clear"), config.get("preset")) else 0
+    return levels
 
-    def __init__(self, bench, runner, pin, clock, data, outputs, forced, criteria):
+
+class Sequential:
+    """Deck pieces shared by the benches of one storage cell, judged on every output."""
+
+    def __init__(self, bench, runner, config, criteria):
         self.bench = bench
         self.runner = runner
-        self.pin = pin
-        self.clock = clock
-        self.data = data
-        self.outputs = dict(outputs)
-        self.forced = forced
+        self.config = config
         self.criteria = criteria
+        self.clock = config["clock"]
+        self.outputs = output_senses(config)
         self.records = {}
 
     @property
@@ -43,120 +69,152 @@ class AsyncBench:
     def level(self, output, state):
         return (state ^ self.outputs[output]) * self.bench.vdd
 
-    def cold_margin(self, entry):
-        return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, "rise")
-                + self.bench.ramp(entry.related_slew, "rise"))
-
-    def times(self, entry, value):
-        """50% times of the release and the clock edge for a constraint value in Liberty's sign."""
-        release_ramp = self.bench.ramp(entry.constrained_slew, "rise")
-        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
-        base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(release_ramp, clock_ramp)
-        # recovery: clock minus release; removal: release minus clock
-        offset = value if entry.kind == "recovery" else -value
-        release = base + max(0.0, -offset)
-        clock = release + offset
-        return release, clock, release_ramp, clock_ramp
-
     def fast_slew(self):
         return self.bench.header["constraint_template"]["index_1"][0] * 1e-9
 
     def fast_ramp(self):
         return max(self.bench.ramp(self.fast_slew(), "rise"), self.bench.ramp(self.fast_slew(), "fall"))
 
-    def build(self, entry, value):
+    def nodes(self, *pins):
+        return [output.lower() for output in self.outputs] + [pin.lower() for pin in pins]
+
+    def held(self, waveforms):
+        driven = {waveform.name for waveform in waveforms}
+        return waveforms + [self.bench.waveform(pin, level) for pin, level in held_levels(self.config, driven).items()]
+
+    def wrong(self, levels, state):
+        """Outputs further than 10% of VDD from their level for a stored `state`."""
+        return [output for output in self.outputs
+                if abs(levels[output.lower()] - self.level(output, state)) > 0.1 * self.bench.vdd]
+
+    def check_start(self, run, record, state, before):
+        levels = record["marks"]["start"]
+        wrong = self.wrong(levels, state)
+        if wrong:
+            shown = ", ".join(f"{output} at {levels[output.lower()]:.3f} V where the stored {state} gives "
+                              f"{self.level(output, state):.3f} V" for output in wrong)
+            raise StimulusError(f"deck {run.name}: starting state wrong before the {before}, {shown}")
+
+
+class ConstraintBench(Sequential):
+    """A constrained edge against the clock edge of a flip-flop: recovery and removal of an asynchronous
+    pin (forced is the state it sets), setup and hold of a data pin (forced is None)."""
+
+    def __init__(self, bench, runner, config, criteria, pin, forced=None, data=None):
+        super().__init__(bench, runner, config, criteria)
+        self.pin = pin
+        self.forced = forced
+        self.data = data or config["data"][0]
+
+    def cold_margin(self, entry):
+        return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, entry.edge)
+                + self.bench.ramp(entry.related_slew, "rise"))
+
+    def times(self, entry, value):
+        """50% times of the constrained and the related edge for a value in Liberty's sign."""
+        constrained_ramp = self.bench.ramp(entry.constrained_slew, entry.edge)
+        related_ramp = self.bench.ramp(entry.related_slew, "rise")
+        base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
+        offset = value if entry.kind in RELATED_LATER else -value
+        constrained = base + max(0.0, -offset)
+        return constrained, constrained + offset, constrained_ramp, related_ramp
+
+    def plan(self, entry, value):
         vdd = self.bench.vdd
-        release, clock, release_ramp, clock_ramp = self.times(entry, value)
+        to = self.bench.edge
         fast = self.fast_slew()
+        constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
-        assertion = clock_low + PREPARE_TAU * self.tau
-        asserted_level = 0.0
+        prepare = clock_low + PREPARE_TAU * self.tau
 
-        # capture the opposite of the forced level, assert the pin, then release it against the clock
-        data = self.bench.waveform(self.data, 1 - self.forced)
-        clk = self.bench.waveform(self.clock, 0)
-        self.bench.edge(clk, capture, vdd, fast)
-        self.bench.edge(clk, clock_low, 0, fast)
-        self.bench.edge(clk, clock, vdd, entry.related_slew)
-        pin = self.bench.waveform(self.pin, 1)
-        self.bench.edge(pin, assertion, asserted_level, fast)
-        self.bench.edge(pin, release, vdd, entry.constrained_slew)
+        clock = self.bench.waveform(self.clock, 0)
+        to(clock, capture, vdd, fast)
+        to(clock, clock_low, 0, fast)
+        to(clock, related, vdd, entry.related_slew)
 
-        start = min(release - release_ramp / 2, clock - clock_ramp / 2) - self.tau
-        end = max(release + release_ramp / 2, clock + clock_ramp / 2)
+        if self.forced is not None:
+            # capture the opposite of the forced state, assert the pin, then release it against the clock
+            data = self.bench.waveform(self.data, 1 - self.forced)
+            pin = self.bench.waveform(self.pin, 1)
+            to(pin, prepare, 0, fast)
+            to(pin, constrained, vdd, entry.constrained_slew)
+            start = self.forced
+            passed = 1 - self.forced if entry.kind == "recovery" else self.forced
+            waveforms = [pin, clock, data]
+        else:
+            new = int(entry.edge == "rise")
+            # hold first stores the new level, so that taking the old one at the edge switches the outputs
+            first = 1 - new if entry.kind == "setup" else new
+            data = self.bench.waveform(self.pin, first)
+            if entry.kind == "hold":
+                to(data, prepare, vdd * (1 - new), fast)
+            to(data, constrained, vdd * new, entry.constrained_slew)
+            start = first
+            passed = new if entry.kind == "setup" else 1 - new
+            waveforms = [data, clock]
+        return Plan(self.held(waveforms), constrained, related, start, passed, related, related_ramp)
+
+    def build(self, entry, value):
+        plan = self.plan(entry, value)
+        constrained_ramp = self.bench.ramp(entry.constrained_slew, entry.edge)
+        start = min(plan.constrained - constrained_ramp / 2, plan.related - plan.reference_ramp / 2) - self.tau
+        end = max(plan.constrained + constrained_ramp / 2, plan.related + plan.reference_ramp / 2)
         tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
-        nodes = [output.lower() for output in self.outputs] + [self.clock, self.pin]
-        probes = self.bench.probes(nodes=nodes, marks={"start": start}, windows={"after": [start, tstop]})
-        name = (f"{entry.kind} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/"
+        probes = self.bench.probes(nodes=self.nodes(self.clock, self.pin), marks={"start": start},
+                                   windows={"after": [start, tstop]})
+        name = (f"{entry.kind} {entry.edge} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/"
                 f"{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
-        return self.bench.run(name, [pin, clk, data], {}, tstop, probes), release, clock
+        return self.bench.run(name, plan.waveforms, {}, tstop, probes), plan
 
     def record(self, entry, value):
-        key = (entry.kind, entry.constrained_slew, entry.related_slew, value)
+        key = (entry, value)
         if key not in self.records:
-            run, release, clock = self.build(entry, value)
+            run, plan = self.build(entry, value)
             record = self.runner.run(run)
-            self.check_start(run, record)
-            self.records[key] = (run, record, release, clock)
+            self.check_start(run, record, plan.start_state, "release" if self.forced is not None else "data edge")
+            self.records[key] = (run, plan, record)
         return self.records[key]
 
-    def check_start(self, run, record):
-        wrong = []
-        for output in self.outputs:
-            level = record["marks"]["start"][output.lower()]
-            expected = self.level(output, self.forced)
-            if abs(level - expected) > 0.1 * self.bench.vdd:
-                wrong.append(f"{output} at {level:.3f} V where the reset level is {expected:.3f} V")
-        if wrong:
-            raise StimulusError(f"deck {run.name}: starting state wrong before the release, {', '.join(wrong)}")
-
-    def clock_to_output(self, record, output, clock, clock_ramp):
-        edge = "rise" if self.level(output, 1 - self.forced) > 0 else "fall"
+    def output_delay(self, record, output, plan):
+        edge = "rise" if self.level(output, plan.passed_state) > 0 else "fall"
         threshold = self.bench.header[f"output_threshold_pct_{edge}"]
-        times = [t for t in record["crossings"][output.lower()][f"{edge}{threshold:g}"] if t >= clock - clock_ramp / 2]
-        return times[0] - clock if times else None
+        earliest = plan.reference - plan.reference_ramp / 2
+        times = [t for t in record["crossings"][output.lower()][f"{edge}{threshold:g}"] if t >= earliest]
+        return times[0] - plan.reference if times else None
 
     def outcome(self, entry, value, criterion, relaxed=None):
         """Passes only when every output meets the criterion; `failed` names those that do not."""
-        run, record, release, clock = self.record(entry, value)
+        run, plan, record = self.record(entry, value)
         vdd = self.bench.vdd
-        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
         detail = {"final": {}, "failed": []}
         for output in self.outputs:
             final = record["final"][output.lower()]
             detail["final"][output] = final
-            if entry.kind == "recovery":
-                passed = abs(final - self.level(output, 1 - self.forced)) <= 0.1 * vdd
-                if criterion == "margin" and passed:
-                    delay = self.clock_to_output(record, output, clock, clock_ramp)
-                    detail.setdefault("delay", {})[output] = delay
-                    limit = relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
-                    passed = delay is not None and delay <= limit
-            else:
-                reset_level = self.level(output, self.forced)
-                passed = abs(final - reset_level) <= 0.1 * vdd
-                if criterion == "margin" and passed:
-                    low, high = record["windows"]["after"][output.lower()]
-                    excursion = high - reset_level if reset_level == 0 else reset_level - low
-                    detail.setdefault("excursion", {})[output] = excursion
-                    passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
+            passed = abs(final - self.level(output, plan.passed_state)) <= 0.1 * vdd
+            if criterion == "margin" and passed and entry.kind == "removal":
+                start_level = self.level(output, plan.start_state)
+                low, high = record["windows"]["after"][output.lower()]
+                excursion = high - start_level if start_level == 0 else start_level - low
+                detail.setdefault("excursion", {})[output] = excursion
+                passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
+            elif criterion == "margin" and passed:
+                delay = self.output_delay(record, output, plan)
+                detail.setdefault("delay", {})[output] = delay
+                passed = delay is not None and delay <= relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
             if not passed:
                 detail["failed"].append(output)
         return Outcome(value, not detail["failed"], detail)
 
     def relaxed_delay(self, entry):
-        """Clock-to-output of every output at an offset far on the passing side."""
-        relaxed_entry = Entry("recovery", entry.constrained_slew, entry.related_slew)
+        """Delay of every output at a value far on the passing side."""
         value = self.cold_margin(entry)
-        run, record, release, clock = self.record(relaxed_entry, value)
-        clock_ramp = self.bench.ramp(entry.related_slew, "rise")
+        run, plan, record = self.record(entry, value)
         delays = {}
         for output in self.outputs:
-            delay = self.clock_to_output(record, output, clock, clock_ramp)
-            captured = self.level(output, 1 - self.forced)
-            if delay is None or abs(record["final"][output.lower()] - captured) > 0.1 * self.bench.vdd:
-                raise RunError(f"deck {run.name}: {output} does not capture at the relaxed offset "
+            delay = self.output_delay(record, output, plan)
+            if delay is None or output in self.wrong(record["final"], plan.passed_state):
+                raise RunError(f"deck {run.name}: {output} does not switch at the relaxed offset "
                                f"{value * 1e12:.1f} ps")
             delays[output] = delay
         return delays
@@ -164,8 +222,9 @@ class AsyncBench:
     def search(self, entry, guess=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
         floor = floor_for(entry.kind)
-        relaxed = self.relaxed_delay(entry) if entry.kind == "recovery" else None
-        name = f"{self.bench.cell} {entry.kind} {entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns"
+        relaxed = None if entry.kind == "removal" else self.relaxed_delay(entry)
+        name = (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin} "
+                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
         pass_fail = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{name} pass-fail")
         if guess is None:

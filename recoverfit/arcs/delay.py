@@ -22,6 +22,7 @@ class ClockedBench:
         self.data = data
         self.clear = clear
         self.outputs = [output.lower() for output in outputs]
+        self.inverted = {output.lower(): inverted for output, inverted in outputs.items()}
 
     def spacing(self, slew, load):
         tau = self.bench.tau
@@ -95,12 +96,12 @@ class ClockedBench:
         run, events, edge, ramp = self.build(slew, load, output)
         record = self.runner.run(run)
         output = output.lower()
-        high = output == self.outputs[0]
+        high = not self.inverted[output]
         results = {}
         for event, (t50, pin) in events.items():
             index = edge.index(t50)
             window = (t50 - ramp / 2, edge[index + 1] - ramp / 2)
-            # Q rises on the first clock edge and falls on the second; Q_N the opposite
+            # the state rises on the first clock edge and falls on the second
             if event == "clock_rise_q_rise":
                 direction = "rise" if high else "fall"
             elif event == "clock_rise_q_fall":

@@ -1,6 +1,6 @@
 # recoverfit
 
-recoverfit characterises the asynchronous constraints of the IHP SG13G2 sequential cells (recovery, removal and, in a later step, minimum pulse width) with ngspice, and writes them into a complete Liberty file together with the clock-to-output and clear arcs, pin capacitance, the ff group, functions and supply pins. Every number in a written file comes from the project's own ngspice runs on the kit's transistor netlists. The trans-regional fit of Xie, Wang and Pedram, which predicts the constraints between simulated supplies, follows in later steps (doc/method.rst).
+recoverfit characterises the IHP SG13G2 sequential cells with ngspice and writes a complete Liberty file: recovery and removal, minimum pulse width, setup and hold, the clock-to-output and clear arcs, pin capacitance, the ff group, functions and supply pins. Every number in a written file comes from the project's own ngspice runs on the kit's transistor netlists. The flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 are built at tt. The trans-regional fit of Xie, Wang and Pedram, which predicts the constraints between simulated supplies, follows in later steps (doc/method.rst).
 
 ## Setting up a machine
 
@@ -8,12 +8,18 @@ The machine needs ngspice 45, the IHP SG13G2 kit, Python 3.11 as `python3.11`, G
 
 Two commands set up a fresh machine and use it:
 
-    make library    # main job: sg13g2_dfrbp_1 at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
+    make library    # main job: every built cell at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
     make test       # unit tests and the ngspice hand checks
 
-Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser and pytest from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `make library WORKERS=N` sets the number of ngspice workers (one per core by default).
+Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser, pytest and pytest-xdist from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line. `signoff run signoff/recoverfit.toml` judges the library once it is written, and `-j N` gives it N cores (it takes every core by default). `.ci/run` does all of this as CI does.
+FIRST_RUN
+
+The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line.
+
+## Sign-off
+
+`signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
 
 ## Stages
 
@@ -23,21 +29,24 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 |---|---|---|
 | kit | kit CDL, cornerMOSlv.lib, typ 1.20 V Liberty header, LEF | build/netlist/CELL.sp, build/kit.json |
 | characterise | netlists, kit.json, configs/ | build/results/CORNER/CELL.json |
-| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib |
+| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone in build/liberty/CORNER/cells/ |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
-| check-entry | a written Liberty | a direct search of one constraint entry against its tables (`make check-entry CELL=... ROW=... COLUMN=... KIND=recovery`) |
+| kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
+| check-entry | a written Liberty | a direct search of one entry against its tables |
 
-`recoverfit all` runs kit, characterise, liberty and report. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped.
+`recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped.
+
+`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | recoverfit/ | the package; deck templates in recoverfit/decks/ |
-| configs/ | sg13g2.toml (corners, criteria, grid, simulator options), cells.toml (pin roles, storage groups, functions) |
-| signoff/ | recoverfit.toml, the locked recoverfit.limits.toml, and pending, the list of what is not built or not met |
-| liberty/ | the generated Liberty of the nominal corner, committed as a sample |
+| configs/ | sg13g2.toml (corners, the cells built and CI's sample, criteria, grid, simulator options), cells.toml (pin roles, storage groups, functions) |
+| signoff/ | recoverfit.toml with sample.toml and committed.toml, the locked recoverfit.limits.toml, and pending, the list of what is not built or not met |
+| liberty/ | the generated Liberty of the nominal corner, and each cell alone in liberty/cells/, committed as samples |
 | reports/ | short generated reports, each naming its run |
 | doc/ | method.rst, design_review.rst |
 | tests/ | unit tests; cases/ for inputs the project writes, fixtures/ for files taken from elsewhere, faults/ for the deliberate bugs |
