@@ -123,6 +123,44 @@ for RESET_B: at tt, 1.2 V and 0.0186 ns the pulse that clears sg13g2_dfrbp_1 was
 98.1 ps with CLK high in run RUN_ID. Each table is a min_pulse_width group on the pin itself, on the kit's
 one-axis ``mpw_CONSTRAINT_4x4`` template.
 
+Latches
+-------
+
+A latch's constraints are related to the edge that closes its gate: GATE falling for sg13g2_dlhrq_1
+(recovery_falling, removal_falling, setup_falling and hold_falling) and GATE_N rising for sg13g2_dllrq_1
+(the same kinds, rising). The bench is the one of the flip-flops with the gate in place of the clock. A fast
+pulse of the gate stores the data, and the gate is opened again before the two edges under test.
+
+============ ========================================================== ===================================
+constraint   stimulus                                                   margin criterion
+============ ========================================================== ===================================
+recovery     gate open, D = 1, RESET_B asserted, then released before   release-to-Q at most 10% above its
+             the gate closes                                            delay at the relaxed offset
+removal      as for recovery, released after the gate closes            Q never 10% of VDD from the reset
+                                                                        level
+setup        gate open with D at the old level, D moves before the      D-to-Q at most 10% above its
+             gate closes                                                relaxed delay
+hold         as for setup, D moves after the gate closes                Q never 10% of VDD from the old
+                                                                        level
+============ ========================================================== ===================================
+
+The output of an open latch follows the constrained edge itself, so the pushout of recovery and setup is
+measured from that edge and not from the closing one. Hold takes the glitch criterion, because the open latch
+already shows the old level when the gate closes and no output edge follows it. Pass-fail is the output's
+final level, as for the flip-flops.
+
+The gate's minimum pulse width is its open pulse (high on GATE, low on GATE_N) from either stored value, with D
+at the other level. The pulse width of RESET_B is taken with the gate closed after storing a 1.
+
+The output arcs are the opening edge of the gate (rising_edge for GATE, falling_edge for GATE_N), D to Q
+through the open latch (combinational, positive_unate) and the clear from RESET_B. The clear is measured with
+the gate closed after storing a 1 and with the gate open and D = 1, and the slower of the two is written.
+Compared by arc name only, the kit's sg13g2_dllrq_1 also carries a preset arc from RESET_B to Q (cell_rise),
+which is Q rising when RESET_B is released with the latch open and D high. The latch's function gives RESET_B
+only as a clear, and Liberty's preset means a pin that forces the output high while it is asserted, so the
+written library leaves that arc out. The release path it describes is the one that the recovery of a latch
+measures. sg13g2_dlhrq_1 ships no such arc, and no other arc of either latch differs.
+
 Clock-to-output and clear arcs
 ------------------------------
 

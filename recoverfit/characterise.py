@@ -11,9 +11,9 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import ConstraintBench, Entry, output_senses
+from .arcs.constraint import ConstraintBench, Entry, gate_levels, output_senses, timing_word
 from .arcs.pulse import Pulse, PulseBench
-from .arcs.delay import ClockedBench, worst
+from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
 from .errors import RecoverfitError, RunError
 from .kit import load_kit, write_atomic
 from .spice import Runner, RunStats
@@ -63,29 +63,38 @@ def _call(function, *args):
     return result, runner.stats
 
 
+def edge_bench(bench, runner, config):
+    """The bench of the output edges: a flip-flop's clock and clear, a latch's gate, data and clear."""
+    arguments = (bench, runner, config["clock"], config["data"][0], config["clear"], output_senses(config))
+    if config["kind"] == "latch":
+        return LatchBench(*arguments, gate_levels(config)[1])
+    return ClockedBench(*arguments)
+
+
 def task_tau(kit, runner, context):
+    """The clock-to-output delay (a latch: gate-to-output) of the stored state rising, at the smallest slew and
+    load."""
     guess = TAU_GUESS
     smallest_slew = context.header["delay_template"]["index_1"][0] * 1e-9
     smallest_load = context.header["delay_template"]["index_2"][0] * 1e-12
+    first = edge_events(context.config)
+    event = next(iter(first.values()))[0]
     for _ in range(TAU_TRIES):
         bench = replace(context, tau=guess).bench(kit)
-        clocked = ClockedBench(bench, runner, context.config["clock"], context.config["data"][0],
-                               context.config["clear"], output_senses(context.config))
         try:
-            result = clocked.measure(smallest_slew, smallest_load, context.config["outputs"][0])
+            result = edge_bench(bench, runner, context.config).measure(smallest_slew, smallest_load,
+                                                                       context.config["outputs"][0])
         except RunError as error:
             last_error = error
             guess *= 8
             continue
-        return result["clock_rise_q_rise"]["delay"]
-    raise RunError(f"{context.cell} {context.corner.name}: no clock-to-Q found up to tau {guess / 8:.3e} s: {last_error}")
+        return result[event]["delay"]
+    raise RunError(f"{context.cell} {context.corner.name}: no clock-to-output found up to tau {guess / 8:.3e} s: "
+                   f"{last_error}")
 
 
 def task_edges(kit, runner, context, slew, load, output):
-    bench = context.bench(kit)
-    clocked = ClockedBench(bench, runner, context.config["clock"], context.config["data"][0],
-                           context.config["clear"], output_senses(context.config))
-    return clocked.measure(slew, load, output)
+    return edge_bench(context.bench(kit), runner, context.config).measure(slew, load, output)
 
 
 def task_capacitance(kit, runner, context, pin, slew, states):
@@ -138,23 +147,28 @@ def constraint_tables(config):
 
 
 def pulse_tables(config):
-    """Pulses of the clock high and low from either stored state, and of each asynchronous pin low with the
-    clock low and high after storing the state that the pin does not force."""
+    """Pulses of a flip-flop's clock high and low, or of a latch's gate open, from either stored state, and of
+    each asynchronous pin low after storing the state that the pin does not force, with the clock low and high
+    or the gate closed."""
     clock = config["clock"]
+    idle, active = gate_levels(config)
+    latch = config["kind"] == "latch"
+    senses = ["high" if active else "low"] if latch else ["high", "low"]
     tables = [{"pin": clock, "sense": sense, "sides": [{"pin": clock, "sense": sense, "state": state}
                                                         for state in (0, 1)]}
-              for sense in ("high", "low")]
+              for sense in senses]
     for key, forced in (("clear", 0), ("preset", 1)):
         if config.get(key):
             pin = config[key]
             tables.append({"pin": pin, "sense": "low", "sides": [
-                {"pin": pin, "sense": "low", "state": 1 - forced, "clock_level": level} for level in (0, 1)]})
+                {"pin": pin, "sense": "low", "state": 1 - forced, "clock": clock, "clock_level": level}
+                for level in ([idle] if latch else [0, 1])]})
     return tables
 
 
 def side_name(side):
     if "clock_level" in side:
-        return f"clock {'high' if side['clock_level'] else 'low'}"
+        return f"{side['clock']} {'high' if side['clock_level'] else 'low'}"
     return f"stored {side['state']}"
 
 
@@ -243,17 +257,14 @@ class Pool:
         self.manager.shutdown()
 
 
-STATES = {
-    "CLK": lambda config: {config["data"][0]: 0},
-    "data": lambda config: {config["clock"]: 0},
-    "clear": lambda config: {config["clock"]: 0, config["data"][0]: 0},
-}
-
-
 def capacitance_states(config):
-    states = {config["clock"]: STATES["CLK"](config), config["clear"]: STATES["clear"](config)}
+    """Levels of the other inputs while a pin is driven, chosen so that no output switches: the clock or gate
+    toggles with the data at the stored 0, the data with the clock or gate idle, the clear pin with both."""
+    idle = gate_levels(config)[0]
+    clock, data = config["clock"], config["data"][0]
+    states = {clock: {data: 0}, config["clear"]: {clock: idle, data: 0}}
     for pin in config["data"]:
-        states[pin] = STATES["data"](config)
+        states[pin] = {clock: idle}
     return states
 
 
@@ -325,7 +336,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         pool.close()
         progress.close()
 
-    edge_word = "rising" if config["edge"] in ("rising", "high") else "falling"
+    edge_word = timing_word(config)
     results = {
         "cell": cell,
         "corner": asdict(corner),
@@ -373,7 +384,7 @@ def _pulse_table(table, sides, index):
 def _edge_tables(edges, config, delay):
     """7x7 tables of each output, the slowest side state where several apply."""
     rows, columns = len(delay["index_1"]), len(delay["index_2"])
-    events = {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}
+    events = edge_events(config)
     tables = {}
     for output in config["outputs"]:
         for timing_type, names in events.items():

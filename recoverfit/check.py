@@ -4,7 +4,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
-from .arcs.constraint import ConstraintBench, Entry
+from .arcs.constraint import ConstraintBench, Entry, timing_word
 from .arcs.pulse import Pulse, PulseBench
 from .characterise import constraint_tables, pulse_tables, side_name, worst_side
 from .errors import RecoverfitError
@@ -56,7 +56,7 @@ def disagrees(written, measured, kind):
 
 def comparisons(config, kinds, pin=None):
     """What to compare: (kind, pin, related pin, timing type, table group, what searches it)."""
-    edge_word = "rising" if config["edge"] in ("rising", "high") else "falling"
+    edge_word = timing_word(config)
     found = []
     for table in constraint_tables(config):
         if table["kind"] in kinds and (pin is None or table["pin"] == pin):

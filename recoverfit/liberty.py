@@ -200,25 +200,28 @@ def write_cell(writer, kitdata, results, config, delay):
         writer.attribute("max_capacitance", number(delay["index_2"][-1]))
         edges = results["edges"][output]
         indices = [delay["index_1"], delay["index_2"]]
-        if "rising_edge" in edges:
+        for timing_type, directions in edges.items():
             writer.open("timing ()")
-            writer.attribute("related_pin", f'"{config["clock"]}"')
-            writer.attribute("timing_type", "rising_edge")
-            writer.attribute("timing_sense", "non_unate")
+            if timing_type == "clear":
+                (direction,) = directions
+                writer.attribute("related_pin", f'"{config["clear"]}"')
+                # the clear pin drives the inverted output high, which Liberty calls preset
+                writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
+                writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
+            elif timing_type == "combinational":
+                inverted = config["functions"][output] == config["storage"]["variables"][1]
+                writer.attribute("related_pin", f'"{config["data"][0]}"')
+                writer.attribute("timing_type", "combinational")
+                writer.attribute("timing_sense", "negative_unate" if inverted else "positive_unate")
+            else:
+                writer.attribute("related_pin", f'"{config["clock"]}"')
+                writer.attribute("timing_type", timing_type)
+                writer.attribute("timing_sense", "non_unate")
             for direction in ("rise", "fall"):
-                table = edges["rising_edge"][direction]
-                writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
-                writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
-            writer.close()
-        if "clear" in edges:
-            (direction, table), = edges["clear"].items()
-            writer.open("timing ()")
-            writer.attribute("related_pin", f'"{config["clear"]}"')
-            # the clear pin drives the inverted output high, which Liberty calls preset
-            writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
-            writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
-            writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
-            writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
+                if direction in directions:
+                    table = directions[direction]
+                    writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
+                    writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
             writer.close()
         writer.close()
     writer.close()

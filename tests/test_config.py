@@ -11,7 +11,8 @@ from recoverfit.kit import kit_stage, load_kit
 CONFIGS = Path(__file__).parents[1] / "configs"
 INDEX = "delay_index_2 = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]"
 DFRBP_FUNCTIONS = 'functions = { Q = "IQ", Q_N = "IQN" }'
-CHARACTERISED = 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1"]'
+CHARACTERISED = next(line for line in (CONFIGS / "sg13g2.toml").read_text().splitlines()
+                     if line.startswith("characterised = "))
 SAMPLE = 'sample = ["sg13g2_dfrbp_1"]'
 
 
@@ -153,7 +154,7 @@ def test_unknown_key_refused(tmp_path, old, new, problem):
      "characterised must be a list of cell names, not 'sg13g2_dfrbp_1'"),
     (CHARACTERISED, 'characterised = ["sg13g2_dfrbp_1", "sg13g2_dfrbp_1"]',
      "characterised repeats sg13g2_dfrbp_1"),
-    (SAMPLE, 'sample = ["sg13g2_dlhrq_1"]', "sample names sg13g2_dlhrq_1, which characterised does not list"),
+    (SAMPLE, 'sample = ["nokit"]', "sample names nokit, which characterised does not list"),
     (SAMPLE, "sample = []", "sample must be a list of cell names, not []"),
     (SAMPLE, "", "sample is missing"),
     ('cells = ["sg13g2_dfrbp_1", ', 'cells = [1, ', "cells must be a list of cell names, not [1, "),

@@ -4,7 +4,8 @@ from recoverfit.arcs.delay import worst
 from recoverfit.characterise import _edge_tables
 
 PS = 1e-12
-CONFIG = {"outputs": ["Q"]}
+CONFIG = {"outputs": ["Q"], "kind": "flip-flop", "edge": "rising"}
+LATCH = {"outputs": ["Q"], "kind": "latch", "edge": "low"}
 GRID = {"index_1": [0.0186, 0.0966], "index_2": [0.001]}
 
 
@@ -61,3 +62,27 @@ def test_clock_edges_kept_apart():
 def test_missing_grid_point():
     with pytest.raises(KeyError):
         _edge_tables({(0, 0, "Q"): measured(high=(180, 40), low=(150, 45))}, CONFIG, GRID)
+
+
+# groups of a latch
+
+def latch_measured(closed, opened):
+    return {
+        "gate_open_q_rise": edge(120, 30, "rise"),
+        "gate_open_q_fall": edge(125, 28, "fall"),
+        "data_q_rise": edge(140, 31, "rise"),
+        "data_q_fall": edge(135, 27, "fall"),
+        "clear_gate_closed": edge(*closed, "fall"),
+        "clear_gate_open": edge(*opened, "fall"),
+    }
+
+
+@pytest.mark.parametrize("closed, opened", [((90, 20), (95, 22)), ((95, 22), (90, 20))], ids=["open slower", "closed slower"])
+def test_latch_groups_and_clear_side_state(closed, opened):
+    edges = {(i, 0, "Q"): latch_measured(closed, opened) for i in range(2)}
+    tables = _edge_tables(edges, LATCH, GRID)["Q"]
+    assert list(tables) == ["falling_edge", "combinational", "clear"]
+    assert tables["clear"]["fall"]["delay"] == [[95 * PS], [95 * PS]]
+    assert tables["clear"]["fall"]["transition"] == [[22 * PS], [22 * PS]]
+    assert tables["combinational"]["rise"]["delay"] == [[140 * PS], [140 * PS]]
+    assert tables["falling_edge"]["fall"]["delay"] == [[125 * PS], [125 * PS]]

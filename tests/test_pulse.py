@@ -67,13 +67,13 @@ def test_pulse_tables_of_a_flip_flop(testbed):
     tables = {(table["pin"], table["sense"]): [side_name(side) for side in table["sides"]]
               for table in pulse_tables(testbed.cell)}
     assert tables == {("CLK", "high"): ["stored 0", "stored 1"], ("CLK", "low"): ["stored 0", "stored 1"],
-                      ("RESET_B", "low"): ["clock low", "clock high"]}
+                      ("RESET_B", "low"): ["CLK low", "CLK high"]}
 
 
-@pytest.mark.parametrize("first, second, picked", [(88.4, 98.1, ["clock high"]), (98.1, 88.4, ["clock low"]),
-                                                   (98.1, 98.1, ["clock low", "clock high"])])
+@pytest.mark.parametrize("first, second, picked", [(88.4, 98.1, ["CLK high"]), (98.1, 88.4, ["CLK low"]),
+                                                   (98.1, 98.1, ["CLK low", "CLK high"])])
 def test_widest_side_in_both_orders(first, second, picked):
-    sides = {"clock low": {"width": first * PS}, "clock high": {"width": second * PS}}
+    sides = {"CLK low": {"width": first * PS}, "CLK high": {"width": second * PS}}
     names, result = worst_side(sides)
     assert names == picked and result["width"] == max(first, second) * PS
 

@@ -40,13 +40,38 @@ def output_senses(config):
     return {output: config["functions"][output] == inverted for output in config["outputs"]}
 
 
+def gate_levels(config):
+    """Idle and active level of the clock or gate: a flip-flop's clock idles low and stores on its rise, a
+    latch's gate idles closed and is transparent at its active level."""
+    active = 0 if config["edge"] in ("falling", "low") else 1
+    return 1 - active, active
+
+
+def related_edge(config):
+    """Direction of the edge that the constraints are related to: a flip-flop's storing edge, a latch's
+    closing edge."""
+    idle, active = gate_levels(config)
+    towards = idle if config["kind"] == "latch" else active
+    return "rise" if towards == 1 else "fall"
+
+
+def timing_word(config):
+    return "rising" if related_edge(config) == "rise" else "falling"
+
+
 def held_levels(config, driven):
-    """Quiet levels of the inputs a bench does not drive: asynchronous pins inactive, data low."""
+    """Quiet levels of the inputs a bench does not drive: asynchronous pins inactive, the clock or gate idle,
+    data low."""
     levels = {}
     for pin in config["inputs"]:
         if pin in driven:
             continue
-        levels[pin] = 1 if pin in (config.get("clear"), config.get("preset")) else 0
+        if pin in (config.get("clear"), config.get("preset")):
+            levels[pin] = 1
+        elif pin == config["clock"]:
+            levels[pin] = gate_levels(config)[0]
+        else:
+            levels[pin] = 0
     return levels
 
 
@@ -65,6 +90,17 @@ class Sequential:
     @property
     def tau(self):
         return self.bench.tau
+
+    @property
+    def latch(self):
+        return self.config["kind"] == "latch"
+
+    def gate_levels(self):
+        return gate_levels(self.config)
+
+    @property
+    def related_edge(self):
+        return related_edge(self.config)
 
     def level(self, output, state):
         return (state ^ self.outputs[output]) * self.bench.vdd
@@ -97,8 +133,9 @@ class Sequential:
 
 
 class ConstraintBench(Sequential):
-    """A constrained edge against the clock edge of a flip-flop: recovery and removal of an asynchronous
-    pin (forced is the state it sets), setup and hold of a data pin (forced is None)."""
+    """A constrained edge against the storing clock edge of a flip-flop or the closing gate edge of a latch:
+    recovery and removal of an asynchronous pin (forced is the state it sets), setup and hold of a data pin
+    (forced is None)."""
 
     def __init__(self, bench, runner, config, criteria, pin, forced=None, data=None):
         super().__init__(bench, runner, config, criteria)
@@ -106,14 +143,19 @@ class ConstraintBench(Sequential):
         self.forced = forced
         self.data = data or config["data"][0]
 
+    def criterion(self, entry):
+        """The margin criterion of an entry: the glitch limit where the passing output holds its level (removal,
+        and hold of a latch, whose output already follows the old data), else the pushout limit."""
+        return "glitch" if entry.kind == "removal" or (self.latch and entry.kind == "hold") else "pushout"
+
     def cold_margin(self, entry):
         return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, entry.edge)
-                + self.bench.ramp(entry.related_slew, "rise"))
+                + self.bench.ramp(entry.related_slew, self.related_edge))
 
     def times(self, entry, value):
         """50% times of the constrained and the related edge for a value in Liberty's sign."""
         constrained_ramp = self.bench.ramp(entry.constrained_slew, entry.edge)
-        related_ramp = self.bench.ramp(entry.related_slew, "rise")
+        related_ramp = self.bench.ramp(entry.related_slew, self.related_edge)
         base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
         offset = value if entry.kind in RELATED_LATER else -value
         constrained = base + max(0.0, -offset)
@@ -123,18 +165,24 @@ class ConstraintBench(Sequential):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
+        idle, active = self.gate_levels()
         constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
         prepare = clock_low + PREPARE_TAU * self.tau
 
-        clock = self.bench.waveform(self.clock, 0)
-        to(clock, capture, vdd, fast)
-        to(clock, clock_low, 0, fast)
-        to(clock, related, vdd, entry.related_slew)
+        # a fast pulse of the clock or gate stores the data first
+        clock = self.bench.waveform(self.clock, idle)
+        to(clock, capture, vdd * active, fast)
+        to(clock, clock_low, vdd * idle, fast)
+        if self.latch:
+            to(clock, prepare + PREPARE_TAU * self.tau / 2, vdd * active, fast)
+            to(clock, related, vdd * idle, entry.related_slew)
+        else:
+            to(clock, related, vdd * active, entry.related_slew)
 
         if self.forced is not None:
-            # capture the opposite of the forced state, assert the pin, then release it against the clock
+            # store the opposite of the forced state, assert the pin, then release it against the related edge
             data = self.bench.waveform(self.data, 1 - self.forced)
             pin = self.bench.waveform(self.pin, 1)
             to(pin, prepare, 0, fast)
@@ -144,22 +192,27 @@ class ConstraintBench(Sequential):
             waveforms = [pin, clock, data]
         else:
             new = int(entry.edge == "rise")
-            # hold first stores the new level, so that taking the old one at the edge switches the outputs
-            first = 1 - new if entry.kind == "setup" else new
+            # a flip-flop's hold stores the new level first, so that taking the old one at the edge switches the
+            # outputs; an open latch already shows the old level
+            first = new if entry.kind == "hold" and not self.latch else 1 - new
             data = self.bench.waveform(self.pin, first)
-            if entry.kind == "hold":
+            if first == new:
                 to(data, prepare, vdd * (1 - new), fast)
             to(data, constrained, vdd * new, entry.constrained_slew)
             start = first
             passed = new if entry.kind == "setup" else 1 - new
             waveforms = [data, clock]
+        # the output of an open latch follows the constrained edge itself, not the closing edge
+        if self.latch:
+            return Plan(self.held(waveforms), constrained, related, start, passed, constrained, constrained_ramp)
         return Plan(self.held(waveforms), constrained, related, start, passed, related, related_ramp)
 
     def build(self, entry, value):
         plan = self.plan(entry, value)
         constrained_ramp = self.bench.ramp(entry.constrained_slew, entry.edge)
-        start = min(plan.constrained - constrained_ramp / 2, plan.related - plan.reference_ramp / 2) - self.tau
-        end = max(plan.constrained + constrained_ramp / 2, plan.related + plan.reference_ramp / 2)
+        related_ramp = self.bench.ramp(entry.related_slew, self.related_edge)
+        start = min(plan.constrained - constrained_ramp / 2, plan.related - related_ramp / 2) - self.tau
+        end = max(plan.constrained + constrained_ramp / 2, plan.related + related_ramp / 2)
         tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
         probes = self.bench.probes(nodes=self.nodes(self.clock, self.pin), marks={"start": start},
                                    windows={"after": [start, tstop]})
@@ -192,7 +245,7 @@ class ConstraintBench(Sequential):
             final = record["final"][output.lower()]
             detail["final"][output] = final
             passed = abs(final - self.level(output, plan.passed_state)) <= 0.1 * vdd
-            if criterion == "margin" and passed and entry.kind == "removal":
+            if criterion == "margin" and passed and self.criterion(entry) == "glitch":
                 start_level = self.level(output, plan.start_state)
                 low, high = record["windows"]["after"][output.lower()]
                 excursion = high - start_level if start_level == 0 else start_level - low
@@ -222,7 +275,7 @@ class ConstraintBench(Sequential):
     def search(self, entry, guess=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
         floor = floor_for(entry.kind)
-        relaxed = None if entry.kind == "removal" else self.relaxed_delay(entry)
+        relaxed = None if self.criterion(entry) == "glitch" else self.relaxed_delay(entry)
         name = (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 

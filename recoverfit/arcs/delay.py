@@ -61,11 +61,12 @@ class ClockedBench:
         to(clear, edge[11], 0, slew)
         tstop = self.bench.stop(edge[12])
 
+        # each event with the direction of the stored state it gives
         events = {
-            "clock_rise_q_rise": (edge[1], self.clock),
-            "clock_rise_q_fall": (edge[3], self.clock),
-            "clear_clock_high": (edge[6], self.clear),
-            "clear_clock_low": (edge[11], self.clear),
+            "clock_rise_q_rise": (edge[1], "rise"),
+            "clock_rise_q_fall": (edge[3], "fall"),
+            "clear_clock_high": (edge[6], "fall"),
+            "clear_clock_low": (edge[11], "fall"),
         }
         probes = self.bench.probes(nodes=[*self.outputs, self.clock.lower(), self.clear.lower()])
         name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF"
@@ -96,18 +97,71 @@ class ClockedBench:
         run, events, edge, ramp = self.build(slew, load, output)
         record = self.runner.run(run)
         output = output.lower()
-        high = not self.inverted[output]
+        flip = {"rise": "fall", "fall": "rise"}
         results = {}
-        for event, (t50, pin) in events.items():
+        for event, (t50, state) in events.items():
             index = edge.index(t50)
             window = (t50 - ramp / 2, edge[index + 1] - ramp / 2)
-            # the state rises on the first clock edge and falls on the second
-            if event == "clock_rise_q_rise":
-                direction = "rise" if high else "fall"
-            elif event == "clock_rise_q_fall":
-                direction = "fall" if high else "rise"
-            else:
-                direction = "fall" if high else "rise"
+            direction = flip[state] if self.inverted[output] else state
             crossing, transition = self.transition(run, record, output, *window, direction)
             results[event] = {"delay": crossing - t50, "transition": transition, "direction": direction}
         return results
+
+
+class LatchBench(ClockedBench):
+    """Gate-to-output on the opening edge, data-to-output through the open latch and clear edges of a latch."""
+
+    def __init__(self, bench, runner, clock, data, clear, outputs, active):
+        super().__init__(bench, runner, clock, data, clear, outputs)
+        self.active = active
+
+    def build(self, slew, load, output):
+        vdd = self.bench.vdd
+        tau = self.bench.tau
+        ramp = self.longest_ramp(slew)
+        data_slew = self.bench.header["delay_template"]["index_1"][0] * 1e-9
+        step = self.spacing(slew, load)
+        edge = [LEAD_TAU * tau + ramp + step * k for k in range(13)]
+        opened, closed = vdd * self.active, vdd * (1 - self.active)
+
+        clear = self.bench.waveform(self.clear, 0)
+        gate = self.bench.waveform(self.clock, 1 - self.active)
+        data = self.bench.waveform(self.data, 1)
+        to = self.bench.edge
+
+        to(clear, edge[0], vdd, slew)
+        to(gate, edge[1], opened, slew)
+        to(gate, edge[2], closed, slew)
+        to(data, edge[2] + step / 2, 0, data_slew)
+        to(gate, edge[3], opened, slew)
+        to(data, edge[4], vdd, slew)
+        to(data, edge[5], 0, slew)
+        to(data, edge[6], vdd, slew)
+        to(gate, edge[7], closed, slew)
+        to(clear, edge[8], 0, slew)
+        to(clear, edge[9], vdd, slew)
+        to(gate, edge[10], opened, slew)
+        to(clear, edge[11], 0, slew)
+        tstop = self.bench.stop(edge[12])
+
+        events = {
+            "gate_open_q_rise": (edge[1], "rise"),
+            "gate_open_q_fall": (edge[3], "fall"),
+            "data_q_rise": (edge[4], "rise"),
+            "data_q_fall": (edge[5], "fall"),
+            "clear_gate_closed": (edge[8], "fall"),
+            "clear_gate_open": (edge[11], "fall"),
+        }
+        probes = self.bench.probes(nodes=[*self.outputs, self.clock.lower(), self.clear.lower(), self.data.lower()])
+        name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF"
+        run = self.bench.run(name, [clear, gate, data], {output: load}, tstop, probes)
+        return run, events, edge, ramp
+
+
+def edge_events(config):
+    """The events of each output timing group, by timing type; the slowest event of a group is written."""
+    if config["kind"] == "latch":
+        opening = "rising_edge" if config["edge"] == "high" else "falling_edge"
+        return {opening: ("gate_open_q_rise", "gate_open_q_fall"), "combinational": ("data_q_rise", "data_q_fall"),
+                "clear": ("clear_gate_closed", "clear_gate_open")}
+    return {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}

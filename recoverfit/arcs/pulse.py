@@ -42,6 +42,7 @@ class PulseBench(Sequential):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
+        idle, active = self.gate_levels()
         first_ramp, second_ramp = self.edges(pulse)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
@@ -50,22 +51,23 @@ class PulseBench(Sequential):
         rise = start + self.tau + first_ramp / 2
         data_pin = self.config["data"][0]
 
-        # store the side state with a clock edge, then move the data to the other level
-        clock = self.bench.waveform(self.clock, 0)
-        to(clock, capture, vdd, fast)
+        # store the side state with the clock or gate, then move the data to the other level
+        clock = self.bench.waveform(self.clock, idle)
+        to(clock, capture, vdd * active, fast)
         data = self.bench.waveform(data_pin, pulse.state)
+        target = 1 if pulse.sense == "high" else 0
         if pulse.pin == self.clock:
-            if pulse.sense == "high":
-                to(clock, clock_low, 0, fast)
+            # a pulse to the active level starts from idle, one to the idle level from active
+            if target == active:
+                to(clock, clock_low, vdd * idle, fast)
             to(data, prepare, vdd * (1 - pulse.state), fast)
             pulsed = clock
         else:
-            if pulse.clock_level == 0:
-                to(clock, clock_low, 0, fast)
+            if pulse.clock_level == idle:
+                to(clock, clock_low, vdd * idle, fast)
             pulsed = self.bench.waveform(pulse.pin, 1)
-        target = vdd if pulse.sense == "high" else 0.0
         rest = pulsed.level
-        to(pulsed, rise, target, pulse.slew)
+        to(pulsed, rise, vdd * target, pulse.slew)
         to(pulsed, rise + width, rest, pulse.slew)
 
         tstop = self.bench.stop(rise + width + second_ramp / 2 + SETTLE_TAU * self.tau)
