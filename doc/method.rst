@@ -153,13 +153,13 @@ The gate's minimum pulse width is its open pulse (high on GATE, low on GATE_N) f
 at the other level. The pulse width of RESET_B is taken with the gate closed after storing a 1.
 
 The output arcs are the opening edge of the gate (rising_edge for GATE, falling_edge for GATE_N), D to Q
-through the open latch (combinational, positive_unate) and the clear from RESET_B. The clear is measured with
-the gate closed after storing a 1 and with the gate open and D = 1, and the slower of the two is written.
-Compared by arc name only, the kit's sg13g2_dllrq_1 also carries a preset arc from RESET_B to Q (cell_rise),
-which is Q rising when RESET_B is released with the latch open and D high. The latch's function gives RESET_B
-only as a clear, and Liberty's preset means a pin that forces the output high while it is asserted, so the
-written library leaves that arc out. The release path it describes is the one that the recovery of a latch
-measures. sg13g2_dlhrq_1 ships no such arc, and no other arc of either latch differs.
+through the open latch (combinational, positive_unate), the clear from RESET_B, and Q rising when RESET_B is
+released with the latch open and D high. The clear is measured with the gate closed after storing a 1 and with
+the gate open and D = 1, and the slower of the two is written. The release is the path that the recovery of a
+latch measures, and a timed path through an open latch needs it. It is written as the kit's sg13g2_dllrq_1
+writes it, timing_type preset with a positive_unate sense, because Liberty has no timing type for the release
+of a clear. Compared by arc name only, the kit's sg13g2_dlhrq_1 lacks this arc (signoff notes it as left out
+of a library without it), and no other arc of either latch differs from the kit's.
 
 Clock-to-output and clear arcs
 ------------------------------

@@ -208,6 +208,12 @@ def write_cell(writer, kitdata, results, config, delay):
                 # the clear pin drives the inverted output high, which Liberty calls preset
                 writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
                 writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
+            elif timing_type == "release":
+                # the clear pin's release lets an open latch take its data; the kit's sg13g2_dllrq_1 names this
+                # arc preset with a positive sense, and so is it written here
+                writer.attribute("related_pin", f'"{config["clear"]}"')
+                writer.attribute("timing_type", "preset")
+                writer.attribute("timing_sense", "positive_unate")
             elif timing_type == "combinational":
                 inverted = config["functions"][output] == config["storage"]["variables"][1]
                 writer.attribute("related_pin", f'"{config["data"][0]}"')

@@ -23,7 +23,7 @@ def cells_config():
 
 @pytest.fixture(scope="module")
 def kitdata(cells_config, tmp_path_factory):
-    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL, "sg13g2_dfrbpq_1"],
+    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL, "sg13g2_dfrbpq_1", "sg13g2_dllrq_1"],
                      tmp_path_factory.mktemp("kit") / "build")
 
 
@@ -280,3 +280,29 @@ def test_flip_flop_without_q_n(kitdata, cells_config):
     text, _ = write_library(kitdata, [results], cells_config, "recoverfit_tt", "test library")
     (cell,) = parse_liberty(text).get_groups("cell")
     assert [plain(group.args[0]) for group in cell.get_groups("pin")] == ["CLK", "D", "RESET_B", "Q"]
+
+
+def test_latch_arcs(kitdata, cells_config):
+    delay = kitdata["header"]["delay_template"]
+    results = {**make_results(kitdata["header"], cell="sg13g2_dllrq_1", outputs=()),
+               "constraints": [], "pulses": [],
+               "capacitance": {pin: {"rise": 2e-15, "fall": 3e-15, "slew": 0.0966e-9} for pin in ("D", "GATE_N", "RESET_B")},
+               "edges": {"Q": {"falling_edge": {"rise": edge_table(120 * PS), "fall": edge_table(125 * PS)},
+                               "combinational": {"rise": edge_table(140 * PS), "fall": edge_table(135 * PS)},
+                               "clear": {"fall": edge_table(90 * PS)},
+                               "release": {"rise": edge_table(70 * PS)}}},
+               "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]}}
+    text, _ = write_library(kitdata, [results], cells_config, "recoverfit_tt", "test library")
+    (cell,) = parse_liberty(text).get_groups("cell")
+    q = next(group for group in cell.get_groups("pin") if plain(group.args[0]) == "Q")
+    arcs = [(plain(entry["related_pin"]), plain(entry["timing_type"]), plain(entry["timing_sense"]),
+             [table.group_name for table in entry.groups])
+            for entry in q.get_groups("timing")]
+    assert arcs == [
+        ("GATE_N", "falling_edge", "non_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]),
+        ("D", "combinational", "positive_unate", ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]),
+        ("RESET_B", "clear", "positive_unate", ["cell_fall", "fall_transition"]),
+        ("RESET_B", "preset", "positive_unate", ["cell_rise", "rise_transition"]),
+    ]
+    latch, = cell.get_groups("latch")
+    assert plain(latch["enable"]) == "!GATE_N" and plain(latch["data_in"]) == "D" and plain(latch["clear"]) == "!RESET_B"

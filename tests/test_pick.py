@@ -74,6 +74,7 @@ def latch_measured(closed, opened):
         "data_q_fall": edge(135, 27, "fall"),
         "clear_gate_closed": edge(*closed, "fall"),
         "clear_gate_open": edge(*opened, "fall"),
+        "release_gate_open": edge(70, 29, "rise"),
     }
 
 
@@ -81,7 +82,8 @@ def latch_measured(closed, opened):
 def test_latch_groups_and_clear_side_state(closed, opened):
     edges = {(i, 0, "Q"): latch_measured(closed, opened) for i in range(2)}
     tables = _edge_tables(edges, LATCH, GRID)["Q"]
-    assert list(tables) == ["falling_edge", "combinational", "clear"]
+    assert list(tables) == ["falling_edge", "combinational", "clear", "release"]
+    assert tables["release"]["rise"]["delay"] == [[70 * PS], [70 * PS]]
     assert tables["clear"]["fall"]["delay"] == [[95 * PS], [95 * PS]]
     assert tables["clear"]["fall"]["transition"] == [[22 * PS], [22 * PS]]
     assert tables["combinational"]["rise"]["delay"] == [[140 * PS], [140 * PS]]

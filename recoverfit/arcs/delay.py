@@ -121,7 +121,7 @@ class LatchBench(ClockedBench):
         ramp = self.longest_ramp(slew)
         data_slew = self.bench.header["delay_template"]["index_1"][0] * 1e-9
         step = self.spacing(slew, load)
-        edge = [LEAD_TAU * tau + ramp + step * k for k in range(13)]
+        edge = [LEAD_TAU * tau + ramp + step * k for k in range(14)]
         opened, closed = vdd * self.active, vdd * (1 - self.active)
 
         clear = self.bench.waveform(self.clear, 0)
@@ -142,7 +142,8 @@ class LatchBench(ClockedBench):
         to(clear, edge[9], vdd, slew)
         to(gate, edge[10], opened, slew)
         to(clear, edge[11], 0, slew)
-        tstop = self.bench.stop(edge[12])
+        to(clear, edge[12], vdd, slew)
+        tstop = self.bench.stop(edge[13])
 
         events = {
             "gate_open_q_rise": (edge[1], "rise"),
@@ -151,6 +152,7 @@ class LatchBench(ClockedBench):
             "data_q_fall": (edge[5], "fall"),
             "clear_gate_closed": (edge[8], "fall"),
             "clear_gate_open": (edge[11], "fall"),
+            "release_gate_open": (edge[12], "rise"),
         }
         probes = self.bench.probes(nodes=[*self.outputs, self.clock.lower(), self.clear.lower(), self.data.lower()])
         name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF"
@@ -163,5 +165,5 @@ def edge_events(config):
     if config["kind"] == "latch":
         opening = "rising_edge" if config["edge"] == "high" else "falling_edge"
         return {opening: ("gate_open_q_rise", "gate_open_q_fall"), "combinational": ("data_q_rise", "data_q_fall"),
-                "clear": ("clear_gate_closed", "clear_gate_open")}
+                "clear": ("clear_gate_closed", "clear_gate_open"), "release": ("release_gate_open",)}
     return {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}
