@@ -43,7 +43,7 @@ kit-report: setup
 
 # the ngspice tests run one per worker
 test: setup
-	$(PY) -m pytest -q -n $(WORKERS)
+	$(PY) -m pytest -q -rxX -n $(WORKERS)
 
 check-entry: setup
 	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) --row $(ROW) --column $(COLUMN) \

@@ -119,7 +119,7 @@ unless stated. The three that held are listed here with the review's numbers.
      - Search every asynchronous pulse width with the clock low and with the clock high after a capture
        of the opposite value, and write the larger.
      - ``tests/test_pulse.py`` (the side states of a flip-flop, the widest picked in both orders, and the
-       RESET_B width with CLK high confirmed by a run just inside and one just outside). In run RUN_ID the
+       RESET_B width with CLK high confirmed by a run just inside and one just outside). In run tt-20261221T014528Z the
        widths were 89.3 ps and 98.1 ps, and 98.1 ps was written.
    * - S3
      - The generator read the fit error at the fit supplies only, so an arc that missed at a held-out

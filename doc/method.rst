@@ -120,7 +120,7 @@ RESET_B      low         1 stored, D at 1, with CLK low and with CLK high       
 
 The written width is the widest of the side states, and the report prints every side. The clock level matters
 for RESET_B: at tt, 1.2 V and 0.0186 ns the pulse that clears sg13g2_dfrbp_1 was 89.3 ps wide with CLK low and
-98.1 ps with CLK high in run RUN_ID. Each table is a min_pulse_width group on the pin itself, on the kit's
+98.1 ps with CLK high in run tt-20261221T014528Z. Each table is a min_pulse_width group on the pin itself, on the kit's
 one-axis ``mpw_CONSTRAINT_4x4`` template.
 
 Latches
@@ -183,3 +183,17 @@ Pin capacitance
 The rise and fall capacitance of an input is the charge delivered by its source over the edge, divided by
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
 CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.
+
+Listed misses
+-------------
+
+A test case that fails stays in the suite as an expected failure that carries its measured values, and
+``make test`` lists it on every run (pytest ``-rxX``).
+
+============================================= ============================================ ============================
+test                                          case                                         measured
+============================================= ============================================ ============================
+``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.5 ps
+                                              (0, 3): the kit's entry lies within a few    (pass-fail) and -7.0 ps
+                                              ps of zero, and the search on the other side (glitch)
+============================================= ============================================ ============================
