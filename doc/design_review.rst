@@ -119,7 +119,7 @@ unless stated. The three that held are listed here with the review's numbers.
      - Search every asynchronous pulse width with the clock low and with the clock high after a capture
        of the opposite value, and write the larger.
      - ``tests/test_pulse.py`` (the side states of a flip-flop, the widest picked in both orders, and the
-       RESET_B width with CLK high confirmed by a run just inside and one just outside). In run tt-20261221T014528Z the
+       RESET_B width with CLK high confirmed by a run just inside and one just outside). In run tt-20261221T024654Z the
        widths were 89.3 ps and 98.1 ps, and 98.1 ps was written.
    * - S3
      - The generator read the fit error at the fit supplies only, so an arc that missed at a held-out
@@ -146,7 +146,7 @@ rising. sg13g2_nand2_1 and sg13g2_nor2_1 stayed positive on both edges at the sa
 Findings of the review of step 1
 --------------------------------
 
-Step 1 was reviewed after it landed, with runs of its own. The margin figures below are from run
+Step 1 was examined again after it landed, with runs of its own. The margin figures below are from run
 tt-20261221T005954Z (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
 
 .. list-table::
@@ -215,3 +215,38 @@ tt-20261221T005954Z (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
      - One line per finished table (a live line on a terminal) with searches, tables, runs and minutes; an
        editable install; ROW, COLUMN, KIND and CELL passed by make.
      - CI's log of ``make library``; ``tests/test_environment.py``.
+
+Cases met while building steps 2 to 4
+-------------------------------------
+
+These cases came up where the plan did not fit a cell, and each changed how a bench or the writer works.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - Hold of a latch under the pushout criterion: the open latch already shows the old level when the gate
+       closes, so no output edge follows the closing edge and every trial would fail the margin.
+     - serious
+     - A latch's hold takes the glitch criterion of removal (Q never 10% of VDD from the old level).
+     - ``tests/test_latch.py::test_data_plan_of_a_latch``; signoff's arcs check of the committed library.
+   * - W2
+     - A latch's library without the release of RESET_B through the open latch leaves that path untimed
+       (signoff noted "RESET_B rise to Q rise" as left out of both latches).
+     - minor
+     - The arc is written as the kit's sg13g2_dllrq_1 writes it, timing_type preset with a positive_unate
+       sense.
+     - ``tests/test_liberty.py::test_latch_arcs``; signoff's liberty and arcs checks.
+   * - W3
+     - A scan-mode bench that drove the wrong data pin would pass where both data pins carry the same level.
+     - serious
+     - The data pin of the other mode is held opposite to the level that a pass stores, in recovery, removal,
+       setup and hold alike.
+     - ``tests/test_scan.py::test_wrong_data_pin_changes_the_outcome`` (a behavioural flip-flop on the
+       stimulus passes, and fails with the two pins exchanged).

@@ -120,7 +120,7 @@ RESET_B      low         1 stored, D at 1, with CLK low and with CLK high       
 
 The written width is the widest of the side states, and the report prints every side. The clock level matters
 for RESET_B: at tt, 1.2 V and 0.0186 ns the pulse that clears sg13g2_dfrbp_1 was 89.3 ps wide with CLK low and
-98.1 ps with CLK high in run tt-20261221T014528Z. Each table is a min_pulse_width group on the pin itself, on the kit's
+98.1 ps with CLK high in run tt-20261221T024654Z. Each table is a min_pulse_width group on the pin itself, on the kit's
 one-axis ``mpw_CONSTRAINT_4x4`` template.
 
 Latches
@@ -160,6 +160,43 @@ latch measures, and a timed path through an open latch needs it. It is written a
 writes it, timing_type preset with a positive_unate sense, because Liberty has no timing type for the release
 of a clear. Compared by arc name only, the kit's sg13g2_dlhrq_1 lacks this arc (signoff notes it as left out
 of a library without it), and no other arc of either latch differs from the kit's.
+
+The scan flip-flop
+------------------
+
+sg13g2_sdfbbp_1 takes D while SCE is low and SCD while SCE is high, and has a clear (RESET_B) and a preset
+(SET_B). Each of its constraints is searched in the scan mode that the table names, with SCE held at that
+mode's level and the data pin of the other mode held opposite to the one that matters, so that taking the
+wrong pin would fail the entry.
+
+================================== ============== ===================================================== ==========================
+constraint                         when           data                                                  Liberty
+================================== ============== ===================================================== ==========================
+recovery and removal of RESET_B    !SCE and SCE   the active pin at 1, the other at 0                   one group per mode, with
+                                                                                                         when and sdf_cond
+recovery and removal of SET_B      !SCE and SCE   the active pin at 0, the other at 1                   as above
+setup and hold of D                !SCE           SCD opposite to the level that a pass stores          when "!SCE"
+setup and hold of SCD              SCE            D opposite to the level that a pass stores            when "SCE"
+setup and hold of SCE              both sides     the pin that SCE selects at the level under test,     no when
+                                                  the other at its opposite
+non_seq_setup and non_seq_hold of  (clock idle)   held                                                  related_pin RESET_B
+SET_B to RESET_B
+================================== ============== ===================================================== ==========================
+
+An edge of SCE changes which pin is stored, so its setup and hold are searched with the newly selected pin at 1
+and at 0, and the larger value of each entry is written. The release of SET_B and RESET_B together starts from
+both asserted, where Q is 1 and Q_N is 0 as clear_preset_var1 (H) and clear_preset_var2 (L) of the ff group
+state (a run in that state confirms it, ``tests/test_scan.py``). The pin released last decides the stored
+state. non_seq_setup is the time by which SET_B must be released before RESET_B for the clear to win (every
+output ends at Q = 0, Q_N = 1), and non_seq_hold the time by which it must be released after RESET_B for the
+preset to win (Q = 1, Q_N = 0). Pass-fail is the only criterion of these two tables.
+
+The minimum pulse widths of SET_B are taken like those of RESET_B, after storing a 0 with D at 0, with CLK low
+and with CLK high. Clock-to-output is measured in both modes, with SCD in place of D when SCE is high. Where
+the two differ by more than the accuracy bound anywhere, each mode gets its own rising_edge group with when and
+sdf_cond; otherwise one group holds the slower of the two at every entry, and the report gives the largest
+difference. The clear and preset arcs of both outputs are the slower of CLK high and CLK low, and of the two
+modes.
 
 Clock-to-output and clear arcs
 ------------------------------

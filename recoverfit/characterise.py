@@ -11,11 +11,13 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import ConstraintBench, Entry, gate_levels, output_senses, timing_word
+from .arcs.constraint import (ConstraintBench, Entry, NonSeqBench, gate_levels, held_levels, output_senses,
+                              scan_modes, timing_word)
 from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
 from .errors import RecoverfitError, RunError
 from .kit import load_kit, write_atomic
+from .search import accuracy_bound, floor_for
 from .spice import Runner, RunStats
 
 TAU_GUESS = 0.2e-9
@@ -63,12 +65,17 @@ def _call(function, *args):
     return result, runner.stats
 
 
-def edge_bench(bench, runner, config):
-    """The bench of the output edges: a flip-flop's clock and clear, a latch's gate, data and clear."""
-    arguments = (bench, runner, config["clock"], config["data"][0], config["clear"], output_senses(config))
+def edge_bench(bench, runner, config, mode=None):
+    """The bench of the output edges: a flip-flop's clock, clear and preset in one scan mode, a latch's gate,
+    data and clear."""
+    data = mode["data"] if mode else config["data"][0]
+    arguments = (bench, runner, config["clock"], data, config["clear"], output_senses(config))
     if config["kind"] == "latch":
         return LatchBench(*arguments, gate_levels(config)[1])
-    return ClockedBench(*arguments)
+    held = held_levels(config, {config["clock"], data, config["clear"], config.get("preset")})
+    held.update(mode["levels"] if mode else {})
+    return ClockedBench(*arguments, preset=config.get("preset"), held=held,
+                        mode=f" when {mode['when']}" if mode else "")
 
 
 def task_tau(kit, runner, context):
@@ -93,32 +100,60 @@ def task_tau(kit, runner, context):
                    f"{last_error}")
 
 
-def task_edges(kit, runner, context, slew, load, output):
-    return edge_bench(context.bench(kit), runner, context.config).measure(slew, load, output)
+def task_edges(kit, runner, context, slew, load, output, mode=None):
+    chosen = None if mode is None else scan_modes(context.config)[mode]
+    return edge_bench(context.bench(kit), runner, context.config, chosen).measure(slew, load, output)
 
 
 def task_capacitance(kit, runner, context, pin, slew, states):
     bench = context.bench(kit)
-    return CapacitanceBench(bench, runner, states, reset=context.config["clear"]).measure(pin, slew)
+    config = context.config
+    held = held_levels(config, {pin, config["clear"], *states[pin]})
+    return CapacitanceBench(bench, runner, states, reset=config["clear"], held=held).measure(pin, slew)
 
 
 def constraint_bench(kit, runner, context, table):
+    if table["kind"].startswith("non_seq"):
+        return NonSeqBench(context.bench(kit), runner, context.config, context.criteria)
+    mode = scan_modes(context.config)[table["mode"]] if "mode" in table else None
     return ConstraintBench(context.bench(kit), runner, context.config, context.criteria, table["pin"],
-                           table.get("forced"))
+                           table.get("forced"), mode)
 
 
 def task_constraints(kit, runner, context, table, entries, guess):
-    """Entries of one table in order, each warm from the one before."""
+    """Entries of one table in order, each warm from the one before; a table with side states takes the
+    largest of its sides."""
     bench = constraint_bench(kit, runner, context, table)
     index = context.header["constraint_template"]
+    sides = table.get("sides", [None])
+    guesses = dict.fromkeys(sides, guess)
     results = []
     for row, column in entries:
-        entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"])
-        result = bench.search(entry, guess)
+        found = {}
+        for side in sides:
+            entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9,
+                          table["edge"], side)
+            found[side] = bench.search(entry, guesses[side])
+            guesses[side] = found[side]["pass_fail"]
+        result = worst_of_sides(found)
         result.update(row=row, column=column)
         results.append(result)
-        guess = result["pass_fail"]
     return results
+
+
+def worst_of_sides(found):
+    """The largest value of each criterion over the side states, with the side that gave it."""
+    if len(found) == 1:
+        return dict(next(iter(found.values())))
+    worst = {}
+    for criterion in ("pass_fail", "margin"):
+        side = max(found, key=lambda name: found[name][criterion])
+        worst[criterion] = found[side][criterion]
+        worst[f"bracket_{criterion}"] = found[side][f"bracket_{criterion}"]
+        worst[f"bound_{criterion}"] = found[side][f"bound_{criterion}"] + [f"selecting {side}"]
+        worst[f"runs_{criterion}"] = sum(result[f"runs_{criterion}"] for result in found.values())
+    worst["sides"] = {str(side): result for side, result in found.items()}
+    return worst
 
 
 def task_pulses(kit, runner, context, side):
@@ -135,14 +170,30 @@ def task_pulses(kit, runner, context, side):
 
 
 def constraint_tables(config):
-    """Recovery and removal of each asynchronous pin, and setup and hold of the first data pin on both edges."""
+    """Recovery and removal of each asynchronous pin and setup and hold of the data pin, in each scan mode;
+    setup and hold of the scan enable, the worst over the level it selects; the release of the preset pin
+    against that of the clear pin."""
+    modes = list(enumerate(scan_modes(config)))
+
+    def where(number, mode):
+        return {} if mode is None else {"mode": number, "when": mode["when"], "sdf_cond": mode["sdf_cond"]}
+
     tables = []
-    for key, forced in (("clear", 0), ("preset", 1)):
-        if config.get(key):
-            tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced}
-                       for kind in ("recovery", "removal")]
-    for pin in config["data"][:1]:
-        tables += [{"kind": kind, "pin": pin, "edge": edge} for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    for number, mode in modes:
+        for key, forced in (("clear", 0), ("preset", 1)):
+            if config.get(key):
+                tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced, **where(number, mode)}
+                           for kind in ("recovery", "removal")]
+    for number, mode in modes:
+        pin = mode["data"] if mode else config["data"][0]
+        tables += [{"kind": kind, "pin": pin, "edge": edge, **where(number, mode)}
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    if config.get("scan"):
+        tables += [{"kind": kind, "pin": config["scan"]["enable"], "edge": edge, "sides": [0, 1]}
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    if config.get("clear") and config.get("preset"):
+        tables += [{"kind": kind, "pin": config["preset"], "edge": "rise", "related": config["clear"]}
+                   for kind in ("non_seq_setup", "non_seq_hold")]
     return tables
 
 
@@ -259,10 +310,13 @@ class Pool:
 
 def capacitance_states(config):
     """Levels of the other inputs while a pin is driven, chosen so that no output switches: the clock or gate
-    toggles with the data at the stored 0, the data with the clock or gate idle, the clear pin with both."""
+    toggles with the data at the stored 0, the data with the clock or gate idle, the clear and preset pins with
+    both; every other input is held at its quiet level."""
     idle = gate_levels(config)[0]
     clock, data = config["clock"], config["data"][0]
     states = {clock: {data: 0}, config["clear"]: {clock: idle, data: 0}}
+    if config.get("preset"):
+        states[config["preset"]] = {clock: idle, data: 0}
     for pin in config["data"]:
         states[pin] = {clock: idle}
     return states
@@ -304,12 +358,15 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         pulse_futures = [(table, [pool.submit(task_pulses, context, side, table=pulse_name(table),
                                               units=len(pulse_index)) for side in table["sides"]])
                          for table in pulses]
+        modes = [None] if scan_modes(config) == [None] else list(range(len(scan_modes(config))))
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
             for j, load in enumerate(delay["index_2"]):
                 for output in config["outputs"]:
-                    edge_futures[(i, j, output)] = pool.submit(task_edges, context, slew * 1e-9, load * 1e-12, output,
-                                                               table=f"edges {output}")
+                    for mode in modes:
+                        edge_futures[(i, j, output, mode)] = pool.submit(
+                            task_edges, context, slew * 1e-9, load * 1e-12, output, mode, table=f"edges {output}",
+                            units=1 / len(modes))
         capacitance_slew = delay["index_1"][1] * 1e-9
         states = capacitance_states(config)
         capacitance_futures = {pin: pool.submit(task_capacitance, context, pin, capacitance_slew, states,
@@ -336,7 +393,6 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         pool.close()
         progress.close()
 
-    edge_word = timing_word(config)
     results = {
         "cell": cell,
         "corner": asdict(corner),
@@ -345,14 +401,12 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         "criteria": criteria,
         "options": options,
         "constraints": [
-            {"kind": table["kind"], "timing_type": f"{table['kind']}_{edge_word}", "pin": table["pin"],
-             "related_pin": config["clock"], "edge": table["edge"],
-             "index_1": constraint["index_1"], "index_2": constraint["index_2"],
-             "entries": [found[table_name(table)][(row, column)] for row in range(rows) for column in range(columns)]}
+            constraint_record(table, config, constraint,
+                              [found[table_name(table)][(row, column)] for row in range(rows) for column in range(columns)])
             for table in tables
         ],
         "pulses": [_pulse_table(table, sides, pulse_index) for table, sides in pulse_results],
-        "edges": _edge_tables(edges, config, delay),
+        **edge_results(edges, config, delay),
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
         "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2), "workers": workers},
@@ -363,7 +417,18 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
 
 
 def table_name(table):
-    return f"{table['kind']} {table['edge']} {table['pin']}"
+    when = f" when {table['when']}" if table.get("when") else ""
+    return f"{table['kind']} {table['edge']} {table['pin']}{when}"
+
+
+def constraint_record(table, config, index, entries):
+    # a release of the preset pin is related to the rising release of the clear pin
+    word = "rising" if table.get("related") else timing_word(config)
+    record = {"kind": table["kind"], "timing_type": f"{table['kind']}_{word}", "pin": table["pin"],
+              "related_pin": table.get("related", config["clock"]), "edge": table["edge"],
+              "index_1": index["index_1"], "index_2": index["index_2"], "entries": entries}
+    record.update({key: table[key] for key in ("when", "sdf_cond") if key in table})
+    return record
 
 
 def pulse_name(table):
@@ -379,6 +444,60 @@ def _pulse_table(table, sides, index):
         entries.append({"row": row, "width": worst_result["width"], "slew_limited": worst_result["slew_limited"],
                         "bound_by": names, "sides": found})
     return {"pin": table["pin"], "sense": table["sense"], "index_1": index, "entries": entries}
+
+
+def edge_results(edges, config, delay):
+    """The output tables, the slowest over the scan modes, and each mode's own where the modes differ by more
+    than the accuracy bound anywhere on the clock-to-output arc."""
+    modes = sorted({key[3] for key in edges}, key=lambda mode: -1 if mode is None else mode)
+    by_mode = {mode: _edge_tables({key[:3]: value for key, value in edges.items() if key[3] == mode}, config, delay)
+               for mode in modes}
+    if len(modes) == 1:
+        return {"edges": by_mode[modes[0]]}
+    combined = slowest_tables(list(by_mode.values()))
+    largest = mode_difference(list(by_mode.values()))
+    scan = scan_modes(config)
+    split = largest["ratio"] > 1
+    results = {"edges": combined,
+               "edge_modes": {"split": split, **largest,
+                              "modes": [{"when": scan[mode]["when"], "sdf_cond": scan[mode]["sdf_cond"]}
+                                        for mode in modes]}}
+    if split:
+        results["edges_by_mode"] = {output: {scan[mode]["when"]: by_mode[mode][output] for mode in modes}
+                                    for output in config["outputs"]}
+    return results
+
+
+def slowest_tables(tables):
+    """Entry by entry, the largest delay and transition of several sets of output tables."""
+    first = tables[0]
+    return {output: {timing_type: {direction: {quantity: [[worst([other[output][timing_type][direction][quantity][i][j]
+                                                                  for other in tables])
+                                                           for j in range(len(row))]
+                                                          for i, row in enumerate(values)]
+                                               for quantity, values in quantities.items()}
+                                   for direction, quantities in directions.items()}
+                     for timing_type, directions in arcs.items()}
+            for output, arcs in first.items()}
+
+
+def mode_difference(tables):
+    """The largest difference between two scan modes on the clock-to-output arc, in units of the accuracy bound."""
+    found = {"ratio": 0.0, "difference": 0.0, "where": ""}
+    first, second = tables
+    for output, arcs in first.items():
+        for timing_type in ("rising_edge", "falling_edge"):
+            for direction, quantities in arcs.get(timing_type, {}).items():
+                for quantity, values in quantities.items():
+                    for i, row in enumerate(values):
+                        for j, value in enumerate(row):
+                            other = second[output][timing_type][direction][quantity][i][j]
+                            bound = accuracy_bound(max(value, other), floor_for("delay"))
+                            ratio = abs(value - other) / bound
+                            if ratio > found["ratio"]:
+                                found = {"ratio": ratio, "difference": abs(value - other),
+                                         "where": f"{output} {timing_type} {direction} {quantity} at {i}, {j}"}
+    return found
 
 
 def _edge_tables(edges, config, delay):

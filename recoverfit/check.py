@@ -1,29 +1,32 @@
 import json
 from pathlib import Path
+from types import SimpleNamespace
 
 from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
-from .arcs.constraint import ConstraintBench, Entry, timing_word
+from .arcs.constraint import Entry
 from .arcs.pulse import Pulse, PulseBench
-from .characterise import constraint_tables, pulse_tables, side_name, worst_side
+from .characterise import (constraint_bench, constraint_record, constraint_tables, pulse_tables, side_name,
+                           worst_of_sides, worst_side)
 from .errors import RecoverfitError
 from .kit import load_kit
 from .liberty import unit_seconds
 from .search import accuracy_bound, floor_for
 from .spice import Runner
 
-KINDS = ("recovery", "removal", "setup", "hold", "min_pulse_width")
+KINDS = ("recovery", "removal", "setup", "hold", "non_seq_setup", "non_seq_hold", "min_pulse_width")
 
 
-def written_entry(library_text, cell, pin, related_pin, timing_type, group, row, column=None):
-    """One entry of a written constraint table, in seconds; `column` is None for a one-axis table."""
+def written_entry(library_text, cell, pin, related_pin, timing_type, group, row, column=None, when=None):
+    """One entry of a written constraint table, in seconds; `column` is None for a one-axis table, and `when`
+    picks the group of one scan mode."""
     try:
         library = parse_liberty(library_text)
     except Exception as error:
         raise RecoverfitError(f"cannot parse the written library: {error}") from error
     time_unit = unit_seconds(library["time_unit"])
-    where = f"{timing_type} {group} of {cell} {pin} to {related_pin}"
+    where = f"{timing_type} {group} of {cell} {pin} to {related_pin}" + (f" when {when}" if when else "")
     for cell_group in library.get_groups("cell"):
         if str(cell_group.args[0]).strip('"') != cell:
             continue
@@ -32,7 +35,8 @@ def written_entry(library_text, cell, pin, related_pin, timing_type, group, row,
                 continue
             for timing in pin_group.get_groups("timing"):
                 related = str(timing["related_pin"]).strip('"')
-                if str(timing["timing_type"]) != timing_type or related != related_pin:
+                written_when = str(timing["when"]).strip('"') if timing["when"] is not None else None
+                if str(timing["timing_type"]) != timing_type or related != related_pin or written_when != when:
                     continue
                 tables = timing.get_groups(group)
                 if not tables:
@@ -56,11 +60,11 @@ def disagrees(written, measured, kind):
 
 def comparisons(config, kinds, pin=None):
     """What to compare: (kind, pin, related pin, timing type, table group, what searches it)."""
-    edge_word = timing_word(config)
     found = []
     for table in constraint_tables(config):
         if table["kind"] in kinds and (pin is None or table["pin"] == pin):
-            found.append((table["kind"], table["pin"], config["clock"], f"{table['kind']}_{edge_word}",
+            record = constraint_record(table, config, {"index_1": None, "index_2": None}, None)
+            found.append((table["kind"], table["pin"], record["related_pin"], record["timing_type"],
                           f"{table['edge']}_constraint", table))
     if "min_pulse_width" in kinds:
         for table in pulse_tables(config):
@@ -94,8 +98,8 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
     # the written tables are read before any run, so a missing table costs no search
     text = library.read_text()
     written = [written_entry(text, cell, pin_name, related, timing_type, group, row,
-                             None if kind == "min_pulse_width" else column)
-               for kind, pin_name, related, timing_type, group, _ in wanted]
+                             None if kind == "min_pulse_width" else column, table.get("when"))
+               for kind, pin_name, related, timing_type, group, table in wanted]
 
     kit = load_kit(kitdata["kit"])
     tau = _tau(Path(build) / "results" / corner.name / f"{cell}.json")
@@ -112,11 +116,16 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
             names, result = worst_side(sides)
             measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
         else:
-            constraints = ConstraintBench(bench, runner, config, project["criteria"], pin_name, table.get("forced"))
-            entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"])
-            result = constraints.search(entry)
+            context = SimpleNamespace(bench=lambda kit: bench, config=config, criteria=project["criteria"])
+            constraints = constraint_bench(kit, runner, context, table)
+            found = {}
+            for side in table.get("sides", [None]):
+                entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"], side)
+                found[side] = constraints.search(entry)
+            result = worst_of_sides(found)
             measured, bound_by = result["margin"], " and ".join(result["bound_margin"])
-            where = f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g} ns"
+            where = (f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g} ns"
+                     + (f" when {table['when']}" if table.get("when") else ""))
         line = (f"{timing_type} {group} {pin_name}-{related} at {where}: table {value * 1e12:.1f} ps, "
                 f"direct run {measured * 1e12:.1f} ps bound by {bound_by}, "
                 f"accuracy bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")

@@ -10,7 +10,8 @@ CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
 GRID_KEYS = {"delay_index_1": "slews in ns", "delay_index_2": "loads in pF"}
 SIMULATION_KEYS = ("options",)
-CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "storage", "functions")
+CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "scan", "storage", "functions")
+SCAN_KEYS = ("enable", "data")
 KINDS = ("flip-flop", "latch")
 EDGES = ("rising", "falling", "high", "low")
 GROUPS = ("ff", "latch")
@@ -159,6 +160,16 @@ def cell_problems(config, cells):
         for pin in data if data and inputs else []:
             if pin not in inputs:
                 problems.append(f"{name}.data {pin} is not among the inputs")
+
+        scan = problems.table(section, "scan", f"{name}.scan", required=False)
+        if scan is not None:
+            problems.unknown(scan, SCAN_KEYS, f"{name}.scan.")
+            for key in SCAN_KEYS:
+                pin = problems.value(scan, key, f"{name}.scan.{key}", is_text, "a pin name")
+                if pin and data and pin not in data:
+                    problems.append(f"{name}.scan.{key} {pin} is not among the data pins")
+            if section.get("kind") == "latch":
+                problems.append(f"{name}.scan is for flip-flops only")
 
         storage = problems.table(section, "storage", f"{name}.storage")
         if storage is not None:

@@ -12,6 +12,7 @@ CLASSES = {
     "removal": lambda timing_type, table: timing_type.startswith("removal"),
     "setup": lambda timing_type, table: timing_type.startswith("setup"),
     "hold": lambda timing_type, table: timing_type.startswith("hold"),
+    "non-sequential": lambda timing_type, table: timing_type.startswith("non_seq"),
     "pulse width": lambda timing_type, table: timing_type == "min_pulse_width",
     "delay": lambda timing_type, table: table.startswith("cell_"),
     "slew": lambda timing_type, table: table.endswith("_transition"),
@@ -87,4 +88,11 @@ def kit_report(rows, source, library):
         lines.append(f"| {name} | {found['entries']} | {100 * found['median']:.1f}% | {row['cell']} {row['arc']} "
                      f"{row['table']} at {row['index']}: {row['own_ps']:.1f} ps against {row['kit_ps']:.1f} ps | "
                      f"{100 * found['furthest_error']:.0f}% |")
+    cells = list(dict.fromkeys(row["cell"] for row in rows))
+    lines += ["", "Median error of each cell and arc class:", "",
+              "| cell | " + " | ".join(medians) + " |", "|---|" + "---|" * len(medians)]
+    for cell in cells:
+        own = class_medians([row for row in rows if row["cell"] == cell])
+        lines.append(f"| {cell} | " + " | ".join(f"{100 * own[name]['median']:.1f}%" if name in own else "none"
+                                                  for name in medians) + " |")
     return "\n".join(lines) + "\n"

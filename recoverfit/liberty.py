@@ -198,59 +198,77 @@ def write_cell(writer, kitdata, results, config, delay):
         writer.attribute("related_ground_pin", "VSS")
         writer.attribute("function", f'"{config["functions"][output]}"')
         writer.attribute("max_capacitance", number(delay["index_2"][-1]))
-        edges = results["edges"][output]
-        indices = [delay["index_1"], delay["index_2"]]
-        for timing_type, directions in edges.items():
-            writer.open("timing ()")
-            if timing_type == "clear":
-                (direction,) = directions
-                writer.attribute("related_pin", f'"{config["clear"]}"')
-                # the clear pin drives the inverted output high, which Liberty calls preset
-                writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
-                writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
-            elif timing_type == "release":
-                # the clear pin's release lets an open latch take its data; the kit's sg13g2_dllrq_1 names this
-                # arc preset with a positive sense, and so is it written here
-                writer.attribute("related_pin", f'"{config["clear"]}"')
-                writer.attribute("timing_type", "preset")
-                writer.attribute("timing_sense", "positive_unate")
-            elif timing_type == "combinational":
-                inverted = config["functions"][output] == config["storage"]["variables"][1]
-                writer.attribute("related_pin", f'"{config["data"][0]}"')
-                writer.attribute("timing_type", "combinational")
-                writer.attribute("timing_sense", "negative_unate" if inverted else "positive_unate")
+        modes = results.get("edge_modes", {})
+        for timing_type, directions in results["edges"][output].items():
+            # clock-to-output per scan mode where the modes differ by more than the accuracy bound
+            if modes.get("split") and timing_type in ("rising_edge", "falling_edge"):
+                for mode in modes["modes"]:
+                    write_edges(writer, config, output, timing_type, results["edges_by_mode"][output][mode["when"]]
+                                [timing_type], delay, mode)
             else:
-                writer.attribute("related_pin", f'"{config["clock"]}"')
-                writer.attribute("timing_type", timing_type)
-                writer.attribute("timing_sense", "non_unate")
-            for direction in ("rise", "fall"):
-                if direction in directions:
-                    table = directions[direction]
-                    writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
-                    writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
-            writer.close()
+                write_edges(writer, config, output, timing_type, directions, delay)
         writer.close()
     writer.close()
 
 
+def write_edges(writer, config, output, timing_type, directions, delay, mode=None):
+    writer.open("timing ()")
+    if timing_type in ("clear", "preset"):
+        (direction,) = directions
+        writer.attribute("related_pin", f'"{config[timing_type]}"')
+        # Liberty names the arc by what the output does: an asynchronous pin that drives an output high is its
+        # preset, one that drives it low its clear
+        writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
+        writer.attribute("timing_sense", "positive_unate" if direction == "fall" else "negative_unate")
+    elif timing_type == "release":
+        # the clear pin's release lets an open latch take its data; the kit's sg13g2_dllrq_1 names this arc preset
+        # with a positive sense, and so is it written here
+        writer.attribute("related_pin", f'"{config["clear"]}"')
+        writer.attribute("timing_type", "preset")
+        writer.attribute("timing_sense", "positive_unate")
+    elif timing_type == "combinational":
+        inverted = config["functions"][output] == config["storage"]["variables"][1]
+        writer.attribute("related_pin", f'"{config["data"][0]}"')
+        writer.attribute("timing_type", "combinational")
+        writer.attribute("timing_sense", "negative_unate" if inverted else "positive_unate")
+    else:
+        writer.attribute("related_pin", f'"{config["clock"]}"')
+        writer.attribute("timing_type", timing_type)
+        writer.attribute("timing_sense", "non_unate")
+    if mode:
+        writer.attribute("when", f'"{mode["when"]}"')
+        writer.attribute("sdf_cond", f'"{mode["sdf_cond"]}"')
+    indices = [delay["index_1"], delay["index_2"]]
+    for direction in ("rise", "fall"):
+        if direction in directions:
+            table = directions[direction]
+            writer.table(f"cell_{direction}", delay, indices, writer.times(table["delay"]))
+            writer.table(f"{direction}_transition", delay, indices, writer.times(table["transition"]))
+    writer.close()
+
+
 def constraint_groups(results, pin):
-    """The timing groups of one input pin: each constraint table under its related pin and timing type,
-    and the pin's own minimum pulse widths."""
+    """The timing groups of one input pin: each constraint table under its related pin, timing type and scan
+    mode, and the pin's own minimum pulse widths."""
     groups = {}
     for table in results["constraints"]:
         if table["pin"] == pin:
-            groups.setdefault((table["related_pin"], table["timing_type"]), []).append(table)
+            key = (table["related_pin"], table["timing_type"], table.get("when"), table.get("sdf_cond"))
+            groups.setdefault(key, []).append(table)
     for table in results.get("pulses", []):
         if table["pin"] == pin:
-            groups.setdefault((pin, "min_pulse_width"), []).append(table)
+            groups.setdefault((pin, "min_pulse_width", None, None), []).append(table)
     return groups
 
 
 def write_constraints(writer, header, results, pin):
-    for (related_pin, timing_type), tables in constraint_groups(results, pin).items():
+    for (related_pin, timing_type, when, sdf_cond), tables in constraint_groups(results, pin).items():
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{related_pin}"')
         writer.attribute("timing_type", timing_type)
+        if when:
+            writer.attribute("when", f'"{when}"')
+            writer.attribute("sdf_cond", f'"{sdf_cond}"')
         if timing_type == "min_pulse_width":
             # a high pulse is the rise constraint and a low pulse the fall constraint
             for table in sorted(tables, key=lambda table: table["sense"] != "high"):

@@ -18,9 +18,19 @@ def criteria_report(results):
         "",
     ]
     for table in results["constraints"]:
+        when = f" when {table['when']}" if table.get("when") else ""
         lines += [
-            f"## {table['kind'].capitalize()} of {table['pin']} {EDGE_WORDS[table['edge']]} to {table['related_pin']}",
+            f"## {table['kind'].replace('_', ' ').capitalize()} of {table['pin']} {EDGE_WORDS[table['edge']]} to "
+            f"{table['related_pin']}{when}",
             "",
+        ]
+        if table["kind"].startswith("non_seq"):
+            lines += ["Pass-fail is the only criterion here: the pin released last decides the stored state, and the "
+                      "margin columns repeat it.", ""]
+        if any("sides" in entry for entry in table["entries"]):
+            lines += ["Each entry is the larger of the two levels that the scan enable's edge selects, and the bound "
+                      "names the one that set it.", ""]
+        lines += [
             f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | bound by | margin | "
             f"bound by | difference | runs pass-fail | runs margin |",
             "|---|---|---|---|---|---|---|---|---|",
@@ -54,13 +64,21 @@ def criteria_report(results):
                          + f" | {entry['width'] * 1e12:.1f} | {', '.join(entry['bound_by'])} | {runs} |")
         lines.append("")
 
+    modes = results.get("edge_modes")
+    if modes:
+        lines += ["## Clock-to-output in the scan modes", "",
+                  f"The two scan modes differ by at most {modes['difference'] * 1e12:.1f} ps ({modes['where']}), "
+                  f"{modes['ratio']:.2f} times the accuracy bound there, so the library "
+                  + ("writes a rising_edge group for each mode." if modes["split"] else
+                     "writes one rising_edge group with the slower of the two at every entry."), ""]
     lines.append("| table | entries | runs pass-fail, mean | runs margin, mean |")
     lines.append("|---|---|---|---|")
     for table in results["constraints"]:
         entries = table["entries"]
         pass_fail = sum(entry["runs_pass_fail"] for entry in entries) / len(entries)
         margin = sum(entry["runs_margin"] for entry in entries) / len(entries)
-        lines.append(f"| {table['kind']} {table['edge']} {table['pin']} | {len(entries)} | {pass_fail:.1f} | "
+        when = f" when {table['when']}" if table.get("when") else ""
+        lines.append(f"| {table['kind']} {table['edge']} {table['pin']}{when} | {len(entries)} | {pass_fail:.1f} | "
                      f"{margin:.1f} |")
     for table in results.get("pulses", []):
         searches = [side for entry in table["entries"] for side in entry["sides"].values()]

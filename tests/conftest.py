@@ -80,3 +80,12 @@ def kit_entry(kit, pin, timing_type, group, row, column, cell=CELL):
     pin_group, = [group for group in found.get_groups("pin") if str(group.args[0]).strip('"') == pin]
     timing, = [entry for entry in pin_group.get_groups("timing") if str(entry["timing_type"]) == timing_type]
     return float(timing.get_group(group).get_array("values")[row][column])
+
+
+def levels(waveform):
+    """The levels a waveform passes through, without repeats."""
+    found = []
+    for _, level in waveform.points:
+        if not found or found[-1] != level:
+            found.append(level)
+    return found

@@ -181,8 +181,13 @@ def test_cell_lists(tmp_path, old, new, problem):
      "sg13g2_dfrbp_1.functions must have the outputs as keys (Q, Q_N), not Q, QN"),
     (DFRBP_FUNCTIONS, 'functions = { Q = "IQ", Q_N = 1 }', "sg13g2_dfrbp_1.functions.Q_N must be a string, not 1"),
     ('clear = "RESET_B"\ninputs', 'reset = "RESET_B"\ninputs',
-     "sg13g2_dfrbp_1.reset is not a known key (kind, clock, edge, data, clear, preset, inputs, outputs, storage, "
-     "functions); sg13g2_dfrbp_1.clear is missing"),
+     "sg13g2_dfrbp_1.reset is not a known key (kind, clock, edge, data, clear, preset, inputs, outputs, scan, "
+     "storage, functions); sg13g2_dfrbp_1.clear is missing"),
+    ('scan = { enable = "SCE", data = "SCD" }', 'scan = { enable = "SCE", data = "SCO" }',
+     "sg13g2_sdfbbp_1.scan.data SCO is not among the data pins"),
+    ('scan = { enable = "SCE", data = "SCD" }', 'scan = { enable = "SCE" }', "sg13g2_sdfbbp_1.scan.data is missing"),
+    ('scan = { enable = "SCE", data = "SCD" }', 'scan = { enable = "SCE", data = "SCD", mode = 1 }',
+     "sg13g2_sdfbbp_1.scan.mode is not a known key (enable, data)"),
     ("[sg13g2_dfrbp_1]", "[sg13g2_dfrbp_l]", "sg13g2_dfrbp_1 has no section"),
 ])
 def test_cell_section_refused(tmp_path, old, new, problem):

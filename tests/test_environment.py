@@ -86,7 +86,7 @@ def test_runner_without_ngspice(kit, tmp_path, empty_path):
 
 
 def test_version_without_ngspice(empty_path):
-    # a version read earlier in the session stays cached until cleared
+    # a version read earlier in the test run stays cached until cleared
     ngspice_version.cache_clear()
     try:
         with pytest.raises(RunError, match="^ngspice is not on PATH$"):

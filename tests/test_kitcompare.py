@@ -17,7 +17,8 @@ def row(timing_type, table, own, kit):
 def test_classes_of_the_case():
     medians = class_medians(read_reference(CASE))
     assert {name: found["entries"] for name, found in medians.items()} == {
-        "recovery": 1, "removal": 1, "setup": 1, "hold": 1, "pulse width": 1, "delay": 3, "slew": 1}
+        "recovery": 1, "removal": 1, "setup": 1, "hold": 1, "non-sequential": 1, "pulse width": 1, "delay": 3,
+        "slew": 1}
     # delay errors 10%, 3% and 30%: the median is the middle one, the furthest the last
     assert medians["delay"]["median"] == pytest.approx(0.10, rel=1e-9, abs=0)
     assert medians["delay"]["furthest"]["index"] == "1 1"
@@ -67,3 +68,10 @@ def test_report_names_source_and_classes():
     text = kit_report(read_reference(CASE), "reference.csv", "liberty/x.lib")
     assert "as signoff paired them in reference.csv" in text
     assert "| delay | 3 | 10.0% |" in text and "| pulse width | 1 |" in text
+
+
+def test_report_splits_by_cell():
+    rows = read_reference(CASE) + [{**row("rising_edge", "cell_rise", 150, 100), "cell": "sg13g2_dllrq_1"}]
+    text = kit_report(rows, "reference.csv", "liberty/x.lib")
+    assert "| sg13g2_dllrq_1 | none | none | none | none | none | none | 50.0% | none |" in text
+    assert "| sg13g2_dfrbp_1 | " in text

@@ -11,7 +11,7 @@ from recoverfit.arcs.pulse import Pulse, PulseBench
 from recoverfit.characterise import capacitance_states, constraint_tables, pulse_tables, side_name
 from recoverfit.kit import kit_stage
 from recoverfit.spice import Runner
-from tests.conftest import CONFIGS, kit_entry
+from tests.conftest import CONFIGS, kit_entry, levels
 
 PS = 1e-12
 VDD = 1.2
@@ -42,14 +42,6 @@ def latches(testbed, tmp_path_factory):
         return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, edge)
 
     return cells, bench, runner, entry
-
-
-def levels(waveform):
-    found = []
-    for _, level in waveform.points:
-        if not found or found[-1] != level:
-            found.append(level)
-    return found
 
 
 # edges and timing types

@@ -282,6 +282,90 @@ def test_flip_flop_without_q_n(kitdata, cells_config):
     assert [plain(group.args[0]) for group in cell.get_groups("pin")] == ["CLK", "D", "RESET_B", "Q"]
 
 
+def scan_results(header, split):
+    constraint = header["constraint_template"]
+    delay = header["delay_template"]
+
+    def table(kind, pin, edge, when=None, related="CLK", base=50):
+        entries = [{"row": row, "column": column, "margin": (base + row + column) * PS, "pass_fail": base * PS}
+                   for row in range(4) for column in range(4)]
+        record = {"kind": kind, "timing_type": f"{kind}_rising", "pin": pin, "related_pin": related, "edge": edge,
+                  "index_1": constraint["index_1"], "index_2": constraint["index_2"], "entries": entries}
+        if when:
+            record.update(when=when, sdf_cond=f"SCE == 1'b{int(when == 'SCE')}")
+        return record
+
+    edges = {"rising_edge": {"rise": edge_table(280 * PS), "fall": edge_table(290 * PS)},
+             "clear": {"fall": edge_table(150 * PS)}, "preset": {"rise": edge_table(160 * PS)}}
+    inverted = {"rising_edge": {"rise": edge_table(300 * PS), "fall": edge_table(310 * PS)},
+                "clear": {"rise": edge_table(170 * PS)}, "preset": {"fall": edge_table(140 * PS)}}
+    results = {
+        "cell": "sg13g2_sdfbbp_1", "corner": dict(CORNER), "criteria": CRITERIA, "pulses": [],
+        "constraints": [table("recovery", "RESET_B", "rise", "!SCE", base=100), table("recovery", "RESET_B", "rise", "SCE", base=120),
+                        table("setup", "D", "rise", "!SCE"), table("setup", "SCD", "rise", "SCE"),
+                        table("setup", "SCE", "rise"), table("non_seq_setup", "SET_B", "rise", related="RESET_B")],
+        "edges": {"Q": edges, "Q_N": inverted},
+        "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
+        "capacitance": {pin: {"rise": 2e-15, "fall": 3e-15, "slew": 0.0966e-9}
+                        for pin in ("CLK", "D", "RESET_B", "SCD", "SCE", "SET_B")},
+        "edge_modes": {"split": split, "ratio": 2.0 if split else 0.5, "difference": 20 * PS, "where": "",
+                       "modes": [{"when": "!SCE", "sdf_cond": "SCE == 1'b0"}, {"when": "SCE", "sdf_cond": "SCE == 1'b1"}]},
+    }
+    if split:
+        scan_edges = {"rising_edge": {"rise": edge_table(330 * PS), "fall": edge_table(340 * PS)}}
+        results["edges_by_mode"] = {output: {"!SCE": {"rising_edge": tables["rising_edge"]}, "SCE": scan_edges}
+                                    for output, tables in results["edges"].items()}
+    return results
+
+
+@pytest.fixture(scope="module")
+def scan_kitdata(cells_config, tmp_path_factory):
+    return kit_stage(load_kit("ihp-sg13g2"), cells_config, ["sg13g2_sdfbbp_1"], tmp_path_factory.mktemp("scan") / "build")
+
+
+def scan_cell(kitdata, cells_config, split):
+    text, _ = write_library(kitdata, [scan_results(kitdata["header"], split)], cells_config, "recoverfit_tt", "test")
+    (cell,) = parse_liberty(text).get_groups("cell")
+    return cell
+
+
+def test_scan_constraints_carry_their_mode(scan_kitdata, cells_config):
+    cell = scan_cell(scan_kitdata, cells_config, False)
+    groups = {(plain(group.args[0]), plain(entry["timing_type"]), plain(entry["when"]) if entry["when"] else None,
+               plain(entry["sdf_cond"]) if entry["sdf_cond"] else None,
+               float(entry.get_group("rise_constraint").get_array("values")[0][0]))
+              for group in cell.get_groups("pin") for entry in group.get_groups("timing")
+              if plain(entry["timing_type"]) in ("recovery_rising", "setup_rising", "non_seq_setup_rising")}
+    assert groups == {("RESET_B", "recovery_rising", "!SCE", "SCE == 1'b0", 0.1),
+                      ("RESET_B", "recovery_rising", "SCE", "SCE == 1'b1", 0.12),
+                      ("D", "setup_rising", "!SCE", "SCE == 1'b0", 0.05), ("SCD", "setup_rising", "SCE", "SCE == 1'b1", 0.05),
+                      ("SCE", "setup_rising", None, None, 0.05), ("SET_B", "non_seq_setup_rising", None, None, 0.05)}
+    set_b = next(group for group in cell.get_groups("pin") if plain(group.args[0]) == "SET_B")
+    assert plain(timing(set_b, "non_seq_setup_rising")["related_pin"]) == "RESET_B"
+
+
+@pytest.mark.parametrize("split, groups", [(False, [(None, 0.28)]), (True, [("!SCE", 0.28), ("SCE", 0.33)])])
+def test_clock_to_output_by_mode(scan_kitdata, cells_config, split, groups):
+    cell = scan_cell(scan_kitdata, cells_config, split)
+    q = next(group for group in cell.get_groups("pin") if plain(group.args[0]) == "Q")
+    found = [(plain(entry["when"]) if entry["when"] else None,
+              round(float(entry.get_group("cell_rise").get_array("values")[0][0]), 6))
+             for entry in q.get_groups("timing") if plain(entry["timing_type"]) == "rising_edge"]
+    assert found == groups
+
+
+@pytest.mark.parametrize("output, related, timing_type, sense, table", [
+    ("Q", "RESET_B", "clear", "positive_unate", "cell_fall"), ("Q", "SET_B", "preset", "negative_unate", "cell_rise"),
+    ("Q_N", "RESET_B", "preset", "negative_unate", "cell_rise"), ("Q_N", "SET_B", "clear", "positive_unate", "cell_fall"),
+])
+def test_preset_and_clear_arcs(scan_kitdata, cells_config, output, related, timing_type, sense, table):
+    cell = scan_cell(scan_kitdata, cells_config, False)
+    pin_group = next(group for group in cell.get_groups("pin") if plain(group.args[0]) == output)
+    entry, = [entry for entry in pin_group.get_groups("timing") if plain(entry["related_pin"]) == related]
+    assert (plain(entry["timing_type"]), plain(entry["timing_sense"])) == (timing_type, sense)
+    assert entry.get_groups(table)
+
+
 def test_latch_arcs(kitdata, cells_config):
     delay = kitdata["header"]["delay_template"]
     results = {**make_results(kitdata["header"], cell="sg13g2_dllrq_1", outputs=()),
@@ -306,3 +390,18 @@ def test_latch_arcs(kitdata, cells_config):
     ]
     latch, = cell.get_groups("latch")
     assert plain(latch["enable"]) == "!GATE_N" and plain(latch["data_in"]) == "D" and plain(latch["clear"]) == "!RESET_B"
+
+
+@pytest.mark.parametrize("when, value", [("!SCE", 100), ("SCE", 120)])
+def test_written_entry_of_one_mode(scan_kitdata, cells_config, when, value):
+    from recoverfit.check import written_entry
+    text, _ = write_library(scan_kitdata, [scan_results(scan_kitdata["header"], False)], cells_config, "lib", "test")
+    assert written_entry(text, "sg13g2_sdfbbp_1", "RESET_B", "CLK", "recovery_rising", "rise_constraint", 1, 2,
+                         when) == pytest.approx((value + 3) * PS, rel=1e-9, abs=0)
+
+
+def test_written_entry_without_the_mode_refused(scan_kitdata, cells_config):
+    from recoverfit.check import written_entry
+    text, _ = write_library(scan_kitdata, [scan_results(scan_kitdata["header"], False)], cells_config, "lib", "test")
+    with pytest.raises(RecoverfitError, match="no recovery_rising rise_constraint of sg13g2_sdfbbp_1 RESET_B to CLK in the library"):
+        written_entry(text, "sg13g2_sdfbbp_1", "RESET_B", "CLK", "recovery_rising", "rise_constraint", 0, 0)

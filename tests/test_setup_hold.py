@@ -3,19 +3,10 @@ import pytest
 
 from recoverfit.characterise import constraint_tables
 from recoverfit.spice import Runner
-from tests.conftest import kit_entry
+from tests.conftest import kit_entry, levels
 
 PS = 1e-12
 VDD = 1.2
-
-
-def levels(waveform):
-    """The levels a waveform passes through, without repeats."""
-    found = []
-    for _, level in waveform.points:
-        if not found or found[-1] != level:
-            found.append(level)
-    return found
 
 
 # the data stimulus of each table

@@ -5,11 +5,12 @@ LEAD_TAU = 5
 class CapacitanceBench:
     """Rise and fall capacitance of an input pin by charge over swing."""
 
-    def __init__(self, bench, runner, states, reset=None):
+    def __init__(self, bench, runner, states, reset=None, held=None):
         self.bench = bench
         self.runner = runner
         self.states = states
         self.reset = reset
+        self.held = dict(held or {})
 
     def build(self, pin, slew, dut=None):
         vdd = self.bench.vdd
@@ -22,6 +23,7 @@ class CapacitanceBench:
         if self.reset and self.reset != pin:
             waveforms.append(self.bench.edge(self.bench.waveform(self.reset, 0), start, vdd, slew))
             start += step
+        waveforms += [self.bench.waveform(other, level) for other, level in self.held.items()]
         driven = self.bench.waveform(pin, 0)
         waveforms.append(driven)
         rise, fall = start + step, start + 2 * step

@@ -10,17 +10,20 @@ PREPARE_TAU = 10
 
 # Liberty's sign: recovery and setup are t(related) - t(constrained), removal and hold the reverse,
 # so larger values pass for every kind
-RELATED_LATER = ("recovery", "setup")
-CONSTRAINED_LATER = ("removal", "hold")
+RELATED_LATER = ("recovery", "setup", "non_seq_setup")
+CONSTRAINED_LATER = ("removal", "hold", "non_seq_hold")
 KINDS = RELATED_LATER + CONSTRAINED_LATER
 
 
 @dataclass(frozen=True)
 class Entry:
+    """One table entry; `side` is the level that the scan enable's edge selects, for its own tables."""
+
     kind: str
     constrained_slew: float
     related_slew: float
     edge: str = "rise"
+    side: int = None
 
 
 @dataclass
@@ -57,6 +60,32 @@ def related_edge(config):
 
 def timing_word(config):
     return "rising" if related_edge(config) == "rise" else "falling"
+
+
+def scan_modes(config):
+    """The scan modes of a cell, each with its when condition, sdf_cond, the level of the scan enable and the
+    data pin that it selects; a cell without scan has the one mode None."""
+    scan = config.get("scan")
+    if not scan:
+        return [None]
+    enable, functional = scan["enable"], config["data"][0]
+    return [{"when": f"!{enable}", "sdf_cond": f"{enable} == 1'b0", "levels": {enable: 0}, "data": functional,
+             "other": scan["data"]},
+            {"when": enable, "sdf_cond": f"{enable} == 1'b1", "levels": {enable: 1}, "data": scan["data"],
+             "other": functional}]
+
+
+def both_asserted(config):
+    """The stored state with clear and preset both asserted, as the storage group's clear_preset_var1 and
+    clear_preset_var2 give it."""
+    storage = config["storage"]
+    levels = (storage.get("clear_preset_var1"), storage.get("clear_preset_var2"))
+    if levels == ("H", "L"):
+        return 1
+    if levels == ("L", "H"):
+        return 0
+    raise StimulusError(f"clear_preset_var1 and clear_preset_var2 of {', '.join(map(str, levels))} are not one "
+                        f"stored state")
 
 
 def held_levels(config, driven):
@@ -114,9 +143,12 @@ class Sequential:
     def nodes(self, *pins):
         return [output.lower() for output in self.outputs] + [pin.lower() for pin in pins]
 
-    def held(self, waveforms):
+    def held(self, waveforms, levels=None):
+        """The waveforms and every other input held at its quiet level, or at the level that `levels` gives it."""
         driven = {waveform.name for waveform in waveforms}
-        return waveforms + [self.bench.waveform(pin, level) for pin, level in held_levels(self.config, driven).items()]
+        quiet = held_levels(self.config, driven)
+        quiet.update({pin: level for pin, level in (levels or {}).items() if pin not in driven})
+        return waveforms + [self.bench.waveform(pin, level) for pin, level in quiet.items()]
 
     def wrong(self, levels, state):
         """Outputs further than 10% of VDD from their level for a stored `state`."""
@@ -137,11 +169,22 @@ class ConstraintBench(Sequential):
     recovery and removal of an asynchronous pin (forced is the state it sets), setup and hold of a data pin
     (forced is None)."""
 
-    def __init__(self, bench, runner, config, criteria, pin, forced=None, data=None):
+    def __init__(self, bench, runner, config, criteria, pin, forced=None, mode=None):
         super().__init__(bench, runner, config, criteria)
         self.pin = pin
         self.forced = forced
-        self.data = data or config["data"][0]
+        self.mode = mode
+        self.data = mode["data"] if mode else config["data"][0]
+        self.enable = (config.get("scan") or {}).get("enable")
+
+    @property
+    def related_pin(self):
+        return self.clock
+
+    def scan_pins(self, edge):
+        """The data pins that the scan enable selects before and after an edge in direction `edge`."""
+        functional, scan = self.config["data"][0], self.config["scan"]["data"]
+        return (functional, scan) if edge == "rise" else (scan, functional)
 
     def criterion(self, entry):
         """The margin criterion of an entry: the glitch limit where the passing output holds its level (removal,
@@ -181,8 +224,10 @@ class ConstraintBench(Sequential):
         else:
             to(clock, related, vdd * active, entry.related_slew)
 
+        levels = dict(self.mode["levels"]) if self.mode else {}
         if self.forced is not None:
-            # store the opposite of the forced state, assert the pin, then release it against the related edge
+            # store the opposite of the forced state, assert the pin, then release it against the related edge;
+            # the data pin of the other mode is held at the forced level, so that taking it would fail
             data = self.bench.waveform(self.data, 1 - self.forced)
             pin = self.bench.waveform(self.pin, 1)
             to(pin, prepare, 0, fast)
@@ -190,22 +235,37 @@ class ConstraintBench(Sequential):
             start = self.forced
             passed = 1 - self.forced if entry.kind == "recovery" else self.forced
             waveforms = [pin, clock, data]
+            if self.mode:
+                levels[self.mode["other"]] = self.forced
         else:
-            new = int(entry.edge == "rise")
+            # the scan enable's edge changes which data pin is taken, and `side` is the level of the one it selects
+            selecting = self.pin == self.enable
+            new = entry.side if selecting else int(entry.edge == "rise")
+            taken = self.scan_pins(entry.edge)[0] if selecting else self.pin
             # a flip-flop's hold stores the new level first, so that taking the old one at the edge switches the
             # outputs; an open latch already shows the old level
             first = new if entry.kind == "hold" and not self.latch else 1 - new
-            data = self.bench.waveform(self.pin, first)
+            data = self.bench.waveform(taken, first)
             if first == new:
                 to(data, prepare, vdd * (1 - new), fast)
-            to(data, constrained, vdd * new, entry.constrained_slew)
+            if selecting:
+                enable = self.bench.waveform(self.pin, 1 - int(entry.edge == "rise"))
+                to(enable, constrained, vdd * int(entry.edge == "rise"), entry.constrained_slew)
+                levels[self.scan_pins(entry.edge)[1]] = new
+                waveforms = [enable, data, clock]
             start = first
             passed = new if entry.kind == "setup" else 1 - new
-            waveforms = [data, clock]
+            if not selecting:
+                to(data, constrained, vdd * new, entry.constrained_slew)
+                waveforms = [data, clock]
+                # the data pin of the other mode is held opposite to the level that a pass stores
+                if self.mode:
+                    levels[self.mode["other"]] = 1 - passed
         # the output of an open latch follows the constrained edge itself, not the closing edge
         if self.latch:
-            return Plan(self.held(waveforms), constrained, related, start, passed, constrained, constrained_ramp)
-        return Plan(self.held(waveforms), constrained, related, start, passed, related, related_ramp)
+            return Plan(self.held(waveforms, levels), constrained, related, start, passed, constrained,
+                        constrained_ramp)
+        return Plan(self.held(waveforms, levels), constrained, related, start, passed, related, related_ramp)
 
     def build(self, entry, value):
         plan = self.plan(entry, value)
@@ -214,10 +274,12 @@ class ConstraintBench(Sequential):
         start = min(plan.constrained - constrained_ramp / 2, plan.related - related_ramp / 2) - self.tau
         end = max(plan.constrained + constrained_ramp / 2, plan.related + related_ramp / 2)
         tstop = self.bench.stop(end + SETTLE_TAU * self.tau)
-        probes = self.bench.probes(nodes=self.nodes(self.clock, self.pin), marks={"start": start},
+        probes = self.bench.probes(nodes=self.nodes(self.related_pin, self.pin), marks={"start": start},
                                    windows={"after": [start, tstop]})
-        name = (f"{entry.kind} {entry.edge} {self.pin}-{self.clock} {entry.constrained_slew * 1e9:g}/"
-                f"{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
+        mode = f" when {self.mode['when']}" if self.mode else ""
+        side = f" selecting {entry.side}" if entry.side is not None else ""
+        name = (f"{entry.kind} {entry.edge} {self.pin}-{self.related_pin}{mode}{side} "
+                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
         return self.bench.run(name, plan.waveforms, {}, tstop, probes), plan
 
     def record(self, entry, value):
@@ -309,3 +371,65 @@ class ConstraintBench(Sequential):
         else:
             entry_record["margin_excursion"] = margin.trial(margin_result.value).detail.get("excursion")
         return entry_record
+
+
+class NonSeqBench(ConstraintBench):
+    """Release of the preset pin against the release of the clear pin, from both asserted, with the clock idle:
+    the pin released last decides the stored state, and an entry passes when every output ends as that pin
+    sets it (the clear state for non_seq_setup, the preset state for non_seq_hold)."""
+
+    def __init__(self, bench, runner, config, criteria):
+        super().__init__(bench, runner, config, criteria, config["preset"], forced=1)
+        self.clear = config["clear"]
+
+    @property
+    def related_pin(self):
+        return self.clear
+
+    def criterion(self, entry):
+        return "pass_fail"
+
+    def cold_margin(self, entry):
+        return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, "rise")
+                + self.bench.ramp(entry.related_slew, "rise"))
+
+    def times(self, entry, value):
+        constrained_ramp = self.bench.ramp(entry.constrained_slew, "rise")
+        related_ramp = self.bench.ramp(entry.related_slew, "rise")
+        base = (LEAD_TAU + PREPARE_TAU) * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
+        offset = value if entry.kind in RELATED_LATER else -value
+        constrained = base + max(0.0, -offset)
+        return constrained, constrained + offset, constrained_ramp, related_ramp
+
+    def plan(self, entry, value):
+        vdd = self.bench.vdd
+        to = self.bench.edge
+        fast = self.fast_slew()
+        constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
+        assertion = LEAD_TAU * self.tau + self.fast_ramp()
+
+        preset = self.bench.waveform(self.pin, 1)
+        clear = self.bench.waveform(self.clear, 1)
+        to(preset, assertion, 0, fast)
+        to(clear, assertion, 0, fast)
+        to(preset, constrained, vdd, entry.constrained_slew)
+        to(clear, related, vdd, entry.related_slew)
+        passed = 0 if entry.kind == "non_seq_setup" else 1
+        return Plan(self.held([preset, clear]), constrained, related, both_asserted(self.config), passed,
+                    related, related_ramp)
+
+    def search(self, entry, guess=None):
+        floor = floor_for(entry.kind)
+        name = (f"{self.bench.cell} {entry.kind} {self.pin}-{self.clear} "
+                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
+        pass_fail = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{name} pass-fail")
+        if guess is None:
+            result = pass_fail.run(0.0, self.cold_margin(entry))
+        else:
+            result = pass_fail.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+        bound = pass_fail.trial(result.failing).detail["failed"]
+        runs = len({trial.value for trial in result.trials})
+        # pass-fail is the only criterion, so the margin columns repeat it
+        return {"pass_fail": result.value, "margin": result.value,
+                "bracket_pass_fail": [result.passing, result.failing], "bracket_margin": [result.passing, result.failing],
+                "bound_pass_fail": bound, "bound_margin": bound, "runs_pass_fail": runs, "runs_margin": 0}

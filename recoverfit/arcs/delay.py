@@ -15,7 +15,7 @@ def worst(values):
 class ClockedBench:
     """Clock-to-output and asynchronous-to-output edges of a flip-flop with a clear pin."""
 
-    def __init__(self, bench, runner, clock, data, clear, outputs):
+    def __init__(self, bench, runner, clock, data, clear, outputs, preset=None, held=None, mode=""):
         self.bench = bench
         self.runner = runner
         self.clock = clock
@@ -23,6 +23,9 @@ class ClockedBench:
         self.clear = clear
         self.outputs = [output.lower() for output in outputs]
         self.inverted = {output.lower(): inverted for output, inverted in outputs.items()}
+        self.preset = preset
+        self.held = dict(held or {})
+        self.mode = mode
 
     def spacing(self, slew, load):
         tau = self.bench.tau
@@ -31,14 +34,17 @@ class ClockedBench:
     def longest_ramp(self, slew):
         return max(self.bench.ramp(slew, "rise"), self.bench.ramp(slew, "fall"))
 
+    def timeline(self, slew, load, count):
+        """The longest ramp, the spacing of the edges and the 50% times of `count` edges."""
+        ramp = self.longest_ramp(slew)
+        step = self.spacing(slew, load)
+        return ramp, step, [LEAD_TAU * self.bench.tau + ramp + step * k for k in range(count)]
+
     def build(self, slew, load, output):
         """One run with every edge this output needs, loaded on `output` alone."""
         vdd = self.bench.vdd
-        tau = self.bench.tau
-        ramp = self.longest_ramp(slew)
         data_slew = self.bench.header["delay_template"]["index_1"][0] * 1e-9
-        step = self.spacing(slew, load)
-        edge = [LEAD_TAU * tau + ramp + step * k for k in range(13)]
+        ramp, step, edge = self.timeline(slew, load, 18 if self.preset else 13)
 
         clear = self.bench.waveform(self.clear, 0)
         clock = self.bench.waveform(self.clock, 0)
@@ -59,7 +65,6 @@ class ClockedBench:
         to(clock, edge[9], vdd, slew)
         to(clock, edge[10], 0, slew)
         to(clear, edge[11], 0, slew)
-        tstop = self.bench.stop(edge[12])
 
         # each event with the direction of the stored state it gives
         events = {
@@ -68,9 +73,26 @@ class ClockedBench:
             "clear_clock_high": (edge[6], "fall"),
             "clear_clock_low": (edge[11], "fall"),
         }
-        probes = self.bench.probes(nodes=[*self.outputs, self.clock.lower(), self.clear.lower()])
-        name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF"
-        run = self.bench.run(name, [clear, clock, data], {output: load}, tstop, probes)
+        waveforms = [clear, clock, data]
+        nodes = [*self.outputs, self.clock.lower(), self.clear.lower()]
+        if self.preset:
+            # the preset with the clock low, then with the clock high after storing a 0
+            preset = self.bench.waveform(self.preset, 1)
+            to(clear, edge[12], vdd, slew)
+            to(preset, edge[13], 0, slew)
+            to(preset, edge[14], vdd, slew)
+            to(data, edge[14] + step / 2, 0, data_slew)
+            to(clock, edge[15], vdd, slew)
+            to(preset, edge[16], 0, slew)
+            events.update({"preset_clock_low": (edge[13], "rise"), "preset_clock_high": (edge[16], "rise")})
+            waveforms.append(preset)
+            nodes.append(self.preset.lower())
+        tstop = self.bench.stop(edge[-1])
+
+        waveforms += [self.bench.waveform(pin, level) for pin, level in self.held.items()]
+        probes = self.bench.probes(nodes=nodes)
+        name = f"edges {output.upper()} {slew * 1e9:g}ns {load * 1e12:g}pF{self.mode}"
+        run = self.bench.run(name, waveforms, {output: load}, tstop, probes)
         return run, events, edge, ramp
 
     def transition(self, run, record, output, start, stop, direction):
@@ -117,11 +139,8 @@ class LatchBench(ClockedBench):
 
     def build(self, slew, load, output):
         vdd = self.bench.vdd
-        tau = self.bench.tau
-        ramp = self.longest_ramp(slew)
         data_slew = self.bench.header["delay_template"]["index_1"][0] * 1e-9
-        step = self.spacing(slew, load)
-        edge = [LEAD_TAU * tau + ramp + step * k for k in range(14)]
+        ramp, step, edge = self.timeline(slew, load, 14)
         opened, closed = vdd * self.active, vdd * (1 - self.active)
 
         clear = self.bench.waveform(self.clear, 0)
@@ -166,4 +185,7 @@ def edge_events(config):
         opening = "rising_edge" if config["edge"] == "high" else "falling_edge"
         return {opening: ("gate_open_q_rise", "gate_open_q_fall"), "combinational": ("data_q_rise", "data_q_fall"),
                 "clear": ("clear_gate_closed", "clear_gate_open"), "release": ("release_gate_open",)}
-    return {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}
+    events = {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}
+    if config.get("preset"):
+        events["preset"] = ("preset_clock_high", "preset_clock_low")
+    return events

@@ -1,0 +1,283 @@
+import shutil
+import tomllib
+
+import numpy as np
+import pytest
+
+from recoverfit.arcs.bench import Bench
+from recoverfit.arcs.constraint import (ConstraintBench, Entry, NonSeqBench, both_asserted, scan_modes)
+from recoverfit.characterise import (constraint_bench, constraint_tables, mode_difference, pulse_tables, side_name,
+                                     slowest_tables, worst_of_sides)
+from recoverfit.errors import StimulusError
+from recoverfit.kit import kit_stage
+from recoverfit.spice import Runner
+from tests.conftest import CONFIGS
+
+PS = 1e-12
+VDD = 1.2
+CELL = "sg13g2_sdfbbp_1"
+CRITERIA = {"pushout_pct": 10, "glitch_pct": 10}
+TAU = 281.7e-12
+
+
+@pytest.fixture(scope="module")
+def scan(testbed, tmp_path_factory):
+    cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
+    build = tmp_path_factory.mktemp("scan")
+    kitdata = kit_stage(testbed.kit, cells, [CELL], build)
+    config = cells[CELL]
+    index = kitdata["header"]["constraint_template"]
+
+    def bench(runner=None):
+        return Bench(testbed.kit, kitdata["header"], CELL, kitdata["cells"][CELL]["ports"], testbed.corner,
+                     "method=gear reltol=1e-4 trtol=1", tau=TAU)
+
+    def constraint(table, runner=None):
+        context = type("Context", (), {"bench": lambda self, kit: bench(), "config": config,
+                                        "criteria": CRITERIA})()
+        made = constraint_bench(testbed.kit, runner, context, table)
+        made.runner = runner
+        return made
+
+    def runner(base):
+        shutil.copytree(build / "netlist", base / "netlist")
+        return Runner(testbed.kit, base / "runs" / "w00")
+
+    def entry(kind, row, column, edge="rise", side=None):
+        return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, edge, side)
+
+    return config, constraint, runner, entry
+
+
+def pwl(run):
+    """Each source's PWL points from a deck, by pin."""
+    sources = {}
+    for line in run.deck.splitlines():
+        if line.startswith("v") and "pwl(" in line:
+            numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            sources[line.split()[1].upper()] = (np.array(numbers[0::2]), np.array(numbers[1::2]))
+    return sources
+
+
+def level(sources, pin, time):
+    times, values = sources[pin]
+    return float(np.interp(time, times, values, right=values[-1]))
+
+
+class Behaviour:
+    """A flip-flop read off the stimulus alone: at the clock's 50% crossing it stores the data pin that SCE
+    selects, unless RESET_B or SET_B is low."""
+
+    def __init__(self, constraint, entry):
+        self.constraint = constraint
+        self.entry = entry
+
+    def run(self, run):
+        sources = pwl(run)
+        value = float(run.name.split(" at ")[1].rstrip("ps")) * PS
+        plan = self.constraint.plan(self.entry, value)
+        clock = plan.related
+        state = 0
+        if level(sources, "RESET_B", clock) > VDD / 2 and level(sources, "SET_B", clock) > VDD / 2:
+            selected = "SCD" if level(sources, "SCE", clock) > VDD / 2 else "D"
+            state = int(level(sources, selected, clock) > VDD / 2)
+        start = plan.start_state
+        return {"final": {"q": state * VDD, "q_n": (1 - state) * VDD},
+                "marks": {"start": {"q": start * VDD, "q_n": (1 - start) * VDD}},
+                "crossings": {"q": {"rise50": [clock + 300 * PS]}, "q_n": {"fall50": [clock + 300 * PS]}},
+                "windows": {"after": {"q": [0.0, VDD], "q_n": [0.0, VDD]}}}
+
+
+# modes
+
+def test_two_modes(scan):
+    config = scan[0]
+    modes = scan_modes(config)
+    assert [(mode["when"], mode["sdf_cond"], mode["levels"], mode["data"], mode["other"]) for mode in modes] == [
+        ("!SCE", "SCE == 1'b0", {"SCE": 0}, "D", "SCD"), ("SCE", "SCE == 1'b1", {"SCE": 1}, "SCD", "D")]
+
+
+def test_one_mode_without_scan(testbed):
+    assert scan_modes(testbed.cell) == [None]
+
+
+@pytest.mark.parametrize("when, active, other", [("!SCE", "D", "SCD"), ("SCE", "SCD", "D")])
+@pytest.mark.parametrize("pin, forced", [("RESET_B", 0), ("SET_B", 1)])
+def test_recovery_drives_the_pin_of_its_mode(scan, when, active, other, pin, forced):
+    config, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(config)
+              if table["kind"] == "recovery" and table["pin"] == pin and table["when"] == when]
+    bench = constraint(table)
+    sources = pwl(bench.build(entry("recovery", 0, 0), 100 * PS)[0])
+    # the data of the active mode opposite to the forced level, the other data pin at it
+    assert level(sources, active, 0) == (1 - forced) * VDD and level(sources, other, 0) == forced * VDD
+    assert level(sources, "SCE", 0) == (when == "SCE") * VDD
+    inactive = "SET_B" if pin == "RESET_B" else "RESET_B"
+    assert sources[inactive][1].tolist() == [VDD]
+
+
+@pytest.mark.parametrize("when", ["!SCE", "SCE"])
+@pytest.mark.parametrize("kind, pin, edge", [("recovery", "RESET_B", "rise"), ("recovery", "SET_B", "rise"),
+                                             ("setup", None, "rise"), ("setup", None, "fall"),
+                                             ("hold", None, "rise"), ("hold", None, "fall")])
+def test_wrong_data_pin_changes_the_outcome(scan, when, kind, pin, edge):
+    """A behavioural flip-flop on the stimulus passes a large value, and fails once the two data pins are
+    exchanged in the deck, so the bench must drive the pin of its mode."""
+    config, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(config)
+              if table["kind"] == kind and table.get("when") == when and table["edge"] == edge
+              and (pin is None or table["pin"] == pin)]
+    bench = constraint(table)
+    recovery = entry(kind, 0, 0, edge)
+    bench.runner = Behaviour(bench, recovery)
+    assert bench.outcome(recovery, 2000 * PS, "pass_fail").passed
+
+    build = bench.build
+
+    def exchanged(*arguments):
+        run, plan = build(*arguments)
+        text = run.deck.replace("vd d 0", "vx x 0").replace("vscd scd 0", "vd d 0").replace("vx x 0", "vscd scd 0")
+        return type(run)(run.name, text, run.probes, run.tstop), plan
+
+    bench.build = exchanged
+    bench.records.clear()
+    assert not bench.outcome(recovery, 2000 * PS, "pass_fail").passed
+
+
+@pytest.mark.parametrize("when, pin, other", [("!SCE", "D", "SCD"), ("SCE", "SCD", "D")])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge, new", [("rise", 1), ("fall", 0)])
+def test_data_drives_its_pin_and_holds_the_other_opposite(scan, when, pin, other, kind, edge, new):
+    config, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(config)
+              if table["kind"] == kind and table["pin"] == pin and table["edge"] == edge]
+    assert table["when"] == when
+    bench = constraint(table)
+    plan = bench.plan(entry(kind, 0, 0, edge), 100 * PS)
+    sources = pwl(bench.build(entry(kind, 0, 0, edge), 100 * PS)[0])
+    # the other pin stands opposite to what a pass stores, so that taking it would fail
+    assert sources[pin][1][-1] == new * VDD and sources[other][1].tolist() == [(1 - plan.passed_state) * VDD]
+    assert sources["SCE"][1].tolist() == [(when == "SCE") * VDD]
+
+
+@pytest.mark.parametrize("edge, side, taken, selected", [("rise", 1, "D", "SCD"), ("rise", 0, "D", "SCD"),
+                                                         ("fall", 1, "SCD", "D"), ("fall", 0, "SCD", "D")])
+def test_scan_enable_setup_selects_the_other_pin(scan, edge, side, taken, selected):
+    config, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(config)
+              if table["kind"] == "setup" and table["pin"] == "SCE" and table["edge"] == edge]
+    assert table["sides"] == [0, 1] and "when" not in table
+    bench = constraint(table)
+    plan = bench.plan(entry("setup", 0, 0, edge, side), 100 * PS)
+    sources = pwl(bench.build(entry("setup", 0, 0, edge, side), 100 * PS)[0])
+    # before the edge the taken pin holds the old level, the selected one the level being set up
+    assert sources[taken][1].tolist() == [(1 - side) * VDD] and sources[selected][1].tolist() == [side * VDD]
+    assert (plan.start_state, plan.passed_state) == (1 - side, side)
+
+
+def test_when_strings_follow_the_mode_of_their_deck(scan):
+    config, constraint, _, entry = scan
+    for table in constraint_tables(config):
+        if "when" not in table or table["kind"].startswith("non_seq"):
+            continue
+        bench = constraint(table)
+        sources = pwl(bench.build(entry(table["kind"], 0, 0, table["edge"]), 50 * PS)[0])
+        assert (level(sources, "SCE", 0) == VDD) is (table["when"] == "SCE"), table
+
+
+def test_tables_of_the_scan_flip_flop(scan):
+    names = [(table["kind"], table["pin"], table["edge"], table.get("when")) for table in constraint_tables(scan[0])]
+    assert len(names) == 22 and len(set(names)) == 22
+    assert names[-2:] == [("non_seq_setup", "SET_B", "rise", None), ("non_seq_hold", "SET_B", "rise", None)]
+
+
+def test_pulses_of_the_scan_flip_flop(scan):
+    tables = {(table["pin"], table["sense"]): [side_name(side) for side in table["sides"]]
+              for table in pulse_tables(scan[0])}
+    assert tables[("SET_B", "low")] == ["CLK low", "CLK high"]
+    assert [side["state"] for table in pulse_tables(scan[0]) if table["pin"] == "SET_B" for side in table["sides"]] == [0, 0]
+
+
+# worst over sides and modes
+
+@pytest.mark.parametrize("first, second, side", [(40, 55, 1), (55, 40, 0)])
+def test_worst_of_sides_in_both_orders(first, second, side):
+    def result(value):
+        return {"pass_fail": (value - 10) * PS, "margin": value * PS, "bracket_pass_fail": [0, 0], "bracket_margin": [0, 0],
+                "bound_pass_fail": ["Q"], "bound_margin": ["Q_N"], "runs_pass_fail": 10, "runs_margin": 8}
+    worst = worst_of_sides({0: result(first), 1: result(second)})
+    assert worst["margin"] == max(first, second) * PS and worst["bound_margin"] == ["Q_N", f"selecting {side}"]
+    assert worst["runs_pass_fail"] == 20
+
+
+def tables_of(delay):
+    return {"Q": {"rising_edge": {"rise": {"delay": [[delay * PS, 100 * PS]], "transition": [[20 * PS, 21 * PS]]}}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_over_modes_in_both_orders(order):
+    combined = slowest_tables([tables_of(300), tables_of(290)][::order])
+    assert combined["Q"]["rising_edge"]["rise"]["delay"] == [[300 * PS, 100 * PS]]
+
+
+@pytest.mark.parametrize("other, split", [(315.7, False), (315.9, True)])
+def test_modes_split_just_past_the_bound(other, split):
+    # the modes split where 300 ps and the other differ by more than 5% of the other, above 315.79 ps
+    found = mode_difference([tables_of(300), tables_of(other)])
+    assert (found["ratio"] > 1) is split
+    assert found["difference"] == pytest.approx((other - 300) * PS, rel=1e-9, abs=0)
+
+
+# both asserted and the release of both
+
+@pytest.mark.parametrize("var1, var2, state", [("H", "L", 1), ("L", "H", 0)])
+def test_both_asserted_state(var1, var2, state):
+    assert both_asserted({"storage": {"clear_preset_var1": var1, "clear_preset_var2": var2}}) == state
+
+
+@pytest.mark.parametrize("var1, var2", [("H", "H"), ("L", "L"), (None, None), ("X", "L")])
+def test_both_asserted_not_one_state(var1, var2):
+    with pytest.raises(StimulusError, match="not one stored state"):
+        both_asserted({"storage": {"clear_preset_var1": var1, "clear_preset_var2": var2}})
+
+
+@pytest.mark.parametrize("kind, value, first", [("non_seq_setup", 60 * PS, "SET_B"), ("non_seq_hold", 60 * PS, "RESET_B"),
+                                                ("non_seq_setup", -60 * PS, "RESET_B")])
+def test_release_order(scan, kind, value, first):
+    config, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(config) if table["kind"] == kind]
+    bench = constraint(table)
+    assert isinstance(bench, NonSeqBench)
+    plan = bench.plan(entry(kind, 0, 0), value)
+    assert abs(plan.related - plan.constrained) == pytest.approx(60 * PS, rel=1e-9, abs=0)
+    assert (plan.constrained < plan.related) is (first == "SET_B")
+    assert plan.start_state == 1 and plan.passed_state == (0 if kind == "non_seq_setup" else 1)
+
+
+@pytest.mark.spice
+def test_both_asserted_against_the_ff_group(scan, tmp_path):
+    """One run with SET_B and RESET_B asserted together: Q and Q_N stand as clear_preset_var1 and var2 say."""
+    config, constraint, runner, entry = scan
+    table, = [table for table in constraint_tables(config) if table["kind"] == "non_seq_hold"]
+    bench = constraint(table, runner(tmp_path))
+    _, _, record = bench.record(entry("non_seq_hold", 0, 0), 2000 * PS)
+    levels = {"H": VDD, "L": 0.0}
+    assert record["marks"]["start"]["q"] == pytest.approx(levels[config["storage"]["clear_preset_var1"]], abs=0.05)
+    assert record["marks"]["start"]["q_n"] == pytest.approx(levels[config["storage"]["clear_preset_var2"]], abs=0.05)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("kind", ["non_seq_setup", "non_seq_hold"])
+def test_non_seq_inside_and_outside(scan, tmp_path, kind):
+    config, constraint, runner, entry = scan
+    table, = [table for table in constraint_tables(config) if table["kind"] == kind]
+    bench = constraint(table, runner(tmp_path))
+    release = entry(kind, 0, 0)
+    result = bench.search(release)
+    assert result["margin"] == result["pass_fail"]
+    inside = bench.outcome(release, result["pass_fail"] + 1 * PS, "pass_fail")
+    outside = bench.outcome(release, result["pass_fail"] - 2 * PS, "pass_fail")
+    assert inside.passed and not outside.passed
+    # the pin released last decides: clear for setup (Q at 0), preset for hold (Q at 1)
+    _, _, record = bench.record(release, inside.value)
+    assert (record["final"]["q"] > VDD / 2) is (kind == "non_seq_hold")

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbpq_1 at tt
 
-Run tt-20261221T021113Z: tt, 1.2 V, 25 C, tau 146.6 ps. Pass-fail is every output ending at the level that the constrained edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, which the Liberty tables carry, allows each output a clock-to-output pushout of 10% over its own relaxed delay (recovery, setup and hold) and a glitch of 10% of VDD (removal). Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.
+Run tt-20261221T025528Z: tt, 1.2 V, 25 C, tau 146.6 ps. Pass-fail is every output ending at the level that the constrained edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, which the Liberty tables carry, allows each output a clock-to-output pushout of 10% over its own relaxed delay (recovery, setup and hold) and a glitch of 10% of VDD (removal). Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -154,12 +154,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 The written width is the widest of the side states. A slew-limited width is a pulse with no flat top, which still changes the stored state.
 
-| RESET_B slew (ns) | clock low (ps) | clock high (ps) | written (ps) | bound by | runs |
+| RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 76.5 | 95.7 | 95.7 | clock high | 22 |
-| 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | clock low, clock high | 2 |
-| 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | clock low, clock high | 2 |
-| 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | clock low, clock high | 2 |
+| 0.0186 | 76.5 | 95.7 | 95.7 | CLK high | 22 |
+| 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | CLK low, CLK high | 2 |
+| 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | CLK low, CLK high | 2 |
+| 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | CLK low, CLK high | 2 |
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
@@ -173,4 +173,4 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | pulse low CLK | 8 | 3.4 | |
 | pulse low RESET_B | 8 | 3.5 | |
 
-The run made 1806 ngspice runs (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 21.2 CPU minutes on 2 workers.
+The run made 1806 ngspice runs (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 21.5 CPU minutes on 6 workers.

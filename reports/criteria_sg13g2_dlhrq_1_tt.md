@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dlhrq_1 at tt
 
-Run tt-20261221T020029Z: tt, 1.2 V, 25 C, tau 158.8 ps. Pass-fail is every output ending at the level that the constrained edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, which the Liberty tables carry, allows each output a clock-to-output pushout of 10% over its own relaxed delay (recovery, setup and hold) and a glitch of 10% of VDD (removal). Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.
+Run tt-20261221T025818Z: tt, 1.2 V, 25 C, tau 158.8 ps. Pass-fail is every output ending at the level that the constrained edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, which the Liberty tables carry, allows each output a clock-to-output pushout of 10% over its own relaxed delay (recovery, setup and hold) and a glitch of 10% of VDD (removal). Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.
 
 ## Recovery of RESET_B rising to GATE
 
@@ -161,4 +161,4 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | pulse high GATE | 8 | 3.6 | |
 | pulse low RESET_B | 4 | 3.5 | |
 
-The run made 1868 ngspice runs (7 more came from the cache, and 0 cache entries could not be read and were rerun) in 17.0 CPU minutes on 2 workers.
+The run made 1868 ngspice runs (7 more came from the cache, and 0 cache entries could not be read and were rerun) in 15.0 CPU minutes on 6 workers.
