@@ -421,12 +421,17 @@ def table_name(table):
     return f"{table['kind']} {table['edge']} {table['pin']}{when}"
 
 
-def constraint_record(table, config, index, entries):
+def table_timing(table, config):
+    """The related pin and timing type of a constraint table."""
     # a release of the preset pin is related to the rising release of the clear pin
     word = "rising" if table.get("related") else timing_word(config)
-    record = {"kind": table["kind"], "timing_type": f"{table['kind']}_{word}", "pin": table["pin"],
-              "related_pin": table.get("related", config["clock"]), "edge": table["edge"],
-              "index_1": index["index_1"], "index_2": index["index_2"], "entries": entries}
+    return table.get("related", config["clock"]), f"{table['kind']}_{word}"
+
+
+def constraint_record(table, config, index, entries):
+    related_pin, timing_type = table_timing(table, config)
+    record = {"kind": table["kind"], "timing_type": timing_type, "pin": table["pin"], "related_pin": related_pin,
+              "edge": table["edge"], "index_1": index["index_1"], "index_2": index["index_2"], "entries": entries}
     record.update({key: table[key] for key in ("when", "sdf_cond") if key in table})
     return record
 

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from .arcs.bench import Bench
 from .arcs.constraint import Entry
 from .arcs.pulse import Pulse, PulseBench
-from .characterise import (constraint_bench, constraint_record, constraint_tables, pulse_tables, side_name,
+from .characterise import (constraint_bench, constraint_tables, pulse_tables, side_name, table_timing,
                            worst_of_sides, worst_side)
 from .errors import RecoverfitError
 from .kit import load_kit
@@ -63,9 +63,8 @@ def comparisons(config, kinds, pin=None):
     found = []
     for table in constraint_tables(config):
         if table["kind"] in kinds and (pin is None or table["pin"] == pin):
-            record = constraint_record(table, config, {"index_1": None, "index_2": None}, None)
-            found.append((table["kind"], table["pin"], record["related_pin"], record["timing_type"],
-                          f"{table['edge']}_constraint", table))
+            related_pin, timing_type = table_timing(table, config)
+            found.append((table["kind"], table["pin"], related_pin, timing_type, f"{table['edge']}_constraint", table))
     if "min_pulse_width" in kinds:
         for table in pulse_tables(config):
             if table["pin"] == (pin or config["clock"]):

@@ -180,6 +180,12 @@ def cell_problems(config, cells):
             for key, value in storage.items():
                 if key not in ("group", "variables") and not is_text(value):
                     problems.append(f"{name}.storage.{key} must be a string, not {shown(value)}")
+            # the release of both asynchronous pins starts from the state they give together
+            if section.get("clear") and section.get("preset"):
+                both = (storage.get("clear_preset_var1"), storage.get("clear_preset_var2"))
+                if both not in (("H", "L"), ("L", "H")):
+                    problems.append(f"{name}.storage.clear_preset_var1 and clear_preset_var2 must be H and L or L and "
+                                    f"H, one stored state, not {', '.join(map(shown, both))}")
 
         functions = problems.table(section, "functions", f"{name}.functions")
         if functions is not None and outputs:

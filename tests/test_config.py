@@ -183,6 +183,12 @@ def test_cell_lists(tmp_path, old, new, problem):
     ('clear = "RESET_B"\ninputs', 'reset = "RESET_B"\ninputs',
      "sg13g2_dfrbp_1.reset is not a known key (kind, clock, edge, data, clear, preset, inputs, outputs, scan, "
      "storage, functions); sg13g2_dfrbp_1.clear is missing"),
+    ('clear_preset_var2 = "L"', 'clear_preset_var2 = "H"',
+     "sg13g2_sdfbbp_1.storage.clear_preset_var1 and clear_preset_var2 must be H and L or L and H, one stored state, "
+     "not 'H', 'H'"),
+    (', clear_preset_var1 = "H", clear_preset_var2 = "L"', '',
+     "sg13g2_sdfbbp_1.storage.clear_preset_var1 and clear_preset_var2 must be H and L or L and H, one stored state, "
+     "not None, None"),
     ('scan = { enable = "SCE", data = "SCD" }', 'scan = { enable = "SCE", data = "SCO" }',
      "sg13g2_sdfbbp_1.scan.data SCO is not among the data pins"),
     ('scan = { enable = "SCE", data = "SCD" }', 'scan = { enable = "SCE" }', "sg13g2_sdfbbp_1.scan.data is missing"),

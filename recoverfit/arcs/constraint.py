@@ -169,6 +169,9 @@ class ConstraintBench(Sequential):
     recovery and removal of an asynchronous pin (forced is the state it sets), setup and hold of a data pin
     (forced is None)."""
 
+    # tau before the first edge under test: a lead, the store pulse and the preparation of the pins
+    lead = LEAD_TAU + 3 * PREPARE_TAU
+
     def __init__(self, bench, runner, config, criteria, pin, forced=None, mode=None):
         super().__init__(bench, runner, config, criteria)
         self.pin = pin
@@ -199,7 +202,7 @@ class ConstraintBench(Sequential):
         """50% times of the constrained and the related edge for a value in Liberty's sign."""
         constrained_ramp = self.bench.ramp(entry.constrained_slew, entry.edge)
         related_ramp = self.bench.ramp(entry.related_slew, self.related_edge)
-        base = (LEAD_TAU + 3 * PREPARE_TAU) * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
+        base = self.lead * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
         offset = value if entry.kind in RELATED_LATER else -value
         constrained = base + max(0.0, -offset)
         return constrained, constrained + offset, constrained_ramp, related_ramp
@@ -334,18 +337,24 @@ class ConstraintBench(Sequential):
             delays[output] = delay
         return delays
 
+    def name(self, entry):
+        return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin} "
+                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
+
+    def pass_fail(self, entry, guess=None):
+        """The pass-fail search of one entry, from a cold bracket or around a guess."""
+        floor = floor_for(entry.kind)
+        search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail")
+        if guess is None:
+            return search, search.run(0.0, self.cold_margin(entry))
+        return search, search.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+
     def search(self, entry, guess=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
         floor = floor_for(entry.kind)
         relaxed = None if self.criterion(entry) == "glitch" else self.relaxed_delay(entry)
-        name = (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin} "
-                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
-
-        pass_fail = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{name} pass-fail")
-        if guess is None:
-            result = pass_fail.run(0.0, self.cold_margin(entry))
-        else:
-            result = pass_fail.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+        name = self.name(entry)
+        pass_fail, result = self.pass_fail(entry, guess)
 
         margin = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin")
         step = max(accuracy_bound(result.value, floor), self.tau / 4)
@@ -382,24 +391,19 @@ class NonSeqBench(ConstraintBench):
         super().__init__(bench, runner, config, criteria, config["preset"], forced=1)
         self.clear = config["clear"]
 
+    # no store pulse: both pins are asserted after the lead
+    lead = LEAD_TAU + PREPARE_TAU
+
     @property
     def related_pin(self):
         return self.clear
 
+    @property
+    def related_edge(self):
+        return "rise"
+
     def criterion(self, entry):
         return "pass_fail"
-
-    def cold_margin(self, entry):
-        return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, "rise")
-                + self.bench.ramp(entry.related_slew, "rise"))
-
-    def times(self, entry, value):
-        constrained_ramp = self.bench.ramp(entry.constrained_slew, "rise")
-        related_ramp = self.bench.ramp(entry.related_slew, "rise")
-        base = (LEAD_TAU + PREPARE_TAU) * self.tau + self.fast_ramp() + max(constrained_ramp, related_ramp)
-        offset = value if entry.kind in RELATED_LATER else -value
-        constrained = base + max(0.0, -offset)
-        return constrained, constrained + offset, constrained_ramp, related_ramp
 
     def plan(self, entry, value):
         vdd = self.bench.vdd
@@ -419,14 +423,7 @@ class NonSeqBench(ConstraintBench):
                     related, related_ramp)
 
     def search(self, entry, guess=None):
-        floor = floor_for(entry.kind)
-        name = (f"{self.bench.cell} {entry.kind} {self.pin}-{self.clear} "
-                f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
-        pass_fail = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{name} pass-fail")
-        if guess is None:
-            result = pass_fail.run(0.0, self.cold_margin(entry))
-        else:
-            result = pass_fail.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+        pass_fail, result = self.pass_fail(entry, guess)
         bound = pass_fail.trial(result.failing).detail["failed"]
         runs = len({trial.value for trial in result.trials})
         # pass-fail is the only criterion, so the margin columns repeat it
