@@ -112,18 +112,18 @@ def task_capacitance(kit, runner, context, pin, slew, states):
     return CapacitanceBench(bench, runner, states, reset=config["clear"], held=held).measure(pin, slew)
 
 
-def constraint_bench(kit, runner, context, table):
+def constraint_bench(bench, runner, config, criteria, table):
+    """The bench that searches the entries of one constraint table."""
     if table["kind"].startswith("non_seq"):
-        return NonSeqBench(context.bench(kit), runner, context.config, context.criteria)
-    mode = scan_modes(context.config)[table["mode"]] if "mode" in table else None
-    return ConstraintBench(context.bench(kit), runner, context.config, context.criteria, table["pin"],
-                           table.get("forced"), mode)
+        return NonSeqBench(bench, runner, config, criteria)
+    mode = scan_modes(config)[table["mode"]] if "mode" in table else None
+    return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode)
 
 
 def task_constraints(kit, runner, context, table, entries, guess):
     """Entries of one table in order, each warm from the one before; a table with side states takes the
     largest of its sides."""
-    bench = constraint_bench(kit, runner, context, table)
+    bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table)
     index = context.header["constraint_template"]
     sides = table.get("sides", [None])
     guesses = dict.fromkeys(sides, guess)
@@ -358,7 +358,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         pulse_futures = [(table, [pool.submit(task_pulses, context, side, table=pulse_name(table),
                                               units=len(pulse_index)) for side in table["sides"]])
                          for table in pulses]
-        modes = [None] if scan_modes(config) == [None] else list(range(len(scan_modes(config))))
+        modes = list(range(len(scan_modes(config)))) if config.get("scan") else [None]
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
             for j, load in enumerate(delay["index_2"]):

@@ -1,6 +1,5 @@
 import json
 from pathlib import Path
-from types import SimpleNamespace
 
 from liberty.parser import parse_liberty
 
@@ -115,8 +114,7 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
             names, result = worst_side(sides)
             measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
         else:
-            context = SimpleNamespace(bench=lambda kit: bench, config=config, criteria=project["criteria"])
-            constraints = constraint_bench(kit, runner, context, table)
+            constraints = constraint_bench(bench, runner, config, project["criteria"], table)
             found = {}
             for side in table.get("sides", [None]):
                 entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"], side)

@@ -1,5 +1,6 @@
 import re
 
+from .arcs.constraint import output_senses
 from .errors import RecoverfitError
 
 HEADER_ATTRIBUTES = [
@@ -227,10 +228,9 @@ def write_edges(writer, config, output, timing_type, directions, delay, mode=Non
         writer.attribute("timing_type", "preset")
         writer.attribute("timing_sense", "positive_unate")
     elif timing_type == "combinational":
-        inverted = config["functions"][output] == config["storage"]["variables"][1]
         writer.attribute("related_pin", f'"{config["data"][0]}"')
         writer.attribute("timing_type", "combinational")
-        writer.attribute("timing_sense", "negative_unate" if inverted else "positive_unate")
+        writer.attribute("timing_sense", "negative_unate" if output_senses(config)[output] else "positive_unate")
     else:
         writer.attribute("related_pin", f'"{config["clock"]}"')
         writer.attribute("timing_type", timing_type)

@@ -28,16 +28,12 @@ def scan(testbed, tmp_path_factory):
     config = cells[CELL]
     index = kitdata["header"]["constraint_template"]
 
-    def bench(runner=None):
+    def bench():
         return Bench(testbed.kit, kitdata["header"], CELL, kitdata["cells"][CELL]["ports"], testbed.corner,
                      "method=gear reltol=1e-4 trtol=1", tau=TAU)
 
     def constraint(table, runner=None):
-        context = type("Context", (), {"bench": lambda self, kit: bench(), "config": config,
-                                        "criteria": CRITERIA})()
-        made = constraint_bench(testbed.kit, runner, context, table)
-        made.runner = runner
-        return made
+        return constraint_bench(bench(), runner, config, CRITERIA, table)
 
     def runner(base):
         shutil.copytree(build / "netlist", base / "netlist")
