@@ -197,7 +197,7 @@ tt-20261221T005954Z (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
      - Read against ``recoverfit/arcs/bench.py``.
    * - V5
      - Bad input ended in a traceback or a misleading message: ``vdd = "high"``, ``pushout_pct = "ten"``
-       (after the first run), ``pushout_pct = -10`` ("nothing passes up to 7.78e-10 s" after 195 runs), a
+       (after the first run), ``pushout_pct = -10`` ("nothing passes up to 7.78e-10 s" after 195 runs in the review's own run), a
        negative slew or load, ngspice not on PATH, ``WORKERS=0``, a read-only build folder (with a second
        error chained from its cleanup), and a cell with no section that did not name ``configs/cells.toml``.
        A failed ngspice run quoted its memory statistics.

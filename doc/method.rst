@@ -225,7 +225,8 @@ Listed misses
 -------------
 
 A test case that fails stays in the suite as an expected failure that carries its measured values, and
-``make test`` lists it on every run (pytest ``-rxX``).
+``make test`` lists it on every run (pytest ``-rxX``). The values below are the ones the test measures, which
+its runs repeat exactly.
 
 ============================================= ============================================ ============================
 test                                          case                                         measured

@@ -426,3 +426,29 @@ def test_worker_start_error_reaches_first_task(tmp_path):
             recoverfit.characterise._call(lambda kit, runner: None)
     finally:
         recoverfit.characterise._worker.clear()
+
+
+# progress lines
+
+def test_progress_line_per_finished_table():
+    lines = []
+    progress = recoverfit.characterise.Progress("sg13g2_dfrbp_1 tt", lambda text, **_: lines.append(text),
+                                                terminal=False)
+    progress.add("recovery", 2, searches=True)
+    progress.add("capacitance", 1)
+    progress.advance("recovery", 1, 12)
+    assert lines == []
+    progress.advance("recovery", 1, 9)
+    progress.advance("capacitance", 1, 3)
+    assert [line.rsplit(",", 1)[0] for line in lines] == [
+        "sg13g2_dfrbp_1 tt: recovery finished, 2/2 searches, 1/2 tables, 21 ngspice runs",
+        "sg13g2_dfrbp_1 tt: capacitance finished, 2/2 searches, 2/2 tables, 24 ngspice runs"]
+
+
+def test_progress_on_a_terminal_rewrites_one_line():
+    lines = []
+    progress = recoverfit.characterise.Progress("cell tt", lambda text, **_: lines.append(text), terminal=True)
+    progress.add("removal", 2, searches=True)
+    progress.advance("removal", 1, 5)
+    progress.close()
+    assert lines[0].startswith("\rcell tt: 1/2 searches, 0/1 tables, 5 ngspice runs") and lines[-1] == ""
