@@ -47,7 +47,7 @@ test: setup
 
 check-entry: setup
 	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) --row $(ROW) --column $(COLUMN) \
-		$(addprefix --kind ,$(KIND))
+		$(addprefix --kind ,$(KIND)) $(ONLY)
 
 signoff: sample
 	signoff run signoff/recoverfit.toml

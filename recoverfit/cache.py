@@ -89,6 +89,15 @@ def run_key(deck, base, kit, probes, search_path=()):
     return digest.hexdigest()
 
 
+RECORD_PARTS = {"tstop": float, "crossings": dict, "final": dict, "marks": dict, "windows": dict}
+
+
+def is_record(record):
+    """A measurement record of this schema with every part, each of its own type."""
+    return (isinstance(record, dict) and record.get("schema") == SCHEMA
+            and all(isinstance(record.get(key), kind) for key, kind in RECORD_PARTS.items()))
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -105,7 +114,7 @@ class Cache:
             record = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError, UnicodeDecodeError):
             record = None
-        if not isinstance(record, dict) or record.get("schema") != SCHEMA:
+        if not is_record(record):
             self.unreadable += 1
             return None
         return record

@@ -11,8 +11,8 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import (ConstraintBench, Entry, NonSeqBench, gate_levels, held_levels, output_senses,
-                              scan_modes, timing_word)
+from .arcs.constraint import (CAPTURE, STARTS, ConstraintBench, Entry, NonSeqBench, gate_levels, held_levels,
+                              margin_criterion, output_senses, scan_modes, timing_word)
 from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
 from .errors import RecoverfitError, RunError
@@ -120,29 +120,53 @@ def constraint_bench(bench, runner, config, criteria, table):
     return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode)
 
 
-def task_constraints(kit, runner, context, table, entries, guess):
-    """Entries of one table in order, each warm from the one before; a table with side states takes the
-    largest of its sides."""
+def task_constraints(kit, runner, context, table, entries, guesses=None):
+    """Entries of one table in order, each side state warm from its own result at the entry before."""
     bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table)
     index = context.header["constraint_template"]
-    sides = table.get("sides", [None])
-    guesses = dict.fromkeys(sides, guess)
+    guesses = dict(guesses or {})
     results = []
     for row, column in entries:
-        found = {}
-        for side in sides:
-            entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9,
-                          table["edge"], side)
-            found[side] = bench.search(entry, guesses[side])
-            guesses[side] = found[side]["pass_fail"]
-        result = worst_of_sides(found)
+        result, found = search_entry(bench, table, index, row, column, guesses)
+        guesses.update({name: side["pass_fail"] for name, side in found.items()})
         result.update(row=row, column=column)
         results.append(result)
     return results
 
 
+def side_guesses(result):
+    """The pass-fail value of each side state of a finished entry, by name."""
+    return {name: side["pass_fail"] for name, side in result.get("sides", {"": result}).items()}
+
+
+def entry_variants(table):
+    """The side states of a table's entries, as (side, start): the level that the scan enable's edge selects,
+    and the starting state of a release."""
+    return [(side, start) for side in table.get("sides", [None]) for start in table.get("starts", [CAPTURE])]
+
+
+def variant_name(table, side, start):
+    parts = [f"selecting {side}"] if side is not None else []
+    if "starts" in table:
+        parts.append(f"from {start}")
+    return ", ".join(parts)
+
+
+def search_entry(bench, table, index, row, column, guesses=None):
+    """Both criteria of one entry in every side state, and the worst of them with the side that set it."""
+    found = {}
+    for side, start in entry_variants(table):
+        name = variant_name(table, side, start)
+        entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"],
+                      side, start)
+        found[name] = bench.search(entry, (guesses or {}).get(name))
+    return worst_of_sides(found), found
+
+
 def worst_of_sides(found):
     """The largest value of each criterion over the side states, with the side that gave it."""
+    if not found:
+        raise ValueError("no side state to pick from")
     if len(found) == 1:
         return dict(next(iter(found.values())))
     worst = {}
@@ -150,9 +174,9 @@ def worst_of_sides(found):
         side = max(found, key=lambda name: found[name][criterion])
         worst[criterion] = found[side][criterion]
         worst[f"bracket_{criterion}"] = found[side][f"bracket_{criterion}"]
-        worst[f"bound_{criterion}"] = found[side][f"bound_{criterion}"] + [f"selecting {side}"]
+        worst[f"bound_{criterion}"] = found[side][f"bound_{criterion}"] + [side]
         worst[f"runs_{criterion}"] = sum(result[f"runs_{criterion}"] for result in found.values())
-    worst["sides"] = {str(side): result for side, result in found.items()}
+    worst["sides"] = dict(found)
     return worst
 
 
@@ -182,7 +206,8 @@ def constraint_tables(config):
     for number, mode in modes:
         for key, forced in (("clear", 0), ("preset", 1)):
             if config.get(key):
-                tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced, **where(number, mode)}
+                tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced,
+                            "starts": list(STARTS), **where(number, mode)}
                            for kind in ("recovery", "removal")]
     for number, mode in modes:
         pin = mode["data"] if mode else config["data"][0]
@@ -192,7 +217,8 @@ def constraint_tables(config):
         tables += [{"kind": kind, "pin": config["scan"]["enable"], "edge": edge, "sides": [0, 1]}
                    for kind in ("setup", "hold") for edge in ("rise", "fall")]
     if config.get("clear") and config.get("preset"):
-        tables += [{"kind": kind, "pin": config["preset"], "edge": "rise", "related": config["clear"]}
+        tables += [{"kind": kind, "pin": config["preset"], "edge": "rise", "related": config["clear"],
+                    "starts": list(STARTS)}
                    for kind in ("non_seq_setup", "non_seq_hold")]
     return tables
 
@@ -233,19 +259,28 @@ def worst_side(sides):
 
 
 class Progress:
-    """Finished searches and tables of one characterisation, printed as they finish."""
+    """Finished searches and tables of one characterisation, printed as they finish; away from a terminal a line
+    is also printed after every `interval` seconds without one."""
 
-    def __init__(self, name, log=print, terminal=None):
+    def __init__(self, name, log=print, terminal=None, interval=60.0):
         self.name = name
         self.log = log
         self.terminal = sys.stdout.isatty() if terminal is None else terminal
+        self.interval = interval
         self.started = time.monotonic()
+        self.printed = self.started
         self.tables = {}
         self.runs = 0
         self.lock = threading.Lock()
+        self.stopped = threading.Event()
+        self.ticker = None
+        if not self.terminal:
+            self.ticker = threading.Thread(target=self.tick, daemon=True)
+            self.ticker.start()
 
     def add(self, table, units, searches=False):
-        self.tables[table] = {"units": units, "done": 0, "searches": searches}
+        with self.lock:
+            self.tables[table] = {"units": units, "done": 0, "searches": searches}
 
     def advance(self, table, units, runs):
         with self.lock:
@@ -256,7 +291,17 @@ class Progress:
             if self.terminal:
                 self.log("\r" + self.line(), end="", flush=True)
             elif finished:
-                self.log(self.line(f"{table} finished"), flush=True)
+                self.show(self.line(f"{table} finished"))
+
+    def tick(self):
+        while not self.stopped.wait(min(self.interval, 5.0)):
+            with self.lock:
+                if time.monotonic() - self.printed >= self.interval:
+                    self.show(self.line())
+
+    def show(self, text):
+        self.log(text, flush=True)
+        self.printed = time.monotonic()
 
     def line(self, event=None):
         searches = [entry for entry in self.tables.values() if entry["searches"]]
@@ -269,6 +314,9 @@ class Progress:
                 f"{minutes:.1f} minutes")
 
     def close(self):
+        self.stopped.set()
+        if self.ticker is not None:
+            self.ticker.join()
         if self.terminal:
             self.log("", flush=True)
 
@@ -381,7 +429,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                 if columns > 1:
                     row_futures.append((table, pool.submit(
                         task_constraints, context, table, [(result["row"], column) for column in range(1, columns)],
-                        result["pass_fail"], table=table_name(table), units=columns - 1)))
+                        side_guesses(result), table=table_name(table), units=columns - 1)))
         for table, future in row_futures:
             for result in pool.result(future):
                 found[table_name(table)][(result["row"], result["column"])] = result
@@ -431,9 +479,20 @@ def table_timing(table, config):
 def constraint_record(table, config, index, entries):
     related_pin, timing_type = table_timing(table, config)
     record = {"kind": table["kind"], "timing_type": timing_type, "pin": table["pin"], "related_pin": related_pin,
-              "edge": table["edge"], "index_1": index["index_1"], "index_2": index["index_2"], "entries": entries}
+              "edge": table["edge"], "criterion": criterion_record(table, config), "index_1": index["index_1"],
+              "index_2": index["index_2"], "entries": entries}
     record.update({key: table[key] for key in ("when", "sdf_cond") if key in table})
     return record
+
+
+def criterion_record(table, config):
+    """The margin criterion of a table, and for a pushout the pin whose edge the output delay is taken from: the
+    clock, or the constrained pin where an open latch follows it."""
+    criterion = margin_criterion(table["kind"], config)
+    if criterion != "pushout":
+        return {"name": criterion}
+    follows = config["kind"] == "latch" and table["kind"] in ("recovery", "setup")
+    return {"name": criterion, "from": table["pin"] if follows else config["clock"]}
 
 
 def pulse_name(table):

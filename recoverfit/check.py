@@ -1,15 +1,13 @@
-import json
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
-from .arcs.constraint import Entry
 from .arcs.pulse import Pulse, PulseBench
-from .characterise import (constraint_bench, constraint_tables, pulse_tables, side_name, table_timing,
-                           worst_of_sides, worst_side)
+from .characterise import (constraint_bench, constraint_tables, pulse_tables, search_entry, side_name, table_timing,
+                           worst_side)
 from .errors import RecoverfitError
-from .kit import load_kit
+from .kit import load_kit, read_json
 from .liberty import unit_seconds
 from .search import accuracy_bound, floor_for
 from .spice import Runner
@@ -100,7 +98,8 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
                for kind, pin_name, related, timing_type, group, table in wanted]
 
     kit = load_kit(kitdata["kit"])
-    tau = _tau(Path(build) / "results" / corner.name / f"{cell}.json")
+    tau = read_json(Path(build) / "results" / corner.name / f"{cell}.json",
+                    f"characterise --corner {corner.name} --cell {cell}", ("tau",))["tau"]
     bench = Bench(kit, header, cell, kitdata["cells"][cell]["ports"], corner, project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")
     failures = []
@@ -115,13 +114,9 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
             measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
         else:
             constraints = constraint_bench(bench, runner, config, project["criteria"], table)
-            found = {}
-            for side in table.get("sides", [None]):
-                entry = Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"], side)
-                found[side] = constraints.search(entry)
-            result = worst_of_sides(found)
+            result, _ = search_entry(constraints, table, index, row, column)
             measured, bound_by = result["margin"], " and ".join(result["bound_margin"])
-            where = (f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g} ns"
+            where = (f"{index['index_1'][row]:g}/{index['index_2'][column]:g} ns"
                      + (f" when {table['when']}" if table.get("when") else ""))
         line = (f"{timing_type} {group} {pin_name}-{related} at {where}: table {value * 1e12:.1f} ps, "
                 f"direct run {measured * 1e12:.1f} ps bound by {bound_by}, "
@@ -131,9 +126,3 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
             failures.append(f"direct run disagrees with the table: {line}")
     print(f"check-entry: {runner.stats.runs} ngspice runs")
     return failures
-
-
-def _tau(results):
-    if not results.is_file():
-        raise RecoverfitError(f"{results} is missing: the direct run takes tau from the characterisation")
-    return json.loads(results.read_text())["tau"]

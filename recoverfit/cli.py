@@ -9,10 +9,13 @@ from .arcs.bench import Corner
 from .check import KINDS, check_entry
 from .config import cells_path, load_config
 from .errors import RecoverfitError
-from .kit import corner_section, kit_stage, load_kit, write_atomic
+from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
+from .lock import build_lock
 from .spice import require_ngspice
 
 SIMULATING = ("characterise", "grid", "all", "check-entry")
+RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
+                "capacitance", "stats")
 
 
 def make_corner(kit, config, name):
@@ -24,10 +27,16 @@ def make_corner(kit, config, name):
 
 
 def read_kitdata(build):
-    path = Path(build) / "kit.json"
-    if not path.is_file():
-        raise RecoverfitError(f"{path} is missing: run 'recoverfit kit' first")
-    return json.loads(path.read_text())
+    return read_json(Path(build) / "kit.json", "kit", ("kit", "header", "cells"))
+
+
+def results_path(build, corner, cell):
+    return Path(build) / "results" / corner / f"{cell}.json"
+
+
+def read_results(build, corner, cell):
+    return read_json(results_path(build, corner, cell), f"characterise --corner {corner} --cell {cell}",
+                     RESULTS_KEYS)
 
 
 def require_writable(build, *names):
@@ -40,8 +49,14 @@ def require_writable(build, *names):
             raise RecoverfitError(f"cannot write in {folder}: {error.strerror or error}") from None
 
 
-def library_path(build, corner):
-    return Path(build) / "liberty" / corner / f"recoverfit_sg13g2_{corner}.lib"
+def library_name(corner, sample=False):
+    return f"recoverfit_sg13g2_{corner}" + ("_sample" if sample else "")
+
+
+def library_path(build, corner, sample=False):
+    """The library of every characterised cell, or the sample's own in a folder of its own."""
+    folder = Path(build) / "liberty" / corner
+    return (folder / "sample" if sample else folder) / f"{library_name(corner, sample)}.lib"
 
 
 def command_kit(arguments, config, cells):
@@ -54,8 +69,16 @@ def command_kit(arguments, config, cells):
         print(f"kit {kit.name}: {name} does not match: {reason}")
 
 
+def configured(names, config):
+    unknown = [name for name in names if name not in config["cells"]]
+    if unknown:
+        raise RecoverfitError(f"configs/cells.toml has no cell {', '.join(unknown)} (the cells are "
+                              f"{', '.join(config['cells'])})")
+
+
 def selected_cells(arguments, config, kitdata):
     names = arguments.cell or config["sample" if arguments.sample else "characterised"]
+    configured(names, config)
     missing = [name for name in names if name not in kitdata["cells"]]
     if missing:
         raise RecoverfitError(f"cells not confirmed in the kit: {', '.join(missing)}")
@@ -67,8 +90,9 @@ def command_characterise(arguments, config, cells):
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
-    require_writable(arguments.build, "runs", "cache", "results")
-    for cell in selected_cells(arguments, config, kitdata):
+    cells_chosen = selected_cells(arguments, config, kitdata)
+    require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
+    for cell in cells_chosen:
         results = characterise(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config))
         stats = results["stats"]
@@ -93,12 +117,10 @@ def command_grid(arguments, config, cells):
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
+    cells_chosen = selected_cells(arguments, config, kitdata)
     require_writable(arguments.build, "runs", "cache", "reports")
-    for cell in selected_cells(arguments, config, kitdata):
-        path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
-        if not path.is_file():
-            raise RecoverfitError(f"{path} is missing: run 'recoverfit characterise' first")
-        results = json.loads(path.read_text())
+    for cell in cells_chosen:
+        results = read_results(arguments.build, arguments.corner, cell)
         rows, stats = grid_study(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
                                  config["criteria"], arguments.build, arguments.workers, results)
         target = Path(arguments.build) / "reports" / f"grid_{cell}_{arguments.corner}.md"
@@ -111,17 +133,11 @@ def command_grid(arguments, config, cells):
 def command_liberty(arguments, config, cells):
     from .liberty import write_library
     kitdata = read_kitdata(arguments.build)
-    results_list = []
-    for cell in selected_cells(arguments, config, kitdata):
-        path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
-        if not path.is_file():
-            raise RecoverfitError(f"{path} is missing: run 'recoverfit characterise' first")
-        results_list.append(json.loads(path.read_text()))
-    runs = ", ".join(sorted({results["run_id"] for results in results_list}))
-    comment = (f"generated by recoverfit (recoverfit liberty) from its own ngspice runs {runs}; "
-               f"regenerate rather than edit")
-    text, fragments = write_library(kitdata, results_list, cells, f"recoverfit_sg13g2_{arguments.corner}", comment)
-    path = library_path(arguments.build, arguments.corner)
+    results_list = [read_results(arguments.build, arguments.corner, cell)
+                    for cell in selected_cells(arguments, config, kitdata)]
+    sample = arguments.sample and not arguments.cell
+    text, fragments = write_library(kitdata, results_list, cells, library_name(arguments.corner, sample))
+    path = library_path(arguments.build, arguments.corner, sample)
     write_atomic(path, text)
     for cell, fragment in fragments.items():
         write_atomic(path.parent / "cells" / f"{cell}.lib", fragment)
@@ -132,22 +148,21 @@ def command_report(arguments, config, cells):
     from .report import criteria_report
     kitdata = read_kitdata(arguments.build)
     for cell in selected_cells(arguments, config, kitdata):
-        path = Path(arguments.build) / "results" / arguments.corner / f"{cell}.json"
-        if not path.is_file():
-            raise RecoverfitError(f"{path} is missing: run 'recoverfit characterise' first")
-        results = json.loads(path.read_text())
+        results = read_results(arguments.build, arguments.corner, cell)
         target = Path(arguments.build) / "reports" / f"criteria_{cell}_{arguments.corner}.md"
         write_atomic(target, criteria_report(results))
         print(f"report: {target}")
 
 
 def command_check_entry(arguments, config, cells):
+    configured([arguments.cell], config)
     kitdata = read_kitdata(arguments.build)
     if arguments.cell not in kitdata["cells"]:
         raise RecoverfitError(f"cells not confirmed in the kit: {arguments.cell}")
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
-    library = Path(arguments.liberty) if arguments.liberty else library_path(arguments.build, arguments.corner)
+    library = (Path(arguments.liberty) if arguments.liberty else
+               library_path(arguments.build, arguments.corner, arguments.sample))
     failures = check_entry(kitdata, arguments.cell, cells[arguments.cell], corner, config, library,
                            arguments.row, arguments.column, arguments.build, arguments.kind or KINDS, arguments.pin)
     if failures:
@@ -165,6 +180,10 @@ def command_kit_report(arguments, config, cells):
 
 
 def command_all(arguments, config, cells):
+    sample = arguments.sample and not arguments.cell
+    liberty = library_path(arguments.build, arguments.corner, sample).parent
+    require_writable(arguments.build, str(liberty.relative_to(arguments.build)),
+                     str((liberty / "cells").relative_to(arguments.build)), "reports", "netlist")
     command_kit(arguments, config, cells)
     command_characterise(arguments, config, cells)
     command_liberty(arguments, config, cells)
@@ -172,6 +191,8 @@ def command_all(arguments, config, cells):
 
 
 def main(argv=None):
+    # one line at a time, also into a pipe
+    sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(prog="recoverfit")
     parser.add_argument("--config", default="configs/sg13g2.toml")
     parser.add_argument("--build", default="build")
@@ -211,6 +232,7 @@ def main(argv=None):
     check.add_argument("--pin", help="the constrained pin, or the pulsed one (default: every pin of the kind, "
                                      "the clock for pulse widths)")
     check.add_argument("--liberty")
+    check.add_argument("--sample", action="store_true", help="compare with the sample's library")
 
     arguments = parser.parse_args(argv)
     try:
@@ -218,9 +240,12 @@ def main(argv=None):
         workers = getattr(arguments, "workers", 1)
         if workers < 1:
             raise RecoverfitError(f"--workers must be at least 1, not {workers} (WORKERS when run through make)")
-        if arguments.command in SIMULATING:
-            require_ngspice()
-        arguments.function(arguments, config, cells)
+        if arguments.command not in SIMULATING:
+            arguments.function(arguments, config, cells)
+            return 0
+        require_ngspice()
+        with build_lock(arguments.build, f"recoverfit {' '.join(argv if argv is not None else sys.argv[1:])}"):
+            arguments.function(arguments, config, cells)
     except RecoverfitError as error:
         print(f"recoverfit: {error}", file=sys.stderr)
         return 2

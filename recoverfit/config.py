@@ -1,9 +1,10 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
 from .errors import RecoverfitError
-from .kit import KITS
+from .kit import KITS, MODEL_RANGES
 
 PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria", "grid", "simulation")
 CORNER_KEYS = ("process", "vdd", "temp")
@@ -107,8 +108,14 @@ def project_problems(config, corner=None):
                 continue
             problems.unknown(values, CORNER_KEYS, f"{prefix}.")
             problems.value(values, "process", f"{prefix}.process", is_text, "a process name")
-            problems.value(values, "vdd", f"{prefix}.vdd", is_positive, "a positive number")
-            problems.value(values, "temp", f"{prefix}.temp", is_number, "a number")
+            ranges = MODEL_RANGES.get(config.get("kit"))
+            for key, unit, test, requirement in (("vdd", "V", is_positive, "a positive number"),
+                                                 ("temp", "C", is_number, "a number")):
+                value = problems.value(values, key, f"{prefix}.{key}", test, requirement)
+                if value is not None and ranges and not ranges[key][0] <= value <= ranges[key][1]:
+                    low, high = ranges[key]
+                    problems.append(f"{prefix}.{key} must lie within {low:g} to {high:g} {unit}, the range of "
+                                    f"{ranges['source']}, not {shown(value)}")
         if corner is not None and corner not in corners:
             problems.append(f"--corner {corner} is not among the corners ({', '.join(corners) or 'none'})")
 
@@ -139,6 +146,7 @@ def cell_problems(config, cells):
     if not is_names(names):
         return problems
     for name in dict.fromkeys(names):
+        before = len(problems)
         section = cells.get(name, MISSING)
         if section is MISSING:
             problems.append(f"{name} has no section")
@@ -187,6 +195,10 @@ def cell_problems(config, cells):
                     problems.append(f"{name}.storage.clear_preset_var1 and clear_preset_var2 must be H and L or L and "
                                     f"H, one stored state, not {', '.join(map(shown, both))}")
 
+        # the roles are judged first, so that one missing pin is not reported again by every expression naming it
+        if storage is not None and len(problems) == before:
+            problems.extend(storage_problems(name, section, storage))
+
         functions = problems.table(section, "functions", f"{name}.functions")
         if functions is not None and outputs:
             if sorted(functions) != sorted(outputs):
@@ -195,6 +207,38 @@ def cell_problems(config, cells):
             for key, value in functions.items():
                 if not is_text(value):
                     problems.append(f"{name}.functions.{key} must be a string, not {shown(value)}")
+    return problems
+
+
+VARIABLE = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+def storage_problems(name, section, storage):
+    """Every variable of the storage group's expressions must be a pin with the role that the expression needs,
+    because the benches drive pins by role."""
+    scan = section.get("scan") if isinstance(section.get("scan"), dict) else {}
+    data = section.get("data") if is_names(section.get("data")) else []
+    stored = {pin for pin in data[:1] + [scan.get("enable"), scan.get("data")] if pin}
+    roles = {
+        "clocked_on": ({section.get("clock")}, "the clock"),
+        "enable": ({section.get("clock")}, "the gate"),
+        "next_state": (stored, "the data pin or a scan pin"),
+        "data_in": (stored, "the data pin"),
+        "clear": ({section.get("clear")}, "the clear pin"),
+        "preset": ({section.get("preset")}, "the preset pin"),
+    }
+    problems = []
+    for key, (allowed, role) in roles.items():
+        text = storage.get(key)
+        if not isinstance(text, str):
+            continue
+        outside = [variable for variable in dict.fromkeys(VARIABLE.findall(text)) if variable not in allowed]
+        if outside:
+            problems.append(f"{name}.storage.{key} names {', '.join(outside)}, which {'is' if len(outside) == 1 else 'are'} "
+                            f"not {role} of the cell")
+    for pin in data[1:]:
+        if pin not in stored:
+            problems.append(f"{name}.data {pin} has no role: only the first data pin and the pins of scan are driven")
     return problems
 
 

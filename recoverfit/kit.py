@@ -21,6 +21,14 @@ KITS = {
     },
 }
 
+# supplies and temperatures that a corner may take: the kit's own Liberty corners reach from -40 C to 125 C and
+# up to 1.65 V (sg13g2_stdcell_fast_1p65V_m40C), and the sweep goes down to 0.35 V, where the flip-flops still
+# capture
+MODEL_RANGES = {
+    "ihp-sg13g2": {"vdd": (0.35, 1.65), "temp": (-40.0, 125.0),
+                   "source": "the kit's Liberty corners (-40 C to 125 C, up to 1.65 V) and the sweep's lowest supply"},
+}
+
 SUPPLY_PINS = ("VDD", "VSS")
 
 THRESHOLDS = [
@@ -337,6 +345,21 @@ def lef_area(kit, cell):
     if size is None:
         raise KitError(f"macro {cell} in {kit.lef} has no SIZE")
     return round(float(size[1]) * float(size[2]), 6)
+
+
+def read_json(path, stage, keys):
+    """A file that an earlier stage wrote, refused in one line that names it and the stage to run again."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecoverfitError(f"{path} is missing: run 'recoverfit {stage}' first")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise RecoverfitError(f"{path} cannot be read ({error}): run 'recoverfit {stage}' again") from None
+    missing = [key for key in keys if not isinstance(data, dict) or key not in data]
+    if missing:
+        raise RecoverfitError(f"{path} lacks {', '.join(missing)}: run 'recoverfit {stage}' again")
+    return data
 
 
 def write_atomic(path, text):

@@ -1,6 +1,17 @@
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
+def criterion_text(criterion, criteria):
+    if criterion["name"] == "pushout":
+        return (f"Margin criterion: every output's delay from the {criterion['from']} edge at most "
+                f"{criteria['pushout_pct']:g}% over its own delay at a relaxed offset.")
+    if criterion["name"] == "glitch":
+        return (f"Margin criterion: no output leaves the level it held by more than {criteria['glitch_pct']:g}% of "
+                f"VDD.")
+    return ("Pass-fail is the only criterion here: the pin released last decides the stored state, and the margin "
+            "columns repeat it.")
+
+
 def criteria_report(results):
     """Pass-fail and margin values of every constraint side by side, and the pulse widths of every side state."""
     criteria = results["criteria"]
@@ -9,12 +20,10 @@ def criteria_report(results):
         f"# Constraints of {results['cell']} at {corner['name']}",
         "",
         f"Run {results['run_id']}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-        f"tau {results['tau'] * 1e12:.1f} ps. Pass-fail is every output ending at the level that the constrained "
-        f"edge should give (recovery, setup and hold) or at the level it held (removal). The margin criterion, "
-        f"which the Liberty tables carry, allows each output a clock-to-output pushout of "
-        f"{criteria['pushout_pct']:g}% over its own relaxed delay (recovery, setup and hold) and a glitch of "
-        f"{criteria['glitch_pct']:g}% of VDD (removal). Values are in ps, with the outputs that fail at the "
-        f"failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search.",
+        f"tau {results['tau'] * 1e12:.1f} ps. Pass-fail is every output ending at the level that a pass stores. "
+        f"The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with "
+        f"the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the "
+        f"ngspice runs of each search. Every output drives the smallest load of the delay template.",
         "",
     ]
     for table in results["constraints"]:
@@ -24,12 +33,11 @@ def criteria_report(results):
             f"{table['related_pin']}{when}",
             "",
         ]
-        if table["kind"].startswith("non_seq"):
-            lines += ["Pass-fail is the only criterion here: the pin released last decides the stored state, and the "
-                      "margin columns repeat it.", ""]
-        if any("sides" in entry for entry in table["entries"]):
-            lines += ["Each entry is the larger of the two levels that the scan enable's edge selects, and the bound "
-                      "names the one that set it.", ""]
+        lines += [criterion_text(table["criterion"], criteria), ""]
+        names = list(table["entries"][0].get("sides", {}))
+        if names:
+            lines += [f"Each entry is the larger of its side states ({', '.join(names)}), and the bound names the one "
+                      f"that set it.", ""]
         lines += [
             f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | bound by | margin | "
             f"bound by | difference | runs pass-fail | runs margin |",

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 from .errors import StimulusError
 
 TOUCH = 1e-18
+# a printed interval may be off by this share of its length at most
+PRINTED_SHARE = 0.01
 
 
 def full_ramp(slew, lower_pct=20.0, upper_pct=80.0, derate=1.0):
@@ -47,8 +49,23 @@ class Waveform:
         return self
 
     def spice(self):
-        pairs = " ".join(f"{t:.6e} {v:.6g}" for t, v in self.points)
+        pairs = " ".join(f"{t} {v:.6g}" for t, v in zip(printed_times([t for t, _ in self.points]), self.levels()))
         return f"v{self.name.lower()} {self.name.lower()} 0 pwl({pairs})"
+
+    def levels(self):
+        return [level for _, level in self.points]
 
     def last_time(self):
         return self.points[-1][0]
+
+
+def printed_times(times):
+    """Times in the fewest digits, seven at least, that keep every interval within a hundredth of its length,
+    because a fast edge late in a long run would otherwise vanish in the rounding."""
+    for digits in range(6, 17):
+        printed = [f"{t:.{digits}e}" for t in times]
+        values = [float(text) for text in printed]
+        if all(abs((b - a) - (d - c)) <= PRINTED_SHARE * (d - c)
+               for a, b, c, d in zip(values, values[1:], times, times[1:])):
+            return printed
+    return [repr(float(t)) for t in times]

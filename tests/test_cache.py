@@ -115,8 +115,12 @@ def test_key_follows_deck_and_ngspice(bench, monkeypatch):
 
 # stored records
 
+RECORD = {"schema": SCHEMA, "tstop": 4e-9, "final": {"q": 1.2}, "crossings": {"q": {"rise50": [1.5e-9]}},
+          "marks": {}, "windows": {}}
+
+
 def test_round_trip(tmp_path):
-    record = {"schema": SCHEMA, "final": {"q": 1.2}, "crossings": {"q": {"rise50": [1.5e-9]}}}
+    record = dict(RECORD)
     store = Cache(tmp_path)
     store.put(KEY, record)
     assert store.get(KEY) == record
@@ -128,8 +132,12 @@ def test_absent_entry(tmp_path):
 
 
 @pytest.mark.parametrize("content", [b'{"schema": 1, "final": {"q"', b"\xff\xfe\x00", b"",
-                                     json.dumps({"schema": SCHEMA + 1}).encode(), b'{"final": {}}'],
-                         ids=["cut", "binary", "empty", "other schema", "no schema"])
+                                     json.dumps({"schema": SCHEMA + 1}).encode(), b'{"final": {}}',
+                                     json.dumps({"schema": SCHEMA}).encode(),
+                                     json.dumps({**RECORD, "final": [1.2]}).encode(),
+                                     json.dumps({key: value for key, value in RECORD.items() if key != "marks"}).encode()],
+                         ids=["cut", "binary", "empty", "other schema", "no schema", "schema alone", "final not a table",
+                              "no marks"])
 def test_unreadable_entry_is_a_miss(tmp_path, content):
     store = Cache(tmp_path)
     store.path(KEY).parent.mkdir(parents=True)

@@ -78,8 +78,10 @@ def test_one_problem(tmp_path, old, new, problem):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("vdd = 1.2", "vdd = 1e-6"),
+    ("vdd = 1.2", "vdd = 0.35"),
+    ("vdd = 1.2", "vdd = 1.65"),
     ("temp = 25", "temp = -40"),
+    ("temp = 25", "temp = 125"),
     ("temp = 25", "temp = 0"),
     ("pushout_pct = 10", "pushout_pct = 1e-6"),
     ("glitch_pct = 10", "glitch_pct = 1e-6"),
@@ -262,3 +264,56 @@ def test_nokit_names_cells_file(tmp_path, capsys, no_ngspice):
     path = configure(tmp_path, [('cells = ["sg13g2_dfrbp_1", ', 'cells = ["nokit", "sg13g2_dfrbp_1", ')])
     assert main(["--config", str(path), "--build", str(tmp_path / "build"), "kit"]) == 2
     assert capsys.readouterr().err == f"recoverfit: {path.parent}/cells.toml: nokit has no section\n"
+
+
+# supplies and temperatures within the kit's range
+
+RANGE = "the range of the kit's Liberty corners (-40 C to 125 C, up to 1.65 V) and the sweep's lowest supply"
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ("vdd = 1.2", "vdd = 5", "corners.tt.vdd must lie within 0.35 to 1.65 V, {range}, not 5"),
+    ("vdd = 1.2", "vdd = 1.66", "corners.tt.vdd must lie within 0.35 to 1.65 V, {range}, not 1.66"),
+    ("vdd = 1.2", "vdd = 0.34", "corners.tt.vdd must lie within 0.35 to 1.65 V, {range}, not 0.34"),
+    ("temp = 25", "temp = -300", "corners.tt.temp must lie within -40 to 125 C, {range}, not -300"),
+    ("temp = 25", "temp = 125.1", "corners.tt.temp must lie within -40 to 125 C, {range}, not 125.1"),
+    ("temp = 25", "temp = -40.1", "corners.tt.temp must lie within -40 to 125 C, {range}, not -40.1"),
+])
+def test_corner_outside_the_kit_range(tmp_path, no_ngspice, old, new, problem):
+    path = configure(tmp_path, [(old, new)])
+    assert refusal(path) == f"{path}: {problem.format(range=RANGE)}"
+
+
+# every variable of the storage group is a pin with its role
+
+SCAN = 'scan = { enable = "SCE", data = "SCD" }\n'
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    (SCAN, "", "sg13g2_sdfbbp_1.storage.next_state names SCE, SCD, which are not the data pin or a scan pin of the "
+               "cell; sg13g2_sdfbbp_1.data SCD has no role: only the first data pin and the pins of scan are driven; "
+               "sg13g2_sdfbbp_1.data SCE has no role: only the first data pin and the pins of scan are driven"),
+    ('next_state = "(SCE*SCD)+(!SCE*D)"', 'next_state = "(SCE*SCD)+(!SCE*DATA)"',
+     "sg13g2_sdfbbp_1.storage.next_state names DATA, which is not the data pin or a scan pin of the cell"),
+    ('clear = "!RESET_B", preset = "!SET_B"', 'clear = "!SET_B", preset = "!SET_B"',
+     "sg13g2_sdfbbp_1.storage.clear names SET_B, which is not the clear pin of the cell"),
+    ('clear = "!RESET_B", preset = "!SET_B"', 'clear = "!RESET_B", preset = "!RESET_B"',
+     "sg13g2_sdfbbp_1.storage.preset names RESET_B, which is not the preset pin of the cell"),
+    ('storage = { group = "ff", variables = ["IQ", "IQN"], clocked_on = "CLK", next_state = "(SCE',
+     'storage = { group = "ff", variables = ["IQ", "IQN"], clocked_on = "SCE", next_state = "(SCE',
+     "sg13g2_sdfbbp_1.storage.clocked_on names SCE, which is not the clock of the cell"),
+])
+def test_storage_variable_without_its_role(tmp_path, no_ngspice, old, new, problem):
+    path = configure(tmp_path, cells=[(old, new)])
+    assert refusal(path) == f"{path.parent / 'cells.toml'}: {problem}"
+
+
+@pytest.mark.parametrize("old, new, problem", [
+    ('enable = "GATE", data_in = "D"', 'enable = "D", data_in = "D"',
+     "sg13g2_dlhrq_1.storage.enable names D, which is not the gate of the cell"),
+    ('enable = "GATE", data_in = "D"', 'enable = "GATE", data_in = "GATE"',
+     "sg13g2_dlhrq_1.storage.data_in names GATE, which is not the data pin of the cell"),
+])
+def test_latch_variable_without_its_role(tmp_path, no_ngspice, old, new, problem):
+    path = configure(tmp_path, cells=[(old, new)])
+    assert refusal(path) == f"{path.parent / 'cells.toml'}: {problem}"

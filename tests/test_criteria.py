@@ -12,7 +12,9 @@ from recoverfit.arcs.delay import ClockedBench
 from recoverfit.check import KINDS, check_entry, disagrees, written_entry
 from recoverfit.errors import RecoverfitError, RunError, StimulusError
 from recoverfit.liberty import write_library
+from recoverfit.waveform import crossings
 from tests.test_liberty import make_results
+from tests.test_pulse import source
 
 PS = 1e-12
 VDD = 1.2
@@ -178,6 +180,16 @@ def test_search_names_binding_output(testbed, q, q_n, bound):
     assert 100 * PS <= result["pass_fail"] < 100.5 * PS
 
 
+def test_margin_found_far_above_pass_fail(testbed):
+    # a first upward step of a quarter tau reaches 3.75 tau above pass-fail in five trials
+    asynchronous = testbed.asynchronous(None)
+    entry = testbed.entry("recovery", 0, 0)
+    asynchronous.runner = boundary_runner(asynchronous, entry, 100 * PS, {"q": 300 * PS, "q_n": 280 * PS})
+    result = asynchronous.search(entry, guess=100 * PS)
+    assert 300 * PS <= result["margin"] < 301.5 * PS and result["bound_margin"] == ["Q"]
+    assert 100 * PS <= result["pass_fail"] < 100.5 * PS
+
+
 # clock-to-output windows
 
 def edge_record(crossings):
@@ -203,6 +215,17 @@ def test_transition_outside_window_fails(testbed):
         clocked.transition(run, edge_record(late), "q", 0.5e-9, 1.5e-9, "rise")
 
 
+def test_first_clock_rise_a_step_after_the_release(testbed):
+    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
+    template = testbed.kitdata["header"]["delay_template"]
+    slew, load = template["index_1"][0] * 1e-9, template["index_2"][0] * 1e-12
+    run, events, _, _ = clocked.build(slew, load, "Q")
+    clock = crossings(*source(run, "CLK"), VDD / 2, "rise")[0]
+    release = crossings(*source(run, "RESET_B"), VDD / 2, "rise")[0]
+    assert clock == pytest.approx(events["clock_rise_q_rise"][0], rel=1e-6, abs=0)
+    assert clock - release == pytest.approx(clocked.spacing(slew, load), rel=1e-6, abs=0)
+
+
 # direct run against a written table
 
 @pytest.mark.parametrize("kind, written, measured, result", [
@@ -222,7 +245,7 @@ def test_disagreement_just_past_bound(kind, written, measured, result):
 @pytest.fixture(scope="module")
 def library_text(testbed):
     cells = tomllib.loads((Path(__file__).parents[1] / "configs" / "cells.toml").read_text())
-    return write_library(testbed.kitdata, [make_results(testbed.kitdata["header"])], cells, "lib", "test")[0]
+    return write_library(testbed.kitdata, [make_results(testbed.kitdata["header"])], cells, "lib")[0]
 
 
 def entry_of(text, pin, timing_type, group, row, column=None, related="CLK"):

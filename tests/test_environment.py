@@ -22,6 +22,7 @@ CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
 CASES = Path(__file__).parent / "cases" / "ngspice"
 CELL = "sg13g2_dfrbp_1"
 KEY = "cd" + "0" * 62
+RECORD = {"schema": SCHEMA, "tstop": 4e-9, "crossings": {}, "final": {"q": 1.2}, "marks": {}, "windows": {}}
 REFUSED = "(Read-only file system|Permission denied)"
 
 
@@ -95,6 +96,26 @@ def test_version_without_ngspice(empty_path):
         ngspice_version.cache_clear()
 
 
+@pytest.mark.parametrize("output, version", [("******\n** ngspice-45.2 : Circuit level simulation program\n",
+                                               "ngspice-45.2 : Circuit level simulation program"),
+                                              ("no version here\n", None)], ids=["version line", "no version line"])
+def test_version_read_from_ngspice(monkeypatch, tmp_path, output, version):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\nprintf '{output}'\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+    ngspice_version.cache_clear()
+    try:
+        if version is None:
+            with pytest.raises(RunError, match="^cannot read the version of ngspice: 'no version here"):
+                ngspice_version()
+        else:
+            assert ngspice_version() == version
+    finally:
+        ngspice_version.cache_clear()
+
+
 # workers
 
 @pytest.mark.parametrize("workers", ["0", "-1"])
@@ -132,7 +153,18 @@ def test_check_entry_unknown_cell(tmp_path, capsys, no_ngspice, fake_ngspice):
     code = main(["--config", str(CONFIG), "--build", str(build), "check-entry", "--cell", "nokit", "--row", "0",
                  "--column", "0"])
     assert code == 2
-    assert capsys.readouterr().err == "recoverfit: cells not confirmed in the kit: nokit\n"
+    assert capsys.readouterr().err == (
+        "recoverfit: configs/cells.toml has no cell nokit (the cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, "
+        "sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhrq_1)\n")
+
+
+def test_check_entry_kit_cell_not_configured(tmp_path, capsys, no_ngspice, fake_ngspice):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    code = main(["--config", str(CONFIG), "--build", str(build), "check-entry", "--cell", "sg13g2_dfrbpq_2",
+                 "--row", "0"])
+    assert code == 2
+    assert capsys.readouterr().err.startswith("recoverfit: configs/cells.toml has no cell sg13g2_dfrbpq_2 (")
 
 
 # read-only build folder
@@ -249,7 +281,31 @@ def test_characterise_read_only(tmp_path, capsys, monkeypatch, read_only, no_ngs
     monkeypatch.setattr(recoverfit.characterise, "characterise", lambda *args, **keywords: pytest.fail("ran"))
     assert main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1"]) == 2
     error = capsys.readouterr().err
-    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'runs'))}: {REFUSED}\n", error)
+    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build))}: {REFUSED}\n", error)
+
+
+@pytest.mark.parametrize("command", ["characterise", "all"])
+def test_results_of_the_corner_read_only(tmp_path, capsys, monkeypatch, read_only, fake_ngspice, command):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    read_only(build / "results" / "tt")
+    monkeypatch.setattr(recoverfit.characterise, "characterise", lambda *args, **keywords: pytest.fail("ran"))
+    monkeypatch.setattr("recoverfit.cli.command_kit", lambda *args: None)
+    assert main(["--config", str(CONFIG), "--build", str(build), command, "--workers", "1", "--cell", CELL]) == 2
+    error = capsys.readouterr().err
+    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'results' / 'tt'))}: {REFUSED}\n",
+                        error)
+
+
+def test_liberty_folder_read_only_before_any_run(tmp_path, capsys, monkeypatch, read_only, fake_ngspice):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    read_only(build / "liberty" / "tt")
+    monkeypatch.setattr(recoverfit.characterise, "characterise", lambda *args, **keywords: pytest.fail("ran"))
+    assert main(["--config", str(CONFIG), "--build", str(build), "all", "--workers", "1"]) == 2
+    error = capsys.readouterr().err
+    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'liberty' / 'tt'))}: {REFUSED}\n",
+                        error)
 
 
 # ngspice's own error lines
@@ -369,8 +425,8 @@ def test_unreadable_entry_counted(tmp_path):
     store.path(KEY).parent.mkdir(parents=True)
     store.path(KEY).write_text('{"schema": 2, "final": {"q"')
     assert store.get(KEY) is None and store.unreadable == 1
-    store.put(KEY, {"schema": SCHEMA, "final": {}})
-    assert store.get(KEY) is not None and store.unreadable == 1
+    store.put(KEY, RECORD)
+    assert store.get(KEY) == RECORD and store.unreadable == 1
 
 
 def test_stats_add_unreadable():
@@ -380,8 +436,9 @@ def test_stats_add_unreadable():
     assert total.as_dict()["unreadable"] == 5
 
 
-@pytest.mark.parametrize("content", ['{"schema": 2, "final": {"q"', json.dumps({"schema": SCHEMA + 1})],
-                         ids=["garbled", "other schema"])
+@pytest.mark.parametrize("content", ['{"schema": 2, "final": {"q"', json.dumps({"schema": SCHEMA + 1}),
+                                     json.dumps({"schema": SCHEMA})],
+                         ids=["garbled", "other schema", "not a record"])
 def test_unreadable_entry_rerun(kit, tmp_path, monkeypatch, fake_ngspice, content):
     monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
     simulated = []
@@ -389,7 +446,7 @@ def test_unreadable_entry_rerun(kit, tmp_path, monkeypatch, fake_ngspice, conten
     def simulate(runner, run):
         runner.stats.runs += 1
         simulated.append(run.name)
-        return {"schema": SCHEMA, "final": {"q": 1.2}}
+        return dict(RECORD)
 
     monkeypatch.setattr(Runner, "simulate", simulate)
     run = plain_run()
@@ -397,7 +454,7 @@ def test_unreadable_entry_rerun(kit, tmp_path, monkeypatch, fake_ngspice, conten
 
     runner = Runner(kit, tmp_path / "w00", tmp_path / "cache")
     runner.cache.path(runner.key(run)).write_text(content)
-    assert runner.run(run) == {"schema": SCHEMA, "final": {"q": 1.2}}
+    assert runner.run(run) == RECORD
     assert (runner.stats.runs, runner.stats.cached, runner.stats.unreadable) == (1, 0, 1)
     runner.run(run)
     assert (runner.stats.runs, runner.stats.cached, runner.stats.unreadable) == (1, 1, 1)

@@ -1,12 +1,20 @@
+import tomllib
+
 import pytest
 
 from recoverfit.arcs.delay import worst
-from recoverfit.characterise import _edge_tables
+from recoverfit.characterise import _edge_tables, edge_results
+from tests.conftest import CONFIGS
 
 PS = 1e-12
 CONFIG = {"outputs": ["Q"], "kind": "flip-flop", "edge": "rising"}
 LATCH = {"outputs": ["Q"], "kind": "latch", "edge": "low"}
 GRID = {"index_1": [0.0186, 0.0966], "index_2": [0.001]}
+SCAN = tomllib.loads((CONFIGS / "cells.toml").read_text())["sg13g2_sdfbbp_1"]
+# delay of each event of the scan flip-flop and the direction of Q
+SCAN_EVENTS = {"clock_rise_q_rise": (200, "rise"), "clock_rise_q_fall": (210, "fall"),
+               "clear_clock_high": (180, "fall"), "clear_clock_low": (150, "fall"),
+               "preset_clock_high": (170, "rise"), "preset_clock_low": (160, "rise")}
 
 
 def edge(delay, transition, direction):
@@ -88,3 +96,31 @@ def test_latch_groups_and_clear_side_state(closed, opened):
     assert tables["clear"]["fall"]["transition"] == [[22 * PS], [22 * PS]]
     assert tables["combinational"]["rise"]["delay"] == [[140 * PS], [140 * PS]]
     assert tables["falling_edge"]["fall"]["delay"] == [[125 * PS], [125 * PS]]
+
+
+# slower scan mode
+
+def scan_measured(output, extra):
+    flip = {"rise": "fall", "fall": "rise"}
+    return {event: edge(delay + extra, (delay + extra) / 4, flip[direction] if output == "Q_N" else direction)
+            for event, (delay, direction) in SCAN_EVENTS.items()}
+
+
+def test_slower_scan_mode_written():
+    # !SCE is 30 ps slower at the first slew and SCE at the second
+    edges = {(i, 0, output, mode): scan_measured(output, 30 if mode == i else 0)
+             for i in range(2) for output in ("Q", "Q_N") for mode in (0, 1)}
+    results = edge_results(edges, SCAN, GRID)
+    flip = {"rise": "fall", "fall": "rise"}
+    slowest = {"rising_edge": {"rise": 200, "fall": 210}, "clear": {"fall": 180}, "preset": {"rise": 170}}
+    for output in ("Q", "Q_N"):
+        for timing_type, directions in slowest.items():
+            for direction, delay in directions.items():
+                written = results["edges"][output][timing_type][flip[direction] if output == "Q_N" else direction]
+                assert written["delay"] == [[(delay + 30) * PS]] * 2, (output, timing_type)
+                assert written["transition"] == [[(delay + 30) / 4 * PS]] * 2, (output, timing_type)
+    assert results["edge_modes"]["split"]
+    assert results["edge_modes"]["difference"] == pytest.approx(30 * PS, rel=1e-9, abs=0)
+    by_mode = results["edges_by_mode"]["Q"]
+    assert by_mode["!SCE"]["clear"]["fall"]["delay"] == [[210 * PS], [180 * PS]]
+    assert by_mode["SCE"]["preset"]["rise"]["delay"] == [[170 * PS], [200 * PS]]

@@ -1,16 +1,44 @@
+import shutil
+import tomllib
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from recoverfit.arcs.pulse import Pulse
-from recoverfit.characterise import pulse_tables, side_name, worst_side
+from recoverfit.arcs.bench import Bench
+from recoverfit.arcs.pulse import Pulse, PulseBench
+from recoverfit.characterise import _pulse_table, pulse_tables, side_name, worst_side
 from recoverfit.errors import StimulusError
+from recoverfit.kit import kit_stage
 from recoverfit.spice import Runner
 from recoverfit.waveform import crossings
+from tests.conftest import CONFIGS
 
 PS = 1e-12
 NS = 1e-9
 VDD = 1.2
 SLEWS = [0.0186 * NS, 0.51636 * NS, 2.5074 * NS]
+SCAN_CELL = "sg13g2_sdfbbp_1"
+# clock-to-Q of sg13g2_sdfbbp_1 at tt, 1.2 V
+SCAN_TAU = 281.7e-12
+
+
+@pytest.fixture(scope="module")
+def scan(testbed, tmp_path_factory):
+    cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
+    build = tmp_path_factory.mktemp("scan")
+    kitdata = kit_stage(testbed.kit, cells, [SCAN_CELL], build)
+
+    def pulses(runner):
+        bench = Bench(testbed.kit, kitdata["header"], SCAN_CELL, kitdata["cells"][SCAN_CELL]["ports"], testbed.corner,
+                      "method=gear reltol=1e-4 trtol=1", tau=SCAN_TAU)
+        return PulseBench(bench, runner, cells[SCAN_CELL], testbed.criteria)
+
+    def folder(base):
+        shutil.copytree(build / "netlist", base / "netlist")
+        return base / "runs" / "w00"
+
+    return SimpleNamespace(pulses=pulses, folder=folder)
 
 
 def exactly(value):
@@ -61,6 +89,19 @@ def test_width_below_the_ramps_refused(testbed):
         bench.build(pulse, bench.least(pulse) - 1 * PS)
 
 
+@pytest.mark.parametrize("cell, pin, state", [("sg13g2_dfrbp_1", "RESET_B", 1), (SCAN_CELL, "SET_B", 0)])
+@pytest.mark.parametrize("level", [0, 1])
+def test_clock_held_through_an_asynchronous_pulse(testbed, scan, cell, pin, state, level):
+    bench = scan.pulses(None) if cell == SCAN_CELL else testbed.pulses(None)
+    pulse = Pulse(pin, "low", SLEWS[0], state, level)
+    run = bench.build(pulse, bench.least(pulse) + 50 * PS)
+    times, values = source(run, pin)
+    fall, = crossings(times, values, VDD / 2, "fall")
+    rise, = crossings(times, values, VDD / 2, "rise")
+    clock_times, clock_values = source(run, "CLK")
+    assert np.interp([fall, (fall + rise) / 2, rise], clock_times, clock_values).tolist() == [level * VDD] * 3
+
+
 # side states
 
 def test_pulse_tables_of_a_flip_flop(testbed):
@@ -78,6 +119,22 @@ def test_widest_side_in_both_orders(first, second, picked):
     assert names == picked and result["width"] == max(first, second) * PS
 
 
+def test_pulse_table_takes_the_widest_side(testbed):
+    table, = [table for table in pulse_tables(testbed.cell) if table["pin"] == "RESET_B"]
+
+    def result(width, slew_limited):
+        return {"width": width * PS, "slew_limited": slew_limited, "bracket": [width * PS, None], "runs": 3}
+
+    # clock low is wider at the first slew, clock high at the second
+    low = [result(98.1, False), result(60.0, True)]
+    high = [result(88.4, True), result(75.2, False)]
+    written = _pulse_table(table, [low, high], [0.0186, 0.51636])
+    picked = [(entry["row"], entry["width"], entry["slew_limited"], entry["bound_by"]) for entry in written["entries"]]
+    assert picked == [(0, 98.1 * PS, False, ["CLK low"]), (1, 75.2 * PS, False, ["CLK high"])]
+    assert written["entries"][1]["sides"] == {"CLK low": low[1], "CLK high": high[1]}
+    assert (written["pin"], written["sense"], written["index_1"]) == ("RESET_B", "low", [0.0186, 0.51636])
+
+
 def test_no_side_refused():
     with pytest.raises(ValueError, match="no side state"):
         worst_side({})
@@ -86,19 +143,53 @@ def test_no_side_refused():
 # outcomes on synthetic records
 
 class Records:
-    def __init__(self, finals):
+    def __init__(self, finals, state=0):
         self.finals = finals
+        self.state = state
 
     def run(self, run):
-        return {"final": self.finals, "marks": {"start": {"q": 0.0, "q_n": VDD}}}
+        return {"final": self.finals, "marks": {"start": {"q": self.state * VDD, "q_n": (1 - self.state) * VDD}}}
 
 
-@pytest.mark.parametrize("q, q_n, failed", [(VDD, 0.0, []), (VDD, VDD, ["Q_N"]), (0.0, 0.0, ["Q"])])
-def test_state_change_judged_on_every_output(testbed, q, q_n, failed):
-    bench = testbed.pulses(Records({"q": q, "q_n": q_n}))
-    pulse = Pulse("CLK", "high", SLEWS[0], 0)
+class Boundary:
+    """Outputs that change state from a pulse at least `width` wide, from a stored `state`."""
+
+    def __init__(self, state, width):
+        self.state = state
+        self.width = width
+
+    def run(self, run):
+        width = float(run.name.split(" at ")[1].rstrip("ps")) * PS
+        final = 1 - self.state if width >= self.width else self.state
+        return {"final": {"q": final * VDD, "q_n": (1 - final) * VDD},
+                "marks": {"start": {"q": self.state * VDD, "q_n": (1 - self.state) * VDD}}}
+
+
+@pytest.mark.parametrize("state, q, q_n, failed", [(0, VDD, 0.0, []), (0, VDD, VDD, ["Q_N"]), (0, 0.0, 0.0, ["Q"]),
+                                                   (1, 0.0, VDD, []), (1, 0.0, 0.0, ["Q_N"]), (1, VDD, VDD, ["Q"])])
+def test_state_change_judged_on_every_output(testbed, state, q, q_n, failed):
+    bench = testbed.pulses(Records({"q": q, "q_n": q_n}, state))
+    pulse = Pulse("CLK", "high", SLEWS[0], state)
     outcome = bench.outcome(pulse, bench.least(pulse) + 50 * PS)
-    assert outcome.detail["failed"] == failed and outcome.passed is not failed
+    assert outcome.detail["failed"] == failed and outcome.passed == (not failed)
+
+
+@pytest.mark.parametrize("state", [0, 1])
+def test_clock_pulse_searched_from_either_state(testbed, state):
+    bench = testbed.pulses(Boundary(state, 120 * PS))
+    result = bench.search(Pulse("CLK", "high", SLEWS[0], state))
+    assert not result["slew_limited"] and 120 * PS <= result["width"] < 121 * PS
+
+
+@pytest.mark.parametrize("pin, state, q, q_n, failed", [("SET_B", 0, VDD, 0.0, []),
+                                                        ("SET_B", 0, 0.0, VDD, ["Q", "Q_N"]),
+                                                        ("RESET_B", 1, 0.0, VDD, []),
+                                                        ("RESET_B", 1, VDD, 0.0, ["Q", "Q_N"])])
+def test_asynchronous_pulse_judged_by_the_state_it_forces(scan, pin, state, q, q_n, failed):
+    bench = scan.pulses(Records({"q": q, "q_n": q_n}, state))
+    pulse = Pulse(pin, "low", SLEWS[0], state, 1)
+    outcome = bench.outcome(pulse, bench.least(pulse) + 50 * PS)
+    assert outcome.detail["failed"] == failed and outcome.passed == (not failed)
 
 
 def test_wrong_stored_state_before_pulse(testbed):
@@ -124,9 +215,13 @@ def test_slew_limited_pulse_measured(testbed, folder):
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("pin, sense, state, level", [("CLK", "low", 0, 0), ("RESET_B", "low", 1, 1)])
-def test_pulse_width_inside_and_outside(testbed, folder, pin, sense, state, level):
-    bench = testbed.pulses(Runner(testbed.kit, folder))
+@pytest.mark.parametrize("cell, pin, sense, state, level", [("sg13g2_dfrbp_1", "CLK", "low", 0, 0),
+                                                            ("sg13g2_dfrbp_1", "RESET_B", "low", 1, 1),
+                                                            (SCAN_CELL, "SET_B", "low", 0, 0),
+                                                            (SCAN_CELL, "SET_B", "low", 0, 1)])
+def test_pulse_width_inside_and_outside(testbed, scan, tmp_path, cell, pin, sense, state, level):
+    made = scan if cell == SCAN_CELL else testbed
+    bench = made.pulses(Runner(testbed.kit, made.folder(tmp_path)))
     pulse = Pulse(pin, sense, SLEWS[0], state, level)
     result = bench.search(pulse)
     assert not result["slew_limited"]

@@ -1,13 +1,16 @@
 import shutil
 import tomllib
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from recoverfit.arcs.bench import Bench
-from recoverfit.arcs.constraint import (ConstraintBench, Entry, NonSeqBench, both_asserted, scan_modes)
+import recoverfit.characterise
+from recoverfit.arcs.constraint import (CAPTURE, STARTS, ConstraintBench, Entry, NonSeqBench, both_asserted,
+                                        scan_modes)
 from recoverfit.characterise import (constraint_bench, constraint_tables, mode_difference, pulse_tables, side_name,
-                                     slowest_tables, worst_of_sides)
+                                     slowest_tables, task_constraints, worst_of_sides)
 from recoverfit.errors import StimulusError
 from recoverfit.kit import kit_stage
 from recoverfit.spice import Runner
@@ -196,14 +199,73 @@ def test_pulses_of_the_scan_flip_flop(scan):
 
 # worst over sides and modes
 
-@pytest.mark.parametrize("first, second, side", [(40, 55, 1), (55, 40, 0)])
-def test_worst_of_sides_in_both_orders(first, second, side):
-    def result(value):
-        return {"pass_fail": (value - 10) * PS, "margin": value * PS, "bracket_pass_fail": [0, 0], "bracket_margin": [0, 0],
-                "bound_pass_fail": ["Q"], "bound_margin": ["Q_N"], "runs_pass_fail": 10, "runs_margin": 8}
-    worst = worst_of_sides({0: result(first), 1: result(second)})
-    assert worst["margin"] == max(first, second) * PS and worst["bound_margin"] == ["Q_N", f"selecting {side}"]
-    assert worst["runs_pass_fail"] == 20
+@pytest.mark.parametrize("first, second, widest, latest", [((40, 30), (55, 20), 1, 0), ((55, 20), (40, 30), 0, 1)])
+def test_worst_of_sides_in_both_orders(first, second, widest, latest):
+    """The side with the larger margin has the smaller pass-fail, so each criterion picks its own side."""
+    def result(number, margin, pass_fail):
+        return {"pass_fail": pass_fail * PS, "margin": margin * PS,
+                "bracket_pass_fail": [pass_fail * PS, (pass_fail - 1) * PS],
+                "bracket_margin": [margin * PS, (margin - 1) * PS],
+                "bound_pass_fail": [f"Q {number}"], "bound_margin": [f"Q_N {number}"],
+                "runs_pass_fail": 10 + number, "runs_margin": 8 + number}
+    worst = worst_of_sides({"selecting 0": result(0, *first), "selecting 1": result(1, *second)})
+    assert worst["margin"] == 55 * PS and worst["bracket_margin"] == [55 * PS, 54 * PS]
+    assert worst["bound_margin"] == [f"Q_N {widest}", f"selecting {widest}"]
+    assert worst["pass_fail"] == 30 * PS and worst["bracket_pass_fail"] == [30 * PS, 29 * PS]
+    assert worst["bound_pass_fail"] == [f"Q {latest}", f"selecting {latest}"]
+    assert worst["runs_pass_fail"] == 21 and worst["runs_margin"] == 17
+    assert list(worst["sides"]) == ["selecting 0", "selecting 1"]
+
+
+class Searches:
+    """A constraint bench that hands back a fixed record for each column and side state, and keeps every call."""
+
+    def __init__(self, records):
+        self.records = records
+        self.calls = []
+
+    def search(self, entry, guess=None):
+        self.calls.append((entry, guess))
+        return dict(self.records[(entry.related_slew, entry.side, entry.start)])
+
+
+@pytest.mark.parametrize("kind, pin, names", [
+    ("setup", "SCE", ["selecting 0", "selecting 1"]),
+    ("recovery", "RESET_B", ["from operating point", "from capture"])])
+def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
+    config = scan[0]
+    table = [table for table in constraint_tables(config) if table["kind"] == kind and table["pin"] == pin][0]
+    variants = [(side, CAPTURE) for side in table["sides"]] if "sides" in table else [(None, start) for start in STARTS]
+    assert variants in ([(0, CAPTURE), (1, CAPTURE)], [(None, "operating point"), (None, "capture")])
+    index = {"index_1": [0.0186, 0.0966], "index_2": [0.0186, 0.51636]}
+
+    def record(pass_fail, margin, number):
+        return {"pass_fail": pass_fail * PS, "margin": margin * PS, "bracket_pass_fail": [pass_fail * PS, 0.0],
+                "bracket_margin": [margin * PS, 0.0], "bound_pass_fail": [f"Q {number}"],
+                "bound_margin": [f"Q_N {number}"], "runs_pass_fail": 6, "runs_margin": 4}
+
+    # the second side state is worse in the first column, the first in the second
+    values = {0: [(30, 40), (50, 60)], 1: [(70, 80), (20, 25)]}
+    records = {(index["index_2"][column] * 1e-9, *variant): record(*values[column][number], number)
+               for column in (0, 1) for number, variant in enumerate(variants)}
+    searches = Searches(records)
+    monkeypatch.setattr(recoverfit.characterise, "constraint_bench", lambda *arguments: searches)
+    context = SimpleNamespace(bench=lambda kit: None, config=config, criteria=CRITERIA,
+                              header={"constraint_template": index})
+    first, second = task_constraints(None, None, context, table, [(0, 0), (0, 1)], None)
+
+    assert (first["row"], first["column"], second["row"], second["column"]) == (0, 0, 0, 1)
+    assert (first["pass_fail"], first["margin"]) == (50 * PS, 60 * PS)
+    assert first["bound_pass_fail"] == ["Q 1", names[1]] and first["bound_margin"] == ["Q_N 1", names[1]]
+    assert (second["pass_fail"], second["margin"]) == (70 * PS, 80 * PS)
+    assert second["bound_pass_fail"] == ["Q 0", names[0]] and second["bound_margin"] == ["Q_N 0", names[0]]
+    assert list(first["sides"]) == names and first["runs_pass_fail"] == 12
+
+    # each side state starts cold, then warm from its own pass-fail at the entry before
+    slews = [slew * 1e-9 for slew in index["index_2"]]
+    assert [(entry.kind, entry.related_slew, (entry.side, entry.start), guess) for entry, guess in searches.calls] == [
+        (kind, slews[0], variants[0], None), (kind, slews[0], variants[1], None),
+        (kind, slews[1], variants[0], 30 * PS), (kind, slews[1], variants[1], 50 * PS)]
 
 
 def tables_of(delay):

@@ -101,3 +101,22 @@ def test_touching_edges_share_their_point():
     times = [t for t, _ in clock.points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert len(clock.points) == 4
+
+
+def test_long_run_keeps_every_point():
+    # at a tau of 10 us a run reaches about a millisecond, where seven digits would merge an 18.6 ps edge
+    ramp = 0.0186 * NS / 0.6
+    clock = Waveform("CLK", 0.0)
+    for k in range(1, 5):
+        clock.ramp(k * 80e-6 + 0.3e-9, 1.2 * (k % 2), ramp)
+    printed = [float(word) for word in clock.spice().split("pwl(")[1].rstrip(")").split()[0::2]]
+    exact = [t for t, _ in clock.points]
+    assert len(printed) == len(exact) == 9
+    for (a, b), (c, d) in zip(zip(printed, printed[1:]), zip(exact, exact[1:])):
+        assert b > a and abs((b - a) - (d - c)) <= 0.01 * (d - c)
+
+
+def test_short_run_keeps_seven_digits():
+    clock = Waveform("CLK", 0.0).ramp(2 * NS, 1.2, 0.031 * NS).ramp(9 * NS, 0.0, 0.031 * NS)
+    assert clock.spice() == ("vclk clk 0 pwl(0.000000e+00 0 1.984500e-09 0 2.015500e-09 1.2 8.984500e-09 1.2 "
+                             "9.015500e-09 0)")

@@ -14,16 +14,25 @@ RELATED_LATER = ("recovery", "setup", "non_seq_setup")
 CONSTRAINED_LATER = ("removal", "hold", "non_seq_hold")
 KINDS = RELATED_LATER + CONSTRAINED_LATER
 
+# starting states of a release: asserted from time zero with no clock pulse before it, or asserted after a
+# capture of the other state
+OPERATING_POINT = "operating point"
+CAPTURE = "capture"
+STARTS = (OPERATING_POINT, CAPTURE)
+RELEASES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+
 
 @dataclass(frozen=True)
 class Entry:
-    """One table entry; `side` is the level that the scan enable's edge selects, for its own tables."""
+    """One table entry; `side` is the level that the scan enable's edge selects, for its own tables, and
+    `start` the history before a release."""
 
     kind: str
     constrained_slew: float
     related_slew: float
     edge: str = "rise"
     side: int = None
+    start: str = CAPTURE
 
 
 @dataclass
@@ -73,6 +82,17 @@ def scan_modes(config):
              "other": scan["data"]},
             {"when": enable, "sdf_cond": f"{enable} == 1'b1", "levels": {enable: 1}, "data": scan["data"],
              "other": functional}]
+
+
+def margin_criterion(kind, config):
+    """The margin criterion of a kind: the glitch limit where the passing output holds its level (removal, and
+    hold of a latch, whose output already follows the old data), pass-fail alone for the release of both
+    asynchronous pins, else the pushout limit."""
+    if kind.startswith("non_seq"):
+        return "pass_fail"
+    if kind == "removal" or (config["kind"] == "latch" and kind == "hold"):
+        return "glitch"
+    return "pushout"
 
 
 def both_asserted(config):
@@ -143,6 +163,11 @@ class Sequential:
     def nodes(self, *pins):
         return [output.lower() for output in self.outputs] + [pin.lower() for pin in pins]
 
+    def loads(self):
+        """The smallest load of the delay template on every output, because an output always drives one."""
+        load = self.bench.header["delay_template"]["index_2"][0] * 1e-12
+        return {output: load for output in self.outputs}
+
     def held(self, waveforms, levels=None):
         """The waveforms and every other input held at its quiet level, or at the level that `levels` gives it."""
         driven = {waveform.name for waveform in waveforms}
@@ -190,9 +215,7 @@ class ConstraintBench(Sequential):
         return (functional, scan) if edge == "rise" else (scan, functional)
 
     def criterion(self, entry):
-        """The margin criterion of an entry: the glitch limit where the passing output holds its level (removal,
-        and hold of a latch, whose output already follows the old data), else the pushout limit."""
-        return "glitch" if entry.kind == "removal" or (self.latch and entry.kind == "hold") else "pushout"
+        return margin_criterion(entry.kind, self.config)
 
     def cold_margin(self, entry):
         return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, entry.edge)
@@ -217,10 +240,12 @@ class ConstraintBench(Sequential):
         clock_low = capture + PREPARE_TAU * self.tau
         prepare = clock_low + PREPARE_TAU * self.tau
 
-        # a fast pulse of the clock or gate stores the data first
+        # a fast pulse of the clock or gate stores the data first, unless a release starts from the operating point
+        from_operating_point = self.forced is not None and entry.start == OPERATING_POINT
         clock = self.bench.waveform(self.clock, idle)
-        to(clock, capture, vdd * active, fast)
-        to(clock, clock_low, vdd * idle, fast)
+        if not from_operating_point:
+            to(clock, capture, vdd * active, fast)
+            to(clock, clock_low, vdd * idle, fast)
         if self.latch:
             to(clock, prepare + PREPARE_TAU * self.tau / 2, vdd * active, fast)
             to(clock, related, vdd * idle, entry.related_slew)
@@ -232,8 +257,11 @@ class ConstraintBench(Sequential):
             # store the opposite of the forced state, assert the pin, then release it against the related edge;
             # the data pin of the other mode is held at the forced level, so that taking it would fail
             data = self.bench.waveform(self.data, 1 - self.forced)
-            pin = self.bench.waveform(self.pin, 1)
-            to(pin, prepare, 0, fast)
+            if from_operating_point:
+                pin = self.bench.waveform(self.pin, 0)
+            else:
+                pin = self.bench.waveform(self.pin, 1)
+                to(pin, prepare, 0, fast)
             to(pin, constrained, vdd, entry.constrained_slew)
             start = self.forced
             passed = 1 - self.forced if entry.kind == "recovery" else self.forced
@@ -281,9 +309,10 @@ class ConstraintBench(Sequential):
                                    windows={"after": [start, tstop]})
         mode = f" when {self.mode['when']}" if self.mode else ""
         side = f" selecting {entry.side}" if entry.side is not None else ""
-        name = (f"{entry.kind} {entry.edge} {self.pin}-{self.related_pin}{mode}{side} "
+        start = f" from {entry.start}" if entry.kind in RELEASES else ""
+        name = (f"{entry.kind} {entry.edge} {self.pin}-{self.related_pin}{mode}{side}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
-        return self.bench.run(name, plan.waveforms, {}, tstop, probes), plan
+        return self.bench.run(name, plan.waveforms, self.loads(), tstop, probes), plan
 
     def record(self, entry, value):
         key = (entry, value)
@@ -338,7 +367,8 @@ class ConstraintBench(Sequential):
         return delays
 
     def name(self, entry):
-        return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin} "
+        start = f" from {entry.start}" if entry.kind in RELEASES else ""
+        return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
     def pass_fail(self, entry, guess=None):
@@ -391,9 +421,6 @@ class NonSeqBench(ConstraintBench):
         super().__init__(bench, runner, config, criteria, config["preset"], forced=1)
         self.clear = config["clear"]
 
-    # no store pulse: both pins are asserted after the lead
-    lead = LEAD_TAU + PREPARE_TAU
-
     @property
     def related_pin(self):
         return self.clear
@@ -402,25 +429,36 @@ class NonSeqBench(ConstraintBench):
     def related_edge(self):
         return "rise"
 
-    def criterion(self, entry):
-        return "pass_fail"
-
     def plan(self, entry, value):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
+        idle, active = self.gate_levels()
         constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
-        assertion = LEAD_TAU * self.tau + self.fast_ramp()
+        capture = LEAD_TAU * self.tau + self.fast_ramp()
+        clock_low = capture + PREPARE_TAU * self.tau
+        prepare = clock_low + PREPARE_TAU * self.tau
+        both = both_asserted(self.config)
 
-        preset = self.bench.waveform(self.pin, 1)
-        clear = self.bench.waveform(self.clear, 1)
-        to(preset, assertion, 0, fast)
-        to(clear, assertion, 0, fast)
+        # both pins asserted from time zero, or after a clock pulse has stored the other state
+        if entry.start == OPERATING_POINT:
+            preset = self.bench.waveform(self.pin, 0)
+            clear = self.bench.waveform(self.clear, 0)
+            waveforms = [preset, clear]
+        else:
+            clock = self.bench.waveform(self.clock, idle)
+            to(clock, capture, vdd * active, fast)
+            to(clock, clock_low, vdd * idle, fast)
+            data = self.bench.waveform(self.data, 1 - both)
+            preset = self.bench.waveform(self.pin, 1)
+            clear = self.bench.waveform(self.clear, 1)
+            to(preset, prepare, 0, fast)
+            to(clear, prepare, 0, fast)
+            waveforms = [preset, clear, clock, data]
         to(preset, constrained, vdd, entry.constrained_slew)
         to(clear, related, vdd, entry.related_slew)
         passed = 0 if entry.kind == "non_seq_setup" else 1
-        return Plan(self.held([preset, clear]), constrained, related, both_asserted(self.config), passed,
-                    related, related_ramp)
+        return Plan(self.held(waveforms), constrained, related, both, passed, related, related_ramp)
 
     def search(self, entry, guess=None):
         pass_fail, result = self.pass_fail(entry, guess)

@@ -76,7 +76,7 @@ class PulseBench(Sequential):
         clock_text = f" {self.clock} {'high' if pulse.clock_level else 'low'}" if pulse.pin != self.clock else ""
         name = (f"pulse {pulse.sense} {pulse.pin} {pulse.slew * 1e9:g}ns from {pulse.state}{clock_text} "
                 f"at {width * 1e12:.3f}ps")
-        return self.bench.run(name, waveforms, {}, tstop, probes)
+        return self.bench.run(name, waveforms, self.loads(), tstop, probes)
 
     def outcome(self, pulse, width):
         key = (pulse, width)

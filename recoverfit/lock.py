@@ -1,0 +1,37 @@
+import fcntl
+import os
+from contextlib import contextmanager
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .errors import RecoverfitError
+
+
+@contextmanager
+def build_lock(build, command):
+    """An exclusive hold on a build folder for one simulating command; a second one is refused, naming the
+    first."""
+    path = Path(build) / "lock"
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        handle = open(path, "a+")
+    except OSError as error:
+        raise RecoverfitError(f"cannot write in {path.parent}: {error.strerror or error}") from None
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.seek(0)
+        holder = handle.read().strip() or "another process"
+        handle.close()
+        raise RecoverfitError(f"{build} is in use by {holder}; wait for it to finish or give another --build") from None
+    started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    handle.seek(0)
+    handle.truncate()
+    handle.write(f"process {os.getpid()} ({command}, started {started})\n")
+    handle.flush()
+    try:
+        yield
+    finally:
+        handle.truncate(0)
+        fcntl.flock(handle, fcntl.LOCK_UN)
+        handle.close()

@@ -6,7 +6,11 @@ recoverfit characterises the IHP SG13G2 sequential cells with ngspice and writes
 
 The machine needs ngspice 45, the IHP SG13G2 kit, Python 3.11 as `python3.11`, GNU make, and `signoff`, the sign-off command installed on the machine. `PDK_ROOT` names the folder that holds `ihp-sg13g2` (`/opt/pdk` here), not the kit folder itself. `signoff` is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off.
 
-Two commands set up a fresh machine and use it:
+`PDK_ROOT` must be exported before either command:
+
+    export PDK_ROOT=/opt/pdk
+
+Two commands then set up a fresh machine and use it:
 
     make library    # main job: every built cell at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
     make test       # unit tests and the ngspice hand checks
@@ -29,15 +33,15 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 |---|---|---|
 | kit | kit CDL, cornerMOSlv.lib, typ 1.20 V Liberty header, LEF | build/netlist/CELL.sp, build/kit.json |
 | characterise | netlists, kit.json, configs/ | build/results/CORNER/CELL.json |
-| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone in build/liberty/CORNER/cells/ |
+| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone as a library of its own in build/liberty/CORNER/cells/; with `--sample`, the same under build/liberty/CORNER/sample/ with the name recoverfit_sg13g2_CORNER_sample |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
 | kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
 | check-entry | a written Liberty | a direct search of one entry against its tables |
 
-`recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped.
+`recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped. A characterisation locks its build folder, and a second one started on the same folder is refused with the process that holds it; give it another `--build`.
 
-`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`.
+`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library.
 
 ## Repository
 
@@ -46,7 +50,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 | recoverfit/ | the package; deck templates in recoverfit/decks/ |
 | configs/ | sg13g2.toml (corners, the cells built and CI's sample, criteria, grid, simulator options), cells.toml (pin roles, storage groups, functions) |
 | signoff/ | recoverfit.toml with sample.toml and committed.toml, the locked recoverfit.limits.toml, and pending, the list of what is not built or not met |
-| liberty/ | the generated Liberty of the nominal corner, and each cell alone in liberty/cells/, committed as samples |
+| liberty/ | the generated Liberty of the nominal corner, and each cell alone in liberty/cells/ as a library of one cell, committed as samples |
 | reports/ | short generated reports, each naming its run |
 | doc/ | method.rst, design_review.rst |
 | tests/ | unit tests; cases/ for inputs the project writes, fixtures/ for files taken from elsewhere, faults/ for the deliberate bugs |
