@@ -26,8 +26,8 @@ Findings of the first review
      - Each entry fitted as v0 plus the slew term, the limit applied to their sum. Errors taken against the
        larger of 5% and the floor.
      - Step 7 (``recoverfit-plan:supply_sweep``). The bound with its floor is built:
-       ``tests/test_search.py`` (accuracy bound just past the crossover). In run tt-20261220T191520Z this entry
-       measured -29.5 ps under the margin criterion and -32.7 ps under pass-fail
+       ``tests/test_search.py`` (accuracy bound just past the crossover). In run tt-20261221T064746Z this entry
+       measured -27.3 ps under the margin criterion and -31.5 ps under pass-fail
        (``reports/criteria_sg13g2_dfrbp_1_tt.md``).
    * - R2
      - One offset definition gave removal +102 ps where Liberty means -103 ps.
@@ -93,8 +93,9 @@ Findings of the first review
    * - R13
      - A release of SET_B and RESET_B together had no check.
      - minor
-     - The pair is characterised with the scan flip-flop.
-     - Step 4 (``recoverfit-plan:sg13g2_sdfbbp_1``).
+     - The pair is characterised with the scan flip-flop, from both starting states.
+     - ``tests/test_scan.py::test_release_order``, ``::test_both_asserted_against_the_ff_group`` and
+       ``::test_non_seq_inside_and_outside``; ``tests/test_bench_state.py::test_both_pins_released_from_each_start``.
 
 Findings of the second review
 -----------------------------
@@ -250,3 +251,164 @@ These cases came up where the plan did not fit a cell, and each changed how a be
        setup and hold alike.
      - ``tests/test_scan.py::test_wrong_data_pin_changes_the_outcome`` (a behavioural flip-flop on the
        stimulus passes, and fails with the two pins exchanged).
+
+Findings of the review of steps 2 to 4
+--------------------------------------
+
+Steps 2 to 4 were examined again after they landed, with independent decks written from the kit CDL, and a new
+user's run fed the project bad input on copies. The faults below were found, and each is repaired at its cause.
+The figures of the repaired benches are from run tt-20261221T064746Z to tt-20261221T073851Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The constraint and pulse benches drove no load on the outputs. On sg13g2_dllrq_1, recovery at (0, 0),
+       the relaxed release-to-Q delay was 72.0 ps unloaded and the margin -11.0 ps, where an independent deck
+       with 0.001 pF on Q gave 79.35 ps and -20.46 ps.
+     - serious
+     - Every output of these benches drives the smallest load of the delay template, read from the header. With
+       it the bench measures a relaxed delay of 77.7 ps and, after a capture, a margin of -11.0 ps (pass-fail
+       -37.4 ps); from the operating point the margin is -0.2 ps, which is written. The 1.7 ps between the two
+       relaxed delays is not explained, and on this bench's own curve the Q delay reaches the independent deck's
+       limit (87.3 ps) at about -17 ps, not -20.46 ps.
+     - ``tests/test_bench_state.py::test_constraint_and_pulse_decks_load_every_output`` and
+       ``::test_load_read_from_the_delay_template``; run tt-20261221T070910Z.
+   * - X2
+     - The benches took only the history of a capture followed by a reset. An internal node keeps its charge
+       under reset, so sg13g2_sdfbbp_1 held in reset from the operating point needs 42.2 ps of RESET_B recovery
+       at (0, 0) in mode !SCE, against 37.0 ps in the table.
+     - serious
+     - Recovery, removal and the release of both pins take the worse of two starting states (from the operating
+       point and after a capture of the other state), and the report names the one that bound. The nodes
+       are net7, net15 and net13 (``doc/method.rst``).
+     - ``tests/test_bench_state.py`` (the decks of both starts, the inside and outside runs from the operating
+       point), ``tests/test_scan.py::test_table_takes_the_worse_side_state`` (the worse start in both orders),
+       ``tests/cases/review/start_state_nodes.py``; run tt-20261221T073851Z.
+   * - X3
+     - The pass rule of the SET_B pulse width was never exercised: ``forced`` returning 0 passed every test,
+       and a search then stopped slew-limited at 31.0 ps.
+     - serious
+     - SET_B is searched in the pulse-width test, and a unit case fails a record with Q left at 0.
+     - ``tests/test_pulse.py::test_pulse_width_inside_and_outside`` (SET_B with CLK low and high) and
+       ``::test_asynchronous_pulse_judged_by_the_state_it_forces``.
+   * - X4
+     - The worst-case picks that feed the Liberty were never run by a test, because ``characterise()`` is
+       replaced by a fake: the widest pulse side, the slower scan mode, the larger SCE level could each be taken
+       as the first with every test passing.
+     - serious
+     - Each pick is tested through the function that writes its table with a stub bench, the worse value first
+       in one case and second in the other, and pass-fail is given the opposite order to margin.
+     - ``tests/test_pulse.py::test_pulse_table_takes_the_widest_side``,
+       ``tests/test_pick.py::test_slower_scan_mode_written``,
+       ``tests/test_scan.py::test_table_takes_the_worse_side_state`` and ``::test_worst_of_sides_in_both_orders``.
+   * - X5
+     - A random mutation score (seed 20261221, 40 one-token mutations) left three survivors that change a
+       written value: the next state of a clock pulse from a stored 1, the clock level of an asynchronous pulse,
+       and the first clock rise of the delay bench moved onto the release of the clear.
+     - minor
+     - A test for each, and one for the first upward step of the margin search.
+     - ``tests/test_pulse.py::test_clock_pulse_searched_from_either_state``,
+       ``::test_clock_held_through_an_asynchronous_pulse``,
+       ``tests/test_criteria.py::test_first_clock_rise_a_step_after_the_release`` and
+       ``::test_margin_found_far_above_pass_fail``.
+   * - X6
+     - ``tests/faults/reset_level_inverted.patch`` no longer applied cleanly.
+     - minor
+     - Regenerated against the present source.
+     - ``tests/test_faults.py`` (every patch applies with ``git apply --check`` and says what it is).
+   * - X7
+     - Every criteria report described the margin as a pushout from the clock for recovery, setup and hold,
+       which is wrong for a latch.
+     - minor
+     - Each constraint record stores its criterion and the pin its pushout is taken from, and the report
+       prints it per table.
+     - ``tests/test_bench_state.py::test_criterion_of_each_table`` and
+       ``::test_report_states_each_table_criterion``.
+   * - X8
+     - ``doc/method.rst`` said that tau of a corner is sg13g2_dfrbp_1's clock-to-Q.
+     - minor
+     - The document follows the code: each cell measures its own.
+     - Read against ``recoverfit/characterise.py``.
+   * - X9
+     - R13 pointed at a pending row that is gone, and R1 quoted figures that its report no longer held.
+     - minor
+     - Both rows name the present tests and run.
+     - This table.
+   * - X10
+     - The listed miss of the latch hold sign was printed by pytest only.
+     - minor
+     - It stands in ``signoff/pending`` as a ``recoverfit-miss`` row with its measured values.
+     - ``tests/test_pending.py``; CI prints the list.
+   * - X11
+     - Two characterisations started at once on one build folder shared ``build/runs/w00``: both tau searches
+       failed and retried, and the latch run read the flip-flop's raw file.
+     - serious
+     - A characterisation holds an exclusive lock on its build folder, and a second one is refused in one line
+       that names the holder.
+     - ``tests/test_stages.py::test_second_characterisation_refused`` and ``::test_two_at_once_one_refused``.
+   * - X12
+     - ``make sample`` wrote the one-cell sample over the library of every cell.
+     - serious
+     - The sample is ``build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib``, and signoff's configuration
+       follows it.
+     - ``tests/test_stages.py::test_sample_beside_the_library`` and ``::test_signoff_judges_the_sample_library``.
+   * - X13
+     - A truncated ``build/kit.json`` or results file ended in a traceback, and a cache entry that was JSON but
+       not a record in ``KeyError: 'marks'``.
+     - minor
+     - One line names the file and the stage to run again; an entry that is not a whole record is counted and
+       rerun.
+     - ``tests/test_stages.py::test_damaged_results_named`` and ``::test_cut_kit_record_named``,
+       ``tests/test_cache.py::test_unreadable_entry_is_a_miss``,
+       ``tests/test_environment.py::test_unreadable_entry_rerun``.
+   * - X14
+     - ``vdd = 5`` and ``temp = -300`` were accepted, and a long run lost its 18.6 ps edges to seven-digit PWL
+       times.
+     - serious
+     - A supply outside 0.35 V to 1.65 V or a temperature outside -40 C to 125 C is refused, and PWL times
+       keep every interval within 1% of its length.
+     - ``tests/test_config.py::test_corner_outside_the_kit_range`` (just past each end),
+       ``tests/test_stimulus.py::test_long_run_keeps_every_point``.
+   * - X15
+     - With the scan table removed, sg13g2_sdfbbp_1 ran with 10 tables instead of 22, while its next_state still
+       named SCE and SCD.
+     - serious
+     - Every variable of next_state, clocked_on, clear, preset, enable and data_in must be a pin with that role.
+     - ``tests/test_config.py::test_storage_variable_without_its_role`` and
+       ``::test_latch_variable_without_its_role``.
+   * - X16
+     - With only ``build/results/tt`` read-only, the check passed, the cell simulated, and then the write failed.
+     - minor
+     - The folders that the stage will write are checked before any run.
+     - ``tests/test_environment.py::test_results_of_the_corner_read_only`` and
+       ``::test_liberty_folder_read_only_before_any_run``.
+   * - X17
+     - ``make check-entry`` on a kit cell that is not configured said "cells not confirmed in the kit".
+     - minor
+     - It says that ``configs/cells.toml`` has no such cell.
+     - ``tests/test_environment.py::test_check_entry_kit_cell_not_configured``.
+   * - X18
+     - Into a pipe nothing appeared for over five minutes.
+     - minor
+     - Every line is flushed, and away from a terminal a progress line is printed at least once a minute.
+     - ``tests/test_stages.py::test_lines_flushed_into_a_pipe`` and ``::test_progress_line_while_nothing_finishes``.
+   * - X19
+     - The files in ``liberty/cells/`` were cell groups without a header, which no tool reads alone, and the scan
+       flip-flop had no test_cell group.
+     - minor
+     - Each is a complete library of one cell, and sg13g2_sdfbbp_1 carries a test_cell with the non-scan ff and
+       the signal types of its scan pins.
+     - ``tests/test_liberty.py::test_each_cell_alone_is_a_whole_library`` and ``::test_scan_cell_for_test_tools``;
+       signoff's liberty check of the committed library.
+   * - X20
+     - The README did not say that ``PDK_ROOT`` must be exported, nor on what machine its times were taken.
+     - minor
+     - Both are stated.
+     - The README.

@@ -29,6 +29,10 @@ every run has ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in its environment. ngspice ru
 ``ngspice -b -r run.raw deck.sp``. A non-zero exit, a raw file that is cut or garbled, a missing vector or a
 run that stops before its end raises an error that names the deck, and no value is kept.
 
+A characterisation holds an exclusive lock on its build folder (``build/lock``, which names the process and
+its command line), because two of them would share the worker folders and read each other's raw files. A
+second one on the same folder is refused at once.
+
 Records and cache
 -----------------
 
@@ -39,7 +43,8 @@ inside marked windows. Records are cached under the SHA-256 of the deck text exp
 it reads through ``.lib`` and ``.include`` (so ``cornerMOSlv.lib`` and the netlist), the CDL, the OSDI files,
 ``.spiceinit``, ngspice's version line, the record schema and the list of what the record keeps. An entry is
 written to a temporary name and renamed. Decks hold no path of a worker, run id or date, so their keys stay
-stable between runs.
+stable between runs. An entry that cannot be read, or that is not a whole record of the present schema, is
+counted, run again and overwritten.
 
 Stimulus
 --------
@@ -49,10 +54,19 @@ s times the derate over the share of the swing between the slew thresholds of th
 with the kit's header (20% and 80% both ways, ``slew_derate_from_library`` 1) a full ramp of s / 0.6. Delays
 are measured between 50% crossings. An output slew is the time between the slew thresholds of its direction,
 divided by the derate. The kit stage refuses a header whose input thresholds are not 50%, because every
-stimulus edge is timed by its 50% crossing.
+stimulus edge is timed by its 50% crossing. PWL times are printed with seven significant digits, and with
+more where a run is so long that seven would move an interval by more than 1% of its length (an 18.6 ps
+edge near 1 ms).
 
-The time unit tau of a corner is the clock-to-Q delay of sg13g2_dfrbp_1 at the smallest slew and load, Q
-rising, and is measured first. Leads, settling times and the first brackets of searches are set in tau.
+The time unit tau is measured first for each cell at each corner: the clock-to-output delay (for a latch, the
+gate-to-output delay) of the stored state rising, at the smallest slew and load. Leads, settling times and the
+first brackets of searches are set in tau. At tt it ranges from 146.6 ps (sg13g2_dfrbpq_1) to 281.7 ps
+(sg13g2_sdfbbp_1) in run tt-20261221T064746Z to tt-20261221T073851Z.
+
+A corner's supply must lie within 0.35 V to 1.65 V and its temperature within -40 C to 125 C. The kit ships
+Liberty from -40 C to 125 C and up to 1.65 V (``sg13g2_stdcell_fast_1p65V_m40C``), and 0.35 V is the lowest
+supply of the sweep, where the flip-flops still capture. The model file itself states a largest drain-source
+voltage of 1.5 V, which the kit's own 1.65 V corner passes.
 
 Recovery, removal, setup and hold
 ---------------------------------
@@ -66,7 +80,8 @@ prepared is a stimulus error that reports the measured voltages.
 ============ ============================== =================================== =================================
 constraint   value                          prepared state                      passes when every output ends at
 ============ ============================== =================================== =================================
-recovery     t(CLK) minus t(RESET_B)        D = 1 stored, then RESET_B asserted the stored 1 (Q at 1, Q_N at 0)
+recovery     t(CLK) minus t(RESET_B)        RESET_B asserted from time zero, or the stored 1 (Q at 1, Q_N at 0)
+                                            D = 1 stored and RESET_B asserted
 removal      t(RESET_B) minus t(CLK)        as for recovery                     the reset level (Q at 0, Q_N at 1)
 setup        t(CLK) minus t(D)              the old level of D stored           the new level of D
 hold         t(D) minus t(CLK)              the new level stored, D at the old  the old level of D
@@ -76,6 +91,41 @@ All times are taken at 50% of the swing. Hold stores the new level first, so tha
 clock edge switches the outputs and gives a clock-to-output delay to judge. Setup and hold have a
 rise_constraint (D rising) and a fall_constraint (D falling) each. Larger values pass for every constraint,
 so one bisection serves all of them.
+
+Every output of the constraint and pulse benches drives the smallest load of the delay template, read from
+the kit's header (0.001 pF), because an output always drives one and the margin criterion depends on it.
+Unloaded, the relaxed release-to-Q delay of sg13g2_dllrq_1 at entry (0, 0) was 72.0 ps, and loaded it is
+77.7 ps in run tt-20261221T070910Z.
+
+The state before a release depends on its history, so recovery, removal and the release of both asynchronous
+pins are searched from two starting states, and each entry takes the worse of the two.
+
+===================== ==========================================================================================
+starting state        history before the release
+===================== ==========================================================================================
+from operating point  the pin asserted from time zero, the clock idle, no clock pulse before the release
+from capture          a clock pulse stores the state opposite to the forced one, then the pin is asserted
+===================== ==========================================================================================
+
+Both starts place the edges under test at the same times, and the criteria report names the start that bound
+each entry. The pulse width of an asynchronous pin keeps the capture, because a pulse must find the other
+state to change.
+
+The charge that differs sits on internal nodes that the reset leaves floating. In sg13g2_sdfbbp_1 these are
+net7, between XMP9 (gate resetbb) and XMP10 (gate DbbTG) above the master node DbLatchM, which is pulled low
+only through the PMOS XMP10 and so stops near its threshold, and net15 and net13, between the NMOS transistors
+gated by CLKbb and DbLatchM below DbbTG and DbbLatch2, which are off at both ends while the clock is low and
+the reset holds DbLatchM low. Just before the release of RESET_B (recovery in mode !SCE at the smallest
+slews), net7 sits at 0.383 V after a capture and 0.189 V from the operating point, and net15 at -0.184 V and
+0.000 V, the falling CLKbb having pumped it below ground. At an offset of 41.0 ps the deck from the operating
+point fails and the one after a capture passes; started with net7 or net15 alone at its level after a capture,
+the deck from the operating point passes too (``tests/cases/review/start_state_nodes.py``, 16 runs).
+
+Neither start binds everywhere. In run tt-20261221T073851Z, RESET_B recovery of sg13g2_sdfbbp_1 at (0, 0) in mode
+!SCE is 42.1 ps from the operating point and 37.0 ps after a capture under pass-fail, while its removal is
+-41.8 ps and -36.7 ps, so the capture binds there. Over the 320 entries of recovery, removal and the release of
+both pins in runs tt-20261221T064746Z to tt-20261221T073851Z, the operating point bound 161 under pass-fail and
+147 under the margin criterion, and the two starts differ by up to 14.7 ps.
 
 The margin criterion is stricter and is also judged on every output. For recovery, setup and hold each
 output's clock-to-output delay may be at most 10% above its own delay at a relaxed offset (8 tau plus both
@@ -225,13 +275,14 @@ Listed misses
 -------------
 
 A test case that fails stays in the suite as an expected failure that carries its measured values, and
-``make test`` lists it on every run (pytest ``-rxX``). The values below are the ones the test measures, which
-its runs repeat exactly.
+``make test`` lists it on every run (pytest ``-rxX``). Each also stands in ``signoff/pending`` as a
+``recoverfit-miss`` row, which CI prints. The values below are the ones the test measures, which its runs
+repeat exactly.
 
 ============================================= ============================================ ============================
 test                                          case                                         measured
 ============================================= ============================================ ============================
-``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.5 ps
-                                              (0, 3): the kit's entry lies within a few    (pass-fail) and -7.0 ps
+``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.2 ps
+                                              (0, 3): the kit's entry lies within a few    (pass-fail) and -7.1 ps
                                               ps of zero, and the search on the other side (glitch)
 ============================================= ============================================ ============================

@@ -17,7 +17,7 @@ Two commands then set up a fresh machine and use it:
 
 Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser, pytest and pytest-xdist from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-On two workers the first `make library` takes about two hours: 14.0, 14.5 and 11.2 minutes for the flip-flops (runs tt-20261221T014528Z, tt-20261221T015959Z and tt-20261221T021113Z), 9.2 and 8.9 minutes for the latches (runs tt-20261221T020029Z and tt-20261221T020922Z) and 60.1 minutes for the scan flip-flop (run tt-20261221T033252Z), some 1,850 ngspice runs a cell and 7,500 for the scan flip-flop, at 0.5 to 0.9 CPU seconds each. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs, cache hits and CPU seconds per run. Results are cached, so a second run takes seconds. A fresh run of the five smaller cells on six workers (runs tt-20261221T024654Z to tt-20261221T030118Z, 18.5 minutes) wrote the same tables to the last digit. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone (12.3 minutes on two workers in the CI run of commit 6441a6d).
+The first `make library` took 59 minutes on six workers of an eight-core machine that ran unit tests and another simulation beside it for part of the time (runs tt-20261221T064746Z to tt-20261221T073851Z): 7.9, 6.8 and 5.3 minutes for the flip-flops, 4.8 and 4.5 minutes for the latches and 29.7 minutes for the scan flip-flop, 21,608 ngspice runs in all (9,854 for the scan flip-flop) at 0.54 to 0.98 CPU seconds each, 5.1 CPU hours. Times grow on a loaded machine: a first cell once took 21 minutes instead of 14 on two workers. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs, cache hits and CPU seconds per run. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
 
 The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line.
 
