@@ -1,24 +1,22 @@
 import json
-import multiprocessing
+import math
 import os
-import sys
-import threading
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import asdict, dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import (CAPTURE, STARTS, ConstraintBench, Entry, NonSeqBench, gate_levels, held_levels,
-                              margin_criterion, output_senses, scan_modes, timing_word)
+from .arcs.constraint import (CAPTURE, COST, STARTS, ConstraintBench, Entry, NonSeqBench, Prediction, gate_levels,
+                              held_levels, margin_criterion, output_senses, scan_modes, timing_word)
 from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
-from .errors import RecoverfitError, RunError
-from .kit import load_kit, write_atomic
-from .search import accuracy_bound, floor_for
-from .spice import Runner, RunStats
+from .errors import RunError
+from .kit import write_atomic
+from .pool import Progress, make_pool
+from .search import accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction
 
 TAU_GUESS = 0.2e-9
 TAU_TRIES = 6
@@ -37,32 +35,10 @@ class Context:
     options: str
     criteria: dict
     tau: float = None
+    cost: tuple = tuple(COST.items())
 
     def bench(self, kit):
         return Bench(kit, self.header, self.cell, list(self.ports), self.corner, self.options, tau=self.tau)
-
-
-_worker = {}
-
-
-def _start_worker(folders, kit_name, pdk_root, cache_folder):
-    # an error here would break the pool with no message, so it is kept and raised by the first task
-    try:
-        folder = folders.get()
-        kit = load_kit(kit_name, pdk_root)
-        _worker["kit"] = kit
-        _worker["runner"] = Runner(kit, folder, cache_folder)
-    except RecoverfitError as error:
-        _worker["error"] = error
-
-
-def _call(function, *args):
-    if "error" in _worker:
-        raise _worker["error"]
-    runner = _worker["runner"]
-    runner.stats = RunStats()
-    result = function(_worker["kit"], runner, *args)
-    return result, runner.stats
 
 
 def edge_bench(bench, runner, config, mode=None):
@@ -78,10 +54,9 @@ def edge_bench(bench, runner, config, mode=None):
                         mode=f" when {mode['when']}" if mode else "")
 
 
-def task_tau(kit, runner, context):
+def task_tau(kit, runner, context, guess=TAU_GUESS):
     """The clock-to-output delay (a latch: gate-to-output) of the stored state rising, at the smallest slew and
-    load."""
-    guess = TAU_GUESS
+    load, the first guess of tau eight times larger at each try that finds none."""
     smallest_slew = context.header["delay_template"]["index_1"][0] * 1e-9
     smallest_load = context.header["delay_template"]["index_2"][0] * 1e-12
     first = edge_events(context.config)
@@ -112,31 +87,113 @@ def task_capacitance(kit, runner, context, pin, slew, states):
     return CapacitanceBench(bench, runner, states, reset=config["clear"], held=held).measure(pin, slew)
 
 
-def constraint_bench(bench, runner, config, criteria, table):
+def constraint_bench(bench, runner, config, criteria, table, cost=None):
     """The bench that searches the entries of one constraint table."""
     if table["kind"].startswith("non_seq"):
-        return NonSeqBench(bench, runner, config, criteria)
+        return NonSeqBench(bench, runner, config, criteria, cost)
     mode = scan_modes(config)[table["mode"]] if "mode" in table else None
-    return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode)
+    return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode, cost)
 
 
-def task_constraints(kit, runner, context, table, entries, guesses=None):
-    """Entries of one table in order, each side state warm from its own result at the entry before."""
-    bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table)
+def task_constraints(kit, runner, context, table, entries, known=None, errors=None, seed=None):
+    """Entries of one table in order, each side state predicted from the seed's same entry (`seed`: the seed's
+    tau and its table, entries by (row, column)) or from the finished neighbours in `known` and in this task; the
+    errors of the predictions so far, by side state and method, set the width of the next bracket. Each result
+    carries the errors of its own predictions under "prediction_errors"."""
+    cost = dict(context.cost)
+    bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table, cost)
     index = context.header["constraint_template"]
-    guesses = dict(guesses or {})
+    known = dict(known or {})
+    errors = {key: list(values) for key, values in (errors or {}).items()}
+    floor = floor_for(table["kind"])
     results = []
     for row, column in entries:
-        result, found = search_entry(bench, table, index, row, column, guesses)
-        guesses.update({name: side["pass_fail"] for name, side in found.items()})
-        result.update(row=row, column=column)
+        predictions, methods = {}, {}
+        for side, start in entry_variants(table):
+            name = variant_name(table, side, start)
+            if cost["predict"]:
+                method, centre, difference = predict(name, row, column, known, index, context.tau, seed)
+            else:
+                method, centre, difference = nearest(name, row, column, known)
+            if method == "nearest":
+                predictions[name] = Prediction.around(centre, floor, context.tau)
+            elif method is not None:
+                key = f"{name}|{method}"
+                fallback = Prediction.around(centre, floor, context.tau).margin
+                predictions[name] = Prediction(centre, prediction_margin(errors.get(key, []), centre, floor, fallback),
+                                               difference)
+                methods[name] = key
+        seed_entry = seed["entries"].get((row, column)) if seed else None
+        prune = seed_entry if seed_entry is not None and cost["prune"] else None
+        result, found = search_entry(bench, table, index, row, column, predictions, prune)
+        own = {}
+        for name, side in found.items():
+            if name in predictions and "pass_fail" in side:
+                own[methods[name]] = abs(predictions[name].centre - side["pass_fail"])
+                errors.setdefault(methods[name], []).append(own[methods[name]])
+        result.update(row=row, column=column, prediction_errors=own)
+        known[(row, column)] = result
         results.append(result)
-    return results
+    return results, errors
+
+
+def side_values(result):
+    """Each side state's own result of a finished entry, by name."""
+    return result.get("sides", {"": result})
+
+
+def nearest(name, row, column, known):
+    """Without predicted brackets: the finished entry to the left, else the one above, as the centre of a bracket
+    of fixed width ("nearest")."""
+    for place in ((row, column - 1), (row - 1, column)):
+        if place in known:
+            side = side_values(known[place]).get(name, {})
+            return "nearest", side.get("pass_fail", known[place]["pass_fail"]), None
+    return None, None, None
+
+
+def predict(name, row, column, known, index, tau, seed=None):
+    """The predicted value of one side state of an entry, as (method, centre, margin minus pass-fail): from the
+    seed's same entry ("seed": v0 scaled by the ratio of tau, or this corner's own v0 once it is known, plus the
+    seed's slew part); else from the finished neighbours of the table, across both slew axes where the three
+    neighbours towards the smallest slews are known ("neighbours": v(r, c-1) + v(r-1, c) - v(r-1, c-1)), or
+    extrapolated along one slew axis through the last two entries ("row" or "column") or the one before it ("row,
+    one point" or "column, one point"); (None, None, None) where nothing predicts it."""
+    def value(result, criterion="pass_fail"):
+        side = side_values(result).get(name, {})
+        return side[criterion] if criterion in side else result[criterion]
+
+    def difference(result):
+        return max(value(result, "margin") - value(result), 0.0)
+
+    if seed is not None and (row, column) in seed["entries"] and (0, 0) in seed["entries"]:
+        entry, first = seed["entries"][(row, column)], seed["entries"][(0, 0)]
+        own = value(known[(0, 0)]) if (0, 0) in known else None
+        return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
+                difference(entry) * tau / seed["tau"])
+    corner = [(row, column - 1), (row - 1, column), (row - 1, column - 1)]
+    if all(place in known for place in corner):
+        left, above, diagonal = (known[place] for place in corner)
+        return ("neighbours", value(left) + value(above) - value(diagonal),
+                max(difference(left) + difference(above) - difference(diagonal), 0.0))
+    # along one axis the constraints of every table of the first run (sg13g2_dfrbp_1 at tt) lie nearer a straight
+    # line in the square root of the slew than in the slew itself
+    across = [c for c in range(column) if (row, c) in known]
+    down = [r for r in range(row) if (r, column) in known]
+    if across:
+        axis = [math.sqrt(index["index_2"][c]) for c in across[-2:]]
+        centre = extrapolate(axis, [value(known[(row, c)]) for c in across[-2:]], math.sqrt(index["index_2"][column]))
+        return "row" if len(axis) > 1 else "row, one point", centre, difference(known[(row, across[-1])])
+    if down:
+        axis = [math.sqrt(index["index_1"][r]) for r in down[-2:]]
+        centre = extrapolate(axis, [value(known[(r, column)]) for r in down[-2:]], math.sqrt(index["index_1"][row]))
+        return "column" if len(axis) > 1 else "column, one point", centre, difference(known[(down[-1], column)])
+    return None, None, None
 
 
 def side_guesses(result):
     """The pass-fail value of each side state of a finished entry, by name."""
-    return {name: side["pass_fail"] for name, side in result.get("sides", {"": result}).items()}
+    return {name: side["pass_fail"] for name, side in side_values(result).items() if "pass_fail" in side}
 
 
 def entry_variants(table):
@@ -152,39 +209,102 @@ def variant_name(table, side, start):
     return ", ".join(parts)
 
 
-def search_entry(bench, table, index, row, column, guesses=None):
-    """Both criteria of one entry in every side state, and the worst of them with the side that set it."""
+def side_leads(entry, floor):
+    """How far the binding side state of a finished entry lies above each other one, in units of the accuracy
+    bound at its value, the smaller of the two criteria; a side pruned there carries the lead it was pruned on.
+    None where the entry has one side state or its sides bind differently by criterion."""
+    sides = entry.get("sides")
+    if not sides or len(sides) < 2:
+        return None
+    searched = {name: side for name, side in sides.items() if "pruned" not in side}
+    binding = {criterion: max(searched, key=lambda name: searched[name][criterion])
+               for criterion in ("pass_fail", "margin")}
+    if binding["pass_fail"] != binding["margin"]:
+        return None
+    top = searched[binding["pass_fail"]]
+    leads = {}
+    for name, side in sides.items():
+        if name == binding["pass_fail"]:
+            continue
+        if "pruned" in side:
+            leads[name] = side["lead"]
+            continue
+        leads[name] = min((top[criterion] - side[criterion]) / accuracy_bound(top[criterion], floor)
+                          for criterion in ("pass_fail", "margin"))
+    return binding["pass_fail"], leads
+
+
+def prune_decision(seed_entry, floor):
+    """The side state to search in full and the leads of the others, where the seed's last full search shows
+    one side binding every other by more than the accuracy bound; else None."""
+    found = side_leads(seed_entry, floor)
+    if found is None:
+        return None
+    binding, leads = found
+    if all(lead > 1 for lead in leads.values()):
+        return binding, leads
+    return None
+
+
+def search_entry(bench, table, index, row, column, predictions=None, seed_entry=None):
+    """Both criteria of one entry in every side state, and the worst of them with the side that set it. With a
+    seed entry whose one side binds every other by more than the accuracy bound, that side is searched and the
+    others get one run of each criterion at its values, which must pass; a side that fails is searched in full."""
+    variants = {variant_name(table, side, start): Entry(table["kind"], index["index_1"][row] * 1e-9,
+                                                        index["index_2"][column] * 1e-9, table["edge"], side, start)
+                for side, start in entry_variants(table)}
+    predictions = predictions or {}
+    decision = prune_decision(seed_entry, floor_for(table["kind"])) if seed_entry is not None else None
+    if decision is not None and set(decision[1]) | {decision[0]} != set(variants):
+        decision = None
     found = {}
-    for side, start in entry_variants(table):
-        name = variant_name(table, side, start)
-        entry = Entry(table["kind"], index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, table["edge"],
-                      side, start)
-        found[name] = bench.search(entry, (guesses or {}).get(name))
+    if decision is None:
+        for name, entry in variants.items():
+            found[name] = bench.search(entry, predictions.get(name))
+        return worst_of_sides(found), found
+    binding, leads = decision
+    found[binding] = bench.search(variants[binding], predictions.get(binding))
+    values = {criterion: found[binding][criterion] for criterion in ("pass_fail", "margin")}
+    for name, lead in leads.items():
+        passed, runs = bench.verify(variants[name], values)
+        if passed:
+            found[name] = {"pruned": True, "verified_at": values, "lead": lead, "runs_pass_fail": 1,
+                           "runs_margin": runs - 1}
+        else:
+            found[name] = {**bench.search(variants[name], predictions.get(name)), "fell_back": True}
     return worst_of_sides(found), found
 
 
 def worst_of_sides(found):
-    """The largest value of each criterion over the side states, with the side that gave it."""
+    """The largest value of each criterion over the side states searched in full, with the side that gave it; a
+    pruned side passed at the binding side's values, so it cannot be larger."""
     if not found:
         raise ValueError("no side state to pick from")
     if len(found) == 1:
         return dict(next(iter(found.values())))
+    searched = {name: result for name, result in found.items() if "pruned" not in result}
     worst = {}
     for criterion in ("pass_fail", "margin"):
-        side = max(found, key=lambda name: found[name][criterion])
-        worst[criterion] = found[side][criterion]
-        worst[f"bracket_{criterion}"] = found[side][f"bracket_{criterion}"]
-        worst[f"bound_{criterion}"] = found[side][f"bound_{criterion}"] + [side]
+        side = max(searched, key=lambda name: searched[name][criterion])
+        worst[criterion] = searched[side][criterion]
+        worst[f"bracket_{criterion}"] = searched[side][f"bracket_{criterion}"]
+        worst[f"bound_{criterion}"] = searched[side][f"bound_{criterion}"] + [side]
         worst[f"runs_{criterion}"] = sum(result[f"runs_{criterion}"] for result in found.values())
     worst["sides"] = dict(found)
+    pruned = [name for name, result in found.items() if "pruned" in result]
+    fell_back = [name for name, result in found.items() if result.get("fell_back")]
+    if pruned:
+        worst["pruned"] = pruned
+    if fell_back:
+        worst["fell_back"] = fell_back
     return worst
 
 
-def task_pulses(kit, runner, context, side):
-    """One side state of a pulse over every slew, each search warm from the one before."""
+def task_pulses(kit, runner, context, side, guess=None):
+    """One side state of a pulse over every slew, each search warm from the one before, the first from `guess`
+    (a seed's width scaled by the ratio of tau) where given."""
     bench = PulseBench(context.bench(kit), runner, context.config, context.criteria)
     results = []
-    guess = None
     for slew in context.header["pulse_template"]["index_1"]:
         pulse = Pulse(side["pin"], side["sense"], slew * 1e-9, side["state"], side.get("clock_level", 0))
         result = bench.search(pulse, guess)
@@ -258,104 +378,6 @@ def worst_side(sides):
     return names, sides[names[0]]
 
 
-class Progress:
-    """Finished searches and tables of one characterisation, printed as they finish; away from a terminal a line
-    is also printed after every `interval` seconds without one."""
-
-    def __init__(self, name, log=print, terminal=None, interval=60.0):
-        self.name = name
-        self.log = log
-        self.terminal = sys.stdout.isatty() if terminal is None else terminal
-        self.interval = interval
-        self.started = time.monotonic()
-        self.printed = self.started
-        self.tables = {}
-        self.runs = 0
-        self.lock = threading.Lock()
-        self.stopped = threading.Event()
-        self.ticker = None
-        if not self.terminal:
-            self.ticker = threading.Thread(target=self.tick, daemon=True)
-            self.ticker.start()
-
-    def add(self, table, units, searches=False):
-        with self.lock:
-            self.tables[table] = {"units": units, "done": 0, "searches": searches}
-
-    def advance(self, table, units, runs):
-        with self.lock:
-            entry = self.tables[table]
-            entry["done"] += units
-            self.runs += runs
-            finished = entry["done"] >= entry["units"]
-            if self.terminal:
-                self.log("\r" + self.line(), end="", flush=True)
-            elif finished:
-                self.show(self.line(f"{table} finished"))
-
-    def tick(self):
-        while not self.stopped.wait(min(self.interval, 5.0)):
-            with self.lock:
-                if time.monotonic() - self.printed >= self.interval:
-                    self.show(self.line())
-
-    def show(self, text):
-        self.log(text, flush=True)
-        self.printed = time.monotonic()
-
-    def line(self, event=None):
-        searches = [entry for entry in self.tables.values() if entry["searches"]]
-        done = sum(entry["done"] for entry in searches)
-        total = sum(entry["units"] for entry in searches)
-        tables = sum(entry["done"] >= entry["units"] for entry in self.tables.values())
-        minutes = (time.monotonic() - self.started) / 60
-        head = f"{self.name}: " + (f"{event}, " if event else "")
-        return (f"{head}{done}/{total} searches, {tables}/{len(self.tables)} tables, {self.runs} ngspice runs, "
-                f"{minutes:.1f} minutes")
-
-    def close(self):
-        self.stopped.set()
-        if self.ticker is not None:
-            self.ticker.join()
-        if self.terminal:
-            self.log("", flush=True)
-
-
-class Pool:
-    def __init__(self, build, kit_name, pdk_root, workers, cache=True, progress=None):
-        self.workers = workers
-        manager = multiprocessing.Manager()
-        folders = manager.Queue()
-        for number in range(workers):
-            folders.put(str(Path(build) / "runs" / f"w{number:02d}"))
-        self.executor = ProcessPoolExecutor(
-            max_workers=workers, initializer=_start_worker,
-            initargs=(folders, kit_name, pdk_root, str(Path(build) / "cache") if cache else None))
-        self.manager = manager
-        self.stats = RunStats()
-        self.progress = progress
-
-    def submit(self, function, *args, table=None, units=1):
-        future = self.executor.submit(_call, function, *args)
-        if self.progress is not None and table is not None:
-            future.add_done_callback(lambda done: self._advance(done, table, units))
-        return future
-
-    def _advance(self, future, table, units):
-        if future.cancelled() or future.exception() is not None:
-            return
-        self.progress.advance(table, units, future.result()[1].runs)
-
-    def result(self, future):
-        result, stats = future.result()
-        self.stats.add(stats)
-        return result
-
-    def close(self):
-        self.executor.shutdown()
-        self.manager.shutdown()
-
-
 def capacitance_states(config):
     """Levels of the other inputs while a pin is driven, chosen so that no output switches: the clock or gate
     toggles with the data at the stored 0, the data with the clock or gate idle, the clear and preset pins with
@@ -370,20 +392,75 @@ def capacitance_states(config):
     return states
 
 
+def constraint_wavefront(pool, context, tables, rows, columns, seeds, cost):
+    """Every entry of every constraint table, each submitted as soon as the entries it is predicted from are
+    finished: cold, the entries above and to the left; seeded, the entry at the smallest slews."""
+    found = {table_name(table): {} for table in tables}
+    errors = {table_name(table): {} for table in tables}
+    waiting, submitted = {}, set()
+
+    def ready(name, row, column):
+        known = found[name]
+        if seeds.get(name) is not None and cost["predict"]:
+            return (row, column) == (0, 0) or (0, 0) in known
+        return (row == 0 or (row - 1, column) in known) and (column == 0 or (row, column - 1) in known)
+
+    def launch():
+        for table in tables:
+            name = table_name(table)
+            for row in range(rows):
+                for column in range(columns):
+                    if (name, row, column) not in submitted and ready(name, row, column):
+                        submitted.add((name, row, column))
+                        future = pool.submit(task_constraints, context, table, [(row, column)], dict(found[name]),
+                                             errors[name], seeds.get(name), table=name, units=1)
+                        waiting[future] = (name, row, column)
+
+    launch()
+    while waiting:
+        done, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
+        for future in done:
+            name, row, column = waiting.pop(future)
+            (result,), _ = pool.result(future)
+            found[name][(row, column)] = result
+            for key, error in result["prediction_errors"].items():
+                errors[name].setdefault(key, []).append(error)
+        launch()
+    return found
+
+
+def seed_tables(seed):
+    """A seed corner's constraint tables by name, each with its tau and its entries by (row, column), and its
+    pulse widths by table and side."""
+    if seed is None:
+        return {}, {}
+    tables = {table_name(record): {"tau": seed["tau"],
+                                   "entries": {(entry["row"], entry["column"]): entry for entry in record["entries"]}}
+              for record in seed["constraints"]}
+    pulses = {pulse_name(record): {name: [entry["sides"][name]["width"] for entry in record["entries"]]
+                                   for name in record["entries"][0]["sides"]}
+              for record in seed["pulses"]}
+    return tables, pulses
+
+
 def characterise(kitdata, cell, config, corner, options, criteria, build, workers, pdk_root=None, log=print,
-                 grid=None):
-    """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json."""
+                 grid=None, seed=None, cost=None, scheduler=None):
+    """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json; `seed`, the results of
+    a finished corner or supply of the same cell, predicts the first brackets and prunes side states."""
     started = time.monotonic()
     header = kitdata["header"]
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
+    cost = {**COST, **(cost or {})}
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
-                      corner, options, criteria)
+                      corner, options, criteria, cost=tuple(cost.items()))
+    seeds, seed_pulses = seed_tables(seed)
     progress = Progress(f"{cell} {corner.name}", log)
-    pool = Pool(build, kitdata["kit"], pdk_root, workers, progress=progress)
+    pool = make_pool(build, kitdata["kit"], pdk_root, workers, progress=progress, scheduler=scheduler)
     try:
-        tau = pool.result(pool.submit(task_tau, context))
-        log(f"{cell} {corner.name}: tau {tau * 1e12:.1f} ps")
+        tau = pool.result(pool.submit(task_tau, context, seed["tau"] if seed else TAU_GUESS))
+        log(f"{cell} {corner.name}: tau {tau * 1e12:.1f} ps" + (f", seed {seed['run_id']} tau "
+                                                                f"{seed['tau'] * 1e12:.1f} ps" if seed else ""))
         context = replace(context, tau=tau)
 
         constraint = header["constraint_template"]
@@ -400,12 +477,15 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
             progress.add(f"edges {output}", len(delay["index_1"]) * len(delay["index_2"]))
         progress.add("capacitance", len(config["inputs"]))
 
-        first_column = [(table, pool.submit(task_constraints, context, table, [(row, 0) for row in range(rows)],
-                                            None, table=table_name(table), units=rows))
-                        for table in tables]
-        pulse_futures = [(table, [pool.submit(task_pulses, context, side, table=pulse_name(table),
-                                              units=len(pulse_index)) for side in table["sides"]])
-                         for table in pulses]
+        pulse_futures = []
+        for table in pulses:
+            futures = []
+            for side in table["sides"]:
+                widths = seed_pulses.get(pulse_name(table), {}).get(side_name(side))
+                guess = widths[0] * tau / seed["tau"] if widths and cost["predict"] else None
+                futures.append(pool.submit(task_pulses, context, side, guess, table=pulse_name(table),
+                                           units=len(pulse_index)))
+            pulse_futures.append((table, futures))
         modes = list(range(len(scan_modes(config)))) if config.get("scan") else [None]
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
@@ -421,18 +501,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                                                 table="capacitance")
                                for pin in config["inputs"]}
 
-        found = {table_name(table): {} for table in tables}
-        row_futures = []
-        for table, future in first_column:
-            for result in pool.result(future):
-                found[table_name(table)][(result["row"], result["column"])] = result
-                if columns > 1:
-                    row_futures.append((table, pool.submit(
-                        task_constraints, context, table, [(result["row"], column) for column in range(1, columns)],
-                        side_guesses(result), table=table_name(table), units=columns - 1)))
-        for table, future in row_futures:
-            for result in pool.result(future):
-                found[table_name(table)][(result["row"], result["column"])] = result
+        found = constraint_wavefront(pool, context, tables, rows, columns, seeds, cost)
 
         pulse_results = [(table, [pool.result(future) for future in futures]) for table, futures in pulse_futures]
         edges = {key: pool.result(future) for key, future in edge_futures.items()}
@@ -458,10 +527,31 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
         "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2), "workers": workers},
+        "cost": cost,
+        **({"seed": {"corner": seed["corner"]["name"], "run_id": seed["run_id"], "tau": seed["tau"],
+                     "stats": seed["stats"], "runs_per_entry": runs_per_entry(seed)}} if seed else {}),
     }
     path = Path(build) / "results" / corner.name / f"{cell}.json"
     write_atomic(path, json.dumps(results, indent=1) + "\n")
     return results
+
+
+def runs_per_entry(results):
+    """The mean ngspice runs of a constraint entry, both criteria summed over the side states, by kind, and of a
+    pulse width search by its pin's sense, and of every constraint entry together under "all"."""
+    found = {}
+    for record in results["constraints"]:
+        found.setdefault(record["kind"], []).extend(entry["runs_pass_fail"] + entry["runs_margin"]
+                                                    for entry in record["entries"])
+    every = [runs for values in found.values() for runs in values]
+    means = {kind: round(sum(values) / len(values), 2) for kind, values in found.items()}
+    if every:
+        means["all"] = round(sum(every) / len(every), 2)
+    widths = [sum(side["runs"] for side in entry["sides"].values()) for record in results["pulses"]
+              for entry in record["entries"]]
+    if widths:
+        means["min_pulse_width"] = round(sum(widths) / len(widths), 2)
+    return means
 
 
 def table_name(table):

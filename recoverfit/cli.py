@@ -85,22 +85,67 @@ def selected_cells(arguments, config, kitdata):
     return names
 
 
+def read_seeds(arguments, config, kitdata, cells_chosen):
+    """The finished results of the seed corner for each chosen cell, refused before the first run where one is
+    missing, garbled or of another cell or grid."""
+    seed = getattr(arguments, "seed_corner", None)
+    if not seed:
+        return {}
+    if seed == arguments.corner:
+        raise RecoverfitError(f"--seed-corner {seed} is the corner being characterised")
+    index = kitdata["header"]["constraint_template"]
+    seeds = {}
+    for cell in cells_chosen:
+        path = results_path(arguments.build, seed, cell)
+        results = read_results(arguments.build, seed, cell)
+        problems = []
+        if results["cell"] != cell:
+            problems.append(f"it holds the cell {results['cell']}")
+        if not isinstance(results["tau"], (int, float)) or results["tau"] <= 0:
+            problems.append(f"its tau is {results['tau']!r}")
+        for record in results["constraints"]:
+            if [record.get("index_1"), record.get("index_2")] != [index["index_1"], index["index_2"]]:
+                problems.append(f"its {record.get('kind')} table of {record.get('pin')} has another grid")
+                break
+        if not isinstance(results["corner"], dict) or "name" not in results["corner"]:
+            problems.append("it names no corner")
+        if problems:
+            raise RecoverfitError(f"{path}: cannot seed {cell}: {'; '.join(problems)}")
+        seeds[cell] = results
+    return seeds
+
+
+def per_entry_text(means):
+    return ", ".join(f"{kind} {value:.1f}" for kind, value in means.items())
+
+
 def command_characterise(arguments, config, cells):
-    from .characterise import characterise
+    from .characterise import characterise, runs_per_entry
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
+    seeds = read_seeds(arguments, config, kitdata, cells_chosen)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     for cell in cells_chosen:
         results = characterise(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
-                               config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config))
+                               config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config),
+                               seed=seeds.get(cell), cost=config.get("cost"),
+                               scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
         simulated = stats["runs"]
         per_run = stats["cpu_seconds"] / simulated if simulated else 0.0
-        print(f"{cell} {corner.name}: {simulated} ngspice runs, {stats['cached']} from the cache, "
-              f"{per_run:.2f} CPU seconds per run, {stats['minutes']:.1f} minutes on {stats['workers']} workers, "
-              f"{unreadable_text(stats['unreadable'])}")
+        print(f"{cell} {corner.name}: {simulated} ngspice runs in {stats['processes']} processes, "
+              f"{stats['cached']} from the cache, {per_run:.2f} CPU seconds per run, "
+              f"{stats['cpu_seconds'] / 3600:.2f} CPU hours, {stats['minutes']:.1f} minutes on {stats['workers']} "
+              f"workers, {unreadable_text(stats['unreadable'])}")
+        print(f"{cell} {corner.name}: runs per entry: {per_entry_text(runs_per_entry(results))}")
+        if "seed" in results:
+            seed = results["seed"]
+            seed_runs = seed["stats"]["runs"]
+            seed_per_run = seed["stats"]["cpu_seconds"] / seed_runs if seed_runs else 0.0
+            print(f"{cell} {corner.name}: seed {seed['run_id']}: runs per entry: "
+                  f"{per_entry_text(seed['runs_per_entry'])}, {seed_per_run:.2f} CPU seconds per run")
 
 
 def unreadable_text(count):
@@ -216,6 +261,10 @@ def main(argv=None):
         sub.add_argument("--cell", action="append")
         sub.add_argument("--sample", action="store_true", help="the cells of the configuration's sample")
         sub.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+        if name in ("characterise", "all"):
+            sub.add_argument("--seed-corner", help="a finished corner or supply of the same cells, whose results "
+                                                   "predict the first brackets and prune side states")
+            sub.add_argument("--scheduler", help="the address of a dask.distributed scheduler to run on")
         if name == "all":
             sub.add_argument("--kit")
     compare = add("kit-report", command_kit_report, "median error of each arc class against the kit's tables, "

@@ -6,7 +6,8 @@ from pathlib import Path
 from .errors import RecoverfitError
 from .kit import KITS, MODEL_RANGES
 
-PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria", "grid", "simulation")
+PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria", "grid", "simulation", "cost")
+COST_KEYS = ("predict", "secant", "trials", "prune")
 CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
 GRID_KEYS = {"delay_index_1": "slews in ns", "delay_index_2": "loads in pF"}
@@ -137,6 +138,16 @@ def project_problems(config, corner=None):
     if simulation is not None:
         problems.unknown(simulation, SIMULATION_KEYS, "simulation.")
         problems.value(simulation, "options", "simulation.options", lambda value: isinstance(value, str), "a string")
+
+    cost = problems.table(config, "cost", "cost", required=False)
+    if cost is not None:
+        problems.unknown(cost, COST_KEYS, "cost.")
+        for key in ("predict", "secant", "prune"):
+            problems.value(cost, key, f"cost.{key}", lambda value: isinstance(value, bool), "true or false",
+                           required=False)
+        problems.value(cost, "trials", "cost.trials",
+                       lambda value: isinstance(value, int) and not isinstance(value, bool) and 1 <= value <= 8,
+                       "a whole number of trials to one ngspice process from 1 to 8", required=False)
     return problems
 
 

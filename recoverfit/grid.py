@@ -1,6 +1,7 @@
 import bisect
 
-from .characterise import Context, Pool, task_edges, _edge_tables
+from .characterise import Context, task_edges, _edge_tables
+from .pool import Pool
 from .search import accuracy_bound
 
 

@@ -1,3 +1,5 @@
+import math
+import statistics
 from dataclasses import dataclass, field
 
 from .errors import SearchError
@@ -7,6 +9,8 @@ DEFAULT_FLOOR_PS = 2.0
 SMALLEST_BRACKET = 0.2e-12
 MOST_HALVINGS = 24
 MOST_DOUBLINGS = 4
+# a predicted bracket is a few times the median error of the predictions so far
+PREDICTION_SPREAD = 3
 
 
 def accuracy_bound(value, floor):
@@ -18,11 +22,51 @@ def floor_for(kind):
     return FLOOR_PS.get(kind, DEFAULT_FLOOR_PS) * 1e-12
 
 
+def stop_width(value, floor):
+    """The bracket width at which a search stops: a tenth of the accuracy bound at its passing end."""
+    return max(accuracy_bound(value, floor) / 10, SMALLEST_BRACKET)
+
+
+def doublings(margin, widest):
+    """Doublings allowed to a bracket margin: four, and as many more as bring it up to the widest margin."""
+    if margin <= 0:
+        raise SearchError(f"bracket margin {margin:.4e} s is not positive")
+    return MOST_DOUBLINGS + max(0, math.ceil(math.log2(widest / margin)))
+
+
+def prediction_margin(errors, value, floor, fallback):
+    """The half width of a predicted bracket: a few times the median error of the predictions so far in the
+    table, never less than the stop width at the predicted value; `fallback` while nothing has been predicted."""
+    if not errors:
+        return fallback
+    return max(PREDICTION_SPREAD * statistics.median(errors), stop_width(value, floor))
+
+
+def extrapolate(axis, values, at):
+    """The value at `at` from the finished points (axis[i], values[i]) before it on one slew axis: linear through
+    the last two, or the last one alone."""
+    if not values:
+        return None
+    if len(values) == 1 or axis[-1] == axis[-2]:
+        return values[-1]
+    slope = (values[-1] - values[-2]) / (axis[-1] - axis[-2])
+    return values[-1] + slope * (at - axis[-1])
+
+
+def seeded_prediction(seed_value, seed_v0, seed_tau, tau, v0=None):
+    """An entry from a seed corner: v0 (the entry at the smallest slews) scaled by the ratio of the two corners'
+    tau, or this corner's own v0 once it is known, plus the seed's slew part v - v0 unscaled."""
+    base = v0 if v0 is not None else seed_v0 * tau / seed_tau
+    return base + (seed_value - seed_v0)
+
+
 @dataclass
 class Outcome:
     value: float
     passed: bool
     detail: dict = field(default_factory=dict)
+    # a continuous measure that falls through zero at the boundary (positive fails), where the criterion has one
+    measure: float = None
 
 
 @dataclass
@@ -41,12 +85,14 @@ class SearchResult:
 
 
 class Search:
-    """Bisection on a monotone predicate whose larger values pass."""
+    """A search on a monotone predicate whose larger values pass; `prefetch`, where given, runs several values
+    at once before they are asked for."""
 
-    def __init__(self, predicate, floor, name="search"):
+    def __init__(self, predicate, floor, name="search", prefetch=None):
         self.predicate = predicate
         self.floor = floor
         self.name = name
+        self.prefetch = prefetch
         self.trials = []
 
     def trial(self, value):
@@ -59,11 +105,20 @@ class Search:
         self.trials.append(outcome)
         return outcome
 
-    def bracket(self, centre, margin):
-        """Grow a bracket around `centre` until one end passes and the other fails."""
+    def fetch(self, values):
+        if self.prefetch is not None:
+            known = {outcome.value for outcome in self.trials}
+            wanted = [value for value in values if value not in known]
+            if len(wanted) > 1:
+                self.prefetch(wanted)
+
+    def bracket(self, centre, margin, widest=None):
+        """Grow a bracket around `centre` until one end passes and the other fails; the margin doubles up to four
+        times beyond `widest` (by default the first margin)."""
         low, high = centre - margin, centre + margin
+        self.fetch([low, high])
         low_outcome, high_outcome = self.trial(low), self.trial(high)
-        for _ in range(MOST_DOUBLINGS):
+        for _ in range(doublings(margin, widest or margin)):
             if high_outcome.passed and not low_outcome.passed:
                 return low, high
             margin *= 2
@@ -98,8 +153,7 @@ class Search:
     def bisect(self, failing, passing):
         """Halve until the bracket is below a tenth of the accuracy bound at its passing end."""
         for _ in range(MOST_HALVINGS):
-            width = abs(passing - failing)
-            if width < max(accuracy_bound(passing, self.floor) / 10, SMALLEST_BRACKET):
+            if abs(passing - failing) < stop_width(passing, self.floor):
                 break
             middle = (passing + failing) / 2
             if self.trial(middle).passed:
@@ -108,6 +162,65 @@ class Search:
                 failing = middle
         return SearchResult(passing, passing, failing, list(self.trials))
 
-    def run(self, centre, margin):
-        failing, passing = self.bracket(centre, margin)
+    def run(self, centre, margin, widest=None):
+        failing, passing = self.bracket(centre, margin, widest)
         return self.bisect(failing, passing)
+
+    def secant(self, failing, passing):
+        """The same stop rule as bisect, with a safeguarded secant step (the Illinois variant of regula falsi) on
+        the trials' continuous measure; a halving wherever an end has no measure. A measure that contradicts its
+        own pass or fail, or a passing trial below a failing one, is an error."""
+        fail_measure, pass_measure = self._measure(failing), self._measure(passing)
+        last = None
+        widths = []
+        for _ in range(MOST_HALVINGS):
+            width = abs(passing - failing)
+            stop = stop_width(passing, self.floor)
+            if width < stop:
+                break
+            step = (passing + failing) / 2
+            # the safeguard: a halving whenever two steps have not halved the bracket
+            slow = len(widths) >= 2 and width > widths[-2] / 2
+            widths.append(width)
+            if fail_measure is not None and pass_measure is not None and not slow:
+                guess = passing - pass_measure * (passing - failing) / (pass_measure - fail_measure)
+                # the step aims a third of a stop width past the estimate towards the end that did not move last,
+                # so that an estimate that good closes the bracket from that side, and stays inside the bracket
+                towards = failing if last == "passing" else passing
+                inside = min(stop / 3, width / 4)
+                guess += inside if towards > guess else -inside
+                low, high = sorted((failing, passing))
+                step = min(max(guess, low + inside), high - inside)
+            outcome = self.trial(step)
+            measure = self._measure(step)
+            if outcome.passed:
+                passing, pass_measure = step, measure
+                # Illinois: an end kept twice in a row has its measure halved
+                if last == "passing" and fail_measure is not None:
+                    fail_measure /= 2
+                last = "passing"
+            else:
+                failing, fail_measure = step, measure
+                if last == "failing" and pass_measure is not None:
+                    pass_measure /= 2
+                last = "failing"
+        self.ordered()
+        return SearchResult(passing, passing, failing, list(self.trials))
+
+    def ordered(self):
+        """Every passing trial lies above every failing one, as a monotone predicate gives."""
+        passed = [outcome.value for outcome in self.trials if outcome.passed]
+        failed = [outcome.value for outcome in self.trials if not outcome.passed]
+        if passed and failed and min(passed) <= max(failed):
+            raise SearchError(f"{self.name}: the trials are not monotone: {min(passed):.4e} s passes and "
+                              f"{max(failed):.4e} s fails")
+
+    def _measure(self, value):
+        outcome = self.trial(value)
+        measure = outcome.measure
+        if measure is None:
+            return None
+        if outcome.passed != (measure <= 0):
+            raise SearchError(f"{self.name}: the measure {measure:.4e} at {value:.4e} s contradicts its "
+                              f"{'pass' if outcome.passed else 'fail'}")
+        return measure

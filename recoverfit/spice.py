@@ -56,6 +56,7 @@ class Run:
 @dataclass
 class RunStats:
     runs: int = 0
+    processes: int = 0
     cached: int = 0
     unreadable: int = 0
     cpu_seconds: float = 0.0
@@ -63,13 +64,14 @@ class RunStats:
 
     def add(self, other):
         self.runs += other.runs
+        self.processes += other.processes
         self.cached += other.cached
         self.unreadable += other.unreadable
         self.cpu_seconds += other.cpu_seconds
         self.wall_seconds += other.wall_seconds
 
     def as_dict(self):
-        return {"runs": self.runs, "cached": self.cached, "unreadable": self.unreadable,
+        return {"runs": self.runs, "processes": self.processes, "cached": self.cached, "unreadable": self.unreadable,
                 "cpu_seconds": round(self.cpu_seconds, 3), "wall_seconds": round(self.wall_seconds, 3)}
 
 
@@ -102,6 +104,42 @@ def require_ngspice(executable="ngspice"):
 def _short(value):
     # ten digits keep a 10 ns crossing to 1e-18 s and the record near a few hundred bytes
     return float(f"{float(value):.10g}")
+
+
+SOURCE = re.compile(r"^(v\S+)\s+\S+\s+\S+\s+pwl\((.*)\)\s*$", re.IGNORECASE)
+TRIAL_DONE = "recoverfit-trial-done"
+
+
+def merge_decks(decks):
+    """One deck that runs several one-trial decks in turn through `alter` and `tran` in its control block, or
+    None where they differ in more than their title, their PWL sources and their .tran line. Every trial sets
+    every source that any trial alters, writes its own raw file and then echoes a marker."""
+    split = [deck.splitlines() for deck in decks]
+    if len({len(lines) for lines in split}) != 1:
+        return None
+    first = split[0]
+    altered, tran = [], None
+    for number, line in enumerate(first):
+        others = {lines[number] for lines in split}
+        if line.lower().startswith(".tran"):
+            tran = number
+        elif len(others) > 1:
+            if number == 0 and all(text.startswith("*") for text in others):
+                continue
+            if not all(SOURCE.match(text) for text in others):
+                return None
+            altered.append(number)
+    control = [number for number, line in enumerate(first) if line.lower().startswith(".control")]
+    if tran is None or len(control) != 1:
+        return None
+    kept = [line for number, line in enumerate(first[:control[0]]) if number != tran]
+    block = [".control", "set num_threads=1"]
+    for trial, lines in enumerate(split):
+        for number in altered:
+            name, points = SOURCE.match(lines[number]).groups()
+            block.append(f"alter @{name}[pwl] = [ {points} ]")
+        block += [lines[tran][1:], f"write t{trial}.raw", f"echo {TRIAL_DONE} {trial}"]
+    return "\n".join(kept + block + [".endc", ".end"]) + "\n"
 
 
 def make_record(plot, probes, tstop, source=""):
@@ -145,18 +183,35 @@ def make_record(plot, probes, tstop, source=""):
 class Runner:
     """Runs decks in one worker's own folder, through the cache."""
 
-    def __init__(self, kit, folder, cache_folder=None, executable="ngspice"):
+    def __init__(self, kit, folder, cache_folder=None, executable="ngspice", own_folders=False):
         self.kit = kit
         self.folder = Path(folder)
         self.cache = Cache(cache_folder) if cache_folder else None
         self.executable = executable
+        self.own_folders = own_folders
         self.stats = RunStats()
         require_ngspice(executable)
+        self.prepare(self.folder)
+
+    def prepare(self, folder):
         try:
-            self.folder.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(kit.spiceinit, self.folder / ".spiceinit")
+            folder.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
         except OSError as error:
-            raise RunError(f"cannot set up the run folder {self.folder}: {error.strerror or error}") from None
+            raise RunError(f"cannot set up the run folder {folder}: {error.strerror or error}") from None
+
+    def workdir(self, key):
+        """The folder of one run: the runner's own, or with own_folders a folder named by the run's cache key
+        beside it, removed by `release` once the record is written."""
+        if not self.own_folders:
+            return self.folder
+        folder = self.folder.parent / key[:24]
+        self.prepare(folder)
+        return folder
+
+    def release(self, folder):
+        if self.own_folders and folder != self.folder:
+            shutil.rmtree(folder, ignore_errors=True)
 
     def environment(self):
         env = dict(os.environ)
@@ -182,24 +237,114 @@ class Runner:
             if record is not None:
                 self.stats.cached += 1
                 return record
-        record = self.simulate(run)
-        if self.cache:
-            self.cache.put(key, record)
+        folder = self.workdir(key)
+        try:
+            record = self.simulate(run, folder)
+            if self.cache:
+                self.cache.put(key, record)
+        finally:
+            self.release(folder)
         return record
 
-    def simulate(self, run):
-        deck_path = self.folder / "deck.sp"
-        raw_path = self.folder / "run.raw"
+    def run_many(self, runs, most=3):
+        """The records of several runs in order, those not in the cache simulated up to `most` to an ngspice
+        process. A trial without its marker or whose raw file does not reach its tstop is rerun alone, and its
+        own exit status decides."""
+        records = [None] * len(runs)
+        keys = []
+        for run in runs:
+            try:
+                keys.append(self.key(run))
+            except RunError as error:
+                raise RunError(f"deck {run.name}: {error}") from error
+        pending = []
+        for number, key in enumerate(keys):
+            if self.cache:
+                unreadable = self.cache.unreadable
+                records[number] = self.cache.get(key)
+                self.stats.unreadable += self.cache.unreadable - unreadable
+                if records[number] is not None:
+                    self.stats.cached += 1
+                    continue
+            pending.append(number)
+        for start in range(0, len(pending), max(1, most)):
+            group = pending[start:start + max(1, most)]
+            merged = merge_decks([runs[number].deck for number in group]) if len(group) > 1 else None
+            found = [None] * len(group)
+            if merged:
+                folder = self.workdir(keys[group[0]])
+                try:
+                    found = self.simulate_trials(merged, [runs[number] for number in group],
+                                                 [keys[number] for number in group], folder)
+                finally:
+                    self.release(folder)
+            for number, record in zip(group, found):
+                records[number] = record if record is not None else self.run(runs[number])
+        return records
+
+    def simulate_trials(self, deck, runs, keys, folder=None):
+        """The record of each trial of a merged deck, or None for a trial that did not finish; each is read and
+        put in the cache as soon as its marker appears, so a cut deck keeps its finished trials."""
+        folder = folder or self.folder
+        deck_path = folder / "deck.sp"
+        try:
+            for old in folder.glob("t*.raw"):
+                old.unlink()
+            deck_path.write_text(deck)
+        except OSError as error:
+            raise RunError(f"deck {runs[0].name} and {len(runs) - 1} more: cannot write in {folder}: "
+                           f"{error.strerror or error}") from None
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        start = time.monotonic()
+        try:
+            process = subprocess.Popen([self.executable, "-b", deck_path.name], cwd=folder,
+                                       env=self.environment(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                       text=True)
+        except OSError as error:
+            raise RunError(f"deck {runs[0].name}: cannot start {self.executable}: {error.strerror or error}") from None
+        records = [None] * len(runs)
+        output = []
+        for line in process.stdout:
+            output.append(line)
+            words = line.split()
+            if len(words) == 2 and words[0] == TRIAL_DONE and words[1].isdigit() and int(words[1]) < len(runs):
+                trial = int(words[1])
+                records[trial] = self.read_trial(folder / f"t{trial}.raw", runs[trial])
+                if records[trial] is not None and self.cache:
+                    self.cache.put(keys[trial], records[trial])
+        process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.stats.runs += len(runs)
+        self.stats.processes += 1
+        self.stats.cpu_seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.stats.wall_seconds += time.monotonic() - start
+        (folder / "ngspice.log").write_text("".join(output))
+        return records
+
+    def read_trial(self, path, run):
+        try:
+            plots = read_raw(path)
+            transient = [plot for plot in plots if plot.plotname.lower().startswith("transient")]
+            if not transient:
+                return None
+            return make_record(transient[-1], run.probes, run.tstop, source=f"deck {run.name}")
+        except (RawError, CrossingError, RunError):
+            return None
+
+    def simulate(self, run, folder=None):
+        folder = folder or self.folder
+        deck_path = folder / "deck.sp"
+        raw_path = folder / "run.raw"
         try:
             deck_path.write_text(run.deck)
             raw_path.unlink(missing_ok=True)
         except OSError as error:
-            raise RunError(f"deck {run.name}: cannot write in {self.folder}: {error.strerror or error}") from None
+            raise RunError(f"deck {run.name}: cannot write in {folder}: {error.strerror or error}") from None
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
-                                       cwd=self.folder, env=self.environment(),
+                                       cwd=folder, env=self.environment(),
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise RunError(f"deck {run.name}: cannot start {self.executable}: {error.strerror or error}") from None
@@ -208,10 +353,11 @@ class Runner:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.stats.runs += 1
+        self.stats.processes += 1
         self.stats.cpu_seconds += cpu
         self.stats.wall_seconds += wall
         self.last_cpu, self.last_wall = cpu, wall
-        (self.folder / "ngspice.log").write_text(output)
+        (folder / "ngspice.log").write_text(output)
         if process.returncode != 0:
             faults = " | ".join(ngspice_faults(output)) or "no error line in its output"
             raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {faults}")

@@ -133,14 +133,14 @@ def test_both_files_in_one_line(tmp_path):
 
 @pytest.mark.parametrize("old, new, problem", [
     ('kit = "ihp-sg13g2"', 'kits = "ihp-sg13g2"',
-     "kits is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation); kit is missing"),
+     "kits is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation, cost); kit is missing"),
     ("pushout_pct = 10", "pushout_pc = 10",
      "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
     ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2)"),
     ("temp = 25", "temperature = 25",
      "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
     ("[criteria]", "[criterion]",
-     "criterion is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation); "
+     "criterion is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation, cost); "
      "criteria is missing"),
 ])
 def test_unknown_key_refused(tmp_path, old, new, problem):
@@ -237,10 +237,10 @@ def test_missing_cells_file(tmp_path):
 
 def test_corner_not_configured(tmp_path, capsys, no_ngspice):
     path = configure(tmp_path)
-    assert refusal(path, "ff") == f"{path}: --corner ff is not among the corners (tt)"
+    assert refusal(path, "ff") == f"{path}: --corner ff is not among the corners (tt, ss_1p08)"
     code = main(["--config", str(path), "--build", str(tmp_path / "build"), "characterise", "--corner", "ff"])
     assert code == 2
-    assert capsys.readouterr().err == f"recoverfit: {path}: --corner ff is not among the corners (tt)\n"
+    assert capsys.readouterr().err == f"recoverfit: {path}: --corner ff is not among the corners (tt, ss_1p08)\n"
 
 
 @pytest.mark.parametrize("edits, cells", [

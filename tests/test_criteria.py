@@ -6,7 +6,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from recoverfit.arcs.constraint import ConstraintBench
+from recoverfit.arcs.constraint import ConstraintBench, Prediction
+from tests.conftest import TAU
 from recoverfit.arcs.pulse import PulseBench
 from recoverfit.arcs.delay import ClockedBench
 from recoverfit.check import KINDS, check_entry, disagrees, written_entry
@@ -30,6 +31,9 @@ class FakeRunner:
 
     def run(self, run):
         return self.shape(run)
+
+    def run_many(self, runs, most=3):
+        return [self.shape(run) for run in runs]
 
 
 def trace(start, final, edge=None, direction="rise", window=None):
@@ -173,7 +177,7 @@ def test_search_names_binding_output(testbed, q, q_n, bound):
     asynchronous = testbed.asynchronous(None)
     entry = testbed.entry("recovery", 0, 0)
     asynchronous.runner = boundary_runner(asynchronous, entry, 100 * PS, {"q": q * PS, "q_n": q_n * PS})
-    result = asynchronous.search(entry, guess=100 * PS)
+    result = asynchronous.search(entry, Prediction(100 * PS, max(5 * PS, TAU / 4)))
     assert result["bound_margin"] == bound
     assert result["bound_pass_fail"] == ["Q", "Q_N"]
     assert max(q, q_n) * PS <= result["margin"] < max(q, q_n) * PS + 0.5 * PS
@@ -185,7 +189,7 @@ def test_margin_found_far_above_pass_fail(testbed):
     asynchronous = testbed.asynchronous(None)
     entry = testbed.entry("recovery", 0, 0)
     asynchronous.runner = boundary_runner(asynchronous, entry, 100 * PS, {"q": 300 * PS, "q_n": 280 * PS})
-    result = asynchronous.search(entry, guess=100 * PS)
+    result = asynchronous.search(entry, Prediction(100 * PS, max(5 * PS, TAU / 4)))
     assert 300 * PS <= result["margin"] < 301.5 * PS and result["bound_margin"] == ["Q"]
     assert 100 * PS <= result["pass_fail"] < 100.5 * PS
 

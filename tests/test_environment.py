@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 import recoverfit.characterise
+import recoverfit.pool
 from recoverfit import cache
 from recoverfit.cache import SCHEMA, Cache, ngspice_version
 from recoverfit.cli import main
@@ -135,14 +136,19 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
 
     def characterise(kitdata, cell, config, corner, options, criteria, build, workers, **keywords):
         calls.append(workers)
-        stats = {**RunStats(runs=4, cached=6, unreadable=3, cpu_seconds=8.0).as_dict(), "minutes": 0.5, "workers": 1}
-        return {"stats": stats}
+        stats = {**RunStats(runs=4, processes=3, cached=6, unreadable=3, cpu_seconds=8.0).as_dict(), "minutes": 0.5,
+                 "workers": 1}
+        entry = {"runs_pass_fail": 5, "runs_margin": 2}
+        return {"stats": stats, "constraints": [{"kind": "recovery", "entries": [entry]}],
+                "pulses": [{"entries": [{"sides": {"stored 0": {"runs": 3}, "stored 1": {"runs": 4}}}]}]}
 
     monkeypatch.setattr(recoverfit.characterise, "characterise", characterise)
     code = main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1", "--cell", CELL])
     assert (code, calls) == (0, [1])
-    assert capsys.readouterr().out == (f"{CELL} tt: 4 ngspice runs, 6 from the cache, 2.00 CPU seconds per run, "
-                                       f"0.5 minutes on 1 workers, 3 cache entries unreadable and rerun\n")
+    assert capsys.readouterr().out == (f"{CELL} tt: 4 ngspice runs in 3 processes, 6 from the cache, 2.00 CPU seconds "
+                                       f"per run, 0.00 CPU hours, 0.5 minutes on 1 workers, 3 cache entries "
+                                       f"unreadable and rerun\n"
+                                       f"{CELL} tt: runs per entry: recovery 7.0, all 7.0, min_pulse_width 7.0\n")
 
 
 # check-entry
@@ -443,7 +449,7 @@ def test_unreadable_entry_rerun(kit, tmp_path, monkeypatch, fake_ngspice, conten
     monkeypatch.setattr(cache, "ngspice_version", lambda: "ngspice-45")
     simulated = []
 
-    def simulate(runner, run):
+    def simulate(runner, run, folder=None):
         runner.stats.runs += 1
         simulated.append(run.name)
         return dict(RECORD)
@@ -476,20 +482,20 @@ def test_worker_start_error_reaches_first_task(tmp_path):
     # a worker whose set-up fails keeps its error, so the task raises it rather than breaking the pool
     folders = Queue()
     folders.put(str(tmp_path / "w00"))
-    recoverfit.characterise._worker.clear()
+    recoverfit.pool._worker.clear()
     try:
-        recoverfit.characterise._start_worker(folders, "nokit", str(tmp_path), None)
+        recoverfit.pool._start_worker(folders, "nokit", str(tmp_path), None)
         with pytest.raises(KitError, match="unknown kit 'nokit'"):
-            recoverfit.characterise._call(lambda kit, runner: None)
+            recoverfit.pool._call(lambda kit, runner: None)
     finally:
-        recoverfit.characterise._worker.clear()
+        recoverfit.pool._worker.clear()
 
 
 # progress lines
 
 def test_progress_line_per_finished_table():
     lines = []
-    progress = recoverfit.characterise.Progress("sg13g2_dfrbp_1 tt", lambda text, **_: lines.append(text),
+    progress = recoverfit.pool.Progress("sg13g2_dfrbp_1 tt", lambda text, **_: lines.append(text),
                                                 terminal=False)
     progress.add("recovery", 2, searches=True)
     progress.add("capacitance", 1)
@@ -504,7 +510,7 @@ def test_progress_line_per_finished_table():
 
 def test_progress_on_a_terminal_rewrites_one_line():
     lines = []
-    progress = recoverfit.characterise.Progress("cell tt", lambda text, **_: lines.append(text), terminal=True)
+    progress = recoverfit.pool.Progress("cell tt", lambda text, **_: lines.append(text), terminal=True)
     progress.add("removal", 2, searches=True)
     progress.advance("removal", 1, 5)
     progress.close()

@@ -12,6 +12,8 @@ from recoverfit.characterise import capacitance_states, constraint_tables, pulse
 from recoverfit.kit import kit_stage
 from recoverfit.spice import Runner
 from tests.conftest import CONFIGS, kit_entry, levels
+from recoverfit.arcs.constraint import Prediction
+from recoverfit.search import floor_for
 
 PS = 1e-12
 VDD = 1.2
@@ -172,7 +174,7 @@ def test_latch_signs(latches, tmp_path, request, cell, kind, pin, edge):
     _, bench, runner, entry = latches
     constraint = bench(cell, runner(tmp_path), pin, 0 if pin == "RESET_B" else None)
     first = constraint.search(entry(kind, 0, 0, edge))
-    last = constraint.search(entry(kind, 0, 3, edge), first["pass_fail"])
+    last = constraint.search(entry(kind, 0, 3, edge), Prediction.around(first["pass_fail"], floor_for(kind), constraint.tau))
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(constraint.bench.kit, pin, f"{kind}_{timing_word(constraint.config)}",
                             f"{edge}_constraint", 0, column, cell)

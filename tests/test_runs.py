@@ -11,6 +11,8 @@ from recoverfit.kit import load_kit
 from recoverfit.raw import read_raw
 from recoverfit.spice import Probes, Runner
 from tests.conftest import kit_entry
+from recoverfit.arcs.constraint import Prediction
+from recoverfit.search import floor_for
 
 CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
 CELL = "sg13g2_dfrbp_1"
@@ -150,7 +152,7 @@ def test_constraint_signs(testbed, folder, recovery_search, kind):
         first = recovery_search[1]
     else:
         first = asynchronous.search(testbed.entry(kind, 0, 0))
-    last = asynchronous.search(testbed.entry(kind, 0, 3), first["pass_fail"])
+    last = asynchronous.search(testbed.entry(kind, 0, 3), Prediction.around(first["pass_fail"], floor_for(kind), asynchronous.tau))
 
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(testbed.kit, "RESET_B", f"{kind}_rising", "rise_constraint", 0, column)

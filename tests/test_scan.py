@@ -7,7 +7,7 @@ import pytest
 
 from recoverfit.arcs.bench import Bench
 import recoverfit.characterise
-from recoverfit.arcs.constraint import (CAPTURE, STARTS, ConstraintBench, Entry, NonSeqBench, both_asserted,
+from recoverfit.arcs.constraint import (CAPTURE, COST, STARTS, ConstraintBench, Entry, NonSeqBench, both_asserted,
                                         scan_modes)
 from recoverfit.characterise import (constraint_bench, constraint_tables, mode_difference, pulse_tables, side_name,
                                      slowest_tables, task_constraints, worst_of_sides)
@@ -224,8 +224,8 @@ class Searches:
         self.records = records
         self.calls = []
 
-    def search(self, entry, guess=None):
-        self.calls.append((entry, guess))
+    def search(self, entry, prediction=None):
+        self.calls.append((entry, prediction))
         return dict(self.records[(entry.related_slew, entry.side, entry.start)])
 
 
@@ -251,8 +251,8 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
     searches = Searches(records)
     monkeypatch.setattr(recoverfit.characterise, "constraint_bench", lambda *arguments: searches)
     context = SimpleNamespace(bench=lambda kit: None, config=config, criteria=CRITERIA,
-                              header={"constraint_template": index})
-    first, second = task_constraints(None, None, context, table, [(0, 0), (0, 1)], None)
+                              header={"constraint_template": index}, cost=tuple(COST.items()), tau=TAU)
+    (first, second), _ = task_constraints(None, None, context, table, [(0, 0), (0, 1)])
 
     assert (first["row"], first["column"], second["row"], second["column"]) == (0, 0, 0, 1)
     assert (first["pass_fail"], first["margin"]) == (50 * PS, 60 * PS)
@@ -263,7 +263,8 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
 
     # each side state starts cold, then warm from its own pass-fail at the entry before
     slews = [slew * 1e-9 for slew in index["index_2"]]
-    assert [(entry.kind, entry.related_slew, (entry.side, entry.start), guess) for entry, guess in searches.calls] == [
+    assert [(entry.kind, entry.related_slew, (entry.side, entry.start), prediction and prediction.centre)
+            for entry, prediction in searches.calls] == [
         (kind, slews[0], variants[0], None), (kind, slews[0], variants[1], None),
         (kind, slews[1], variants[0], 30 * PS), (kind, slews[1], variants[1], 50 * PS)]
 

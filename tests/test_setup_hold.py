@@ -4,6 +4,8 @@ import pytest
 from recoverfit.characterise import constraint_tables
 from recoverfit.spice import Runner
 from tests.conftest import kit_entry, levels
+from recoverfit.arcs.constraint import Prediction
+from recoverfit.search import floor_for
 
 PS = 1e-12
 VDD = 1.2
@@ -76,7 +78,7 @@ def test_setup_hold_signs(testbed, folder, kind, edge):
     """Both criteria at entries (0, 0) and (0, 3) carry the signs of the kit's tables."""
     bench = testbed.data(Runner(testbed.kit, folder))
     first = bench.search(testbed.entry(kind, 0, 0, edge))
-    last = bench.search(testbed.entry(kind, 0, 3, edge), first["pass_fail"])
+    last = bench.search(testbed.entry(kind, 0, 3, edge), Prediction.around(first["pass_fail"], floor_for(kind), bench.tau))
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(testbed.kit, "D", f"{kind}_rising", f"{edge}_constraint", 0, column)
         measured = (result["pass_fail"], result["margin"])

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 import recoverfit.characterise
+import recoverfit.pool
 from recoverfit.cli import library_path, main
 from recoverfit.kit import kit_stage, load_kit
 from recoverfit.lock import build_lock
@@ -162,7 +163,7 @@ def test_cut_kit_record_named(built, tmp_path, capsys, command):
 
 def test_progress_line_while_nothing_finishes():
     lines = []
-    progress = recoverfit.characterise.Progress("cell tt", lambda text, **_: lines.append(text), terminal=False,
+    progress = recoverfit.pool.Progress("cell tt", lambda text, **_: lines.append(text), terminal=False,
                                                 interval=0.05)
     progress.add("recovery", 4, searches=True)
     time.sleep(0.4)
@@ -176,7 +177,7 @@ def test_progress_line_while_nothing_finishes():
 
 def test_no_timed_line_on_a_terminal():
     lines = []
-    progress = recoverfit.characterise.Progress("cell tt", lambda text, **_: lines.append(text), terminal=True,
+    progress = recoverfit.pool.Progress("cell tt", lambda text, **_: lines.append(text), terminal=True,
                                                 interval=0.05)
     time.sleep(0.2)
     progress.close()

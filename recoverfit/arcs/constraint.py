@@ -1,7 +1,8 @@
+import math
 from dataclasses import dataclass
 
 from ..errors import RunError, StimulusError
-from ..search import Outcome, Search, accuracy_bound, floor_for
+from ..search import Outcome, Search, accuracy_bound, floor_for, stop_width
 
 SETTLE_TAU = 20
 LEAD_TAU = 5
@@ -20,6 +21,26 @@ OPERATING_POINT = "operating point"
 CAPTURE = "capture"
 STARTS = (OPERATING_POINT, CAPTURE)
 RELEASES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+
+# the run-cost measures, all on unless the configuration's [cost] table says otherwise: predicted first brackets,
+# the secant step on the pushout measure, trials to one ngspice process, side states pruned at a seeded corner
+COST = {"predict": True, "secant": True, "trials": 3, "prune": True}
+
+
+@dataclass(frozen=True)
+class Prediction:
+    """The first bracket of a search: its centre and half width, and the predicted distance from the pass-fail
+    boundary up to the margin boundary (None where nothing predicts it)."""
+
+    centre: float
+    margin: float
+    difference: float = None
+
+    @classmethod
+    def around(cls, value, floor, tau):
+        """A bracket around a known value before any prediction has been measured: the accuracy bound at it or a
+        quarter tau, whichever is wider."""
+        return cls(value, max(accuracy_bound(value, floor), tau / 4))
 
 
 @dataclass(frozen=True)
@@ -127,11 +148,12 @@ def held_levels(config, driven):
 class Sequential:
     """Deck pieces shared by the benches of one storage cell, judged on every output."""
 
-    def __init__(self, bench, runner, config, criteria):
+    def __init__(self, bench, runner, config, criteria, cost=None):
         self.bench = bench
         self.runner = runner
         self.config = config
         self.criteria = criteria
+        self.cost = {**COST, **(cost or {})}
         self.clock = config["clock"]
         self.outputs = output_senses(config)
         self.records = {}
@@ -197,8 +219,8 @@ class ConstraintBench(Sequential):
     # tau before the first edge under test: a lead, the store pulse and the preparation of the pins
     lead = LEAD_TAU + 3 * PREPARE_TAU
 
-    def __init__(self, bench, runner, config, criteria, pin, forced=None, mode=None):
-        super().__init__(bench, runner, config, criteria)
+    def __init__(self, bench, runner, config, criteria, pin, forced=None, mode=None, cost=None):
+        super().__init__(bench, runner, config, criteria, cost)
         self.pin = pin
         self.forced = forced
         self.mode = mode
@@ -319,9 +341,24 @@ class ConstraintBench(Sequential):
         if key not in self.records:
             run, plan = self.build(entry, value)
             record = self.runner.run(run)
-            self.check_start(run, record, plan.start_state, "release" if self.forced is not None else "data edge")
+            self.check_start(run, record, plan.start_state, self.before)
             self.records[key] = (run, plan, record)
         return self.records[key]
+
+    @property
+    def before(self):
+        return "release" if self.forced is not None else "data edge"
+
+    def prefetch(self, pairs):
+        """Runs the (entry, value) pairs not yet run, as many trials to one ngspice process as the cost allows."""
+        wanted = list(dict.fromkeys(pair for pair in pairs if pair not in self.records))
+        if self.cost["trials"] < 2 or len(wanted) < 2:
+            return
+        built = [self.build(entry, value) for entry, value in wanted]
+        records = self.runner.run_many([run for run, _ in built], self.cost["trials"])
+        for pair, (run, plan), record in zip(wanted, built, records):
+            self.check_start(run, record, plan.start_state, self.before)
+            self.records[pair] = (run, plan, record)
 
     def output_delay(self, record, output, plan):
         edge = "rise" if self.level(output, plan.passed_state) > 0 else "fall"
@@ -335,6 +372,8 @@ class ConstraintBench(Sequential):
         run, plan, record = self.record(entry, value)
         vdd = self.bench.vdd
         detail = {"final": {}, "failed": []}
+        # the pushout measure: the largest logarithm of an output delay over its limit, where every output switches
+        measures = []
         for output in self.outputs:
             final = record["final"][output.lower()]
             detail["final"][output] = final
@@ -348,10 +387,17 @@ class ConstraintBench(Sequential):
             elif criterion == "margin" and passed:
                 delay = self.output_delay(record, output, plan)
                 detail.setdefault("delay", {})[output] = delay
-                passed = delay is not None and delay <= relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
+                limit = relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
+                passed = delay is not None and delay <= limit
+                # the logarithm keeps the measure of a slow edge near the metastable boundary from swamping the
+                # secant step, and has the same root
+                measures.append(None if delay is None or delay <= 0 else math.log(delay / limit))
+            elif criterion == "margin" and self.criterion(entry) == "pushout":
+                measures.append(None)
             if not passed:
                 detail["failed"].append(output)
-        return Outcome(value, not detail["failed"], detail)
+        measure = max(measures) if measures and None not in measures else None
+        return Outcome(value, not detail["failed"], detail, measure)
 
     def relaxed_delay(self, entry):
         """Delay of every output at a value far on the passing side."""
@@ -371,25 +417,48 @@ class ConstraintBench(Sequential):
         return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
-    def pass_fail(self, entry, guess=None):
-        """The pass-fail search of one entry, from a cold bracket or around a guess."""
-        floor = floor_for(entry.kind)
-        search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail")
-        if guess is None:
-            return search, search.run(0.0, self.cold_margin(entry))
-        return search, search.run(guess, max(accuracy_bound(guess, floor), self.tau / 4))
+    def first_bracket(self, entry, prediction):
+        """Centre and half width of the first bracket: cold around zero, or the prediction's."""
+        if prediction is None or not self.cost["predict"]:
+            return 0.0, self.cold_margin(entry)
+        return prediction.centre, prediction.margin
 
-    def search(self, entry, guess=None):
+    def pass_fail(self, entry, prediction=None):
+        """The pass-fail search of one entry, from a cold bracket or around a prediction."""
+        floor = floor_for(entry.kind)
+        search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail",
+                        prefetch=lambda values: self.prefetch([(entry, value) for value in values]))
+        centre, margin = self.first_bracket(entry, prediction)
+        return search, search.run(centre, margin, widest=self.cold_margin(entry))
+
+    def search(self, entry, prediction=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
         floor = floor_for(entry.kind)
-        relaxed = None if self.criterion(entry) == "glitch" else self.relaxed_delay(entry)
+        pushout = self.criterion(entry) != "glitch"
         name = self.name(entry)
-        pass_fail, result = self.pass_fail(entry, guess)
+        # the relaxed run and the ends of the first bracket go to one ngspice process
+        centre, margin = self.first_bracket(entry, prediction)
+        self.prefetch([(entry, value) for value in
+                       [centre - margin, centre + margin] + ([self.cold_margin(entry)] if pushout else [])])
+        relaxed = self.relaxed_delay(entry) if pushout else None
+        pass_fail, result = self.pass_fail(entry, prediction)
 
-        margin = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin")
-        step = max(accuracy_bound(result.value, floor), self.tau / 4)
-        failing, passing = margin.upward(result.failing, result.passing, step)
-        margin_result = margin.bisect(failing, passing)
+        margin_search = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin",
+                               prefetch=lambda values: self.prefetch([(entry, value) for value in values]))
+        if prediction is not None and prediction.difference is not None and prediction.difference > 0:
+            # a bracket around the predicted margin, a fifth of the predicted distance wide on each side, and
+            # never below the pass-fail result, whose failing end fails the margin criterion too
+            centre = result.value + prediction.difference
+            spread = max(prediction.difference / 5, 2 * stop_width(centre, floor))
+            spread = min(spread, centre - result.failing)
+            failing, passing = margin_search.bracket(centre, spread, widest=self.cold_margin(entry))
+        else:
+            step = max(accuracy_bound(result.value, floor), self.tau / 4)
+            failing, passing = margin_search.upward(result.failing, result.passing, step)
+        if pushout and self.cost["secant"]:
+            margin_result = margin_search.secant(failing, passing)
+        else:
+            margin_result = margin_search.bisect(failing, passing)
 
         pass_fail_values = {trial.value for trial in result.trials}
         margin_only = {trial.value for trial in margin_result.trials} - pass_fail_values
@@ -400,16 +469,28 @@ class ConstraintBench(Sequential):
             "bracket_pass_fail": [result.passing, result.failing],
             "bracket_margin": [margin_result.passing, margin_result.failing],
             "bound_pass_fail": pass_fail.trial(result.failing).detail["failed"],
-            "bound_margin": margin.trial(margin_result.failing).detail["failed"],
+            "bound_margin": margin_search.trial(margin_result.failing).detail["failed"],
             "runs_pass_fail": len(pass_fail_values),
             "runs_margin": len(margin_only) + (1 if relaxed is not None else 0),
         }
         if relaxed is not None:
             entry_record["relaxed_delay"] = relaxed
-            entry_record["margin_delay"] = margin.trial(margin_result.value).detail.get("delay")
+            entry_record["margin_delay"] = margin_search.trial(margin_result.value).detail.get("delay")
         else:
-            entry_record["margin_excursion"] = margin.trial(margin_result.value).detail.get("excursion")
+            entry_record["margin_excursion"] = margin_search.trial(margin_result.value).detail.get("excursion")
         return entry_record
+
+    def verify(self, entry, values):
+        """One run of each criterion at the values that another side state set (pass-fail and margin), all in one
+        ngspice process with the relaxed run; whether both pass, and the runs taken."""
+        pushout = self.criterion(entry) != "glitch"
+        self.prefetch([(entry, values["pass_fail"]), (entry, values["margin"])]
+                      + ([(entry, self.cold_margin(entry))] if pushout else []))
+        relaxed = self.relaxed_delay(entry) if pushout else None
+        passed = (self.outcome(entry, values["pass_fail"], "pass_fail").passed
+                  and self.outcome(entry, values["margin"], "margin", relaxed).passed)
+        runs = len({values["pass_fail"], values["margin"]}) + (1 if pushout else 0)
+        return passed, runs
 
 
 class NonSeqBench(ConstraintBench):
@@ -417,8 +498,8 @@ class NonSeqBench(ConstraintBench):
     the pin released last decides the stored state, and an entry passes when every output ends as that pin
     sets it (the clear state for non_seq_setup, the preset state for non_seq_hold)."""
 
-    def __init__(self, bench, runner, config, criteria):
-        super().__init__(bench, runner, config, criteria, config["preset"], forced=1)
+    def __init__(self, bench, runner, config, criteria, cost=None):
+        super().__init__(bench, runner, config, criteria, config["preset"], forced=1, cost=cost)
         self.clear = config["clear"]
 
     @property
@@ -460,11 +541,15 @@ class NonSeqBench(ConstraintBench):
         passed = 0 if entry.kind == "non_seq_setup" else 1
         return Plan(self.held(waveforms), constrained, related, both, passed, related, related_ramp)
 
-    def search(self, entry, guess=None):
-        pass_fail, result = self.pass_fail(entry, guess)
+    def search(self, entry, prediction=None):
+        pass_fail, result = self.pass_fail(entry, prediction)
         bound = pass_fail.trial(result.failing).detail["failed"]
         runs = len({trial.value for trial in result.trials})
         # pass-fail is the only criterion, so the margin columns repeat it
         return {"pass_fail": result.value, "margin": result.value,
                 "bracket_pass_fail": [result.passing, result.failing], "bracket_margin": [result.passing, result.failing],
                 "bound_pass_fail": bound, "bound_margin": bound, "runs_pass_fail": runs, "runs_margin": 0}
+
+    def verify(self, entry, values):
+        passed = self.outcome(entry, values["pass_fail"], "pass_fail").passed
+        return passed, 1
