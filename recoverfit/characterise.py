@@ -109,23 +109,29 @@ def task_constraints(kit, runner, context, table, entries, known=None, errors=No
     results = []
     for row, column in entries:
         predictions, methods = {}, {}
-        for side, start in entry_variants(table):
-            name = variant_name(table, side, start)
-            if cost["predict"]:
+
+        def predictor(name, found):
+            searched = {other: side for other, side in found.items() if "pass_fail" in side}
+            if cost["predict"] and searched:
+                method, centre, difference = side_prediction(name, searched, row, column, known)
+            elif cost["predict"]:
                 method, centre, difference = predict(name, row, column, known, index, context.tau, seed)
             else:
                 method, centre, difference = nearest(name, row, column, known)
             if method == "nearest":
-                predictions[name] = Prediction.around(centre, floor, context.tau)
-            elif method is not None:
-                key = f"{name}|{method}"
-                fallback = Prediction.around(centre, floor, context.tau).margin
-                predictions[name] = Prediction(centre, prediction_margin(errors.get(key, []), centre, floor, fallback),
-                                               difference)
-                methods[name] = key
+                return Prediction.around(centre, floor, context.tau)
+            if method is None:
+                return None
+            key = f"{name}|{method}"
+            fallback = Prediction.around(centre, floor, context.tau).margin
+            predictions[name] = Prediction(centre, prediction_margin(errors.get(key, []), centre, floor, fallback),
+                                           difference)
+            methods[name] = key
+            return predictions[name]
+
         seed_entry = seed["entries"].get((row, column)) if seed else None
         prune = seed_entry if seed_entry is not None and cost["prune"] else None
-        result, found = search_entry(bench, table, index, row, column, predictions, prune)
+        result, found = search_entry(bench, table, index, row, column, predictor, prune)
         own = {}
         for name, side in found.items():
             if name in predictions and "pass_fail" in side:
@@ -140,6 +146,22 @@ def task_constraints(kit, runner, context, table, entries, known=None, errors=No
 def side_values(result):
     """Each side state's own result of a finished entry, by name."""
     return result.get("sides", {"": result})
+
+
+def side_prediction(name, searched, row, column, known):
+    """A side state of an entry from another side state of the same entry, already searched, plus the difference
+    between the two at the nearest finished entry where both were searched ("side"), or with no difference where
+    none is ("side, same entry")."""
+    first = next(iter(searched))
+    own = searched[first]
+    for place in ((row, column - 1), (row - 1, column), (row - 1, column - 1), *sorted(known)):
+        sides = side_values(known[place]) if place in known else {}
+        if "pass_fail" in sides.get(name, {}) and "pass_fail" in sides.get(first, {}):
+            offset = {criterion: sides[name][criterion] - sides[first][criterion]
+                      for criterion in ("pass_fail", "margin")}
+            centre = own["pass_fail"] + offset["pass_fail"]
+            return "side", centre, max(own["margin"] + offset["margin"] - centre, 0.0)
+    return "side, same entry", own["pass_fail"], max(own["margin"] - own["pass_fail"], 0.0)
 
 
 def nearest(name, row, column, known):
@@ -246,24 +268,25 @@ def prune_decision(seed_entry, floor):
     return None
 
 
-def search_entry(bench, table, index, row, column, predictions=None, seed_entry=None):
-    """Both criteria of one entry in every side state, and the worst of them with the side that set it. With a
-    seed entry whose one side binds every other by more than the accuracy bound, that side is searched and the
-    others get one run of each criterion at its values, which must pass; a side that fails is searched in full."""
+def search_entry(bench, table, index, row, column, predictor=None, seed_entry=None):
+    """Both criteria of one entry in every side state, and the worst of them with the side that set it; `predictor`
+    gives each side state's first bracket from its name and the sides found so far. With a seed entry whose one
+    side binds every other by more than the accuracy bound, that side is searched and the others get one run of
+    each criterion at its values, which must pass; a side that fails is searched in full."""
     variants = {variant_name(table, side, start): Entry(table["kind"], index["index_1"][row] * 1e-9,
                                                         index["index_2"][column] * 1e-9, table["edge"], side, start)
                 for side, start in entry_variants(table)}
-    predictions = predictions or {}
+    predictor = predictor or (lambda name, found: None)
     decision = prune_decision(seed_entry, floor_for(table["kind"])) if seed_entry is not None else None
     if decision is not None and set(decision[1]) | {decision[0]} != set(variants):
         decision = None
     found = {}
     if decision is None:
         for name, entry in variants.items():
-            found[name] = bench.search(entry, predictions.get(name))
+            found[name] = bench.search(entry, predictor(name, found))
         return worst_of_sides(found), found
     binding, leads = decision
-    found[binding] = bench.search(variants[binding], predictions.get(binding))
+    found[binding] = bench.search(variants[binding], predictor(binding, found))
     values = {criterion: found[binding][criterion] for criterion in ("pass_fail", "margin")}
     for name, lead in leads.items():
         passed, runs = bench.verify(variants[name], values)
@@ -271,7 +294,7 @@ def search_entry(bench, table, index, row, column, predictions=None, seed_entry=
             found[name] = {"pruned": True, "verified_at": values, "lead": lead, "runs_pass_fail": 1,
                            "runs_margin": runs - 1}
         else:
-            found[name] = {**bench.search(variants[name], predictions.get(name)), "fell_back": True}
+            found[name] = {**bench.search(variants[name], predictor(name, found)), "fell_back": True}
     return worst_of_sides(found), found
 
 

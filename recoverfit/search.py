@@ -9,8 +9,8 @@ DEFAULT_FLOOR_PS = 2.0
 SMALLEST_BRACKET = 0.2e-12
 MOST_HALVINGS = 24
 MOST_DOUBLINGS = 4
-# a predicted bracket is a few times the median error of the predictions so far
-PREDICTION_SPREAD = 3
+# the first step of a predicted search is twice the median error of the predictions so far
+PREDICTION_SPREAD = 2
 
 
 def accuracy_bound(value, floor):
@@ -138,6 +138,26 @@ class Search:
             f"{self.name}: no bracket around {centre:.4e} s: "
             f"{low:.4e} s {'passes' if low_outcome.passed else 'fails'}, "
             f"{high:.4e} s {'passes' if high_outcome.passed else 'fails'}")
+
+    def probe(self, centre, step, widest=None, least=None):
+        """A bracket from one trial at a predicted value and one a step beyond it on the side its outcome points
+        to, the step doubling until the outcome changes (up to four times beyond `widest`); no trial goes below
+        `least`."""
+        first = self.trial(centre)
+        last = centre
+        for _ in range(doublings(step, widest or step) + 1):
+            value = last - step if first.passed else last + step
+            if least is not None and value < least:
+                value = least
+            outcome = self.trial(value)
+            if outcome.passed != first.passed:
+                return (value, last) if first.passed else (last, value)
+            if value == last:
+                break
+            last = value
+            step *= 2
+        raise SearchError(f"{self.name}: every trial from {centre:.4e} s to {last:.4e} s "
+                          f"{'passes' if first.passed else 'fails'}")
 
     def upward(self, failing, start, step):
         """From a known failing value, step up from `start`, doubling the step, until a value passes."""

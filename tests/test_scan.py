@@ -261,12 +261,13 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
     assert second["bound_pass_fail"] == ["Q 0", names[0]] and second["bound_margin"] == ["Q_N 0", names[0]]
     assert list(first["sides"]) == names and first["runs_pass_fail"] == 12
 
-    # each side state starts cold, then warm from its own pass-fail at the entry before
+    # the first side state starts cold, then from its own pass-fail at the entry before; the second from the first
+    # at the same entry, plus their difference at the entry before once there is one
     slews = [slew * 1e-9 for slew in index["index_2"]]
     assert [(entry.kind, entry.related_slew, (entry.side, entry.start), prediction and prediction.centre)
             for entry, prediction in searches.calls] == [
-        (kind, slews[0], variants[0], None), (kind, slews[0], variants[1], None),
-        (kind, slews[1], variants[0], 30 * PS), (kind, slews[1], variants[1], 50 * PS)]
+        (kind, slews[0], variants[0], None), (kind, slews[0], variants[1], 30 * PS),
+        (kind, slews[1], variants[0], 30 * PS), (kind, slews[1], variants[1], pytest.approx(90 * PS, abs=1e-3 * PS))]
 
 
 def tables_of(delay):

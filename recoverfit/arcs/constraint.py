@@ -417,41 +417,37 @@ class ConstraintBench(Sequential):
         return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
-    def first_bracket(self, entry, prediction):
-        """Centre and half width of the first bracket: cold around zero, or the prediction's."""
-        if prediction is None or not self.cost["predict"]:
-            return 0.0, self.cold_margin(entry)
-        return prediction.centre, prediction.margin
-
     def pass_fail(self, entry, prediction=None):
-        """The pass-fail search of one entry, from a cold bracket or around a prediction."""
+        """The pass-fail search of one entry: a cold bracket around zero, or a trial at the prediction and one a
+        predicted error beyond it."""
         floor = floor_for(entry.kind)
         search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail",
                         prefetch=lambda values: self.prefetch([(entry, value) for value in values]))
-        centre, margin = self.first_bracket(entry, prediction)
-        return search, search.run(centre, margin, widest=self.cold_margin(entry))
+        if prediction is None:
+            return search, search.run(0.0, self.cold_margin(entry))
+        failing, passing = search.probe(prediction.centre, prediction.margin, widest=self.cold_margin(entry))
+        return search, search.bisect(failing, passing)
 
     def search(self, entry, prediction=None):
         """Pass-fail and margin boundaries of one entry, sharing their runs."""
         floor = floor_for(entry.kind)
         pushout = self.criterion(entry) != "glitch"
         name = self.name(entry)
-        # the relaxed run and the ends of the first bracket go to one ngspice process
-        centre, margin = self.first_bracket(entry, prediction)
-        self.prefetch([(entry, value) for value in
-                       [centre - margin, centre + margin] + ([self.cold_margin(entry)] if pushout else [])])
+        # the relaxed run goes to one ngspice process with the first trial or the ends of the cold bracket
+        first = [prediction.centre] if prediction else [-self.cold_margin(entry), self.cold_margin(entry)]
+        self.prefetch([(entry, value) for value in first + ([self.cold_margin(entry)] if pushout else [])])
         relaxed = self.relaxed_delay(entry) if pushout else None
         pass_fail, result = self.pass_fail(entry, prediction)
 
-        margin_search = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin",
-                               prefetch=lambda values: self.prefetch([(entry, value) for value in values]))
-        if prediction is not None and prediction.difference is not None and prediction.difference > 0:
-            # a bracket around the predicted margin, a fifth of the predicted distance wide on each side, and
-            # never below the pass-fail result, whose failing end fails the margin criterion too
+        margin_search = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin")
+        if margin_search.trial(result.value).passed:
+            failing, passing = result.failing, result.value
+        elif prediction is not None and prediction.difference is not None and prediction.difference > 0:
+            # from a trial at the predicted margin, a fifth of the predicted distance from pass-fail a step, never
+            # below the pass-fail result, whose failing end fails the margin criterion too
             centre = result.value + prediction.difference
-            spread = max(prediction.difference / 5, 2 * stop_width(centre, floor))
-            spread = min(spread, centre - result.failing)
-            failing, passing = margin_search.bracket(centre, spread, widest=self.cold_margin(entry))
+            step = max(prediction.difference / 5, 2 * stop_width(centre, floor))
+            failing, passing = margin_search.probe(centre, step, widest=self.cold_margin(entry), least=result.value)
         else:
             step = max(accuracy_bound(result.value, floor), self.tau / 4)
             failing, passing = margin_search.upward(result.failing, result.passing, step)
