@@ -95,20 +95,20 @@ def constraint_bench(bench, runner, config, criteria, table, cost=None):
     return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode, cost)
 
 
-def task_constraints(kit, runner, context, table, entries, known=None, errors=None, seed=None):
+def task_constraints(kit, runner, context, table, entries, known=None, seed=None):
     """Entries of one table in order, each side state predicted from the seed's same entry (`seed`: the seed's
     tau and its table, entries by (row, column)) or from the finished neighbours in `known` and in this task; the
-    errors of the predictions so far, by side state and method, set the width of the next bracket. Each result
-    carries the errors of its own predictions under "prediction_errors"."""
+    errors of the earlier predictions set the width of the first step. Each result carries the errors of its own
+    predictions under "prediction_errors"."""
     cost = dict(context.cost)
     bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table, cost)
     index = context.header["constraint_template"]
     known = dict(known or {})
-    errors = {key: list(values) for key, values in (errors or {}).items()}
     floor = floor_for(table["kind"])
     results = []
     for row, column in entries:
         predictions, methods = {}, {}
+        errors = earlier_errors(known, row, column)
 
         def predictor(name, found):
             searched = {other: side for other, side in found.items() if "pass_fail" in side}
@@ -136,11 +136,22 @@ def task_constraints(kit, runner, context, table, entries, known=None, errors=No
         for name, side in found.items():
             if name in predictions and "pass_fail" in side:
                 own[methods[name]] = abs(predictions[name].centre - side["pass_fail"])
-                errors.setdefault(methods[name], []).append(own[methods[name]])
         result.update(row=row, column=column, prediction_errors=own)
         known[(row, column)] = result
         results.append(result)
-    return results, errors
+    return results
+
+
+def earlier_errors(known, row, column):
+    """The errors of the predictions at the finished entries towards the smallest slews of (row, column), by side
+    state and method, in a fixed order, so that a bracket does not depend on which entries other workers have
+    finished."""
+    errors = {}
+    for place in sorted(known):
+        if place[0] <= row and place[1] <= column and place != (row, column):
+            for key, error in known[place].get("prediction_errors", {}).items():
+                errors.setdefault(key, []).append(error)
+    return errors
 
 
 def side_values(result):
@@ -415,17 +426,14 @@ def capacitance_states(config):
     return states
 
 
-def constraint_wavefront(pool, context, tables, rows, columns, seeds, cost):
-    """Every entry of every constraint table, each submitted as soon as the entries it is predicted from are
-    finished: cold, the entries above and to the left; seeded, the entry at the smallest slews."""
+def constraint_wavefront(pool, context, tables, rows, columns, seeds):
+    """Every entry of every constraint table, each submitted as soon as the entries above and to the left of it
+    are finished, because it is predicted from them and from the errors of their predictions."""
     found = {table_name(table): {} for table in tables}
-    errors = {table_name(table): {} for table in tables}
     waiting, submitted = {}, set()
 
     def ready(name, row, column):
         known = found[name]
-        if seeds.get(name) is not None and cost["predict"]:
-            return (row, column) == (0, 0) or (0, 0) in known
         return (row == 0 or (row - 1, column) in known) and (column == 0 or (row, column - 1) in known)
 
     def launch():
@@ -435,8 +443,10 @@ def constraint_wavefront(pool, context, tables, rows, columns, seeds, cost):
                 for column in range(columns):
                     if (name, row, column) not in submitted and ready(name, row, column):
                         submitted.add((name, row, column))
-                        future = pool.submit(task_constraints, context, table, [(row, column)], dict(found[name]),
-                                             errors[name], seeds.get(name), table=name, units=1)
+                        known = {place: result for place, result in found[name].items()
+                                 if place[0] <= row and place[1] <= column}
+                        future = pool.submit(task_constraints, context, table, [(row, column)], known,
+                                             seeds.get(name), table=name, units=1)
                         waiting[future] = (name, row, column)
 
     launch()
@@ -444,10 +454,8 @@ def constraint_wavefront(pool, context, tables, rows, columns, seeds, cost):
         done, _ = wait(list(waiting), return_when=FIRST_COMPLETED)
         for future in done:
             name, row, column = waiting.pop(future)
-            (result,), _ = pool.result(future)
+            (result,) = pool.result(future)
             found[name][(row, column)] = result
-            for key, error in result["prediction_errors"].items():
-                errors[name].setdefault(key, []).append(error)
         launch()
     return found
 
@@ -524,7 +532,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                                                 table="capacitance")
                                for pin in config["inputs"]}
 
-        found = constraint_wavefront(pool, context, tables, rows, columns, seeds, cost)
+        found = constraint_wavefront(pool, context, tables, rows, columns, seeds)
 
         pulse_results = [(table, [pool.result(future) for future in futures]) for table, futures in pulse_futures]
         edges = {key: pool.result(future) for key, future in edge_futures.items()}

@@ -252,7 +252,7 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
     monkeypatch.setattr(recoverfit.characterise, "constraint_bench", lambda *arguments: searches)
     context = SimpleNamespace(bench=lambda kit: None, config=config, criteria=CRITERIA,
                               header={"constraint_template": index}, cost=tuple(COST.items()), tau=TAU)
-    (first, second), _ = task_constraints(None, None, context, table, [(0, 0), (0, 1)])
+    first, second = task_constraints(None, None, context, table, [(0, 0), (0, 1)])
 
     assert (first["row"], first["column"], second["row"], second["column"]) == (0, 0, 0, 1)
     assert (first["pass_fail"], first["margin"]) == (50 * PS, 60 * PS)

@@ -1,8 +1,9 @@
 import pytest
 
 from recoverfit.errors import SearchError
-from recoverfit.search import (MOST_HALVINGS, SMALLEST_BRACKET, Outcome, Search, accuracy_bound,
-                               floor_for)
+from recoverfit.search import (MOST_HALVINGS, PREDICTION_SPREAD, SMALLEST_BRACKET, Outcome, Search,
+                               accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction,
+                               stop_width)
 
 PS = 1e-12
 FLOOR = 5 * PS
