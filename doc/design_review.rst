@@ -412,3 +412,56 @@ The figures of the repaired benches are from run tt-20261221T064746Z to tt-20261
      - minor
      - Both are stated.
      - The README.
+
+Findings of the review of the run-cost plan
+-------------------------------------------
+
+The plan of step 5 was reviewed before it was built. Each finding below is covered by a test of the measure or
+by the measurement runs named in ``doc/method.rst`` (Run cost).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The aim of 0.45 CPU hours a corner was out of reach, and a whole entry predicted by the ratio of tau
+       misses the bound once tau changes by 3%, because the slew part stays in ns (recovery of sg13g2_dfrbp_1 at
+       RESET_B 0.0186 ns and CLK 2.5074 ns is -30 ps at tt, of which -132 ps is slew part).
+     - serious
+     - Only v0 is scaled by tau and the slew part is carried unscaled; the gains are measured at tt, at a seeded
+       corner and at 0.6 V and 0.35 V; a pruned side state carries its lead forward.
+     - ``tests/test_search.py`` (the seeded prediction by hand); the measurement table in ``doc/method.rst``;
+       ``reports/run_cost_sg13g2_dfrbp_1.md``.
+   * - C2
+     - A trial that stops early inside a multi-trial deck would read as a removal pass, because Q stays at the
+       reset level and the exit status of the process cannot name the trial.
+     - serious
+     - A marker is echoed after each completed trial, each trial's raw file must reach its own tstop, and a
+       trial that fails either check is run again alone.
+     - TRIAL_EARLY_TEST
+   * - C3
+     - Trials had no cache key of their own, and alter settings carried over from one trial to the next.
+     - serious
+     - Every trial sets every source that any trial of the deck alters, a trial's key is the key of its own
+       one-trial deck, and each record is cached as soon as its raw file is read.
+     - TRIAL_ALONE_TEST
+   * - C4
+     - Runs on one dask worker shared a folder, and a worker with another ngspice build would store results
+       under the client's key.
+     - serious
+     - Each run on a cluster gets a folder named by its key, removed after its record is written, and each worker
+       computes the tool part of the key itself; a worker whose part differs is refused.
+     - CLUSTER_TEST
+   * - C5
+     - Scope and order: the operating-point start leaves a reset pulse nothing to change; the order of the first
+       brackets differed between two sections of the plan; the worst of two starts and the pruning decision are
+       worst-case picks.
+     - minor
+     - The operating-point start is used for recovery, removal and the non-sequential pair only; the seed comes
+       first, then the neighbours; both picks are tested on unequal values in both orders.
+     - ``tests/test_scan.py::test_table_takes_the_worse_side_state``; PRUNE_ORDER_TEST

@@ -137,139 +137,101 @@ report name them as the outputs that bound the entry. The Liberty tables carry t
 prints pass-fail beside them, and the header states both limits as the user attributes
 ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
 
-A search keeps a bracket with one passing and one failing end. The first entry of a table starts from plus
-and minus 8 tau plus both ramps. Every other entry starts from the finished entry before it, plus and minus
-the larger of its accuracy bound and tau / 4, and the margin doubles until the bracket straddles, at most four
-times. The search then halves until the bracket is below a tenth of the accuracy bound at its passing end
-(the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for setup and hold), and returns the
-passing end. The margin search starts from the pass-fail bracket and steps upwards, because its boundary lies
-on the passing side of the pass-fail one. Both criteria read the same runs where their offsets coincide. A
-direct search of one entry with no cache (``recoverfit check-entry``) compares the written tables with a
-fresh run.
+A search keeps a bracket with one passing and one failing end, and halves it until it is below a tenth of the
+accuracy bound at its passing end (the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for
+setup and hold), never below 0.2 ps and never more than 24 times, and returns the passing end. How the first
+bracket is found and how the margin search steps are described under Run cost. Both criteria read the same
+runs where their offsets coincide. A direct search of one entry with no cache (``recoverfit check-entry``)
+compares the written tables with a fresh run.
 
-The entries are searched column by column in a fixed order, so the result does not depend on the number of
-workers.
-
-Minimum pulse width
--------------------
-
-A pulse is a full-swing trapezoid: two ramps of the index slew, each by the thresholds of its own direction,
-joined by a flat top at the rail. Its width is taken between its 50% crossings, and the search bisects that
-width from the pulse with no flat top upwards, until the stored state changes on every output. A pulse with no
-flat top that still changes the state is written as slew-limited, and its width is then the full ramp
-(s / 0.6 with the kit's thresholds). A pulse that never reaches the rail is never tried, because its result
-would follow the input switching threshold rather than time.
-
-============ =========== ========================================================== =======================
-pin          pulse       side states                                                Liberty
-============ =========== ========================================================== =======================
-CLK          high        0 stored and D at 1, 1 stored and D at 0                   rise_constraint
-CLK          low         as for high, with the clock high before the pulse          fall_constraint
-RESET_B      low         1 stored, D at 1, with CLK low and with CLK high           fall_constraint
-============ =========== ========================================================== =======================
-
-The written width is the widest of the side states, and the report prints every side. The clock level matters
-for RESET_B: at tt, 1.2 V and 0.0186 ns the pulse that clears sg13g2_dfrbp_1 was 89.3 ps wide with CLK low and
-98.1 ps with CLK high in run tt-20261221T024654Z. Each table is a min_pulse_width group on the pin itself, on the kit's
-one-axis ``mpw_CONSTRAINT_4x4`` template.
-
-Latches
--------
-
-A latch's constraints are related to the edge that closes its gate: GATE falling for sg13g2_dlhrq_1
-(recovery_falling, removal_falling, setup_falling and hold_falling) and GATE_N rising for sg13g2_dllrq_1
-(the same kinds, rising). The bench is the one of the flip-flops with the gate in place of the clock. A fast
-pulse of the gate stores the data, and the gate is opened again before the two edges under test.
-
-============ ========================================================== ===================================
-constraint   stimulus                                                   margin criterion
-============ ========================================================== ===================================
-recovery     gate open, D = 1, RESET_B asserted, then released before   release-to-Q at most 10% above its
-             the gate closes                                            delay at the relaxed offset
-removal      as for recovery, released after the gate closes            Q never 10% of VDD from the reset
-                                                                        level
-setup        gate open with D at the old level, D moves before the      D-to-Q at most 10% above its
-             gate closes                                                relaxed delay
-hold         as for setup, D moves after the gate closes                Q never 10% of VDD from the old
-                                                                        level
-============ ========================================================== ===================================
-
-The output of an open latch follows the constrained edge itself, so the pushout of recovery and setup is
-measured from that edge and not from the closing one. Hold takes the glitch criterion, because the open latch
-already shows the old level when the gate closes and no output edge follows it. Pass-fail is the output's
-final level, as for the flip-flops.
-
-The gate's minimum pulse width is its open pulse (high on GATE, low on GATE_N) from either stored value, with D
-at the other level. The pulse width of RESET_B is taken with the gate closed after storing a 1.
-
-The output arcs are the opening edge of the gate (rising_edge for GATE, falling_edge for GATE_N), D to Q
-through the open latch (combinational, positive_unate), the clear from RESET_B, and Q rising when RESET_B is
-released with the latch open and D high. The clear is measured with the gate closed after storing a 1 and with
-the gate open and D = 1, and the slower of the two is written. The release is the path that the recovery of a
-latch measures, and a timed path through an open latch needs it. It is written as the kit's sg13g2_dllrq_1
-writes it, timing_type preset with a positive_unate sense, because Liberty has no timing type for the release
-of a clear. Compared by arc name only, the kit's sg13g2_dlhrq_1 lacks this arc (signoff notes it as left out
-of a library without it), and no other arc of either latch differs from the kit's.
-
-The scan flip-flop
-------------------
-
-sg13g2_sdfbbp_1 takes D while SCE is low and SCD while SCE is high, and has a clear (RESET_B) and a preset
-(SET_B). Each of its constraints is searched in the scan mode that the table names, with SCE held at that
-mode's level and the data pin of the other mode held opposite to the one that matters, so that taking the
-wrong pin would fail the entry.
-
-================================== ============== ===================================================== ==========================
-constraint                         when           data                                                  Liberty
-================================== ============== ===================================================== ==========================
-recovery and removal of RESET_B    !SCE and SCE   the active pin at 1, the other at 0                   one group per mode, with
-                                                                                                         when and sdf_cond
-recovery and removal of SET_B      !SCE and SCE   the active pin at 0, the other at 1                   as above
-setup and hold of D                !SCE           SCD opposite to the level that a pass stores          when "!SCE"
-setup and hold of SCD              SCE            D opposite to the level that a pass stores            when "SCE"
-setup and hold of SCE              both sides     the pin that SCE selects at the level under test,     no when
-                                                  the other at its opposite
-non_seq_setup and non_seq_hold of  (clock idle)   held                                                  related_pin RESET_B
-SET_B to RESET_B
-================================== ============== ===================================================== ==========================
-
-An edge of SCE changes which pin is stored, so its setup and hold are searched with the newly selected pin at 1
-and at 0, and the larger value of each entry is written. The release of SET_B and RESET_B together starts from
-both asserted, where Q is 1 and Q_N is 0 as clear_preset_var1 (H) and clear_preset_var2 (L) of the ff group
-state (a run in that state confirms it, ``tests/test_scan.py``). The pin released last decides the stored
-state. non_seq_setup is the time by which SET_B must be released before RESET_B for the clear to win (every
-output ends at Q = 0, Q_N = 1), and non_seq_hold the time by which it must be released after RESET_B for the
-preset to win (Q = 1, Q_N = 0). Pass-fail is the only criterion of these two tables.
-
-The minimum pulse widths of SET_B are taken like those of RESET_B, after storing a 0 with D at 0, with CLK low
-and with CLK high. Clock-to-output is measured in both modes, with SCD in place of D when SCE is high. Where
-the two differ by more than the accuracy bound anywhere, each mode gets its own rising_edge group with when and
-sdf_cond; otherwise one group holds the slower of the two at every entry, and the report gives the largest
-difference. The clear and preset arcs of both outputs are the slower of CLK high and CLK low, and of the two
-modes.
-
-Clock-to-output and clear arcs
-------------------------------
-
-One run per grid point and output holds every edge that the output needs. After a reset and its release, two
-clock edges capture 1 and then 0 (Q rising and falling, the rising_edge arc), RESET_B is asserted with CLK
-high, and, after a further capture of 1, with CLK low. The clear arc of Q and the preset arc of Q_N take the
-slower of the two clock levels at each point, delay and slew each. Only the measured output is loaded. The
-edges are spaced by the ramp, 20 tau and three times the estimated output time, and a missing crossing within
-its window is an error.
-
-The delay grid is the kit's 7 by 7 grid with 0.0066 and 0.0122 pF added to the load index. ``recoverfit grid``
-runs the centre of every grid cell and compares it with the table lookup. On the kit's points alone (run
-tt-20261220T183508Z), the falling transition of Q_N missed the bound of 5% or 2 ps between 0.001 and
-0.0234 pF by up to 7.6%.
-``reports/grid_sg13g2_dfrbp_1_tt.md`` gives the result on the present grid.
-
-Pin capacitance
----------------
+The entries of a table are searched as a wavefront from the smallest slews, each as soon as the entries above
+and to the left of it are finished. An entry is predicted only from those entries and from the errors of
+their own predictions, so the result does not depend on the number of workers.
 
 The rise and fall capacitance of an input is the charge delivered by its source over the edge, divided by
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
 CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.
+
+Run cost
+--------
+
+A characterisation is paid for in ngspice runs, and most of them are spent in the searches of the constraint
+tables. Four measures cut that cost, and each can be turned off in the ``[cost]`` table of
+``configs/sg13g2.toml`` for a measurement. None changes the stop rule of a search.
+
+============================= =================================================================================
+measure                       what it does
+============================= =================================================================================
+predicted first trials        a search starts with one trial at a predicted value and one a step beyond it on
+                              the side that its outcome points to, the step doubling until the outcome changes
+secant step                   the margin search of the pushout criterion steps by regula falsi (Illinois) on a
+                              continuous measure instead of halving
+trials to one process         up to three trials of one entry run in one ngspice process
+pruned side states            at a seeded corner, a side state that the seed shows cannot bind gets one run of
+                              each criterion instead of a search
+============================= =================================================================================
+
+Predictions. The first entry of a table starts cold, from plus and minus 8 tau plus both ramps around zero.
+Every other entry is predicted, in this order of preference:
+
+================== ==============================================================================================
+method             prediction
+================== ==============================================================================================
+seed               the seed corner's same entry: its v - v0 (the slew part, in ns, unscaled) plus this corner's
+                   v0, or the seed's v0 times the ratio of the two corners' tau while this corner's v0 is not
+                   yet known
+side               a second side state of the entry: the first side state's value plus the difference between
+                   the two at the nearest finished entry
+neighbours         v(r, c-1) + v(r-1, c) - v(r-1, c-1), once the three entries towards the smallest slews are
+                   finished
+row, column        extrapolated along one slew axis through the last two finished entries, linear in the
+                   square root of the slew
+row, column, one   the one finished entry before it on that axis
+point
+================== ==============================================================================================
+
+The step of the first bracket is twice the median error of the earlier predictions of the same method and
+side state in the table, never less than the stop width, and the larger of the accuracy bound and tau / 4
+before any error is known. The step doubles until the bracket straddles, at most four times beyond the cold
+margin. The square root of the slew was chosen on the tables of sg13g2_dfrbp_1 in run tt-20261221T123140Z:
+extrapolated from the two entries before it along the first row or column of each of its six tables, an entry
+was missed by 21 ps to 122 ps linear in the slew and by 2 ps to 29 ps linear in its square root. The margin search starts from a trial at the pass-fail value plus the predicted distance between
+the two criteria, a fifth of that distance a step and never below the pass-fail value. Without a prediction it
+steps upwards from the pass-fail result.
+
+Secant step. The pushout measure of a trial is the largest logarithm of an output's delay over its limit,
+which is negative where every output meets the criterion and has the same root as the delay minus the limit.
+The logarithm keeps the large delay of a trial near the metastable pass-fail boundary from holding the secant
+step at the far end of the bracket. Each step aims a third of a stop width past the regula falsi estimate,
+towards the end that did not move last, so that a good estimate closes the bracket from both sides. An end
+kept twice in a row has its measure halved (Illinois), a trial whose outputs do not all switch has no measure
+and the step halves, and so does a step after two that have not halved the bracket. A measure whose sign
+contradicts its own pass or fail, or a passing trial below a failing one, ends the search with an error. The
+glitch criterion of removal keeps halving, because the excursion is flat on both sides of a narrow step.
+
+Several trials in one process. The relaxed run of an entry and its first trial (or the two ends of a cold
+bracket) run in one ngspice process, and so do the verification runs of a pruned side state. The one-trial
+decks are merged when they differ only in their title, their PWL sources and their ``.tran`` line. The merged
+deck's control block sets, for each trial, every source that any trial alters (``alter @vname[pwl]``), runs
+``tran``, writes the trial's raw file and echoes a marker. A trial is read and cached under the key of its
+own one-trial deck as soon as its marker appears, and a trial without its marker or whose raw file stops
+before its own tstop is run again alone, where its own exit status decides.
+
+Pruning. A seeded characterisation reads the seed's results of every side state of an entry. Where one side
+state binds the entry under both criteria and lies above every other by more than one accuracy bound, only
+that side state is searched, and each other one gets one run at the found pass-fail value and one at the found
+margin value (with its relaxed run, all in one process), which must pass. A side state that fails is searched
+in full and marked as fallen back. A pruned side state carries its lead over the binding one forward in the
+results, so that the next seeded corner can prune it again. The criteria report counts pruned and fallen back
+side states.
+
+A cluster. ``--scheduler ADDRESS`` runs the same tasks on a dask.distributed scheduler through its client's
+concurrent.futures executor. Every run there gets a folder of its own, named by its cache key and removed
+once its record is written, because a dask worker runs several tasks at once in threads. Each worker computes
+the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files, ``.spiceinit``
+and CDL) itself, and the client refuses a worker whose part differs from its own.
+
+MEASUREMENTS
 
 Listed misses
 -------------

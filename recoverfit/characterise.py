@@ -305,7 +305,11 @@ def search_entry(bench, table, index, row, column, predictor=None, seed_entry=No
             found[name] = {"pruned": True, "verified_at": values, "lead": lead, "runs_pass_fail": 1,
                            "runs_margin": runs - 1}
         else:
-            found[name] = {**bench.search(variants[name], predictor(name, found)), "fell_back": True}
+            # the verification runs count too, except a relaxed run that the full search reads again and counts
+            result = bench.search(variants[name], predictor(name, found))
+            shared = 1 if "relaxed_delay" in result else 0
+            found[name] = {**result, "fell_back": True, "runs_pass_fail": result["runs_pass_fail"] + 1,
+                           "runs_margin": result["runs_margin"] + runs - 1 - shared}
     return worst_of_sides(found), found
 
 

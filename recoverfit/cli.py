@@ -88,6 +88,7 @@ def selected_cells(arguments, config, kitdata):
 def read_seeds(arguments, config, kitdata, cells_chosen):
     """The finished results of the seed corner for each chosen cell, refused before the first run where one is
     missing, garbled or of another cell or grid."""
+    from .characterise import runs_per_entry, seed_tables
     seed = getattr(arguments, "seed_corner", None)
     if not seed:
         return {}
@@ -103,12 +104,21 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
             problems.append(f"it holds the cell {results['cell']}")
         if not isinstance(results["tau"], (int, float)) or results["tau"] <= 0:
             problems.append(f"its tau is {results['tau']!r}")
-        for record in results["constraints"]:
+        for record in results["constraints"] if isinstance(results["constraints"], list) else []:
+            if not isinstance(record, dict):
+                continue
             if [record.get("index_1"), record.get("index_2")] != [index["index_1"], index["index_2"]]:
                 problems.append(f"its {record.get('kind')} table of {record.get('pin')} has another grid")
                 break
         if not isinstance(results["corner"], dict) or "name" not in results["corner"]:
             problems.append("it names no corner")
+        if not problems:
+            try:
+                seed_tables(results)
+                runs_per_entry(results)
+            except (KeyError, TypeError, AttributeError, IndexError, ZeroDivisionError) as error:
+                problems.append(f"its tables are not results of a characterisation ({type(error).__name__} "
+                                f"{error})")
         if problems:
             raise RecoverfitError(f"{path}: cannot seed {cell}: {'; '.join(problems)}")
         seeds[cell] = results
@@ -224,6 +234,14 @@ def command_kit_report(arguments, config, cells):
     print(target.read_text(), end="")
 
 
+def command_compare(arguments, config, cells):
+    from .compare import compare_report
+    text, entries = compare_report(arguments.old, arguments.new, arguments.title)
+    target = Path(arguments.build) / "reports" / f"compare_{arguments.corner}.md"
+    write_atomic(target, text)
+    print(text, end="")
+
+
 def command_all(arguments, config, cells):
     sample = arguments.sample and not arguments.cell
     liberty = library_path(arguments.build, arguments.corner, sample).parent
@@ -272,6 +290,12 @@ def main(argv=None):
     compare.add_argument("--corner", default="tt")
     compare.add_argument("--reference", required=True, help="signoff's models/reference.CORNER.csv")
     compare.add_argument("--library", default="the library", help="the library's name for the report")
+    compare_parser = add("compare", command_compare, "every timing entry of a new library against an old one, in "
+                                                      "tenths of its accuracy bound")
+    compare_parser.add_argument("--corner", default="tt")
+    compare_parser.add_argument("--old", required=True, help="the library to compare with")
+    compare_parser.add_argument("--new", required=True, help="the library to compare")
+    compare_parser.add_argument("--title", default="Reproduction of the library")
     check = add("check-entry", command_check_entry, "search one constraint entry afresh against a written table")
     check.add_argument("--corner", default="tt")
     check.add_argument("--cell", default="sg13g2_dfrbp_1")

@@ -93,9 +93,34 @@ def criteria_report(results):
         mean = sum(side["runs"] for side in searches) / len(searches)
         lines.append(f"| pulse {table['sense']} {table['pin']} | {len(searches)} | {mean:.1f} | |")
     lines.append("")
+    pruned = sum(len(entry.get("pruned", [])) for table in results["constraints"] for entry in table["entries"])
+    fell_back = sum(len(entry.get("fell_back", [])) for table in results["constraints"] for entry in table["entries"])
+    if "seed" in results:
+        lines += [f"Seeded from run {results['seed']['run_id']} at {results['seed']['corner']}: {pruned} side states "
+                  f"of an entry were pruned to one run of each criterion, and {fell_back} failed that run and were "
+                  f"searched in full.", ""]
+    lines += run_cost_table(results)
     stats = results["stats"]
     lines.append(
-        f"The run made {stats['runs']} ngspice runs ({stats['cached']} more came from the cache, and "
-        f"{stats.get('unreadable', 0)} cache entries could not be read and were rerun) in "
-        f"{stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers.")
+        f"The run made {stats['runs']} ngspice runs in {stats.get('processes', stats['runs'])} processes "
+        f"({stats['cached']} more came from the cache, and {stats.get('unreadable', 0)} cache entries could not be "
+        f"read and were rerun) in {stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers.")
     return "\n".join(lines) + "\n"
+
+
+def run_cost_table(results):
+    """Mean runs of a constraint entry by kind (both criteria, summed over side states) and of a pulse search,
+    and CPU seconds per run, beside the seed's where the run was seeded."""
+    from .characterise import runs_per_entry
+    seed = results.get("seed")
+    own = runs_per_entry(results)
+    head = "| kind | runs per entry |" + (f" seed {seed['run_id']} |" if seed else "")
+    lines = [head, "|---|---|" + ("---|" if seed else "")]
+    for kind, value in own.items():
+        lines.append(f"| {kind.replace('_', ' ')} | {value:.1f} |"
+                     + (f" {seed['runs_per_entry'][kind]:.1f} |" if seed and kind in seed["runs_per_entry"] else
+                        (" |" if seed else "")))
+    per_run = [stats["cpu_seconds"] / stats["runs"] if stats["runs"] else 0.0
+               for stats in [results["stats"]] + ([seed["stats"]] if seed else [])]
+    lines.append("| CPU seconds per run | " + " | ".join(f"{value:.2f}" for value in per_run) + " |")
+    return lines + [""]

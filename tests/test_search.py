@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from recoverfit.errors import SearchError
@@ -166,3 +168,149 @@ def test_accuracy_bound_crossover():
                                          ("min_pulse_width", 2 * PS)])
 def test_floor_for(kind, floor):
     assert floor_for(kind) == near(floor)
+
+
+# secant step
+
+class Measured:
+    """Fails where `measure` is positive; `blind_below` withholds the measure below it, as a trial whose outputs
+    never switch has none."""
+
+    def __init__(self, measure, blind_below=None):
+        self.measure = measure
+        self.blind_below = blind_below
+
+    def __call__(self, value):
+        measure = self.measure(value)
+        shown = None if self.blind_below is not None and value < self.blind_below else measure
+        return Outcome(value, measure <= 0, {}, shown)
+
+
+def trials_inside(method, predicate, failing, passing):
+    """A search from a bracket whose ends are known, as after a probe, and the trials it adds."""
+    search = Search(predicate, FLOOR)
+    search.trial(failing)
+    search.trial(passing)
+    result = getattr(search, method)(failing, passing)
+    return result, len(search.trials) - 2
+
+
+SHAPES = {
+    "line": (140 * PS, lambda value: (140 * PS - value) / (10 * PS), None, 110 * PS, 170 * PS),
+    "convex": (80 * PS, lambda value: math.exp((80 * PS - value) / (40 * PS)) - 1, None, 50 * PS, 110 * PS),
+    "concave": (180 * PS, lambda value: 1 - math.exp((value - 180 * PS) / (40 * PS)), None, 150 * PS, 210 * PS),
+    "blind failing end": (123 * PS, lambda value: (123 * PS - value) / (10 * PS), 110 * PS, 90 * PS, 150 * PS),
+}
+
+
+@pytest.mark.parametrize("shape", SHAPES)
+def test_secant_reaches_the_root_sooner(shape):
+    root, measure, blind, failing, passing = SHAPES[shape]
+    result, trials = trials_inside("secant", Measured(measure, blind), failing, passing)
+    halved, halvings = trials_inside("bisect", Measured(measure, blind), failing, passing)
+    stop = stop_width(result.value, FLOOR)
+    assert result.value == result.passing and result.failing < root <= result.passing
+    assert result.value - root < stop and result.passing - result.failing < stop
+    assert converged(halved, root)
+    assert trials < halvings, (trials, halvings)
+
+
+# a measure that rises steeply towards the failing end takes the secant more trials than halving
+MISSES = {
+    "steep 1/x": (60 * PS, lambda value: 2 * PS / (value - 50 * PS) - 0.2, 51 * PS, 150 * PS),
+    "sharp exponential": (120 * PS, lambda value: math.exp((120 * PS - value) / (20 * PS)) - 1, 90 * PS, 150 * PS),
+}
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on a measure that steepens sharply towards the failing end "
+                                       "the safeguarded secant takes more trials than plain halving")
+@pytest.mark.parametrize("shape", MISSES)
+def test_secant_on_a_steep_measure(shape):
+    root, measure, failing, passing = MISSES[shape]
+    result, trials = trials_inside("secant", Measured(measure), failing, passing)
+    _, halvings = trials_inside("bisect", Measured(measure), failing, passing)
+    assert result.failing < root <= result.passing < root + stop_width(result.value, FLOOR)
+    assert trials < halvings, (trials, halvings)
+
+
+def test_secant_measure_contradicting_its_outcome():
+    search = Search(lambda value: Outcome(value, value >= 120 * PS, {}, (value - 120 * PS) / (10 * PS)), FLOOR,
+                    name="recovery margin")
+    with pytest.raises(SearchError, match=r"recovery margin: the measure -3\.0000e\+00 at 9\.0000e-11 s contradicts "
+                                          r"its fail"):
+        search.secant(90 * PS, 150 * PS)
+
+
+def test_secant_passing_trial_below_a_failing_one():
+    # the predicate also passes far below its boundary, where an earlier bracket trial found it
+    line = Measured(lambda value: (120 * PS - value) / (10 * PS) if value > 60 * PS else -1.0)
+    search = Search(line, FLOOR, name="recovery margin")
+    search.trial(50 * PS)
+    with pytest.raises(SearchError, match=r"recovery margin: the trials are not monotone: 5\.0000e-11 s passes and "
+                                          r"1\.19\d+e-10 s fails"):
+        search.secant(90 * PS, 150 * PS)
+
+
+# one trial at a prediction
+
+@pytest.mark.parametrize("boundary, bracket, tried", [
+    (137 * PS, (130 * PS, 170 * PS), [100, 110, 130, 170]),
+    (63 * PS, (30 * PS, 70 * PS), [100, 90, 70, 30]),
+], ids=["boundary above", "boundary below"])
+def test_probe_doubles_its_step(boundary, bracket, tried):
+    search = Search(Predicate(boundary), FLOOR)
+    assert search.probe(100 * PS, 10 * PS) == near(bracket)
+    assert [trial.value for trial in search.trials] == near([value * PS for value in tried])
+
+
+def test_probe_clamped_at_least():
+    search = Search(Predicate(30 * PS), FLOOR)
+    assert search.probe(100 * PS, 40 * PS, least=25 * PS) == near((25 * PS, 60 * PS))
+    assert [trial.value for trial in search.trials] == near([100 * PS, 60 * PS, 25 * PS])
+
+
+def test_probe_stops_at_least():
+    search = Search(Predicate(12 * PS), FLOOR, name="removal margin")
+    with pytest.raises(SearchError, match=r"removal margin: every trial from 1\.0000e-10 s to 2\.0000e-11 s passes"):
+        search.probe(100 * PS, 10 * PS, least=20 * PS)
+    assert len(search.trials) == 5
+
+
+@pytest.mark.parametrize("widest, trials", [(None, 6), (40 * PS, 8)])
+def test_probe_gives_up(widest, trials):
+    search = Search(Predicate(2000 * PS), FLOOR, name="recovery pass-fail")
+    with pytest.raises(SearchError, match=r"recovery pass-fail: every trial from 1\.0000e-10 s to .* fails"):
+        search.probe(100 * PS, 10 * PS, widest=widest)
+    assert len(search.trials) == trials
+
+
+# predicted brackets
+
+def test_prediction_margin_without_errors():
+    assert prediction_margin([], 100 * PS, FLOOR, 45 * PS) == 45 * PS
+
+
+@pytest.mark.parametrize("errors", [[1 * PS, 3 * PS, 10 * PS], [10 * PS, 1 * PS, 3 * PS]])
+def test_prediction_margin_from_median(errors):
+    assert PREDICTION_SPREAD == 2
+    assert prediction_margin(errors, 100 * PS, FLOOR, 45 * PS) == near(6 * PS)
+
+
+@pytest.mark.parametrize("value, least", [(100 * PS, 0.5 * PS), (400 * PS, 2 * PS)])
+def test_prediction_margin_never_below_stop_width(value, least):
+    assert prediction_margin([0.1 * PS, 0.2 * PS], value, FLOOR, 45 * PS) == near(least)
+
+
+def test_extrapolate():
+    assert extrapolate([], [], 3.0) is None
+    assert extrapolate([1.0], [10 * PS], 3.0) == 10 * PS
+    assert extrapolate([2.0, 2.0], [10 * PS, 14 * PS], 3.0) == 14 * PS
+    assert extrapolate([1.0, 2.0], [10 * PS, 14 * PS], 3.5) == near(20 * PS)
+    assert extrapolate([1.0, 2.0], [10 * PS, 14 * PS], 0.5) == near(8 * PS)
+
+
+def test_seeded_prediction_by_hand():
+    # the seed: 50 ps at the smallest slews, 80 ps at this entry, tau 200 ps; this corner's tau is 250 ps
+    assert seeded_prediction(80 * PS, 50 * PS, 200 * PS, 250 * PS) == near(50 * 1.25 * PS + 30 * PS)
+    assert seeded_prediction(80 * PS, 50 * PS, 200 * PS, 250 * PS, v0=70 * PS) == near(100 * PS)
+    assert seeded_prediction(-10 * PS, -40 * PS, 200 * PS, 100 * PS) == near(-20 * PS + 30 * PS)

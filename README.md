@@ -41,6 +41,18 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 
 `recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped. A characterisation locks its build folder, and a second one started on the same folder is refused with the process that holds it; give it another `--build`.
 
+`recoverfit characterise --corner NAME --seed-corner SEED` characterises a corner from the finished results of another corner or supply of the same cells in the same build folder: each search starts from the seed's value, and a side state that the seed shows cannot bind is checked with one run of each criterion (doc/method.rst, Run cost). Seed results that are missing, damaged or of another cell or grid are refused before the first run. The `[cost]` table of configs/sg13g2.toml turns the run-cost measures on and off for a measurement.
+
+### A cluster
+
+`--scheduler ADDRESS` runs the ngspice tasks of `characterise` or `all` on a dask.distributed cluster instead of the local workers. Install the extra on every machine (`.venv/bin/python -m pip install -e '.[cluster]'`), give every machine the same kit, ngspice and repository at the same paths, and put the build folder on a file system that they all mount. Then start a scheduler and workers, and point the characterisation at the scheduler:
+
+    .venv/bin/dask scheduler --port 8786                                   # on one machine
+    PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://HOST:8786 --nthreads 8   # on each machine, in the repository
+    .venv/bin/python -m recoverfit characterise --scheduler tcp://HOST:8786
+
+A worker whose ngspice version, OSDI files or `.spiceinit` differ from the client's is refused, because its records would be cached under the client's keys.
+
 `make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library.
 
 ## Repository
