@@ -435,7 +435,7 @@ by the measurement runs named in ``doc/method.rst`` (Run cost).
      - serious
      - Only v0 is scaled by tau and the slew part is carried unscaled; the gains are measured at tt, at a seeded
        corner and at 0.6 V and 0.35 V; a pruned side state carries its lead forward.
-     - ``tests/test_search.py`` (the seeded prediction by hand); the measurement table in ``doc/method.rst``;
+     - ``tests/test_search.py::test_seeded_prediction_by_hand``; the measurement table in ``doc/method.rst``;
        ``reports/run_cost_sg13g2_dfrbp_1.md``.
    * - C2
      - A trial that stops early inside a multi-trial deck would read as a removal pass, because Q stays at the
@@ -443,20 +443,23 @@ by the measurement runs named in ``doc/method.rst`` (Run cost).
      - serious
      - A marker is echoed after each completed trial, each trial's raw file must reach its own tstop, and a
        trial that fails either check is run again alone.
-     - TRIAL_EARLY_TEST
+     - ``tests/test_trials.py::test_trial_cut_short_rerun_alone`` (the middle trial of three stops at half its
+       tstop and is run again alone).
    * - C3
      - Trials had no cache key of their own, and alter settings carried over from one trial to the next.
      - serious
      - Every trial sets every source that any trial of the deck alters, a trial's key is the key of its own
        one-trial deck, and each record is cached as soon as its raw file is read.
-     - TRIAL_ALONE_TEST
+     - ``tests/test_trials.py::test_trial_alone_and_after_another``, ``::test_merged_trials_match_single_runs``
+       and ``::test_merge_alters_every_changed_source``.
    * - C4
      - Runs on one dask worker shared a folder, and a worker with another ngspice build would store results
        under the client's key.
      - serious
      - Each run on a cluster gets a folder named by its key, removed after its record is written, and each worker
        computes the tool part of the key itself; a worker whose part differs is refused.
-     - CLUSTER_TEST
+     - ``tests/test_cluster.py::test_cluster_gives_the_local_results`` (one worker of two threads, equal to the
+       local pool to the last digit, no run folder left) and ``::test_worker_with_another_tool_part_refused``.
    * - C5
      - Scope and order: the operating-point start leaves a reset pulse nothing to change; the order of the first
        brackets differed between two sections of the plan; the worst of two starts and the pruning decision are
@@ -464,4 +467,5 @@ by the measurement runs named in ``doc/method.rst`` (Run cost).
      - minor
      - The operating-point start is used for recovery, removal and the non-sequential pair only; the seed comes
        first, then the neighbours; both picks are tested on unequal values in both orders.
-     - ``tests/test_scan.py::test_table_takes_the_worse_side_state``; PRUNE_ORDER_TEST
+     - ``tests/test_scan.py::test_table_takes_the_worse_side_state``; ``tests/test_prune.py::test_leads_in_both_orders``,
+       ``::test_failed_verification_falls_back`` and ``::test_worst_of_sides_ignores_pruned_sides``.

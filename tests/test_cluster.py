@@ -48,6 +48,9 @@ def test_cluster_gives_the_local_results(testbed, scheduler, tmp_path):
     assert remote == local
     assert list((cluster_build / "cache").rglob("*.json")) and list((local_build / "cache").rglob("*.json"))
 
+    # each run's own folder goes once its record is written
+    assert [folder.name for folder in (cluster_build / "runs").iterdir()] == ["cluster"]
+
 
 def test_worker_with_another_tool_part_refused(testbed, scheduler, tmp_path, monkeypatch):
     monkeypatch.setattr(recoverfit.pool, "tool_part", lambda kit: "ngspice-0 and no OSDI files")
