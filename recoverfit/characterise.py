@@ -9,12 +9,14 @@ from pathlib import Path
 
 from .arcs.bench import Bench, Corner
 from .arcs.capacitance import CapacitanceBench
-from .arcs.constraint import (CAPTURE, COST, STARTS, ConstraintBench, Entry, NonSeqBench, Prediction, gate_levels,
-                              held_levels, margin_criterion, output_senses, scan_modes, timing_word)
+from .arcs.constraint import COST, ConstraintBench, Entry, NonSeqBench, Prediction
 from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
+from .cell import Cell
 from .errors import RunError
 from .kit import write_atomic
+from .plan import (capacitance_states, constraint_tables, criterion_record, entry_variants, pulse_name, pulse_tables,
+                   side_name, table_name, table_timing, variant_name)
 from .pool import Progress, make_pool
 from .search import accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction
 
@@ -28,9 +30,8 @@ class Context:
 
     kit: str
     header: dict
-    cell: str
+    cell: Cell
     ports: tuple
-    config: dict
     corner: Corner
     options: str
     criteria: dict
@@ -38,20 +39,15 @@ class Context:
     cost: tuple = tuple(COST.items())
 
     def bench(self, kit):
-        return Bench(kit, self.header, self.cell, list(self.ports), self.corner, self.options, tau=self.tau)
+        return Bench(kit, self.header, self.cell.name, list(self.ports), self.corner, self.options, tau=self.tau)
 
 
-def edge_bench(bench, runner, config, mode=None):
+def edge_bench(bench, runner, cell, mode=None):
     """The bench of the output edges: a flip-flop's clock, clear and preset in one scan mode, a latch's gate,
     data and clear."""
-    data = mode["data"] if mode else config["data"][0]
-    arguments = (bench, runner, config["clock"], data, config["clear"], output_senses(config))
-    if config["kind"] == "latch":
-        return LatchBench(*arguments, gate_levels(config)[1])
-    held = held_levels(config, {config["clock"], data, config["clear"], config.get("preset")})
-    held.update(mode["levels"] if mode else {})
-    return ClockedBench(*arguments, preset=config.get("preset"), held=held,
-                        mode=f" when {mode['when']}" if mode else "")
+    if cell.latch:
+        return LatchBench(bench, runner, cell)
+    return ClockedBench(bench, runner, cell, mode)
 
 
 def task_tau(kit, runner, context, guess=TAU_GUESS):
@@ -59,40 +55,37 @@ def task_tau(kit, runner, context, guess=TAU_GUESS):
     load, the first guess of tau eight times larger at each try that finds none."""
     smallest_slew = context.header["delay_template"]["index_1"][0] * 1e-9
     smallest_load = context.header["delay_template"]["index_2"][0] * 1e-12
-    first = edge_events(context.config)
+    first = edge_events(context.cell)
     event = next(iter(first.values()))[0]
     for _ in range(TAU_TRIES):
         bench = replace(context, tau=guess).bench(kit)
         try:
-            result = edge_bench(bench, runner, context.config).measure(smallest_slew, smallest_load,
-                                                                       context.config["outputs"][0])
+            result = edge_bench(bench, runner, context.cell).measure(smallest_slew, smallest_load,
+                                                                     context.cell.outputs[0])
         except RunError as error:
             last_error = error
             guess *= 8
             continue
         return result[event]["delay"]
-    raise RunError(f"{context.cell} {context.corner.name}: no clock-to-output found up to tau {guess / 8:.3e} s: "
-                   f"{last_error}")
+    raise RunError(f"{context.cell.name} {context.corner.name}: no clock-to-output found up to tau {guess / 8:.3e} "
+                   f"s: {last_error}")
 
 
 def task_edges(kit, runner, context, slew, load, output, mode=None):
-    chosen = None if mode is None else scan_modes(context.config)[mode]
-    return edge_bench(context.bench(kit), runner, context.config, chosen).measure(slew, load, output)
+    chosen = None if mode is None else context.cell.scan_modes[mode]
+    return edge_bench(context.bench(kit), runner, context.cell, chosen).measure(slew, load, output)
 
 
 def task_capacitance(kit, runner, context, pin, slew, states):
-    bench = context.bench(kit)
-    config = context.config
-    held = held_levels(config, {pin, config["clear"], *states[pin]})
-    return CapacitanceBench(bench, runner, states, reset=config["clear"], held=held).measure(pin, slew)
+    return CapacitanceBench(context.bench(kit), runner, context.cell, states).measure(pin, slew)
 
 
-def constraint_bench(bench, runner, config, criteria, table, cost=None):
+def constraint_bench(bench, runner, cell, criteria, table, cost=None):
     """The bench that searches the entries of one constraint table."""
     if table["kind"].startswith("non_seq"):
-        return NonSeqBench(bench, runner, config, criteria, cost)
-    mode = scan_modes(config)[table["mode"]] if "mode" in table else None
-    return ConstraintBench(bench, runner, config, criteria, table["pin"], table.get("forced"), mode, cost)
+        return NonSeqBench(bench, runner, cell, criteria, cost)
+    mode = cell.scan_modes[table["mode"]] if "mode" in table else None
+    return ConstraintBench(bench, runner, cell, criteria, table["pin"], table.get("forced"), mode, cost)
 
 
 def task_constraints(kit, runner, context, table, entries, known=None, errors=None, seed=None):
@@ -101,7 +94,7 @@ def task_constraints(kit, runner, context, table, entries, known=None, errors=No
     errors of the predictions so far, by side state and method, set the width of the next bracket. Each result
     carries the errors of its own predictions under "prediction_errors"."""
     cost = dict(context.cost)
-    bench = constraint_bench(context.bench(kit), runner, context.config, context.criteria, table, cost)
+    bench = constraint_bench(context.bench(kit), runner, context.cell, context.criteria, table, cost)
     index = context.header["constraint_template"]
     known = dict(known or {})
     errors = {key: list(values) for key, values in (errors or {}).items()}
@@ -218,19 +211,6 @@ def side_guesses(result):
     return {name: side["pass_fail"] for name, side in side_values(result).items() if "pass_fail" in side}
 
 
-def entry_variants(table):
-    """The side states of a table's entries, as (side, start): the level that the scan enable's edge selects,
-    and the starting state of a release."""
-    return [(side, start) for side in table.get("sides", [None]) for start in table.get("starts", [CAPTURE])]
-
-
-def variant_name(table, side, start):
-    parts = [f"selecting {side}"] if side is not None else []
-    if "starts" in table:
-        parts.append(f"from {start}")
-    return ", ".join(parts)
-
-
 def side_leads(entry, floor):
     """How far the binding side state of a finished entry lies above each other one, in units of the accuracy
     bound at its value, the smaller of the two criteria; a side pruned there carries the lead it was pruned on.
@@ -326,7 +306,7 @@ def worst_of_sides(found):
 def task_pulses(kit, runner, context, side, guess=None):
     """One side state of a pulse over every slew, each search warm from the one before, the first from `guess`
     (a seed's width scaled by the ratio of tau) where given."""
-    bench = PulseBench(context.bench(kit), runner, context.config, context.criteria)
+    bench = PulseBench(context.bench(kit), runner, context.cell, context.criteria)
     results = []
     for slew in context.header["pulse_template"]["index_1"]:
         pulse = Pulse(side["pin"], side["sense"], slew * 1e-9, side["state"], side.get("clock_level", 0))
@@ -336,62 +316,6 @@ def task_pulses(kit, runner, context, side, guess=None):
     return results
 
 
-def constraint_tables(config):
-    """Recovery and removal of each asynchronous pin and setup and hold of the data pin, in each scan mode;
-    setup and hold of the scan enable, the worst over the level it selects; the release of the preset pin
-    against that of the clear pin."""
-    modes = list(enumerate(scan_modes(config)))
-
-    def where(number, mode):
-        return {} if mode is None else {"mode": number, "when": mode["when"], "sdf_cond": mode["sdf_cond"]}
-
-    tables = []
-    for number, mode in modes:
-        for key, forced in (("clear", 0), ("preset", 1)):
-            if config.get(key):
-                tables += [{"kind": kind, "pin": config[key], "edge": "rise", "forced": forced,
-                            "starts": list(STARTS), **where(number, mode)}
-                           for kind in ("recovery", "removal")]
-    for number, mode in modes:
-        pin = mode["data"] if mode else config["data"][0]
-        tables += [{"kind": kind, "pin": pin, "edge": edge, **where(number, mode)}
-                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    if config.get("scan"):
-        tables += [{"kind": kind, "pin": config["scan"]["enable"], "edge": edge, "sides": [0, 1]}
-                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
-    if config.get("clear") and config.get("preset"):
-        tables += [{"kind": kind, "pin": config["preset"], "edge": "rise", "related": config["clear"],
-                    "starts": list(STARTS)}
-                   for kind in ("non_seq_setup", "non_seq_hold")]
-    return tables
-
-
-def pulse_tables(config):
-    """Pulses of a flip-flop's clock high and low, or of a latch's gate open, from either stored state, and of
-    each asynchronous pin low after storing the state that the pin does not force, with the clock low and high
-    or the gate closed."""
-    clock = config["clock"]
-    idle, active = gate_levels(config)
-    latch = config["kind"] == "latch"
-    senses = ["high" if active else "low"] if latch else ["high", "low"]
-    tables = [{"pin": clock, "sense": sense, "sides": [{"pin": clock, "sense": sense, "state": state}
-                                                        for state in (0, 1)]}
-              for sense in senses]
-    for key, forced in (("clear", 0), ("preset", 1)):
-        if config.get(key):
-            pin = config[key]
-            tables.append({"pin": pin, "sense": "low", "sides": [
-                {"pin": pin, "sense": "low", "state": 1 - forced, "clock": clock, "clock_level": level}
-                for level in ([idle] if latch else [0, 1])]})
-    return tables
-
-
-def side_name(side):
-    if "clock_level" in side:
-        return f"{side['clock']} {'high' if side['clock_level'] else 'low'}"
-    return f"stored {side['state']}"
-
-
 def worst_side(sides):
     """The widest pulse over the side states, with the names of those that set it."""
     if not sides:
@@ -399,20 +323,6 @@ def worst_side(sides):
     widest = max(side["width"] for side in sides.values())
     names = [name for name, side in sides.items() if side["width"] == widest]
     return names, sides[names[0]]
-
-
-def capacitance_states(config):
-    """Levels of the other inputs while a pin is driven, chosen so that no output switches: the clock or gate
-    toggles with the data at the stored 0, the data with the clock or gate idle, the clear and preset pins with
-    both; every other input is held at its quiet level."""
-    idle = gate_levels(config)[0]
-    clock, data = config["clock"], config["data"][0]
-    states = {clock: {data: 0}, config["clear"]: {clock: idle, data: 0}}
-    if config.get("preset"):
-        states[config["preset"]] = {clock: idle, data: 0}
-    for pin in config["data"]:
-        states[pin] = {clock: idle}
-    return states
 
 
 def constraint_wavefront(pool, context, tables, rows, columns, seeds, cost):
@@ -466,8 +376,8 @@ def seed_tables(seed):
     return tables, pulses
 
 
-def characterise(kitdata, cell, config, corner, options, criteria, build, workers, pdk_root=None, log=print,
-                 grid=None, seed=None, cost=None, scheduler=None):
+def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_root=None, log=print, grid=None,
+                 seed=None, cost=None, scheduler=None):
     """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json; `seed`, the results of
     a finished corner or supply of the same cell, predicts the first brackets and prunes side states."""
     started = time.monotonic()
@@ -475,30 +385,30 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
     cost = {**COST, **(cost or {})}
-    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
-                      corner, options, criteria, cost=tuple(cost.items()))
+    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
+                      criteria, cost=tuple(cost.items()))
     seeds, seed_pulses = seed_tables(seed)
-    progress = Progress(f"{cell} {corner.name}", log)
+    progress = Progress(f"{cell.name} {corner.name}", log)
     pool = make_pool(build, kitdata["kit"], pdk_root, workers, progress=progress, scheduler=scheduler)
     try:
         tau = pool.result(pool.submit(task_tau, context, seed["tau"] if seed else TAU_GUESS))
-        log(f"{cell} {corner.name}: tau {tau * 1e12:.1f} ps" + (f", seed {seed['run_id']} tau "
-                                                                f"{seed['tau'] * 1e12:.1f} ps" if seed else ""))
+        log(f"{cell.name} {corner.name}: tau {tau * 1e12:.1f} ps" + (f", seed {seed['run_id']} tau "
+                                                                     f"{seed['tau'] * 1e12:.1f} ps" if seed else ""))
         context = replace(context, tau=tau)
 
         constraint = header["constraint_template"]
         delay = header["delay_template"]
         pulse_index = header["pulse_template"]["index_1"]
         rows, columns = len(constraint["index_1"]), len(constraint["index_2"])
-        tables = constraint_tables(config)
-        pulses = pulse_tables(config)
+        tables = constraint_tables(cell)
+        pulses = pulse_tables(cell)
         for table in tables:
             progress.add(table_name(table), rows * columns, searches=True)
         for table in pulses:
             progress.add(pulse_name(table), len(table["sides"]) * len(pulse_index), searches=True)
-        for output in config["outputs"]:
+        for output in cell.outputs:
             progress.add(f"edges {output}", len(delay["index_1"]) * len(delay["index_2"]))
-        progress.add("capacitance", len(config["inputs"]))
+        progress.add("capacitance", len(cell.inputs))
 
         pulse_futures = []
         for table in pulses:
@@ -509,20 +419,20 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
                 futures.append(pool.submit(task_pulses, context, side, guess, table=pulse_name(table),
                                            units=len(pulse_index)))
             pulse_futures.append((table, futures))
-        modes = list(range(len(scan_modes(config)))) if config.get("scan") else [None]
+        modes = list(range(len(cell.scan_modes))) if cell.scan else [None]
         edge_futures = {}
         for i, slew in enumerate(delay["index_1"]):
             for j, load in enumerate(delay["index_2"]):
-                for output in config["outputs"]:
+                for output in cell.outputs:
                     for mode in modes:
                         edge_futures[(i, j, output, mode)] = pool.submit(
                             task_edges, context, slew * 1e-9, load * 1e-12, output, mode, table=f"edges {output}",
                             units=1 / len(modes))
         capacitance_slew = delay["index_1"][1] * 1e-9
-        states = capacitance_states(config)
+        states = capacitance_states(cell)
         capacitance_futures = {pin: pool.submit(task_capacitance, context, pin, capacitance_slew, states,
                                                 table="capacitance")
-                               for pin in config["inputs"]}
+                               for pin in cell.inputs}
 
         found = constraint_wavefront(pool, context, tables, rows, columns, seeds, cost)
 
@@ -534,19 +444,19 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         progress.close()
 
     results = {
-        "cell": cell,
+        "cell": cell.name,
         "corner": asdict(corner),
         "run_id": f"{corner.name}-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}",
         "tau": tau,
         "criteria": criteria,
         "options": options,
         "constraints": [
-            constraint_record(table, config, constraint,
+            constraint_record(table, cell, constraint,
                               [found[table_name(table)][(row, column)] for row in range(rows) for column in range(columns)])
             for table in tables
         ],
         "pulses": [_pulse_table(table, sides, pulse_index) for table, sides in pulse_results],
-        **edge_results(edges, config, delay),
+        **edge_results(edges, cell, delay),
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
         "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2), "workers": workers},
@@ -554,7 +464,7 @@ def characterise(kitdata, cell, config, corner, options, criteria, build, worker
         **({"seed": {"corner": seed["corner"]["name"], "run_id": seed["run_id"], "tau": seed["tau"],
                      "stats": seed["stats"], "runs_per_entry": runs_per_entry(seed)}} if seed else {}),
     }
-    path = Path(build) / "results" / corner.name / f"{cell}.json"
+    path = Path(build) / "results" / corner.name / f"{cell.name}.json"
     write_atomic(path, json.dumps(results, indent=1) + "\n")
     return results
 
@@ -577,39 +487,13 @@ def runs_per_entry(results):
     return means
 
 
-def table_name(table):
-    when = f" when {table['when']}" if table.get("when") else ""
-    return f"{table['kind']} {table['edge']} {table['pin']}{when}"
-
-
-def table_timing(table, config):
-    """The related pin and timing type of a constraint table."""
-    # a release of the preset pin is related to the rising release of the clear pin
-    word = "rising" if table.get("related") else timing_word(config)
-    return table.get("related", config["clock"]), f"{table['kind']}_{word}"
-
-
-def constraint_record(table, config, index, entries):
-    related_pin, timing_type = table_timing(table, config)
+def constraint_record(table, cell, index, entries):
+    related_pin, timing_type = table_timing(table, cell)
     record = {"kind": table["kind"], "timing_type": timing_type, "pin": table["pin"], "related_pin": related_pin,
-              "edge": table["edge"], "criterion": criterion_record(table, config), "index_1": index["index_1"],
+              "edge": table["edge"], "criterion": criterion_record(table, cell), "index_1": index["index_1"],
               "index_2": index["index_2"], "entries": entries}
     record.update({key: table[key] for key in ("when", "sdf_cond") if key in table})
     return record
-
-
-def criterion_record(table, config):
-    """The margin criterion of a table, and for a pushout the pin whose edge the output delay is taken from: the
-    clock, or the constrained pin where an open latch follows it."""
-    criterion = margin_criterion(table["kind"], config)
-    if criterion != "pushout":
-        return {"name": criterion}
-    follows = config["kind"] == "latch" and table["kind"] in ("recovery", "setup")
-    return {"name": criterion, "from": table["pin"] if follows else config["clock"]}
-
-
-def pulse_name(table):
-    return f"pulse {table['sense']} {table['pin']}"
 
 
 def _pulse_table(table, sides, index):
@@ -623,17 +507,17 @@ def _pulse_table(table, sides, index):
     return {"pin": table["pin"], "sense": table["sense"], "index_1": index, "entries": entries}
 
 
-def edge_results(edges, config, delay):
+def edge_results(edges, cell, delay):
     """The output tables, the slowest over the scan modes, and each mode's own where the modes differ by more
     than the accuracy bound anywhere on the clock-to-output arc."""
     modes = sorted({key[3] for key in edges}, key=lambda mode: -1 if mode is None else mode)
-    by_mode = {mode: _edge_tables({key[:3]: value for key, value in edges.items() if key[3] == mode}, config, delay)
+    by_mode = {mode: _edge_tables({key[:3]: value for key, value in edges.items() if key[3] == mode}, cell, delay)
                for mode in modes}
     if len(modes) == 1:
         return {"edges": by_mode[modes[0]]}
     combined = slowest_tables(list(by_mode.values()))
     largest = mode_difference(list(by_mode.values()))
-    scan = scan_modes(config)
+    scan = cell.scan_modes
     split = largest["ratio"] > 1
     results = {"edges": combined,
                "edge_modes": {"split": split, **largest,
@@ -641,7 +525,7 @@ def edge_results(edges, config, delay):
                                         for mode in modes]}}
     if split:
         results["edges_by_mode"] = {output: {scan[mode]["when"]: by_mode[mode][output] for mode in modes}
-                                    for output in config["outputs"]}
+                                    for output in cell.outputs}
     return results
 
 
@@ -677,12 +561,12 @@ def mode_difference(tables):
     return found
 
 
-def _edge_tables(edges, config, delay):
+def _edge_tables(edges, cell, delay):
     """7x7 tables of each output, the slowest side state where several apply."""
     rows, columns = len(delay["index_1"]), len(delay["index_2"])
-    events = edge_events(config)
+    events = edge_events(cell)
     tables = {}
-    for output in config["outputs"]:
+    for output in cell.outputs:
         for timing_type, names in events.items():
             grouped = {}
             for i in range(rows):

@@ -4,11 +4,11 @@ from liberty.parser import parse_liberty
 
 from .arcs.bench import Bench
 from .arcs.pulse import Pulse, PulseBench
-from .characterise import (constraint_bench, constraint_tables, pulse_tables, search_entry, side_name, table_timing,
-                           worst_side)
+from .characterise import constraint_bench, search_entry, worst_side
 from .errors import RecoverfitError
 from .kit import load_kit, read_json
 from .liberty import unit_seconds
+from .plan import constraint_tables, pulse_tables, side_name, table_timing
 from .search import accuracy_bound, floor_for
 from .spice import Runner
 
@@ -55,22 +55,22 @@ def disagrees(written, measured, kind):
     return abs(written - measured) > accuracy_bound(measured, floor_for(kind))
 
 
-def comparisons(config, kinds, pin=None):
+def comparisons(cell, kinds, pin=None):
     """What to compare: (kind, pin, related pin, timing type, table group, what searches it)."""
     found = []
-    for table in constraint_tables(config):
+    for table in constraint_tables(cell):
         if table["kind"] in kinds and (pin is None or table["pin"] == pin):
-            related_pin, timing_type = table_timing(table, config)
+            related_pin, timing_type = table_timing(table, cell)
             found.append((table["kind"], table["pin"], related_pin, timing_type, f"{table['edge']}_constraint", table))
     if "min_pulse_width" in kinds:
-        for table in pulse_tables(config):
-            if table["pin"] == (pin or config["clock"]):
+        for table in pulse_tables(cell):
+            if table["pin"] == (pin or cell.clock):
                 group = "rise_constraint" if table["sense"] == "high" else "fall_constraint"
                 found.append(("min_pulse_width", table["pin"], table["pin"], "min_pulse_width", group, table))
     return found
 
 
-def check_entry(kitdata, cell, config, corner, project, library, row, column, build, kinds=KINDS, pin=None):
+def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None):
     """Search one entry afresh, with no cache, and compare it with each written table that holds it."""
     library = Path(library)
     if not library.is_file():
@@ -81,9 +81,9 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
     header = kitdata["header"]
     index = header["constraint_template"]
     pulse_index = header["pulse_template"]["index_1"]
-    wanted = comparisons(config, kinds, pin)
+    wanted = comparisons(cell, kinds, pin)
     if not wanted:
-        raise RecoverfitError(f"{cell} has no {' or '.join(kinds)} table on {pin}")
+        raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table on {pin}")
     if any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
             0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
         raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
@@ -93,19 +93,20 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
 
     # the written tables are read before any run, so a missing table costs no search
     text = library.read_text()
-    written = [written_entry(text, cell, pin_name, related, timing_type, group, row,
+    written = [written_entry(text, cell.name, pin_name, related, timing_type, group, row,
                              None if kind == "min_pulse_width" else column, table.get("when"))
                for kind, pin_name, related, timing_type, group, table in wanted]
 
     kit = load_kit(kitdata["kit"])
-    tau = read_json(Path(build) / "results" / corner.name / f"{cell}.json",
-                    f"characterise --corner {corner.name} --cell {cell}", ("tau",))["tau"]
-    bench = Bench(kit, header, cell, kitdata["cells"][cell]["ports"], corner, project["simulation"]["options"], tau=tau)
+    tau = read_json(Path(build) / "results" / corner.name / f"{cell.name}.json",
+                    f"characterise --corner {corner.name} --cell {cell.name}", ("tau",))["tau"]
+    bench = Bench(kit, header, cell.name, kitdata["cells"][cell.name]["ports"], corner,
+                  project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")
     failures = []
     for (kind, pin_name, related, timing_type, group, table), value in zip(wanted, written):
         if kind == "min_pulse_width":
-            pulses = PulseBench(bench, runner, config, project["criteria"])
+            pulses = PulseBench(bench, runner, cell, project["criteria"])
             slew = pulse_index[row] * 1e-9
             sides = {side_name(side): pulses.search(Pulse(side["pin"], side["sense"], slew, side["state"],
                                                           side.get("clock_level", 0)))
@@ -113,7 +114,7 @@ def check_entry(kitdata, cell, config, corner, project, library, row, column, bu
             names, result = worst_side(sides)
             measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
         else:
-            constraints = constraint_bench(bench, runner, config, project["criteria"], table)
+            constraints = constraint_bench(bench, runner, cell, project["criteria"], table)
             result, _ = search_entry(constraints, table, index, row, column)
             measured, bound_by = result["margin"], " and ".join(result["bound_margin"])
             where = (f"{index['index_1'][row]:g}/{index['index_2'][column]:g} ns"

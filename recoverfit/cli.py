@@ -6,6 +6,7 @@ import tempfile
 from pathlib import Path
 
 from .arcs.bench import Corner
+from .cell import Cell
 from .check import KINDS, check_entry
 from .config import cells_path, load_config
 from .errors import RecoverfitError
@@ -128,7 +129,7 @@ def command_characterise(arguments, config, cells):
     seeds = read_seeds(arguments, config, kitdata, cells_chosen)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     for cell in cells_chosen:
-        results = characterise(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
+        results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config),
                                seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
@@ -166,7 +167,7 @@ def command_grid(arguments, config, cells):
     require_writable(arguments.build, "runs", "cache", "reports")
     for cell in cells_chosen:
         results = read_results(arguments.build, arguments.corner, cell)
-        rows, stats = grid_study(kitdata, cell, cells[cell], corner, config["simulation"]["options"],
+        rows, stats = grid_study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                                  config["criteria"], arguments.build, arguments.workers, results)
         target = Path(arguments.build) / "reports" / f"grid_{cell}_{arguments.corner}.md"
         write_atomic(target, grid_report(results, rows, stats))
@@ -208,7 +209,7 @@ def command_check_entry(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
                library_path(arguments.build, arguments.corner, arguments.sample))
-    failures = check_entry(kitdata, arguments.cell, cells[arguments.cell], corner, config, library,
+    failures = check_entry(kitdata, Cell.from_config(arguments.cell, cells[arguments.cell]), corner, config, library,
                            arguments.row, arguments.column, arguments.build, arguments.kind or KINDS, arguments.pin)
     if failures:
         for line in failures:

@@ -46,22 +46,22 @@ def flatten(edge_tables):
     return flat
 
 
-def grid_study(kitdata, cell, config, corner, options, criteria, build, workers, results, floor=2e-12):
+def grid_study(kitdata, cell, corner, options, criteria, build, workers, results, floor=2e-12):
     """Run the centre of every delay grid cell and compare it with the table lookup."""
     header = kitdata["header"]
     index_1 = results["edges_index"]["index_1"]
     index_2 = results["edges_index"]["index_2"]
-    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell]["ports"]), config,
-                      corner, options, criteria, tau=results["tau"])
+    context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
+                      criteria, tau=results["tau"])
     pool = Pool(build, kitdata["kit"], None, workers)
     mid_1, mid_2 = midpoints(index_1), midpoints(index_2)
     try:
         futures = {(i, j, output): pool.submit(task_edges, context, x * 1e-9, y * 1e-12, output)
-                   for i, x in enumerate(mid_1) for j, y in enumerate(mid_2) for output in config["outputs"]}
+                   for i, x in enumerate(mid_1) for j, y in enumerate(mid_2) for output in cell.outputs}
         measured = {key: pool.result(future) for key, future in futures.items()}
     finally:
         pool.close()
-    mid_tables = flatten(_edge_tables(measured, config, {"index_1": mid_1, "index_2": mid_2}))
+    mid_tables = flatten(_edge_tables(measured, cell, {"index_1": mid_1, "index_2": mid_2}))
     tables = flatten(results["edges"])
     rows = interpolation_errors(tables, mid_tables, index_1, index_2, floor)
     return rows, pool.stats

@@ -1,6 +1,6 @@
 import re
 
-from .arcs.constraint import output_senses
+from .cell import Cell
 from .errors import RecoverfitError
 
 HEADER_ATTRIBUTES = [
@@ -153,7 +153,7 @@ def library_text(kitdata, results_list, cells_config, name, delay):
             writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
         writer.close()
     for results in results_list:
-        write_cell(writer, kitdata, results, cells_config[results["cell"]], delay)
+        write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay)
     writer.close()
     return "\n".join(writer.lines) + "\n"
 
@@ -167,27 +167,26 @@ def delay_template(header, grid):
     return {"name": name, "variables": kit["variables"], **grid}
 
 
-def write_cell(writer, kitdata, results, config, delay):
+def write_cell(writer, kitdata, results, cell, delay):
     header = kitdata["header"]
-    cell = results["cell"]
-    writer.open(f"cell ({cell})")
-    writer.attribute("area", number(kitdata["cells"][cell]["area"]))
+    writer.open(f"cell ({cell.name})")
+    writer.attribute("area", number(kitdata["cells"][cell.name]["area"]))
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         writer.open(f"pg_pin ({pin})")
         writer.attribute("pg_type", kind)
         writer.attribute("voltage_name", pin)
         writer.close()
 
-    write_storage(writer, config["storage"])
-    if config.get("scan"):
-        write_test_cell(writer, config)
+    write_storage(writer, cell.storage)
+    if cell.scan:
+        write_test_cell(writer, cell)
 
-    for pin in config["inputs"]:
+    for pin in cell.inputs:
         writer.open(f"pin ({pin})")
         writer.attribute("direction", "input")
         writer.attribute("related_power_pin", "VDD")
         writer.attribute("related_ground_pin", "VSS")
-        if pin == config["clock"]:
+        if pin == cell.clock:
             writer.attribute("clock", "true")
         writer.attribute("max_transition", number(delay["index_1"][-1]))
         measured = results["capacitance"][pin]
@@ -198,22 +197,22 @@ def write_cell(writer, kitdata, results, config, delay):
         write_constraints(writer, header, results, pin)
         writer.close()
 
-    for output in config["outputs"]:
+    for output in cell.outputs:
         writer.open(f"pin ({output})")
         writer.attribute("direction", "output")
         writer.attribute("related_power_pin", "VDD")
         writer.attribute("related_ground_pin", "VSS")
-        writer.attribute("function", f'"{config["functions"][output]}"')
+        writer.attribute("function", f'"{cell.functions[output]}"')
         writer.attribute("max_capacitance", number(delay["index_2"][-1]))
         modes = results.get("edge_modes", {})
         for timing_type, directions in results["edges"][output].items():
             # clock-to-output per scan mode where the modes differ by more than the accuracy bound
             if modes.get("split") and timing_type in ("rising_edge", "falling_edge"):
                 for mode in modes["modes"]:
-                    write_edges(writer, config, output, timing_type, results["edges_by_mode"][output][mode["when"]]
+                    write_edges(writer, cell, output, timing_type, results["edges_by_mode"][output][mode["when"]]
                                 [timing_type], delay, mode)
             else:
-                write_edges(writer, config, output, timing_type, directions, delay)
+                write_edges(writer, cell, output, timing_type, directions, delay)
         writer.close()
     writer.close()
 
@@ -228,33 +227,32 @@ def write_storage(writer, storage, **changed):
     writer.close()
 
 
-def write_test_cell(writer, config):
+def write_test_cell(writer, cell):
     """The cell as a scan-insertion tool sees it: the flip-flop without scan, and the pins of the scan chain."""
-    scan = config["scan"]
-    inverted = output_senses(config)
-    kinds = {scan["data"]: "test_scan_in", scan["enable"]: "test_scan_enable"}
+    inverted = cell.output_senses
+    kinds = {cell.scan_data: "test_scan_in", cell.scan_enable: "test_scan_enable"}
     writer.open("test_cell ()")
-    write_storage(writer, config["storage"], next_state=config["data"][0])
-    for pin in config["inputs"]:
+    write_storage(writer, cell.storage, next_state=cell.data)
+    for pin in cell.inputs:
         writer.open(f"pin ({pin})")
         writer.attribute("direction", "input")
         if pin in kinds:
             writer.attribute("signal_type", kinds[pin])
         writer.close()
-    for output in config["outputs"]:
+    for output in cell.outputs:
         writer.open(f"pin ({output})")
         writer.attribute("direction", "output")
-        writer.attribute("function", f'"{config["functions"][output]}"')
+        writer.attribute("function", f'"{cell.functions[output]}"')
         writer.attribute("signal_type", "test_scan_out_inverted" if inverted[output] else "test_scan_out")
         writer.close()
     writer.close()
 
 
-def write_edges(writer, config, output, timing_type, directions, delay, mode=None):
+def write_edges(writer, cell, output, timing_type, directions, delay, mode=None):
     writer.open("timing ()")
     if timing_type in ("clear", "preset"):
         (direction,) = directions
-        writer.attribute("related_pin", f'"{config[timing_type]}"')
+        writer.attribute("related_pin", f'"{cell.clear if timing_type == "clear" else cell.preset}"')
         # Liberty names the arc by what the output does: an asynchronous pin that drives an output high is its
         # preset, one that drives it low its clear
         writer.attribute("timing_type", "clear" if direction == "fall" else "preset")
@@ -262,15 +260,15 @@ def write_edges(writer, config, output, timing_type, directions, delay, mode=Non
     elif timing_type == "release":
         # the clear pin's release lets an open latch take its data; the kit's sg13g2_dllrq_1 names this arc preset
         # with a positive sense, and so is it written here
-        writer.attribute("related_pin", f'"{config["clear"]}"')
+        writer.attribute("related_pin", f'"{cell.clear}"')
         writer.attribute("timing_type", "preset")
         writer.attribute("timing_sense", "positive_unate")
     elif timing_type == "combinational":
-        writer.attribute("related_pin", f'"{config["data"][0]}"')
+        writer.attribute("related_pin", f'"{cell.data}"')
         writer.attribute("timing_type", "combinational")
-        writer.attribute("timing_sense", "negative_unate" if output_senses(config)[output] else "positive_unate")
+        writer.attribute("timing_sense", "negative_unate" if cell.output_senses[output] else "positive_unate")
     else:
-        writer.attribute("related_pin", f'"{config["clock"]}"')
+        writer.attribute("related_pin", f'"{cell.clock}"')
         writer.attribute("timing_type", timing_type)
         writer.attribute("timing_sense", "non_unate")
     if mode:

@@ -10,6 +10,7 @@ from liberty.parser import parse_liberty
 from recoverfit.arcs.bench import Bench, Corner
 from recoverfit.arcs.constraint import ConstraintBench, Entry
 from recoverfit.arcs.pulse import PulseBench
+from recoverfit.cell import Cell
 from recoverfit.kit import kit_stage, load_kit
 from recoverfit.spice import Runner
 
@@ -28,7 +29,7 @@ def testbed(tmp_path_factory):
     kit = load_kit(project["kit"])
     kitdata = kit_stage(kit, cells, [CELL], build)
     corner = Corner("tt", "tt", "mos_tt", 1.2, 25)
-    cell = cells[CELL]
+    cell = Cell.from_config(CELL, cells[CELL])
     index = kitdata["header"]["constraint_template"]
 
     def bench(tau=TAU):
@@ -41,10 +42,10 @@ def testbed(tmp_path_factory):
         return base / "runs" / "w00"
 
     def asynchronous(runner):
-        return ConstraintBench(bench(), runner, cell, project["criteria"], cell["clear"], 0)
+        return ConstraintBench(bench(), runner, cell, project["criteria"], cell.clear, 0)
 
     def data(runner):
-        return ConstraintBench(bench(), runner, cell, project["criteria"], cell["data"][0])
+        return ConstraintBench(bench(), runner, cell, project["criteria"], cell.data)
 
     def pulses(runner):
         return PulseBench(bench(), runner, cell, project["criteria"])

@@ -4,16 +4,18 @@ import numpy as np
 import pytest
 
 from recoverfit.arcs.bench import Bench
-from recoverfit.arcs.constraint import CAPTURE, OPERATING_POINT, STARTS, ConstraintBench, Entry, NonSeqBench
+from recoverfit.arcs.constraint import ConstraintBench, Entry, NonSeqBench
 from recoverfit.arcs.pulse import Pulse, PulseBench
-from recoverfit.characterise import constraint_tables, criterion_record, entry_variants, variant_name
+from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS, Cell
+from recoverfit.plan import constraint_tables, criterion_record, entry_variants, variant_name
 from recoverfit.report import criteria_report
 from recoverfit.spice import Runner
 from tests.conftest import CONFIGS
 
 PS = 1e-12
 VDD = 1.2
-CELLS = tomllib.loads((CONFIGS / "cells.toml").read_text())
+CELLS = {name: Cell.from_config(name, config)
+         for name, config in tomllib.loads((CONFIGS / "cells.toml").read_text()).items()}
 
 
 def sources(run):
@@ -101,11 +103,11 @@ def test_the_two_starts_share_the_timing_of_the_edges(testbed):
 
 @pytest.mark.parametrize("start, clocked", [(OPERATING_POINT, False), (CAPTURE, True)])
 def test_both_pins_released_from_each_start(testbed, start, clocked):
-    config = CELLS["sg13g2_sdfbbp_1"]
+    cell = CELLS["sg13g2_sdfbbp_1"]
     bench = Bench(testbed.kit, testbed.kitdata["header"], "sg13g2_sdfbbp_1",
                   ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"], testbed.corner, "",
                   tau=281.7e-12)
-    release = NonSeqBench(bench, None, config, testbed.criteria)
+    release = NonSeqBench(bench, None, cell, testbed.criteria)
     entry = Entry("non_seq_setup", 0.0186e-9, 0.0186e-9, "rise", None, start)
     plan = release.plan(entry, 50 * PS)
     pins = {waveform.name: waveform for waveform in plan.waveforms}

@@ -201,7 +201,7 @@ def edge_record(crossings):
 
 
 def test_transition_orders_levels_by_direction(testbed):
-    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
+    clocked = ClockedBench(testbed.bench(), None, testbed.cell)
     run = SimpleNamespace(name="edges")
     rising = {"rise20": [1.0e-9], "rise50": [1.1e-9], "rise80": [1.3e-9]}
     falling = {"fall80": [2.0e-9], "fall50": [2.1e-9], "fall20": [2.4e-9]}
@@ -212,7 +212,7 @@ def test_transition_orders_levels_by_direction(testbed):
 
 
 def test_transition_outside_window_fails(testbed):
-    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
+    clocked = ClockedBench(testbed.bench(), None, testbed.cell)
     run = SimpleNamespace(name="edges")
     late = {"rise20": [3.0e-9], "rise50": [3.1e-9], "rise80": [3.3e-9]}
     with pytest.raises(RunError, match="deck edges: no 50% rise of Q between"):
@@ -220,7 +220,7 @@ def test_transition_outside_window_fails(testbed):
 
 
 def test_first_clock_rise_a_step_after_the_release(testbed):
-    clocked = ClockedBench(testbed.bench(), None, "CLK", "D", "RESET_B", {"Q": False, "Q_N": True})
+    clocked = ClockedBench(testbed.bench(), None, testbed.cell)
     template = testbed.kitdata["header"]["delay_template"]
     slew, load = template["index_1"][0] * 1e-9, template["index_2"][0] * 1e-12
     run, events, _, _ = clocked.build(slew, load, "Q")
@@ -323,8 +323,8 @@ def check_inputs(testbed, library_text, tmp_path, monkeypatch):
     def check(text, row, column, kinds=KINDS, pin=None):
         library = tmp_path / "written.lib"
         library.write_text(text)
-        return check_entry(testbed.kitdata, "sg13g2_dfrbp_1", testbed.cell, testbed.corner, project, library,
-                           row, column, tmp_path, kinds, pin)
+        return check_entry(testbed.kitdata, testbed.cell, testbed.corner, project, library, row, column, tmp_path,
+                           kinds, pin)
 
     return check
 

@@ -134,7 +134,7 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
     fake_kitdata(build)
     calls = []
 
-    def characterise(kitdata, cell, config, corner, options, criteria, build, workers, **keywords):
+    def characterise(kitdata, cell, corner, options, criteria, build, workers, **keywords):
         calls.append(workers)
         stats = {**RunStats(runs=4, processes=3, cached=6, unreadable=3, cpu_seconds=8.0).as_dict(), "minutes": 0.5,
                  "workers": 1}

@@ -3,8 +3,8 @@ import re
 import pytest
 
 from recoverfit.arcs.capacitance import CapacitanceBench
-from recoverfit.characterise import capacitance_states
 from recoverfit.errors import StimulusError
+from recoverfit.plan import capacitance_states
 from recoverfit.spice import Run, Runner
 
 PS = 1e-12
@@ -93,8 +93,8 @@ def test_pushout_from_two_delays(testbed, folder, recovery_search):
 @pytest.mark.spice
 def test_known_capacitor(testbed, folder):
     slew = testbed.kitdata["header"]["delay_template"]["index_1"][1] * 1e-9
-    capacitance = CapacitanceBench(testbed.bench(), Runner(testbed.kit, folder), capacitance_states(testbed.cell),
-                                   reset=testbed.cell["clear"])
+    capacitance = CapacitanceBench(testbed.bench(), Runner(testbed.kit, folder), testbed.cell,
+                                   capacitance_states(testbed.cell))
     small = capacitance.measure("CLK", slew, dut="cknown clk 0 5f")
     large = capacitance.measure("CLK", slew, dut="cknown clk 0 10f")
     for edge in ("rise", "fall"):

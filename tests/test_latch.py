@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 
 from recoverfit.arcs.bench import Bench
-from recoverfit.arcs.constraint import ConstraintBench, Entry, related_edge, timing_word
+from recoverfit.arcs.constraint import ConstraintBench, Entry
 from recoverfit.arcs.pulse import Pulse, PulseBench
-from recoverfit.characterise import capacitance_states, constraint_tables, pulse_tables, side_name
+from recoverfit.cell import Cell
 from recoverfit.kit import kit_stage
+from recoverfit.plan import capacitance_states, constraint_tables, pulse_tables, side_name
 from recoverfit.spice import Runner
 from tests.conftest import CONFIGS, kit_entry, levels
 from recoverfit.arcs.constraint import Prediction
@@ -24,9 +25,10 @@ TAU = 72e-12
 
 @pytest.fixture(scope="module")
 def latches(testbed, tmp_path_factory):
-    cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
+    configs = tomllib.loads((CONFIGS / "cells.toml").read_text())
     build = tmp_path_factory.mktemp("latches")
-    kitdata = kit_stage(testbed.kit, cells, LATCHES, build)
+    kitdata = kit_stage(testbed.kit, configs, LATCHES, build)
+    cells = {name: Cell.from_config(name, configs[name]) for name in LATCHES}
     index = kitdata["header"]["constraint_template"]
 
     def bench(cell, runner=None, pin="RESET_B", forced=0, kind=ConstraintBench):
@@ -51,11 +53,11 @@ def latches(testbed, tmp_path_factory):
 @pytest.mark.parametrize("cell, edge, word", [("sg13g2_dlhrq_1", "fall", "falling"), ("sg13g2_dllrq_1", "rise", "rising")])
 def test_closing_edge(latches, cell, edge, word):
     cells = latches[0]
-    assert related_edge(cells[cell]) == edge and timing_word(cells[cell]) == word
+    assert cells[cell].related_edge == edge and cells[cell].timing_word == word
 
 
 def test_flip_flop_edge(testbed):
-    assert related_edge(testbed.cell) == "rise" and timing_word(testbed.cell) == "rising"
+    assert testbed.cell.related_edge == "rise" and testbed.cell.timing_word == "rising"
 
 
 @pytest.mark.parametrize("cell, gate", [("sg13g2_dlhrq_1", [0.0, VDD, 0.0, VDD, 0.0]),
@@ -65,7 +67,7 @@ def test_recovery_plan_of_a_latch(latches, cell, gate):
     plan = bench(cell).plan(entry("recovery", 0, 0), 40 * PS)
     waveforms = {waveform.name: waveform for waveform in plan.waveforms}
     # a store pulse, the gate opened before the test edges, and the closing edge last
-    assert levels(waveforms[cells[cell]["clock"]]) == gate
+    assert levels(waveforms[cells[cell].clock]) == gate
     assert levels(waveforms["D"]) == [VDD] and levels(waveforms["RESET_B"]) == [VDD, 0.0, VDD]
     assert (plan.start_state, plan.passed_state) == (0, 1)
     assert plan.reference == plan.constrained and plan.related - plan.constrained == pytest.approx(40 * PS, rel=1e-9, abs=0)
@@ -95,7 +97,7 @@ def test_tables_of_a_latch(latches):
                                                  ("sg13g2_dllrq_1", "low", "GATE_N high")])
 def test_pulses_of_a_latch(latches, cell, sense, closed):
     cells = latches[0]
-    gate = cells[cell]["clock"]
+    gate = cells[cell].clock
     tables = {(table["pin"], table["sense"]): [side_name(side) for side in table["sides"]]
               for table in pulse_tables(cells[cell])}
     assert tables == {(gate, sense): ["stored 0", "stored 1"], ("RESET_B", "low"): [closed]}
@@ -120,7 +122,7 @@ def levels_of(values):
 def test_capacitance_states_keep_the_gate_closed(latches, cell, gate_level):
     cells = latches[0]
     states = capacitance_states(cells[cell])
-    gate = cells[cell]["clock"]
+    gate = cells[cell].clock
     assert states["D"] == {gate: gate_level}
     assert states["RESET_B"] == {gate: gate_level, "D": 0}
     assert states[gate] == {"D": 0}
@@ -176,7 +178,7 @@ def test_latch_signs(latches, tmp_path, request, cell, kind, pin, edge):
     first = constraint.search(entry(kind, 0, 0, edge))
     last = constraint.search(entry(kind, 0, 3, edge), Prediction.around(first["pass_fail"], floor_for(kind), constraint.tau))
     for column, result in ((0, first), (3, last)):
-        shipped = kit_entry(constraint.bench.kit, pin, f"{kind}_{timing_word(constraint.config)}",
+        shipped = kit_entry(constraint.bench.kit, pin, f"{kind}_{constraint.cell.timing_word}",
                             f"{edge}_constraint", 0, column, cell)
         measured = (result["pass_fail"], result["margin"])
         assert [np.sign(value) for value in measured] == [np.sign(shipped)] * 2, (column, shipped, measured)

@@ -3,14 +3,17 @@ import tomllib
 import pytest
 
 from recoverfit.arcs.delay import worst
+from recoverfit.cell import Cell
 from recoverfit.characterise import _edge_tables, edge_results
 from tests.conftest import CONFIGS
 
 PS = 1e-12
-CONFIG = {"outputs": ["Q"], "kind": "flip-flop", "edge": "rising"}
-LATCH = {"outputs": ["Q"], "kind": "latch", "edge": "low"}
+CELLS = {name: Cell.from_config(name, config)
+         for name, config in tomllib.loads((CONFIGS / "cells.toml").read_text()).items()}
+FLIP_FLOP = CELLS["sg13g2_dfrbpq_1"]
+LATCH = CELLS["sg13g2_dllrq_1"]
 GRID = {"index_1": [0.0186, 0.0966], "index_2": [0.001]}
-SCAN = tomllib.loads((CONFIGS / "cells.toml").read_text())["sg13g2_sdfbbp_1"]
+SCAN = CELLS["sg13g2_sdfbbp_1"]
 # delay of each event of the scan flip-flop and the direction of Q
 SCAN_EVENTS = {"clock_rise_q_rise": (200, "rise"), "clock_rise_q_fall": (210, "fall"),
                "clear_clock_high": (180, "fall"), "clear_clock_low": (150, "fall"),
@@ -54,7 +57,7 @@ def test_side_state_picked_per_quantity():
         (0, 0, "Q"): measured(high=(180, 40), low=(150, 45)),
         (1, 0, "Q"): measured(high=(150, 45), low=(180, 40)),
     }
-    clear = _edge_tables(edges, CONFIG, GRID)["Q"]["clear"]
+    clear = _edge_tables(edges, FLIP_FLOP, GRID)["Q"]["clear"]
     assert list(clear) == ["fall"]
     assert clear["fall"]["delay"] == [[180 * PS], [180 * PS]]
     assert clear["fall"]["transition"] == [[45 * PS], [45 * PS]]
@@ -62,14 +65,14 @@ def test_side_state_picked_per_quantity():
 
 def test_clock_edges_kept_apart():
     edges = {(i, 0, "Q"): measured(high=(180, 40), low=(150, 45)) for i in range(2)}
-    rising = _edge_tables(edges, CONFIG, GRID)["Q"]["rising_edge"]
+    rising = _edge_tables(edges, FLIP_FLOP, GRID)["Q"]["rising_edge"]
     assert rising["rise"]["delay"] == [[200 * PS], [200 * PS]]
     assert rising["fall"]["transition"] == [[50 * PS], [50 * PS]]
 
 
 def test_missing_grid_point():
     with pytest.raises(KeyError):
-        _edge_tables({(0, 0, "Q"): measured(high=(180, 40), low=(150, 45))}, CONFIG, GRID)
+        _edge_tables({(0, 0, "Q"): measured(high=(180, 40), low=(150, 45))}, FLIP_FLOP, GRID)
 
 
 # groups of a latch

@@ -7,9 +7,11 @@ import pytest
 
 from recoverfit.arcs.bench import Bench
 from recoverfit.arcs.pulse import Pulse, PulseBench
-from recoverfit.characterise import _pulse_table, pulse_tables, side_name, worst_side
+from recoverfit.cell import Cell
+from recoverfit.characterise import _pulse_table, worst_side
 from recoverfit.errors import StimulusError
 from recoverfit.kit import kit_stage
+from recoverfit.plan import pulse_tables, side_name
 from recoverfit.spice import Runner
 from recoverfit.waveform import crossings
 from tests.conftest import CONFIGS
@@ -32,7 +34,7 @@ def scan(testbed, tmp_path_factory):
     def pulses(runner):
         bench = Bench(testbed.kit, kitdata["header"], SCAN_CELL, kitdata["cells"][SCAN_CELL]["ports"], testbed.corner,
                       "method=gear reltol=1e-4 trtol=1", tau=SCAN_TAU)
-        return PulseBench(bench, runner, cells[SCAN_CELL], testbed.criteria)
+        return PulseBench(bench, runner, Cell.from_config(SCAN_CELL, cells[SCAN_CELL]), testbed.criteria)
 
     def folder(base):
         shutil.copytree(build / "netlist", base / "netlist")

@@ -1,5 +1,6 @@
 import shutil
 import tomllib
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -7,12 +8,13 @@ import pytest
 
 from recoverfit.arcs.bench import Bench
 import recoverfit.characterise
-from recoverfit.arcs.constraint import (CAPTURE, COST, STARTS, ConstraintBench, Entry, NonSeqBench, both_asserted,
-                                        scan_modes)
-from recoverfit.characterise import (constraint_bench, constraint_tables, mode_difference, pulse_tables, side_name,
-                                     slowest_tables, task_constraints, worst_of_sides)
+from recoverfit.arcs.constraint import COST, ConstraintBench, Entry, NonSeqBench
+from recoverfit.cell import CAPTURE, STARTS, Cell
+from recoverfit.characterise import (constraint_bench, mode_difference, slowest_tables, task_constraints,
+                                     worst_of_sides)
 from recoverfit.errors import StimulusError
 from recoverfit.kit import kit_stage
+from recoverfit.plan import constraint_tables, pulse_tables, side_name
 from recoverfit.spice import Runner
 from tests.conftest import CONFIGS
 
@@ -28,7 +30,7 @@ def scan(testbed, tmp_path_factory):
     cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
     build = tmp_path_factory.mktemp("scan")
     kitdata = kit_stage(testbed.kit, cells, [CELL], build)
-    config = cells[CELL]
+    cell = Cell.from_config(CELL, cells[CELL])
     index = kitdata["header"]["constraint_template"]
 
     def bench():
@@ -36,7 +38,7 @@ def scan(testbed, tmp_path_factory):
                      "method=gear reltol=1e-4 trtol=1", tau=TAU)
 
     def constraint(table, runner=None):
-        return constraint_bench(bench(), runner, config, CRITERIA, table)
+        return constraint_bench(bench(), runner, cell, CRITERIA, table)
 
     def runner(base):
         shutil.copytree(build / "netlist", base / "netlist")
@@ -45,7 +47,7 @@ def scan(testbed, tmp_path_factory):
     def entry(kind, row, column, edge="rise", side=None):
         return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, edge, side)
 
-    return config, constraint, runner, entry
+    return cell, constraint, runner, entry
 
 
 def pwl(run):
@@ -90,21 +92,20 @@ class Behaviour:
 # modes
 
 def test_two_modes(scan):
-    config = scan[0]
-    modes = scan_modes(config)
+    modes = scan[0].scan_modes
     assert [(mode["when"], mode["sdf_cond"], mode["levels"], mode["data"], mode["other"]) for mode in modes] == [
         ("!SCE", "SCE == 1'b0", {"SCE": 0}, "D", "SCD"), ("SCE", "SCE == 1'b1", {"SCE": 1}, "SCD", "D")]
 
 
 def test_one_mode_without_scan(testbed):
-    assert scan_modes(testbed.cell) == [None]
+    assert testbed.cell.scan_modes == [None]
 
 
 @pytest.mark.parametrize("when, active, other", [("!SCE", "D", "SCD"), ("SCE", "SCD", "D")])
 @pytest.mark.parametrize("pin, forced", [("RESET_B", 0), ("SET_B", 1)])
 def test_recovery_drives_the_pin_of_its_mode(scan, when, active, other, pin, forced):
-    config, constraint, _, entry = scan
-    table, = [table for table in constraint_tables(config)
+    cell, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(cell)
               if table["kind"] == "recovery" and table["pin"] == pin and table["when"] == when]
     bench = constraint(table)
     sources = pwl(bench.build(entry("recovery", 0, 0), 100 * PS)[0])
@@ -122,8 +123,8 @@ def test_recovery_drives_the_pin_of_its_mode(scan, when, active, other, pin, for
 def test_wrong_data_pin_changes_the_outcome(scan, when, kind, pin, edge):
     """A behavioural flip-flop on the stimulus passes a large value, and fails once the two data pins are
     exchanged in the deck, so the bench must drive the pin of its mode."""
-    config, constraint, _, entry = scan
-    table, = [table for table in constraint_tables(config)
+    cell, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(cell)
               if table["kind"] == kind and table.get("when") == when and table["edge"] == edge
               and (pin is None or table["pin"] == pin)]
     bench = constraint(table)
@@ -147,8 +148,8 @@ def test_wrong_data_pin_changes_the_outcome(scan, when, kind, pin, edge):
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("edge, new", [("rise", 1), ("fall", 0)])
 def test_data_drives_its_pin_and_holds_the_other_opposite(scan, when, pin, other, kind, edge, new):
-    config, constraint, _, entry = scan
-    table, = [table for table in constraint_tables(config)
+    cell, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(cell)
               if table["kind"] == kind and table["pin"] == pin and table["edge"] == edge]
     assert table["when"] == when
     bench = constraint(table)
@@ -162,8 +163,8 @@ def test_data_drives_its_pin_and_holds_the_other_opposite(scan, when, pin, other
 @pytest.mark.parametrize("edge, side, taken, selected", [("rise", 1, "D", "SCD"), ("rise", 0, "D", "SCD"),
                                                          ("fall", 1, "SCD", "D"), ("fall", 0, "SCD", "D")])
 def test_scan_enable_setup_selects_the_other_pin(scan, edge, side, taken, selected):
-    config, constraint, _, entry = scan
-    table, = [table for table in constraint_tables(config)
+    cell, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(cell)
               if table["kind"] == "setup" and table["pin"] == "SCE" and table["edge"] == edge]
     assert table["sides"] == [0, 1] and "when" not in table
     bench = constraint(table)
@@ -175,8 +176,8 @@ def test_scan_enable_setup_selects_the_other_pin(scan, edge, side, taken, select
 
 
 def test_when_strings_follow_the_mode_of_their_deck(scan):
-    config, constraint, _, entry = scan
-    for table in constraint_tables(config):
+    cell, constraint, _, entry = scan
+    for table in constraint_tables(cell):
         if "when" not in table or table["kind"].startswith("non_seq"):
             continue
         bench = constraint(table)
@@ -233,8 +234,8 @@ class Searches:
     ("setup", "SCE", ["selecting 0", "selecting 1"]),
     ("recovery", "RESET_B", ["from operating point", "from capture"])])
 def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
-    config = scan[0]
-    table = [table for table in constraint_tables(config) if table["kind"] == kind and table["pin"] == pin][0]
+    cell = scan[0]
+    table = [table for table in constraint_tables(cell) if table["kind"] == kind and table["pin"] == pin][0]
     variants = [(side, CAPTURE) for side in table["sides"]] if "sides" in table else [(None, start) for start in STARTS]
     assert variants in ([(0, CAPTURE), (1, CAPTURE)], [(None, "operating point"), (None, "capture")])
     index = {"index_1": [0.0186, 0.0966], "index_2": [0.0186, 0.51636]}
@@ -250,7 +251,7 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
                for column in (0, 1) for number, variant in enumerate(variants)}
     searches = Searches(records)
     monkeypatch.setattr(recoverfit.characterise, "constraint_bench", lambda *arguments: searches)
-    context = SimpleNamespace(bench=lambda kit: None, config=config, criteria=CRITERIA,
+    context = SimpleNamespace(bench=lambda kit: None, cell=cell, criteria=CRITERIA,
                               header={"constraint_template": index}, cost=tuple(COST.items()), tau=TAU)
     (first, second), _ = task_constraints(None, None, context, table, [(0, 0), (0, 1)])
 
@@ -291,21 +292,23 @@ def test_modes_split_just_past_the_bound(other, split):
 # both asserted and the release of both
 
 @pytest.mark.parametrize("var1, var2, state", [("H", "L", 1), ("L", "H", 0)])
-def test_both_asserted_state(var1, var2, state):
-    assert both_asserted({"storage": {"clear_preset_var1": var1, "clear_preset_var2": var2}}) == state
+def test_both_asserted_state(scan, var1, var2, state):
+    cell = replace(scan[0], storage={"clear_preset_var1": var1, "clear_preset_var2": var2})
+    assert cell.both_asserted() == state
 
 
 @pytest.mark.parametrize("var1, var2", [("H", "H"), ("L", "L"), (None, None), ("X", "L")])
-def test_both_asserted_not_one_state(var1, var2):
+def test_both_asserted_not_one_state(scan, var1, var2):
+    cell = replace(scan[0], storage={"clear_preset_var1": var1, "clear_preset_var2": var2})
     with pytest.raises(StimulusError, match="not one stored state"):
-        both_asserted({"storage": {"clear_preset_var1": var1, "clear_preset_var2": var2}})
+        cell.both_asserted()
 
 
 @pytest.mark.parametrize("kind, value, first", [("non_seq_setup", 60 * PS, "SET_B"), ("non_seq_hold", 60 * PS, "RESET_B"),
                                                 ("non_seq_setup", -60 * PS, "RESET_B")])
 def test_release_order(scan, kind, value, first):
-    config, constraint, _, entry = scan
-    table, = [table for table in constraint_tables(config) if table["kind"] == kind]
+    cell, constraint, _, entry = scan
+    table, = [table for table in constraint_tables(cell) if table["kind"] == kind]
     bench = constraint(table)
     assert isinstance(bench, NonSeqBench)
     plan = bench.plan(entry(kind, 0, 0), value)
@@ -317,20 +320,20 @@ def test_release_order(scan, kind, value, first):
 @pytest.mark.spice
 def test_both_asserted_against_the_ff_group(scan, tmp_path):
     """One run with SET_B and RESET_B asserted together: Q and Q_N stand as clear_preset_var1 and var2 say."""
-    config, constraint, runner, entry = scan
-    table, = [table for table in constraint_tables(config) if table["kind"] == "non_seq_hold"]
+    cell, constraint, runner, entry = scan
+    table, = [table for table in constraint_tables(cell) if table["kind"] == "non_seq_hold"]
     bench = constraint(table, runner(tmp_path))
     _, _, record = bench.record(entry("non_seq_hold", 0, 0), 2000 * PS)
     levels = {"H": VDD, "L": 0.0}
-    assert record["marks"]["start"]["q"] == pytest.approx(levels[config["storage"]["clear_preset_var1"]], abs=0.05)
-    assert record["marks"]["start"]["q_n"] == pytest.approx(levels[config["storage"]["clear_preset_var2"]], abs=0.05)
+    assert record["marks"]["start"]["q"] == pytest.approx(levels[cell.storage["clear_preset_var1"]], abs=0.05)
+    assert record["marks"]["start"]["q_n"] == pytest.approx(levels[cell.storage["clear_preset_var2"]], abs=0.05)
 
 
 @pytest.mark.spice
 @pytest.mark.parametrize("kind", ["non_seq_setup", "non_seq_hold"])
 def test_non_seq_inside_and_outside(scan, tmp_path, kind):
-    config, constraint, runner, entry = scan
-    table, = [table for table in constraint_tables(config) if table["kind"] == kind]
+    cell, constraint, runner, entry = scan
+    table, = [table for table in constraint_tables(cell) if table["kind"] == kind]
     bench = constraint(table, runner(tmp_path))
     release = entry(kind, 0, 0)
     result = bench.search(release)

@@ -1,3 +1,4 @@
+import tomllib
 from types import SimpleNamespace
 
 import numpy as np
@@ -5,7 +6,9 @@ import pytest
 
 from recoverfit.arcs.bench import Bench, Corner
 from recoverfit.arcs.delay import ClockedBench
+from recoverfit.cell import Cell
 from recoverfit.waveform import crossings
+from tests.conftest import CONFIGS
 
 NS = 1e-9
 VDD = 1.2
@@ -52,7 +55,8 @@ def test_edges_measure_their_slew(bench):
 
 
 def test_output_transition_divided_by_derate(bench):
-    clocked = ClockedBench(bench, None, "CLK", "D", "RESET_B", {"Q": False})
+    config = tomllib.loads((CONFIGS / "cells.toml").read_text())["sg13g2_dfrbp_1"]
+    clocked = ClockedBench(bench, None, Cell.from_config("sg13g2_dfrbp_1", config))
     run = SimpleNamespace(name="edges")
     record = {"crossings": {"q": {
         "rise10": [1.0 * NS], "rise50": [1.2 * NS], "rise90": [1.4 * NS],

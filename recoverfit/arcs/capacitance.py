@@ -5,12 +5,12 @@ LEAD_TAU = 5
 class CapacitanceBench:
     """Rise and fall capacitance of an input pin by charge over swing."""
 
-    def __init__(self, bench, runner, states, reset=None, held=None):
+    def __init__(self, bench, runner, cell, states):
         self.bench = bench
         self.runner = runner
+        self.cell = cell
         self.states = states
-        self.reset = reset
-        self.held = dict(held or {})
+        self.reset = cell.clear
 
     def build(self, pin, slew, dut=None):
         vdd = self.bench.vdd
@@ -23,7 +23,8 @@ class CapacitanceBench:
         if self.reset and self.reset != pin:
             waveforms.append(self.bench.edge(self.bench.waveform(self.reset, 0), start, vdd, slew))
             start += step
-        waveforms += [self.bench.waveform(other, level) for other, level in self.held.items()]
+        held = self.cell.held_levels({pin, self.reset, *self.states[pin]})
+        waveforms += [self.bench.waveform(other, level) for other, level in held.items()]
         driven = self.bench.waveform(pin, 0)
         waveforms.append(driven)
         rise, fall = start + step, start + 2 * step

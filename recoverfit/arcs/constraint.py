@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from ..cell import CAPTURE, OPERATING_POINT
 from ..errors import RunError, StimulusError
 from ..search import Outcome, Search, accuracy_bound, floor_for, stop_width
 
@@ -15,11 +16,6 @@ RELATED_LATER = ("recovery", "setup", "non_seq_setup")
 CONSTRAINED_LATER = ("removal", "hold", "non_seq_hold")
 KINDS = RELATED_LATER + CONSTRAINED_LATER
 
-# starting states of a release: asserted from time zero with no clock pulse before it, or asserted after a
-# capture of the other state
-OPERATING_POINT = "operating point"
-CAPTURE = "capture"
-STARTS = (OPERATING_POINT, CAPTURE)
 RELEASES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
 
 # the run-cost measures, all on unless the configuration's [cost] table says otherwise: predicted first brackets,
@@ -67,95 +63,17 @@ class Plan:
     reference_ramp: float
 
 
-def output_senses(config):
-    """Each output of a cell and whether it carries the inverted state."""
-    inverted = config["storage"]["variables"][1]
-    return {output: config["functions"][output] == inverted for output in config["outputs"]}
-
-
-def gate_levels(config):
-    """Idle and active level of the clock or gate: a flip-flop's clock idles low and stores on its rise, a
-    latch's gate idles closed and is transparent at its active level."""
-    active = 0 if config["edge"] in ("falling", "low") else 1
-    return 1 - active, active
-
-
-def related_edge(config):
-    """Direction of the edge that the constraints are related to: a flip-flop's storing edge, a latch's
-    closing edge."""
-    idle, active = gate_levels(config)
-    towards = idle if config["kind"] == "latch" else active
-    return "rise" if towards == 1 else "fall"
-
-
-def timing_word(config):
-    return "rising" if related_edge(config) == "rise" else "falling"
-
-
-def scan_modes(config):
-    """The scan modes of a cell, each with its when condition, sdf_cond, the level of the scan enable and the
-    data pin that it selects; a cell without scan has the one mode None."""
-    scan = config.get("scan")
-    if not scan:
-        return [None]
-    enable, functional = scan["enable"], config["data"][0]
-    return [{"when": f"!{enable}", "sdf_cond": f"{enable} == 1'b0", "levels": {enable: 0}, "data": functional,
-             "other": scan["data"]},
-            {"when": enable, "sdf_cond": f"{enable} == 1'b1", "levels": {enable: 1}, "data": scan["data"],
-             "other": functional}]
-
-
-def margin_criterion(kind, config):
-    """The margin criterion of a kind: the glitch limit where the passing output holds its level (removal, and
-    hold of a latch, whose output already follows the old data), pass-fail alone for the release of both
-    asynchronous pins, else the pushout limit."""
-    if kind.startswith("non_seq"):
-        return "pass_fail"
-    if kind == "removal" or (config["kind"] == "latch" and kind == "hold"):
-        return "glitch"
-    return "pushout"
-
-
-def both_asserted(config):
-    """The stored state with clear and preset both asserted, as the storage group's clear_preset_var1 and
-    clear_preset_var2 give it."""
-    storage = config["storage"]
-    levels = (storage.get("clear_preset_var1"), storage.get("clear_preset_var2"))
-    if levels == ("H", "L"):
-        return 1
-    if levels == ("L", "H"):
-        return 0
-    raise StimulusError(f"clear_preset_var1 and clear_preset_var2 of {', '.join(map(str, levels))} are not one "
-                        f"stored state")
-
-
-def held_levels(config, driven):
-    """Quiet levels of the inputs a bench does not drive: asynchronous pins inactive, the clock or gate idle,
-    data low."""
-    levels = {}
-    for pin in config["inputs"]:
-        if pin in driven:
-            continue
-        if pin in (config.get("clear"), config.get("preset")):
-            levels[pin] = 1
-        elif pin == config["clock"]:
-            levels[pin] = gate_levels(config)[0]
-        else:
-            levels[pin] = 0
-    return levels
-
-
 class Sequential:
     """Deck pieces shared by the benches of one storage cell, judged on every output."""
 
-    def __init__(self, bench, runner, config, criteria, cost=None):
+    def __init__(self, bench, runner, cell, criteria, cost=None):
         self.bench = bench
         self.runner = runner
-        self.config = config
+        self.cell = cell
         self.criteria = criteria
         self.cost = {**COST, **(cost or {})}
-        self.clock = config["clock"]
-        self.outputs = output_senses(config)
+        self.clock = cell.clock
+        self.outputs = cell.output_senses
         self.records = {}
 
     @property
@@ -164,14 +82,11 @@ class Sequential:
 
     @property
     def latch(self):
-        return self.config["kind"] == "latch"
-
-    def gate_levels(self):
-        return gate_levels(self.config)
+        return self.cell.latch
 
     @property
     def related_edge(self):
-        return related_edge(self.config)
+        return self.cell.related_edge
 
     def level(self, output, state):
         return (state ^ self.outputs[output]) * self.bench.vdd
@@ -193,7 +108,7 @@ class Sequential:
     def held(self, waveforms, levels=None):
         """The waveforms and every other input held at its quiet level, or at the level that `levels` gives it."""
         driven = {waveform.name for waveform in waveforms}
-        quiet = held_levels(self.config, driven)
+        quiet = self.cell.held_levels(driven)
         quiet.update({pin: level for pin, level in (levels or {}).items() if pin not in driven})
         return waveforms + [self.bench.waveform(pin, level) for pin, level in quiet.items()]
 
@@ -219,13 +134,13 @@ class ConstraintBench(Sequential):
     # tau before the first edge under test: a lead, the store pulse and the preparation of the pins
     lead = LEAD_TAU + 3 * PREPARE_TAU
 
-    def __init__(self, bench, runner, config, criteria, pin, forced=None, mode=None, cost=None):
-        super().__init__(bench, runner, config, criteria, cost)
+    def __init__(self, bench, runner, cell, criteria, pin, forced=None, mode=None, cost=None):
+        super().__init__(bench, runner, cell, criteria, cost)
         self.pin = pin
         self.forced = forced
         self.mode = mode
-        self.data = mode["data"] if mode else config["data"][0]
-        self.enable = (config.get("scan") or {}).get("enable")
+        self.data = mode["data"] if mode else cell.data
+        self.enable = cell.scan_enable
 
     @property
     def related_pin(self):
@@ -233,11 +148,11 @@ class ConstraintBench(Sequential):
 
     def scan_pins(self, edge):
         """The data pins that the scan enable selects before and after an edge in direction `edge`."""
-        functional, scan = self.config["data"][0], self.config["scan"]["data"]
+        functional, scan = self.cell.data, self.cell.scan_data
         return (functional, scan) if edge == "rise" else (scan, functional)
 
     def criterion(self, entry):
-        return margin_criterion(entry.kind, self.config)
+        return self.cell.margin_criterion(entry.kind)
 
     def cold_margin(self, entry):
         return (COLD_TAU * self.tau + self.bench.ramp(entry.constrained_slew, entry.edge)
@@ -256,7 +171,7 @@ class ConstraintBench(Sequential):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
-        idle, active = self.gate_levels()
+        idle, active = self.cell.gate_levels
         constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
@@ -494,9 +409,9 @@ class NonSeqBench(ConstraintBench):
     the pin released last decides the stored state, and an entry passes when every output ends as that pin
     sets it (the clear state for non_seq_setup, the preset state for non_seq_hold)."""
 
-    def __init__(self, bench, runner, config, criteria, cost=None):
-        super().__init__(bench, runner, config, criteria, config["preset"], forced=1, cost=cost)
-        self.clear = config["clear"]
+    def __init__(self, bench, runner, cell, criteria, cost=None):
+        super().__init__(bench, runner, cell, criteria, cell.preset, forced=1, cost=cost)
+        self.clear = cell.clear
 
     @property
     def related_pin(self):
@@ -510,12 +425,12 @@ class NonSeqBench(ConstraintBench):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
-        idle, active = self.gate_levels()
+        idle, active = self.cell.gate_levels
         constrained, related, constrained_ramp, related_ramp = self.times(entry, value)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
         prepare = clock_low + PREPARE_TAU * self.tau
-        both = both_asserted(self.config)
+        both = self.cell.both_asserted()
 
         # both pins asserted from time zero, or after a clock pulse has stored the other state
         if entry.start == OPERATING_POINT:

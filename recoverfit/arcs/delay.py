@@ -13,19 +13,22 @@ def worst(values):
 
 
 class ClockedBench:
-    """Clock-to-output and asynchronous-to-output edges of a flip-flop with a clear pin."""
+    """Clock-to-output and asynchronous-to-output edges of a flip-flop with a clear pin, in the scan mode `mode`
+    where the cell has scan."""
 
-    def __init__(self, bench, runner, clock, data, clear, outputs, preset=None, held=None, mode=""):
+    def __init__(self, bench, runner, cell, mode=None):
         self.bench = bench
         self.runner = runner
-        self.clock = clock
-        self.data = data
-        self.clear = clear
-        self.outputs = [output.lower() for output in outputs]
-        self.inverted = {output.lower(): inverted for output, inverted in outputs.items()}
-        self.preset = preset
-        self.held = dict(held or {})
-        self.mode = mode
+        self.cell = cell
+        self.clock = cell.clock
+        self.data = mode["data"] if mode else cell.data
+        self.clear = cell.clear
+        self.outputs = [output.lower() for output in cell.outputs]
+        self.inverted = {output.lower(): inverted for output, inverted in cell.output_senses.items()}
+        self.preset = cell.preset
+        self.held = cell.held_levels({self.clock, self.data, self.clear, self.preset})
+        self.held.update(mode["levels"] if mode else {})
+        self.mode = f" when {mode['when']}" if mode else ""
 
     def spacing(self, slew, load):
         tau = self.bench.tau
@@ -133,9 +136,9 @@ class ClockedBench:
 class LatchBench(ClockedBench):
     """Gate-to-output on the opening edge, data-to-output through the open latch and clear edges of a latch."""
 
-    def __init__(self, bench, runner, clock, data, clear, outputs, active):
-        super().__init__(bench, runner, clock, data, clear, outputs)
-        self.active = active
+    def __init__(self, bench, runner, cell):
+        super().__init__(bench, runner, cell)
+        self.active = cell.gate_levels[1]
 
     def build(self, slew, load, output):
         vdd = self.bench.vdd
@@ -179,13 +182,13 @@ class LatchBench(ClockedBench):
         return run, events, edge, ramp
 
 
-def edge_events(config):
+def edge_events(cell):
     """The events of each output timing group, by timing type; the slowest event of a group is written."""
-    if config["kind"] == "latch":
-        opening = "rising_edge" if config["edge"] == "high" else "falling_edge"
+    if cell.latch:
+        opening = "rising_edge" if cell.edge == "high" else "falling_edge"
         return {opening: ("gate_open_q_rise", "gate_open_q_fall"), "combinational": ("data_q_rise", "data_q_fall"),
                 "clear": ("clear_gate_closed", "clear_gate_open"), "release": ("release_gate_open",)}
     events = {"rising_edge": ("clock_rise_q_rise", "clock_rise_q_fall"), "clear": ("clear_clock_high", "clear_clock_low")}
-    if config.get("preset"):
+    if cell.preset:
         events["preset"] = ("preset_clock_high", "preset_clock_low")
     return events

@@ -31,7 +31,7 @@ class PulseBench(Sequential):
         return (first + second) / 2
 
     def forced(self, pulse):
-        return 1 if pulse.pin == self.config.get("preset") else 0
+        return 1 if pulse.pin == self.cell.preset else 0
 
     def passed_state(self, pulse):
         if pulse.pin == self.clock:
@@ -42,14 +42,14 @@ class PulseBench(Sequential):
         vdd = self.bench.vdd
         to = self.bench.edge
         fast = self.fast_slew()
-        idle, active = self.gate_levels()
+        idle, active = self.cell.gate_levels
         first_ramp, second_ramp = self.edges(pulse)
         capture = LEAD_TAU * self.tau + self.fast_ramp()
         clock_low = capture + PREPARE_TAU * self.tau
         prepare = clock_low + PREPARE_TAU * self.tau
         start = prepare + PREPARE_TAU * self.tau + self.fast_ramp()
         rise = start + self.tau + first_ramp / 2
-        data_pin = self.config["data"][0]
+        data_pin = self.cell.data
 
         # store the side state with the clock or gate, then move the data to the other level
         clock = self.bench.waveform(self.clock, idle)

@@ -1,0 +1,106 @@
+from .cell import CAPTURE
+
+
+def constraint_tables(cell):
+    """Recovery and removal of each asynchronous pin and setup and hold of the data pin, in each scan mode;
+    setup and hold of the scan enable, the worst over the level it selects; the release of the preset pin
+    against that of the clear pin."""
+    modes = list(enumerate(cell.scan_modes))
+
+    def where(number, mode):
+        return {} if mode is None else {"mode": number, "when": mode["when"], "sdf_cond": mode["sdf_cond"]}
+
+    tables = []
+    for number, mode in modes:
+        for pin, forced in cell.asynchronous.items():
+            tables += [{"kind": kind, "pin": pin, "edge": "rise", "forced": forced,
+                        "starts": list(cell.release_starts), **where(number, mode)}
+                       for kind in ("recovery", "removal")]
+    for number, mode in modes:
+        pin = mode["data"] if mode else cell.data
+        tables += [{"kind": kind, "pin": pin, "edge": edge, **where(number, mode)}
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    if cell.scan:
+        tables += [{"kind": kind, "pin": cell.scan_enable, "edge": edge, "sides": list(cell.selected_levels)}
+                   for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    if cell.clear and cell.preset:
+        tables += [{"kind": kind, "pin": cell.preset, "edge": "rise", "related": cell.clear,
+                    "starts": list(cell.release_starts)}
+                   for kind in ("non_seq_setup", "non_seq_hold")]
+    return tables
+
+
+def pulse_tables(cell):
+    """Pulses of a flip-flop's clock high and low, or of a latch's gate open, from either stored state, and of
+    each asynchronous pin low after storing the state that the pin does not force, with the clock low and high
+    or the gate closed."""
+    clock = cell.clock
+    active = cell.gate_levels[1]
+    senses = ["high" if active else "low"] if cell.latch else ["high", "low"]
+    tables = [{"pin": clock, "sense": sense, "sides": [{"pin": clock, "sense": sense, "state": state}
+                                                        for state in (0, 1)]}
+              for sense in senses]
+    for pin, forced in cell.asynchronous.items():
+        tables.append({"pin": pin, "sense": "low", "sides": [
+            {"pin": pin, "sense": "low", "state": 1 - forced, "clock": clock, "clock_level": level}
+            for level in cell.pulse_clock_levels]})
+    return tables
+
+
+def capacitance_states(cell):
+    """Levels of the other inputs while a pin is driven, chosen so that no output switches: the clock or gate
+    toggles with the data at the stored 0, the data with the clock or gate idle, the clear and preset pins with
+    both; every other input is held at its quiet level."""
+    idle = cell.gate_levels[0]
+    clock, data = cell.clock, cell.data
+    states = {clock: {data: 0}, cell.clear: {clock: idle, data: 0}}
+    if cell.preset:
+        states[cell.preset] = {clock: idle, data: 0}
+    for pin in cell.data_pins:
+        states[pin] = {clock: idle}
+    return states
+
+
+def entry_variants(table):
+    """The side states of a table's entries, as (side, start): the level that the scan enable's edge selects,
+    and the starting state of a release."""
+    return [(side, start) for side in table.get("sides", [None]) for start in table.get("starts", [CAPTURE])]
+
+
+def variant_name(table, side, start):
+    parts = [f"selecting {side}"] if side is not None else []
+    if "starts" in table:
+        parts.append(f"from {start}")
+    return ", ".join(parts)
+
+
+def table_name(table):
+    when = f" when {table['when']}" if table.get("when") else ""
+    return f"{table['kind']} {table['edge']} {table['pin']}{when}"
+
+
+def pulse_name(table):
+    return f"pulse {table['sense']} {table['pin']}"
+
+
+def side_name(side):
+    if "clock_level" in side:
+        return f"{side['clock']} {'high' if side['clock_level'] else 'low'}"
+    return f"stored {side['state']}"
+
+
+def table_timing(table, cell):
+    """The related pin and timing type of a constraint table."""
+    # a release of the preset pin is related to the rising release of the clear pin
+    word = "rising" if table.get("related") else cell.timing_word
+    return table.get("related", cell.clock), f"{table['kind']}_{word}"
+
+
+def criterion_record(table, cell):
+    """The margin criterion of a table, and for a pushout the pin whose edge the output delay is taken from: the
+    clock, or the constrained pin where an open latch follows it."""
+    criterion = cell.margin_criterion(table["kind"])
+    if criterion != "pushout":
+        return {"name": criterion}
+    follows = cell.latch and table["kind"] in ("recovery", "setup")
+    return {"name": criterion, "from": table["pin"] if follows else cell.clock}
