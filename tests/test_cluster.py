@@ -5,7 +5,8 @@ import pytest
 
 import recoverfit.pool
 from recoverfit.arcs.constraint import COST
-from recoverfit.characterise import Context, constraint_tables, task_constraints
+from recoverfit.characterise import Context, task_constraints
+from recoverfit.plan import constraint_tables
 from recoverfit.errors import RunError
 from recoverfit.pool import ClusterPool, Pool
 from tests.conftest import CELL, CONFIGS, TAU
@@ -27,12 +28,12 @@ def scheduler():
 def context_of(testbed):
     options = tomllib.loads((CONFIGS / "sg13g2.toml").read_text())["simulation"]["options"]
     ports = tuple(testbed.kitdata["cells"][CELL]["ports"])
-    return Context(testbed.kitdata["kit"], testbed.kitdata["header"], CELL, ports, testbed.cell, testbed.corner,
-                   options, testbed.criteria, tau=TAU, cost=tuple(COST.items()))
+    return Context(testbed.kitdata["kit"], testbed.kitdata["header"], testbed.cell, ports, testbed.corner, options,
+                   testbed.criteria, tau=TAU, cost=tuple(COST.items()))
 
 
 def removal_corner(pool, context):
-    table, = [table for table in constraint_tables(context.config) if table["kind"] == "removal"]
+    table, = [table for table in constraint_tables(context.cell) if table["kind"] == "removal"]
     try:
         return pool.result(pool.submit(task_constraints, context, table, [(0, 0)], {}, None))
     finally:

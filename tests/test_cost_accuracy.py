@@ -10,7 +10,7 @@ PLAIN = {"predict": False, "secant": False, "trials": 1}
 
 def recovery_bench(testbed, base, cost=None):
     runner = Runner(testbed.kit, testbed.folder(base))
-    return ConstraintBench(testbed.bench(), runner, testbed.cell, testbed.criteria, testbed.cell["clear"], 0,
+    return ConstraintBench(testbed.bench(), runner, testbed.cell, testbed.criteria, testbed.cell.clear, 0,
                            cost=cost)
 
 

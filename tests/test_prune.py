@@ -1,6 +1,6 @@
 import pytest
 
-from recoverfit.arcs.constraint import CAPTURE, OPERATING_POINT, STARTS
+from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS
 from recoverfit.characterise import prune_decision, search_entry, side_leads, worst_of_sides
 
 PS = 1e-12

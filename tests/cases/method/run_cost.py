@@ -15,7 +15,9 @@ from pathlib import Path
 
 from recoverfit.arcs.bench import Bench, Corner
 from recoverfit.arcs.constraint import CAPTURE, Entry
-from recoverfit.characterise import Context, constraint_bench, constraint_tables, task_constraints, task_tau
+from recoverfit.cell import Cell
+from recoverfit.characterise import Context, constraint_bench, task_constraints, task_tau
+from recoverfit.plan import constraint_tables
 from recoverfit.kit import load_kit, write_atomic
 from recoverfit.spice import Runner, merge_decks
 
@@ -26,7 +28,7 @@ SUPPLIES = (1.2, 0.6, 0.35)
 
 run_id = f"run-cost-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}"
 project = tomllib.loads(Path("configs/sg13g2.toml").read_text())
-config = tomllib.loads(Path("configs/cells.toml").read_text())[CELL]
+config = Cell.from_config(CELL, tomllib.loads(Path("configs/cells.toml").read_text())[CELL])
 kit = load_kit(project["kit"])
 kitdata = json.loads(Path("build/kit.json").read_text())
 header = kitdata["header"]
@@ -92,7 +94,7 @@ runner = Runner(kit, Path("build/runs/run_cost_search"))
 table, = [table for table in constraint_tables(config) if table["kind"] == "recovery"]
 for vdd in SUPPLIES:
     corner, bench = bench_at(vdd, None)
-    context = Context(kit.name, header, CELL, tuple(kitdata["cells"][CELL]["ports"]), config, corner,
+    context = Context(kit.name, header, config, tuple(kitdata["cells"][CELL]["ports"]), corner,
                       project["simulation"]["options"], project["criteria"])
     runner.stats = type(runner.stats)()
     tau = task_tau(kit, runner, context, seed["tau"] if seed else 0.2e-9)

@@ -13,7 +13,9 @@ import numpy as np
 
 from recoverfit.arcs.bench import Bench, Corner
 from recoverfit.arcs.constraint import CAPTURE, OPERATING_POINT, Entry
-from recoverfit.characterise import constraint_bench, constraint_tables
+from recoverfit.cell import Cell
+from recoverfit.characterise import constraint_bench
+from recoverfit.plan import constraint_tables
 from recoverfit.kit import load_kit
 from recoverfit.raw import read_raw
 
@@ -24,7 +26,7 @@ NODES = [("net7",), ("net15",), ("net13",), ("net7", "net13"), ("net7", "net15")
 
 kit = load_kit("ihp-sg13g2")
 kitdata = json.loads(Path("build/kit.json").read_text())
-config = tomllib.loads(Path("configs/cells.toml").read_text())[CELL]
+config = Cell.from_config(CELL, tomllib.loads(Path("configs/cells.toml").read_text())[CELL])
 corner = Corner("tt", "tt", "mos_tt", 1.2, 25)
 bench = Bench(kit, kitdata["header"], CELL, kitdata["cells"][CELL]["ports"], corner, "method=gear reltol=1e-4 trtol=1",
               tau=TAU)
