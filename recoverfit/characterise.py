@@ -179,12 +179,18 @@ def nearest(name, row, column, known):
 
 
 def predict(name, row, column, known, index, tau, seed=None):
-    """The predicted value of one side state of an entry, as (method, centre, margin minus pass-fail): from the
-    seed's same entry ("seed": v0 scaled by the ratio of tau, or this corner's own v0 once it is known, plus the
-    seed's slew part); else from the finished neighbours of the table, across both slew axes where the three
-    neighbours towards the smallest slews are known ("neighbours": v(r, c-1) + v(r-1, c) - v(r-1, c-1)), or
-    extrapolated along one slew axis through the last two entries ("row" or "column") or the one before it ("row,
-    one point" or "column, one point"); (None, None, None) where nothing predicts it."""
+    """The predicted value of one side state of an entry, as (method, centre, margin minus pass-fail).
+
+    Cold, from the finished neighbours of the table: across both slew axes where the three neighbours towards the
+    smallest slews are known ("neighbours": v(r, c-1) + v(r-1, c) - v(r-1, c-1)), else extrapolated along one
+    slew axis through the last two entries ("row" or "column") or from the one before it ("row, one point" or
+    "column, one point").
+
+    Seeded: the entry at the smallest slews from the seed's ("seed": v0 scaled by the ratio of tau plus the seed's
+    slew part); an inner entry as cold plus the seed's mixed difference ("seed, neighbours"); an entry of the
+    first row or column from the one before it plus the seed's step, scaled by this corner's previous step over
+    the seed's ("seed, row", "seed, column") or by the ratio of tau ("seed, row, one point", "seed, column, one
+    point"). (None, None, None) where nothing predicts it."""
     def value(result, criterion="pass_fail"):
         side = side_values(result).get(name, {})
         return side[criterion] if criterion in side else result[criterion]
@@ -192,16 +198,45 @@ def predict(name, row, column, known, index, tau, seed=None):
     def difference(result):
         return max(value(result, "margin") - value(result), 0.0)
 
-    if seed is not None and (row, column) in seed["entries"] and (0, 0) in seed["entries"]:
-        entry, first = seed["entries"][(row, column)], seed["entries"][(0, 0)]
-        own = value(known[(0, 0)]) if (0, 0) in known else None
-        return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
-                difference(entry) * tau / seed["tau"])
     corner = [(row, column - 1), (row - 1, column), (row - 1, column - 1)]
+    seeded = seed is not None and all(place in seed["entries"] for place in [(row, column), (0, 0), *corner]
+                                      if min(place) >= 0)
+    if seeded:
+        entry = seed["entries"][(row, column)]
+        ratio = tau / seed["tau"]
+        if (row, column) == (0, 0) or not any(place in known for place in corner):
+            first = seed["entries"][(0, 0)]
+            own = value(known[(0, 0)]) if (0, 0) in known else None
+            return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
+                    difference(entry) * ratio)
     if all(place in known for place in corner):
         left, above, diagonal = (known[place] for place in corner)
-        return ("neighbours", value(left) + value(above) - value(diagonal),
-                max(difference(left) + difference(above) - difference(diagonal), 0.0))
+        centre = value(left) + value(above) - value(diagonal)
+        spread = max(difference(left) + difference(above) - difference(diagonal), 0.0)
+        if not seeded:
+            return "neighbours", centre, spread
+        # the seed's mixed difference carries the part of the table that the three neighbours cannot
+        seed_left, seed_above, seed_diagonal = (seed["entries"][place] for place in corner)
+        mixed = value(entry) - value(seed_left) - value(seed_above) + value(seed_diagonal)
+        return "seed, neighbours", centre + mixed, spread
+    if seeded:
+        # along the first row or column: the seed's step from the entry before, scaled by this corner's own step
+        # over the seed's one entry further back, or by the ratio of tau where there is none
+        previous = (row, column - 1) if row == 0 else (row - 1, column)
+        before = (row, column - 2) if row == 0 else (row - 2, column)
+        if previous not in known:
+            first = seed["entries"][(0, 0)]
+            own = value(known[(0, 0)]) if (0, 0) in known else None
+            return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
+                    difference(entry) * ratio)
+        step = value(entry) - value(seed["entries"][previous])
+        axis = "row" if row == 0 else "column"
+        if min(before) >= 0 and before in known and before in seed["entries"]:
+            seed_step = value(seed["entries"][previous]) - value(seed["entries"][before])
+            if seed_step != 0:
+                ratio = (value(known[previous]) - value(known[before])) / seed_step
+                return f"seed, {axis}", value(known[previous]) + step * ratio, difference(known[previous])
+        return f"seed, {axis}, one point", value(known[previous]) + step * ratio, difference(known[previous])
     # along one axis the constraints of every table of the first run (sg13g2_dfrbp_1 at tt) lie nearer a straight
     # line in the square root of the slew than in the slew itself
     across = [c for c in range(column) if (row, c) in known]

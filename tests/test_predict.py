@@ -1,0 +1,63 @@
+import pytest
+
+from recoverfit.characterise import predict
+
+PS = 1e-12
+INDEX = {"index_1": [0.0186, 0.51636, 1.263], "index_2": [0.0186, 0.51636, 1.263]}
+TAU, SEED_TAU = 280 * PS, 180 * PS
+
+
+def table(values, margin=20):
+    return {place: {"pass_fail": value * PS, "margin": (value + margin) * PS} for place, value in values.items()}
+
+
+# a seed table whose corners all differ, and the finished part of this corner's
+SEED = {"tau": SEED_TAU, "entries": table({(0, 0): 100, (0, 1): 40, (0, 2): 5, (1, 0): 250, (1, 1): 185,
+                                           (1, 2): 147, (2, 0): 380, (2, 1): 310, (2, 2): 270})}
+OWN = table({(0, 0): 170, (0, 1): 90, (1, 0): 350, (1, 1): 270}, margin=30)
+
+
+def test_seeded_first_entry_by_hand():
+    method, centre, difference = predict("", 0, 0, {}, INDEX, TAU, SEED)
+    assert method == "seed"
+    assert centre == pytest.approx(100 * PS * 280 / 180, abs=1e-3 * PS)
+    assert difference == pytest.approx(20 * PS * 280 / 180, abs=1e-3 * PS)
+
+
+def test_seeded_inner_entry_adds_the_seed_mixed_difference():
+    # 90 + 350 - 170 from the neighbours, plus 185 - 250 - 40 + 100 = -5 from the seed
+    known = {place: OWN[place] for place in [(0, 0), (0, 1), (1, 0)]}
+    method, centre, _ = predict("", 1, 1, known, INDEX, TAU, SEED)
+    assert method == "seed, neighbours" and centre == pytest.approx((90 + 350 - 170 - 5) * PS, abs=1e-3 * PS)
+
+
+def test_seeded_first_row_one_point_scales_by_tau():
+    # 170 plus the seed's step of -60 times 280 / 180
+    method, centre, _ = predict("", 0, 1, {(0, 0): OWN[(0, 0)]}, INDEX, TAU, SEED)
+    assert method == "seed, row, one point" and centre == pytest.approx((170 - 60 * 280 / 180) * PS, abs=1e-3 * PS)
+
+
+def test_seeded_first_column_scales_by_its_own_step():
+    # this corner's step of 180 over the seed's 150 scales the seed's next step of 130
+    known = {place: OWN[place] for place in [(0, 0), (1, 0)]}
+    method, centre, _ = predict("", 2, 0, known, INDEX, TAU, SEED)
+    assert method == "seed, column" and centre == pytest.approx((350 + 130 * 180 / 150) * PS, abs=1e-3 * PS)
+
+
+def test_cold_inner_entry_from_three_neighbours():
+    known = {place: OWN[place] for place in [(0, 0), (0, 1), (1, 0)]}
+    method, centre, difference = predict("", 1, 1, known, INDEX, TAU)
+    assert method == "neighbours" and centre == pytest.approx(270 * PS, abs=1e-3 * PS)
+    assert difference == pytest.approx(30 * PS, abs=1e-3 * PS)
+
+
+def test_cold_first_row_in_the_square_root_of_the_slew():
+    known = {place: OWN[place] for place in [(0, 0), (0, 1)]}
+    method, centre, _ = predict("", 0, 2, known, INDEX, TAU)
+    slope = (90 - 170) / (0.51636 ** 0.5 - 0.0186 ** 0.5)
+    assert method == "row" and centre == pytest.approx((90 + slope * (1.263 ** 0.5 - 0.51636 ** 0.5)) * PS,
+                                                       abs=1e-3 * PS)
+
+
+def test_nothing_predicts_the_first_cold_entry():
+    assert predict("", 0, 0, {}, INDEX, TAU) == (None, None, None)
