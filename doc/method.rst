@@ -231,7 +231,58 @@ once its record is written, because a dask worker runs several tasks at once in 
 the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files, ``.spiceinit``
 and CDL) itself, and the client refuses a worker whose part differs from its own.
 
-MEASUREMENTS
+Measurements. Every figure below counts the runs of a constraint entry as the criteria reports do, both
+criteria summed over the side states, with the relaxed run in the margin criterion. CPU hours are the CPU time
+of the ngspice processes of a characterisation, measured while other characterisations and tests ran on the
+same eight-core machine, so they run high. The run before this step is tt-20261221T064746Z to
+tt-20261221T073851Z.
+
+========================================== ========================= ========================= ===============
+figure                                     before this step          with the four measures    goal
+========================================== ========================= ========================= ===============
+runs per constraint entry, cold at tt,     24.65                     16.40                     at most 13
+all six cells
+runs per constraint entry, seeded from tt  not built                 SEEDED_RUNS               at most 7
+at ss_1p08, all six cells
+CPU hours, six cells at tt, cold           5.05 (21,608 runs)        3.75 (14,780 runs)        at most 2.4
+CPU hours, six cells at ss_1p08, seeded    not built                 SEEDED_CPU                at most 1.2
+entries of the tt library beyond a tenth                             14 of 5,310               none
+of their bound from the new run
+========================================== ========================= ========================= ===============
+
+The cold run with all four measures is tt-20261221T131544Z to tt-20261221T142022Z, four workers, 74 minutes
+of characterisation. SEEDED_RUN_IDS The 14 entries that moved by more than a tenth of their bound moved by at
+most 2.42 tenths (setup of D falling of sg13g2_dfrbpq_1 at (1, 3), 7.0 ps against 6.6 ps), which two searches
+that each end within a tenth of the boundary can do (``reports/compare_tt.md``, ``recoverfit compare``). Every
+delay, transition and pulse width is unchanged, because their decks and searches are.
+
+Each measure alone was run on sg13g2_dfrbp_1 and sg13g2_dllrq_1, a flip-flop and a latch with both starting
+states, and trials and pruning alone on sg13g2_dfrbp_1 only, for want of machine time. The other measures
+were off in each run.
+
+=========================================== ================== ======================================================
+run                                         runs per entry     run ids
+=========================================== ================== ======================================================
+before this step, the two cells             22.98              tt-20261221T064746Z, tt-20261221T070910Z
+predicted first trials alone                15.96              tt-20261221T132815Z, tt-20261221T134035Z
+secant step alone                           22.91              tt-20261221T133216Z, tt-20261221T134542Z
+all four (cold, so pruning does not act)    15.24              tt-20261221T131544Z, tt-20261221T134520Z
+trials alone, sg13g2_dfrbp_1                21.35              tt-20261221T140233Z (2,259 runs in 2,161 processes)
+pruning alone, seeded at ss_1p08,           21.94              ss_1p08-20261221T140252Z (no side state pruned)
+sg13g2_dfrbp_1
+=========================================== ================== ======================================================
+
+The predicted first trials give most of the gain. The secant step gains nothing alone, because without a
+predicted margin its bracket starts at the pass-fail boundary, where the delay of a nearly metastable trial
+holds the step at the far end, and it gains 0.7 runs an entry on top of the predictions (15.24 against 15.96).
+Trials to one process group only the relaxed run with the first trial, so they save the start-up of about one
+run in twenty: 2,259 runs in 2,161 processes alone on sg13g2_dfrbp_1, and 14,780 runs in 13,965 processes
+with all four on the six cells. Pruning never acts on these cells, because their two starting states lie within
+one accuracy bound of each other at the seed (the sg13g2_sdfbbp_1 figure is in the seeded run). All four are
+kept, because none makes a result worse and each saves some runs or start-ups.
+
+The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
+run RUN_COST_ID): START_UP_FIGURES
 
 Listed misses
 -------------
@@ -247,4 +298,8 @@ test                                          case                              
 ``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.2 ps
                                               (0, 3): the kit's entry lies within a few    (pass-fail) and -7.1 ps
                                               ps of zero, and the search on the other side (glitch)
+``tests/test_search.py::                      a measure that steepens sharply towards the  9 secant trials against 8
+test_secant_on_a_steep_measure``              failing end: 2 ps / (v - 50 ps) - 0.2 on 51  halvings, and 8 against 7
+                                              to 150 ps, and an exponential of 20 ps scale
+                                              on 90 to 150 ps
 ============================================= ============================================ ============================

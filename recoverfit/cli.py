@@ -237,7 +237,8 @@ def command_kit_report(arguments, config, cells):
 
 def command_compare(arguments, config, cells):
     from .compare import compare_report
-    text, entries = compare_report(arguments.old, arguments.new, arguments.title)
+    text, entries = compare_report(arguments.old, arguments.new, arguments.title, arguments.old_name,
+                                   arguments.new_name)
     target = Path(arguments.build) / "reports" / f"compare_{arguments.corner}.md"
     write_atomic(target, text)
     print(text, end="")
@@ -297,6 +298,8 @@ def main(argv=None):
     compare_parser.add_argument("--old", required=True, help="the library to compare with")
     compare_parser.add_argument("--new", required=True, help="the library to compare")
     compare_parser.add_argument("--title", default="Reproduction of the library")
+    compare_parser.add_argument("--old-name", help="what made the old library, for the report")
+    compare_parser.add_argument("--new-name", help="what made the new library, for the report")
     check = add("check-entry", command_check_entry, "search one constraint entry afresh against a written table")
     check.add_argument("--corner", default="tt")
     check.add_argument("--cell", default="sg13g2_dfrbp_1")

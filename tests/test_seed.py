@@ -11,6 +11,7 @@ from recoverfit.cli import main
 from recoverfit.kit import kit_stage, load_kit
 from tests.test_config import configure, refusal
 from tests.test_liberty import make_results
+from tests.test_stages import fake_ngspice  # noqa: F401, the fixture
 
 ROOT = Path(__file__).parents[1]
 CONFIG = ROOT / "configs" / "sg13g2.toml"
@@ -41,13 +42,8 @@ def build(seeded, tmp_path):
 
 
 @pytest.fixture
-def nothing_runs(monkeypatch, tmp_path):
+def nothing_runs(monkeypatch, fake_ngspice):
     """An ngspice on PATH that no test may start, and a characterisation that fails the test if reached."""
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text("#!/bin/sh\nexit 1\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
 
     def refuse(*args, **keywords):
         raise AssertionError(f"a process started: {args}")

@@ -17,7 +17,7 @@ Two commands then set up a fresh machine and use it:
 
 Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser, pytest and pytest-xdist from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-The first `make library` took 59 minutes on six workers of an eight-core machine that ran unit tests and another simulation beside it for part of the time (runs tt-20261221T064746Z to tt-20261221T073851Z): 7.9, 6.8 and 5.3 minutes for the flip-flops, 4.8 and 4.5 minutes for the latches and 29.7 minutes for the scan flip-flop, 21,608 ngspice runs in all (9,854 for the scan flip-flop) at 0.54 to 0.98 CPU seconds each, 5.1 CPU hours. Times grow on a loaded machine: a first cell once took 21 minutes instead of 14 on two workers. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs, cache hits and CPU seconds per run. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
+The last `make library` took 74 minutes on four workers of an eight-core machine that ran other characterisations and tests beside it (runs tt-20261221T131544Z to tt-20261221T142022Z): 9.6, 11.4 and 7.9 minutes for the flip-flops, 5.7 and 4.6 minutes for the latches and 35.0 minutes for the scan flip-flop, 14,780 ngspice runs in all (6,704 for the scan flip-flop) at 0.56 to 1.11 CPU seconds each, 3.75 CPU hours. Times grow on a loaded machine: a first cell once took 21 minutes instead of 14 on two workers. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs and ngspice processes, cache hits, CPU seconds per run and the mean runs of a constraint entry by kind. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
 
 The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line.
 
@@ -38,6 +38,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
 | kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
 | check-entry | a written Liberty | a direct search of one entry against its tables |
+| compare | two written Liberty files | build/reports/compare_CORNER.md, every timing entry of the new one against the old in tenths of its accuracy bound |
 
 `recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped. A characterisation locks its build folder, and a second one started on the same folder is refused with the process that holds it; give it another `--build`.
 

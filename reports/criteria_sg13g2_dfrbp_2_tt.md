@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_2 at tt
 
-Run tt-20261221T065434Z: tt, 1.2 V, 25 C, tau 221.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T132709Z: tt, 1.2 V, 25 C, tau 221.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -10,22 +10,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 103.7 | Q, Q_N, from operating point | 133.9 | Q_N, from operating point | 30.2 | 30 | 18 |
-| 0.0186 | 0.51636 | 44.1 | Q, Q_N, from operating point | 58.3 | Q_N, from operating point | 14.2 | 20 | 18 |
-| 0.0186 | 1.263 | 8.3 | Q, Q_N, from operating point | 16.9 | Q_N, from operating point | 8.6 | 20 | 17 |
-| 0.0186 | 2.5074 | -29.7 | Q, Q_N, from operating point | -25.4 | Q_N, from operating point | 4.3 | 20 | 16 |
-| 0.51636 | 0.0186 | 251.3 | Q, Q_N, from operating point | 287.6 | Q_N, from operating point | 36.3 | 22 | 16 |
-| 0.51636 | 0.51636 | 185.7 | Q, Q_N, from operating point | 203.8 | Q_N, from operating point | 18.1 | 18 | 16 |
-| 0.51636 | 1.263 | 148.1 | Q, Q_N, from operating point | 158.1 | Q_N, from operating point | 9.9 | 20 | 17 |
-| 0.51636 | 2.5074 | 109.3 | Q, Q_N, from operating point | 114.0 | Q_N, from operating point | 4.7 | 20 | 17 |
-| 1.263 | 0.0186 | 382.6 | Q, Q_N, from operating point | 434.4 | Q_N, from operating point | 51.8 | 20 | 14 |
-| 1.263 | 0.51636 | 311.8 | Q, Q_N, from operating point | 337.7 | Q_N, from operating point | 25.9 | 18 | 16 |
-| 1.263 | 1.263 | 272.9 | Q, Q_N, from operating point | 286.6 | Q_N, from capture | 13.7 | 18 | 16 |
-| 1.263 | 2.5074 | 231.5 | Q, Q_N, from operating point | 239.2 | Q_N, from operating point | 7.8 | 18 | 14 |
-| 2.5074 | 0.0186 | 539.7 | Q, Q_N, from operating point | 617.4 | Q_N, from operating point | 77.7 | 20 | 18 |
-| 2.5074 | 0.51636 | 469.7 | Q, Q_N, from capture | 507.7 | Q_N, from capture | 38.0 | 16 | 14 |
-| 2.5074 | 1.263 | 429.2 | Q, Q_N, from operating point | 449.0 | Q_N, from capture | 19.8 | 16 | 13 |
-| 2.5074 | 2.5074 | 388.5 | Q, Q_N, from capture | 398.1 | Q_N, from operating point | 9.6 | 16 | 13 |
+| 0.0186 | 0.0186 | 103.7 | Q, Q_N, from operating point | 134.0 | Q_N, from operating point | 30.3 | 24 | 13 |
+| 0.0186 | 0.51636 | 44.1 | Q, Q_N, from operating point | 58.1 | Q_N, from operating point | 14.0 | 20 | 12 |
+| 0.0186 | 1.263 | 8.2 | Q, Q_N, from operating point | 16.5 | Q_N, from operating point | 8.2 | 13 | 12 |
+| 0.0186 | 2.5074 | -29.6 | Q, Q_N, from operating point | -25.5 | Q_N, from operating point | 4.1 | 11 | 11 |
+| 0.51636 | 0.0186 | 251.3 | Q, Q_N, from operating point | 287.2 | Q_N, from operating point | 35.9 | 18 | 10 |
+| 0.51636 | 0.51636 | 185.7 | Q, Q_N, from operating point | 203.8 | Q_N, from operating point | 18.1 | 12 | 10 |
+| 0.51636 | 1.263 | 148.3 | Q, Q_N, from operating point | 157.9 | Q_N, from operating point | 9.6 | 10 | 11 |
+| 0.51636 | 2.5074 | 109.0 | Q, Q_N, from operating point | 113.8 | Q_N, from operating point | 4.8 | 10 | 10 |
+| 1.263 | 0.0186 | 383.5 | Q, Q_N, from operating point | 434.3 | Q_N, from operating point | 50.9 | 9 | 11 |
+| 1.263 | 0.51636 | 312.3 | Q, Q_N, from capture | 337.7 | Q_N, from operating point | 25.4 | 9 | 11 |
+| 1.263 | 1.263 | 272.9 | Q, Q_N, from operating point | 286.4 | Q_N, from capture | 13.5 | 9 | 10 |
+| 1.263 | 2.5074 | 231.4 | Q, Q_N, from operating point | 239.3 | Q_N, from operating point | 8.0 | 7 | 10 |
+| 2.5074 | 0.0186 | 540.7 | Q, Q_N, from operating point | 618.0 | Q_N, from operating point | 77.4 | 10 | 11 |
+| 2.5074 | 0.51636 | 471.1 | Q, Q_N, from capture | 508.0 | Q_N, from capture | 36.9 | 9 | 13 |
+| 2.5074 | 1.263 | 428.6 | Q, Q_N, from operating point | 448.7 | Q_N, from capture | 20.1 | 8 | 10 |
+| 2.5074 | 2.5074 | 388.6 | Q, Q_N, from operating point | 397.8 | Q_N, from operating point | 9.2 | 6 | 11 |
 
 ## Removal of RESET_B rising to CLK
 
@@ -35,22 +35,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -100.5 | Q, Q_N, from capture | -100.5 | Q, Q_N, from capture | 0.0 | 30 | 0 |
-| 0.0186 | 0.51636 | -41.8 | Q, Q_N, from capture | -41.8 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | -6.9 | Q, Q_N, from capture | -6.9 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 2.5074 | 31.1 | Q, Q_N, from capture | 31.1 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 0.0186 | -247.3 | Q, Q_N, from capture | -247.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | -184.3 | Q, Q_N, from capture | -184.3 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 1.263 | -146.3 | Q, Q_N, from capture | -146.3 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 2.5074 | -107.0 | Q, Q_N, from capture | -107.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 0.0186 | -378.6 | Q, Q_N, from capture | -378.6 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 0.51636 | -310.4 | Q, Q_N, from capture | -310.4 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 1.263 | -271.5 | Q, Q_N, from capture | -271.5 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 2.5074 | -230.9 | Q, Q_N, from capture | -230.9 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 0.0186 | -537.4 | Q, Q_N, from capture | -537.4 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.51636 | -468.4 | Q, Q_N, from capture | -468.4 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 2.5074 | 1.263 | -426.9 | Q, Q_N, from capture | -426.9 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 2.5074 | 2.5074 | -385.5 | Q, Q_N, from capture | -385.5 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 0.0186 | 0.0186 | -100.6 | Q, Q_N, from capture | -100.6 | Q, Q_N, from capture | 0.0 | 24 | 0 |
+| 0.0186 | 0.51636 | -41.9 | Q, Q_N, from capture | -41.9 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | -6.9 | Q, Q_N, from capture | -6.9 | Q, Q_N, from capture | 0.0 | 13 | 0 |
+| 0.0186 | 2.5074 | 31.4 | Q, Q_N, from capture | 31.4 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.51636 | 0.0186 | -247.4 | Q, Q_N, from capture | -247.4 | Q, Q_N, from capture | 0.0 | 18 | 0 |
+| 0.51636 | 0.51636 | -183.5 | Q, Q_N, from capture | -183.5 | Q, Q_N, from capture | 0.0 | 13 | 0 |
+| 0.51636 | 1.263 | -146.6 | Q, Q_N, from capture | -146.6 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.51636 | 2.5074 | -106.9 | Q, Q_N, from capture | -106.9 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 0.0186 | -379.7 | Q, Q_N, from capture | -379.7 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 0.51636 | -310.9 | Q, Q_N, from capture | -310.0 | Q_N, from capture | 0.9 | 8 | 7 |
+| 1.263 | 1.263 | -271.5 | Q, Q_N, from capture | -271.5 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 1.263 | 2.5074 | -230.8 | Q, Q_N, from capture | -230.8 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 2.5074 | 0.0186 | -536.6 | Q, Q_N, from capture | -536.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | -467.8 | Q, Q_N, from capture | -467.8 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 1.263 | -427.8 | Q, Q_N, from capture | -427.8 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 2.5074 | 2.5074 | -386.5 | Q, Q_N, from operating point | -385.5 | Q_N, from capture | 1.0 | 6 | 6 |
 
 ## Setup of D rising to CLK
 
@@ -58,22 +58,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 95.2 | Q, Q_N | 124.5 | Q_N | 29.4 | 15 | 9 |
-| 0.0186 | 0.51636 | 34.1 | Q, Q_N | 48.3 | Q_N | 14.2 | 12 | 10 |
-| 0.0186 | 1.263 | -1.2 | Q, Q_N | 6.8 | Q_N | 8.0 | 12 | 11 |
-| 0.0186 | 2.5074 | -39.3 | Q, Q_N | -35.5 | Q_N | 3.8 | 12 | 11 |
-| 0.51636 | 0.0186 | 249.7 | Q, Q_N | 285.1 | Q_N | 35.4 | 11 | 8 |
-| 0.51636 | 0.51636 | 178.1 | Q, Q_N | 197.1 | Q_N | 19.0 | 9 | 8 |
-| 0.51636 | 1.263 | 138.8 | Q, Q_N | 149.6 | Q_N | 10.8 | 10 | 9 |
-| 0.51636 | 2.5074 | 98.2 | Q, Q_N | 103.4 | Q_N | 5.2 | 10 | 9 |
-| 1.263 | 0.0186 | 372.3 | Q, Q_N | 427.6 | Q_N | 55.3 | 10 | 7 |
-| 1.263 | 0.51636 | 292.0 | Q, Q_N | 319.7 | Q_N | 27.6 | 9 | 8 |
-| 1.263 | 1.263 | 249.7 | Q, Q_N | 262.7 | Q_N | 13.0 | 9 | 8 |
-| 1.263 | 2.5074 | 204.8 | Q, Q_N | 211.7 | Q_N | 6.9 | 9 | 7 |
-| 2.5074 | 0.0186 | 493.2 | Q, Q_N | 576.1 | Q_N | 82.9 | 10 | 9 |
-| 2.5074 | 0.51636 | 410.3 | Q, Q_N | 451.8 | Q_N | 41.4 | 8 | 6 |
-| 2.5074 | 1.263 | 365.4 | Q, Q_N | 384.4 | Q_N | 19.0 | 8 | 6 |
-| 2.5074 | 2.5074 | 322.3 | Q, Q_N | 330.0 | Q_N | 7.8 | 9 | 8 |
+| 0.0186 | 0.0186 | 95.2 | Q, Q_N | 124.5 | Q_N | 29.3 | 15 | 8 |
+| 0.0186 | 0.51636 | 34.1 | Q, Q_N | 48.4 | Q_N | 14.3 | 13 | 7 |
+| 0.0186 | 1.263 | -1.2 | Q, Q_N | 6.8 | Q_N | 8.0 | 11 | 7 |
+| 0.0186 | 2.5074 | -39.3 | Q, Q_N | -35.5 | Q_N | 3.8 | 9 | 7 |
+| 0.51636 | 0.0186 | 249.7 | Q, Q_N | 284.9 | Q_N | 35.2 | 10 | 4 |
+| 0.51636 | 0.51636 | 178.3 | Q, Q_N | 197.2 | Q_N | 18.9 | 8 | 5 |
+| 0.51636 | 1.263 | 139.1 | Q, Q_N | 149.5 | Q_N | 10.4 | 7 | 4 |
+| 0.51636 | 2.5074 | 98.3 | Q, Q_N | 103.2 | Q_N | 4.9 | 7 | 6 |
+| 1.263 | 0.0186 | 372.9 | Q, Q_N | 427.4 | Q_N | 54.5 | 7 | 6 |
+| 1.263 | 0.51636 | 292.3 | Q, Q_N | 320.1 | Q_N | 27.8 | 6 | 7 |
+| 1.263 | 1.263 | 249.8 | Q, Q_N | 263.0 | Q_N | 13.2 | 6 | 7 |
+| 1.263 | 2.5074 | 205.1 | Q, Q_N | 211.3 | Q_N | 6.2 | 5 | 4 |
+| 2.5074 | 0.0186 | 493.1 | Q, Q_N | 577.6 | Q_N | 84.5 | 6 | 6 |
+| 2.5074 | 0.51636 | 411.4 | Q, Q_N | 450.8 | Q_N | 39.5 | 6 | 9 |
+| 2.5074 | 1.263 | 364.9 | Q, Q_N | 384.2 | Q_N | 19.3 | 5 | 6 |
+| 2.5074 | 2.5074 | 322.2 | Q, Q_N | 329.3 | Q_N | 7.1 | 5 | 8 |
 
 ## Setup of D falling to CLK
 
@@ -81,22 +81,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 99.6 | Q, Q_N | 121.2 | Q_N | 21.6 | 15 | 9 |
-| 0.0186 | 0.51636 | -22.5 | Q, Q_N | -4.7 | Q_N | 17.8 | 14 | 11 |
-| 0.0186 | 1.263 | -100.2 | Q, Q_N | -83.0 | Q_N | 17.3 | 10 | 10 |
-| 0.0186 | 2.5074 | -180.5 | Q, Q_N | -162.8 | Q_N | 17.7 | 9 | 9 |
-| 0.51636 | 0.0186 | 276.7 | Q, Q_N | 300.0 | Q_N | 23.3 | 11 | 8 |
-| 0.51636 | 0.51636 | 156.6 | Q, Q_N | 175.6 | Q_N | 19.0 | 12 | 8 |
-| 0.51636 | 1.263 | 73.7 | Q, Q_N | 94.0 | Q_N | 20.3 | 11 | 8 |
-| 0.51636 | 2.5074 | -10.5 | Q, Q_N | 10.1 | Q_N | 20.6 | 12 | 11 |
-| 1.263 | 0.0186 | 426.9 | Q, Q_N | 456.3 | Q_N | 29.4 | 10 | 7 |
-| 1.263 | 0.51636 | 312.9 | Q, Q_N | 332.8 | Q_N | 19.9 | 11 | 8 |
-| 1.263 | 1.263 | 230.9 | Q, Q_N | 253.3 | Q_N | 22.4 | 9 | 8 |
-| 1.263 | 2.5074 | 143.7 | Q, Q_N | 167.4 | Q_N | 23.7 | 10 | 9 |
-| 2.5074 | 0.0186 | 585.8 | Q, Q_N | 634.1 | Q_N | 48.4 | 10 | 7 |
-| 2.5074 | 0.51636 | 482.2 | Q, Q_N | 501.2 | Q, Q_N | 19.0 | 8 | 6 |
-| 2.5074 | 1.263 | 404.4 | Q, Q_N | 425.2 | Q, Q_N | 20.7 | 8 | 7 |
-| 2.5074 | 2.5074 | 319.8 | Q, Q_N | 344.0 | Q, Q_N | 24.2 | 9 | 8 |
+| 0.0186 | 0.0186 | 99.6 | Q, Q_N | 121.3 | Q_N | 21.6 | 15 | 7 |
+| 0.0186 | 0.51636 | -22.5 | Q, Q_N | -4.7 | Q_N | 17.8 | 13 | 6 |
+| 0.0186 | 1.263 | -100.7 | Q, Q_N | -82.9 | Q_N | 17.8 | 9 | 4 |
+| 0.0186 | 2.5074 | -180.7 | Q, Q_N | -163.1 | Q_N | 17.5 | 6 | 5 |
+| 0.51636 | 0.0186 | 276.7 | Q, Q_N | 299.8 | Q_N | 23.1 | 12 | 5 |
+| 0.51636 | 0.51636 | 156.6 | Q, Q_N | 175.3 | Q_N | 18.7 | 9 | 5 |
+| 0.51636 | 1.263 | 73.9 | Q, Q_N | 93.9 | Q_N | 20.0 | 8 | 6 |
+| 0.51636 | 2.5074 | -10.5 | Q, Q_N | 10.1 | Q_N | 20.7 | 8 | 5 |
+| 1.263 | 0.0186 | 425.8 | Q, Q_N | 457.4 | Q_N | 31.6 | 7 | 6 |
+| 1.263 | 0.51636 | 313.3 | Q, Q_N | 333.6 | Q_N | 20.3 | 6 | 6 |
+| 1.263 | 1.263 | 230.6 | Q, Q_N | 253.1 | Q_N | 22.5 | 5 | 4 |
+| 1.263 | 2.5074 | 145.1 | Q, Q_N | 167.7 | Q_N | 22.7 | 6 | 5 |
+| 2.5074 | 0.0186 | 585.2 | Q, Q_N | 634.7 | Q_N | 49.5 | 7 | 6 |
+| 2.5074 | 0.51636 | 481.2 | Q, Q_N | 501.8 | Q_N | 20.6 | 5 | 7 |
+| 2.5074 | 1.263 | 403.1 | Q, Q_N | 425.2 | Q, Q_N | 22.1 | 5 | 5 |
+| 2.5074 | 2.5074 | 319.8 | Q, Q_N | 344.5 | Q, Q_N | 24.7 | 5 | 5 |
 
 ## Hold of D rising to CLK
 
@@ -104,22 +104,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -68.4 | Q, Q_N | -36.2 | Q_N | 32.2 | 16 | 11 |
-| 0.0186 | 0.51636 | -14.1 | Q, Q_N | 3.2 | Q_N | 17.3 | 12 | 11 |
-| 0.0186 | 1.263 | 19.8 | Q, Q_N | 32.4 | Q_N | 12.6 | 12 | 11 |
-| 0.0186 | 2.5074 | 56.3 | Q, Q_N | 67.1 | Q, Q_N | 10.8 | 11 | 10 |
-| 0.51636 | 0.0186 | -210.8 | Q, Q_N | -133.6 | Q_N | 77.3 | 11 | 11 |
-| 0.51636 | 0.51636 | -152.1 | Q, Q_N | -128.4 | Q_N | 23.7 | 10 | 8 |
-| 0.51636 | 1.263 | -116.7 | Q, Q_N | -100.3 | Q_N | 16.4 | 10 | 9 |
-| 0.51636 | 2.5074 | -77.2 | Q, Q_N | -63.4 | Q_N | 13.8 | 11 | 10 |
-| 1.263 | 0.0186 | -312.7 | Q, Q_N | -188.4 | Q_N | 124.3 | 9 | 10 |
-| 1.263 | 0.51636 | -256.6 | Q, Q_N | -220.3 | Q_N | 36.3 | 9 | 8 |
-| 1.263 | 1.263 | -220.3 | Q, Q_N | -199.6 | Q_N | 20.7 | 9 | 7 |
-| 1.263 | 2.5074 | -180.6 | Q, Q_N | -164.6 | Q, Q_N | 16.0 | 9 | 8 |
-| 2.5074 | 0.0186 | -407.7 | Q, Q_N | -230.7 | Q_N | 177.0 | 8 | 12 |
-| 2.5074 | 0.51636 | -359.4 | Q, Q_N | -308.4 | Q_N | 50.9 | 8 | 8 |
-| 2.5074 | 1.263 | -326.5 | Q, Q_N | -297.2 | Q_N | 29.4 | 9 | 8 |
-| 2.5074 | 2.5074 | -291.1 | Q, Q_N | -269.6 | Q, Q_N | 21.6 | 9 | 8 |
+| 0.0186 | 0.0186 | -68.4 | Q, Q_N | -36.2 | Q_N | 32.2 | 16 | 10 |
+| 0.0186 | 0.51636 | -14.1 | Q, Q_N | 3.2 | Q_N | 17.2 | 11 | 9 |
+| 0.0186 | 1.263 | 19.8 | Q, Q_N | 32.5 | Q_N | 12.7 | 11 | 8 |
+| 0.0186 | 2.5074 | 56.3 | Q, Q_N | 67.2 | Q, Q_N | 10.9 | 7 | 5 |
+| 0.51636 | 0.0186 | -210.8 | Q, Q_N | -133.7 | Q_N | 77.2 | 10 | 6 |
+| 0.51636 | 0.51636 | -152.2 | Q, Q_N | -128.4 | Q_N | 23.8 | 9 | 9 |
+| 0.51636 | 1.263 | -116.7 | Q, Q_N | -100.6 | Q, Q_N | 16.1 | 6 | 6 |
+| 0.51636 | 2.5074 | -77.2 | Q, Q_N | -63.5 | Q, Q_N | 13.7 | 6 | 5 |
+| 1.263 | 0.0186 | -312.6 | Q, Q_N | -188.1 | Q_N | 124.5 | 8 | 7 |
+| 1.263 | 0.51636 | -256.1 | Q, Q_N | -220.6 | Q_N | 35.5 | 5 | 7 |
+| 1.263 | 1.263 | -219.5 | Q, Q_N | -198.5 | Q_N | 21.0 | 4 | 7 |
+| 1.263 | 2.5074 | -181.1 | Q, Q_N | -164.3 | Q, Q_N | 16.9 | 5 | 5 |
+| 2.5074 | 0.0186 | -408.6 | Q, Q_N | -229.9 | Q_N | 178.6 | 8 | 7 |
+| 2.5074 | 0.51636 | -360.2 | Q, Q_N | -308.6 | Q_N | 51.6 | 6 | 8 |
+| 2.5074 | 1.263 | -326.9 | Q, Q_N | -297.2 | Q_N | 29.7 | 4 | 5 |
+| 2.5074 | 2.5074 | -291.0 | Q, Q_N | -269.1 | Q, Q_N | 21.9 | 4 | 5 |
 
 ## Hold of D falling to CLK
 
@@ -127,22 +127,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -50.0 | Q, Q_N | -17.1 | Q_N | 32.9 | 16 | 11 |
-| 0.0186 | 0.51636 | 55.7 | Q, Q_N | 78.6 | Q_N | 22.9 | 11 | 10 |
-| 0.0186 | 1.263 | 127.8 | Q, Q_N | 142.1 | Q_N | 14.2 | 10 | 9 |
-| 0.0186 | 2.5074 | 202.9 | Q, Q_N | 211.6 | Q_N | 8.6 | 9 | 7 |
-| 0.51636 | 0.0186 | -217.6 | Q, Q_N | -141.6 | Q_N | 76.0 | 11 | 11 |
-| 0.51636 | 0.51636 | -110.5 | Q, Q_N | -76.2 | Q_N | 34.3 | 10 | 10 |
-| 0.51636 | 1.263 | -36.3 | Q, Q_N | -15.5 | Q_N | 20.8 | 12 | 11 |
-| 0.51636 | 2.5074 | 42.3 | Q, Q_N | 54.4 | Q_N | 12.1 | 12 | 10 |
-| 1.263 | 0.0186 | -347.1 | Q, Q_N | -210.6 | Q_N | 136.4 | 10 | 10 |
-| 1.263 | 0.51636 | -246.9 | Q, Q_N | -194.2 | Q_N | 52.7 | 9 | 8 |
-| 1.263 | 1.263 | -174.4 | Q, Q_N | -145.9 | Q_N | 28.5 | 9 | 9 |
-| 1.263 | 2.5074 | -96.2 | Q, Q_N | -81.6 | Q_N | 14.7 | 10 | 10 |
-| 2.5074 | 0.0186 | -483.5 | Q, Q_N | -276.3 | Q_N | 207.2 | 10 | 12 |
-| 2.5074 | 0.51636 | -393.7 | Q, Q_N | -318.6 | Q_N | 75.1 | 8 | 10 |
-| 2.5074 | 1.263 | -326.4 | Q, Q_N | -290.1 | Q_N | 36.3 | 9 | 8 |
-| 2.5074 | 2.5074 | -252.1 | Q, Q_N | -231.4 | Q_N | 20.7 | 9 | 8 |
+| 0.0186 | 0.0186 | -50.0 | Q, Q_N | -17.0 | Q_N | 33.0 | 16 | 10 |
+| 0.0186 | 0.51636 | 55.7 | Q, Q_N | 78.5 | Q_N | 22.8 | 12 | 9 |
+| 0.0186 | 1.263 | 127.6 | Q, Q_N | 142.0 | Q_N | 14.4 | 9 | 8 |
+| 0.0186 | 2.5074 | 203.1 | Q, Q_N | 212.2 | Q_N | 9.1 | 6 | 6 |
+| 0.51636 | 0.0186 | -217.6 | Q, Q_N | -141.8 | Q_N | 75.8 | 12 | 10 |
+| 0.51636 | 0.51636 | -110.5 | Q, Q_N | -76.1 | Q_N | 34.3 | 9 | 9 |
+| 0.51636 | 1.263 | -36.3 | Q, Q_N | -15.5 | Q_N | 20.8 | 6 | 5 |
+| 0.51636 | 2.5074 | 42.4 | Q, Q_N | 54.3 | Q_N | 11.9 | 7 | 8 |
+| 1.263 | 0.0186 | -348.0 | Q, Q_N | -211.0 | Q_N | 136.9 | 7 | 10 |
+| 1.263 | 0.51636 | -247.4 | Q, Q_N | -194.5 | Q_N | 52.9 | 6 | 9 |
+| 1.263 | 1.263 | -174.3 | Q, Q_N | -145.8 | Q_N | 28.6 | 5 | 6 |
+| 1.263 | 2.5074 | -96.5 | Q, Q_N | -81.6 | Q_N | 14.9 | 6 | 8 |
+| 2.5074 | 0.0186 | -483.8 | Q, Q_N | -276.6 | Q_N | 207.2 | 6 | 8 |
+| 2.5074 | 0.51636 | -392.9 | Q, Q_N | -318.4 | Q_N | 74.5 | 6 | 7 |
+| 2.5074 | 1.263 | -326.7 | Q, Q_N | -290.3 | Q_N | 36.4 | 6 | 8 |
+| 2.5074 | 2.5074 | -252.2 | Q, Q_N | -234.1 | Q_N | 18.1 | 5 | 5 |
 
 ## Minimum pulse width of CLK high
 
@@ -179,14 +179,24 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B | 16 | 19.5 | 15.8 |
-| removal rise RESET_B | 16 | 19.5 | 0.0 |
-| setup rise D | 16 | 10.2 | 8.4 |
-| setup fall D | 16 | 10.6 | 8.4 |
-| hold rise D | 16 | 10.2 | 9.4 |
-| hold fall D | 16 | 10.3 | 9.6 |
+| recovery rise RESET_B | 16 | 11.6 | 11.0 |
+| removal rise RESET_B | 16 | 11.6 | 0.8 |
+| setup rise D | 16 | 7.9 | 6.3 |
+| setup fall D | 16 | 7.9 | 5.4 |
+| hold rise D | 16 | 7.5 | 6.8 |
+| hold fall D | 16 | 7.8 | 7.9 |
 | pulse high CLK | 8 | 3.6 | |
 | pulse low CLK | 8 | 3.5 | |
 | pulse low RESET_B | 8 | 3.5 | |
 
-The run made 2316 ngspice runs (2 more came from the cache, and 0 cache entries could not be read and were rerun) in 34.2 CPU minutes on 6 workers.
+| kind | runs per entry |
+|---|---|
+| recovery | 22.6 |
+| removal | 12.4 |
+| setup | 13.8 |
+| hold | 15.0 |
+| all | 15.4 |
+| min pulse width | 7.1 |
+| CPU seconds per run | 0.95 |
+
+The run made 1689 ngspice runs in 1592 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 26.7 CPU minutes on 4 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dlhrq_1 at tt
 
-Run tt-20261221T070443Z: tt, 1.2 V, 25 C, tau 158.8 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T134042Z: tt, 1.2 V, 25 C, tau 158.8 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to GATE
 
@@ -10,22 +10,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -21.1 | Q, from operating point | -10.6 | Q, from operating point | 10.5 | 30 | 18 |
-| 0.0186 | 0.51636 | -137.1 | Q, from operating point | -111.7 | Q, from capture | 25.4 | 22 | 18 |
-| 0.0186 | 1.263 | -216.5 | Q, from operating point | -171.8 | Q, from operating point | 44.7 | 22 | 18 |
-| 0.0186 | 2.5074 | -304.6 | Q, from operating point | -232.7 | Q, from capture | 71.9 | 20 | 20 |
-| 0.51636 | 0.0186 | 59.5 | Q, from operating point | 72.8 | Q, from operating point | 13.3 | 22 | 18 |
-| 0.51636 | 0.51636 | -61.5 | Q, from operating point | -45.6 | Q, from operating point | 15.8 | 24 | 18 |
-| 0.51636 | 1.263 | -143.3 | Q, from operating point | -123.8 | Q, from operating point | 19.5 | 22 | 17 |
-| 0.51636 | 2.5074 | -233.9 | Q, from operating point | -207.2 | Q, from operating point | 26.7 | 22 | 16 |
-| 1.263 | 0.0186 | 112.8 | Q, from operating point | 124.6 | Q, from operating point | 11.8 | 20 | 17 |
-| 1.263 | 0.51636 | -5.0 | Q, from operating point | 8.9 | Q, from operating point | 14.0 | 24 | 18 |
-| 1.263 | 1.263 | -89.4 | Q, from operating point | -73.5 | Q, from operating point | 15.8 | 24 | 18 |
-| 1.263 | 2.5074 | -181.2 | Q, from operating point | -161.3 | Q, from operating point | 19.8 | 22 | 16 |
-| 2.5074 | 0.0186 | 176.7 | Q, from operating point | 186.6 | Q, from operating point | 9.9 | 18 | 15 |
-| 2.5074 | 0.51636 | 60.7 | Q, from operating point | 73.1 | Q, from operating point | 12.4 | 24 | 18 |
-| 2.5074 | 1.263 | -22.4 | Q, from operating point | -8.1 | Q, from operating point | 14.3 | 24 | 18 |
-| 2.5074 | 2.5074 | -115.7 | Q, from operating point | -98.0 | Q, from operating point | 17.7 | 24 | 18 |
+| 0.0186 | 0.0186 | -21.1 | Q, from operating point | -10.6 | Q, from operating point | 10.6 | 24 | 11 |
+| 0.0186 | 0.51636 | -137.1 | Q, from operating point | -111.8 | Q, from capture | 25.3 | 18 | 11 |
+| 0.0186 | 1.263 | -216.0 | Q, from operating point | -172.0 | Q, from capture | 44.0 | 12 | 14 |
+| 0.0186 | 2.5074 | -305.4 | Q, from operating point | -232.2 | Q, from capture | 73.3 | 7 | 13 |
+| 0.51636 | 0.0186 | 59.5 | Q, from operating point | 73.0 | Q, from operating point | 13.5 | 20 | 11 |
+| 0.51636 | 0.51636 | -61.5 | Q, from operating point | -45.8 | Q, from operating point | 15.7 | 13 | 12 |
+| 0.51636 | 1.263 | -143.4 | Q, from operating point | -123.8 | Q, from operating point | 19.6 | 10 | 12 |
+| 0.51636 | 2.5074 | -233.9 | Q, from operating point | -207.6 | Q, from operating point | 26.3 | 8 | 11 |
+| 1.263 | 0.0186 | 112.8 | Q, from operating point | 124.7 | Q, from operating point | 11.9 | 14 | 10 |
+| 1.263 | 0.51636 | -5.0 | Q, from operating point | 9.0 | Q, from operating point | 14.0 | 11 | 9 |
+| 1.263 | 1.263 | -89.3 | Q, from operating point | -73.5 | Q, from operating point | 15.8 | 9 | 10 |
+| 1.263 | 2.5074 | -181.3 | Q, from operating point | -161.5 | Q, from operating point | 19.8 | 8 | 9 |
+| 2.5074 | 0.0186 | 176.8 | Q, from operating point | 186.8 | Q, from operating point | 10.0 | 9 | 9 |
+| 2.5074 | 0.51636 | 60.7 | Q, from operating point | 73.1 | Q, from operating point | 12.4 | 11 | 8 |
+| 2.5074 | 1.263 | -22.4 | Q, from operating point | -8.1 | Q, from operating point | 14.3 | 9 | 9 |
+| 2.5074 | 2.5074 | -115.4 | Q, from operating point | -98.1 | Q, from operating point | 17.3 | 8 | 9 |
 
 ## Removal of RESET_B rising to GATE
 
@@ -35,22 +35,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 22.1 | Q, from capture | 23.7 | Q, from capture | 1.6 | 30 | 16 |
-| 0.0186 | 0.51636 | 138.7 | Q, from capture | 141.2 | Q, from capture | 2.5 | 22 | 12 |
-| 0.0186 | 1.263 | 218.1 | Q, from capture | 221.8 | Q, from capture | 3.7 | 18 | 14 |
-| 0.0186 | 2.5074 | 307.4 | Q, from capture | 312.4 | Q, from capture | 5.0 | 20 | 10 |
-| 0.51636 | 0.0186 | -56.6 | Q, from capture | -53.9 | Q, from capture | 2.8 | 22 | 16 |
-| 0.51636 | 0.51636 | 64.3 | Q, from capture | 68.0 | Q, from capture | 3.7 | 24 | 15 |
-| 0.51636 | 1.263 | 146.2 | Q, from capture | 150.5 | Q, from capture | 4.3 | 22 | 12 |
-| 0.51636 | 2.5074 | 237.3 | Q, from capture | 241.7 | Q, from capture | 4.3 | 22 | 14 |
-| 1.263 | 0.0186 | -108.4 | Q, from capture | -104.7 | Q, from capture | 3.7 | 20 | 15 |
-| 1.263 | 0.51636 | 9.1 | Q, from capture | 14.4 | Q, from capture | 5.3 | 24 | 16 |
-| 1.263 | 1.263 | 93.4 | Q, from capture | 98.7 | Q, from capture | 5.3 | 24 | 14 |
-| 1.263 | 2.5074 | 185.8 | Q, from capture | 191.4 | Q, from capture | 5.6 | 22 | 13 |
-| 2.5074 | 0.0186 | -170.5 | Q, from capture | -164.3 | Q, from capture | 6.2 | 18 | 14 |
-| 2.5074 | 0.51636 | -55.1 | Q, from capture | -47.7 | Q, from capture | 7.4 | 24 | 16 |
-| 2.5074 | 1.263 | 28.0 | Q, from capture | 35.5 | Q, from capture | 7.4 | 24 | 16 |
-| 2.5074 | 2.5074 | 121.7 | Q, from capture | 129.1 | Q, from capture | 7.4 | 24 | 14 |
+| 0.0186 | 0.0186 | 22.1 | Q, from capture | 23.8 | Q, from capture | 1.7 | 24 | 11 |
+| 0.0186 | 0.51636 | 138.7 | Q, from capture | 141.7 | Q, from operating point | 3.0 | 18 | 9 |
+| 0.0186 | 1.263 | 218.2 | Q, from capture | 222.3 | Q, from operating point | 4.1 | 11 | 7 |
+| 0.0186 | 2.5074 | 307.1 | Q, from capture | 312.4 | Q, from capture | 5.4 | 6 | 6 |
+| 0.51636 | 0.0186 | -56.7 | Q, from capture | -54.0 | Q, from capture | 2.7 | 20 | 7 |
+| 0.51636 | 0.51636 | 64.3 | Q, from capture | 68.3 | Q, from capture | 4.0 | 14 | 7 |
+| 0.51636 | 1.263 | 146.2 | Q, from capture | 150.6 | Q, from capture | 4.4 | 8 | 7 |
+| 0.51636 | 2.5074 | 237.0 | Q, from capture | 241.4 | Q, from capture | 4.4 | 8 | 7 |
+| 1.263 | 0.0186 | -108.6 | Q, from capture | -104.9 | Q, from capture | 3.8 | 14 | 8 |
+| 1.263 | 0.51636 | 9.0 | Q, from capture | 14.3 | Q, from capture | 5.3 | 12 | 8 |
+| 1.263 | 1.263 | 93.3 | Q, from capture | 98.7 | Q, from capture | 5.4 | 9 | 8 |
+| 1.263 | 2.5074 | 186.2 | Q, from capture | 191.2 | Q, from capture | 5.0 | 7 | 7 |
+| 2.5074 | 0.0186 | -170.3 | Q, from capture | -164.4 | Q, from capture | 5.9 | 9 | 9 |
+| 2.5074 | 0.51636 | -55.2 | Q, from capture | -47.9 | Q, from capture | 7.3 | 12 | 8 |
+| 2.5074 | 1.263 | 28.1 | Q, from capture | 35.7 | Q, from capture | 7.6 | 9 | 8 |
+| 2.5074 | 2.5074 | 121.3 | Q, from capture | 129.0 | Q, from capture | 7.7 | 9 | 8 |
 
 ## Setup of D rising to GATE
 
@@ -58,22 +58,22 @@ Margin criterion: every output's delay from the D edge at most 10% over its own 
 
 | D slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 91.1 | Q | 95.1 | Q | 4.0 | 15 | 9 |
-| 0.0186 | 0.51636 | 56.3 | Q | 88.3 | Q | 31.9 | 11 | 8 |
-| 0.0186 | 1.263 | 35.1 | Q | 134.9 | Q | 99.9 | 11 | 10 |
-| 0.0186 | 2.5074 | 11.2 | Q | 219.0 | Q | 207.8 | 11 | 12 |
-| 0.51636 | 0.0186 | 202.7 | Q | 205.8 | Q | 3.1 | 11 | 8 |
-| 0.51636 | 0.51636 | 164.3 | Q | 180.4 | Q | 16.1 | 9 | 8 |
-| 0.51636 | 1.263 | 145.0 | Q | 197.7 | Q | 52.7 | 9 | 10 |
-| 0.51636 | 2.5074 | 119.9 | Q | 240.8 | Q | 120.9 | 10 | 12 |
-| 1.263 | 0.0186 | 279.6 | Q | 282.1 | Q | 2.5 | 8 | 6 |
-| 1.263 | 0.51636 | 236.2 | Q | 245.5 | Q | 9.3 | 9 | 8 |
-| 1.263 | 1.263 | 215.7 | Q | 251.7 | Q | 36.0 | 9 | 7 |
-| 1.263 | 2.5074 | 192.2 | Q | 276.5 | Q | 84.3 | 9 | 9 |
-| 2.5074 | 0.0186 | 364.0 | Q | 365.2 | Q | 1.2 | 10 | 6 |
-| 2.5074 | 0.51636 | 315.6 | Q | 321.8 | Q | 6.2 | 8 | 7 |
-| 2.5074 | 1.263 | 292.0 | Q | 315.6 | Q | 23.6 | 8 | 6 |
-| 2.5074 | 2.5074 | 268.4 | Q | 328.0 | Q | 59.5 | 8 | 9 |
+| 0.0186 | 0.0186 | 91.1 | Q | 95.3 | Q | 4.2 | 15 | 9 |
+| 0.0186 | 0.51636 | 56.3 | Q | 88.4 | Q | 32.1 | 10 | 11 |
+| 0.0186 | 1.263 | 35.1 | Q | 134.9 | Q | 99.8 | 10 | 9 |
+| 0.0186 | 2.5074 | 11.2 | Q | 219.3 | Q | 208.1 | 7 | 10 |
+| 0.51636 | 0.0186 | 202.7 | Q | 205.7 | Q | 3.0 | 10 | 4 |
+| 0.51636 | 0.51636 | 164.3 | Q | 180.3 | Q | 16.0 | 8 | 7 |
+| 0.51636 | 1.263 | 144.9 | Q | 197.8 | Q | 52.9 | 6 | 8 |
+| 0.51636 | 2.5074 | 119.9 | Q | 240.4 | Q | 120.5 | 6 | 9 |
+| 1.263 | 0.0186 | 280.4 | Q | 282.3 | Q | 1.9 | 7 | 5 |
+| 1.263 | 0.51636 | 236.4 | Q | 245.6 | Q | 9.3 | 5 | 7 |
+| 1.263 | 1.263 | 216.1 | Q | 249.8 | Q | 33.7 | 5 | 8 |
+| 1.263 | 2.5074 | 192.1 | Q | 276.5 | Q | 84.5 | 4 | 5 |
+| 2.5074 | 0.0186 | 363.9 | Q | 365.3 | Q | 1.4 | 5 | 3 |
+| 2.5074 | 0.51636 | 315.3 | Q | 321.8 | Q | 6.6 | 5 | 4 |
+| 2.5074 | 1.263 | 292.2 | Q | 316.0 | Q | 23.8 | 5 | 6 |
+| 2.5074 | 2.5074 | 269.3 | Q | 328.2 | Q | 58.9 | 4 | 6 |
 
 ## Setup of D falling to GATE
 
@@ -81,22 +81,22 @@ Margin criterion: every output's delay from the D edge at most 10% over its own 
 
 | D slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 45.5 | Q | 57.5 | Q | 11.9 | 16 | 10 |
-| 0.0186 | 0.51636 | -74.2 | Q | -68.0 | Q | 6.2 | 12 | 9 |
-| 0.0186 | 1.263 | -146.1 | Q | -138.0 | Q | 8.1 | 9 | 8 |
-| 0.0186 | 2.5074 | -223.0 | Q | -209.4 | Q | 13.6 | 9 | 8 |
-| 0.51636 | 0.0186 | 152.2 | Q | 159.7 | Q | 7.4 | 11 | 8 |
-| 0.51636 | 0.51636 | 27.2 | Q | 31.7 | Q | 4.5 | 13 | 10 |
-| 0.51636 | 1.263 | -48.0 | Q | -42.8 | Q | 5.1 | 11 | 10 |
-| 0.51636 | 2.5074 | -124.9 | Q | -118.4 | Q | 6.5 | 9 | 8 |
-| 1.263 | 0.0186 | 216.1 | Q | 222.9 | Q | 6.8 | 9 | 8 |
-| 1.263 | 0.51636 | 86.5 | Q | 89.9 | Q | 3.4 | 12 | 9 |
-| 1.263 | 1.263 | 7.9 | Q | 11.7 | Q | 3.9 | 11 | 10 |
-| 1.263 | 2.5074 | -73.1 | Q | -67.2 | Q | 5.9 | 12 | 9 |
-| 2.5074 | 0.0186 | 278.1 | Q | 284.3 | Q | 6.2 | 8 | 6 |
-| 2.5074 | 0.51636 | 142.3 | Q | 145.4 | Q | 3.1 | 11 | 8 |
-| 2.5074 | 1.263 | 60.4 | Q | 63.8 | Q | 3.4 | 13 | 8 |
-| 2.5074 | 2.5074 | -23.2 | Q | -19.3 | Q | 3.9 | 13 | 10 |
+| 0.0186 | 0.0186 | 45.5 | Q | 57.5 | Q | 12.0 | 16 | 8 |
+| 0.0186 | 0.51636 | -74.2 | Q | -67.8 | Q | 6.3 | 13 | 7 |
+| 0.0186 | 1.263 | -146.3 | Q | -138.0 | Q | 8.3 | 8 | 5 |
+| 0.0186 | 2.5074 | -223.3 | Q | -208.9 | Q | 14.4 | 7 | 6 |
+| 0.51636 | 0.0186 | 152.2 | Q | 159.5 | Q | 7.3 | 10 | 7 |
+| 0.51636 | 0.51636 | 27.2 | Q | 31.7 | Q | 4.4 | 10 | 7 |
+| 0.51636 | 1.263 | -47.9 | Q | -42.9 | Q | 5.0 | 8 | 6 |
+| 0.51636 | 2.5074 | -124.8 | Q | -118.1 | Q | 6.7 | 6 | 7 |
+| 1.263 | 0.0186 | 215.9 | Q | 222.8 | Q | 6.9 | 8 | 5 |
+| 1.263 | 0.51636 | 86.3 | Q | 90.1 | Q | 3.8 | 7 | 5 |
+| 1.263 | 1.263 | 7.9 | Q | 11.8 | Q | 3.9 | 8 | 5 |
+| 1.263 | 2.5074 | -73.0 | Q | -67.3 | Q | 5.7 | 7 | 4 |
+| 2.5074 | 0.0186 | 277.6 | Q | 284.1 | Q | 6.5 | 6 | 5 |
+| 2.5074 | 0.51636 | 142.5 | Q | 145.5 | Q | 3.0 | 6 | 5 |
+| 2.5074 | 1.263 | 60.6 | Q | 63.8 | Q | 3.2 | 7 | 4 |
+| 2.5074 | 2.5074 | -23.2 | Q | -19.3 | Q | 3.9 | 8 | 8 |
 
 ## Hold of D rising to GATE
 
@@ -105,21 +105,21 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 | D slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -90.7 | Q | -88.6 | Q | 2.2 | 15 | 8 |
-| 0.0186 | 0.51636 | -56.2 | Q | -53.5 | Q | 2.6 | 11 | 9 |
-| 0.0186 | 1.263 | -34.9 | Q | -31.8 | Q | 3.1 | 11 | 9 |
-| 0.0186 | 2.5074 | -11.0 | Q | -7.9 | Q | 3.1 | 11 | 9 |
-| 0.51636 | 0.0186 | -202.4 | Q | -200.5 | Q | 1.9 | 11 | 6 |
-| 0.51636 | 0.51636 | -163.9 | Q | -161.4 | Q | 2.5 | 9 | 6 |
-| 0.51636 | 1.263 | -144.1 | Q | -141.0 | Q | 3.1 | 9 | 6 |
-| 0.51636 | 2.5074 | -119.9 | Q | -116.8 | Q | 3.1 | 10 | 8 |
-| 1.263 | 0.0186 | -279.3 | Q | -276.8 | Q | 2.5 | 8 | 5 |
-| 1.263 | 0.51636 | -235.9 | Q | -232.8 | Q | 3.1 | 9 | 7 |
-| 1.263 | 1.263 | -215.4 | Q | -212.3 | Q | 3.1 | 9 | 7 |
-| 1.263 | 2.5074 | -191.8 | Q | -188.7 | Q | 3.1 | 9 | 7 |
-| 2.5074 | 0.0186 | -362.4 | Q | -359.9 | Q | 2.5 | 10 | 5 |
-| 2.5074 | 0.51636 | -314.0 | Q | -311.5 | Q | 2.5 | 8 | 5 |
-| 2.5074 | 1.263 | -291.7 | Q | -288.0 | Q | 3.7 | 8 | 5 |
-| 2.5074 | 2.5074 | -268.1 | Q | -265.6 | Q | 2.5 | 8 | 5 |
+| 0.0186 | 0.51636 | -56.2 | Q | -53.5 | Q | 2.7 | 10 | 4 |
+| 0.0186 | 1.263 | -34.9 | Q | -31.8 | Q | 3.1 | 10 | 4 |
+| 0.0186 | 2.5074 | -10.9 | Q | -8.0 | Q | 3.0 | 7 | 4 |
+| 0.51636 | 0.0186 | -202.4 | Q | -200.2 | Q | 2.2 | 10 | 4 |
+| 0.51636 | 0.51636 | -164.1 | Q | -161.4 | Q | 2.7 | 8 | 3 |
+| 0.51636 | 1.263 | -144.2 | Q | -141.1 | Q | 3.1 | 6 | 4 |
+| 0.51636 | 2.5074 | -119.6 | Q | -116.6 | Q | 3.0 | 6 | 3 |
+| 1.263 | 0.0186 | -278.8 | Q | -276.7 | Q | 2.2 | 7 | 2 |
+| 1.263 | 0.51636 | -235.9 | Q | -232.6 | Q | 3.3 | 5 | 4 |
+| 1.263 | 1.263 | -215.1 | Q | -211.4 | Q | 3.7 | 5 | 3 |
+| 1.263 | 2.5074 | -191.9 | Q | -188.3 | Q | 3.5 | 4 | 3 |
+| 2.5074 | 0.0186 | -363.1 | Q | -360.0 | Q | 3.1 | 3 | 4 |
+| 2.5074 | 0.51636 | -313.9 | Q | -311.2 | Q | 2.6 | 5 | 3 |
+| 2.5074 | 1.263 | -291.2 | Q | -288.1 | Q | 3.1 | 5 | 3 |
+| 2.5074 | 2.5074 | -267.2 | Q | -265.6 | Q | 1.6 | 4 | 3 |
 
 ## Hold of D falling to GATE
 
@@ -128,21 +128,21 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 | D slew (ns) | GATE slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -45.4 | Q | -45.2 | Q | 0.2 | 16 | 9 |
-| 0.0186 | 0.51636 | 74.3 | Q | 74.6 | Q | 0.3 | 12 | 7 |
-| 0.0186 | 1.263 | 146.9 | Q | 147.5 | Q | 0.6 | 9 | 6 |
-| 0.0186 | 2.5074 | 223.8 | Q | 224.4 | Q | 0.6 | 9 | 7 |
-| 0.51636 | 0.0186 | -151.4 | Q | -151.4 | Q | 0.0 | 11 | 0 |
-| 0.51636 | 0.51636 | -27.1 | Q | -27.1 | Q | 0.0 | 13 | 0 |
-| 0.51636 | 1.263 | 48.1 | Q | 48.7 | Q | 0.6 | 11 | 8 |
-| 0.51636 | 2.5074 | 125.7 | Q | 126.3 | Q | 0.6 | 9 | 7 |
-| 1.263 | 0.0186 | -215.3 | Q | -215.3 | Q | 0.0 | 9 | 0 |
-| 1.263 | 0.51636 | -86.0 | Q | -85.7 | Q | 0.3 | 12 | 8 |
-| 1.263 | 1.263 | -7.7 | Q | -7.2 | Q | 0.5 | 11 | 9 |
-| 1.263 | 2.5074 | 73.2 | Q | 73.9 | Q | 0.6 | 12 | 7 |
-| 2.5074 | 0.0186 | -277.3 | Q | -276.1 | Q | 1.2 | 8 | 5 |
-| 2.5074 | 0.51636 | -141.5 | Q | -140.9 | Q | 0.6 | 11 | 6 |
-| 2.5074 | 1.263 | -60.4 | Q | -59.8 | Q | 0.6 | 13 | 9 |
-| 2.5074 | 2.5074 | 23.3 | Q | 24.1 | Q | 0.8 | 13 | 8 |
+| 0.0186 | 0.51636 | 74.3 | Q | 74.9 | Q | 0.5 | 13 | 3 |
+| 0.0186 | 1.263 | 147.1 | Q | 147.1 | Q | 0.0 | 8 | 0 |
+| 0.0186 | 2.5074 | 223.7 | Q | 224.3 | Q | 0.6 | 7 | 7 |
+| 0.51636 | 0.0186 | -151.4 | Q | -151.4 | Q | 0.0 | 10 | 0 |
+| 0.51636 | 0.51636 | -27.1 | Q | -27.1 | Q | 0.0 | 10 | 0 |
+| 0.51636 | 1.263 | 48.2 | Q | 48.6 | Q | 0.5 | 8 | 9 |
+| 0.51636 | 2.5074 | 125.7 | Q | 126.2 | Q | 0.5 | 6 | 2 |
+| 1.263 | 0.0186 | -215.3 | Q | -215.3 | Q | 0.0 | 8 | 0 |
+| 1.263 | 0.51636 | -86.0 | Q | -85.7 | Q | 0.3 | 7 | 8 |
+| 1.263 | 1.263 | -7.7 | Q | -7.2 | Q | 0.6 | 8 | 3 |
+| 1.263 | 2.5074 | 73.2 | Q | 73.9 | Q | 0.7 | 7 | 2 |
+| 2.5074 | 0.0186 | -276.6 | Q | -276.6 | Q | 0.0 | 6 | 0 |
+| 2.5074 | 0.51636 | -141.3 | Q | -141.3 | Q | 0.0 | 6 | 0 |
+| 2.5074 | 1.263 | -60.1 | Q | -59.9 | Q | 0.3 | 7 | 1 |
+| 2.5074 | 2.5074 | 23.3 | Q | 24.1 | Q | 0.7 | 8 | 3 |
 
 ## Minimum pulse width of GATE high
 
@@ -168,13 +168,23 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B | 16 | 22.8 | 17.6 |
-| removal rise RESET_B | 16 | 22.5 | 14.2 |
-| setup rise D | 16 | 9.8 | 8.4 |
-| setup fall D | 16 | 11.2 | 8.7 |
-| hold rise D | 16 | 9.8 | 6.7 |
-| hold fall D | 16 | 11.2 | 6.0 |
+| recovery rise RESET_B | 16 | 11.9 | 10.5 |
+| removal rise RESET_B | 16 | 11.9 | 7.8 |
+| setup rise D | 16 | 7.0 | 6.9 |
+| setup fall D | 16 | 8.4 | 5.9 |
+| hold rise D | 16 | 6.9 | 3.7 |
+| hold fall D | 16 | 8.4 | 2.9 |
 | pulse high GATE | 8 | 3.6 | |
 | pulse low RESET_B | 4 | 3.5 | |
 
-The run made 2479 ngspice runs (6 more came from the cache, and 0 cache entries could not be read and were rerun) in 23.4 CPU minutes on 6 workers.
+| kind | runs per entry |
+|---|---|
+| recovery | 22.4 |
+| removal | 19.7 |
+| setup | 14.1 |
+| hold | 11.0 |
+| all | 15.4 |
+| min pulse width | 5.4 |
+| CPU seconds per run | 0.56 |
+
+The run made 1584 ngspice runs in 1517 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 14.8 CPU minutes on 4 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_sdfbbp_1 at tt
 
-Run tt-20261221T073851Z: tt, 1.2 V, 25 C, tau 281.7 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T142022Z: tt, 1.2 V, 25 C, tau 281.7 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK when !SCE
 
@@ -10,22 +10,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.2 | Q_N, from operating point | 34.1 | 32 | 20 |
-| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.1 | Q_N, from operating point | 22.8 | 22 | 20 |
-| 0.0186 | 1.263 | -134.2 | Q, Q_N, from operating point | -113.3 | Q_N, from operating point | 20.9 | 20 | 18 |
-| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.7 | Q_N, from operating point | 20.4 | 20 | 18 |
-| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.2 | Q_N, from operating point | 37.4 | 24 | 16 |
-| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.0 | Q_N, from operating point | 26.1 | 22 | 20 |
-| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.9 | Q_N, from operating point | 22.6 | 22 | 20 |
-| 0.51636 | 2.5074 | -68.2 | Q, Q_N, from operating point | -47.6 | Q_N, from operating point | 20.6 | 22 | 20 |
-| 1.263 | 0.0186 | 289.1 | Q, Q_N, from operating point | 334.2 | Q_N, from operating point | 45.1 | 18 | 16 |
-| 1.263 | 0.51636 | 177.4 | Q, Q_N, from operating point | 210.5 | Q_N, from operating point | 33.0 | 20 | 18 |
-| 1.263 | 1.263 | 105.7 | Q, Q_N, from operating point | 132.6 | Q_N, from operating point | 27.0 | 22 | 18 |
-| 1.263 | 2.5074 | 29.2 | Q, Q_N, from operating point | 53.7 | Q_N, from operating point | 24.5 | 22 | 20 |
-| 2.5074 | 0.0186 | 394.8 | Q, Q_N, from operating point | 454.6 | Q_N, from capture | 59.8 | 18 | 13 |
-| 2.5074 | 0.51636 | 283.6 | Q, Q_N, from operating point | 326.5 | Q_N, from operating point | 42.9 | 18 | 16 |
-| 2.5074 | 1.263 | 208.8 | Q, Q_N, from operating point | 242.9 | Q_N, from operating point | 34.1 | 20 | 16 |
-| 2.5074 | 2.5074 | 132.3 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 30.3 | 20 | 18 |
+| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.3 | Q_N, from operating point | 34.2 | 26 | 16 |
+| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.0 | Q_N, from operating point | 22.9 | 22 | 14 |
+| 0.0186 | 1.263 | -134.4 | Q, Q_N, from operating point | -113.4 | Q_N, from operating point | 21.0 | 14 | 10 |
+| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.4 | Q_N, from operating point | 20.5 | 10 | 9 |
+| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.9 | Q_N, from operating point | 38.1 | 20 | 9 |
+| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.4 | 15 | 10 |
+| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.7 | Q_N, from operating point | 22.3 | 10 | 11 |
+| 0.51636 | 2.5074 | -68.1 | Q, Q_N, from operating point | -47.4 | Q_N, from operating point | 20.7 | 10 | 10 |
+| 1.263 | 0.0186 | 288.6 | Q, Q_N, from operating point | 333.8 | Q_N, from operating point | 45.1 | 10 | 9 |
+| 1.263 | 0.51636 | 177.3 | Q, Q_N, from operating point | 210.3 | Q_N, from operating point | 33.1 | 9 | 10 |
+| 1.263 | 1.263 | 105.8 | Q, Q_N, from operating point | 132.1 | Q_N, from operating point | 26.3 | 10 | 12 |
+| 1.263 | 2.5074 | 29.4 | Q, Q_N, from operating point | 53.6 | Q_N, from operating point | 24.2 | 10 | 12 |
+| 2.5074 | 0.0186 | 394.2 | Q, Q_N, from operating point | 454.5 | Q_N, from operating point | 60.3 | 10 | 11 |
+| 2.5074 | 0.51636 | 283.9 | Q, Q_N, from operating point | 327.1 | Q_N, from operating point | 43.1 | 8 | 9 |
+| 2.5074 | 1.263 | 208.6 | Q, Q_N, from operating point | 243.2 | Q_N, from operating point | 34.6 | 10 | 10 |
+| 2.5074 | 2.5074 | 132.7 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 29.9 | 10 | 9 |
 
 ## Removal of RESET_B rising to CLK when !SCE
 
@@ -35,22 +35,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -36.7 | Q, Q_N, from capture | -36.7 | Q, Q_N, from capture | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | 72.2 | Q, Q_N, from capture | 72.2 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | 143.7 | Q, Q_N, from capture | 143.7 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 2.5074 | 220.7 | Q, Q_N, from capture | 220.7 | Q, Q_N, from capture | 0.0 | 19 | 0 |
-| 0.51636 | 0.0186 | -180.9 | Q, Q_N, from capture | -180.9 | Q, Q_N, from capture | 0.0 | 24 | 0 |
-| 0.51636 | 0.51636 | -70.3 | Q, Q_N, from capture | -70.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 1.263 | 2.0 | Q, Q_N, from capture | 2.0 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 2.5074 | 78.2 | Q, Q_N, from capture | 78.2 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 0.0186 | -282.1 | Q, Q_N, from capture | -282.1 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 0.51636 | -171.0 | Q, Q_N, from capture | -171.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 1.263 | -97.3 | Q, Q_N, from capture | -97.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 2.5074 | -20.2 | Q, Q_N, from capture | -20.2 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 0.0186 | -389.9 | Q, Q_N, from capture | -389.9 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 0.51636 | -277.7 | Q, Q_N, from capture | -277.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 1.263 | -202.3 | Q, Q_N, from capture | -202.3 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 2.5074 | -124.2 | Q, Q_N, from capture | -124.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 0.0186 | -36.9 | Q, Q_N, from capture | -36.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 72.3 | Q, Q_N, from capture | 72.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.0186 | 1.263 | 143.5 | Q, Q_N, from capture | 143.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.0186 | 2.5074 | 220.6 | Q, Q_N, from capture | 220.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.51636 | 0.0186 | -181.0 | Q, Q_N, from capture | -181.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 15 | 0 |
+| 0.51636 | 1.263 | 1.9 | Q, Q_N, from capture | 1.9 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.51636 | 2.5074 | 78.3 | Q, Q_N, from capture | 78.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 0.0186 | -283.1 | Q, Q_N, from capture | -283.1 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 1.263 | 0.51636 | -170.4 | Q, Q_N, from capture | -170.4 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 1.263 | -97.2 | Q, Q_N, from capture | -97.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 2.5074 | -20.2 | Q, Q_N, from capture | -20.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.0186 | -389.3 | Q, Q_N, from capture | -389.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 1.263 | -202.0 | Q, Q_N, from capture | -202.0 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 2.5074 | -124.5 | Q, Q_N, from capture | -124.5 | Q, Q_N, from capture | 0.0 | 9 | 0 |
 
 ## Recovery of SET_B rising to CLK when !SCE
 
@@ -60,22 +60,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -28.0 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.6 | 32 | 20 |
-| 0.0186 | 0.51636 | -156.7 | Q, Q_N, from operating point | -104.2 | Q_N, from operating point | 52.5 | 20 | 20 |
-| 0.0186 | 1.263 | -240.3 | Q, Q_N, from operating point | -200.2 | Q_N, from operating point | 40.2 | 18 | 18 |
-| 0.0186 | 2.5074 | -325.1 | Q, Q_N, from operating point | -292.1 | Q_N, from operating point | 33.0 | 18 | 16 |
-| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.6 | Q_N, from operating point | 116.6 | 22 | 22 |
-| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.7 | Q_N, from operating point | 94.9 | 22 | 24 |
-| 0.51636 | 1.263 | -145.7 | Q, Q_N, from operating point | -65.1 | Q_N, from operating point | 80.6 | 20 | 24 |
-| 0.51636 | 2.5074 | -230.4 | Q, Q_N, from operating point | -158.4 | Q_N, from operating point | 72.1 | 18 | 20 |
-| 1.263 | 0.0186 | 120.3 | Q, Q_N, from operating point | 488.5 | Q_N, from capture | 368.2 | 20 | 22 |
-| 1.263 | 0.51636 | -3.5 | Q, Q_N, from operating point | 252.9 | Q, from operating point | 256.4 | 22 | 24 |
-| 1.263 | 1.263 | -85.2 | Q, Q_N, from operating point | 115.1 | Q, from operating point | 200.3 | 22 | 23 |
-| 1.263 | 2.5074 | -168.8 | Q, Q_N, from operating point | 3.1 | Q, from operating point | 171.9 | 20 | 24 |
-| 2.5074 | 0.0186 | 192.4 | Q, Q_N, from operating point | 1107.8 | Q, Q_N, from operating point | 915.4 | 20 | 24 |
-| 2.5074 | 0.51636 | 70.5 | Q, Q_N, from operating point | 765.9 | Q, from operating point | 695.4 | 22 | 26 |
-| 2.5074 | 1.263 | -9.6 | Q, Q_N, from operating point | 558.2 | Q, from operating point | 567.8 | 22 | 26 |
-| 2.5074 | 2.5074 | -93.7 | Q, Q_N, from operating point | 365.1 | Q, from operating point | 458.8 | 22 | 24 |
+| 0.0186 | 0.0186 | -28.0 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.6 | 26 | 13 |
+| 0.0186 | 0.51636 | -156.7 | Q, Q_N, from operating point | -104.2 | Q_N, from operating point | 52.5 | 20 | 11 |
+| 0.0186 | 1.263 | -239.7 | Q, Q_N, from operating point | -200.2 | Q_N, from operating point | 39.5 | 12 | 11 |
+| 0.0186 | 2.5074 | -325.6 | Q, Q_N, from operating point | -291.4 | Q_N, from operating point | 34.2 | 10 | 10 |
+| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.4 | Q_N, from operating point | 116.4 | 22 | 16 |
+| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.5 | Q_N, from operating point | 94.7 | 16 | 13 |
+| 0.51636 | 1.263 | -145.7 | Q, Q_N, from operating point | -64.9 | Q_N, from operating point | 80.9 | 11 | 11 |
+| 0.51636 | 2.5074 | -230.6 | Q, Q_N, from operating point | -158.3 | Q_N, from operating point | 72.4 | 8 | 10 |
+| 1.263 | 0.0186 | 120.2 | Q, Q_N, from operating point | 488.6 | Q_N, from capture | 368.4 | 15 | 16 |
+| 1.263 | 0.51636 | -3.6 | Q, Q_N, from operating point | 253.8 | Q, from operating point | 257.5 | 11 | 15 |
+| 1.263 | 1.263 | -85.2 | Q, Q_N, from operating point | 115.1 | Q, from operating point | 200.3 | 10 | 12 |
+| 1.263 | 2.5074 | -169.1 | Q, Q_N, from operating point | 3.2 | Q, from operating point | 172.3 | 11 | 12 |
+| 2.5074 | 0.0186 | 192.8 | Q, Q_N, from operating point | 1107.3 | Q, Q_N, from operating point | 914.5 | 11 | 14 |
+| 2.5074 | 0.51636 | 70.5 | Q, Q_N, from operating point | 764.8 | Q, from operating point | 694.2 | 11 | 11 |
+| 2.5074 | 1.263 | -9.7 | Q, Q_N, from operating point | 558.3 | Q, from operating point | 567.9 | 10 | 12 |
+| 2.5074 | 2.5074 | -93.9 | Q, Q_N, from operating point | 365.7 | Q, from operating point | 459.5 | 10 | 12 |
 
 ## Removal of SET_B rising to CLK when !SCE
 
@@ -85,22 +85,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 33.6 | Q, Q_N, from capture | 33.6 | Q, Q_N, from capture | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | 160.7 | Q, Q_N, from capture | 160.7 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 243.2 | Q, Q_N, from capture | 243.2 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.0186 | 2.5074 | 326.9 | Q, Q_N, from capture | 326.9 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 0.0186 | -51.9 | Q, Q_N, from capture | -51.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | 71.9 | Q, Q_N, from capture | 71.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 1.263 | 152.2 | Q, Q_N, from capture | 152.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 2.5074 | 234.7 | Q, Q_N, from capture | 234.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 0.0186 | -111.3 | Q, Q_N, from capture | -111.3 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 0.51636 | 11.9 | Q, Q_N, from capture | 11.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 1.263 | 91.4 | Q, Q_N, from capture | 91.4 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 2.5074 | 171.2 | Q, Q_N, from capture | 171.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.0186 | -184.5 | Q, Q_N, from capture | -184.5 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.51636 | -61.8 | Q, Q_N, from capture | -61.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 1.263 | 17.4 | Q, Q_N, from capture | 17.4 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 2.5074 | 99.4 | Q, Q_N, from capture | 99.4 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.0186 | 0.0186 | 33.8 | Q, Q_N, from capture | 33.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 160.8 | Q, Q_N, from capture | 160.8 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | 243.3 | Q, Q_N, from capture | 243.3 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 0.0186 | 2.5074 | 326.9 | Q, Q_N, from operating point | 326.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.51636 | 0.0186 | -51.8 | Q, Q_N, from capture | -51.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.51636 | 0.51636 | 71.9 | Q, Q_N, from capture | 71.9 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 0.51636 | 1.263 | 152.2 | Q, Q_N, from capture | 152.2 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.51636 | 2.5074 | 234.8 | Q, Q_N, from capture | 234.8 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 0.0186 | -111.6 | Q, Q_N, from capture | -111.6 | Q, Q_N, from capture | 0.0 | 15 | 0 |
+| 1.263 | 0.51636 | 12.2 | Q, Q_N, from capture | 12.2 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 1.263 | 91.5 | Q, Q_N, from capture | 91.5 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 2.5074 | 171.3 | Q, Q_N, from capture | 171.3 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 2.5074 | 0.0186 | -184.5 | Q, Q_N, from capture | -184.5 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 2.5074 | 0.51636 | -62.8 | Q, Q_N, from capture | -62.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 2.5074 | 1.263 | 17.3 | Q, Q_N, from capture | 17.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | 99.2 | Q, Q_N, from capture | 99.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
 
 ## Recovery of RESET_B rising to CLK when SCE
 
@@ -110,22 +110,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.2 | Q_N, from operating point | 34.1 | 32 | 20 |
-| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.1 | Q_N, from operating point | 22.8 | 22 | 20 |
-| 0.0186 | 1.263 | -134.2 | Q, Q_N, from operating point | -113.3 | Q_N, from operating point | 20.9 | 20 | 18 |
-| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.7 | Q_N, from operating point | 20.4 | 20 | 18 |
-| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.2 | Q_N, from operating point | 37.4 | 24 | 16 |
-| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.0 | Q_N, from operating point | 26.1 | 22 | 20 |
-| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.9 | Q_N, from operating point | 22.6 | 22 | 20 |
-| 0.51636 | 2.5074 | -68.2 | Q, Q_N, from operating point | -47.6 | Q_N, from operating point | 20.6 | 22 | 20 |
-| 1.263 | 0.0186 | 289.1 | Q, Q_N, from operating point | 334.2 | Q_N, from operating point | 45.1 | 18 | 16 |
-| 1.263 | 0.51636 | 177.4 | Q, Q_N, from operating point | 210.5 | Q_N, from operating point | 33.0 | 20 | 18 |
-| 1.263 | 1.263 | 105.7 | Q, Q_N, from operating point | 132.6 | Q_N, from operating point | 27.0 | 22 | 18 |
-| 1.263 | 2.5074 | 29.2 | Q, Q_N, from operating point | 53.7 | Q_N, from operating point | 24.5 | 22 | 20 |
-| 2.5074 | 0.0186 | 394.8 | Q, Q_N, from operating point | 454.6 | Q_N, from capture | 59.8 | 18 | 13 |
-| 2.5074 | 0.51636 | 283.6 | Q, Q_N, from operating point | 326.5 | Q_N, from operating point | 42.9 | 18 | 16 |
-| 2.5074 | 1.263 | 208.8 | Q, Q_N, from operating point | 242.9 | Q_N, from operating point | 34.1 | 20 | 16 |
-| 2.5074 | 2.5074 | 132.3 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 30.3 | 20 | 18 |
+| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.3 | Q_N, from operating point | 34.2 | 26 | 15 |
+| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.1 | Q_N, from operating point | 22.7 | 22 | 14 |
+| 0.0186 | 1.263 | -134.4 | Q, Q_N, from operating point | -113.4 | Q_N, from operating point | 21.0 | 14 | 10 |
+| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.4 | Q_N, from operating point | 20.5 | 10 | 9 |
+| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.9 | Q_N, from operating point | 38.1 | 20 | 9 |
+| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.3 | 15 | 10 |
+| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.7 | Q_N, from operating point | 22.3 | 10 | 11 |
+| 0.51636 | 2.5074 | -68.1 | Q, Q_N, from operating point | -47.4 | Q_N, from operating point | 20.7 | 10 | 10 |
+| 1.263 | 0.0186 | 288.6 | Q, Q_N, from operating point | 333.8 | Q_N, from operating point | 45.2 | 10 | 9 |
+| 1.263 | 0.51636 | 177.3 | Q, Q_N, from operating point | 210.3 | Q_N, from operating point | 33.0 | 9 | 10 |
+| 1.263 | 1.263 | 105.8 | Q, Q_N, from operating point | 132.1 | Q_N, from operating point | 26.3 | 10 | 12 |
+| 1.263 | 2.5074 | 29.4 | Q, Q_N, from operating point | 53.6 | Q_N, from operating point | 24.2 | 10 | 12 |
+| 2.5074 | 0.0186 | 395.3 | Q, Q_N, from operating point | 454.5 | Q_N, from operating point | 59.2 | 10 | 12 |
+| 2.5074 | 0.51636 | 284.0 | Q, Q_N, from operating point | 327.1 | Q_N, from operating point | 43.2 | 8 | 10 |
+| 2.5074 | 1.263 | 208.6 | Q, Q_N, from operating point | 243.2 | Q_N, from operating point | 34.6 | 10 | 10 |
+| 2.5074 | 2.5074 | 132.7 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 29.9 | 10 | 9 |
 
 ## Removal of RESET_B rising to CLK when SCE
 
@@ -135,22 +135,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -36.7 | Q, Q_N, from capture | -36.7 | Q, Q_N, from capture | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | 72.2 | Q, Q_N, from capture | 72.2 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | 143.7 | Q, Q_N, from capture | 143.7 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 2.5074 | 220.7 | Q, Q_N, from capture | 220.7 | Q, Q_N, from capture | 0.0 | 19 | 0 |
-| 0.51636 | 0.0186 | -180.9 | Q, Q_N, from capture | -180.9 | Q, Q_N, from capture | 0.0 | 24 | 0 |
-| 0.51636 | 0.51636 | -70.3 | Q, Q_N, from capture | -70.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 1.263 | 2.0 | Q, Q_N, from capture | 2.0 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 2.5074 | 78.5 | Q, Q_N, from capture | 78.5 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 0.0186 | -282.1 | Q, Q_N, from capture | -282.1 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 0.51636 | -170.4 | Q, Q_N, from capture | -170.4 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 1.263 | -97.3 | Q, Q_N, from capture | -97.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 2.5074 | -19.7 | Q, Q_N, from capture | -19.7 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 0.0186 | -389.9 | Q, Q_N, from capture | -389.9 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 0.51636 | -277.7 | Q, Q_N, from capture | -277.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 1.263 | -201.8 | Q, Q_N, from capture | -201.8 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 2.5074 | -124.2 | Q, Q_N, from capture | -124.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 0.0186 | -36.9 | Q, Q_N, from capture | -36.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 72.3 | Q, Q_N, from capture | 72.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.0186 | 1.263 | 143.5 | Q, Q_N, from capture | 143.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.0186 | 2.5074 | 220.6 | Q, Q_N, from capture | 220.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.51636 | 0.0186 | -181.0 | Q, Q_N, from capture | -181.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 15 | 0 |
+| 0.51636 | 1.263 | 2.3 | Q, Q_N, from capture | 2.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.51636 | 2.5074 | 78.3 | Q, Q_N, from capture | 78.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 0.0186 | -283.1 | Q, Q_N, from capture | -283.1 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 1.263 | 0.51636 | -170.4 | Q, Q_N, from capture | -170.4 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 1.263 | -97.2 | Q, Q_N, from capture | -97.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.263 | 2.5074 | -19.6 | Q, Q_N, from capture | -19.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.0186 | -389.3 | Q, Q_N, from capture | -389.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 1.263 | -202.0 | Q, Q_N, from capture | -202.0 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 2.5074 | -124.4 | Q, Q_N, from capture | -124.4 | Q, Q_N, from capture | 0.0 | 10 | 0 |
 
 ## Recovery of SET_B rising to CLK when SCE
 
@@ -160,22 +160,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -28.3 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.9 | 32 | 20 |
-| 0.0186 | 0.51636 | -156.4 | Q, Q_N, from operating point | -104.2 | Q_N, from operating point | 52.3 | 20 | 20 |
-| 0.0186 | 1.263 | -240.1 | Q, Q_N, from operating point | -200.5 | Q_N, from operating point | 39.6 | 18 | 18 |
-| 0.0186 | 2.5074 | -324.8 | Q, Q_N, from operating point | -291.8 | Q_N, from operating point | 33.0 | 18 | 16 |
-| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.6 | Q_N, from operating point | 116.6 | 22 | 22 |
-| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.7 | Q_N, from operating point | 94.9 | 22 | 24 |
-| 0.51636 | 1.263 | -145.7 | Q, Q_N, from operating point | -65.1 | Q_N, from operating point | 80.6 | 20 | 24 |
-| 0.51636 | 2.5074 | -230.4 | Q, Q_N, from operating point | -158.4 | Q_N, from operating point | 72.1 | 18 | 20 |
-| 1.263 | 0.0186 | 120.3 | Q, Q_N, from operating point | 488.5 | Q_N, from capture | 368.2 | 20 | 22 |
-| 1.263 | 0.51636 | -3.5 | Q, Q_N, from operating point | 252.9 | Q, from operating point | 256.4 | 22 | 24 |
-| 1.263 | 1.263 | -85.2 | Q, Q_N, from operating point | 115.6 | Q, from operating point | 200.8 | 22 | 23 |
-| 1.263 | 2.5074 | -168.8 | Q, Q_N, from operating point | 3.4 | Q, from operating point | 172.2 | 20 | 24 |
-| 2.5074 | 0.0186 | 192.3 | Q, Q_N, from operating point | 1109.0 | Q, Q_N, from capture | 916.7 | 20 | 24 |
-| 2.5074 | 0.51636 | 70.5 | Q, Q_N, from operating point | 766.3 | Q, from capture | 695.8 | 22 | 26 |
-| 2.5074 | 1.263 | -9.6 | Q, Q_N, from operating point | 558.2 | Q, from operating point | 567.8 | 22 | 26 |
-| 2.5074 | 2.5074 | -93.7 | Q, Q_N, from operating point | 365.1 | Q, from operating point | 458.8 | 22 | 24 |
+| 0.0186 | 0.0186 | -28.3 | Q, Q_N, from operating point | 36.6 | Q_N, from operating point | 64.9 | 26 | 13 |
+| 0.0186 | 0.51636 | -156.4 | Q, Q_N, from operating point | -104.0 | Q_N, from operating point | 52.5 | 20 | 10 |
+| 0.0186 | 1.263 | -240.2 | Q, Q_N, from operating point | -200.2 | Q_N, from operating point | 40.0 | 12 | 11 |
+| 0.0186 | 2.5074 | -325.5 | Q, Q_N, from operating point | -291.4 | Q_N, from operating point | 34.1 | 9 | 10 |
+| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.4 | Q_N, from operating point | 116.4 | 22 | 16 |
+| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.5 | Q_N, from operating point | 94.7 | 16 | 13 |
+| 0.51636 | 1.263 | -145.8 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 81.0 | 11 | 10 |
+| 0.51636 | 2.5074 | -231.1 | Q, Q_N, from operating point | -158.3 | Q_N, from operating point | 72.8 | 8 | 10 |
+| 1.263 | 0.0186 | 120.4 | Q, Q_N, from operating point | 488.5 | Q_N, from capture | 368.1 | 16 | 16 |
+| 1.263 | 0.51636 | -3.7 | Q, Q_N, from operating point | 252.8 | Q, from operating point | 256.5 | 11 | 16 |
+| 1.263 | 1.263 | -85.1 | Q, Q_N, from operating point | 115.1 | Q, from operating point | 200.3 | 10 | 14 |
+| 1.263 | 2.5074 | -168.7 | Q, Q_N, from operating point | 3.3 | Q, from operating point | 172.1 | 10 | 12 |
+| 2.5074 | 0.0186 | 192.7 | Q, Q_N, from operating point | 1107.3 | Q, Q_N, from operating point | 914.7 | 11 | 14 |
+| 2.5074 | 0.51636 | 70.4 | Q, Q_N, from operating point | 764.5 | Q, from operating point | 694.1 | 11 | 10 |
+| 2.5074 | 1.263 | -9.6 | Q, Q_N, from operating point | 558.2 | Q, from operating point | 567.8 | 10 | 11 |
+| 2.5074 | 2.5074 | -93.9 | Q, Q_N, from operating point | 365.7 | Q, from operating point | 459.5 | 10 | 12 |
 
 ## Removal of SET_B rising to CLK when SCE
 
@@ -185,22 +185,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 33.6 | Q, Q_N, from capture | 33.6 | Q, Q_N, from capture | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | 160.7 | Q, Q_N, from capture | 160.7 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 243.2 | Q, Q_N, from capture | 243.2 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.0186 | 2.5074 | 326.9 | Q, Q_N, from capture | 326.9 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 0.0186 | -51.9 | Q, Q_N, from capture | -51.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | 71.9 | Q, Q_N, from capture | 71.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 1.263 | 152.2 | Q, Q_N, from capture | 152.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 2.5074 | 235.8 | Q, Q_N, from capture | 235.8 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 0.0186 | -111.3 | Q, Q_N, from capture | -111.3 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 0.51636 | 11.9 | Q, Q_N, from capture | 11.9 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 1.263 | 91.1 | Q, Q_N, from capture | 91.1 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 1.263 | 2.5074 | 171.4 | Q, Q_N, from capture | 171.4 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.0186 | -184.5 | Q, Q_N, from capture | -184.5 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.51636 | -61.8 | Q, Q_N, from capture | -61.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 1.263 | 17.4 | Q, Q_N, from capture | 17.4 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 2.5074 | 2.5074 | 99.1 | Q, Q_N, from capture | 99.1 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.0186 | 0.0186 | 33.8 | Q, Q_N, from capture | 33.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 160.9 | Q, Q_N, from capture | 160.9 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | 243.3 | Q, Q_N, from capture | 243.3 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 0.0186 | 2.5074 | 327.2 | Q, Q_N, from operating point | 327.2 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.51636 | 0.0186 | -51.8 | Q, Q_N, from capture | -51.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
+| 0.51636 | 0.51636 | 71.8 | Q, Q_N, from capture | 71.8 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 0.51636 | 1.263 | 152.1 | Q, Q_N, from capture | 152.1 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.51636 | 2.5074 | 234.8 | Q, Q_N, from capture | 234.8 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 0.0186 | -111.7 | Q, Q_N, from capture | -111.7 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 1.263 | 0.51636 | 12.6 | Q, Q_N, from capture | 12.6 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 1.263 | 91.2 | Q, Q_N, from capture | 91.2 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 1.263 | 2.5074 | 171.6 | Q, Q_N, from capture | 171.6 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 2.5074 | 0.0186 | -184.1 | Q, Q_N, from capture | -184.1 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 2.5074 | 0.51636 | -62.0 | Q, Q_N, from capture | -62.0 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 2.5074 | 1.263 | 17.4 | Q, Q_N, from capture | 17.4 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | 99.2 | Q, Q_N, from capture | 99.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
 
 ## Setup of D rising to CLK when !SCE
 
@@ -208,22 +208,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 106.0 | Q, Q_N | 135.1 | Q_N | 29.2 | 16 | 9 |
-| 0.0186 | 0.51636 | 46.8 | Q, Q_N | 55.1 | Q_N | 8.3 | 12 | 10 |
-| 0.0186 | 1.263 | 12.7 | Q, Q_N | 18.5 | Q_N | 5.8 | 12 | 11 |
-| 0.0186 | 2.5074 | -22.7 | Q, Q_N | -18.6 | Q_N | 4.1 | 12 | 11 |
-| 0.51636 | 0.0186 | 263.3 | Q, Q_N | 293.0 | Q_N | 29.7 | 11 | 8 |
-| 0.51636 | 0.51636 | 199.0 | Q, Q_N | 208.3 | Q_N | 9.4 | 10 | 9 |
-| 0.51636 | 1.263 | 163.8 | Q, Q_N | 169.8 | Q_N | 6.1 | 10 | 8 |
-| 0.51636 | 2.5074 | 124.7 | Q, Q_N | 129.6 | Q_N | 5.0 | 10 | 9 |
-| 1.263 | 0.0186 | 393.2 | Q, Q_N | 427.3 | Q_N | 34.1 | 9 | 8 |
-| 1.263 | 0.51636 | 324.9 | Q, Q_N | 338.2 | Q_N | 13.2 | 9 | 8 |
-| 1.263 | 1.263 | 286.4 | Q, Q_N | 294.1 | Q_N | 7.7 | 9 | 8 |
-| 1.263 | 2.5074 | 249.0 | Q, Q_N | 254.5 | Q_N | 5.5 | 9 | 8 |
-| 2.5074 | 0.0186 | 531.8 | Q, Q_N | 573.6 | Q_N | 41.8 | 8 | 7 |
-| 2.5074 | 0.51636 | 463.6 | Q, Q_N | 479.0 | Q_N | 15.4 | 8 | 7 |
-| 2.5074 | 1.263 | 425.1 | Q, Q_N | 433.9 | Q_N | 8.8 | 9 | 8 |
-| 2.5074 | 2.5074 | 387.7 | Q, Q_N | 393.2 | Q, Q_N | 5.5 | 9 | 8 |
+| 0.0186 | 0.0186 | 106.0 | Q, Q_N | 135.0 | Q_N | 29.0 | 16 | 8 |
+| 0.0186 | 0.51636 | 46.8 | Q, Q_N | 55.1 | Q_N | 8.2 | 11 | 11 |
+| 0.0186 | 1.263 | 12.7 | Q, Q_N | 18.5 | Q_N | 5.8 | 11 | 9 |
+| 0.0186 | 2.5074 | -22.9 | Q, Q_N | -18.7 | Q_N | 4.2 | 9 | 7 |
+| 0.51636 | 0.0186 | 263.3 | Q, Q_N | 292.3 | Q_N | 29.0 | 10 | 4 |
+| 0.51636 | 0.51636 | 198.7 | Q, Q_N | 208.4 | Q_N | 9.7 | 9 | 6 |
+| 0.51636 | 1.263 | 163.9 | Q, Q_N | 169.4 | Q_N | 5.6 | 6 | 5 |
+| 0.51636 | 2.5074 | 124.8 | Q, Q_N | 129.6 | Q_N | 4.8 | 6 | 5 |
+| 1.263 | 0.0186 | 393.8 | Q, Q_N | 427.9 | Q_N | 34.1 | 8 | 5 |
+| 1.263 | 0.51636 | 325.0 | Q, Q_N | 337.8 | Q_N | 12.8 | 5 | 4 |
+| 1.263 | 1.263 | 286.0 | Q, Q_N | 294.1 | Q_N | 8.1 | 5 | 5 |
+| 1.263 | 2.5074 | 249.0 | Q, Q_N | 253.8 | Q_N | 4.8 | 5 | 4 |
+| 2.5074 | 0.0186 | 531.2 | Q, Q_N | 572.2 | Q_N | 40.9 | 6 | 4 |
+| 2.5074 | 0.51636 | 462.5 | Q, Q_N | 478.4 | Q_N | 15.9 | 5 | 4 |
+| 2.5074 | 1.263 | 425.6 | Q, Q_N | 434.9 | Q_N | 9.4 | 4 | 5 |
+| 2.5074 | 2.5074 | 388.6 | Q, Q_N | 394.0 | Q_N | 5.4 | 4 | 5 |
 
 ## Setup of D falling to CLK when !SCE
 
@@ -231,22 +231,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 123.8 | Q, Q_N | 179.9 | Q_N | 56.1 | 15 | 9 |
-| 0.0186 | 0.51636 | -0.8 | Q, Q_N | 48.6 | Q_N | 49.4 | 12 | 11 |
-| 0.0186 | 1.263 | -80.3 | Q, Q_N | -29.6 | Q_N | 50.8 | 11 | 11 |
-| 0.0186 | 2.5074 | -160.1 | Q, Q_N | -94.1 | Q_N | 66.0 | 10 | 10 |
-| 0.51636 | 0.0186 | 276.7 | Q, Q_N | 332.9 | Q_N | 56.1 | 11 | 8 |
-| 0.51636 | 0.51636 | 155.7 | Q, Q_N | 201.9 | Q_N | 46.2 | 10 | 9 |
-| 0.51636 | 1.263 | 74.3 | Q, Q_N | 121.0 | Q_N | 46.8 | 11 | 9 |
-| 0.51636 | 2.5074 | -8.8 | Q, Q_N | 55.6 | Q_N | 64.4 | 12 | 10 |
-| 1.263 | 0.0186 | 400.0 | Q, Q_N | 459.4 | Q_N | 59.4 | 9 | 7 |
-| 1.263 | 0.51636 | 284.4 | Q, Q_N | 331.8 | Q_N | 47.3 | 9 | 8 |
-| 1.263 | 1.263 | 203.6 | Q, Q_N | 248.7 | Q_N | 45.1 | 10 | 8 |
-| 1.263 | 2.5074 | 121.6 | Q, Q_N | 176.6 | Q_N | 55.0 | 10 | 9 |
-| 2.5074 | 0.0186 | 525.4 | Q, Q_N | 589.2 | Q_N | 63.8 | 8 | 7 |
-| 2.5074 | 0.51636 | 414.3 | Q, Q_N | 462.7 | Q_N | 48.4 | 9 | 7 |
-| 2.5074 | 1.263 | 337.3 | Q, Q_N | 381.3 | Q_N | 44.0 | 9 | 8 |
-| 2.5074 | 2.5074 | 258.0 | Q, Q_N | 307.5 | Q_N | 49.5 | 9 | 8 |
+| 0.0186 | 0.0186 | 123.8 | Q, Q_N | 179.7 | Q_N | 55.9 | 15 | 9 |
+| 0.0186 | 0.51636 | -0.8 | Q, Q_N | 48.5 | Q_N | 49.3 | 13 | 6 |
+| 0.0186 | 1.263 | -80.4 | Q, Q_N | -29.5 | Q_N | 50.9 | 10 | 6 |
+| 0.0186 | 2.5074 | -159.9 | Q, Q_N | -94.1 | Q_N | 65.8 | 7 | 7 |
+| 0.51636 | 0.0186 | 276.7 | Q, Q_N | 332.1 | Q_N | 55.3 | 10 | 5 |
+| 0.51636 | 0.51636 | 155.4 | Q, Q_N | 202.3 | Q_N | 46.9 | 9 | 5 |
+| 0.51636 | 1.263 | 74.4 | Q, Q_N | 121.1 | Q_N | 46.7 | 7 | 6 |
+| 0.51636 | 2.5074 | -8.8 | Q, Q_N | 55.4 | Q_N | 64.2 | 7 | 7 |
+| 1.263 | 0.0186 | 399.7 | Q, Q_N | 459.4 | Q_N | 59.7 | 8 | 5 |
+| 1.263 | 0.51636 | 284.2 | Q, Q_N | 332.3 | Q_N | 48.1 | 5 | 5 |
+| 1.263 | 1.263 | 204.0 | Q, Q_N | 248.4 | Q_N | 44.5 | 5 | 5 |
+| 1.263 | 2.5074 | 121.1 | Q, Q_N | 176.7 | Q_N | 55.5 | 6 | 6 |
+| 2.5074 | 0.0186 | 524.7 | Q, Q_N | 589.9 | Q_N | 65.2 | 6 | 5 |
+| 2.5074 | 0.51636 | 414.9 | Q, Q_N | 463.7 | Q_N | 48.8 | 5 | 5 |
+| 2.5074 | 1.263 | 338.0 | Q, Q_N | 381.5 | Q_N | 43.5 | 4 | 5 |
+| 2.5074 | 2.5074 | 257.6 | Q, Q_N | 308.4 | Q_N | 50.8 | 5 | 5 |
 
 ## Hold of D rising to CLK when !SCE
 
@@ -254,22 +254,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -102.3 | Q, Q_N | -87.7 | Q_N | 14.6 | 16 | 10 |
-| 0.0186 | 0.51636 | -41.9 | Q, Q_N | -34.8 | Q_N | 7.2 | 12 | 11 |
-| 0.0186 | 1.263 | -5.4 | Q, Q_N | -1.1 | Q_N | 4.3 | 12 | 11 |
-| 0.0186 | 2.5074 | 33.4 | Q, Q_N | 36.0 | Q_N | 2.6 | 12 | 11 |
-| 0.51636 | 0.0186 | -258.6 | Q, Q_N | -238.8 | Q_N | 19.8 | 11 | 8 |
-| 0.51636 | 0.51636 | -193.6 | Q, Q_N | -184.3 | Q_N | 9.4 | 10 | 9 |
-| 0.51636 | 1.263 | -155.1 | Q, Q_N | -149.6 | Q_N | 5.5 | 10 | 8 |
-| 0.51636 | 2.5074 | -114.4 | Q, Q_N | -111.1 | Q_N | 3.3 | 10 | 8 |
-| 1.263 | 0.0186 | -387.3 | Q, Q_N | -355.4 | Q_N | 31.9 | 9 | 8 |
-| 1.263 | 0.51636 | -318.0 | Q, Q_N | -305.9 | Q_N | 12.1 | 9 | 8 |
-| 1.263 | 1.263 | -277.3 | Q, Q_N | -271.8 | Q, Q_N | 5.5 | 9 | 8 |
-| 1.263 | 2.5074 | -237.7 | Q, Q_N | -234.4 | Q, Q_N | 3.3 | 9 | 8 |
-| 2.5074 | 0.0186 | -523.7 | Q, Q_N | -477.5 | Q_N | 46.2 | 8 | 7 |
-| 2.5074 | 0.51636 | -455.5 | Q, Q_N | -437.9 | Q_N | 17.6 | 8 | 8 |
-| 2.5074 | 1.263 | -417.0 | Q, Q_N | -408.2 | Q, Q_N | 8.8 | 9 | 8 |
-| 2.5074 | 2.5074 | -377.4 | Q, Q_N | -373.0 | Q, Q_N | 4.4 | 9 | 8 |
+| 0.0186 | 0.0186 | -102.3 | Q, Q_N | -87.6 | Q_N | 14.7 | 16 | 10 |
+| 0.0186 | 0.51636 | -41.9 | Q, Q_N | -34.8 | Q_N | 7.2 | 11 | 9 |
+| 0.0186 | 1.263 | -5.4 | Q, Q_N | -1.1 | Q_N | 4.3 | 11 | 8 |
+| 0.0186 | 2.5074 | 33.4 | Q, Q_N | 36.0 | Q_N | 2.6 | 8 | 7 |
+| 0.51636 | 0.0186 | -258.6 | Q, Q_N | -238.4 | Q_N | 20.2 | 10 | 6 |
+| 0.51636 | 0.51636 | -193.2 | Q, Q_N | -183.9 | Q_N | 9.4 | 9 | 6 |
+| 0.51636 | 1.263 | -154.8 | Q, Q_N | -149.8 | Q_N | 5.0 | 6 | 5 |
+| 0.51636 | 2.5074 | -114.7 | Q, Q_N | -111.6 | Q_N | 3.1 | 6 | 5 |
+| 1.263 | 0.0186 | -387.1 | Q, Q_N | -355.7 | Q_N | 31.4 | 8 | 6 |
+| 1.263 | 0.51636 | -318.1 | Q, Q_N | -306.8 | Q_N | 11.3 | 5 | 7 |
+| 1.263 | 1.263 | -277.8 | Q, Q_N | -271.3 | Q_N | 6.5 | 5 | 5 |
+| 1.263 | 2.5074 | -238.6 | Q, Q_N | -234.4 | Q_N | 4.2 | 4 | 5 |
+| 2.5074 | 0.0186 | -523.0 | Q, Q_N | -478.7 | Q_N | 44.3 | 6 | 7 |
+| 2.5074 | 0.51636 | -456.2 | Q, Q_N | -438.9 | Q_N | 17.3 | 4 | 8 |
+| 2.5074 | 1.263 | -417.0 | Q, Q_N | -408.5 | Q, Q_N | 8.5 | 4 | 5 |
+| 2.5074 | 2.5074 | -377.8 | Q, Q_N | -372.3 | Q_N | 5.5 | 3 | 5 |
 
 ## Hold of D falling to CLK when !SCE
 
@@ -277,22 +277,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -115.9 | Q, Q_N | -97.7 | Q_N | 18.2 | 15 | 10 |
-| 0.0186 | 0.51636 | 5.8 | Q, Q_N | 17.0 | Q_N | 11.1 | 12 | 11 |
-| 0.0186 | 1.263 | 83.1 | Q, Q_N | 92.2 | Q_N | 9.1 | 11 | 10 |
-| 0.0186 | 2.5074 | 161.3 | Q, Q_N | 168.4 | Q_N | 7.2 | 10 | 9 |
-| 0.51636 | 0.0186 | -267.7 | Q, Q_N | -246.8 | Q_N | 20.9 | 11 | 8 |
-| 0.51636 | 0.51636 | -149.4 | Q, Q_N | -135.7 | Q_N | 13.8 | 10 | 9 |
-| 0.51636 | 1.263 | -71.3 | Q, Q_N | -59.8 | Q_N | 11.6 | 11 | 10 |
-| 0.51636 | 2.5074 | 11.9 | Q, Q_N | 21.4 | Q_N | 9.5 | 12 | 11 |
-| 1.263 | 0.0186 | -389.9 | Q, Q_N | -361.2 | Q_N | 28.6 | 9 | 8 |
-| 1.263 | 0.51636 | -276.5 | Q, Q_N | -256.7 | Q_N | 19.8 | 9 | 8 |
-| 1.263 | 1.263 | -198.4 | Q, Q_N | -182.5 | Q_N | 16.0 | 10 | 9 |
-| 1.263 | 2.5074 | -115.9 | Q, Q_N | -102.1 | Q_N | 13.8 | 10 | 10 |
-| 2.5074 | 0.0186 | -513.1 | Q, Q_N | -473.5 | Q_N | 39.6 | 8 | 6 |
-| 2.5074 | 0.51636 | -405.3 | Q, Q_N | -380.0 | Q_N | 25.3 | 9 | 8 |
-| 2.5074 | 1.263 | -329.3 | Q, Q_N | -308.4 | Q_N | 20.9 | 9 | 8 |
-| 2.5074 | 2.5074 | -249.0 | Q, Q_N | -232.5 | Q_N | 16.5 | 9 | 8 |
+| 0.0186 | 0.0186 | -115.9 | Q, Q_N | -97.9 | Q_N | 18.0 | 15 | 10 |
+| 0.0186 | 0.51636 | 5.8 | Q, Q_N | 16.9 | Q_N | 11.1 | 13 | 8 |
+| 0.0186 | 1.263 | 83.1 | Q, Q_N | 92.2 | Q_N | 9.1 | 10 | 4 |
+| 0.0186 | 2.5074 | 161.5 | Q, Q_N | 168.5 | Q_N | 7.0 | 7 | 6 |
+| 0.51636 | 0.0186 | -267.7 | Q, Q_N | -246.6 | Q_N | 21.1 | 10 | 5 |
+| 0.51636 | 0.51636 | -149.3 | Q, Q_N | -135.4 | Q_N | 13.9 | 9 | 5 |
+| 0.51636 | 1.263 | -71.0 | Q, Q_N | -59.8 | Q_N | 11.2 | 7 | 5 |
+| 0.51636 | 2.5074 | 11.9 | Q, Q_N | 21.4 | Q_N | 9.5 | 9 | 7 |
+| 1.263 | 0.0186 | -389.9 | Q, Q_N | -360.2 | Q_N | 29.7 | 8 | 6 |
+| 1.263 | 0.51636 | -277.3 | Q, Q_N | -257.5 | Q_N | 19.8 | 5 | 5 |
+| 1.263 | 1.263 | -198.1 | Q, Q_N | -182.0 | Q_N | 16.1 | 5 | 5 |
+| 1.263 | 2.5074 | -116.1 | Q, Q_N | -102.1 | Q_N | 13.9 | 6 | 5 |
+| 2.5074 | 0.0186 | -514.1 | Q, Q_N | -472.9 | Q_N | 41.1 | 6 | 6 |
+| 2.5074 | 0.51636 | -406.0 | Q, Q_N | -379.9 | Q_N | 26.0 | 5 | 4 |
+| 2.5074 | 1.263 | -330.1 | Q, Q_N | -308.3 | Q_N | 21.8 | 4 | 5 |
+| 2.5074 | 2.5074 | -249.7 | Q, Q_N | -233.0 | Q_N | 16.7 | 5 | 4 |
 
 ## Setup of SCD rising to CLK when SCE
 
@@ -300,22 +300,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 134.0 | Q, Q_N | 163.1 | Q_N | 29.2 | 15 | 9 |
-| 0.0186 | 0.51636 | 74.8 | Q, Q_N | 83.1 | Q_N | 8.3 | 11 | 10 |
-| 0.0186 | 1.263 | 41.1 | Q, Q_N | 47.0 | Q_N | 5.9 | 12 | 11 |
-| 0.0186 | 2.5074 | 5.2 | Q, Q_N | 9.6 | Q_N | 4.4 | 12 | 11 |
-| 0.51636 | 0.0186 | 297.9 | Q, Q_N | 326.5 | Q_N | 28.6 | 11 | 8 |
-| 0.51636 | 0.51636 | 236.3 | Q, Q_N | 245.1 | Q_N | 8.8 | 9 | 7 |
-| 0.51636 | 1.263 | 201.1 | Q, Q_N | 206.6 | Q_N | 5.5 | 10 | 8 |
-| 0.51636 | 2.5074 | 163.7 | Q, Q_N | 168.6 | Q_N | 5.0 | 10 | 9 |
-| 1.263 | 0.0186 | 447.6 | Q, Q_N | 478.4 | Q_N | 30.8 | 10 | 7 |
-| 1.263 | 0.51636 | 382.6 | Q, Q_N | 392.5 | Q_N | 9.9 | 9 | 8 |
-| 1.263 | 1.263 | 347.4 | Q, Q_N | 354.0 | Q_N | 6.6 | 9 | 7 |
-| 1.263 | 2.5074 | 310.0 | Q, Q_N | 314.4 | Q, Q_N | 4.4 | 9 | 7 |
-| 2.5074 | 0.0186 | 612.6 | Q, Q_N | 650.0 | Q_N | 37.4 | 10 | 7 |
-| 2.5074 | 0.51636 | 548.8 | Q, Q_N | 564.2 | Q_N | 15.4 | 8 | 7 |
-| 2.5074 | 1.263 | 513.6 | Q, Q_N | 520.2 | Q, Q_N | 6.6 | 8 | 6 |
-| 2.5074 | 2.5074 | 476.2 | Q, Q_N | 482.8 | Q_N | 6.6 | 8 | 7 |
+| 0.0186 | 0.0186 | 134.0 | Q, Q_N | 163.2 | Q_N | 29.2 | 15 | 8 |
+| 0.0186 | 0.51636 | 74.8 | Q, Q_N | 83.1 | Q_N | 8.3 | 10 | 10 |
+| 0.0186 | 1.263 | 41.1 | Q, Q_N | 47.0 | Q_N | 5.9 | 11 | 8 |
+| 0.0186 | 2.5074 | 5.1 | Q, Q_N | 9.6 | Q_N | 4.4 | 9 | 7 |
+| 0.51636 | 0.0186 | 297.9 | Q, Q_N | 326.6 | Q_N | 28.7 | 10 | 5 |
+| 0.51636 | 0.51636 | 236.6 | Q, Q_N | 245.3 | Q_N | 8.7 | 8 | 4 |
+| 0.51636 | 1.263 | 201.2 | Q, Q_N | 206.6 | Q_N | 5.4 | 5 | 6 |
+| 0.51636 | 2.5074 | 163.8 | Q, Q_N | 167.8 | Q, Q_N | 4.0 | 5 | 4 |
+| 1.263 | 0.0186 | 447.2 | Q, Q_N | 479.1 | Q_N | 31.9 | 7 | 5 |
+| 1.263 | 0.51636 | 382.6 | Q, Q_N | 393.3 | Q_N | 10.7 | 4 | 5 |
+| 1.263 | 1.263 | 347.2 | Q, Q_N | 354.1 | Q_N | 6.9 | 4 | 5 |
+| 1.263 | 2.5074 | 310.6 | Q, Q_N | 314.2 | Q, Q_N | 3.5 | 4 | 5 |
+| 2.5074 | 0.0186 | 612.2 | Q, Q_N | 649.4 | Q_N | 37.2 | 7 | 5 |
+| 2.5074 | 0.51636 | 550.3 | Q, Q_N | 563.2 | Q_N | 12.9 | 3 | 4 |
+| 2.5074 | 1.263 | 512.7 | Q, Q_N | 520.9 | Q_N | 8.2 | 3 | 5 |
+| 2.5074 | 2.5074 | 476.2 | Q, Q_N | 481.0 | Q, Q_N | 4.8 | 3 | 3 |
 
 ## Setup of SCD falling to CLK when SCE
 
@@ -323,22 +323,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 157.7 | Q, Q_N | 213.8 | Q_N | 56.1 | 15 | 9 |
-| 0.0186 | 0.51636 | 33.2 | Q, Q_N | 82.5 | Q_N | 49.2 | 12 | 10 |
-| 0.0186 | 1.263 | -45.8 | Q, Q_N | 4.9 | Q_N | 50.8 | 12 | 11 |
-| 0.0186 | 2.5074 | -124.5 | Q, Q_N | -59.6 | Q_N | 64.9 | 10 | 10 |
-| 0.51636 | 0.0186 | 303.0 | Q, Q_N | 359.1 | Q_N | 56.1 | 11 | 8 |
-| 0.51636 | 0.51636 | 181.4 | Q, Q_N | 228.7 | Q_N | 47.3 | 10 | 8 |
-| 0.51636 | 1.263 | 101.3 | Q, Q_N | 148.6 | Q_N | 47.3 | 11 | 9 |
-| 0.51636 | 2.5074 | 19.1 | Q, Q_N | 84.5 | Q_N | 65.5 | 12 | 10 |
-| 1.263 | 0.0186 | 428.4 | Q, Q_N | 487.8 | Q_N | 59.4 | 9 | 7 |
-| 1.263 | 0.51636 | 310.7 | Q, Q_N | 358.0 | Q_N | 47.3 | 9 | 7 |
-| 1.263 | 1.263 | 233.6 | Q, Q_N | 276.5 | Q_N | 42.9 | 9 | 8 |
-| 1.263 | 2.5074 | 151.1 | Q, Q_N | 208.3 | Q_N | 57.2 | 10 | 9 |
-| 2.5074 | 0.0186 | 562.6 | Q, Q_N | 624.2 | Q_N | 61.6 | 8 | 7 |
-| 2.5074 | 0.51636 | 450.4 | Q, Q_N | 498.8 | Q_N | 48.4 | 8 | 7 |
-| 2.5074 | 1.263 | 372.3 | Q, Q_N | 415.2 | Q_N | 42.9 | 9 | 8 |
-| 2.5074 | 2.5074 | 294.2 | Q, Q_N | 342.6 | Q_N | 48.4 | 9 | 8 |
+| 0.0186 | 0.0186 | 157.7 | Q, Q_N | 213.7 | Q_N | 55.9 | 15 | 8 |
+| 0.0186 | 0.51636 | 33.2 | Q, Q_N | 82.3 | Q_N | 49.0 | 13 | 6 |
+| 0.0186 | 1.263 | -45.8 | Q, Q_N | 5.0 | Q_N | 50.8 | 11 | 7 |
+| 0.0186 | 2.5074 | -124.6 | Q, Q_N | -60.2 | Q_N | 64.5 | 7 | 6 |
+| 0.51636 | 0.0186 | 303.0 | Q, Q_N | 358.9 | Q_N | 55.9 | 10 | 4 |
+| 0.51636 | 0.51636 | 181.2 | Q, Q_N | 228.3 | Q_N | 47.0 | 9 | 5 |
+| 0.51636 | 1.263 | 101.1 | Q, Q_N | 148.9 | Q_N | 47.8 | 6 | 5 |
+| 0.51636 | 2.5074 | 19.0 | Q, Q_N | 84.4 | Q_N | 65.4 | 7 | 6 |
+| 1.263 | 0.0186 | 429.4 | Q, Q_N | 488.5 | Q_N | 59.1 | 8 | 5 |
+| 1.263 | 0.51636 | 311.8 | Q, Q_N | 358.2 | Q_N | 46.4 | 4 | 5 |
+| 1.263 | 1.263 | 233.0 | Q, Q_N | 277.1 | Q_N | 44.1 | 5 | 5 |
+| 1.263 | 2.5074 | 150.9 | Q, Q_N | 208.3 | Q_N | 57.4 | 5 | 5 |
+| 2.5074 | 0.0186 | 561.7 | Q, Q_N | 625.2 | Q_N | 63.6 | 7 | 5 |
+| 2.5074 | 0.51636 | 450.9 | Q, Q_N | 498.1 | Q_N | 47.2 | 4 | 5 |
+| 2.5074 | 1.263 | 372.2 | Q, Q_N | 415.2 | Q_N | 43.0 | 4 | 5 |
+| 2.5074 | 2.5074 | 294.2 | Q, Q_N | 343.1 | Q_N | 48.9 | 4 | 5 |
 
 ## Hold of SCD rising to CLK when SCE
 
@@ -346,22 +346,22 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -124.9 | Q, Q_N | -109.2 | Q_N | 15.7 | 15 | 10 |
-| 0.0186 | 0.51636 | -65.5 | Q, Q_N | -58.1 | Q_N | 7.4 | 11 | 10 |
-| 0.0186 | 1.263 | -30.4 | Q, Q_N | -25.8 | Q_N | 4.7 | 12 | 11 |
-| 0.0186 | 2.5074 | 7.8 | Q, Q_N | 10.5 | Q_N | 2.8 | 12 | 11 |
-| 0.51636 | 0.0186 | -283.4 | Q, Q_N | -262.5 | Q_N | 20.9 | 11 | 7 |
-| 0.51636 | 0.51636 | -221.8 | Q, Q_N | -213.0 | Q_N | 8.8 | 9 | 8 |
-| 0.51636 | 1.263 | -184.9 | Q, Q_N | -179.4 | Q_N | 5.5 | 10 | 9 |
-| 0.51636 | 2.5074 | -146.9 | Q, Q_N | -143.1 | Q_N | 3.9 | 10 | 9 |
-| 1.263 | 0.0186 | -425.3 | Q, Q_N | -395.6 | Q_N | 29.7 | 11 | 8 |
-| 1.263 | 0.51636 | -364.8 | Q, Q_N | -352.7 | Q_N | 12.1 | 9 | 8 |
-| 1.263 | 1.263 | -326.3 | Q, Q_N | -319.7 | Q_N | 6.6 | 9 | 8 |
-| 1.263 | 2.5074 | -288.9 | Q, Q_N | -284.5 | Q_N | 4.4 | 9 | 7 |
-| 2.5074 | 0.0186 | -583.7 | Q, Q_N | -541.9 | Q_N | 41.8 | 10 | 7 |
-| 2.5074 | 0.51636 | -526.5 | Q, Q_N | -511.1 | Q_N | 15.4 | 8 | 7 |
-| 2.5074 | 1.263 | -491.3 | Q, Q_N | -480.3 | Q_N | 11.0 | 8 | 6 |
-| 2.5074 | 2.5074 | -453.9 | Q, Q_N | -449.5 | Q, Q_N | 4.4 | 8 | 6 |
+| 0.0186 | 0.0186 | -124.9 | Q, Q_N | -109.1 | Q_N | 15.9 | 15 | 9 |
+| 0.0186 | 0.51636 | -65.5 | Q, Q_N | -58.2 | Q_N | 7.3 | 10 | 7 |
+| 0.0186 | 1.263 | -30.5 | Q, Q_N | -25.7 | Q_N | 4.8 | 11 | 7 |
+| 0.0186 | 2.5074 | 7.9 | Q, Q_N | 10.5 | Q_N | 2.7 | 8 | 7 |
+| 0.51636 | 0.0186 | -283.4 | Q, Q_N | -263.0 | Q_N | 20.4 | 10 | 6 |
+| 0.51636 | 0.51636 | -221.8 | Q, Q_N | -213.1 | Q_N | 8.6 | 8 | 8 |
+| 0.51636 | 1.263 | -185.1 | Q, Q_N | -179.8 | Q, Q_N | 5.3 | 5 | 6 |
+| 0.51636 | 2.5074 | -146.7 | Q, Q_N | -143.1 | Q_N | 3.6 | 5 | 4 |
+| 1.263 | 0.0186 | -425.6 | Q, Q_N | -395.3 | Q_N | 30.2 | 8 | 6 |
+| 1.263 | 0.51636 | -365.0 | Q, Q_N | -352.3 | Q_N | 12.7 | 4 | 6 |
+| 1.263 | 1.263 | -326.7 | Q, Q_N | -319.9 | Q_N | 6.8 | 4 | 4 |
+| 1.263 | 2.5074 | -288.4 | Q, Q_N | -285.0 | Q, Q_N | 3.4 | 4 | 4 |
+| 2.5074 | 0.0186 | -584.9 | Q, Q_N | -542.1 | Q_N | 42.8 | 7 | 6 |
+| 2.5074 | 0.51636 | -527.6 | Q, Q_N | -509.6 | Q_N | 18.0 | 5 | 6 |
+| 2.5074 | 1.263 | -491.0 | Q, Q_N | -481.6 | Q_N | 9.4 | 3 | 5 |
+| 2.5074 | 2.5074 | -454.3 | Q, Q_N | -449.0 | Q_N | 5.3 | 3 | 5 |
 
 ## Hold of SCD falling to CLK when SCE
 
@@ -370,21 +370,21 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -147.0 | Q, Q_N | -127.2 | Q_N | 19.8 | 15 | 9 |
-| 0.0186 | 0.51636 | -27.0 | Q, Q_N | -14.5 | Q_N | 12.5 | 12 | 11 |
-| 0.0186 | 1.263 | 48.9 | Q, Q_N | 58.5 | Q_N | 9.6 | 12 | 10 |
-| 0.0186 | 2.5074 | 125.9 | Q, Q_N | 133.6 | Q_N | 7.7 | 10 | 9 |
-| 0.51636 | 0.0186 | -287.8 | Q, Q_N | -265.8 | Q_N | 22.0 | 11 | 8 |
-| 0.51636 | 0.51636 | -171.7 | Q, Q_N | -158.5 | Q_N | 13.2 | 10 | 9 |
-| 0.51636 | 1.263 | -94.4 | Q, Q_N | -83.7 | Q_N | 10.7 | 11 | 9 |
-| 0.51636 | 2.5074 | -15.9 | Q, Q_N | -6.0 | Q_N | 9.9 | 12 | 11 |
-| 1.263 | 0.0186 | -411.0 | Q, Q_N | -382.4 | Q_N | 28.6 | 9 | 7 |
-| 1.263 | 0.51636 | -299.9 | Q, Q_N | -282.3 | Q_N | 17.6 | 9 | 8 |
-| 1.263 | 1.263 | -224.0 | Q, Q_N | -210.2 | Q_N | 13.8 | 9 | 9 |
-| 1.263 | 2.5074 | -145.3 | Q, Q_N | -134.3 | Q_N | 11.0 | 10 | 9 |
-| 2.5074 | 0.0186 | -543.1 | Q, Q_N | -505.7 | Q_N | 37.4 | 8 | 7 |
-| 2.5074 | 0.51636 | -436.4 | Q, Q_N | -414.3 | Q_N | 22.0 | 9 | 8 |
-| 2.5074 | 1.263 | -361.5 | Q, Q_N | -343.9 | Q_N | 17.6 | 9 | 7 |
-| 2.5074 | 2.5074 | -286.7 | Q, Q_N | -271.3 | Q_N | 15.4 | 9 | 7 |
+| 0.0186 | 0.51636 | -27.0 | Q, Q_N | -14.6 | Q_N | 12.5 | 13 | 10 |
+| 0.0186 | 1.263 | 48.9 | Q, Q_N | 58.6 | Q_N | 9.7 | 11 | 6 |
+| 0.0186 | 2.5074 | 126.0 | Q, Q_N | 133.6 | Q_N | 7.6 | 7 | 6 |
+| 0.51636 | 0.0186 | -287.8 | Q, Q_N | -266.1 | Q_N | 21.7 | 10 | 5 |
+| 0.51636 | 0.51636 | -171.7 | Q, Q_N | -158.3 | Q_N | 13.5 | 9 | 5 |
+| 0.51636 | 1.263 | -94.6 | Q, Q_N | -83.6 | Q_N | 11.0 | 7 | 4 |
+| 0.51636 | 2.5074 | -15.9 | Q, Q_N | -6.2 | Q_N | 9.7 | 7 | 5 |
+| 1.263 | 0.0186 | -411.1 | Q, Q_N | -382.2 | Q_N | 29.0 | 8 | 6 |
+| 1.263 | 0.51636 | -299.9 | Q, Q_N | -282.3 | Q_N | 17.6 | 5 | 4 |
+| 1.263 | 1.263 | -223.7 | Q, Q_N | -211.6 | Q_N | 12.2 | 5 | 5 |
+| 1.263 | 2.5074 | -145.4 | Q, Q_N | -134.2 | Q_N | 11.2 | 5 | 4 |
+| 2.5074 | 0.0186 | -543.1 | Q, Q_N | -505.0 | Q_N | 38.1 | 7 | 6 |
+| 2.5074 | 0.51636 | -436.2 | Q, Q_N | -413.8 | Q_N | 22.4 | 4 | 4 |
+| 2.5074 | 1.263 | -362.0 | Q, Q_N | -344.1 | Q_N | 17.9 | 5 | 4 |
+| 2.5074 | 2.5074 | -286.3 | Q, Q_N | -271.0 | Q_N | 15.3 | 4 | 5 |
 
 ## Setup of SCE rising to CLK
 
@@ -394,22 +394,22 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 162.8 | Q, Q_N, selecting 0 | 219.5 | Q_N, selecting 0 | 56.7 | 30 | 18 |
-| 0.0186 | 0.51636 | 56.2 | Q, Q_N, selecting 1 | 88.1 | Q_N, selecting 0 | 31.9 | 23 | 20 |
-| 0.0186 | 1.263 | 22.8 | Q, Q_N, selecting 1 | 28.5 | Q_N, selecting 1 | 5.8 | 24 | 22 |
-| 0.0186 | 2.5074 | -12.9 | Q, Q_N, selecting 1 | -8.6 | Q_N, selecting 1 | 4.3 | 22 | 22 |
-| 0.51636 | 0.0186 | 284.2 | Q, Q_N, selecting 1 | 323.4 | Q_N, selecting 0 | 39.2 | 20 | 16 |
-| 0.51636 | 0.51636 | 219.3 | Q, Q_N, selecting 1 | 229.2 | Q_N, selecting 1 | 9.9 | 20 | 17 |
-| 0.51636 | 1.263 | 181.9 | Q, Q_N, selecting 1 | 189.1 | Q_N, selecting 1 | 7.2 | 21 | 18 |
-| 0.51636 | 2.5074 | 145.0 | Q, Q_N, selecting 1 | 150.0 | Q_N, selecting 1 | 5.0 | 22 | 20 |
-| 1.263 | 0.0186 | 427.3 | Q, Q_N, selecting 1 | 462.5 | Q_N, selecting 1 | 35.2 | 20 | 14 |
-| 1.263 | 0.51636 | 360.1 | Q, Q_N, selecting 1 | 371.2 | Q_N, selecting 1 | 11.0 | 19 | 16 |
-| 1.263 | 1.263 | 320.5 | Q, Q_N, selecting 1 | 328.2 | Q_N, selecting 1 | 7.7 | 19 | 16 |
-| 1.263 | 2.5074 | 282.0 | Q, Q_N, selecting 1 | 287.5 | Q_N, selecting 1 | 5.5 | 20 | 17 |
-| 2.5074 | 0.0186 | 581.3 | Q, Q_N, selecting 1 | 620.9 | Q_N, selecting 1 | 39.6 | 19 | 14 |
-| 2.5074 | 0.51636 | 515.3 | Q, Q_N, selecting 1 | 528.5 | Q, Q_N, selecting 1 | 13.2 | 17 | 15 |
-| 2.5074 | 1.263 | 475.7 | Q, Q_N, selecting 1 | 484.5 | Q, Q_N, selecting 1 | 8.8 | 17 | 14 |
-| 2.5074 | 2.5074 | 436.1 | Q, Q_N, selecting 1 | 442.7 | Q, Q_N, selecting 1 | 6.6 | 19 | 15 |
+| 0.0186 | 0.0186 | 162.8 | Q, Q_N, selecting 0 | 219.1 | Q_N, selecting 0 | 56.3 | 24 | 18 |
+| 0.0186 | 0.51636 | 56.2 | Q, Q_N, selecting 1 | 88.2 | Q_N, selecting 0 | 32.0 | 23 | 15 |
+| 0.0186 | 1.263 | 22.7 | Q, Q_N, selecting 1 | 28.6 | Q_N, selecting 1 | 5.9 | 23 | 14 |
+| 0.0186 | 2.5074 | -12.9 | Q, Q_N, selecting 1 | -8.6 | Q_N, selecting 1 | 4.3 | 19 | 17 |
+| 0.51636 | 0.0186 | 283.8 | Q, Q_N, selecting 1 | 323.6 | Q_N, selecting 0 | 39.8 | 18 | 8 |
+| 0.51636 | 0.51636 | 219.7 | Q, Q_N, selecting 1 | 229.0 | Q_N, selecting 1 | 9.3 | 18 | 10 |
+| 0.51636 | 1.263 | 182.2 | Q, Q_N, selecting 1 | 189.0 | Q_N, selecting 1 | 6.8 | 14 | 13 |
+| 0.51636 | 2.5074 | 144.8 | Q, Q_N, selecting 1 | 150.3 | Q_N, selecting 1 | 5.5 | 15 | 14 |
+| 1.263 | 0.0186 | 428.6 | Q, Q_N, selecting 1 | 461.5 | Q_N, selecting 1 | 32.9 | 16 | 9 |
+| 1.263 | 0.51636 | 359.9 | Q, Q_N, selecting 1 | 371.6 | Q_N, selecting 1 | 11.7 | 12 | 9 |
+| 1.263 | 1.263 | 320.2 | Q, Q_N, selecting 1 | 328.2 | Q_N, selecting 1 | 7.9 | 12 | 13 |
+| 1.263 | 2.5074 | 281.3 | Q, Q_N, selecting 1 | 287.3 | Q_N, selecting 1 | 6.0 | 15 | 15 |
+| 2.5074 | 0.0186 | 580.4 | Q, Q_N, selecting 1 | 621.2 | Q_N, selecting 1 | 40.8 | 12 | 9 |
+| 2.5074 | 0.51636 | 513.7 | Q, Q_N, selecting 1 | 529.8 | Q_N, selecting 1 | 16.1 | 12 | 11 |
+| 2.5074 | 1.263 | 474.6 | Q, Q_N, selecting 1 | 483.9 | Q_N, selecting 1 | 9.3 | 13 | 13 |
+| 2.5074 | 2.5074 | 436.3 | Q, Q_N, selecting 1 | 442.1 | Q, Q_N, selecting 1 | 5.7 | 13 | 13 |
 
 ## Setup of SCE falling to CLK
 
@@ -419,22 +419,22 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 138.5 | Q, Q_N, selecting 1 | 182.7 | Q_N, selecting 0 | 44.2 | 30 | 18 |
-| 0.0186 | 0.51636 | 79.4 | Q, Q_N, selecting 1 | 87.9 | Q_N, selecting 1 | 8.5 | 23 | 21 |
-| 0.0186 | 1.263 | 45.1 | Q, Q_N, selecting 1 | 50.9 | Q_N, selecting 1 | 5.8 | 23 | 22 |
-| 0.0186 | 2.5074 | 8.8 | Q, Q_N, selecting 1 | 13.1 | Q_N, selecting 1 | 4.3 | 22 | 21 |
-| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 318.1 | Q_N, selecting 0 | 56.1 | 18 | 15 |
-| 0.51636 | 0.51636 | 184.7 | Q, Q_N, selecting 1 | 193.0 | Q_N, selecting 1 | 8.3 | 20 | 17 |
-| 0.51636 | 1.263 | 150.0 | Q, Q_N, selecting 1 | 156.1 | Q_N, selecting 1 | 6.1 | 21 | 19 |
-| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.6 | Q_N, selecting 1 | 4.4 | 22 | 20 |
-| 1.263 | 0.0186 | 368.7 | Q, Q_N, selecting 0 | 428.1 | Q_N, selecting 0 | 59.4 | 18 | 16 |
-| 1.263 | 0.51636 | 252.1 | Q, Q_N, selecting 0 | 298.3 | Q_N, selecting 0 | 46.2 | 18 | 15 |
-| 1.263 | 1.263 | 211.7 | Q, Q_N, selecting 1 | 217.7 | Q_N, selecting 1 | 6.1 | 20 | 18 |
-| 1.263 | 2.5074 | 175.4 | Q, Q_N, selecting 1 | 179.8 | Q_N, selecting 1 | 4.4 | 21 | 18 |
-| 2.5074 | 0.0186 | 478.7 | Q, Q_N, selecting 0 | 542.5 | Q_N, selecting 0 | 63.8 | 17 | 15 |
-| 2.5074 | 0.51636 | 367.6 | Q, Q_N, selecting 0 | 416.0 | Q_N, selecting 0 | 48.4 | 18 | 16 |
-| 2.5074 | 1.263 | 289.5 | Q, Q_N, selecting 0 | 333.5 | Q_N, selecting 0 | 44.0 | 18 | 16 |
-| 2.5074 | 2.5074 | 236.4 | Q, Q_N, selecting 1 | 261.4 | Q_N, selecting 0 | 25.0 | 19 | 16 |
+| 0.0186 | 0.0186 | 138.7 | Q, Q_N, selecting 1 | 182.4 | Q_N, selecting 0 | 43.7 | 24 | 17 |
+| 0.0186 | 0.51636 | 79.3 | Q, Q_N, selecting 1 | 87.8 | Q_N, selecting 1 | 8.5 | 23 | 15 |
+| 0.0186 | 1.263 | 45.0 | Q, Q_N, selecting 1 | 50.8 | Q_N, selecting 1 | 5.8 | 22 | 15 |
+| 0.0186 | 2.5074 | 8.8 | Q, Q_N, selecting 1 | 13.0 | Q_N, selecting 1 | 4.2 | 19 | 17 |
+| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 317.8 | Q_N, selecting 0 | 55.8 | 18 | 9 |
+| 0.51636 | 0.51636 | 184.9 | Q, Q_N, selecting 1 | 192.8 | Q_N, selecting 1 | 7.9 | 18 | 11 |
+| 0.51636 | 1.263 | 150.2 | Q, Q_N, selecting 1 | 156.1 | Q_N, selecting 1 | 5.8 | 16 | 12 |
+| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.7 | Q_N, selecting 1 | 4.5 | 17 | 14 |
+| 1.263 | 0.0186 | 368.3 | Q, Q_N, selecting 0 | 428.6 | Q_N, selecting 0 | 60.3 | 16 | 10 |
+| 1.263 | 0.51636 | 251.1 | Q, Q_N, selecting 0 | 298.5 | Q_N, selecting 0 | 47.4 | 15 | 12 |
+| 1.263 | 1.263 | 211.8 | Q, Q_N, selecting 1 | 218.0 | Q_N, selecting 1 | 6.2 | 14 | 11 |
+| 1.263 | 2.5074 | 175.1 | Q, Q_N, selecting 1 | 179.9 | Q_N, selecting 1 | 4.8 | 15 | 14 |
+| 2.5074 | 0.0186 | 478.2 | Q, Q_N, selecting 0 | 542.7 | Q_N, selecting 0 | 64.5 | 14 | 10 |
+| 2.5074 | 0.51636 | 367.8 | Q, Q_N, selecting 0 | 416.1 | Q_N, selecting 0 | 48.3 | 14 | 13 |
+| 2.5074 | 1.263 | 289.7 | Q, Q_N, selecting 0 | 332.9 | Q_N, selecting 0 | 43.3 | 13 | 11 |
+| 2.5074 | 2.5074 | 236.4 | Q, Q_N, selecting 1 | 261.9 | Q_N, selecting 0 | 25.6 | 14 | 14 |
 
 ## Hold of SCE rising to CLK
 
@@ -444,22 +444,22 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -111.4 | Q, Q_N, selecting 1 | -96.0 | Q_N, selecting 1 | 15.4 | 31 | 19 |
-| 0.0186 | 0.51636 | -33.7 | Q, Q_N, selecting 0 | -21.6 | Q_N, selecting 0 | 12.1 | 24 | 22 |
-| 0.0186 | 1.263 | 43.7 | Q, Q_N, selecting 0 | 52.8 | Q_N, selecting 0 | 9.1 | 24 | 22 |
-| 0.0186 | 2.5074 | 121.9 | Q, Q_N, selecting 0 | 129.0 | Q_N, selecting 0 | 7.2 | 22 | 20 |
-| 0.51636 | 0.0186 | -258.8 | Q, Q_N, selecting 0 | -240.1 | Q_N, selecting 0 | 18.7 | 20 | 15 |
-| 0.51636 | 0.51636 | -138.4 | Q, Q_N, selecting 0 | -126.8 | Q_N, selecting 0 | 11.6 | 20 | 18 |
-| 0.51636 | 1.263 | -60.8 | Q, Q_N, selecting 0 | -52.0 | Q_N, selecting 0 | 8.8 | 21 | 19 |
-| 0.51636 | 2.5074 | 17.5 | Q, Q_N, selecting 0 | 25.2 | Q_N, selecting 0 | 7.7 | 22 | 19 |
-| 1.263 | 0.0186 | -333.7 | Q, Q_N, selecting 0 | -315.0 | Q_N, selecting 0 | 18.7 | 20 | 16 |
-| 1.263 | 0.51636 | -213.2 | Q, Q_N, selecting 0 | -200.5 | Q_N, selecting 0 | 12.7 | 19 | 17 |
-| 1.263 | 1.263 | -135.1 | Q, Q_N, selecting 0 | -125.7 | Q_N, selecting 0 | 9.4 | 19 | 16 |
-| 1.263 | 2.5074 | -55.6 | Q, Q_N, selecting 0 | -48.3 | Q_N, selecting 0 | 7.3 | 20 | 19 |
-| 2.5074 | 0.0186 | -418.4 | Q, Q_N, selecting 0 | -399.7 | Q_N, selecting 0 | 18.7 | 19 | 15 |
-| 2.5074 | 0.51636 | -300.7 | Q, Q_N, selecting 0 | -288.6 | Q_N, selecting 0 | 12.1 | 17 | 15 |
-| 2.5074 | 1.263 | -221.4 | Q, Q_N, selecting 0 | -211.5 | Q_N, selecting 0 | 9.9 | 17 | 15 |
-| 2.5074 | 2.5074 | -142.8 | Q, Q_N, selecting 0 | -135.1 | Q_N, selecting 0 | 7.7 | 19 | 17 |
+| 0.0186 | 0.0186 | -111.4 | Q, Q_N, selecting 1 | -95.8 | Q_N, selecting 1 | 15.6 | 24 | 14 |
+| 0.0186 | 0.51636 | -33.7 | Q, Q_N, selecting 0 | -21.6 | Q_N, selecting 0 | 12.1 | 24 | 14 |
+| 0.0186 | 1.263 | 43.8 | Q, Q_N, selecting 0 | 52.8 | Q_N, selecting 0 | 9.0 | 23 | 13 |
+| 0.0186 | 2.5074 | 121.2 | Q, Q_N, selecting 0 | 128.9 | Q_N, selecting 0 | 7.7 | 18 | 9 |
+| 0.51636 | 0.0186 | -258.8 | Q, Q_N, selecting 0 | -240.0 | Q_N, selecting 0 | 18.8 | 18 | 10 |
+| 0.51636 | 0.51636 | -138.8 | Q, Q_N, selecting 0 | -126.9 | Q_N, selecting 0 | 11.9 | 18 | 11 |
+| 0.51636 | 1.263 | -60.7 | Q, Q_N, selecting 0 | -51.8 | Q_N, selecting 0 | 8.9 | 14 | 8 |
+| 0.51636 | 2.5074 | 17.3 | Q, Q_N, selecting 0 | 25.1 | Q_N, selecting 0 | 7.8 | 15 | 9 |
+| 1.263 | 0.0186 | -333.8 | Q, Q_N, selecting 0 | -315.0 | Q_N, selecting 0 | 18.8 | 16 | 10 |
+| 1.263 | 0.51636 | -213.2 | Q, Q_N, selecting 0 | -200.5 | Q_N, selecting 0 | 12.7 | 12 | 11 |
+| 1.263 | 1.263 | -135.1 | Q, Q_N, selecting 0 | -125.6 | Q_N, selecting 0 | 9.6 | 12 | 10 |
+| 1.263 | 2.5074 | -55.7 | Q, Q_N, selecting 0 | -48.2 | Q_N, selecting 0 | 7.5 | 15 | 10 |
+| 2.5074 | 0.0186 | -418.8 | Q, Q_N, selecting 0 | -400.0 | Q_N, selecting 0 | 18.8 | 12 | 10 |
+| 2.5074 | 0.51636 | -299.7 | Q, Q_N, selecting 0 | -288.4 | Q_N, selecting 0 | 11.3 | 12 | 11 |
+| 2.5074 | 1.263 | -221.1 | Q, Q_N, selecting 0 | -211.7 | Q_N, selecting 0 | 9.4 | 11 | 12 |
+| 2.5074 | 2.5074 | -142.7 | Q, Q_N, selecting 0 | -135.4 | Q_N, selecting 0 | 7.4 | 13 | 8 |
 
 ## Hold of SCE falling to CLK
 
@@ -469,22 +469,22 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -117.0 | Q, Q_N, selecting 0 | -99.1 | Q_N, selecting 0 | 17.9 | 30 | 19 |
-| 0.0186 | 0.51636 | 4.4 | Q, Q_N, selecting 0 | 15.6 | Q_N, selecting 0 | 11.1 | 23 | 21 |
-| 0.0186 | 1.263 | 81.5 | Q, Q_N, selecting 0 | 90.3 | Q_N, selecting 0 | 8.8 | 23 | 21 |
-| 0.0186 | 2.5074 | 159.6 | Q, Q_N, selecting 0 | 166.7 | Q_N, selecting 0 | 7.2 | 22 | 20 |
-| 0.51636 | 0.0186 | -237.9 | Q, Q_N, selecting 1 | -222.5 | Q_N, selecting 1 | 15.4 | 18 | 16 |
-| 0.51636 | 0.51636 | -131.3 | Q, Q_N, selecting 0 | -117.0 | Q_N, selecting 0 | 14.3 | 20 | 17 |
-| 0.51636 | 1.263 | -51.8 | Q, Q_N, selecting 0 | -41.6 | Q_N, selecting 0 | 10.2 | 22 | 20 |
-| 0.51636 | 2.5074 | 28.9 | Q, Q_N, selecting 0 | 37.9 | Q_N, selecting 0 | 8.9 | 23 | 21 |
-| 1.263 | 0.0186 | -298.5 | Q, Q_N, selecting 1 | -283.0 | Q_N, selecting 1 | 15.4 | 18 | 16 |
-| 1.263 | 0.51636 | -236.8 | Q, Q_N, selecting 1 | -225.9 | Q_N, selecting 0 | 10.9 | 18 | 14 |
-| 1.263 | 1.263 | -165.4 | Q, Q_N, selecting 0 | -150.0 | Q_N, selecting 0 | 15.4 | 20 | 18 |
-| 1.263 | 2.5074 | -84.3 | Q, Q_N, selecting 0 | -72.2 | Q_N, selecting 0 | 12.1 | 21 | 18 |
-| 2.5074 | 0.0186 | -359.0 | Q, Q_N, selecting 1 | -342.5 | Q_N, selecting 1 | 16.5 | 17 | 15 |
-| 2.5074 | 0.51636 | -298.5 | Q, Q_N, selecting 1 | -291.8 | Q_N, selecting 1 | 6.6 | 18 | 16 |
-| 2.5074 | 1.263 | -259.9 | Q, Q_N, selecting 1 | -256.6 | Q, Q_N, selecting 1 | 3.3 | 18 | 16 |
-| 2.5074 | 2.5074 | -202.3 | Q, Q_N, selecting 0 | -186.3 | Q_N, selecting 0 | 16.0 | 19 | 17 |
+| 0.0186 | 0.0186 | -117.0 | Q, Q_N, selecting 0 | -99.0 | Q_N, selecting 0 | 18.0 | 24 | 14 |
+| 0.0186 | 0.51636 | 4.4 | Q, Q_N, selecting 0 | 15.6 | Q_N, selecting 0 | 11.2 | 23 | 16 |
+| 0.0186 | 1.263 | 81.3 | Q, Q_N, selecting 0 | 90.2 | Q_N, selecting 0 | 8.9 | 22 | 10 |
+| 0.0186 | 2.5074 | 159.7 | Q, Q_N, selecting 0 | 166.6 | Q_N, selecting 0 | 6.9 | 18 | 10 |
+| 0.51636 | 0.0186 | -236.9 | Q, Q_N, selecting 1 | -222.8 | Q_N, selecting 1 | 14.1 | 18 | 10 |
+| 0.51636 | 0.51636 | -131.5 | Q, Q_N, selecting 0 | -117.9 | Q_N, selecting 0 | 13.5 | 18 | 10 |
+| 0.51636 | 1.263 | -51.7 | Q, Q_N, selecting 0 | -41.6 | Q_N, selecting 0 | 10.1 | 17 | 12 |
+| 0.51636 | 2.5074 | 28.9 | Q, Q_N, selecting 0 | 37.9 | Q_N, selecting 0 | 9.0 | 17 | 12 |
+| 1.263 | 0.0186 | -298.6 | Q, Q_N, selecting 1 | -282.8 | Q_N, selecting 1 | 15.8 | 16 | 12 |
+| 1.263 | 0.51636 | -237.0 | Q, Q_N, selecting 1 | -225.7 | Q_N, selecting 0 | 11.4 | 14 | 9 |
+| 1.263 | 1.263 | -165.4 | Q, Q_N, selecting 0 | -150.0 | Q_N, selecting 0 | 15.3 | 14 | 9 |
+| 1.263 | 2.5074 | -84.1 | Q, Q_N, selecting 0 | -72.2 | Q_N, selecting 0 | 11.8 | 15 | 10 |
+| 2.5074 | 0.0186 | -358.9 | Q, Q_N, selecting 1 | -342.6 | Q_N, selecting 1 | 16.4 | 14 | 13 |
+| 2.5074 | 0.51636 | -299.0 | Q, Q_N, selecting 1 | -292.3 | Q_N, selecting 1 | 6.6 | 15 | 9 |
+| 2.5074 | 1.263 | -260.4 | Q, Q_N, selecting 1 | -256.0 | Q_N, selecting 1 | 4.4 | 14 | 10 |
+| 2.5074 | 2.5074 | -202.1 | Q, Q_N, selecting 0 | -186.3 | Q_N, selecting 0 | 15.8 | 14 | 10 |
 
 ## Non seq setup of SET_B rising to RESET_B
 
@@ -494,22 +494,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 107.7 | Q, Q_N, from operating point | 107.7 | Q, Q_N, from operating point | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | 100.0 | Q, Q_N, from operating point | 100.0 | Q, Q_N, from operating point | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | 111.5 | Q, Q_N, from operating point | 111.5 | Q, Q_N, from operating point | 0.0 | 21 | 0 |
-| 0.0186 | 2.5074 | 123.1 | Q, Q_N, from operating point | 123.1 | Q, Q_N, from operating point | 0.0 | 21 | 0 |
-| 0.51636 | 0.0186 | 251.8 | Q, Q_N, from operating point | 251.8 | Q, Q_N, from operating point | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | 200.1 | Q, Q_N, from operating point | 200.1 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 0.51636 | 1.263 | 191.3 | Q, Q_N, from operating point | 191.3 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 0.51636 | 2.5074 | 193.5 | Q, Q_N, from operating point | 193.5 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 1.263 | 0.0186 | 378.4 | Q, Q_N, from operating point | 378.4 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 1.263 | 0.51636 | 305.7 | Q, Q_N, from operating point | 305.7 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 1.263 | 1.263 | 280.4 | Q, Q_N, from operating point | 280.4 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 1.263 | 2.5074 | 265.0 | Q, Q_N, from operating point | 265.0 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 2.5074 | 0.0186 | 521.4 | Q, Q_N, from operating point | 521.4 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 2.5074 | 0.51636 | 436.7 | Q, Q_N, from operating point | 436.7 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 2.5074 | 1.263 | 400.4 | Q, Q_N, from operating point | 400.4 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 2.5074 | 2.5074 | 376.2 | Q, Q_N, from operating point | 376.2 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
+| 0.0186 | 0.0186 | 107.7 | Q, Q_N, from operating point | 107.7 | Q, Q_N, from operating point | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 100.0 | Q, Q_N, from operating point | 100.0 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | 111.7 | Q, Q_N, from operating point | 111.7 | Q, Q_N, from operating point | 0.0 | 16 | 0 |
+| 0.0186 | 2.5074 | 122.8 | Q, Q_N, from operating point | 122.8 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 0.0186 | 251.8 | Q, Q_N, from operating point | 251.8 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
+| 0.51636 | 0.51636 | 200.1 | Q, Q_N, from operating point | 200.1 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 1.263 | 191.2 | Q, Q_N, from operating point | 191.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 2.5074 | 193.2 | Q, Q_N, from operating point | 193.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 1.263 | 0.0186 | 378.6 | Q, Q_N, from operating point | 378.6 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
+| 1.263 | 0.51636 | 304.8 | Q, Q_N, from operating point | 304.8 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
+| 1.263 | 1.263 | 280.8 | Q, Q_N, from operating point | 280.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 1.263 | 2.5074 | 264.8 | Q, Q_N, from operating point | 264.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 2.5074 | 0.0186 | 522.3 | Q, Q_N, from operating point | 522.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | 438.3 | Q, Q_N, from operating point | 438.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 2.5074 | 1.263 | 400.1 | Q, Q_N, from capture | 400.1 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | 375.8 | Q, Q_N, from capture | 375.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
 
 ## Non seq hold of SET_B rising to RESET_B
 
@@ -519,22 +519,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -103.7 | Q, Q_N, from capture | -103.7 | Q, Q_N, from capture | 0.0 | 32 | 0 |
-| 0.0186 | 0.51636 | -92.2 | Q, Q_N, from capture | -92.2 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | -99.9 | Q, Q_N, from capture | -99.9 | Q, Q_N, from capture | 0.0 | 21 | 0 |
-| 0.0186 | 2.5074 | -108.1 | Q, Q_N, from capture | -108.1 | Q, Q_N, from capture | 0.0 | 21 | 0 |
-| 0.51636 | 0.0186 | -245.7 | Q, Q_N, from capture | -245.7 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | -195.6 | Q, Q_N, from capture | -195.6 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 1.263 | -185.2 | Q, Q_N, from capture | -185.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 2.5074 | -184.6 | Q, Q_N, from capture | -184.6 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 1.263 | 0.0186 | -373.3 | Q, Q_N, from capture | -373.3 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 0.51636 | -300.7 | Q, Q_N, from capture | -300.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 1.263 | -276.5 | Q, Q_N, from capture | -276.5 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 1.263 | 2.5074 | -262.2 | Q, Q_N, from capture | -262.2 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 0.0186 | -516.3 | Q, Q_N, from capture | -516.3 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 2.5074 | 0.51636 | -433.8 | Q, Q_N, from capture | -433.8 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 1.263 | -397.5 | Q, Q_N, from capture | -397.5 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 2.5074 | 2.5074 | -374.8 | Q, Q_N, from operating point | -374.8 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
+| 0.0186 | 0.0186 | -103.8 | Q, Q_N, from capture | -103.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | -92.0 | Q, Q_N, from capture | -92.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | -99.8 | Q, Q_N, from capture | -99.8 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 0.0186 | 2.5074 | -108.0 | Q, Q_N, from capture | -108.0 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 0.0186 | -245.8 | Q, Q_N, from capture | -245.8 | Q, Q_N, from capture | 0.0 | 18 | 0 |
+| 0.51636 | 0.51636 | -195.8 | Q, Q_N, from capture | -195.8 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 1.263 | -185.5 | Q, Q_N, from capture | -185.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 2.5074 | -185.5 | Q, Q_N, from capture | -185.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 1.263 | 0.0186 | -373.9 | Q, Q_N, from capture | -373.9 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 0.51636 | -300.5 | Q, Q_N, from capture | -300.5 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 1.263 | -276.9 | Q, Q_N, from capture | -276.9 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 2.5074 | -262.0 | Q, Q_N, from capture | -262.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.0186 | -517.6 | Q, Q_N, from capture | -517.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | -434.0 | Q, Q_N, from capture | -434.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 1.263 | -397.3 | Q, Q_N, from capture | -397.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | -375.0 | Q, Q_N, from capture | -375.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
 
 ## Minimum pulse width of CLK high
 
@@ -586,31 +586,43 @@ The two scan modes differ by at most 0.3 ps (Q rising_edge rise transition at 1,
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B when !SCE | 16 | 21.4 | 17.9 |
-| removal rise RESET_B when !SCE | 16 | 21.3 | 0.0 |
-| recovery rise SET_B when !SCE | 16 | 21.2 | 22.3 |
-| removal rise SET_B when !SCE | 16 | 21.2 | 0.0 |
-| recovery rise RESET_B when SCE | 16 | 21.4 | 17.9 |
-| removal rise RESET_B when SCE | 16 | 21.3 | 0.0 |
-| recovery rise SET_B when SCE | 16 | 21.2 | 22.3 |
-| removal rise SET_B when SCE | 16 | 21.2 | 0.0 |
-| setup rise D when !SCE | 16 | 10.2 | 8.6 |
-| setup fall D when !SCE | 16 | 10.3 | 8.7 |
-| hold rise D when !SCE | 16 | 10.2 | 8.7 |
-| hold fall D when !SCE | 16 | 10.3 | 8.9 |
-| setup rise SCD when SCE | 16 | 10.1 | 8.1 |
-| setup fall SCD when SCE | 16 | 10.2 | 8.5 |
-| hold rise SCD when SCE | 16 | 10.1 | 8.2 |
-| hold fall SCD when SCE | 16 | 10.3 | 8.6 |
-| setup rise SCE | 16 | 20.8 | 17.1 |
-| setup fall SCE | 16 | 20.5 | 17.7 |
-| hold rise SCE | 16 | 20.9 | 17.8 |
-| hold fall SCE | 16 | 20.6 | 17.8 |
-| non_seq_setup rise SET_B | 16 | 20.2 | 0.0 |
-| non_seq_hold rise SET_B | 16 | 20.2 | 0.0 |
+| recovery rise RESET_B when !SCE | 16 | 12.8 | 10.7 |
+| removal rise RESET_B when !SCE | 16 | 12.7 | 0.0 |
+| recovery rise SET_B when !SCE | 16 | 13.4 | 12.4 |
+| removal rise SET_B when !SCE | 16 | 13.4 | 0.0 |
+| recovery rise RESET_B when SCE | 16 | 12.8 | 10.8 |
+| removal rise RESET_B when SCE | 16 | 12.8 | 0.0 |
+| recovery rise SET_B when SCE | 16 | 13.3 | 12.4 |
+| removal rise SET_B when SCE | 16 | 13.4 | 0.0 |
+| setup rise D when !SCE | 16 | 7.5 | 5.7 |
+| setup fall D when !SCE | 16 | 7.6 | 5.8 |
+| hold rise D when !SCE | 16 | 7.2 | 6.5 |
+| hold fall D when !SCE | 16 | 7.8 | 5.6 |
+| setup rise SCD when SCE | 16 | 6.8 | 5.6 |
+| setup fall SCD when SCE | 16 | 7.4 | 5.4 |
+| hold rise SCD when SCE | 16 | 6.9 | 6.0 |
+| hold fall SCD when SCE | 16 | 7.6 | 5.5 |
+| setup rise SCE | 16 | 16.2 | 12.6 |
+| setup fall SCE | 16 | 17.0 | 12.8 |
+| hold rise SCE | 16 | 16.1 | 10.6 |
+| hold fall SCE | 16 | 17.1 | 11.0 |
+| non_seq_setup rise SET_B | 16 | 13.9 | 0.0 |
+| non_seq_hold rise SET_B | 16 | 13.7 | 0.0 |
 | pulse high CLK | 8 | 3.8 | |
 | pulse low CLK | 8 | 3.6 | |
 | pulse low RESET_B | 8 | 3.5 | |
 | pulse low SET_B | 8 | 3.8 | |
 
-The run made 9854 ngspice runs (11 more came from the cache, and 0 cache entries could not be read and were rerun) in 161.2 CPU minutes on 6 workers.
+| kind | runs per entry |
+|---|---|
+| recovery | 24.6 |
+| removal | 13.1 |
+| setup | 18.4 |
+| hold | 18.0 |
+| non seq setup | 13.9 |
+| non seq hold | 13.7 |
+| all | 18.0 |
+| min pulse width | 7.3 |
+| CPU seconds per run | 1.11 |
+
+The run made 6704 ngspice runs in 6314 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 124.5 CPU minutes on 4 workers.
