@@ -433,10 +433,14 @@ by the measurement runs named in ``doc/method.rst`` (Run cost).
        misses the bound once tau changes by 3%, because the slew part stays in ns (recovery of sg13g2_dfrbp_1 at
        RESET_B 0.0186 ns and CLK 2.5074 ns is -30 ps at tt, of which -132 ps is slew part).
      - serious
-     - Only v0 is scaled by tau and the slew part is carried unscaled; the gains are measured at tt, at a seeded
-       corner and at 0.6 V and 0.35 V; a pruned side state carries its lead forward.
-     - ``tests/test_search.py::test_seeded_prediction_by_hand``; the measurement table in ``doc/method.rst``;
-       ``reports/run_cost_sg13g2_dfrbp_1.md``.
+     - Only v0 is scaled by tau. The slew part carried unscaled then missed by 54 ps at the median at ss_1p08
+       (run ss_1p08-20261221T140123Z), so every other entry is predicted from this corner's own finished
+       neighbours with the seed's differences (``doc/method.rst``, Run cost). The runs and CPU hours are
+       measured at tt and at the seeded ss_1p08, and the CPU of a run at 0.6 V and 0.35 V. A pruned side state
+       carries its lead forward.
+     - ``tests/test_search.py::test_seeded_prediction_by_hand``, ``tests/test_predict.py``; the measurement
+       table in ``doc/method.rst``; ``reports/run_cost_sg13g2_dfrbp_1.md``; the missed goals in
+       ``signoff/pending``.
    * - C2
      - A trial that stops early inside a multi-trial deck would read as a removal pass, because Q stays at the
        reset level and the exit status of the process cannot name the trial.

@@ -171,33 +171,43 @@ pruned side states            at a seeded corner, a side state that the seed sho
                               each criterion instead of a search
 ============================= =================================================================================
 
-Predictions. The first entry of a table starts cold, from plus and minus 8 tau plus both ramps around zero.
-Every other entry is predicted, in this order of preference:
+Predictions. The first entry of a cold table starts from plus and minus 8 tau plus both ramps around zero.
+Every other entry, and at a seeded corner the first too, is predicted as below. A second side state of an
+entry is predicted from the first one, searched just before it.
 
-================== ==============================================================================================
-method             prediction
-================== ==============================================================================================
-seed               the seed corner's same entry: its v - v0 (the slew part, in ns, unscaled) plus this corner's
-                   v0, or the seed's v0 times the ratio of the two corners' tau while this corner's v0 is not
-                   yet known
-side               a second side state of the entry: the first side state's value plus the difference between
-                   the two at the nearest finished entry
-neighbours         v(r, c-1) + v(r-1, c) - v(r-1, c-1), once the three entries towards the smallest slews are
-                   finished
-row, column        extrapolated along one slew axis through the last two finished entries, linear in the
-                   square root of the slew
-row, column, one   the one finished entry before it on that axis
+======================= =========================================================================================
+method                  prediction
+======================= =========================================================================================
+side                    the first side state's value plus the difference between the two at the nearest finished
+                        entry, or with no difference where none is finished
+neighbours              v(r, c-1) + v(r-1, c) - v(r-1, c-1), once the three entries towards the smallest slews are
+                        finished
+row, column             extrapolated along one slew axis through the last two finished entries, linear in the
+                        square root of the slew
+row, column, one point  the one finished entry before it on that axis
+seed                    the entry at the smallest slews: the seed's v0 times the ratio of the two corners' tau
+seed, neighbours        as neighbours, plus the seed's own v(r, c) - v(r, c-1) - v(r-1, c) + v(r-1, c-1)
+seed, row, column       the entry before it on the first row or column plus the seed's step to this entry, scaled
+                        by this corner's step over the seed's between the two entries before
+seed, row, column, one  the same with the step scaled by the ratio of tau, where only one entry is before it
 point
-================== ==============================================================================================
+======================= =========================================================================================
 
-The step of the first bracket is twice the median error of the earlier predictions of the same method and
-side state in the table, never less than the stop width, and the larger of the accuracy bound and tau / 4
-before any error is known. The step doubles until the bracket straddles, at most four times beyond the cold
-margin. The square root of the slew was chosen on the tables of sg13g2_dfrbp_1 in run tt-20261221T123140Z:
-extrapolated from the two entries before it along the first row or column of each of its six tables, an entry
-was missed by 21 ps to 122 ps linear in the slew and by 2 ps to 29 ps linear in its square root. The margin search starts from a trial at the pass-fail value plus the predicted distance between
-the two criteria, a fifth of that distance a step and never below the pass-fail value. Without a prediction it
-steps upwards from the pass-fail result.
+The seed's slew part was first carried unscaled, as the plan gave it (v0 scaled by tau plus the seed's v - v0).
+At ss_1p08 seeded from tt it missed the entries of sg13g2_dfrbp_1 by 54 ps at the median and by up to 180 ps
+(run ss_1p08-20261221T140123Z, 16.49 runs an entry), because the slew part grew by about a third with tau there.
+Over the 120 side-state entries of that run other than v0, the seed's mixed difference added to the neighbours
+missed by 1.6 ps at the median (3.2 ps without it), the seed's step scaled by this corner's own by 1.9 ps, and
+the step scaled by tau by 11 ps where only one entry is known (34 ps unscaled).
+
+The step of the first bracket is twice the median error of the earlier predictions of the same method and side
+state in the table, never less than the stop width, and the larger of the accuracy bound and tau / 4 before any
+error is known. The step doubles until the bracket straddles, at most four times beyond the cold margin. The
+square root of the slew was chosen on the tables of sg13g2_dfrbp_1 in run tt-20261221T123140Z: extrapolated from
+the two entries before it along the first row or column of each of its six tables, an entry was missed by 21 ps to
+122 ps linear in the slew and by 2 ps to 29 ps linear in its square root. The margin search starts from a trial at
+the pass-fail value plus the predicted distance between the two criteria, a fifth of that distance a step and
+never below the pass-fail value. Without a prediction it steps upwards from the pass-fail result.
 
 Secant step. The pushout measure of a trial is the largest logarithm of an output's delay over its limit,
 which is negative where every output meets the criterion and has the same root as the delay minus the limit.
@@ -242,19 +252,26 @@ figure                                     before this step          with the fo
 ========================================== ========================= ========================= ===============
 runs per constraint entry, cold at tt,     24.65                     16.40                     at most 13
 all six cells
-runs per constraint entry, seeded from tt  not built                 SEEDED_RUNS               at most 7
+runs per constraint entry, seeded from tt  not built                 13.71 (five cells)        at most 7
 at ss_1p08, all six cells
 CPU hours, six cells at tt, cold           5.05 (21,608 runs)        3.75 (14,780 runs)        at most 2.4
-CPU hours, six cells at ss_1p08, seeded    not built                 SEEDED_CPU                at most 1.2
+CPU hours, six cells at ss_1p08, seeded    not built                 1.50 (five cells)         at most 1.2
 entries of the tt library beyond a tenth                             14 of 5,310               none
 of their bound from the new run
 ========================================== ========================= ========================= ===============
 
-The cold run with all four measures is tt-20261221T131544Z to tt-20261221T142022Z, four workers, 74 minutes
-of characterisation. SEEDED_RUN_IDS The 14 entries that moved by more than a tenth of their bound moved by at
-most 2.42 tenths (setup of D falling of sg13g2_dfrbpq_1 at (1, 3), 7.0 ps against 6.6 ps), which two searches
-that each end within a tenth of the boundary can do (``reports/compare_tt.md``, ``recoverfit compare``). Every
-delay, transition and pulse width is unchanged, because their decks and searches are.
+The cold run with all four measures is tt-20261221T131544Z to tt-20261221T142022Z, four workers, 74 minutes of
+characterisation. The 14 entries that moved by more than a tenth of their bound moved by at most 2.42 tenths
+(setup of D falling of sg13g2_dfrbpq_1 at (1, 3), 7.0 ps against 6.6 ps), which two searches that each end within
+a tenth of the boundary can do (``reports/compare_tt.md``, made by ``recoverfit compare``). Every delay,
+transition and pulse width is unchanged, because their decks and searches are.
+
+The seeded run is ss_1p08-20261221T141235Z to ss_1p08-20261221T143310Z, seeded from that cold run: 7,358 runs in
+6,940 processes for the flip-flops sg13g2_dfrbp_1, sg13g2_dfrbp_2 and sg13g2_dfrbpq_1 and the two latches, against
+15.20 runs an entry and 1.67 CPU hours for the same five cells cold. Pruning acted on two side states (recovery of
+sg13g2_dlhrq_1 at (3, 1) and (3, 3), from capture), and none fell back. The scan flip-flop's seeded run finished
+all 384 of its searches and then stopped, because its clock-to-output deck in mode SCE at a clock slew of 2.5074
+ns ended with "timestep too small" at ss_1p08, so it has no figure here.
 
 Each measure alone was run on sg13g2_dfrbp_1 and sg13g2_dllrq_1, a flip-flop and a latch with both starting
 states, and trials and pruning alone on sg13g2_dfrbp_1 only, for want of machine time. The other measures
@@ -272,17 +289,22 @@ pruning alone, seeded at ss_1p08,           21.94              ss_1p08-20261221T
 sg13g2_dfrbp_1
 =========================================== ================== ======================================================
 
-The predicted first trials give most of the gain. The secant step gains nothing alone, because without a
-predicted margin its bracket starts at the pass-fail boundary, where the delay of a nearly metastable trial
-holds the step at the far end, and it gains 0.7 runs an entry on top of the predictions (15.24 against 15.96).
-Trials to one process group only the relaxed run with the first trial, so they save the start-up of about one
-run in twenty: 2,259 runs in 2,161 processes alone on sg13g2_dfrbp_1, and 14,780 runs in 13,965 processes
-with all four on the six cells. Pruning never acts on these cells, because their two starting states lie within
-one accuracy bound of each other at the seed (the sg13g2_sdfbbp_1 figure is in the seeded run). All four are
-kept, because none makes a result worse and each saves some runs or start-ups.
+The predicted first trials give most of the gain. The secant step gains nothing alone, and 0.7 runs an entry on
+top of the predictions (15.24 against 15.96). Without a predicted margin its bracket starts at the pass-fail
+boundary, where a nearly metastable trial has a delay far beyond the limit, and the step then lands near the other
+end. Trials to one process group only the relaxed run with the first trial, so they save the start-up of about one
+run in twenty: 2,259 runs in 2,161 processes alone on sg13g2_dfrbp_1, and 14,780 runs in 13,965 processes with all
+four on the six cells. Pruning did not act on sg13g2_dfrbp_1, whose two starting states lie within one accuracy
+bound of each other at the seed. All four measures are kept, because none makes a result worse and each saves some
+runs or start-ups.
 
 The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
-run RUN_COST_ID): START_UP_FIGURES
+run run-cost-20261221T142730Z, taken while other characterisations ran). Start-up, a bare operating point of
+the netlist and models, costs 0.39 CPU s of the 0.80 to 0.84 CPU s of one recovery trial at 1.2 V. Three
+trials cost 1.95 CPU s in one process against 2.47 CPU s in three. One recovery entry of sg13g2_dfrbp_1,
+searched at 1.2 V and then at 0.6 V and 0.35 V each seeded from the supply above, cost 0.87, 0.84 and 0.71
+CPU s a run (39, 33 and 35 runs with the tau search, start-up 0.43, 0.38 and 0.39 CPU s), so the cost of a
+run stays about flat down the supplies, where every deck is laid out in units of tau.
 
 Listed misses
 -------------
@@ -298,8 +320,9 @@ test                                          case                              
 ``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.2 ps
                                               (0, 3): the kit's entry lies within a few    (pass-fail) and -7.1 ps
                                               ps of zero, and the search on the other side (glitch)
-``tests/test_search.py::                      a measure that steepens sharply towards the  9 secant trials against 8
-test_secant_on_a_steep_measure``              failing end: 2 ps / (v - 50 ps) - 0.2 on 51  halvings, and 8 against 7
-                                              to 150 ps, and an exponential of 20 ps scale
+``tests/test_search.py``                      ``test_secant_on_a_steep_measure``: a        9 secant trials against 8
+                                              measure that steepens sharply towards the    halvings, and 8 against 7
+                                              failing end, 2 ps / (v - 50 ps) - 0.2 on 51
+                                              to 150 ps and an exponential of 20 ps scale
                                               on 90 to 150 ps
 ============================================= ============================================ ============================
