@@ -146,7 +146,8 @@ compares the written tables with a fresh run.
 
 The entries of a table are searched as a wavefront from the smallest slews, each as soon as the entries above
 and to the left of it are finished. An entry is predicted only from those entries and from the errors of
-their own predictions, so the result does not depend on the number of workers.
+their own predictions, so the result does not depend on the number of workers or on the order in which their
+tasks finish (``tests/test_predict.py::test_wavefront_does_not_depend_on_the_order_tasks_finish``).
 
 The rise and fall capacitance of an input is the charge delivered by its source over the edge, divided by
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,

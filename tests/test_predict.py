@@ -1,9 +1,19 @@
+import tomllib
+from concurrent.futures import Future
+from types import SimpleNamespace
+
 import pytest
 
-from recoverfit.characterise import predict
+import recoverfit.characterise
+from recoverfit.arcs.constraint import COST
+from recoverfit.cell import Cell
+from recoverfit.characterise import constraint_wavefront, predict
+from recoverfit.plan import constraint_tables
+from tests.conftest import CELL, CONFIGS
 
 PS = 1e-12
 INDEX = {"index_1": [0.0186, 0.51636, 1.263], "index_2": [0.0186, 0.51636, 1.263]}
+GRID = {"index_1": [0.0186, 0.51636, 1.263, 2.5074], "index_2": [0.0186, 0.51636, 1.263, 2.5074]}
 TAU, SEED_TAU = 280 * PS, 180 * PS
 
 
@@ -61,3 +71,53 @@ def test_cold_first_row_in_the_square_root_of_the_slew():
 
 def test_nothing_predicts_the_first_cold_entry():
     assert predict("", 0, 0, {}, INDEX, TAU) == (None, None, None)
+
+
+class Boundary:
+    """A bench whose entries lie on a smooth surface; each result records the prediction it was searched from."""
+
+    def search(self, entry, prediction=None):
+        constrained, related = entry.constrained_slew * 1e9, entry.related_slew * 1e9
+        value = (100 + 150 * constrained ** 0.5 - 60 * related + 40 * constrained * related + 30 * related ** 2) * PS
+        return {"pass_fail": value, "margin": value + 20 * PS, "bracket_pass_fail": [value, value - PS],
+                "bracket_margin": [value + 20 * PS, value + 19 * PS], "bound_pass_fail": ["Q"],
+                "bound_margin": ["Q"], "runs_pass_fail": 1, "runs_margin": 1,
+                "from": None if prediction is None else (prediction.centre, prediction.margin)}
+
+
+class Tasks:
+    """A pool that runs each task on submission and hands the finished ones back in a chosen order."""
+
+    def __init__(self, order):
+        self.order = order
+        self.count = 0
+
+    def submit(self, function, *args, table=None, units=1):
+        future = Future()
+        future.set_result(function(None, None, *args))
+        future.number = self.count
+        self.count += 1
+        return future
+
+    def result(self, future):
+        return future.result()
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["first finished first", "last finished first"])
+def test_wavefront_does_not_depend_on_the_order_tasks_finish(monkeypatch, order):
+    monkeypatch.setattr(recoverfit.characterise, "constraint_bench", lambda *arguments: Boundary())
+    # one finished task at a time, the first or the last submitted
+    def wait(futures, return_when):
+        chosen = sorted(futures, key=lambda future: order * future.number)
+        return chosen[:1], set(chosen[1:])
+
+    monkeypatch.setattr(recoverfit.characterise, "wait", wait)
+    cell = Cell.from_config(CELL, tomllib.loads((CONFIGS / "cells.toml").read_text())[CELL])
+    tables = [table for table in constraint_tables(cell) if table["kind"] in ("setup", "recovery")]
+    context = SimpleNamespace(bench=lambda kit: None, cell=cell, criteria={"pushout_pct": 10, "glitch_pct": 10},
+                              header={"constraint_template": GRID}, cost=tuple(COST.items()), tau=TAU)
+    found = constraint_wavefront(Tasks(order), context, tables, 4, 4, {})
+    monkeypatch.setattr(recoverfit.characterise, "wait", lambda futures, return_when: (list(futures), set()))
+    assert found == constraint_wavefront(Tasks(1), context, tables, 4, 4, {})
+    assert all(result["sides"] if "sides" in result else result["from"] for name in found
+               for place, result in found[name].items() if place != (0, 0))
