@@ -416,8 +416,9 @@ The figures of the repaired benches are from run tt-20261221T064746Z to tt-20261
 Findings of the review of the run-cost plan
 -------------------------------------------
 
-The plan of step 5 was reviewed before it was built. Each finding below is covered by a test of the measure or
-by the measurement runs named in ``doc/method.rst`` (Run cost).
+These are the findings C1 to C5 of the design review of the run-cost plan, with the fix as built. Each row names
+the tests or the measurement runs (``doc/method.rst``, Run cost) that exercise the fix. The goals of C1 are not
+met, and their figures stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -472,4 +473,4 @@ by the measurement runs named in ``doc/method.rst`` (Run cost).
      - The operating-point start is used for recovery, removal and the non-sequential pair only; the seed comes
        first, then the neighbours; both picks are tested on unequal values in both orders.
      - ``tests/test_scan.py::test_table_takes_the_worse_side_state``; ``tests/test_prune.py::test_leads_in_both_orders``,
-       ``::test_failed_verification_falls_back`` and ``::test_worst_of_sides_ignores_pruned_sides``.
+       ``::test_failed_run_at_the_binding_values_falls_back`` and ``::test_worst_of_sides_ignores_pruned_sides``.

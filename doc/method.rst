@@ -221,7 +221,7 @@ contradicts its own pass or fail, or a passing trial below a failing one, ends t
 glitch criterion of removal keeps halving, because the excursion is flat on both sides of a narrow step.
 
 Several trials in one process. The relaxed run of an entry and its first trial (or the two ends of a cold
-bracket) run in one ngspice process, and so do the verification runs of a pruned side state. The one-trial
+bracket) run in one ngspice process, and so do the runs of a pruned side state at the binding values. The one-trial
 decks are merged when they differ only in their title, their PWL sources and their ``.tran`` line. The merged
 deck's control block sets, for each trial, every source that any trial alters (``alter @vname[pwl]``), runs
 ``tran``, writes the trial's raw file and echoes a marker. A trial is read and cached under the key of its

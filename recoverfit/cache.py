@@ -75,26 +75,25 @@ def ngspice_version(executable="ngspice"):
     raise RunError(f"cannot read the version of {executable}: {result.stdout!r}")
 
 
+def kit_digests(kit):
+    return "".join(f"\nkit {Path(path).name} {file_digest(path)}" for path in [kit.cdl, kit.spiceinit, *kit.osdi])
+
+
 def tool_part(kit):
     """The part of a cache key that the machine gives rather than the deck: ngspice's version line and the
-    digests of the kit's .spiceinit and OSDI files (with the kit CDL)."""
-    lines = [f"{ngspice_version()}\n"]
-    for path in [kit.cdl, kit.spiceinit, *kit.osdi]:
-        lines.append(f"\nkit {Path(path).name} {file_digest(path)}")
-    return "".join(lines)
+    digests of the kit's CDL, .spiceinit and OSDI files."""
+    return f"{ngspice_version()}\n{kit_digests(kit)}"
 
 
 def run_key(deck, base, kit, probes, search_path=()):
     """SHA-256 over the deck, every file it reads, the kit's shared inputs, ngspice and the schema."""
     digest = hashlib.sha256()
     digest.update(f"schema {SCHEMA}\n".encode())
-    part = tool_part(kit)
-    version, kit_files = part.split("\n", 1)
-    digest.update(f"{version}\n".encode())
+    digest.update(f"{ngspice_version()}\n".encode())
     digest.update(deck.encode())
     for path in included_files(deck, base, search_path):
         digest.update(f"\nfile {path.name} {file_digest(path)}".encode())
-    digest.update(kit_files.encode())
+    digest.update(kit_digests(kit).encode())
     digest.update(json.dumps(probes, sort_keys=True).encode())
     return digest.hexdigest()
 

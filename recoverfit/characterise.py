@@ -198,6 +198,11 @@ def predict(name, row, column, known, index, tau, seed=None):
     def difference(result):
         return max(value(result, "margin") - value(result), 0.0)
 
+    def from_seed():
+        own = value(known[(0, 0)]) if (0, 0) in known else None
+        return ("seed", seeded_prediction(value(entry), value(seed["entries"][(0, 0)]), seed["tau"], tau, own),
+                difference(entry) * ratio)
+
     corner = [(row, column - 1), (row - 1, column), (row - 1, column - 1)]
     seeded = seed is not None and all(place in seed["entries"] for place in [(row, column), (0, 0), *corner]
                                       if min(place) >= 0)
@@ -205,10 +210,7 @@ def predict(name, row, column, known, index, tau, seed=None):
         entry = seed["entries"][(row, column)]
         ratio = tau / seed["tau"]
         if (row, column) == (0, 0) or not any(place in known for place in corner):
-            first = seed["entries"][(0, 0)]
-            own = value(known[(0, 0)]) if (0, 0) in known else None
-            return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
-                    difference(entry) * ratio)
+            return from_seed()
     if all(place in known for place in corner):
         left, above, diagonal = (known[place] for place in corner)
         centre = value(left) + value(above) - value(diagonal)
@@ -225,10 +227,7 @@ def predict(name, row, column, known, index, tau, seed=None):
         previous = (row, column - 1) if row == 0 else (row - 1, column)
         before = (row, column - 2) if row == 0 else (row - 2, column)
         if previous not in known:
-            first = seed["entries"][(0, 0)]
-            own = value(known[(0, 0)]) if (0, 0) in known else None
-            return ("seed", seeded_prediction(value(entry), value(first), seed["tau"], tau, own),
-                    difference(entry) * ratio)
+            return from_seed()
         step = value(entry) - value(seed["entries"][previous])
         axis = "row" if row == 0 else "column"
         if min(before) >= 0 and before in known and before in seed["entries"]:
@@ -250,11 +249,6 @@ def predict(name, row, column, known, index, tau, seed=None):
         centre = extrapolate(axis, [value(known[(r, column)]) for r in down[-2:]], math.sqrt(index["index_1"][row]))
         return "column" if len(axis) > 1 else "column, one point", centre, difference(known[(down[-1], column)])
     return None, None, None
-
-
-def side_guesses(result):
-    """The pass-fail value of each side state of a finished entry, by name."""
-    return {name: side["pass_fail"] for name, side in side_values(result).items() if "pass_fail" in side}
 
 
 def side_leads(entry, floor):
@@ -315,12 +309,13 @@ def search_entry(bench, table, index, row, column, predictor=None, seed_entry=No
     found[binding] = bench.search(variants[binding], predictor(binding, found))
     values = {criterion: found[binding][criterion] for criterion in ("pass_fail", "margin")}
     for name, lead in leads.items():
-        passed, runs = bench.verify(variants[name], values)
+        passed, runs = bench.passes_at(variants[name], values)
         if passed:
-            found[name] = {"pruned": True, "verified_at": values, "lead": lead, "runs_pass_fail": 1,
+            found[name] = {"pruned": True, "passed_at": values, "lead": lead, "runs_pass_fail": 1,
                            "runs_margin": runs - 1}
         else:
-            # the verification runs count too, except a relaxed run that the full search reads again and counts
+            # the runs at the binding values count too, except a relaxed run that the full search reads again and
+            # counts
             result = bench.search(variants[name], predictor(name, found))
             shared = 1 if "relaxed_delay" in result else 0
             found[name] = {**result, "fell_back": True, "runs_pass_fail": result["runs_pass_fail"] + 1,

@@ -85,14 +85,12 @@ class SearchResult:
 
 
 class Search:
-    """A search on a monotone predicate whose larger values pass; `prefetch`, where given, runs several values
-    at once before they are asked for."""
+    """A search on a monotone predicate whose larger values pass."""
 
-    def __init__(self, predicate, floor, name="search", prefetch=None):
+    def __init__(self, predicate, floor, name="search"):
         self.predicate = predicate
         self.floor = floor
         self.name = name
-        self.prefetch = prefetch
         self.trials = []
 
     def trial(self, value):
@@ -105,18 +103,10 @@ class Search:
         self.trials.append(outcome)
         return outcome
 
-    def fetch(self, values):
-        if self.prefetch is not None:
-            known = {outcome.value for outcome in self.trials}
-            wanted = [value for value in values if value not in known]
-            if len(wanted) > 1:
-                self.prefetch(wanted)
-
     def bracket(self, centre, margin, widest=None):
         """Grow a bracket around `centre` until one end passes and the other fails; the margin doubles up to four
         times beyond `widest` (by default the first margin)."""
         low, high = centre - margin, centre + margin
-        self.fetch([low, high])
         low_outcome, high_outcome = self.trial(low), self.trial(high)
         for _ in range(doublings(margin, widest or margin)):
             if high_outcome.passed and not low_outcome.passed:

@@ -129,8 +129,9 @@ def merge_decks(decks):
             if not all(SOURCE.match(text) for text in others):
                 return None
             altered.append(number)
+    # a control block that does more than set the threads would be lost from the merged deck
     control = [number for number, line in enumerate(first) if line.lower().startswith(".control")]
-    if tran is None or len(control) != 1:
+    if tran is None or len(control) != 1 or first[control[0] + 1:] != ["set num_threads=1", ".endc", ".end"]:
         return None
     kept = [line for number, line in enumerate(first[:control[0]]) if number != tran]
     block = [".control", "set num_threads=1"]

@@ -176,7 +176,8 @@ def test_latch_signs(latches, tmp_path, request, cell, kind, pin, edge):
     _, bench, runner, entry = latches
     constraint = bench(cell, runner(tmp_path), pin, 0 if pin == "RESET_B" else None)
     first = constraint.search(entry(kind, 0, 0, edge))
-    last = constraint.search(entry(kind, 0, 3, edge), Prediction.around(first["pass_fail"], floor_for(kind), constraint.tau))
+    warm = Prediction.around(first["pass_fail"], floor_for(kind), constraint.tau)
+    last = constraint.search(entry(kind, 0, 3, edge), warm)
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(constraint.bench.kit, pin, f"{kind}_{constraint.cell.timing_word}",
                             f"{edge}_constraint", 0, column, cell)

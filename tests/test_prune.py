@@ -34,7 +34,7 @@ def near(value):
 
 
 class Sides:
-    """A constraint bench with a fixed full search and verification verdict for each starting state."""
+    """A constraint bench with a fixed full search and a verdict at the binding values for each starting state."""
 
     def __init__(self, records, verdicts=None):
         self.records = records
@@ -45,8 +45,8 @@ class Sides:
         self.calls.append(("search", f"from {entry.start}"))
         return dict(self.records[f"from {entry.start}"])
 
-    def verify(self, entry, values):
-        self.calls.append(("verify", f"from {entry.start}", values))
+    def passes_at(self, entry, values):
+        self.calls.append(("passes_at", f"from {entry.start}", values))
         return self.verdicts[f"from {entry.start}"], 3
 
 
@@ -82,19 +82,19 @@ def test_one_side_not_pruned():
 
 
 def test_pruned_side_carries_its_lead():
-    entry = seed((BINDING, side(60, 90)), (OTHER, {"pruned": True, "lead": 2.5, "verified_at": side(60, 90)}))
+    entry = seed((BINDING, side(60, 90)), (OTHER, {"pruned": True, "lead": 2.5, "passed_at": side(60, 90)}))
     assert side_leads(entry, FLOOR) == (BINDING, {OTHER: 2.5})
     assert prune_decision(entry, FLOOR) == (BINDING, {OTHER: 2.5})
 
 
 # searches of a pruned entry
 
-def test_binding_side_searched_and_the_other_verified():
+def test_binding_side_searched_and_the_other_run_once():
     bench = Sides({BINDING: searched(62, 93), OTHER: searched(45, 80)}, {OTHER: True})
     worst, found = search_seeded(bench)
     values = {"pass_fail": 62 * PS, "margin": 93 * PS}
-    assert bench.calls == [("search", BINDING), ("verify", OTHER, values)]
-    assert found[OTHER] == {"pruned": True, "verified_at": values, "lead": near(3.0), "runs_pass_fail": 1,
+    assert bench.calls == [("search", BINDING), ("passes_at", OTHER, values)]
+    assert found[OTHER] == {"pruned": True, "passed_at": values, "lead": near(3.0), "runs_pass_fail": 1,
                             "runs_margin": 2}
     assert (worst["pass_fail"], worst["margin"]) == (62 * PS, 93 * PS)
     assert worst["bound_pass_fail"] == ["Q", BINDING] and worst["pruned"] == [OTHER] and "fell_back" not in worst
@@ -103,16 +103,16 @@ def test_binding_side_searched_and_the_other_verified():
 
 @pytest.mark.parametrize("other, latest, widest", [((70, 85), OTHER, BINDING), ((50, 99), BINDING, OTHER)],
                          ids=["fallen side latest", "fallen side widest"])
-def test_failed_verification_falls_back(other, latest, widest):
+def test_failed_run_at_the_binding_values_falls_back(other, latest, widest):
     bench = Sides({BINDING: searched(62, 93), OTHER: searched(*other)}, {OTHER: False})
     worst, found = search_seeded(bench)
-    assert [call[:2] for call in bench.calls] == [("search", BINDING), ("verify", OTHER), ("search", OTHER)]
+    assert [call[:2] for call in bench.calls] == [("search", BINDING), ("passes_at", OTHER), ("search", OTHER)]
     assert found[OTHER]["fell_back"] is True and worst["fell_back"] == [OTHER] and "pruned" not in worst
     assert worst["pass_fail"] == found[latest]["pass_fail"] and worst["bound_pass_fail"][-1] == latest
     assert worst["margin"] == found[widest]["margin"] and worst["bound_margin"][-1] == widest
 
 
-def test_fallen_back_side_counts_its_verification():
+def test_fallen_back_side_counts_its_runs_at_the_binding_values():
     bench = Sides({BINDING: searched(62, 93), OTHER: searched(70, 85)}, {OTHER: False})
     worst, _ = search_seeded(bench)
     assert worst["runs_pass_fail"] + worst["runs_margin"] == 10 + 10 + 3
@@ -130,7 +130,7 @@ def test_seed_that_does_not_prune(entry):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_of_sides_ignores_pruned_sides(order):
-    pruned = {"pruned": True, "verified_at": side(62, 93), "lead": 3.0, "runs_pass_fail": 1, "runs_margin": 2}
+    pruned = {"pruned": True, "passed_at": side(62, 93), "lead": 3.0, "runs_pass_fail": 1, "runs_margin": 2}
     worst = worst_of_sides(dict([(BINDING, searched(62, 93)), (OTHER, pruned)][::order]))
     assert (worst["pass_fail"], worst["margin"]) == (62 * PS, 93 * PS)
     assert worst["bound_margin"] == ["Q_N", BINDING] and worst["pruned"] == [OTHER]

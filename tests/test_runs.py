@@ -152,7 +152,8 @@ def test_constraint_signs(testbed, folder, recovery_search, kind):
         first = recovery_search[1]
     else:
         first = asynchronous.search(testbed.entry(kind, 0, 0))
-    last = asynchronous.search(testbed.entry(kind, 0, 3), Prediction.around(first["pass_fail"], floor_for(kind), asynchronous.tau))
+    warm = Prediction.around(first["pass_fail"], floor_for(kind), asynchronous.tau)
+    last = asynchronous.search(testbed.entry(kind, 0, 3), warm)
 
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(testbed.kit, "RESET_B", f"{kind}_rising", "rise_constraint", 0, column)

@@ -78,7 +78,8 @@ def test_setup_hold_signs(testbed, folder, kind, edge):
     """Both criteria at entries (0, 0) and (0, 3) carry the signs of the kit's tables."""
     bench = testbed.data(Runner(testbed.kit, folder))
     first = bench.search(testbed.entry(kind, 0, 0, edge))
-    last = bench.search(testbed.entry(kind, 0, 3, edge), Prediction.around(first["pass_fail"], floor_for(kind), bench.tau))
+    warm = Prediction.around(first["pass_fail"], floor_for(kind), bench.tau)
+    last = bench.search(testbed.entry(kind, 0, 3, edge), warm)
     for column, result in ((0, first), (3, last)):
         shipped = kit_entry(testbed.kit, "D", f"{kind}_rising", f"{edge}_constraint", 0, column)
         measured = (result["pass_fail"], result["margin"])

@@ -72,6 +72,13 @@ def test_merge_refused(other):
     assert merge_decks([deck(clock="0 0 3n 1.2"), other]) is None
 
 
+def test_merge_with_more_in_the_control_block_refused():
+    # a command beside the thread setting would be lost from the merged control block
+    extra = [text.replace("set num_threads=1\n", "set num_threads=1\noption rshunt=1e12\n")
+             for text in (deck(), deck(clock="0 0 3n 1.2"))]
+    assert merge_decks(extra) is None
+
+
 def test_merge_without_tran_refused():
     assert merge_decks([deck(tran="* no tran"), deck(tran="* no tran", clock="0 0 3n 1.2")]) is None
 

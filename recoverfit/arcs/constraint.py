@@ -332,12 +332,14 @@ class ConstraintBench(Sequential):
         return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
-    def pass_fail(self, entry, prediction=None):
+    def pass_fail(self, entry, prediction=None, also=()):
         """The pass-fail search of one entry: a cold bracket around zero, or a trial at the prediction and one a
-        predicted error beyond it."""
+        predicted error beyond it. The first trials (both ends of a cold bracket) run in one ngspice process with
+        the runs of `also`."""
         floor = floor_for(entry.kind)
-        search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail",
-                        prefetch=lambda values: self.prefetch([(entry, value) for value in values]))
+        first = [prediction.centre] if prediction else [-self.cold_margin(entry), self.cold_margin(entry)]
+        self.prefetch([(entry, value) for value in [*first, *also]])
+        search = Search(lambda value: self.outcome(entry, value, "pass_fail"), floor, f"{self.name(entry)} pass-fail")
         if prediction is None:
             return search, search.run(0.0, self.cold_margin(entry))
         failing, passing = search.probe(prediction.centre, prediction.margin, widest=self.cold_margin(entry))
@@ -348,11 +350,8 @@ class ConstraintBench(Sequential):
         floor = floor_for(entry.kind)
         pushout = self.criterion(entry) != "glitch"
         name = self.name(entry)
-        # the relaxed run goes to one ngspice process with the first trial or the ends of the cold bracket
-        first = [prediction.centre] if prediction else [-self.cold_margin(entry), self.cold_margin(entry)]
-        self.prefetch([(entry, value) for value in first + ([self.cold_margin(entry)] if pushout else [])])
+        pass_fail, result = self.pass_fail(entry, prediction, [self.cold_margin(entry)] if pushout else [])
         relaxed = self.relaxed_delay(entry) if pushout else None
-        pass_fail, result = self.pass_fail(entry, prediction)
 
         margin_search = Search(lambda value: self.outcome(entry, value, "margin", relaxed), floor, f"{name} margin")
         if margin_search.trial(result.value).passed:
@@ -391,7 +390,7 @@ class ConstraintBench(Sequential):
             entry_record["margin_excursion"] = margin_search.trial(margin_result.value).detail.get("excursion")
         return entry_record
 
-    def verify(self, entry, values):
+    def passes_at(self, entry, values):
         """One run of each criterion at the values that another side state set (pass-fail and margin), all in one
         ngspice process with the relaxed run; whether both pass, and the runs taken."""
         pushout = self.criterion(entry) != "glitch"
@@ -461,6 +460,6 @@ class NonSeqBench(ConstraintBench):
                 "bracket_pass_fail": [result.passing, result.failing], "bracket_margin": [result.passing, result.failing],
                 "bound_pass_fail": bound, "bound_margin": bound, "runs_pass_fail": runs, "runs_margin": 0}
 
-    def verify(self, entry, values):
+    def passes_at(self, entry, values):
         passed = self.outcome(entry, values["pass_fail"], "pass_fail").passed
         return passed, 1
