@@ -54,6 +54,7 @@ def testbed(tmp_path_factory):
         return Entry(kind, index["index_1"][row] * 1e-9, index["index_2"][column] * 1e-9, edge)
 
     return SimpleNamespace(kit=kit, kitdata=kitdata, corner=corner, cell=cell, criteria=project["criteria"],
+                           options=project["simulation"]["options"],
                            bench=bench, folder=folder, asynchronous=asynchronous, data=data, pulses=pulses,
                            entry=entry)
 

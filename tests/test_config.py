@@ -69,7 +69,7 @@ def test_shipped_configuration_passes():
     ("glitch_pct = 10", "glitch_pct = 0", "criteria.glitch_pct must be a number above 0 and below 100, not 0"),
     ("glitch_pct = 10", "glitch_pct = 100", "criteria.glitch_pct must be a number above 0 and below 100, not 100"),
     ("glitch_pct = 10", 'glitch_pct = "10"', "criteria.glitch_pct must be a number above 0 and below 100, not '10'"),
-    ('options = "method=gear reltol=1e-4 trtol=1"', "options = 1", "simulation.options must be a string, not 1"),
+    ('options = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"', "options = 1", "simulation.options must be a string, not 1"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit must be a known kit (ihp-sg13g2), not 'nokit'"),
 ])
 def test_one_problem(tmp_path, old, new, problem):
@@ -86,7 +86,7 @@ def test_one_problem(tmp_path, old, new, problem):
     ("pushout_pct = 10", "pushout_pct = 1e-6"),
     ("glitch_pct = 10", "glitch_pct = 1e-6"),
     ("glitch_pct = 10", "glitch_pct = 99.999"),
-    ('options = "method=gear reltol=1e-4 trtol=1"', 'options = ""'),
+    ('options = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"', 'options = ""'),
     (INDEX, "delay_index_2 = [1e-9, 0.3]"),
     ("[grid]\n", "[grid]\ndelay_index_1 = [1e-9, 2.5074]\n"),
 ])

@@ -33,7 +33,7 @@ def latches(testbed, tmp_path_factory):
 
     def bench(cell, runner=None, pin="RESET_B", forced=0, kind=ConstraintBench):
         made = Bench(testbed.kit, kitdata["header"], cell, kitdata["cells"][cell]["ports"], testbed.corner,
-                     "method=gear reltol=1e-4 trtol=1", tau=TAU)
+                     testbed.options, tau=TAU)
         if kind is PulseBench:
             return PulseBench(made, runner, cells[cell], CRITERIA)
         return ConstraintBench(made, runner, cells[cell], CRITERIA, pin, forced)

@@ -33,7 +33,7 @@ def scan(testbed, tmp_path_factory):
 
     def pulses(runner):
         bench = Bench(testbed.kit, kitdata["header"], SCAN_CELL, kitdata["cells"][SCAN_CELL]["ports"], testbed.corner,
-                      "method=gear reltol=1e-4 trtol=1", tau=SCAN_TAU)
+                      testbed.options, tau=SCAN_TAU)
         return PulseBench(bench, runner, Cell.from_config(SCAN_CELL, cells[SCAN_CELL]), testbed.criteria)
 
     def folder(base):

@@ -35,7 +35,7 @@ def scan(testbed, tmp_path_factory):
 
     def bench():
         return Bench(testbed.kit, kitdata["header"], CELL, kitdata["cells"][CELL]["ports"], testbed.corner,
-                     "method=gear reltol=1e-4 trtol=1", tau=TAU)
+                     testbed.options, tau=TAU)
 
     def constraint(table, runner=None):
         return constraint_bench(bench(), runner, cell, CRITERIA, table)
