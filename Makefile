@@ -6,7 +6,10 @@ CORNER ?= tt
 CELL ?= sg13g2_dfrbp_1
 ROW ?= 0
 COLUMN ?= 0
-KIND ?= recovery removal
+# SLEW=NS compares the pulse widths at a slew between the grid points, of the clock or of PIN
+SLEW ?=
+PIN ?=
+KIND ?= $(if $(SLEW),min_pulse_width,recovery removal)
 # SAMPLE=1 limits a stage to the configuration's sample, the cells that CI characterises
 SAMPLE ?=
 ONLY := $(if $(SAMPLE),--sample)
@@ -46,8 +49,9 @@ test: setup
 	$(PY) -m pytest -q -rxX -n $(WORKERS)
 
 check-entry: setup
-	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) --row $(ROW) --column $(COLUMN) \
-		$(addprefix --kind ,$(KIND)) $(ONLY)
+	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) \
+		$(if $(SLEW),--slew $(SLEW),--row $(ROW) --column $(COLUMN)) $(addprefix --kind ,$(KIND)) \
+		$(if $(PIN),--pin $(PIN)) $(ONLY)
 
 signoff: sample
 	signoff run signoff/recoverfit.toml

@@ -153,6 +153,60 @@ The rise and fall capacitance of an input is the charge delivered by its source 
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
 CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.
 
+Minimum pulse width
+-------------------
+
+A pulse is a full-swing trapezoid, two ramps of the index slew joined by a flat top at the rail, and its width
+is taken between its 50% crossings. The clock or gate is pulsed from either stored state with the data at the
+other level, and an asynchronous pin after a capture of the state that it does not force, with the clock low
+and high. The search bisects the flat top from zero upwards until the stored state no longer changes, and the
+table takes the widest side state. Where a pulse with no flat top still changes the state, the entry is its full
+ramp s / 0.6, marked slew-limited, because a narrower pulse would not reach the rail and the index would not
+describe it.
+
+A table is therefore the larger of the width that the cell needs and s / 0.6, with a kink where the two meet.
+Between two points that straddle the kink, the linear lookup of a timing tool lies above both. With the kit's
+points (0.0186, 0.51636, 1.263 and 2.5074 ns) every entry of sg13g2_dfrbp_1 at tt but the first was
+slew-limited (run tt-20261221T173449Z), and the lookup at 0.1 ns lay 57 to 81 ps above a direct search there.
+
+The index of every pulse width table is given in ``[grid] pulse_index_1`` of ``configs/sg13g2.toml``: the kit's
+points with 0.07, 0.08, 0.105, 0.125 and 0.175 ns added, used for every cell at every corner. The Liberty writer
+declares it as a template of its own (``recoverfit_mpw_9``, with the kit's variable), and a seed corner whose
+pulse tables lie on another index is refused before the first run. The points were chosen by
+``tests/cases/method/pulse_sweep.py`` from the widths of sg13g2_dfrbp_1 searched every 5 ps of slew from 0.025 to
+0.25 ns, and at 0.0186, 0.3, 0.4 and 0.51636 ns, at tt and ss_1p08 (run pulse-sweep-20261221T173638Z, 2,188
+ngspice runs, tau 181.0 ps and 281.8 ps, and ``reports/pulse_sweep_sg13g2_dfrbp_1.md`` written again from its
+records by run pulse-sweep-20261221T182711Z). The clock's pulses become slew-limited between 0.07 and 0.08 ns at
+tt and between 0.115 and 0.125 ns at ss_1p08, and the RESET_B pulse, whose width grows by about 0.8 ps a ps of
+slew, between 0.095 and 0.1 ns and between 0.155 and 0.16 ns. Each added point is the largest swept slew after
+the one before at which the lookup of every table at both corners stays within 0.7 of the bound (5% or 2 ps,
+whichever is larger), because each of the three widths that it compares is itself searched only to a tenth of the
+bound. The other cells were not swept, so a kink of theirs can lie in an interval that is too wide for it, and
+``recoverfit pulse-grid`` on a cell's own results shows where.
+
+``recoverfit check-entry --slew NS`` (``make check-entry SLEW=NS``, with ``PIN`` for an asynchronous pin)
+searches every side state at a slew between the points with no cache and compares the widest with the written
+table interpolated linearly there. At 0.1 ns, against the library of run tt-20261221T173449Z before and of run
+tt-20261221T180246Z after the points were added:
+
+================== ========== ============= ============ ============= ============
+table              direct run table before  error before table after   error after
+                   (ps)       (ps)          (ps)         (ps)          (ps)
+================== ========== ============= ============ ============= ============
+CLK high           166.7      231.4         +64.7        166.7         0.0
+CLK low            166.7      247.4         +80.7        166.7         0.0
+RESET_B low        166.7      223.5         +56.8        169.5         +2.8
+================== ========== ============= ============ ============= ============
+
+Every direct run at 0.1 ns was slew-limited, and the bound there is 8.3 ps. ``recoverfit pulse-grid`` searches
+every side state of each pulse at the midpoint of every interval of the index and compares the widest with the
+lookup (``build/reports/pulse_grid_CELL_CORNER.md``). On the kit's points 3 of the 9 midpoints of sg13g2_dfrbp_1
+at tt lay beyond the bound in run tt-20261221T173449Z, all at 0.2675 ns (up to 2.17 bounds, CLK low). On the new
+index none of the 24 did, the worst at 0.45 of its bound (``reports/pulse_grid_sg13g2_dfrbp_1_tt.md``, run
+tt-20261221T180246Z), and at ss_1p08 none did either, the worst at 0.50
+(``reports/pulse_grid_sg13g2_dfrbp_1_ss_1p08.md``, run ss_1p08-20261221T182328Z, seeded from that tt run). The
+added points cost sg13g2_dfrbp_1 162 runs in its pulse searches at tt against 85 on the kit's points.
+
 Run cost
 --------
 

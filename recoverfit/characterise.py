@@ -419,13 +419,15 @@ def seed_tables(seed):
 
 
 def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_root=None, log=print, grid=None,
-                 seed=None, cost=None, scheduler=None):
+                 seed=None, cost=None, scheduler=None, pulse_grid=None):
     """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json; `seed`, the results of
     a finished corner or supply of the same cell, predicts the first brackets and prunes side states."""
     started = time.monotonic()
     header = kitdata["header"]
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
+    if pulse_grid:
+        header = {**header, "pulse_template": {**header["pulse_template"], "index_1": pulse_grid}}
     cost = {**COST, **(cost or {})}
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, cost=tuple(cost.items()))

@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -6,6 +7,7 @@ from .arcs.bench import Bench
 from .arcs.pulse import Pulse, PulseBench
 from .characterise import constraint_bench, search_entry, worst_side
 from .errors import RecoverfitError
+from .grid import linear
 from .kit import load_kit, read_json
 from .liberty import unit_seconds
 from .plan import constraint_tables, pulse_tables, side_name, table_timing
@@ -18,6 +20,12 @@ KINDS = ("recovery", "removal", "setup", "hold", "non_seq_setup", "non_seq_hold"
 def written_entry(library_text, cell, pin, related_pin, timing_type, group, row, column=None, when=None):
     """One entry of a written constraint table, in seconds; `column` is None for a one-axis table, and `when`
     picks the group of one scan mode."""
+    return written_table(library_text, cell, pin, related_pin, timing_type, group, row, column, when)[0]
+
+
+def written_table(library_text, cell, pin, related_pin, timing_type, group, row=0, column=None, when=None):
+    """One entry of a written constraint table and the table itself, all in seconds: (entry, index_1, values);
+    index_1 and values are of a one-axis table only."""
     try:
         library = parse_liberty(library_text)
     except Exception as error:
@@ -45,8 +53,14 @@ def written_entry(library_text, cell, pin, related_pin, timing_type, group, row,
                 if not (0 <= row < len(values[0]) if column is None else
                         0 <= row < len(values) and 0 <= place < len(values[row])):
                     raise RecoverfitError(f"no entry {row}{'' if column is None else f', {column}'} in the {where}")
-                value = values[0][row] if column is None else values[row][place]
-                return float(value) * time_unit
+                if column is not None:
+                    return float(values[row][place]) * time_unit, None, None
+                index = tables[0].get_array("index_1")
+                if len(index) != 1 or len(index[0]) != len(values[0]):
+                    raise RecoverfitError(f"the {where} has {len(values[0])} values on an index of "
+                                          f"{len(index[0]) if len(index) == 1 else len(index)} points")
+                return (float(values[0][row]) * time_unit, [float(point) * time_unit for point in index[0]],
+                        [float(value) * time_unit for value in values[0]])
     raise RecoverfitError(f"no {where} in the library")
 
 
@@ -70,17 +84,30 @@ def comparisons(cell, kinds, pin=None):
     return found
 
 
-def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None):
-    """Search one entry afresh, with no cache, and compare it with each written table that holds it."""
+def pulse_lookup(index, values, slew, where):
+    """The written pulse width at a slew between the points of its table, as a timing tool interpolates it."""
+    if not (isinstance(slew, (int, float)) and math.isfinite(slew)):
+        raise RecoverfitError(f"the slew {slew!r} is not a number")
+    if not index[0] <= slew <= index[-1]:
+        raise RecoverfitError(f"the slew {slew * 1e9:g} ns is outside the index of the {where}, "
+                              f"{index[0] * 1e9:g} to {index[-1] * 1e9:g} ns")
+    return linear(index, values, slew)
+
+
+def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None):
+    """Search one entry afresh, with no cache, and compare it with each written table that holds it; with `slew`
+    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
     unknown = [kind for kind in kinds if kind not in KINDS]
     if unknown or not kinds:
         raise RecoverfitError(f"check-entry compares {', '.join(KINDS)}, not {', '.join(unknown) or 'nothing'}")
+    if slew is not None and set(kinds) != {"min_pulse_width"}:
+        raise RecoverfitError(f"a slew between the grid points is compared for min_pulse_width only, not "
+                              f"{', '.join(kind for kind in kinds if kind != 'min_pulse_width')}")
     header = kitdata["header"]
     index = header["constraint_template"]
-    pulse_index = header["pulse_template"]["index_1"]
     wanted = comparisons(cell, kinds, pin)
     if not wanted:
         raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table on {pin}")
@@ -88,14 +115,25 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
             0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
         raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
                               f"{len(index['index_2'])} constraint template")
-    if any(kind == "min_pulse_width" for kind, *_ in wanted) and not 0 <= row < len(pulse_index):
-        raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
 
-    # the written tables are read before any run, so a missing table costs no search
+    # the written tables are read before any run, so a missing table or a slew outside it costs no search
     text = library.read_text()
-    written = [written_entry(text, cell.name, pin_name, related, timing_type, group, row,
-                             None if kind == "min_pulse_width" else column, table.get("when"))
-               for kind, pin_name, related, timing_type, group, table in wanted]
+    written, slews = [], []
+    for kind, pin_name, related, timing_type, group, table in wanted:
+        if kind != "min_pulse_width":
+            written.append(written_entry(text, cell.name, pin_name, related, timing_type, group, row, column,
+                                         table.get("when")))
+            continue
+        _, pulse_index, widths = written_table(text, cell.name, pin_name, related, timing_type, group)
+        if slew is not None:
+            where = f"{timing_type} {group} of {cell.name} {pin_name}"
+            written.append(pulse_lookup(pulse_index, widths, slew * 1e-9, where))
+            slews.append(slew * 1e-9)
+        elif 0 <= row < len(pulse_index):
+            written.append(widths[row])
+            slews.append(pulse_index[row])
+        else:
+            raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
 
     kit = load_kit(kitdata["kit"])
     tau = read_json(Path(build) / "results" / corner.name / f"{cell.name}.json",
@@ -104,15 +142,17 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
                   project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")
     failures = []
+    pulse_slews = iter(slews)
     for (kind, pin_name, related, timing_type, group, table), value in zip(wanted, written):
         if kind == "min_pulse_width":
             pulses = PulseBench(bench, runner, cell, project["criteria"])
-            slew = pulse_index[row] * 1e-9
-            sides = {side_name(side): pulses.search(Pulse(side["pin"], side["sense"], slew, side["state"],
+            at = next(pulse_slews)
+            sides = {side_name(side): pulses.search(Pulse(side["pin"], side["sense"], at, side["state"],
                                                           side.get("clock_level", 0)))
                      for side in table["sides"]}
             names, result = worst_side(sides)
-            measured, bound_by, where = result["width"], " and ".join(names), f"{pulse_index[row]:g} ns"
+            measured, bound_by = result["width"], " and ".join(names)
+            where = f"{at * 1e9:g} ns" + (" (interpolated)" if slew is not None else "")
         else:
             constraints = constraint_bench(bench, runner, cell, project["criteria"], table)
             result, _ = search_entry(constraints, table, index, row, column)

@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import sys
 import tempfile
@@ -14,7 +15,7 @@ from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
 from .lock import build_lock
 from .spice import require_ngspice
 
-SIMULATING = ("characterise", "grid", "all", "check-entry")
+SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
 RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
                 "capacitance", "stats")
 
@@ -96,6 +97,7 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
     if seed == arguments.corner:
         raise RecoverfitError(f"--seed-corner {seed} is the corner being characterised")
     index = kitdata["header"]["constraint_template"]
+    pulse_index = pulse_grid(config) or kitdata["header"]["pulse_template"]["index_1"]
     seeds = {}
     for cell in cells_chosen:
         path = results_path(arguments.build, seed, cell)
@@ -110,6 +112,11 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
                 continue
             if [record.get("index_1"), record.get("index_2")] != [index["index_1"], index["index_2"]]:
                 problems.append(f"its {record.get('kind')} table of {record.get('pin')} has another grid")
+                break
+        for record in results["pulses"] if isinstance(results["pulses"], list) else []:
+            if isinstance(record, dict) and record.get("index_1") != pulse_index:
+                problems.append(f"its {record.get('sense')} pulse width table of {record.get('pin')} has another "
+                                f"grid")
                 break
         if not isinstance(results["corner"], dict) or "name" not in results["corner"]:
             problems.append("it names no corner")
@@ -141,6 +148,7 @@ def command_characterise(arguments, config, cells):
     for cell in cells_chosen:
         results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config),
+                               pulse_grid=pulse_grid(config),
                                seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
@@ -168,6 +176,10 @@ def delay_grid(config):
     return {f"index_{n}": grid[f"delay_index_{n}"] for n in (1, 2) if f"delay_index_{n}" in grid}
 
 
+def pulse_grid(config):
+    return config.get("grid", {}).get("pulse_index_1")
+
+
 def command_grid(arguments, config, cells):
     from .grid import grid_study, grid_report
     kitdata = read_kitdata(arguments.build)
@@ -184,6 +196,25 @@ def command_grid(arguments, config, cells):
         misses = sum(abs(row["error"]) > row["bound"] for row in rows)
         print(f"grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the bound, "
               f"{stats.runs} ngspice runs, {unreadable_text(stats.unreadable)}: {target}")
+
+
+def command_pulse_grid(arguments, config, cells):
+    from .grid import pulse_grid_report, pulse_grid_study
+    kitdata = read_kitdata(arguments.build)
+    kit = load_kit(kitdata["kit"])
+    corner = make_corner(kit, config, arguments.corner)
+    cells_chosen = selected_cells(arguments, config, kitdata)
+    require_writable(arguments.build, "runs", "cache", "reports")
+    for cell in cells_chosen:
+        results = read_results(arguments.build, arguments.corner, cell)
+        rows, stats = pulse_grid_study(kitdata, Cell.from_config(cell, cells[cell]), corner,
+                                       config["simulation"]["options"], config["criteria"], arguments.build,
+                                       arguments.workers, results)
+        target = Path(arguments.build) / "reports" / f"pulse_grid_{cell}_{arguments.corner}.md"
+        write_atomic(target, pulse_grid_report(results, rows, stats))
+        misses = sum(abs(row["error"]) > row["bound"] for row in rows)
+        print(f"pulse-grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the "
+              f"bound, {stats.runs} ngspice runs, {unreadable_text(stats.unreadable)}: {target}")
 
 
 def command_liberty(arguments, config, cells):
@@ -219,12 +250,23 @@ def command_check_entry(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
                library_path(arguments.build, arguments.corner, arguments.sample))
+    kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else KINDS)
     failures = check_entry(kitdata, Cell.from_config(arguments.cell, cells[arguments.cell]), corner, config, library,
-                           arguments.row, arguments.column, arguments.build, arguments.kind or KINDS, arguments.pin)
+                           arguments.row, arguments.column, arguments.build, kinds, arguments.pin, arguments.slew)
     if failures:
         for line in failures:
             print(line)
         raise SystemExit(1)
+
+
+def slew_value(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"the slew must be a positive number of ns, not {text!r}")
+    return value
 
 
 def command_kit_report(arguments, config, cells):
@@ -275,6 +317,8 @@ def main(argv=None):
             ("liberty", command_liberty, "write the Liberty of one corner from its results"),
             ("report", command_report, "write the criteria report of one corner"),
             ("grid", command_grid, "run the centre of every delay grid cell against the table lookup"),
+            ("pulse-grid", command_pulse_grid, "search the pulse widths between the points of their index against "
+                                               "the table lookup"),
             ("all", command_all, "kit, characterise, liberty and report")):
         sub = add(name, function, help_text)
         sub.add_argument("--corner", default="tt")
@@ -303,7 +347,10 @@ def main(argv=None):
     check = add("check-entry", command_check_entry, "search one constraint entry afresh against a written table")
     check.add_argument("--corner", default="tt")
     check.add_argument("--cell", default="sg13g2_dfrbp_1")
-    check.add_argument("--row", type=int, required=True)
+    where = check.add_mutually_exclusive_group(required=True)
+    where.add_argument("--row", type=int)
+    where.add_argument("--slew", type=slew_value, help="a clock or pin slew in ns between the points of the pulse "
+                                                        "width index, compared with the tables interpolated there")
     check.add_argument("--column", type=int, default=0)
     check.add_argument("--kind", action="append", choices=KINDS)
     check.add_argument("--pin", help="the constrained pin, or the pulsed one (default: every pin of the kind, "

@@ -106,6 +106,9 @@ def write_library(kitdata, results_list, cells_config, name):
     for results in results_list:
         if results["edges_index"] != results_list[0]["edges_index"]:
             raise RecoverfitError(f"{results['cell']} was characterised on another delay grid")
+    pulse_indices = {tuple(table["index_1"]) for results in results_list for table in results.get("pulses", [])}
+    if len(pulse_indices) > 1:
+        raise RecoverfitError(f"the cells were characterised on {len(pulse_indices)} pulse width grids")
     text = library_text(kitdata, results_list, cells_config, name, delay)
     base = f"recoverfit_sg13g2_{corner['name']}"
     fragments = {results["cell"]: library_text(kitdata, [results], cells_config, f"{base}_{results['cell']}", delay)
@@ -152,6 +155,13 @@ def library_text(kitdata, results_list, cells_config, name, delay):
         for number_ in (1, 2):
             writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
         writer.close()
+    for index in sorted({tuple(table["index_1"]) for results in results_list for table in results.get("pulses", [])}):
+        pulse = pulse_template(header, list(index))
+        if pulse["name"] != header["pulse_template"]["name"]:
+            writer.open(f"lu_table_template ({pulse['name']})")
+            writer.attribute("variable_1", pulse["variables"][0])
+            writer.line(f'index_1 ("{", ".join(number(v) for v in pulse["index_1"])}");')
+            writer.close()
     for results in results_list:
         write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay)
     writer.close()
@@ -165,6 +175,14 @@ def delay_template(header, grid):
         return kit
     name = f"recoverfit_delay_{len(grid['index_1'])}x{len(grid['index_2'])}"
     return {"name": name, "variables": kit["variables"], **grid}
+
+
+def pulse_template(header, index):
+    """The kit's pulse width template, or one of the same variable on an index with added points."""
+    kit = header["pulse_template"]
+    if list(index) == kit["index_1"]:
+        return kit
+    return {"name": f"recoverfit_mpw_{len(index)}", "variables": kit["variables"], "index_1": list(index)}
 
 
 def write_cell(writer, kitdata, results, cell, delay):
@@ -298,6 +316,9 @@ def constraint_groups(results, pin):
 
 
 def write_constraints(writer, header, results, pin):
+    pulses = results.get("pulses", [])
+    if pulses:
+        header = {**header, "pulse_template": pulse_template(header, pulses[0]["index_1"])}
     for (related_pin, timing_type, when, sdf_cond), tables in constraint_groups(results, pin).items():
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{related_pin}"')

@@ -113,6 +113,13 @@ def test_negative_slew_refused(tmp_path):
                              f"increasing order, not [-0.0186, 0.51636]")
 
 
+def test_pulse_index_refused(tmp_path):
+    path = configure(tmp_path, [("pulse_index_1 = [", "pulse_index_1 = [0.1, 0.05, ")])
+    assert refusal(path) == (f"{path}: grid.pulse_index_1 must be a list of at least two positive slews in ns in "
+                             f"increasing order, not [0.1, 0.05, 0.0186, 0.07, 0.08, 0.105, 0.125, 0.175, 0.51636, "
+                             f"1.263, 2.5074]")
+
+
 # whole-file checks
 
 def test_every_problem_in_one_line(tmp_path):
@@ -136,7 +143,8 @@ def test_both_files_in_one_line(tmp_path):
      "kits is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation, cost); kit is missing"),
     ("pushout_pct = 10", "pushout_pc = 10",
      "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
-    ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2)"),
+    ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2, "
+                                        "pulse_index_1)"),
     ("temp = 25", "temperature = 25",
      "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
     ("[criteria]", "[criterion]",

@@ -351,3 +351,99 @@ def test_check_entry_missing_table_before_search(check_inputs, library_text, kin
 def test_check_entry_pin_without_kind(check_inputs, library_text):
     with pytest.raises(RecoverfitError, match="has no setup table on RESET_B"):
         check_inputs(library_text, 0, 0, ("setup",), "RESET_B")
+
+
+# check-entry at a slew between the points of the pulse width index
+
+@pytest.fixture
+def pulse_check(testbed, library_text, tmp_path, monkeypatch):
+    """check-entry at a slew, with each side state's search handing back a width from `found`: (table, slew) and
+    the searched slews."""
+    searched = []
+    found = {}
+
+    def search(self, pulse, guess=None):
+        searched.append((pulse.pin, pulse.sense, pulse.state, pulse.clock_level, pulse.slew))
+        return {"width": found[(pulse.sense, pulse.state, pulse.clock_level)], "slew_limited": False}
+
+    monkeypatch.setattr(PulseBench, "search", search)
+    results = tmp_path / "results" / "tt"
+    results.mkdir(parents=True)
+    (results / "sg13g2_dfrbp_1.json").write_text(json.dumps({"tau": 180.9e-12}))
+    project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
+    library = tmp_path / "written.lib"
+    library.write_text(library_text)
+
+    def check(slew, widths, pin=None, kinds=("min_pulse_width",)):
+        found.clear()
+        found.update(widths)
+        failures = check_entry(testbed.kitdata, testbed.cell, testbed.corner, project, library, None, 0, tmp_path,
+                               kinds, pin, slew)
+        return failures, searched
+
+    check.searched = searched
+    return check
+
+
+def table_line(output, group):
+    (line,) = [line for line in output.splitlines() if f" {group} " in line]
+    return float(re.search(r"table (-?[\d.]+) ps", line)[1])
+
+
+# make_results writes the pulse widths base + 400 ps a row: CLK high 110 ps, CLK low 130 ps, RESET_B low 95 ps
+@pytest.mark.parametrize("slew, high, low", [
+    (0.1, 110 + 400 * (0.1 - 0.0186) / (0.51636 - 0.0186), 130 + 400 * (0.1 - 0.0186) / (0.51636 - 0.0186)),
+    (2.0, 910 + 400 * (2.0 - 1.263) / (2.5074 - 1.263), 930 + 400 * (2.0 - 1.263) / (2.5074 - 1.263)),
+], ids=["first interval", "last interval"])
+def test_check_entry_slew_interpolated_by_hand(pulse_check, capsys, slew, high, low):
+    widths = {("high", 0, 0): high * PS, ("high", 1, 0): (high - 20) * PS, ("low", 0, 0): (low - 30) * PS,
+              ("low", 1, 0): low * PS}
+    failures, searched = pulse_check(slew, widths)
+    output = capsys.readouterr().out
+    assert table_line(output, "rise_constraint") == pytest.approx(high, abs=0.05)
+    assert table_line(output, "fall_constraint") == pytest.approx(low, abs=0.05)
+    assert failures == []
+    assert sorted(found[:4] for found in searched) == [("CLK", sense, state, 0) for sense in ("high", "low")
+                                                       for state in (0, 1)]
+    assert [found[4] for found in searched] == pytest.approx([slew * 1e-9] * 4, rel=1e-12, abs=0)
+
+
+def test_check_entry_slew_widest_side_judged(pulse_check):
+    # RESET_B low at 1 ns: the table holds 754.1 ps, 30.2 ps above a run at 96% (bound 36.2 ps) and 45.2 ps
+    # above one at 94% (bound 35.4 ps)
+    table = 495 + 400 * (1.0 - 0.51636) / (1.263 - 0.51636)
+    for low, high in ((0.90, 0.96), (0.96, 0.90)):
+        failures, _ = pulse_check(1.0, {("low", 1, 0): table * low * PS, ("low", 1, 1): table * high * PS},
+                                  "RESET_B")
+        assert failures == []
+    for low, high in ((0.90, 0.94), (0.94, 0.90)):
+        failures, _ = pulse_check(1.0, {("low", 1, 0): table * low * PS, ("low", 1, 1): table * high * PS},
+                                  "RESET_B")
+        assert len(failures) == 1 and "table 754.1 ps" in failures[0]
+
+
+@pytest.mark.parametrize("slew", [0.0185, 2.5075], ids=["below the first point", "past the last point"])
+def test_check_entry_slew_outside_index_refused(pulse_check, slew):
+    with pytest.raises(RecoverfitError, match=f"the slew {slew:g} ns is outside the index of the min_pulse_width "
+                                              f"rise_constraint of sg13g2_dfrbp_1 CLK, 0.0186 to 2.5074 ns"):
+        pulse_check(slew, {})
+    assert pulse_check.searched == []
+
+
+def test_check_entry_slew_on_the_end_points(pulse_check, capsys):
+    for slew, high in ((0.0186, 110), (2.5074, 1310)):
+        pulse_check(slew, {("high", 0, 0): high * PS, ("high", 1, 0): high * PS, ("low", 0, 0): high * PS,
+                           ("low", 1, 0): high * PS})
+        assert table_line(capsys.readouterr().out, "rise_constraint") == pytest.approx(high, abs=0.05)
+
+
+def test_check_entry_slew_of_a_constraint_refused(pulse_check):
+    with pytest.raises(RecoverfitError, match="for min_pulse_width only, not recovery"):
+        pulse_check(0.1, {}, kinds=("recovery", "min_pulse_width"))
+
+
+@pytest.mark.parametrize("slew", [float("nan"), float("inf")], ids=["nan", "infinite"])
+def test_check_entry_slew_not_a_number_refused(pulse_check, slew):
+    with pytest.raises(RecoverfitError, match="is not a number"):
+        pulse_check(slew, {})
+    assert pulse_check.searched == []

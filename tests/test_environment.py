@@ -5,6 +5,7 @@ import json
 import os
 import re
 import subprocess
+import tomllib
 from multiprocessing import Queue
 from pathlib import Path
 
@@ -151,6 +152,25 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
                                        f"{CELL} tt: runs per entry: recovery 7.0, all 7.0, min_pulse_width 7.0\n")
 
 
+def test_configured_pulse_grid_for_every_cell(tmp_path, capsys, monkeypatch, fake_ngspice):
+    build = tmp_path / "build"
+    build.mkdir()
+    cells = [CELL, "sg13g2_dllrq_1"]
+    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {},
+                                                "cells": {name: {"ports": []} for name in cells}}))
+    grids = {}
+
+    def characterise(kitdata, cell, corner, options, criteria, build, workers, pulse_grid=None, **keywords):
+        grids[cell.name] = pulse_grid
+        raise RecoverfitError("stopped after the call")
+
+    monkeypatch.setattr(recoverfit.characterise, "characterise", characterise)
+    for name in cells:
+        main(["--config", str(CONFIG), "--build", str(build), "characterise", "--workers", "1", "--cell", name])
+    configured = tomllib.loads(CONFIG.read_text())["grid"]["pulse_index_1"]
+    assert grids == {name: configured for name in cells}
+
+
 # check-entry
 
 def test_check_entry_unknown_cell(tmp_path, capsys, no_ngspice, fake_ngspice):
@@ -171,6 +191,28 @@ def test_check_entry_kit_cell_not_configured(tmp_path, capsys, no_ngspice, fake_
                  "--row", "0"])
     assert code == 2
     assert capsys.readouterr().err.startswith("recoverfit: configs/cells.toml has no cell sg13g2_dfrbpq_2 (")
+
+
+@pytest.mark.parametrize("slew", ["0.1ns", "nan", "inf", "-0.1", "0", ""],
+                         ids=["unit", "nan", "infinite", "negative", "zero", "empty"])
+def test_check_entry_garbled_slew(tmp_path, capsys, no_ngspice, fake_ngspice, slew):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    with pytest.raises(SystemExit) as stopped:
+        main(["--config", str(CONFIG), "--build", str(build), "check-entry", "--slew", slew])
+    assert stopped.value.code == 2
+    assert f"argument --slew: the slew must be a positive number of ns, not {slew!r}" in capsys.readouterr().err
+    assert not (build / "runs").exists()
+
+
+@pytest.mark.parametrize("where", [[], ["--row", "1", "--slew", "0.1"]], ids=["neither", "both"])
+def test_check_entry_row_or_slew(tmp_path, capsys, no_ngspice, fake_ngspice, where):
+    build = tmp_path / "build"
+    fake_kitdata(build)
+    with pytest.raises(SystemExit) as stopped:
+        main(["--config", str(CONFIG), "--build", str(build), "check-entry", *where])
+    assert stopped.value.code == 2
+    assert "--row" in capsys.readouterr().err
 
 
 # read-only build folder

@@ -7,7 +7,8 @@ from liberty.parser import parse_liberty
 
 from recoverfit.errors import RecoverfitError
 from recoverfit.kit import kit_stage, load_kit
-from recoverfit.liberty import corner_tag, delay_template, unit_farads, unit_seconds, write_library
+from recoverfit.liberty import (corner_tag, delay_template, pulse_template, unit_farads, unit_seconds,
+                                write_library)
 
 CELL = "sg13g2_dfrbp_1"
 PS = 1e-12
@@ -160,6 +161,61 @@ def test_delay_template_with_moved_points(kitdata):
     index_2 = kit["index_2"][:-1] + [0.35]
     assert delay_template(kitdata["header"], {"index_1": kit["index_1"], "index_2": index_2})["name"] == \
         "recoverfit_delay_7x7"
+
+
+# pulse width template
+
+ADDED = [0.0186, 0.04, 0.07, 0.1, 0.51636, 1.263, 2.5074]
+
+
+def with_pulse_index(results, index):
+    for table in results["pulses"]:
+        base = width(table["pin"], table["sense"], 0)
+        table["index_1"] = index
+        table["entries"] = [{"row": row, "width": base + row * 37 * PS, "slew_limited": False,
+                             "bound_by": ["stored 0"], "sides": {}} for row in range(len(index))]
+    return results
+
+
+def test_pulse_template_of_kit(kitdata):
+    header = kitdata["header"]
+    assert pulse_template(header, list(header["pulse_template"]["index_1"])) is header["pulse_template"]
+
+
+def test_pulse_template_with_added_points_read_back(kitdata, cells_config):
+    from recoverfit.check import written_table
+    header = kitdata["header"]
+    results = with_pulse_index(make_results(header), ADDED)
+    text, fragments = write_library(kitdata, [results], cells_config, "lib")
+    for written in (text, fragments[CELL]):
+        library = parse_liberty(written)
+        (template,) = [group for group in library.get_groups("lu_table_template")
+                       if plain(group.args[0]) == "recoverfit_mpw_7"]
+        assert plain(template["variable_1"]) == "constrained_pin_transition"
+        assert template.get_array("index_1")[0].tolist() == ADDED
+        for pin_name, sense, group in (("CLK", "high", "rise_constraint"), ("CLK", "low", "fall_constraint"),
+                                       ("RESET_B", "low", "fall_constraint")):
+            table = timing(pin(library, pin_name), "min_pulse_width").get_group(group)
+            assert plain(table.args[0]) == "recoverfit_mpw_7"
+            _, index, values = written_table(written, CELL, pin_name, pin_name, "min_pulse_width", group)
+            assert index == pytest.approx([point * 1e-9 for point in ADDED], rel=1e-9, abs=0)
+            assert values == pytest.approx([width(pin_name, sense, 0) + row * 37 * PS for row in range(7)],
+                                           rel=1e-5, abs=0)
+    # the kit's own template stays, for nothing else refers to a pulse template
+    assert "lu_table_template (mpw_CONSTRAINT_4x4)" in text
+
+
+def test_pulse_template_of_kit_written_once(kitdata, cells_config):
+    text, _ = write_library(kitdata, [make_results(kitdata["header"])], cells_config, "lib")
+    assert "recoverfit_mpw" not in text and text.count("lu_table_template (mpw_CONSTRAINT_4x4)") == 1
+
+
+def test_cells_of_two_pulse_grids_refused(kitdata, cells_config):
+    header = kitdata["header"]
+    first = with_pulse_index(make_results(header), ADDED)
+    second = with_pulse_index(make_results(header, cell="sg13g2_dfrbpq_1", outputs=("Q",)), ADDED[:3] + ADDED[4:])
+    with pytest.raises(RecoverfitError, match="the cells were characterised on 2 pulse width grids"):
+        write_library(kitdata, [first, second], cells_config, "lib")
 
 
 # written library

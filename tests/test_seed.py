@@ -10,7 +10,7 @@ import recoverfit.characterise
 from recoverfit.cli import main
 from recoverfit.kit import kit_stage, load_kit
 from tests.test_config import configure, refusal
-from tests.test_liberty import make_results
+from tests.test_liberty import make_results, with_pulse_index
 from tests.test_stages import fake_ngspice  # noqa: F401, the fixture
 
 ROOT = Path(__file__).parents[1]
@@ -26,6 +26,9 @@ def seeded(tmp_path_factory):
     cells = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
     kitdata = kit_stage(load_kit("ihp-sg13g2"), cells, [CELL], build)
     results = make_results(kitdata["header"], corner=TT)
+    configured = tomllib.loads(CONFIG.read_text()).get("grid", {}).get("pulse_index_1")
+    if configured:
+        with_pulse_index(results, configured)
     results.update(tau=180.9e-12, stats={"runs": 1, "processes": 1, "cached": 0, "unreadable": 0,
                                          "cpu_seconds": 1.0, "workers": 1})
     path = build / "results" / "tt" / f"{CELL}.json"
@@ -100,9 +103,15 @@ def test_seed_truncated(build, capsys, nothing_runs, unreached):
     assert error.startswith(f"recoverfit: {seed_path(build)} cannot be read (")
 
 
+def another_pulse_grid(results):
+    for record in results["pulses"]:
+        record["index_1"] = record["index_1"][:1] + [0.05] + record["index_1"][1:]
+
+
 @pytest.mark.parametrize("change, says", [(another_cell, "it holds the cell sg13g2_dfrbp_2"),
-                                          (another_grid, "its recovery table of RESET_B has another grid")],
-                         ids=["another cell", "another grid"])
+                                          (another_grid, "its recovery table of RESET_B has another grid"),
+                                          (another_pulse_grid, "its high pulse width table of CLK has another grid")],
+                         ids=["another cell", "another grid", "another pulse grid"])
 def test_seed_of_another_cell_or_grid(build, capsys, nothing_runs, unreached, change, says):
     edit(build, change)
     error = seeded_run(build, capsys, "--seed-corner", "tt")

@@ -36,6 +36,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 | liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone as a library of its own in build/liberty/CORNER/cells/; with `--sample`, the same under build/liberty/CORNER/sample/ with the name recoverfit_sg13g2_CORNER_sample |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
+| pulse-grid | results of one corner | build/reports/pulse_grid_CELL_CORNER.md, the pulse widths searched between the points of their index against the linear lookup |
 | kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
 | check-entry | a written Liberty | a direct search of one entry against its tables |
 | compare | two written Liberty files | build/reports/compare_CORNER.md, every timing entry of the new one against the old in tenths of its accuracy bound |
@@ -54,7 +55,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 
 A worker whose ngspice version, OSDI files or `.spiceinit` differ from the client's is refused, because its records would be cached under the client's keys.
 
-`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library.
+`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library. `SLEW=NS` searches the pulse widths of the clock (or of `PIN`) at a slew between the points of the pulse width index and compares the widest side state with the written table interpolated linearly there, as a timing tool reads it, for example `make check-entry SLEW=0.1 PIN=RESET_B`. A slew outside the index is refused before any run.
 
 ## Repository
 
