@@ -338,6 +338,8 @@ def worst_of_sides(found):
         worst[f"bracket_{criterion}"] = searched[side][f"bracket_{criterion}"]
         worst[f"bound_{criterion}"] = searched[side][f"bound_{criterion}"] + [side]
         worst[f"runs_{criterion}"] = sum(result[f"runs_{criterion}"] for result in found.values())
+        if criterion == "margin" and "conditioning" in searched[side]:
+            worst["conditioning"] = searched[side]["conditioning"]
     worst["sides"] = dict(found)
     pruned = [name for name, result in found.items() if "pruned" in result]
     fell_back = [name for name, result in found.items() if result.get("fell_back")]

@@ -38,10 +38,12 @@ def criteria_report(results):
         if names:
             lines += [f"Each entry is the larger of its side states ({', '.join(names)}), and the bound names the one "
                       f"that set it.", ""]
+        conditioned = any("conditioning" in entry for entry in table["entries"])
         lines += [
             f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | bound by | margin | "
-            f"bound by | difference | runs pass-fail | runs margin |",
-            "|---|---|---|---|---|---|---|---|---|",
+            f"bound by | difference | runs pass-fail | runs margin |"
+            + (" slope at the margin | shift for 1% (ps) |" if conditioned else ""),
+            "|---|---|---|---|---|---|---|---|---|" + ("---|---|" if conditioned else ""),
         ]
         for entry in sorted(table["entries"], key=lambda entry: (entry["row"], entry["column"])):
             pass_fail = entry["pass_fail"] * 1e12
@@ -49,8 +51,13 @@ def criteria_report(results):
             lines.append(
                 f"| {table['index_1'][entry['row']]:g} | {table['index_2'][entry['column']]:g} | {pass_fail:.1f} | "
                 f"{', '.join(entry['bound_pass_fail'])} | {margin:.1f} | {', '.join(entry['bound_margin'])} | "
-                f"{margin - pass_fail:.1f} | {entry['runs_pass_fail']} | {entry['runs_margin']} |")
+                f"{margin - pass_fail:.1f} | {entry['runs_pass_fail']} | {entry['runs_margin']} |"
+                + (conditioning_cells(entry.get("conditioning")) if conditioned else ""))
         lines.append("")
+        if conditioned:
+            count = sum(ill_conditioned(entry) for entry in table["entries"])
+            lines += [f"{count} of {len(table['entries'])} entries are ill-conditioned: the margin moves by more "
+                      f"than its accuracy bound for a 1% move of its limit.", ""]
 
     for table in results.get("pulses", []):
         sides = list(table["entries"][0]["sides"])
@@ -71,6 +78,8 @@ def criteria_report(results):
             lines.append(f"| {table['index_1'][entry['row']]:g} | " + " | ".join(widths)
                          + f" | {entry['width'] * 1e12:.1f} | {', '.join(entry['bound_by'])} | {runs} |")
         lines.append("")
+
+    lines += conditioning_summary(results)
 
     modes = results.get("edge_modes")
     if modes:
@@ -106,6 +115,62 @@ def criteria_report(results):
         f"({stats['cached']} more came from the cache, and {stats.get('unreadable', 0)} cache entries could not be "
         f"read and were rerun) in {stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers.")
     return "\n".join(lines) + "\n"
+
+
+def ill_conditioned(entry):
+    return bool(entry.get("conditioning", {}).get("ill_conditioned"))
+
+
+def conditioning_cells(conditioning):
+    """The slope of the margin's measure at its boundary and the boundary's move for a 1% move of the limit, the
+    estimate from the slope and, where the entry was solved again, the solved move; "ill" marks a move beyond the
+    accuracy bound."""
+    if not conditioning:
+        return " | |"
+    slope = conditioning["slope"]
+    if slope is None:
+        text = "no edge at the failing end"
+    elif conditioning["measure"] == "delay":
+        text = f"{slope:.3g} ps/ps"
+    else:
+        text = f"{slope * 1e3 * 1e-12:.3g} mV/ps"
+    shift = f"{conditioning['estimate'] * 1e12:.1f}"
+    if "solved" in conditioning:
+        shift += f", solved {conditioning['solved'] * 1e12:.1f}"
+    if conditioning["ill_conditioned"]:
+        shift += ", ill-conditioned"
+    return f" {text} | {shift} |"
+
+
+def conditioning_summary(results):
+    """Ill-conditioned entries of each table with a margin criterion."""
+    tables = [table for table in results["constraints"]
+              if any("conditioning" in entry for entry in table["entries"])]
+    if not tables:
+        return []
+    lines = ["## Conditioning of the margin entries", "",
+             "An entry is ill-conditioned where its margin moves by more than its accuracy bound for a 1% move of "
+             "the criterion's limit, which is a 1% change of the relaxed delay for a pushout. The move is estimated "
+             "from the slope of the measure across the final bracket, and an entry whose estimate comes within half "
+             "its bound is searched again with the limit moved, which gives the move directly.", "",
+             "| table | entries | searched again | ill-conditioned | largest move (ps) at |", "|---|---|---|---|---|"]
+    for table in tables:
+        entries = table["entries"]
+        again = sum("solved" in entry.get("conditioning", {}) for entry in entries)
+        ill = sum(ill_conditioned(entry) for entry in entries)
+        worst = max(entries, key=lambda entry: conditioning_shift(entry))
+        when = f" when {table['when']}" if table.get("when") else ""
+        lines.append(f"| {table['kind']} {table['edge']} {table['pin']}{when} | {len(entries)} | {again} | {ill} | "
+                     f"{conditioning_shift(worst) * 1e12:.1f} at ({worst['row']}, {worst['column']}) |")
+    return lines + [""]
+
+
+def conditioning_shift(entry):
+    """The solved move of an entry's margin where it was searched again, else the estimate; zero without one."""
+    conditioning = entry.get("conditioning")
+    if not conditioning:
+        return 0.0
+    return conditioning.get("solved", conditioning["estimate"])
 
 
 def run_cost_table(results):

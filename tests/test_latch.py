@@ -1,5 +1,6 @@
 import shutil
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ import pytest
 from recoverfit.arcs.bench import Bench
 from recoverfit.arcs.constraint import ConstraintBench, Entry
 from recoverfit.arcs.pulse import Pulse, PulseBench
-from recoverfit.cell import Cell
+from recoverfit.cell import OPERATING_POINT, Cell
 from recoverfit.kit import kit_stage
 from recoverfit.plan import capacitance_states, constraint_tables, pulse_tables, side_name
 from recoverfit.spice import Runner
@@ -203,3 +204,21 @@ def test_latch_recovery_inside_and_outside(latches, tmp_path):
 
     limit = relaxed["Q"] * 1.1
     assert release_to_q(result["margin"] + 1 * PS) <= limit < release_to_q(result["margin"] - 2 * PS)
+
+
+@pytest.mark.spice
+def test_latch_recovery_move_for_a_moved_limit(latches, tmp_path):
+    # from the operating point the release-to-Q delay approaches its limit slowly at the smallest slews, so the
+    # estimate from the last bracket is checked by the search with the limit moved 1%, and that by direct runs
+    _, bench, runner, entry = latches
+    constraint = bench("sg13g2_dllrq_1", runner(tmp_path))
+    recovery = replace(entry("recovery", 0, 0), start=OPERATING_POINT)
+    result = constraint.search(recovery)
+    conditioning = result["conditioning"]
+    assert conditioning["output"] == "Q" and "solved" in conditioning
+    assert 0.5 <= conditioning["estimate"] / conditioning["solved"] <= 2
+    moved = result["margin"] - conditioning["solved"]
+    relaxed = result["relaxed_delay"]
+    assert constraint.outcome(recovery, moved + 0.5 * PS, "margin", relaxed, 1.01).passed
+    assert not constraint.outcome(recovery, moved - 1 * PS, "margin", relaxed, 1.01).passed
+    assert not constraint.outcome(recovery, result["margin"] - 1 * PS, "margin", relaxed).passed

@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 from ..cell import CAPTURE, OPERATING_POINT
-from ..errors import RunError, StimulusError
+from ..errors import RunError, SearchError, StimulusError
 from ..search import Outcome, Search, accuracy_bound, floor_for, stop_width
 
 SETTLE_TAU = 20
@@ -17,6 +17,10 @@ CONSTRAINED_LATER = ("removal", "hold", "non_seq_hold")
 KINDS = RELATED_LATER + CONSTRAINED_LATER
 
 RELEASES = ("recovery", "removal", "non_seq_setup", "non_seq_hold")
+
+# the move of a margin limit by which an entry's conditioning is judged, as a 1% change of its relaxed delay moves
+# a pushout limit
+LIMIT_STEP = 0.01
 
 # the run-cost measures, all on unless the configuration's [cost] table says otherwise: predicted first brackets,
 # the secant step on the pushout measure, trials to one ngspice process, side states pruned at a seeded corner
@@ -61,6 +65,30 @@ class Plan:
     passed_state: int
     reference: float
     reference_ramp: float
+
+
+def boundary_shift(passing, failing, at_passing, at_failing, limit):
+    """The slope of a measure between the passing and the failing end of a bracket (its rise towards the failing
+    end per unit of the value) and the move of the boundary for a move of the limit by LIMIT_STEP of itself,
+    estimated from that slope. Where the failing end has no measure (the output did not switch there) the boundary
+    lies at the edge of switching, and the estimate is zero with no slope."""
+    if at_failing is None or at_passing is None:
+        return None, 0.0
+    slope = (at_failing - at_passing) / (passing - failing)
+    if slope <= 0:
+        raise SearchError(f"the measure does not rise towards the failing end: {at_passing:.4e} at {passing:.4e} s "
+                          f"and {at_failing:.4e} at {failing:.4e} s")
+    return slope, LIMIT_STEP * limit / slope
+
+
+def needs_solving(estimate, value, floor):
+    """An estimated move within half the accuracy bound of the value is checked by a search with the limit moved."""
+    return estimate >= accuracy_bound(value, floor) / 2
+
+
+def ill_conditioned(shift, value, floor):
+    """A margin that moves by more than its accuracy bound for a 1% move of its limit."""
+    return shift > accuracy_bound(value, floor)
 
 
 class Sequential:
@@ -282,8 +310,9 @@ class ConstraintBench(Sequential):
         times = [t for t in record["crossings"][output.lower()][f"{edge}{threshold:g}"] if t >= earliest]
         return times[0] - plan.reference if times else None
 
-    def outcome(self, entry, value, criterion, relaxed=None):
-        """Passes only when every output meets the criterion; `failed` names those that do not."""
+    def outcome(self, entry, value, criterion, relaxed=None, scale=1.0):
+        """Passes only when every output meets the criterion, its limit multiplied by `scale`; `failed` names
+        those that do not."""
         run, plan, record = self.record(entry, value)
         vdd = self.bench.vdd
         detail = {"final": {}, "failed": []}
@@ -298,11 +327,11 @@ class ConstraintBench(Sequential):
                 low, high = record["windows"]["after"][output.lower()]
                 excursion = high - start_level if start_level == 0 else start_level - low
                 detail.setdefault("excursion", {})[output] = excursion
-                passed = excursion <= self.criteria["glitch_pct"] / 100 * vdd
+                passed = excursion <= scale * self.criteria["glitch_pct"] / 100 * vdd
             elif criterion == "margin" and passed:
                 delay = self.output_delay(record, output, plan)
                 detail.setdefault("delay", {})[output] = delay
-                limit = relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
+                limit = scale * relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
                 passed = delay is not None and delay <= limit
                 # the logarithm keeps the measure of a slow edge near the metastable boundary from swamping the
                 # secant step, and has the same root
@@ -313,6 +342,26 @@ class ConstraintBench(Sequential):
                 detail["failed"].append(output)
         measure = max(measures) if measures and None not in measures else None
         return Outcome(value, not detail["failed"], detail, measure)
+
+    def conditioning(self, entry, search, result, relaxed):
+        """How far the margin boundary moves for a 1% move of the limit, estimated from the final bracket: for
+        each output that fails at its failing end, the slope of its measure between the two ends (its delay, or
+        its excursion from the level it held) and the limit's move over that slope; the largest of them."""
+        passing, failing = search.trial(result.passing), search.trial(result.failing)
+        glitch = self.criterion(entry) == "glitch"
+        quantity = "excursion" if glitch else "delay"
+        found = {"measure": quantity, "output": None, "slope": None, "estimate": 0.0}
+        for output in failing.detail["failed"]:
+            if glitch:
+                limit = self.criteria["glitch_pct"] / 100 * self.bench.vdd
+            else:
+                limit = relaxed[output] * (1 + self.criteria["pushout_pct"] / 100)
+            slope, estimate = boundary_shift(result.passing, result.failing,
+                                             passing.detail.get(quantity, {}).get(output),
+                                             failing.detail.get(quantity, {}).get(output), limit)
+            if found["output"] is None or estimate > found["estimate"]:
+                found.update(output=output, slope=slope, estimate=estimate)
+        return found
 
     def relaxed_delay(self, entry):
         """Delay of every output at a value far on the passing side."""
@@ -370,8 +419,24 @@ class ConstraintBench(Sequential):
         else:
             margin_result = margin_search.bisect(failing, passing)
 
+        conditioning = self.conditioning(entry, margin_search, margin_result, relaxed)
+        moved_trials = []
+        if needs_solving(conditioning["estimate"], margin_result.value, floor):
+            # the slope of the last bracket can miss a curved measure, so the boundary is found again with the
+            # limit moved, which gives the shift directly
+            moved = Search(lambda value: self.outcome(entry, value, "margin", relaxed, 1 + LIMIT_STEP), floor,
+                           f"{name} margin, limit moved {100 * LIMIT_STEP:g}%")
+            if pushout and self.cost["secant"]:
+                moved_result = moved.secant(result.failing, margin_result.value)
+            else:
+                moved_result = moved.bisect(result.failing, margin_result.value)
+            conditioning["solved"] = margin_result.value - moved_result.value
+            moved_trials = moved_result.trials
+        shift = conditioning.get("solved", conditioning["estimate"])
+        conditioning["ill_conditioned"] = ill_conditioned(shift, margin_result.value, floor)
+
         pass_fail_values = {trial.value for trial in result.trials}
-        margin_only = {trial.value for trial in margin_result.trials} - pass_fail_values
+        margin_only = {trial.value for trial in [*margin_result.trials, *moved_trials]} - pass_fail_values
         # the outputs that fail at the failing end of a bracket are those whose own boundary lies inside it
         entry_record = {
             "pass_fail": result.value,
@@ -382,6 +447,7 @@ class ConstraintBench(Sequential):
             "bound_margin": margin_search.trial(margin_result.failing).detail["failed"],
             "runs_pass_fail": len(pass_fail_values),
             "runs_margin": len(margin_only) + (1 if relaxed is not None else 0),
+            "conditioning": conditioning,
         }
         if relaxed is not None:
             entry_record["relaxed_delay"] = relaxed
