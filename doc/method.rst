@@ -139,10 +139,11 @@ prints pass-fail beside them, and the header states both limits as the user attr
 
 A search keeps a bracket with one passing and one failing end, and halves it until it is below a tenth of the
 accuracy bound at its passing end (the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for
-setup and hold), never below 0.2 ps and never more than 24 times, and returns the passing end. How the first
-bracket is found and how the margin search steps are described under Run cost. Both criteria read the same
-runs where their offsets coincide. A direct search of one entry with no cache (``recoverfit check-entry``)
-compares the written tables with a fresh run.
+setup and hold), never below 0.2 ps and never more than 24 times, and returns the passing end. A bracket that
+24 halvings leave at or above that width ends the search with an error naming the entry, never with a result.
+How the first bracket is found and how the margin search steps are described under Run cost. Both criteria
+read the same runs where their offsets coincide. A direct search of one entry with no cache
+(``recoverfit check-entry``) compares the written tables with a fresh run.
 
 The entries of a table are searched as a wavefront from the smallest slews, each as soon as the entries above
 and to the left of it are finished. An entry is predicted only from those entries and from the errors of
@@ -217,8 +218,11 @@ step at the far end of the bracket. Each step aims a third of a stop width past 
 towards the end that did not move last, so that a good estimate closes the bracket from both sides. An end
 kept twice in a row has its measure halved (Illinois), a trial whose outputs do not all switch has no measure
 and the step halves, and so does a step after two that have not halved the bracket. A measure whose sign
-contradicts its own pass or fail, or a passing trial below a failing one, ends the search with an error. The
-glitch criterion of removal keeps halving, because the excursion is flat on both sides of a narrow step.
+contradicts its own pass or fail, or a passing trial below a failing one, ends the search with an error. A
+measure that is flat near its root (a cubic, or a pushout that hardly moves on the passing side) can hold each
+step to a third of a stop width, so a bracket that 24 secant steps leave open is closed by plain halving, which
+has its own limit of 24 halvings. The glitch criterion of removal keeps halving, because the excursion is flat
+on both sides of a narrow step.
 
 Several trials in one process. The relaxed run of an entry and its first trial (or the two ends of a cold
 bracket) run in one ngspice process, and so do the runs of a pruned side state at the binding values. The one-trial

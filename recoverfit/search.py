@@ -161,7 +161,8 @@ class Search:
         raise SearchError(f"{self.name}: nothing passes up to {failing:.4e} s")
 
     def bisect(self, failing, passing):
-        """Halve until the bracket is below a tenth of the accuracy bound at its passing end."""
+        """Halve until the bracket is below a tenth of the accuracy bound at its passing end, at most
+        MOST_HALVINGS times; a bracket still wider after that is an error, never a result."""
         for _ in range(MOST_HALVINGS):
             if abs(passing - failing) < stop_width(passing, self.floor):
                 break
@@ -170,6 +171,10 @@ class Search:
                 passing = middle
             else:
                 failing = middle
+        width, stop = abs(passing - failing), stop_width(passing, self.floor)
+        if width >= stop:
+            raise SearchError(f"{self.name}: the bracket {failing:.4e} s to {passing:.4e} s is still {width:.4e} s "
+                              f"wide after {MOST_HALVINGS} halvings, not below its stop width {stop:.4e} s")
         return SearchResult(passing, passing, failing, list(self.trials))
 
     def run(self, centre, margin, widest=None):
@@ -178,8 +183,9 @@ class Search:
 
     def secant(self, failing, passing):
         """The same stop rule as bisect, with a safeguarded secant step (the Illinois variant of regula falsi) on
-        the trials' continuous measure; a halving wherever an end has no measure. A measure that contradicts its
-        own pass or fail, or a passing trial below a failing one, is an error."""
+        the trials' continuous measure; a halving wherever an end has no measure. A bracket that MOST_HALVINGS
+        steps leave at or above its stop width goes on by plain halving. A measure that contradicts its own pass
+        or fail, or a passing trial below a failing one, is an error."""
         fail_measure, pass_measure = self._measure(failing), self._measure(passing)
         last = None
         widths = []
@@ -215,6 +221,10 @@ class Search:
                     pass_measure /= 2
                 last = "failing"
         self.ordered()
+
+        # a measure flat near its root can move the secant by a third of a stop width a step, so halving finishes
+        if abs(passing - failing) >= stop_width(passing, self.floor):
+            return self.bisect(failing, passing)
         return SearchResult(passing, passing, failing, list(self.trials))
 
     def ordered(self):

@@ -70,9 +70,26 @@ def test_bracket_never_refined_below_smallest():
 
 def test_bisect_stops_after_most_halvings():
     predicate = Predicate(1 * PS)
-    result = Search(predicate, 0.0).bisect(-1.0, 1.0)
-    assert result.runs == MOST_HALVINGS
-    assert result.failing < predicate.boundary <= result.passing
+    search = Search(predicate, 0.0, name="recovery 0.0186/0.0186ns pass-fail")
+    with pytest.raises(SearchError, match=r"recovery 0\.0186/0\.0186ns pass-fail: the bracket .* after 24 halvings"):
+        search.bisect(-1.0, 1.0)
+    assert len(search.trials) == MOST_HALVINGS
+
+
+# every middle fails, so the passing end stays at 0 and the stop width at SMALLEST_BRACKET
+@pytest.mark.parametrize("scale, closes", [(0.99, True), (1.01, False)], ids=["closes", "just too wide"])
+def test_bisect_limit(scale, closes):
+    search = Search(Predicate(0.0), 0.0, name="min_pulse_width CLK high")
+    failing = -scale * 2 ** MOST_HALVINGS * SMALLEST_BRACKET
+    if closes:
+        result = search.bisect(failing, 0.0)
+        assert result.passing == 0.0 and -SMALLEST_BRACKET < result.failing < 0.0
+    else:
+        with pytest.raises(SearchError, match=r"min_pulse_width CLK high: the bracket -2\.0200e-13 s to 0\.0000e\+00 s "
+                                              r"is still 2\.0200e-13 s wide after 24 halvings, not below its stop "
+                                              r"width 2\.0000e-13 s"):
+            search.bisect(failing, 0.0)
+    assert len(search.trials) == MOST_HALVINGS
 
 
 def test_bisect_with_passing_end_below():
@@ -231,6 +248,62 @@ def test_secant_on_a_steep_measure(shape):
     _, halvings = trials_inside("bisect", Measured(measure), failing, passing)
     assert result.failing < root <= result.passing < root + stop_width(result.value, FLOOR)
     assert trials < halvings, (trials, halvings)
+
+
+# measures whose secant steps leave the bracket open after MOST_HALVINGS of them: a cubic, flat at its root, from a
+# wide bracket, and a line whose passing side is nearly flat
+OPEN = {
+    "steep cubic": (40 * PS, lambda value: ((40 * PS - value) / (10 * PS)) ** 3, FLOOR, 20 * PS, 2000 * PS, 30),
+    "flat passing side": (30 * PS, lambda value: (30 * PS - value) / (10 * PS) * (1 if value < 30 * PS else 1e-4),
+                          2 * PS, 0.0, 150 * PS, 28),
+}
+
+
+@pytest.mark.parametrize("shape", OPEN)
+def test_secant_closed_by_halving(shape):
+    root, measure, floor, failing, passing, runs = OPEN[shape]
+    search = Search(Measured(measure), floor)
+    search.trial(failing)
+    search.trial(passing)
+    result = search.secant(failing, passing)
+    stop = stop_width(result.value, floor)
+    assert result.value == result.passing and result.failing < root <= result.passing < root + stop
+    assert result.passing - result.failing < stop
+    assert result.runs == runs > MOST_HALVINGS + 2
+
+
+# a measure withheld everywhere leaves the secant halving, MOST_HALVINGS times in its own loop and as many after
+@pytest.mark.parametrize("scale, closes", [(0.99, True), (1.01, False)], ids=["closes", "just too wide"])
+def test_secant_limit(scale, closes):
+    search = Search(Measured(lambda value: -value, blind_below=math.inf), 0.0, name="recovery 0.0186/0.0186ns margin")
+    failing = -scale * 2 ** (2 * MOST_HALVINGS) * SMALLEST_BRACKET
+    if closes:
+        result = search.secant(failing, 0.0)
+        assert result.passing == 0.0 and -SMALLEST_BRACKET < result.failing < 0.0
+    else:
+        with pytest.raises(SearchError, match=r"recovery 0\.0186/0\.0186ns margin: the bracket -2\.0200e-13 s to "
+                                              r"0\.0000e\+00 s is still 2\.0200e-13 s wide after 24 halvings"):
+            search.secant(failing, 0.0)
+    assert len(search.trials) == 2 + 2 * MOST_HALVINGS
+
+
+# trial values in ps of these shapes before the fallback to halving was added, which must not move them
+SEQUENCES = {
+    "line": [110.0, 170.0, 140.283333, 139.766194],
+    "convex": [50.0, 110.0, 90.934055, 83.548269, 66.774135, 80.7283, 79.947423, 80.167147],
+    "concave": [150.0, 210.0, 169.599278, 176.821865, 193.410933, 179.168675, 180.190358, 179.742596],
+    "blind failing end": [90.0, 150.0, 120.0, 123.25, 122.794583],
+}
+
+
+@pytest.mark.parametrize("shape", SHAPES)
+def test_secant_trials_unchanged(shape):
+    _, measure, blind, failing, passing = SHAPES[shape]
+    search = Search(Measured(measure, blind), FLOOR)
+    search.trial(failing)
+    search.trial(passing)
+    search.secant(failing, passing)
+    assert [outcome.value / PS for outcome in search.trials] == pytest.approx(SEQUENCES[shape], rel=0, abs=1e-6)
 
 
 def test_secant_measure_contradicting_its_outcome():
