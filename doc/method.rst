@@ -242,9 +242,11 @@ side states.
 
 A cluster. ``--scheduler ADDRESS`` runs the same tasks on a dask.distributed scheduler through its client's
 concurrent.futures executor. Every run there gets a folder of its own, named by its cache key and removed
-once its record is written, because a dask worker runs several tasks at once in threads. Each worker computes
-the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files, ``.spiceinit``
-and CDL) itself, and the client refuses a worker whose part differs from its own.
+once its record is written, because a dask worker runs several tasks at once in threads. For the same
+reason the CPU time of a run is that of its own ngspice process, taken when it is reaped (``os.wait4``), and
+not the process's total of its children, which on a worker counts the runs of the other threads as well. Each
+worker computes the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files,
+``.spiceinit`` and CDL) itself, and the client refuses a worker whose part differs from its own.
 
 Measurements. Every figure below counts the runs of a constraint entry as the criteria reports do, both
 criteria summed over the side states, with the relaxed run in the margin criterion. CPU hours are the CPU time

@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import shutil
 import subprocess
 import time
@@ -94,6 +93,15 @@ def ngspice_faults(output, limit=3):
         if text not in faults:
             faults.append(text)
     return (faults or list(dict.fromkeys(aftermath)))[:limit]
+
+
+def reap(process):
+    """Wait for a process whose output has been drained, keep its exit status as Popen's return code, and give
+    its own CPU seconds (user and system). RUSAGE_CHILDREN would also count the children of other threads, which
+    a dask worker runs beside it."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return usage.ru_utime + usage.ru_stime
 
 
 def require_ngspice(executable="ngspice"):
@@ -295,7 +303,6 @@ class Runner:
         except OSError as error:
             raise RunError(f"deck {runs[0].name} and {len(runs) - 1} more: cannot write in {folder}: "
                            f"{error.strerror or error}") from None
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", deck_path.name], cwd=folder,
@@ -305,19 +312,19 @@ class Runner:
             raise RunError(f"deck {runs[0].name}: cannot start {self.executable}: {error.strerror or error}") from None
         records = [None] * len(runs)
         output = []
-        for line in process.stdout:
-            output.append(line)
-            words = line.split()
-            if len(words) == 2 and words[0] == TRIAL_DONE and words[1].isdigit() and int(words[1]) < len(runs):
-                trial = int(words[1])
-                records[trial] = self.read_trial(folder / f"t{trial}.raw", runs[trial])
-                if records[trial] is not None and self.cache:
-                    self.cache.put(keys[trial], records[trial])
-        process.wait()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with process.stdout:
+            for line in process.stdout:
+                output.append(line)
+                words = line.split()
+                if len(words) == 2 and words[0] == TRIAL_DONE and words[1].isdigit() and int(words[1]) < len(runs):
+                    trial = int(words[1])
+                    records[trial] = self.read_trial(folder / f"t{trial}.raw", runs[trial])
+                    if records[trial] is not None and self.cache:
+                        self.cache.put(keys[trial], records[trial])
+        cpu = reap(process)
         self.stats.runs += len(runs)
         self.stats.processes += 1
-        self.stats.cpu_seconds += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.stats.cpu_seconds += cpu
         self.stats.wall_seconds += time.monotonic() - start
         (folder / "ngspice.log").write_text("".join(output))
         return records
@@ -341,7 +348,6 @@ class Runner:
             raw_path.unlink(missing_ok=True)
         except OSError as error:
             raise RunError(f"deck {run.name}: cannot write in {folder}: {error.strerror or error}") from None
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
@@ -349,10 +355,10 @@ class Runner:
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise RunError(f"deck {run.name}: cannot start {self.executable}: {error.strerror or error}") from None
-        output, _ = process.communicate()
+        with process.stdout:
+            output = process.stdout.read()
+        cpu = reap(process)
         wall = time.monotonic() - start
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         self.stats.runs += 1
         self.stats.processes += 1
         self.stats.cpu_seconds += cpu

@@ -5,6 +5,7 @@ import json
 import os
 import re
 import subprocess
+import sys
 from multiprocessing import Queue
 from pathlib import Path
 
@@ -25,6 +26,8 @@ CELL = "sg13g2_dfrbp_1"
 KEY = "cd" + "0" * 62
 RECORD = {"schema": SCHEMA, "tstop": 4e-9, "crossings": {}, "final": {"q": 1.2}, "marks": {}, "windows": {}}
 REFUSED = "(Read-only file system|Permission denied)"
+# the real Popen, for a stand-in process started where a test has replaced it
+POPEN = subprocess.Popen
 
 
 @pytest.fixture(scope="module")
@@ -352,14 +355,12 @@ def test_fault_lines_none():
     assert ngspice_faults("Total DRAM available = 24103.855 MB.\nStack = 0 bytes.\n") == []
 
 
-class FailedProcess:
-    returncode = 1
-
-    def __init__(self, output):
-        self.output = output
-
-    def communicate(self):
-        return self.output, None
+def failed_process(output):
+    """A child that prints `output` and exits with 1, in place of ngspice; the runner reaps it by its pid."""
+    def start(*args, **keywords):
+        return POPEN([sys.executable, "-c", "import sys; sys.stdout.write(sys.argv[1]); sys.exit(1)", output],
+                     stdout=subprocess.PIPE, text=True)
+    return start
 
 
 @pytest.mark.parametrize("case, quoted", [
@@ -369,7 +370,7 @@ class FailedProcess:
 def test_failed_run_quotes_ngspice(kit, tmp_path, monkeypatch, fake_ngspice, case, quoted):
     output = (CASES / f"{case}.out").read_text()
     runner = Runner(kit, tmp_path / "w00")
-    monkeypatch.setattr(subprocess, "Popen", lambda *args, **keywords: FailedProcess(output))
+    monkeypatch.setattr(subprocess, "Popen", failed_process(output))
     with pytest.raises(RunError, match="^" + re.escape(f"deck plain: ngspice exited with 1: {quoted}")) as caught:
         runner.simulate(plain_run())
     assert "DRAM" not in str(caught.value)
@@ -378,7 +379,7 @@ def test_failed_run_quotes_ngspice(kit, tmp_path, monkeypatch, fake_ngspice, cas
 
 def test_failed_run_without_error_line(kit, tmp_path, monkeypatch, fake_ngspice):
     runner = Runner(kit, tmp_path / "w00")
-    monkeypatch.setattr(subprocess, "Popen", lambda *args, **keywords: FailedProcess("Stack = 0 bytes.\n"))
+    monkeypatch.setattr(subprocess, "Popen", failed_process("Stack = 0 bytes.\n"))
     with pytest.raises(RunError, match="^deck plain: ngspice exited with 1: no error line in its output$"):
         runner.simulate(plain_run())
 

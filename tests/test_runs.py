@@ -1,5 +1,10 @@
 import dataclasses
 import re
+import resource
+import subprocess
+import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -9,12 +14,13 @@ from recoverfit.cli import main
 from recoverfit.errors import KitError, RunError
 from recoverfit.kit import load_kit
 from recoverfit.raw import read_raw
-from recoverfit.spice import Probes, Runner
+from recoverfit.spice import Probes, Run, Runner, merge_decks
 from tests.conftest import kit_entry
 from recoverfit.arcs.constraint import Prediction
 from recoverfit.search import floor_for
 
 CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
+CASES = Path(__file__).parent / "cases" / "runs"
 CELL = "sg13g2_dfrbp_1"
 RELAXED = 200e-12
 
@@ -42,6 +48,93 @@ def test_one_thread_a_run(testbed, folder):
 
     # without num_threads=1 in the deck ngspice runs two OpenMP threads, whatever OMP_NUM_THREADS says
     assert runner.last_cpu <= 1.3 * runner.last_wall + 0.05, (runner.last_cpu, runner.last_wall)
+
+
+def ladder_run():
+    return Run("rc ladder", (CASES / "rc_ladder.sp").read_text(), Probes(vdd=1.2, nodes=["out"]), 4e-9)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+@pytest.mark.spice
+def test_runs_in_threads_count_their_own_cpu(testbed, tmp_path):
+    runners = [Runner(testbed.kit, tmp_path / f"w{number:02d}") for number in range(4)]
+    together = threading.Barrier(len(runners))
+    spans, errors = [None] * len(runners), []
+
+    def simulate(number):
+        try:
+            together.wait()
+            start = time.monotonic()
+            # simulate and not run, so that the ngspice -v of the cache key is not among the children
+            runners[number].simulate(ladder_run())
+            spans[number] = (start, time.monotonic())
+        except Exception as error:
+            errors.append(error)
+
+    before = children_cpu()
+    threads = [threading.Thread(target=simulate, args=(number,)) for number in range(len(runners))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    used = children_cpu() - before
+    assert not errors, errors
+
+    # the four runs must overlap, or the check says nothing about threads
+    assert max(start for start, _ in spans) < min(end for _, end in spans), spans
+    counted = [runner.stats.cpu_seconds for runner in runners]
+    assert used - 0.01 <= sum(counted) <= used + 0.01, (counted, used)
+    for runner in runners:
+        assert runner.last_cpu <= 1.3 * runner.last_wall + 0.05, (runner.last_cpu, runner.last_wall)
+
+
+@pytest.mark.parametrize("method", ["simulate", "simulate_trials"])
+def test_cpu_of_another_threads_child_not_counted(testbed, tmp_path, method):
+    # a stand-in for ngspice is held open while this thread runs and reaps a child of its own, whose CPU time
+    # the process's RUSAGE_CHILDREN takes in and a run's own rusage must not
+    folder = tmp_path / "w00"
+    runner = Runner(testbed.kit, folder, executable=str(CASES / "held_ngspice.sh"))
+    run = ladder_run()
+    found = []
+
+    def simulate():
+        try:
+            if method == "simulate":
+                runner.simulate(run)
+            else:
+                found.append(runner.simulate_trials(merge_decks([run.deck]), [run], [None]))
+        except RunError as error:
+            found.append(error)
+
+    thread = threading.Thread(target=simulate)
+    thread.start()
+    for _ in range(1000):
+        if (folder / "started").exists():
+            break
+        time.sleep(0.01)
+    else:
+        (folder / "release").touch()
+        thread.join()
+        pytest.fail("the held stand-in for ngspice never started")
+    before = children_cpu()
+    subprocess.run([sys.executable, "-c", "sum(range(2 * 10 ** 7))"], check=True)
+    other = children_cpu() - before
+    (folder / "release").touch()
+    thread.join()
+
+    assert other > 0.1, other
+    assert runner.stats.processes == 1
+    assert runner.stats.cpu_seconds < other / 2, (runner.stats.cpu_seconds, other)
+    if method == "simulate":
+        error, = found
+        assert re.search(r"deck rc ladder: ngspice exited with 3", str(error)), error
+        assert runner.last_cpu == runner.stats.cpu_seconds
+    else:
+        assert found == [[None]]
 
 
 # failed runs
