@@ -15,13 +15,29 @@ the same file, so both sides see the same devices.
 
 Every run uses one template, ``recoverfit/decks/transient.sp``. It calls the corner from ``cornerMOSlv.lib``
 (``mos_tt`` for tt), includes the netlist, sets the temperature and the options, drives the supplies and
-pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1``. The gear
-method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol place
-enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
+pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1 chgtol=1e-16``.
+The gear method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol
+place enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
 ``tests/cases/method/timestep.sp`` gave a clock-to-Q of 181.0 ps and a Q slew of 19.5 ps at tt, 1.2 V,
 against 181.2 ps and 18.6 ps with a fixed 1 ps step and the gear method alone. The
 largest step is a two-hundredth of the run unless a bench sets it. signoff's configuration gives the same options
 in its ``[spice]`` table.
+
+ngspice's own chgtol of 1e-14 C is larger than the charge of a cell's inner nodes (about 1 fF at 1.2 V holds
+1.2e-15 C), so its truncation error test does not act on them, and on a slow clock ramp the step grows to its
+largest value, tstop / 200 (72 ps for a setup trial at a clock slew of 2.5074 ns), while the master latch
+resolves. The delay of Q then carries an integration error that changes whenever the pattern of steps shifts
+with the edges. In setup of D falling of sg13g2_dfrbpq_1 at (1, 3) the delay of Q jumped by 0.74 ps between
+offsets of 6.20 ps and 6.25 ps and by up to 1.97 ps between consecutive steps of 0.05 ps, where the stop width of
+the search is 0.2 ps, and the relaxed delay came out 3.3 ps short (446.59 ps against 449.93 ps with a largest
+step of 10 ps). With chgtol at 1e-16 C the measure falls monotonically over 81 offsets from 3.5 ps to 7.5 ps, no
+two consecutive steps differ by more than 0.055 ps, and the delays lie within 0.019 ps of a parabola
+(``reports/pushout_scan_sg13g2_dfrbpq_1.md``, run pushout-scan-20261221T174130Z, made by
+``tests/cases/method/pushout_scan.py``). A run then costs about 0.8 CPU s against 0.5 CPU s on that deck. A
+largest step of 10 ps mends the jump as well, at 1.07 CPU s a run. The earlier explanation of this entry's move
+between two runs, as two searches that each end within a tenth of the boundary, was wrong: a search on a
+monotone measure returns a passing end that lies less than a stop width above the boundary, so two such
+searches can differ by at most one stop width, and the move of 2.42 tenths came from the jumps of the measure.
 
 The ``.control`` block sets ``num_threads=1``, because ngspice starts two OpenMP threads whatever
 ``OMP_NUM_THREADS`` says. Each worker owns a folder ``build/runs/wNN`` with the kit's ``.spiceinit``, and
@@ -97,6 +113,18 @@ the kit's header (0.001 pF), because an output always drives one and the margin 
 Unloaded, the relaxed release-to-Q delay of sg13g2_dllrq_1 at entry (0, 0) was 72.0 ps, and loaded it is
 77.7 ps in run tt-20261221T070910Z.
 
+The relaxed release-to-Q delay of sg13g2_dllrq_1 at recovery entry (0, 0) also depends on how long the latch
+has been open under reset, because net116, between XMN7 (gate qint) and XMN8 (gate RESET_B), floats while
+RESET_B is low and charges only slowly. The bench opens GATE_N 995 ps before the release, which leaves net116 at
+0.790 V and gives 77.82 ps, while a deck written from the CDL with the latch open from time zero starts it at
+1.031 V and gives 79.35 ps. The simulator options, the data pin's history before the gate opens, the load, the
+time of the release and the thresholds move that difference by at most 0.15 ps, and the deck from the CDL started
+with net116 alone at the bench's 0.790 V gives 77.68 ps. The bench with GATE_N low from time zero gives 79.35 ps
+and a margin of -20.54 ps instead of -0.45 ps, because near the boundary a second floating node, net92, also sets
+the delay (93.50 ps in the bench against 87.06 ps in the other deck at -20.5 ps). Both figures are from
+``tests/cases/review/relaxed_delay_latch.py`` (131 runs). The bench's history gives the larger, stricter value
+here.
+
 The state before a release depends on its history, so recovery, removal and the release of both asynchronous
 pins are searched from two starting states, and each entry takes the worse of the two.
 
@@ -136,6 +164,19 @@ of the final bracket are the ones whose own boundary lies inside it, and the res
 report name them as the outputs that bound the entry. The Liberty tables carry the margin values, the report
 prints pass-fail beside them, and the header states both limits as the user attributes
 ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
+
+A margin boundary is only as good as the slope of its measure there. Every margin entry records the slope of
+its measure across its final bracket (the delay of the output that fails at the failing end, in ps of delay a
+ps of offset, or its excursion in mV a ps for the glitch criterion) and the move of its boundary for a 1% move
+of the limit, estimated as 1% of the limit over that slope. For a pushout that is the move for a 1% change of
+the relaxed delay. An entry whose estimate comes within half its accuracy bound is searched again with the
+limit moved by 1%, which gives the move directly, and an entry whose move exceeds its accuracy bound is marked
+ill-conditioned. The criterion and the written value are not changed. The criteria report prints the slope and
+the move of every entry and counts the ill-conditioned entries of each table. Where the failing end has no
+output edge the boundary lies where the output stops switching, and the estimate is zero. On sg13g2_dllrq_1
+recovery at (0, 0) from the operating point the slope is 0.165 ps a ps, the estimate 5.2 ps and the search with
+the moved limit 4.9 ps (``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit``, which confirms the
+moved boundary with a run just inside and one just outside it).
 
 A search keeps a bracket with one passing and one failing end, and halves it until it is below a tenth of the
 accuracy bound at its passing end (the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for
