@@ -1,14 +1,24 @@
+import shutil
+import tomllib
+
 import numpy as np
 import pytest
 
-from recoverfit.characterise import constraint_tables
+from recoverfit.arcs.bench import Bench
+from recoverfit.arcs.constraint import Entry
+from recoverfit.cell import Cell
+from recoverfit.characterise import constraint_bench, constraint_tables
+from recoverfit.kit import kit_stage
 from recoverfit.spice import Runner
-from tests.conftest import kit_entry, levels
+from tests.conftest import CONFIGS, kit_entry, levels
 from recoverfit.arcs.constraint import Prediction
 from recoverfit.search import floor_for
 
 PS = 1e-12
 VDD = 1.2
+QUICK = "sg13g2_dfrbpq_1"
+# clock-to-Q of sg13g2_dfrbpq_1 at tt, 1.2 V
+QUICK_TAU = 146.6e-12
 
 
 # the data stimulus of each table
@@ -103,3 +113,34 @@ def test_setup_inside_and_outside(testbed, folder):
     _, plan, record = bench.record(entry, result["margin"])
     delay = [t for t in record["crossings"][node][f"{direction}50"] if t > plan.related][0] - plan.related
     assert 0.09 < delay / relaxed[output] - 1 <= 0.10
+
+
+@pytest.fixture(scope="module")
+def quick_setup(testbed, tmp_path_factory):
+    """The setup bench of D falling of sg13g2_dfrbpq_1, whose pushout jumped with ngspice's own chgtol."""
+    cells = tomllib.loads((CONFIGS / "cells.toml").read_text())
+    build = tmp_path_factory.mktemp("dfrbpq")
+    kitdata = kit_stage(testbed.kit, cells, [QUICK], build)
+    cell = Cell.from_config(QUICK, cells[QUICK])
+    bench = Bench(testbed.kit, kitdata["header"], QUICK, kitdata["cells"][QUICK]["ports"], testbed.corner,
+                  testbed.options, tau=QUICK_TAU)
+    shutil.copytree(build / "netlist", build / "base" / "netlist")
+    runner = Runner(testbed.kit, build / "base" / "runs" / "w00")
+    table, = [table for table in constraint_tables(cell) if table["kind"] == "setup" and table["edge"] == "fall"]
+    index = kitdata["header"]["constraint_template"]
+    entry = Entry("setup", index["index_1"][1] * 1e-9, index["index_2"][3] * 1e-9, "fall")
+    return constraint_bench(bench, runner, cell, testbed.criteria, table), entry
+
+
+@pytest.mark.spice
+def test_pushout_smooth_in_small_steps(quick_setup):
+    # with chgtol at 1e-14 C the delay of Q rose 0.74 ps between 6.20 ps and 6.25 ps
+    # (reports/pushout_scan_sg13g2_dfrbpq_1.md); a quarter of the 0.2 ps stop width is allowed between steps
+    constraints, entry = quick_setup
+    delays = []
+    for offset in (6.10, 6.15, 6.20, 6.25, 6.30, 6.35):
+        run, plan, record = constraints.record(entry, offset * PS)
+        delays.append(constraints.output_delay(record, "Q", plan))
+    steps = np.diff(delays)
+    assert (steps < 0).all(), [step / PS for step in steps]
+    assert np.abs(np.diff(steps)).max() < 0.05 * PS, [step / PS for step in steps]
