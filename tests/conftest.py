@@ -11,7 +11,9 @@ from recoverfit.arcs.bench import Bench, Corner
 from recoverfit.arcs.constraint import ConstraintBench, Entry
 from recoverfit.arcs.pulse import PulseBench
 from recoverfit.cell import Cell
+from recoverfit.characterise import search_entry
 from recoverfit.kit import kit_stage, load_kit
+from recoverfit.plan import constraint_tables
 from recoverfit.spice import Runner
 
 CONFIGS = Path(__file__).parents[1] / "configs"
@@ -70,6 +72,35 @@ def recovery_search(testbed, tmp_path_factory):
     runner = Runner(testbed.kit, testbed.folder(tmp_path_factory.mktemp("search")))
     corner_entry = testbed.entry("recovery", 0, 0)
     return corner_entry, testbed.asynchronous(runner).search(corner_entry)
+
+
+@pytest.fixture(scope="session")
+def recovery_starts(testbed, tmp_path_factory):
+    """Recovery of RESET_B at the smallest slews searched in full from both starting states, with a runner whose
+    cache holds every run of those searches."""
+    base = tmp_path_factory.mktemp("starts")
+    runner = Runner(testbed.kit, testbed.folder(base), base / "cache")
+    table, = [table for table in constraint_tables(testbed.cell)
+              if table["kind"] == "recovery" and table["pin"] == testbed.cell.clear]
+    index = testbed.kitdata["header"]["constraint_template"]
+    worst, found = search_entry(testbed.asynchronous(runner), table, index, 0, 0)
+    return SimpleNamespace(runner=runner, table=table, index=index, worst=worst, found=found)
+
+
+class Logged:
+    """A runner that keeps the name of every deck asked of it, from the cache or not."""
+
+    def __init__(self, runner):
+        self.runner = runner
+        self.names = []
+
+    def run(self, run):
+        self.names.append(run.name)
+        return self.runner.run(run)
+
+    def run_many(self, runs, most=3):
+        self.names += [run.name for run in runs]
+        return self.runner.run_many(runs, most)
 
 
 def kit_entry(kit, pin, timing_type, group, row, column, cell=CELL):

@@ -10,7 +10,7 @@ from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS, Cell
 from recoverfit.plan import constraint_tables, criterion_record, entry_variants, variant_name
 from recoverfit.report import criteria_report
 from recoverfit.spice import Runner
-from tests.conftest import CONFIGS
+from tests.conftest import CONFIGS, Logged
 
 PS = 1e-12
 VDD = 1.2
@@ -191,3 +191,18 @@ def test_recovery_from_the_operating_point_inside_and_outside(testbed, folder):
     assert not recovery.outcome(entry, powered - 2 * PS, "pass_fail").passed
     # after a capture the same offset passes
     assert recovery.outcome(start_entry(testbed, "recovery", CAPTURE), powered - 2 * PS, "pass_fail").passed
+
+
+@pytest.mark.spice
+def test_margin_from_the_operating_point_takes_its_own_relaxed_run(testbed, recovery_starts):
+    """The margin search from the operating point on a bench of its own: every deck it asks for starts from the
+    operating point, and the relaxed delay it keeps is that of its own relaxed run."""
+    runner = Logged(recovery_starts.runner)
+    recovery = testbed.asynchronous(runner)
+    entry = start_entry(testbed, "recovery", OPERATING_POINT)
+    result = recovery.search(entry)
+    assert runner.names and all(f"from {OPERATING_POINT}" in name for name in runner.names)
+
+    _, plan, record = recovery.record(entry, recovery.cold_margin(entry))
+    assert result["relaxed_delay"] == {output: recovery.output_delay(record, output, plan)
+                                       for output in testbed.cell.outputs}

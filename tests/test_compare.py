@@ -109,3 +109,19 @@ def test_largest_named_first_and_last(tmp_path, worse):
     row, = [line for line in text.splitlines() if line.startswith("| recovery")]
     assert f"rise_constraint ({worse[0]}, {worse[1]})" in row
     assert row.split(" | ")[3] == ("1.80" if worse == (0, 0) else "2.00")
+
+
+@pytest.mark.parametrize("moved, tenths, beyond", [(0.113565, pytest.approx(1.0, rel=0, abs=0), 0),
+                                                   (0.11357, pytest.approx(1.00885, rel=0, abs=1e-5), 1)],
+                         ids=["exactly one tenth", "just past"])
+def test_entry_exactly_one_tenth_away_is_not_beyond(tmp_path, moved, tenths, beyond):
+    # 113 ps has a bound of 5.65 ps, and 0.565 ps is one tenth of it exactly in floating point
+    old = [[0.113, 0.05], [0.25, -0.03]]
+    new = [[moved, 0.05], [0.25, -0.03]]
+    text, entries = compare_report(write(tmp_path, "old.lib", library(old)), write(tmp_path, "new.lib", library(new)),
+                                   "t")
+    entry, = [entry for entry in entries if entry["kind"] == "recovery" and entry["place"] == (0, 0)]
+    assert entry["tenths"] == tenths
+    row, = [line for line in text.splitlines() if line.startswith("| recovery")]
+    assert row.split(" | ")[2] == str(beyond)
+    assert f"{beyond} of 5 entries lie more than a tenth" in text

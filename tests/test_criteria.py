@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -110,6 +111,21 @@ def test_recovery_pushout_against_own_relaxed_delay(testbed):
     result = judge(testbed, "recovery", "margin", change)
     assert result.detail["delay"]["Q_N"] == pytest.approx(1.12 * 128 * PS, rel=1e-9, abs=0)
     assert result.detail["failed"] == ["Q_N"]
+
+
+@pytest.mark.parametrize("node, final", [("q", 0.0), ("q_n", VDD)])
+def test_pushout_trial_with_an_output_left_unswitched_has_no_measure(testbed, node, final):
+    # the other output switches well inside its limit, and a measure from it alone would read as a pass
+    result = judge(testbed, "recovery", "margin", setter(node, final=final))
+    assert not result.passed and result.detail["failed"] == [node.upper()]
+    assert result.measure is None
+
+
+def test_pushout_measure_of_the_latest_output(testbed):
+    def change(traces, clock):
+        traces.update(recovery_traces(clock, 1.05, 1.12))
+    result = judge(testbed, "recovery", "margin", change)
+    assert result.measure == pytest.approx(math.log(1.12 / 1.1), rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("node", ["q", "q_n"])

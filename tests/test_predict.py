@@ -54,6 +54,19 @@ def test_seeded_first_column_scales_by_its_own_step():
     assert method == "seed, column" and centre == pytest.approx((350 + 130 * 180 / 150) * PS, abs=1e-3 * PS)
 
 
+@pytest.mark.parametrize("axis", ["row", "column"])
+def test_seeded_edge_entry_without_the_seed_entry_two_before(axis):
+    # the seed lacks the entry two before, so the seed's step to this entry is scaled by the ratio of tau
+    def place(step):
+        return (0, step) if axis == "row" else (step, 0)
+
+    seed = {"tau": SEED_TAU, "entries": table({place(0): 100, place(2): 5, place(3): -20})}
+    known = table({place(0): 170, place(1): 90, place(2): 40})
+    method, centre, _ = predict("", *place(3), known, GRID, TAU, seed)
+    assert method == f"seed, {axis}, one point"
+    assert centre == pytest.approx((40 - 25 * 280 / 180) * PS, abs=1e-3 * PS)
+
+
 def test_cold_inner_entry_from_three_neighbours():
     known = {place: OWN[place] for place in [(0, 0), (0, 1), (1, 0)]}
     method, centre, difference = predict("", 1, 1, known, INDEX, TAU)

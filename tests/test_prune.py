@@ -1,7 +1,9 @@
 import pytest
 
+from recoverfit.arcs.constraint import Entry
 from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS
 from recoverfit.characterise import prune_decision, search_entry, side_leads, worst_of_sides
+from tests.conftest import Logged
 
 PS = 1e-12
 FLOOR = 5 * PS
@@ -135,3 +137,57 @@ def test_worst_of_sides_ignores_pruned_sides(order):
     assert (worst["pass_fail"], worst["margin"]) == (62 * PS, 93 * PS)
     assert worst["bound_margin"] == ["Q_N", BINDING] and worst["pruned"] == [OTHER]
     assert (worst["runs_pass_fail"], worst["runs_margin"]) == (7, 6)
+
+
+# against ngspice: sg13g2_dfrbp_1 recovery at (0, 0), where the start from the operating point binds both criteria
+
+POWERED, CAPTURED = f"from {OPERATING_POINT}", f"from {CAPTURE}"
+
+
+def values_of(result):
+    return {criterion: result[criterion] for criterion in ("pass_fail", "margin")}
+
+
+def search_seeded_on(testbed, starts, binding, other):
+    """The entry searched with a seed in which `binding` leads `other` by three accuracy bounds."""
+    entry = seed((binding, side(60, 90)), (other, side(40, 75)))
+    bench = testbed.asynchronous(starts.runner)
+    return search_entry(bench, starts.table, starts.index, 0, 0, seed_entry=entry)
+
+
+@pytest.mark.spice
+def test_seed_naming_the_binding_start_prunes_the_other(testbed, recovery_starts):
+    full = recovery_starts.worst
+    assert full["bound_pass_fail"][-1] == POWERED and full["bound_margin"][-1] == POWERED
+    worst, found = search_seeded_on(testbed, recovery_starts, POWERED, CAPTURED)
+    assert worst["pruned"] == [CAPTURED] and "fell_back" not in worst
+    assert found[CAPTURED]["passed_at"] == values_of(recovery_starts.found[POWERED])
+    assert values_of(worst) == values_of(full)
+
+
+@pytest.mark.spice
+def test_seed_naming_the_wrong_start_falls_back_to_its_full_search(testbed, recovery_starts):
+    worst, found = search_seeded_on(testbed, recovery_starts, CAPTURED, POWERED)
+    assert worst["fell_back"] == [POWERED] and "pruned" not in worst
+    assert values_of(found[POWERED]) == values_of(recovery_starts.found[POWERED])
+    assert values_of(worst) == values_of(recovery_starts.worst)
+
+
+@pytest.mark.spice
+def test_check_at_the_binding_values_judges_both_criteria_from_its_own_start(testbed, recovery_starts):
+    """The start after a capture checked at the values of the start from the operating point, on a bench of its
+    own so that every deck it needs is asked of the runner."""
+    runner = Logged(recovery_starts.runner)
+    bench = testbed.asynchronous(runner)
+    index = recovery_starts.index
+    entry = Entry("recovery", index["index_1"][0] * 1e-9, index["index_2"][0] * 1e-9, "rise", None, CAPTURE)
+    binding, own = recovery_starts.found[POWERED], recovery_starts.found[CAPTURED]
+
+    # a margin judged at the binding pass-fail value would fail here
+    assert binding["pass_fail"] < own["bracket_margin"][1]
+    assert bench.passes_at(entry, values_of(binding)) == (True, 3)
+    assert len(runner.names) == 3 and all(CAPTURED in name for name in runner.names)
+
+    # pass-fail passes there, but the margin value at the failing end of this start's own bracket does not
+    failing = {"pass_fail": binding["pass_fail"], "margin": own["bracket_margin"][1]}
+    assert bench.passes_at(entry, failing) == (False, 3)

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from recoverfit.arcs.bench import Bench
+from recoverfit.arcs.constraint import PREPARE_TAU
 from recoverfit.arcs.pulse import Pulse, PulseBench
 from recoverfit.cell import Cell
 from recoverfit.characterise import _pulse_table, worst_side
@@ -76,6 +77,31 @@ def test_pulse_reaches_both_rails_at_its_width(testbed, pulse, extra):
     inside = (times >= first[-1]) & (times <= second[-1])
     assert values[inside].max() == VDD if pulse.sense == "high" else values[inside].min() == 0.0
     assert values.min() == 0.0 and values.max() == VDD and last > second[-1]
+
+
+def edges(run):
+    """The start and end of every edge of every PWL source in a deck, by pin, in time order."""
+    found = {}
+    for line in run.deck.splitlines():
+        if line.startswith("v") and "pwl(" in line:
+            numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+            points = list(zip(numbers[0::2], numbers[1::2]))
+            found[line.split()[1].upper()] = [(start, end) for (start, low), (end, high) in zip(points, points[1:])
+                                              if low != high]
+    return found
+
+
+@pytest.mark.parametrize("pulse", PULSES, ids=str)
+def test_pulse_follows_the_settled_preparation_and_the_state_check(testbed, pulse):
+    bench = testbed.pulses(None)
+    run = bench.build(pulse, bench.least(pulse) + 37 * PS)
+    found = edges(run)
+    first_ramp, _ = found[pulse.pin][-2]
+    others = [ramp for pin, ramps in found.items() for ramp in (ramps[:-2] if pin == pulse.pin else ramps)]
+    prepared = max(end for _, end in others)
+    # every other edge, the data moved for a clock pulse among them, has settled for ten tau before the pulse
+    assert first_ramp - prepared >= PREPARE_TAU * bench.tau
+    assert prepared < run.probes.marks["start"] < first_ramp
 
 
 @pytest.mark.parametrize("slew", SLEWS)

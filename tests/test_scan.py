@@ -344,3 +344,17 @@ def test_non_seq_inside_and_outside(scan, tmp_path, kind):
     # the pin released last decides: clear for setup (Q at 0), preset for hold (Q at 1)
     _, _, record = bench.record(release, inside.value)
     assert (record["final"]["q"] > VDD / 2) is (kind == "non_seq_hold")
+
+
+@pytest.mark.spice
+def test_non_seq_check_at_given_values(scan, tmp_path):
+    """The release of both pins checked at one value, as a pruned side state is: the cold margin passes, its
+    negative fails, and only the pass-fail value is judged."""
+    cell, constraint, runner, entry = scan
+    table, = [table for table in constraint_tables(cell) if table["kind"] == "non_seq_setup"]
+    bench = constraint(table, runner(tmp_path))
+    release = entry("non_seq_setup", 0, 0)
+    inside = bench.cold_margin(release)
+    assert bench.passes_at(release, {"pass_fail": inside, "margin": inside}) == (True, 1)
+    assert bench.passes_at(release, {"pass_fail": -inside, "margin": -inside}) == (False, 1)
+    assert bench.passes_at(release, {"pass_fail": -inside, "margin": inside}) == (False, 1)

@@ -68,6 +68,14 @@ def test_bracket_never_refined_below_smallest():
     assert SMALLEST_BRACKET / 2 <= width < SMALLEST_BRACKET
 
 
+def test_bracket_exactly_one_stop_width_wide_is_halved_once_more():
+    # a search stops below a tenth of the bound, so a bracket of exactly that width takes one more trial
+    width = stop_width(0.0, FLOOR)
+    assert stop_width(width, FLOOR) == width
+    result = Search(Predicate(0.3 * width), FLOOR).bisect(0.0, width)
+    assert result.runs == 1 and result.value == width / 2
+
+
 def test_bisect_stops_after_most_halvings():
     predicate = Predicate(1 * PS)
     result = Search(predicate, 0.0).bisect(-1.0, 1.0)

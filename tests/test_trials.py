@@ -1,8 +1,13 @@
+import sys
+from pathlib import Path
+
 import pytest
 
 import recoverfit.spice
-from recoverfit.spice import TRIAL_DONE, Runner, merge_decks
+from recoverfit.cache import Cache
+from recoverfit.spice import TRIAL_DONE, Probes, Run, Runner, merge_decks
 
+CASES = Path(__file__).parent / "cases" / "runner"
 PS = 1e-12
 OFFSETS = (90, 110, 300)
 
@@ -124,3 +129,75 @@ def test_trial_cut_short_rerun_alone(testbed, trials, tmp_path, monkeypatch):
         same_crossings(record, single)
     assert records[1]["tstop"] == pytest.approx(runs[1].tstop, rel=1e-9, abs=0)
     assert (runner.stats.runs, runner.stats.processes) == (4, 2)
+
+
+@pytest.mark.spice
+def test_each_merged_trial_cached_under_its_own_key(testbed, trials, tmp_path):
+    runs, singles = trials
+    runner = Runner(testbed.kit, testbed.folder(tmp_path), tmp_path / "cache")
+    records = runner.run_many(runs, most=3)
+    cache = Cache(tmp_path / "cache")
+    for run, record, single in zip(runs, records, singles):
+        assert cache.get(runner.key(run)) == record
+        same_crossings(record, single)
+
+    # a later characterisation reads every trial back and starts no ngspice
+    again = Runner(testbed.kit, runner.folder, tmp_path / "cache")
+    assert again.run_many(runs, most=3) == records
+    assert (again.stats.runs, again.stats.processes, again.stats.cached) == (0, 0, 3)
+
+
+@pytest.mark.spice
+def test_each_merged_trial_read_with_its_own_probes(testbed, trials, tmp_path):
+    """The longest trial first, so that a shorter one read with its stop time would seem cut and be run again."""
+    runs, singles = trials
+    runner = Runner(testbed.kit, testbed.folder(tmp_path))
+    records = runner.run_many(runs[::-1], most=3)
+    assert (runner.stats.runs, runner.stats.processes) == (3, 1)
+    for run, record, single in zip(runs[::-1], records, singles[::-1]):
+        same_crossings(record, single)
+        assert record["tstop"] == pytest.approx(run.tstop, rel=1e-9, abs=0)
+        assert record["marks"].keys() == single["marks"].keys() and record["windows"].keys() == single["windows"].keys()
+        for node, level in record["marks"]["start"].items():
+            assert level == pytest.approx(single["marks"]["start"][node], rel=0, abs=1e-3), node
+        for node, extremes in record["windows"]["after"].items():
+            assert extremes == pytest.approx(single["windows"]["after"][node], rel=0, abs=1e-3), node
+
+
+# the runner alone, with a stand-in for ngspice
+
+@pytest.fixture
+def fake_spice(tmp_path):
+    executable = tmp_path / "fake-ngspice"
+    executable.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
+    executable.chmod(0o755)
+    return str(executable)
+
+
+def fake_runs():
+    decks = [deck(), deck("* recoverfit b", clock="0 0 3n 1.2", tran=".tran 1p 5n 0 25p")]
+    return [Run(f"trial {number}", text, Probes(vdd=1.2, nodes=["q"]), tstop)
+            for number, (text, tstop) in enumerate(zip(decks, (4e-9, 5e-9)))]
+
+
+def test_two_word_lines_of_ngspice_are_not_trial_markers(testbed, fake_spice, tmp_path):
+    runner = Runner(testbed.kit, tmp_path / "w00", executable=fake_spice)
+    runs = fake_runs()
+    records = runner.simulate_trials(merge_decks([run.deck for run in runs]), runs, ["first", "second"])
+    assert [record["tstop"] for record in records] == [pytest.approx(run.tstop, rel=1e-9, abs=0) for run in runs]
+    assert [record["crossings"]["q"]["rise50"] for record in records] == [
+        [pytest.approx(run.tstop / 2 + 5e-12, rel=0, abs=1e-15)] for run in runs]
+
+
+@pytest.mark.parametrize("given", [False, True], ids=["none given", "one given"])
+def test_run_folder_is_the_runner_own_unless_one_is_given(testbed, fake_spice, tmp_path, given):
+    runner = Runner(testbed.kit, tmp_path / "w00", executable=fake_spice)
+    other = tmp_path / "other"
+    other.mkdir()
+    folder = other if given else None
+    runs = fake_runs()
+    runner.simulate(runs[0], folder)
+    runner.simulate_trials(merge_decks([run.deck for run in runs]), runs, ["first", "second"], folder)
+    used, unused = (other, runner.folder) if given else (runner.folder, other)
+    assert len((used / "ran.txt").read_text().splitlines()) == 2
+    assert not (unused / "ran.txt").exists()
