@@ -140,8 +140,8 @@ def command_characterise(arguments, config, cells):
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     for cell in cells_chosen:
         results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
-                               config["criteria"], arguments.build, arguments.workers, grid=delay_grid(config),
-                               seed=seeds.get(cell), cost=config.get("cost"),
+                               config["criteria"], arguments.build, arguments.workers,
+                               grid=delay_grid(config, kitdata, cell), seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
         simulated = stats["runs"]
@@ -163,9 +163,21 @@ def unreadable_text(count):
     return f"{count} cache {'entry' if count == 1 else 'entries'} unreadable and rerun"
 
 
-def delay_grid(config):
+def delay_grid(config, kitdata, cell):
+    """The cell's own load index from the kit with the configuration's added loads, and the configured slews."""
     grid = config.get("grid", {})
-    return {f"index_{n}": grid[f"delay_index_{n}"] for n in (1, 2) if f"delay_index_{n}" in grid}
+    own = kitdata["cells"][cell].get("load_index")
+    if not own:
+        raise RecoverfitError(f"kit.json has no load index of {cell}: run 'recoverfit kit' again")
+    added = grid.get("added_loads", {}).get(cell, [])
+    repeated = sorted(set(own) & set(added))
+    if repeated:
+        raise RecoverfitError(f"grid.added_loads.{cell} repeats {', '.join(f'{load:g}' for load in repeated)} pF of "
+                              f"the cell's own load index")
+    index = {"index_2": sorted(own + added)}
+    if "delay_index_1" in grid:
+        index["index_1"] = grid["delay_index_1"]
+    return index
 
 
 def command_grid(arguments, config, cells):

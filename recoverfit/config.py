@@ -10,7 +10,7 @@ PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria"
 COST_KEYS = ("predict", "secant", "trials", "prune")
 CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
-GRID_KEYS = {"delay_index_1": "slews in ns", "delay_index_2": "loads in pF"}
+GRID_KEYS = ("delay_index_1", "added_loads")
 SIMULATION_KEYS = ("options",)
 CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "scan", "storage", "functions")
 SCAN_KEYS = ("enable", "data")
@@ -51,6 +51,11 @@ def is_names(value):
 
 def is_index(value):
     return (isinstance(value, list) and len(value) >= 2 and all(is_positive(item) for item in value)
+            and all(low < high for low, high in zip(value, value[1:])))
+
+
+def is_added(value):
+    return (isinstance(value, list) and len(value) >= 1 and all(is_positive(item) for item in value)
             and all(low < high for low, high in zip(value, value[1:])))
 
 
@@ -130,9 +135,14 @@ def project_problems(config, corner=None):
     grid = problems.table(config, "grid", "grid", required=False)
     if grid is not None:
         problems.unknown(grid, GRID_KEYS, "grid.")
-        for key, quantity in GRID_KEYS.items():
-            problems.value(grid, key, f"grid.{key}", is_index,
-                           f"a list of at least two positive {quantity} in increasing order", required=False)
+        problems.value(grid, "delay_index_1", "grid.delay_index_1", is_index,
+                       "a list of at least two positive slews in ns in increasing order", required=False)
+        added = problems.table(grid, "added_loads", "grid.added_loads", required=False)
+        for name, loads in (added or {}).items():
+            if cells and name not in cells:
+                problems.append(f"grid.added_loads.{name} is not among the cells")
+            problems.value(added, name, f"grid.added_loads.{name}", is_added,
+                           "a list of positive loads in pF in increasing order")
 
     simulation = problems.table(config, "simulation", "simulation")
     if simulation is not None:

@@ -303,6 +303,60 @@ def _cell_text(kit, cell):
     return text[start.end():end.start() if end else len(text)]
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _cell_group(path, cell):
+    text = Path(path).read_text()
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*\{{", text, re.MULTILINE)
+    if start is None:
+        raise KitError(f"cell {cell} is not in {path}")
+    depth = 1
+    for brace in re.finditer(r"[{}]", text[start.end():]):
+        depth += 1 if brace[0] == "{" else -1
+        if depth == 0:
+            return text[start.start():start.end() + brace.end()]
+    raise KitError(f"{path}: the group of cell {cell} is not closed")
+
+
+def read_load_index(path, cell):
+    """The load index (index_2) of a cell's output timing tables in a Liberty file; no table value is read."""
+    text = _cell_group(path, cell)
+    try:
+        (group,) = parse_liberty("library (kit) {\n" + text + "\n}\n").get_groups("cell")
+    except Exception as error:
+        raise KitError(f"{path}: cannot parse cell {cell}: {' '.join(str(error).split())}") from None
+
+    found = {}
+    for pin in group.get_groups("pin"):
+        if str(_plain(pin.get("direction"))) != "output":
+            continue
+        for timing in pin.get_groups("timing"):
+            arc = f"{_plain(pin.args[0])} {_plain(timing.get('timing_type'))} to {_plain(timing.get('related_pin'))}"
+            for table in timing.groups:
+                if table.group_name not in DELAY_TABLES:
+                    continue
+                where = f"{arc} {table.group_name}"
+                index = table.get("index_2")
+                if index is None:
+                    raise KitError(f"{path}: {cell} {where} has no index_2")
+                try:
+                    points = _grid(index[0])
+                except ValueError:
+                    raise KitError(f"{path}: {cell} {where} has an index_2 that is not a list of numbers") from None
+                if len(points) < 2 or points[0] <= 0 or any(low >= high for low, high in zip(points, points[1:])):
+                    raise KitError(f"{path}: {cell} {where} has an index_2 that is not increasing positive loads")
+                found.setdefault(tuple(points), where)
+
+    if not found:
+        raise KitError(f"{path}: {cell} has no output timing table to read a load index from")
+    if len(found) > 1:
+        listed = "; ".join(f"{', '.join(f'{value:g}' for value in points)} in {where}"
+                           for points, where in found.items())
+        raise KitError(f"{path}: the output tables of {cell} disagree on the load index: {listed}")
+    return list(next(iter(found)))
+
+
 def read_storage_text(kit, cell):
     # the kit indents by two spaces a level, so taking only lines one level inside the cell skips every
     # table and the ff of a test_cell
@@ -396,6 +450,7 @@ def kit_stage(kit, cells_config, cell_names, build_dir, cells_source="cells.toml
             "ports": subckt.ports,
             "pininfo": subckt.pininfo,
             "area": lef_area(kit, name),
+            "load_index": read_load_index(kit.liberty, name),
             "netlist": netlist.relative_to(build_dir.parent).as_posix(),
         }
 

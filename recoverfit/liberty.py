@@ -102,18 +102,18 @@ def write_library(kitdata, results_list, cells_config, name):
     corner = results_list[0]["corner"]
     if any(results["corner"] != corner for results in results_list):
         raise RecoverfitError("results of several corners cannot share one library")
-    delay = delay_template(kitdata["header"], results_list[0]["edges_index"])
     for results in results_list:
-        if results["edges_index"] != results_list[0]["edges_index"]:
-            raise RecoverfitError(f"{results['cell']} was characterised on another delay grid")
-    text = library_text(kitdata, results_list, cells_config, name, delay)
+        if results["edges_index"]["index_1"] != results_list[0]["edges_index"]["index_1"]:
+            raise RecoverfitError(f"{results['cell']} was characterised on another slew index")
+    delays = delay_templates(kitdata["header"], [results["edges_index"] for results in results_list])
+    text = library_text(kitdata, results_list, cells_config, name, delays)
     base = f"recoverfit_sg13g2_{corner['name']}"
-    fragments = {results["cell"]: library_text(kitdata, [results], cells_config, f"{base}_{results['cell']}", delay)
-                 for results in results_list}
+    fragments = {results["cell"]: library_text(kitdata, [results], cells_config, f"{base}_{results['cell']}", [delay])
+                 for results, delay in zip(results_list, delays)}
     return text, fragments
 
 
-def library_text(kitdata, results_list, cells_config, name, delay):
+def library_text(kitdata, results_list, cells_config, name, delays):
     header = kitdata["header"]
     corner = results_list[0]["corner"]
     criteria = results_list[0]["criteria"]
@@ -145,14 +145,18 @@ def library_text(kitdata, results_list, cells_config, name, delay):
     for key in ("delay_template", "constraint_template", "pulse_template"):
         template = next(t for t in header["templates"] if t["name"] == header[key]["name"])
         writer.block(template["text"])
-    if delay["name"] != header["delay_template"]["name"]:
+    written = {header["delay_template"]["name"]}
+    for delay in delays:
+        if delay["name"] in written:
+            continue
+        written.add(delay["name"])
         writer.open(f"lu_table_template ({delay['name']})")
         for number_, variable in enumerate(delay["variables"], 1):
             writer.attribute(f"variable_{number_}", variable)
         for number_ in (1, 2):
             writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
         writer.close()
-    for results in results_list:
+    for results, delay in zip(results_list, delays):
         write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay)
     writer.close()
     return "\n".join(writer.lines) + "\n"
@@ -165,6 +169,19 @@ def delay_template(header, grid):
         return kit
     name = f"recoverfit_delay_{len(grid['index_1'])}x{len(grid['index_2'])}"
     return {"name": name, "variables": kit["variables"], **grid}
+
+
+def delay_templates(header, grids):
+    """The delay template of each grid, the same one for equal grids; a second grid of one size gets a number."""
+    templates, found, counts = [], {}, {}
+    for grid in grids:
+        key = (tuple(grid["index_1"]), tuple(grid["index_2"]))
+        if key not in found:
+            template = delay_template(header, grid)
+            count = counts[template["name"]] = counts.get(template["name"], 0) + 1
+            found[key] = {**template, "name": f"{template['name']}_{count}"} if count > 1 else template
+        templates.append(found[key])
+    return templates
 
 
 def write_cell(writer, kitdata, results, cell, delay):

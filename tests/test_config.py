@@ -3,13 +3,14 @@ from pathlib import Path
 
 import pytest
 
-from recoverfit.cli import main
+from recoverfit.cli import delay_grid, main
 from recoverfit.config import ConfigError, load_config
-from recoverfit.errors import KitError
-from recoverfit.kit import kit_stage, load_kit
+from recoverfit.errors import KitError, RecoverfitError
+from recoverfit.kit import kit_stage, load_kit, read_load_index
 
 CONFIGS = Path(__file__).parents[1] / "configs"
-INDEX = "delay_index_2 = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]"
+ADDED = "sg13g2_dfrbp_1 = [0.0066, 0.0122]"
+GRID = "[grid.added_loads]\n"
 DFRBP_FUNCTIONS = 'functions = { Q = "IQ", Q_N = "IQN" }'
 CHARACTERISED = next(line for line in (CONFIGS / "sg13g2.toml").read_text().splitlines()
                      if line.startswith("characterised = "))
@@ -87,8 +88,8 @@ def test_one_problem(tmp_path, old, new, problem):
     ("glitch_pct = 10", "glitch_pct = 1e-6"),
     ("glitch_pct = 10", "glitch_pct = 99.999"),
     ('options = "method=gear reltol=1e-4 trtol=1 chgtol=1e-16"', 'options = ""'),
-    (INDEX, "delay_index_2 = [1e-9, 0.3]"),
-    ("[grid]\n", "[grid]\ndelay_index_1 = [1e-9, 2.5074]\n"),
+    (ADDED, "sg13g2_dfrbp_1 = [1e-9]"),
+    (GRID, f"[grid]\ndelay_index_1 = [1e-9, 2.5074]\n{GRID}"),
 ])
 def test_value_accepted(tmp_path, old, new):
     config, _ = load_config(configure(tmp_path, [(old, new)]))
@@ -97,18 +98,74 @@ def test_value_accepted(tmp_path, old, new):
 
 # delay grid
 
-@pytest.mark.parametrize("index", [
-    "[-0.001, 0.0066, 0.3]", "[0, 0.0066, 0.3]", "[0.3, 0.0066]", "[0.001, 0.001, 0.3]", "[0.001]", "[]",
-    '["0.001", 0.3]', "[true, 0.3]", "0.3",
-], ids=["negative", "zero", "decreasing", "repeated", "one point", "empty", "string", "boolean", "not a list"])
-def test_index_refused(tmp_path, index):
-    path = configure(tmp_path, [(INDEX, f"delay_index_2 = {index}")])
-    assert refusal(path).startswith(
-        f"{path}: grid.delay_index_2 must be a list of at least two positive loads in pF in increasing order, not ")
+@pytest.mark.parametrize("loads", [
+    "[-0.001, 0.0066]", "[0, 0.0066]", "[0.0122, 0.0066]", "[0.0066, 0.0066]", "[]", '["0.0066"]', "[true]",
+    "0.0066",
+], ids=["negative", "zero", "decreasing", "repeated", "empty", "string", "boolean", "not a list"])
+def test_added_loads_refused(tmp_path, loads):
+    path = configure(tmp_path, [(ADDED, f"sg13g2_dfrbp_1 = {loads}")])
+    assert refusal(path) == (f"{path}: grid.added_loads.sg13g2_dfrbp_1 must be a list of positive loads in pF in "
+                             f"increasing order, not {loads.replace('true', 'True').replace(chr(34), chr(39))}")
+
+
+def test_added_loads_of_an_unknown_cell(tmp_path):
+    path = configure(tmp_path, [(ADDED, f"{ADDED}\nsg13g2_dfrbp_9 = [0.01]")])
+    assert refusal(path) == f"{path}: grid.added_loads.sg13g2_dfrbp_9 is not among the cells"
+
+
+def test_one_grid_for_every_cell_refused(tmp_path):
+    path = configure(tmp_path, [(GRID, f"[grid]\ndelay_index_2 = [0.001, 0.3]\n{GRID}")])
+    assert refusal(path) == f"{path}: grid.delay_index_2 is not a known key (delay_index_1, added_loads)"
+
+
+KIT_LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+
+
+def kitdata(**loads):
+    return {"cells": {cell: {"load_index": index} for cell, index in loads.items()}}
+
+
+@pytest.mark.parametrize("cell, loads", [
+    *[(cell, [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3])
+      for cell in ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_1", "sg13g2_sdfbbp_1", "sg13g2_dllrq_1", "sg13g2_dlhrq_1")],
+    ("sg13g2_dfrbp_2", [0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]),
+])
+def test_shipped_grid_of_each_cell(cell, loads):
+    # the cells of the kit's 0.3 pF index keep the grid they were characterised on before each cell had its own
+    config, _ = load_config(CONFIGS / "sg13g2.toml")
+    own = read_load_index(load_kit(config["kit"]).liberty, cell)
+    assert delay_grid(config, kitdata(**{cell: own}), cell) == {"index_2": loads}
+
+
+def test_cell_without_added_loads():
+    wide = [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+    config = {"grid": {"delay_index_1": [0.1, 1.0], "added_loads": {"sg13g2_dfrbp_1": [0.0066]}}}
+    assert delay_grid(config, kitdata(sg13g2_dfrbp_2=wide), "sg13g2_dfrbp_2") == {"index_1": [0.1, 1.0],
+                                                                                    "index_2": wide}
+
+
+def test_added_loads_merged_in_order():
+    config = {"grid": {"added_loads": {"sg13g2_dfrbp_2": [0.0005, 0.02, 0.7]}}}
+    assert delay_grid(config, kitdata(sg13g2_dfrbp_2=[0.001, 0.05, 0.6]), "sg13g2_dfrbp_2") == {
+        "index_2": [0.0005, 0.001, 0.02, 0.05, 0.6, 0.7]}
+
+
+def test_added_load_on_the_kit_index_refused():
+    config = {"grid": {"added_loads": {"sg13g2_dfrbp_1": [0.0066, 0.0234]}}}
+    with pytest.raises(RecoverfitError, match=r"^grid.added_loads.sg13g2_dfrbp_1 repeats 0.0234 pF of the cell's own "
+                                              r"load index$"):
+        delay_grid(config, kitdata(sg13g2_dfrbp_1=KIT_LOADS), "sg13g2_dfrbp_1")
+
+
+@pytest.mark.parametrize("record", [{}, {"load_index": []}], ids=["missing", "empty"])
+def test_kit_record_without_load_index(record):
+    with pytest.raises(RecoverfitError, match=r"^kit.json has no load index of sg13g2_dfrbp_1: run 'recoverfit kit' "
+                                              r"again$"):
+        delay_grid({}, {"cells": {"sg13g2_dfrbp_1": record}}, "sg13g2_dfrbp_1")
 
 
 def test_negative_slew_refused(tmp_path):
-    path = configure(tmp_path, [("[grid]\n", "[grid]\ndelay_index_1 = [-0.0186, 0.51636]\n")])
+    path = configure(tmp_path, [(GRID, f"[grid]\ndelay_index_1 = [-0.0186, 0.51636]\n{GRID}")])
     assert refusal(path) == (f"{path}: grid.delay_index_1 must be a list of at least two positive slews in ns in "
                              f"increasing order, not [-0.0186, 0.51636]")
 
@@ -136,7 +193,7 @@ def test_both_files_in_one_line(tmp_path):
      "kits is not a known key (kit, cells, characterised, sample, corners, criteria, grid, simulation, cost); kit is missing"),
     ("pushout_pct = 10", "pushout_pc = 10",
      "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
-    ("delay_index_2 =", "delay_index2 =", "grid.delay_index2 is not a known key (delay_index_1, delay_index_2)"),
+    ("[grid.added_loads]", "[grid.added_load]", "grid.added_load is not a known key (delay_index_1, added_loads)"),
     ("temp = 25", "temperature = 25",
      "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
     ("[criteria]", "[criterion]",
@@ -246,7 +303,7 @@ def test_corner_not_configured(tmp_path, capsys, no_ngspice):
 @pytest.mark.parametrize("edits, cells", [
     ([("pushout_pct = 10", "pushout_pct = -10")], []),
     ([("vdd = 1.2", 'vdd = "high"')], []),
-    ([(INDEX, "delay_index_2 = [-0.001, 0.3]")], []),
+    ([(ADDED, "sg13g2_dfrbp_1 = [-0.001]")], []),
     ([('cells = ["sg13g2_dfrbp_1", ', 'cells = ["nokit", "sg13g2_dfrbp_1", ')], []),
     ([], [(DFRBP_FUNCTIONS, 'functions = { Q = "IQ" }')]),
 ], ids=["pushout", "vdd", "load", "nokit", "functions"])

@@ -56,7 +56,7 @@ def one_line(text):
 
 def fake_kitdata(build):
     build.mkdir(parents=True, exist_ok=True)
-    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {}, "cells": {CELL: {"ports": []}}}))
+    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {}, "cells": {CELL: {"ports": [], "load_index": [0.001, 0.3]}}}))
 
 
 def plain_run(deck="* plain\n.end\n", name="plain"):

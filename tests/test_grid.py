@@ -48,6 +48,29 @@ def test_off_grid_in_one_axis():
     assert bilinear(SLEWS, LOADS, TABLE, 0.5, 0.125) == pytest.approx((TABLE[1][1] + TABLE[1][2]) / 2)
 
 
+# a non-square grid, four slews by three loads, every grid cell its own patch
+WIDE_SLEWS = [0.02, 0.1, 0.6, 2.5]
+WIDE_TABLE = [[surface(x, y) + x * x * y + 7 * y * y for y in LOADS] for x in WIDE_SLEWS]
+
+
+def test_non_square_corners_all_differ():
+    corners = [WIDE_TABLE[i][j] for i in range(4) for j in range(3)]
+    assert len(set(corners)) == 12 and WIDE_TABLE[3][1] != WIDE_TABLE[2][2]
+
+
+@pytest.mark.parametrize("x, y, weights", [
+    # u 0.25 in the last slew interval, v 0.2 in the last load interval
+    (1.075, 0.08, {(2, 1): 0.6, (3, 1): 0.2, (2, 2): 0.15, (3, 2): 0.05}),
+    # u 0.5, v 0.75 in the middle slew interval and the first load interval
+    (0.35, 0.04, {(1, 0): 0.125, (2, 0): 0.125, (1, 1): 0.375, (2, 1): 0.375}),
+], ids=["last interval", "inner cell"])
+def test_non_square_off_grid(x, y, weights):
+    expected = sum(weight * WIDE_TABLE[i][j] for (i, j), weight in weights.items())
+    assert bilinear(WIDE_SLEWS, LOADS, WIDE_TABLE, x, y) == pytest.approx(expected, rel=0, abs=1e-12)
+    assert bilinear(LOADS, WIDE_SLEWS, [list(row) for row in zip(*WIDE_TABLE)], y, x) == \
+        pytest.approx(expected, rel=0, abs=1e-12)
+
+
 def test_on_grid_points():
     for i, x in enumerate(SLEWS):
         for j, y in enumerate(LOADS):

@@ -9,7 +9,7 @@ import pytest
 
 from recoverfit.errors import KitError
 from recoverfit.kit import (
-    confirm_cells, corner_section, corners, kit_stage, lef_area, load_kit, parse_cdl, read_header,
+    confirm_cells, corner_section, corners, kit_stage, lef_area, load_kit, parse_cdl, read_header, read_load_index,
     read_storage_text,
 )
 
@@ -197,6 +197,59 @@ def test_storage_matches_kit(kit, config, cell):
     }
 
 
+# load index of a cell
+
+LOAD_INDEX = CASES / "load_index.lib"
+
+
+def test_load_index_of_agreeing_tables():
+    # the internal power of Q and the setup table of D have other indices, and are not read
+    assert read_load_index(LOAD_INDEX, "flop_agreeing") == [0.002, 0.05, 0.4]
+
+
+@pytest.mark.parametrize("cell, problem", [
+    ("flop_disagreeing", "the output tables of flop_disagreeing disagree on the load index: 0.002, 0.05, 0.4 in Q "
+                         "rising_edge to CLK cell_fall; 0.002, 0.05, 0.8 in Q rising_edge to CLK fall_transition"),
+    ("flop_unindexed", "flop_unindexed Q rising_edge to CLK rise_transition has no index_2"),
+    ("flop_garbled",
+     "flop_garbled Q rising_edge to CLK cell_rise has an index_2 that is not increasing positive loads"),
+    ("flop_untimed", "flop_untimed has no output timing table to read a load index from"),
+])
+def test_load_index_refused(cell, problem):
+    with pytest.raises(KitError) as caught:
+        read_load_index(LOAD_INDEX, cell)
+    assert str(caught.value) == f"{LOAD_INDEX}: {problem}"
+
+
+def test_load_index_not_a_number(tmp_path):
+    broken = tmp_path / "broken.lib"
+    text = LOAD_INDEX.read_text()
+    broken.write_text(text.replace('index_2 ("0.002, 0.05, 0.4");', 'index_2 ("0.002, x, 0.4");', 1))
+    with pytest.raises(KitError, match=r"flop_agreeing Q rising_edge to CLK cell_rise has an index_2 that is not a list "
+                                       r"of numbers$"):
+        read_load_index(broken, "flop_agreeing")
+
+
+def test_load_index_of_a_garbled_cell(tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(LOAD_INDEX.read_text().replace("      direction : output;", "      direction : : output;", 1))
+    with pytest.raises(KitError, match=f"^{re.escape(str(broken))}: cannot parse cell flop_agreeing: "):
+        read_load_index(broken, "flop_agreeing")
+
+
+def test_load_index_of_an_absent_cell():
+    with pytest.raises(KitError, match=f"^cell flop_absent is not in {re.escape(str(LOAD_INDEX))}$"):
+        read_load_index(LOAD_INDEX, "flop_absent")
+
+
+def test_load_index_of_an_unclosed_cell(tmp_path):
+    broken = tmp_path / "broken.lib"
+    text = LOAD_INDEX.read_text()
+    broken.write_text(text[:text.index("    pin (D)")])
+    with pytest.raises(KitError, match="the group of cell flop_agreeing is not closed"):
+        read_load_index(broken, "flop_agreeing")
+
+
 # stage
 
 def test_kit_stage(kit, config, tmp_path):
@@ -207,5 +260,11 @@ def test_kit_stage(kit, config, tmp_path):
     assert cell["netlist"] == "build/netlist/sg13g2_dfrbp_1.sp"
     assert (tmp_path / cell["netlist"]).read_text().startswith("*")
     assert cell["area"] == pytest.approx(52.6176, abs=1e-3)
+    assert cell["load_index"] == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
     assert record["absent"] == [] and record["problems"] == {}
     assert not list(build.rglob("*.tmp"))
+
+
+def test_kit_stage_reads_each_cell_own_load_index(kit, config, tmp_path):
+    record = kit_stage(kit, config, ["sg13g2_dfrbp_2"], tmp_path / "build")
+    assert record["cells"]["sg13g2_dfrbp_2"]["load_index"] == [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]

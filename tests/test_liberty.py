@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 
 from recoverfit.errors import RecoverfitError
 from recoverfit.kit import kit_stage, load_kit
-from recoverfit.liberty import corner_tag, delay_template, unit_farads, unit_seconds, write_library
+from recoverfit.liberty import corner_tag, delay_template, delay_templates, unit_farads, unit_seconds, write_library
 
 CELL = "sg13g2_dfrbp_1"
 PS = 1e-12
@@ -23,8 +23,8 @@ def cells_config():
 
 @pytest.fixture(scope="module")
 def kitdata(cells_config, tmp_path_factory):
-    return kit_stage(load_kit("ihp-sg13g2"), cells_config, [CELL, "sg13g2_dfrbpq_1", "sg13g2_dllrq_1"],
-                     tmp_path_factory.mktemp("kit") / "build")
+    cells = [CELL, "sg13g2_dfrbp_2", "sg13g2_dfrbpq_1", "sg13g2_dllrq_1"]
+    return kit_stage(load_kit("ihp-sg13g2"), cells_config, cells, tmp_path_factory.mktemp("kit") / "build")
 
 
 BASES = {("recovery", "rise"): 300, ("removal", "rise"): 40, ("setup", "rise"): 60, ("setup", "fall"): 80,
@@ -40,9 +40,9 @@ def width(pin, sense, row):
     return (PULSES[(pin, sense)] + 400 * row) * PS
 
 
-def edge_table(base):
-    return {"delay": [[base + (10 * i + j) * PS for j in range(7)] for i in range(7)],
-            "transition": [[base / 2 + (10 * i + j) * PS for j in range(7)] for i in range(7)]}
+def edge_table(base, rows=7, columns=7):
+    return {"delay": [[base + (10 * i + j) * PS for j in range(columns)] for i in range(rows)],
+            "transition": [[base / 2 + (10 * i + j) * PS for j in range(columns)] for i in range(rows)]}
 
 
 def make_results(header, corner=CORNER, cell=CELL, outputs=("Q", "Q_N")):
@@ -160,6 +160,91 @@ def test_delay_template_with_moved_points(kitdata):
     index_2 = kit["index_2"][:-1] + [0.35]
     assert delay_template(kitdata["header"], {"index_1": kit["index_1"], "index_2": index_2})["name"] == \
         "recoverfit_delay_7x7"
+
+
+def test_second_grid_of_one_size_numbered(kitdata):
+    header = kitdata["header"]
+    slews = header["delay_template"]["index_1"]
+    narrow = {"index_1": slews, "index_2": [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]}
+    wide = {"index_1": slews, "index_2": [0.001, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.48, 0.6]}
+    kit = {"index_1": slews, "index_2": header["delay_template"]["index_2"]}
+    templates = delay_templates(header, [narrow, kit, wide, narrow])
+    assert [template["name"] for template in templates] == ["recoverfit_delay_7x9", "TIMING_DELAY_7x7ds1",
+                                                           "recoverfit_delay_7x9_2", "recoverfit_delay_7x9"]
+    assert templates[2]["index_2"] == wide["index_2"] and templates[3] is templates[0]
+    reversed_order = delay_templates(header, [wide, narrow])
+    assert [(template["name"], template["index_2"][-1]) for template in reversed_order] == [
+        ("recoverfit_delay_7x9", 0.6), ("recoverfit_delay_7x9_2", 0.3)]
+
+
+# cells on their own grids
+
+NARROW = [0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+WIDE = [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+
+
+def on_grid(results, index_1, index_2):
+    """Results moved to another grid, every entry still distinct."""
+    for arcs in results["edges"].values():
+        for directions in arcs.values():
+            for direction, table in directions.items():
+                directions[direction] = edge_table(table["delay"][0][0], len(index_1), len(index_2))
+    results["edges_index"] = {"index_1": index_1, "index_2": index_2}
+    return results
+
+
+@pytest.fixture(scope="module")
+def two_grids(kitdata, cells_config):
+    slews = kitdata["header"]["delay_template"]["index_1"]
+    results = [on_grid(make_results(kitdata["header"]), slews, NARROW),
+               on_grid(make_results(kitdata["header"], cell="sg13g2_dfrbp_2"), slews, WIDE)]
+    return write_library(kitdata, results, cells_config, "recoverfit_tt")
+
+
+def delay_groups(cell):
+    for output in cell.get_groups("pin"):
+        if plain(output["direction"]) != "output":
+            continue
+        for entry in output.get_groups("timing"):
+            for table in entry.groups:
+                yield output, table
+
+
+@pytest.mark.parametrize("name, loads, template", [("sg13g2_dfrbp_1", NARROW, "recoverfit_delay_7x9"),
+                                                   ("sg13g2_dfrbp_2", WIDE, "recoverfit_delay_7x7")])
+def test_each_cell_on_its_own_grid(two_grids, kitdata, name, loads, template):
+    text, fragments = two_grids
+    slews = kitdata["header"]["delay_template"]["index_1"]
+    for source in (text, fragments[name]):
+        library = parse_liberty(source)
+        (cell,) = [group for group in library.get_groups("cell") if str(group.args[0]) == name]
+        tables = list(delay_groups(cell))
+        assert len(tables) == 2 * 4 + 2 * 2
+        for output, table in tables:
+            assert plain(table.args[0]) == template
+            assert table.get_array("index_1")[0].tolist() == slews
+            assert table.get_array("index_2")[0].tolist() == loads
+            assert table.get_array("values").shape == (7, len(loads))
+            assert output["max_capacitance"] == pytest.approx(loads[-1], rel=1e-9, abs=0)
+        (defined,) = [group for group in library.get_groups("lu_table_template") if str(group.args[0]) == template]
+        assert defined.get_array("index_2")[0].tolist() == loads
+
+
+def test_grid_templates_of_the_library(two_grids):
+    text, fragments = two_grids
+    names = [str(group.args[0]) for group in parse_liberty(text).get_groups("lu_table_template")]
+    assert names == ["TIMING_DELAY_7x7ds1", "CONSTRAINT_4x4", "mpw_CONSTRAINT_4x4", "recoverfit_delay_7x9",
+                     "recoverfit_delay_7x7"]
+    alone = [str(group.args[0]) for group in parse_liberty(fragments["sg13g2_dfrbp_2"]).get_groups("lu_table_template")]
+    assert alone == names[:3] + ["recoverfit_delay_7x7"]
+
+
+def test_other_slew_index_refused(kitdata, cells_config):
+    slews = kitdata["header"]["delay_template"]["index_1"]
+    results = [make_results(kitdata["header"]),
+               on_grid(make_results(kitdata["header"], cell="sg13g2_dfrbp_2"), slews[:-1] + [3.0], WIDE)]
+    with pytest.raises(RecoverfitError, match="^sg13g2_dfrbp_2 was characterised on another slew index$"):
+        write_library(kitdata, results, cells_config, "recoverfit_tt")
 
 
 # written library

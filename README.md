@@ -31,7 +31,7 @@ The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the
 
 | stage | reads | writes |
 |---|---|---|
-| kit | kit CDL, cornerMOSlv.lib, typ 1.20 V Liberty header, LEF | build/netlist/CELL.sp, build/kit.json |
+| kit | kit CDL, cornerMOSlv.lib, typ 1.20 V Liberty header and each cell's load index, LEF | build/netlist/CELL.sp, build/kit.json |
 | characterise | netlists, kit.json, configs/ | build/results/CORNER/CELL.json |
 | liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone as a library of its own in build/liberty/CORNER/cells/; with `--sample`, the same under build/liberty/CORNER/sample/ with the name recoverfit_sg13g2_CORNER_sample |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
