@@ -153,6 +153,38 @@ The rise and fall capacitance of an input is the charge delivered by its source 
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
 CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.
 
+Delay grid
+----------
+
+The output arcs (clock-to-output, clear, preset, and for a latch data-to-output) are tabled over the slews of the
+kit's delay template and over the cell's own load index. The kit stage reads that index from the index_2 of the
+cell's output timing tables in the kit's Liberty, reading no table value, and records it in ``build/kit.json``. A
+cell whose tables disagree, or one of whose tables has no index_2, is refused in one line that names the cell and
+the file. The kit indexes sg13g2_dfrbp_2 from 0.001 pF to 0.6 pF and the other five cells from 0.001 pF to 0.3 pF.
+``[grid.added_loads]`` in ``configs/sg13g2.toml`` adds points to a cell's index where ``recoverfit grid`` finds
+the table lookup at the centre of a grid cell more than 5% or 2 ps from an ngspice run there.
+
+================= ============================================================= ==========================================
+cell              loads (pF)                                                    study
+================= ============================================================= ==========================================
+sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261220T191520Z, 0 of 576 centres
+                  0.3                                                           beyond the bound
+sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T174639Z, 0 of 576 centres
+                  0.6                                                           beyond the bound, worst 0.65 of it
+================= ============================================================= ==========================================
+
+On the kit's points alone, 7 of the 432 centres of sg13g2_dfrbp_2 lay beyond the bound, all between 0.001 pF and
+0.0468 pF, the worst the falling transition of Q_N at 8.0% (run tt-20261221T174344Z). With 0.0234 pF added, 5 of
+504 did, by up to 5.5% between 0.001 pF and 0.0234 pF (run tt-20261221T174542Z). sg13g2_dfrbpq_1, sg13g2_sdfbbp_1
+and the two latches carry the points of sg13g2_dfrbp_1 on the same kit index, and no study of their own was run.
+
+The Liberty writer gives every distinct grid a template of its own (``recoverfit_delay_7x9``, with a number added
+where two grids have the same size), and every table carries its own indices. Each output has max_capacitance at
+its cell's largest load and max_transition at the largest slew, which is also the library's
+default_max_transition. OpenSTA then reports a max slew violation where an output is loaded past its table, 6.02 ns
+against 2.51 ns on Q of sg13g2_dfrbp_1 at 1.5 pF with the library of run tt-20261221T173605Z, and none without
+these attributes (``tests/test_max_slew.py`` checks the same on a library of its own).
+
 Run cost
 --------
 

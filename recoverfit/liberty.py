@@ -129,6 +129,7 @@ def library_text(kitdata, results_list, cells_config, name, delays):
     writer.attribute("nom_process", "1")
     writer.attribute("nom_temperature", number(corner["temp"]))
     writer.attribute("nom_voltage", number(corner["vdd"]))
+    writer.attribute("default_max_transition", number(delays[0]["index_1"][-1]))
     writer.line("define (recoverfit_pushout_pct, library, float);")
     writer.line("define (recoverfit_glitch_pct, library, float);")
     writer.attribute("recoverfit_pushout_pct", number(criteria["pushout_pct"]))
@@ -220,6 +221,7 @@ def write_cell(writer, kitdata, results, cell, delay):
         writer.attribute("related_power_pin", "VDD")
         writer.attribute("related_ground_pin", "VSS")
         writer.attribute("function", f'"{cell.functions[output]}"')
+        writer.attribute("max_transition", number(delay["index_1"][-1]))
         writer.attribute("max_capacitance", number(delay["index_2"][-1]))
         modes = results.get("edge_modes", {})
         for timing_type, directions in results["edges"][output].items():

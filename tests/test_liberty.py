@@ -226,6 +226,7 @@ def test_each_cell_on_its_own_grid(two_grids, kitdata, name, loads, template):
             assert table.get_array("index_2")[0].tolist() == loads
             assert table.get_array("values").shape == (7, len(loads))
             assert output["max_capacitance"] == pytest.approx(loads[-1], rel=1e-9, abs=0)
+            assert output["max_transition"] == pytest.approx(slews[-1], rel=1e-9, abs=0)
         (defined,) = [group for group in library.get_groups("lu_table_template") if str(group.args[0]) == template]
         assert defined.get_array("index_2")[0].tolist() == loads
 
@@ -245,6 +246,16 @@ def test_other_slew_index_refused(kitdata, cells_config):
                on_grid(make_results(kitdata["header"], cell="sg13g2_dfrbp_2"), slews[:-1] + [3.0], WIDE)]
     with pytest.raises(RecoverfitError, match="^sg13g2_dfrbp_2 was characterised on another slew index$"):
         write_library(kitdata, results, cells_config, "recoverfit_tt")
+
+
+def test_transition_limits_follow_the_slew_index(kitdata, cells_config):
+    slews = kitdata["header"]["delay_template"]["index_1"][:-1] + [3.0]
+    text, _ = write_library(kitdata, [on_grid(make_results(kitdata["header"]), slews, NARROW)], cells_config,
+                            "recoverfit_tt")
+    library = parse_liberty(text)
+    assert library["default_max_transition"] == pytest.approx(3.0, rel=1e-9, abs=0)
+    for name in ("Q", "Q_N", "CLK", "D", "RESET_B"):
+        assert pin(library, name)["max_transition"] == pytest.approx(3.0, rel=1e-9, abs=0), name
 
 
 # written library
