@@ -25,6 +25,49 @@ The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked wh
 
 `signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
 
+## Use in OpenSTA
+
+The library is read into OpenSTA alone, with transitions given for every clock and input:
+
+    read_liberty liberty/recoverfit_sg13g2_tt.lib
+    read_verilog DESIGN.v
+    link_design DESIGN
+    create_clock -name clk -period 2 [get_ports clk]
+    set_clock_transition 0.0186 [get_clocks clk]
+    set_input_transition 0.0186 [all_inputs]
+
+The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T131544Z to tt-20261221T142022Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
+
+    sta -no_init -exit sta/checks.tcl
+    LIBERTY="liberty/recoverfit_sg13g2_tt.lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" sta -no_init -exit sta/checks.tcl
+
+### Other libraries
+
+OpenSTA times an arc from the last file read that has the same arc (the same pins, timing type and when condition), and an arc without a pair in the other file keeps the tables of the file read first. The kit's Liberty must therefore not be read beside this library. It is read alone until the support cells of step 7 (signoff/pending) are written. With both files read, OpenSTA gives 70 warnings for pins and arcs that one file lacks, and the checks mix the two:
+
+| files read, in order | recovery, sg13g2_dfrbp_1 RESET_B | recovery, sg13g2_sdfbbp_1 RESET_B | setup, sg13g2_sdfbbp_1 SCE | arrival, sg13g2_sdfbbp_1 Q |
+|---|---|---|---|---|
+| this library | 1.8658 | 1.9237 | 1.7809 | 0.2783 |
+| this library, then the kit's | 1.8802 | 1.9237 | 1.8337 | 0.3005 |
+| the kit's, then this library | 1.8658 | 1.9315 | 1.7809 | 0.3005 |
+| the kit's | 1.8802 | 1.9315 | 1.8337 | 0.3005 |
+
+The first three columns are required times and the last the arrival time at q5, all in ns. The recovery of sg13g2_dfrbp_1 follows the file read last. The scan flip-flop mixes both files in either order, because its recovery, removal, setup and hold groups of D and SCD carry the scan mode as a when condition, and the kit's clock-to-output groups carry SCE as one.
+
+### Transitions
+
+An ideal clock has no slew unless one is given. OpenSTA reads a constraint at the clock's `set_clock_transition`, but a minimum pulse width at the slew of the pin as the netlist drives it, which for a clock port is its `set_input_transition`. `set_clock_transition` and `set_propagated_clock` alone leave the pulse widths at slew 0. There every table is extrapolated below its first entry, and the clock and gate pulse widths come out 21% (sg13g2_dfrbp_2 CLK low, 0.1026 ns against 0.1299 ns) to 39% (sg13g2_dlhrq_1 GATE high, 0.0457 ns against 0.0750 ns) short. Both transitions must therefore be given, as above.
+
+### Asynchronous pins
+
+OpenSTA checks the release of SET_B against RESET_B on sg13g2_sdfbbp_1 (non_seq_setup_rising and non_seq_hold_rising) and the minimum pulse widths of RESET_B and SET_B only on nets that carry a clock. Without one, the only checks on these pins are recovery and removal against CLK. A clock is created on each net to see them:
+
+    create_clock -name reset -period 4 [get_ports rst_n]
+    create_clock -name set -period 4 -waveform {1 3} [get_ports set_n]
+    set_clock_transition 0.0186 [get_clocks {reset set}]
+
+The release of SET_B is then checked in path group reset, and the low pulses of RESET_B and SET_B are listed with those of the clocks (0.1476 ns for RESET_B and 0.0926 ns for SET_B of sg13g2_sdfbbp_1).
+
 ## Stages
 
 The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the repository), and each stage reads what the one before wrote.
@@ -63,6 +106,7 @@ A worker whose ngspice version, OSDI files or `.spiceinit` differ from the clien
 | recoverfit/ | the package; deck templates in recoverfit/decks/ |
 | configs/ | sg13g2.toml (corners, the cells built and CI's sample, criteria, grid, simulator options), cells.toml (pin roles, storage groups, functions) |
 | signoff/ | recoverfit.toml with sample.toml and committed.toml, the locked recoverfit.limits.toml, and pending, the list of what is not built or not met |
+| sta/ | cells.v and checks.tcl, the design and script of the section on OpenSTA |
 | liberty/ | the generated Liberty of the nominal corner, and each cell alone in liberty/cells/ as a library of one cell, committed as samples |
 | reports/ | short generated reports, each naming its run |
 | doc/ | method.rst, design_review.rst |
