@@ -474,3 +474,133 @@ met, and their figures stand in ``signoff/pending``.
        first, then the neighbours; both picks are tested on unequal values in both orders.
      - ``tests/test_scan.py::test_table_takes_the_worse_side_state``; ``tests/test_prune.py::test_leads_in_both_orders``,
        ``::test_failed_run_at_the_binding_values_falls_back`` and ``::test_worst_of_sides_ignores_pruned_sides``.
+
+Findings of the review of step 5
+--------------------------------
+
+Step 5 and the repairs of steps 2 to 4 were examined again after they landed, with independent decks written from
+the kit CDL and a random mutation score. Each fault below is repaired at its cause. No limit and no criterion was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A margin entry whose output delay approaches its limit slowly moves far for a small change of its reference,
+       and nothing reported it. sg13g2_dllrq_1 recovery at (0, 0) from the operating point has a slope of about
+       0.13 ps a ps at its boundary, and an independent deck whose relaxed delay was 2% larger put it 20 ps lower,
+       while pass-fail agreed within 2 ps. The 1.7 ps between the two relaxed delays was not explained (X1).
+     - serious
+     - Every margin entry records the slope of its measure across its final bracket and the move of its
+       boundary for a 1% move of the limit; an entry whose estimate comes within half its bound is searched again
+       with the limit moved, and one whose move exceeds its bound is marked ill-conditioned and counted in the
+       criteria report. The two relaxed delays differ because net116 floats under reset and charges slowly, so
+       it depends on how long the latch was open before the release (``doc/method.rst``).
+     - ``tests/test_conditioning.py`` (the estimate by hand, both decisions just past their limits, a linear
+       synthetic pushout searched again, the binding side's conditioning in both orders, the report's counts),
+       ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit`` (the estimate against the search with
+       the moved limit, and that against a run inside and one outside), ``tests/cases/review/relaxed_delay_latch.py``
+       (131 runs); the criteria reports of run RUNS.
+   * - F2
+     - The pushout measure was not monotone at the stop width: the delay of Q in setup of D falling of
+       sg13g2_dfrbpq_1 at (1, 3) jumped 0.74 ps between offsets 0.05 ps apart, so a search could end in a passing
+       pocket, and ``doc/method.rst`` gave the entry's move between two runs a reason that a monotone measure cannot
+       give.
+     - serious
+     - The cause is numerical: ngspice's chgtol of 1e-14 C exceeds the charge of the cell's inner nodes, so the
+       truncation error test did not act on them and the step grew to tstop / 200 (72 ps) on the 4.18 ns clock
+       ramp. chgtol is 1e-16 C in the characterisation and in signoff's ``[spice]`` table, and the document is
+       corrected.
+     - ``tests/cases/method/pushout_scan.py`` (``reports/pushout_scan_sg13g2_dfrbpq_1.md``: 81 offsets in steps of
+       0.05 ps, largest change between consecutive steps 1.967 ps before and 0.055 ps after),
+       ``tests/test_setup_hold.py::test_pushout_smooth_in_small_steps``, which fails with the old options.
+   * - F3
+     - sg13g2_dfrbp_2 was characterised on the load grid of the _1 cells (to 0.3 pF), where the kit characterises
+       this double-drive cell to 0.6 pF.
+     - serious
+     - The kit stage reads each cell's own load index from its output tables in the kit's Liberty (the index
+       only), the configuration adds points for each cell, and the writer writes each cell on its own grid with
+       its own max_capacitance. sg13g2_dfrbp_2 takes 0.0122 and 0.0234 pF added to the kit's 0.001 to 0.6 pF.
+     - ``tests/test_kit.py``, ``tests/test_liberty.py`` (two cells on two grids), ``tests/test_grid.py``;
+       ``reports/grid_sg13g2_dfrbp_2_tt.md`` (7 of 432 centres beyond the bound on the kit's index in run
+       tt-20261221T174344Z, none of 576 with the added points).
+   * - F4
+     - No output max_transition and no default_max_transition were written, so OpenSTA reported nothing for a
+       6.04 ns output slew on a 1.5 pF load.
+     - minor
+     - Both are written from the largest slew of the delay template.
+     - ``tests/test_max_slew.py`` (OpenSTA reports the violation with the attributes and none without them).
+   * - F5
+     - The minimum pulse width between grid points was far from a direct search: at a clock slew of 0.1 ns
+       OpenSTA interpolated 0.249 ns, about 80 ps above the larger of the intrinsic width and s / 0.6, because
+       the kink where a pulse becomes slew-limited lies between the first two points of the kit's index.
+     - serious
+     - PULSEFIX
+     - PULSECOVER
+   * - F6
+     - ``ConstraintBench.passes_at`` and ``NonSeqBench.passes_at`` never ran on a real bench, so skipping the
+       margin, judging it at the pass-fail value, a non-sequential check that always passes and a relaxed delay
+       of the other start survived the suite.
+     - serious
+     - ngspice tests of a pruned side state of sg13g2_dfrbp_1 recovery at (0, 0), with the seed naming the right
+       and the wrong start, and of the release of both pins of sg13g2_sdfbbp_1 at one value inside and one outside.
+     - ``tests/test_prune.py::test_seed_naming_the_binding_start_prunes_the_other``,
+       ``::test_seed_naming_the_wrong_start_falls_back_to_its_full_search``,
+       ``::test_check_at_the_binding_values_judges_both_criteria_from_its_own_start``,
+       ``tests/test_scan.py::test_non_seq_check_at_given_values``; each of the four faults, applied to a copy,
+       fails one of them.
+   * - F7
+     - No test checked that a merged trial is cached under its own key and read with its own probes, or that a
+       margin searched from the operating point uses that start's relaxed delay.
+     - serious
+     - A test for each.
+     - ``tests/test_trials.py::test_each_merged_trial_cached_under_its_own_key``,
+       ``::test_each_merged_trial_read_with_its_own_probes``,
+       ``tests/test_bench_state.py::test_margin_from_the_operating_point_takes_its_own_relaxed_run``.
+   * - F8
+     - A random mutation score (seed 20261222, 40 one-token mutations, a score and not a gate) left survivors:
+       a two-word line of ngspice's output taken as a trial marker, a pushout measure withheld from the secant, a
+       seeded prediction without the neighbour it needs, the run folder when none is given, and an entry exactly
+       at one tenth in ``recoverfit compare``.
+     - minor
+     - A failing test for each, and one for a bracket exactly one stop width wide, whose ``<`` against ``<=``
+       changes a written value.
+     - ``tests/test_trials.py::test_two_word_lines_of_ngspice_are_not_trial_markers`` and
+       ``::test_run_folder_is_the_runner_own_unless_one_is_given`` (a stand-in ngspice,
+       ``tests/cases/runner/fake_ngspice.py``), ``tests/test_criteria.py::test_pushout_trial_with_an_output_left_unswitched_has_no_measure``,
+       ``tests/test_predict.py::test_seeded_edge_entry_without_the_seed_entry_two_before``,
+       ``tests/test_compare.py::test_entry_exactly_one_tenth_away_is_not_beyond``,
+       ``tests/test_search.py::test_bracket_exactly_one_stop_width_wide_is_halved_once_more``,
+       ``tests/test_pulse.py::test_pulse_follows_the_settled_preparation_and_the_state_check``.
+   * - F9
+     - CPU seconds were over-counted on a dask worker, because the children of every thread of the process were
+       counted: four threads with one run each summed to 9.47 CPU s where the children used 3.84.
+     - minor
+     - Each ngspice child is reaped with ``os.wait4``, and its own CPU time is the run's.
+     - ``tests/test_runs.py::test_runs_in_threads_count_their_own_cpu`` (four runs in four threads against the
+       process's own children total) and ``::test_cpu_of_another_threads_child_not_counted``, both of which fail
+       on the old method.
+   * - F10
+     - The secant search stopped silently at its trial limit: a steep cubic measure ended with a bracket of 5.15 ps
+       against a stop width of 0.5 ps, and a measure flat on its passing side wrote a value 0.27 ps above its
+       boundary.
+     - serious
+     - A secant bracket still open after its steps is closed by halving, and a bisection still wider than its stop
+       width after its halvings is an error that names the entry.
+     - ``tests/test_search.py::test_secant_closed_by_halving``, ``::test_bisect_limit``, ``::test_secant_limit``
+       and ``::test_secant_trials_unchanged`` (the trials of searches that close normally are those of the old
+       code).
+   * - F11
+     - A user's OpenSTA mixed this library with the kit's when both were read, read no non-sequential check or
+       pulse width of RESET_B and SET_B without a clock on their nets, and extrapolated the clock pulse width below
+       the first entry of its table with an ideal clock.
+     - minor
+     - The README's section on OpenSTA says to read the library alone, to give the clock and the inputs their
+       transitions, and to create a clock on the reset and set nets, with the figures measured.
+     - ``sta/checks.tcl`` on ``sta/cells.v`` (the README names its runs).
