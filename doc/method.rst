@@ -15,13 +15,29 @@ the same file, so both sides see the same devices.
 
 Every run uses one template, ``recoverfit/decks/transient.sp``. It calls the corner from ``cornerMOSlv.lib``
 (``mos_tt`` for tt), includes the netlist, sets the temperature and the options, drives the supplies and
-pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1``. The gear
-method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol place
-enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
+pins, loads the outputs and runs ``.tran``. The options are ``method=gear reltol=1e-4 trtol=1 chgtol=1e-16``.
+The gear method avoids a "timestep too small" stop at the largest clock slew, and the tighter reltol and trtol
+place enough points on each edge for crossings within about 1 ps at the smallest slew. The deck
 ``tests/cases/method/timestep.sp`` gave a clock-to-Q of 181.0 ps and a Q slew of 19.5 ps at tt, 1.2 V,
 against 181.2 ps and 18.6 ps with a fixed 1 ps step and the gear method alone. The
 largest step is a two-hundredth of the run unless a bench sets it. signoff's configuration gives the same options
 in its ``[spice]`` table.
+
+ngspice's own chgtol of 1e-14 C is larger than the charge of a cell's inner nodes (about 1 fF at 1.2 V holds
+1.2e-15 C), so its truncation error test does not act on them, and on a slow clock ramp the step grows to its
+largest value, tstop / 200 (72 ps for a setup trial at a clock slew of 2.5074 ns), while the master latch
+resolves. The delay of Q then carries an integration error that changes whenever the pattern of steps shifts
+with the edges. In setup of D falling of sg13g2_dfrbpq_1 at (1, 3) the delay of Q jumped by 0.74 ps between
+offsets of 6.20 ps and 6.25 ps and by up to 1.97 ps between consecutive steps of 0.05 ps, where the stop width of
+the search is 0.2 ps, and the relaxed delay came out 3.3 ps short (446.59 ps against 449.93 ps with a largest
+step of 10 ps). With chgtol at 1e-16 C the measure falls monotonically over 81 offsets from 3.5 ps to 7.5 ps, no
+two consecutive steps differ by more than 0.055 ps, and the delays lie within 0.019 ps of a parabola
+(``reports/pushout_scan_sg13g2_dfrbpq_1.md``, run pushout-scan-20261221T174130Z, made by
+``tests/cases/method/pushout_scan.py``). A run then costs about 0.8 CPU s against 0.5 CPU s on that deck. A
+largest step of 10 ps mends the jump as well, at 1.07 CPU s a run. The earlier explanation of this entry's move
+between two runs, as two searches that each end within a tenth of the boundary, was wrong: a search on a
+monotone measure returns a passing end that lies less than a stop width above the boundary, so two such
+searches can differ by at most one stop width, and the move of 2.42 tenths came from the jumps of the measure.
 
 The ``.control`` block sets ``num_threads=1``, because ngspice starts two OpenMP threads whatever
 ``OMP_NUM_THREADS`` says. Each worker owns a folder ``build/runs/wNN`` with the kit's ``.spiceinit``, and
@@ -97,6 +113,18 @@ the kit's header (0.001 pF), because an output always drives one and the margin 
 Unloaded, the relaxed release-to-Q delay of sg13g2_dllrq_1 at entry (0, 0) was 72.0 ps, and loaded it is
 77.7 ps in run tt-20261221T070910Z.
 
+The relaxed release-to-Q delay of sg13g2_dllrq_1 at recovery entry (0, 0) also depends on how long the latch
+has been open under reset, because net116, between XMN7 (gate qint) and XMN8 (gate RESET_B), floats while
+RESET_B is low and charges only slowly. The bench opens GATE_N 995 ps before the release, which leaves net116 at
+0.790 V and gives 77.82 ps, while a deck written from the CDL with the latch open from time zero starts it at
+1.031 V and gives 79.35 ps. The simulator options, the data pin's history before the gate opens, the load, the
+time of the release and the thresholds move that difference by at most 0.15 ps, and the deck from the CDL started
+with net116 alone at the bench's 0.790 V gives 77.68 ps. The bench with GATE_N low from time zero gives 79.35 ps
+and a margin of -20.54 ps instead of -0.45 ps, because near the boundary a second floating node, net92, also sets
+the delay (93.50 ps in the bench against 87.06 ps in the other deck at -20.5 ps). Both figures are from
+``tests/cases/review/relaxed_delay_latch.py`` (131 runs). The bench's history gives the larger, stricter value
+here.
+
 The state before a release depends on its history, so recovery, removal and the release of both asynchronous
 pins are searched from two starting states, and each entry takes the worse of the two.
 
@@ -137,12 +165,26 @@ report name them as the outputs that bound the entry. The Liberty tables carry t
 prints pass-fail beside them, and the header states both limits as the user attributes
 ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
 
+A margin boundary is only as good as the slope of its measure there. Every margin entry records the slope of
+its measure across its final bracket (the delay of the output that fails at the failing end, in ps of delay a
+ps of offset, or its excursion in mV a ps for the glitch criterion) and the move of its boundary for a 1% move
+of the limit, estimated as 1% of the limit over that slope. For a pushout that is the move for a 1% change of
+the relaxed delay. An entry whose estimate comes within half its accuracy bound is searched again with the
+limit moved by 1%, which gives the move directly, and an entry whose move exceeds its accuracy bound is marked
+ill-conditioned. The criterion and the written value are not changed. The criteria report prints the slope and
+the move of every entry and counts the ill-conditioned entries of each table. Where the failing end has no
+output edge the boundary lies where the output stops switching, and the estimate is zero. On sg13g2_dllrq_1
+recovery at (0, 0) from the operating point the slope is 0.165 ps a ps, the estimate 5.2 ps and the search with
+the moved limit 4.9 ps (``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit``, which confirms the
+moved boundary with a run just inside and one just outside it).
+
 A search keeps a bracket with one passing and one failing end, and halves it until it is below a tenth of the
 accuracy bound at its passing end (the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for
-setup and hold), never below 0.2 ps and never more than 24 times, and returns the passing end. How the first
-bracket is found and how the margin search steps are described under Run cost. Both criteria read the same
-runs where their offsets coincide. A direct search of one entry with no cache (``recoverfit check-entry``)
-compares the written tables with a fresh run.
+setup and hold), never below 0.2 ps and never more than 24 times, and returns the passing end. A bracket that
+24 halvings leave at or above that width ends the search with an error naming the entry, never with a result.
+How the first bracket is found and how the margin search steps are described under Run cost. Both criteria
+read the same runs where their offsets coincide. A direct search of one entry with no cache
+(``recoverfit check-entry``) compares the written tables with a fresh run.
 
 The entries of a table are searched as a wavefront from the smallest slews, each as soon as the entries above
 and to the left of it are finished. An entry is predicted only from those entries and from the errors of
@@ -152,6 +194,38 @@ tasks finish (``tests/test_predict.py::test_wavefront_does_not_depend_on_the_ord
 The rise and fall capacitance of an input is the charge delivered by its source over the edge, divided by
 VDD, with a ramp of 0.0966 ns and the other inputs held so that the outputs do not switch (D = 0 for CLK,
 CLK = 0 for D, CLK = 0 and D = 0 for RESET_B). The capacitance attribute is the mean of the two.
+
+Delay grid
+----------
+
+The output arcs (clock-to-output, clear, preset, and for a latch data-to-output) are tabled over the slews of the
+kit's delay template and over the cell's own load index. The kit stage reads that index from the index_2 of the
+cell's output timing tables in the kit's Liberty, reading no table value, and records it in ``build/kit.json``. A
+cell whose tables disagree, or one of whose tables has no index_2, is refused in one line that names the cell and
+the file. The kit indexes sg13g2_dfrbp_2 from 0.001 pF to 0.6 pF and the other five cells from 0.001 pF to 0.3 pF.
+``[grid.added_loads]`` in ``configs/sg13g2.toml`` adds points to a cell's index where ``recoverfit grid`` finds
+the table lookup at the centre of a grid cell more than 5% or 2 ps from an ngspice run there.
+
+================= ============================================================= ==========================================
+cell              loads (pF)                                                    study
+================= ============================================================= ==========================================
+sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261220T191520Z, 0 of 576 centres
+                  0.3                                                           beyond the bound
+sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T174639Z, 0 of 576 centres
+                  0.6                                                           beyond the bound, worst 0.65 of it
+================= ============================================================= ==========================================
+
+On the kit's points alone, 7 of the 432 centres of sg13g2_dfrbp_2 lay beyond the bound, all between 0.001 pF and
+0.0468 pF, the worst the falling transition of Q_N at 8.0% (run tt-20261221T174344Z). With 0.0234 pF added, 5 of
+504 did, by up to 5.5% between 0.001 pF and 0.0234 pF (run tt-20261221T174542Z). sg13g2_dfrbpq_1, sg13g2_sdfbbp_1
+and the two latches carry the points of sg13g2_dfrbp_1 on the same kit index, and no study of their own was run.
+
+The Liberty writer gives every distinct grid a template of its own (``recoverfit_delay_7x9``, with a number added
+where two grids have the same size), and every table carries its own indices. Each output has max_capacitance at
+its cell's largest load and max_transition at the largest slew, which is also the library's
+default_max_transition. OpenSTA then reports a max slew violation where an output is loaded past its table, 6.02 ns
+against 2.51 ns on Q of sg13g2_dfrbp_1 at 1.5 pF with the library of run tt-20261221T173605Z, and none without
+these attributes (``tests/test_max_slew.py`` checks the same on a library of its own).
 
 Minimum pulse width
 -------------------
@@ -271,8 +345,11 @@ step at the far end of the bracket. Each step aims a third of a stop width past 
 towards the end that did not move last, so that a good estimate closes the bracket from both sides. An end
 kept twice in a row has its measure halved (Illinois), a trial whose outputs do not all switch has no measure
 and the step halves, and so does a step after two that have not halved the bracket. A measure whose sign
-contradicts its own pass or fail, or a passing trial below a failing one, ends the search with an error. The
-glitch criterion of removal keeps halving, because the excursion is flat on both sides of a narrow step.
+contradicts its own pass or fail, or a passing trial below a failing one, ends the search with an error. A
+measure that is flat near its root (a cubic, or a pushout that hardly moves on the passing side) can hold each
+step to a third of a stop width, so a bracket that 24 secant steps leave open is closed by plain halving, which
+has its own limit of 24 halvings. The glitch criterion of removal keeps halving, because the excursion is flat
+on both sides of a narrow step.
 
 Several trials in one process. The relaxed run of an entry and its first trial (or the two ends of a cold
 bracket) run in one ngspice process, and so do the runs of a pruned side state at the binding values. The one-trial
@@ -292,9 +369,11 @@ side states.
 
 A cluster. ``--scheduler ADDRESS`` runs the same tasks on a dask.distributed scheduler through its client's
 concurrent.futures executor. Every run there gets a folder of its own, named by its cache key and removed
-once its record is written, because a dask worker runs several tasks at once in threads. Each worker computes
-the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files, ``.spiceinit``
-and CDL) itself, and the client refuses a worker whose part differs from its own.
+once its record is written, because a dask worker runs several tasks at once in threads. For the same
+reason the CPU time of a run is that of its own ngspice process, taken when it is reaped (``os.wait4``), and
+not the process's total of its children, which on a worker counts the runs of the other threads as well. Each
+worker computes the tool part of the cache key (ngspice's version line, the digests of the kit's OSDI files,
+``.spiceinit`` and CDL) itself, and the client refuses a worker whose part differs from its own.
 
 Measurements. Every figure below counts the runs of a constraint entry as the criteria reports do, both
 criteria summed over the side states, with the relaxed run in the margin criterion. CPU hours are the CPU time
