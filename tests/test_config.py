@@ -175,8 +175,8 @@ def test_negative_slew_refused(tmp_path):
 def test_pulse_index_refused(tmp_path):
     path = configure(tmp_path, [("pulse_index_1 = [", "pulse_index_1 = [0.1, 0.05, ")])
     assert refusal(path) == (f"{path}: grid.pulse_index_1 must be a list of at least two positive slews in ns in "
-                             f"increasing order, not [0.1, 0.05, 0.0186, 0.07, 0.08, 0.105, 0.125, 0.175, 0.51636, "
-                             f"1.263, 2.5074]")
+                             f"increasing order, not [0.1, 0.05, 0.0186, 0.05, 0.06, 0.075, 0.085, 0.105, 0.125, "
+                             f"0.175, 0.51636, 1.263, 2.5074]")
 
 
 # whole-file checks
