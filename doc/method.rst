@@ -38,6 +38,12 @@ largest step of 10 ps mends the jump as well, at 1.07 CPU s a run. The earlier e
 between two runs, as two searches that each end within a tenth of the boundary, was wrong: a search on a
 monotone measure returns a passing end that lies less than a stop width above the boundary, so two such
 searches can differ by at most one stop width, and the move of 2.42 tenths came from the jumps of the measure.
+Against the library of runs tt-20261221T131544Z to tt-20261221T142022Z, the library of runs tt-20261221T185112Z to
+tt-20261221T185338Z, made with chgtol at 1e-16 C, moved no recovery, removal or non-sequential entry by more than
+its accuracy bound, 8 of the 256 setup entries (at most 1.99 bounds, SCD falling of sg13g2_sdfbbp_1 in mode SCE at
+(0, 3), -60.2 ps to -66.2 ps), 11 of the 256 hold entries (at most 1.55 bounds) and 4 of 3,654 delay and slew
+entries (at most 1.07 bounds), compared entry by entry on the tables of the same size (sg13g2_dfrbp_2's output
+tables and the pulse widths now lie on other grids).
 
 The ``.control`` block sets ``num_threads=1``, because ngspice starts two OpenMP threads whatever
 ``OMP_NUM_THREADS`` says. Each worker owns a folder ``build/runs/wNN`` with the kit's ``.spiceinit``, and
@@ -174,9 +180,26 @@ limit moved by 1%, which gives the move directly, and an entry whose move exceed
 ill-conditioned. The criterion and the written value are not changed. The criteria report prints the slope and
 the move of every entry and counts the ill-conditioned entries of each table. Where the failing end has no
 output edge the boundary lies where the output stops switching, and the estimate is zero. On sg13g2_dllrq_1
-recovery at (0, 0) from the operating point the slope is 0.165 ps a ps, the estimate 5.2 ps and the search with
-the moved limit 4.9 ps (``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit``, which confirms the
-moved boundary with a run just inside and one just outside it).
+recovery at (0, 0) from the operating point, which binds that entry at -0.4 ps, the slope is 0.176 ps a ps, the
+estimate 4.9 ps and the search with the moved limit 4.6 ps, within the 5 ps bound (run tt-20261221T185124Z,
+``reports/criteria_sg13g2_dllrq_1_tt.md``). ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit``
+compares the estimate with the moved search on that entry and confirms the moved boundary with a run just inside
+and one just outside it.
+
+In runs tt-20261221T185112Z to tt-20261221T185338Z, 53 of the 800 margin entries are ill-conditioned. No
+removal entry is, and of recovery only 18 of the 32 entries of SET_B of sg13g2_sdfbbp_1 (in both scan modes).
+The others are entries of setup and hold on every cell, most of them at the largest slew of one pin. The worst three are setup of D falling of
+sg13g2_sdfbbp_1 in mode !SCE at (1, 3) (15.2 ps for a 1% move against a bound of 2.5 ps), of SCD falling in mode SCE
+at (0, 3) (15.5 ps against 3.3 ps) and of D falling in mode !SCE at (0, 2) (9.3 ps against 2.0 ps).
+
+=============== ======== ======== ======== ======== ======== ========
+kind            dfrbp_1  dfrbp_2  dfrbpq_1 dlhrq_1  dllrq_1  sdfbbp_1
+=============== ======== ======== ======== ======== ======== ========
+recovery        0 of 16  0 of 16  0 of 16  0 of 16  0 of 16  18 of 64
+removal         0 of 16  0 of 16  0 of 16  0 of 16  0 of 16  0 of 64
+setup           1 of 32  1 of 32  1 of 32  2 of 32  2 of 32  13 of 96
+hold            6 of 32  6 of 32  3 of 32  0 of 32  0 of 32  0 of 96
+=============== ======== ======== ======== ======== ======== ========
 
 A search keeps a bracket with one passing and one failing end, and halves it until it is below a tenth of the
 accuracy bound at its passing end (the larger of 5% of the value and 5 ps for recovery and removal, 2 ps for
@@ -209,9 +232,9 @@ the table lookup at the centre of a grid cell more than 5% or 2 ps from an ngspi
 ================= ============================================================= ==========================================
 cell              loads (pF)                                                    study
 ================= ============================================================= ==========================================
-sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261220T191520Z, 0 of 576 centres
-                  0.3                                                           beyond the bound
-sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T174639Z, 0 of 576 centres
+sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261221T185112Z, 0 of 576 centres
+                  0.3                                                           beyond the bound, worst 0.59 of it
+sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T185115Z, 0 of 576 centres
                   0.6                                                           beyond the bound, worst 0.65 of it
 ================= ============================================================= ==========================================
 
@@ -277,7 +300,7 @@ every side state of each pulse at the midpoint of every interval of the index an
 lookup (``build/reports/pulse_grid_CELL_CORNER.md``). On the kit's points 3 of the 9 midpoints of sg13g2_dfrbp_1
 at tt lay beyond the bound in run tt-20261221T173449Z, all at 0.2675 ns (up to 2.17 bounds, CLK low). On the new
 index none of the 24 did, the worst at 0.45 of its bound (``reports/pulse_grid_sg13g2_dfrbp_1_tt.md``, run
-tt-20261221T180246Z), and at ss_1p08 none did either, the worst at 0.50
+tt-20261221T185112Z, whose pulse tables are those of run tt-20261221T180246Z), and at ss_1p08 none did either, the worst at 0.50
 (``reports/pulse_grid_sg13g2_dfrbp_1_ss_1p08.md``, run ss_1p08-20261221T182328Z, seeded from that tt run). The
 added points cost sg13g2_dfrbp_1 162 runs in its pulse searches at tt against 85 on the kit's points.
 

@@ -36,7 +36,7 @@ The library is read into OpenSTA alone, with transitions given for every clock a
     set_clock_transition 0.0186 [get_clocks clk]
     set_input_transition 0.0186 [all_inputs]
 
-The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T131544Z to tt-20261221T142022Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
+The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T185112Z to tt-20261221T185338Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
 
     sta -no_init -exit sta/checks.tcl
     LIBERTY="liberty/recoverfit_sg13g2_tt.lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" sta -no_init -exit sta/checks.tcl
@@ -47,16 +47,16 @@ OpenSTA times an arc from the last file read that has the same arc (the same pin
 
 | files read, in order | recovery, sg13g2_dfrbp_1 RESET_B | recovery, sg13g2_sdfbbp_1 RESET_B | setup, sg13g2_sdfbbp_1 SCE | arrival, sg13g2_sdfbbp_1 Q |
 |---|---|---|---|---|
-| this library | 1.8658 | 1.9237 | 1.7809 | 0.2783 |
-| this library, then the kit's | 1.8802 | 1.9237 | 1.8337 | 0.3005 |
-| the kit's, then this library | 1.8658 | 1.9315 | 1.7809 | 0.3005 |
+| this library | 1.8654 | 1.9232 | 1.7807 | 0.2777 |
+| this library, then the kit's | 1.8802 | 1.9232 | 1.8337 | 0.3005 |
+| the kit's, then this library | 1.8654 | 1.9315 | 1.7807 | 0.3005 |
 | the kit's | 1.8802 | 1.9315 | 1.8337 | 0.3005 |
 
 The first three columns are required times and the last the arrival time at q5, all in ns. The recovery of sg13g2_dfrbp_1 follows the file read last. The scan flip-flop mixes both files in either order, because its recovery, removal, setup and hold groups of D and SCD carry the scan mode as a when condition, and the kit's clock-to-output groups carry SCE as one.
 
 ### Transitions
 
-An ideal clock has no slew unless one is given. OpenSTA reads a constraint at the clock's `set_clock_transition`, but a minimum pulse width at the slew of the pin as the netlist drives it, which for a clock port is its `set_input_transition`. `set_clock_transition` and `set_propagated_clock` alone leave the pulse widths at slew 0. There every table is extrapolated below its first entry, and the clock and gate pulse widths come out 21% (sg13g2_dfrbp_2 CLK low, 0.1026 ns against 0.1299 ns) to 39% (sg13g2_dlhrq_1 GATE high, 0.0457 ns against 0.0750 ns) short. Both transitions must therefore be given, as above.
+An ideal clock has no slew unless one is given. OpenSTA reads a constraint at the clock's `set_clock_transition`, but a minimum pulse width at the slew of the pin as the netlist drives it, which for a clock port is its `set_input_transition`. `set_clock_transition` and `set_propagated_clock` alone leave the pulse widths at slew 0. There every table is extrapolated below its first entry, and the clock and gate pulse widths come out up to 20% short (sg13g2_dlhrq_1 GATE high, 0.0603 ns against 0.0753 ns at 0.0186 ns). With the kit's four points the shortfall reached 39% (the library of runs tt-20261221T131544Z to tt-20261221T142022Z), because the first interval then spanned the slews where a pulse becomes slew-limited. Both transitions must therefore be given, as above.
 
 ### Asynchronous pins
 
@@ -66,7 +66,7 @@ OpenSTA checks the release of SET_B against RESET_B on sg13g2_sdfbbp_1 (non_seq_
     create_clock -name set -period 4 -waveform {1 3} [get_ports set_n]
     set_clock_transition 0.0186 [get_clocks {reset set}]
 
-The release of SET_B is then checked in path group reset, and the low pulses of RESET_B and SET_B are listed with those of the clocks (0.1476 ns for RESET_B and 0.0926 ns for SET_B of sg13g2_sdfbbp_1).
+The release of SET_B is then checked in path group reset, and the low pulses of RESET_B and SET_B are listed with those of the clocks (0.1474 ns for RESET_B and 0.0930 ns for SET_B of sg13g2_sdfbbp_1).
 
 ## Stages
 

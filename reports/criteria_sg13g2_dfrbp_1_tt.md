@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_1 at tt
 
-Run tt-20261221T131544Z: tt, 1.2 V, 25 C, tau 180.9 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T185112Z: tt, 1.2 V, 25 C, tau 181.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -8,24 +8,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 102.1 | Q, Q_N, from operating point | 134.2 | Q_N, from operating point | 32.1 | 24 | 15 |
-| 0.0186 | 0.51636 | 42.7 | Q, Q_N, from operating point | 57.7 | Q_N, from operating point | 15.0 | 20 | 12 |
-| 0.0186 | 1.263 | 6.7 | Q, Q_N, from operating point | 15.4 | Q_N, from operating point | 8.8 | 13 | 13 |
-| 0.0186 | 2.5074 | -31.5 | Q, Q_N, from operating point | -27.4 | Q_N, from operating point | 4.1 | 11 | 11 |
-| 0.51636 | 0.0186 | 249.8 | Q, Q_N, from operating point | 287.5 | Q_N, from operating point | 37.8 | 20 | 9 |
-| 0.51636 | 0.51636 | 184.8 | Q, Q_N, from operating point | 202.7 | Q_N, from operating point | 17.9 | 11 | 10 |
-| 0.51636 | 1.263 | 146.6 | Q, Q_N, from operating point | 157.4 | Q_N, from operating point | 10.8 | 9 | 10 |
-| 0.51636 | 2.5074 | 107.4 | Q, Q_N, from operating point | 112.4 | Q_N, from operating point | 4.9 | 11 | 9 |
-| 1.263 | 0.0186 | 380.9 | Q, Q_N, from operating point | 434.1 | Q_N, from operating point | 53.3 | 9 | 12 |
-| 1.263 | 0.51636 | 310.2 | Q, Q_N, from operating point | 336.4 | Q_N, from operating point | 26.2 | 8 | 11 |
-| 1.263 | 1.263 | 271.3 | Q, Q_N, from operating point | 286.1 | Q_N, from operating point | 14.7 | 9 | 11 |
-| 1.263 | 2.5074 | 230.0 | Q, Q_N, from operating point | 237.0 | Q_N, from operating point | 7.0 | 7 | 8 |
-| 2.5074 | 0.0186 | 538.4 | Q, Q_N, from operating point | 615.4 | Q_N, from capture | 77.0 | 10 | 11 |
-| 2.5074 | 0.51636 | 467.7 | Q, Q_N, from operating point | 506.2 | Q_N, from capture | 38.5 | 8 | 11 |
-| 2.5074 | 1.263 | 427.4 | Q, Q_N, from capture | 448.5 | Q_N, from capture | 21.1 | 5 | 10 |
-| 2.5074 | 2.5074 | 386.5 | Q, Q_N, from operating point | 396.9 | Q_N, from capture | 10.4 | 7 | 9 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 101.8 | Q, Q_N, from operating point | 134.6 | Q_N, from operating point | 32.8 | 24 | 15 | 0.605 ps/ps | 2.5 |
+| 0.0186 | 0.51636 | 42.4 | Q, Q_N, from operating point | 57.5 | Q_N, from operating point | 15.2 | 20 | 12 | 1.85 ps/ps | 1.6 |
+| 0.0186 | 1.263 | 7.4 | Q, Q_N, from operating point | 15.9 | Q_N, from operating point | 8.5 | 14 | 11 | 3.18 ps/ps | 1.3 |
+| 0.0186 | 2.5074 | -30.7 | Q, Q_N, from operating point | -26.4 | Q_N, from operating point | 4.3 | 11 | 12 | 7.44 ps/ps | 0.7 |
+| 0.51636 | 0.0186 | 250.3 | Q, Q_N, from operating point | 289.0 | Q_N, from operating point | 38.7 | 20 | 10 | 0.546 ps/ps | 2.7 |
+| 0.51636 | 0.51636 | 183.1 | Q, Q_N, from operating point | 201.9 | Q_N, from operating point | 18.8 | 11 | 10 | 1.5 ps/ps | 2.0 |
+| 0.51636 | 1.263 | 146.2 | Q, Q_N, from operating point | 156.8 | Q_N, from operating point | 10.6 | 9 | 10 | 2.58 ps/ps | 1.6 |
+| 0.51636 | 2.5074 | 107.5 | Q, Q_N, from operating point | 112.6 | Q_N, from operating point | 5.1 | 9 | 9 | 6.45 ps/ps | 0.8 |
+| 1.263 | 0.0186 | 383.3 | Q, Q_N, from operating point | 435.9 | Q_N, from operating point | 52.6 | 9 | 11 | 0.425 ps/ps | 3.5 |
+| 1.263 | 0.51636 | 308.4 | Q, Q_N, from operating point | 336.0 | Q_N, from operating point | 27.6 | 8 | 9 | 1.07 ps/ps | 2.8 |
+| 1.263 | 1.263 | 268.5 | Q, Q_N, from operating point | 284.1 | Q_N, from operating point | 15.6 | 8 | 9 | 1.77 ps/ps | 2.3 |
+| 1.263 | 2.5074 | 229.1 | Q, Q_N, from operating point | 236.4 | Q_N, from operating point | 7.3 | 8 | 10 | 3.89 ps/ps | 1.4 |
+| 2.5074 | 0.0186 | 539.8 | Q, Q_N, from operating point | 618.2 | Q_N, from operating point | 78.3 | 9 | 11 | 0.29 ps/ps | 5.2 |
+| 2.5074 | 0.51636 | 464.9 | Q, Q_N, from operating point | 505.9 | Q_N, from operating point | 41.0 | 7 | 11 | 0.743 ps/ps | 4.0 |
+| 2.5074 | 1.263 | 423.6 | Q, Q_N, from operating point | 446.7 | Q_N, from operating point | 23.2 | 6 | 9 | 1.2 ps/ps | 3.4 |
+| 2.5074 | 2.5074 | 382.4 | Q, Q_N, from operating point | 394.3 | Q_N, from operating point | 11.8 | 6 | 9 | 2.31 ps/ps | 2.3 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK
 
@@ -33,116 +35,126 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -99.2 | Q, Q_N, from capture | -99.2 | Q, Q_N, from capture | 0.0 | 24 | 0 |
-| 0.0186 | 0.51636 | -40.6 | Q, Q_N, from capture | -40.6 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | -4.9 | Q, Q_N, from capture | -4.9 | Q, Q_N, from capture | 0.0 | 13 | 0 |
-| 0.0186 | 2.5074 | 32.8 | Q, Q_N, from capture | 32.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 0.0186 | -245.5 | Q, Q_N, from capture | -245.5 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 0.51636 | -181.9 | Q, Q_N, from capture | -181.9 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 1.263 | -144.0 | Q, Q_N, from capture | -144.0 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 0.51636 | 2.5074 | -105.8 | Q, Q_N, from capture | -105.8 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 1.263 | 0.0186 | -377.1 | Q, Q_N, from capture | -377.1 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 0.51636 | -308.1 | Q, Q_N, from capture | -308.1 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 1.263 | 1.263 | -269.5 | Q, Q_N, from capture | -269.5 | Q, Q_N, from capture | 0.0 | 8 | 0 |
-| 1.263 | 2.5074 | -228.7 | Q, Q_N, from capture | -228.7 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 2.5074 | 0.0186 | -534.0 | Q, Q_N, from capture | -534.0 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 2.5074 | 0.51636 | -464.9 | Q, Q_N, from capture | -464.9 | Q, Q_N, from capture | 0.0 | 7 | 0 |
-| 2.5074 | 1.263 | -425.4 | Q, Q_N, from capture | -425.4 | Q, Q_N, from capture | 0.0 | 7 | 0 |
-| 2.5074 | 2.5074 | -385.5 | Q, Q_N, from capture | -385.5 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -98.9 | Q, Q_N, from capture | -98.9 | Q, Q_N, from capture | 0.0 | 24 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | -40.6 | Q, Q_N, from capture | -40.6 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | -5.9 | Q, Q_N, from capture | -5.9 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 32.2 | Q, Q_N, from capture | 32.2 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -246.7 | Q, Q_N, from capture | -246.7 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -179.7 | Q, Q_N, from capture | -179.7 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | -143.5 | Q, Q_N, from capture | -143.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | -105.2 | Q, Q_N, from capture | -105.2 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -378.4 | Q, Q_N, from capture | -378.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -306.5 | Q, Q_N, from capture | -306.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -267.5 | Q, Q_N, from capture | -267.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -227.1 | Q, Q_N, from capture | -227.1 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -536.1 | Q, Q_N, from capture | -536.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -461.9 | Q, Q_N, from capture | -461.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -421.6 | Q, Q_N, from capture | -421.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -381.1 | Q, Q_N, from capture | -381.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D rising to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 94.0 | Q, Q_N | 124.9 | Q_N | 31.0 | 15 | 10 |
-| 0.0186 | 0.51636 | 32.8 | Q, Q_N | 47.8 | Q_N | 14.9 | 12 | 9 |
-| 0.0186 | 1.263 | -2.8 | Q, Q_N | 5.9 | Q_N | 8.7 | 10 | 8 |
-| 0.0186 | 2.5074 | -40.8 | Q, Q_N | -36.8 | Q_N | 4.0 | 9 | 7 |
-| 0.51636 | 0.0186 | 248.0 | Q, Q_N | 286.0 | Q_N | 38.0 | 12 | 5 |
-| 0.51636 | 0.51636 | 177.0 | Q, Q_N | 196.8 | Q_N | 19.8 | 8 | 5 |
-| 0.51636 | 1.263 | 137.6 | Q, Q_N | 148.2 | Q_N | 10.6 | 7 | 6 |
-| 0.51636 | 2.5074 | 96.7 | Q, Q_N | 102.2 | Q_N | 5.5 | 7 | 5 |
-| 1.263 | 0.0186 | 370.8 | Q, Q_N | 428.1 | Q_N | 57.2 | 7 | 6 |
-| 1.263 | 0.51636 | 291.1 | Q, Q_N | 320.5 | Q_N | 29.3 | 6 | 6 |
-| 1.263 | 1.263 | 248.5 | Q, Q_N | 263.7 | Q_N | 15.2 | 6 | 6 |
-| 1.263 | 2.5074 | 204.8 | Q, Q_N | 211.6 | Q_N | 6.8 | 5 | 6 |
-| 2.5074 | 0.0186 | 488.7 | Q, Q_N | 576.9 | Q_N | 88.2 | 6 | 6 |
-| 2.5074 | 0.51636 | 407.9 | Q, Q_N | 450.4 | Q_N | 42.5 | 6 | 7 |
-| 2.5074 | 1.263 | 362.5 | Q, Q_N | 384.5 | Q_N | 22.0 | 5 | 6 |
-| 2.5074 | 2.5074 | 320.3 | Q, Q_N | 327.5 | Q_N | 7.2 | 4 | 8 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 94.0 | Q, Q_N | 125.9 | Q_N | 31.8 | 15 | 10 | 0.629 ps/ps | 2.4 |
+| 0.0186 | 0.51636 | 33.4 | Q, Q_N | 48.2 | Q_N | 14.8 | 12 | 12 | 1.81 ps/ps | 1.7, solved 1.4 |
+| 0.0186 | 1.263 | -1.9 | Q, Q_N | 6.7 | Q_N | 8.7 | 10 | 14 | 3.22 ps/ps | 1.3, solved 1.2 |
+| 0.0186 | 2.5074 | -40.0 | Q, Q_N | -35.6 | Q_N | 4.4 | 9 | 7 | 7.89 ps/ps | 0.7 |
+| 0.51636 | 0.0186 | 250.3 | Q, Q_N | 288.0 | Q_N | 37.7 | 12 | 5 | 0.537 ps/ps | 2.8 |
+| 0.51636 | 0.51636 | 175.5 | Q, Q_N | 195.9 | Q_N | 20.4 | 8 | 5 | 1.33 ps/ps | 2.3 |
+| 0.51636 | 1.263 | 136.2 | Q, Q_N | 147.4 | Q_N | 11.1 | 8 | 6 | 2.37 ps/ps | 1.7 |
+| 0.51636 | 2.5074 | 96.1 | Q, Q_N | 101.5 | Q_N | 5.3 | 8 | 6 | 5.74 ps/ps | 0.9 |
+| 1.263 | 0.0186 | 371.8 | Q, Q_N | 429.1 | Q_N | 57.3 | 7 | 6 | 0.382 ps/ps | 3.9 |
+| 1.263 | 0.51636 | 287.3 | Q, Q_N | 318.8 | Q_N | 31.4 | 7 | 6 | 0.89 ps/ps | 3.4 |
+| 1.263 | 1.263 | 244.4 | Q, Q_N | 260.7 | Q_N | 16.4 | 6 | 6 | 1.53 ps/ps | 2.7 |
+| 1.263 | 2.5074 | 201.3 | Q, Q_N | 208.6 | Q_N | 7.3 | 5 | 6 | 3.85 ps/ps | 1.4 |
+| 2.5074 | 0.0186 | 490.5 | Q, Q_N | 578.2 | Q_N | 87.7 | 6 | 6 | 0.244 ps/ps | 6.1 |
+| 2.5074 | 0.51636 | 404.5 | Q, Q_N | 451.4 | Q_N | 46.8 | 6 | 6 | 0.599 ps/ps | 5.0 |
+| 2.5074 | 1.263 | 358.6 | Q, Q_N | 382.9 | Q_N | 24.2 | 5 | 6 | 1.05 ps/ps | 3.9 |
+| 2.5074 | 2.5074 | 313.1 | Q, Q_N | 324.5 | Q_N | 11.4 | 5 | 6 | 2.62 ps/ps | 2.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D falling to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 97.7 | Q, Q_N | 120.2 | Q_N | 22.5 | 15 | 9 |
-| 0.0186 | 0.51636 | -23.7 | Q, Q_N | -5.4 | Q_N | 18.3 | 12 | 5 |
-| 0.0186 | 1.263 | -101.2 | Q, Q_N | -83.5 | Q_N | 17.6 | 9 | 5 |
-| 0.0186 | 2.5074 | -181.9 | Q, Q_N | -164.0 | Q_N | 17.9 | 6 | 4 |
-| 0.51636 | 0.0186 | 275.0 | Q, Q_N | 298.4 | Q_N | 23.3 | 12 | 4 |
-| 0.51636 | 0.51636 | 155.8 | Q, Q_N | 174.5 | Q_N | 18.7 | 8 | 5 |
-| 0.51636 | 1.263 | 73.1 | Q, Q_N | 93.2 | Q_N | 20.1 | 8 | 5 |
-| 0.51636 | 2.5074 | -11.7 | Q, Q_N | 8.6 | Q_N | 20.4 | 8 | 5 |
-| 1.263 | 0.0186 | 425.4 | Q, Q_N | 455.5 | Q_N | 30.1 | 7 | 5 |
-| 1.263 | 0.51636 | 311.4 | Q, Q_N | 331.8 | Q_N | 20.4 | 6 | 5 |
-| 1.263 | 1.263 | 229.4 | Q, Q_N | 251.8 | Q_N | 22.4 | 6 | 4 |
-| 1.263 | 2.5074 | 143.0 | Q, Q_N | 167.5 | Q, Q_N | 24.5 | 6 | 5 |
-| 2.5074 | 0.0186 | 584.1 | Q, Q_N | 630.5 | Q_N | 46.4 | 7 | 6 |
-| 2.5074 | 0.51636 | 479.4 | Q, Q_N | 500.4 | Q_N | 21.0 | 6 | 7 |
-| 2.5074 | 1.263 | 401.4 | Q, Q_N | 423.6 | Q, Q_N | 22.2 | 5 | 5 |
-| 2.5074 | 2.5074 | 317.0 | Q, Q_N | 343.3 | Q, Q_N | 26.2 | 5 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 98.1 | Q, Q_N | 121.3 | Q_N | 23.2 | 15 | 9 | 1.21 ps/ps | 1.1 |
+| 0.0186 | 0.51636 | -24.6 | Q, Q_N | -5.9 | Q_N | 18.7 | 12 | 10 | 1.78 ps/ps | 1.6, solved 1.5 |
+| 0.0186 | 1.263 | -103.3 | Q, Q_N | -85.4 | Q_N | 17.9 | 9 | 5 | 1.88 ps/ps | 2.0 |
+| 0.0186 | 2.5074 | -184.1 | Q, Q_N | -166.5 | Q_N | 17.6 | 6 | 5 | 2.07 ps/ps | 2.3 |
+| 0.51636 | 0.0186 | 276.3 | Q, Q_N | 300.2 | Q_N | 23.9 | 12 | 4 | 0.977 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | 154.3 | Q, Q_N | 173.7 | Q_N | 19.4 | 8 | 4 | 1.9 ps/ps | 1.5 |
+| 0.51636 | 1.263 | 70.7 | Q, Q_N | 91.1 | Q_N | 20.4 | 9 | 5 | 1.85 ps/ps | 2.0 |
+| 0.51636 | 2.5074 | -14.3 | Q, Q_N | 6.7 | Q_N | 20.9 | 7 | 12 | 1.96 ps/ps | 2.4, solved 2.4, ill-conditioned |
+| 1.263 | 0.0186 | 425.8 | Q, Q_N | 456.6 | Q_N | 30.9 | 7 | 5 | 0.567 ps/ps | 2.4 |
+| 1.263 | 0.51636 | 309.9 | Q, Q_N | 330.4 | Q_N | 20.6 | 6 | 6 | 1.84 ps/ps | 1.5 |
+| 1.263 | 1.263 | 226.9 | Q, Q_N | 249.7 | Q, Q_N | 22.8 | 6 | 4 | 1.89 ps/ps | 2.2 |
+| 1.263 | 2.5074 | 139.9 | Q, Q_N | 165.1 | Q_N | 25.2 | 6 | 5 | 1.75 ps/ps | 2.7 |
+| 2.5074 | 0.0186 | 584.2 | Q, Q_N | 632.1 | Q_N | 47.9 | 7 | 6 | 0.293 ps/ps | 4.6 |
+| 2.5074 | 0.51636 | 476.8 | Q, Q_N | 499.3 | Q_N | 22.5 | 6 | 7 | 1.55 ps/ps | 1.8 |
+| 2.5074 | 1.263 | 398.7 | Q, Q_N | 422.7 | Q, Q_N | 24.0 | 5 | 5 | 1.82 ps/ps | 2.3 |
+| 2.5074 | 2.5074 | 314.0 | Q, Q_N | 340.4 | Q, Q_N | 26.3 | 5 | 4 | 1.77 ps/ps | 2.9 |
+
+1 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D rising to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -69.6 | Q, Q_N | -38.7 | Q_N | 31.0 | 16 | 10 |
-| 0.0186 | 0.51636 | -15.2 | Q, Q_N | 1.5 | Q_N | 16.7 | 12 | 9 |
-| 0.0186 | 1.263 | 18.9 | Q, Q_N | 31.5 | Q | 12.5 | 10 | 8 |
-| 0.0186 | 2.5074 | 55.6 | Q, Q_N | 66.2 | Q | 10.6 | 7 | 5 |
-| 0.51636 | 0.0186 | -213.1 | Q, Q_N | -141.1 | Q_N | 72.0 | 12 | 8 |
-| 0.51636 | 0.51636 | -153.7 | Q, Q_N | -132.0 | Q, Q_N | 21.7 | 8 | 9 |
-| 0.51636 | 1.263 | -118.0 | Q, Q_N | -101.9 | Q, Q_N | 16.2 | 7 | 5 |
-| 0.51636 | 2.5074 | -78.5 | Q, Q_N | -65.6 | Q | 12.9 | 7 | 8 |
-| 1.263 | 0.0186 | -317.2 | Q, Q_N | -199.1 | Q_N | 118.1 | 7 | 7 |
-| 1.263 | 0.51636 | -257.9 | Q, Q_N | -226.9 | Q_N | 30.9 | 5 | 7 |
-| 1.263 | 1.263 | -222.9 | Q, Q_N | -202.6 | Q, Q_N | 20.3 | 4 | 5 |
-| 1.263 | 2.5074 | -182.6 | Q, Q_N | -166.3 | Q, Q_N | 16.4 | 4 | 5 |
-| 2.5074 | 0.0186 | -414.1 | Q, Q_N | -245.6 | Q_N | 168.5 | 7 | 7 |
-| 2.5074 | 0.51636 | -364.6 | Q, Q_N | -315.6 | Q_N | 49.0 | 6 | 8 |
-| 2.5074 | 1.263 | -328.1 | Q, Q_N | -302.4 | Q, Q_N | 25.7 | 3 | 8 |
-| 2.5074 | 2.5074 | -291.7 | Q, Q_N | -271.2 | Q, Q_N | 20.5 | 6 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -69.9 | Q, Q_N | -39.1 | Q_N | 30.8 | 16 | 16 | 0.432 ps/ps | 3.1, solved 2.5, ill-conditioned |
+| 0.0186 | 0.51636 | -15.6 | Q, Q_N | 0.7 | Q_N | 16.3 | 12 | 15 | 1.49 ps/ps | 1.9, solved 1.7 |
+| 0.0186 | 1.263 | 18.3 | Q, Q_N | 30.5 | Q_N | 12.2 | 10 | 14 | 2.23 ps/ps | 1.7, solved 1.6 |
+| 0.0186 | 2.5074 | 54.8 | Q, Q_N | 65.4 | Q | 10.6 | 7 | 10 | 2.93 ps/ps | 1.8, solved 1.7 |
+| 0.51636 | 0.0186 | -215.5 | Q, Q_N | -143.1 | Q_N | 72.4 | 12 | 13 | 0.165 ps/ps | 8.2, solved 7.7, ill-conditioned |
+| 0.51636 | 0.51636 | -152.1 | Q, Q_N | -129.1 | Q_N | 22.9 | 8 | 6 | 1.03 ps/ps | 2.7 |
+| 0.51636 | 1.263 | -115.9 | Q, Q_N | -99.9 | Q, Q_N | 16.0 | 7 | 5 | 1.75 ps/ps | 2.4 |
+| 0.51636 | 2.5074 | -78.0 | Q, Q_N | -65.2 | Q | 12.8 | 7 | 10 | 2.37 ps/ps | 2.2, solved 2.1 |
+| 1.263 | 0.0186 | -318.4 | Q, Q_N | -200.4 | Q_N | 118.0 | 7 | 14 | 0.121 ps/ps | 11.2, solved 10.4, ill-conditioned |
+| 1.263 | 0.51636 | -254.9 | Q, Q_N | -222.1 | Q_N | 32.8 | 6 | 7 | 0.681 ps/ps | 4.1 |
+| 1.263 | 1.263 | -217.0 | Q, Q_N | -195.6 | Q, Q_N | 21.4 | 5 | 4 | 1.27 ps/ps | 3.3 |
+| 1.263 | 2.5074 | -178.2 | Q, Q_N | -161.6 | Q, Q_N | 16.6 | 4 | 5 | 1.79 ps/ps | 2.9 |
+| 2.5074 | 0.0186 | -415.2 | Q, Q_N | -245.0 | Q_N | 170.2 | 7 | 13 | 0.0876 ps/ps | 15.4, solved 14.0, ill-conditioned |
+| 2.5074 | 0.51636 | -357.5 | Q, Q_N | -309.8 | Q_N | 47.6 | 5 | 8 | 0.392 ps/ps | 7.2 |
+| 2.5074 | 1.263 | -321.8 | Q, Q_N | -293.4 | Q_N | 28.4 | 4 | 6 | 0.854 ps/ps | 4.4 |
+| 2.5074 | 2.5074 | -284.1 | Q, Q_N | -262.3 | Q, Q_N | 21.7 | 4 | 5 | 1.37 ps/ps | 3.8 |
+
+4 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D falling to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -52.7 | Q, Q_N | -17.6 | Q_N | 35.1 | 16 | 11 |
-| 0.0186 | 0.51636 | 53.8 | Q, Q_N | 78.1 | Q_N | 24.2 | 12 | 9 |
-| 0.0186 | 1.263 | 125.9 | Q, Q_N | 142.1 | Q_N | 16.2 | 9 | 8 |
-| 0.0186 | 2.5074 | 202.8 | Q, Q_N | 212.8 | Q_N | 10.0 | 7 | 7 |
-| 0.51636 | 0.0186 | -222.3 | Q, Q_N | -142.9 | Q_N | 79.4 | 12 | 9 |
-| 0.51636 | 0.51636 | -113.3 | Q, Q_N | -77.6 | Q_N | 35.7 | 9 | 9 |
-| 0.51636 | 1.263 | -38.6 | Q, Q_N | -16.2 | Q_N | 22.4 | 7 | 7 |
-| 0.51636 | 2.5074 | 40.7 | Q, Q_N | 55.5 | Q_N | 14.8 | 7 | 5 |
-| 1.263 | 0.0186 | -354.5 | Q, Q_N | -212.8 | Q_N | 141.7 | 7 | 8 |
-| 1.263 | 0.51636 | -251.7 | Q, Q_N | -197.6 | Q_N | 54.1 | 6 | 8 |
-| 1.263 | 1.263 | -179.0 | Q, Q_N | -147.9 | Q_N | 31.1 | 5 | 8 |
-| 1.263 | 2.5074 | -100.3 | Q, Q_N | -81.5 | Q_N | 18.8 | 6 | 5 |
-| 2.5074 | 0.0186 | -493.9 | Q, Q_N | -277.8 | Q_N | 216.1 | 6 | 7 |
-| 2.5074 | 0.51636 | -400.8 | Q, Q_N | -323.3 | Q_N | 77.5 | 7 | 9 |
-| 2.5074 | 1.263 | -332.0 | Q, Q_N | -291.9 | Q_N | 40.1 | 4 | 7 |
-| 2.5074 | 2.5074 | -255.2 | Q, Q_N | -234.3 | Q_N | 20.9 | 5 | 8 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -52.7 | Q, Q_N | -17.6 | Q_N | 35.1 | 16 | 16 | 0.904 ps/ps | 1.7, solved 1.7 |
+| 0.0186 | 0.51636 | 55.5 | Q, Q_N | 79.1 | Q_N | 23.6 | 12 | 14 | 1.35 ps/ps | 2.2, solved 2.1 |
+| 0.0186 | 1.263 | 128.3 | Q, Q_N | 143.7 | Q_N | 15.4 | 9 | 8 | 1.94 ps/ps | 2.1 |
+| 0.0186 | 2.5074 | 204.7 | Q, Q_N | 214.2 | Q_N | 9.5 | 7 | 7 | 2.68 ps/ps | 2.0 |
+| 0.51636 | 0.0186 | -223.2 | Q, Q_N | -145.8 | Q_N | 77.3 | 12 | 15 | 0.225 ps/ps | 6.7, solved 5.8 |
+| 0.51636 | 0.51636 | -111.8 | Q, Q_N | -75.4 | Q_N | 36.4 | 9 | 15 | 0.787 ps/ps | 3.8, solved 3.5 |
+| 0.51636 | 1.263 | -36.2 | Q, Q_N | -13.7 | Q_N | 22.5 | 7 | 12 | 1.2 ps/ps | 3.4, solved 3.0, ill-conditioned |
+| 0.51636 | 2.5074 | 43.4 | Q, Q_N | 57.3 | Q_N | 13.8 | 7 | 11 | 1.83 ps/ps | 2.9, solved 2.6 |
+| 1.263 | 0.0186 | -354.5 | Q, Q_N | -215.3 | Q_N | 139.2 | 7 | 14 | 0.134 ps/ps | 11.2, solved 10.2 |
+| 1.263 | 0.51636 | -249.5 | Q, Q_N | -195.0 | Q_N | 54.5 | 7 | 15 | 0.52 ps/ps | 5.8, solved 5.8 |
+| 1.263 | 1.263 | -175.5 | Q, Q_N | -143.6 | Q_N | 31.9 | 5 | 12 | 0.826 ps/ps | 5.0, solved 4.9 |
+| 1.263 | 2.5074 | -96.3 | Q, Q_N | -77.8 | Q_N | 18.5 | 6 | 12 | 1.37 ps/ps | 3.9, solved 3.4 |
+| 2.5074 | 0.0186 | -493.9 | Q, Q_N | -281.3 | Q_N | 212.6 | 6 | 13 | 0.0916 ps/ps | 16.4, solved 14.9, ill-conditioned |
+| 2.5074 | 0.51636 | -397.3 | Q, Q_N | -319.6 | Q_N | 77.7 | 5 | 14 | 0.361 ps/ps | 8.3, solved 8.0 |
+| 2.5074 | 1.263 | -328.0 | Q, Q_N | -286.9 | Q_N | 41.1 | 4 | 8 | 0.667 ps/ps | 6.2 |
+| 2.5074 | 2.5074 | -252.0 | Q, Q_N | -229.4 | Q_N | 22.6 | 5 | 4 | 1.24 ps/ps | 4.3 |
+
+2 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Minimum pulse width of CLK high
 
@@ -150,7 +162,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 108.7 | 66.0 | 108.7 | stored 0 | 23 |
+| 0.0186 | 108.4 | 65.8 | 108.4 | stored 0 | 23 |
+| 0.07 | 119.8 | 116.7 slew-limited | 119.8 | stored 0 | 12 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -161,7 +178,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 107.7 | 127.8 | 127.8 | stored 1 | 22 |
+| 0.0186 | 107.4 | 127.5 | 127.5 | stored 1 | 22 |
+| 0.07 | 119.8 | 128.2 | 128.2 | stored 1 | 21 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -172,31 +194,49 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 89.0 | 98.1 | 98.1 | CLK high | 22 |
+| 0.0186 | 89.3 | 98.9 | 98.9 | CLK high | 22 |
+| 0.07 | 116.7 slew-limited | 138.9 | 138.9 | CLK high | 12 |
+| 0.08 | 133.3 slew-limited | 147.4 | 147.4 | CLK high | 10 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | CLK low, CLK high | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | CLK low, CLK high | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | CLK low, CLK high | 2 |
 
+## Conditioning of the margin entries
+
+An entry is ill-conditioned where its margin moves by more than its accuracy bound for a 1% move of the criterion's limit, which is a 1% change of the relaxed delay for a pushout. The move is estimated from the slope of the measure across the final bracket, and an entry whose estimate comes within half its bound is searched again with the limit moved, which gives the move directly.
+
+| table | entries | searched again | ill-conditioned | largest move (ps) at |
+|---|---|---|---|---|
+| recovery rise RESET_B | 16 | 0 | 0 | 5.2 at (3, 0) |
+| removal rise RESET_B | 16 | 0 | 0 | 0.0 at (0, 0) |
+| setup rise D | 16 | 2 | 0 | 6.1 at (3, 0) |
+| setup fall D | 16 | 2 | 1 | 4.6 at (3, 0) |
+| hold rise D | 16 | 8 | 4 | 14.0 at (3, 0) |
+| hold fall D | 16 | 12 | 2 | 14.9 at (3, 0) |
+
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B | 16 | 11.4 | 10.8 |
-| removal rise RESET_B | 16 | 11.6 | 0.0 |
-| setup rise D | 16 | 7.8 | 6.6 |
-| setup fall D | 16 | 7.9 | 5.2 |
-| hold rise D | 16 | 7.6 | 7.1 |
-| hold fall D | 16 | 7.8 | 7.8 |
-| pulse high CLK | 8 | 3.6 | |
-| pulse low CLK | 8 | 3.5 | |
-| pulse low RESET_B | 8 | 3.5 | |
+| recovery rise RESET_B | 16 | 11.2 | 10.5 |
+| removal rise RESET_B | 16 | 11.9 | 0.0 |
+| setup rise D | 16 | 8.1 | 7.1 |
+| setup fall D | 16 | 7.9 | 6.0 |
+| hold rise D | 16 | 7.6 | 9.4 |
+| hold fall D | 16 | 7.8 | 11.9 |
+| pulse high CLK | 18 | 2.7 | |
+| pulse low CLK | 18 | 3.2 | |
+| pulse low RESET_B | 18 | 3.1 | |
 
 | kind | runs per entry |
 |---|---|
-| recovery | 22.1 |
-| removal | 11.6 |
-| setup | 13.8 |
-| hold | 15.2 |
-| all | 15.3 |
-| min pulse width | 7.1 |
-| CPU seconds per run | 0.90 |
+| recovery | 21.7 |
+| removal | 11.9 |
+| setup | 14.5 |
+| hold | 18.3 |
+| all | 16.5 |
+| min pulse width | 6.0 |
+| CPU seconds per run | 0.99 |
 
-The run made 1676 ngspice runs in 1579 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 25.0 CPU minutes on 4 workers.
+The run made 139 ngspice runs in 139 processes (1735 more came from the cache, and 0 cache entries could not be read and were rerun) in 2.3 CPU minutes on 7 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbpq_1 at tt
 
-Run tt-20261221T133501Z: tt, 1.2 V, 25 C, tau 146.6 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T185118Z: tt, 1.2 V, 25 C, tau 146.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -8,24 +8,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 100.1 | Q, from operating point | 132.5 | Q, from operating point | 32.5 | 24 | 14 |
-| 0.0186 | 0.51636 | 40.5 | Q, from operating point | 57.1 | Q, from operating point | 16.5 | 20 | 12 |
-| 0.0186 | 1.263 | 4.5 | Q, from operating point | 15.1 | Q, from operating point | 10.6 | 14 | 13 |
-| 0.0186 | 2.5074 | -33.6 | Q, from operating point | -28.3 | Q, from operating point | 5.3 | 11 | 12 |
-| 0.51636 | 0.0186 | 247.8 | Q, from operating point | 285.6 | Q, from operating point | 37.8 | 18 | 9 |
-| 0.51636 | 0.51636 | 183.1 | Q, from operating point | 202.4 | Q, from operating point | 19.4 | 12 | 10 |
-| 0.51636 | 1.263 | 145.1 | Q, from operating point | 158.3 | Q, from operating point | 13.2 | 10 | 10 |
-| 0.51636 | 2.5074 | 105.3 | Q, from operating point | 112.1 | Q, from operating point | 6.9 | 10 | 9 |
-| 1.263 | 0.0186 | 376.9 | Q, from operating point | 430.6 | Q, from operating point | 53.6 | 10 | 11 |
-| 1.263 | 0.51636 | 308.4 | Q, from operating point | 335.6 | Q, from operating point | 27.3 | 8 | 11 |
-| 1.263 | 1.263 | 269.5 | Q, from operating point | 285.9 | Q, from operating point | 16.4 | 8 | 11 |
-| 1.263 | 2.5074 | 227.7 | Q, from operating point | 237.3 | Q, from operating point | 9.7 | 8 | 9 |
-| 2.5074 | 0.0186 | 533.3 | Q, from operating point | 606.5 | Q, from capture | 73.2 | 10 | 12 |
-| 2.5074 | 0.51636 | 464.8 | Q, from operating point | 502.7 | Q, from capture | 37.9 | 7 | 10 |
-| 2.5074 | 1.263 | 423.9 | Q, from operating point | 449.6 | Q, from capture | 25.7 | 6 | 10 |
-| 2.5074 | 2.5074 | 383.1 | Q, from operating point | 399.2 | Q, from operating point | 16.2 | 7 | 9 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 99.7 | Q, from operating point | 132.8 | Q, from operating point | 33.1 | 24 | 14 | 0.659 ps/ps | 2.4 |
+| 0.0186 | 0.51636 | 40.5 | Q, from operating point | 56.7 | Q, from operating point | 16.2 | 20 | 12 | 1.8 ps/ps | 1.7 |
+| 0.0186 | 1.263 | 5.0 | Q, from operating point | 15.4 | Q, from operating point | 10.4 | 14 | 13 | 2.41 ps/ps | 1.7 |
+| 0.0186 | 2.5074 | -33.1 | Q, from operating point | -27.4 | Q, from operating point | 5.8 | 11 | 12 | 4.86 ps/ps | 1.1 |
+| 0.51636 | 0.0186 | 248.4 | Q, from operating point | 286.6 | Q, from operating point | 38.3 | 18 | 9 | 0.599 ps/ps | 2.7 |
+| 0.51636 | 0.51636 | 180.6 | Q, from operating point | 200.8 | Q, from operating point | 20.2 | 12 | 10 | 1.48 ps/ps | 2.1 |
+| 0.51636 | 1.263 | 143.5 | Q, from operating point | 156.4 | Q, from operating point | 12.9 | 11 | 10 | 1.94 ps/ps | 2.2 |
+| 0.51636 | 2.5074 | 105.1 | Q, from operating point | 111.7 | Q, from operating point | 6.6 | 11 | 9 | 4.38 ps/ps | 1.2 |
+| 1.263 | 0.0186 | 379.3 | Q, from operating point | 431.0 | Q, from operating point | 51.7 | 10 | 11 | 0.488 ps/ps | 3.3 |
+| 1.263 | 0.51636 | 305.1 | Q, from operating point | 333.9 | Q, from operating point | 28.8 | 9 | 10 | 1.13 ps/ps | 2.8 |
+| 1.263 | 1.263 | 265.6 | Q, from operating point | 284.2 | Q, from operating point | 18.6 | 9 | 9 | 1.44 ps/ps | 2.9 |
+| 1.263 | 2.5074 | 226.0 | Q, from operating point | 235.4 | Q, from operating point | 9.4 | 8 | 11 | 2.62 ps/ps | 2.0 |
+| 2.5074 | 0.0186 | 534.7 | Q, from operating point | 607.4 | Q, from operating point | 72.7 | 9 | 11 | 0.357 ps/ps | 4.5 |
+| 2.5074 | 0.51636 | 460.5 | Q, from operating point | 500.7 | Q, from capture | 40.2 | 7 | 10 | 0.827 ps/ps | 3.8 |
+| 2.5074 | 1.263 | 419.8 | Q, from operating point | 446.5 | Q, from operating point | 26.7 | 7 | 9 | 1.09 ps/ps | 3.9 |
+| 2.5074 | 2.5074 | 378.8 | Q, from operating point | 394.9 | Q, from operating point | 16.2 | 6 | 10 | 1.47 ps/ps | 3.6 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK
 
@@ -33,116 +35,126 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -96.9 | Q, from capture | -96.9 | Q, from capture | 0.0 | 24 | 0 |
-| 0.0186 | 0.51636 | -38.5 | Q, from capture | -38.5 | Q, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | -3.1 | Q, from capture | -3.1 | Q, from capture | 0.0 | 14 | 0 |
-| 0.0186 | 2.5074 | 35.5 | Q, from capture | 35.5 | Q, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 0.0186 | -243.5 | Q, from capture | -243.5 | Q, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 0.51636 | -179.9 | Q, from capture | -179.9 | Q, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 1.263 | -142.2 | Q, from capture | -142.2 | Q, from capture | 0.0 | 9 | 0 |
-| 0.51636 | 2.5074 | -102.5 | Q, from capture | -102.5 | Q, from capture | 0.0 | 9 | 0 |
-| 1.263 | 0.0186 | -373.0 | Q, from capture | -373.0 | Q, from capture | 0.0 | 9 | 0 |
-| 1.263 | 0.51636 | -305.8 | Q, from capture | -305.8 | Q, from capture | 0.0 | 9 | 0 |
-| 1.263 | 1.263 | -267.6 | Q, from capture | -267.6 | Q, from capture | 0.0 | 8 | 0 |
-| 1.263 | 2.5074 | -226.7 | Q, from capture | -226.7 | Q, from capture | 0.0 | 7 | 0 |
-| 2.5074 | 0.0186 | -528.5 | Q, from capture | -528.5 | Q, from capture | 0.0 | 9 | 0 |
-| 2.5074 | 0.51636 | -460.9 | Q, from capture | -460.9 | Q, from capture | 0.0 | 7 | 0 |
-| 2.5074 | 1.263 | -422.0 | Q, from operating point | -422.0 | Q, from operating point | 0.0 | 7 | 0 |
-| 2.5074 | 2.5074 | -381.8 | Q, from capture | -381.8 | Q, from capture | 0.0 | 6 | 0 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -96.8 | Q, from capture | -96.8 | Q, from capture | 0.0 | 24 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | -38.7 | Q, from capture | -38.7 | Q, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | -3.5 | Q, from capture | -3.5 | Q, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 34.6 | Q, from capture | 34.6 | Q, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -243.2 | Q, from capture | -243.2 | Q, from capture | 0.0 | 18 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -177.7 | Q, from capture | -177.7 | Q, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | -141.2 | Q, from capture | -141.2 | Q, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | -102.8 | Q, from capture | -102.8 | Q, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -375.7 | Q, from capture | -375.7 | Q, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -303.7 | Q, from capture | -303.7 | Q, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -263.5 | Q, from capture | -263.5 | Q, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -224.4 | Q, from capture | -224.4 | Q, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -529.9 | Q, from capture | -529.9 | Q, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -458.0 | Q, from capture | -458.0 | Q, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -417.6 | Q, from capture | -417.6 | Q, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -377.9 | Q, from capture | -377.9 | Q, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D rising to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 91.6 | Q | 123.1 | Q | 31.4 | 15 | 9 |
-| 0.0186 | 0.51636 | 31.2 | Q | 47.2 | Q | 16.0 | 12 | 7 |
-| 0.0186 | 1.263 | -4.8 | Q | 5.8 | Q | 10.6 | 10 | 9 |
-| 0.0186 | 2.5074 | -43.0 | Q | -37.8 | Q | 5.3 | 8 | 9 |
-| 0.51636 | 0.0186 | 246.2 | Q | 284.5 | Q | 38.3 | 11 | 5 |
-| 0.51636 | 0.51636 | 176.1 | Q | 196.8 | Q | 20.7 | 8 | 5 |
-| 0.51636 | 1.263 | 135.8 | Q | 149.1 | Q | 13.3 | 7 | 5 |
-| 0.51636 | 2.5074 | 94.1 | Q | 101.4 | Q | 7.4 | 7 | 5 |
-| 1.263 | 0.0186 | 366.4 | Q | 424.4 | Q | 58.0 | 7 | 6 |
-| 1.263 | 0.51636 | 287.8 | Q | 318.7 | Q | 30.9 | 6 | 6 |
-| 1.263 | 1.263 | 245.3 | Q | 263.7 | Q | 18.4 | 6 | 6 |
-| 1.263 | 2.5074 | 202.0 | Q | 210.7 | Q | 8.7 | 6 | 8 |
-| 2.5074 | 0.0186 | 483.9 | Q | 570.4 | Q | 86.5 | 6 | 6 |
-| 2.5074 | 0.51636 | 404.1 | Q | 447.2 | Q | 43.1 | 6 | 8 |
-| 2.5074 | 1.263 | 359.5 | Q | 385.3 | Q | 25.8 | 5 | 4 |
-| 2.5074 | 2.5074 | 314.8 | Q | 328.1 | Q | 13.3 | 4 | 4 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 92.1 | Q | 124.1 | Q | 32.0 | 15 | 9 | 0.673 ps/ps | 2.4 |
+| 0.0186 | 0.51636 | 31.7 | Q | 47.4 | Q | 15.7 | 12 | 12 | 1.85 ps/ps | 1.7, solved 1.6 |
+| 0.0186 | 1.263 | -4.0 | Q | 6.2 | Q | 10.2 | 10 | 15 | 2.34 ps/ps | 1.8, solved 1.6 |
+| 0.0186 | 2.5074 | -42.0 | Q | -36.6 | Q | 5.4 | 8 | 12 | 4.89 ps/ps | 1.1, solved 0.9 |
+| 0.51636 | 0.0186 | 247.7 | Q | 285.6 | Q | 37.9 | 11 | 5 | 0.592 ps/ps | 2.7 |
+| 0.51636 | 0.51636 | 172.9 | Q | 194.6 | Q | 21.6 | 8 | 4 | 1.34 ps/ps | 2.3 |
+| 0.51636 | 1.263 | 133.7 | Q | 147.1 | Q | 13.4 | 8 | 4 | 1.74 ps/ps | 2.4 |
+| 0.51636 | 2.5074 | 93.7 | Q | 100.4 | Q | 6.7 | 8 | 6 | 3.73 ps/ps | 1.4 |
+| 1.263 | 0.0186 | 367.4 | Q | 425.1 | Q | 57.7 | 7 | 6 | 0.419 ps/ps | 3.8 |
+| 1.263 | 0.51636 | 284.6 | Q | 317.0 | Q | 32.4 | 7 | 6 | 0.893 ps/ps | 3.5 |
+| 1.263 | 1.263 | 240.3 | Q | 259.7 | Q | 19.4 | 6 | 5 | 1.19 ps/ps | 3.5 |
+| 1.263 | 2.5074 | 197.8 | Q | 207.6 | Q | 9.8 | 6 | 6 | 2.49 ps/ps | 2.2 |
+| 2.5074 | 0.0186 | 484.6 | Q | 571.3 | Q | 86.6 | 6 | 6 | 0.268 ps/ps | 6.0 |
+| 2.5074 | 0.51636 | 399.0 | Q | 447.4 | Q | 48.3 | 6 | 6 | 0.618 ps/ps | 5.0 |
+| 2.5074 | 1.263 | 353.5 | Q | 381.7 | Q | 28.2 | 5 | 5 | 0.849 ps/ps | 4.9 |
+| 2.5074 | 2.5074 | 309.4 | Q | 323.8 | Q | 14.4 | 5 | 6 | 1.58 ps/ps | 3.4 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D falling to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 94.6 | Q | 117.1 | Q | 22.4 | 15 | 10 |
-| 0.0186 | 0.51636 | -26.0 | Q | -7.7 | Q | 18.3 | 14 | 5 |
-| 0.0186 | 1.263 | -103.4 | Q | -85.6 | Q | 17.8 | 9 | 5 |
-| 0.0186 | 2.5074 | -183.8 | Q | -166.0 | Q | 17.8 | 6 | 4 |
-| 0.51636 | 0.0186 | 272.1 | Q | 295.7 | Q | 23.5 | 11 | 4 |
-| 0.51636 | 0.51636 | 153.2 | Q | 172.6 | Q | 19.4 | 8 | 4 |
-| 0.51636 | 1.263 | 71.7 | Q | 91.1 | Q | 19.4 | 8 | 5 |
-| 0.51636 | 2.5074 | -13.6 | Q | 6.6 | Q | 20.1 | 7 | 6 |
-| 1.263 | 0.0186 | 420.9 | Q | 449.1 | Q | 28.2 | 7 | 4 |
-| 1.263 | 0.51636 | 307.9 | Q | 329.5 | Q | 21.6 | 6 | 5 |
-| 1.263 | 1.263 | 226.4 | Q | 249.8 | Q | 23.4 | 5 | 5 |
-| 1.263 | 2.5074 | 140.7 | Q | 165.3 | Q | 24.7 | 6 | 4 |
-| 2.5074 | 0.0186 | 580.1 | Q | 620.4 | Q | 40.2 | 7 | 6 |
-| 2.5074 | 0.51636 | 474.9 | Q | 497.1 | Q | 22.2 | 4 | 7 |
-| 2.5074 | 1.263 | 397.5 | Q | 421.5 | Q | 24.0 | 5 | 4 |
-| 2.5074 | 2.5074 | 313.8 | Q | 340.7 | Q | 26.9 | 5 | 4 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 95.1 | Q | 118.2 | Q | 23.1 | 15 | 10 | 1.4 ps/ps | 1.1 |
+| 0.0186 | 0.51636 | -26.8 | Q | -8.2 | Q | 18.6 | 14 | 10 | 1.94 ps/ps | 1.5, solved 1.5 |
+| 0.0186 | 1.263 | -105.1 | Q | -87.4 | Q | 17.7 | 9 | 5 | 2.03 ps/ps | 2.0 |
+| 0.0186 | 2.5074 | -184.9 | Q | -168.1 | Q | 16.8 | 6 | 5 | 2.19 ps/ps | 2.3 |
+| 0.51636 | 0.0186 | 273.6 | Q | 296.1 | Q | 22.6 | 11 | 5 | 1.27 ps/ps | 1.2 |
+| 0.51636 | 0.51636 | 151.6 | Q | 171.5 | Q | 19.9 | 8 | 5 | 1.98 ps/ps | 1.5 |
+| 0.51636 | 1.263 | 68.5 | Q | 88.8 | Q | 20.3 | 9 | 5 | 1.93 ps/ps | 2.1 |
+| 0.51636 | 2.5074 | -16.0 | Q | 4.5 | Q | 20.5 | 9 | 12 | 2.08 ps/ps | 2.4, solved 2.3, ill-conditioned |
+| 1.263 | 0.0186 | 421.8 | Q | 450.7 | Q | 28.9 | 7 | 5 | 0.781 ps/ps | 2.0 |
+| 1.263 | 0.51636 | 305.8 | Q | 328.1 | Q | 22.2 | 6 | 4 | 1.93 ps/ps | 1.6 |
+| 1.263 | 1.263 | 224.0 | Q | 246.6 | Q | 22.6 | 6 | 4 | 1.9 ps/ps | 2.1 |
+| 1.263 | 2.5074 | 137.6 | Q | 162.5 | Q | 24.9 | 6 | 5 | 1.84 ps/ps | 2.7 |
+| 2.5074 | 0.0186 | 580.9 | Q | 621.5 | Q | 40.5 | 7 | 6 | 0.437 ps/ps | 3.6 |
+| 2.5074 | 0.51636 | 472.5 | Q | 497.5 | Q | 25.0 | 6 | 6 | 1.65 ps/ps | 1.8 |
+| 2.5074 | 1.263 | 394.1 | Q | 418.9 | Q | 24.7 | 5 | 5 | 1.84 ps/ps | 2.2 |
+| 2.5074 | 2.5074 | 310.9 | Q | 337.3 | Q | 26.4 | 5 | 5 | 1.77 ps/ps | 2.8 |
+
+1 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D rising to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -71.7 | Q | -45.9 | Q | 25.8 | 15 | 10 |
-| 0.0186 | 0.51636 | -17.2 | Q | -1.9 | Q | 15.3 | 12 | 9 |
-| 0.0186 | 1.263 | 17.8 | Q | 29.2 | Q | 11.4 | 10 | 8 |
-| 0.0186 | 2.5074 | 54.6 | Q | 64.1 | Q | 9.5 | 7 | 5 |
-| 0.51636 | 0.0186 | -217.7 | Q | -163.7 | Q | 54.1 | 12 | 9 |
-| 0.51636 | 0.51636 | -157.5 | Q | -137.6 | Q | 19.9 | 8 | 7 |
-| 0.51636 | 1.263 | -121.4 | Q | -107.0 | Q | 14.5 | 7 | 5 |
-| 0.51636 | 2.5074 | -79.7 | Q | -67.8 | Q | 11.9 | 7 | 5 |
-| 1.263 | 0.0186 | -322.8 | Q | -230.2 | Q | 92.6 | 7 | 8 |
-| 1.263 | 0.51636 | -261.8 | Q | -235.1 | Q | 26.7 | 6 | 7 |
-| 1.263 | 1.263 | -224.7 | Q | -207.7 | Q | 17.0 | 3 | 5 |
-| 1.263 | 2.5074 | -184.6 | Q | -170.4 | Q | 14.2 | 4 | 5 |
-| 2.5074 | 0.0186 | -423.1 | Q | -285.1 | Q | 138.0 | 6 | 7 |
-| 2.5074 | 0.51636 | -366.9 | Q | -326.8 | Q | 40.1 | 4 | 7 |
-| 2.5074 | 1.263 | -332.0 | Q | -307.6 | Q | 24.4 | 5 | 5 |
-| 2.5074 | 2.5074 | -292.8 | Q | -274.7 | Q | 18.1 | 4 | 4 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -72.0 | Q | -46.1 | Q | 25.9 | 15 | 17 | 0.774 ps/ps | 2.0, solved 2.0 |
+| 0.0186 | 0.51636 | -17.6 | Q | -2.9 | Q | 14.7 | 12 | 15 | 1.82 ps/ps | 1.7, solved 1.6 |
+| 0.0186 | 1.263 | 16.6 | Q | 27.8 | Q | 11.2 | 10 | 14 | 2.67 ps/ps | 1.5, solved 1.4 |
+| 0.0186 | 2.5074 | 53.4 | Q | 62.9 | Q | 9.4 | 7 | 5 | 3.35 ps/ps | 1.5 |
+| 0.51636 | 0.0186 | -218.9 | Q | -164.4 | Q | 54.6 | 12 | 15 | 0.226 ps/ps | 6.9, solved 5.9 |
+| 0.51636 | 0.51636 | -154.3 | Q | -134.0 | Q | 20.3 | 8 | 7 | 1.24 ps/ps | 2.4 |
+| 0.51636 | 1.263 | -117.5 | Q | -103.3 | Q | 14.2 | 8 | 5 | 1.95 ps/ps | 2.0 |
+| 0.51636 | 2.5074 | -79.7 | Q | -68.1 | Q | 11.5 | 8 | 10 | 2.73 ps/ps | 1.8, solved 1.8 |
+| 1.263 | 0.0186 | -323.5 | Q | -229.9 | Q | 93.7 | 7 | 14 | 0.15 ps/ps | 10.4, solved 9.9 |
+| 1.263 | 0.51636 | -257.6 | Q | -229.1 | Q | 28.6 | 6 | 7 | 0.841 ps/ps | 3.6 |
+| 1.263 | 1.263 | -218.9 | Q | -200.0 | Q | 18.9 | 5 | 4 | 1.42 ps/ps | 2.8 |
+| 1.263 | 2.5074 | -180.1 | Q | -165.2 | Q | 14.9 | 5 | 5 | 2.07 ps/ps | 2.4 |
+| 2.5074 | 0.0186 | -422.7 | Q | -284.8 | Q | 137.9 | 8 | 13 | 0.109 ps/ps | 14.3, solved 13.3 |
+| 2.5074 | 0.51636 | -362.6 | Q | -321.3 | Q | 41.3 | 5 | 7 | 0.548 ps/ps | 5.5 |
+| 2.5074 | 1.263 | -325.2 | Q | -299.9 | Q | 25.3 | 4 | 5 | 1.05 ps/ps | 3.8 |
+| 2.5074 | 2.5074 | -286.4 | Q | -266.8 | Q | 19.6 | 4 | 5 | 1.57 ps/ps | 3.2 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D falling to CLK
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -57.4 | Q | -19.9 | Q | 37.5 | 16 | 6 |
-| 0.0186 | 0.51636 | 50.5 | Q | 76.2 | Q | 25.7 | 12 | 8 |
-| 0.0186 | 1.263 | 123.9 | Q | 143.5 | Q | 19.6 | 8 | 6 |
-| 0.0186 | 2.5074 | 201.2 | Q | 216.3 | Q | 15.2 | 6 | 6 |
-| 0.51636 | 0.0186 | -229.2 | Q | -151.9 | Q | 77.3 | 11 | 10 |
-| 0.51636 | 0.51636 | -119.0 | Q | -81.0 | Q | 38.0 | 8 | 8 |
-| 0.51636 | 1.263 | -42.7 | Q | -15.2 | Q | 27.5 | 7 | 6 |
-| 0.51636 | 2.5074 | 37.8 | Q | 60.2 | Q | 22.5 | 7 | 5 |
-| 1.263 | 0.0186 | -364.8 | Q | -227.3 | Q | 137.5 | 7 | 8 |
-| 1.263 | 0.51636 | -259.1 | Q | -202.5 | Q | 56.6 | 6 | 7 |
-| 1.263 | 1.263 | -185.7 | Q | -146.6 | Q | 39.1 | 5 | 6 |
-| 1.263 | 2.5074 | -104.6 | Q | -75.7 | Q | 28.9 | 6 | 6 |
-| 2.5074 | 0.0186 | -506.5 | Q | -299.6 | Q | 207.0 | 6 | 7 |
-| 2.5074 | 0.51636 | -411.2 | Q | -330.3 | Q | 80.9 | 6 | 9 |
-| 2.5074 | 1.263 | -340.7 | Q | -290.4 | Q | 50.2 | 4 | 6 |
-| 2.5074 | 2.5074 | -263.1 | Q | -228.4 | Q | 34.7 | 5 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -57.4 | Q | -20.1 | Q | 37.3 | 16 | 12 | 0.934 ps/ps | 1.7, solved 1.7 |
+| 0.0186 | 0.51636 | 52.0 | Q | 77.0 | Q | 25.0 | 12 | 14 | 1.37 ps/ps | 2.3, solved 2.1 |
+| 0.0186 | 1.263 | 125.9 | Q | 144.0 | Q | 18.1 | 8 | 7 | 1.73 ps/ps | 2.4 |
+| 0.0186 | 2.5074 | 202.8 | Q | 216.9 | Q | 14.1 | 7 | 6 | 1.88 ps/ps | 2.8 |
+| 0.51636 | 0.0186 | -228.9 | Q | -153.7 | Q | 75.2 | 11 | 16 | 0.258 ps/ps | 6.3, solved 5.5 |
+| 0.51636 | 0.51636 | -116.7 | Q | -78.5 | Q | 38.2 | 8 | 15 | 0.809 ps/ps | 3.8, solved 3.6 |
+| 0.51636 | 1.263 | -40.2 | Q | -13.4 | Q | 26.8 | 7 | 12 | 1.08 ps/ps | 3.9, solved 3.5, ill-conditioned |
+| 0.51636 | 2.5074 | 40.4 | Q | 60.7 | Q | 20.3 | 7 | 12 | 1.21 ps/ps | 4.4, solved 4.0, ill-conditioned |
+| 1.263 | 0.0186 | -364.4 | Q | -228.7 | Q | 135.7 | 7 | 14 | 0.138 ps/ps | 11.7, solved 10.1 |
+| 1.263 | 0.51636 | -257.1 | Q | -199.7 | Q | 57.5 | 5 | 14 | 0.52 ps/ps | 6.0, solved 5.6 |
+| 1.263 | 1.263 | -181.3 | Q | -143.6 | Q | 37.7 | 5 | 10 | 0.727 ps/ps | 5.8, solved 5.3 |
+| 1.263 | 2.5074 | -101.2 | Q | -73.9 | Q | 27.3 | 6 | 12 | 1.01 ps/ps | 5.3, solved 5.5, ill-conditioned |
+| 2.5074 | 0.0186 | -506.0 | Q | -301.3 | Q | 204.7 | 6 | 13 | 0.101 ps/ps | 16.0, solved 14.9 |
+| 2.5074 | 0.51636 | -406.6 | Q | -326.6 | Q | 80.1 | 6 | 14 | 0.371 ps/ps | 8.4, solved 8.1 |
+| 2.5074 | 1.263 | -336.5 | Q | -286.3 | Q | 50.2 | 6 | 10 | 0.534 ps/ps | 7.9, solved 7.4 |
+| 2.5074 | 2.5074 | -258.8 | Q | -226.2 | Q | 32.6 | 5 | 9 | 0.693 ps/ps | 7.7, solved 6.7 |
+
+3 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Minimum pulse width of CLK high
 
@@ -150,7 +162,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 81.4 | 56.8 | 81.4 | stored 0 | 23 |
+| 0.0186 | 81.3 | 56.7 | 81.3 | stored 0 | 23 |
+| 0.07 | 116.7 slew-limited | 116.7 slew-limited | 116.7 | stored 0, stored 1 | 2 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -161,7 +178,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 105.4 | 124.9 | 124.9 | stored 1 | 21 |
+| 0.0186 | 105.4 | 124.8 | 124.8 | stored 1 | 21 |
+| 0.07 | 119.0 | 125.9 | 125.9 | stored 1 | 19 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -172,31 +194,49 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 76.5 | 95.7 | 95.7 | CLK high | 22 |
+| 0.0186 | 77.0 | 96.5 | 96.5 | CLK high | 22 |
+| 0.07 | 116.7 slew-limited | 136.7 | 136.7 | CLK high | 11 |
+| 0.08 | 133.3 slew-limited | 145.3 | 145.3 | CLK high | 10 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | CLK low, CLK high | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | CLK low, CLK high | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | CLK low, CLK high | 2 |
 
+## Conditioning of the margin entries
+
+An entry is ill-conditioned where its margin moves by more than its accuracy bound for a 1% move of the criterion's limit, which is a 1% change of the relaxed delay for a pushout. The move is estimated from the slope of the measure across the final bracket, and an entry whose estimate comes within half its bound is searched again with the limit moved, which gives the move directly.
+
+| table | entries | searched again | ill-conditioned | largest move (ps) at |
+|---|---|---|---|---|
+| recovery rise RESET_B | 16 | 0 | 0 | 4.5 at (3, 0) |
+| removal rise RESET_B | 16 | 0 | 0 | 0.0 at (0, 0) |
+| setup rise D | 16 | 3 | 0 | 6.0 at (3, 0) |
+| setup fall D | 16 | 2 | 1 | 3.6 at (3, 0) |
+| hold rise D | 16 | 7 | 0 | 13.3 at (3, 0) |
+| hold fall D | 16 | 14 | 3 | 14.9 at (3, 0) |
+
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B | 16 | 11.4 | 10.8 |
-| removal rise RESET_B | 16 | 11.1 | 0.0 |
-| setup rise D | 16 | 7.8 | 6.4 |
-| setup fall D | 16 | 7.7 | 5.1 |
-| hold rise D | 16 | 7.3 | 6.6 |
-| hold fall D | 16 | 7.5 | 6.8 |
-| pulse high CLK | 8 | 3.6 | |
-| pulse low CLK | 8 | 3.4 | |
-| pulse low RESET_B | 8 | 3.5 | |
+| recovery rise RESET_B | 16 | 11.6 | 10.6 |
+| removal rise RESET_B | 16 | 11.9 | 0.0 |
+| setup rise D | 16 | 8.0 | 7.1 |
+| setup fall D | 16 | 8.1 | 6.1 |
+| hold rise D | 16 | 7.8 | 9.2 |
+| hold fall D | 16 | 7.6 | 11.9 |
+| pulse high CLK | 18 | 2.2 | |
+| pulse low CLK | 18 | 3.0 | |
+| pulse low RESET_B | 18 | 3.1 | |
 
 | kind | runs per entry |
 |---|---|
 | recovery | 22.2 |
-| removal | 11.1 |
-| setup | 13.5 |
-| hold | 14.1 |
-| all | 14.8 |
-| min pulse width | 7.0 |
-| CPU seconds per run | 0.70 |
+| removal | 11.9 |
+| setup | 14.6 |
+| hold | 18.2 |
+| all | 16.6 |
+| min pulse width | 5.5 |
+| CPU seconds per run | 0.00 |
 
-The run made 1562 ngspice runs in 1465 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 18.3 CPU minutes on 4 workers.
+The run made 0 ngspice runs in 0 processes (1808 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_sdfbbp_1 at tt
 
-Run tt-20261221T142022Z: tt, 1.2 V, 25 C, tau 281.7 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T185338Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK when !SCE
 
@@ -8,24 +8,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.3 | Q_N, from operating point | 34.2 | 26 | 16 |
-| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.0 | Q_N, from operating point | 22.9 | 22 | 14 |
-| 0.0186 | 1.263 | -134.4 | Q, Q_N, from operating point | -113.4 | Q_N, from operating point | 21.0 | 14 | 10 |
-| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.4 | Q_N, from operating point | 20.5 | 10 | 9 |
-| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.9 | Q_N, from operating point | 38.1 | 20 | 9 |
-| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.4 | 15 | 10 |
-| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.7 | Q_N, from operating point | 22.3 | 10 | 11 |
-| 0.51636 | 2.5074 | -68.1 | Q, Q_N, from operating point | -47.4 | Q_N, from operating point | 20.7 | 10 | 10 |
-| 1.263 | 0.0186 | 288.6 | Q, Q_N, from operating point | 333.8 | Q_N, from operating point | 45.1 | 10 | 9 |
-| 1.263 | 0.51636 | 177.3 | Q, Q_N, from operating point | 210.3 | Q_N, from operating point | 33.1 | 9 | 10 |
-| 1.263 | 1.263 | 105.8 | Q, Q_N, from operating point | 132.1 | Q_N, from operating point | 26.3 | 10 | 12 |
-| 1.263 | 2.5074 | 29.4 | Q, Q_N, from operating point | 53.6 | Q_N, from operating point | 24.2 | 10 | 12 |
-| 2.5074 | 0.0186 | 394.2 | Q, Q_N, from operating point | 454.5 | Q_N, from operating point | 60.3 | 10 | 11 |
-| 2.5074 | 0.51636 | 283.9 | Q, Q_N, from operating point | 327.1 | Q_N, from operating point | 43.1 | 8 | 9 |
-| 2.5074 | 1.263 | 208.6 | Q, Q_N, from operating point | 243.2 | Q_N, from operating point | 34.6 | 10 | 10 |
-| 2.5074 | 2.5074 | 132.7 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 29.9 | 10 | 9 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 42.0 | Q, Q_N, from operating point | 76.8 | Q_N, from operating point | 34.8 | 26 | 15 | 1.2 ps/ps | 2.1 |
+| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 22 | 14 | 2.16 ps/ps | 1.8 |
+| 0.0186 | 1.263 | -135.1 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.5 | 14 | 10 | 2.52 ps/ps | 1.9 |
+| 0.0186 | 2.5074 | -210.5 | Q, Q_N, from operating point | -190.3 | Q_N, from operating point | 20.2 | 10 | 10 | 2.85 ps/ps | 2.1 |
+| 0.51636 | 0.0186 | 188.1 | Q, Q_N, from operating point | 226.6 | Q_N, from operating point | 38.5 | 20 | 9 | 1.16 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 78.0 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.2 | 16 | 10 | 1.94 ps/ps | 2.1 |
+| 0.51636 | 1.263 | 7.2 | Q, Q_N, from operating point | 29.6 | Q_N, from operating point | 22.4 | 11 | 9 | 2.4 ps/ps | 2.1 |
+| 0.51636 | 2.5074 | -67.8 | Q, Q_N, from operating point | -46.9 | Q_N, from operating point | 20.9 | 10 | 9 | 2.73 ps/ps | 2.2 |
+| 1.263 | 0.0186 | 290.8 | Q, Q_N, from operating point | 337.1 | Q_N, from operating point | 46.3 | 10 | 9 | 1.05 ps/ps | 2.4 |
+| 1.263 | 0.51636 | 178.7 | Q, Q_N, from operating point | 211.1 | Q_N, from operating point | 32.4 | 9 | 10 | 1.62 ps/ps | 2.4 |
+| 1.263 | 1.263 | 106.3 | Q, Q_N, from operating point | 133.2 | Q_N, from operating point | 26.9 | 10 | 9 | 2.08 ps/ps | 2.4 |
+| 1.263 | 2.5074 | 30.6 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.9 | 10 | 15 | 2.47 ps/ps | 2.4 |
+| 2.5074 | 0.0186 | 398.6 | Q, Q_N, from operating point | 457.9 | Q_N, from operating point | 59.4 | 9 | 12 | 0.856 ps/ps | 3.0 |
+| 2.5074 | 0.51636 | 284.0 | Q, Q_N, from operating point | 326.8 | Q_N, from operating point | 42.8 | 8 | 9 | 1.31 ps/ps | 3.0 |
+| 2.5074 | 1.263 | 210.7 | Q, Q_N, from operating point | 245.2 | Q_N, from operating point | 34.5 | 8 | 9 | 1.66 ps/ps | 3.0 |
+| 2.5074 | 2.5074 | 133.6 | Q, Q_N, from operating point | 163.4 | Q_N, from operating point | 29.7 | 9 | 9 | 2.01 ps/ps | 2.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK when !SCE
 
@@ -33,24 +35,26 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -36.9 | Q, Q_N, from capture | -36.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 72.3 | Q, Q_N, from capture | 72.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | 143.5 | Q, Q_N, from capture | 143.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.0186 | 2.5074 | 220.6 | Q, Q_N, from capture | 220.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 0.51636 | 0.0186 | -181.0 | Q, Q_N, from capture | -181.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 15 | 0 |
-| 0.51636 | 1.263 | 1.9 | Q, Q_N, from capture | 1.9 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 0.51636 | 2.5074 | 78.3 | Q, Q_N, from capture | 78.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 0.0186 | -283.1 | Q, Q_N, from capture | -283.1 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 1.263 | 0.51636 | -170.4 | Q, Q_N, from capture | -170.4 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 1.263 | 1.263 | -97.2 | Q, Q_N, from capture | -97.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 2.5074 | -20.2 | Q, Q_N, from capture | -20.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.0186 | -389.3 | Q, Q_N, from capture | -389.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 8 | 0 |
-| 2.5074 | 1.263 | -202.0 | Q, Q_N, from capture | -202.0 | Q, Q_N, from capture | 0.0 | 8 | 0 |
-| 2.5074 | 2.5074 | -124.5 | Q, Q_N, from capture | -124.5 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -36.8 | Q, Q_N, from capture | -36.8 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 144.7 | Q, Q_N, from capture | 144.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 222.0 | Q, Q_N, from capture | 222.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -182.8 | Q, Q_N, from capture | -182.8 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 1.6 | Q, Q_N, from capture | 1.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 78.0 | Q, Q_N, from capture | 78.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -285.6 | Q, Q_N, from capture | -285.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -171.8 | Q, Q_N, from capture | -171.8 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -97.9 | Q, Q_N, from capture | -97.9 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -21.1 | Q, Q_N, from capture | -21.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -203.7 | Q, Q_N, from capture | -203.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -125.3 | Q, Q_N, from capture | -125.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of SET_B rising to CLK when !SCE
 
@@ -58,24 +62,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -28.0 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.6 | 26 | 13 |
-| 0.0186 | 0.51636 | -156.7 | Q, Q_N, from operating point | -104.2 | Q_N, from operating point | 52.5 | 20 | 11 |
-| 0.0186 | 1.263 | -239.7 | Q, Q_N, from operating point | -200.2 | Q_N, from operating point | 39.5 | 12 | 11 |
-| 0.0186 | 2.5074 | -325.6 | Q, Q_N, from operating point | -291.4 | Q_N, from operating point | 34.2 | 10 | 10 |
-| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.4 | Q_N, from operating point | 116.4 | 22 | 16 |
-| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.5 | Q_N, from operating point | 94.7 | 16 | 13 |
-| 0.51636 | 1.263 | -145.7 | Q, Q_N, from operating point | -64.9 | Q_N, from operating point | 80.9 | 11 | 11 |
-| 0.51636 | 2.5074 | -230.6 | Q, Q_N, from operating point | -158.3 | Q_N, from operating point | 72.4 | 8 | 10 |
-| 1.263 | 0.0186 | 120.2 | Q, Q_N, from operating point | 488.6 | Q_N, from capture | 368.4 | 15 | 16 |
-| 1.263 | 0.51636 | -3.6 | Q, Q_N, from operating point | 253.8 | Q, from operating point | 257.5 | 11 | 15 |
-| 1.263 | 1.263 | -85.2 | Q, Q_N, from operating point | 115.1 | Q, from operating point | 200.3 | 10 | 12 |
-| 1.263 | 2.5074 | -169.1 | Q, Q_N, from operating point | 3.2 | Q, from operating point | 172.3 | 11 | 12 |
-| 2.5074 | 0.0186 | 192.8 | Q, Q_N, from operating point | 1107.3 | Q, Q_N, from operating point | 914.5 | 11 | 14 |
-| 2.5074 | 0.51636 | 70.5 | Q, Q_N, from operating point | 764.8 | Q, from operating point | 694.2 | 11 | 11 |
-| 2.5074 | 1.263 | -9.7 | Q, Q_N, from operating point | 558.3 | Q, from operating point | 567.9 | 10 | 12 |
-| 2.5074 | 2.5074 | -93.9 | Q, Q_N, from operating point | 365.7 | Q, from operating point | 459.5 | 10 | 12 |
+| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -27.9 | Q, Q_N, from operating point | 36.8 | Q_N, from operating point | 64.7 | 26 | 13 | 0.985 ps/ps | 2.1 |
+| 0.0186 | 0.51636 | -156.9 | Q, Q_N, from operating point | -104.7 | Q_N, from operating point | 52.2 | 20 | 19 | 0.835 ps/ps | 4.3, solved 4.3 |
+| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -202.3 | Q_N, from operating point | 38.9 | 12 | 22 | 0.765 ps/ps | 6.1, solved 5.3 |
+| 0.0186 | 2.5074 | -327.3 | Q, Q_N, from operating point | -294.8 | Q_N, from operating point | 32.5 | 8 | 9 | 0.785 ps/ps | 7.4 |
+| 0.51636 | 0.0186 | 63.2 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.4 | 22 | 22 | 0.489 ps/ps | 4.3 |
+| 0.51636 | 0.51636 | -64.2 | Q, Q_N, from operating point | 32.4 | Q_N, from operating point | 96.5 | 16 | 22 | 0.686 ps/ps | 5.2, solved 5.0, ill-conditioned |
+| 0.51636 | 1.263 | -146.8 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 82.0 | 10 | 21 | 0.639 ps/ps | 7.3, solved 7.1, ill-conditioned |
+| 0.51636 | 2.5074 | -232.0 | Q, Q_N, from operating point | -161.2 | Q_N, from operating point | 70.8 | 8 | 19 | 0.589 ps/ps | 9.8, solved 9.7, ill-conditioned |
+| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 487.9 | Q_N, from capture | 365.7 | 16 | 28 | 0.0897 ps/ps | 23.5, solved 22.7 |
+| 1.263 | 0.51636 | -5.1 | Q, Q_N, from operating point | 253.2 | Q, from operating point | 258.4 | 10 | 30 | 0.185 ps/ps | 21.8, solved 21.2, ill-conditioned |
+| 1.263 | 1.263 | -87.0 | Q, Q_N, from operating point | 114.3 | Q, from operating point | 201.2 | 10 | 27 | 0.302 ps/ps | 16.9, solved 15.3, ill-conditioned |
+| 1.263 | 2.5074 | -170.5 | Q, Q_N, from operating point | 1.7 | Q, from operating point | 172.2 | 7 | 24 | 0.445 ps/ps | 14.0, solved 13.4, ill-conditioned |
+| 2.5074 | 0.0186 | 196.9 | Q, Q_N, from operating point | 1107.1 | Q, from operating point | 910.2 | 11 | 26 | 0.0555 ps/ps | 46.4, solved 43.9 |
+| 2.5074 | 0.51636 | 70.0 | Q, Q_N, from operating point | 770.6 | Q, from operating point | 700.6 | 9 | 22 | 0.0862 ps/ps | 46.8, solved 44.3, ill-conditioned |
+| 2.5074 | 1.263 | -11.5 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.5 | 9 | 23 | 0.112 ps/ps | 45.7, solved 43.3, ill-conditioned |
+| 2.5074 | 2.5074 | -94.6 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.1 | 9 | 25 | 0.142 ps/ps | 43.9, solved 41.3, ill-conditioned |
+
+9 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of SET_B rising to CLK when !SCE
 
@@ -83,24 +89,26 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 33.8 | Q, Q_N, from capture | 33.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 160.8 | Q, Q_N, from capture | 160.8 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 243.3 | Q, Q_N, from capture | 243.3 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 0.0186 | 2.5074 | 326.9 | Q, Q_N, from operating point | 326.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
-| 0.51636 | 0.0186 | -51.8 | Q, Q_N, from capture | -51.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | 71.9 | Q, Q_N, from capture | 71.9 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 0.51636 | 1.263 | 152.2 | Q, Q_N, from capture | 152.2 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 2.5074 | 234.8 | Q, Q_N, from capture | 234.8 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 1.263 | 0.0186 | -111.6 | Q, Q_N, from capture | -111.6 | Q, Q_N, from capture | 0.0 | 15 | 0 |
-| 1.263 | 0.51636 | 12.2 | Q, Q_N, from capture | 12.2 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 1.263 | 91.5 | Q, Q_N, from capture | 91.5 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 2.5074 | 171.3 | Q, Q_N, from capture | 171.3 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 2.5074 | 0.0186 | -184.5 | Q, Q_N, from capture | -184.5 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 2.5074 | 0.51636 | -62.8 | Q, Q_N, from capture | -62.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 2.5074 | 1.263 | 17.3 | Q, Q_N, from capture | 17.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | 99.2 | Q, Q_N, from capture | 99.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 33.4 | Q, Q_N, from capture | 33.4 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 161.3 | Q, Q_N, from capture | 161.3 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 328.9 | Q, Q_N, from operating point | 328.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -52.5 | Q, Q_N, from capture | -52.5 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | 73.2 | Q, Q_N, from capture | 73.2 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 153.7 | Q, Q_N, from capture | 153.7 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 236.0 | Q, Q_N, from capture | 236.0 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -112.3 | Q, Q_N, from capture | -112.3 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | 14.0 | Q, Q_N, from capture | 14.0 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | 94.1 | Q, Q_N, from capture | 94.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | 175.9 | Q, Q_N, from capture | 175.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -186.5 | Q, Q_N, from capture | -186.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -60.5 | Q, Q_N, from capture | -60.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | 19.1 | Q, Q_N, from capture | 19.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | 100.3 | Q, Q_N, from capture | 100.3 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of RESET_B rising to CLK when SCE
 
@@ -108,24 +116,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 42.1 | Q, Q_N, from operating point | 76.3 | Q_N, from operating point | 34.2 | 26 | 15 |
-| 0.0186 | 0.51636 | -64.9 | Q, Q_N, from operating point | -42.1 | Q_N, from operating point | 22.7 | 22 | 14 |
-| 0.0186 | 1.263 | -134.4 | Q, Q_N, from operating point | -113.4 | Q_N, from operating point | 21.0 | 14 | 10 |
-| 0.0186 | 2.5074 | -209.0 | Q, Q_N, from operating point | -188.4 | Q_N, from operating point | 20.5 | 10 | 9 |
-| 0.51636 | 0.0186 | 186.8 | Q, Q_N, from operating point | 224.9 | Q_N, from operating point | 38.1 | 20 | 9 |
-| 0.51636 | 0.51636 | 77.9 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.3 | 15 | 10 |
-| 0.51636 | 1.263 | 6.4 | Q, Q_N, from operating point | 28.7 | Q_N, from operating point | 22.3 | 10 | 11 |
-| 0.51636 | 2.5074 | -68.1 | Q, Q_N, from operating point | -47.4 | Q_N, from operating point | 20.7 | 10 | 10 |
-| 1.263 | 0.0186 | 288.6 | Q, Q_N, from operating point | 333.8 | Q_N, from operating point | 45.2 | 10 | 9 |
-| 1.263 | 0.51636 | 177.3 | Q, Q_N, from operating point | 210.3 | Q_N, from operating point | 33.0 | 9 | 10 |
-| 1.263 | 1.263 | 105.8 | Q, Q_N, from operating point | 132.1 | Q_N, from operating point | 26.3 | 10 | 12 |
-| 1.263 | 2.5074 | 29.4 | Q, Q_N, from operating point | 53.6 | Q_N, from operating point | 24.2 | 10 | 12 |
-| 2.5074 | 0.0186 | 395.3 | Q, Q_N, from operating point | 454.5 | Q_N, from operating point | 59.2 | 10 | 12 |
-| 2.5074 | 0.51636 | 284.0 | Q, Q_N, from operating point | 327.1 | Q_N, from operating point | 43.2 | 8 | 10 |
-| 2.5074 | 1.263 | 208.6 | Q, Q_N, from operating point | 243.2 | Q_N, from operating point | 34.6 | 10 | 10 |
-| 2.5074 | 2.5074 | 132.7 | Q, Q_N, from operating point | 162.6 | Q_N, from operating point | 29.9 | 10 | 9 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 42.0 | Q, Q_N, from operating point | 76.8 | Q_N, from operating point | 34.8 | 26 | 15 | 1.2 ps/ps | 2.1 |
+| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 22 | 14 | 2.21 ps/ps | 1.8 |
+| 0.0186 | 1.263 | -135.1 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.5 | 14 | 10 | 2.6 ps/ps | 1.9 |
+| 0.0186 | 2.5074 | -210.5 | Q, Q_N, from operating point | -190.3 | Q_N, from operating point | 20.1 | 10 | 10 | 2.83 ps/ps | 2.1 |
+| 0.51636 | 0.0186 | 188.1 | Q, Q_N, from operating point | 226.6 | Q_N, from operating point | 38.6 | 20 | 9 | 1.16 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 78.0 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.2 | 16 | 10 | 1.94 ps/ps | 2.0 |
+| 0.51636 | 1.263 | 7.2 | Q, Q_N, from operating point | 29.6 | Q_N, from operating point | 22.4 | 11 | 9 | 2.39 ps/ps | 2.1 |
+| 0.51636 | 2.5074 | -67.8 | Q, Q_N, from operating point | -46.9 | Q_N, from operating point | 20.8 | 10 | 10 | 2.73 ps/ps | 2.2 |
+| 1.263 | 0.0186 | 291.9 | Q, Q_N, from operating point | 337.3 | Q_N, from operating point | 45.4 | 11 | 10 | 1.06 ps/ps | 2.4 |
+| 1.263 | 0.51636 | 178.4 | Q, Q_N, from operating point | 210.9 | Q_N, from operating point | 32.5 | 9 | 10 | 1.63 ps/ps | 2.4 |
+| 1.263 | 1.263 | 106.2 | Q, Q_N, from operating point | 133.2 | Q_N, from operating point | 27.0 | 11 | 9 | 2.06 ps/ps | 2.4 |
+| 1.263 | 2.5074 | 30.6 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.9 | 10 | 15 | 2.46 ps/ps | 2.4 |
+| 2.5074 | 0.0186 | 398.7 | Q, Q_N, from operating point | 458.0 | Q_N, from operating point | 59.3 | 8 | 12 | 0.854 ps/ps | 3.0 |
+| 2.5074 | 0.51636 | 284.4 | Q, Q_N, from operating point | 326.8 | Q_N, from operating point | 42.4 | 8 | 9 | 1.3 ps/ps | 3.0 |
+| 2.5074 | 1.263 | 210.2 | Q, Q_N, from operating point | 245.1 | Q_N, from operating point | 34.9 | 8 | 10 | 1.66 ps/ps | 3.0 |
+| 2.5074 | 2.5074 | 133.4 | Q, Q_N, from operating point | 163.4 | Q_N, from operating point | 30.0 | 9 | 10 | 2.02 ps/ps | 2.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK when SCE
 
@@ -133,24 +143,26 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -36.9 | Q, Q_N, from capture | -36.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 72.3 | Q, Q_N, from capture | 72.3 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.0186 | 1.263 | 143.5 | Q, Q_N, from capture | 143.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.0186 | 2.5074 | 220.6 | Q, Q_N, from capture | 220.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 0.51636 | 0.0186 | -181.0 | Q, Q_N, from capture | -181.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 15 | 0 |
-| 0.51636 | 1.263 | 2.3 | Q, Q_N, from capture | 2.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 0.51636 | 2.5074 | 78.3 | Q, Q_N, from capture | 78.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 0.0186 | -283.1 | Q, Q_N, from capture | -283.1 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 1.263 | 0.51636 | -170.4 | Q, Q_N, from capture | -170.4 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 1.263 | 1.263 | -97.2 | Q, Q_N, from capture | -97.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 1.263 | 2.5074 | -19.6 | Q, Q_N, from capture | -19.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.0186 | -389.3 | Q, Q_N, from capture | -389.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 8 | 0 |
-| 2.5074 | 1.263 | -202.0 | Q, Q_N, from capture | -202.0 | Q, Q_N, from capture | 0.0 | 8 | 0 |
-| 2.5074 | 2.5074 | -124.4 | Q, Q_N, from capture | -124.4 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -36.8 | Q, Q_N, from capture | -36.8 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 144.7 | Q, Q_N, from capture | 144.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 222.0 | Q, Q_N, from capture | 222.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -182.8 | Q, Q_N, from capture | -182.8 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 1.6 | Q, Q_N, from capture | 1.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 78.0 | Q, Q_N, from capture | 78.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -285.6 | Q, Q_N, from capture | -285.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -171.8 | Q, Q_N, from capture | -171.8 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -97.9 | Q, Q_N, from capture | -97.9 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -21.1 | Q, Q_N, from capture | -21.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -203.7 | Q, Q_N, from capture | -203.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -124.8 | Q, Q_N, from capture | -124.8 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of SET_B rising to CLK when SCE
 
@@ -158,24 +170,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -28.3 | Q, Q_N, from operating point | 36.6 | Q_N, from operating point | 64.9 | 26 | 13 |
-| 0.0186 | 0.51636 | -156.4 | Q, Q_N, from operating point | -104.0 | Q_N, from operating point | 52.5 | 20 | 10 |
-| 0.0186 | 1.263 | -240.2 | Q, Q_N, from operating point | -200.2 | Q_N, from operating point | 40.0 | 12 | 11 |
-| 0.0186 | 2.5074 | -325.5 | Q, Q_N, from operating point | -291.4 | Q_N, from operating point | 34.1 | 9 | 10 |
-| 0.51636 | 0.0186 | 62.0 | Q, Q_N, from operating point | 178.4 | Q_N, from operating point | 116.4 | 22 | 16 |
-| 0.51636 | 0.51636 | -63.2 | Q, Q_N, from operating point | 31.5 | Q_N, from operating point | 94.7 | 16 | 13 |
-| 0.51636 | 1.263 | -145.8 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 81.0 | 11 | 10 |
-| 0.51636 | 2.5074 | -231.1 | Q, Q_N, from operating point | -158.3 | Q_N, from operating point | 72.8 | 8 | 10 |
-| 1.263 | 0.0186 | 120.4 | Q, Q_N, from operating point | 488.5 | Q_N, from capture | 368.1 | 16 | 16 |
-| 1.263 | 0.51636 | -3.7 | Q, Q_N, from operating point | 252.8 | Q, from operating point | 256.5 | 11 | 16 |
-| 1.263 | 1.263 | -85.1 | Q, Q_N, from operating point | 115.1 | Q, from operating point | 200.3 | 10 | 14 |
-| 1.263 | 2.5074 | -168.7 | Q, Q_N, from operating point | 3.3 | Q, from operating point | 172.1 | 10 | 12 |
-| 2.5074 | 0.0186 | 192.7 | Q, Q_N, from operating point | 1107.3 | Q, Q_N, from operating point | 914.7 | 11 | 14 |
-| 2.5074 | 0.51636 | 70.4 | Q, Q_N, from operating point | 764.5 | Q, from operating point | 694.1 | 11 | 10 |
-| 2.5074 | 1.263 | -9.6 | Q, Q_N, from operating point | 558.2 | Q, from operating point | 567.8 | 10 | 11 |
-| 2.5074 | 2.5074 | -93.9 | Q, Q_N, from operating point | 365.7 | Q, from operating point | 459.5 | 10 | 12 |
+| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -27.9 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.6 | 26 | 13 | 0.98 ps/ps | 2.2 |
+| 0.0186 | 0.51636 | -156.9 | Q, Q_N, from operating point | -104.7 | Q_N, from operating point | 52.2 | 20 | 19 | 0.825 ps/ps | 4.3, solved 4.3 |
+| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -202.0 | Q_N, from operating point | 39.2 | 12 | 21 | 0.763 ps/ps | 6.1, solved 5.6 |
+| 0.0186 | 2.5074 | -327.3 | Q, Q_N, from operating point | -294.8 | Q_N, from operating point | 32.5 | 8 | 9 | 0.79 ps/ps | 7.3 |
+| 0.51636 | 0.0186 | 62.9 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.7 | 22 | 22 | 0.491 ps/ps | 4.3 |
+| 0.51636 | 0.51636 | -64.2 | Q, Q_N, from operating point | 32.4 | Q_N, from operating point | 96.5 | 16 | 22 | 0.69 ps/ps | 5.2, solved 5.0, ill-conditioned |
+| 0.51636 | 1.263 | -147.0 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 82.2 | 9 | 21 | 0.646 ps/ps | 7.2, solved 7.1, ill-conditioned |
+| 0.51636 | 2.5074 | -231.4 | Q, Q_N, from operating point | -161.2 | Q_N, from operating point | 70.2 | 8 | 19 | 0.585 ps/ps | 9.9, solved 9.8, ill-conditioned |
+| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 488.0 | Q_N, from capture | 365.7 | 16 | 28 | 0.0884 ps/ps | 23.9, solved 22.7 |
+| 1.263 | 0.51636 | -5.2 | Q, Q_N, from operating point | 253.2 | Q, from operating point | 258.4 | 10 | 30 | 0.178 ps/ps | 22.6, solved 21.1, ill-conditioned |
+| 1.263 | 1.263 | -87.0 | Q, Q_N, from operating point | 114.2 | Q, from operating point | 201.3 | 10 | 27 | 0.307 ps/ps | 16.6, solved 15.4, ill-conditioned |
+| 1.263 | 2.5074 | -170.6 | Q, Q_N, from operating point | 1.7 | Q, from operating point | 172.3 | 8 | 24 | 0.454 ps/ps | 13.8, solved 13.4, ill-conditioned |
+| 2.5074 | 0.0186 | 197.4 | Q, Q_N, from operating point | 1107.1 | Q, from operating point | 909.7 | 10 | 26 | 0.0523 ps/ps | 49.2, solved 43.9 |
+| 2.5074 | 0.51636 | 69.8 | Q, Q_N, from operating point | 770.6 | Q, from operating point | 700.8 | 10 | 23 | 0.088 ps/ps | 45.8, solved 44.4, ill-conditioned |
+| 2.5074 | 1.263 | -11.4 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.5 | 10 | 23 | 0.12 ps/ps | 42.7, solved 43.3, ill-conditioned |
+| 2.5074 | 2.5074 | -94.6 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.1 | 9 | 25 | 0.14 ps/ps | 44.6, solved 41.3, ill-conditioned |
+
+9 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of SET_B rising to CLK when SCE
 
@@ -183,208 +197,226 @@ Margin criterion: no output leaves the level it held by more than 10% of VDD.
 
 Each entry is the larger of its side states (from operating point, from capture), and the bound names the one that set it.
 
-| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 33.8 | Q, Q_N, from capture | 33.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 160.9 | Q, Q_N, from capture | 160.9 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 243.3 | Q, Q_N, from capture | 243.3 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 0.0186 | 2.5074 | 327.2 | Q, Q_N, from operating point | 327.2 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
-| 0.51636 | 0.0186 | -51.8 | Q, Q_N, from capture | -51.8 | Q, Q_N, from capture | 0.0 | 22 | 0 |
-| 0.51636 | 0.51636 | 71.8 | Q, Q_N, from capture | 71.8 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 0.51636 | 1.263 | 152.1 | Q, Q_N, from capture | 152.1 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 0.51636 | 2.5074 | 234.8 | Q, Q_N, from capture | 234.8 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 1.263 | 0.0186 | -111.7 | Q, Q_N, from capture | -111.7 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 1.263 | 0.51636 | 12.6 | Q, Q_N, from capture | 12.6 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 1.263 | 91.2 | Q, Q_N, from capture | 91.2 | Q, Q_N, from capture | 0.0 | 12 | 0 |
-| 1.263 | 2.5074 | 171.6 | Q, Q_N, from capture | 171.6 | Q, Q_N, from capture | 0.0 | 9 | 0 |
-| 2.5074 | 0.0186 | -184.1 | Q, Q_N, from capture | -184.1 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 2.5074 | 0.51636 | -62.0 | Q, Q_N, from capture | -62.0 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 2.5074 | 1.263 | 17.4 | Q, Q_N, from capture | 17.4 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | 99.2 | Q, Q_N, from capture | 99.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 33.4 | Q, Q_N, from capture | 33.4 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 161.3 | Q, Q_N, from capture | 161.3 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 328.9 | Q, Q_N, from operating point | 328.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -52.5 | Q, Q_N, from capture | -52.5 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | 73.4 | Q, Q_N, from capture | 73.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 153.7 | Q, Q_N, from capture | 153.7 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 236.0 | Q, Q_N, from capture | 236.0 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -112.3 | Q, Q_N, from capture | -112.3 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | 14.1 | Q, Q_N, from capture | 14.1 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | 94.0 | Q, Q_N, from capture | 94.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | 175.4 | Q, Q_N, from capture | 175.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -186.5 | Q, Q_N, from capture | -186.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -60.5 | Q, Q_N, from capture | -60.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | 19.1 | Q, Q_N, from capture | 19.1 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | 100.2 | Q, Q_N, from capture | 100.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D rising to CLK when !SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 106.0 | Q, Q_N | 135.0 | Q_N | 29.0 | 16 | 8 |
-| 0.0186 | 0.51636 | 46.8 | Q, Q_N | 55.1 | Q_N | 8.2 | 11 | 11 |
-| 0.0186 | 1.263 | 12.7 | Q, Q_N | 18.5 | Q_N | 5.8 | 11 | 9 |
-| 0.0186 | 2.5074 | -22.9 | Q, Q_N | -18.7 | Q_N | 4.2 | 9 | 7 |
-| 0.51636 | 0.0186 | 263.3 | Q, Q_N | 292.3 | Q_N | 29.0 | 10 | 4 |
-| 0.51636 | 0.51636 | 198.7 | Q, Q_N | 208.4 | Q_N | 9.7 | 9 | 6 |
-| 0.51636 | 1.263 | 163.9 | Q, Q_N | 169.4 | Q_N | 5.6 | 6 | 5 |
-| 0.51636 | 2.5074 | 124.8 | Q, Q_N | 129.6 | Q_N | 4.8 | 6 | 5 |
-| 1.263 | 0.0186 | 393.8 | Q, Q_N | 427.9 | Q_N | 34.1 | 8 | 5 |
-| 1.263 | 0.51636 | 325.0 | Q, Q_N | 337.8 | Q_N | 12.8 | 5 | 4 |
-| 1.263 | 1.263 | 286.0 | Q, Q_N | 294.1 | Q_N | 8.1 | 5 | 5 |
-| 1.263 | 2.5074 | 249.0 | Q, Q_N | 253.8 | Q_N | 4.8 | 5 | 4 |
-| 2.5074 | 0.0186 | 531.2 | Q, Q_N | 572.2 | Q_N | 40.9 | 6 | 4 |
-| 2.5074 | 0.51636 | 462.5 | Q, Q_N | 478.4 | Q_N | 15.9 | 5 | 4 |
-| 2.5074 | 1.263 | 425.6 | Q, Q_N | 434.9 | Q_N | 9.4 | 4 | 5 |
-| 2.5074 | 2.5074 | 388.6 | Q, Q_N | 394.0 | Q_N | 5.4 | 4 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 106.3 | Q, Q_N | 135.7 | Q_N | 29.4 | 16 | 8 | 1.3 ps/ps | 1.9 |
+| 0.0186 | 0.51636 | 46.6 | Q, Q_N | 54.6 | Q_N | 8.0 | 11 | 11 | 6.12 ps/ps | 0.6 |
+| 0.0186 | 1.263 | 13.0 | Q, Q_N | 18.7 | Q_N | 5.6 | 11 | 8 | 8.73 ps/ps | 0.6 |
+| 0.0186 | 2.5074 | -23.3 | Q, Q_N | -18.9 | Q_N | 4.4 | 9 | 6 | 12.6 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 266.6 | Q, Q_N | 296.0 | Q_N | 29.4 | 10 | 4 | 1.28 ps/ps | 2.0 |
+| 0.51636 | 0.51636 | 197.1 | Q, Q_N | 206.8 | Q_N | 9.7 | 9 | 5 | 5 ps/ps | 0.8 |
+| 0.51636 | 1.263 | 161.6 | Q, Q_N | 167.9 | Q_N | 6.3 | 7 | 4 | 7.66 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 124.1 | Q, Q_N | 129.0 | Q_N | 4.8 | 7 | 5 | 11 ps/ps | 0.5 |
+| 1.263 | 0.0186 | 396.9 | Q, Q_N | 431.3 | Q_N | 34.4 | 8 | 5 | 1.22 ps/ps | 2.1 |
+| 1.263 | 0.51636 | 323.6 | Q, Q_N | 335.0 | Q_N | 11.4 | 6 | 5 | 3.73 ps/ps | 1.1 |
+| 1.263 | 1.263 | 284.4 | Q, Q_N | 291.9 | Q_N | 7.5 | 5 | 5 | 6.24 ps/ps | 0.8 |
+| 1.263 | 2.5074 | 245.1 | Q, Q_N | 251.1 | Q_N | 6.0 | 5 | 4 | 8.49 ps/ps | 0.7 |
+| 2.5074 | 0.0186 | 535.3 | Q, Q_N | 575.4 | Q_N | 40.1 | 6 | 5 | 1.03 ps/ps | 2.5 |
+| 2.5074 | 0.51636 | 460.3 | Q, Q_N | 476.0 | Q_N | 15.7 | 5 | 5 | 2.6 ps/ps | 1.5 |
+| 2.5074 | 1.263 | 421.2 | Q, Q_N | 432.1 | Q_N | 10.9 | 4 | 5 | 4.26 ps/ps | 1.2 |
+| 2.5074 | 2.5074 | 383.7 | Q, Q_N | 389.9 | Q_N | 6.2 | 3 | 4 | 6.33 ps/ps | 0.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D falling to CLK when !SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 123.8 | Q, Q_N | 179.7 | Q_N | 55.9 | 15 | 9 |
-| 0.0186 | 0.51636 | -0.8 | Q, Q_N | 48.5 | Q_N | 49.3 | 13 | 6 |
-| 0.0186 | 1.263 | -80.4 | Q, Q_N | -29.5 | Q_N | 50.9 | 10 | 6 |
-| 0.0186 | 2.5074 | -159.9 | Q, Q_N | -94.1 | Q_N | 65.8 | 7 | 7 |
-| 0.51636 | 0.0186 | 276.7 | Q, Q_N | 332.1 | Q_N | 55.3 | 10 | 5 |
-| 0.51636 | 0.51636 | 155.4 | Q, Q_N | 202.3 | Q_N | 46.9 | 9 | 5 |
-| 0.51636 | 1.263 | 74.4 | Q, Q_N | 121.1 | Q_N | 46.7 | 7 | 6 |
-| 0.51636 | 2.5074 | -8.8 | Q, Q_N | 55.4 | Q_N | 64.2 | 7 | 7 |
-| 1.263 | 0.0186 | 399.7 | Q, Q_N | 459.4 | Q_N | 59.7 | 8 | 5 |
-| 1.263 | 0.51636 | 284.2 | Q, Q_N | 332.3 | Q_N | 48.1 | 5 | 5 |
-| 1.263 | 1.263 | 204.0 | Q, Q_N | 248.4 | Q_N | 44.5 | 5 | 5 |
-| 1.263 | 2.5074 | 121.1 | Q, Q_N | 176.7 | Q_N | 55.5 | 6 | 6 |
-| 2.5074 | 0.0186 | 524.7 | Q, Q_N | 589.9 | Q_N | 65.2 | 6 | 5 |
-| 2.5074 | 0.51636 | 414.9 | Q, Q_N | 463.7 | Q_N | 48.8 | 5 | 5 |
-| 2.5074 | 1.263 | 338.0 | Q, Q_N | 381.5 | Q_N | 43.5 | 4 | 5 |
-| 2.5074 | 2.5074 | 257.6 | Q, Q_N | 308.4 | Q_N | 50.8 | 5 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 124.1 | Q, Q_N | 180.1 | Q_N | 56.0 | 15 | 9 | 0.968 ps/ps | 2.2 |
+| 0.0186 | 0.51636 | -2.3 | Q, Q_N | 47.4 | Q_N | 49.7 | 13 | 12 | 0.757 ps/ps | 4.7, solved 4.7, ill-conditioned |
+| 0.0186 | 1.263 | -82.6 | Q, Q_N | -32.4 | Q_N | 50.2 | 10 | 11 | 0.447 ps/ps | 10.4, solved 9.3, ill-conditioned |
+| 0.0186 | 2.5074 | -163.1 | Q, Q_N | -99.6 | Q_N | 63.5 | 7 | 10 | 0.347 ps/ps | 16.6, solved 16.0, ill-conditioned |
+| 0.51636 | 0.0186 | 277.8 | Q, Q_N | 334.7 | Q_N | 56.8 | 10 | 4 | 0.944 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 154.7 | Q, Q_N | 202.4 | Q_N | 47.7 | 9 | 5 | 0.768 ps/ps | 4.7 |
+| 0.51636 | 1.263 | 72.4 | Q, Q_N | 120.2 | Q_N | 47.9 | 7 | 11 | 0.507 ps/ps | 9.2, solved 8.4, ill-conditioned |
+| 0.51636 | 2.5074 | -11.2 | Q, Q_N | 50.7 | Q_N | 61.9 | 7 | 11 | 0.347 ps/ps | 16.7, solved 15.2, ill-conditioned |
+| 1.263 | 0.0186 | 402.4 | Q, Q_N | 461.7 | Q_N | 59.3 | 8 | 5 | 0.916 ps/ps | 2.3 |
+| 1.263 | 0.51636 | 283.4 | Q, Q_N | 331.2 | Q_N | 47.8 | 5 | 5 | 0.822 ps/ps | 4.3 |
+| 1.263 | 1.263 | 202.7 | Q, Q_N | 248.5 | Q_N | 45.8 | 5 | 10 | 0.582 ps/ps | 8.0, solved 7.7 |
+| 1.263 | 2.5074 | 118.0 | Q, Q_N | 175.4 | Q_N | 57.4 | 6 | 10 | 0.39 ps/ps | 14.8, solved 13.8, ill-conditioned |
+| 2.5074 | 0.0186 | 528.3 | Q, Q_N | 592.0 | Q_N | 63.7 | 6 | 5 | 0.841 ps/ps | 2.5 |
+| 2.5074 | 0.51636 | 413.0 | Q, Q_N | 463.3 | Q_N | 50.3 | 4 | 5 | 0.854 ps/ps | 4.2 |
+| 2.5074 | 1.263 | 335.6 | Q, Q_N | 381.4 | Q_N | 45.8 | 4 | 5 | 0.643 ps/ps | 7.2 |
+| 2.5074 | 2.5074 | 253.3 | Q, Q_N | 306.1 | Q_N | 52.8 | 5 | 10 | 0.444 ps/ps | 13.0, solved 12.2 |
+
+6 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D rising to CLK when !SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -102.3 | Q, Q_N | -87.6 | Q_N | 14.7 | 16 | 10 |
-| 0.0186 | 0.51636 | -41.9 | Q, Q_N | -34.8 | Q_N | 7.2 | 11 | 9 |
-| 0.0186 | 1.263 | -5.4 | Q, Q_N | -1.1 | Q_N | 4.3 | 11 | 8 |
-| 0.0186 | 2.5074 | 33.4 | Q, Q_N | 36.0 | Q_N | 2.6 | 8 | 7 |
-| 0.51636 | 0.0186 | -258.6 | Q, Q_N | -238.4 | Q_N | 20.2 | 10 | 6 |
-| 0.51636 | 0.51636 | -193.2 | Q, Q_N | -183.9 | Q_N | 9.4 | 9 | 6 |
-| 0.51636 | 1.263 | -154.8 | Q, Q_N | -149.8 | Q_N | 5.0 | 6 | 5 |
-| 0.51636 | 2.5074 | -114.7 | Q, Q_N | -111.6 | Q_N | 3.1 | 6 | 5 |
-| 1.263 | 0.0186 | -387.1 | Q, Q_N | -355.7 | Q_N | 31.4 | 8 | 6 |
-| 1.263 | 0.51636 | -318.1 | Q, Q_N | -306.8 | Q_N | 11.3 | 5 | 7 |
-| 1.263 | 1.263 | -277.8 | Q, Q_N | -271.3 | Q_N | 6.5 | 5 | 5 |
-| 1.263 | 2.5074 | -238.6 | Q, Q_N | -234.4 | Q_N | 4.2 | 4 | 5 |
-| 2.5074 | 0.0186 | -523.0 | Q, Q_N | -478.7 | Q_N | 44.3 | 6 | 7 |
-| 2.5074 | 0.51636 | -456.2 | Q, Q_N | -438.9 | Q_N | 17.3 | 4 | 8 |
-| 2.5074 | 1.263 | -417.0 | Q, Q_N | -408.5 | Q, Q_N | 8.5 | 4 | 5 |
-| 2.5074 | 2.5074 | -377.8 | Q, Q_N | -372.3 | Q_N | 5.5 | 3 | 5 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -102.7 | Q, Q_N | -87.9 | Q_N | 14.8 | 16 | 10 | 2.37 ps/ps | 0.9 |
+| 0.0186 | 0.51636 | -41.7 | Q, Q_N | -34.6 | Q_N | 7.1 | 11 | 7 | 5.22 ps/ps | 0.7 |
+| 0.0186 | 1.263 | -5.8 | Q, Q_N | -1.2 | Q_N | 4.5 | 11 | 8 | 9.2 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | 33.3 | Q, Q_N | 36.2 | Q_N | 2.8 | 9 | 7 | 15 ps/ps | 0.4 |
+| 0.51636 | 0.0186 | -261.9 | Q, Q_N | -241.4 | Q_N | 20.5 | 10 | 6 | 1.48 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -191.6 | Q, Q_N | -182.2 | Q_N | 9.5 | 9 | 6 | 3.92 ps/ps | 0.9 |
+| 0.51636 | 1.263 | -153.9 | Q, Q_N | -148.5 | Q_N | 5.4 | 7 | 5 | 7.16 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | -114.1 | Q, Q_N | -110.9 | Q_N | 3.2 | 7 | 5 | 11.6 ps/ps | 0.5 |
+| 1.263 | 0.0186 | -391.4 | Q, Q_N | -359.9 | Q_N | 31.5 | 8 | 6 | 0.927 ps/ps | 2.3 |
+| 1.263 | 0.51636 | -316.4 | Q, Q_N | -303.7 | Q_N | 12.7 | 6 | 7 | 2.85 ps/ps | 1.3 |
+| 1.263 | 1.263 | -275.2 | Q, Q_N | -269.2 | Q_N | 6.0 | 5 | 5 | 5.61 ps/ps | 0.8 |
+| 1.263 | 2.5074 | -235.4 | Q, Q_N | -230.8 | Q_N | 4.7 | 5 | 4 | 9.19 ps/ps | 0.6 |
+| 2.5074 | 0.0186 | -526.6 | Q, Q_N | -481.3 | Q_N | 45.3 | 6 | 6 | 0.644 ps/ps | 3.3 |
+| 2.5074 | 0.51636 | -451.6 | Q, Q_N | -433.1 | Q_N | 18.5 | 5 | 6 | 1.91 ps/ps | 1.9 |
+| 2.5074 | 1.263 | -412.2 | Q, Q_N | -403.0 | Q_N | 9.2 | 4 | 4 | 3.97 ps/ps | 1.2 |
+| 2.5074 | 2.5074 | -372.4 | Q, Q_N | -366.1 | Q_N | 6.3 | 3 | 5 | 6.52 ps/ps | 0.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D falling to CLK when !SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -115.9 | Q, Q_N | -97.9 | Q_N | 18.0 | 15 | 10 |
-| 0.0186 | 0.51636 | 5.8 | Q, Q_N | 16.9 | Q_N | 11.1 | 13 | 8 |
-| 0.0186 | 1.263 | 83.1 | Q, Q_N | 92.2 | Q_N | 9.1 | 10 | 4 |
-| 0.0186 | 2.5074 | 161.5 | Q, Q_N | 168.5 | Q_N | 7.0 | 7 | 6 |
-| 0.51636 | 0.0186 | -267.7 | Q, Q_N | -246.6 | Q_N | 21.1 | 10 | 5 |
-| 0.51636 | 0.51636 | -149.3 | Q, Q_N | -135.4 | Q_N | 13.9 | 9 | 5 |
-| 0.51636 | 1.263 | -71.0 | Q, Q_N | -59.8 | Q_N | 11.2 | 7 | 5 |
-| 0.51636 | 2.5074 | 11.9 | Q, Q_N | 21.4 | Q_N | 9.5 | 9 | 7 |
-| 1.263 | 0.0186 | -389.9 | Q, Q_N | -360.2 | Q_N | 29.7 | 8 | 6 |
-| 1.263 | 0.51636 | -277.3 | Q, Q_N | -257.5 | Q_N | 19.8 | 5 | 5 |
-| 1.263 | 1.263 | -198.1 | Q, Q_N | -182.0 | Q_N | 16.1 | 5 | 5 |
-| 1.263 | 2.5074 | -116.1 | Q, Q_N | -102.1 | Q_N | 13.9 | 6 | 5 |
-| 2.5074 | 0.0186 | -514.1 | Q, Q_N | -472.9 | Q_N | 41.1 | 6 | 6 |
-| 2.5074 | 0.51636 | -406.0 | Q, Q_N | -379.9 | Q_N | 26.0 | 5 | 4 |
-| 2.5074 | 1.263 | -330.1 | Q, Q_N | -308.3 | Q_N | 21.8 | 4 | 5 |
-| 2.5074 | 2.5074 | -249.7 | Q, Q_N | -233.0 | Q_N | 16.7 | 5 | 4 |
+| D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -116.2 | Q, Q_N | -97.6 | Q_N | 18.6 | 15 | 8 | 1.97 ps/ps | 1.3 |
+| 0.0186 | 0.51636 | 7.2 | Q, Q_N | 19.0 | Q_N | 11.8 | 13 | 14 | 3.82 ps/ps | 1.0, solved 1.1 |
+| 0.0186 | 1.263 | 85.4 | Q, Q_N | 94.6 | Q_N | 9.3 | 10 | 6 | 4.79 ps/ps | 1.0 |
+| 0.0186 | 2.5074 | 164.5 | Q, Q_N | 171.9 | Q_N | 7.4 | 7 | 5 | 5.96 ps/ps | 1.0 |
+| 0.51636 | 0.0186 | -269.9 | Q, Q_N | -248.2 | Q_N | 21.8 | 10 | 5 | 1.57 ps/ps | 1.6 |
+| 0.51636 | 0.51636 | -148.7 | Q, Q_N | -134.4 | Q_N | 14.3 | 9 | 5 | 2.9 ps/ps | 1.4 |
+| 0.51636 | 1.263 | -68.3 | Q, Q_N | -56.6 | Q_N | 11.7 | 6 | 5 | 4.6 ps/ps | 1.1 |
+| 0.51636 | 2.5074 | 14.3 | Q, Q_N | 24.5 | Q_N | 10.2 | 7 | 10 | 4.67 ps/ps | 1.3, solved 1.2 |
+| 1.263 | 0.0186 | -393.4 | Q, Q_N | -362.9 | Q_N | 30.5 | 8 | 6 | 1.1 ps/ps | 2.3 |
+| 1.263 | 0.51636 | -275.5 | Q, Q_N | -256.2 | Q_N | 19.3 | 4 | 4 | 2.12 ps/ps | 1.9 |
+| 1.263 | 1.263 | -196.2 | Q, Q_N | -180.0 | Q_N | 16.2 | 5 | 5 | 2.79 ps/ps | 1.8 |
+| 1.263 | 2.5074 | -112.4 | Q, Q_N | -98.8 | Q_N | 13.7 | 5 | 5 | 3.41 ps/ps | 1.7 |
+| 2.5074 | 0.0186 | -517.0 | Q, Q_N | -475.3 | Q_N | 41.7 | 6 | 6 | 0.808 ps/ps | 3.1 |
+| 2.5074 | 0.51636 | -403.2 | Q, Q_N | -377.2 | Q_N | 26.0 | 4 | 4 | 1.68 ps/ps | 2.4 |
+| 2.5074 | 1.263 | -327.2 | Q, Q_N | -305.5 | Q_N | 21.7 | 4 | 5 | 2.15 ps/ps | 2.3 |
+| 2.5074 | 2.5074 | -245.5 | Q, Q_N | -227.3 | Q_N | 18.2 | 5 | 5 | 2.69 ps/ps | 2.2 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCD rising to CLK when SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 134.0 | Q, Q_N | 163.2 | Q_N | 29.2 | 15 | 8 |
-| 0.0186 | 0.51636 | 74.8 | Q, Q_N | 83.1 | Q_N | 8.3 | 10 | 10 |
-| 0.0186 | 1.263 | 41.1 | Q, Q_N | 47.0 | Q_N | 5.9 | 11 | 8 |
-| 0.0186 | 2.5074 | 5.1 | Q, Q_N | 9.6 | Q_N | 4.4 | 9 | 7 |
-| 0.51636 | 0.0186 | 297.9 | Q, Q_N | 326.6 | Q_N | 28.7 | 10 | 5 |
-| 0.51636 | 0.51636 | 236.6 | Q, Q_N | 245.3 | Q_N | 8.7 | 8 | 4 |
-| 0.51636 | 1.263 | 201.2 | Q, Q_N | 206.6 | Q_N | 5.4 | 5 | 6 |
-| 0.51636 | 2.5074 | 163.8 | Q, Q_N | 167.8 | Q, Q_N | 4.0 | 5 | 4 |
-| 1.263 | 0.0186 | 447.2 | Q, Q_N | 479.1 | Q_N | 31.9 | 7 | 5 |
-| 1.263 | 0.51636 | 382.6 | Q, Q_N | 393.3 | Q_N | 10.7 | 4 | 5 |
-| 1.263 | 1.263 | 347.2 | Q, Q_N | 354.1 | Q_N | 6.9 | 4 | 5 |
-| 1.263 | 2.5074 | 310.6 | Q, Q_N | 314.2 | Q, Q_N | 3.5 | 4 | 5 |
-| 2.5074 | 0.0186 | 612.2 | Q, Q_N | 649.4 | Q_N | 37.2 | 7 | 5 |
-| 2.5074 | 0.51636 | 550.3 | Q, Q_N | 563.2 | Q_N | 12.9 | 3 | 4 |
-| 2.5074 | 1.263 | 512.7 | Q, Q_N | 520.9 | Q_N | 8.2 | 3 | 5 |
-| 2.5074 | 2.5074 | 476.2 | Q, Q_N | 481.0 | Q, Q_N | 4.8 | 3 | 3 |
+| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 133.7 | Q, Q_N | 163.5 | Q_N | 29.8 | 15 | 6 | 1.29 ps/ps | 2.0 |
+| 0.0186 | 0.51636 | 73.3 | Q, Q_N | 81.4 | Q_N | 8.1 | 10 | 11 | 5.78 ps/ps | 0.7 |
+| 0.0186 | 1.263 | 40.3 | Q, Q_N | 46.1 | Q_N | 5.7 | 11 | 7 | 9.5 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | 4.3 | Q, Q_N | 8.8 | Q_N | 4.4 | 9 | 6 | 11.9 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 298.4 | Q, Q_N | 328.2 | Q_N | 29.8 | 10 | 4 | 1.32 ps/ps | 1.9 |
+| 0.51636 | 0.51636 | 233.6 | Q, Q_N | 243.1 | Q_N | 9.4 | 8 | 5 | 5.2 ps/ps | 0.8 |
+| 0.51636 | 1.263 | 199.0 | Q, Q_N | 205.6 | Q_N | 6.7 | 6 | 5 | 7.77 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 163.0 | Q, Q_N | 167.8 | Q_N | 4.8 | 5 | 5 | 11.1 ps/ps | 0.5 |
+| 1.263 | 0.0186 | 450.4 | Q, Q_N | 482.6 | Q_N | 32.3 | 7 | 5 | 1.25 ps/ps | 2.0 |
+| 1.263 | 0.51636 | 381.2 | Q, Q_N | 392.4 | Q_N | 11.2 | 5 | 5 | 4.09 ps/ps | 1.0 |
+| 1.263 | 1.263 | 345.5 | Q, Q_N | 352.6 | Q_N | 7.2 | 5 | 5 | 6.31 ps/ps | 0.8 |
+| 1.263 | 2.5074 | 307.8 | Q, Q_N | 312.6 | Q, Q_N | 4.8 | 4 | 5 | 9.96 ps/ps | 0.6 |
+| 2.5074 | 0.0186 | 618.1 | Q, Q_N | 654.3 | Q_N | 36.3 | 7 | 5 | 1.11 ps/ps | 2.3 |
+| 2.5074 | 0.51636 | 546.7 | Q, Q_N | 561.0 | Q_N | 14.3 | 4 | 5 | 3.18 ps/ps | 1.2 |
+| 2.5074 | 1.263 | 511.0 | Q, Q_N | 520.3 | Q_N | 9.4 | 3 | 5 | 5.04 ps/ps | 1.0 |
+| 2.5074 | 2.5074 | 473.4 | Q, Q_N | 479.5 | Q, Q_N | 6.2 | 3 | 5 | 8.24 ps/ps | 0.8 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCD falling to CLK when SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 157.7 | Q, Q_N | 213.7 | Q_N | 55.9 | 15 | 8 |
-| 0.0186 | 0.51636 | 33.2 | Q, Q_N | 82.3 | Q_N | 49.0 | 13 | 6 |
-| 0.0186 | 1.263 | -45.8 | Q, Q_N | 5.0 | Q_N | 50.8 | 11 | 7 |
-| 0.0186 | 2.5074 | -124.6 | Q, Q_N | -60.2 | Q_N | 64.5 | 7 | 6 |
-| 0.51636 | 0.0186 | 303.0 | Q, Q_N | 358.9 | Q_N | 55.9 | 10 | 4 |
-| 0.51636 | 0.51636 | 181.2 | Q, Q_N | 228.3 | Q_N | 47.0 | 9 | 5 |
-| 0.51636 | 1.263 | 101.1 | Q, Q_N | 148.9 | Q_N | 47.8 | 6 | 5 |
-| 0.51636 | 2.5074 | 19.0 | Q, Q_N | 84.4 | Q_N | 65.4 | 7 | 6 |
-| 1.263 | 0.0186 | 429.4 | Q, Q_N | 488.5 | Q_N | 59.1 | 8 | 5 |
-| 1.263 | 0.51636 | 311.8 | Q, Q_N | 358.2 | Q_N | 46.4 | 4 | 5 |
-| 1.263 | 1.263 | 233.0 | Q, Q_N | 277.1 | Q_N | 44.1 | 5 | 5 |
-| 1.263 | 2.5074 | 150.9 | Q, Q_N | 208.3 | Q_N | 57.4 | 5 | 5 |
-| 2.5074 | 0.0186 | 561.7 | Q, Q_N | 625.2 | Q_N | 63.6 | 7 | 5 |
-| 2.5074 | 0.51636 | 450.9 | Q, Q_N | 498.1 | Q_N | 47.2 | 4 | 5 |
-| 2.5074 | 1.263 | 372.2 | Q, Q_N | 415.2 | Q_N | 43.0 | 4 | 5 |
-| 2.5074 | 2.5074 | 294.2 | Q, Q_N | 343.1 | Q_N | 48.9 | 4 | 5 |
+| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 157.4 | Q, Q_N | 213.8 | Q_N | 56.4 | 15 | 8 | 0.958 ps/ps | 2.2 |
+| 0.0186 | 0.51636 | 31.8 | Q, Q_N | 80.9 | Q_N | 49.1 | 13 | 12 | 0.743 ps/ps | 4.8, solved 4.6, ill-conditioned |
+| 0.0186 | 1.263 | -48.3 | Q, Q_N | 1.2 | Q_N | 49.6 | 11 | 11 | 0.465 ps/ps | 10.0, solved 9.1, ill-conditioned |
+| 0.0186 | 2.5074 | -128.3 | Q, Q_N | -66.2 | Q_N | 62.1 | 7 | 12 | 0.355 ps/ps | 16.3, solved 15.5, ill-conditioned |
+| 0.51636 | 0.0186 | 303.4 | Q, Q_N | 359.2 | Q_N | 55.8 | 10 | 5 | 0.948 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 179.5 | Q, Q_N | 227.0 | Q_N | 47.5 | 9 | 5 | 0.768 ps/ps | 4.7 |
+| 0.51636 | 1.263 | 98.5 | Q, Q_N | 146.1 | Q_N | 47.5 | 5 | 11 | 0.506 ps/ps | 9.2, solved 8.7, ill-conditioned |
+| 0.51636 | 2.5074 | 17.3 | Q, Q_N | 77.9 | Q_N | 60.6 | 6 | 11 | 0.346 ps/ps | 16.7, solved 15.2, ill-conditioned |
+| 1.263 | 0.0186 | 431.4 | Q, Q_N | 490.1 | Q_N | 58.7 | 8 | 5 | 0.918 ps/ps | 2.3 |
+| 1.263 | 0.51636 | 310.8 | Q, Q_N | 358.1 | Q_N | 47.3 | 4 | 5 | 0.802 ps/ps | 4.5 |
+| 1.263 | 1.263 | 230.6 | Q, Q_N | 275.9 | Q_N | 45.3 | 4 | 10 | 0.561 ps/ps | 8.3, solved 7.9 |
+| 1.263 | 2.5074 | 148.8 | Q, Q_N | 204.4 | Q_N | 55.6 | 4 | 10 | 0.373 ps/ps | 15.5, solved 14.1, ill-conditioned |
+| 2.5074 | 0.0186 | 566.7 | Q, Q_N | 628.8 | Q_N | 62.1 | 7 | 5 | 0.87 ps/ps | 2.4 |
+| 2.5074 | 0.51636 | 448.6 | Q, Q_N | 498.2 | Q_N | 49.6 | 4 | 5 | 0.836 ps/ps | 4.3 |
+| 2.5074 | 1.263 | 371.7 | Q, Q_N | 416.2 | Q_N | 44.5 | 3 | 5 | 0.626 ps/ps | 7.4 |
+| 2.5074 | 2.5074 | 291.3 | Q, Q_N | 342.1 | Q_N | 50.7 | 3 | 10 | 0.449 ps/ps | 12.9, solved 12.5 |
+
+6 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCD rising to CLK when SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -124.9 | Q, Q_N | -109.1 | Q_N | 15.9 | 15 | 9 |
-| 0.0186 | 0.51636 | -65.5 | Q, Q_N | -58.2 | Q_N | 7.3 | 10 | 7 |
-| 0.0186 | 1.263 | -30.5 | Q, Q_N | -25.7 | Q_N | 4.8 | 11 | 7 |
-| 0.0186 | 2.5074 | 7.9 | Q, Q_N | 10.5 | Q_N | 2.7 | 8 | 7 |
-| 0.51636 | 0.0186 | -283.4 | Q, Q_N | -263.0 | Q_N | 20.4 | 10 | 6 |
-| 0.51636 | 0.51636 | -221.8 | Q, Q_N | -213.1 | Q_N | 8.6 | 8 | 8 |
-| 0.51636 | 1.263 | -185.1 | Q, Q_N | -179.8 | Q, Q_N | 5.3 | 5 | 6 |
-| 0.51636 | 2.5074 | -146.7 | Q, Q_N | -143.1 | Q_N | 3.6 | 5 | 4 |
-| 1.263 | 0.0186 | -425.6 | Q, Q_N | -395.3 | Q_N | 30.2 | 8 | 6 |
-| 1.263 | 0.51636 | -365.0 | Q, Q_N | -352.3 | Q_N | 12.7 | 4 | 6 |
-| 1.263 | 1.263 | -326.7 | Q, Q_N | -319.9 | Q_N | 6.8 | 4 | 4 |
-| 1.263 | 2.5074 | -288.4 | Q, Q_N | -285.0 | Q, Q_N | 3.4 | 4 | 4 |
-| 2.5074 | 0.0186 | -584.9 | Q, Q_N | -542.1 | Q_N | 42.8 | 7 | 6 |
-| 2.5074 | 0.51636 | -527.6 | Q, Q_N | -509.6 | Q_N | 18.0 | 5 | 6 |
-| 2.5074 | 1.263 | -491.0 | Q, Q_N | -481.6 | Q_N | 9.4 | 3 | 5 |
-| 2.5074 | 2.5074 | -454.3 | Q, Q_N | -449.0 | Q_N | 5.3 | 3 | 5 |
+| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -125.2 | Q, Q_N | -108.9 | Q_N | 16.3 | 15 | 10 | 2.01 ps/ps | 1.1 |
+| 0.0186 | 0.51636 | -64.8 | Q, Q_N | -57.6 | Q_N | 7.2 | 10 | 7 | 5.13 ps/ps | 0.7 |
+| 0.0186 | 1.263 | -30.2 | Q, Q_N | -25.6 | Q_N | 4.6 | 11 | 8 | 7.79 ps/ps | 0.6 |
+| 0.0186 | 2.5074 | 8.2 | Q, Q_N | 11.1 | Q_N | 2.9 | 9 | 7 | 12.9 ps/ps | 0.4 |
+| 0.51636 | 0.0186 | -285.5 | Q, Q_N | -265.3 | Q_N | 20.2 | 10 | 5 | 1.49 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -220.8 | Q, Q_N | -212.2 | Q_N | 8.6 | 8 | 6 | 4.34 ps/ps | 0.8 |
+| 0.51636 | 1.263 | -185.0 | Q, Q_N | -179.8 | Q_N | 5.2 | 6 | 5 | 7.29 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | -146.6 | Q, Q_N | -143.6 | Q_N | 3.0 | 5 | 5 | 11.9 ps/ps | 0.5 |
+| 1.263 | 0.0186 | -430.1 | Q, Q_N | -400.6 | Q_N | 29.5 | 8 | 6 | 0.985 ps/ps | 2.1 |
+| 1.263 | 0.51636 | -363.1 | Q, Q_N | -351.2 | Q_N | 11.9 | 5 | 6 | 2.93 ps/ps | 1.2 |
+| 1.263 | 1.263 | -327.4 | Q, Q_N | -320.3 | Q_N | 7.0 | 4 | 5 | 5.66 ps/ps | 0.8 |
+| 1.263 | 2.5074 | -288.9 | Q, Q_N | -284.6 | Q_N | 4.3 | 3 | 5 | 9.45 ps/ps | 0.6 |
+| 2.5074 | 0.0186 | -589.9 | Q, Q_N | -547.3 | Q_N | 42.6 | 7 | 6 | 0.674 ps/ps | 3.1 |
+| 2.5074 | 0.51636 | -524.5 | Q, Q_N | -506.5 | Q_N | 18.0 | 4 | 6 | 2.03 ps/ps | 1.8 |
+| 2.5074 | 1.263 | -488.8 | Q, Q_N | -481.2 | Q_N | 7.6 | 3 | 5 | 4.76 ps/ps | 1.0 |
+| 2.5074 | 2.5074 | -451.5 | Q, Q_N | -446.6 | Q_N | 4.9 | 3 | 4 | 6.74 ps/ps | 0.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCD falling to CLK when SCE
 
 Margin criterion: every output's delay from the CLK edge at most 10% over its own delay at a relaxed offset.
 
-| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -147.0 | Q, Q_N | -127.2 | Q_N | 19.8 | 15 | 9 |
-| 0.0186 | 0.51636 | -27.0 | Q, Q_N | -14.6 | Q_N | 12.5 | 13 | 10 |
-| 0.0186 | 1.263 | 48.9 | Q, Q_N | 58.6 | Q_N | 9.7 | 11 | 6 |
-| 0.0186 | 2.5074 | 126.0 | Q, Q_N | 133.6 | Q_N | 7.6 | 7 | 6 |
-| 0.51636 | 0.0186 | -287.8 | Q, Q_N | -266.1 | Q_N | 21.7 | 10 | 5 |
-| 0.51636 | 0.51636 | -171.7 | Q, Q_N | -158.3 | Q_N | 13.5 | 9 | 5 |
-| 0.51636 | 1.263 | -94.6 | Q, Q_N | -83.6 | Q_N | 11.0 | 7 | 4 |
-| 0.51636 | 2.5074 | -15.9 | Q, Q_N | -6.2 | Q_N | 9.7 | 7 | 5 |
-| 1.263 | 0.0186 | -411.1 | Q, Q_N | -382.2 | Q_N | 29.0 | 8 | 6 |
-| 1.263 | 0.51636 | -299.9 | Q, Q_N | -282.3 | Q_N | 17.6 | 5 | 4 |
-| 1.263 | 1.263 | -223.7 | Q, Q_N | -211.6 | Q_N | 12.2 | 5 | 5 |
-| 1.263 | 2.5074 | -145.4 | Q, Q_N | -134.2 | Q_N | 11.2 | 5 | 4 |
-| 2.5074 | 0.0186 | -543.1 | Q, Q_N | -505.0 | Q_N | 38.1 | 7 | 6 |
-| 2.5074 | 0.51636 | -436.2 | Q, Q_N | -413.8 | Q_N | 22.4 | 4 | 4 |
-| 2.5074 | 1.263 | -362.0 | Q, Q_N | -344.1 | Q_N | 17.9 | 5 | 4 |
-| 2.5074 | 2.5074 | -286.3 | Q, Q_N | -271.0 | Q_N | 15.3 | 4 | 5 |
+| SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -147.2 | Q, Q_N | -126.9 | Q_N | 20.4 | 15 | 8 | 1.67 ps/ps | 1.5 |
+| 0.0186 | 0.51636 | -25.8 | Q, Q_N | -12.8 | Q_N | 12.9 | 13 | 15 | 3.29 ps/ps | 1.2, solved 1.2 |
+| 0.0186 | 1.263 | 51.2 | Q, Q_N | 61.3 | Q_N | 10.1 | 11 | 6 | 4.37 ps/ps | 1.1 |
+| 0.0186 | 2.5074 | 129.6 | Q, Q_N | 137.4 | Q_N | 7.8 | 7 | 6 | 5.74 ps/ps | 1.0 |
+| 0.51636 | 0.0186 | -290.0 | Q, Q_N | -266.9 | Q_N | 23.1 | 10 | 5 | 1.49 ps/ps | 1.7 |
+| 0.51636 | 0.51636 | -170.7 | Q, Q_N | -156.3 | Q_N | 14.4 | 9 | 5 | 2.91 ps/ps | 1.4 |
+| 0.51636 | 1.263 | -93.2 | Q, Q_N | -81.8 | Q_N | 11.4 | 6 | 5 | 3.89 ps/ps | 1.3 |
+| 0.51636 | 2.5074 | -13.8 | Q, Q_N | -4.3 | Q_N | 9.5 | 6 | 10 | 4.81 ps/ps | 1.2, solved 1.1 |
+| 1.263 | 0.0186 | -415.7 | Q, Q_N | -385.8 | Q_N | 29.9 | 8 | 6 | 1.12 ps/ps | 2.3 |
+| 1.263 | 0.51636 | -299.7 | Q, Q_N | -281.0 | Q_N | 18.7 | 4 | 5 | 2.31 ps/ps | 1.7 |
+| 1.263 | 1.263 | -223.3 | Q, Q_N | -208.5 | Q_N | 14.8 | 4 | 5 | 3.21 ps/ps | 1.5 |
+| 1.263 | 2.5074 | -143.9 | Q, Q_N | -131.5 | Q_N | 12.3 | 4 | 5 | 3.95 ps/ps | 1.5 |
+| 2.5074 | 0.0186 | -548.4 | Q, Q_N | -508.7 | Q_N | 39.7 | 7 | 6 | 0.833 ps/ps | 3.0 |
+| 2.5074 | 0.51636 | -435.2 | Q, Q_N | -411.1 | Q_N | 24.1 | 4 | 4 | 1.78 ps/ps | 2.2 |
+| 2.5074 | 1.263 | -360.9 | Q, Q_N | -342.2 | Q_N | 18.7 | 4 | 5 | 2.44 ps/ps | 2.0 |
+| 2.5074 | 2.5074 | -283.1 | Q, Q_N | -267.8 | Q_N | 15.4 | 4 | 5 | 3.16 ps/ps | 1.9 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCE rising to CLK
 
@@ -392,24 +424,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (selecting 0, selecting 1), and the bound names the one that set it.
 
-| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 162.8 | Q, Q_N, selecting 0 | 219.1 | Q_N, selecting 0 | 56.3 | 24 | 18 |
-| 0.0186 | 0.51636 | 56.2 | Q, Q_N, selecting 1 | 88.2 | Q_N, selecting 0 | 32.0 | 23 | 15 |
-| 0.0186 | 1.263 | 22.7 | Q, Q_N, selecting 1 | 28.6 | Q_N, selecting 1 | 5.9 | 23 | 14 |
-| 0.0186 | 2.5074 | -12.9 | Q, Q_N, selecting 1 | -8.6 | Q_N, selecting 1 | 4.3 | 19 | 17 |
-| 0.51636 | 0.0186 | 283.8 | Q, Q_N, selecting 1 | 323.6 | Q_N, selecting 0 | 39.8 | 18 | 8 |
-| 0.51636 | 0.51636 | 219.7 | Q, Q_N, selecting 1 | 229.0 | Q_N, selecting 1 | 9.3 | 18 | 10 |
-| 0.51636 | 1.263 | 182.2 | Q, Q_N, selecting 1 | 189.0 | Q_N, selecting 1 | 6.8 | 14 | 13 |
-| 0.51636 | 2.5074 | 144.8 | Q, Q_N, selecting 1 | 150.3 | Q_N, selecting 1 | 5.5 | 15 | 14 |
-| 1.263 | 0.0186 | 428.6 | Q, Q_N, selecting 1 | 461.5 | Q_N, selecting 1 | 32.9 | 16 | 9 |
-| 1.263 | 0.51636 | 359.9 | Q, Q_N, selecting 1 | 371.6 | Q_N, selecting 1 | 11.7 | 12 | 9 |
-| 1.263 | 1.263 | 320.2 | Q, Q_N, selecting 1 | 328.2 | Q_N, selecting 1 | 7.9 | 12 | 13 |
-| 1.263 | 2.5074 | 281.3 | Q, Q_N, selecting 1 | 287.3 | Q_N, selecting 1 | 6.0 | 15 | 15 |
-| 2.5074 | 0.0186 | 580.4 | Q, Q_N, selecting 1 | 621.2 | Q_N, selecting 1 | 40.8 | 12 | 9 |
-| 2.5074 | 0.51636 | 513.7 | Q, Q_N, selecting 1 | 529.8 | Q_N, selecting 1 | 16.1 | 12 | 11 |
-| 2.5074 | 1.263 | 474.6 | Q, Q_N, selecting 1 | 483.9 | Q_N, selecting 1 | 9.3 | 13 | 13 |
-| 2.5074 | 2.5074 | 436.3 | Q, Q_N, selecting 1 | 442.1 | Q, Q_N, selecting 1 | 5.7 | 13 | 13 |
+| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 163.0 | Q, Q_N, selecting 0 | 219.3 | Q_N, selecting 0 | 56.3 | 24 | 16 | 0.954 ps/ps | 2.2 |
+| 0.0186 | 0.51636 | 55.6 | Q, Q_N, selecting 1 | 86.4 | Q_N, selecting 0 | 30.8 | 23 | 21 | 0.741 ps/ps | 4.8, solved 4.6, ill-conditioned |
+| 0.0186 | 1.263 | 22.5 | Q, Q_N, selecting 1 | 28.2 | Q_N, selecting 1 | 5.7 | 23 | 19 | 9.33 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | -13.4 | Q, Q_N, selecting 1 | -9.1 | Q_N, selecting 1 | 4.3 | 19 | 22 | 11.9 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 284.9 | Q, Q_N, selecting 1 | 324.7 | Q_N, selecting 0 | 39.8 | 18 | 8 | 0.956 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 217.3 | Q, Q_N, selecting 1 | 226.2 | Q_N, selecting 1 | 8.9 | 18 | 10 | 4.91 ps/ps | 0.8 |
+| 0.51636 | 1.263 | 180.9 | Q, Q_N, selecting 1 | 187.9 | Q_N, selecting 1 | 7.0 | 14 | 16 | 7.16 ps/ps | 0.7 |
+| 0.51636 | 2.5074 | 144.2 | Q, Q_N, selecting 1 | 149.2 | Q_N, selecting 1 | 5.0 | 14 | 20 | 10.2 ps/ps | 0.6 |
+| 1.263 | 0.0186 | 431.0 | Q, Q_N, selecting 1 | 463.6 | Q_N, selecting 1 | 32.6 | 16 | 9 | 1.22 ps/ps | 2.1 |
+| 1.263 | 0.51636 | 356.8 | Q, Q_N, selecting 1 | 368.7 | Q_N, selecting 1 | 11.8 | 12 | 11 | 3.72 ps/ps | 1.1 |
+| 1.263 | 1.263 | 318.3 | Q, Q_N, selecting 1 | 326.9 | Q_N, selecting 1 | 8.6 | 12 | 16 | 5.35 ps/ps | 0.9 |
+| 1.263 | 2.5074 | 279.1 | Q, Q_N, selecting 1 | 285.3 | Q_N, selecting 1 | 6.3 | 13 | 18 | 8.26 ps/ps | 0.7 |
+| 2.5074 | 0.0186 | 584.2 | Q, Q_N, selecting 1 | 623.3 | Q_N, selecting 1 | 39.1 | 11 | 9 | 1.08 ps/ps | 2.3 |
+| 2.5074 | 0.51636 | 510.6 | Q, Q_N, selecting 1 | 526.0 | Q_N, selecting 1 | 15.4 | 10 | 12 | 2.74 ps/ps | 1.5 |
+| 2.5074 | 1.263 | 472.7 | Q, Q_N, selecting 1 | 482.5 | Q_N, selecting 1 | 9.8 | 11 | 16 | 4.3 ps/ps | 1.1 |
+| 2.5074 | 2.5074 | 432.8 | Q, Q_N, selecting 1 | 440.6 | Q_N, selecting 1 | 7.7 | 11 | 15 | 5.88 ps/ps | 1.0 |
+
+1 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCE falling to CLK
 
@@ -417,24 +451,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (selecting 0, selecting 1), and the bound names the one that set it.
 
-| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 138.7 | Q, Q_N, selecting 1 | 182.4 | Q_N, selecting 0 | 43.7 | 24 | 17 |
-| 0.0186 | 0.51636 | 79.3 | Q, Q_N, selecting 1 | 87.8 | Q_N, selecting 1 | 8.5 | 23 | 15 |
-| 0.0186 | 1.263 | 45.0 | Q, Q_N, selecting 1 | 50.8 | Q_N, selecting 1 | 5.8 | 22 | 15 |
-| 0.0186 | 2.5074 | 8.8 | Q, Q_N, selecting 1 | 13.0 | Q_N, selecting 1 | 4.2 | 19 | 17 |
-| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 317.8 | Q_N, selecting 0 | 55.8 | 18 | 9 |
-| 0.51636 | 0.51636 | 184.9 | Q, Q_N, selecting 1 | 192.8 | Q_N, selecting 1 | 7.9 | 18 | 11 |
-| 0.51636 | 1.263 | 150.2 | Q, Q_N, selecting 1 | 156.1 | Q_N, selecting 1 | 5.8 | 16 | 12 |
-| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.7 | Q_N, selecting 1 | 4.5 | 17 | 14 |
-| 1.263 | 0.0186 | 368.3 | Q, Q_N, selecting 0 | 428.6 | Q_N, selecting 0 | 60.3 | 16 | 10 |
-| 1.263 | 0.51636 | 251.1 | Q, Q_N, selecting 0 | 298.5 | Q_N, selecting 0 | 47.4 | 15 | 12 |
-| 1.263 | 1.263 | 211.8 | Q, Q_N, selecting 1 | 218.0 | Q_N, selecting 1 | 6.2 | 14 | 11 |
-| 1.263 | 2.5074 | 175.1 | Q, Q_N, selecting 1 | 179.9 | Q_N, selecting 1 | 4.8 | 15 | 14 |
-| 2.5074 | 0.0186 | 478.2 | Q, Q_N, selecting 0 | 542.7 | Q_N, selecting 0 | 64.5 | 14 | 10 |
-| 2.5074 | 0.51636 | 367.8 | Q, Q_N, selecting 0 | 416.1 | Q_N, selecting 0 | 48.3 | 14 | 13 |
-| 2.5074 | 1.263 | 289.7 | Q, Q_N, selecting 0 | 332.9 | Q_N, selecting 0 | 43.3 | 13 | 11 |
-| 2.5074 | 2.5074 | 236.4 | Q, Q_N, selecting 1 | 261.9 | Q_N, selecting 0 | 25.6 | 14 | 14 |
+| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | 138.5 | Q, Q_N, selecting 1 | 182.6 | Q_N, selecting 0 | 44.1 | 24 | 17 | 0.973 ps/ps | 2.2 |
+| 0.0186 | 0.51636 | 78.9 | Q, Q_N, selecting 1 | 87.1 | Q_N, selecting 1 | 8.2 | 23 | 21 | 6 ps/ps | 0.7 |
+| 0.0186 | 1.263 | 45.1 | Q, Q_N, selecting 1 | 50.7 | Q_N, selecting 1 | 5.7 | 22 | 19 | 8.8 ps/ps | 0.6 |
+| 0.0186 | 2.5074 | 8.7 | Q, Q_N, selecting 1 | 13.1 | Q_N, selecting 1 | 4.3 | 19 | 20 | 12.9 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 319.0 | Q_N, selecting 0 | 57.0 | 18 | 9 | 0.946 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 183.5 | Q, Q_N, selecting 1 | 191.5 | Q_N, selecting 1 | 8.0 | 18 | 16 | 6.16 ps/ps | 0.6 |
+| 0.51636 | 1.263 | 149.9 | Q, Q_N, selecting 1 | 156.0 | Q_N, selecting 1 | 6.1 | 17 | 16 | 8.73 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.6 | Q_N, selecting 1 | 4.4 | 17 | 21 | 12.7 ps/ps | 0.5 |
+| 1.263 | 0.0186 | 370.3 | Q, Q_N, selecting 0 | 430.1 | Q_N, selecting 0 | 59.8 | 16 | 10 | 0.914 ps/ps | 2.3 |
+| 1.263 | 0.51636 | 250.6 | Q, Q_N, selecting 0 | 298.5 | Q_N, selecting 0 | 47.9 | 14 | 10 | 0.819 ps/ps | 4.4 |
+| 1.263 | 1.263 | 212.9 | Q, Q_N, selecting 1 | 218.5 | Q_N, selecting 1 | 5.7 | 14 | 15 | 8.98 ps/ps | 0.5 |
+| 1.263 | 2.5074 | 175.9 | Q, Q_N, selecting 1 | 180.7 | Q_N, selecting 1 | 4.8 | 15 | 19 | 11.8 ps/ps | 0.5 |
+| 2.5074 | 0.0186 | 482.4 | Q, Q_N, selecting 0 | 546.5 | Q_N, selecting 0 | 64.1 | 14 | 10 | 0.852 ps/ps | 2.5 |
+| 2.5074 | 0.51636 | 366.1 | Q, Q_N, selecting 0 | 416.3 | Q_N, selecting 0 | 50.1 | 13 | 12 | 0.844 ps/ps | 4.2 |
+| 2.5074 | 1.263 | 289.5 | Q, Q_N, selecting 0 | 334.5 | Q_N, selecting 0 | 45.0 | 13 | 9 | 0.642 ps/ps | 7.2 |
+| 2.5074 | 2.5074 | 237.4 | Q, Q_N, selecting 1 | 260.0 | Q_N, selecting 0 | 22.5 | 14 | 16 | 0.444 ps/ps | 13.0, solved 12.2 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCE rising to CLK
 
@@ -442,24 +478,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (selecting 0, selecting 1), and the bound names the one that set it.
 
-| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -111.4 | Q, Q_N, selecting 1 | -95.8 | Q_N, selecting 1 | 15.6 | 24 | 14 |
-| 0.0186 | 0.51636 | -33.7 | Q, Q_N, selecting 0 | -21.6 | Q_N, selecting 0 | 12.1 | 24 | 14 |
-| 0.0186 | 1.263 | 43.8 | Q, Q_N, selecting 0 | 52.8 | Q_N, selecting 0 | 9.0 | 23 | 13 |
-| 0.0186 | 2.5074 | 121.2 | Q, Q_N, selecting 0 | 128.9 | Q_N, selecting 0 | 7.7 | 18 | 9 |
-| 0.51636 | 0.0186 | -258.8 | Q, Q_N, selecting 0 | -240.0 | Q_N, selecting 0 | 18.8 | 18 | 10 |
-| 0.51636 | 0.51636 | -138.8 | Q, Q_N, selecting 0 | -126.9 | Q_N, selecting 0 | 11.9 | 18 | 11 |
-| 0.51636 | 1.263 | -60.7 | Q, Q_N, selecting 0 | -51.8 | Q_N, selecting 0 | 8.9 | 14 | 8 |
-| 0.51636 | 2.5074 | 17.3 | Q, Q_N, selecting 0 | 25.1 | Q_N, selecting 0 | 7.8 | 15 | 9 |
-| 1.263 | 0.0186 | -333.8 | Q, Q_N, selecting 0 | -315.0 | Q_N, selecting 0 | 18.8 | 16 | 10 |
-| 1.263 | 0.51636 | -213.2 | Q, Q_N, selecting 0 | -200.5 | Q_N, selecting 0 | 12.7 | 12 | 11 |
-| 1.263 | 1.263 | -135.1 | Q, Q_N, selecting 0 | -125.6 | Q_N, selecting 0 | 9.6 | 12 | 10 |
-| 1.263 | 2.5074 | -55.7 | Q, Q_N, selecting 0 | -48.2 | Q_N, selecting 0 | 7.5 | 15 | 10 |
-| 2.5074 | 0.0186 | -418.8 | Q, Q_N, selecting 0 | -400.0 | Q_N, selecting 0 | 18.8 | 12 | 10 |
-| 2.5074 | 0.51636 | -299.7 | Q, Q_N, selecting 0 | -288.4 | Q_N, selecting 0 | 11.3 | 12 | 11 |
-| 2.5074 | 1.263 | -221.1 | Q, Q_N, selecting 0 | -211.7 | Q_N, selecting 0 | 9.4 | 11 | 12 |
-| 2.5074 | 2.5074 | -142.7 | Q, Q_N, selecting 0 | -135.4 | Q_N, selecting 0 | 7.4 | 13 | 8 |
+| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -111.2 | Q, Q_N, selecting 1 | -96.0 | Q_N, selecting 1 | 15.2 | 24 | 14 | 2.23 ps/ps | 0.9 |
+| 0.0186 | 0.51636 | -32.0 | Q, Q_N, selecting 0 | -19.8 | Q_N, selecting 0 | 12.2 | 24 | 20 | 3.41 ps/ps | 1.2, solved 1.2 |
+| 0.0186 | 1.263 | 46.1 | Q, Q_N, selecting 0 | 55.7 | Q_N, selecting 0 | 9.6 | 23 | 11 | 4.39 ps/ps | 1.1 |
+| 0.0186 | 2.5074 | 124.8 | Q, Q_N, selecting 0 | 132.8 | Q_N, selecting 0 | 8.0 | 19 | 9 | 5.78 ps/ps | 1.0 |
+| 0.51636 | 0.0186 | -259.4 | Q, Q_N, selecting 0 | -240.9 | Q_N, selecting 0 | 18.5 | 18 | 11 | 1.8 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -138.0 | Q, Q_N, selecting 0 | -125.6 | Q_N, selecting 0 | 12.4 | 18 | 12 | 3.46 ps/ps | 1.1 |
+| 0.51636 | 1.263 | -60.2 | Q, Q_N, selecting 0 | -50.6 | Q_N, selecting 0 | 9.5 | 14 | 10 | 4.53 ps/ps | 1.1 |
+| 0.51636 | 2.5074 | 18.6 | Q, Q_N, selecting 0 | 26.5 | Q_N, selecting 0 | 7.8 | 15 | 10 | 6.07 ps/ps | 1.0 |
+| 1.263 | 0.0186 | -333.9 | Q, Q_N, selecting 0 | -315.4 | Q_N, selecting 0 | 18.5 | 16 | 10 | 1.88 ps/ps | 1.3 |
+| 1.263 | 0.51636 | -212.4 | Q, Q_N, selecting 0 | -200.0 | Q_N, selecting 0 | 12.4 | 12 | 11 | 3.5 ps/ps | 1.1 |
+| 1.263 | 1.263 | -134.3 | Q, Q_N, selecting 0 | -124.7 | Q_N, selecting 0 | 9.5 | 12 | 8 | 4.77 ps/ps | 1.0 |
+| 1.263 | 2.5074 | -55.8 | Q, Q_N, selecting 0 | -47.9 | Q_N, selecting 0 | 7.8 | 12 | 9 | 5.29 ps/ps | 1.1 |
+| 2.5074 | 0.0186 | -420.5 | Q, Q_N, selecting 0 | -400.8 | Q_N, selecting 0 | 19.7 | 13 | 10 | 1.76 ps/ps | 1.4 |
+| 2.5074 | 0.51636 | -299.1 | Q, Q_N, selecting 0 | -286.3 | Q_N, selecting 0 | 12.8 | 11 | 12 | 3.3 ps/ps | 1.2 |
+| 2.5074 | 1.263 | -220.9 | Q, Q_N, selecting 0 | -211.1 | Q_N, selecting 0 | 9.9 | 10 | 12 | 4.71 ps/ps | 1.0 |
+| 2.5074 | 2.5074 | -142.1 | Q, Q_N, selecting 0 | -133.9 | Q_N, selecting 0 | 8.2 | 11 | 9 | 5.46 ps/ps | 1.1 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCE falling to CLK
 
@@ -467,24 +505,26 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 
 Each entry is the larger of its side states (selecting 0, selecting 1), and the bound names the one that set it.
 
-| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
-|---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -117.0 | Q, Q_N, selecting 0 | -99.0 | Q_N, selecting 0 | 18.0 | 24 | 14 |
-| 0.0186 | 0.51636 | 4.4 | Q, Q_N, selecting 0 | 15.6 | Q_N, selecting 0 | 11.2 | 23 | 16 |
-| 0.0186 | 1.263 | 81.3 | Q, Q_N, selecting 0 | 90.2 | Q_N, selecting 0 | 8.9 | 22 | 10 |
-| 0.0186 | 2.5074 | 159.7 | Q, Q_N, selecting 0 | 166.6 | Q_N, selecting 0 | 6.9 | 18 | 10 |
-| 0.51636 | 0.0186 | -236.9 | Q, Q_N, selecting 1 | -222.8 | Q_N, selecting 1 | 14.1 | 18 | 10 |
-| 0.51636 | 0.51636 | -131.5 | Q, Q_N, selecting 0 | -117.9 | Q_N, selecting 0 | 13.5 | 18 | 10 |
-| 0.51636 | 1.263 | -51.7 | Q, Q_N, selecting 0 | -41.6 | Q_N, selecting 0 | 10.1 | 17 | 12 |
-| 0.51636 | 2.5074 | 28.9 | Q, Q_N, selecting 0 | 37.9 | Q_N, selecting 0 | 9.0 | 17 | 12 |
-| 1.263 | 0.0186 | -298.6 | Q, Q_N, selecting 1 | -282.8 | Q_N, selecting 1 | 15.8 | 16 | 12 |
-| 1.263 | 0.51636 | -237.0 | Q, Q_N, selecting 1 | -225.7 | Q_N, selecting 0 | 11.4 | 14 | 9 |
-| 1.263 | 1.263 | -165.4 | Q, Q_N, selecting 0 | -150.0 | Q_N, selecting 0 | 15.3 | 14 | 9 |
-| 1.263 | 2.5074 | -84.1 | Q, Q_N, selecting 0 | -72.2 | Q_N, selecting 0 | 11.8 | 15 | 10 |
-| 2.5074 | 0.0186 | -358.9 | Q, Q_N, selecting 1 | -342.6 | Q_N, selecting 1 | 16.4 | 14 | 13 |
-| 2.5074 | 0.51636 | -299.0 | Q, Q_N, selecting 1 | -292.3 | Q_N, selecting 1 | 6.6 | 15 | 9 |
-| 2.5074 | 1.263 | -260.4 | Q, Q_N, selecting 1 | -256.0 | Q_N, selecting 1 | 4.4 | 14 | 10 |
-| 2.5074 | 2.5074 | -202.1 | Q, Q_N, selecting 0 | -186.3 | Q_N, selecting 0 | 15.8 | 14 | 10 |
+| SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.0186 | 0.0186 | -117.3 | Q, Q_N, selecting 0 | -98.7 | Q_N, selecting 0 | 18.6 | 24 | 15 | 1.83 ps/ps | 1.4 |
+| 0.0186 | 0.51636 | 5.8 | Q, Q_N, selecting 0 | 17.6 | Q_N, selecting 0 | 11.8 | 23 | 20 | 3.45 ps/ps | 1.2, solved 1.1 |
+| 0.0186 | 1.263 | 84.1 | Q, Q_N, selecting 0 | 93.3 | Q_N, selecting 0 | 9.2 | 22 | 11 | 4.64 ps/ps | 1.1 |
+| 0.0186 | 2.5074 | 162.7 | Q, Q_N, selecting 0 | 170.3 | Q_N, selecting 0 | 7.7 | 19 | 9 | 5.82 ps/ps | 1.0 |
+| 0.51636 | 0.0186 | -237.6 | Q, Q_N, selecting 1 | -222.6 | Q_N, selecting 1 | 15.0 | 18 | 9 | 2.26 ps/ps | 0.9 |
+| 0.51636 | 0.51636 | -130.4 | Q, Q_N, selecting 0 | -116.1 | Q_N, selecting 0 | 14.3 | 18 | 9 | 2.88 ps/ps | 1.4 |
+| 0.51636 | 1.263 | -50.3 | Q, Q_N, selecting 0 | -38.9 | Q_N, selecting 0 | 11.4 | 17 | 15 | 3.91 ps/ps | 1.3, solved 1.2 |
+| 0.51636 | 2.5074 | 31.0 | Q, Q_N, selecting 0 | 40.6 | Q_N, selecting 0 | 9.6 | 17 | 15 | 4.85 ps/ps | 1.2, solved 1.2 |
+| 1.263 | 0.0186 | -299.9 | Q, Q_N, selecting 1 | -283.7 | Q_N, selecting 1 | 16.1 | 16 | 12 | 2.03 ps/ps | 1.0 |
+| 1.263 | 0.51636 | -237.3 | Q, Q_N, selecting 1 | -223.9 | Q_N, selecting 0 | 13.4 | 13 | 9 | 2.35 ps/ps | 1.7 |
+| 1.263 | 1.263 | -163.3 | Q, Q_N, selecting 0 | -148.3 | Q_N, selecting 0 | 15.1 | 14 | 10 | 3.07 ps/ps | 1.6 |
+| 1.263 | 2.5074 | -80.6 | Q, Q_N, selecting 0 | -67.9 | Q_N, selecting 0 | 12.7 | 15 | 9 | 3.7 ps/ps | 1.6 |
+| 2.5074 | 0.0186 | -360.5 | Q, Q_N, selecting 1 | -344.9 | Q_N, selecting 1 | 15.6 | 14 | 13 | 1.97 ps/ps | 1.1 |
+| 2.5074 | 0.51636 | -297.6 | Q, Q_N, selecting 1 | -290.1 | Q_N, selecting 1 | 7.5 | 13 | 12 | 4.95 ps/ps | 0.7 |
+| 2.5074 | 1.263 | -261.7 | Q, Q_N, selecting 1 | -257.2 | Q_N, selecting 1 | 4.4 | 13 | 10 | 8.7 ps/ps | 0.5 |
+| 2.5074 | 2.5074 | -200.8 | Q, Q_N, selecting 0 | -184.1 | Q_N, selecting 0 | 16.7 | 14 | 10 | 2.89 ps/ps | 2.0 |
+
+0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Non seq setup of SET_B rising to RESET_B
 
@@ -494,22 +534,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | 107.7 | Q, Q_N, from operating point | 107.7 | Q, Q_N, from operating point | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 100.0 | Q, Q_N, from operating point | 100.0 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 111.7 | Q, Q_N, from operating point | 111.7 | Q, Q_N, from operating point | 0.0 | 16 | 0 |
-| 0.0186 | 2.5074 | 122.8 | Q, Q_N, from operating point | 122.8 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 0.0186 | 251.8 | Q, Q_N, from operating point | 251.8 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 0.51636 | 0.51636 | 200.1 | Q, Q_N, from operating point | 200.1 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 1.263 | 191.2 | Q, Q_N, from operating point | 191.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 2.5074 | 193.2 | Q, Q_N, from operating point | 193.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 1.263 | 0.0186 | 378.6 | Q, Q_N, from operating point | 378.6 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
-| 1.263 | 0.51636 | 304.8 | Q, Q_N, from operating point | 304.8 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
+| 0.0186 | 0.0186 | 107.5 | Q, Q_N, from operating point | 107.5 | Q, Q_N, from operating point | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | 100.3 | Q, Q_N, from operating point | 100.3 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | 112.4 | Q, Q_N, from operating point | 112.4 | Q, Q_N, from operating point | 0.0 | 16 | 0 |
+| 0.0186 | 2.5074 | 123.4 | Q, Q_N, from operating point | 123.4 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 0.0186 | 252.4 | Q, Q_N, from operating point | 252.4 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
+| 0.51636 | 0.51636 | 200.2 | Q, Q_N, from operating point | 200.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 1.263 | 191.9 | Q, Q_N, from operating point | 191.9 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.51636 | 2.5074 | 194.2 | Q, Q_N, from operating point | 194.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 1.263 | 0.0186 | 380.7 | Q, Q_N, from operating point | 380.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 1.263 | 0.51636 | 306.1 | Q, Q_N, from operating point | 306.1 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
 | 1.263 | 1.263 | 280.8 | Q, Q_N, from operating point | 280.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 1.263 | 2.5074 | 264.8 | Q, Q_N, from operating point | 264.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 2.5074 | 0.0186 | 522.3 | Q, Q_N, from operating point | 522.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
-| 2.5074 | 0.51636 | 438.3 | Q, Q_N, from operating point | 438.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
-| 2.5074 | 1.263 | 400.1 | Q, Q_N, from capture | 400.1 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | 375.8 | Q, Q_N, from capture | 375.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 2.5074 | 265.3 | Q, Q_N, from operating point | 265.3 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 2.5074 | 0.0186 | 524.6 | Q, Q_N, from operating point | 524.6 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 2.5074 | 0.51636 | 437.3 | Q, Q_N, from operating point | 437.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 2.5074 | 1.263 | 401.8 | Q, Q_N, from operating point | 401.8 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | 378.2 | Q, Q_N, from capture | 378.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
 
 ## Non seq hold of SET_B rising to RESET_B
 
@@ -519,22 +559,22 @@ Each entry is the larger of its side states (from operating point, from capture)
 
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
-| 0.0186 | 0.0186 | -103.8 | Q, Q_N, from capture | -103.8 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | -92.0 | Q, Q_N, from capture | -92.0 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | -99.8 | Q, Q_N, from capture | -99.8 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 0.0186 | 2.5074 | -108.0 | Q, Q_N, from capture | -108.0 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 0.0186 | -245.8 | Q, Q_N, from capture | -245.8 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 0.51636 | -195.8 | Q, Q_N, from capture | -195.8 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 1.263 | -185.5 | Q, Q_N, from capture | -185.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 2.5074 | -185.5 | Q, Q_N, from capture | -185.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 1.263 | 0.0186 | -373.9 | Q, Q_N, from capture | -373.9 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 0.51636 | -300.5 | Q, Q_N, from capture | -300.5 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 1.263 | -276.9 | Q, Q_N, from capture | -276.9 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 2.5074 | -262.0 | Q, Q_N, from capture | -262.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.0186 | -517.6 | Q, Q_N, from capture | -517.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.51636 | -434.0 | Q, Q_N, from capture | -434.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 1.263 | -397.3 | Q, Q_N, from capture | -397.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | -375.0 | Q, Q_N, from capture | -375.0 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.0186 | 0.0186 | -103.9 | Q, Q_N, from capture | -103.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
+| 0.0186 | 0.51636 | -92.4 | Q, Q_N, from capture | -92.4 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 1.263 | -100.6 | Q, Q_N, from capture | -100.6 | Q, Q_N, from capture | 0.0 | 16 | 0 |
+| 0.0186 | 2.5074 | -108.7 | Q, Q_N, from capture | -108.7 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 0.0186 | -247.7 | Q, Q_N, from capture | -247.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
+| 0.51636 | 0.51636 | -195.6 | Q, Q_N, from capture | -195.6 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 1.263 | -185.9 | Q, Q_N, from capture | -185.9 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.51636 | 2.5074 | -186.1 | Q, Q_N, from capture | -186.1 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 1.263 | 0.0186 | -376.4 | Q, Q_N, from capture | -376.4 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 0.51636 | -302.8 | Q, Q_N, from capture | -302.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 1.263 | -278.4 | Q, Q_N, from capture | -278.4 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 1.263 | 2.5074 | -263.3 | Q, Q_N, from capture | -263.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.0186 | -521.9 | Q, Q_N, from capture | -521.9 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 2.5074 | 0.51636 | -434.7 | Q, Q_N, from operating point | -434.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 2.5074 | 1.263 | -400.6 | Q, Q_N, from operating point | -400.6 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 2.5074 | 2.5074 | -376.0 | Q, Q_N, from operating point | -376.0 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
 
 ## Minimum pulse width of CLK high
 
@@ -542,7 +582,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 78.3 | 94.5 | 94.5 | stored 1 | 24 |
+| 0.0186 | 78.2 | 94.7 | 94.7 | stored 1 | 24 |
+| 0.07 | 116.7 slew-limited | 116.7 slew-limited | 116.7 | stored 0, stored 1 | 2 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -553,7 +598,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 101.1 | 126.7 | 126.7 | stored 1 | 23 |
+| 0.0186 | 101.0 | 126.5 | 126.5 | stored 1 | 23 |
+| 0.07 | 116.7 slew-limited | 126.5 | 126.5 | stored 1 | 7 |
+| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | stored 0, stored 1 | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | stored 0, stored 1 | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | stored 0, stored 1 | 2 |
@@ -564,7 +614,12 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 147.6 | 130.6 | 147.6 | CLK low | 22 |
+| 0.0186 | 147.4 | 130.9 | 147.4 | CLK low | 22 |
+| 0.07 | 156.2 | 141.3 | 156.2 | CLK low | 20 |
+| 0.08 | 159.5 | 145.7 | 159.5 | CLK low | 20 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | CLK low, CLK high | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | CLK low, CLK high | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | CLK low, CLK high | 2 |
@@ -575,54 +630,86 @@ The written width is the widest of the side states. A slew-limited width is a pu
 
 | SET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
-| 0.0186 | 92.6 | 69.2 | 92.6 | CLK low | 24 |
+| 0.0186 | 93.0 | 69.7 | 93.0 | CLK low | 24 |
+| 0.07 | 127.6 | 116.7 slew-limited | 127.6 | CLK low | 12 |
+| 0.08 | 135.5 | 133.3 slew-limited | 135.5 | CLK low | 12 |
+| 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
+| 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
+| 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
 | 0.51636 | 860.6 slew-limited | 860.6 slew-limited | 860.6 | CLK low, CLK high | 2 |
 | 1.263 | 2105.0 slew-limited | 2105.0 slew-limited | 2105.0 | CLK low, CLK high | 2 |
 | 2.5074 | 4179.0 slew-limited | 4179.0 slew-limited | 4179.0 | CLK low, CLK high | 2 |
 
+## Conditioning of the margin entries
+
+An entry is ill-conditioned where its margin moves by more than its accuracy bound for a 1% move of the criterion's limit, which is a 1% change of the relaxed delay for a pushout. The move is estimated from the slope of the measure across the final bracket, and an entry whose estimate comes within half its bound is searched again with the limit moved, which gives the move directly.
+
+| table | entries | searched again | ill-conditioned | largest move (ps) at |
+|---|---|---|---|---|
+| recovery rise RESET_B when !SCE | 16 | 0 | 0 | 3.0 at (3, 1) |
+| removal rise RESET_B when !SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise SET_B when !SCE | 16 | 13 | 9 | 44.3 at (3, 1) |
+| removal rise SET_B when !SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise RESET_B when SCE | 16 | 0 | 0 | 3.0 at (3, 1) |
+| removal rise RESET_B when SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise SET_B when SCE | 16 | 13 | 9 | 44.4 at (3, 1) |
+| removal rise SET_B when SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
+| setup rise D when !SCE | 16 | 0 | 0 | 2.5 at (3, 0) |
+| setup fall D when !SCE | 16 | 8 | 6 | 16.0 at (0, 3) |
+| hold rise D when !SCE | 16 | 0 | 0 | 3.3 at (3, 0) |
+| hold fall D when !SCE | 16 | 2 | 0 | 3.1 at (3, 0) |
+| setup rise SCD when SCE | 16 | 0 | 0 | 2.3 at (3, 0) |
+| setup fall SCD when SCE | 16 | 8 | 6 | 15.5 at (0, 3) |
+| hold rise SCD when SCE | 16 | 0 | 0 | 3.1 at (3, 0) |
+| hold fall SCD when SCE | 16 | 2 | 0 | 3.0 at (3, 0) |
+| setup rise SCE | 16 | 1 | 1 | 4.6 at (0, 1) |
+| setup fall SCE | 16 | 1 | 0 | 12.2 at (3, 3) |
+| hold rise SCE | 16 | 1 | 0 | 1.4 at (3, 0) |
+| hold fall SCE | 16 | 3 | 0 | 2.0 at (3, 3) |
+
 ## Clock-to-output in the scan modes
 
-The two scan modes differ by at most 0.3 ps (Q rising_edge rise transition at 1, 0), 0.14 times the accuracy bound there, so the library writes one rising_edge group with the slower of the two at every entry.
+The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 2, 5), 0.04 times the accuracy bound there, so the library writes one rising_edge group with the slower of the two at every entry.
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B when !SCE | 16 | 12.8 | 10.7 |
-| removal rise RESET_B when !SCE | 16 | 12.7 | 0.0 |
-| recovery rise SET_B when !SCE | 16 | 13.4 | 12.4 |
-| removal rise SET_B when !SCE | 16 | 13.4 | 0.0 |
-| recovery rise RESET_B when SCE | 16 | 12.8 | 10.8 |
-| removal rise RESET_B when SCE | 16 | 12.8 | 0.0 |
-| recovery rise SET_B when SCE | 16 | 13.3 | 12.4 |
-| removal rise SET_B when SCE | 16 | 13.4 | 0.0 |
-| setup rise D when !SCE | 16 | 7.5 | 5.7 |
-| setup fall D when !SCE | 16 | 7.6 | 5.8 |
-| hold rise D when !SCE | 16 | 7.2 | 6.5 |
-| hold fall D when !SCE | 16 | 7.8 | 5.6 |
-| setup rise SCD when SCE | 16 | 6.8 | 5.6 |
-| setup fall SCD when SCE | 16 | 7.4 | 5.4 |
+| recovery rise RESET_B when !SCE | 16 | 12.6 | 10.5 |
+| removal rise RESET_B when !SCE | 16 | 12.6 | 0.0 |
+| recovery rise SET_B when !SCE | 16 | 12.7 | 22.0 |
+| removal rise SET_B when !SCE | 16 | 13.1 | 0.0 |
+| recovery rise RESET_B when SCE | 16 | 12.7 | 10.8 |
+| removal rise RESET_B when SCE | 16 | 12.6 | 0.0 |
+| recovery rise SET_B when SCE | 16 | 12.8 | 22.0 |
+| removal rise SET_B when SCE | 16 | 13.1 | 0.0 |
+| setup rise D when !SCE | 16 | 7.6 | 5.6 |
+| setup fall D when !SCE | 16 | 7.6 | 8.0 |
+| hold rise D when !SCE | 16 | 7.6 | 6.1 |
+| hold fall D when !SCE | 16 | 7.4 | 6.1 |
+| setup rise SCD when SCE | 16 | 7.0 | 5.6 |
+| setup fall SCD when SCE | 16 | 7.1 | 8.1 |
 | hold rise SCD when SCE | 16 | 6.9 | 6.0 |
-| hold fall SCD when SCE | 16 | 7.6 | 5.5 |
-| setup rise SCE | 16 | 16.2 | 12.6 |
-| setup fall SCE | 16 | 17.0 | 12.8 |
-| hold rise SCE | 16 | 16.1 | 10.6 |
-| hold fall SCE | 16 | 17.1 | 11.0 |
-| non_seq_setup rise SET_B | 16 | 13.9 | 0.0 |
+| hold fall SCD when SCE | 16 | 7.2 | 6.3 |
+| setup rise SCE | 16 | 15.6 | 14.9 |
+| setup fall SCE | 16 | 16.9 | 15.0 |
+| hold rise SCE | 16 | 15.8 | 11.1 |
+| hold fall SCE | 16 | 16.9 | 11.8 |
+| non_seq_setup rise SET_B | 16 | 13.7 | 0.0 |
 | non_seq_hold rise SET_B | 16 | 13.7 | 0.0 |
-| pulse high CLK | 8 | 3.8 | |
-| pulse low CLK | 8 | 3.6 | |
-| pulse low RESET_B | 8 | 3.5 | |
-| pulse low SET_B | 8 | 3.8 | |
+| pulse high CLK | 18 | 2.2 | |
+| pulse low CLK | 18 | 2.4 | |
+| pulse low RESET_B | 18 | 4.1 | |
+| pulse low SET_B | 18 | 3.3 | |
 
 | kind | runs per entry |
 |---|---|
-| recovery | 24.6 |
-| removal | 13.1 |
-| setup | 18.4 |
-| hold | 18.0 |
-| non seq setup | 13.9 |
+| recovery | 29.0 |
+| removal | 12.8 |
+| setup | 19.8 |
+| hold | 18.2 |
+| non seq setup | 13.7 |
 | non seq hold | 13.7 |
-| all | 18.0 |
-| min pulse width | 7.3 |
-| CPU seconds per run | 1.11 |
+| all | 19.2 |
+| min pulse width | 6.1 |
+| CPU seconds per run | 1.03 |
 
-The run made 6704 ngspice runs in 6314 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 124.5 CPU minutes on 4 workers.
+The run made 649 ngspice runs in 649 processes (6575 more came from the cache, and 0 cache entries could not be read and were rerun) in 11.2 CPU minutes on 7 workers.
