@@ -506,7 +506,8 @@ changed.
        synthetic pushout searched again, the binding side's conditioning in both orders, the report's counts),
        ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit`` (the estimate against the search with
        the moved limit, and that against a run inside and one outside), ``tests/cases/review/relaxed_delay_latch.py``
-       (131 runs); the criteria reports of run RUNS.
+       (131 runs); the criteria reports of runs tt-20261221T185112Z to tt-20261221T185338Z, in which 53 of 800
+       margin entries are ill-conditioned and the entry of this case moves 4.6 ps, inside its 5 ps bound.
    * - F2
      - The pushout measure was not monotone at the stop width: the delay of Q in setup of D falling of
        sg13g2_dfrbpq_1 at (1, 3) jumped 0.74 ps between offsets 0.05 ps apart, so a search could end in a passing
@@ -541,8 +542,14 @@ changed.
        OpenSTA interpolated 0.249 ns, about 80 ps above the larger of the intrinsic width and s / 0.6, because
        the kink where a pulse becomes slew-limited lies between the first two points of the kit's index.
      - serious
-     - PULSEFIX
-     - PULSECOVER
+     - check-entry searches a pulse width at a slew between the grid points against the linear lookup, and the
+       pulse width index of every cell at every corner takes 0.07, 0.08, 0.105, 0.125 and 0.175 ns beside the kit's
+       points, chosen from a sweep of sg13g2_dfrbp_1 at tt and ss_1p08. At 0.1 ns the lookup moved from 57 to
+       81 ps above a direct search to within 2.8 ps.
+     - ``tests/test_criteria.py`` (the off-grid comparison by hand, slews just outside the index refused),
+       ``tests/test_grid.py`` and ``tests/test_liberty.py`` (the pulse template); ``tests/cases/method/pulse_sweep.py``
+       (``reports/pulse_sweep_sg13g2_dfrbp_1.md``); ``recoverfit pulse-grid`` (``reports/pulse_grid_*``: none of
+       the midpoints of sg13g2_dfrbp_1 beyond the bound at tt and at ss_1p08).
    * - F6
      - ``ConstraintBench.passes_at`` and ``NonSeqBench.passes_at`` never ran on a real bench, so skipping the
        margin, judging it at the pass-fail value, a non-sequential check that always passes and a relaxed delay
