@@ -474,8 +474,8 @@ repeat exactly.
 ============================================= ============================================ ============================
 test                                          case                                         measured
 ============================================= ============================================ ============================
-``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.2 ps
-                                              (0, 3): the kit's entry lies within a few    (pass-fail) and -7.1 ps
+``tests/test_latch.py::test_latch_signs``     sg13g2_dlhrq_1 hold of D rising, entry       kit +4.6 ps, search -10.6 ps
+                                              (0, 3): the kit's entry lies within a few    (pass-fail) and -7.2 ps
                                               ps of zero, and the search on the other side (glitch)
 ``tests/test_search.py``                      ``test_secant_on_a_steep_measure``: a        9 secant trials against 8
                                               measure that steepens sharply towards the    halvings, and 8 against 7

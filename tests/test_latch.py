@@ -160,8 +160,8 @@ def test_latch_pushout_from_release(latches, delay, passed):
 
 # listed misses: the kit's entry lies within a few ps of zero and ours on the other side of it
 SIGN_MISSES = {
-    ("sg13g2_dlhrq_1", "hold", "rise"): "the kit gives +4.6 ps at entry (0, 3) and the search -10.2 ps "
-                                        "(pass-fail) and -7.1 ps (glitch)",
+    ("sg13g2_dlhrq_1", "hold", "rise"): "the kit gives +4.6 ps at entry (0, 3) and the search -10.6 ps "
+                                        "(pass-fail) and -7.2 ps (glitch)",
 }
 
 
