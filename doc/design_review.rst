@@ -543,13 +543,13 @@ changed.
        the kink where a pulse becomes slew-limited lies between the first two points of the kit's index.
      - serious
      - check-entry searches a pulse width at a slew between the grid points against the linear lookup, and the
-       pulse width index of every cell at every corner takes 0.07, 0.08, 0.105, 0.125 and 0.175 ns beside the kit's
-       points, chosen from a sweep of sg13g2_dfrbp_1 at tt and ss_1p08. At 0.1 ns the lookup moved from 57 to
-       81 ps above a direct search to within 2.8 ps.
+       pulse width index of every cell at every corner takes 0.05, 0.06, 0.075, 0.085, 0.105, 0.125 and 0.175 ns
+       beside the kit's points, chosen from a sweep of every cell at tt and of sg13g2_dfrbp_1 at ss_1p08. At
+       0.1 ns the lookup of sg13g2_dfrbp_1 moved from 57 to 81 ps above a direct search to within 2.4 ps.
      - ``tests/test_criteria.py`` (the off-grid comparison by hand, slews just outside the index refused),
        ``tests/test_grid.py`` and ``tests/test_liberty.py`` (the pulse template); ``tests/cases/method/pulse_sweep.py``
-       (``reports/pulse_sweep_sg13g2_dfrbp_1.md``); ``recoverfit pulse-grid`` (``reports/pulse_grid_*``: none of
-       the midpoints of sg13g2_dfrbp_1 beyond the bound at tt and at ss_1p08).
+       (``reports/pulse_sweep.md``); ``recoverfit pulse-grid`` (``reports/pulse_grid_*``: none of the midpoints of
+       the six cells at tt, nor of sg13g2_dfrbp_1 at ss_1p08, beyond the bound).
    * - F6
      - ``ConstraintBench.passes_at`` and ``NonSeqBench.passes_at`` never ran on a real bench, so skipping the
        margin, judging it at the pass-fail value, a non-sequential check that always passes and a relaxed delay

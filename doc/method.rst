@@ -267,24 +267,26 @@ points (0.0186, 0.51636, 1.263 and 2.5074 ns) every entry of sg13g2_dfrbp_1 at t
 slew-limited (run tt-20261221T173449Z), and the lookup at 0.1 ns lay 57 to 81 ps above a direct search there.
 
 The index of every pulse width table is given in ``[grid] pulse_index_1`` of ``configs/sg13g2.toml``: the kit's
-points with 0.07, 0.08, 0.105, 0.125 and 0.175 ns added, used for every cell at every corner. The Liberty writer
-declares it as a template of its own (``recoverfit_mpw_9``, with the kit's variable), and a seed corner whose
-pulse tables lie on another index is refused before the first run. The points were chosen by
-``tests/cases/method/pulse_sweep.py`` from the widths of sg13g2_dfrbp_1 searched every 5 ps of slew from 0.025 to
-0.25 ns, and at 0.0186, 0.3, 0.4 and 0.51636 ns, at tt and ss_1p08 (run pulse-sweep-20261221T173638Z, 2,188
-ngspice runs, tau 181.0 ps and 281.8 ps, and ``reports/pulse_sweep_sg13g2_dfrbp_1.md`` written again from its
-records by run pulse-sweep-20261221T182711Z). The clock's pulses become slew-limited between 0.07 and 0.08 ns at
-tt and between 0.115 and 0.125 ns at ss_1p08, and the RESET_B pulse, whose width grows by about 0.8 ps a ps of
-slew, between 0.095 and 0.1 ns and between 0.155 and 0.16 ns. Each added point is the largest swept slew after
-the one before at which the lookup of every table at both corners stays within 0.7 of the bound (5% or 2 ps,
-whichever is larger), because each of the three widths that it compares is itself searched only to a tenth of the
-bound. The other cells were not swept, so a kink of theirs can lie in an interval that is too wide for it, and
-``recoverfit pulse-grid`` on a cell's own results shows where.
+points with 0.05, 0.06, 0.075, 0.085, 0.105, 0.125 and 0.175 ns added, used for every cell at every corner. The
+Liberty writer declares it as a template of its own (``recoverfit_mpw_11``, with the kit's variable), and a seed
+corner whose pulse tables lie on another index is refused before the first run. The points were chosen by
+``tests/cases/method/pulse_sweep.py`` (``reports/pulse_sweep.md``, run pulse-sweep-20261221T184245Z, 3,194
+ngspice runs beside 2,818 records of run pulse-sweep-20261221T173638Z) from the widths of the six cells at tt and
+of sg13g2_dfrbp_1 at ss_1p08, searched every 5 ps of slew from 0.025 to 0.25 ns and at 0.0186, 0.3, 0.4 and
+0.51636 ns. At tt the pulses become slew-limited between 0.05 ns (the gate of sg13g2_dlhrq_1) and 0.105 ns
+(RESET_B of sg13g2_sdfbbp_1), and at ss_1p08 those of sg13g2_dfrbp_1 between 0.115 and 0.16 ns. Each added point
+is the largest swept slew after the one before at which the lookup of every table stays within 0.7 of the bound
+(5% or 2 ps, whichever is larger), because each of the three widths that it compares is itself searched only to a
+tenth of the bound. The points first chosen from sg13g2_dfrbp_1 alone (0.07, 0.08, 0.105, 0.125 and 0.175 ns)
+left the first interval too wide for the faster cells. At 0.0443 ns the lookup lay 2.11 bounds above the search
+for the high pulse of sg13g2_dfrbpq_1 (run tt-20261221T183450Z), 3.26 for the gate of sg13g2_dlhrq_1 (run
+tt-20261221T183738Z) and 2.30 for the gate of sg13g2_dllrq_1 (run tt-20261221T183638Z). Only sg13g2_dfrbp_1 was
+swept at ss_1p08, and the slew where a pulse becomes slew-limited grows with tau at a slower corner.
 
 ``recoverfit check-entry --slew NS`` (``make check-entry SLEW=NS``, with ``PIN`` for an asynchronous pin)
 searches every side state at a slew between the points with no cache and compares the widest with the written
-table interpolated linearly there. At 0.1 ns, against the library of run tt-20261221T173449Z before and of run
-tt-20261221T180246Z after the points were added:
+table interpolated linearly there. At 0.1 ns, against the library of run tt-20261221T173449Z on the kit's points
+and of run tt-20261221T190857Z on the index above:
 
 ================== ========== ============= ============ ============= ============
 table              direct run table before  error before table after   error after
@@ -292,17 +294,31 @@ table              direct run table before  error before table after   error aft
 ================== ========== ============= ============ ============= ============
 CLK high           166.7      231.4         +64.7        166.7         0.0
 CLK low            166.7      247.4         +80.7        166.7         0.0
-RESET_B low        166.7      223.5         +56.8        169.5         +2.8
+RESET_B low        166.7      223.5         +56.8        169.1         +2.4
 ================== ========== ============= ============ ============= ============
 
 Every direct run at 0.1 ns was slew-limited, and the bound there is 8.3 ps. ``recoverfit pulse-grid`` searches
 every side state of each pulse at the midpoint of every interval of the index and compares the widest with the
 lookup (``build/reports/pulse_grid_CELL_CORNER.md``). On the kit's points 3 of the 9 midpoints of sg13g2_dfrbp_1
-at tt lay beyond the bound in run tt-20261221T173449Z, all at 0.2675 ns (up to 2.17 bounds, CLK low). On the new
-index none of the 24 did, the worst at 0.45 of its bound (``reports/pulse_grid_sg13g2_dfrbp_1_tt.md``, run
-tt-20261221T185112Z, whose pulse tables are those of run tt-20261221T180246Z), and at ss_1p08 none did either, the worst at 0.50
-(``reports/pulse_grid_sg13g2_dfrbp_1_ss_1p08.md``, run ss_1p08-20261221T182328Z, seeded from that tt run). The
-added points cost sg13g2_dfrbp_1 162 runs in its pulse searches at tt against 85 on the kit's points.
+at tt lay beyond the bound in run tt-20261221T173449Z, all at 0.2675 ns (up to 2.17 bounds, CLK low). On the
+index above none lies beyond it (``reports/pulse_grid_CELL_tt.md`` and
+``reports/pulse_grid_sg13g2_dfrbp_1_ss_1p08.md``):
+
+================= ======== ========================= ========= ============ ===============
+cell              corner   run                       midpoints beyond bound worst, in bounds
+================= ======== ========================= ========= ============ ===============
+sg13g2_dfrbp_1    tt       tt-20261221T190857Z       30        0            0.42
+sg13g2_dfrbp_2    tt       tt-20261221T190947Z       30        0            0.42
+sg13g2_dfrbpq_1   tt       tt-20261221T191034Z       30        0            0.51
+sg13g2_sdfbbp_1   tt       tt-20261221T191233Z       40        0            0.43
+sg13g2_dlhrq_1    tt       tt-20261221T191046Z       20        0            0.35
+sg13g2_dllrq_1    tt       tt-20261221T191104Z       20        0            0.34
+sg13g2_dfrbp_1    ss_1p08  ss_1p08-20261221T192601Z  30        0            0.50
+================= ======== ========================= ========= ============ ===============
+
+The run at ss_1p08 was seeded from the one at tt. The pulse searches of the six cells at tt took 1,300 runs on
+this index (runs tt-20261221T190857Z to tt-20261221T191233Z) against 824 on the points first chosen (runs
+tt-20261221T185112Z to tt-20261221T185338Z), and those of sg13g2_dfrbp_1 241 against 85 on the kit's points.
 
 Run cost
 --------

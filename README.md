@@ -36,7 +36,7 @@ The library is read into OpenSTA alone, with transitions given for every clock a
     set_clock_transition 0.0186 [get_clocks clk]
     set_input_transition 0.0186 [all_inputs]
 
-The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T185112Z to tt-20261221T185338Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
+The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T190857Z to tt-20261221T191233Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
 
     sta -no_init -exit sta/checks.tcl
     LIBERTY="liberty/recoverfit_sg13g2_tt.lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" sta -no_init -exit sta/checks.tcl
@@ -56,7 +56,7 @@ The first three columns are required times and the last the arrival time at q5, 
 
 ### Transitions
 
-An ideal clock has no slew unless one is given. OpenSTA reads a constraint at the clock's `set_clock_transition`, but a minimum pulse width at the slew of the pin as the netlist drives it, which for a clock port is its `set_input_transition`. `set_clock_transition` and `set_propagated_clock` alone leave the pulse widths at slew 0. There every table is extrapolated below its first entry, and the clock and gate pulse widths come out up to 20% short (sg13g2_dlhrq_1 GATE high, 0.0603 ns against 0.0753 ns at 0.0186 ns). With the kit's four points the shortfall reached 39% (the library of runs tt-20261221T131544Z to tt-20261221T142022Z), because the first interval then spanned the slews where a pulse becomes slew-limited. Both transitions must therefore be given, as above.
+An ideal clock has no slew unless one is given. OpenSTA reads a constraint at the clock's `set_clock_transition`, but a minimum pulse width at the slew of the pin as the netlist drives it, which for a clock port is its `set_input_transition`. `set_clock_transition` and `set_propagated_clock` alone leave the pulse widths at slew 0. There every table is extrapolated below its first entry, and the clock and gate pulse widths come out up to 8% short (sg13g2_dfrbpq_1 CLK high, 0.0747 ns against 0.0813 ns at 0.0186 ns). With the kit's four points the shortfall reached 39% (the library of runs tt-20261221T131544Z to tt-20261221T142022Z), and with the first points added to the pulse width index 20% (runs tt-20261221T185112Z to tt-20261221T185338Z), because the first interval then spanned the slews where a pulse becomes slew-limited. Both transitions must therefore be given, as above.
 
 ### Asynchronous pins
 

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_1 at tt
 
-Run tt-20261221T185112Z: tt, 1.2 V, 25 C, tau 181.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T190857Z: tt, 1.2 V, 25 C, tau 181.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -163,8 +163,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 108.4 | 65.8 | 108.4 | stored 0 | 23 |
-| 0.07 | 119.8 | 116.7 slew-limited | 119.8 | stored 0 | 12 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 113.4 | 83.3 slew-limited | 113.4 | stored 0 | 11 |
+| 0.06 | 116.2 | 100.0 slew-limited | 116.2 | stored 0 | 11 |
+| 0.075 | 125.0 slew-limited | 125.0 slew-limited | 125.0 | stored 0, stored 1 | 2 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -179,8 +181,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 107.4 | 127.5 | 127.5 | stored 1 | 22 |
-| 0.07 | 119.8 | 128.2 | 128.2 | stored 1 | 21 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 112.0 | 126.8 | 126.8 | stored 1 | 19 |
+| 0.06 | 115.5 | 127.2 | 127.2 | stored 1 | 20 |
+| 0.075 | 125.0 slew-limited | 129.3 | 129.3 | stored 1 | 11 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -195,8 +199,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 89.3 | 98.9 | 98.9 | CLK high | 22 |
-| 0.07 | 116.7 slew-limited | 138.9 | 138.9 | CLK high | 12 |
-| 0.08 | 133.3 slew-limited | 147.4 | 147.4 | CLK high | 10 |
+| 0.05 | 101.4 | 122.6 | 122.6 | CLK high | 20 |
+| 0.06 | 107.4 | 130.7 | 130.7 | CLK high | 20 |
+| 0.075 | 125.0 slew-limited | 143.4 | 143.4 | CLK high | 10 |
+| 0.085 | 141.7 slew-limited | 151.2 | 151.2 | CLK high | 10 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
@@ -225,9 +231,9 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup fall D | 16 | 7.9 | 6.0 |
 | hold rise D | 16 | 7.6 | 9.4 |
 | hold fall D | 16 | 7.8 | 11.9 |
-| pulse high CLK | 18 | 2.7 | |
-| pulse low CLK | 18 | 3.2 | |
-| pulse low RESET_B | 18 | 3.1 | |
+| pulse high CLK | 22 | 2.8 | |
+| pulse low CLK | 22 | 3.9 | |
+| pulse low RESET_B | 22 | 4.3 | |
 
 | kind | runs per entry |
 |---|---|
@@ -236,7 +242,7 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup | 14.5 |
 | hold | 18.3 |
 | all | 16.5 |
-| min pulse width | 6.0 |
-| CPU seconds per run | 0.99 |
+| min pulse width | 7.3 |
+| CPU seconds per run | 0.75 |
 
-The run made 139 ngspice runs in 139 processes (1735 more came from the cache, and 0 cache entries could not be read and were rerun) in 2.3 CPU minutes on 7 workers.
+The run made 87 ngspice runs in 87 processes (1866 more came from the cache, and 0 cache entries could not be read and were rerun) in 1.1 CPU minutes on 2 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_2 at tt
 
-Run tt-20261221T185115Z: tt, 1.2 V, 25 C, tau 221.2 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T190947Z: tt, 1.2 V, 25 C, tau 221.2 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -163,8 +163,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 126.5 | 74.4 | 126.5 | stored 0 | 23 |
-| 0.07 | 135.1 | 116.7 slew-limited | 135.1 | stored 0 | 11 |
-| 0.08 | 137.7 | 133.3 slew-limited | 137.7 | stored 0 | 11 |
+| 0.05 | 130.4 | 84.2 | 130.4 | stored 0 | 22 |
+| 0.06 | 132.5 | 100.0 slew-limited | 132.5 | stored 0 | 11 |
+| 0.075 | 136.4 | 125.0 slew-limited | 136.4 | stored 0 | 11 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -179,8 +181,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 109.2 | 129.5 | 129.5 | stored 1 | 22 |
-| 0.07 | 121.0 | 129.9 | 129.9 | stored 1 | 21 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 113.1 | 128.4 | 128.4 | stored 1 | 19 |
+| 0.06 | 116.5 | 128.8 | 128.8 | stored 1 | 20 |
+| 0.075 | 125.0 slew-limited | 130.6 | 130.6 | stored 1 | 11 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -195,8 +199,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 98.8 | 100.5 | 100.5 | CLK high | 22 |
-| 0.07 | 119.3 | 140.0 | 140.0 | CLK high | 22 |
-| 0.08 | 133.3 slew-limited | 148.6 | 148.6 | CLK high | 11 |
+| 0.05 | 108.3 | 123.9 | 123.9 | CLK high | 20 |
+| 0.06 | 113.1 | 132.1 | 132.1 | CLK high | 20 |
+| 0.075 | 125.0 slew-limited | 144.2 | 144.2 | CLK high | 11 |
+| 0.085 | 141.7 slew-limited | 152.8 | 152.8 | CLK high | 11 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
@@ -225,9 +231,9 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup fall D | 16 | 7.9 | 6.1 |
 | hold rise D | 16 | 7.6 | 9.9 |
 | hold fall D | 16 | 7.9 | 12.1 |
-| pulse high CLK | 18 | 3.2 | |
-| pulse low CLK | 18 | 3.2 | |
-| pulse low RESET_B | 18 | 3.7 | |
+| pulse high CLK | 22 | 3.7 | |
+| pulse low CLK | 22 | 3.9 | |
+| pulse low RESET_B | 22 | 4.4 | |
 
 | kind | runs per entry |
 |---|---|
@@ -236,7 +242,7 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup | 14.5 |
 | hold | 18.7 |
 | all | 16.8 |
-| min pulse width | 6.7 |
-| CPU seconds per run | 0.00 |
+| min pulse width | 8.0 |
+| CPU seconds per run | 0.85 |
 
-The run made 0 ngspice runs in 0 processes (1916 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.
+The run made 97 ngspice runs in 97 processes (1901 more came from the cache, and 0 cache entries could not be read and were rerun) in 1.4 CPU minutes on 2 workers.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbpq_1 at tt
 
-Run tt-20261221T185118Z: tt, 1.2 V, 25 C, tau 146.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T191034Z: tt, 1.2 V, 25 C, tau 146.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -163,8 +163,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 81.3 | 56.7 | 81.3 | stored 0 | 23 |
-| 0.07 | 116.7 slew-limited | 116.7 slew-limited | 116.7 | stored 0, stored 1 | 2 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 92.5 | 83.3 slew-limited | 92.5 | stored 0 | 12 |
+| 0.06 | 100.0 slew-limited | 100.0 slew-limited | 100.0 | stored 0, stored 1 | 2 |
+| 0.075 | 125.0 slew-limited | 125.0 slew-limited | 125.0 | stored 0, stored 1 | 2 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -179,8 +181,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 105.4 | 124.8 | 124.8 | stored 1 | 21 |
-| 0.07 | 119.0 | 125.9 | 125.9 | stored 1 | 19 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 110.2 | 123.8 | 123.8 | stored 1 | 19 |
+| 0.06 | 113.9 | 124.4 | 124.4 | stored 1 | 19 |
+| 0.075 | 125.0 slew-limited | 127.3 | 127.3 | stored 1 | 11 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -195,8 +199,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 77.0 | 96.5 | 96.5 | CLK high | 22 |
-| 0.07 | 116.7 slew-limited | 136.7 | 136.7 | CLK high | 11 |
-| 0.08 | 133.3 slew-limited | 145.3 | 145.3 | CLK high | 10 |
+| 0.05 | 93.9 | 120.5 | 120.5 | CLK high | 20 |
+| 0.06 | 101.4 | 128.5 | 128.5 | CLK high | 20 |
+| 0.075 | 125.0 slew-limited | 141.1 | 141.1 | CLK high | 10 |
+| 0.085 | 141.7 slew-limited | 149.7 | 149.7 | CLK high | 11 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
@@ -225,9 +231,9 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup fall D | 16 | 8.1 | 6.1 |
 | hold rise D | 16 | 7.8 | 9.2 |
 | hold fall D | 16 | 7.6 | 11.9 |
-| pulse high CLK | 18 | 2.2 | |
-| pulse low CLK | 18 | 3.0 | |
-| pulse low RESET_B | 18 | 3.1 | |
+| pulse high CLK | 22 | 2.4 | |
+| pulse low CLK | 22 | 3.8 | |
+| pulse low RESET_B | 22 | 4.3 | |
 
 | kind | runs per entry |
 |---|---|
@@ -236,7 +242,7 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup | 14.6 |
 | hold | 18.2 |
 | all | 16.6 |
-| min pulse width | 5.5 |
-| CPU seconds per run | 0.00 |
+| min pulse width | 7.0 |
+| CPU seconds per run | 0.88 |
 
-The run made 0 ngspice runs in 0 processes (1808 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.
+The run made 80 ngspice runs in 80 processes (1812 more came from the cache, and 0 cache entries could not be read and were rerun) in 1.2 CPU minutes on 2 workers.

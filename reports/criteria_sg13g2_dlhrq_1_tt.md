@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dlhrq_1 at tt
 
-Run tt-20261221T185121Z: tt, 1.2 V, 25 C, tau 158.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T191046Z: tt, 1.2 V, 25 C, tau 158.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to GATE
 
@@ -163,8 +163,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | GATE slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 75.3 | 55.0 | 75.3 | stored 0 | 23 |
-| 0.07 | 116.7 slew-limited | 116.7 slew-limited | 116.7 | stored 0, stored 1 | 2 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 85.2 | 83.3 slew-limited | 85.2 | stored 0 | 12 |
+| 0.06 | 100.0 slew-limited | 100.0 slew-limited | 100.0 | stored 0, stored 1 | 2 |
+| 0.075 | 125.0 slew-limited | 125.0 slew-limited | 125.0 | stored 0, stored 1 | 2 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -179,8 +181,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | RESET_B slew (ns) | GATE low (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|
 | 0.0186 | 77.7 | 77.7 | GATE low | 11 |
-| 0.07 | 116.7 slew-limited | 116.7 | GATE low | 1 |
-| 0.08 | 133.3 slew-limited | 133.3 | GATE low | 1 |
+| 0.05 | 96.6 | 96.6 | GATE low | 11 |
+| 0.06 | 103.7 | 103.7 | GATE low | 11 |
+| 0.075 | 125.0 slew-limited | 125.0 | GATE low | 1 |
+| 0.085 | 141.7 slew-limited | 141.7 | GATE low | 1 |
 | 0.105 | 175.0 slew-limited | 175.0 | GATE low | 1 |
 | 0.125 | 208.3 slew-limited | 208.3 | GATE low | 1 |
 | 0.175 | 291.7 slew-limited | 291.7 | GATE low | 1 |
@@ -209,8 +213,8 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup fall D | 16 | 8.5 | 6.0 |
 | hold rise D | 16 | 7.1 | 3.9 |
 | hold fall D | 16 | 8.5 | 3.1 |
-| pulse high GATE | 18 | 2.2 | |
-| pulse low RESET_B | 9 | 2.1 | |
+| pulse high GATE | 22 | 2.4 | |
+| pulse low RESET_B | 11 | 3.7 | |
 
 | kind | runs per entry |
 |---|---|
@@ -219,7 +223,7 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | setup | 15.4 |
 | hold | 11.3 |
 | all | 16.0 |
-| min pulse width | 3.2 |
-| CPU seconds per run | 0.00 |
+| min pulse width | 4.3 |
+| CPU seconds per run | 0.57 |
 
-The run made 0 ngspice runs in 0 processes (1656 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.
+The run made 20 ngspice runs in 20 processes (1672 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.2 CPU minutes on 2 workers.

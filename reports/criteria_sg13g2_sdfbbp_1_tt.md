@@ -1,6 +1,6 @@
 # Constraints of sg13g2_sdfbbp_1 at tt
 
-Run tt-20261221T185338Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T191233Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK when !SCE
 
@@ -583,8 +583,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 78.2 | 94.7 | 94.7 | stored 1 | 24 |
-| 0.07 | 116.7 slew-limited | 116.7 slew-limited | 116.7 | stored 0, stored 1 | 2 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 85.0 | 100.7 | 100.7 | stored 1 | 23 |
+| 0.06 | 100.0 slew-limited | 104.8 | 104.8 | stored 1 | 12 |
+| 0.075 | 125.0 slew-limited | 125.0 slew-limited | 125.0 | stored 0, stored 1 | 2 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -599,8 +601,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | CLK slew (ns) | stored 0 (ps) | stored 1 (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 101.0 | 126.5 | 126.5 | stored 1 | 23 |
-| 0.07 | 116.7 slew-limited | 126.5 | 126.5 | stored 1 | 7 |
-| 0.08 | 133.3 slew-limited | 133.3 slew-limited | 133.3 | stored 0, stored 1 | 2 |
+| 0.05 | 105.9 | 125.9 | 125.9 | stored 1 | 20 |
+| 0.06 | 110.3 | 125.9 | 125.9 | stored 1 | 18 |
+| 0.075 | 125.0 slew-limited | 127.5 | 127.5 | stored 1 | 11 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | stored 0, stored 1 | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | stored 0, stored 1 | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | stored 0, stored 1 | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | stored 0, stored 1 | 2 |
@@ -615,8 +619,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | RESET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 147.4 | 130.9 | 147.4 | CLK low | 22 |
-| 0.07 | 156.2 | 141.3 | 156.2 | CLK low | 20 |
-| 0.08 | 159.5 | 145.7 | 159.5 | CLK low | 20 |
+| 0.05 | 151.2 | 135.3 | 151.2 | CLK low | 20 |
+| 0.06 | 153.4 | 138.1 | 153.4 | CLK low | 20 |
+| 0.075 | 157.8 | 143.5 | 157.8 | CLK low | 20 |
+| 0.085 | 161.1 | 148.5 | 161.1 | CLK low | 20 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
@@ -631,8 +637,10 @@ The written width is the widest of the side states. A slew-limited width is a pu
 | SET_B slew (ns) | CLK low (ps) | CLK high (ps) | written (ps) | bound by | runs |
 |---|---|---|---|---|---|
 | 0.0186 | 93.0 | 69.7 | 93.0 | CLK low | 24 |
-| 0.07 | 127.6 | 116.7 slew-limited | 127.6 | CLK low | 12 |
-| 0.08 | 135.5 | 133.3 slew-limited | 135.5 | CLK low | 12 |
+| 0.05 | 112.8 | 90.7 | 112.8 | CLK low | 22 |
+| 0.06 | 119.9 | 100.0 slew-limited | 119.9 | CLK low | 11 |
+| 0.075 | 131.6 | 125.0 slew-limited | 131.6 | CLK low | 12 |
+| 0.085 | 141.7 slew-limited | 141.7 slew-limited | 141.7 | CLK low, CLK high | 2 |
 | 0.105 | 175.0 slew-limited | 175.0 slew-limited | 175.0 | CLK low, CLK high | 2 |
 | 0.125 | 208.3 slew-limited | 208.3 slew-limited | 208.3 | CLK low, CLK high | 2 |
 | 0.175 | 291.7 slew-limited | 291.7 slew-limited | 291.7 | CLK low, CLK high | 2 |
@@ -695,10 +703,10 @@ The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 
 | hold fall SCE | 16 | 16.9 | 11.8 |
 | non_seq_setup rise SET_B | 16 | 13.7 | 0.0 |
 | non_seq_hold rise SET_B | 16 | 13.7 | 0.0 |
-| pulse high CLK | 18 | 2.2 | |
-| pulse low CLK | 18 | 2.4 | |
-| pulse low RESET_B | 18 | 4.1 | |
-| pulse low SET_B | 18 | 3.3 | |
+| pulse high CLK | 22 | 3.4 | |
+| pulse low CLK | 22 | 3.9 | |
+| pulse low RESET_B | 22 | 5.2 | |
+| pulse low SET_B | 22 | 3.8 | |
 
 | kind | runs per entry |
 |---|---|
@@ -709,7 +717,7 @@ The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 
 | non seq setup | 13.7 |
 | non seq hold | 13.7 |
 | all | 19.2 |
-| min pulse width | 6.1 |
-| CPU seconds per run | 1.03 |
+| min pulse width | 8.1 |
+| CPU seconds per run | 1.01 |
 
-The run made 649 ngspice runs in 649 processes (6575 more came from the cache, and 0 cache entries could not be read and were rerun) in 11.2 CPU minutes on 7 workers.
+The run made 131 ngspice runs in 131 processes (7233 more came from the cache, and 0 cache entries could not be read and were rerun) in 2.2 CPU minutes on 2 workers.
