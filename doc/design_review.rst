@@ -506,7 +506,7 @@ changed.
        synthetic pushout searched again, the binding side's conditioning in both orders, the report's counts),
        ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit`` (the estimate against the search with
        the moved limit, and that against a run inside and one outside), ``tests/cases/review/relaxed_delay_latch.py``
-       (131 runs); the criteria reports of runs tt-20261221T185112Z to tt-20261221T185338Z, in which 53 of 800
+       (131 runs); the criteria reports of runs tt-20261221T191720Z to tt-20261221T191739Z, in which 53 of 800
        margin entries are ill-conditioned and the entry of this case moves 4.6 ps, inside its 5 ps bound.
    * - F2
      - The pushout measure was not monotone at the stop width: the delay of Q in setup of D falling of

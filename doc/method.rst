@@ -38,8 +38,8 @@ largest step of 10 ps mends the jump as well, at 1.07 CPU s a run. The earlier e
 between two runs, as two searches that each end within a tenth of the boundary, was wrong: a search on a
 monotone measure returns a passing end that lies less than a stop width above the boundary, so two such
 searches can differ by at most one stop width, and the move of 2.42 tenths came from the jumps of the measure.
-Against the library of runs tt-20261221T131544Z to tt-20261221T142022Z, the library of runs tt-20261221T185112Z to
-tt-20261221T185338Z, made with chgtol at 1e-16 C, moved no recovery, removal or non-sequential entry by more than
+Against the library of runs tt-20261221T131544Z to tt-20261221T142022Z, the library of runs tt-20261221T191720Z to
+tt-20261221T191739Z, made with chgtol at 1e-16 C, moved no recovery, removal or non-sequential entry by more than
 its accuracy bound, 8 of the 256 setup entries (at most 1.99 bounds, SCD falling of sg13g2_sdfbbp_1 in mode SCE at
 (0, 3), -60.2 ps to -66.2 ps), 11 of the 256 hold entries (at most 1.55 bounds) and 4 of 3,654 delay and slew
 entries (at most 1.07 bounds), compared entry by entry on the tables of the same size (sg13g2_dfrbp_2's output
@@ -181,12 +181,12 @@ ill-conditioned. The criterion and the written value are not changed. The criter
 the move of every entry and counts the ill-conditioned entries of each table. Where the failing end has no
 output edge the boundary lies where the output stops switching, and the estimate is zero. On sg13g2_dllrq_1
 recovery at (0, 0) from the operating point, which binds that entry at -0.4 ps, the slope is 0.176 ps a ps, the
-estimate 4.9 ps and the search with the moved limit 4.6 ps, within the 5 ps bound (run tt-20261221T185124Z,
+estimate 4.9 ps and the search with the moved limit 4.6 ps, within the 5 ps bound (run tt-20261221T191730Z,
 ``reports/criteria_sg13g2_dllrq_1_tt.md``). ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit``
 compares the estimate with the moved search on that entry and confirms the moved boundary with a run just inside
 and one just outside it.
 
-In runs tt-20261221T185112Z to tt-20261221T185338Z, 53 of the 800 margin entries are ill-conditioned. No
+In runs tt-20261221T191720Z to tt-20261221T191739Z, 53 of the 800 margin entries are ill-conditioned. No
 removal entry is, and of recovery only 18 of the 32 entries of SET_B of sg13g2_sdfbbp_1 (in both scan modes).
 The others are entries of setup and hold on every cell, most of them at the largest slew of one pin. The worst three are setup of D falling of
 sg13g2_sdfbbp_1 in mode !SCE at (1, 3) (15.2 ps for a 1% move against a bound of 2.5 ps), of SCD falling in mode SCE
@@ -232,9 +232,9 @@ the table lookup at the centre of a grid cell more than 5% or 2 ps from an ngspi
 ================= ============================================================= ==========================================
 cell              loads (pF)                                                    study
 ================= ============================================================= ==========================================
-sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261221T185112Z, 0 of 576 centres
+sg13g2_dfrbp_1    0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18,    run tt-20261221T191720Z, 0 of 576 centres
                   0.3                                                           beyond the bound, worst 0.59 of it
-sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T185115Z, 0 of 576 centres
+sg13g2_dfrbp_2    0.001, 0.0122, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36,    run tt-20261221T191723Z, 0 of 576 centres
                   0.6                                                           beyond the bound, worst 0.65 of it
 ================= ============================================================= ==========================================
 
@@ -286,7 +286,7 @@ swept at ss_1p08, and the slew where a pulse becomes slew-limited grows with tau
 ``recoverfit check-entry --slew NS`` (``make check-entry SLEW=NS``, with ``PIN`` for an asynchronous pin)
 searches every side state at a slew between the points with no cache and compares the widest with the written
 table interpolated linearly there. At 0.1 ns, against the library of run tt-20261221T173449Z on the kit's points
-and of run tt-20261221T190857Z on the index above:
+and of run tt-20261221T191720Z on the index above:
 
 ================== ========== ============= ============ ============= ============
 table              direct run table before  error before table after   error after
@@ -307,17 +307,17 @@ index above none lies beyond it (``reports/pulse_grid_CELL_tt.md`` and
 ================= ======== ========================= ========= ============ ===============
 cell              corner   run                       midpoints beyond bound worst, in bounds
 ================= ======== ========================= ========= ============ ===============
-sg13g2_dfrbp_1    tt       tt-20261221T190857Z       30        0            0.42
-sg13g2_dfrbp_2    tt       tt-20261221T190947Z       30        0            0.42
-sg13g2_dfrbpq_1   tt       tt-20261221T191034Z       30        0            0.51
-sg13g2_sdfbbp_1   tt       tt-20261221T191233Z       40        0            0.43
-sg13g2_dlhrq_1    tt       tt-20261221T191046Z       20        0            0.35
-sg13g2_dllrq_1    tt       tt-20261221T191104Z       20        0            0.34
+sg13g2_dfrbp_1    tt       tt-20261221T191720Z       30        0            0.42
+sg13g2_dfrbp_2    tt       tt-20261221T191723Z       30        0            0.42
+sg13g2_dfrbpq_1   tt       tt-20261221T191725Z       30        0            0.51
+sg13g2_sdfbbp_1   tt       tt-20261221T191739Z       40        0            0.43
+sg13g2_dlhrq_1    tt       tt-20261221T191728Z       20        0            0.35
+sg13g2_dllrq_1    tt       tt-20261221T191730Z       20        0            0.34
 sg13g2_dfrbp_1    ss_1p08  ss_1p08-20261221T192601Z  30        0            0.50
 ================= ======== ========================= ========= ============ ===============
 
-The run at ss_1p08 was seeded from the one at tt. The pulse searches of the six cells at tt took 1,300 runs on
-this index (runs tt-20261221T190857Z to tt-20261221T191233Z) against 824 on the points first chosen (runs
+The run at ss_1p08 was seeded from tt results of the same index. The pulse searches of the six cells at tt took 1,300 runs on
+this index (runs tt-20261221T191720Z to tt-20261221T191739Z) against 824 on the points first chosen (runs
 tt-20261221T185112Z to tt-20261221T185338Z), and those of sg13g2_dfrbp_1 241 against 85 on the kit's points.
 
 Run cost

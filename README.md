@@ -36,7 +36,7 @@ The library is read into OpenSTA alone, with transitions given for every clock a
     set_clock_transition 0.0186 [get_clocks clk]
     set_input_transition 0.0186 [all_inputs]
 
-The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T190857Z to tt-20261221T191233Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
+The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T191720Z to tt-20261221T191739Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
 
     sta -no_init -exit sta/checks.tcl
     LIBERTY="liberty/recoverfit_sg13g2_tt.lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" sta -no_init -exit sta/checks.tcl
