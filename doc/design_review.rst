@@ -502,7 +502,7 @@ changed.
        with the limit moved, and one whose move exceeds its bound is marked ill-conditioned and counted in the
        criteria report. The two relaxed delays differ because net116 floats under reset and charges slowly, so
        it depends on how long the latch was open before the release (``doc/method.rst``).
-     - ``tests/test_conditioning.py`` (the estimate by hand, both decisions just past their limits, a linear
+     - ``tests/test_conditioning.py`` (the estimate against a hand calculation, both decisions just past their limits, a linear
        synthetic pushout searched again, the binding side's conditioning in both orders, the report's counts),
        ``tests/test_latch.py::test_latch_recovery_move_for_a_moved_limit`` (the estimate against the search with
        the moved limit, and that against a run inside and one outside), ``tests/cases/review/relaxed_delay_latch.py``
@@ -546,7 +546,7 @@ changed.
        pulse width index of every cell at every corner takes 0.05, 0.06, 0.075, 0.085, 0.105, 0.125 and 0.175 ns
        beside the kit's points, chosen from a sweep of every cell at tt and of sg13g2_dfrbp_1 at ss_1p08. At
        0.1 ns the lookup of sg13g2_dfrbp_1 moved from 57 to 81 ps above a direct search to within 2.4 ps.
-     - ``tests/test_criteria.py`` (the off-grid comparison by hand, slews just outside the index refused),
+     - ``tests/test_criteria.py`` (the off-grid comparison against a hand calculation, slews just outside the index refused),
        ``tests/test_grid.py`` and ``tests/test_liberty.py`` (the pulse template); ``tests/cases/method/pulse_sweep.py``
        (``reports/pulse_sweep.md``); ``recoverfit pulse-grid`` (``reports/pulse_grid_*``: none of the midpoints of
        the six cells at tt, nor of sg13g2_dfrbp_1 at ss_1p08, beyond the bound).

@@ -192,8 +192,8 @@ def pulse_grid(config):
     return config.get("grid", {}).get("pulse_index_1")
 
 
-def command_grid(arguments, config, cells):
-    from .grid import grid_study, grid_report
+def grid_studies(arguments, config, cells, stage, study, report):
+    """A study of the lookup between grid points, for each chosen cell, from its results of one corner."""
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
@@ -201,32 +201,23 @@ def command_grid(arguments, config, cells):
     require_writable(arguments.build, "runs", "cache", "reports")
     for cell in cells_chosen:
         results = read_results(arguments.build, arguments.corner, cell)
-        rows, stats = grid_study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
-                                 config["criteria"], arguments.build, arguments.workers, results)
-        target = Path(arguments.build) / "reports" / f"grid_{cell}_{arguments.corner}.md"
-        write_atomic(target, grid_report(results, rows, stats))
+        rows, stats = study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
+                            config["criteria"], arguments.build, arguments.workers, results)
+        target = Path(arguments.build) / "reports" / f"{stage.replace('-', '_')}_{cell}_{arguments.corner}.md"
+        write_atomic(target, report(results, rows, stats))
         misses = sum(abs(row["error"]) > row["bound"] for row in rows)
-        print(f"grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the bound, "
+        print(f"{stage} {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the bound, "
               f"{stats.runs} ngspice runs, {unreadable_text(stats.unreadable)}: {target}")
+
+
+def command_grid(arguments, config, cells):
+    from .grid import grid_report, grid_study
+    grid_studies(arguments, config, cells, "grid", grid_study, grid_report)
 
 
 def command_pulse_grid(arguments, config, cells):
     from .grid import pulse_grid_report, pulse_grid_study
-    kitdata = read_kitdata(arguments.build)
-    kit = load_kit(kitdata["kit"])
-    corner = make_corner(kit, config, arguments.corner)
-    cells_chosen = selected_cells(arguments, config, kitdata)
-    require_writable(arguments.build, "runs", "cache", "reports")
-    for cell in cells_chosen:
-        results = read_results(arguments.build, arguments.corner, cell)
-        rows, stats = pulse_grid_study(kitdata, Cell.from_config(cell, cells[cell]), corner,
-                                       config["simulation"]["options"], config["criteria"], arguments.build,
-                                       arguments.workers, results)
-        target = Path(arguments.build) / "reports" / f"pulse_grid_{cell}_{arguments.corner}.md"
-        write_atomic(target, pulse_grid_report(results, rows, stats))
-        misses = sum(abs(row["error"]) > row["bound"] for row in rows)
-        print(f"pulse-grid {cell} {arguments.corner}: {len(rows)} points between the grid, {misses} beyond the "
-              f"bound, {stats.runs} ngspice runs, {unreadable_text(stats.unreadable)}: {target}")
+    grid_studies(arguments, config, cells, "pulse-grid", pulse_grid_study, pulse_grid_report)
 
 
 def command_liberty(arguments, config, cells):
