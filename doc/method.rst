@@ -471,6 +471,13 @@ four on the six cells. Pruning did not act on sg13g2_dfrbp_1, whose two starting
 bound of each other at the seed. All four measures are kept, because none makes a result worse and each saves some
 runs or start-ups.
 
+With chgtol at 1e-16 C, the searches with the limit moved that check the conditioning of a margin and the pulse
+width index of 11 points, a run of the six cells at tt with an empty cache (runs tt-20261221T192650Z to
+tt-20261221T200951Z, six workers, while CI ran on the other two cores) made 16,570 runs in 15,755 processes, 17.54
+runs a constraint entry, at 1.00 CPU s a run, 4.61 CPU hours in all. Its library equals table for table the
+committed one of runs tt-20261221T191720Z to tt-20261221T191739Z, which took every record from the cache of earlier
+runs of the same decks.
+
 The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
 run run-cost-20261221T142730Z, taken while other characterisations ran). Start-up, a bare operating point of
 the netlist and models, costs 0.39 CPU s of the 0.80 to 0.84 CPU s of one recovery trial at 1.2 V. Three

@@ -17,7 +17,7 @@ Two commands then set up a fresh machine and use it:
 
 Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser, pytest and pytest-xdist from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-The last `make library` took 74 minutes on four workers of an eight-core machine that ran other characterisations and tests beside it (runs tt-20261221T131544Z to tt-20261221T142022Z): 9.6, 11.4 and 7.9 minutes for the flip-flops, 5.7 and 4.6 minutes for the latches and 35.0 minutes for the scan flip-flop, 14,780 ngspice runs in all (6,704 for the scan flip-flop) at 0.56 to 1.11 CPU seconds each, 3.75 CPU hours. Times grow on a loaded machine: a first cell once took 21 minutes instead of 14 on two workers. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs and ngspice processes, cache hits, CPU seconds per run and the mean runs of a constraint entry by kind. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
+`recoverfit all --corner tt`, the command that `make library` runs, took 49 minutes with an empty cache on six workers of an eight-core machine that ran CI beside it (runs tt-20261221T192650Z to tt-20261221T200951Z, in a build folder of their own): 5.5, 5.5 and 4.4 minutes for the flip-flops, 3.0 and 3.3 minutes for the latches and 26.8 minutes for the scan flip-flop, 16,570 ngspice runs in all (7,364 for the scan flip-flop) at 0.59 to 1.28 CPU seconds each, 4.61 CPU hours. Its library equals the committed one table for table. The committed library was written by runs tt-20261221T191720Z to tt-20261221T191739Z, which took every record from the cache of earlier runs of the same decks. Times grow on a loaded machine. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs and ngspice processes, cache hits, CPU seconds per run and the mean runs of a constraint entry by kind. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
 
 The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line.
 
