@@ -151,7 +151,7 @@ def pulse_grid_study(kitdata, cell, corner, options, criteria, build, workers, r
               for table in results["pulses"]}
     if set(tables) != set(mid_tables):
         raise RecoverfitError(f"{results['cell']} has the pulse tables {', '.join(sorted(tables))}, and the cell "
-                         f"{', '.join(sorted(mid_tables))}")
+                              f"{', '.join(sorted(mid_tables))}")
     return pulse_errors(tables, mid_tables, index, floor_for("min_pulse_width")), pool.stats
 
 
