@@ -6,6 +6,7 @@ from liberty.parser import parse_liberty
 from .arcs.bench import Bench
 from .arcs.pulse import Pulse, PulseBench
 from .characterise import constraint_bench, search_entry, worst_side
+from .compare import read_table
 from .errors import RecoverfitError
 from .grid import linear
 from .kit import load_kit, read_json
@@ -31,6 +32,7 @@ def written_table(library_text, cell, pin, related_pin, timing_type, group, row=
     except Exception as error:
         raise RecoverfitError(f"cannot parse the written library: {error}") from error
     time_unit = unit_seconds(library["time_unit"])
+    templates = {str(template.args[0]).strip('"'): template for template in library.get_groups("lu_table_template")}
     where = f"{timing_type} {group} of {cell} {pin} to {related_pin}" + (f" when {when}" if when else "")
     for cell_group in library.get_groups("cell"):
         if str(cell_group.args[0]).strip('"') != cell:
@@ -46,7 +48,14 @@ def written_table(library_text, cell, pin, related_pin, timing_type, group, row=
                 tables = timing.get_groups(group)
                 if not tables:
                     break
-                values = tables[0].get_array("values")
+                try:
+                    indices, values = read_table(tables[0], templates)
+                except RecoverfitError as error:
+                    raise RecoverfitError(f"the {where} cannot be read: {error}") from None
+                for i, line in enumerate(values):
+                    for j, value in enumerate(line):
+                        if not math.isfinite(value):
+                            raise RecoverfitError(f"the {where} holds {value} at entry {i}, {j}")
                 place = 0 if column is None else column
                 if column is None and len(values) != 1:
                     raise RecoverfitError(f"the {where} has {len(values)} rows where one was expected")
@@ -55,12 +64,10 @@ def written_table(library_text, cell, pin, related_pin, timing_type, group, row=
                     raise RecoverfitError(f"no entry {row}{'' if column is None else f', {column}'} in the {where}")
                 if column is not None:
                     return float(values[row][place]) * time_unit, None, None
-                index = tables[0].get_array("index_1")
-                if len(index) != 1 or len(index[0]) != len(values[0]):
-                    raise RecoverfitError(f"the {where} has {len(values[0])} values on an index of "
-                                          f"{len(index[0]) if len(index) == 1 else len(index)} points")
-                return (float(values[0][row]) * time_unit, [float(point) * time_unit for point in index[0]],
-                        [float(value) * time_unit for value in values[0]])
+                if len(indices) != 1:
+                    raise RecoverfitError(f"the {where} has {len(indices)} indices where one was expected")
+                return (values[0][row] * time_unit, [point * time_unit for point in indices[0]],
+                        [value * time_unit for value in values[0]])
     raise RecoverfitError(f"no {where} in the library")
 
 
@@ -120,11 +127,14 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
     text = library.read_text()
     written, slews = [], []
     for kind, pin_name, related, timing_type, group, table in wanted:
-        if kind != "min_pulse_width":
-            written.append(written_entry(text, cell.name, pin_name, related, timing_type, group, row, column,
-                                         table.get("when")))
-            continue
-        _, pulse_index, widths = written_table(text, cell.name, pin_name, related, timing_type, group)
+        try:
+            if kind != "min_pulse_width":
+                written.append(written_entry(text, cell.name, pin_name, related, timing_type, group, row, column,
+                                             table.get("when")))
+                continue
+            _, pulse_index, widths = written_table(text, cell.name, pin_name, related, timing_type, group)
+        except RecoverfitError as error:
+            raise RecoverfitError(f"{library}: {error}") from None
         if slew is not None:
             where = f"{timing_type} {group} of {cell.name} {pin_name}"
             written.append(pulse_lookup(pulse_index, widths, slew * 1e-9, where))

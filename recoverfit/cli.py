@@ -16,6 +16,7 @@ from .lock import build_lock
 from .spice import require_ngspice
 
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
+CHECKED_CELL = "sg13g2_dfrbp_1"
 RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
                 "capacitance", "stats")
 
@@ -36,9 +37,34 @@ def results_path(build, corner, cell):
     return Path(build) / "results" / corner / f"{cell}.json"
 
 
-def read_results(build, corner, cell):
-    return read_json(results_path(build, corner, cell), f"characterise --corner {corner} --cell {cell}",
-                     RESULTS_KEYS)
+def read_results(build, corner, cell, config):
+    """The results of one cell at one corner, refused where they hold another cell or were made at another corner,
+    or under another definition of it than the configuration's."""
+    path = results_path(build, corner, cell)
+    stage = f"characterise --corner {corner} --cell {cell}"
+    results = read_json(path, stage, RESULTS_KEYS)
+    if corner not in config["corners"]:
+        raise RecoverfitError(f"{path}: the corner {corner} of its folder is not among the corners of the "
+                              f"configuration ({', '.join(config['corners'])})")
+    problems = []
+    if results["cell"] != cell:
+        problems.append(f"cell is {results['cell']!r}, not {cell!r} of its name")
+    made = results["corner"]
+    if not isinstance(made, dict):
+        problems.append(f"corner is {made!r}, not a corner")
+    else:
+        if made.get("name") != corner:
+            problems.append(f"corner.name is {made.get('name')!r}, not {corner!r} of its folder")
+        expected = config["corners"][corner]
+        for key in ("process", "vdd", "temp"):
+            value, wanted = made.get(key), expected[key]
+            same = (value == wanted if key == "process" else
+                    isinstance(value, (int, float)) and not isinstance(value, bool) and float(value) == float(wanted))
+            if not same:
+                problems.append(f"corner.{key} is {value!r}, not {wanted!r} of corners.{corner} in the configuration")
+    if problems:
+        raise RecoverfitError(f"{path}: {'; '.join(problems)}: run 'recoverfit {stage}' again")
+    return results
 
 
 def require_writable(build, *names):
@@ -51,14 +77,27 @@ def require_writable(build, *names):
             raise RecoverfitError(f"cannot write in {folder}: {error.strerror or error}") from None
 
 
-def library_name(corner, sample=False):
-    return f"recoverfit_sg13g2_{corner}" + ("_sample" if sample else "")
+def library_name(corner, sample=False, partial=False):
+    return f"recoverfit_sg13g2_{corner}" + ("_partial" if partial else "_sample" if sample else "")
 
 
-def library_path(build, corner, sample=False):
-    """The library of every characterised cell, or the sample's own in a folder of its own."""
+def library_path(build, corner, sample=False, partial=False):
+    """The library of every characterised cell, or the sample's own or that of the cells chosen with --cell, each
+    in a folder of its own."""
     folder = Path(build) / "liberty" / corner
-    return (folder / "sample" if sample else folder) / f"{library_name(corner, sample)}.lib"
+    if partial:
+        folder = folder / "partial"
+    elif sample:
+        folder = folder / "sample"
+    return folder / f"{library_name(corner, sample, partial)}.lib"
+
+
+def chosen_library(arguments):
+    """The name and path of the library that liberty writes: --cell wins over --sample."""
+    partial = bool(arguments.cell)
+    sample = arguments.sample and not partial
+    return (library_name(arguments.corner, sample, partial),
+            library_path(arguments.build, arguments.corner, sample, partial))
 
 
 def command_kit(arguments, config, cells):
@@ -78,7 +117,14 @@ def configured(names, config):
                               f"{', '.join(config['cells'])})")
 
 
+def single_cells(names):
+    repeated = sorted({name for name in names or [] if names.count(name) > 1})
+    if repeated:
+        raise RecoverfitError(f"--cell {', '.join(repeated)} is given more than once")
+
+
 def selected_cells(arguments, config, kitdata):
+    single_cells(arguments.cell)
     names = arguments.cell or config["sample" if arguments.sample else "characterised"]
     configured(names, config)
     missing = [name for name in names if name not in kitdata["cells"]]
@@ -101,10 +147,8 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
     seeds = {}
     for cell in cells_chosen:
         path = results_path(arguments.build, seed, cell)
-        results = read_results(arguments.build, seed, cell)
+        results = read_results(arguments.build, seed, cell, config)
         problems = []
-        if results["cell"] != cell:
-            problems.append(f"it holds the cell {results['cell']}")
         if not isinstance(results["tau"], (int, float)) or results["tau"] <= 0:
             problems.append(f"its tau is {results['tau']!r}")
         for record in results["constraints"] if isinstance(results["constraints"], list) else []:
@@ -118,8 +162,6 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
                 problems.append(f"its {record.get('sense')} pulse width table of {record.get('pin')} has another "
                                 f"grid")
                 break
-        if not isinstance(results["corner"], dict) or "name" not in results["corner"]:
-            problems.append("it names no corner")
         if not problems:
             try:
                 seed_tables(results)
@@ -198,9 +240,9 @@ def grid_studies(arguments, config, cells, stage, study, report):
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
+    results_list = [read_results(arguments.build, arguments.corner, cell, config) for cell in cells_chosen]
     require_writable(arguments.build, "runs", "cache", "reports")
-    for cell in cells_chosen:
-        results = read_results(arguments.build, arguments.corner, cell)
+    for cell, results in zip(cells_chosen, results_list):
         rows, stats = study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                             config["criteria"], arguments.build, arguments.workers, results)
         target = Path(arguments.build) / "reports" / f"{stage.replace('-', '_')}_{cell}_{arguments.corner}.md"
@@ -223,11 +265,10 @@ def command_pulse_grid(arguments, config, cells):
 def command_liberty(arguments, config, cells):
     from .liberty import write_library
     kitdata = read_kitdata(arguments.build)
-    results_list = [read_results(arguments.build, arguments.corner, cell)
+    results_list = [read_results(arguments.build, arguments.corner, cell, config)
                     for cell in selected_cells(arguments, config, kitdata)]
-    sample = arguments.sample and not arguments.cell
-    text, fragments = write_library(kitdata, results_list, cells, library_name(arguments.corner, sample))
-    path = library_path(arguments.build, arguments.corner, sample)
+    name, path = chosen_library(arguments)
+    text, fragments = write_library(kitdata, results_list, cells, name)
     write_atomic(path, text)
     for cell, fragment in fragments.items():
         write_atomic(path.parent / "cells" / f"{cell}.lib", fragment)
@@ -237,25 +278,29 @@ def command_liberty(arguments, config, cells):
 def command_report(arguments, config, cells):
     from .report import criteria_report
     kitdata = read_kitdata(arguments.build)
-    for cell in selected_cells(arguments, config, kitdata):
-        results = read_results(arguments.build, arguments.corner, cell)
+    chosen = selected_cells(arguments, config, kitdata)
+    results_list = [read_results(arguments.build, arguments.corner, cell, config) for cell in chosen]
+    for cell, results in zip(chosen, results_list):
         target = Path(arguments.build) / "reports" / f"criteria_{cell}_{arguments.corner}.md"
         write_atomic(target, criteria_report(results))
         print(f"report: {target}")
 
 
 def command_check_entry(arguments, config, cells):
-    configured([arguments.cell], config)
+    single_cells(arguments.cell)
+    cell = arguments.cell[0] if arguments.cell else CHECKED_CELL
+    configured([cell], config)
     kitdata = read_kitdata(arguments.build)
-    if arguments.cell not in kitdata["cells"]:
-        raise RecoverfitError(f"cells not confirmed in the kit: {arguments.cell}")
+    if cell not in kitdata["cells"]:
+        raise RecoverfitError(f"cells not confirmed in the kit: {cell}")
+    read_results(arguments.build, arguments.corner, cell, config)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
                library_path(arguments.build, arguments.corner, arguments.sample))
     kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else KINDS)
-    failures = check_entry(kitdata, Cell.from_config(arguments.cell, cells[arguments.cell]), corner, config, library,
-                           arguments.row, arguments.column, arguments.build, kinds, arguments.pin, arguments.slew)
+    failures = check_entry(kitdata, Cell.from_config(cell, cells[cell]), corner, config, library, arguments.row,
+                           arguments.column, arguments.build, kinds, arguments.pin, arguments.slew)
     if failures:
         for line in failures:
             print(line)
@@ -282,6 +327,7 @@ def command_kit_report(arguments, config, cells):
 
 def command_compare(arguments, config, cells):
     from .compare import compare_report
+    require_writable(arguments.build, "reports")
     text, entries = compare_report(arguments.old, arguments.new, arguments.title, arguments.old_name,
                                    arguments.new_name)
     target = Path(arguments.build) / "reports" / f"compare_{arguments.corner}.md"
@@ -290,8 +336,8 @@ def command_compare(arguments, config, cells):
 
 
 def command_all(arguments, config, cells):
-    sample = arguments.sample and not arguments.cell
-    liberty = library_path(arguments.build, arguments.corner, sample).parent
+    single_cells(arguments.cell)
+    liberty = chosen_library(arguments)[1].parent
     require_writable(arguments.build, str(liberty.relative_to(arguments.build)),
                      str((liberty / "cells").relative_to(arguments.build)), "reports", "netlist")
     command_kit(arguments, config, cells)
@@ -349,7 +395,7 @@ def main(argv=None):
     compare_parser.add_argument("--new-name", help="what made the new library, for the report")
     check = add("check-entry", command_check_entry, "search one constraint entry afresh against a written table")
     check.add_argument("--corner", default="tt")
-    check.add_argument("--cell", default="sg13g2_dfrbp_1")
+    check.add_argument("--cell", action="append", help=f"the cell (default {CHECKED_CELL})")
     where = check.add_mutually_exclusive_group(required=True)
     where.add_argument("--row", type=int)
     where.add_argument("--slew", type=slew_value, help="a clock or pin slew in ns between the points of the pulse "

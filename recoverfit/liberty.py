@@ -1,3 +1,4 @@
+import math
 import re
 
 from .cell import Cell
@@ -48,6 +49,7 @@ class Writer:
         self.capacitance = unit_farads(header["capacitive_load_unit"])
         self.lines = []
         self.depth = 0
+        self.groups = []
 
     def line(self, text):
         self.lines.append("  " * self.depth + text)
@@ -55,13 +57,32 @@ class Writer:
     def open(self, text):
         self.line(text + " {")
         self.depth += 1
+        self.groups.append([text.removesuffix(" ()")])
 
     def close(self):
         self.depth -= 1
         self.line("}")
+        self.groups.pop()
+
+    def where(self):
+        """The open groups, with the pins and timing type that tell one timing group from another."""
+        return ", ".join(" ".join(group) for group in self.groups)
+
+    def number(self, value, what):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise RecoverfitError(f"{self.where()}: {what} is {value!r}, not a finite number")
+        return number(value)
 
     def attribute(self, name, value):
+        if name in ("related_pin", "timing_type", "when"):
+            self.groups[-1].append(f"{name} {value}")
         self.line(f"{name} : {value};")
+
+    def value(self, name, value):
+        self.attribute(name, self.number(value, name))
+
+    def index(self, position, values):
+        self.line(f'index_{position} ("{", ".join(self.number(value, f"index_{position}") for value in values)}");')
 
     def block(self, text):
         for line in text.splitlines():
@@ -70,8 +91,9 @@ class Writer:
     def table(self, group, template, indices, rows):
         self.open(f"{group} ({template['name']})")
         for number_, index in enumerate(indices, 1):
-            self.line(f'index_{number_} ("{", ".join(number(v) for v in index)}");')
-        formatted = [", ".join(number(value) for value in row) for row in rows]
+            self.index(number_, index)
+        formatted = [", ".join(self.number(value, f"entry ({i}, {j}) of values") for j, value in enumerate(row))
+                     for i, row in enumerate(rows)]
         self.line("values ( \\")
         for position, row in enumerate(formatted):
             self.line(f'  "{row}"' + (", \\" if position < len(formatted) - 1 else " \\"))
@@ -130,20 +152,20 @@ def library_text(kitdata, results_list, cells_config, name, delays):
         else:
             writer.attribute(attribute, text)
     writer.attribute("nom_process", "1")
-    writer.attribute("nom_temperature", number(corner["temp"]))
-    writer.attribute("nom_voltage", number(corner["vdd"]))
-    writer.attribute("default_max_transition", number(delays[0]["index_1"][-1]))
+    writer.value("nom_temperature", corner["temp"])
+    writer.value("nom_voltage", corner["vdd"])
+    writer.value("default_max_transition", delays[0]["index_1"][-1])
     writer.line("define (recoverfit_pushout_pct, library, float);")
     writer.line("define (recoverfit_glitch_pct, library, float);")
-    writer.attribute("recoverfit_pushout_pct", number(criteria["pushout_pct"]))
-    writer.attribute("recoverfit_glitch_pct", number(criteria["glitch_pct"]))
-    writer.line(f"voltage_map (VDD, {number(corner['vdd'])});")
+    writer.value("recoverfit_pushout_pct", criteria["pushout_pct"])
+    writer.value("recoverfit_glitch_pct", criteria["glitch_pct"])
+    writer.line(f"voltage_map (VDD, {writer.number(corner['vdd'], 'voltage_map of VDD')});")
     writer.line("voltage_map (VSS, 0);")
     conditions = corner_tag(corner)
     writer.open(f"operating_conditions ({conditions})")
     writer.attribute("process", "1")
-    writer.attribute("temperature", number(corner["temp"]))
-    writer.attribute("voltage", number(corner["vdd"]))
+    writer.value("temperature", corner["temp"])
+    writer.value("voltage", corner["vdd"])
     writer.close()
     writer.attribute("default_operating_conditions", conditions)
     for key in ("delay_template", "constraint_template", "pulse_template"):
@@ -158,14 +180,14 @@ def library_text(kitdata, results_list, cells_config, name, delays):
         for number_, variable in enumerate(delay["variables"], 1):
             writer.attribute(f"variable_{number_}", variable)
         for number_ in (1, 2):
-            writer.line(f'index_{number_} ("{", ".join(number(v) for v in delay[f"index_{number_}"])}");')
+            writer.index(number_, delay[f"index_{number_}"])
         writer.close()
     for index in sorted({tuple(table["index_1"]) for results in results_list for table in results.get("pulses", [])}):
         pulse = pulse_template(header, list(index))
         if pulse["name"] != header["pulse_template"]["name"]:
             writer.open(f"lu_table_template ({pulse['name']})")
             writer.attribute("variable_1", pulse["variables"][0])
-            writer.line(f'index_1 ("{", ".join(number(v) for v in pulse["index_1"])}");')
+            writer.index(1, pulse["index_1"])
             writer.close()
     for results, delay in zip(results_list, delays):
         write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay)
@@ -206,7 +228,7 @@ def pulse_template(header, index):
 def write_cell(writer, kitdata, results, cell, delay):
     header = kitdata["header"]
     writer.open(f"cell ({cell.name})")
-    writer.attribute("area", number(kitdata["cells"][cell.name]["area"]))
+    writer.value("area", kitdata["cells"][cell.name]["area"])
     for pin, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         writer.open(f"pg_pin ({pin})")
         writer.attribute("pg_type", kind)
@@ -224,12 +246,12 @@ def write_cell(writer, kitdata, results, cell, delay):
         writer.attribute("related_ground_pin", "VSS")
         if pin == cell.clock:
             writer.attribute("clock", "true")
-        writer.attribute("max_transition", number(delay["index_1"][-1]))
+        writer.value("max_transition", delay["index_1"][-1])
         measured = results["capacitance"][pin]
         rise, fall = measured["rise"] / writer.capacitance, measured["fall"] / writer.capacitance
-        writer.attribute("capacitance", number((rise + fall) / 2))
-        writer.attribute("rise_capacitance", number(rise))
-        writer.attribute("fall_capacitance", number(fall))
+        writer.value("capacitance", (rise + fall) / 2)
+        writer.value("rise_capacitance", rise)
+        writer.value("fall_capacitance", fall)
         write_constraints(writer, header, results, pin)
         writer.close()
 
@@ -239,8 +261,8 @@ def write_cell(writer, kitdata, results, cell, delay):
         writer.attribute("related_power_pin", "VDD")
         writer.attribute("related_ground_pin", "VSS")
         writer.attribute("function", f'"{cell.functions[output]}"')
-        writer.attribute("max_transition", number(delay["index_1"][-1]))
-        writer.attribute("max_capacitance", number(delay["index_2"][-1]))
+        writer.value("max_transition", delay["index_1"][-1])
+        writer.value("max_capacitance", delay["index_2"][-1])
         modes = results.get("edge_modes", {})
         for timing_type, directions in results["edges"][output].items():
             # clock-to-output per scan mode where the modes differ by more than the accuracy bound

@@ -74,10 +74,6 @@ def seeded_run(build, capsys, *extra):
     return error
 
 
-def another_cell(results):
-    results["cell"] = "sg13g2_dfrbp_2"
-
-
 def another_grid(results):
     results["constraints"][0]["index_1"] = results["constraints"][0]["index_1"][:-1] + [2.0]
 
@@ -108,10 +104,10 @@ def another_pulse_grid(results):
         record["index_1"] = record["index_1"][:1] + [0.05] + record["index_1"][1:]
 
 
-@pytest.mark.parametrize("change, says", [(another_cell, "it holds the cell sg13g2_dfrbp_2"),
-                                          (another_grid, "its recovery table of RESET_B has another grid"),
+# a seed of another cell is refused where the results are read (tests/test_written_values.py)
+@pytest.mark.parametrize("change, says", [(another_grid, "its recovery table of RESET_B has another grid"),
                                           (another_pulse_grid, "its high pulse width table of CLK has another grid")],
-                         ids=["another cell", "another grid", "another pulse grid"])
+                         ids=["another grid", "another pulse grid"])
 def test_seed_of_another_cell_or_grid(build, capsys, nothing_runs, unreached, change, says):
     edit(build, change)
     error = seeded_run(build, capsys, "--seed-corner", "tt")
