@@ -319,6 +319,7 @@ def slew_value(text):
 
 def command_kit_report(arguments, config, cells):
     from .kitcompare import kit_report, read_reference
+    require_writable(arguments.build, "reports")
     rows = read_reference(arguments.reference)
     target = Path(arguments.build) / "reports" / f"kit_{arguments.corner}.md"
     write_atomic(target, kit_report(rows, arguments.reference, arguments.library))

@@ -442,3 +442,10 @@ def test_compare_refuses_a_reports_folder_it_cannot_write(build, capsys, read_on
                          str(build / "absent.lib"))
     assert code == 2
     assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'reports'))}: {REFUSED}\n", error)
+
+
+def test_kit_report_refuses_a_reports_folder_it_cannot_write(build, capsys, read_only):
+    read_only(build / "reports")
+    code, _, error = run(build, capsys, "kit-report", "--reference", str(build / "absent.csv"))
+    assert code == 2
+    assert re.fullmatch(f"recoverfit: cannot write in {re.escape(str(build / 'reports'))}: {REFUSED}\n", error)
