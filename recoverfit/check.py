@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -94,9 +95,21 @@ def pulse_lookup(index, values, slew, where):
     return linear(index, values, slew)
 
 
-def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None):
+def tables_text(cell):
+    """The kinds of constraint and pulse width table of a cell, each with the pins that carry it."""
+    pins = {}
+    for table in constraint_tables(cell):
+        pins.setdefault(table["kind"], []).append(table["pin"])
+    for table in pulse_tables(cell):
+        pins.setdefault("min_pulse_width", []).append(table["pin"])
+    return ", ".join(f"{kind} ({', '.join(dict.fromkeys(names))})" for kind, names in pins.items())
+
+
+def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None,
+                stage=None):
     """Search one entry afresh, with no cache, and compare it with each written table that holds it; with `slew`
-    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly."""
+    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly. `stage`
+    is the command that writes the cell's results, for the message when they are missing."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
@@ -110,11 +123,15 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
     index = header["constraint_template"]
     wanted = comparisons(cell, kinds, pin)
     if not wanted:
-        raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table on {pin}")
+        raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table" + (f" on {pin}" if pin else "")
+                              + f"; its tables are {tables_text(cell)}")
     if any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
             0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
         raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
                               f"{len(index['index_2'])} constraint template")
+    if column != 0 and any(kind == "min_pulse_width" for kind, *_ in wanted):
+        raise RecoverfitError(f"min_pulse_width tables have one axis, so --column must be 0, not {column} (give "
+                              f"--kind without min_pulse_width to compare column {column})")
 
     # the written tables are read before any run, so a missing table or a slew outside it costs no search
     text = library.read_text()
@@ -136,8 +153,12 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
             raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
 
     kit = load_kit(kitdata["kit"])
-    tau = read_json(Path(build) / "results" / corner.name / f"{cell.name}.json",
-                    f"characterise --corner {corner.name} --cell {cell.name}", ("tau",))["tau"]
+    results = Path(build) / "results" / corner.name / f"{cell.name}.json"
+    stage = stage or f"characterise --corner {corner.name} --cell {cell.name}"
+    tau = read_json(results, stage, ("tau",))["tau"]
+    if not (isinstance(tau, (int, float)) and not isinstance(tau, bool) and tau > 0):
+        raise RecoverfitError(f"{results}: tau must be a positive number, not {json.dumps(tau)}: run 'recoverfit "
+                              f"{stage}' again")
     bench = Bench(kit, header, cell.name, kitdata["cells"][cell.name]["ports"], corner,
                   project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")

@@ -2,11 +2,13 @@ import argparse
 import json
 import math
 import os
+import shlex
 import sys
 import tempfile
 from pathlib import Path
 
 from .arcs.bench import Corner
+from .buildfiles import kit_problems, listed, refusal, results_problems, seed_problems
 from .cell import Cell
 from .check import KINDS, check_entry
 from .config import cells_path, load_config
@@ -18,6 +20,9 @@ from .spice import require_ngspice
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
 RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
                 "capacitance", "stats")
+# the defaults of --config and --build, which a suggested command leaves out
+CONFIG = "configs/sg13g2.toml"
+BUILD = "build"
 
 
 def make_corner(kit, config, name):
@@ -28,17 +33,46 @@ def make_corner(kit, config, name):
                   float(values["temp"]))
 
 
-def read_kitdata(build):
-    return read_json(Path(build) / "kit.json", "kit", ("kit", "header", "cells"))
+def stage_command(build, arguments, *words):
+    """A recoverfit command line to suggest, without its leading "recoverfit", with the --config and --build that
+    were given."""
+    options = []
+    config = getattr(arguments, "config", None)
+    if config is not None and Path(config).resolve() != Path(CONFIG).resolve():
+        options += ["--config", str(config)]
+    if Path(build).resolve() != Path(BUILD).resolve():
+        options += ["--build", str(build)]
+    return shlex.join([*options, *words])
+
+
+def read_kitdata(build, arguments=None):
+    path = Path(build) / "kit.json"
+    stage = stage_command(build, arguments, "kit")
+    kitdata = read_json(path, stage, ("kit", "header", "cells"))
+    problems = kit_problems(kitdata)
+    if problems:
+        raise RecoverfitError(refusal(path, problems, stage))
+    return kitdata
 
 
 def results_path(build, corner, cell):
     return Path(build) / "results" / corner / f"{cell}.json"
 
 
-def read_results(build, corner, cell):
-    return read_json(results_path(build, corner, cell), f"characterise --corner {corner} --cell {cell}",
-                     RESULTS_KEYS)
+def read_results(build, corner, cell, arguments=None):
+    path = results_path(build, corner, cell)
+    stage = stage_command(build, arguments, "characterise", "--corner", corner, "--cell", cell)
+    results = read_json(path, stage, RESULTS_KEYS)
+    check_results(path, results, stage, getattr(arguments, "command", None) in ("report", "all"))
+    return results
+
+
+def check_results(path, results, stage, report=False):
+    """The tables that the stages read, and with `report` what the criteria report reads as well, refused in one
+    line that names the first keys at fault."""
+    problems = results_problems(results, report)
+    if problems:
+        raise RecoverfitError(refusal(path, problems, stage))
 
 
 def require_writable(build, *names):
@@ -67,20 +101,41 @@ def command_kit(arguments, config, cells):
     print(f"kit {kit.name}: {len(record['cells'])} cells confirmed")
     for name in record["absent"]:
         print(f"kit {kit.name}: {name} is absent from the CDL")
+
+    # all stops only at the cells that it goes on to characterise
+    chosen = ((arguments.cell or config["sample" if arguments.sample else "characterised"])
+              if arguments.command == "all" else config["cells"])
+    wrong = []
     for name, reason in record["problems"].items():
-        print(f"kit {kit.name}: {name} does not match: {reason}")
+        if name in chosen:
+            wrong.append(f"{kit.cdl}: {name} does not match {cells_path(arguments.config)}: {reason}")
+        else:
+            print(f"kit {kit.name}: {name} does not match: {reason}")
+    if wrong:
+        # one line a cell, each with the prefix that main gives the first
+        raise RecoverfitError("\nrecoverfit: ".join(wrong))
 
 
-def configured(names, config):
+def configured(names, config, source=CONFIG):
     unknown = [name for name in names if name not in config["cells"]]
     if unknown:
-        raise RecoverfitError(f"configs/cells.toml has no cell {', '.join(unknown)} (the cells are "
-                              f"{', '.join(config['cells'])})")
+        raise RecoverfitError(f"{source}: cells has no {', '.join(unknown)} (the cells are "
+                              f"{', '.join(config['cells'])}, described in {cells_path(source)})")
+
+
+def require_netlists(arguments, names):
+    """The netlist of each chosen cell that the kit stage writes, which every deck includes."""
+    folder = Path(arguments.build) / "netlist"
+    missing = [folder] if not folder.is_dir() else [folder / f"{name}.sp" for name in names
+                                                    if not (folder / f"{name}.sp").is_file()]
+    if missing:
+        raise RecoverfitError(f"{', '.join(map(str, missing))} {'is' if len(missing) == 1 else 'are'} missing: run "
+                              f"'recoverfit {stage_command(arguments.build, arguments, 'kit')}' again")
 
 
 def selected_cells(arguments, config, kitdata):
     names = arguments.cell or config["sample" if arguments.sample else "characterised"]
-    configured(names, config)
+    configured(names, config, arguments.config)
     missing = [name for name in names if name not in kitdata["cells"]]
     if missing:
         raise RecoverfitError(f"cells not confirmed in the kit: {', '.join(missing)}")
@@ -96,17 +151,18 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
         return {}
     if seed == arguments.corner:
         raise RecoverfitError(f"--seed-corner {seed} is the corner being characterised")
+    if seed not in config["corners"]:
+        raise RecoverfitError(f"--seed-corner {seed} is not among the corners of {arguments.config} "
+                              f"({', '.join(config['corners'])})")
     index = kitdata["header"]["constraint_template"]
     pulse_index = pulse_grid(config) or kitdata["header"]["pulse_template"]["index_1"]
     seeds = {}
     for cell in cells_chosen:
         path = results_path(arguments.build, seed, cell)
-        results = read_results(arguments.build, seed, cell)
+        results = read_results(arguments.build, seed, cell, arguments)
         problems = []
         if results["cell"] != cell:
             problems.append(f"it holds the cell {results['cell']}")
-        if not isinstance(results["tau"], (int, float)) or results["tau"] <= 0:
-            problems.append(f"its tau is {results['tau']!r}")
         for record in results["constraints"] if isinstance(results["constraints"], list) else []:
             if not isinstance(record, dict):
                 continue
@@ -121,6 +177,8 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
         if not isinstance(results["corner"], dict) or "name" not in results["corner"]:
             problems.append("it names no corner")
         if not problems:
+            problems = seed_problems(results)
+        if not problems:
             try:
                 seed_tables(results)
                 runs_per_entry(results)
@@ -128,7 +186,7 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
                 problems.append(f"its tables are not results of a characterisation ({type(error).__name__} "
                                 f"{error})")
         if problems:
-            raise RecoverfitError(f"{path}: cannot seed {cell}: {'; '.join(problems)}")
+            raise RecoverfitError(f"{path}: cannot seed {cell}: {listed(problems)}")
         seeds[cell] = results
     return seeds
 
@@ -139,16 +197,18 @@ def per_entry_text(means):
 
 def command_characterise(arguments, config, cells):
     from .characterise import characterise, runs_per_entry
-    kitdata = read_kitdata(arguments.build)
+    kitdata = read_kitdata(arguments.build, arguments)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
+    require_netlists(arguments, cells_chosen)
     seeds = read_seeds(arguments, config, kitdata, cells_chosen)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     for cell in cells_chosen:
         results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers,
-                               grid=delay_grid(config, kitdata, cell), pulse_grid=pulse_grid(config),
+                               grid=delay_grid(config, kitdata, cell, stage_command(arguments.build, arguments, "kit")),
+                               pulse_grid=pulse_grid(config),
                                seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
@@ -171,12 +231,12 @@ def unreadable_text(count):
     return f"{count} cache {'entry' if count == 1 else 'entries'} unreadable and rerun"
 
 
-def delay_grid(config, kitdata, cell):
+def delay_grid(config, kitdata, cell, kit_stage_command="kit"):
     """The cell's own load index from the kit with the configuration's added loads, and the configured slews."""
     grid = config.get("grid", {})
     own = kitdata["cells"][cell].get("load_index")
     if not own:
-        raise RecoverfitError(f"kit.json has no load index of {cell}: run 'recoverfit kit' again")
+        raise RecoverfitError(f"kit.json has no load index of {cell}: run 'recoverfit {kit_stage_command}' again")
     added = grid.get("added_loads", {}).get(cell, [])
     repeated = sorted(set(own) & set(added))
     if repeated:
@@ -194,13 +254,14 @@ def pulse_grid(config):
 
 def grid_studies(arguments, config, cells, stage, study, report):
     """A study of the lookup between grid points, for each chosen cell, from its results of one corner."""
-    kitdata = read_kitdata(arguments.build)
+    kitdata = read_kitdata(arguments.build, arguments)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
+    require_netlists(arguments, cells_chosen)
     require_writable(arguments.build, "runs", "cache", "reports")
     for cell in cells_chosen:
-        results = read_results(arguments.build, arguments.corner, cell)
+        results = read_results(arguments.build, arguments.corner, cell, arguments)
         rows, stats = study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                             config["criteria"], arguments.build, arguments.workers, results)
         target = Path(arguments.build) / "reports" / f"{stage.replace('-', '_')}_{cell}_{arguments.corner}.md"
@@ -222,8 +283,8 @@ def command_pulse_grid(arguments, config, cells):
 
 def command_liberty(arguments, config, cells):
     from .liberty import write_library
-    kitdata = read_kitdata(arguments.build)
-    results_list = [read_results(arguments.build, arguments.corner, cell)
+    kitdata = read_kitdata(arguments.build, arguments)
+    results_list = [read_results(arguments.build, arguments.corner, cell, arguments)
                     for cell in selected_cells(arguments, config, kitdata)]
     sample = arguments.sample and not arguments.cell
     text, fragments = write_library(kitdata, results_list, cells, library_name(arguments.corner, sample))
@@ -236,26 +297,29 @@ def command_liberty(arguments, config, cells):
 
 def command_report(arguments, config, cells):
     from .report import criteria_report
-    kitdata = read_kitdata(arguments.build)
+    kitdata = read_kitdata(arguments.build, arguments)
     for cell in selected_cells(arguments, config, kitdata):
-        results = read_results(arguments.build, arguments.corner, cell)
+        results = read_results(arguments.build, arguments.corner, cell, arguments)
         target = Path(arguments.build) / "reports" / f"criteria_{cell}_{arguments.corner}.md"
         write_atomic(target, criteria_report(results))
         print(f"report: {target}")
 
 
 def command_check_entry(arguments, config, cells):
-    configured([arguments.cell], config)
-    kitdata = read_kitdata(arguments.build)
+    configured([arguments.cell], config, arguments.config)
+    kitdata = read_kitdata(arguments.build, arguments)
     if arguments.cell not in kitdata["cells"]:
         raise RecoverfitError(f"cells not confirmed in the kit: {arguments.cell}")
+    require_netlists(arguments, [arguments.cell])
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
                library_path(arguments.build, arguments.corner, arguments.sample))
     kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else KINDS)
     failures = check_entry(kitdata, Cell.from_config(arguments.cell, cells[arguments.cell]), corner, config, library,
-                           arguments.row, arguments.column, arguments.build, kinds, arguments.pin, arguments.slew)
+                           arguments.row, arguments.column, arguments.build, kinds, arguments.pin, arguments.slew,
+                           stage_command(arguments.build, arguments, "characterise", "--corner", corner.name, "--cell",
+                                         arguments.cell))
     if failures:
         for line in failures:
             print(line)

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 from dataclasses import dataclass
@@ -413,6 +414,11 @@ def read_json(path, stage, keys):
     missing = [key for key in keys if not isinstance(data, dict) or key not in data]
     if missing:
         raise RecoverfitError(f"{path} lacks {', '.join(missing)}: run 'recoverfit {stage}' again")
+    # json reads NaN and Infinity as numbers
+    empty = [f"{key} is {json.dumps(data[key])}" for key in keys
+             if data[key] is None or (isinstance(data[key], float) and not math.isfinite(data[key]))]
+    if empty:
+        raise RecoverfitError(f"{path}: {', '.join(empty)}: run 'recoverfit {stage}' again")
     return data
 
 

@@ -18,7 +18,7 @@ from recoverfit import cache
 from recoverfit.cache import SCHEMA, Cache, ngspice_version
 from recoverfit.cli import main
 from recoverfit.errors import KitError, RecoverfitError, RunError
-from recoverfit.kit import load_kit, write_atomic
+from recoverfit.kit import kit_stage, load_kit, write_atomic
 from recoverfit.spice import Probes, Run, Runner, RunStats, ngspice_faults
 
 CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
@@ -58,9 +58,10 @@ def one_line(text):
     return text.count("\n") == 1 and "Traceback" not in text
 
 
-def fake_kitdata(build):
-    build.mkdir(parents=True, exist_ok=True)
-    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {}, "cells": {CELL: {"ports": [], "load_index": [0.001, 0.3]}}}))
+def fake_kitdata(build, cells=(CELL,)):
+    """The kit stage of the cells, whose record and netlists every simulating stage checks before it starts."""
+    configs = tomllib.loads((CONFIG.parent / "cells.toml").read_text())
+    kit_stage(load_kit("ihp-sg13g2"), configs, list(cells), build)
 
 
 def plain_run(deck="* plain\n.end\n", name="plain"):
@@ -157,11 +158,8 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
 
 def test_configured_pulse_grid_for_every_cell(tmp_path, capsys, monkeypatch, fake_ngspice):
     build = tmp_path / "build"
-    build.mkdir()
     cells = [CELL, "sg13g2_dllrq_1"]
-    (build / "kit.json").write_text(json.dumps({"kit": "ihp-sg13g2", "header": {},
-                                                "cells": {name: {"ports": [], "load_index": [0.001, 0.3]}
-                                                          for name in cells}}))
+    fake_kitdata(build, cells)
     grids = {}
 
     def characterise(kitdata, cell, corner, options, criteria, build, workers, pulse_grid=None, **keywords):
@@ -184,8 +182,9 @@ def test_check_entry_unknown_cell(tmp_path, capsys, no_ngspice, fake_ngspice):
                  "--column", "0"])
     assert code == 2
     assert capsys.readouterr().err == (
-        "recoverfit: configs/cells.toml has no cell nokit (the cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, "
-        "sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhrq_1)\n")
+        f"recoverfit: {CONFIG}: cells has no nokit (the cells are sg13g2_dfrbp_1, sg13g2_dfrbp_2, "
+        f"sg13g2_dfrbpq_1, sg13g2_sdfbbp_1, sg13g2_dllrq_1, sg13g2_dlhrq_1, described in "
+        f"{CONFIG.parent / 'cells.toml'})\n")
 
 
 def test_check_entry_kit_cell_not_configured(tmp_path, capsys, no_ngspice, fake_ngspice):
@@ -194,7 +193,7 @@ def test_check_entry_kit_cell_not_configured(tmp_path, capsys, no_ngspice, fake_
     code = main(["--config", str(CONFIG), "--build", str(build), "check-entry", "--cell", "sg13g2_dfrbpq_2",
                  "--row", "0"])
     assert code == 2
-    assert capsys.readouterr().err.startswith("recoverfit: configs/cells.toml has no cell sg13g2_dfrbpq_2 (")
+    assert capsys.readouterr().err.startswith(f"recoverfit: {CONFIG}: cells has no sg13g2_dfrbpq_2 (")
 
 
 @pytest.mark.parametrize("slew", ["0.1ns", "nan", "inf", "-0.1", "0", ""],

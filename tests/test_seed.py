@@ -92,8 +92,8 @@ def unreached(monkeypatch):
 def test_seed_missing(build, capsys, nothing_runs, unreached):
     seed_path(build).unlink()
     error = seeded_run(build, capsys, "--seed-corner", "tt")
-    assert error == (f"recoverfit: {seed_path(build)} is missing: run 'recoverfit characterise --corner tt --cell "
-                     f"{CELL}' first\n")
+    assert error == (f"recoverfit: {seed_path(build)} is missing: run 'recoverfit --build {build} characterise "
+                     f"--corner tt --cell {CELL}' first\n")
 
 
 def test_seed_truncated(build, capsys, nothing_runs, unreached):
@@ -105,7 +105,7 @@ def test_seed_truncated(build, capsys, nothing_runs, unreached):
 
 def another_pulse_grid(results):
     for record in results["pulses"]:
-        record["index_1"] = record["index_1"][:1] + [0.05] + record["index_1"][1:]
+        record["index_1"] = record["index_1"][:1] + [0.04] + record["index_1"][2:]
 
 
 @pytest.mark.parametrize("change, says", [(another_cell, "it holds the cell sg13g2_dfrbp_2"),

@@ -145,7 +145,7 @@ def test_damaged_results_named(built, tmp_path, capsys, command, damage, says):
     assert main(["--config", str(CONFIG), "--build", str(build), command, "--cell", CELL]) == 2
     error = capsys.readouterr().err
     assert error.startswith(f"recoverfit: {path} {says}") and error.count("\n") == 1
-    assert error.endswith(f"run 'recoverfit characterise --corner tt --cell {CELL}' again\n")
+    assert error.endswith(f"run 'recoverfit --build {build} characterise --corner tt --cell {CELL}' again\n")
 
 
 @pytest.mark.parametrize("command", ["liberty", "report"])
@@ -156,7 +156,7 @@ def test_cut_kit_record_named(built, tmp_path, capsys, command):
     assert main(["--config", str(CONFIG), "--build", str(build), command]) == 2
     error = capsys.readouterr().err
     assert error.startswith(f"recoverfit: {path} cannot be read (") and error.endswith(
-        "run 'recoverfit kit' again\n") and error.count("\n") == 1
+        f"run 'recoverfit --build {build} kit' again\n") and error.count("\n") == 1
 
 
 # progress lines away from a terminal
