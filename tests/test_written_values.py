@@ -19,6 +19,7 @@ from recoverfit.kit import kit_stage, load_kit
 from recoverfit.liberty import write_library
 from tests.test_compare import OLD, library
 from tests.test_environment import REFUSED, read_only  # noqa: F401, the fixture
+from tests.test_inputs import complete
 from tests.test_liberty import make_results
 from tests.test_stages import fake_ngspice  # noqa: F401, the fixture
 
@@ -50,12 +51,7 @@ def kitdata_of(build):
 
 
 def results_of(build, corner=TT, cell=CELL):
-    results = make_results(kitdata_of(build)["header"], corner=corner, cell=cell)
-    results.update(tau=180.9e-12, stats={"runs": 1, "processes": 1, "cached": 0, "unreadable": 0,
-                                         "cpu_seconds": 1.0, "workers": 1})
-    for table in results["constraints"]:
-        table["criterion"] = {"name": "glitch"}
-    return results
+    return complete(make_results(kitdata_of(build)["header"], corner=corner, cell=cell))
 
 
 def put(build, corner, cell, results):
@@ -135,7 +131,8 @@ def test_liberty_writes_nothing_from_a_nan_result(build, capsys):
     put(build, "tt", CELL, results)
     code, _, error = run(build, capsys, "liberty", "--cell", CELL)
     assert code == 2 and one_line(error)
-    assert f"cell ({CELL}), pin (RESET_B)" in error and "entry (1, 2) of values is nan" in error
+    assert error == refusal(build / "results" / "tt" / f"{CELL}.json",
+                            "constraints[0].entries[10].margin must be a number, not NaN")
     assert not (build / "liberty").exists()
 
 
@@ -245,7 +242,8 @@ def defined(key, value):
 
 
 def refusal(path, says):
-    return f"recoverfit: {path}: {says}: run 'recoverfit characterise --corner tt --cell {CELL}' again\n"
+    return (f"recoverfit: {path}: {says}: run 'recoverfit --build {path.parents[2]} characterise --corner tt --cell "
+            f"{CELL}' again\n")
 
 
 CHANGES = [
@@ -267,7 +265,7 @@ def nothing_simulated(monkeypatch):
         raise AssertionError("reached a simulation")
 
     for module, name in ((recoverfit.grid, "grid_study"), (recoverfit.grid, "pulse_grid_study"),
-                         (recoverfit.cli, "check_entry"), (recoverfit.characterise, "characterise")):
+                         (recoverfit.check, "Runner"), (recoverfit.characterise, "characterise")):
         monkeypatch.setattr(module, name, refuse)
 
 
@@ -277,13 +275,21 @@ def nothing_simulated(monkeypatch):
 def test_results_of_another_cell_or_corner_refused(build, capsys, fake_ngspice, nothing_simulated, change, says,
                                                     command):
     results = results_of(build)
+    if command[0] == "check-entry":
+        # check-entry reads the results after the written tables
+        put(build, "tt", CELL, results)
+        assert run(build, capsys, "liberty", "--cell", CELL)[0] == 0
+        written = build / "liberty" / "tt"
+        shutil.copy(written / "partial" / "recoverfit_sg13g2_tt_partial.lib", written / "recoverfit_sg13g2_tt.lib")
     change(results)
     path = put(build, "tt", CELL, results)
     code, _, error = run(build, capsys, *command, "--cell", CELL, *(["--workers", "1"] if "grid" in command[0]
                                                                       else []))
     assert code == 2 and one_line(error)
     assert error == refusal(path, says)
-    assert not (build / "liberty").exists() and not (build / "reports").exists()
+    if command[0] != "check-entry":
+        assert not (build / "liberty").exists()
+    assert not (build / "reports").exists()
 
 
 @pytest.mark.parametrize("change, says", CHANGES, ids=CHANGE_IDS)
@@ -303,8 +309,8 @@ def test_results_under_a_corner_not_configured_refused(build, capsys, fake_ngspi
     code, _, error = run(build, capsys, "characterise", "--corner", "ss_1p08", "--seed-corner", "nocorner",
                          "--cell", CELL, "--workers", "1")
     assert code == 2 and one_line(error)
-    assert error == (f"recoverfit: {path}: the corner nocorner of its folder is not among the corners of the "
-                     f"configuration (tt, ss_1p08)\n")
+    assert error == (f"recoverfit: --seed-corner nocorner is not among the corners of {CONFIG} (tt, ss_1p08)\n")
+    assert path.is_file()
 
 
 def test_second_cell_refused_before_the_first_is_reported(build, capsys, monkeypatch):
