@@ -68,6 +68,17 @@ written to a temporary name and renamed. Decks hold no path of a worker, run id 
 stable between runs. An entry that cannot be read, or that is not a whole record of the present schema, is
 counted, run again and overwritten.
 
+Beside the record, an entry keeps the id of the run that measured it and that run's CPU seconds for it. The
+trials of a merged deck share their process's CPU time evenly. A characterisation chooses its run id
+(``CORNER-YYYYmmddTHHMMSSZ``, UTC) when it starts and gives it to every worker, local or on a cluster. Its
+results keep that id as ``run_id`` and add ``measured_by``, the ngspice runs and CPU seconds of each run whose
+records they use, with a record read twice counted once. Every constraint, pulse width and output edge entry
+names its own measuring runs in the same way, and ``stats`` holds this run's own figures with their sum over
+the measuring runs under ``measured``. A run that reads every record from the cache therefore makes no runs of
+its own and names the runs that made them. The Liberty header comment and the criteria report name the
+measuring runs with their runs. A study or check outside a characterisation names its records
+``unnamed-YYYYmmddTHHMMSSZ``.
+
 Stimulus
 --------
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from .errors import RunError
 
-SCHEMA = 2
+SCHEMA = 3
 
 _include = re.compile(r"^\s*\.(lib|include|inc)\s+(\S+)", re.IGNORECASE)
 
@@ -98,7 +98,11 @@ def run_key(deck, base, kit, probes, search_path=()):
     return digest.hexdigest()
 
 
-RECORD_PARTS = {"tstop": float, "crossings": dict, "final": dict, "marks": dict, "windows": dict}
+RECORD_PARTS = {"tstop": float, "crossings": dict, "final": dict, "marks": dict, "windows": dict,
+                "run_id": str, "cpu_seconds": (int, float)}
+
+# the measuring run and its CPU seconds, kept beside the measurement
+PROVENANCE = ("run_id", "cpu_seconds")
 
 
 def is_record(record):

@@ -4,7 +4,6 @@ import os
 import time
 from concurrent.futures import FIRST_COMPLETED, wait
 from dataclasses import asdict, dataclass, replace
-from datetime import datetime, timezone
 from pathlib import Path
 
 from .arcs.bench import Bench, Corner
@@ -19,6 +18,7 @@ from .plan import (capacitance_states, constraint_tables, criterion_record, entr
                    side_name, table_name, table_timing, variant_name)
 from .pool import Progress, make_pool
 from .search import accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction
+from .spice import new_run_id
 
 TAU_GUESS = 0.2e-9
 TAU_TRIES = 6
@@ -71,9 +71,32 @@ def task_tau(kit, runner, context, guess=TAU_GUESS):
                    f"s: {last_error}")
 
 
+def measured_counts(runner):
+    """The records a task's runner has used so far, by the run that measured them."""
+    return runner.stats.counts() if runner is not None else {}
+
+
+def measured_since(runner, before):
+    """The records used since `before`, a snapshot of measured_counts, by the run that measured them."""
+    after = measured_counts(runner)
+    return {run_id: count - before.get(run_id, 0) for run_id, count in sorted(after.items())
+            if count > before.get(run_id, 0)}
+
+
+def combined_counts(counts):
+    """Several entries' records by measuring run, summed."""
+    total = {}
+    for entry in counts:
+        for run_id, count in entry.items():
+            total[run_id] = total.get(run_id, 0) + count
+    return dict(sorted(total.items()))
+
+
 def task_edges(kit, runner, context, slew, load, output, mode=None):
     chosen = None if mode is None else context.cell.scan_modes[mode]
-    return edge_bench(context.bench(kit), runner, context.cell, chosen).measure(slew, load, output)
+    before = measured_counts(runner)
+    found = edge_bench(context.bench(kit), runner, context.cell, chosen).measure(slew, load, output)
+    return {**found, "measured_by": measured_since(runner, before)}
 
 
 def task_capacitance(kit, runner, context, pin, slew, states):
@@ -124,12 +147,13 @@ def task_constraints(kit, runner, context, table, entries, known=None, seed=None
 
         seed_entry = seed["entries"].get((row, column)) if seed else None
         prune = seed_entry if seed_entry is not None and cost["prune"] else None
+        before = measured_counts(runner)
         result, found = search_entry(bench, table, index, row, column, predictor, prune)
         own = {}
         for name, side in found.items():
             if name in predictions and "pass_fail" in side:
                 own[methods[name]] = abs(predictions[name].centre - side["pass_fail"])
-        result.update(row=row, column=column, prediction_errors=own)
+        result.update(row=row, column=column, prediction_errors=own, measured_by=measured_since(runner, before))
         known[(row, column)] = result
         results.append(result)
     return results
@@ -357,7 +381,9 @@ def task_pulses(kit, runner, context, side, guess=None):
     results = []
     for slew in context.header["pulse_template"]["index_1"]:
         pulse = Pulse(side["pin"], side["sense"], slew * 1e-9, side["state"], side.get("clock_level", 0))
-        result = bench.search(pulse, guess)
+        before = measured_counts(runner)
+        found = bench.search(pulse, guess)
+        result = {**found, "measured_by": measured_since(runner, before)}
         results.append(result)
         guess = result["width"]
     return results
@@ -434,8 +460,9 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, cost=tuple(cost.items()))
     seeds, seed_pulses = seed_tables(seed)
+    run_id = new_run_id(corner.name)
     progress = Progress(f"{cell.name} {corner.name}", log)
-    pool = make_pool(build, kitdata["kit"], pdk_root, workers, progress=progress, scheduler=scheduler)
+    pool = make_pool(build, kitdata["kit"], pdk_root, workers, progress=progress, scheduler=scheduler, run_id=run_id)
     try:
         tau = pool.result(pool.submit(task_tau, context, seed["tau"] if seed else TAU_GUESS))
         log(f"{cell.name} {corner.name}: tau {tau * 1e12:.1f} ps" + (f", seed {seed['run_id']} tau "
@@ -484,15 +511,22 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
 
         pulse_results = [(table, [pool.result(future) for future in futures]) for table, futures in pulse_futures]
         edges = {key: pool.result(future) for key, future in edge_futures.items()}
+        edges_measured_by = {output: [[combined_counts(edges[(i, j, output, mode)].pop("measured_by")
+                                                       for mode in modes)
+                                       for j in range(len(delay["index_2"]))]
+                                      for i in range(len(delay["index_1"]))]
+                             for output in cell.outputs}
         capacitance = {pin: pool.result(future) for pin, future in capacitance_futures.items()}
     finally:
         pool.close()
         progress.close()
 
+    measured_by = pool.stats.by_run()
     results = {
         "cell": cell.name,
         "corner": asdict(corner),
-        "run_id": f"{corner.name}-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}",
+        "run_id": run_id,
+        "measured_by": measured_by,
         "tau": tau,
         "criteria": criteria,
         "options": options,
@@ -504,8 +538,13 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
         "pulses": [_pulse_table(table, sides, pulse_index) for table, sides in pulse_results],
         **edge_results(edges, cell, delay),
         "edges_index": {"index_1": delay["index_1"], "index_2": delay["index_2"]},
+        "edges_measured_by": edges_measured_by,
         "capacitance": {pin: {**value, "slew": capacitance_slew} for pin, value in capacitance.items()},
-        "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2), "workers": workers},
+        "stats": {**pool.stats.as_dict(), "minutes": round((time.monotonic() - started) / 60, 2),
+                  "workers": pool.workers,
+                  "measured": {"runs": sum(part["runs"] for part in measured_by.values()),
+                               "cpu_seconds": round(sum(part["cpu_seconds"] for part in measured_by.values()), 3),
+                               "run_ids": list(measured_by)}},
         "cost": cost,
         **({"seed": {"corner": seed["corner"]["name"], "run_id": seed["run_id"], "tau": seed["tau"],
                      "stats": seed["stats"], "runs_per_entry": runs_per_entry(seed)}} if seed else {}),
@@ -549,7 +588,9 @@ def _pulse_table(table, sides, index):
         found = {side_name(side): results[row] for side, results in zip(table["sides"], sides)}
         names, worst_result = worst_side(found)
         entries.append({"row": row, "width": worst_result["width"], "slew_limited": worst_result["slew_limited"],
-                        "bound_by": names, "sides": found})
+                        "bound_by": names,
+                        "measured_by": combined_counts(side["measured_by"] for side in found.values()),
+                        "sides": found})
     return {"pin": table["pin"], "sense": table["sense"], "index_1": index, "entries": entries}
 
 

@@ -16,8 +16,8 @@ from .lock import build_lock
 from .spice import require_ngspice
 
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
-RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
-                "capacitance", "stats")
+RESULTS_KEYS = ("cell", "corner", "run_id", "measured_by", "tau", "criteria", "constraints", "pulses", "edges",
+                "edges_index", "capacitance", "stats")
 
 
 def make_corner(kit, config, name):

@@ -10,7 +10,7 @@ from pathlib import Path
 from .cache import tool_part
 from .errors import RecoverfitError, RunError
 from .kit import load_kit
-from .spice import Runner, RunStats
+from .spice import Runner, RunStats, new_run_id
 
 _worker = {}
 
@@ -26,10 +26,11 @@ def _start_worker(folders, kit_name, pdk_root, cache_folder):
         _worker["error"] = error
 
 
-def _call(function, *args):
+def _call(run_id, function, *args):
     if "error" in _worker:
         raise _worker["error"]
     runner = _worker["runner"]
+    runner.run_id = run_id
     runner.stats = RunStats()
     result = function(_worker["kit"], runner, *args)
     return result, runner.stats
@@ -99,8 +100,9 @@ class Progress:
 
 
 class Pool:
-    def __init__(self, build, kit_name, pdk_root, workers, cache=True, progress=None):
+    def __init__(self, build, kit_name, pdk_root, workers, cache=True, progress=None, run_id=None):
         self.workers = workers
+        self.run_id = run_id or new_run_id("unnamed")
         manager = multiprocessing.Manager()
         folders = manager.Queue()
         for number in range(workers):
@@ -113,7 +115,7 @@ class Pool:
         self.progress = progress
 
     def submit(self, function, *args, table=None, units=1):
-        future = self.executor.submit(_call, function, *args)
+        future = self.executor.submit(_call, self.run_id, function, *args)
         if self.progress is not None and table is not None:
             future.add_done_callback(lambda done: self._advance(done, table, units))
         return future
@@ -150,12 +152,12 @@ def _cluster_tool_part(kit_name, pdk_root):
     return tool_part(_cluster_kit(kit_name, pdk_root))
 
 
-def _cluster_call(setup, function, *args):
+def _cluster_call(setup, run_id, function, *args):
     """One task on a dask worker: a runner of its own whose every run has a folder of its own, named by its
     cache key, because a worker runs several tasks at once in threads."""
     build, kit_name, pdk_root, cache_folder = setup
     kit = _cluster_kit(kit_name, pdk_root)
-    runner = Runner(kit, Path(build) / "runs" / "cluster", cache_folder, own_folders=True)
+    runner = Runner(kit, Path(build) / "runs" / "cluster", cache_folder, own_folders=True, run_id=run_id)
     result = function(kit, runner, *args)
     return result, runner.stats
 
@@ -164,7 +166,8 @@ class ClusterPool(Pool):
     """The pool on a dask.distributed scheduler, through its client's concurrent.futures executor; a worker whose
     ngspice, OSDI files or .spiceinit differ from this machine's is refused."""
 
-    def __init__(self, build, kit_name, pdk_root, address, cache=True, progress=None):
+    def __init__(self, build, kit_name, pdk_root, address, cache=True, progress=None, run_id=None):
+        self.run_id = run_id or new_run_id("unnamed")
         try:
             from distributed import Client
         except ImportError:
@@ -191,7 +194,7 @@ class ClusterPool(Pool):
         self.progress = progress
 
     def submit(self, function, *args, table=None, units=1):
-        future = self.executor.submit(_cluster_call, self.setup, function, *args)
+        future = self.executor.submit(_cluster_call, self.setup, self.run_id, function, *args)
         if self.progress is not None and table is not None:
             future.add_done_callback(lambda done: self._advance(done, table, units))
         return future
@@ -201,8 +204,9 @@ class ClusterPool(Pool):
         self.client.close()
 
 
-def make_pool(build, kit_name, pdk_root, workers, cache=True, progress=None, scheduler=None):
-    """The local pool of `workers` processes, or the cluster of a dask scheduler's address."""
+def make_pool(build, kit_name, pdk_root, workers, cache=True, progress=None, scheduler=None, run_id=None):
+    """The local pool of `workers` processes, or the cluster of a dask scheduler's address; every task runs under
+    the characterisation's run id."""
     if scheduler:
-        return ClusterPool(build, kit_name, pdk_root, scheduler, cache, progress)
-    return Pool(build, kit_name, pdk_root, workers, cache, progress)
+        return ClusterPool(build, kit_name, pdk_root, scheduler, cache, progress, run_id)
+    return Pool(build, kit_name, pdk_root, workers, cache, progress, run_id)

@@ -1,3 +1,5 @@
+from .errors import RecoverfitError
+
 EDGE_WORDS = {"rise": "rising", "fall": "falling"}
 
 
@@ -113,7 +115,8 @@ def criteria_report(results):
     lines.append(
         f"The run made {stats['runs']} ngspice runs in {stats.get('processes', stats['runs'])} processes "
         f"({stats['cached']} more came from the cache, and {stats.get('unreadable', 0)} cache entries could not be "
-        f"read and were rerun) in {stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers.")
+        f"read and were rerun) in {stats['cpu_seconds'] / 60:.1f} CPU minutes on {stats['workers']} workers. "
+        + measured_text(results))
     return "\n".join(lines) + "\n"
 
 
@@ -189,3 +192,19 @@ def run_cost_table(results):
                for stats in [results["stats"]] + ([seed["stats"]] if seed else [])]
     lines.append("| CPU seconds per run | " + " | ".join(f"{value:.2f}" for value in per_run) + " |")
     return lines + [""]
+
+
+def measured_text(results):
+    """The runs that measured the records of the results, in all and each by its id."""
+    measured_by = results["measured_by"]
+    if not measured_by:
+        raise RecoverfitError(f"the results of {results['cell']} name no run that measured them")
+    runs = sum(part["runs"] for part in measured_by.values())
+    minutes = sum(part["cpu_seconds"] for part in measured_by.values()) / 60
+    if len(measured_by) == 1:
+        run_id, = measured_by
+        return f"The results use the records of run {run_id}, {runs} ngspice runs in {minutes:.1f} CPU minutes."
+    parts = [f"{part['runs']} in {part['cpu_seconds'] / 60:.1f} CPU minutes of run {run_id}"
+             for run_id, part in sorted(measured_by.items())]
+    return (f"The results use the records of {runs} ngspice runs in {minutes:.1f} CPU minutes: "
+            f"{', '.join(parts[:-1])} and {parts[-1]}.")

@@ -4,12 +4,13 @@ import shutil
 import subprocess
 import time
 from dataclasses import dataclass, field
+from datetime import datetime, timezone
 from pathlib import Path
 from string import Template
 
 
 from . import waveform
-from .cache import SCHEMA, Cache, run_key
+from .cache import PROVENANCE, SCHEMA, Cache, run_key
 from .errors import CrossingError, RawError, RunError
 from .raw import read_raw
 
@@ -52,14 +53,23 @@ class Run:
     tstop: float
 
 
+def new_run_id(corner):
+    """The id of a run: its corner and the second it started, in UTC."""
+    return f"{corner}-{datetime.now(timezone.utc).strftime('%Y%m%dT%H%M%SZ')}"
+
+
 @dataclass
 class RunStats:
+    """This run's own ngspice work, and every record it used by the run that measured it (`measured`: run id to
+    {cache key: CPU seconds}), so a record read twice counts once."""
+
     runs: int = 0
     processes: int = 0
     cached: int = 0
     unreadable: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
+    measured: dict = field(default_factory=dict)
 
     def add(self, other):
         self.runs += other.runs
@@ -68,6 +78,20 @@ class RunStats:
         self.unreadable += other.unreadable
         self.cpu_seconds += other.cpu_seconds
         self.wall_seconds += other.wall_seconds
+        for run_id, records in other.measured.items():
+            self.measured.setdefault(run_id, {}).update(records)
+
+    def count(self, run_id, key, cpu_seconds):
+        self.measured.setdefault(run_id, {})[key] = cpu_seconds
+
+    def counts(self):
+        """The records used so far, by the run that measured them."""
+        return {run_id: len(records) for run_id, records in self.measured.items()}
+
+    def by_run(self):
+        """The ngspice runs and CPU seconds that each measuring run gave to the records used, by run id."""
+        return {run_id: {"runs": len(records), "cpu_seconds": round(sum(records.values()), 3)}
+                for run_id, records in sorted(self.measured.items())}
 
     def as_dict(self):
         return {"runs": self.runs, "processes": self.processes, "cached": self.cached, "unreadable": self.unreadable,
@@ -93,6 +117,16 @@ def ngspice_faults(output, limit=3):
         if text not in faults:
             faults.append(text)
     return (faults or list(dict.fromkeys(aftermath)))[:limit]
+
+
+def cpu_so_far(process):
+    """The CPU seconds (user and system) of a child not yet reaped, from /proc, which keeps them until the child
+    is reaped; None where /proc cannot be read."""
+    try:
+        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError:
+        return None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 def reap(process):
@@ -192,12 +226,14 @@ def make_record(plot, probes, tstop, source=""):
 class Runner:
     """Runs decks in one worker's own folder, through the cache."""
 
-    def __init__(self, kit, folder, cache_folder=None, executable="ngspice", own_folders=False):
+    def __init__(self, kit, folder, cache_folder=None, executable="ngspice", own_folders=False, run_id=None):
         self.kit = kit
         self.folder = Path(folder)
         self.cache = Cache(cache_folder) if cache_folder else None
         self.executable = executable
         self.own_folders = own_folders
+        # a runner outside a characterisation names its records by the time it started
+        self.run_id = run_id or new_run_id("unnamed")
         self.stats = RunStats()
         require_ngspice(executable)
         self.prepare(self.folder)
@@ -234,6 +270,17 @@ class Runner:
     def search_path(self):
         return [Path(self.kit.corner_lib).parent]
 
+    def measurement(self, key, entry):
+        """The measurement of a cache entry, counted by the run that measured it."""
+        self.stats.count(entry["run_id"], key, entry["cpu_seconds"])
+        return {part: value for part, value in entry.items() if part not in PROVENANCE}
+
+    def keep(self, key, record, cpu_seconds):
+        """Count a record of this run and put it in the cache with its share of CPU seconds."""
+        self.stats.count(self.run_id, key, cpu_seconds)
+        if self.cache:
+            self.cache.put(key, {**record, "run_id": self.run_id, "cpu_seconds": cpu_seconds})
+
     def run(self, run):
         try:
             key = self.key(run)
@@ -245,12 +292,12 @@ class Runner:
             self.stats.unreadable += self.cache.unreadable - unreadable
             if record is not None:
                 self.stats.cached += 1
-                return record
+                return self.measurement(key, record)
         folder = self.workdir(key)
         try:
+            before = self.stats.cpu_seconds
             record = self.simulate(run, folder)
-            if self.cache:
-                self.cache.put(key, record)
+            self.keep(key, record, self.stats.cpu_seconds - before)
         finally:
             self.release(folder)
         return record
@@ -274,6 +321,7 @@ class Runner:
                 self.stats.unreadable += self.cache.unreadable - unreadable
                 if records[number] is not None:
                     self.stats.cached += 1
+                    records[number] = self.measurement(key, records[number])
                     continue
             pending.append(number)
         for start in range(0, len(pending), max(1, most)):
@@ -293,7 +341,9 @@ class Runner:
 
     def simulate_trials(self, deck, runs, keys, folder=None):
         """The record of each trial of a merged deck, or None for a trial that did not finish; each is read and
-        put in the cache as soon as its marker appears, so a cut deck keeps its finished trials."""
+        put in the cache as soon as its marker appears, so a cut deck keeps its finished trials. Each trial's
+        share of CPU seconds is the process's CPU time over the trials, known once the process is reaped, so a
+        finished trial is put first with the CPU time so far over the trials finished and then again."""
         folder = folder or self.folder
         deck_path = folder / "deck.sp"
         try:
@@ -319,13 +369,19 @@ class Runner:
                 if len(words) == 2 and words[0] == TRIAL_DONE and words[1].isdigit() and int(words[1]) < len(runs):
                     trial = int(words[1])
                     records[trial] = self.read_trial(folder / f"t{trial}.raw", runs[trial])
-                    if records[trial] is not None and self.cache:
-                        self.cache.put(keys[trial], records[trial])
+                    so_far = cpu_so_far(process)
+                    # without /proc the trial is put only once the process is reaped
+                    if records[trial] is not None and self.cache and so_far is not None:
+                        self.cache.put(keys[trial], {**records[trial], "run_id": self.run_id,
+                                                     "cpu_seconds": so_far / (trial + 1)})
         cpu = reap(process)
         self.stats.runs += len(runs)
         self.stats.processes += 1
         self.stats.cpu_seconds += cpu
         self.stats.wall_seconds += time.monotonic() - start
+        for key, record in zip(keys, records):
+            if record is not None:
+                self.keep(key, record, cpu / len(runs))
         (folder / "ngspice.log").write_text("".join(output))
         return records
 

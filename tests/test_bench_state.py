@@ -154,7 +154,8 @@ def report_of(criterion, sides=None):
     table = {"kind": "recovery", "timing_type": "recovery_rising", "pin": "RESET_B", "related_pin": "GATE_N",
              "edge": "rise", "criterion": criterion, "index_1": [0.0186], "index_2": [0.0186], "entries": [entry]}
     results = {"cell": "sg13g2_dllrq_1", "corner": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25},
-               "run_id": "tt-x", "tau": 195.9e-12, "criteria": {"pushout_pct": 10, "glitch_pct": 10},
+               "run_id": "tt-x", "measured_by": {"tt-x": {"runs": 1, "cpu_seconds": 60}},
+               "tau": 195.9e-12, "criteria": {"pushout_pct": 10, "glitch_pct": 10},
                "constraints": [table], "pulses": [],
                "stats": {"runs": 1, "cached": 0, "unreadable": 0, "cpu_seconds": 60, "workers": 1}}
     return criteria_report(results)

@@ -116,7 +116,7 @@ def test_key_follows_deck_and_ngspice(bench, monkeypatch):
 # stored records
 
 RECORD = {"schema": SCHEMA, "tstop": 4e-9, "final": {"q": 1.2}, "crossings": {"q": {"rise50": [1.5e-9]}},
-          "marks": {}, "windows": {}}
+          "marks": {}, "windows": {}, "run_id": "tt-20261222T120000Z", "cpu_seconds": 0.5}
 
 
 def test_round_trip(tmp_path):

@@ -44,9 +44,11 @@ def test_cluster_gives_the_local_results(testbed, scheduler, tmp_path):
     context = context_of(testbed)
     local_build, cluster_build = (testbed.folder(tmp_path / name).parents[1] for name in ("local", "cluster"))
     pdk_root = os.environ.get("PDK_ROOT")
-    local = removal_corner(Pool(local_build, context.kit, pdk_root, 1), context)
-    remote = removal_corner(ClusterPool(cluster_build, context.kit, pdk_root, scheduler), context)
-    assert remote == local
+    # one run id, which each entry names as the run that measured it
+    local = removal_corner(Pool(local_build, context.kit, pdk_root, 1, run_id="tt-20261222T120000Z"), context)
+    remote = removal_corner(ClusterPool(cluster_build, context.kit, pdk_root, scheduler, run_id="tt-20261222T120000Z"),
+                            context)
+    assert remote == local and list(remote[0]["measured_by"]) == ["tt-20261222T120000Z"]
     assert list((cluster_build / "cache").rglob("*.json")) and list((local_build / "cache").rglob("*.json"))
 
     # each run's own folder goes once its record is written

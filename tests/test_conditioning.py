@@ -142,7 +142,8 @@ def test_report_counts_ill_conditioned_entries(testbed):
                                              "estimate": (9 if ill else 1) * PS, "ill_conditioned": ill,
                                              **({"solved": (12 if row else 8) * PS} if ill else {})}})
     index = testbed.kitdata["header"]["constraint_template"]
-    results = {"cell": "sg13g2_dfrbp_1", "run_id": "tt-test", "tau": TAU, "criteria": testbed.criteria,
+    results = {"cell": "sg13g2_dfrbp_1", "run_id": "tt-test",
+               "measured_by": {"tt-test": {"runs": 1, "cpu_seconds": 1.0}}, "tau": TAU, "criteria": testbed.criteria,
                "corner": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25},
                "constraints": [{"kind": "recovery", "pin": "RESET_B", "related_pin": "CLK", "edge": "rise",
                                 "criterion": {"name": "pushout", "from": "CLK"}, "index_1": index["index_1"],

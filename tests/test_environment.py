@@ -25,7 +25,8 @@ CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
 CASES = Path(__file__).parent / "cases" / "ngspice"
 CELL = "sg13g2_dfrbp_1"
 KEY = "cd" + "0" * 62
-RECORD = {"schema": SCHEMA, "tstop": 4e-9, "crossings": {}, "final": {"q": 1.2}, "marks": {}, "windows": {}}
+RECORD = {"schema": SCHEMA, "tstop": 4e-9, "crossings": {}, "final": {"q": 1.2}, "marks": {}, "windows": {},
+          "run_id": "tt-20261222T120000Z", "cpu_seconds": 0.5}
 REFUSED = "(Read-only file system|Permission denied)"
 # the real Popen, for a stand-in process started where a test has replaced it
 POPEN = subprocess.Popen
@@ -530,7 +531,7 @@ def test_worker_start_error_reaches_first_task(tmp_path):
     try:
         recoverfit.pool._start_worker(folders, "nokit", str(tmp_path), None)
         with pytest.raises(KitError, match="unknown kit 'nokit'"):
-            recoverfit.pool._call(lambda kit, runner: None)
+            recoverfit.pool._call("tt-20261222T120000Z", lambda kit, runner: None)
     finally:
         recoverfit.pool._worker.clear()
 

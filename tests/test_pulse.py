@@ -151,7 +151,8 @@ def test_pulse_table_takes_the_widest_side(testbed):
     table, = [table for table in pulse_tables(testbed.cell) if table["pin"] == "RESET_B"]
 
     def result(width, slew_limited):
-        return {"width": width * PS, "slew_limited": slew_limited, "bracket": [width * PS, None], "runs": 3}
+        return {"width": width * PS, "slew_limited": slew_limited, "bracket": [width * PS, None], "runs": 3,
+                "measured_by": {"tt-a": 3}}
 
     # clock low is wider at the first slew, clock high at the second
     low = [result(98.1, False), result(60.0, True)]

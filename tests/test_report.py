@@ -20,7 +20,8 @@ def results(seed=None):
                           "sides": {"stored 0": {"width": 90 * PS, "slew_limited": False, "runs": 4},
                                     "stored 1": {"width": 80 * PS, "slew_limited": False, "runs": 5}}}]}
     found = {"cell": "sg13g2_dfrbp_1", "corner": {"name": "ss_1p08", "process": "ss", "vdd": 1.08, "temp": 125},
-             "run_id": "ss_1p08-x", "tau": 281.5e-12, "criteria": {"pushout_pct": 10, "glitch_pct": 10},
+             "run_id": "ss_1p08-x", "measured_by": {"ss_1p08-x": {"runs": 200, "cpu_seconds": 170.0}},
+             "tau": 281.5e-12, "criteria": {"pushout_pct": 10, "glitch_pct": 10},
              "constraints": [recovery, removal], "pulses": [pulse],
              "stats": {"runs": 200, "processes": 180, "cached": 0, "unreadable": 0, "cpu_seconds": 170.0,
                        "workers": 2}}

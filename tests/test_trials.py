@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 import recoverfit.spice
-from recoverfit.cache import Cache
+from recoverfit.cache import PROVENANCE, Cache
 from recoverfit.spice import TRIAL_DONE, Probes, Run, Runner, merge_decks
 
 CASES = Path(__file__).parent / "cases" / "runner"
@@ -138,7 +138,9 @@ def test_each_merged_trial_cached_under_its_own_key(testbed, trials, tmp_path):
     records = runner.run_many(runs, most=3)
     cache = Cache(tmp_path / "cache")
     for run, record, single in zip(runs, records, singles):
-        assert cache.get(runner.key(run)) == record
+        entry = cache.get(runner.key(run))
+        assert {part: value for part, value in entry.items() if part not in PROVENANCE} == record
+        assert entry["run_id"] == runner.run_id
         same_crossings(record, single)
 
     # a later characterisation reads every trial back and starts no ngspice
