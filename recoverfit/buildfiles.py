@@ -291,6 +291,14 @@ def results_problems(results, report=False):
         parts.positive(measured, "rise", where)
         parts.positive(measured, "fall", where)
 
+    # the runs that measured the records, which the Liberty names
+    measured = parts.members(results, "measured_by", "", required=False)
+    if "measured_by" in results and not measured and not parts.problems:
+        parts.problems.append("measured_by names no run")
+    for _, where, part in measured:
+        parts.count(part, "runs", where)
+        parts.value(part, "cpu_seconds", where, lambda value: is_number(value) and value >= 0, "a number of 0 or more")
+
     stats = parts.mapping(results, "stats", "", required=report)
     if stats is not None:
         for key in ("runs", "cached", "workers"):

@@ -19,8 +19,8 @@ from .spice import require_ngspice
 
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
 CHECKED_CELL = "sg13g2_dfrbp_1"
-RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
-                "capacitance", "stats")
+RESULTS_KEYS = ("cell", "corner", "run_id", "measured_by", "tau", "criteria", "constraints", "pulses", "edges",
+                "edges_index", "capacitance", "stats")
 # the defaults of --config and --build, which a suggested command leaves out
 CONFIG = "configs/sg13g2.toml"
 BUILD = "build"

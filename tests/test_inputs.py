@@ -260,9 +260,13 @@ def test_kit_record_values_refused(build, capsys, nothing_runs, command, change,
     (set_key("pulses", 1, "entries", 0, "sides", "stored 2", value={"width": 1e-10, "runs": 1, "slew_limited": False}),
      'pulses[1].entries[1].sides["stored 2"] is missing; pulses[1].entries[2].sides["stored 2"] is missing; '
      'pulses[1].entries[3].sides["stored 2"] is missing and 7 more'),
+    (set_key("measured_by", "tt-test", "runs", value="40"),
+     'measured_by["tt-test"].runs must be a whole number of 0 or more, not "40"'),
+    (set_key("measured_by", value={}), "measured_by names no run"),
 ], ids=["null width", "null margin", "nan delay", "zero transition", "cut table", "null capacitance",
         "pulse entry missing", "row outside", "null criterion", "unknown sense", "null workers", "nan estimate",
-        "pushout from nothing", "seed of null runs", "side state only in the first"])
+        "pushout from nothing", "seed of null runs", "side state only in the first", "runs as text",
+        "no measuring run"])
 @pytest.mark.parametrize("command", ["liberty", "report"])
 def test_results_values_refused(build, capsys, nothing_runs, command, change, says):
     edit(results_path(build), change)
