@@ -5,6 +5,7 @@ from .errors import RecoverfitError
 from .plan import pulse_name, pulse_tables, side_name
 from .pool import Pool
 from .search import accuracy_bound, floor_for
+from .spice import new_run_id
 
 
 def bilinear(index_1, index_2, table, x, y):
@@ -55,7 +56,7 @@ def grid_study(kitdata, cell, corner, options, criteria, build, workers, results
     index_2 = results["edges_index"]["index_2"]
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, tau=results["tau"])
-    pool = Pool(build, kitdata["kit"], None, workers)
+    pool = Pool(build, kitdata["kit"], None, workers, run_id=new_run_id(corner.name) if corner else None)
     mid_1, mid_2 = midpoints(index_1), midpoints(index_2)
     try:
         futures = {(i, j, output): pool.submit(task_edges, context, x * 1e-9, y * 1e-12, output)
@@ -134,7 +135,7 @@ def pulse_grid_study(kitdata, cell, corner, options, criteria, build, workers, r
     header = {**kitdata["header"], "pulse_template": {**kitdata["header"]["pulse_template"], "index_1": mids}}
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, tau=results["tau"])
-    pool = Pool(build, kitdata["kit"], None, workers)
+    pool = Pool(build, kitdata["kit"], None, workers, run_id=new_run_id(corner.name) if corner else None)
     try:
         futures = {(pulse_name(table), side_name(side)): pool.submit(task_pulses, context, side)
                    for table in pulse_tables(cell) for side in table["sides"]}
