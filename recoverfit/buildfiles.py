@@ -384,3 +384,27 @@ def seed_problems(results):
             if not (is_number(value) and value >= 0):
                 parts.problems.append(f"{place('stats', key)} must be a number of 0 or more, not {shown(value)}")
     return parts.problems
+
+
+def plan_problems(results, cell):
+    """The tables, pins and scan modes of the cell's configuration that the results lack or hold beyond it, so that
+    no arc of the cell goes missing from a written library."""
+    from .plan import constraint_tables, pulse_name, pulse_tables, table_name
+    problems = []
+
+    def compare(key, wanted, found):
+        problems.extend(f"{key} has no {name}" for name in wanted if name not in found)
+        problems.extend(f"{key} holds {name}, which {cell.name} does not have" for name in found if name not in wanted)
+
+    compare("constraints", [table_name(table) for table in constraint_tables(cell)],
+            [table_name(record) for record in results["constraints"]])
+    compare("pulses", [pulse_name(table) for table in pulse_tables(cell)],
+            [pulse_name(record) for record in results["pulses"]])
+    compare("capacitance", list(cell.inputs), list(results["capacitance"]))
+    compare("edges", list(cell.outputs), list(results["edges"]))
+    modes = results.get("edge_modes", {})
+    if modes.get("split"):
+        for output in cell.outputs:
+            compare(f"edges_by_mode.{output}", [mode["when"] for mode in modes["modes"]],
+                    list(results.get("edges_by_mode", {}).get(output, {})))
+    return problems

@@ -8,7 +8,7 @@ import tempfile
 from pathlib import Path
 
 from .arcs.bench import Corner
-from .buildfiles import kit_problems, listed, refusal, results_problems, seed_problems
+from .buildfiles import kit_problems, listed, plan_problems, refusal, results_problems, seed_problems
 from .cell import Cell
 from .check import KINDS, check_entry
 from .config import cells_path, load_config
@@ -60,7 +60,7 @@ def results_path(build, corner, cell):
     return Path(build) / "results" / corner / f"{cell}.json"
 
 
-def read_results(build, corner, cell, config, arguments=None):
+def read_results(build, corner, cell, config, arguments=None, cells=None):
     """The results of one cell at one corner, refused where they hold another cell or were made at another corner,
     or under another definition of it than the configuration's."""
     path = results_path(build, corner, cell)
@@ -88,6 +88,10 @@ def read_results(build, corner, cell, config, arguments=None):
     if problems:
         raise RecoverfitError(f"{path}: {'; '.join(problems)}: run 'recoverfit {stage}' again")
     check_results(path, results, stage, getattr(arguments, "command", None) in ("report", "all"))
+    if cells is not None:
+        problems = plan_problems(results, Cell.from_config(cell, cells[cell]))
+        if problems:
+            raise RecoverfitError(refusal(path, problems, stage))
     return results
 
 
@@ -186,7 +190,7 @@ def selected_cells(arguments, config, kitdata):
     return names
 
 
-def read_seeds(arguments, config, kitdata, cells_chosen):
+def read_seeds(arguments, config, kitdata, cells_chosen, cells=None):
     """The finished results of the seed corner for each chosen cell, refused before the first run where one is
     missing, garbled or of another cell or grid."""
     from .characterise import runs_per_entry, seed_tables
@@ -203,7 +207,7 @@ def read_seeds(arguments, config, kitdata, cells_chosen):
     seeds = {}
     for cell in cells_chosen:
         path = results_path(arguments.build, seed, cell)
-        results = read_results(arguments.build, seed, cell, config, arguments)
+        results = read_results(arguments.build, seed, cell, config, arguments, cells)
         problems = []
         for record in results["constraints"] if isinstance(results["constraints"], list) else []:
             if not isinstance(record, dict):
@@ -242,7 +246,7 @@ def command_characterise(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
     require_netlists(arguments, cells_chosen)
-    seeds = read_seeds(arguments, config, kitdata, cells_chosen)
+    seeds = read_seeds(arguments, config, kitdata, cells_chosen, cells)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     for cell in cells_chosen:
         results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
@@ -299,7 +303,8 @@ def grid_studies(arguments, config, cells, stage, study, report):
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
     require_netlists(arguments, cells_chosen)
-    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments) for cell in cells_chosen]
+    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments, cells)
+                    for cell in cells_chosen]
     require_writable(arguments.build, "runs", "cache", "reports")
     for cell, results in zip(cells_chosen, results_list):
         rows, stats = study(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
@@ -324,7 +329,7 @@ def command_pulse_grid(arguments, config, cells):
 def command_liberty(arguments, config, cells):
     from .liberty import write_library
     kitdata = read_kitdata(arguments.build, arguments)
-    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments)
+    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments, cells)
                     for cell in selected_cells(arguments, config, kitdata)]
     name, path = chosen_library(arguments)
     text, fragments = write_library(kitdata, results_list, cells, name)
@@ -338,7 +343,7 @@ def command_report(arguments, config, cells):
     from .report import criteria_report
     kitdata = read_kitdata(arguments.build, arguments)
     chosen = selected_cells(arguments, config, kitdata)
-    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments) for cell in chosen]
+    results_list = [read_results(arguments.build, arguments.corner, cell, config, arguments, cells) for cell in chosen]
     for cell, results in zip(chosen, results_list):
         target = Path(arguments.build) / "reports" / f"criteria_{cell}_{arguments.corner}.md"
         write_atomic(target, criteria_report(results))
@@ -362,7 +367,7 @@ def command_check_entry(arguments, config, cells):
                            arguments.column, arguments.build, kinds, arguments.pin, arguments.slew,
                            stage_command(arguments.build, arguments, "characterise", "--corner", corner.name, "--cell",
                                          cell),
-                           lambda: read_results(arguments.build, arguments.corner, cell, config, arguments))
+                           lambda: read_results(arguments.build, arguments.corner, cell, config, arguments, cells))
     if failures:
         for line in failures:
             print(line)

@@ -479,3 +479,29 @@ def test_suggestion_leaves_out_the_defaults(tmp_path, monkeypatch):
     assert stage_command("build", None, "characterise", "--corner", "tt") == "characterise --corner tt"
     assert stage_command("my build", SimpleNamespace(config="my configs/x.toml"), "kit") == (
         "--config 'my configs/x.toml' --build 'my build' kit")
+
+
+# tables and pins of the cell's configuration
+
+def moved(key, number, field, value):
+    def change(data):
+        data[key].append({**data[key][number], field: value})
+    return change
+
+
+@pytest.mark.parametrize("change, says", [
+    (drop_key("capacitance", "D"), "capacitance has no D"),
+    (drop_key("edges", "Q_N"), "edges has no Q_N"),
+    (lambda data: data["constraints"].pop(1), "constraints has no removal rise RESET_B"),
+    (lambda data: data["pulses"].pop(2), "pulses has no pulse low RESET_B"),
+    (moved("constraints", 0, "pin", "SET_B"), f"constraints holds recovery rise SET_B, which {CELL} does not have"),
+    (set_key("capacitance", "SCE", value={"rise": 1e-15, "fall": 1e-15}),
+     f"capacitance holds SCE, which {CELL} does not have"),
+], ids=["capacitance of an input", "edges of an output", "removal table", "pulse table", "another pin's table",
+        "another pin's capacitance"])
+@pytest.mark.parametrize("command", ["liberty", "report"])
+def test_results_without_a_table_of_the_cell_refused(build, capsys, nothing_runs, command, change, says):
+    edit(results_path(build), change)
+    error = refused(capsys, "--build", build, command, "--cell", CELL)
+    assert error == f"recoverfit: {results_path(build)}: {says}: {rerun_tt(build)}"
+    assert not (build / "liberty").exists()
