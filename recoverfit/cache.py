@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from .errors import RunError
+from .storage import space_error
 
 SCHEMA = 2
 
@@ -107,6 +108,45 @@ def is_record(record):
             and all(isinstance(record.get(key), kind) for key, kind in RECORD_PARTS.items()))
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _pair(value):
+    return isinstance(value, list) and len(value) == 2 and all(map(_number, value))
+
+
+def _times(value):
+    return isinstance(value, list) and all(map(_number, value))
+
+
+def _table(value, check):
+    return isinstance(value, dict) and all(check(item) for item in value.values())
+
+
+def holds_parts(record, probes=None):
+    """Whether a record's inner parts are those the measurements read: for every probed node its crossings at
+    each level and edge, its final level, its level at each mark and its extremes in each window, and the charge
+    of each probed current in each window. Without the probes only their types are checked."""
+    crossings, final, marks, windows = (record[part] for part in ("crossings", "final", "marks", "windows"))
+    if not (_table(crossings, lambda node: _table(node, _times)) and _table(final, _number)
+            and _table(marks, lambda mark: _table(mark, _number))
+            and _table(windows, lambda window: _table(window, lambda value: _number(value) or _pair(value)))):
+        return False
+    if probes is None:
+        return True
+
+    nodes = probes["nodes"]
+    names = [f"{edge}{level:g}" for level in probes["levels"] for edge in ("rise", "fall")]
+    charges = [f"charge:{source}" for source in probes["currents"]]
+    return (all(node in final and node in crossings and all(name in crossings[node] for name in names)
+                for node in nodes)
+            and all(mark in marks and all(node in marks[mark] for node in nodes) for mark in probes["marks"])
+            and all(window in windows and all(_pair(windows[window].get(node)) for node in nodes)
+                    and all(_number(windows[window].get(charge)) for charge in charges)
+                    for window in probes["windows"]))
+
+
 class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -115,7 +155,7 @@ class Cache:
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def get(self, key, probes=None):
         path = self.path(key)
         if not path.is_file():
             return None
@@ -123,7 +163,7 @@ class Cache:
             record = json.loads(path.read_text())
         except (OSError, json.JSONDecodeError, UnicodeDecodeError):
             record = None
-        if not is_record(record):
+        if not is_record(record) or not holds_parts(record, probes):
             self.unreadable += 1
             return None
         return record
@@ -139,7 +179,8 @@ class Cache:
                 json.dump(record, stream, separators=(",", ":"))
             os.replace(temporary, path)
         except OSError as error:
-            raise RunError(f"cannot write the cache entry {path}: {error.strerror or error}") from None
+            raise (space_error(self.folder, f"cannot write the cache entry {path.name}", error)
+                   or RunError(f"cannot write the cache entry {path}: {error.strerror or error}")) from None
         finally:
             if temporary is not None and os.path.exists(temporary):
                 try:

@@ -14,6 +14,7 @@ from .errors import RecoverfitError
 from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
 from .lock import build_lock
 from .spice import require_ngspice
+from .storage import require_space
 
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
 RESULTS_KEYS = ("cell", "corner", "run_id", "tau", "criteria", "constraints", "pulses", "edges", "edges_index",
@@ -138,6 +139,7 @@ def per_entry_text(means):
 
 
 def command_characterise(arguments, config, cells):
+    from .arcs.constraint import COST
     from .characterise import characterise, runs_per_entry
     kitdata = read_kitdata(arguments.build)
     kit = load_kit(kitdata["kit"])
@@ -145,6 +147,8 @@ def command_characterise(arguments, config, cells):
     cells_chosen = selected_cells(arguments, config, kitdata)
     seeds = read_seeds(arguments, config, kitdata, cells_chosen)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
+    trials = {**COST, **(config.get("cost") or {})}["trials"]
+    require_space(arguments.build, arguments.workers, len(cells_chosen), trials)
     for cell in cells_chosen:
         results = characterise(kitdata, Cell.from_config(cell, cells[cell]), corner, config["simulation"]["options"],
                                config["criteria"], arguments.build, arguments.workers,

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from recoverfit.errors import RawError
+from recoverfit.storage import space_error
 
 REQUIRED = ("Plotname", "Flags", "No. Variables", "No. Points", "Variables")
 HEADER_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables", "no. points",
@@ -31,6 +32,17 @@ class Plot:
 
 def read_raw(path):
     path = Path(path)
+    try:
+        return _read_plots(path)
+    except RawError as error:
+        # ngspice exits 0 with a cut raw file when its device fills up
+        full = space_error(path.parent, f"the raw file {path.name} is short or unreadable")
+        if full is not None:
+            raise full from error
+        raise
+
+
+def _read_plots(path):
     try:
         data = path.read_bytes()
     except OSError as error:

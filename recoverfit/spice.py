@@ -12,6 +12,7 @@ from . import waveform
 from .cache import SCHEMA, Cache, run_key
 from .errors import CrossingError, RawError, RunError
 from .raw import read_raw
+from .storage import space_error
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -60,12 +61,15 @@ class RunStats:
     unreadable: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
+    damaged: set = field(default_factory=set)
 
     def add(self, other):
         self.runs += other.runs
         self.processes += other.processes
         self.cached += other.cached
-        self.unreadable += other.unreadable
+        # a damaged entry that another task also read counts once
+        self.unreadable += other.unreadable - len(self.damaged & other.damaged)
+        self.damaged |= other.damaged
         self.cpu_seconds += other.cpu_seconds
         self.wall_seconds += other.wall_seconds
 
@@ -107,6 +111,15 @@ def reap(process):
 def require_ngspice(executable="ngspice"):
     if shutil.which(executable) is None:
         raise RunError(f"{executable} is not on PATH")
+
+
+def write_log(folder, output):
+    path = folder / "ngspice.log"
+    try:
+        path.write_text(output)
+    except OSError as error:
+        raise (space_error(folder, f"cannot write {path.name}", error)
+               or RunError(f"cannot write {path}: {error.strerror or error}")) from None
 
 
 def _short(value):
@@ -207,7 +220,8 @@ class Runner:
             folder.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(self.kit.spiceinit, folder / ".spiceinit")
         except OSError as error:
-            raise RunError(f"cannot set up the run folder {folder}: {error.strerror or error}") from None
+            raise (space_error(folder, "cannot set up the run folder", error)
+                   or RunError(f"cannot set up the run folder {folder}: {error.strerror or error}")) from None
 
     def workdir(self, key):
         """The folder of one run: the runner's own, or with own_folders a folder named by the run's cache key
@@ -234,15 +248,23 @@ class Runner:
     def search_path(self):
         return [Path(self.kit.corner_lib).parent]
 
+    def cached(self, key, probes):
+        """The cache's record of a run, or None. A damaged entry counts once in the stats however often it is
+        read, because a merged deck's trial that fails is looked up again when it is rerun alone."""
+        unreadable = self.cache.unreadable
+        record = self.cache.get(key, probes.as_dict())
+        if self.cache.unreadable > unreadable and key not in self.stats.damaged:
+            self.stats.damaged.add(key)
+            self.stats.unreadable += 1
+        return record
+
     def run(self, run):
         try:
             key = self.key(run)
         except RunError as error:
             raise RunError(f"deck {run.name}: {error}") from error
         if self.cache:
-            unreadable = self.cache.unreadable
-            record = self.cache.get(key)
-            self.stats.unreadable += self.cache.unreadable - unreadable
+            record = self.cached(key, run.probes)
             if record is not None:
                 self.stats.cached += 1
                 return record
@@ -269,9 +291,7 @@ class Runner:
         pending = []
         for number, key in enumerate(keys):
             if self.cache:
-                unreadable = self.cache.unreadable
-                records[number] = self.cache.get(key)
-                self.stats.unreadable += self.cache.unreadable - unreadable
+                records[number] = self.cached(key, runs[number].probes)
                 if records[number] is not None:
                     self.stats.cached += 1
                     continue
@@ -301,8 +321,9 @@ class Runner:
                 old.unlink()
             deck_path.write_text(deck)
         except OSError as error:
-            raise RunError(f"deck {runs[0].name} and {len(runs) - 1} more: cannot write in {folder}: "
-                           f"{error.strerror or error}") from None
+            raise (space_error(folder, f"cannot write {deck_path.name}", error)
+                   or RunError(f"deck {runs[0].name} and {len(runs) - 1} more: cannot write in {folder}: "
+                               f"{error.strerror or error}")) from None
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", deck_path.name], cwd=folder,
@@ -326,7 +347,7 @@ class Runner:
         self.stats.processes += 1
         self.stats.cpu_seconds += cpu
         self.stats.wall_seconds += time.monotonic() - start
-        (folder / "ngspice.log").write_text("".join(output))
+        write_log(folder, "".join(output))
         return records
 
     def read_trial(self, path, run):
@@ -347,7 +368,8 @@ class Runner:
             deck_path.write_text(run.deck)
             raw_path.unlink(missing_ok=True)
         except OSError as error:
-            raise RunError(f"deck {run.name}: cannot write in {folder}: {error.strerror or error}") from None
+            raise (space_error(folder, f"cannot write {deck_path.name}", error)
+                   or RunError(f"deck {run.name}: cannot write in {folder}: {error.strerror or error}")) from None
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
@@ -364,7 +386,7 @@ class Runner:
         self.stats.cpu_seconds += cpu
         self.stats.wall_seconds += wall
         self.last_cpu, self.last_wall = cpu, wall
-        (folder / "ngspice.log").write_text(output)
+        write_log(folder, output)
         if process.returncode != 0:
             faults = " | ".join(ngspice_faults(output)) or "no error line in its output"
             raise RunError(f"deck {run.name}: ngspice exited with {process.returncode}: {faults}")

@@ -25,7 +25,9 @@ CONFIG = Path(__file__).parents[1] / "configs" / "sg13g2.toml"
 CASES = Path(__file__).parent / "cases" / "ngspice"
 CELL = "sg13g2_dfrbp_1"
 KEY = "cd" + "0" * 62
-RECORD = {"schema": SCHEMA, "tstop": 4e-9, "crossings": {}, "final": {"q": 1.2}, "marks": {}, "windows": {}}
+# complete for the probes of plain_run: node q at the default levels
+RECORD = {"schema": SCHEMA, "tstop": 4e-9, "final": {"q": 1.2}, "marks": {}, "windows": {},
+          "crossings": {"q": {f"{edge}{level}": [] for level in (20, 50, 80) for edge in ("rise", "fall")}}}
 REFUSED = "(Read-only file system|Permission denied)"
 # the real Popen, for a stand-in process started where a test has replaced it
 POPEN = subprocess.Popen
