@@ -51,6 +51,17 @@ every run has ``PDK=ihp-sg13g2`` and ``PDK_ROOT`` in its environment. ngspice ru
 ``ngspice -b -r run.raw deck.sp``. A non-zero exit, a raw file that is cut or garbled, a missing vector or a
 run that stops before its end raises an error that names the deck, and no value is kept.
 
+ngspice exits 0 with a cut raw file when its device fills up. A deck, log, run folder or cache entry whose
+write fails with ENOSPC or EDQUOT, and a raw file that is short or unreadable while less than 305 kB or no
+inode is free on its device, therefore raise ``no space left on the device of FOLDER``, which names no deck.
+Before its first run, ``characterise`` refuses a build folder whose device has less free space than 31.2 MB of
+cache for each cell and, in every worker's folder, a raw file of 305 kB for each trial of a merged deck and one
+for a single run (four with the configured three trials). The largest raw file, 296,967 bytes for
+sg13g2_sdfbbp_1, was measured with ``tests/cases/method/raw_size.py`` (run raw-size-20261221T220227Z), and 2.6%
+is added because the whole grid of sg13g2_dfrbp_1 reached that much above its corners in run
+tt-20261221T215410Z. Every cache entry of that run took one 4 kB block, and a cell is charged as the 7,364 runs
+of sg13g2_sdfbbp_1 plus 257 folders.
+
 A characterisation holds an exclusive lock on its build folder (``build/lock``, which names the process and
 its command line), because two of them would share the worker folders and read each other's raw files. A
 second one on the same folder is refused at once.
@@ -65,8 +76,9 @@ inside marked windows. Records are cached under the SHA-256 of the deck text exp
 it reads through ``.lib`` and ``.include`` (so ``cornerMOSlv.lib`` and the netlist), the CDL, the OSDI files,
 ``.spiceinit``, ngspice's version line, the record schema and the list of what the record keeps. An entry is
 written to a temporary name and renamed. Decks hold no path of a worker, run id or date, so their keys stay
-stable between runs. An entry that cannot be read, or that is not a whole record of the present schema, is
-counted, run again and overwritten.
+stable between runs. An entry that cannot be read, or that is not a whole record of the present schema with
+every node, level, mark, window and current that its run probes, is counted, run again and overwritten. A
+damaged entry counts once in a characterisation, however many trials or tasks read it.
 
 Stimulus
 --------
