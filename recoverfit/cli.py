@@ -13,6 +13,7 @@ from .config import cells_path, load_config
 from .errors import RecoverfitError
 from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
 from .lock import build_lock
+from .pool import Stopped, check_address, stop_on_signals
 from .spice import require_ngspice
 
 SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
@@ -362,11 +363,14 @@ def main(argv=None):
     check.add_argument("--sample", action="store_true", help="compare with the sample's library")
 
     arguments = parser.parse_args(argv)
+    restore = stop_on_signals()
     try:
         config, cells = load_config(arguments.config, getattr(arguments, "corner", None))
         workers = getattr(arguments, "workers", 1)
         if workers < 1:
             raise RecoverfitError(f"--workers must be at least 1, not {workers} (WORKERS when run through make)")
+        if getattr(arguments, "scheduler", None) is not None:
+            check_address(arguments.scheduler)
         if arguments.command not in SIMULATING:
             arguments.function(arguments, config, cells)
             return 0
@@ -376,6 +380,12 @@ def main(argv=None):
     except RecoverfitError as error:
         print(f"recoverfit: {error}", file=sys.stderr)
         return 2
+    except Stopped as stop:
+        print(f"recoverfit: stopped by {stop} (the runs finished so far stay in {Path(arguments.build) / 'cache'})",
+              file=sys.stderr)
+        return 128 + stop.number
+    finally:
+        restore()
     return 0
 
 

@@ -6,6 +6,19 @@ from pathlib import Path
 
 from .errors import RecoverfitError
 
+_held = []
+
+
+def _close_in_child():
+    # A forked worker closes its copy of the lock file, so that a process left behind by a killed run never
+    # keeps the build folder locked. The lock belongs to the parent's open file, which this does not release.
+    for handle in _held:
+        handle.close()
+    _held.clear()
+
+
+os.register_at_fork(after_in_child=_close_in_child)
+
 
 @contextmanager
 def build_lock(build, command):
@@ -29,9 +42,11 @@ def build_lock(build, command):
     handle.truncate()
     handle.write(f"process {os.getpid()} ({command}, started {started})\n")
     handle.flush()
+    _held.append(handle)
     try:
         yield
     finally:
+        _held.remove(handle)
         handle.truncate(0)
         fcntl.flock(handle, fcntl.LOCK_UN)
         handle.close()

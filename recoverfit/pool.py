@@ -1,6 +1,9 @@
 """Job control: the local pool of ngspice workers, the same pool on a dask.distributed cluster, and the progress
 lines of a characterisation."""
+import asyncio
 import multiprocessing
+import os
+import signal
 import sys
 import threading
 import time
@@ -14,8 +17,24 @@ from .spice import Runner, RunStats
 
 _worker = {}
 
+# pools open in this process, for the stop signals
+_open = []
+
+STOP_SIGNALS = (signal.SIGINT, signal.SIGTERM, signal.SIGHUP)
+
+# tries of a scheduler's address, and the seconds that each may take
+CONNECT_TRIES = 3
+CONNECT_SECONDS = 10
+
 
 def _start_worker(folders, kit_name, pdk_root, cache_folder):
+    # The worker leads a process group of its own, which its ngspice runs join, so that one kill of the group
+    # ends both and the terminal's interrupt reaches the main process alone.
+    os.setpgid(0, 0)
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+    for number in STOP_SIGNALS[1:]:
+        signal.signal(number, signal.SIG_DFL)
+
     # an error here would break the pool with no message, so it is kept and raised by the first task
     try:
         folder = folders.get()
@@ -111,6 +130,8 @@ class Pool:
         self.manager = manager
         self.stats = RunStats()
         self.progress = progress
+        self.stopped = False
+        _open.append(self)
 
     def submit(self, function, *args, table=None, units=1):
         future = self.executor.submit(_call, function, *args)
@@ -128,10 +149,68 @@ class Pool:
         self.stats.add(stats)
         return result
 
+    def stop(self):
+        """Kill every worker with its ngspice runs. Called from a signal handler, so it takes no lock; the pids
+        are still the workers' because the executor reaps them only at shutdown."""
+        self.stopped = True
+        for pid in list(self.executor._processes or ()):
+            try:
+                os.killpg(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                # not yet a group leader, so not yet running ngspice
+                try:
+                    os.kill(pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+
     def close(self):
-        self.executor.shutdown()
+        if self in _open:
+            _open.remove(self)
+        if self.stopped:
+            self.stop()
+        self.executor.shutdown(cancel_futures=self.stopped)
         if self.manager is not None:
             self.manager.shutdown()
+
+
+class Stopped(BaseException):
+    """A stop signal taken in the main thread; no handler of errors catches it."""
+
+    def __init__(self, number):
+        super().__init__(signal.Signals(number).name)
+        self.number = number
+
+
+def stop_on_signals():
+    """Make SIGINT, SIGTERM and SIGHUP kill the workers of every open pool and raise Stopped in the main thread,
+    and give the function that puts the former handlers back. A signal that the process was started ignoring
+    (nohup, a background job) stays ignored."""
+    if threading.current_thread() is not threading.main_thread():
+        return lambda: None
+    owner = os.getpid()
+    previous = {number: signal.getsignal(number) for number in STOP_SIGNALS}
+    taken = [number for number, handler in previous.items() if handler != signal.SIG_IGN]
+
+    def stop(number, frame):
+        if os.getpid() != owner:
+            # a forked worker before it set its own handlers
+            signal.signal(number, signal.SIG_DFL)
+            os.kill(os.getpid(), number)
+            return
+        for other in taken:
+            signal.signal(other, signal.SIG_IGN)
+        for pool in list(_open):
+            pool.stop()
+        raise Stopped(number)
+
+    def restore():
+        for number in taken:
+            handler = previous[number]
+            signal.signal(number, handler if handler is not None else signal.SIG_DFL)
+
+    for number in taken:
+        signal.signal(number, stop)
+    return restore
 
 
 _cluster = {}
@@ -169,6 +248,7 @@ class ClusterPool(Pool):
             from distributed import Client
         except ImportError:
             raise RunError("--scheduler needs dask.distributed: pip install -e '.[cluster]'") from None
+        reach_scheduler(address)
         try:
             self.client = Client(address, timeout=30)
         except (OSError, TimeoutError) as error:
@@ -189,6 +269,8 @@ class ClusterPool(Pool):
         self.manager = None
         self.stats = RunStats()
         self.progress = progress
+        self.stopped = False
+        _open.append(self)
 
     def submit(self, function, *args, table=None, units=1):
         future = self.executor.submit(_cluster_call, self.setup, function, *args)
@@ -196,13 +278,73 @@ class ClusterPool(Pool):
             future.add_done_callback(lambda done: self._advance(done, table, units))
         return future
 
+    def stop(self):
+        # the client is left alone inside a signal handler, and its futures are cancelled by close
+        self.stopped = True
+
     def close(self):
-        self.executor.shutdown()
+        if self in _open:
+            _open.remove(self)
+        self.executor.shutdown(wait=not self.stopped)
         self.client.close()
 
 
+def check_address(address):
+    """Refuse a --scheduler that is not of the form SCHEME://HOST:PORT of a dask.distributed transport, before
+    anything runs."""
+    try:
+        from distributed.comm import get_address_host_port
+    except ImportError:
+        raise RunError("--scheduler needs dask.distributed: pip install -e '.[cluster]'") from None
+    try:
+        host, port = get_address_host_port(address)
+    except ValueError as error:
+        raise RunError(f"--scheduler {address!r} is not a scheduler address such as tcp://HOST:8786 ({error})") \
+            from None
+    if not host or any(character.isspace() for character in host) or not 0 < port < 65536:
+        raise RunError(f"--scheduler {address!r} is not a scheduler address such as tcp://HOST:8786")
+
+
+async def _identity(address, seconds):
+    from distributed.comm import connect
+    comm = await connect(address, timeout=seconds)
+    try:
+        await comm.write({"op": "identity", "reply": True})
+        return await comm.read()
+    finally:
+        comm.abort()
+
+
+def reach_scheduler(address, tries=None, seconds=None):
+    """Ask the address who it is, up to `tries` times. The client alone would wait for ever on a port that
+    accepts and never answers, because dask bounds the connect but not the handshake after it."""
+    tries = tries or CONNECT_TRIES
+    seconds = seconds or CONNECT_SECONDS
+    reason = None
+    for _ in range(tries):
+        try:
+            identity = asyncio.run(asyncio.wait_for(_identity(address, seconds), seconds))
+        except (TimeoutError, asyncio.TimeoutError):
+            reason = f"no answer in {seconds:g} s"
+            continue
+        except Exception as error:
+            reason = f"{type(error).__name__} {error}".strip()
+            continue
+        kind = identity.get("type") if isinstance(identity, dict) else None
+        if kind == "Scheduler":
+            return
+        raise RunError(f"{address} is not a dask scheduler: it answers as {kind or 'no dask server'}")
+    raise RunError(f"cannot reach the dask scheduler at {address}: {tries} tries failed, the last with {reason}")
+
+
 def make_pool(build, kit_name, pdk_root, workers, cache=True, progress=None, scheduler=None):
-    """The local pool of `workers` processes, or the cluster of a dask scheduler's address."""
-    if scheduler:
-        return ClusterPool(build, kit_name, pdk_root, scheduler, cache, progress)
-    return Pool(build, kit_name, pdk_root, workers, cache, progress)
+    """The local pool of `workers` processes, or the cluster of a dask scheduler's address; the progress lines
+    stop with a pool that cannot be made, because the caller closes them only with the pool."""
+    try:
+        if scheduler:
+            return ClusterPool(build, kit_name, pdk_root, scheduler, cache, progress)
+        return Pool(build, kit_name, pdk_root, workers, cache, progress)
+    except BaseException:
+        if progress is not None:
+            progress.close()
+        raise

@@ -3,6 +3,7 @@ import re
 import shutil
 import subprocess
 import time
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -102,6 +103,17 @@ def reap(process):
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return usage.ru_utime + usage.ru_stime
+
+
+@contextmanager
+def ended_on_error(process):
+    """Kill and reap an ngspice process whose output is left unread, on a stop signal or any error."""
+    try:
+        yield
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
 
 
 def require_ngspice(executable="ngspice"):
@@ -306,13 +318,13 @@ class Runner:
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", deck_path.name], cwd=folder,
-                                       env=self.environment(), stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                       text=True)
+                                       env=self.environment(), stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise RunError(f"deck {runs[0].name}: cannot start {self.executable}: {error.strerror or error}") from None
         records = [None] * len(runs)
         output = []
-        with process.stdout:
+        with process.stdout, ended_on_error(process):
             for line in process.stdout:
                 output.append(line)
                 words = line.split()
@@ -351,11 +363,11 @@ class Runner:
         start = time.monotonic()
         try:
             process = subprocess.Popen([self.executable, "-b", "-r", raw_path.name, deck_path.name],
-                                       cwd=folder, env=self.environment(),
+                                       cwd=folder, env=self.environment(), stdin=subprocess.DEVNULL,
                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         except OSError as error:
             raise RunError(f"deck {run.name}: cannot start {self.executable}: {error.strerror or error}") from None
-        with process.stdout:
+        with process.stdout, ended_on_error(process):
             output = process.stdout.read()
         cpu = reap(process)
         wall = time.monotonic() - start
