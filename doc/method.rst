@@ -498,8 +498,16 @@ With chgtol at 1e-16 C, the searches with the limit moved that check the conditi
 width index of 11 points, a run of the six cells at tt with an empty cache (runs tt-20261221T192650Z to
 tt-20261221T200951Z, six workers, while CI ran on the other two cores) made 16,570 runs in 15,755 processes, 17.54
 runs a constraint entry, at 1.00 CPU s a run, 4.61 CPU hours in all. Its library equals table for table the
-committed one of runs tt-20261221T191720Z to tt-20261221T191739Z, which took every record from the cache of earlier
-runs of the same decks.
+one of runs tt-20261221T191720Z to tt-20261221T191739Z, which took every record from the cache of earlier runs of
+the same decks.
+
+Once each record named the run that measured it (record schema 3), the six cells were run again with an empty cache
+(runs tt-20261221T220205Z to tt-20261221T221941Z, five workers beside the tests of other work). They made the same
+16,570 runs in 15,755 processes in 38.4 minutes, at 0.67 CPU s a run, 3.06 CPU hours in all, and their library
+equals that of runs tt-20261221T191720Z to tt-20261221T191739Z at every one of its 5,429 timing entries
+(``recoverfit compare``). CPU time depends on the machine's load, so the two cold runs differ by a third. The
+committed library was then written from these records by runs tt-20261221T224346Z to tt-20261221T224354Z, and its
+header names the six measuring runs.
 
 The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
 run run-cost-20261221T142730Z, taken while other characterisations ran). Start-up, a bare operating point of

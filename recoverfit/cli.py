@@ -267,6 +267,10 @@ def command_characterise(arguments, config, cells):
               f"{stats['cached']} from the cache, {per_run:.2f} CPU seconds per run, "
               f"{stats['cpu_seconds'] / 3600:.2f} CPU hours, {stats['minutes']:.1f} minutes on {stats['workers']} "
               f"workers, {unreadable_text(stats['unreadable'])}")
+        measured = stats["measured"]
+        parts = ", ".join(f"{run_id} ({part['runs']})" for run_id, part in results["measured_by"].items())
+        print(f"{cell} {corner.name}: {results['run_id']} uses the records of {measured['runs']} ngspice runs, "
+              f"{measured['cpu_seconds'] / 3600:.2f} CPU hours, measured by {parts}")
         print(f"{cell} {corner.name}: runs per entry: {per_entry_text(runs_per_entry(results))}")
         if "seed" in results:
             seed = results["seed"]

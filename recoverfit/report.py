@@ -188,8 +188,10 @@ def run_cost_table(results):
         lines.append(f"| {kind.replace('_', ' ')} | {value:.1f} |"
                      + (f" {seed['runs_per_entry'][kind]:.1f} |" if seed and kind in seed["runs_per_entry"] else
                         (" |" if seed else "")))
+    # the runs that measured the records, which a run from the cache did not make itself
     per_run = [stats["cpu_seconds"] / stats["runs"] if stats["runs"] else 0.0
-               for stats in [results["stats"]] + ([seed["stats"]] if seed else [])]
+               for stats in [results["stats"].get("measured", results["stats"])]
+               + ([seed["stats"].get("measured", seed["stats"])] if seed else [])]
     lines.append("| CPU seconds per run | " + " | ".join(f"{value:.2f}" for value in per_run) + " |")
     return lines + [""]
 

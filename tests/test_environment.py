@@ -145,9 +145,11 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
     def characterise(kitdata, cell, corner, options, criteria, build, workers, **keywords):
         calls.append(workers)
         stats = {**RunStats(runs=4, processes=3, cached=6, unreadable=3, cpu_seconds=8.0).as_dict(), "minutes": 0.5,
-                 "workers": 1}
+                 "workers": 1, "measured": {"runs": 10, "cpu_seconds": 7200.0, "run_ids": ["tt-a", "tt-b"]}}
         entry = {"runs_pass_fail": 5, "runs_margin": 2}
-        return {"stats": stats, "constraints": [{"kind": "recovery", "entries": [entry]}],
+        return {"stats": stats, "run_id": "tt-b", "measured_by": {"tt-a": {"runs": 6, "cpu_seconds": 7192.0},
+                                                                  "tt-b": {"runs": 4, "cpu_seconds": 8.0}},
+                "constraints": [{"kind": "recovery", "entries": [entry]}],
                 "pulses": [{"entries": [{"sides": {"stored 0": {"runs": 3}, "stored 1": {"runs": 4}}}]}]}
 
     monkeypatch.setattr(recoverfit.characterise, "characterise", characterise)
@@ -156,6 +158,8 @@ def test_one_worker_and_unreadable_count(tmp_path, capsys, monkeypatch, fake_ngs
     assert capsys.readouterr().out == (f"{CELL} tt: 4 ngspice runs in 3 processes, 6 from the cache, 2.00 CPU seconds "
                                        f"per run, 0.00 CPU hours, 0.5 minutes on 1 workers, 3 cache entries "
                                        f"unreadable and rerun\n"
+                                       f"{CELL} tt: tt-b uses the records of 10 ngspice runs, 2.00 CPU hours, "
+                                       f"measured by tt-a (6), tt-b (4)\n"
                                        f"{CELL} tt: runs per entry: recovery 7.0, all 7.0, min_pulse_width 7.0\n")
 
 

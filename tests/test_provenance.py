@@ -214,11 +214,14 @@ def test_report_gives_own_figures_and_the_parts():
 
 
 def test_report_of_a_run_wholly_from_the_cache():
-    stats = {"runs": 0, "processes": 0, "cached": 150, "unreadable": 0, "cpu_seconds": 0.0, "workers": 2}
+    stats = {"runs": 0, "processes": 0, "cached": 150, "unreadable": 0, "cpu_seconds": 0.0, "workers": 2,
+             "measured": {"runs": 150, "cpu_seconds": 120.0, "run_ids": [RUN_A]}}
     text = criteria_report(report_results({RUN_A: {"runs": 150, "cpu_seconds": 120.0}}, stats))
     assert text.splitlines()[-1].endswith(
         f"in 0.0 CPU minutes on 2 workers. The results use the records of run {RUN_A}, 150 ngspice runs in 2.0 CPU "
         f"minutes.")
+    # 120 CPU seconds over the 150 runs that measured the records
+    assert "| CPU seconds per run | 0.80 |" in text.splitlines()
 
 
 @pytest.mark.parametrize("command", ["liberty", "report"])

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbpq_1 at tt
 
-Run tt-20261221T191725Z: tt, 1.2 V, 25 C, tau 146.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T224350Z: tt, 1.2 V, 25 C, tau 146.4 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -243,6 +243,6 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 | hold | 18.2 |
 | all | 16.6 |
 | min pulse width | 7.0 |
-| CPU seconds per run | 0.00 |
+| CPU seconds per run | 0.54 |
 
-The run made 0 ngspice runs in 0 processes (1892 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.
+The run made 0 ngspice runs in 0 processes (1892 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 6 workers. The results use the records of run tt-20261221T221122Z, 1892 ngspice runs in 17.1 CPU minutes.

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_sdfbbp_1 at tt
 
-Run tt-20261221T191739Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261221T224354Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK when !SCE
 
@@ -718,6 +718,6 @@ The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 
 | non seq hold | 13.7 |
 | all | 19.2 |
 | min pulse width | 8.1 |
-| CPU seconds per run | 0.00 |
+| CPU seconds per run | 0.83 |
 
-The run made 0 ngspice runs in 0 processes (7364 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 7 workers.
+The run made 0 ngspice runs in 0 processes (7364 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 6 workers. The results use the records of run tt-20261221T221941Z, 7364 ngspice runs in 101.5 CPU minutes.
