@@ -611,3 +611,164 @@ changed.
      - The README's section on OpenSTA says to read the library alone, to give the clock and the inputs their
        transitions, and to create a clock on the reset and set nets, with the figures measured.
      - ``sta/checks.tcl`` on ``sta/cells.v`` (the README names its runs).
+
+Findings of a new user's run with bad inputs
+--------------------------------------------
+
+A new user ran the project from a fresh clone with an empty HOME and fed 62 bad inputs to a build folder of its own.
+38 ended in one line naming the file and the key. The rest are repaired at their cause, each with a test that
+fails on the code before the repair. No limit and no criterion was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The writer wrote ``nan`` from a NaN result, and ``recoverfit compare``, the reproduction check, left the
+       entry out and reported "0 of 5310 entries lie more than a tenth". A table written twice replaced the first,
+       and a table on another index was compared point against point.
+     - serious
+     - Every number the writer writes must be finite, or the library is refused in one line naming the cell, pin,
+       group, table and entry. compare counts an entry that is not finite in either file as beyond every limit and
+       lists it, and refuses tables that are in one file only, on another index or written twice. Results are
+       also checked for finite values when read (U7).
+     - ``tests/test_written_values.py::test_writer_refuses_a_value_that_is_not_finite``,
+       ``::test_entry_not_finite_counted_beyond_every_limit``, ``::test_entry_not_finite_is_the_largest_in_either_place``,
+       ``::test_entries_on_another_index_refused``, ``::test_tables_only_in_either_library_counted``,
+       ``::test_table_written_twice_refused``.
+   * - U2
+     - ``liberty`` and ``report`` did not check a results file against its path. Results of ss_1p08 under
+       build/results/tt/ became the tt library with nom_voltage 1.08 and 125 C, and a file holding
+       sg13g2_dfrbp_2 under the name of sg13g2_dfrbp_1 was written as sg13g2_dfrbp_2.
+     - serious
+     - Every stage reads results through one function, which refuses a file whose cell is not that of its name,
+       whose corner is not that of its folder, or whose process, supply or temperature differ from the
+       configuration's corner, naming the key and both values. Every chosen cell is read before anything is
+       written.
+     - ``tests/test_written_values.py::test_results_of_another_cell_or_corner_refused`` (liberty, report, grid,
+       pulse-grid and check-entry), ``::test_seed_of_another_cell_or_corner_refused``,
+       ``::test_second_cell_refused_before_the_first_is_reported``.
+   * - U3
+     - ``liberty --cell X`` (with or without ``--sample``) wrote a library of one cell over the library of every
+       cell, and ``--cell X --cell X`` wrote the cell twice.
+     - minor
+     - A library of chosen cells is written to build/liberty/CORNER/partial/recoverfit_sg13g2_CORNER_partial.lib,
+       by ``liberty`` and by ``all``. A repeated ``--cell`` is refused by every stage.
+     - ``tests/test_written_values.py::test_chosen_cells_written_to_a_library_of_their_own``,
+       ``::test_all_with_a_cell_writes_where_liberty_does``, ``::test_all_with_a_cell_checks_the_folder_it_writes``,
+       ``::test_repeated_cell_refused``.
+   * - U4
+     - A rerun from the cache overwrote the results' run id and stats, so a Liberty named a run that made 0
+       ngspice runs, and a resumed run's figures covered only its own part. A cluster run gave ``--workers`` (8)
+       as its worker count where the cluster had 3 threads.
+     - serious
+     - Each cache record holds the id of the run that measured it and its share of the CPU seconds (record
+       schema 3). The run id is chosen when a characterisation starts and passed to every worker, local or
+       cluster. Results name the measuring runs of the file (``measured_by``) and of each entry, ``stats`` gives
+       the run's own figures beside the sum of its parts, and the Liberty comment and the criteria report name
+       the measuring runs with their ngspice runs. The worker count is the pool's.
+     - ``tests/test_provenance.py::test_second_run_from_the_cache_names_the_first``,
+       ``::test_resumed_run_sums_both_parts`` (a hand count of both parts), ``::test_first_run_names_itself``,
+       ``::test_merged_recovery_trials_share_the_process_cpu``,
+       ``::test_cluster_run_gives_its_threads_and_its_id`` (a one-thread LocalCluster).
+   * - U5
+     - ``--scheduler`` pointed at a live port that is not a dask scheduler waited for ever, printing "0/0 searches"
+       each minute, because dask bounds the connect but not the handshake after it. A garbled address ('not an
+       address', foo://bar:99) gave a ValueError traceback after the progress lines had started.
+     - serious
+     - The address's form is checked before the lock and any run. The scheduler is asked for its identity up to
+       three times of 10 s each, and an address that does not answer as a dask scheduler (a silent port, an HTTP
+       server, a dask worker) is refused in one line naming it.
+     - ``tests/test_stop.py::test_silent_port_refused_after_the_tries``, ``::test_http_server_refused``,
+       ``::test_worker_address_refused``, ``::test_garbled_address_refused``.
+   * - U6
+     - Ctrl-C did not stop a run. The first press did nothing visible while ngspice went on (ngspice 45 in batch
+       mode ignores SIGINT), the second printed a traceback and left the main process and the workers running,
+       and SIGTERM killed the main process alone, leaving the workers, their ngspice runs and the lock's file
+       descriptor behind.
+     - serious
+     - Each worker runs in a process group of its own and ignores SIGINT, and its ngspice runs inherit the group.
+       On SIGINT, SIGTERM or SIGHUP the main process kills every worker's group, cancels the pending tasks, lets
+       the build lock go, and exits with one line and 128 plus the signal's number. A forked child closes its copy
+       of the lock file, and an ngspice run of the main process is killed on any exception.
+     - ``tests/test_stop.py::test_one_signal_stops_the_run`` (SIGINT to the process group and to the main process,
+       SIGTERM, SIGHUP on a characterisation of sg13g2_dfrbp_1, no process of the run left),
+       ``::test_one_signal_stops_a_cluster_run``, ``::test_single_run_ngspice_ended``,
+       ``::test_lock_not_kept_by_a_forked_child``.
+   * - U7
+     - A seed whose values were damaged failed late or with a traceback: empty ``stats`` raised KeyError after
+       the whole characterisation, a text ``pass_fail`` or pulse width raised TypeError, and a NaN tau made six
+       ngspice runs and was blamed on the deck. kit.json with an empty header raised KeyError, and results with a
+       null width TypeError. A results file without the capacitance of one input ended in KeyError, and one
+       without a table of the cell would have written a library without that arc.
+     - serious
+     - kit.json, results and seeds are checked value by value when read, before the first run: every part that a
+       stage reads must be present and every number finite and of its sign. Results must hold exactly the tables,
+       pins and scan modes of the cell's configuration. Each refusal is one line naming the file and key.
+     - ``tests/test_inputs.py::test_seed_values_refused``, ``::test_seed_tables_refused``,
+       ``::test_kit_record_with_empty_header``, ``::test_kit_record_values_refused``,
+       ``::test_results_values_refused``, ``::test_results_without_a_table_of_the_cell_refused``,
+       ``::test_check_entry_tau_refused``.
+   * - U8
+     - A garbled number in a Liberty ``values`` table crashed compare and check-entry. A cache entry of the right
+       schema with empty inner parts raised KeyError 'start' and named no file.
+     - minor
+     - Tables are read with their indices and checked against them, and a bad one is refused naming the file,
+       cell, group and table. A cache entry must hold every node, level, mark and window that its probes ask
+       for, or it is counted as unreadable and rerun.
+     - ``tests/test_written_values.py::test_compare_names_a_garbled_table``,
+       ``::test_check_entry_names_a_garbled_table``,
+       ``tests/test_storage.py::test_entry_with_an_emptied_part_is_rerun`` (14 parts),
+       ``::test_entry_of_wrong_inner_types_without_probes``.
+   * - U9
+     - A full file system was reported as a raw-file format error, because ngspice exits 0 with a cut raw file.
+     - serious
+     - A short raw file, and a deck, log, run folder or cache entry that cannot be written, are checked against
+       the write's errno and the device's free space (below one raw file of 305 kB, or no free inode), and
+       reported as "no space left on the device of FOLDER". A characterisation is refused before its first run
+       when the build folder's device has less than its runs need (doc/method.rst, Records and cache).
+     - ``tests/test_storage.py::test_cut_raw_file_on_a_full_device``,
+       ``::test_cut_raw_file_with_space_is_a_format_error``, ``::test_ngspice_exits_0_with_a_cut_raw_file``,
+       ``::test_unwritten_file_of_a_run``, ``::test_unwritten_cache_entry``,
+       ``::test_characterisation_refused_before_its_first_run``.
+   * - U10
+     - Misleading messages. A missing build/netlist/ was reported as "no clock-to-output found" after six
+       retries. ``kit`` exited 0 when a cell's ports differed from the kit's. The unreadable-cache count said 49
+       for 41 entries. check-entry said "table on None" for a kind that the cell lacks and ignored ``--column``
+       for a pulse width. configs/cells.toml was named when another configuration was given, suggested commands
+       lacked ``--build``, and compare and kit-report were silent on a read-only build.
+     - minor
+     - The netlists of the chosen cells are required before the first run. A chosen cell that differs from the
+       kit stops ``kit`` and ``all`` with status 2. A damaged entry counts once per run, however often it is
+       read. check-entry lists the cell's tables and refuses a column other than 0 for a pulse width. Messages
+       name the cells file read and build each suggested command from the options given. compare and kit-report
+       check their reports folder first.
+     - ``tests/test_inputs.py::test_netlist_folder_missing``, ``::test_kit_stage_fails_on_cells_that_differ``,
+       ``::test_all_stops_at_a_chosen_cell_that_differs``, ``::test_check_entry_without_the_table``,
+       ``::test_check_entry_column_of_a_pulse_width``, ``::test_cells_file_of_another_configuration``,
+       ``::test_check_entry_suggests_the_options_given``,
+       ``tests/test_storage.py::test_each_damaged_entry_counted_once``, ``::test_damaged_entry_read_by_two_tasks``,
+       ``tests/test_written_values.py::test_compare_refuses_a_reports_folder_it_cannot_write``,
+       ``::test_kit_report_refuses_a_reports_folder_it_cannot_write``.
+   * - U11
+     - The README did not give ``make setup``, the time of ``make sample``, ``make test`` or signoff, the
+       dependencies that ``make setup`` installs, the command's path, the cache's place and size, how to stop a
+       run or what the progress counts, and told a cluster user to install ``distributed`` again.
+     - minor
+     - The README's sections on setting up a machine, the stages and a cluster say each, with the runs that
+       measured the times.
+     - README.md, with the figures of the runs it names.
+   * - U12
+     - Found in a CI run on two cores: a second command started together with a first was refused as "in use by
+       another process", because it read the lock file between the first's lock and its write of its name.
+       The SIGHUP case of the stop test failed when pytest was started under nohup, which its child inherited.
+     - minor
+     - A refused command reads an empty lock file again, up to 100 times 10 ms apart, before it gives up the
+       holder's name. The stop test starts its run with SIGINT and SIGHUP at their defaults.
+     - ``tests/test_stages.py::test_holder_named_once_it_has_written``, ``::test_holder_that_never_writes``,
+       ``::test_two_at_once_one_refused``; ``tests/test_stop.py::test_one_signal_stops_the_run`` run under nohup.

@@ -1,5 +1,6 @@
 import fcntl
 import os
+import time
 from contextlib import contextmanager
 from datetime import datetime, timezone
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 from .errors import RecoverfitError
 
 _held = []
+LOCK_READS = 100
 
 
 def _close_in_child():
@@ -30,13 +32,19 @@ def build_lock(build, command):
         handle = open(path, "a+")
     except OSError as error:
         raise RecoverfitError(f"cannot write in {path.parent}: {error.strerror or error}") from None
-    try:
-        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-    except BlockingIOError:
-        handle.seek(0)
-        holder = handle.read().strip() or "another process"
-        handle.close()
-        raise RecoverfitError(f"{build} is in use by {holder}; wait for it to finish or give another --build") from None
+    # the holder writes its name just after it takes the lock, so an empty file is read again a few times
+    for attempt in range(LOCK_READS):
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            break
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip()
+            if holder or attempt == LOCK_READS - 1:
+                handle.close()
+                raise RecoverfitError(f"{build} is in use by {holder or 'another process'}; wait for it to finish or "
+                                      f"give another --build") from None
+            time.sleep(0.01)
     started = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     handle.seek(0)
     handle.truncate()

@@ -1,3 +1,4 @@
+import fcntl
 import json
 import os
 import subprocess
@@ -8,8 +9,10 @@ from pathlib import Path
 import pytest
 
 import recoverfit.characterise
+import recoverfit.lock
 import recoverfit.pool
 from recoverfit.cli import library_path, main
+from recoverfit.errors import RecoverfitError
 from recoverfit.kit import kit_stage, load_kit
 from recoverfit.lock import build_lock
 from tests.test_liberty import make_results
@@ -90,6 +93,44 @@ def test_lock_freed_when_the_holder_ends(tmp_path):
     holder.wait()
     with build_lock(build, "recoverfit characterise"):
         assert f"process {os.getpid()} (recoverfit characterise, started " in (build / "lock").read_text()
+
+
+def held_unnamed(build):
+    """The lock of a build folder taken by another open file that has not yet written its holder's name."""
+    build.mkdir(parents=True, exist_ok=True)
+    handle = open(build / "lock", "a+")
+    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    return handle
+
+
+def test_holder_named_once_it_has_written(tmp_path, monkeypatch):
+    handle = held_unnamed(tmp_path / "build")
+    reads = []
+
+    def sleep(seconds):
+        # the holder writes its name after the second empty read
+        reads.append(seconds)
+        if len(reads) == 2:
+            handle.write("process 4242 (recoverfit all, started 2026-12-21 22:00 UTC)\n")
+            handle.flush()
+
+    monkeypatch.setattr(recoverfit.lock.time, "sleep", sleep)
+    with pytest.raises(RecoverfitError, match="is in use by process 4242 \\(recoverfit all"):
+        with build_lock(tmp_path / "build", "recoverfit characterise"):
+            pass
+    assert len(reads) == 2
+    handle.close()
+
+
+def test_holder_that_never_writes(tmp_path, monkeypatch):
+    handle = held_unnamed(tmp_path / "build")
+    reads = []
+    monkeypatch.setattr(recoverfit.lock.time, "sleep", reads.append)
+    with pytest.raises(RecoverfitError, match="is in use by another process;"):
+        with build_lock(tmp_path / "build", "recoverfit characterise"):
+            pass
+    assert len(reads) == recoverfit.lock.LOCK_READS - 1
+    handle.close()
 
 
 def test_two_at_once_one_refused(tmp_path, fake_ngspice):

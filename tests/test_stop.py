@@ -217,13 +217,19 @@ def ngspice_of(pids):
 
 
 def start_run(build, *extra):
-    """The run, its output in files because a process it leaves behind would hold a pipe open. SIGINT is put back
-    to its default, as a terminal gives it, in case pytest was started ignoring it."""
+    """The run, its output in files because a process it leaves behind would hold a pipe open. SIGINT and SIGHUP
+    are put back to their defaults, as a terminal gives them, in case pytest was started ignoring them (a background
+    job, nohup)."""
     with open(build.parent / "out", "w") as out, open(build.parent / "err", "w") as err:
         return subprocess.Popen([sys.executable, "-m", "recoverfit", "--config", str(CONFIG), "--build", str(build),
                                  "characterise", "--cell", CELL, "--workers", "2", *extra],
                                 stdout=out, stderr=err, cwd=ROOT, process_group=0,
-                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
+                                preexec_fn=defaults)
+
+
+def defaults():
+    for number in (signal.SIGINT, signal.SIGHUP):
+        signal.signal(number, signal.SIG_DFL)
 
 
 def errors(build):
