@@ -10,20 +10,28 @@ The machine needs ngspice 45, the IHP SG13G2 kit, Python 3.11 as `python3.11`, G
 
     export PDK_ROOT=/opt/pdk
 
-Two commands then set up a fresh machine and use it:
+Two commands then set up a fresh machine and use it, from the repository's root:
 
     make library    # main job: every built cell at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
     make test       # unit tests and the ngspice hand checks
 
-Both create the Python environment in `.venv` from `pyproject.toml` on first use (NumPy, SciPy, liberty-parser, pytest and pytest-xdist from PyPI), with the package installed in editable mode so that the command always runs the sources as they stand. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
+Each first runs `make setup`, which creates the Python environment in `.venv` with `python3.11 -m venv` and installs the package into it in editable mode, so that the command always runs the sources as they stand. From PyPI it installs NumPy, SciPy and liberty-parser, and the test extra of `pyproject.toml`: pytest, pytest-xdist and dask's `distributed`, which the cluster and its test use. `make setup` prints only the three commands that it runs, took 25 s on a fresh clone with an empty HOME, and runs again only when `pyproject.toml` or the Makefile changes. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-`recoverfit all --corner tt`, the command that `make library` runs, took 49 minutes with an empty cache on six workers of an eight-core machine that ran CI beside it (runs tt-20261221T192650Z to tt-20261221T200951Z, in a build folder of their own): 5.5, 5.5 and 4.4 minutes for the flip-flops, 3.0 and 3.3 minutes for the latches and 26.8 minutes for the scan flip-flop, 16,570 ngspice runs in all (7,364 for the scan flip-flop) at 0.59 to 1.28 CPU seconds each, 4.61 CPU hours. Its library equals the committed one table for table. The committed library was written by runs tt-20261221T191720Z to tt-20261221T191739Z, which took every record from the cache of earlier runs of the same decks. Times grow on a loaded machine. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's runs and ngspice processes, cache hits, CPU seconds per run and the mean runs of a constraint entry by kind. Results are cached, so a second run takes seconds. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell.
+`make test` prints pytest's summary, with every listed miss (xfail) and its reason. Its 1,207 tests (1,204 that pass and the 3 listed misses) took 6.8 minutes on the two cores of a CI run. The 1,137 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in 18 s on one core.
+
+`make library` runs `recoverfit all --corner tt`. It took 38.4 minutes with an empty cache on five workers of an eight-core machine that ran tests beside it (runs tt-20261221T220205Z to tt-20261221T221941Z, in a build folder of their own): 4.6, 4.7 and 3.7 minutes for the flip-flops, 2.3 minutes for each latch and 20.8 minutes for the scan flip-flop, 16,570 ngspice runs in all (7,364 for the scan flip-flop) at 0.38 to 0.83 CPU seconds each, 3.06 CPU hours. Times grow on a loaded machine: the same runs took 49 minutes and 4.61 CPU hours on six workers beside CI (runs tt-20261221T192650Z to tt-20261221T200951Z). It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. It took 11.0 minutes on two workers in CI with an empty cache, 1,953 ngspice runs and 0.36 CPU hours (run tt-20261221T230537Z).
+
+Each cache record keeps the id of the run that measured it, so a run that takes records from the cache names the runs that measured them: the results (`measured_by`, and each entry), the criteria report and the Liberty header give them with their ngspice runs, beside the run's own figures. The committed library was written by runs tt-20261221T224346Z to tt-20261221T224354Z from the records of the cold runs above, which its header names.
+
+The records are cached in build/cache, one file for each ngspice run, which takes one block of 4 kB on this machine: 69 MB for the six cells, 7 to 8 MB for each flip-flop or latch and 31 MB for the scan flip-flop (runs tt-20261221T220205Z to tt-20261221T221941Z). A second run therefore takes seconds, and an interrupted run resumes where it stopped. A characterisation is refused before its first run when the build folder's device has less free space than it may need (31 MB of cache for each cell and 305 kB for each raw file that a worker can hold at once), and a write that fails for want of space says "no space left on the device of" the folder.
+
+One Ctrl-C (SIGINT), SIGTERM or SIGHUP stops a run: the workers and their ngspice processes are killed, the build lock is released, every record written so far stays in the cache, and the command prints `recoverfit: stopped by SIGINT (the runs finished so far stay in build/cache)` and exits with 130 (143 for SIGTERM, 129 for SIGHUP). A run started with SIGINT ignored, as a background job of a script is, is stopped with `kill`. Rerunning the same command resumes from the cache.
 
 The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked whole before any stage runs, and every bad key is named in one error line.
 
 ## Sign-off
 
-`signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
+`signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. On the two cores of a CI run it took 2.4 minutes on the sample and 0.9 minutes on the committed library, and the whole of `.ci/run` 21 minutes (the run of the sample was tt-20261221T230537Z). After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
 
 ## Use in OpenSTA
 
@@ -70,35 +78,37 @@ The release of SET_B is then checked in path group reset, and the low pulses of 
 
 ## Stages
 
-The command line is `recoverfit STAGE` (or `python -m recoverfit STAGE` from the repository), and each stage reads what the one before wrote.
+The command is `.venv/bin/recoverfit STAGE` (or `.venv/bin/python -m recoverfit STAGE`), run from the repository's root, because the configuration (`--config`, default configs/sg13g2.toml) and the build folder (`--build`, default build) are paths from there. Each stage reads what the one before wrote.
 
 | stage | reads | writes |
 |---|---|---|
 | kit | kit CDL, cornerMOSlv.lib, typ 1.20 V Liberty header and each cell's load index, LEF | build/netlist/CELL.sp, build/kit.json |
 | characterise | netlists, kit.json, configs/ | build/results/CORNER/CELL.json |
-| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone as a library of its own in build/liberty/CORNER/cells/; with `--sample`, the same under build/liberty/CORNER/sample/ with the name recoverfit_sg13g2_CORNER_sample |
+| liberty | results of one corner | build/liberty/CORNER/recoverfit_sg13g2_CORNER.lib, and each cell alone as a library of its own in build/liberty/CORNER/cells/; with `--sample`, the same under build/liberty/CORNER/sample/ with the name recoverfit_sg13g2_CORNER_sample; with `--cell`, the chosen cells under build/liberty/CORNER/partial/ with the name recoverfit_sg13g2_CORNER_partial |
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
 | pulse-grid | results of one corner | build/reports/pulse_grid_CELL_CORNER.md, the pulse widths searched between the points of their index against the linear lookup |
 | kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
-| check-entry | a written Liberty | a direct search of one entry against its tables |
-| compare | two written Liberty files | build/reports/compare_CORNER.md, every timing entry of the new one against the old in tenths of its accuracy bound |
+| check-entry | a written Liberty, the cell's results | a direct search of one entry against its tables |
+| compare | two written Liberty files | build/reports/compare_CORNER.md, every timing entry of the new one against the old in tenths of its accuracy bound, an entry that is not a finite number in either file counted beyond every limit |
 
-`recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells or, with `--sample`, its sample. Results are cached in build/cache by a hash of each deck and every file it reads, so an interrupted run resumes where it stopped. A characterisation locks its build folder, and a second one started on the same folder is refused with the process that holds it; give it another `--build`.
+`recoverfit all` runs kit, characterise, liberty and report, for the configuration's characterised cells, its sample with `--sample`, or the cells given with `--cell` (each once). The kit stage fails with status 2, and `all` stops there, when a chosen cell's ports differ from the kit's. Every stage reads kit.json and the results whole before it runs or writes anything, and refuses a file with a missing part, a value that is not a finite number of its sign, a table or pin beyond or short of the cell's configuration, or the cell or corner of another path, in one line that names the file and key and the command that writes it again. Each ngspice run's record is cached in build/cache under a hash of its deck and every file the deck reads, so an interrupted run resumes where it stopped. A characterisation locks its build folder, and a second one started on the same folder is refused with the process that holds it; give it another `--build`.
 
-`recoverfit characterise --corner NAME --seed-corner SEED` characterises a corner from the finished results of another corner or supply of the same cells in the same build folder: each search starts from the seed's value, and a side state that the seed shows cannot bind is checked with one run of each criterion (doc/method.rst, Run cost). Seed results that are missing, damaged or of another cell or grid are refused before the first run. The `[cost]` table of configs/sg13g2.toml turns the run-cost measures on and off for a measurement.
+`recoverfit characterise --corner NAME --seed-corner SEED` characterises a corner from the finished results of another corner or supply of the same cells in the same build folder: each search starts from the seed's value, and a side state that the seed shows cannot bind is checked with one run of each criterion (doc/method.rst, Run cost). The seed corner must be one of the configuration's. Seed results that are missing, damaged or of another cell, corner or grid are refused before the first run. The `[cost]` table of configs/sg13g2.toml turns the run-cost measures on and off for a measurement.
 
 ### A cluster
 
-`--scheduler ADDRESS` runs the ngspice tasks of `characterise` or `all` on a dask.distributed cluster instead of the local workers. Install the extra on every machine (`.venv/bin/python -m pip install -e '.[cluster]'`), give every machine the same kit, ngspice and repository at the same paths, and put the build folder on a file system that they all mount. Then start a scheduler and workers, and point the characterisation at the scheduler:
+`--scheduler ADDRESS` runs the ngspice tasks of `characterise` or `all` on a dask.distributed cluster instead of the local workers. `make setup` installs dask's `distributed` on this machine. Install it on every other machine of the cluster in the same way, give every machine the same kit, ngspice and repository at the same paths, and put the build folder on a file system that they all mount. Then start a scheduler and workers, and point the characterisation at the scheduler:
 
     .venv/bin/dask scheduler --port 8786                                   # on one machine
     PDK_ROOT=/opt/pdk .venv/bin/dask worker tcp://HOST:8786 --nthreads 8   # on each machine, in the repository
     .venv/bin/python -m recoverfit characterise --scheduler tcp://HOST:8786
 
-A worker whose ngspice version, OSDI files or `.spiceinit` differ from the client's is refused, because its records would be cached under the client's keys.
+If any worker's ngspice version, OSDI files or `.spiceinit` differ from the client's, the whole run is refused before its first task and the differing workers are named, because their records would be cached under the client's keys. An address that is not of the form SCHEME://HOST:PORT is refused before anything runs, and one that does not answer as a dask scheduler after three tries of 10 s each is refused with the last reason. A stopped cluster run cancels the tasks not yet started, but a task that a dask worker has started (one search) runs to its end there. The summary gives the cluster's threads as its workers.
 
-`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library. `SLEW=NS` searches the pulse widths of the clock (or of `PIN`) at a slew between the points of the pulse width index and compares the widest side state with the written table interpolated linearly there, as a timing tool reads it, for example `make check-entry SLEW=0.1 PIN=RESET_B`. A slew outside the index is refused before any run.
+`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It reads the written Liberty, kit.json, the cell's netlist and the corner's results of the cell, for its time unit tau, which places the edges of the testbench, so `make library` (or `make sample` for `SAMPLE=1`) must have run first. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library. `SLEW=NS` searches the pulse widths of the clock (or of `PIN`) at a slew between the points of the pulse width index and compares the widest side state with the written table interpolated linearly there, as a timing tool reads it, for example `make check-entry SLEW=0.1 PIN=RESET_B`. A slew outside the index, and a `COLUMN` other than 0 where a pulse width is compared, are refused before any run. A library of chosen cells is compared by giving its path with `--liberty`.
+
+`recoverfit compare --old OLD.lib --new NEW.lib` is a report, not a check: it exits 0 whatever it finds, and the count of entries more than a tenth of their bound apart is the figure to read. It refuses tables that stand in one file only, on another index or twice in one file.
 
 ## Repository
 
