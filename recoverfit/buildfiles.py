@@ -139,10 +139,10 @@ class Parts:
                                      f"{', '.join(map(str, found))}")
 
 
-def listed(problems):
-    """The first three problems and the count of the rest, to keep to one line."""
-    text = "; ".join(problems[:3])
-    return text + (f" and {len(problems) - 3} more" if len(problems) > 3 else "")
+def listed(items, shown=3, separator="; "):
+    """The first few items and the count of the rest, to keep a message to one line."""
+    text = separator.join(items[:shown])
+    return text + (f" and {len(items) - shown} more" if len(items) > shown else "")
 
 
 def refusal(path, problems, stage):

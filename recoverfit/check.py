@@ -1,4 +1,3 @@
-import json
 import math
 from pathlib import Path
 
@@ -10,7 +9,7 @@ from .characterise import constraint_bench, search_entry, worst_side
 from .compare import read_table
 from .errors import RecoverfitError
 from .grid import linear
-from .kit import load_kit, read_json
+from .kit import load_kit
 from .liberty import unit_seconds
 from .plan import constraint_tables, pulse_tables, side_name, table_timing
 from .search import accuracy_bound, floor_for
@@ -112,12 +111,11 @@ def tables_text(cell):
     return ", ".join(f"{kind} ({', '.join(dict.fromkeys(names))})" for kind, names in pins.items())
 
 
-def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None,
-                stage=None, read_results=None):
+def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None, *,
+                read_results):
     """Search one entry afresh, with no cache, and compare it with each written table that holds it; with `slew`
-    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly. `stage`
-    is the command that writes the cell's results, for the message when they are missing, and `read_results` reads
-    and checks them."""
+    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly.
+    `read_results` reads and checks the cell's results, whose tau places the edges of the testbench."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
@@ -164,12 +162,7 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
             raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
 
     kit = load_kit(kitdata["kit"])
-    results = Path(build) / "results" / corner.name / f"{cell.name}.json"
-    stage = stage or f"characterise --corner {corner.name} --cell {cell.name}"
-    tau = (read_results() if read_results else read_json(results, stage, ("tau",)))["tau"]
-    if not (isinstance(tau, (int, float)) and not isinstance(tau, bool) and tau > 0):
-        raise RecoverfitError(f"{results}: tau must be a positive number, not {json.dumps(tau)}: run 'recoverfit "
-                              f"{stage}' again")
+    tau = read_results()["tau"]
     bench = Bench(kit, header, cell.name, kitdata["cells"][cell.name]["ports"], corner,
                   project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")

@@ -374,9 +374,8 @@ def command_check_entry(arguments, config, cells):
     kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else KINDS)
     failures = check_entry(kitdata, Cell.from_config(cell, cells[cell]), corner, config, library, arguments.row,
                            arguments.column, arguments.build, kinds, arguments.pin, arguments.slew,
-                           stage_command(arguments.build, arguments, "characterise", "--corner", corner.name, "--cell",
-                                         cell),
-                           lambda: read_results(arguments.build, arguments.corner, cell, config, arguments, cells))
+                           read_results=lambda: read_results(arguments.build, arguments.corner, cell, config,
+                                                             arguments, cells))
     if failures:
         for line in failures:
             print(line)
@@ -427,8 +426,8 @@ def main(argv=None):
     # one line at a time, also into a pipe
     sys.stdout.reconfigure(line_buffering=True)
     parser = argparse.ArgumentParser(prog="recoverfit")
-    parser.add_argument("--config", default="configs/sg13g2.toml")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--build", default=BUILD)
     commands = parser.add_subparsers(dest="command", required=True)
 
     def add(name, function, help_text):

@@ -1,4 +1,3 @@
-import json
 import math
 import re
 import tomllib
@@ -331,16 +330,13 @@ def check_inputs(testbed, library_text, tmp_path, monkeypatch):
 
     monkeypatch.setattr(ConstraintBench, "search", no_search)
     monkeypatch.setattr(PulseBench, "search", no_search)
-    results = tmp_path / "results" / "tt"
-    results.mkdir(parents=True)
-    (results / "sg13g2_dfrbp_1.json").write_text(json.dumps({"tau": 180.9e-12}))
     project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
 
     def check(text, row, column, kinds=KINDS, pin=None):
         library = tmp_path / "written.lib"
         library.write_text(text)
         return check_entry(testbed.kitdata, testbed.cell, testbed.corner, project, library, row, column, tmp_path,
-                           kinds, pin)
+                           kinds, pin, read_results=lambda: {"tau": 180.9e-12})
 
     return check
 
@@ -383,9 +379,6 @@ def pulse_check(testbed, library_text, tmp_path, monkeypatch):
         return {"width": found[(pulse.sense, pulse.state, pulse.clock_level)], "slew_limited": False}
 
     monkeypatch.setattr(PulseBench, "search", search)
-    results = tmp_path / "results" / "tt"
-    results.mkdir(parents=True)
-    (results / "sg13g2_dfrbp_1.json").write_text(json.dumps({"tau": 180.9e-12}))
     project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
     library = tmp_path / "written.lib"
     library.write_text(library_text)
@@ -394,7 +387,7 @@ def pulse_check(testbed, library_text, tmp_path, monkeypatch):
         found.clear()
         found.update(widths)
         failures = check_entry(testbed.kitdata, testbed.cell, testbed.corner, project, library, None, 0, tmp_path,
-                               kinds, pin, slew)
+                               kinds, pin, slew, read_results=lambda: {"tau": 180.9e-12})
         return failures, searched
 
     check.searched = searched
