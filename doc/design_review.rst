@@ -771,4 +771,4 @@ fails on the code before the repair. No limit and no criterion was changed.
      - A refused command reads an empty lock file again, up to 100 times 10 ms apart, before it gives up the
        holder's name. The stop test starts its run with SIGINT and SIGHUP at their defaults.
      - ``tests/test_stages.py::test_holder_named_once_it_has_written``, ``::test_holder_that_never_writes``,
-       ``::test_two_at_once_one_refused``; ``tests/test_stop.py::test_one_signal_stops_the_run`` run under nohup.
+       ``::test_holder_named_at_the_last_read``, ``::test_two_at_once_one_refused``; ``tests/test_stop.py::test_one_signal_stops_the_run`` run under nohup.

@@ -122,6 +122,23 @@ def test_holder_named_once_it_has_written(tmp_path, monkeypatch):
     handle.close()
 
 
+def test_holder_named_at_the_last_read(tmp_path, monkeypatch):
+    handle = held_unnamed(tmp_path / "build")
+    reads = []
+
+    def sleep(seconds):
+        reads.append(seconds)
+        if len(reads) == recoverfit.lock.LOCK_READS - 1:
+            handle.write("process 4242 (recoverfit all, started 2026-12-21 22:00 UTC)\n")
+            handle.flush()
+
+    monkeypatch.setattr(recoverfit.lock.time, "sleep", sleep)
+    with pytest.raises(RecoverfitError, match="is in use by process 4242 "):
+        with build_lock(tmp_path / "build", "recoverfit characterise"):
+            pass
+    handle.close()
+
+
 def test_holder_that_never_writes(tmp_path, monkeypatch):
     handle = held_unnamed(tmp_path / "build")
     reads = []

@@ -15,9 +15,9 @@ Two commands then set up a fresh machine and use it, from the repository's root:
     make library    # main job: every built cell at tt, 1.20 V, 25 C, written to build/liberty/tt/recoverfit_sg13g2_tt.lib
     make test       # unit tests and the ngspice hand checks
 
-Each first runs `make setup`, which creates the Python environment in `.venv` with `python3.11 -m venv` and installs the package into it in editable mode, so that the command always runs the sources as they stand. From PyPI it installs NumPy, SciPy and liberty-parser, and the test extra of `pyproject.toml`: pytest, pytest-xdist and dask's `distributed`, which the cluster and its test use. `make setup` prints only the three commands that it runs, took 25 s on a fresh clone with an empty HOME, and runs again only when `pyproject.toml` or the Makefile changes. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
+Each first runs `make setup`, which creates the Python environment in `.venv` with `python3.11 -m venv` and installs the package into it in editable mode, so that the command always runs the sources as they stand. From PyPI it installs NumPy, SciPy and liberty-parser, and the test extra of `pyproject.toml`: pytest, pytest-xdist and dask's `distributed`, which the cluster and its test use. `make setup` prints only the three commands that it runs, took 25 s on a fresh clone of commit 1a014b6 with an empty HOME, and runs again only when `pyproject.toml` or the Makefile changes. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-`make test` prints pytest's summary, with every listed miss (xfail) and its reason. Its 1,207 tests (1,204 that pass and the 3 listed misses) took 6.8 minutes on the two cores of a CI run. The 1,137 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in 18 s on one core.
+`make test` prints pytest's summary, with every listed miss (xfail) and its reason. Its 1,208 tests (1,205 that pass and the 3 listed misses) took about 7 minutes on the two cores of a CI run (6.8 minutes for 1,207 tests at commit c64d278). The 1,138 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in about 30 s on one core (29 s on the same clone).
 
 `make library` runs `recoverfit all --corner tt`. It took 38.4 minutes with an empty cache on five workers of an eight-core machine that ran tests beside it (runs tt-20261221T220205Z to tt-20261221T221941Z, in a build folder of their own): 4.6, 4.7 and 3.7 minutes for the flip-flops, 2.3 minutes for each latch and 20.8 minutes for the scan flip-flop, 16,570 ngspice runs in all (7,364 for the scan flip-flop) at 0.38 to 0.83 CPU seconds each, 3.06 CPU hours. Times grow on a loaded machine: the same runs took 49 minutes and 4.61 CPU hours on six workers beside CI (runs tt-20261221T192650Z to tt-20261221T200951Z). It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. It took 11.0 minutes on two workers in CI with an empty cache, 1,953 ngspice runs and 0.36 CPU hours (run tt-20261221T230537Z).
 
