@@ -6,8 +6,10 @@ CORNER ?= tt
 CELL ?= sg13g2_dfrbp_1
 ROW ?= 0
 COLUMN ?= 0
-# SLEW=NS compares the pulse widths at a slew between the grid points, of the clock or of PIN
+# SLEW=NS compares the pulse widths at a slew between the grid points, of the clock or of PIN; SLEWS="NS NS" the
+# constraints at a constrained and a related pin slew between the points of the constraint index
 SLEW ?=
+SLEWS ?=
 PIN ?=
 KIND ?= $(if $(SLEW),min_pulse_width,recovery removal)
 # SAMPLE=1 limits a stage to the configuration's sample, the cells that CI characterises
@@ -50,7 +52,8 @@ test: setup
 
 check-entry: setup
 	$(PY) -m recoverfit check-entry --corner $(CORNER) --cell $(CELL) \
-		$(if $(SLEW),--slew $(SLEW),--row $(ROW) --column $(COLUMN)) $(addprefix --kind ,$(KIND)) \
+		$(if $(SLEW),--slew $(SLEW),$(if $(SLEWS),--slews $(SLEWS),--row $(ROW) --column $(COLUMN))) \
+		$(addprefix --kind ,$(KIND)) \
 		$(if $(PIN),--pin $(PIN)) $(ONLY)
 
 signoff: sample

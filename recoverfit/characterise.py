@@ -447,7 +447,7 @@ def seed_tables(seed):
 
 
 def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_root=None, log=print, grid=None,
-                 seed=None, cost=None, scheduler=None, pulse_grid=None):
+                 seed=None, cost=None, scheduler=None, pulse_grid=None, constraint_grid=None):
     """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json; `seed`, the results of
     a finished corner or supply of the same cell, predicts the first brackets and prunes side states."""
     started = time.monotonic()
@@ -456,6 +456,8 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
     if pulse_grid:
         header = {**header, "pulse_template": {**header["pulse_template"], "index_1": pulse_grid}}
+    if constraint_grid:
+        header = {**header, "constraint_template": constraint_grid}
     cost = {**COST, **(cost or {})}
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, cost=tuple(cost.items()))

@@ -8,14 +8,15 @@ from .arcs.pulse import Pulse, PulseBench
 from .characterise import constraint_bench, search_entry, worst_side
 from .compare import read_table
 from .errors import RecoverfitError
-from .grid import linear
+from .grid import bilinear, linear
 from .kit import load_kit
 from .liberty import unit_seconds
-from .plan import constraint_tables, pulse_tables, side_name, table_timing
+from .plan import constraint_index, constraint_tables, pulse_tables, side_name, table_timing
 from .search import accuracy_bound, floor_for
 from .spice import Runner
 
-KINDS = ("recovery", "removal", "setup", "hold", "non_seq_setup", "non_seq_hold", "min_pulse_width")
+CONSTRAINT_KINDS = ("recovery", "removal", "setup", "hold", "non_seq_setup", "non_seq_hold")
+KINDS = (*CONSTRAINT_KINDS, "min_pulse_width")
 
 
 def written_entry(library_text, cell, pin, related_pin, timing_type, group, row, column=None, when=None):
@@ -27,6 +28,30 @@ def written_entry(library_text, cell, pin, related_pin, timing_type, group, row,
 def written_table(library_text, cell, pin, related_pin, timing_type, group, row=0, column=None, when=None):
     """One entry of a written constraint table and the table itself, all in seconds: (entry, index_1, values);
     index_1 and values are of a one-axis table only."""
+    indices, values, where = found_table(library_text, cell, pin, related_pin, timing_type, group, when)
+    place = 0 if column is None else column
+    if column is None and len(values) != 1:
+        raise RecoverfitError(f"the {where} has {len(values)} rows where one was expected")
+    if not (0 <= row < len(values[0]) if column is None else
+            0 <= row < len(values) and 0 <= place < len(values[row])):
+        raise RecoverfitError(f"no entry {row}{'' if column is None else f', {column}'} in the {where}")
+    if column is not None:
+        return values[row][place], None, None
+    if len(indices) != 1:
+        raise RecoverfitError(f"the {where} has {len(indices)} indices where one was expected")
+    return values[0][row], indices[0], values[0]
+
+
+def written_grid(library_text, cell, pin, related_pin, timing_type, group, when=None):
+    """A written constraint table of two axes, all in seconds: (index_1, index_2, values by row)."""
+    indices, values, where = found_table(library_text, cell, pin, related_pin, timing_type, group, when)
+    if len(indices) != 2:
+        raise RecoverfitError(f"the {where} has {len(indices)} indices where two were expected")
+    return indices[0], indices[1], values
+
+
+def found_table(library_text, cell, pin, related_pin, timing_type, group, when=None):
+    """A written constraint table in seconds, as (indices, values by row, where), every value a finite number."""
     try:
         library = parse_liberty(library_text)
     except Exception as error:
@@ -56,18 +81,8 @@ def written_table(library_text, cell, pin, related_pin, timing_type, group, row=
                     for j, value in enumerate(line):
                         if not math.isfinite(value):
                             raise RecoverfitError(f"the {where} holds {value} at entry {i}, {j}")
-                place = 0 if column is None else column
-                if column is None and len(values) != 1:
-                    raise RecoverfitError(f"the {where} has {len(values)} rows where one was expected")
-                if not (0 <= row < len(values[0]) if column is None else
-                        0 <= row < len(values) and 0 <= place < len(values[row])):
-                    raise RecoverfitError(f"no entry {row}{'' if column is None else f', {column}'} in the {where}")
-                if column is not None:
-                    return float(values[row][place]) * time_unit, None, None
-                if len(indices) != 1:
-                    raise RecoverfitError(f"the {where} has {len(indices)} indices where one was expected")
-                return (values[0][row] * time_unit, [point * time_unit for point in indices[0]],
-                        [value * time_unit for value in values[0]])
+                return ([[point * time_unit for point in index] for index in indices],
+                        [[float(value) * time_unit for value in line] for line in values], where)
     raise RecoverfitError(f"no {where} in the library")
 
 
@@ -111,11 +126,24 @@ def tables_text(cell):
     return ", ".join(f"{kind} ({', '.join(dict.fromkeys(names))})" for kind, names in pins.items())
 
 
+def constraint_lookup(index_1, index_2, values, slews, where):
+    """The written constraint at two slews between the points of its table, as a timing tool interpolates it."""
+    for slew, index, name in zip(slews, (index_1, index_2), ("constrained", "related")):
+        if not (isinstance(slew, (int, float)) and math.isfinite(slew)):
+            raise RecoverfitError(f"the {name} slew {slew!r} is not a number")
+        if not index[0] <= slew <= index[-1]:
+            raise RecoverfitError(f"the {name} slew {slew * 1e9:g} ns is outside the index of the {where}, "
+                                  f"{index[0] * 1e9:g} to {index[-1] * 1e9:g} ns")
+    return bilinear(index_1, index_2, values, *slews)
+
+
 def check_entry(kitdata, cell, corner, project, library, row, column, build, kinds=KINDS, pin=None, slew=None, *,
-                read_results):
+                read_results, slews=None):
     """Search one entry afresh, with no cache, and compare it with each written table that holds it; with `slew`
-    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly.
-    `read_results` reads and checks the cell's results, whose tau places the edges of the testbench."""
+    (in ns), search the pulse widths there and compare them with the written tables interpolated linearly; with
+    `slews` (constrained and related, in ns), search the constraints there and compare them with the written
+    tables interpolated bilinearly. `read_results` reads and checks the cell's results, whose tau places the
+    edges of the testbench."""
     library = Path(library)
     if not library.is_file():
         raise RecoverfitError(f"{library} is missing")
@@ -125,13 +153,16 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
     if slew is not None and set(kinds) != {"min_pulse_width"}:
         raise RecoverfitError(f"a slew between the grid points is compared for min_pulse_width only, not "
                               f"{', '.join(kind for kind in kinds if kind != 'min_pulse_width')}")
+    if slews is not None and "min_pulse_width" in kinds:
+        raise RecoverfitError("two slews between the grid points are compared for the constraint tables only, not "
+                              "min_pulse_width (give --slew for a pulse width)")
     header = kitdata["header"]
-    index = header["constraint_template"]
+    index = constraint_index(project, header)
     wanted = comparisons(cell, kinds, pin)
     if not wanted:
         raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table" + (f" on {pin}" if pin else "")
                               + f"; its tables are {tables_text(cell)}")
-    if any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
+    if slews is None and any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
             0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
         raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
                               f"{len(index['index_2'])} constraint template")
@@ -141,9 +172,15 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
 
     # the written tables are read before any run, so a missing table or a slew outside it costs no search
     text = library.read_text()
-    written, slews = [], []
+    written, pulse_at = [], []
     for kind, pin_name, related, timing_type, group, table in wanted:
         try:
+            if kind != "min_pulse_width" and slews is not None:
+                where = f"{timing_type} {group} of {cell.name} {pin_name} to {related}"
+                written.append(constraint_lookup(*written_grid(text, cell.name, pin_name, related, timing_type,
+                                                               group, table.get("when")),
+                                                 [value * 1e-9 for value in slews], where))
+                continue
             if kind != "min_pulse_width":
                 written.append(written_entry(text, cell.name, pin_name, related, timing_type, group, row, column,
                                              table.get("when")))
@@ -154,10 +191,10 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
         if slew is not None:
             where = f"{timing_type} {group} of {cell.name} {pin_name}"
             written.append(pulse_lookup(pulse_index, widths, slew * 1e-9, where))
-            slews.append(slew * 1e-9)
+            pulse_at.append(slew * 1e-9)
         elif 0 <= row < len(pulse_index):
             written.append(widths[row])
-            slews.append(pulse_index[row])
+            pulse_at.append(pulse_index[row])
         else:
             raise RecoverfitError(f"entry {row} is outside the {len(pulse_index)}-point pulse width template")
 
@@ -167,7 +204,7 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
                   project["simulation"]["options"], tau=tau)
     runner = Runner(kit, Path(build) / "runs" / "check")
     failures = []
-    pulse_slews = iter(slews)
+    pulse_slews = iter(pulse_at)
     for (kind, pin_name, related, timing_type, group, table), value in zip(wanted, written):
         if kind == "min_pulse_width":
             pulses = PulseBench(bench, runner, cell, project["criteria"])
@@ -180,10 +217,14 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
             where = f"{at * 1e9:g} ns" + (" (interpolated)" if slew is not None else "")
         else:
             constraints = constraint_bench(bench, runner, cell, project["criteria"], table)
-            result, _ = search_entry(constraints, table, index, row, column)
+            if slews is None:
+                result, _ = search_entry(constraints, table, index, row, column)
+                where = f"{index['index_1'][row]:g}/{index['index_2'][column]:g} ns"
+            else:
+                result, _ = search_entry(constraints, table, {"index_1": [slews[0]], "index_2": [slews[1]]}, 0, 0)
+                where = f"{slews[0]:g}/{slews[1]:g} ns (interpolated)"
             measured, bound_by = result["margin"], " and ".join(result["bound_margin"])
-            where = (f"{index['index_1'][row]:g}/{index['index_2'][column]:g} ns"
-                     + (f" when {table['when']}" if table.get("when") else ""))
+            where += f" when {table['when']}" if table.get("when") else ""
         line = (f"{timing_type} {group} {pin_name}-{related} at {where}: table {value * 1e12:.1f} ps, "
                 f"direct run {measured * 1e12:.1f} ps bound by {bound_by}, "
                 f"accuracy bound {accuracy_bound(measured, floor_for(kind)) * 1e12:.1f} ps")

@@ -10,11 +10,12 @@ from pathlib import Path
 from .arcs.bench import Corner
 from .buildfiles import kit_problems, listed, plan_problems, refusal, results_problems, seed_problems
 from .cell import Cell
-from .check import KINDS, check_entry
+from .check import CONSTRAINT_KINDS, KINDS, check_entry
 from .config import cells_path, load_config
 from .errors import RecoverfitError
 from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
 from .lock import build_lock
+from .plan import constraint_index
 from .pool import Stopped, check_address, stop_on_signals
 from .spice import require_ngspice
 from .storage import require_space
@@ -204,7 +205,7 @@ def read_seeds(arguments, config, kitdata, cells_chosen, cells=None):
     if seed not in config["corners"]:
         raise RecoverfitError(f"--seed-corner {seed} is not among the corners of {arguments.config} "
                               f"({', '.join(config['corners'])})")
-    index = kitdata["header"]["constraint_template"]
+    index = constraint_index(config, kitdata["header"])
     pulse_index = pulse_grid(config) or kitdata["header"]["pulse_template"]["index_1"]
     seeds = {}
     for cell in cells_chosen:
@@ -258,6 +259,7 @@ def command_characterise(arguments, config, cells):
                                config["criteria"], arguments.build, arguments.workers,
                                grid=delay_grid(config, kitdata, cell, stage_command(arguments.build, arguments, "kit")),
                                pulse_grid=pulse_grid(config),
+                               constraint_grid=constraint_index(config, kitdata["header"]),
                                seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
@@ -371,11 +373,12 @@ def command_check_entry(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
                library_path(arguments.build, arguments.corner, arguments.sample))
-    kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else KINDS)
+    kinds = arguments.kind or (("min_pulse_width",) if arguments.slew is not None else
+                               CONSTRAINT_KINDS if arguments.slews is not None else KINDS)
     failures = check_entry(kitdata, Cell.from_config(cell, cells[cell]), corner, config, library, arguments.row,
                            arguments.column, arguments.build, kinds, arguments.pin, arguments.slew,
                            read_results=lambda: read_results(arguments.build, arguments.corner, cell, config,
-                                                             arguments, cells))
+                                                             arguments, cells), slews=arguments.slews)
     if failures:
         for line in failures:
             print(line)
@@ -476,6 +479,9 @@ def main(argv=None):
     where.add_argument("--row", type=int)
     where.add_argument("--slew", type=slew_value, help="a clock or pin slew in ns between the points of the pulse "
                                                         "width index, compared with the tables interpolated there")
+    where.add_argument("--slews", type=slew_value, nargs=2, metavar=("CONSTRAINED", "RELATED"),
+                       help="the constrained and related pin slews in ns between the points of the constraint index, "
+                            "compared with the tables interpolated there")
     check.add_argument("--column", type=int, default=0)
     check.add_argument("--kind", action="append", choices=KINDS)
     check.add_argument("--pin", help="the constrained pin, or the pulsed one (default: every pin of the kind, "

@@ -10,7 +10,7 @@ PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria"
 COST_KEYS = ("predict", "secant", "trials", "prune")
 CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
-GRID_KEYS = ("delay_index_1", "added_loads", "pulse_index_1")
+GRID_KEYS = ("delay_index_1", "added_loads", "pulse_index_1", "constraint_index_1", "constraint_index_2")
 SIMULATION_KEYS = ("options",)
 CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "scan", "storage", "functions")
 SCAN_KEYS = ("enable", "data")
@@ -135,7 +135,7 @@ def project_problems(config, corner=None):
     grid = problems.table(config, "grid", "grid", required=False)
     if grid is not None:
         problems.unknown(grid, GRID_KEYS, "grid.")
-        for key in ("delay_index_1", "pulse_index_1"):
+        for key in ("delay_index_1", "pulse_index_1", "constraint_index_1", "constraint_index_2"):
             problems.value(grid, key, f"grid.{key}", is_index,
                            "a list of at least two positive slews in ns in increasing order", required=False)
         added = problems.table(grid, "added_loads", "grid.added_loads", required=False)

@@ -189,6 +189,16 @@ def library_text(kitdata, results_list, cells_config, name, delays):
         for number_ in (1, 2):
             writer.index(number_, delay[f"index_{number_}"])
         writer.close()
+    for grid in sorted({(tuple(table["index_1"]), tuple(table["index_2"])) for results in results_list
+                        for table in results.get("constraints", [])}):
+        constraint = constraint_template(header, *grid)
+        if constraint["name"] != header["constraint_template"]["name"]:
+            writer.open(f"lu_table_template ({constraint['name']})")
+            for number_, variable in enumerate(constraint["variables"], 1):
+                writer.attribute(f"variable_{number_}", variable)
+            for number_ in (1, 2):
+                writer.index(number_, constraint[f"index_{number_}"])
+            writer.close()
     for index in sorted({tuple(table["index_1"]) for results in results_list for table in results.get("pulses", [])}):
         pulse = pulse_template(header, list(index))
         if pulse["name"] != header["pulse_template"]["name"]:
@@ -230,6 +240,15 @@ def pulse_template(header, index):
     if list(index) == kit["index_1"]:
         return kit
     return {"name": f"recoverfit_mpw_{len(index)}", "variables": kit["variables"], "index_1": list(index)}
+
+
+def constraint_template(header, index_1, index_2):
+    """The kit's constraint template, or one of the same variables on a grid with added points."""
+    kit = header["constraint_template"]
+    if list(index_1) == kit["index_1"] and list(index_2) == kit["index_2"]:
+        return kit
+    return {"name": f"recoverfit_constraint_{len(index_1)}x{len(index_2)}", "variables": kit["variables"],
+            "index_1": list(index_1), "index_2": list(index_2)}
 
 
 def write_cell(writer, kitdata, results, cell, delay):
@@ -388,6 +407,7 @@ def write_constraints(writer, header, results, pin):
                 if any(value is None for row in rows for value in row):
                     raise RecoverfitError(f"{results['cell']}: the {timing_type} table of {pin} "
                                           f"{table['edge']} lacks entries")
-                writer.table(f"{table['edge']}_constraint", header["constraint_template"],
+                template = constraint_template(header, table["index_1"], table["index_2"])
+                writer.table(f"{table['edge']}_constraint", template,
                              [table["index_1"], table["index_2"]], writer.times(rows))
         writer.close()

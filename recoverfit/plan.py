@@ -30,6 +30,15 @@ def constraint_tables(cell):
     return tables
 
 
+def constraint_index(config, header):
+    """The kit's constraint template with the configuration's points on each axis: index_1 the constrained pin's
+    slews, index_2 the related pin's, in ns."""
+    grid = config.get("grid", {})
+    template = header["constraint_template"]
+    return {**template, "index_1": grid.get("constraint_index_1", template["index_1"]),
+            "index_2": grid.get("constraint_index_2", template["index_2"])}
+
+
 def pulse_tables(cell):
     """Pulses of a flip-flop's clock high and low, or of a latch's gate open, from either stored state, and of
     each asynchronous pin low after storing the state that the pin does not force, with the clock low and high
