@@ -14,8 +14,8 @@ from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
 from .cell import Cell
 from .errors import RunError
 from .kit import write_atomic
-from .plan import (capacitance_states, constraint_tables, criterion_record, entry_variants, pulse_name, pulse_tables,
-                   side_name, table_name, table_timing, variant_name)
+from .plan import (capacitance_states, constraint_grids, constraint_tables, criterion_record, entry_variants,
+                   pulse_name, pulse_tables, side_name, table_name, table_timing, variant_name)
 from .pool import Progress, make_pool
 from .search import accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction
 from .spice import new_run_id
@@ -118,7 +118,7 @@ def task_constraints(kit, runner, context, table, entries, known=None, seed=None
     predictions under "prediction_errors"."""
     cost = dict(context.cost)
     bench = constraint_bench(context.bench(kit), runner, context.cell, context.criteria, table, cost)
-    index = context.header["constraint_template"]
+    index = table_index(table, context)
     known = dict(known or {})
     floor = floor_for(table["kind"])
     results = []
@@ -398,9 +398,14 @@ def worst_side(sides):
     return names, sides[names[0]]
 
 
-def constraint_wavefront(pool, context, tables, rows, columns, seeds):
-    """Every entry of every constraint table, each submitted as soon as the entries above and to the left of it
-    are finished, because it is predicted from them and from the errors of their predictions."""
+def table_index(table, context):
+    """A constraint table's own grid, else the constraint template of the context's header."""
+    return table.get("index") or context.header["constraint_template"]
+
+
+def constraint_wavefront(pool, context, tables, seeds):
+    """Every entry of every constraint table on its own grid, each submitted as soon as the entries above and to
+    the left of it are finished, because it is predicted from them and from the errors of their predictions."""
     found = {table_name(table): {} for table in tables}
     waiting, submitted = {}, set()
 
@@ -411,8 +416,9 @@ def constraint_wavefront(pool, context, tables, rows, columns, seeds):
     def launch():
         for table in tables:
             name = table_name(table)
-            for row in range(rows):
-                for column in range(columns):
+            index = table_index(table, context)
+            for row in range(len(index["index_1"])):
+                for column in range(len(index["index_2"])):
                     if (name, row, column) not in submitted and ready(name, row, column):
                         submitted.add((name, row, column))
                         known = {place: result for place, result in found[name].items()
@@ -447,17 +453,16 @@ def seed_tables(seed):
 
 
 def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_root=None, log=print, grid=None,
-                 seed=None, cost=None, scheduler=None, pulse_grid=None, constraint_grid=None):
+                 seed=None, cost=None, scheduler=None, pulse_grid=None, constraint_grids=None):
     """Every arc of one flip-flop at one corner, written to build/results/CORNER/CELL.json; `seed`, the results of
-    a finished corner or supply of the same cell, predicts the first brackets and prunes side states."""
+    a finished corner or supply of the same cell, predicts the first brackets and prunes side states;
+    `constraint_grids` gives each constraint table its grid by name (default: the kit's constraint template)."""
     started = time.monotonic()
     header = kitdata["header"]
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     header = {**header, "delay_template": {**header["delay_template"], **grid}} if grid else header
     if pulse_grid:
         header = {**header, "pulse_template": {**header["pulse_template"], "index_1": pulse_grid}}
-    if constraint_grid:
-        header = {**header, "constraint_template": constraint_grid}
     cost = {**COST, **(cost or {})}
     context = Context(kitdata["kit"], header, cell, tuple(kitdata["cells"][cell.name]["ports"]), corner, options,
                       criteria, cost=tuple(cost.items()))
@@ -471,14 +476,13 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
                                                                      f"{seed['tau'] * 1e12:.1f} ps" if seed else ""))
         context = replace(context, tau=tau)
 
-        constraint = header["constraint_template"]
         delay = header["delay_template"]
         pulse_index = header["pulse_template"]["index_1"]
-        rows, columns = len(constraint["index_1"]), len(constraint["index_2"])
-        tables = constraint_tables(cell)
+        tables = constraint_tables(cell, constraint_grids or constraint_grids_of(header, cell))
         pulses = pulse_tables(cell)
         for table in tables:
-            progress.add(table_name(table), rows * columns, searches=True)
+            progress.add(table_name(table), len(table["index"]["index_1"]) * len(table["index"]["index_2"]),
+                         searches=True)
         for table in pulses:
             progress.add(pulse_name(table), len(table["sides"]) * len(pulse_index), searches=True)
         for output in cell.outputs:
@@ -509,7 +513,7 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
                                                 table="capacitance")
                                for pin in cell.inputs}
 
-        found = constraint_wavefront(pool, context, tables, rows, columns, seeds)
+        found = constraint_wavefront(pool, context, tables, seeds)
 
         pulse_results = [(table, [pool.result(future) for future in futures]) for table, futures in pulse_futures]
         edges = {key: pool.result(future) for key, future in edge_futures.items()}
@@ -533,8 +537,9 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
         "criteria": criteria,
         "options": options,
         "constraints": [
-            constraint_record(table, cell, constraint,
-                              [found[table_name(table)][(row, column)] for row in range(rows) for column in range(columns)])
+            constraint_record(table, cell, table["index"],
+                              [found[table_name(table)][(row, column)] for row in range(len(table["index"]["index_1"]))
+                               for column in range(len(table["index"]["index_2"]))])
             for table in tables
         ],
         "pulses": [_pulse_table(table, sides, pulse_index) for table, sides in pulse_results],
@@ -554,6 +559,11 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
     path = Path(build) / "results" / corner.name / f"{cell.name}.json"
     write_atomic(path, json.dumps(results, indent=1) + "\n")
     return results
+
+
+def constraint_grids_of(header, cell):
+    """Every constraint table of a cell on the kit's constraint template."""
+    return constraint_grids({}, header, cell)
 
 
 def runs_per_entry(results):

@@ -11,7 +11,7 @@ from .errors import RecoverfitError
 from .grid import bilinear, linear
 from .kit import load_kit
 from .liberty import unit_seconds
-from .plan import constraint_index, constraint_tables, pulse_tables, side_name, table_timing
+from .plan import constraint_grids, constraint_tables, pulse_tables, side_name, table_name, table_timing
 from .search import accuracy_bound, floor_for
 from .spice import Runner
 
@@ -91,10 +91,11 @@ def disagrees(written, measured, kind):
     return abs(written - measured) > accuracy_bound(measured, floor_for(kind))
 
 
-def comparisons(cell, kinds, pin=None):
-    """What to compare: (kind, pin, related pin, timing type, table group, what searches it)."""
+def comparisons(cell, kinds, pin=None, grids=None):
+    """What to compare: (kind, pin, related pin, timing type, table group, what searches it); `grids` gives each
+    constraint table its grid."""
     found = []
-    for table in constraint_tables(cell):
+    for table in constraint_tables(cell, grids):
         if table["kind"] in kinds and (pin is None or table["pin"] == pin):
             related_pin, timing_type = table_timing(table, cell)
             found.append((table["kind"], table["pin"], related_pin, timing_type, f"{table['edge']}_constraint", table))
@@ -157,15 +158,16 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
         raise RecoverfitError("two slews between the grid points are compared for the constraint tables only, not "
                               "min_pulse_width (give --slew for a pulse width)")
     header = kitdata["header"]
-    index = constraint_index(project, header)
-    wanted = comparisons(cell, kinds, pin)
+    wanted = comparisons(cell, kinds, pin, constraint_grids(project, header, cell))
     if not wanted:
         raise RecoverfitError(f"{cell.name} has no {' or '.join(kinds)} table" + (f" on {pin}" if pin else "")
                               + f"; its tables are {tables_text(cell)}")
-    if slews is None and any(kind != "min_pulse_width" for kind, *_ in wanted) and not (
-            0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
-        raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
-                              f"{len(index['index_2'])} constraint template")
+    for kind, *_, table in wanted:
+        index = table.get("index")
+        if slews is None and kind != "min_pulse_width" and not (
+                0 <= row < len(index["index_1"]) and 0 <= column < len(index["index_2"])):
+            raise RecoverfitError(f"entry {row}, {column} is outside the {len(index['index_1'])} by "
+                                  f"{len(index['index_2'])} grid of the {table_name(table)} table")
     if column != 0 and any(kind == "min_pulse_width" for kind, *_ in wanted):
         raise RecoverfitError(f"min_pulse_width tables have one axis, so --column must be 0, not {column} (give "
                               f"--kind without min_pulse_width to compare column {column})")
@@ -218,6 +220,7 @@ def check_entry(kitdata, cell, corner, project, library, row, column, build, kin
         else:
             constraints = constraint_bench(bench, runner, cell, project["criteria"], table)
             if slews is None:
+                index = table["index"]
                 result, _ = search_entry(constraints, table, index, row, column)
                 where = f"{index['index_1'][row]:g}/{index['index_2'][column]:g} ns"
             else:

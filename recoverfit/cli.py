@@ -15,12 +15,12 @@ from .config import cells_path, load_config
 from .errors import RecoverfitError
 from .kit import corner_section, kit_stage, load_kit, read_json, write_atomic
 from .lock import build_lock
-from .plan import constraint_index
+from .plan import constraint_grids, table_name
 from .pool import Stopped, check_address, stop_on_signals
 from .spice import require_ngspice
 from .storage import require_space
 
-SIMULATING = ("characterise", "grid", "pulse-grid", "all", "check-entry")
+SIMULATING = ("characterise", "grid", "pulse-grid", "constraint-grid", "all", "check-entry")
 CHECKED_CELL = "sg13g2_dfrbp_1"
 RESULTS_KEYS = ("cell", "corner", "run_id", "measured_by", "tau", "criteria", "constraints", "pulses", "edges",
                 "edges_index", "capacitance", "stats")
@@ -205,17 +205,18 @@ def read_seeds(arguments, config, kitdata, cells_chosen, cells=None):
     if seed not in config["corners"]:
         raise RecoverfitError(f"--seed-corner {seed} is not among the corners of {arguments.config} "
                               f"({', '.join(config['corners'])})")
-    index = constraint_index(config, kitdata["header"])
     pulse_index = pulse_grid(config) or kitdata["header"]["pulse_template"]["index_1"]
     seeds = {}
     for cell in cells_chosen:
         path = results_path(arguments.build, seed, cell)
         results = read_results(arguments.build, seed, cell, config, arguments, cells)
         problems = []
+        grids = planned_grids(arguments, config, kitdata, cells, cell)
         for record in results["constraints"] if isinstance(results["constraints"], list) else []:
             if not isinstance(record, dict):
                 continue
-            if [record.get("index_1"), record.get("index_2")] != [index["index_1"], index["index_2"]]:
+            index = grids.get(table_name(record) if all(key in record for key in ("kind", "edge", "pin")) else None)
+            if index is None or [record.get("index_1"), record.get("index_2")] != [index["index_1"], index["index_2"]]:
                 problems.append(f"its {record.get('kind')} table of {record.get('pin')} has another grid")
                 break
         for record in results["pulses"] if isinstance(results["pulses"], list) else []:
@@ -250,6 +251,7 @@ def command_characterise(arguments, config, cells):
     corner = make_corner(kit, config, arguments.corner)
     cells_chosen = selected_cells(arguments, config, kitdata)
     require_netlists(arguments, cells_chosen)
+    grids = {cell: planned_grids(arguments, config, kitdata, cells, cell) for cell in cells_chosen}
     seeds = read_seeds(arguments, config, kitdata, cells_chosen, cells)
     require_writable(arguments.build, "runs", "cache", f"results/{corner.name}")
     trials = {**COST, **(config.get("cost") or {})}["trials"]
@@ -259,7 +261,7 @@ def command_characterise(arguments, config, cells):
                                config["criteria"], arguments.build, arguments.workers,
                                grid=delay_grid(config, kitdata, cell, stage_command(arguments.build, arguments, "kit")),
                                pulse_grid=pulse_grid(config),
-                               constraint_grid=constraint_index(config, kitdata["header"]),
+                               constraint_grids=grids[cell],
                                seed=seeds.get(cell), cost=config.get("cost"),
                                scheduler=getattr(arguments, "scheduler", None))
         stats = results["stats"]
@@ -303,6 +305,14 @@ def delay_grid(config, kitdata, cell, kit_stage_command="kit"):
     return index
 
 
+def planned_grids(arguments, config, kitdata, cells, cell):
+    """The grid of each constraint table of a cell, refused before any run in one line naming the key."""
+    try:
+        return constraint_grids(config, kitdata["header"], Cell.from_config(cell, cells[cell]))
+    except RecoverfitError as error:
+        raise RecoverfitError(f"{arguments.config}: {error}") from None
+
+
 def pulse_grid(config):
     return config.get("grid", {}).get("pulse_index_1")
 
@@ -337,6 +347,11 @@ def command_pulse_grid(arguments, config, cells):
     grid_studies(arguments, config, cells, "pulse-grid", pulse_grid_study, pulse_grid_report)
 
 
+def command_constraint_grid(arguments, config, cells):
+    from .grid import constraint_grid_report, constraint_grid_study
+    grid_studies(arguments, config, cells, "constraint-grid", constraint_grid_study, constraint_grid_report)
+
+
 def command_liberty(arguments, config, cells):
     from .liberty import write_library
     kitdata = read_kitdata(arguments.build, arguments)
@@ -369,6 +384,7 @@ def command_check_entry(arguments, config, cells):
     if cell not in kitdata["cells"]:
         raise RecoverfitError(f"cells not confirmed in the kit: {cell}")
     require_netlists(arguments, [cell])
+    planned_grids(arguments, config, kitdata, cells, cell)
     kit = load_kit(kitdata["kit"])
     corner = make_corner(kit, config, arguments.corner)
     library = (Path(arguments.liberty) if arguments.liberty else
@@ -447,6 +463,8 @@ def main(argv=None):
             ("grid", command_grid, "run the centre of every delay grid cell against the table lookup"),
             ("pulse-grid", command_pulse_grid, "search the pulse widths between the points of their index against "
                                                "the table lookup"),
+            ("constraint-grid", command_constraint_grid, "search the constraint tables at the centre of every cell "
+                                                         "of their grid against the table lookup"),
             ("all", command_all, "kit, characterise, liberty and report")):
         sub = add(name, function, help_text)
         sub.add_argument("--corner", default="tt")

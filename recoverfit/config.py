@@ -10,7 +10,7 @@ PROJECT_KEYS = ("kit", "cells", "characterised", "sample", "corners", "criteria"
 COST_KEYS = ("predict", "secant", "trials", "prune")
 CORNER_KEYS = ("process", "vdd", "temp")
 CRITERIA_KEYS = ("pushout_pct", "glitch_pct")
-GRID_KEYS = ("delay_index_1", "added_loads", "pulse_index_1", "constraint_index_1", "constraint_index_2")
+GRID_KEYS = ("delay_index_1", "added_loads", "pulse_index_1", "constraint_index")
 SIMULATION_KEYS = ("options",)
 CELL_KEYS = ("kind", "clock", "edge", "data", "clear", "preset", "inputs", "outputs", "scan", "storage", "functions")
 SCAN_KEYS = ("enable", "data")
@@ -135,9 +135,22 @@ def project_problems(config, corner=None):
     grid = problems.table(config, "grid", "grid", required=False)
     if grid is not None:
         problems.unknown(grid, GRID_KEYS, "grid.")
-        for key in ("delay_index_1", "pulse_index_1", "constraint_index_1", "constraint_index_2"):
+        for key in ("delay_index_1", "pulse_index_1"):
             problems.value(grid, key, f"grid.{key}", is_index,
                            "a list of at least two positive slews in ns in increasing order", required=False)
+        indices = problems.table(grid, "constraint_index", "grid.constraint_index", required=False)
+        for name, tables in (indices or {}).items():
+            if cells and name not in cells:
+                problems.append(f"grid.constraint_index.{name} is not among the cells")
+            if not isinstance(tables, dict):
+                problems.append(f"grid.constraint_index.{name} must be a table of the cell's constraint tables, "
+                                f"not {shown(tables)}")
+                continue
+            for table, pair in tables.items():
+                problems.value(tables, table, f'grid.constraint_index.{name}."{table}"',
+                               lambda value: isinstance(value, list) and len(value) == 2 and all(map(is_index, value)),
+                               "two lists of at least two positive slews in ns in increasing order, the constrained "
+                               "pin's and the related pin's")
         added = problems.table(grid, "added_loads", "grid.added_loads", required=False)
         for name, loads in (added or {}).items():
             if cells and name not in cells:

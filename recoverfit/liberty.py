@@ -138,14 +138,20 @@ def write_library(kitdata, results_list, cells_config, name):
     if len(pulse_indices) > 1:
         raise RecoverfitError(f"the cells were characterised on {len(pulse_indices)} pulse width grids")
     delays = delay_templates(kitdata["header"], [results["edges_index"] for results in results_list])
-    text = library_text(kitdata, results_list, cells_config, name, delays)
+    constraints = constraint_templates(kitdata["header"], [(table["index_1"], table["index_2"])
+                                                           for results in results_list
+                                                           for table in results["constraints"]])
+    text = library_text(kitdata, results_list, cells_config, name, delays, constraints)
     base = f"recoverfit_sg13g2_{corner['name']}"
-    fragments = {results["cell"]: library_text(kitdata, [results], cells_config, f"{base}_{results['cell']}", [delay])
+    fragments = {results["cell"]: library_text(kitdata, [results], cells_config, f"{base}_{results['cell']}", [delay],
+                                               constraints)
                  for results, delay in zip(results_list, delays)}
     return text, fragments
 
 
-def library_text(kitdata, results_list, cells_config, name, delays):
+def library_text(kitdata, results_list, cells_config, name, delays, constraints):
+    """One library of the cells of `results_list`; `delays` gives each cell's delay template, and `constraints`
+    the template of each constraint grid."""
     header = kitdata["header"]
     corner = results_list[0]["corner"]
     criteria = results_list[0]["criteria"]
@@ -189,9 +195,9 @@ def library_text(kitdata, results_list, cells_config, name, delays):
         for number_ in (1, 2):
             writer.index(number_, delay[f"index_{number_}"])
         writer.close()
-    for grid in sorted({(tuple(table["index_1"]), tuple(table["index_2"])) for results in results_list
-                        for table in results.get("constraints", [])}):
-        constraint = constraint_template(header, *grid)
+    for grid in dict.fromkeys((tuple(table["index_1"]), tuple(table["index_2"])) for results in results_list
+                              for table in results.get("constraints", [])):
+        constraint = constraints[grid]
         if constraint["name"] != header["constraint_template"]["name"]:
             writer.open(f"lu_table_template ({constraint['name']})")
             for number_, variable in enumerate(constraint["variables"], 1):
@@ -207,7 +213,8 @@ def library_text(kitdata, results_list, cells_config, name, delays):
             writer.index(1, pulse["index_1"])
             writer.close()
     for results, delay in zip(results_list, delays):
-        write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay)
+        write_cell(writer, kitdata, results, Cell.from_config(results["cell"], cells_config[results["cell"]]), delay,
+                   constraints)
     writer.close()
     return "\n".join(writer.lines) + "\n"
 
@@ -251,7 +258,20 @@ def constraint_template(header, index_1, index_2):
             "index_1": list(index_1), "index_2": list(index_2)}
 
 
-def write_cell(writer, kitdata, results, cell, delay):
+def constraint_templates(header, grids):
+    """The template of each distinct constraint grid, keyed by (index_1, index_2) as tuples; a second grid of one
+    size gets a number, in the order the grids come."""
+    found, counts = {}, {}
+    for index_1, index_2 in grids:
+        key = (tuple(index_1), tuple(index_2))
+        if key not in found:
+            template = constraint_template(header, index_1, index_2)
+            count = counts[template["name"]] = counts.get(template["name"], 0) + 1
+            found[key] = {**template, "name": f"{template['name']}_{count}"} if count > 1 else template
+    return found
+
+
+def write_cell(writer, kitdata, results, cell, delay, constraints):
     header = kitdata["header"]
     writer.open(f"cell ({cell.name})")
     writer.value("area", kitdata["cells"][cell.name]["area"])
@@ -278,7 +298,7 @@ def write_cell(writer, kitdata, results, cell, delay):
         writer.value("capacitance", (rise + fall) / 2)
         writer.value("rise_capacitance", rise)
         writer.value("fall_capacitance", fall)
-        write_constraints(writer, header, results, pin)
+        write_constraints(writer, header, results, pin, constraints)
         writer.close()
 
     for output in cell.outputs:
@@ -382,7 +402,7 @@ def constraint_groups(results, pin):
     return groups
 
 
-def write_constraints(writer, header, results, pin):
+def write_constraints(writer, header, results, pin, constraints):
     pulses = results.get("pulses", [])
     if pulses:
         header = {**header, "pulse_template": pulse_template(header, pulses[0]["index_1"])}
@@ -407,7 +427,7 @@ def write_constraints(writer, header, results, pin):
                 if any(value is None for row in rows for value in row):
                     raise RecoverfitError(f"{results['cell']}: the {timing_type} table of {pin} "
                                           f"{table['edge']} lacks entries")
-                template = constraint_template(header, table["index_1"], table["index_2"])
+                template = constraints[(tuple(table["index_1"]), tuple(table["index_2"]))]
                 writer.table(f"{table['edge']}_constraint", template,
                              [table["index_1"], table["index_2"]], writer.times(rows))
         writer.close()

@@ -1,10 +1,12 @@
 from .cell import CAPTURE
+from .errors import RecoverfitError
 
 
-def constraint_tables(cell):
+def constraint_tables(cell, grids=None):
     """Recovery and removal of each asynchronous pin and setup and hold of the data pin, in each scan mode;
     setup and hold of the scan enable, the worst over the level it selects; the release of the preset pin
-    against that of the clear pin."""
+    against that of the clear pin. With `grids` (from constraint_grids), each table carries its own under
+    "index"."""
     modes = list(enumerate(cell.scan_modes))
 
     def where(number, mode):
@@ -27,16 +29,37 @@ def constraint_tables(cell):
         tables += [{"kind": kind, "pin": cell.preset, "edge": "rise", "related": cell.clear,
                     "starts": list(cell.release_starts)}
                    for kind in ("non_seq_setup", "non_seq_hold")]
+    if grids is not None:
+        tables = [{**table, "index": grids[table_name(table)]} for table in tables]
     return tables
 
 
-def constraint_index(config, header):
-    """The kit's constraint template with the configuration's points on each axis: index_1 the constrained pin's
-    slews, index_2 the related pin's, in ns."""
-    grid = config.get("grid", {})
-    template = header["constraint_template"]
-    return {**template, "index_1": grid.get("constraint_index_1", template["index_1"]),
-            "index_2": grid.get("constraint_index_2", template["index_2"])}
+def constraint_grids(config, header, cell):
+    """The grid of each constraint table of a cell by its name, {"index_1": ..., "index_2": ...} in ns: index_1 the
+    constrained pin's slews, index_2 the related pin's. A cell under [grid.constraint_index] gives every table its
+    own, which keeps the kit's points; any other cell takes the kit's constraint template."""
+    kit = header["constraint_template"]
+    names = [table_name(table) for table in constraint_tables(cell)]
+    given = config.get("grid", {}).get("constraint_index", {}).get(cell.name)
+    if given is None:
+        return {name: {"index_1": list(kit["index_1"]), "index_2": list(kit["index_2"])} for name in names}
+    key = f"grid.constraint_index.{cell.name}"
+    unknown = [name for name in given if name not in names]
+    missing = [name for name in names if name not in given]
+    if unknown or missing:
+        raise RecoverfitError(f"{key} " + "; ".join(
+            ([f"names no table of the cell: {', '.join(unknown)}"] if unknown else [])
+            + ([f"lacks {', '.join(missing)}"] if missing else [])) + f" (its tables are {', '.join(names)})")
+    grids = {}
+    for name in names:
+        index_1, index_2 = given[name]
+        for axis, index in (("index_1", index_1), ("index_2", index_2)):
+            lost = [point for point in kit[axis] if point not in index]
+            if lost:
+                raise RecoverfitError(f'{key}."{name}" drops the kit\'s points {", ".join(f"{v:g}" for v in lost)} '
+                                      f"ns of {axis}")
+        grids[name] = {"index_1": list(index_1), "index_2": list(index_2)}
+    return grids
 
 
 def pulse_tables(cell):

@@ -117,7 +117,7 @@ def test_added_loads_of_an_unknown_cell(tmp_path):
 def test_one_grid_for_every_cell_refused(tmp_path):
     path = configure(tmp_path, [(GRID_TABLE, f"{GRID_TABLE}delay_index_2 = [0.001, 0.3]\n")])
     assert refusal(path) == (f"{path}: grid.delay_index_2 is not a known key (delay_index_1, added_loads, "
-                             f"pulse_index_1, constraint_index_1, constraint_index_2)")
+                             f"pulse_index_1, constraint_index)")
 
 
 KIT_LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
@@ -203,8 +203,7 @@ def test_both_files_in_one_line(tmp_path):
     ("pushout_pct = 10", "pushout_pc = 10",
      "criteria.pushout_pc is not a known key (pushout_pct, glitch_pct); criteria.pushout_pct is missing"),
     ("[grid.added_loads]", "[grid.added_load]",
-     "grid.added_load is not a known key (delay_index_1, added_loads, pulse_index_1, constraint_index_1, "
-     "constraint_index_2)"),
+     "grid.added_load is not a known key (delay_index_1, added_loads, pulse_index_1, constraint_index)"),
     ("temp = 25", "temperature = 25",
      "corners.tt.temperature is not a known key (process, vdd, temp); corners.tt.temp is missing"),
     ("[criteria]", "[criterion]",

@@ -129,8 +129,8 @@ def test_wavefront_does_not_depend_on_the_order_tasks_finish(monkeypatch, order)
     tables = [table for table in constraint_tables(cell) if table["kind"] in ("setup", "recovery")]
     context = SimpleNamespace(bench=lambda kit: None, cell=cell, criteria={"pushout_pct": 10, "glitch_pct": 10},
                               header={"constraint_template": GRID}, cost=tuple(COST.items()), tau=TAU)
-    found = constraint_wavefront(Tasks(order), context, tables, 4, 4, {})
+    found = constraint_wavefront(Tasks(order), context, tables, {})
     monkeypatch.setattr(recoverfit.characterise, "wait", lambda futures, return_when: (list(futures), set()))
-    assert found == constraint_wavefront(Tasks(1), context, tables, 4, 4, {})
+    assert found == constraint_wavefront(Tasks(1), context, tables, {})
     assert all(result["sides"] if "sides" in result else result["from"] for name in found
                for place, result in found[name].items() if place != (0, 0))

@@ -88,6 +88,7 @@ The command is `.venv/bin/recoverfit STAGE` (or `.venv/bin/python -m recoverfit 
 | report | results of one corner | build/reports/criteria_CELL_CORNER.md |
 | grid | results of one corner | build/reports/grid_CELL_CORNER.md |
 | pulse-grid | results of one corner | build/reports/pulse_grid_CELL_CORNER.md, the pulse widths searched between the points of their index against the linear lookup |
+| constraint-grid | results of one corner | build/reports/constraint_grid_CELL_CORNER.md, every constraint table searched at the centre of every cell of its grid against the bilinear lookup |
 | kit-report | signoff's pairing of the entries with the kit's | build/reports/kit_CORNER.md |
 | check-entry | a written Liberty, the cell's results | a direct search of one entry against its tables |
 | compare | two written Liberty files | build/reports/compare_CORNER.md, every timing entry of the new one against the old in tenths of its accuracy bound, an entry that is not a finite number in either file counted beyond every limit |
@@ -106,7 +107,7 @@ The command is `.venv/bin/recoverfit STAGE` (or `.venv/bin/python -m recoverfit 
 
 If any worker's ngspice version, OSDI files or `.spiceinit` differ from the client's, the whole run is refused before its first task and the differing workers are named, because their records would be cached under the client's keys. An address that is not of the form SCHEME://HOST:PORT is refused before anything runs, and one that does not answer as a dask scheduler after three tries of 10 s each is refused with the last reason. A stopped cluster run cancels the tasks not yet started, but a task that a dask worker has started (one search) runs to its end there. The summary gives the cluster's threads as its workers.
 
-`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It reads the written Liberty, kit.json, the cell's netlist and the corner's results of the cell, for its time unit tau, which places the edges of the testbench, so `make library` (or `make sample` for `SAMPLE=1`) must have run first. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library. `SLEW=NS` searches the pulse widths of the clock (or of `PIN`) at a slew between the points of the pulse width index and compares the widest side state with the written table interpolated linearly there, as a timing tool reads it, for example `make check-entry SLEW=0.1 PIN=RESET_B`. A slew outside the index, and a `COLUMN` other than 0 where a pulse width is compared, are refused before any run. A library of chosen cells is compared by giving its path with `--liberty`.
+`make check-entry` searches one entry afresh with no cache and compares it with the written tables. It reads the written Liberty, kit.json, the cell's netlist and the corner's results of the cell, for its time unit tau, which places the edges of the testbench, so `make library` (or `make sample` for `SAMPLE=1`) must have run first. It takes `CELL`, `KIND` (recovery, removal, setup, hold or min_pulse_width; default recovery and removal), `ROW` and `COLUMN` (default 0), for example `make check-entry KIND=min_pulse_width ROW=1`, and `SAMPLE=1` to compare with the sample's library. `SLEW=NS` searches the pulse widths of the clock (or of `PIN`) at a slew between the points of the pulse width index and compares the widest side state with the written table interpolated linearly there, as a timing tool reads it, for example `make check-entry SLEW=0.1 PIN=RESET_B`. `SLEWS="NS NS"` searches the constraints of `KIND` at a constrained and a related pin slew between the points of the constraint index and compares them with the written tables interpolated bilinearly there, for example `make check-entry SLEWS="0.0186 0.2" KIND=removal`. A slew outside its index, and a `COLUMN` other than 0 where a pulse width is compared, are refused before any run. A library of chosen cells is compared by giving its path with `--liberty`.
 
 `recoverfit compare --old OLD.lib --new NEW.lib` is a report, not a check: it exits 0 whatever it finds, and the count of entries more than a tenth of their bound apart is the figure to read. It refuses tables that stand in one file only, on another index or twice in one file.
 
