@@ -13,7 +13,7 @@ from recoverfit.cli import main, stage_command
 from recoverfit.errors import RecoverfitError
 from recoverfit.kit import kit_stage, load_kit
 from tests.test_config import configure
-from tests.test_liberty import make_results, with_pulse_index
+from tests.test_liberty import make_results, with_constraint_grids, with_pulse_index
 
 ROOT = Path(__file__).parents[1]
 CONFIG = ROOT / "configs" / "sg13g2.toml"
@@ -56,8 +56,9 @@ def finished(tmp_path_factory):
     build = tmp_path_factory.mktemp("inputs") / "build"
     cells = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
     kitdata = kit_stage(load_kit("ihp-sg13g2"), cells, [CELL, LATCH], build)
-    results = complete(with_pulse_index(make_results(kitdata["header"], corner=TT),
-                                        tomllib.loads(CONFIG.read_text())["grid"]["pulse_index_1"]))
+    configured = tomllib.loads(CONFIG.read_text())
+    results = complete(with_pulse_index(with_constraint_grids(make_results(kitdata["header"], corner=TT), configured),
+                                        configured["grid"]["pulse_index_1"]))
     path = build / "results" / "tt" / f"{CELL}.json"
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(results))
@@ -245,9 +246,9 @@ def test_kit_record_values_refused(build, capsys, nothing_runs, command, change,
      "edges.Q.rising_edge.rise.delay must be 7 rows of 7 values, the size of edges_index"),
     (set_key("capacitance", "D", "rise", value=None), "capacitance.D.rise must be a positive number, not null"),
     (drop_key("pulses", 0, "entries", 2), "pulses[0].entries has no entry at row 2"),
-    (set_key("constraints", 0, "entries", 0, "row", value=4),
-     "constraints[0].entries[0].row must be a whole number below 4, not 4; constraints[0].entries has no entry at "
-     "row and column 3, 0"),
+    (set_key("constraints", 0, "entries", 0, "row", value=5),
+     "constraints[0].entries[0].row must be a whole number below 5, not 5; constraints[0].entries has no entry at "
+     "row and column 0, 0"),
     (set_key("criteria", "pushout_pct", value=None), "criteria.pushout_pct must be a positive number, not null"),
     (set_key("pulses", 0, "sense", value="rise"), 'pulses[0].sense must be high or low, not "rise"'),
     (set_key("stats", "workers", value=None), "stats.workers must be a whole number of 0 or more, not null"),

@@ -169,6 +169,20 @@ def test_delay_template_with_moved_points(kitdata):
 ADDED = [0.0186, 0.04, 0.07, 0.1, 0.51636, 1.263, 2.5074]
 
 
+def with_constraint_grids(results, config):
+    """Each constraint table of the results on the grid that the configuration gives it, where it gives one."""
+    grids = config.get("grid", {}).get("constraint_index", {}).get(results["cell"], {})
+    for table in results["constraints"]:
+        name = f"{table['kind']} {table['edge']} {table['pin']}"
+        if name in grids:
+            table["index_1"], table["index_2"] = grids[name]
+            table["entries"] = [{"row": row, "column": column,
+                                 "margin": margin(table["kind"], row, column, table["edge"]),
+                                 "pass_fail": margin(table["kind"], row, column, table["edge"]) - 30 * PS}
+                                for column in range(len(grids[name][1])) for row in range(len(grids[name][0]))]
+    return results
+
+
 def with_pulse_index(results, index):
     for table in results["pulses"]:
         base = width(table["pin"], table["sense"], 0)

@@ -10,7 +10,7 @@ import recoverfit.characterise
 from recoverfit.cli import main
 from recoverfit.kit import kit_stage, load_kit
 from tests.test_config import configure, refusal
-from tests.test_liberty import make_results, with_pulse_index
+from tests.test_liberty import make_results, with_constraint_grids, with_pulse_index
 from tests.test_stages import fake_ngspice  # noqa: F401, the fixture
 
 ROOT = Path(__file__).parents[1]
@@ -26,9 +26,10 @@ def seeded(tmp_path_factory):
     cells = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
     kitdata = kit_stage(load_kit("ihp-sg13g2"), cells, [CELL], build)
     results = make_results(kitdata["header"], corner=TT)
-    configured = tomllib.loads(CONFIG.read_text()).get("grid", {}).get("pulse_index_1")
-    if configured:
-        with_pulse_index(results, configured)
+    configured = tomllib.loads(CONFIG.read_text())
+    with_constraint_grids(results, configured)
+    if configured.get("grid", {}).get("pulse_index_1"):
+        with_pulse_index(results, configured["grid"]["pulse_index_1"])
     results.update(tau=180.9e-12, stats={"runs": 1, "processes": 1, "cached": 0, "unreadable": 0,
                                          "cpu_seconds": 1.0, "workers": 1})
     path = build / "results" / "tt" / f"{CELL}.json"
