@@ -273,6 +273,34 @@ default_max_transition. OpenSTA then reports a max slew violation where an outpu
 against 2.51 ns on Q of sg13g2_dfrbp_1 at 1.5 pF with the library of run tt-20261221T173605Z, and none without
 these attributes (``tests/test_max_slew.py`` checks the same on a library of its own).
 
+Constraint grid
+---------------
+
+A timing tool reads a constraint table bilinearly between its points. Against the constrained and the related
+pin's slew the constraints are far from linear below about 0.5 ns, and where a constraint crosses zero its bound
+is the absolute floor, so the kit's four points on each axis (0.0186, 0.51636, 1.263 and 2.5074 ns) leave the
+lookup between them beyond the bound: read at (0.0186, 0.2) ns, removal of RESET_B of sg13g2_dfrbp_1 gives -77.7 ps
+against -65.1 ps searched there, and hold of D falling of sg13g2_dlhrq_1 -0.8 ps against 19.1 ps
+(``tests/test_constraint_between.py``, a listed miss). Every table of the committed library is still on the kit's
+points.
+
+``[grid.constraint_index]`` of ``configs/sg13g2.toml`` can give each table a grid of its own, the constrained pin's
+slews and the related pin's, each keeping the kit's four points; a configured cell must name every table of its
+own and no other, or it is refused before the first run in one line that names the key. The writer gives every
+distinct grid a template (``recoverfit_constraint_NxM``, numbered where two grids share a size).
+``recoverfit check-entry --slews CONSTRAINED RELATED`` searches a constraint between the points and compares it with
+the written tables read bilinearly, and ``recoverfit constraint-grid`` searches every table at the centre of every
+cell of its own grid, with the bench, starting states and search of the characterisation.
+
+Grids for every table were chosen by ``tests/cases/method/constraint_sweep.py`` (``reports/constraint_sweep.md``,
+run constraint-sweep-20261222T064758Z, 19,394 runs), which searched each axis of every table at 13 slews with the
+other axis at 0.0186 ns, and took points where the swept margins stayed within 0.7 of the bound of a straight line:
+2,576 entries against 832. The six cells on those grids (runs tt-20261222T073504Z to tt-20261222T080542Z, 36,379
+runs, 6.97 CPU hours) still missed the bound at 145 of the 1,893 grid centres, by up to 4.94 bounds, mostly in the
+first interval of the constrained axis at larger related slews, which the sweep did not see
+(``reports/constraint_grid_CELL_tt.md``, 25,746 runs). Those grids are not adopted, and the miss stands in
+``signoff/pending``.
+
 Minimum pulse width
 -------------------
 

@@ -105,13 +105,13 @@ def test_grid_refused(kitdata, cells_config, changed, message):
     assert str(caught.value).startswith(message) and "\n" not in str(caught.value)
 
 
-# the first grid of hold of D falling in the configuration, that of sg13g2_dfrbp_1
-HOLD_LINE = next(line for line in (ROOT / "configs" / "sg13g2.toml").read_text().splitlines()
-                 if line.startswith('"hold fall D" = '))
+def with_hold_grid(value):
+    """The configuration's [grid] with a grid of hold of D falling for sg13g2_dfrbp_1 after its own keys."""
+    return ("[simulation]", f'[grid.constraint_index.{CELL}]\n"hold fall D" = {value}\n\n[simulation]')
 
 
 def test_configured_grids_read(tmp_path):
-    path = configure(tmp_path, [(HOLD_LINE, f'"hold fall D" = [{INDEX_1}, {INDEX_2}]')])
+    path = configure(tmp_path, [with_hold_grid(f"[{INDEX_1}, {INDEX_2}]")])
     config, _ = load_config(path)
     assert config["grid"]["constraint_index"][CELL]["hold fall D"] == [INDEX_1, INDEX_2]
 
@@ -120,7 +120,7 @@ def test_configured_grids_read(tmp_path):
                                    '[["0.0186", "0.2"], [0.0186, 0.2]]', "[[0.0, 0.2], [0.0186, 0.2]]",
                                    "[[0.0186, 0.2], [0.0186, 0.2], [0.0186, 0.2]]"])
 def test_bad_grid_refused(tmp_path, value):
-    path = configure(tmp_path, [(HOLD_LINE, f'"hold fall D" = {value}')])
+    path = configure(tmp_path, [with_hold_grid(value)])
     with pytest.raises(ConfigError) as caught:
         load_config(path)
     assert str(caught.value).startswith(f'{path}: grid.constraint_index.{CELL}."hold fall D" must be two lists of '

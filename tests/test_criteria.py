@@ -341,11 +341,9 @@ def check_inputs(testbed, library_text, tmp_path, monkeypatch):
     return check
 
 
-# recovery of RESET_B, the first table compared, has five points of RESET_B slew and eight of CLK slew
-@pytest.mark.parametrize("row, column", [(5, 0), (0, 8), (-1, 0)])
+@pytest.mark.parametrize("row, column", [(4, 0), (0, 4), (-1, 0)])
 def test_check_entry_outside_template(check_inputs, library_text, row, column):
-    with pytest.raises(RecoverfitError, match=f"entry {row}, {column} is outside the 5 by 8 grid of the recovery rise "
-                                              f"RESET_B table"):
+    with pytest.raises(RecoverfitError, match=f"entry {row}, {column} is outside the 4 by 4"):
         check_inputs(library_text, row, column)
 
 
