@@ -14,7 +14,8 @@ from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
 from .cell import Cell
 from .errors import RunError
 from .kit import write_atomic
-from .plan import (capacitance_states, constraint_grids, constraint_tables, criterion_record, entry_variants,
+from .plan import constraint_grids as plan_grids
+from .plan import (capacitance_states, constraint_tables, criterion_record, entry_variants,
                    pulse_name, pulse_tables, side_name, table_name, table_timing, variant_name)
 from .pool import Progress, make_pool
 from .search import accuracy_bound, extrapolate, floor_for, prediction_margin, seeded_prediction
@@ -478,7 +479,7 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
 
         delay = header["delay_template"]
         pulse_index = header["pulse_template"]["index_1"]
-        tables = constraint_tables(cell, constraint_grids or constraint_grids_of(header, cell))
+        tables = constraint_tables(cell, constraint_grids or plan_grids({}, header, cell))
         pulses = pulse_tables(cell)
         for table in tables:
             progress.add(table_name(table), len(table["index"]["index_1"]) * len(table["index"]["index_2"]),
@@ -559,11 +560,6 @@ def characterise(kitdata, cell, corner, options, criteria, build, workers, pdk_r
     path = Path(build) / "results" / corner.name / f"{cell.name}.json"
     write_atomic(path, json.dumps(results, indent=1) + "\n")
     return results
-
-
-def constraint_grids_of(header, cell):
-    """Every constraint table of a cell on the kit's constraint template."""
-    return constraint_grids({}, header, cell)
 
 
 def runs_per_entry(results):

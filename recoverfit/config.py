@@ -146,7 +146,7 @@ def project_problems(config, corner=None):
                 problems.append(f"grid.constraint_index.{name} must be a table of the cell's constraint tables, "
                                 f"not {shown(tables)}")
                 continue
-            for table, pair in tables.items():
+            for table in tables:
                 problems.value(tables, table, f'grid.constraint_index.{name}."{table}"',
                                lambda value: isinstance(value, list) and len(value) == 2 and all(map(is_index, value)),
                                "two lists of at least two positive slews in ns in increasing order, the constrained "

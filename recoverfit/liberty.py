@@ -184,27 +184,20 @@ def library_text(kitdata, results_list, cells_config, name, delays, constraints)
     for key in ("delay_template", "constraint_template", "pulse_template"):
         template = next(t for t in header["templates"] if t["name"] == header[key]["name"])
         writer.block(template["text"])
-    written = {header["delay_template"]["name"]}
-    for delay in delays:
-        if delay["name"] in written:
+    # the kit's templates are written above as shipped, and each other one once
+    written = {header["delay_template"]["name"], header["constraint_template"]["name"]}
+    used = delays + [constraints[(tuple(table["index_1"]), tuple(table["index_2"]))] for results in results_list
+                     for table in results.get("constraints", [])]
+    for template in used:
+        if template["name"] in written:
             continue
-        written.add(delay["name"])
-        writer.open(f"lu_table_template ({delay['name']})")
-        for number_, variable in enumerate(delay["variables"], 1):
+        written.add(template["name"])
+        writer.open(f"lu_table_template ({template['name']})")
+        for number_, variable in enumerate(template["variables"], 1):
             writer.attribute(f"variable_{number_}", variable)
         for number_ in (1, 2):
-            writer.index(number_, delay[f"index_{number_}"])
+            writer.index(number_, template[f"index_{number_}"])
         writer.close()
-    for grid in dict.fromkeys((tuple(table["index_1"]), tuple(table["index_2"])) for results in results_list
-                              for table in results.get("constraints", [])):
-        constraint = constraints[grid]
-        if constraint["name"] != header["constraint_template"]["name"]:
-            writer.open(f"lu_table_template ({constraint['name']})")
-            for number_, variable in enumerate(constraint["variables"], 1):
-                writer.attribute(f"variable_{number_}", variable)
-            for number_ in (1, 2):
-                writer.index(number_, constraint[f"index_{number_}"])
-            writer.close()
     for index in sorted({tuple(table["index_1"]) for results in results_list for table in results.get("pulses", [])}):
         pulse = pulse_template(header, list(index))
         if pulse["name"] != header["pulse_template"]["name"]:
@@ -228,17 +221,25 @@ def delay_template(header, grid):
     return {"name": name, "variables": kit["variables"], **grid}
 
 
-def delay_templates(header, grids):
-    """The delay template of each grid, the same one for equal grids; a second grid of one size gets a number."""
-    templates, found, counts = [], {}, {}
-    for grid in grids:
-        key = (tuple(grid["index_1"]), tuple(grid["index_2"]))
+def numbered_templates(grids, make):
+    """The template that `make` gives each distinct grid of two indices, keyed by (index_1, index_2) as tuples; a
+    second grid of one size gets a number, in the order the grids come."""
+    found, counts = {}, {}
+    for index_1, index_2 in grids:
+        key = (tuple(index_1), tuple(index_2))
         if key not in found:
-            template = delay_template(header, grid)
+            template = make(list(index_1), list(index_2))
             count = counts[template["name"]] = counts.get(template["name"], 0) + 1
             found[key] = {**template, "name": f"{template['name']}_{count}"} if count > 1 else template
-        templates.append(found[key])
-    return templates
+    return found
+
+
+def delay_templates(header, grids):
+    """The delay template of each grid, the same one for equal grids; a second grid of one size gets a number."""
+    keys = [(grid["index_1"], grid["index_2"]) for grid in grids]
+    found = numbered_templates(keys, lambda index_1, index_2: delay_template(header, {"index_1": index_1,
+                                                                                     "index_2": index_2}))
+    return [found[(tuple(index_1), tuple(index_2))] for index_1, index_2 in keys]
 
 
 def pulse_template(header, index):
@@ -261,14 +262,7 @@ def constraint_template(header, index_1, index_2):
 def constraint_templates(header, grids):
     """The template of each distinct constraint grid, keyed by (index_1, index_2) as tuples; a second grid of one
     size gets a number, in the order the grids come."""
-    found, counts = {}, {}
-    for index_1, index_2 in grids:
-        key = (tuple(index_1), tuple(index_2))
-        if key not in found:
-            template = constraint_template(header, index_1, index_2)
-            count = counts[template["name"]] = counts.get(template["name"], 0) + 1
-            found[key] = {**template, "name": f"{template['name']}_{count}"} if count > 1 else template
-    return found
+    return numbered_templates(grids, lambda index_1, index_2: constraint_template(header, index_1, index_2))
 
 
 def write_cell(writer, kitdata, results, cell, delay, constraints):
