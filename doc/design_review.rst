@@ -413,11 +413,12 @@ The figures of the repaired benches are from run tt-20261221T064746Z to tt-20261
      - Both are stated.
      - The README.
    * - X21
-     - Read bilinearly, the kit's four constraint points gave removal of sg13g2_dfrbp_1 at (0.0186, 0.2) ns -77.7 ps
-       against -65.1 ps searched.
+     - The kit's four constraint points, read bilinearly: removal of sg13g2_dfrbp_1 at (0.0186, 0.2) ns -77.7 ps,
+       searched -65.1 ps.
      - serious
-     - Open: per-table grids built; swept grids still miss 145 of 1,893 centres.
-     - ``tests/test_constraint_between.py`` (listed miss); ``reports/constraint_grid_*``.
+     - Per-table grids from slew sweeps, bounded where each table is smallest; points added where the centre study
+       missed.
+     - ``tests/test_constraint_between.py``; ``reports/constraint_grid_*``.
 
 Findings of the review of the run-cost plan
 -------------------------------------------

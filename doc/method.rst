@@ -54,13 +54,14 @@ run that stops before its end raises an error that names the deck, and no value 
 ngspice exits 0 with a cut raw file when its device fills up. A deck, log, run folder or cache entry whose
 write fails with ENOSPC or EDQUOT, and a raw file that is short or unreadable while less than 305 kB or no
 inode is free on its device, therefore raise ``no space left on the device of FOLDER``, which names no deck.
-Before its first run, ``characterise`` refuses a build folder whose device has less free space than 31.2 MB of
+Before its first run, ``characterise`` refuses a build folder whose device has less free space than 94.1 MB of
 cache for each cell and, in every worker's folder, a raw file of 305 kB for each trial of a merged deck and one
 for a single run (four with the configured three trials). The largest raw file, 296,967 bytes for
 sg13g2_sdfbbp_1, was measured with ``tests/cases/method/raw_size.py`` (run raw-size-20261221T220227Z), and 2.6%
 is added because the whole grid of sg13g2_dfrbp_1 reached that much above its corners in run
-tt-20261221T215410Z. Every cache entry of that run took one 4 kB block, and a cell is charged as the 7,364 runs
-of sg13g2_sdfbbp_1 plus 257 folders.
+tt-20261221T215410Z. Every cache entry of that run took one 4 kB block, and a cell is charged as the 22,713 runs
+whose records the committed library's sg13g2_sdfbbp_1 uses (runs tt-20261222T162846Z, tt-20261222T183228Z and
+tt-20261222T185603Z) plus 257 folders.
 
 A characterisation holds an exclusive lock on its build folder (``build/lock``, which names the process and
 its command line), because two of them would share the worker folders and read each other's raw files. A
@@ -278,28 +279,35 @@ Constraint grid
 
 A timing tool reads a constraint table bilinearly between its points. Against the constrained and the related
 pin's slew the constraints are far from linear below about 0.5 ns, and where a constraint crosses zero its bound
-is the absolute floor, so the kit's four points on each axis (0.0186, 0.51636, 1.263 and 2.5074 ns) leave the
-lookup between them beyond the bound: read at (0.0186, 0.2) ns, removal of RESET_B of sg13g2_dfrbp_1 gives -77.7 ps
-against -65.1 ps searched there, and hold of D falling of sg13g2_dlhrq_1 -0.8 ps against 19.1 ps
-(``tests/test_constraint_between.py``, a listed miss). Every table of the committed library is still on the kit's
-points.
+is the absolute floor, so every constraint table has a grid of its own. ``[grid.constraint_index]`` of
+``configs/sg13g2.toml`` gives each table its constrained pin's slews and its related pin's, each keeping the kit's
+four points (0.0186, 0.51636, 1.263 and 2.5074 ns); a configured cell must name every table of its own and no
+other, or it is refused before the first run in one line that names the key, and a cell not named there keeps the
+kit's grid. The writer gives every distinct grid a template (``recoverfit_constraint_NxM``, numbered where two
+grids share a size).
 
-``[grid.constraint_index]`` of ``configs/sg13g2.toml`` can give each table a grid of its own, the constrained pin's
-slews and the related pin's, each keeping the kit's four points; a configured cell must name every table of its
-own and no other, or it is refused before the first run in one line that names the key. The writer gives every
-distinct grid a template (``recoverfit_constraint_NxM``, numbered where two grids share a size).
+The grids were chosen by ``tests/cases/method/constraint_sweep.py`` (``reports/constraint_sweep.md``) from run
+constraint-sweep-20261222T064758Z (19,394 runs), which searched each axis of every table at 13 slews with the
+other axis at 0.0186 ns. From the smallest slew, each point is the furthest swept slew at which every swept margin
+since the point before lies within 0.7 of its bound of the straight line between them. The bound at a swept slew
+is the least that the table reaches along the other axis, where the margin is estimated as the sum of the two
+sweeps less their shared point, so that an axis is held to the absolute floor wherever its table crosses zero
+along the other. Where ``recoverfit constraint-grid`` then found the lookup beyond the bound, the interval took
+every swept slew inside it, or its centre where none was swept inside: the constrained axis of recovery of
+sg13g2_dllrq_1 from 0.0186 to 0.42 ns, and of sg13g2_sdfbbp_1 recovery of SET_B above 0.51636 ns in both modes
+and hold of SCE rising up to 0.23 ns. The six cells have 3,460 entries, against 832 on the kit's points.
+
 ``recoverfit check-entry --slews CONSTRAINED RELATED`` searches a constraint between the points and compares it with
-the written tables read bilinearly, and ``recoverfit constraint-grid`` searches every table at the centre of every
-cell of its own grid, with the bench, starting states and search of the characterisation.
-
-Grids for every table were chosen by ``tests/cases/method/constraint_sweep.py`` (``reports/constraint_sweep.md``,
-run constraint-sweep-20261222T064758Z, 19,394 runs), which searched each axis of every table at 13 slews with the
-other axis at 0.0186 ns, and took points where the swept margins stayed within 0.7 of the bound of a straight line:
-2,576 entries against 832. The six cells on those grids (runs tt-20261222T073504Z to tt-20261222T080542Z, 36,379
-runs, 6.97 CPU hours) still missed the bound at 145 of the 1,893 grid centres, by up to 4.94 bounds, mostly in the
-first interval of the constrained axis at larger related slews, which the sweep did not see
-(``reports/constraint_grid_CELL_tt.md``, 25,746 runs). Those grids are not adopted, and the miss stands in
-``signoff/pending``.
+the written tables read bilinearly. At (0.0186, 0.2) ns the committed library reads -67.8 ps for removal of RESET_B
+of sg13g2_dfrbp_1 against -65.1 ps searched, and 18.6 ps for hold of D falling of sg13g2_dlhrq_1 against 19.1 ps
+(``tests/test_constraint_between.py``). ``recoverfit constraint-grid`` searches every table at the centre of every
+cell of its own grid, with the bench, starting states and search of the characterisation, and compares the margin
+with the bilinear lookup. On the committed library none of the 2,669 centres is beyond the bound: the worst
+are 0.99 of it for recovery of SET_B of sg13g2_sdfbbp_1 at (0.9158, 0.29) ns, in both modes, and 0.98 for its
+setup of D falling
+(``reports/constraint_grid_CELL_tt.md``; runs of the study 15,084 for the four cells whose grids the sweep alone
+gave, and for sg13g2_dllrq_1 and sg13g2_sdfbbp_1 2,994 and 15,212 on their first grids, then 1,056, 4,263 and
+1,251 as their points were added). The study searches only the centres, not every point between the entries.
 
 Minimum pulse width
 -------------------
@@ -533,9 +541,16 @@ Once each record named the run that measured it (record schema 3), the six cells
 (runs tt-20261221T220205Z to tt-20261221T221941Z, five workers beside the tests of other work). They made the same
 16,570 runs in 15,755 processes in 38.4 minutes, at 0.67 CPU s a run, 3.06 CPU hours in all, and their library
 equals that of runs tt-20261221T191720Z to tt-20261221T191739Z at every one of its 5,429 timing entries
-(``recoverfit compare``). CPU time depends on the machine's load, so the two cold runs differ by a third. The
-committed library was then written from these records by runs tt-20261221T224346Z to tt-20261221T224354Z, and its
-header names the six measuring runs.
+(``recoverfit compare``). CPU time depends on the machine's load, so the two cold runs differ by a third. These
+runs were all on the kit's constraint grid, 832 entries.
+
+On each table's own constraint grid (Constraint grid above), 3,460 entries, the committed library uses the
+records of 47,950 runs, 13.29 runs a constraint entry, at 0.64 CPU s a run, 8.58 CPU hours in all (runs
+tt-20261222T155926Z to tt-20261222T185603Z, which its header names). Of these the six cells' first runs with an
+empty cache (runs tt-20261222T155926Z to tt-20261222T162846Z, eight workers on a machine that ran little else) made
+44,660 runs in 41,517 processes in 63.1 minutes, and the tables that then gained points were searched again. An
+entry took fewer runs than the 17.54 on the kit's grid, where the neighbours from which its first trials are
+predicted lay further apart; no run separated that cause from others.
 
 The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
 run run-cost-20261221T142730Z, taken while other characterisations ran). Start-up, a bare operating point of

@@ -15,16 +15,13 @@ from tests.conftest import CONFIGS
 
 LIBRARY = Path(__file__).parents[1] / "liberty" / "recoverfit_sg13g2_tt.lib"
 
-# (cell, kind, constrained pin, constrained slew, related slew in ns): the first interval of the related axis, where
-# the kit's four points alone left the removal of sg13g2_dfrbp_1 12.6 ps and the hold of sg13g2_dlhrq_1 19.9 ps
-# from a direct search
+# (cell, kind, constrained pin, constrained slew, related slew in ns): points inside the first interval of the kit's
+# related axis, between the points that each table's own grid adds there
 CASES = [("sg13g2_dfrbp_1", "removal", "RESET_B", 0.0186, 0.2),
          ("sg13g2_dlhrq_1", "hold", "D", 0.0186, 0.2)]
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(reason="listed miss: the kit's four points of the constraint index leave the first interval "
-                          "beyond the bound", strict=True)
 @pytest.mark.parametrize("name, kind, pin, constrained, related", CASES)
 def test_constraint_between_points(testbed, tmp_path, capsys, name, kind, pin, constrained, related):
     project = tomllib.loads((CONFIGS / "sg13g2.toml").read_text())

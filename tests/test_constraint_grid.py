@@ -106,8 +106,11 @@ def test_grid_refused(kitdata, cells_config, changed, message):
 
 
 def with_hold_grid(value):
-    """The configuration's [grid] with a grid of hold of D falling for sg13g2_dfrbp_1 after its own keys."""
-    return ("[simulation]", f'[grid.constraint_index.{CELL}]\n"hold fall D" = {value}\n\n[simulation]')
+    """The configuration with the grid of hold of D falling of sg13g2_dfrbp_1 given as value."""
+    text = (ROOT / "configs" / "sg13g2.toml").read_text()
+    section = text[text.index(f"[grid.constraint_index.{CELL}]\n"):]
+    line = next(line for line in section.splitlines() if line.startswith('"hold fall D" = '))
+    return (line, f'"hold fall D" = {value}')
 
 
 def test_configured_grids_read(tmp_path):

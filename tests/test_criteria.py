@@ -331,6 +331,8 @@ def check_inputs(testbed, library_text, tmp_path, monkeypatch):
     monkeypatch.setattr(ConstraintBench, "search", no_search)
     monkeypatch.setattr(PulseBench, "search", no_search)
     project = tomllib.loads((Path(__file__).parents[1] / "configs" / "sg13g2.toml").read_text())
+    # the library of make_results is on the kit's constraint grid
+    project["grid"].pop("constraint_index", None)
 
     def check(text, row, column, kinds=KINDS, pin=None):
         library = tmp_path / "written.lib"

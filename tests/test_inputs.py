@@ -21,6 +21,8 @@ CELL = "sg13g2_dfrbp_1"
 LATCH = "sg13g2_dlhrq_1"
 TT = {"name": "tt", "process": "tt", "section": "mos_tt", "vdd": 1.2, "temp": 25.0}
 PS = 1e-12
+# the rows of the configured grid of the first constraint table of CELL
+RECOVERY_ROWS = len(tomllib.loads(CONFIG.read_text())["grid"]["constraint_index"][CELL]["recovery rise RESET_B"][0])
 
 
 def complete(results):
@@ -246,9 +248,9 @@ def test_kit_record_values_refused(build, capsys, nothing_runs, command, change,
      "edges.Q.rising_edge.rise.delay must be 7 rows of 7 values, the size of edges_index"),
     (set_key("capacitance", "D", "rise", value=None), "capacitance.D.rise must be a positive number, not null"),
     (drop_key("pulses", 0, "entries", 2), "pulses[0].entries has no entry at row 2"),
-    (set_key("constraints", 0, "entries", 0, "row", value=4),
-     "constraints[0].entries[0].row must be a whole number below 4, not 4; constraints[0].entries has no entry at "
-     "row and column 3, 0"),
+    (set_key("constraints", 0, "entries", 0, "row", value=RECOVERY_ROWS),
+     f"constraints[0].entries[0].row must be a whole number below {RECOVERY_ROWS}, not {RECOVERY_ROWS}; "
+     f"constraints[0].entries has no entry at row and column 0, 0"),
     (set_key("criteria", "pushout_pct", value=None), "criteria.pushout_pct must be a positive number, not null"),
     (set_key("pulses", 0, "sense", value="rise"), 'pulses[0].sense must be high or low, not "rise"'),
     (set_key("stats", "workers", value=None), "stats.workers must be a whole number of 0 or more, not null"),

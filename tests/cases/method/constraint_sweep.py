@@ -2,8 +2,10 @@
 # its smallest point, and the points of each axis of each table chosen from them; run from the
 # repository after 'make kit', with nothing else on the build folder:
 # PYTHONPATH=. .venv/bin/python tests/cases/method/constraint_sweep.py [WORKERS]
-# The sweep is written to build/sweep/constraint_sweep.json, and the report again from it with --report.
+# The sweep is written to build/sweep/constraint_sweep.json, and the report again from it with --report, or from
+# the margins of the committed report where that file is not at hand.
 import json
+import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -28,6 +30,16 @@ KIT_POINTS = (0.0186, 0.51636, 1.263, 2.5074)
 # the line between its ends, because each margin is itself searched only to a tenth of its bound, and the other
 # axis and the slews between the swept ones add to the error of the lookup
 SHARE = 0.7
+# intervals of an axis in which recoverfit constraint-grid found the lookup beyond the bound on the points that the
+# sweep alone chose (runs tt-20261222T155926Z to tt-20261222T162846Z), and on the points then added (1.263 to
+# 1.85 ns of recovery of SET_B, run tt-20261222T183228Z); each takes every swept slew inside it, or its centre
+# where no swept slew lies inside
+MISSED = {("sg13g2_dllrq_1", "recovery rise RESET_B"): {"index_1": [(0.0186, 0.42)]},
+          ("sg13g2_sdfbbp_1", "recovery rise SET_B when !SCE"): {"index_1": [(0.51636, 0.8), (0.8, 1.263),
+                                                                             (1.263, 2.5074), (1.263, 1.85)]},
+          ("sg13g2_sdfbbp_1", "recovery rise SET_B when SCE"): {"index_1": [(0.51636, 0.8), (0.8, 1.263),
+                                                                            (1.263, 2.5074), (1.263, 1.85)]},
+          ("sg13g2_sdfbbp_1", "hold rise SCE"): {"index_1": [(0.0186, 0.23)]}}
 AXES = ("index_1", "index_2")
 NAMES = {"index_1": "constrained pin", "index_2": "related pin"}
 OUT = Path("build/sweep/constraint_sweep.json")
@@ -74,23 +86,60 @@ def sweep(workers):
     return data
 
 
-def worst_ratio(margins, floor, low, high):
+def inside(low, high):
+    """The swept slews inside an interval, or its centre where none is swept inside."""
+    return [slew for slew in SLEWS if low < slew < high] or [round((low + high) / 2, 5)]
+
+
+def least_bounds(margins, other, floor):
+    """The bound at each swept slew of one axis where the table is smallest along the other axis. The margin there
+    is estimated as the sum of the two sweeps less their shared point (0.0186 ns on both axes); the estimate sets
+    only the bound, and recoverfit constraint-grid searches the grid that results."""
+    return [min(accuracy_bound(value + across - margins[0], floor) for across in other) for value in margins]
+
+
+def worst_ratio(margins, bounds, low, high):
     """The largest distance of a swept margin between two swept slews from the line between them, in units of
     its bound."""
     ends = [SLEWS[low], SLEWS[high]], [margins[low], margins[high]]
-    return max((abs(linear(*ends, SLEWS[i]) - margins[i]) / accuracy_bound(margins[i], floor)
-                for i in range(low + 1, high)), default=0.0)
+    return max((abs(linear(*ends, SLEWS[i]) - margins[i]) / bounds[i] for i in range(low + 1, high)), default=0.0)
 
 
-def choose(margins, floor):
+def choose(margins, bounds):
     """Points from the smallest slew, each the furthest swept slew that keeps the interval within the share;
     the kit's points kept."""
     chosen = [0]
     while chosen[-1] < len(SLEWS) - 1:
         low = chosen[-1]
         chosen.append(max([low + 1] + [high for high in range(low + 2, len(SLEWS))
-                                       if worst_ratio(margins, floor, low, high) <= SHARE]))
+                                       if worst_ratio(margins, bounds, low, high) <= SHARE]))
     return sorted({SLEWS[i] for i in chosen} | set(KIT_POINTS))
+
+
+def read_report(path=Path("reports/constraint_sweep.md")):
+    """The sweep as its report gives it (margins to 0.1 ps), where the sweep's JSON is not at hand."""
+    text = path.read_text()
+    header = re.search(r"run (\S+), (\d+) ngspice runs and (\d+) records from the cache", text)
+    if header is None:
+        raise SystemExit(f"{path}: no run line")
+    data = {"run_id": header[1], "runs": int(header[2]), "cached": int(header[3]), "slews": SLEWS, "margins": {}}
+    axis = name = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            axis = next((key for key, words in NAMES.items() if line == f"## Sweep of the {words} slew"), None)
+        elif line.startswith("### "):
+            name = line[4:]
+        elif axis and line.startswith("| ") and not line.startswith("| table"):
+            cells = [part.strip() for part in line.strip("|").split("|")]
+            if len(cells) != len(SLEWS) + 1:
+                raise SystemExit(f"{path}: {len(cells) - 1} margins where {len(SLEWS)} are swept: {line}")
+            data["margins"].setdefault(name, {}).setdefault(cells[0], {})[axis] = \
+                [float(value) * 1e-12 for value in cells[1:]]
+    for name, tables in data["margins"].items():
+        for table, axes in tables.items():
+            if set(axes) != set(AXES):
+                raise SystemExit(f"{path}: {name} {table} lacks a sweep")
+    return data
 
 
 def report(data):
@@ -113,13 +162,24 @@ def report(data):
               f"The points of each axis of a table are chosen from its own sweep of that axis: from the smallest "
               f"slew, each point is the largest swept slew after the one before at which the margin at every swept "
               f"slew between them lies within {SHARE:g} of its bound (5% or 5 ps for recovery and removal, 5% or "
-              f"2 ps for the others, whichever is larger) from the straight line between them. The kit's points are "
-              f"kept.", "", "| cell | table | constrained pin (ns) | related pin (ns) | entries |", "|---|---|---|---|---|"]
+              f"2 ps for the others, whichever is larger) from the straight line between them. The bound at a swept "
+              f"slew is the least that the table reaches along the other axis, where the margin is estimated as the "
+              f"sum of the two sweeps less their shared point. The kit's points are kept. Where recoverfit "
+              f"constraint-grid found the lookup beyond the bound on these points alone, the interval takes every "
+              f"swept slew inside it, or its centre where none is swept inside: " + "; ".join(f"{name} {table}, {NAMES[axis]} {low:g} to {high:g} ns"
+                                                    for (name, table), axes in MISSED.items()
+                                                    for axis, intervals in axes.items()
+                                                    for low, high in intervals) + ".", "", "| cell | table | constrained pin (ns) | related pin (ns) | entries |", "|---|---|---|---|---|"]
     total = 0
     for name, tables in data["margins"].items():
         for table, axes in tables.items():
             floor = floor_for(table.split()[0])
-            points = [choose(axes[axis], floor) for axis in AXES]
+            points = [choose(axes[axis], least_bounds(axes[axis], axes[other], floor))
+                      for axis, other in zip(AXES, reversed(AXES))]
+            for axis, intervals in MISSED.get((name, table), {}).items():
+                i = AXES.index(axis)
+                points[i] = sorted(set(points[i]) | {slew for low, high in intervals
+                                                     for slew in inside(low, high)})
             chosen.setdefault(name, {})[table] = points
             total += len(points[0]) * len(points[1])
             lines.append(f"| {name} | {table} | {', '.join(f'{v:g}' for v in points[0])} | "
@@ -140,6 +200,6 @@ def report(data):
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["--report"]:
-        report(json.loads(OUT.read_text()))
+        report(json.loads(OUT.read_text()) if OUT.exists() else read_report())
     else:
         report(sweep(int(sys.argv[1]) if len(sys.argv) > 1 else 2))

@@ -1,6 +1,6 @@
 # Constraints of sg13g2_dfrbp_1 at tt
 
-Run tt-20261221T224346Z: tt, 1.2 V, 25 C, tau 181.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261222T155926Z: tt, 1.2 V, 25 C, tau 181.0 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK
 
@@ -11,23 +11,47 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 101.8 | Q, Q_N, from operating point | 134.6 | Q_N, from operating point | 32.8 | 24 | 15 | 0.605 ps/ps | 2.5 |
-| 0.0186 | 0.51636 | 42.4 | Q, Q_N, from operating point | 57.5 | Q_N, from operating point | 15.2 | 20 | 12 | 1.85 ps/ps | 1.6 |
-| 0.0186 | 1.263 | 7.4 | Q, Q_N, from operating point | 15.9 | Q_N, from operating point | 8.5 | 14 | 11 | 3.18 ps/ps | 1.3 |
-| 0.0186 | 2.5074 | -30.7 | Q, Q_N, from operating point | -26.4 | Q_N, from operating point | 4.3 | 11 | 12 | 7.44 ps/ps | 0.7 |
-| 0.51636 | 0.0186 | 250.3 | Q, Q_N, from operating point | 289.0 | Q_N, from operating point | 38.7 | 20 | 10 | 0.546 ps/ps | 2.7 |
-| 0.51636 | 0.51636 | 183.1 | Q, Q_N, from operating point | 201.9 | Q_N, from operating point | 18.8 | 11 | 10 | 1.5 ps/ps | 2.0 |
-| 0.51636 | 1.263 | 146.2 | Q, Q_N, from operating point | 156.8 | Q_N, from operating point | 10.6 | 9 | 10 | 2.58 ps/ps | 1.6 |
-| 0.51636 | 2.5074 | 107.5 | Q, Q_N, from operating point | 112.6 | Q_N, from operating point | 5.1 | 9 | 9 | 6.45 ps/ps | 0.8 |
-| 1.263 | 0.0186 | 383.3 | Q, Q_N, from operating point | 435.9 | Q_N, from operating point | 52.6 | 9 | 11 | 0.425 ps/ps | 3.5 |
-| 1.263 | 0.51636 | 308.4 | Q, Q_N, from operating point | 336.0 | Q_N, from operating point | 27.6 | 8 | 9 | 1.07 ps/ps | 2.8 |
-| 1.263 | 1.263 | 268.5 | Q, Q_N, from operating point | 284.1 | Q_N, from operating point | 15.6 | 8 | 9 | 1.77 ps/ps | 2.3 |
-| 1.263 | 2.5074 | 229.1 | Q, Q_N, from operating point | 236.4 | Q_N, from operating point | 7.3 | 8 | 10 | 3.89 ps/ps | 1.4 |
-| 2.5074 | 0.0186 | 539.8 | Q, Q_N, from operating point | 618.2 | Q_N, from operating point | 78.3 | 9 | 11 | 0.29 ps/ps | 5.2 |
-| 2.5074 | 0.51636 | 464.9 | Q, Q_N, from operating point | 505.9 | Q_N, from operating point | 41.0 | 7 | 11 | 0.743 ps/ps | 4.0 |
-| 2.5074 | 1.263 | 423.6 | Q, Q_N, from operating point | 446.7 | Q_N, from operating point | 23.2 | 6 | 9 | 1.2 ps/ps | 3.4 |
-| 2.5074 | 2.5074 | 382.4 | Q, Q_N, from operating point | 394.3 | Q_N, from operating point | 11.8 | 6 | 9 | 2.31 ps/ps | 2.3 |
+| 0.0186 | 0.11 | 78.4 | Q, Q_N, from operating point | 101.7 | Q_N, from operating point | 23.3 | 18 | 14 | 0.951 ps/ps | 2.0 |
+| 0.0186 | 0.33 | 55.1 | Q, Q_N, from operating point | 72.4 | Q_N, from operating point | 17.3 | 13 | 13 | 1.59 ps/ps | 1.6 |
+| 0.0186 | 0.51636 | 42.6 | Q, Q_N, from operating point | 57.6 | Q_N, from operating point | 15.0 | 11 | 10 | 1.88 ps/ps | 1.6 |
+| 0.0186 | 0.8 | 27.0 | Q, Q_N, from operating point | 39.4 | Q_N, from operating point | 12.4 | 9 | 9 | 2.27 ps/ps | 1.5 |
+| 0.0186 | 1.263 | 7.3 | Q, Q_N, from operating point | 15.9 | Q_N, from operating point | 8.6 | 8 | 12 | 3.11 ps/ps | 1.3 |
+| 0.0186 | 1.85 | -12.7 | Q, Q_N, from operating point | -6.2 | Q_N, from operating point | 6.5 | 8 | 11 | 4.78 ps/ps | 1.0 |
+| 0.0186 | 2.5074 | -30.9 | Q, Q_N, from operating point | -26.1 | Q_N, from operating point | 4.8 | 7 | 11 | 6.89 ps/ps | 0.8 |
+| 0.33 | 0.0186 | 205.0 | Q, Q_N, from operating point | 239.6 | Q_N, from operating point | 34.6 | 18 | 9 | 0.589 ps/ps | 2.5 |
+| 0.33 | 0.11 | 180.3 | Q, Q_N, from operating point | 206.3 | Q_N, from operating point | 26.0 | 11 | 9 | 0.87 ps/ps | 2.2 |
+| 0.33 | 0.33 | 154.1 | Q, Q_N, from operating point | 173.7 | Q_N, from operating point | 19.7 | 9 | 10 | 1.39 ps/ps | 1.9 |
+| 0.33 | 0.51636 | 140.6 | Q, Q_N, from operating point | 157.3 | Q_N, from operating point | 16.7 | 9 | 9 | 1.68 ps/ps | 1.8 |
+| 0.33 | 0.8 | 124.6 | Q, Q_N, from operating point | 138.0 | Q_N, from operating point | 13.5 | 8 | 9 | 2.06 ps/ps | 1.7 |
+| 0.33 | 1.263 | 104.6 | Q, Q_N, from operating point | 114.0 | Q_N, from operating point | 9.4 | 8 | 9 | 2.88 ps/ps | 1.4 |
+| 0.33 | 1.85 | 84.3 | Q, Q_N, from operating point | 90.9 | Q_N, from operating point | 6.6 | 8 | 10 | 4.57 ps/ps | 1.0 |
+| 0.33 | 2.5074 | 65.7 | Q, Q_N, from operating point | 70.5 | Q_N, from operating point | 4.7 | 7 | 9 | 6.98 ps/ps | 0.8 |
+| 0.51636 | 0.0186 | 250.3 | Q, Q_N, from operating point | 289.1 | Q_N, from operating point | 38.8 | 11 | 10 | 0.544 ps/ps | 2.8 |
+| 0.51636 | 0.11 | 224.8 | Q, Q_N, from operating point | 254.6 | Q_N, from operating point | 29.7 | 7 | 9 | 0.78 ps/ps | 2.5 |
+| 0.51636 | 0.33 | 197.2 | Q, Q_N, from operating point | 219.5 | Q_N, from operating point | 22.3 | 7 | 10 | 1.2 ps/ps | 2.2 |
+| 0.51636 | 0.51636 | 183.0 | Q, Q_N, from operating point | 201.9 | Q_N, from operating point | 18.8 | 7 | 9 | 1.51 ps/ps | 2.0 |
+| 0.51636 | 0.8 | 166.5 | Q, Q_N, from operating point | 181.6 | Q_N, from operating point | 15.1 | 6 | 10 | 1.83 ps/ps | 1.9 |
+| 0.51636 | 1.263 | 146.5 | Q, Q_N, from operating point | 156.8 | Q_N, from operating point | 10.3 | 8 | 9 | 2.57 ps/ps | 1.6 |
+| 0.51636 | 1.85 | 125.9 | Q, Q_N, from operating point | 133.1 | Q_N, from operating point | 7.3 | 7 | 10 | 4.22 ps/ps | 1.1 |
+| 0.51636 | 2.5074 | 107.8 | Q, Q_N, from operating point | 112.7 | Q_N, from operating point | 4.9 | 8 | 10 | 6.34 ps/ps | 0.8 |
+| 1.263 | 0.0186 | 383.3 | Q, Q_N, from operating point | 435.9 | Q_N, from operating point | 52.6 | 9 | 11 | 0.426 ps/ps | 3.5 |
+| 1.263 | 0.11 | 355.7 | Q, Q_N, from operating point | 398.6 | Q_N, from operating point | 42.9 | 7 | 9 | 0.582 ps/ps | 3.3 |
+| 1.263 | 0.33 | 325.3 | Q, Q_N, from operating point | 357.4 | Q_N, from operating point | 32.2 | 7 | 10 | 0.864 ps/ps | 3.0 |
+| 1.263 | 0.51636 | 308.2 | Q, Q_N, from operating point | 336.1 | Q_N, from operating point | 27.8 | 8 | 10 | 1.06 ps/ps | 2.8 |
+| 1.263 | 0.8 | 290.3 | Q, Q_N, from operating point | 312.6 | Q_N, from operating point | 22.3 | 6 | 9 | 1.29 ps/ps | 2.7 |
+| 1.263 | 1.263 | 269.1 | Q, Q_N, from operating point | 284.4 | Q_N, from operating point | 15.4 | 5 | 8 | 1.77 ps/ps | 2.3 |
+| 1.263 | 1.85 | 248.4 | Q, Q_N, from operating point | 258.2 | Q_N, from operating point | 9.8 | 6 | 9 | 2.58 ps/ps | 1.8 |
+| 1.263 | 2.5074 | 229.0 | Q, Q_N, from operating point | 235.9 | Q_N, from operating point | 7.0 | 7 | 10 | 4.13 ps/ps | 1.3 |
+| 2.5074 | 0.0186 | 540.5 | Q, Q_N, from operating point | 618.2 | Q_N, from operating point | 77.8 | 8 | 11 | 0.292 ps/ps | 5.1 |
+| 2.5074 | 0.11 | 512.9 | Q, Q_N, from operating point | 577.7 | Q_N, from operating point | 64.8 | 6 | 9 | 0.407 ps/ps | 4.7 |
+| 2.5074 | 0.33 | 481.0 | Q, Q_N, from operating point | 529.6 | Q_N, from operating point | 48.6 | 5 | 10 | 0.612 ps/ps | 4.3 |
+| 2.5074 | 0.51636 | 464.0 | Q, Q_N, from operating point | 505.2 | Q_N, from operating point | 41.2 | 5 | 10 | 0.76 ps/ps | 4.0 |
+| 2.5074 | 0.8 | 446.1 | Q, Q_N, from operating point | 478.2 | Q_N, from operating point | 32.2 | 5 | 9 | 0.951 ps/ps | 3.7 |
+| 2.5074 | 1.263 | 423.8 | Q, Q_N, from operating point | 447.0 | Q_N, from operating point | 23.3 | 6 | 9 | 1.21 ps/ps | 3.4 |
+| 2.5074 | 1.85 | 402.1 | Q, Q_N, from operating point | 418.4 | Q_N, from operating point | 16.3 | 5 | 10 | 1.61 ps/ps | 2.9 |
+| 2.5074 | 2.5074 | 383.5 | Q, Q_N, from capture | 394.5 | Q_N, from operating point | 11.1 | 5 | 10 | 2.35 ps/ps | 2.3 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 40 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK
 
@@ -38,23 +62,49 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -98.9 | Q, Q_N, from capture | -98.9 | Q, Q_N, from capture | 0.0 | 24 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 0.51636 | -40.6 | Q, Q_N, from capture | -40.6 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 1.263 | -5.9 | Q, Q_N, from capture | -5.9 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 2.5074 | 32.2 | Q, Q_N, from capture | 32.2 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.0186 | -246.7 | Q, Q_N, from capture | -246.7 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.51636 | -179.7 | Q, Q_N, from capture | -179.7 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 1.263 | -143.5 | Q, Q_N, from capture | -143.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 2.5074 | -105.2 | Q, Q_N, from capture | -105.2 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.0186 | -378.4 | Q, Q_N, from capture | -378.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.51636 | -306.5 | Q, Q_N, from capture | -306.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 1.263 | -267.5 | Q, Q_N, from capture | -267.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 2.5074 | -227.1 | Q, Q_N, from capture | -227.1 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.0186 | -536.1 | Q, Q_N, from capture | -536.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.51636 | -461.9 | Q, Q_N, from capture | -461.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 1.263 | -421.6 | Q, Q_N, from capture | -421.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 2.5074 | -381.1 | Q, Q_N, from capture | -381.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.11 | -76.3 | Q, Q_N, from capture | -76.3 | Q, Q_N, from capture | 0.0 | 18 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.42 | -47.0 | Q, Q_N, from capture | -47.0 | Q, Q_N, from capture | 0.0 | 13 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | -40.9 | Q, Q_N, from capture | -40.9 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | -5.9 | Q, Q_N, from capture | -5.9 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 32.2 | Q, Q_N, from capture | 32.2 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 0.0186 | -171.8 | Q, Q_N, from capture | -171.8 | Q, Q_N, from capture | 0.0 | 18 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 0.11 | -148.4 | Q, Q_N, from capture | -148.4 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 0.42 | -117.0 | Q, Q_N, from capture | -117.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 0.51636 | -110.5 | Q, Q_N, from capture | -110.5 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 1.263 | -75.2 | Q, Q_N, from capture | -75.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.23 | 2.5074 | -36.6 | Q, Q_N, from capture | -36.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -247.0 | Q, Q_N, from capture | -247.0 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.11 | -221.6 | Q, Q_N, from capture | -221.6 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.42 | -186.9 | Q, Q_N, from capture | -186.9 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -180.5 | Q, Q_N, from capture | -179.8 | Q_N, from capture | 0.7 | 7 | 7 | 162 mV/ps | 0.0 |
+| 0.51636 | 1.263 | -143.7 | Q, Q_N, from capture | -143.7 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | -105.2 | Q, Q_N, from capture | -105.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.0186 | -303.3 | Q, Q_N, from capture | -303.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.11 | -277.5 | Q, Q_N, from capture | -277.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.42 | -240.8 | Q, Q_N, from capture | -240.8 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.51636 | -233.7 | Q, Q_N, from capture | -233.7 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.263 | -195.3 | Q, Q_N, from capture | -195.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 2.5074 | -156.6 | Q, Q_N, from capture | -156.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -379.9 | Q, Q_N, from capture | -379.9 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.11 | -353.0 | Q, Q_N, from capture | -353.0 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.42 | -314.1 | Q, Q_N, from capture | -314.1 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -307.1 | Q, Q_N, from operating point | -307.1 | Q, Q_N, from operating point | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -267.3 | Q, Q_N, from capture | -267.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -227.6 | Q, Q_N, from capture | -226.9 | Q_N, from capture | 0.7 | 6 | 7 | 161 mV/ps | 0.0 |
+| 1.85 | 0.0186 | -458.8 | Q, Q_N, from capture | -458.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.11 | -432.4 | Q, Q_N, from capture | -432.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.42 | -392.9 | Q, Q_N, from capture | -392.9 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.51636 | -385.3 | Q, Q_N, from capture | -385.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.263 | -344.8 | Q, Q_N, from capture | -344.8 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 2.5074 | -304.4 | Q, Q_N, from operating point | -304.4 | Q, Q_N, from operating point | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -535.6 | Q, Q_N, from capture | -535.6 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.11 | -509.4 | Q, Q_N, from capture | -509.4 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.42 | -469.9 | Q, Q_N, from capture | -469.9 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -462.6 | Q, Q_N, from capture | -462.6 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -421.9 | Q, Q_N, from capture | -421.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -381.0 | Q, Q_N, from capture | -381.0 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 42 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D rising to CLK
 
@@ -63,23 +113,70 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 94.0 | Q, Q_N | 125.9 | Q_N | 31.8 | 15 | 10 | 0.629 ps/ps | 2.4 |
-| 0.0186 | 0.51636 | 33.4 | Q, Q_N | 48.2 | Q_N | 14.8 | 12 | 12 | 1.81 ps/ps | 1.7, solved 1.4 |
-| 0.0186 | 1.263 | -1.9 | Q, Q_N | 6.7 | Q_N | 8.7 | 10 | 14 | 3.22 ps/ps | 1.3, solved 1.2 |
-| 0.0186 | 2.5074 | -40.0 | Q, Q_N | -35.6 | Q_N | 4.4 | 9 | 7 | 7.89 ps/ps | 0.7 |
-| 0.51636 | 0.0186 | 250.3 | Q, Q_N | 288.0 | Q_N | 37.7 | 12 | 5 | 0.537 ps/ps | 2.8 |
-| 0.51636 | 0.51636 | 175.5 | Q, Q_N | 195.9 | Q_N | 20.4 | 8 | 5 | 1.33 ps/ps | 2.3 |
-| 0.51636 | 1.263 | 136.2 | Q, Q_N | 147.4 | Q_N | 11.1 | 8 | 6 | 2.37 ps/ps | 1.7 |
-| 0.51636 | 2.5074 | 96.1 | Q, Q_N | 101.5 | Q_N | 5.3 | 8 | 6 | 5.74 ps/ps | 0.9 |
-| 1.263 | 0.0186 | 371.8 | Q, Q_N | 429.1 | Q_N | 57.3 | 7 | 6 | 0.382 ps/ps | 3.9 |
-| 1.263 | 0.51636 | 287.3 | Q, Q_N | 318.8 | Q_N | 31.4 | 7 | 6 | 0.89 ps/ps | 3.4 |
-| 1.263 | 1.263 | 244.4 | Q, Q_N | 260.7 | Q_N | 16.4 | 6 | 6 | 1.53 ps/ps | 2.7 |
-| 1.263 | 2.5074 | 201.3 | Q, Q_N | 208.6 | Q_N | 7.3 | 5 | 6 | 3.85 ps/ps | 1.4 |
-| 2.5074 | 0.0186 | 490.5 | Q, Q_N | 578.2 | Q_N | 87.7 | 6 | 6 | 0.244 ps/ps | 6.1 |
-| 2.5074 | 0.51636 | 404.5 | Q, Q_N | 451.4 | Q_N | 46.8 | 6 | 6 | 0.599 ps/ps | 5.0 |
-| 2.5074 | 1.263 | 358.6 | Q, Q_N | 382.9 | Q_N | 24.2 | 5 | 6 | 1.05 ps/ps | 3.9 |
-| 2.5074 | 2.5074 | 313.1 | Q, Q_N | 324.5 | Q_N | 11.4 | 5 | 6 | 2.62 ps/ps | 2.0 |
+| 0.0186 | 0.07 | 78.1 | Q, Q_N | 103.4 | Q_N | 25.3 | 9 | 6 | 0.776 ps/ps | 2.3 |
+| 0.0186 | 0.16 | 63.1 | Q, Q_N | 83.5 | Q_N | 20.4 | 10 | 4 | 1.16 ps/ps | 1.8 |
+| 0.0186 | 0.42 | 39.7 | Q, Q_N | 55.8 | Q_N | 16.1 | 9 | 11 | 1.72 ps/ps | 1.6, solved 1.7 |
+| 0.0186 | 0.51636 | 33.5 | Q, Q_N | 48.3 | Q_N | 14.8 | 7 | 11 | 1.82 ps/ps | 1.6, solved 1.5 |
+| 0.0186 | 0.8 | 17.8 | Q, Q_N | 30.1 | Q_N | 12.3 | 7 | 11 | 2.2 ps/ps | 1.6, solved 1.5 |
+| 0.0186 | 1.263 | -1.9 | Q, Q_N | 6.7 | Q_N | 8.6 | 6 | 15 | 3.28 ps/ps | 1.3, solved 1.2 |
+| 0.0186 | 1.85 | -21.9 | Q, Q_N | -15.8 | Q_N | 6.0 | 5 | 8 | 5.16 ps/ps | 0.9 |
+| 0.0186 | 2.5074 | -40.0 | Q, Q_N | -35.7 | Q_N | 4.2 | 5 | 8 | 8.21 ps/ps | 0.6 |
+| 0.23 | 0.0186 | 173.2 | Q, Q_N | 204.7 | Q_N | 31.5 | 10 | 5 | 0.616 ps/ps | 2.4 |
+| 0.23 | 0.07 | 156.6 | Q, Q_N | 183.0 | Q_N | 26.4 | 8 | 5 | 0.775 ps/ps | 2.3 |
+| 0.23 | 0.16 | 140.2 | Q, Q_N | 161.6 | Q_N | 21.5 | 6 | 4 | 1.01 ps/ps | 2.1 |
+| 0.23 | 0.42 | 114.1 | Q, Q_N | 131.1 | Q_N | 16.9 | 6 | 5 | 1.59 ps/ps | 1.8 |
+| 0.23 | 0.51636 | 107.2 | Q, Q_N | 123.3 | Q_N | 16.1 | 5 | 4 | 1.8 ps/ps | 1.7 |
+| 0.23 | 0.8 | 90.8 | Q, Q_N | 103.9 | Q_N | 13.2 | 5 | 5 | 2.06 ps/ps | 1.7 |
+| 0.23 | 1.263 | 70.2 | Q, Q_N | 79.6 | Q_N | 9.3 | 5 | 5 | 2.91 ps/ps | 1.4 |
+| 0.23 | 1.85 | 49.9 | Q, Q_N | 56.3 | Q_N | 6.4 | 5 | 5 | 4.8 ps/ps | 1.0 |
+| 0.23 | 2.5074 | 31.2 | Q, Q_N | 35.7 | Q_N | 4.5 | 5 | 5 | 7.03 ps/ps | 0.8 |
+| 0.42 | 0.0186 | 227.7 | Q, Q_N | 263.6 | Q_N | 36.0 | 8 | 5 | 0.563 ps/ps | 2.7 |
+| 0.42 | 0.07 | 209.6 | Q, Q_N | 241.1 | Q_N | 31.5 | 5 | 4 | 0.687 ps/ps | 2.5 |
+| 0.42 | 0.16 | 191.1 | Q, Q_N | 217.6 | Q_N | 26.6 | 4 | 4 | 0.913 ps/ps | 2.3 |
+| 0.42 | 0.42 | 162.9 | Q, Q_N | 183.4 | Q_N | 20.4 | 4 | 5 | 1.33 ps/ps | 2.1 |
+| 0.42 | 0.51636 | 155.3 | Q, Q_N | 174.5 | Q_N | 19.2 | 4 | 5 | 1.44 ps/ps | 2.1 |
+| 0.42 | 0.8 | 138.1 | Q, Q_N | 153.4 | Q_N | 15.3 | 5 | 5 | 1.77 ps/ps | 2.0 |
+| 0.42 | 1.263 | 116.8 | Q, Q_N | 127.6 | Q_N | 10.8 | 4 | 5 | 2.45 ps/ps | 1.7 |
+| 0.42 | 1.85 | 96.1 | Q, Q_N | 103.4 | Q_N | 7.3 | 4 | 5 | 4.06 ps/ps | 1.2 |
+| 0.42 | 2.5074 | 77.2 | Q, Q_N | 82.3 | Q_N | 5.1 | 5 | 5 | 6.12 ps/ps | 0.9 |
+| 0.51636 | 0.0186 | 250.4 | Q, Q_N | 288.4 | Q_N | 37.9 | 7 | 5 | 0.537 ps/ps | 2.8 |
+| 0.51636 | 0.07 | 232.4 | Q, Q_N | 265.4 | Q_N | 33.0 | 3 | 5 | 0.644 ps/ps | 2.7 |
+| 0.51636 | 0.16 | 212.4 | Q, Q_N | 241.6 | Q_N | 29.1 | 4 | 4 | 0.853 ps/ps | 2.5 |
+| 0.51636 | 0.42 | 182.9 | Q, Q_N | 205.2 | Q_N | 22.3 | 4 | 5 | 1.23 ps/ps | 2.3 |
+| 0.51636 | 0.51636 | 175.2 | Q, Q_N | 195.9 | Q_N | 20.7 | 4 | 5 | 1.33 ps/ps | 2.3 |
+| 0.51636 | 0.8 | 157.5 | Q, Q_N | 174.0 | Q_N | 16.5 | 4 | 5 | 1.69 ps/ps | 2.1 |
+| 0.51636 | 1.263 | 136.2 | Q, Q_N | 147.5 | Q_N | 11.3 | 4 | 5 | 2.34 ps/ps | 1.8 |
+| 0.51636 | 1.85 | 115.1 | Q, Q_N | 122.6 | Q_N | 7.5 | 4 | 5 | 3.78 ps/ps | 1.2 |
+| 0.51636 | 2.5074 | 96.2 | Q, Q_N | 101.4 | Q_N | 5.2 | 4 | 5 | 5.84 ps/ps | 0.9 |
+| 0.8 | 0.0186 | 304.3 | Q, Q_N | 349.9 | Q_N | 45.5 | 6 | 4 | 0.458 ps/ps | 3.3 |
+| 0.8 | 0.07 | 285.6 | Q, Q_N | 326.2 | Q_N | 40.6 | 3 | 4 | 0.56 ps/ps | 3.1 |
+| 0.8 | 0.16 | 264.9 | Q, Q_N | 300.5 | Q_N | 35.6 | 4 | 5 | 0.698 ps/ps | 3.0 |
+| 0.8 | 0.42 | 233.2 | Q, Q_N | 260.0 | Q_N | 26.7 | 4 | 5 | 1.02 ps/ps | 2.8 |
+| 0.8 | 0.51636 | 224.9 | Q, Q_N | 249.5 | Q_N | 24.7 | 4 | 5 | 1.13 ps/ps | 2.7 |
+| 0.8 | 0.8 | 206.5 | Q, Q_N | 225.5 | Q_N | 19.0 | 3 | 5 | 1.4 ps/ps | 2.5 |
+| 0.8 | 1.263 | 183.7 | Q, Q_N | 196.7 | Q_N | 13.0 | 5 | 5 | 1.97 ps/ps | 2.1 |
+| 0.8 | 1.85 | 161.9 | Q, Q_N | 170.5 | Q_N | 8.6 | 3 | 5 | 3.24 ps/ps | 1.5 |
+| 0.8 | 2.5074 | 142.3 | Q, Q_N | 148.3 | Q_N | 6.0 | 3 | 5 | 4.99 ps/ps | 1.1 |
+| 1.263 | 0.0186 | 371.7 | Q, Q_N | 428.9 | Q_N | 57.2 | 4 | 6 | 0.38 ps/ps | 3.9 |
+| 1.263 | 0.07 | 353.0 | Q, Q_N | 404.0 | Q_N | 51.0 | 2 | 5 | 0.454 ps/ps | 3.8 |
+| 1.263 | 0.16 | 329.8 | Q, Q_N | 375.2 | Q_N | 45.3 | 5 | 5 | 0.568 ps/ps | 3.7 |
+| 1.263 | 0.42 | 296.7 | Q, Q_N | 330.2 | Q_N | 33.5 | 3 | 5 | 0.817 ps/ps | 3.4 |
+| 1.263 | 0.51636 | 288.3 | Q, Q_N | 318.6 | Q_N | 30.2 | 3 | 5 | 0.901 ps/ps | 3.3 |
+| 1.263 | 0.8 | 267.8 | Q, Q_N | 291.6 | Q_N | 23.8 | 5 | 5 | 1.19 ps/ps | 2.9 |
+| 1.263 | 1.263 | 243.5 | Q, Q_N | 260.1 | Q_N | 16.6 | 5 | 5 | 1.61 ps/ps | 2.5 |
+| 1.263 | 1.85 | 220.9 | Q, Q_N | 231.7 | Q_N | 10.8 | 3 | 4 | 2.61 ps/ps | 1.8 |
+| 1.263 | 2.5074 | 200.6 | Q, Q_N | 208.3 | Q_N | 7.7 | 3 | 5 | 3.98 ps/ps | 1.3 |
+| 2.5074 | 0.0186 | 490.7 | Q, Q_N | 578.2 | Q_N | 87.4 | 6 | 6 | 0.243 ps/ps | 6.2 |
+| 2.5074 | 0.07 | 472.0 | Q, Q_N | 550.1 | Q_N | 78.1 | 2 | 5 | 0.293 ps/ps | 6.0 |
+| 2.5074 | 0.16 | 447.7 | Q, Q_N | 517.4 | Q_N | 69.7 | 3 | 5 | 0.379 ps/ps | 5.6 |
+| 2.5074 | 0.42 | 413.2 | Q, Q_N | 463.9 | Q_N | 50.7 | 3 | 5 | 0.555 ps/ps | 5.1 |
+| 2.5074 | 0.51636 | 404.8 | Q, Q_N | 450.3 | Q_N | 45.5 | 3 | 5 | 0.618 ps/ps | 4.9 |
+| 2.5074 | 0.8 | 384.3 | Q, Q_N | 418.7 | Q_N | 34.4 | 2 | 5 | 0.765 ps/ps | 4.6 |
+| 2.5074 | 1.263 | 358.1 | Q, Q_N | 382.2 | Q_N | 24.0 | 5 | 5 | 1.07 ps/ps | 3.9 |
+| 2.5074 | 1.85 | 335.6 | Q, Q_N | 349.5 | Q_N | 14.0 | 2 | 6 | 1.8 ps/ps | 2.6 |
+| 2.5074 | 2.5074 | 313.7 | Q, Q_N | 324.0 | Q_N | 10.3 | 5 | 5 | 2.74 ps/ps | 1.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 63 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D falling to CLK
 
@@ -88,23 +185,79 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 98.1 | Q, Q_N | 121.3 | Q_N | 23.2 | 15 | 9 | 1.21 ps/ps | 1.1 |
-| 0.0186 | 0.51636 | -24.6 | Q, Q_N | -5.9 | Q_N | 18.7 | 12 | 10 | 1.78 ps/ps | 1.6, solved 1.5 |
-| 0.0186 | 1.263 | -103.3 | Q, Q_N | -85.4 | Q_N | 17.9 | 9 | 5 | 1.88 ps/ps | 2.0 |
-| 0.0186 | 2.5074 | -184.1 | Q, Q_N | -166.5 | Q_N | 17.6 | 6 | 5 | 2.07 ps/ps | 2.3 |
-| 0.51636 | 0.0186 | 276.3 | Q, Q_N | 300.2 | Q_N | 23.9 | 12 | 4 | 0.977 ps/ps | 1.4 |
-| 0.51636 | 0.51636 | 154.3 | Q, Q_N | 173.7 | Q_N | 19.4 | 8 | 4 | 1.9 ps/ps | 1.5 |
-| 0.51636 | 1.263 | 70.7 | Q, Q_N | 91.1 | Q_N | 20.4 | 9 | 5 | 1.85 ps/ps | 2.0 |
-| 0.51636 | 2.5074 | -14.3 | Q, Q_N | 6.7 | Q_N | 20.9 | 7 | 12 | 1.96 ps/ps | 2.4, solved 2.4, ill-conditioned |
-| 1.263 | 0.0186 | 425.8 | Q, Q_N | 456.6 | Q_N | 30.9 | 7 | 5 | 0.567 ps/ps | 2.4 |
-| 1.263 | 0.51636 | 309.9 | Q, Q_N | 330.4 | Q_N | 20.6 | 6 | 6 | 1.84 ps/ps | 1.5 |
-| 1.263 | 1.263 | 226.9 | Q, Q_N | 249.7 | Q, Q_N | 22.8 | 6 | 4 | 1.89 ps/ps | 2.2 |
-| 1.263 | 2.5074 | 139.9 | Q, Q_N | 165.1 | Q_N | 25.2 | 6 | 5 | 1.75 ps/ps | 2.7 |
-| 2.5074 | 0.0186 | 584.2 | Q, Q_N | 632.1 | Q_N | 47.9 | 7 | 6 | 0.293 ps/ps | 4.6 |
-| 2.5074 | 0.51636 | 476.8 | Q, Q_N | 499.3 | Q_N | 22.5 | 6 | 7 | 1.55 ps/ps | 1.8 |
-| 2.5074 | 1.263 | 398.7 | Q, Q_N | 422.7 | Q, Q_N | 24.0 | 5 | 5 | 1.82 ps/ps | 2.3 |
-| 2.5074 | 2.5074 | 314.0 | Q, Q_N | 340.4 | Q, Q_N | 26.3 | 5 | 4 | 1.77 ps/ps | 2.9 |
+| 0.0186 | 0.11 | 59.2 | Q, Q_N | 80.7 | Q_N | 21.5 | 10 | 6 | 1.52 ps/ps | 1.2 |
+| 0.0186 | 0.23 | 26.0 | Q, Q_N | 46.2 | Q_N | 20.2 | 10 | 12 | 1.69 ps/ps | 1.3, solved 1.3 |
+| 0.0186 | 0.33 | 5.3 | Q, Q_N | 25.0 | Q_N | 19.7 | 8 | 11 | 1.72 ps/ps | 1.4, solved 1.4 |
+| 0.0186 | 0.51636 | -24.5 | Q, Q_N | -5.9 | Q_N | 18.6 | 7 | 12 | 1.76 ps/ps | 1.6, solved 1.5 |
+| 0.0186 | 0.8 | -59.7 | Q, Q_N | -41.5 | Q_N | 18.2 | 6 | 11 | 1.82 ps/ps | 1.8, solved 1.7 |
+| 0.0186 | 1.263 | -103.5 | Q, Q_N | -85.4 | Q_N | 18.1 | 5 | 5 | 1.89 ps/ps | 2.0 |
+| 0.0186 | 1.85 | -145.8 | Q, Q_N | -128.0 | Q_N | 17.8 | 5 | 5 | 1.96 ps/ps | 2.2 |
+| 0.0186 | 2.5074 | -183.9 | Q, Q_N | -166.4 | Q_N | 17.5 | 5 | 5 | 2.06 ps/ps | 2.3 |
+| 0.16 | 0.0186 | 158.2 | Q, Q_N | 181.1 | Q_N | 22.9 | 10 | 5 | 1.21 ps/ps | 1.1 |
+| 0.16 | 0.11 | 119.6 | Q, Q_N | 140.7 | Q_N | 21.0 | 9 | 5 | 1.55 ps/ps | 1.1 |
+| 0.16 | 0.23 | 86.5 | Q, Q_N | 106.5 | Q_N | 20.1 | 3 | 4 | 1.69 ps/ps | 1.3 |
+| 0.16 | 0.33 | 65.8 | Q, Q_N | 85.2 | Q_N | 19.5 | 3 | 5 | 1.74 ps/ps | 1.4 |
+| 0.16 | 0.51636 | 34.9 | Q, Q_N | 54.0 | Q_N | 19.0 | 6 | 11 | 1.79 ps/ps | 1.6, solved 1.6 |
+| 0.16 | 0.8 | -1.0 | Q, Q_N | 17.5 | Q_N | 18.5 | 5 | 11 | 1.82 ps/ps | 1.8, solved 1.7 |
+| 0.16 | 1.263 | -45.3 | Q, Q_N | -27.1 | Q_N | 18.2 | 4 | 11 | 1.89 ps/ps | 2.0, solved 1.9 |
+| 0.16 | 1.85 | -88.2 | Q, Q_N | -70.3 | Q_N | 17.9 | 4 | 9 | 1.91 ps/ps | 2.3, solved 2.0 |
+| 0.16 | 2.5074 | -126.9 | Q, Q_N | -108.8 | Q_N | 18.1 | 3 | 4 | 2 ps/ps | 2.4 |
+| 0.23 | 0.0186 | 185.5 | Q, Q_N | 208.4 | Q_N | 22.9 | 8 | 4 | 1.18 ps/ps | 1.1 |
+| 0.23 | 0.11 | 147.7 | Q, Q_N | 168.4 | Q_N | 20.7 | 2 | 5 | 1.56 ps/ps | 1.1 |
+| 0.23 | 0.23 | 114.2 | Q, Q_N | 134.0 | Q_N | 19.8 | 3 | 4 | 1.75 ps/ps | 1.2 |
+| 0.23 | 0.33 | 93.5 | Q, Q_N | 112.7 | Q_N | 19.2 | 3 | 4 | 1.88 ps/ps | 1.3 |
+| 0.23 | 0.51636 | 62.1 | Q, Q_N | 81.2 | Q_N | 19.1 | 4 | 4 | 1.82 ps/ps | 1.5 |
+| 0.23 | 0.8 | 25.7 | Q, Q_N | 44.4 | Q_N | 18.7 | 4 | 10 | 1.98 ps/ps | 1.6, solved 1.7 |
+| 0.23 | 1.263 | -19.0 | Q, Q_N | -0.7 | Q_N | 18.3 | 5 | 11 | 1.88 ps/ps | 2.0, solved 1.9 |
+| 0.23 | 1.85 | -62.2 | Q, Q_N | -44.2 | Q_N | 18.0 | 4 | 10 | 1.89 ps/ps | 2.3, solved 2.0 |
+| 0.23 | 2.5074 | -101.4 | Q, Q_N | -83.1 | Q_N | 18.4 | 4 | 9 | 1.99 ps/ps | 2.4, solved 2.2 |
+| 0.33 | 0.0186 | 221.0 | Q, Q_N | 243.9 | Q_N | 22.9 | 7 | 4 | 1.16 ps/ps | 1.2 |
+| 0.33 | 0.11 | 183.7 | Q, Q_N | 204.5 | Q_N | 20.7 | 3 | 4 | 1.54 ps/ps | 1.2 |
+| 0.33 | 0.23 | 151.0 | Q, Q_N | 170.4 | Q_N | 19.4 | 2 | 5 | 1.78 ps/ps | 1.2 |
+| 0.33 | 0.33 | 129.5 | Q, Q_N | 148.9 | Q_N | 19.3 | 5 | 4 | 1.85 ps/ps | 1.3 |
+| 0.33 | 0.51636 | 98.2 | Q, Q_N | 117.2 | Q_N | 19.0 | 4 | 5 | 1.82 ps/ps | 1.5 |
+| 0.33 | 0.8 | 61.2 | Q, Q_N | 80.2 | Q_N | 18.9 | 4 | 4 | 1.87 ps/ps | 1.7 |
+| 0.33 | 1.263 | 15.8 | Q, Q_N | 34.7 | Q_N | 18.8 | 5 | 11 | 1.9 ps/ps | 2.0, solved 1.9 |
+| 0.33 | 1.85 | -28.2 | Q, Q_N | -9.2 | Q_N | 19.0 | 5 | 11 | 1.93 ps/ps | 2.2, solved 2.1, ill-conditioned |
+| 0.33 | 2.5074 | -67.6 | Q, Q_N | -48.5 | Q_N | 19.1 | 4 | 11 | 2.02 ps/ps | 2.4, solved 2.3 |
+| 0.51636 | 0.0186 | 276.4 | Q, Q_N | 300.2 | Q_N | 23.8 | 6 | 4 | 0.984 ps/ps | 1.4 |
+| 0.51636 | 0.11 | 240.3 | Q, Q_N | 260.9 | Q_N | 20.6 | 2 | 5 | 1.47 ps/ps | 1.2 |
+| 0.51636 | 0.23 | 206.4 | Q, Q_N | 226.8 | Q_N | 20.4 | 5 | 4 | 1.79 ps/ps | 1.2 |
+| 0.51636 | 0.33 | 185.6 | Q, Q_N | 205.5 | Q_N | 20.0 | 3 | 5 | 1.84 ps/ps | 1.3 |
+| 0.51636 | 0.51636 | 154.2 | Q, Q_N | 173.9 | Q_N | 19.6 | 3 | 4 | 1.87 ps/ps | 1.5 |
+| 0.51636 | 0.8 | 117.3 | Q, Q_N | 136.8 | Q_N | 19.6 | 3 | 4 | 1.82 ps/ps | 1.8 |
+| 0.51636 | 1.263 | 70.8 | Q, Q_N | 91.0 | Q_N | 20.2 | 6 | 5 | 1.85 ps/ps | 2.0 |
+| 0.51636 | 1.85 | 25.9 | Q, Q_N | 46.6 | Q_N | 20.7 | 5 | 11 | 1.88 ps/ps | 2.3, solved 2.2 |
+| 0.51636 | 2.5074 | -14.4 | Q, Q_N | 6.7 | Q_N | 21.1 | 5 | 11 | 1.98 ps/ps | 2.4, solved 2.4, ill-conditioned |
+| 0.8 | 0.0186 | 342.5 | Q, Q_N | 368.4 | Q_N | 25.9 | 4 | 5 | 0.785 ps/ps | 1.7 |
+| 0.8 | 0.11 | 306.4 | Q, Q_N | 328.6 | Q_N | 22.1 | 3 | 5 | 1.3 ps/ps | 1.4 |
+| 0.8 | 0.23 | 273.9 | Q, Q_N | 295.1 | Q_N | 21.1 | 2 | 5 | 1.68 ps/ps | 1.3 |
+| 0.8 | 0.33 | 254.3 | Q, Q_N | 274.1 | Q_N | 19.8 | 2 | 5 | 1.8 ps/ps | 1.3 |
+| 0.8 | 0.51636 | 223.0 | Q, Q_N | 242.5 | Q_N | 19.5 | 2 | 4 | 1.9 ps/ps | 1.5 |
+| 0.8 | 0.8 | 185.0 | Q, Q_N | 206.1 | Q_N | 21.1 | 5 | 5 | 1.84 ps/ps | 1.8 |
+| 0.8 | 1.263 | 138.5 | Q, Q_N | 160.1 | Q_N | 21.5 | 3 | 5 | 1.84 ps/ps | 2.1 |
+| 0.8 | 1.85 | 93.3 | Q, Q_N | 115.6 | Q_N | 22.3 | 4 | 4 | 1.81 ps/ps | 2.4 |
+| 0.8 | 2.5074 | 52.3 | Q, Q_N | 75.4 | Q_N | 23.1 | 5 | 10 | 1.83 ps/ps | 2.6, solved 2.6 |
+| 1.263 | 0.0186 | 425.5 | Q, Q_N | 455.8 | Q_N | 30.3 | 4 | 5 | 0.578 ps/ps | 2.3 |
+| 1.263 | 0.11 | 391.4 | Q, Q_N | 415.8 | Q_N | 24.4 | 2 | 5 | 0.982 ps/ps | 1.8 |
+| 1.263 | 0.23 | 360.7 | Q, Q_N | 381.8 | Q_N | 21.2 | 2 | 5 | 1.49 ps/ps | 1.5 |
+| 1.263 | 0.33 | 340.2 | Q, Q_N | 361.2 | Q_N | 21.0 | 3 | 4 | 1.7 ps/ps | 1.4 |
+| 1.263 | 0.51636 | 310.4 | Q, Q_N | 330.5 | Q_N | 20.1 | 2 | 5 | 1.83 ps/ps | 1.5 |
+| 1.263 | 0.8 | 273.8 | Q, Q_N | 294.9 | Q_N | 21.1 | 2 | 5 | 1.81 ps/ps | 1.8 |
+| 1.263 | 1.263 | 227.3 | Q, Q_N | 249.7 | Q_N | 22.3 | 2 | 4 | 1.78 ps/ps | 2.1 |
+| 1.263 | 1.85 | 181.5 | Q, Q_N | 205.2 | Q_N | 23.7 | 3 | 4 | 1.76 ps/ps | 2.4 |
+| 1.263 | 2.5074 | 140.0 | Q, Q_N | 165.0 | Q_N | 25.1 | 3 | 4 | 1.75 ps/ps | 2.7 |
+| 2.5074 | 0.0186 | 586.1 | Q, Q_N | 632.2 | Q_N | 46.2 | 5 | 6 | 0.289 ps/ps | 4.7 |
+| 2.5074 | 0.11 | 551.9 | Q, Q_N | 586.5 | Q_N | 34.5 | 2 | 4 | 0.555 ps/ps | 3.2 |
+| 2.5074 | 0.23 | 523.8 | Q, Q_N | 548.9 | Q_N | 25.0 | 2 | 5 | 0.952 ps/ps | 2.3 |
+| 2.5074 | 0.33 | 505.9 | Q, Q_N | 528.7 | Q_N | 22.8 | 2 | 5 | 1.24 ps/ps | 2.0 |
+| 2.5074 | 0.51636 | 478.5 | Q, Q_N | 499.5 | Q, Q_N | 21.1 | 2 | 5 | 1.7 ps/ps | 1.9 |
+| 2.5074 | 0.8 | 444.0 | Q, Q_N | 465.3 | Q, Q_N | 21.3 | 2 | 5 | 1.86 ps/ps | 2.0 |
+| 2.5074 | 1.263 | 399.6 | Q, Q_N | 422.1 | Q, Q_N | 22.5 | 2 | 4 | 1.83 ps/ps | 2.3 |
+| 2.5074 | 1.85 | 353.8 | Q, Q_N | 379.9 | Q, Q_N | 26.1 | 3 | 5 | 1.78 ps/ps | 2.6 |
+| 2.5074 | 2.5074 | 313.8 | Q, Q_N | 340.7 | Q, Q_N | 26.9 | 2 | 5 | 1.76 ps/ps | 2.9 |
 
-1 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+2 of 72 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D rising to CLK
 
@@ -113,23 +266,77 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -69.9 | Q, Q_N | -39.1 | Q_N | 30.8 | 16 | 16 | 0.432 ps/ps | 3.1, solved 2.5, ill-conditioned |
-| 0.0186 | 0.51636 | -15.6 | Q, Q_N | 0.7 | Q_N | 16.3 | 12 | 15 | 1.49 ps/ps | 1.9, solved 1.7 |
-| 0.0186 | 1.263 | 18.3 | Q, Q_N | 30.5 | Q_N | 12.2 | 10 | 14 | 2.23 ps/ps | 1.7, solved 1.6 |
-| 0.0186 | 2.5074 | 54.8 | Q, Q_N | 65.4 | Q | 10.6 | 7 | 10 | 2.93 ps/ps | 1.8, solved 1.7 |
-| 0.51636 | 0.0186 | -215.5 | Q, Q_N | -143.1 | Q_N | 72.4 | 12 | 13 | 0.165 ps/ps | 8.2, solved 7.7, ill-conditioned |
-| 0.51636 | 0.51636 | -152.1 | Q, Q_N | -129.1 | Q_N | 22.9 | 8 | 6 | 1.03 ps/ps | 2.7 |
-| 0.51636 | 1.263 | -115.9 | Q, Q_N | -99.9 | Q, Q_N | 16.0 | 7 | 5 | 1.75 ps/ps | 2.4 |
-| 0.51636 | 2.5074 | -78.0 | Q, Q_N | -65.2 | Q | 12.8 | 7 | 10 | 2.37 ps/ps | 2.2, solved 2.1 |
-| 1.263 | 0.0186 | -318.4 | Q, Q_N | -200.4 | Q_N | 118.0 | 7 | 14 | 0.121 ps/ps | 11.2, solved 10.4, ill-conditioned |
-| 1.263 | 0.51636 | -254.9 | Q, Q_N | -222.1 | Q_N | 32.8 | 6 | 7 | 0.681 ps/ps | 4.1 |
-| 1.263 | 1.263 | -217.0 | Q, Q_N | -195.6 | Q, Q_N | 21.4 | 5 | 4 | 1.27 ps/ps | 3.3 |
-| 1.263 | 2.5074 | -178.2 | Q, Q_N | -161.6 | Q, Q_N | 16.6 | 4 | 5 | 1.79 ps/ps | 2.9 |
-| 2.5074 | 0.0186 | -415.2 | Q, Q_N | -245.0 | Q_N | 170.2 | 7 | 13 | 0.0876 ps/ps | 15.4, solved 14.0, ill-conditioned |
-| 2.5074 | 0.51636 | -357.5 | Q, Q_N | -309.8 | Q_N | 47.6 | 5 | 8 | 0.392 ps/ps | 7.2 |
-| 2.5074 | 1.263 | -321.8 | Q, Q_N | -293.4 | Q_N | 28.4 | 4 | 6 | 0.854 ps/ps | 4.4 |
-| 2.5074 | 2.5074 | -284.1 | Q, Q_N | -262.3 | Q, Q_N | 21.7 | 4 | 5 | 1.37 ps/ps | 3.8 |
+| 0.0186 | 0.07 | -56.8 | Q, Q_N | -28.7 | Q_N | 28.1 | 10 | 12 | 0.551 ps/ps | 2.9, solved 2.5, ill-conditioned |
+| 0.0186 | 0.23 | -36.4 | Q, Q_N | -15.2 | Q_N | 21.2 | 10 | 15 | 0.9 ps/ps | 2.4, solved 2.0, ill-conditioned |
+| 0.0186 | 0.51636 | -15.6 | Q, Q_N | 0.6 | Q_N | 16.3 | 6 | 14 | 1.5 ps/ps | 1.9, solved 1.7 |
+| 0.0186 | 1.263 | 18.2 | Q, Q_N | 30.5 | Q, Q_N | 12.2 | 7 | 14 | 2.28 ps/ps | 1.8, solved 1.6 |
+| 0.0186 | 1.85 | 37.4 | Q, Q_N | 48.5 | Q | 11.2 | 6 | 11 | 2.62 ps/ps | 1.8, solved 1.8 |
+| 0.0186 | 2.5074 | 54.9 | Q, Q_N | 65.4 | Q | 10.5 | 6 | 10 | 2.92 ps/ps | 1.8, solved 1.7 |
+| 0.11 | 0.0186 | -104.9 | Q, Q_N | -72.3 | Q_N | 32.5 | 9 | 12 | 0.366 ps/ps | 3.7, solved 3.1 |
+| 0.11 | 0.07 | -91.4 | Q, Q_N | -62.0 | Q_N | 29.5 | 9 | 11 | 0.472 ps/ps | 3.4, solved 2.9 |
+| 0.11 | 0.23 | -70.6 | Q, Q_N | -48.5 | Q_N | 22.1 | 4 | 11 | 0.908 ps/ps | 2.4, solved 2.2 |
+| 0.11 | 0.51636 | -49.3 | Q, Q_N | -32.5 | Q_N | 16.8 | 4 | 11 | 1.51 ps/ps | 1.9, solved 1.8 |
+| 0.11 | 1.263 | -14.9 | Q, Q_N | -2.3 | Q, Q_N | 12.6 | 5 | 11 | 2.22 ps/ps | 1.9, solved 1.7 |
+| 0.11 | 1.85 | 4.5 | Q, Q_N | 15.9 | Q | 11.4 | 5 | 11 | 2.56 ps/ps | 1.8, solved 1.7 |
+| 0.11 | 2.5074 | 22.1 | Q, Q_N | 32.9 | Q | 10.8 | 5 | 10 | 2.83 ps/ps | 1.8, solved 1.7 |
+| 0.16 | 0.0186 | -123.8 | Q, Q_N | -86.4 | Q_N | 37.5 | 9 | 12 | 0.294 ps/ps | 4.6, solved 4.0 |
+| 0.16 | 0.07 | -110.1 | Q, Q_N | -77.6 | Q_N | 32.5 | 3 | 12 | 0.398 ps/ps | 4.0, solved 3.4 |
+| 0.16 | 0.23 | -88.1 | Q, Q_N | -65.4 | Q_N | 22.7 | 5 | 12 | 0.786 ps/ps | 2.8, solved 2.3 |
+| 0.16 | 0.51636 | -66.6 | Q, Q_N | -49.3 | Q_N | 17.3 | 4 | 11 | 1.39 ps/ps | 2.0, solved 1.9 |
+| 0.16 | 1.263 | -31.9 | Q, Q_N | -19.0 | Q, Q_N | 12.9 | 5 | 11 | 2.17 ps/ps | 1.9, solved 1.7 |
+| 0.16 | 1.85 | -12.3 | Q, Q_N | -0.7 | Q | 11.6 | 4 | 11 | 2.53 ps/ps | 1.9, solved 1.7 |
+| 0.16 | 2.5074 | 5.5 | Q, Q_N | 16.4 | Q | 10.9 | 4 | 11 | 2.87 ps/ps | 1.8, solved 1.7 |
+| 0.23 | 0.0186 | -146.8 | Q, Q_N | -101.6 | Q_N | 45.1 | 7 | 11 | 0.205 ps/ps | 6.6, solved 5.2, ill-conditioned |
+| 0.23 | 0.07 | -133.0 | Q, Q_N | -94.6 | Q_N | 38.4 | 3 | 12 | 0.275 ps/ps | 5.8, solved 4.5 |
+| 0.23 | 0.23 | -110.3 | Q, Q_N | -85.1 | Q_N | 25.2 | 3 | 12 | 0.856 ps/ps | 2.5, solved 2.6 |
+| 0.23 | 0.51636 | -88.0 | Q, Q_N | -69.7 | Q_N | 18.4 | 3 | 11 | 1.33 ps/ps | 2.1, solved 2.2 |
+| 0.23 | 1.263 | -52.9 | Q, Q_N | -39.7 | Q, Q_N | 13.2 | 4 | 11 | 2.07 ps/ps | 2.0, solved 1.8 |
+| 0.23 | 1.85 | -33.3 | Q, Q_N | -21.4 | Q | 11.9 | 4 | 11 | 2.5 ps/ps | 1.9, solved 1.8 |
+| 0.23 | 2.5074 | -15.3 | Q, Q_N | -4.2 | Q | 11.1 | 4 | 11 | 3.19 ps/ps | 1.6, solved 1.8 |
+| 0.33 | 0.0186 | -174.6 | Q, Q_N | -118.8 | Q_N | 55.7 | 6 | 12 | 0.187 ps/ps | 7.2, solved 6.4, ill-conditioned |
+| 0.33 | 0.07 | -160.0 | Q, Q_N | -113.1 | Q_N | 46.9 | 3 | 13 | 0.23 ps/ps | 6.9, solved 6.6, ill-conditioned |
+| 0.33 | 0.23 | -136.3 | Q, Q_N | -107.9 | Q_N | 28.4 | 3 | 11 | 0.644 ps/ps | 3.4, solved 3.3 |
+| 0.33 | 0.51636 | -113.5 | Q, Q_N | -93.4 | Q_N | 20.1 | 3 | 5 | 1.23 ps/ps | 2.3 |
+| 0.33 | 1.263 | -78.3 | Q, Q_N | -64.1 | Q, Q_N | 14.2 | 4 | 10 | 1.94 ps/ps | 2.2, solved 2.0 |
+| 0.33 | 1.85 | -58.7 | Q, Q_N | -46.1 | Q, Q_N | 12.6 | 4 | 11 | 2.31 ps/ps | 2.0, solved 1.9 |
+| 0.33 | 2.5074 | -40.8 | Q, Q_N | -29.0 | Q | 11.8 | 4 | 11 | 2.6 ps/ps | 2.0, solved 1.9 |
+| 0.51636 | 0.0186 | -215.1 | Q, Q_N | -143.5 | Q_N | 71.7 | 3 | 13 | 0.17 ps/ps | 7.9, solved 7.4, ill-conditioned |
+| 0.51636 | 0.07 | -200.0 | Q, Q_N | -138.1 | Q_N | 61.9 | 3 | 11 | 0.18 ps/ps | 8.9, solved 8.3, ill-conditioned |
+| 0.51636 | 0.23 | -175.8 | Q, Q_N | -142.1 | Q_N | 33.7 | 3 | 14 | 0.507 ps/ps | 4.3, solved 3.7 |
+| 0.51636 | 0.51636 | -151.9 | Q, Q_N | -128.7 | Q_N | 23.2 | 3 | 5 | 1.01 ps/ps | 2.8 |
+| 0.51636 | 1.263 | -115.7 | Q, Q_N | -99.9 | Q, Q_N | 15.8 | 3 | 5 | 1.79 ps/ps | 2.3 |
+| 0.51636 | 1.85 | -96.1 | Q, Q_N | -82.1 | Q, Q_N | 14.0 | 3 | 10 | 2 ps/ps | 2.3, solved 2.1 |
+| 0.51636 | 2.5074 | -78.2 | Q, Q_N | -65.2 | Q | 12.9 | 3 | 10 | 2.34 ps/ps | 2.2, solved 2.0 |
+| 0.8 | 0.0186 | -262.1 | Q, Q_N | -170.2 | Q_N | 91.9 | 3 | 13 | 0.147 ps/ps | 9.2, solved 8.8, ill-conditioned |
+| 0.8 | 0.07 | -247.0 | Q, Q_N | -166.0 | Q_N | 81.0 | 3 | 11 | 0.164 ps/ps | 9.7, solved 9.7, ill-conditioned |
+| 0.8 | 0.23 | -222.2 | Q, Q_N | -180.0 | Q_N | 42.2 | 3 | 11 | 0.392 ps/ps | 5.6, solved 5.1 |
+| 0.8 | 0.51636 | -197.8 | Q, Q_N | -170.5 | Q_N | 27.3 | 3 | 5 | 0.816 ps/ps | 3.4 |
+| 0.8 | 1.263 | -160.5 | Q, Q_N | -142.4 | Q, Q_N | 18.1 | 3 | 5 | 1.53 ps/ps | 2.7 |
+| 0.8 | 1.85 | -140.5 | Q, Q_N | -124.7 | Q, Q_N | 15.8 | 3 | 5 | 1.8 ps/ps | 2.6 |
+| 0.8 | 2.5074 | -122.0 | Q, Q_N | -107.9 | Q, Q_N | 14.1 | 3 | 5 | 2.11 ps/ps | 2.4 |
+| 1.263 | 0.0186 | -318.3 | Q, Q_N | -200.3 | Q_N | 118.1 | 6 | 13 | 0.125 ps/ps | 10.8, solved 10.5, ill-conditioned |
+| 1.263 | 0.07 | -303.3 | Q, Q_N | -197.8 | Q_N | 105.4 | 3 | 11 | 0.14 ps/ps | 11.4, solved 11.5, ill-conditioned |
+| 1.263 | 0.23 | -279.2 | Q, Q_N | -222.2 | Q_N | 56.9 | 3 | 12 | 0.22 ps/ps | 9.9, solved 8.0 |
+| 1.263 | 0.51636 | -254.7 | Q, Q_N | -221.5 | Q_N | 33.2 | 2 | 6 | 0.647 ps/ps | 4.3 |
+| 1.263 | 1.263 | -216.9 | Q, Q_N | -195.5 | Q, Q_N | 21.4 | 3 | 5 | 1.25 ps/ps | 3.3 |
+| 1.263 | 1.85 | -196.3 | Q, Q_N | -178.2 | Q, Q_N | 18.1 | 3 | 5 | 1.54 ps/ps | 3.1 |
+| 1.263 | 2.5074 | -178.4 | Q, Q_N | -161.9 | Q | 16.5 | 3 | 4 | 1.81 ps/ps | 2.8 |
+| 1.85 | 0.0186 | -370.0 | Q, Q_N | -225.5 | Q_N | 144.4 | 6 | 12 | 0.109 ps/ps | 12.4, solved 12.6, ill-conditioned |
+| 1.85 | 0.07 | -355.8 | Q, Q_N | -225.5 | Q_N | 130.3 | 3 | 10 | 0.125 ps/ps | 12.8, solved 12.8, ill-conditioned |
+| 1.85 | 0.23 | -333.3 | Q, Q_N | -255.9 | Q_N | 77.5 | 4 | 11 | 0.152 ps/ps | 14.3, solved 12.2 |
+| 1.85 | 0.51636 | -308.9 | Q, Q_N | -269.9 | Q_N | 39.0 | 2 | 8 | 0.511 ps/ps | 5.5 |
+| 1.85 | 1.263 | -272.4 | Q, Q_N | -247.5 | Q, Q_N | 25.0 | 4 | 5 | 1.06 ps/ps | 3.9 |
+| 1.85 | 1.85 | -251.9 | Q, Q_N | -230.8 | Q, Q_N | 21.1 | 2 | 5 | 1.31 ps/ps | 3.6 |
+| 1.85 | 2.5074 | -233.9 | Q, Q_N | -214.8 | Q, Q_N | 19.1 | 3 | 5 | 1.57 ps/ps | 3.3 |
+| 2.5074 | 0.0186 | -415.0 | Q, Q_N | -244.7 | Q_N | 170.3 | 4 | 11 | 0.0955 ps/ps | 14.1, solved 14.3, ill-conditioned |
+| 2.5074 | 0.07 | -400.8 | Q, Q_N | -247.0 | Q_N | 153.8 | 2 | 11 | 0.105 ps/ps | 15.3, solved 14.8, ill-conditioned |
+| 2.5074 | 0.23 | -378.3 | Q, Q_N | -282.4 | Q_N | 95.9 | 2 | 11 | 0.14 ps/ps | 15.6, solved 14.6, ill-conditioned |
+| 2.5074 | 0.51636 | -357.5 | Q, Q_N | -309.5 | Q_N | 48.0 | 4 | 5 | 0.384 ps/ps | 7.3 |
+| 2.5074 | 1.263 | -322.6 | Q, Q_N | -293.5 | Q, Q_N | 29.1 | 4 | 5 | 0.903 ps/ps | 4.6 |
+| 2.5074 | 1.85 | -302.0 | Q, Q_N | -277.9 | Q, Q_N | 24.2 | 3 | 5 | 1.14 ps/ps | 4.1 |
+| 2.5074 | 2.5074 | -284.1 | Q, Q_N | -262.4 | Q, Q_N | 21.7 | 2 | 5 | 1.36 ps/ps | 3.8 |
 
-4 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+17 of 70 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D falling to CLK
 
@@ -138,23 +345,106 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -52.7 | Q, Q_N | -17.6 | Q_N | 35.1 | 16 | 16 | 0.904 ps/ps | 1.7, solved 1.7 |
-| 0.0186 | 0.51636 | 55.5 | Q, Q_N | 79.1 | Q_N | 23.6 | 12 | 14 | 1.35 ps/ps | 2.2, solved 2.1 |
-| 0.0186 | 1.263 | 128.3 | Q, Q_N | 143.7 | Q_N | 15.4 | 9 | 8 | 1.94 ps/ps | 2.1 |
-| 0.0186 | 2.5074 | 204.7 | Q, Q_N | 214.2 | Q_N | 9.5 | 7 | 7 | 2.68 ps/ps | 2.0 |
-| 0.51636 | 0.0186 | -223.2 | Q, Q_N | -145.8 | Q_N | 77.3 | 12 | 15 | 0.225 ps/ps | 6.7, solved 5.8 |
-| 0.51636 | 0.51636 | -111.8 | Q, Q_N | -75.4 | Q_N | 36.4 | 9 | 15 | 0.787 ps/ps | 3.8, solved 3.5 |
-| 0.51636 | 1.263 | -36.2 | Q, Q_N | -13.7 | Q_N | 22.5 | 7 | 12 | 1.2 ps/ps | 3.4, solved 3.0, ill-conditioned |
-| 0.51636 | 2.5074 | 43.4 | Q, Q_N | 57.3 | Q_N | 13.8 | 7 | 11 | 1.83 ps/ps | 2.9, solved 2.6 |
-| 1.263 | 0.0186 | -354.5 | Q, Q_N | -215.3 | Q_N | 139.2 | 7 | 14 | 0.134 ps/ps | 11.2, solved 10.2 |
-| 1.263 | 0.51636 | -249.5 | Q, Q_N | -195.0 | Q_N | 54.5 | 7 | 15 | 0.52 ps/ps | 5.8, solved 5.8 |
-| 1.263 | 1.263 | -175.5 | Q, Q_N | -143.6 | Q_N | 31.9 | 5 | 12 | 0.826 ps/ps | 5.0, solved 4.9 |
-| 1.263 | 2.5074 | -96.3 | Q, Q_N | -77.8 | Q_N | 18.5 | 6 | 12 | 1.37 ps/ps | 3.9, solved 3.4 |
-| 2.5074 | 0.0186 | -493.9 | Q, Q_N | -281.3 | Q_N | 212.6 | 6 | 13 | 0.0916 ps/ps | 16.4, solved 14.9, ill-conditioned |
-| 2.5074 | 0.51636 | -397.3 | Q, Q_N | -319.6 | Q_N | 77.7 | 5 | 14 | 0.361 ps/ps | 8.3, solved 8.0 |
-| 2.5074 | 1.263 | -328.0 | Q, Q_N | -286.9 | Q_N | 41.1 | 4 | 8 | 0.667 ps/ps | 6.2 |
-| 2.5074 | 2.5074 | -252.0 | Q, Q_N | -229.4 | Q_N | 22.6 | 5 | 4 | 1.24 ps/ps | 4.3 |
+| 0.0186 | 0.11 | -19.5 | Q, Q_N | 11.6 | Q_N | 31.1 | 10 | 12 | 1.08 ps/ps | 1.8, solved 1.7 |
+| 0.0186 | 0.23 | 9.6 | Q, Q_N | 37.9 | Q_N | 28.4 | 10 | 12 | 1.12 ps/ps | 2.1, solved 1.9 |
+| 0.0186 | 0.42 | 42.1 | Q, Q_N | 67.2 | Q_N | 25.2 | 8 | 12 | 1.33 ps/ps | 2.1, solved 2.2 |
+| 0.0186 | 0.51636 | 55.4 | Q, Q_N | 79.0 | Q_N | 23.6 | 7 | 11 | 1.34 ps/ps | 2.2, solved 2.1 |
+| 0.0186 | 0.8 | 88.0 | Q, Q_N | 107.8 | Q_N | 19.8 | 4 | 5 | 1.55 ps/ps | 2.2 |
+| 0.0186 | 1.263 | 128.7 | Q, Q_N | 144.2 | Q_N | 15.4 | 5 | 6 | 1.86 ps/ps | 2.2 |
+| 0.0186 | 1.85 | 168.2 | Q, Q_N | 180.3 | Q_N | 12.1 | 5 | 6 | 2.25 ps/ps | 2.1 |
+| 0.0186 | 2.5074 | 205.0 | Q, Q_N | 214.3 | Q_N | 9.3 | 4 | 6 | 2.72 ps/ps | 1.9 |
+| 0.11 | 0.0186 | -91.6 | Q, Q_N | -56.0 | Q_N | 35.6 | 9 | 11 | 0.766 ps/ps | 2.0, solved 1.9 |
+| 0.11 | 0.11 | -58.7 | Q, Q_N | -26.3 | Q_N | 32.5 | 10 | 12 | 0.99 ps/ps | 1.9, solved 1.9 |
+| 0.11 | 0.23 | -29.1 | Q, Q_N | 0.2 | Q_N | 29.3 | 4 | 11 | 1.09 ps/ps | 2.1, solved 2.1, ill-conditioned |
+| 0.11 | 0.42 | 3.6 | Q, Q_N | 29.3 | Q_N | 25.8 | 5 | 11 | 1.21 ps/ps | 2.3, solved 2.2, ill-conditioned |
+| 0.11 | 0.51636 | 17.1 | Q, Q_N | 41.1 | Q_N | 24.0 | 4 | 11 | 1.39 ps/ps | 2.2, solved 2.2, ill-conditioned |
+| 0.11 | 0.8 | 49.5 | Q, Q_N | 69.7 | Q_N | 20.2 | 4 | 10 | 1.51 ps/ps | 2.3, solved 2.2 |
+| 0.11 | 1.263 | 90.7 | Q, Q_N | 106.2 | Q_N | 15.5 | 2 | 5 | 1.8 ps/ps | 2.3 |
+| 0.11 | 1.85 | 130.9 | Q, Q_N | 142.7 | Q_N | 11.9 | 2 | 5 | 2.23 ps/ps | 2.1 |
+| 0.11 | 2.5074 | 167.2 | Q, Q_N | 177.2 | Q_N | 10.0 | 3 | 5 | 2.56 ps/ps | 2.1 |
+| 0.16 | 0.0186 | -112.7 | Q, Q_N | -74.1 | Q_N | 38.6 | 9 | 12 | 0.598 ps/ps | 2.5, solved 2.2 |
+| 0.16 | 0.11 | -79.4 | Q, Q_N | -45.3 | Q_N | 34.1 | 3 | 12 | 0.815 ps/ps | 2.4, solved 2.1 |
+| 0.16 | 0.23 | -49.8 | Q, Q_N | -19.1 | Q_N | 30.8 | 4 | 11 | 1 ps/ps | 2.3, solved 2.2, ill-conditioned |
+| 0.16 | 0.42 | -16.6 | Q, Q_N | 10.1 | Q_N | 26.7 | 4 | 11 | 1.14 ps/ps | 2.5, solved 2.3, ill-conditioned |
+| 0.16 | 0.51636 | -3.1 | Q, Q_N | 21.8 | Q_N | 24.9 | 4 | 11 | 1.24 ps/ps | 2.4, solved 2.2, ill-conditioned |
+| 0.16 | 0.8 | 29.7 | Q, Q_N | 50.6 | Q_N | 20.9 | 4 | 11 | 1.45 ps/ps | 2.4, solved 2.3 |
+| 0.16 | 1.263 | 70.9 | Q, Q_N | 87.1 | Q_N | 16.2 | 3 | 9 | 1.78 ps/ps | 2.3, solved 2.2 |
+| 0.16 | 1.85 | 111.4 | Q, Q_N | 124.0 | Q_N | 12.6 | 3 | 4 | 1.96 ps/ps | 2.4 |
+| 0.16 | 2.5074 | 148.4 | Q, Q_N | 158.6 | Q_N | 10.2 | 2 | 5 | 2.48 ps/ps | 2.1 |
+| 0.23 | 0.0186 | -140.4 | Q, Q_N | -94.2 | Q_N | 46.2 | 7 | 11 | 0.499 ps/ps | 3.0, solved 2.8 |
+| 0.23 | 0.11 | -106.5 | Q, Q_N | -67.6 | Q_N | 38.9 | 3 | 12 | 0.692 ps/ps | 2.8, solved 2.6 |
+| 0.23 | 0.23 | -76.5 | Q, Q_N | -42.5 | Q_N | 34.1 | 3 | 12 | 0.931 ps/ps | 2.5, solved 2.5, ill-conditioned |
+| 0.23 | 0.42 | -42.7 | Q, Q_N | -13.9 | Q_N | 28.8 | 4 | 12 | 1.07 ps/ps | 2.6, solved 2.5, ill-conditioned |
+| 0.23 | 0.51636 | -29.1 | Q, Q_N | -2.2 | Q_N | 26.9 | 4 | 11 | 1.14 ps/ps | 2.6, solved 2.5, ill-conditioned |
+| 0.23 | 0.8 | 4.1 | Q, Q_N | 26.4 | Q_N | 22.3 | 4 | 11 | 1.33 ps/ps | 2.6, solved 2.5, ill-conditioned |
+| 0.23 | 1.263 | 45.6 | Q, Q_N | 62.8 | Q_N | 17.2 | 4 | 11 | 1.65 ps/ps | 2.5, solved 2.4 |
+| 0.23 | 1.85 | 86.8 | Q, Q_N | 99.9 | Q_N | 13.2 | 3 | 5 | 2.01 ps/ps | 2.3 |
+| 0.23 | 2.5074 | 123.8 | Q, Q_N | 134.6 | Q_N | 10.7 | 3 | 4 | 2.27 ps/ps | 2.3 |
+| 0.33 | 0.0186 | -173.5 | Q, Q_N | -116.4 | Q_N | 57.1 | 6 | 13 | 0.343 ps/ps | 4.4, solved 4.0 |
+| 0.33 | 0.11 | -139.5 | Q, Q_N | -93.8 | Q_N | 45.8 | 3 | 12 | 0.558 ps/ps | 3.4, solved 3.2 |
+| 0.33 | 0.23 | -109.2 | Q, Q_N | -70.2 | Q_N | 39.0 | 3 | 12 | 0.721 ps/ps | 3.2, solved 3.0 |
+| 0.33 | 0.42 | -75.5 | Q, Q_N | -42.6 | Q_N | 32.8 | 3 | 12 | 0.914 ps/ps | 3.1, solved 2.9, ill-conditioned |
+| 0.33 | 0.51636 | -62.0 | Q, Q_N | -31.2 | Q_N | 30.7 | 4 | 11 | 0.969 ps/ps | 3.1, solved 2.9, ill-conditioned |
+| 0.33 | 0.8 | -28.5 | Q, Q_N | -3.3 | Q_N | 25.2 | 4 | 12 | 1.17 ps/ps | 3.0, solved 2.7, ill-conditioned |
+| 0.33 | 1.263 | 13.4 | Q, Q_N | 32.6 | Q_N | 19.3 | 4 | 12 | 1.41 ps/ps | 2.9, solved 2.5, ill-conditioned |
+| 0.33 | 1.85 | 54.7 | Q, Q_N | 69.6 | Q_N | 14.9 | 4 | 11 | 1.71 ps/ps | 2.8, solved 2.5 |
+| 0.33 | 2.5074 | 92.4 | Q, Q_N | 104.4 | Q_N | 12.0 | 3 | 5 | 2.06 ps/ps | 2.6 |
+| 0.42 | 0.0186 | -199.1 | Q, Q_N | -131.7 | Q_N | 67.4 | 5 | 11 | 0.267 ps/ps | 5.6, solved 5.1 |
+| 0.42 | 0.11 | -165.2 | Q, Q_N | -113.3 | Q_N | 51.9 | 2 | 12 | 0.48 ps/ps | 4.0, solved 3.8 |
+| 0.42 | 0.23 | -134.9 | Q, Q_N | -91.5 | Q_N | 43.4 | 3 | 12 | 0.634 ps/ps | 3.7, solved 3.4 |
+| 0.42 | 0.42 | -101.1 | Q, Q_N | -64.9 | Q_N | 36.2 | 3 | 12 | 0.784 ps/ps | 3.6, solved 3.2 |
+| 0.42 | 0.51636 | -87.4 | Q, Q_N | -53.8 | Q_N | 33.6 | 3 | 11 | 0.86 ps/ps | 3.5, solved 3.2, ill-conditioned |
+| 0.42 | 0.8 | -53.9 | Q, Q_N | -26.5 | Q_N | 27.4 | 3 | 12 | 1.05 ps/ps | 3.3, solved 3.0, ill-conditioned |
+| 0.42 | 1.263 | -11.9 | Q, Q_N | 9.2 | Q_N | 21.0 | 4 | 11 | 1.3 ps/ps | 3.2, solved 2.9, ill-conditioned |
+| 0.42 | 1.85 | 29.6 | Q, Q_N | 45.8 | Q_N | 16.2 | 4 | 11 | 1.59 ps/ps | 3.0, solved 2.6, ill-conditioned |
+| 0.42 | 2.5074 | 67.7 | Q, Q_N | 80.5 | Q_N | 12.8 | 3 | 11 | 1.92 ps/ps | 2.8, solved 2.5 |
+| 0.51636 | 0.0186 | -222.9 | Q, Q_N | -145.9 | Q_N | 77.1 | 4 | 12 | 0.229 ps/ps | 6.6, solved 5.8 |
+| 0.51636 | 0.11 | -189.4 | Q, Q_N | -131.4 | Q_N | 58.0 | 3 | 12 | 0.406 ps/ps | 4.7, solved 4.3 |
+| 0.51636 | 0.23 | -159.1 | Q, Q_N | -111.6 | Q_N | 47.5 | 2 | 12 | 0.562 ps/ps | 4.2, solved 3.9 |
+| 0.51636 | 0.42 | -125.7 | Q, Q_N | -86.0 | Q_N | 39.7 | 3 | 11 | 0.722 ps/ps | 3.9, solved 3.7 |
+| 0.51636 | 0.51636 | -112.0 | Q, Q_N | -75.3 | Q_N | 36.7 | 2 | 11 | 0.782 ps/ps | 3.8, solved 3.6 |
+| 0.51636 | 0.8 | -78.5 | Q, Q_N | -48.6 | Q_N | 29.9 | 3 | 11 | 1.01 ps/ps | 3.5, solved 3.4, ill-conditioned |
+| 0.51636 | 1.263 | -36.2 | Q, Q_N | -13.7 | Q_N | 22.6 | 4 | 12 | 1.19 ps/ps | 3.5, solved 3.0, ill-conditioned |
+| 0.51636 | 1.85 | 5.5 | Q, Q_N | 22.8 | Q_N | 17.3 | 4 | 11 | 1.53 ps/ps | 3.1, solved 2.8, ill-conditioned |
+| 0.51636 | 2.5074 | 43.4 | Q, Q_N | 57.2 | Q_N | 13.8 | 4 | 11 | 1.86 ps/ps | 2.8, solved 2.5 |
+| 0.8 | 0.0186 | -282.2 | Q, Q_N | -177.6 | Q_N | 104.6 | 3 | 13 | 0.172 ps/ps | 8.7, solved 7.9 |
+| 0.8 | 0.11 | -248.7 | Q, Q_N | -173.2 | Q_N | 75.6 | 3 | 12 | 0.281 ps/ps | 6.8, solved 6.1 |
+| 0.8 | 0.23 | -219.5 | Q, Q_N | -159.6 | Q_N | 59.9 | 4 | 12 | 0.432 ps/ps | 5.4, solved 5.1 |
+| 0.8 | 0.42 | -186.1 | Q, Q_N | -138.1 | Q_N | 48.0 | 2 | 12 | 0.57 ps/ps | 4.9, solved 4.6 |
+| 0.8 | 0.51636 | -172.4 | Q, Q_N | -128.3 | Q_N | 44.1 | 2 | 11 | 0.647 ps/ps | 4.6, solved 4.6 |
+| 0.8 | 0.8 | -138.9 | Q, Q_N | -103.8 | Q_N | 35.1 | 2 | 12 | 0.802 ps/ps | 4.3, solved 4.1 |
+| 0.8 | 1.263 | -97.1 | Q, Q_N | -70.6 | Q_N | 26.5 | 4 | 12 | 0.965 ps/ps | 4.3, solved 3.6, ill-conditioned |
+| 0.8 | 1.85 | -55.4 | Q, Q_N | -35.3 | Q_N | 20.1 | 3 | 12 | 1.31 ps/ps | 3.6, solved 3.2, ill-conditioned |
+| 0.8 | 2.5074 | -17.1 | Q, Q_N | -1.3 | Q_N | 15.8 | 4 | 12 | 1.45 ps/ps | 3.6, solved 2.8, ill-conditioned |
+| 1.263 | 0.0186 | -355.0 | Q, Q_N | -215.3 | Q_N | 139.8 | 5 | 13 | 0.132 ps/ps | 11.4, solved 10.1 |
+| 1.263 | 0.11 | -323.2 | Q, Q_N | -221.6 | Q_N | 101.5 | 4 | 12 | 0.182 ps/ps | 10.6, solved 8.8 |
+| 1.263 | 0.23 | -294.0 | Q, Q_N | -218.1 | Q_N | 75.9 | 2 | 12 | 0.337 ps/ps | 6.9, solved 6.9 |
+| 1.263 | 0.42 | -263.1 | Q, Q_N | -202.3 | Q_N | 60.9 | 4 | 11 | 0.449 ps/ps | 6.3, solved 6.4 |
+| 1.263 | 0.51636 | -249.4 | Q, Q_N | -194.7 | Q_N | 54.7 | 2 | 11 | 0.514 ps/ps | 5.8, solved 6.0 |
+| 1.263 | 0.8 | -217.0 | Q, Q_N | -173.7 | Q_N | 43.3 | 4 | 11 | 0.654 ps/ps | 5.3, solved 5.5 |
+| 1.263 | 1.263 | -175.2 | Q, Q_N | -143.7 | Q_N | 31.5 | 2 | 11 | 0.845 ps/ps | 4.9, solved 4.8 |
+| 1.263 | 1.85 | -134.2 | Q, Q_N | -110.6 | Q_N | 23.6 | 4 | 11 | 1.09 ps/ps | 4.4, solved 4.1 |
+| 1.263 | 2.5074 | -96.2 | Q, Q_N | -77.8 | Q_N | 18.4 | 3 | 11 | 1.39 ps/ps | 3.8, solved 3.4 |
+| 1.85 | 0.0186 | -427.9 | Q, Q_N | -250.7 | Q_N | 177.3 | 3 | 13 | 0.116 ps/ps | 12.9, solved 12.5 |
+| 1.85 | 0.11 | -396.1 | Q, Q_N | -266.1 | Q_N | 129.9 | 2 | 12 | 0.13 ps/ps | 14.7, solved 11.8 |
+| 1.85 | 0.23 | -370.5 | Q, Q_N | -273.8 | Q_N | 96.7 | 4 | 12 | 0.244 ps/ps | 9.6, solved 8.8 |
+| 1.85 | 0.42 | -339.7 | Q, Q_N | -266.0 | Q_N | 73.7 | 2 | 12 | 0.373 ps/ps | 7.5, solved 7.4 |
+| 1.85 | 0.51636 | -326.8 | Q, Q_N | -260.3 | Q_N | 66.5 | 3 | 10 | 0.417 ps/ps | 7.2, solved 6.9 |
+| 1.85 | 0.8 | -295.1 | Q, Q_N | -243.7 | Q_N | 51.4 | 3 | 10 | 0.547 ps/ps | 6.4, solved 6.3 |
+| 1.85 | 1.263 | -254.6 | Q, Q_N | -217.9 | Q_N | 36.7 | 4 | 10 | 0.717 ps/ps | 5.7, solved 5.4 |
+| 1.85 | 1.85 | -213.6 | Q, Q_N | -187.3 | Q_N | 26.2 | 2 | 10 | 0.98 ps/ps | 4.8, solved 4.5 |
+| 1.85 | 2.5074 | -176.4 | Q, Q_N | -156.3 | Q_N | 20.1 | 4 | 10 | 1.28 ps/ps | 4.1, solved 3.7 |
+| 2.5074 | 0.0186 | -493.8 | Q, Q_N | -281.6 | Q_N | 212.2 | 3 | 11 | 0.103 ps/ps | 14.6, solved 14.6, ill-conditioned |
+| 2.5074 | 0.11 | -464.3 | Q, Q_N | -304.8 | Q_N | 159.5 | 4 | 12 | 0.112 ps/ps | 17.1, solved 14.3 |
+| 2.5074 | 0.23 | -438.8 | Q, Q_N | -322.9 | Q_N | 115.8 | 2 | 12 | 0.194 ps/ps | 12.1, solved 10.8 |
+| 2.5074 | 0.42 | -410.0 | Q, Q_N | -322.9 | Q_N | 87.1 | 4 | 12 | 0.309 ps/ps | 9.1, solved 8.8 |
+| 2.5074 | 0.51636 | -397.1 | Q, Q_N | -319.3 | Q_N | 77.8 | 3 | 10 | 0.354 ps/ps | 8.5, solved 8.3 |
+| 2.5074 | 0.8 | -367.2 | Q, Q_N | -307.6 | Q_N | 59.7 | 4 | 5 | 0.476 ps/ps | 7.3 |
+| 2.5074 | 1.263 | -327.5 | Q, Q_N | -286.1 | Q_N | 41.4 | 3 | 5 | 0.654 ps/ps | 6.3 |
+| 2.5074 | 1.85 | -287.9 | Q, Q_N | -258.7 | Q_N | 29.2 | 4 | 5 | 0.895 ps/ps | 5.3 |
+| 2.5074 | 2.5074 | -252.0 | Q, Q_N | -229.3 | Q_N | 22.7 | 4 | 5 | 1.12 ps/ps | 4.7 |
 
-2 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+25 of 99 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Minimum pulse width of CLK high
 
@@ -216,33 +506,33 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 
 | table | entries | searched again | ill-conditioned | largest move (ps) at |
 |---|---|---|---|---|
-| recovery rise RESET_B | 16 | 0 | 0 | 5.2 at (3, 0) |
-| removal rise RESET_B | 16 | 0 | 0 | 0.0 at (0, 0) |
-| setup rise D | 16 | 2 | 0 | 6.1 at (3, 0) |
-| setup fall D | 16 | 2 | 1 | 4.6 at (3, 0) |
-| hold rise D | 16 | 8 | 4 | 14.0 at (3, 0) |
-| hold fall D | 16 | 12 | 2 | 14.9 at (3, 0) |
+| recovery rise RESET_B | 40 | 0 | 0 | 5.1 at (4, 0) |
+| removal rise RESET_B | 42 | 0 | 0 | 0.0 at (4, 5) |
+| setup rise D | 63 | 4 | 0 | 6.2 at (6, 0) |
+| setup fall D | 72 | 18 | 2 | 4.7 at (7, 0) |
+| hold rise D | 70 | 51 | 17 | 14.8 at (9, 1) |
+| hold fall D | 99 | 83 | 25 | 14.6 at (10, 0) |
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B | 16 | 11.2 | 10.5 |
-| removal rise RESET_B | 16 | 11.9 | 0.0 |
-| setup rise D | 16 | 8.1 | 7.1 |
-| setup fall D | 16 | 7.9 | 6.0 |
-| hold rise D | 16 | 7.6 | 9.4 |
-| hold fall D | 16 | 7.8 | 11.9 |
+| recovery rise RESET_B | 40 | 8.4 | 10.0 |
+| removal rise RESET_B | 42 | 8.1 | 0.3 |
+| setup rise D | 63 | 4.9 | 5.5 |
+| setup fall D | 72 | 4.3 | 6.2 |
+| hold rise D | 70 | 4.3 | 9.8 |
+| hold fall D | 99 | 3.9 | 10.5 |
 | pulse high CLK | 22 | 2.8 | |
 | pulse low CLK | 22 | 3.9 | |
 | pulse low RESET_B | 22 | 4.3 | |
 
 | kind | runs per entry |
 |---|---|
-| recovery | 21.7 |
-| removal | 11.9 |
-| setup | 14.5 |
-| hold | 18.3 |
-| all | 16.5 |
+| recovery | 18.4 |
+| removal | 8.4 |
+| setup | 10.4 |
+| hold | 14.3 |
+| all | 12.7 |
 | min pulse width | 7.3 |
-| CPU seconds per run | 0.64 |
+| CPU seconds per run | 0.58 |
 
-The run made 0 ngspice runs in 0 processes (1953 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 6 workers. The results use the records of run tt-20261221T220205Z, 1953 ngspice runs in 20.8 CPU minutes.
+The run made 5284 ngspice runs in 4899 processes (0 more came from the cache, and 0 cache entries could not be read and were rerun) in 51.0 CPU minutes on 8 workers. The results use the records of run tt-20261222T155926Z, 5284 ngspice runs in 51.0 CPU minutes.

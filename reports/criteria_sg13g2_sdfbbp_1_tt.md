@@ -1,6 +1,6 @@
 # Constraints of sg13g2_sdfbbp_1 at tt
 
-Run tt-20261221T224354Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
+Run tt-20261222T185603Z: tt, 1.2 V, 25 C, tau 281.1 ps. Pass-fail is every output ending at the level that a pass stores. The margin criterion, which the Liberty tables carry, is given under each table. Values are in ps, with the outputs that fail at the failing end of each final bracket (the ones that bound the entry) and the ngspice runs of each search. Every output drives the smallest load of the delay template.
 
 ## Recovery of RESET_B rising to CLK when !SCE
 
@@ -11,23 +11,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 42.0 | Q, Q_N, from operating point | 76.8 | Q_N, from operating point | 34.8 | 26 | 15 | 1.2 ps/ps | 2.1 |
-| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 22 | 14 | 2.16 ps/ps | 1.8 |
-| 0.0186 | 1.263 | -135.1 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.5 | 14 | 10 | 2.52 ps/ps | 1.9 |
-| 0.0186 | 2.5074 | -210.5 | Q, Q_N, from operating point | -190.3 | Q_N, from operating point | 20.2 | 10 | 10 | 2.85 ps/ps | 2.1 |
-| 0.51636 | 0.0186 | 188.1 | Q, Q_N, from operating point | 226.6 | Q_N, from operating point | 38.5 | 20 | 9 | 1.16 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 78.0 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.2 | 16 | 10 | 1.94 ps/ps | 2.1 |
-| 0.51636 | 1.263 | 7.2 | Q, Q_N, from operating point | 29.6 | Q_N, from operating point | 22.4 | 11 | 9 | 2.4 ps/ps | 2.1 |
-| 0.51636 | 2.5074 | -67.8 | Q, Q_N, from operating point | -46.9 | Q_N, from operating point | 20.9 | 10 | 9 | 2.73 ps/ps | 2.2 |
-| 1.263 | 0.0186 | 290.8 | Q, Q_N, from operating point | 337.1 | Q_N, from operating point | 46.3 | 10 | 9 | 1.05 ps/ps | 2.4 |
-| 1.263 | 0.51636 | 178.7 | Q, Q_N, from operating point | 211.1 | Q_N, from operating point | 32.4 | 9 | 10 | 1.62 ps/ps | 2.4 |
-| 1.263 | 1.263 | 106.3 | Q, Q_N, from operating point | 133.2 | Q_N, from operating point | 26.9 | 10 | 9 | 2.08 ps/ps | 2.4 |
-| 1.263 | 2.5074 | 30.6 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.9 | 10 | 15 | 2.47 ps/ps | 2.4 |
-| 2.5074 | 0.0186 | 398.6 | Q, Q_N, from operating point | 457.9 | Q_N, from operating point | 59.4 | 9 | 12 | 0.856 ps/ps | 3.0 |
-| 2.5074 | 0.51636 | 284.0 | Q, Q_N, from operating point | 326.8 | Q_N, from operating point | 42.8 | 8 | 9 | 1.31 ps/ps | 3.0 |
-| 2.5074 | 1.263 | 210.7 | Q, Q_N, from operating point | 245.2 | Q_N, from operating point | 34.5 | 8 | 9 | 1.66 ps/ps | 3.0 |
-| 2.5074 | 2.5074 | 133.6 | Q, Q_N, from operating point | 163.4 | Q_N, from operating point | 29.7 | 9 | 9 | 2.01 ps/ps | 2.9 |
+| 0.0186 | 0.11 | 8.3 | Q, Q_N, from operating point | 37.9 | Q_N, from operating point | 29.7 | 20 | 11 | 1.46 ps/ps | 2.0 |
+| 0.0186 | 0.23 | -20.9 | Q, Q_N, from operating point | 5.5 | Q_N, from operating point | 26.3 | 14 | 10 | 1.72 ps/ps | 2.0 |
+| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 11 | 11 | 2.16 ps/ps | 1.8 |
+| 0.0186 | 0.8 | -96.4 | Q, Q_N, from operating point | -74.6 | Q_N, from operating point | 21.8 | 10 | 10 | 2.38 ps/ps | 1.8 |
+| 0.0186 | 1.263 | -135.0 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.4 | 10 | 10 | 2.56 ps/ps | 1.9 |
+| 0.0186 | 1.85 | -174.2 | Q, Q_N, from operating point | -154.1 | Q_N, from operating point | 20.1 | 8 | 9 | 2.7 ps/ps | 2.0 |
+| 0.0186 | 2.5074 | -210.2 | Q, Q_N, from operating point | -190.4 | Q_N, from operating point | 19.8 | 7 | 9 | 2.8 ps/ps | 2.1 |
+| 0.16 | 0.0186 | 100.8 | Q, Q_N, from operating point | 135.5 | Q_N, from operating point | 34.8 | 20 | 8 | 1.2 ps/ps | 2.1 |
+| 0.16 | 0.11 | 66.7 | Q, Q_N, from operating point | 96.8 | Q_N, from operating point | 30.1 | 15 | 8 | 1.44 ps/ps | 2.0 |
+| 0.16 | 0.23 | 37.3 | Q, Q_N, from operating point | 64.1 | Q_N, from operating point | 26.7 | 6 | 8 | 1.71 ps/ps | 2.0 |
+| 0.16 | 0.51636 | -7.4 | Q, Q_N, from operating point | 15.9 | Q_N, from operating point | 23.3 | 8 | 8 | 2.08 ps/ps | 1.9 |
+| 0.16 | 0.8 | -38.5 | Q, Q_N, from operating point | -16.5 | Q_N, from operating point | 22.0 | 7 | 9 | 2.33 ps/ps | 1.9 |
+| 0.16 | 1.263 | -77.6 | Q, Q_N, from operating point | -56.7 | Q_N, from operating point | 20.9 | 9 | 9 | 2.58 ps/ps | 1.9 |
+| 0.16 | 1.85 | -116.5 | Q, Q_N, from operating point | -96.2 | Q_N, from operating point | 20.3 | 7 | 9 | 2.74 ps/ps | 2.0 |
+| 0.16 | 2.5074 | -152.5 | Q, Q_N, from operating point | -132.5 | Q_N, from operating point | 20.0 | 7 | 8 | 2.74 ps/ps | 2.2 |
+| 0.33 | 0.0186 | 149.5 | Q, Q_N, from operating point | 185.7 | Q_N, from operating point | 36.2 | 11 | 9 | 1.18 ps/ps | 2.1 |
+| 0.33 | 0.11 | 114.9 | Q, Q_N, from operating point | 146.7 | Q_N, from operating point | 31.7 | 10 | 9 | 1.42 ps/ps | 2.1 |
+| 0.33 | 0.23 | 85.2 | Q, Q_N, from operating point | 113.4 | Q_N, from operating point | 28.2 | 6 | 9 | 1.66 ps/ps | 2.0 |
+| 0.33 | 0.51636 | 40.0 | Q, Q_N, from operating point | 64.6 | Q_N, from operating point | 24.6 | 10 | 9 | 2.02 ps/ps | 2.0 |
+| 0.33 | 0.8 | 8.6 | Q, Q_N, from operating point | 31.6 | Q_N, from operating point | 23.0 | 7 | 9 | 2.25 ps/ps | 2.0 |
+| 0.33 | 1.263 | -30.5 | Q, Q_N, from operating point | -9.0 | Q_N, from operating point | 21.6 | 7 | 10 | 2.5 ps/ps | 2.0 |
+| 0.33 | 1.85 | -69.4 | Q, Q_N, from operating point | -48.7 | Q_N, from operating point | 20.7 | 7 | 9 | 2.73 ps/ps | 2.0 |
+| 0.33 | 2.5074 | -105.4 | Q, Q_N, from operating point | -85.0 | Q_N, from operating point | 20.4 | 7 | 8 | 2.87 ps/ps | 2.0 |
+| 0.51636 | 0.0186 | 188.6 | Q, Q_N, from operating point | 226.5 | Q_N, from operating point | 37.9 | 9 | 9 | 1.16 ps/ps | 2.2 |
+| 0.51636 | 0.11 | 153.5 | Q, Q_N, from operating point | 187.1 | Q_N, from operating point | 33.5 | 6 | 9 | 1.41 ps/ps | 2.1 |
+| 0.51636 | 0.23 | 123.8 | Q, Q_N, from operating point | 153.8 | Q_N, from operating point | 30.0 | 7 | 8 | 1.6 ps/ps | 2.1 |
+| 0.51636 | 0.51636 | 77.8 | Q, Q_N, from operating point | 104.0 | Q_N, from operating point | 26.2 | 8 | 9 | 1.94 ps/ps | 2.0 |
+| 0.51636 | 0.8 | 46.4 | Q, Q_N, from operating point | 70.6 | Q_N, from operating point | 24.2 | 9 | 10 | 2.16 ps/ps | 2.0 |
+| 0.51636 | 1.263 | 7.0 | Q, Q_N, from operating point | 29.5 | Q_N, from operating point | 22.5 | 7 | 10 | 2.39 ps/ps | 2.1 |
+| 0.51636 | 1.85 | -31.9 | Q, Q_N, from operating point | -10.6 | Q_N, from operating point | 21.3 | 7 | 9 | 2.63 ps/ps | 2.1 |
+| 0.51636 | 2.5074 | -67.9 | Q, Q_N, from operating point | -47.1 | Q_N, from operating point | 20.8 | 7 | 9 | 2.73 ps/ps | 2.2 |
+| 0.8 | 0.0186 | 234.1 | Q, Q_N, from operating point | 275.4 | Q_N, from operating point | 41.2 | 8 | 9 | 1.12 ps/ps | 2.3 |
+| 0.8 | 0.11 | 199.1 | Q, Q_N, from operating point | 235.5 | Q_N, from operating point | 36.5 | 5 | 9 | 1.34 ps/ps | 2.2 |
+| 0.8 | 0.23 | 168.5 | Q, Q_N, from operating point | 201.9 | Q_N, from operating point | 33.4 | 10 | 8 | 1.51 ps/ps | 2.2 |
+| 0.8 | 0.51636 | 122.5 | Q, Q_N, from operating point | 151.3 | Q_N, from operating point | 28.8 | 8 | 9 | 1.82 ps/ps | 2.2 |
+| 0.8 | 0.8 | 90.5 | Q, Q_N, from operating point | 117.0 | Q_N, from operating point | 26.4 | 9 | 9 | 2.04 ps/ps | 2.2 |
+| 0.8 | 1.263 | 51.1 | Q, Q_N, from operating point | 75.2 | Q_N, from operating point | 24.1 | 7 | 9 | 2.27 ps/ps | 2.2 |
+| 0.8 | 1.85 | 12.0 | Q, Q_N, from operating point | 34.6 | Q_N, from operating point | 22.6 | 7 | 9 | 2.49 ps/ps | 2.2 |
+| 0.8 | 2.5074 | -24.0 | Q, Q_N, from operating point | -2.1 | Q_N, from operating point | 21.9 | 7 | 10 | 2.61 ps/ps | 2.3 |
+| 1.263 | 0.0186 | 291.5 | Q, Q_N, from operating point | 337.5 | Q_N, from operating point | 46.0 | 6 | 9 | 1.05 ps/ps | 2.4 |
+| 1.263 | 0.11 | 255.8 | Q, Q_N, from operating point | 297.5 | Q_N, from operating point | 41.8 | 6 | 8 | 1.22 ps/ps | 2.4 |
+| 1.263 | 0.23 | 225.2 | Q, Q_N, from operating point | 263.0 | Q_N, from operating point | 37.8 | 4 | 10 | 1.39 ps/ps | 2.4 |
+| 1.263 | 0.51636 | 178.3 | Q, Q_N, from operating point | 211.0 | Q_N, from operating point | 32.7 | 10 | 10 | 1.62 ps/ps | 2.5 |
+| 1.263 | 0.8 | 146.4 | Q, Q_N, from operating point | 175.9 | Q_N, from operating point | 29.5 | 7 | 9 | 1.88 ps/ps | 2.3 |
+| 1.263 | 1.263 | 106.1 | Q, Q_N, from operating point | 133.1 | Q_N, from operating point | 27.0 | 9 | 10 | 2.07 ps/ps | 2.4 |
+| 1.263 | 1.85 | 66.7 | Q, Q_N, from operating point | 91.7 | Q_N, from operating point | 25.0 | 7 | 15 | 2.3 ps/ps | 2.4 |
+| 1.263 | 2.5074 | 30.7 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.8 | 7 | 14 | 2.48 ps/ps | 2.4 |
+| 1.85 | 0.0186 | 347.4 | Q, Q_N, from operating point | 400.1 | Q_N, from operating point | 52.7 | 7 | 9 | 0.956 ps/ps | 2.6 |
+| 1.85 | 0.11 | 313.3 | Q, Q_N, from operating point | 359.9 | Q_N, from operating point | 46.6 | 4 | 10 | 1.1 ps/ps | 2.7 |
+| 1.85 | 0.23 | 281.3 | Q, Q_N, from operating point | 324.0 | Q_N, from operating point | 42.6 | 7 | 8 | 1.23 ps/ps | 2.7 |
+| 1.85 | 0.51636 | 233.8 | Q, Q_N, from operating point | 270.9 | Q_N, from operating point | 37.1 | 6 | 10 | 1.49 ps/ps | 2.7 |
+| 1.85 | 0.8 | 200.8 | Q, Q_N, from operating point | 234.4 | Q_N, from operating point | 33.6 | 8 | 9 | 1.65 ps/ps | 2.7 |
+| 1.85 | 1.263 | 160.6 | Q, Q_N, from operating point | 191.2 | Q_N, from operating point | 30.6 | 7 | 10 | 1.87 ps/ps | 2.6 |
+| 1.85 | 1.85 | 120.6 | Q, Q_N, from operating point | 148.9 | Q_N, from operating point | 28.3 | 9 | 9 | 2.08 ps/ps | 2.6 |
+| 1.85 | 2.5074 | 84.3 | Q, Q_N, from operating point | 111.0 | Q_N, from operating point | 26.6 | 7 | 14 | 2.2 ps/ps | 2.7 |
+| 2.5074 | 0.0186 | 398.2 | Q, Q_N, from operating point | 458.6 | Q_N, from operating point | 60.4 | 6 | 10 | 0.845 ps/ps | 3.0 |
+| 2.5074 | 0.11 | 363.2 | Q, Q_N, from operating point | 416.8 | Q_N, from operating point | 53.6 | 5 | 9 | 0.987 ps/ps | 3.0 |
+| 2.5074 | 0.23 | 332.9 | Q, Q_N, from operating point | 381.3 | Q_N, from operating point | 48.4 | 7 | 10 | 1.09 ps/ps | 3.1 |
+| 2.5074 | 0.51636 | 283.9 | Q, Q_N, from operating point | 326.2 | Q_N, from operating point | 42.3 | 7 | 10 | 1.33 ps/ps | 3.0 |
+| 2.5074 | 0.8 | 251.0 | Q, Q_N, from operating point | 289.2 | Q_N, from operating point | 38.3 | 7 | 9 | 1.49 ps/ps | 3.0 |
+| 2.5074 | 1.263 | 210.2 | Q, Q_N, from operating point | 245.0 | Q_N, from operating point | 34.8 | 6 | 10 | 1.66 ps/ps | 3.0 |
+| 2.5074 | 1.85 | 170.2 | Q, Q_N, from operating point | 202.0 | Q_N, from operating point | 31.8 | 8 | 9 | 1.85 ps/ps | 2.9 |
+| 2.5074 | 2.5074 | 133.6 | Q, Q_N, from operating point | 163.3 | Q_N, from operating point | 29.7 | 7 | 9 | 2.02 ps/ps | 2.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK when !SCE
 
@@ -38,23 +86,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -36.8 | Q, Q_N, from capture | -36.8 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 1.263 | 144.7 | Q, Q_N, from capture | 144.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 2.5074 | 222.0 | Q, Q_N, from capture | 222.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.0186 | -182.8 | Q, Q_N, from capture | -182.8 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 1.263 | 1.6 | Q, Q_N, from capture | 1.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 2.5074 | 78.0 | Q, Q_N, from capture | 78.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.0186 | -285.6 | Q, Q_N, from capture | -285.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.51636 | -171.8 | Q, Q_N, from capture | -171.8 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 1.263 | -97.9 | Q, Q_N, from capture | -97.9 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 2.5074 | -21.1 | Q, Q_N, from capture | -21.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 1.263 | -203.7 | Q, Q_N, from capture | -203.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 2.5074 | -125.3 | Q, Q_N, from capture | -125.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.16 | 11.2 | Q, Q_N, from capture | 11.2 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.42 | 59.2 | Q, Q_N, from capture | 59.2 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.8 | 104.5 | Q, Q_N, from capture | 104.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 144.8 | Q, Q_N, from capture | 144.8 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.85 | 184.8 | Q, Q_N, from capture | 184.8 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 221.9 | Q, Q_N, from capture | 221.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.0186 | -95.5 | Q, Q_N, from capture | -95.5 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.16 | -47.0 | Q, Q_N, from capture | -47.0 | Q, Q_N, from capture | 0.0 | 13 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.42 | 1.3 | Q, Q_N, from capture | 1.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.51636 | 14.9 | Q, Q_N, from capture | 14.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.8 | 46.6 | Q, Q_N, from capture | 46.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.263 | 86.5 | Q, Q_N, from capture | 86.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.85 | 126.4 | Q, Q_N, from capture | 126.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 2.5074 | 163.2 | Q, Q_N, from capture | 163.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.0186 | -143.8 | Q, Q_N, from capture | -143.8 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.16 | -94.9 | Q, Q_N, from capture | -94.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.42 | -46.1 | Q, Q_N, from capture | -46.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.51636 | -32.7 | Q, Q_N, from capture | -32.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.8 | -0.5 | Q, Q_N, from capture | -0.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 1.263 | 39.4 | Q, Q_N, from capture | 39.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 1.85 | 78.9 | Q, Q_N, from capture | 78.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 2.5074 | 115.5 | Q, Q_N, from capture | 115.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -182.5 | Q, Q_N, from capture | -182.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.16 | -133.0 | Q, Q_N, from capture | -133.0 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.42 | -83.9 | Q, Q_N, from capture | -83.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -70.7 | Q, Q_N, from capture | -70.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.8 | -38.5 | Q, Q_N, from capture | -38.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 1.7 | Q, Q_N, from capture | 1.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.85 | 41.6 | Q, Q_N, from capture | 41.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 77.8 | Q, Q_N, from capture | 77.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.0186 | -227.9 | Q, Q_N, from capture | -227.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.16 | -179.1 | Q, Q_N, from capture | -179.1 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.42 | -128.9 | Q, Q_N, from capture | -128.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.51636 | -115.6 | Q, Q_N, from capture | -115.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.8 | -82.9 | Q, Q_N, from capture | -82.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.263 | -42.5 | Q, Q_N, from capture | -42.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.85 | -2.5 | Q, Q_N, from capture | -2.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 2.5074 | 33.7 | Q, Q_N, from capture | 33.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -284.7 | Q, Q_N, from capture | -284.7 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.16 | -235.8 | Q, Q_N, from capture | -235.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.42 | -185.2 | Q, Q_N, from capture | -185.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -171.4 | Q, Q_N, from capture | -171.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.8 | -138.5 | Q, Q_N, from capture | -138.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -98.1 | Q, Q_N, from capture | -98.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.85 | -57.9 | Q, Q_N, from capture | -57.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -21.2 | Q, Q_N, from capture | -21.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.0186 | -341.5 | Q, Q_N, from capture | -341.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.16 | -291.9 | Q, Q_N, from capture | -291.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.42 | -241.4 | Q, Q_N, from capture | -241.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.51636 | -227.5 | Q, Q_N, from capture | -227.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.8 | -194.0 | Q, Q_N, from capture | -194.0 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.263 | -153.2 | Q, Q_N, from capture | -153.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.85 | -112.4 | Q, Q_N, from capture | -112.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 2.5074 | -75.3 | Q, Q_N, from capture | -75.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.16 | -343.5 | Q, Q_N, from capture | -343.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.42 | -292.2 | Q, Q_N, from capture | -292.2 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -278.3 | Q, Q_N, from capture | -278.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.8 | -244.8 | Q, Q_N, from capture | -244.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -203.3 | Q, Q_N, from capture | -203.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.85 | -162.9 | Q, Q_N, from capture | -162.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -125.1 | Q, Q_N, from capture | -125.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of SET_B rising to CLK when !SCE
 
@@ -65,23 +161,87 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -27.9 | Q, Q_N, from operating point | 36.8 | Q_N, from operating point | 64.7 | 26 | 13 | 0.985 ps/ps | 2.1 |
-| 0.0186 | 0.51636 | -156.9 | Q, Q_N, from operating point | -104.7 | Q_N, from operating point | 52.2 | 20 | 19 | 0.835 ps/ps | 4.3, solved 4.3 |
-| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -202.3 | Q_N, from operating point | 38.9 | 12 | 22 | 0.765 ps/ps | 6.1, solved 5.3 |
-| 0.0186 | 2.5074 | -327.3 | Q, Q_N, from operating point | -294.8 | Q_N, from operating point | 32.5 | 8 | 9 | 0.785 ps/ps | 7.4 |
-| 0.51636 | 0.0186 | 63.2 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.4 | 22 | 22 | 0.489 ps/ps | 4.3 |
-| 0.51636 | 0.51636 | -64.2 | Q, Q_N, from operating point | 32.4 | Q_N, from operating point | 96.5 | 16 | 22 | 0.686 ps/ps | 5.2, solved 5.0, ill-conditioned |
-| 0.51636 | 1.263 | -146.8 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 82.0 | 10 | 21 | 0.639 ps/ps | 7.3, solved 7.1, ill-conditioned |
-| 0.51636 | 2.5074 | -232.0 | Q, Q_N, from operating point | -161.2 | Q_N, from operating point | 70.8 | 8 | 19 | 0.589 ps/ps | 9.8, solved 9.7, ill-conditioned |
-| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 487.9 | Q_N, from capture | 365.7 | 16 | 28 | 0.0897 ps/ps | 23.5, solved 22.7 |
-| 1.263 | 0.51636 | -5.1 | Q, Q_N, from operating point | 253.2 | Q, from operating point | 258.4 | 10 | 30 | 0.185 ps/ps | 21.8, solved 21.2, ill-conditioned |
-| 1.263 | 1.263 | -87.0 | Q, Q_N, from operating point | 114.3 | Q, from operating point | 201.2 | 10 | 27 | 0.302 ps/ps | 16.9, solved 15.3, ill-conditioned |
-| 1.263 | 2.5074 | -170.5 | Q, Q_N, from operating point | 1.7 | Q, from operating point | 172.2 | 7 | 24 | 0.445 ps/ps | 14.0, solved 13.4, ill-conditioned |
-| 2.5074 | 0.0186 | 196.9 | Q, Q_N, from operating point | 1107.1 | Q, from operating point | 910.2 | 11 | 26 | 0.0555 ps/ps | 46.4, solved 43.9 |
-| 2.5074 | 0.51636 | 70.0 | Q, Q_N, from operating point | 770.6 | Q, from operating point | 700.6 | 9 | 22 | 0.0862 ps/ps | 46.8, solved 44.3, ill-conditioned |
-| 2.5074 | 1.263 | -11.5 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.5 | 9 | 23 | 0.112 ps/ps | 45.7, solved 43.3, ill-conditioned |
-| 2.5074 | 2.5074 | -94.6 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.1 | 9 | 25 | 0.142 ps/ps | 43.9, solved 41.3, ill-conditioned |
+| 0.0186 | 0.16 | -82.8 | Q, Q_N, from operating point | -21.7 | Q_N, from operating point | 61.1 | 20 | 19 | 0.95 ps/ps | 2.8, solved 2.7 |
+| 0.0186 | 0.42 | -141.1 | Q, Q_N, from operating point | -86.6 | Q_N, from operating point | 54.4 | 12 | 19 | 0.842 ps/ps | 4.0, solved 3.8 |
+| 0.0186 | 0.51636 | -157.2 | Q, Q_N, from operating point | -104.6 | Q_N, from operating point | 52.6 | 10 | 20 | 0.828 ps/ps | 4.3, solved 4.4 |
+| 0.0186 | 0.8 | -194.9 | Q, Q_N, from operating point | -148.4 | Q_N, from operating point | 46.5 | 8 | 20 | 0.777 ps/ps | 5.2, solved 5.2 |
+| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -201.8 | Q_N, from operating point | 39.5 | 8 | 19 | 0.771 ps/ps | 6.0, solved 5.8 |
+| 0.0186 | 1.85 | -286.6 | Q, Q_N, from operating point | -251.6 | Q_N, from operating point | 35.0 | 7 | 15 | 0.789 ps/ps | 6.6, solved 6.5 |
+| 0.0186 | 2.5074 | -326.7 | Q, Q_N, from operating point | -294.7 | Q_N, from operating point | 32.0 | 7 | 9 | 0.788 ps/ps | 7.3 |
+| 0.23 | 0.0186 | 26.2 | Q, Q_N, from operating point | 104.5 | Q_N, from operating point | 78.3 | 20 | 17 | 0.893 ps/ps | 2.4 |
+| 0.23 | 0.16 | -28.7 | Q, Q_N, from operating point | 44.5 | Q_N, from operating point | 73.3 | 15 | 18 | 0.891 ps/ps | 3.0, solved 3.1 |
+| 0.23 | 0.42 | -86.0 | Q, Q_N, from operating point | -20.6 | Q_N, from operating point | 65.4 | 8 | 20 | 0.842 ps/ps | 4.0, solved 4.2 |
+| 0.23 | 0.51636 | -101.6 | Q, Q_N, from operating point | -38.6 | Q_N, from operating point | 63.0 | 7 | 20 | 0.817 ps/ps | 4.4, solved 4.4 |
+| 0.23 | 0.8 | -139.3 | Q, Q_N, from operating point | -82.1 | Q_N, from operating point | 57.2 | 6 | 19 | 0.789 ps/ps | 5.1, solved 4.9 |
+| 0.23 | 1.263 | -185.3 | Q, Q_N, from operating point | -135.0 | Q_N, from operating point | 50.2 | 6 | 19 | 0.722 ps/ps | 6.4, solved 5.7 |
+| 0.23 | 1.85 | -230.5 | Q, Q_N, from operating point | -184.8 | Q_N, from operating point | 45.7 | 6 | 19 | 0.721 ps/ps | 7.3, solved 6.8 |
+| 0.23 | 2.5074 | -270.7 | Q, Q_N, from operating point | -228.3 | Q_N, from operating point | 42.4 | 5 | 20 | 0.698 ps/ps | 8.3, solved 7.6 |
+| 0.51636 | 0.0186 | 63.0 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.6 | 16 | 21 | 0.49 ps/ps | 4.3 |
+| 0.51636 | 0.16 | 8.6 | Q, Q_N, from operating point | 116.2 | Q_N, from operating point | 107.6 | 7 | 22 | 0.662 ps/ps | 4.1, solved 4.0 |
+| 0.51636 | 0.42 | -48.7 | Q, Q_N, from operating point | 50.5 | Q_N, from operating point | 99.1 | 7 | 21 | 0.697 ps/ps | 4.8, solved 4.8 |
+| 0.51636 | 0.51636 | -64.3 | Q, Q_N, from operating point | 32.3 | Q_N, from operating point | 96.6 | 7 | 20 | 0.696 ps/ps | 5.1, solved 5.0 |
+| 0.51636 | 0.8 | -101.2 | Q, Q_N, from operating point | -11.1 | Q_N, from operating point | 90.1 | 9 | 20 | 0.674 ps/ps | 6.0, solved 5.9, ill-conditioned |
+| 0.51636 | 1.263 | -147.2 | Q, Q_N, from operating point | -64.9 | Q_N, from operating point | 82.3 | 6 | 20 | 0.651 ps/ps | 7.1, solved 7.0, ill-conditioned |
+| 0.51636 | 1.85 | -191.5 | Q, Q_N, from operating point | -116.1 | Q_N, from operating point | 75.3 | 6 | 20 | 0.62 ps/ps | 8.4, solved 8.4, ill-conditioned |
+| 0.51636 | 2.5074 | -231.6 | Q, Q_N, from operating point | -161.3 | Q_N, from operating point | 70.3 | 6 | 19 | 0.589 ps/ps | 9.8, solved 9.6, ill-conditioned |
+| 0.65818 | 0.0186 | 76.4 | Q, Q_N, from operating point | 222.9 | Q_N, from operating point | 146.4 | 10 | 25 | 0.296 ps/ps | 7.1, solved 6.0 |
+| 0.65818 | 0.16 | 21.5 | Q, Q_N, from operating point | 153.1 | Q_N, from operating point | 131.6 | 8 | 25 | 0.451 ps/ps | 6.0, solved 5.4 |
+| 0.65818 | 0.42 | -35.5 | Q, Q_N, from operating point | 84.4 | Q_N, from operating point | 119.8 | 8 | 24 | 0.588 ps/ps | 5.7, solved 5.6, ill-conditioned |
+| 0.65818 | 0.51636 | -50.7 | Q, Q_N, from operating point | 66.1 | Q_N, from operating point | 116.9 | 7 | 22 | 0.591 ps/ps | 6.0, solved 5.9, ill-conditioned |
+| 0.65818 | 0.8 | -87.6 | Q, Q_N, from operating point | 22.3 | Q_N, from operating point | 109.9 | 7 | 22 | 0.604 ps/ps | 6.7, solved 6.7, ill-conditioned |
+| 0.65818 | 1.263 | -133.3 | Q, Q_N, from operating point | -31.6 | Q_N, from operating point | 101.7 | 8 | 21 | 0.582 ps/ps | 8.0, solved 7.7, ill-conditioned |
+| 0.65818 | 1.85 | -177.6 | Q, Q_N, from operating point | -83.2 | Q_N, from operating point | 94.3 | 5 | 20 | 0.554 ps/ps | 9.5, solved 8.9, ill-conditioned |
+| 0.65818 | 2.5074 | -217.7 | Q, Q_N, from operating point | -128.8 | Q_N, from operating point | 88.9 | 5 | 20 | 0.556 ps/ps | 10.4, solved 10.2, ill-conditioned |
+| 0.8 | 0.0186 | 88.5 | Q, Q_N, from operating point | 273.7 | Q_N, from operating point | 185.2 | 9 | 28 | 0.195 ps/ps | 10.8, solved 10.7 |
+| 0.8 | 0.16 | 33.6 | Q, Q_N, from operating point | 196.1 | Q_N, from operating point | 162.5 | 6 | 29 | 0.258 ps/ps | 10.5, solved 9.2 |
+| 0.8 | 0.42 | -23.6 | Q, Q_N, from operating point | 119.4 | Q_N, from operating point | 143.1 | 6 | 26 | 0.424 ps/ps | 8.0, solved 7.1, ill-conditioned |
+| 0.8 | 0.51636 | -38.9 | Q, Q_N, from operating point | 100.0 | Q_N, from operating point | 138.9 | 7 | 23 | 0.461 ps/ps | 7.7, solved 7.0, ill-conditioned |
+| 0.8 | 0.8 | -75.8 | Q, Q_N, from operating point | 55.0 | Q_N, from operating point | 130.8 | 7 | 23 | 0.525 ps/ps | 7.7, solved 7.6, ill-conditioned |
+| 0.8 | 1.263 | -121.1 | Q, Q_N, from operating point | 0.4 | Q_N, from operating point | 121.5 | 7 | 23 | 0.533 ps/ps | 8.7, solved 8.5, ill-conditioned |
+| 0.8 | 1.85 | -165.4 | Q, Q_N, from operating point | -51.8 | Q_N, from operating point | 113.7 | 6 | 20 | 0.542 ps/ps | 9.6, solved 9.5, ill-conditioned |
+| 0.8 | 2.5074 | -205.6 | Q, Q_N, from operating point | -97.8 | Q_N, from operating point | 107.7 | 5 | 20 | 0.529 ps/ps | 10.9, solved 10.7, ill-conditioned |
+| 1.0315 | 0.0186 | 106.1 | Q, Q_N, from operating point | 375.0 | Q_N, from capture | 268.9 | 8 | 26 | 0.106 ps/ps | 19.8, solved 18.0 |
+| 1.0315 | 0.16 | 51.2 | Q, Q_N, from operating point | 280.7 | Q, Q_N, from operating point | 229.5 | 5 | 27 | 0.189 ps/ps | 16.7, solved 15.2, ill-conditioned |
+| 1.0315 | 0.42 | -6.0 | Q, Q_N, from operating point | 190.5 | Q, from operating point | 196.5 | 6 | 30 | 0.237 ps/ps | 16.2, solved 14.5, ill-conditioned |
+| 1.0315 | 0.51636 | -21.3 | Q, Q_N, from operating point | 166.5 | Q, from operating point | 187.8 | 6 | 28 | 0.267 ps/ps | 15.1, solved 13.5, ill-conditioned |
+| 1.0315 | 0.8 | -58.2 | Q, Q_N, from operating point | 113.1 | Q, from operating point | 171.3 | 6 | 27 | 0.35 ps/ps | 12.9, solved 11.5, ill-conditioned |
+| 1.0315 | 1.263 | -103.3 | Q, Q_N, from operating point | 53.5 | Q, from operating point | 156.8 | 7 | 24 | 0.423 ps/ps | 12.1, solved 10.6, ill-conditioned |
+| 1.0315 | 1.85 | -147.6 | Q, Q_N, from operating point | -1.3 | Q, from operating point | 146.2 | 7 | 24 | 0.485 ps/ps | 11.8, solved 11.1, ill-conditioned |
+| 1.0315 | 2.5074 | -187.2 | Q, Q_N, from operating point | -49.3 | Q, from operating point | 137.9 | 6 | 22 | 0.499 ps/ps | 12.5, solved 11.7, ill-conditioned |
+| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 487.5 | Q_N, from operating point | 365.3 | 6 | 24 | 0.09 ps/ps | 23.4, solved 22.2 |
+| 1.263 | 0.16 | 67.4 | Q, Q_N, from operating point | 383.3 | Q, from operating point | 316.0 | 5 | 23 | 0.129 ps/ps | 24.5, solved 22.0, ill-conditioned |
+| 1.263 | 0.42 | 10.1 | Q, Q_N, from operating point | 280.6 | Q, from operating point | 270.4 | 5 | 26 | 0.166 ps/ps | 23.2, solved 21.4, ill-conditioned |
+| 1.263 | 0.51636 | -5.2 | Q, Q_N, from operating point | 253.9 | Q, from operating point | 259.0 | 5 | 24 | 0.181 ps/ps | 22.3, solved 21.8, ill-conditioned |
+| 1.263 | 0.8 | -42.0 | Q, Q_N, from operating point | 187.5 | Q, from operating point | 229.5 | 6 | 29 | 0.203 ps/ps | 22.2, solved 19.2, ill-conditioned |
+| 1.263 | 1.263 | -87.2 | Q, Q_N, from operating point | 114.1 | Q, from operating point | 201.3 | 6 | 28 | 0.312 ps/ps | 16.3, solved 15.2, ill-conditioned |
+| 1.263 | 1.85 | -131.1 | Q, Q_N, from operating point | 52.6 | Q, from operating point | 183.8 | 7 | 24 | 0.392 ps/ps | 14.6, solved 13.5, ill-conditioned |
+| 1.263 | 2.5074 | -170.8 | Q, Q_N, from operating point | 1.6 | Q, from operating point | 172.4 | 5 | 24 | 0.435 ps/ps | 14.4, solved 13.4, ill-conditioned |
+| 1.5565 | 0.0186 | 141.1 | Q, Q_N, from operating point | 632.7 | Q_N, from operating point | 491.6 | 5 | 24 | 0.0735 ps/ps | 28.7, solved 27.7 |
+| 1.5565 | 0.16 | 86.2 | Q, Q_N, from operating point | 518.9 | Q, from operating point | 432.7 | 5 | 22 | 0.103 ps/ps | 30.7, solved 27.7, ill-conditioned |
+| 1.5565 | 0.42 | 29.5 | Q, Q_N, from operating point | 402.4 | Q, from operating point | 372.9 | 5 | 23 | 0.128 ps/ps | 30.0, solved 27.6, ill-conditioned |
+| 1.5565 | 0.51636 | 14.2 | Q, Q_N, from operating point | 372.0 | Q, from operating point | 357.8 | 5 | 22 | 0.14 ps/ps | 28.9, solved 27.7, ill-conditioned |
+| 1.5565 | 0.8 | -22.7 | Q, Q_N, from operating point | 298.6 | Q, from operating point | 321.3 | 7 | 26 | 0.153 ps/ps | 29.5, solved 27.1, ill-conditioned |
+| 1.5565 | 1.263 | -67.8 | Q, Q_N, from operating point | 209.1 | Q, from operating point | 276.9 | 6 | 27 | 0.186 ps/ps | 27.5, solved 24.8, ill-conditioned |
+| 1.5565 | 1.85 | -111.8 | Q, Q_N, from operating point | 130.1 | Q, from operating point | 241.8 | 6 | 28 | 0.25 ps/ps | 22.8, solved 20.4, ill-conditioned |
+| 1.5565 | 2.5074 | -151.4 | Q, Q_N, from operating point | 69.2 | Q, from operating point | 220.6 | 7 | 25 | 0.314 ps/ps | 19.9, solved 17.2, ill-conditioned |
+| 1.85 | 0.0186 | 159.5 | Q, Q_N, from operating point | 778.6 | Q_N, from capture | 619.1 | 8 | 23 | 0.0669 ps/ps | 31.5, solved 33.1 |
+| 1.85 | 0.16 | 104.6 | Q, Q_N, from operating point | 657.1 | Q, from operating point | 552.5 | 5 | 22 | 0.0892 ps/ps | 35.5, solved 34.5, ill-conditioned |
+| 1.85 | 0.42 | 47.3 | Q, Q_N, from operating point | 528.1 | Q, from operating point | 480.8 | 7 | 22 | 0.107 ps/ps | 35.9, solved 33.0, ill-conditioned |
+| 1.85 | 0.51636 | 32.1 | Q, Q_N, from operating point | 494.5 | Q, from operating point | 462.4 | 5 | 22 | 0.116 ps/ps | 34.8, solved 33.6, ill-conditioned |
+| 1.85 | 0.8 | -4.3 | Q, Q_N, from operating point | 412.1 | Q, from operating point | 416.4 | 6 | 23 | 0.135 ps/ps | 33.3, solved 32.1, ill-conditioned |
+| 1.85 | 1.263 | -49.4 | Q, Q_N, from operating point | 316.0 | Q, from operating point | 365.5 | 6 | 26 | 0.155 ps/ps | 32.9, solved 32.2, ill-conditioned |
+| 1.85 | 1.85 | -93.4 | Q, Q_N, from operating point | 223.8 | Q, from operating point | 317.2 | 6 | 26 | 0.16 ps/ps | 35.7, solved 30.0, ill-conditioned |
+| 1.85 | 2.5074 | -133.0 | Q, Q_N, from operating point | 147.8 | Q, from operating point | 280.8 | 6 | 28 | 0.18 ps/ps | 34.7, solved 25.7, ill-conditioned |
+| 2.5074 | 0.0186 | 197.0 | Q, Q_N, from operating point | 1105.7 | Q, from operating point | 908.7 | 5 | 24 | 0.0559 ps/ps | 46.0, solved 42.5 |
+| 2.5074 | 0.16 | 142.1 | Q, Q_N, from operating point | 962.8 | Q, from operating point | 820.7 | 4 | 23 | 0.0676 ps/ps | 46.8, solved 44.3 |
+| 2.5074 | 0.42 | 85.3 | Q, Q_N, from operating point | 811.3 | Q, from operating point | 726.0 | 5 | 22 | 0.0822 ps/ps | 46.7, solved 44.4, ill-conditioned |
+| 2.5074 | 0.51636 | 70.0 | Q, Q_N, from operating point | 771.7 | Q, from operating point | 701.7 | 5 | 22 | 0.0857 ps/ps | 47.1, solved 45.4, ill-conditioned |
+| 2.5074 | 0.8 | 33.2 | Q, Q_N, from operating point | 673.5 | Q, from operating point | 640.3 | 7 | 22 | 0.0949 ps/ps | 47.5, solved 43.6, ill-conditioned |
+| 2.5074 | 1.263 | -11.5 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.4 | 6 | 23 | 0.112 ps/ps | 45.5, solved 43.2, ill-conditioned |
+| 2.5074 | 1.85 | -54.9 | Q, Q_N, from operating point | 449.0 | Q, from operating point | 503.9 | 6 | 23 | 0.126 ps/ps | 45.4, solved 41.5, ill-conditioned |
+| 2.5074 | 2.5074 | -94.6 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.1 | 6 | 25 | 0.142 ps/ps | 44.1, solved 41.3, ill-conditioned |
 
-9 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+50 of 80 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of SET_B rising to CLK when !SCE
 
@@ -92,23 +252,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 33.4 | Q, Q_N, from capture | 33.4 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 0.51636 | 161.3 | Q, Q_N, from capture | 161.3 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 2.5074 | 328.9 | Q, Q_N, from operating point | 328.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.0186 | -52.5 | Q, Q_N, from capture | -52.5 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.51636 | 73.2 | Q, Q_N, from capture | 73.2 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 1.263 | 153.7 | Q, Q_N, from capture | 153.7 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 2.5074 | 236.0 | Q, Q_N, from capture | 236.0 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.0186 | -112.3 | Q, Q_N, from capture | -112.3 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.51636 | 14.0 | Q, Q_N, from capture | 14.0 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 1.263 | 94.1 | Q, Q_N, from capture | 94.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 2.5074 | 175.9 | Q, Q_N, from capture | 175.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.0186 | -186.5 | Q, Q_N, from capture | -186.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.51636 | -60.5 | Q, Q_N, from capture | -60.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 1.263 | 19.1 | Q, Q_N, from capture | 19.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 2.5074 | 100.3 | Q, Q_N, from capture | 100.3 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.16 | 88.0 | Q, Q_N, from capture | 88.0 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.42 | 145.7 | Q, Q_N, from capture | 145.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 161.6 | Q, Q_N, from capture | 161.6 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.8 | 198.5 | Q, Q_N, from capture | 198.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.85 | 288.6 | Q, Q_N, from capture | 288.6 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 329.4 | Q, Q_N, from capture | 329.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.0186 | -5.0 | Q, Q_N, from capture | -5.0 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.16 | 49.5 | Q, Q_N, from capture | 49.5 | Q, Q_N, from capture | 0.0 | 15 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.42 | 106.3 | Q, Q_N, from capture | 106.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.51636 | 121.4 | Q, Q_N, from capture | 121.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.8 | 158.5 | Q, Q_N, from capture | 158.5 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.263 | 203.8 | Q, Q_N, from capture | 203.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.85 | 247.3 | Q, Q_N, from capture | 247.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 2.5074 | 287.4 | Q, Q_N, from capture | 287.4 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.0186 | -42.4 | Q, Q_N, from capture | -42.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.16 | 12.1 | Q, Q_N, from capture | 12.1 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.42 | 68.4 | Q, Q_N, from capture | 68.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.51636 | 83.5 | Q, Q_N, from capture | 83.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.8 | 119.4 | Q, Q_N, from capture | 119.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 1.263 | 163.8 | Q, Q_N, from capture | 163.8 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 1.85 | 207.5 | Q, Q_N, from capture | 207.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 2.5074 | 246.6 | Q, Q_N, from capture | 246.6 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -52.6 | Q, Q_N, from capture | -52.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.16 | 2.1 | Q, Q_N, from capture | 2.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.42 | 58.4 | Q, Q_N, from capture | 58.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | 73.4 | Q, Q_N, from capture | 73.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.8 | 109.3 | Q, Q_N, from capture | 109.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 154.2 | Q, Q_N, from capture | 154.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.85 | 197.3 | Q, Q_N, from capture | 197.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 236.2 | Q, Q_N, from capture | 236.2 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.0186 | -78.1 | Q, Q_N, from capture | -78.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.16 | -23.2 | Q, Q_N, from capture | -23.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.42 | 33.3 | Q, Q_N, from capture | 33.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.51636 | 48.5 | Q, Q_N, from capture | 48.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.8 | 84.3 | Q, Q_N, from capture | 84.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.263 | 128.5 | Q, Q_N, from capture | 128.5 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.85 | 171.1 | Q, Q_N, from capture | 171.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 2.5074 | 210.3 | Q, Q_N, from capture | 210.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -112.3 | Q, Q_N, from capture | -112.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.16 | -57.4 | Q, Q_N, from capture | -57.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.42 | -0.9 | Q, Q_N, from capture | -0.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | 14.3 | Q, Q_N, from capture | 14.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.8 | 50.1 | Q, Q_N, from capture | 50.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | 94.1 | Q, Q_N, from capture | 94.1 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.85 | 136.7 | Q, Q_N, from capture | 136.7 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | 175.8 | Q, Q_N, from capture | 175.8 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.0186 | -149.9 | Q, Q_N, from capture | -149.9 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.16 | -95.0 | Q, Q_N, from capture | -95.0 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.42 | -38.5 | Q, Q_N, from capture | -38.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.51636 | -23.7 | Q, Q_N, from capture | -23.7 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.8 | 12.5 | Q, Q_N, from capture | 12.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.263 | 56.5 | Q, Q_N, from capture | 56.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.85 | 99.1 | Q, Q_N, from capture | 99.1 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 2.5074 | 137.4 | Q, Q_N, from capture | 137.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -186.4 | Q, Q_N, from capture | -186.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.16 | -131.9 | Q, Q_N, from capture | -131.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.42 | -75.6 | Q, Q_N, from capture | -75.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -60.6 | Q, Q_N, from capture | -60.6 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.8 | -24.9 | Q, Q_N, from capture | -24.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | 19.3 | Q, Q_N, from capture | 19.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.85 | 61.9 | Q, Q_N, from capture | 61.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | 100.4 | Q, Q_N, from capture | 100.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of RESET_B rising to CLK when SCE
 
@@ -119,23 +327,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 42.0 | Q, Q_N, from operating point | 76.8 | Q_N, from operating point | 34.8 | 26 | 15 | 1.2 ps/ps | 2.1 |
-| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 22 | 14 | 2.21 ps/ps | 1.8 |
-| 0.0186 | 1.263 | -135.1 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.5 | 14 | 10 | 2.6 ps/ps | 1.9 |
-| 0.0186 | 2.5074 | -210.5 | Q, Q_N, from operating point | -190.3 | Q_N, from operating point | 20.1 | 10 | 10 | 2.83 ps/ps | 2.1 |
-| 0.51636 | 0.0186 | 188.1 | Q, Q_N, from operating point | 226.6 | Q_N, from operating point | 38.6 | 20 | 9 | 1.16 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 78.0 | Q, Q_N, from operating point | 104.2 | Q_N, from operating point | 26.2 | 16 | 10 | 1.94 ps/ps | 2.0 |
-| 0.51636 | 1.263 | 7.2 | Q, Q_N, from operating point | 29.6 | Q_N, from operating point | 22.4 | 11 | 9 | 2.39 ps/ps | 2.1 |
-| 0.51636 | 2.5074 | -67.8 | Q, Q_N, from operating point | -46.9 | Q_N, from operating point | 20.8 | 10 | 10 | 2.73 ps/ps | 2.2 |
-| 1.263 | 0.0186 | 291.9 | Q, Q_N, from operating point | 337.3 | Q_N, from operating point | 45.4 | 11 | 10 | 1.06 ps/ps | 2.4 |
-| 1.263 | 0.51636 | 178.4 | Q, Q_N, from operating point | 210.9 | Q_N, from operating point | 32.5 | 9 | 10 | 1.63 ps/ps | 2.4 |
-| 1.263 | 1.263 | 106.2 | Q, Q_N, from operating point | 133.2 | Q_N, from operating point | 27.0 | 11 | 9 | 2.06 ps/ps | 2.4 |
-| 1.263 | 2.5074 | 30.6 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.9 | 10 | 15 | 2.46 ps/ps | 2.4 |
-| 2.5074 | 0.0186 | 398.7 | Q, Q_N, from operating point | 458.0 | Q_N, from operating point | 59.3 | 8 | 12 | 0.854 ps/ps | 3.0 |
-| 2.5074 | 0.51636 | 284.4 | Q, Q_N, from operating point | 326.8 | Q_N, from operating point | 42.4 | 8 | 9 | 1.3 ps/ps | 3.0 |
-| 2.5074 | 1.263 | 210.2 | Q, Q_N, from operating point | 245.1 | Q_N, from operating point | 34.9 | 8 | 10 | 1.66 ps/ps | 3.0 |
-| 2.5074 | 2.5074 | 133.4 | Q, Q_N, from operating point | 163.4 | Q_N, from operating point | 30.0 | 9 | 10 | 2.02 ps/ps | 2.9 |
+| 0.0186 | 0.11 | 8.3 | Q, Q_N, from operating point | 37.9 | Q_N, from operating point | 29.7 | 20 | 11 | 1.43 ps/ps | 2.1 |
+| 0.0186 | 0.23 | -20.9 | Q, Q_N, from operating point | 5.4 | Q_N, from operating point | 26.3 | 14 | 10 | 1.71 ps/ps | 2.0 |
+| 0.0186 | 0.51636 | -65.3 | Q, Q_N, from operating point | -42.4 | Q_N, from operating point | 22.9 | 11 | 11 | 2.12 ps/ps | 1.9 |
+| 0.0186 | 0.8 | -96.4 | Q, Q_N, from operating point | -74.6 | Q_N, from operating point | 21.8 | 10 | 9 | 2.34 ps/ps | 1.9 |
+| 0.0186 | 1.263 | -135.0 | Q, Q_N, from operating point | -114.6 | Q_N, from operating point | 20.4 | 10 | 10 | 2.58 ps/ps | 1.9 |
+| 0.0186 | 1.85 | -174.2 | Q, Q_N, from operating point | -154.1 | Q_N, from operating point | 20.1 | 8 | 9 | 2.71 ps/ps | 2.0 |
+| 0.0186 | 2.5074 | -210.2 | Q, Q_N, from operating point | -190.4 | Q_N, from operating point | 19.7 | 7 | 9 | 2.85 ps/ps | 2.1 |
+| 0.16 | 0.0186 | 100.8 | Q, Q_N, from operating point | 135.6 | Q_N, from operating point | 34.8 | 20 | 8 | 1.19 ps/ps | 2.1 |
+| 0.16 | 0.11 | 66.7 | Q, Q_N, from operating point | 96.8 | Q_N, from operating point | 30.1 | 15 | 8 | 1.45 ps/ps | 2.0 |
+| 0.16 | 0.23 | 37.3 | Q, Q_N, from operating point | 64.1 | Q_N, from operating point | 26.7 | 6 | 8 | 1.7 ps/ps | 2.0 |
+| 0.16 | 0.51636 | -7.4 | Q, Q_N, from operating point | 15.9 | Q_N, from operating point | 23.3 | 8 | 8 | 2.15 ps/ps | 1.8 |
+| 0.16 | 0.8 | -38.5 | Q, Q_N, from operating point | -16.5 | Q_N, from operating point | 22.0 | 7 | 9 | 2.34 ps/ps | 1.9 |
+| 0.16 | 1.263 | -77.6 | Q, Q_N, from operating point | -56.7 | Q_N, from operating point | 20.9 | 9 | 9 | 2.57 ps/ps | 1.9 |
+| 0.16 | 1.85 | -116.5 | Q, Q_N, from operating point | -96.2 | Q_N, from operating point | 20.3 | 7 | 9 | 2.74 ps/ps | 2.0 |
+| 0.16 | 2.5074 | -152.5 | Q, Q_N, from operating point | -132.5 | Q_N, from operating point | 20.0 | 7 | 8 | 2.84 ps/ps | 2.1 |
+| 0.33 | 0.0186 | 149.5 | Q, Q_N, from operating point | 185.7 | Q_N, from operating point | 36.2 | 11 | 9 | 1.18 ps/ps | 2.1 |
+| 0.33 | 0.11 | 114.9 | Q, Q_N, from operating point | 146.7 | Q_N, from operating point | 31.8 | 10 | 9 | 1.42 ps/ps | 2.1 |
+| 0.33 | 0.23 | 85.2 | Q, Q_N, from operating point | 113.4 | Q_N, from operating point | 28.2 | 6 | 9 | 1.67 ps/ps | 2.0 |
+| 0.33 | 0.51636 | 40.0 | Q, Q_N, from operating point | 64.6 | Q_N, from operating point | 24.6 | 10 | 9 | 2.05 ps/ps | 1.9 |
+| 0.33 | 0.8 | 8.6 | Q, Q_N, from operating point | 31.6 | Q_N, from operating point | 23.0 | 7 | 9 | 2.25 ps/ps | 2.0 |
+| 0.33 | 1.263 | -30.5 | Q, Q_N, from operating point | -9.0 | Q_N, from operating point | 21.5 | 7 | 10 | 2.41 ps/ps | 2.0 |
+| 0.33 | 1.85 | -69.4 | Q, Q_N, from operating point | -48.7 | Q_N, from operating point | 20.7 | 7 | 9 | 2.63 ps/ps | 2.1 |
+| 0.33 | 2.5074 | -105.4 | Q, Q_N, from operating point | -85.1 | Q_N, from operating point | 20.3 | 7 | 8 | 2.71 ps/ps | 2.2 |
+| 0.51636 | 0.0186 | 188.6 | Q, Q_N, from operating point | 226.5 | Q_N, from operating point | 38.0 | 9 | 9 | 1.16 ps/ps | 2.2 |
+| 0.51636 | 0.11 | 153.5 | Q, Q_N, from operating point | 187.1 | Q_N, from operating point | 33.5 | 6 | 9 | 1.41 ps/ps | 2.1 |
+| 0.51636 | 0.23 | 123.8 | Q, Q_N, from operating point | 153.8 | Q_N, from operating point | 30.0 | 7 | 8 | 1.59 ps/ps | 2.1 |
+| 0.51636 | 0.51636 | 77.8 | Q, Q_N, from operating point | 104.0 | Q_N, from operating point | 26.2 | 8 | 10 | 1.95 ps/ps | 2.0 |
+| 0.51636 | 0.8 | 46.4 | Q, Q_N, from operating point | 70.6 | Q_N, from operating point | 24.2 | 7 | 9 | 2.17 ps/ps | 2.0 |
+| 0.51636 | 1.263 | 7.0 | Q, Q_N, from operating point | 29.4 | Q_N, from operating point | 22.5 | 7 | 9 | 2.42 ps/ps | 2.0 |
+| 0.51636 | 1.85 | -31.9 | Q, Q_N, from operating point | -10.6 | Q_N, from operating point | 21.3 | 7 | 9 | 2.64 ps/ps | 2.1 |
+| 0.51636 | 2.5074 | -67.9 | Q, Q_N, from operating point | -47.1 | Q_N, from operating point | 20.8 | 7 | 10 | 2.8 ps/ps | 2.1 |
+| 0.8 | 0.0186 | 234.1 | Q, Q_N, from operating point | 275.4 | Q_N, from operating point | 41.3 | 8 | 9 | 1.12 ps/ps | 2.3 |
+| 0.8 | 0.11 | 199.1 | Q, Q_N, from operating point | 235.5 | Q_N, from operating point | 36.5 | 5 | 9 | 1.35 ps/ps | 2.2 |
+| 0.8 | 0.23 | 168.5 | Q, Q_N, from operating point | 201.9 | Q_N, from operating point | 33.4 | 10 | 8 | 1.5 ps/ps | 2.2 |
+| 0.8 | 0.51636 | 122.5 | Q, Q_N, from operating point | 151.3 | Q_N, from operating point | 28.8 | 8 | 9 | 1.81 ps/ps | 2.2 |
+| 0.8 | 0.8 | 90.5 | Q, Q_N, from operating point | 117.0 | Q_N, from operating point | 26.4 | 9 | 9 | 2.04 ps/ps | 2.2 |
+| 0.8 | 1.263 | 51.1 | Q, Q_N, from operating point | 75.2 | Q_N, from operating point | 24.1 | 7 | 10 | 2.26 ps/ps | 2.2 |
+| 0.8 | 1.85 | 12.0 | Q, Q_N, from operating point | 34.6 | Q_N, from operating point | 22.6 | 7 | 9 | 2.49 ps/ps | 2.2 |
+| 0.8 | 2.5074 | -24.0 | Q, Q_N, from operating point | -2.1 | Q_N, from operating point | 21.9 | 7 | 10 | 2.66 ps/ps | 2.2 |
+| 1.263 | 0.0186 | 291.5 | Q, Q_N, from operating point | 337.5 | Q_N, from operating point | 46.1 | 6 | 9 | 1.06 ps/ps | 2.4 |
+| 1.263 | 0.11 | 255.8 | Q, Q_N, from operating point | 297.6 | Q_N, from operating point | 41.8 | 6 | 8 | 1.22 ps/ps | 2.4 |
+| 1.263 | 0.23 | 225.2 | Q, Q_N, from operating point | 263.0 | Q_N, from operating point | 37.8 | 4 | 10 | 1.39 ps/ps | 2.4 |
+| 1.263 | 0.51636 | 178.3 | Q, Q_N, from operating point | 211.0 | Q_N, from operating point | 32.7 | 10 | 10 | 1.61 ps/ps | 2.5 |
+| 1.263 | 0.8 | 146.4 | Q, Q_N, from operating point | 175.9 | Q_N, from operating point | 29.5 | 7 | 9 | 1.85 ps/ps | 2.4 |
+| 1.263 | 1.263 | 106.1 | Q, Q_N, from operating point | 133.1 | Q_N, from operating point | 27.0 | 9 | 10 | 2.08 ps/ps | 2.4 |
+| 1.263 | 1.85 | 66.7 | Q, Q_N, from operating point | 91.7 | Q_N, from operating point | 25.0 | 7 | 15 | 2.29 ps/ps | 2.4 |
+| 1.263 | 2.5074 | 30.7 | Q, Q_N, from operating point | 54.5 | Q_N, from operating point | 23.8 | 7 | 14 | 2.51 ps/ps | 2.4 |
+| 1.85 | 0.0186 | 347.4 | Q, Q_N, from operating point | 400.1 | Q_N, from operating point | 52.7 | 7 | 9 | 0.957 ps/ps | 2.6 |
+| 1.85 | 0.11 | 313.3 | Q, Q_N, from operating point | 359.9 | Q_N, from operating point | 46.6 | 4 | 10 | 1.1 ps/ps | 2.7 |
+| 1.85 | 0.23 | 281.3 | Q, Q_N, from operating point | 324.0 | Q_N, from operating point | 42.7 | 7 | 8 | 1.23 ps/ps | 2.7 |
+| 1.85 | 0.51636 | 233.8 | Q, Q_N, from operating point | 270.9 | Q_N, from operating point | 37.1 | 8 | 9 | 1.49 ps/ps | 2.7 |
+| 1.85 | 0.8 | 200.8 | Q, Q_N, from operating point | 234.4 | Q_N, from operating point | 33.5 | 8 | 9 | 1.64 ps/ps | 2.7 |
+| 1.85 | 1.263 | 160.6 | Q, Q_N, from operating point | 191.2 | Q_N, from operating point | 30.6 | 7 | 10 | 1.87 ps/ps | 2.6 |
+| 1.85 | 1.85 | 120.6 | Q, Q_N, from operating point | 148.9 | Q_N, from operating point | 28.3 | 9 | 9 | 2.08 ps/ps | 2.6 |
+| 1.85 | 2.5074 | 84.3 | Q, Q_N, from operating point | 110.9 | Q_N, from operating point | 26.6 | 7 | 14 | 2.23 ps/ps | 2.6 |
+| 2.5074 | 0.0186 | 398.2 | Q, Q_N, from operating point | 458.6 | Q_N, from operating point | 60.4 | 6 | 10 | 0.843 ps/ps | 3.0 |
+| 2.5074 | 0.11 | 363.2 | Q, Q_N, from operating point | 416.8 | Q_N, from operating point | 53.6 | 5 | 9 | 0.991 ps/ps | 3.0 |
+| 2.5074 | 0.23 | 332.9 | Q, Q_N, from operating point | 381.3 | Q_N, from operating point | 48.4 | 7 | 10 | 1.09 ps/ps | 3.1 |
+| 2.5074 | 0.51636 | 283.9 | Q, Q_N, from operating point | 326.2 | Q_N, from operating point | 42.3 | 7 | 10 | 1.32 ps/ps | 3.0 |
+| 2.5074 | 0.8 | 251.0 | Q, Q_N, from operating point | 289.2 | Q_N, from operating point | 38.3 | 7 | 9 | 1.49 ps/ps | 3.0 |
+| 2.5074 | 1.263 | 210.2 | Q, Q_N, from operating point | 245.0 | Q_N, from operating point | 34.8 | 6 | 10 | 1.67 ps/ps | 2.9 |
+| 2.5074 | 1.85 | 170.2 | Q, Q_N, from operating point | 202.0 | Q_N, from operating point | 31.8 | 8 | 9 | 1.86 ps/ps | 2.9 |
+| 2.5074 | 2.5074 | 133.6 | Q, Q_N, from operating point | 163.3 | Q_N, from operating point | 29.7 | 7 | 9 | 2.02 ps/ps | 2.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of RESET_B rising to CLK when SCE
 
@@ -146,23 +402,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | RESET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -36.8 | Q, Q_N, from capture | -36.8 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 1.263 | 144.7 | Q, Q_N, from capture | 144.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 2.5074 | 222.0 | Q, Q_N, from capture | 222.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.0186 | -182.8 | Q, Q_N, from capture | -182.8 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.51636 | -70.4 | Q, Q_N, from capture | -70.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 1.263 | 1.6 | Q, Q_N, from capture | 1.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 2.5074 | 78.0 | Q, Q_N, from capture | 78.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.0186 | -285.6 | Q, Q_N, from capture | -285.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.51636 | -171.8 | Q, Q_N, from capture | -171.8 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 1.263 | -97.9 | Q, Q_N, from capture | -97.9 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 2.5074 | -21.1 | Q, Q_N, from capture | -21.1 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.51636 | -278.1 | Q, Q_N, from capture | -278.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 1.263 | -203.7 | Q, Q_N, from capture | -203.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 2.5074 | -124.8 | Q, Q_N, from capture | -124.8 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.16 | 11.2 | Q, Q_N, from capture | 11.2 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.42 | 59.2 | Q, Q_N, from capture | 59.2 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 72.4 | Q, Q_N, from capture | 72.4 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.8 | 104.5 | Q, Q_N, from capture | 104.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 144.8 | Q, Q_N, from capture | 144.8 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.85 | 184.8 | Q, Q_N, from capture | 184.8 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 221.9 | Q, Q_N, from capture | 221.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.0186 | -95.5 | Q, Q_N, from capture | -95.5 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.16 | -47.0 | Q, Q_N, from capture | -47.0 | Q, Q_N, from capture | 0.0 | 13 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.42 | 1.3 | Q, Q_N, from capture | 1.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.51636 | 14.9 | Q, Q_N, from capture | 14.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.8 | 46.6 | Q, Q_N, from capture | 46.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.263 | 86.5 | Q, Q_N, from capture | 86.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.85 | 126.4 | Q, Q_N, from capture | 126.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 2.5074 | 163.2 | Q, Q_N, from capture | 163.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.0186 | -143.8 | Q, Q_N, from capture | -143.8 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.16 | -94.9 | Q, Q_N, from capture | -94.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.42 | -46.1 | Q, Q_N, from capture | -46.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.51636 | -32.7 | Q, Q_N, from capture | -32.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 0.8 | -0.5 | Q, Q_N, from capture | -0.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 1.263 | 39.4 | Q, Q_N, from capture | 39.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 1.85 | 79.3 | Q, Q_N, from capture | 79.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.33 | 2.5074 | 115.5 | Q, Q_N, from capture | 115.5 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -182.5 | Q, Q_N, from capture | -182.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.16 | -133.0 | Q, Q_N, from capture | -133.0 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.42 | -83.9 | Q, Q_N, from capture | -83.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | -70.7 | Q, Q_N, from capture | -70.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.8 | -38.3 | Q, Q_N, from capture | -38.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 1.7 | Q, Q_N, from capture | 1.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.85 | 41.6 | Q, Q_N, from capture | 41.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 77.8 | Q, Q_N, from capture | 77.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.0186 | -227.9 | Q, Q_N, from capture | -227.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.16 | -179.1 | Q, Q_N, from capture | -179.1 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.42 | -128.9 | Q, Q_N, from capture | -128.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.51636 | -115.3 | Q, Q_N, from capture | -115.3 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.8 | -83.0 | Q, Q_N, from capture | -83.0 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.263 | -42.5 | Q, Q_N, from capture | -42.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.85 | -2.6 | Q, Q_N, from capture | -2.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 2.5074 | 33.6 | Q, Q_N, from capture | 33.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -284.7 | Q, Q_N, from capture | -284.7 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.16 | -235.8 | Q, Q_N, from capture | -235.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.42 | -185.2 | Q, Q_N, from capture | -185.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | -171.4 | Q, Q_N, from capture | -171.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.8 | -138.6 | Q, Q_N, from capture | -138.6 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | -97.8 | Q, Q_N, from capture | -97.8 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.85 | -57.6 | Q, Q_N, from capture | -57.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | -21.3 | Q, Q_N, from capture | -21.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.0186 | -341.5 | Q, Q_N, from capture | -341.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.16 | -291.9 | Q, Q_N, from capture | -291.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.42 | -241.4 | Q, Q_N, from capture | -241.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.51636 | -227.5 | Q, Q_N, from capture | -227.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.8 | -194.1 | Q, Q_N, from capture | -194.1 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.263 | -153.0 | Q, Q_N, from capture | -153.0 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.85 | -112.2 | Q, Q_N, from capture | -112.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 2.5074 | -75.5 | Q, Q_N, from capture | -75.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -393.2 | Q, Q_N, from capture | -393.2 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.16 | -343.5 | Q, Q_N, from capture | -343.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.42 | -292.2 | Q, Q_N, from capture | -292.2 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -278.3 | Q, Q_N, from capture | -278.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.8 | -244.9 | Q, Q_N, from capture | -244.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | -203.3 | Q, Q_N, from capture | -203.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.85 | -162.1 | Q, Q_N, from capture | -162.1 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | -125.1 | Q, Q_N, from capture | -125.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Recovery of SET_B rising to CLK when SCE
 
@@ -173,23 +477,87 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -27.9 | Q, Q_N, from operating point | 36.7 | Q_N, from operating point | 64.6 | 26 | 13 | 0.98 ps/ps | 2.2 |
-| 0.0186 | 0.51636 | -156.9 | Q, Q_N, from operating point | -104.7 | Q_N, from operating point | 52.2 | 20 | 19 | 0.825 ps/ps | 4.3, solved 4.3 |
-| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -202.0 | Q_N, from operating point | 39.2 | 12 | 21 | 0.763 ps/ps | 6.1, solved 5.6 |
-| 0.0186 | 2.5074 | -327.3 | Q, Q_N, from operating point | -294.8 | Q_N, from operating point | 32.5 | 8 | 9 | 0.79 ps/ps | 7.3 |
-| 0.51636 | 0.0186 | 62.9 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.7 | 22 | 22 | 0.491 ps/ps | 4.3 |
-| 0.51636 | 0.51636 | -64.2 | Q, Q_N, from operating point | 32.4 | Q_N, from operating point | 96.5 | 16 | 22 | 0.69 ps/ps | 5.2, solved 5.0, ill-conditioned |
-| 0.51636 | 1.263 | -147.0 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 82.2 | 9 | 21 | 0.646 ps/ps | 7.2, solved 7.1, ill-conditioned |
-| 0.51636 | 2.5074 | -231.4 | Q, Q_N, from operating point | -161.2 | Q_N, from operating point | 70.2 | 8 | 19 | 0.585 ps/ps | 9.9, solved 9.8, ill-conditioned |
-| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 488.0 | Q_N, from capture | 365.7 | 16 | 28 | 0.0884 ps/ps | 23.9, solved 22.7 |
-| 1.263 | 0.51636 | -5.2 | Q, Q_N, from operating point | 253.2 | Q, from operating point | 258.4 | 10 | 30 | 0.178 ps/ps | 22.6, solved 21.1, ill-conditioned |
-| 1.263 | 1.263 | -87.0 | Q, Q_N, from operating point | 114.2 | Q, from operating point | 201.3 | 10 | 27 | 0.307 ps/ps | 16.6, solved 15.4, ill-conditioned |
-| 1.263 | 2.5074 | -170.6 | Q, Q_N, from operating point | 1.7 | Q, from operating point | 172.3 | 8 | 24 | 0.454 ps/ps | 13.8, solved 13.4, ill-conditioned |
-| 2.5074 | 0.0186 | 197.4 | Q, Q_N, from operating point | 1107.1 | Q, from operating point | 909.7 | 10 | 26 | 0.0523 ps/ps | 49.2, solved 43.9 |
-| 2.5074 | 0.51636 | 69.8 | Q, Q_N, from operating point | 770.6 | Q, from operating point | 700.8 | 10 | 23 | 0.088 ps/ps | 45.8, solved 44.4, ill-conditioned |
-| 2.5074 | 1.263 | -11.4 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.5 | 10 | 23 | 0.12 ps/ps | 42.7, solved 43.3, ill-conditioned |
-| 2.5074 | 2.5074 | -94.6 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.1 | 9 | 25 | 0.14 ps/ps | 44.6, solved 41.3, ill-conditioned |
+| 0.0186 | 0.16 | -82.8 | Q, Q_N, from operating point | -21.7 | Q_N, from operating point | 61.1 | 20 | 19 | 0.961 ps/ps | 2.8, solved 2.7 |
+| 0.0186 | 0.42 | -141.1 | Q, Q_N, from operating point | -86.7 | Q_N, from operating point | 54.4 | 12 | 19 | 0.849 ps/ps | 4.0, solved 3.8 |
+| 0.0186 | 0.51636 | -157.2 | Q, Q_N, from operating point | -104.6 | Q_N, from operating point | 52.6 | 10 | 20 | 0.835 ps/ps | 4.3, solved 4.4 |
+| 0.0186 | 0.8 | -194.9 | Q, Q_N, from operating point | -148.4 | Q_N, from operating point | 46.5 | 8 | 20 | 0.777 ps/ps | 5.2, solved 5.2 |
+| 0.0186 | 1.263 | -241.3 | Q, Q_N, from operating point | -201.8 | Q_N, from operating point | 39.5 | 8 | 19 | 0.776 ps/ps | 6.0, solved 5.8 |
+| 0.0186 | 1.85 | -286.6 | Q, Q_N, from operating point | -251.6 | Q_N, from operating point | 35.0 | 7 | 15 | 0.789 ps/ps | 6.6, solved 6.5 |
+| 0.0186 | 2.5074 | -326.7 | Q, Q_N, from operating point | -294.7 | Q_N, from operating point | 32.1 | 7 | 13 | 0.782 ps/ps | 7.4, solved 6.7 |
+| 0.23 | 0.0186 | 26.2 | Q, Q_N, from operating point | 104.4 | Q_N, from operating point | 78.3 | 20 | 17 | 0.886 ps/ps | 2.4 |
+| 0.23 | 0.16 | -28.7 | Q, Q_N, from operating point | 44.5 | Q_N, from operating point | 73.2 | 15 | 18 | 0.89 ps/ps | 3.0, solved 3.1 |
+| 0.23 | 0.42 | -86.0 | Q, Q_N, from operating point | -20.6 | Q_N, from operating point | 65.4 | 8 | 20 | 0.84 ps/ps | 4.0, solved 4.2 |
+| 0.23 | 0.51636 | -101.6 | Q, Q_N, from operating point | -38.6 | Q_N, from operating point | 63.0 | 7 | 20 | 0.82 ps/ps | 4.4, solved 4.4 |
+| 0.23 | 0.8 | -139.3 | Q, Q_N, from operating point | -82.1 | Q_N, from operating point | 57.2 | 8 | 19 | 0.784 ps/ps | 5.2, solved 4.9 |
+| 0.23 | 1.263 | -185.3 | Q, Q_N, from operating point | -135.0 | Q_N, from operating point | 50.3 | 6 | 19 | 0.75 ps/ps | 6.2, solved 5.7 |
+| 0.23 | 1.85 | -230.5 | Q, Q_N, from operating point | -184.8 | Q_N, from operating point | 45.8 | 6 | 19 | 0.721 ps/ps | 7.3, solved 6.8 |
+| 0.23 | 2.5074 | -270.7 | Q, Q_N, from operating point | -228.3 | Q_N, from operating point | 42.4 | 5 | 20 | 0.696 ps/ps | 8.3, solved 7.6 |
+| 0.51636 | 0.0186 | 63.0 | Q, Q_N, from operating point | 179.6 | Q_N, from operating point | 116.6 | 16 | 21 | 0.507 ps/ps | 4.2 |
+| 0.51636 | 0.16 | 8.1 | Q, Q_N, from operating point | 116.2 | Q_N, from operating point | 108.1 | 7 | 22 | 0.675 ps/ps | 4.0, solved 4.0 |
+| 0.51636 | 0.42 | -48.7 | Q, Q_N, from operating point | 50.5 | Q_N, from operating point | 99.2 | 6 | 21 | 0.704 ps/ps | 4.8, solved 4.9 |
+| 0.51636 | 0.51636 | -64.3 | Q, Q_N, from operating point | 32.3 | Q_N, from operating point | 96.6 | 7 | 20 | 0.699 ps/ps | 5.1, solved 5.0, ill-conditioned |
+| 0.51636 | 0.8 | -101.2 | Q, Q_N, from operating point | -11.1 | Q_N, from operating point | 90.1 | 9 | 20 | 0.676 ps/ps | 6.0, solved 5.9, ill-conditioned |
+| 0.51636 | 1.263 | -146.7 | Q, Q_N, from operating point | -64.8 | Q_N, from operating point | 81.9 | 6 | 20 | 0.645 ps/ps | 7.2, solved 7.1, ill-conditioned |
+| 0.51636 | 1.85 | -191.5 | Q, Q_N, from operating point | -116.2 | Q_N, from operating point | 75.3 | 8 | 20 | 0.618 ps/ps | 8.5, solved 8.4, ill-conditioned |
+| 0.51636 | 2.5074 | -231.6 | Q, Q_N, from operating point | -161.3 | Q_N, from operating point | 70.3 | 6 | 19 | 0.585 ps/ps | 9.9, solved 9.6, ill-conditioned |
+| 0.65818 | 0.0186 | 76.4 | Q, Q_N, from operating point | 222.9 | Q_N, from operating point | 146.5 | 10 | 25 | 0.297 ps/ps | 7.1, solved 6.0 |
+| 0.65818 | 0.16 | 21.5 | Q, Q_N, from operating point | 153.2 | Q_N, from operating point | 131.6 | 6 | 25 | 0.435 ps/ps | 6.2, solved 5.4 |
+| 0.65818 | 0.42 | -35.2 | Q, Q_N, from operating point | 84.4 | Q_N, from operating point | 119.6 | 6 | 24 | 0.582 ps/ps | 5.8, solved 5.6, ill-conditioned |
+| 0.65818 | 0.51636 | -50.8 | Q, Q_N, from operating point | 66.0 | Q_N, from operating point | 116.8 | 6 | 22 | 0.607 ps/ps | 5.9, solved 5.8, ill-conditioned |
+| 0.65818 | 0.8 | -87.7 | Q, Q_N, from operating point | 22.2 | Q_N, from operating point | 110.0 | 6 | 23 | 0.594 ps/ps | 6.8, solved 6.6, ill-conditioned |
+| 0.65818 | 1.263 | -133.3 | Q, Q_N, from operating point | -31.6 | Q_N, from operating point | 101.6 | 8 | 21 | 0.586 ps/ps | 7.9, solved 7.6, ill-conditioned |
+| 0.65818 | 1.85 | -177.6 | Q, Q_N, from operating point | -83.2 | Q_N, from operating point | 94.4 | 6 | 20 | 0.557 ps/ps | 9.4, solved 9.0, ill-conditioned |
+| 0.65818 | 2.5074 | -217.7 | Q, Q_N, from operating point | -128.8 | Q_N, from operating point | 88.9 | 6 | 20 | 0.556 ps/ps | 10.4, solved 10.2, ill-conditioned |
+| 0.8 | 0.0186 | 88.5 | Q, Q_N, from operating point | 273.7 | Q_N, from operating point | 185.2 | 9 | 28 | 0.19 ps/ps | 11.1, solved 10.6 |
+| 0.8 | 0.16 | 33.6 | Q, Q_N, from operating point | 196.1 | Q_N, from operating point | 162.5 | 5 | 30 | 0.265 ps/ps | 10.2, solved 9.2 |
+| 0.8 | 0.42 | -23.6 | Q, Q_N, from operating point | 119.4 | Q_N, from operating point | 143.1 | 8 | 26 | 0.424 ps/ps | 8.0, solved 7.1, ill-conditioned |
+| 0.8 | 0.51636 | -38.8 | Q, Q_N, from operating point | 100.0 | Q_N, from operating point | 138.8 | 6 | 23 | 0.472 ps/ps | 7.6, solved 7.0, ill-conditioned |
+| 0.8 | 0.8 | -75.6 | Q, Q_N, from operating point | 54.8 | Q_N, from operating point | 130.4 | 6 | 24 | 0.518 ps/ps | 7.8, solved 7.3, ill-conditioned |
+| 0.8 | 1.263 | -121.2 | Q, Q_N, from operating point | 0.4 | Q_N, from operating point | 121.5 | 8 | 23 | 0.531 ps/ps | 8.7, solved 8.5, ill-conditioned |
+| 0.8 | 1.85 | -165.5 | Q, Q_N, from operating point | -51.8 | Q_N, from operating point | 113.8 | 6 | 20 | 0.536 ps/ps | 9.8, solved 9.5, ill-conditioned |
+| 0.8 | 2.5074 | -205.7 | Q, Q_N, from operating point | -97.8 | Q_N, from operating point | 107.8 | 5 | 20 | 0.526 ps/ps | 11.0, solved 10.7, ill-conditioned |
+| 1.0315 | 0.0186 | 106.1 | Q, Q_N, from operating point | 375.1 | Q_N, from capture | 269.0 | 8 | 26 | 0.109 ps/ps | 19.3, solved 18.0 |
+| 1.0315 | 0.16 | 51.2 | Q, Q_N, from operating point | 280.7 | Q, Q_N, from operating point | 229.4 | 4 | 27 | 0.177 ps/ps | 17.9, solved 15.2, ill-conditioned |
+| 1.0315 | 0.42 | -6.0 | Q, Q_N, from operating point | 190.5 | Q, from operating point | 196.5 | 5 | 30 | 0.227 ps/ps | 17.0, solved 14.5, ill-conditioned |
+| 1.0315 | 0.51636 | -21.4 | Q, Q_N, from operating point | 166.5 | Q, from operating point | 187.9 | 6 | 28 | 0.268 ps/ps | 15.1, solved 13.5, ill-conditioned |
+| 1.0315 | 0.8 | -57.8 | Q, Q_N, from operating point | 113.1 | Q, from operating point | 170.9 | 6 | 27 | 0.323 ps/ps | 13.9, solved 11.5, ill-conditioned |
+| 1.0315 | 1.263 | -103.3 | Q, Q_N, from operating point | 53.5 | Q, from operating point | 156.8 | 8 | 24 | 0.451 ps/ps | 11.3, solved 10.6, ill-conditioned |
+| 1.0315 | 1.85 | -147.7 | Q, Q_N, from operating point | -1.3 | Q, from operating point | 146.3 | 5 | 24 | 0.485 ps/ps | 11.8, solved 11.1, ill-conditioned |
+| 1.0315 | 2.5074 | -187.3 | Q, Q_N, from operating point | -49.3 | Q, from operating point | 138.0 | 6 | 22 | 0.497 ps/ps | 12.6, solved 11.7, ill-conditioned |
+| 1.263 | 0.0186 | 122.3 | Q, Q_N, from operating point | 487.6 | Q_N, from capture | 365.3 | 5 | 24 | 0.0887 ps/ps | 23.8, solved 22.4 |
+| 1.263 | 0.16 | 67.4 | Q, Q_N, from operating point | 383.3 | Q, from operating point | 316.0 | 5 | 23 | 0.129 ps/ps | 24.5, solved 22.0, ill-conditioned |
+| 1.263 | 0.42 | 10.1 | Q, Q_N, from operating point | 280.5 | Q, from operating point | 270.4 | 5 | 26 | 0.161 ps/ps | 23.9, solved 21.4, ill-conditioned |
+| 1.263 | 0.51636 | -5.3 | Q, Q_N, from operating point | 253.2 | Q, from operating point | 258.5 | 5 | 25 | 0.173 ps/ps | 23.3, solved 21.1, ill-conditioned |
+| 1.263 | 0.8 | -41.7 | Q, Q_N, from operating point | 187.5 | Q, from operating point | 229.2 | 6 | 29 | 0.218 ps/ps | 20.7, solved 19.2, ill-conditioned |
+| 1.263 | 1.263 | -87.2 | Q, Q_N, from operating point | 114.1 | Q, from operating point | 201.3 | 8 | 28 | 0.298 ps/ps | 17.1, solved 15.2, ill-conditioned |
+| 1.263 | 1.85 | -131.2 | Q, Q_N, from operating point | 52.7 | Q, from operating point | 183.9 | 6 | 24 | 0.38 ps/ps | 15.0, solved 13.5, ill-conditioned |
+| 1.263 | 2.5074 | -170.9 | Q, Q_N, from operating point | 1.6 | Q, from operating point | 172.5 | 5 | 24 | 0.436 ps/ps | 14.3, solved 13.4, ill-conditioned |
+| 1.5565 | 0.0186 | 141.1 | Q, Q_N, from operating point | 632.7 | Q_N, from operating point | 491.6 | 5 | 24 | 0.0714 ps/ps | 29.5, solved 27.7 |
+| 1.5565 | 0.16 | 86.2 | Q, Q_N, from operating point | 518.9 | Q, from operating point | 432.7 | 5 | 22 | 0.103 ps/ps | 30.8, solved 27.8, ill-conditioned |
+| 1.5565 | 0.42 | 29.5 | Q, Q_N, from operating point | 402.4 | Q, from operating point | 373.0 | 5 | 23 | 0.126 ps/ps | 30.5, solved 27.6, ill-conditioned |
+| 1.5565 | 0.51636 | 14.1 | Q, Q_N, from operating point | 371.9 | Q, from operating point | 357.8 | 5 | 22 | 0.137 ps/ps | 29.5, solved 27.6, ill-conditioned |
+| 1.5565 | 0.8 | -22.6 | Q, Q_N, from operating point | 298.6 | Q, from operating point | 321.2 | 6 | 26 | 0.154 ps/ps | 29.2, solved 27.1, ill-conditioned |
+| 1.5565 | 1.263 | -67.6 | Q, Q_N, from operating point | 209.1 | Q, from operating point | 276.7 | 6 | 27 | 0.183 ps/ps | 27.8, solved 24.8, ill-conditioned |
+| 1.5565 | 1.85 | -111.6 | Q, Q_N, from operating point | 130.1 | Q, from operating point | 241.7 | 7 | 28 | 0.252 ps/ps | 22.6, solved 20.4, ill-conditioned |
+| 1.5565 | 2.5074 | -151.3 | Q, Q_N, from operating point | 69.2 | Q, from operating point | 220.5 | 5 | 25 | 0.301 ps/ps | 20.8, solved 17.2, ill-conditioned |
+| 1.85 | 0.0186 | 159.5 | Q, Q_N, from operating point | 778.4 | Q_N, from operating point | 618.9 | 8 | 23 | 0.0591 ps/ps | 35.7, solved 32.7 |
+| 1.85 | 0.16 | 104.6 | Q, Q_N, from operating point | 657.1 | Q, from operating point | 552.5 | 5 | 22 | 0.0885 ps/ps | 35.8, solved 34.5, ill-conditioned |
+| 1.85 | 0.42 | 47.3 | Q, Q_N, from operating point | 528.1 | Q, from operating point | 480.8 | 7 | 22 | 0.107 ps/ps | 36.0, solved 33.0, ill-conditioned |
+| 1.85 | 0.51636 | 32.5 | Q, Q_N, from operating point | 494.5 | Q, from operating point | 462.1 | 5 | 22 | 0.115 ps/ps | 35.0, solved 33.6, ill-conditioned |
+| 1.85 | 0.8 | -4.2 | Q, Q_N, from operating point | 412.1 | Q, from operating point | 416.2 | 5 | 23 | 0.132 ps/ps | 34.2, solved 32.0, ill-conditioned |
+| 1.85 | 1.263 | -49.2 | Q, Q_N, from operating point | 316.1 | Q, from operating point | 365.3 | 6 | 25 | 0.151 ps/ps | 33.8, solved 31.4, ill-conditioned |
+| 1.85 | 1.85 | -93.2 | Q, Q_N, from operating point | 223.9 | Q, from operating point | 317.1 | 6 | 26 | 0.173 ps/ps | 32.9, solved 30.0, ill-conditioned |
+| 1.85 | 2.5074 | -132.9 | Q, Q_N, from operating point | 147.8 | Q, from operating point | 280.7 | 7 | 28 | 0.212 ps/ps | 29.5, solved 25.7, ill-conditioned |
+| 2.5074 | 0.0186 | 197.0 | Q, Q_N, from operating point | 1106.5 | Q, from capture | 909.5 | 5 | 24 | 0.0536 ps/ps | 48.0, solved 44.0 |
+| 2.5074 | 0.16 | 142.1 | Q, Q_N, from operating point | 962.7 | Q, from operating point | 820.7 | 4 | 23 | 0.0659 ps/ps | 48.0, solved 44.2 |
+| 2.5074 | 0.42 | 85.3 | Q, Q_N, from operating point | 811.3 | Q, from operating point | 726.0 | 6 | 23 | 0.0818 ps/ps | 47.0, solved 44.4, ill-conditioned |
+| 2.5074 | 0.51636 | 69.9 | Q, Q_N, from operating point | 771.7 | Q, from operating point | 701.7 | 7 | 22 | 0.0852 ps/ps | 47.4, solved 45.3, ill-conditioned |
+| 2.5074 | 0.8 | 33.3 | Q, Q_N, from operating point | 673.5 | Q, from operating point | 640.2 | 5 | 22 | 0.0966 ps/ps | 46.6, solved 43.6, ill-conditioned |
+| 2.5074 | 1.263 | -11.3 | Q, Q_N, from operating point | 557.0 | Q, from operating point | 568.2 | 6 | 23 | 0.109 ps/ps | 46.8, solved 43.3, ill-conditioned |
+| 2.5074 | 1.85 | -54.8 | Q, Q_N, from operating point | 449.0 | Q, from operating point | 503.8 | 6 | 23 | 0.126 ps/ps | 45.2, solved 41.5, ill-conditioned |
+| 2.5074 | 2.5074 | -94.4 | Q, Q_N, from operating point | 357.5 | Q, from operating point | 452.0 | 6 | 25 | 0.14 ps/ps | 44.5, solved 41.3, ill-conditioned |
 
-9 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+51 of 80 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Removal of SET_B rising to CLK when SCE
 
@@ -200,23 +568,71 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 33.4 | Q, Q_N, from capture | 33.4 | Q, Q_N, from capture | 0.0 | 26 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 0.51636 | 161.3 | Q, Q_N, from capture | 161.3 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 12 | 0 | no edge at the failing end | 0.0 |
-| 0.0186 | 2.5074 | 328.9 | Q, Q_N, from operating point | 328.9 | Q, Q_N, from operating point | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.0186 | -52.5 | Q, Q_N, from capture | -52.5 | Q, Q_N, from capture | 0.0 | 22 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 0.51636 | 73.4 | Q, Q_N, from capture | 73.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 1.263 | 153.7 | Q, Q_N, from capture | 153.7 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 0.51636 | 2.5074 | 236.0 | Q, Q_N, from capture | 236.0 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.0186 | -112.3 | Q, Q_N, from capture | -112.3 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 0.51636 | 14.1 | Q, Q_N, from capture | 14.1 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 1.263 | 94.0 | Q, Q_N, from capture | 94.0 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 1.263 | 2.5074 | 175.4 | Q, Q_N, from capture | 175.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.0186 | -186.5 | Q, Q_N, from capture | -186.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 0.51636 | -60.5 | Q, Q_N, from capture | -60.5 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 1.263 | 19.1 | Q, Q_N, from capture | 19.1 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
-| 2.5074 | 2.5074 | 100.2 | Q, Q_N, from capture | 100.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.16 | 88.0 | Q, Q_N, from capture | 88.0 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.42 | 145.7 | Q, Q_N, from capture | 145.7 | Q, Q_N, from capture | 0.0 | 14 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.51636 | 161.6 | Q, Q_N, from capture | 161.6 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 0.8 | 198.5 | Q, Q_N, from capture | 198.5 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.263 | 244.4 | Q, Q_N, from capture | 244.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 1.85 | 288.6 | Q, Q_N, from capture | 288.6 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.0186 | 2.5074 | 329.4 | Q, Q_N, from capture | 329.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.0186 | -5.0 | Q, Q_N, from capture | -5.0 | Q, Q_N, from capture | 0.0 | 20 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.16 | 49.5 | Q, Q_N, from capture | 49.5 | Q, Q_N, from capture | 0.0 | 15 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.42 | 106.3 | Q, Q_N, from capture | 106.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.51636 | 121.4 | Q, Q_N, from capture | 121.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 0.8 | 158.5 | Q, Q_N, from capture | 158.5 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.263 | 203.8 | Q, Q_N, from capture | 203.8 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 1.85 | 247.3 | Q, Q_N, from capture | 247.3 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.16 | 2.5074 | 287.4 | Q, Q_N, from capture | 287.4 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.0186 | -42.4 | Q, Q_N, from capture | -42.4 | Q, Q_N, from capture | 0.0 | 16 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.16 | 12.1 | Q, Q_N, from capture | 12.1 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.42 | 68.4 | Q, Q_N, from capture | 68.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.51636 | 83.5 | Q, Q_N, from capture | 83.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 0.8 | 119.4 | Q, Q_N, from capture | 119.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 1.263 | 163.8 | Q, Q_N, from capture | 163.8 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 1.85 | 207.5 | Q, Q_N, from capture | 207.5 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.42 | 2.5074 | 246.6 | Q, Q_N, from capture | 246.6 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.0186 | -52.6 | Q, Q_N, from capture | -52.6 | Q, Q_N, from capture | 0.0 | 11 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.16 | 2.1 | Q, Q_N, from capture | 2.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.42 | 58.2 | Q, Q_N, from capture | 58.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.51636 | 73.4 | Q, Q_N, from capture | 73.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 0.8 | 109.4 | Q, Q_N, from capture | 109.4 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.263 | 153.5 | Q, Q_N, from capture | 153.5 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 1.85 | 197.2 | Q, Q_N, from capture | 197.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.51636 | 2.5074 | 236.1 | Q, Q_N, from capture | 236.1 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.0186 | -77.8 | Q, Q_N, from capture | -77.8 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.16 | -23.3 | Q, Q_N, from capture | -23.3 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.42 | 33.2 | Q, Q_N, from capture | 33.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.51636 | 48.4 | Q, Q_N, from capture | 48.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 0.8 | 84.2 | Q, Q_N, from capture | 84.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.263 | 128.4 | Q, Q_N, from capture | 128.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 1.85 | 171.9 | Q, Q_N, from capture | 171.9 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 0.8 | 2.5074 | 210.2 | Q, Q_N, from capture | 210.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.0186 | -112.4 | Q, Q_N, from capture | -112.4 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.16 | -57.5 | Q, Q_N, from capture | -57.5 | Q, Q_N, from capture | 0.0 | 5 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.42 | -0.9 | Q, Q_N, from capture | -0.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.51636 | 13.9 | Q, Q_N, from capture | 13.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 0.8 | 49.9 | Q, Q_N, from capture | 49.9 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.263 | 94.3 | Q, Q_N, from capture | 94.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 1.85 | 136.9 | Q, Q_N, from capture | 136.9 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.263 | 2.5074 | 175.2 | Q, Q_N, from capture | 175.2 | Q, Q_N, from capture | 0.0 | 10 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.0186 | -149.3 | Q, Q_N, from capture | -149.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.16 | -95.1 | Q, Q_N, from capture | -95.1 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.42 | -38.6 | Q, Q_N, from capture | -38.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.51636 | -23.4 | Q, Q_N, from capture | -23.4 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 0.8 | 12.5 | Q, Q_N, from capture | 12.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.263 | 56.5 | Q, Q_N, from capture | 56.5 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 1.85 | 99.1 | Q, Q_N, from capture | 99.1 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
+| 1.85 | 2.5074 | 137.4 | Q, Q_N, from capture | 137.4 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.0186 | -186.5 | Q, Q_N, from capture | -186.5 | Q, Q_N, from capture | 0.0 | 8 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.16 | -131.9 | Q, Q_N, from capture | -131.9 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.42 | -75.7 | Q, Q_N, from capture | -75.7 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.51636 | -60.6 | Q, Q_N, from capture | -60.6 | Q, Q_N, from capture | 0.0 | 6 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 0.8 | -24.6 | Q, Q_N, from capture | -24.6 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.263 | 19.2 | Q, Q_N, from capture | 19.2 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 1.85 | 61.8 | Q, Q_N, from capture | 61.8 | Q, Q_N, from capture | 0.0 | 7 | 0 | no edge at the failing end | 0.0 |
+| 2.5074 | 2.5074 | 100.3 | Q, Q_N, from capture | 100.3 | Q, Q_N, from capture | 0.0 | 9 | 0 | no edge at the failing end | 0.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D rising to CLK when !SCE
 
@@ -225,23 +641,71 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 106.3 | Q, Q_N | 135.7 | Q_N | 29.4 | 16 | 8 | 1.3 ps/ps | 1.9 |
-| 0.0186 | 0.51636 | 46.6 | Q, Q_N | 54.6 | Q_N | 8.0 | 11 | 11 | 6.12 ps/ps | 0.6 |
-| 0.0186 | 1.263 | 13.0 | Q, Q_N | 18.7 | Q_N | 5.6 | 11 | 8 | 8.73 ps/ps | 0.6 |
-| 0.0186 | 2.5074 | -23.3 | Q, Q_N | -18.9 | Q_N | 4.4 | 9 | 6 | 12.6 ps/ps | 0.5 |
-| 0.51636 | 0.0186 | 266.6 | Q, Q_N | 296.0 | Q_N | 29.4 | 10 | 4 | 1.28 ps/ps | 2.0 |
-| 0.51636 | 0.51636 | 197.1 | Q, Q_N | 206.8 | Q_N | 9.7 | 9 | 5 | 5 ps/ps | 0.8 |
-| 0.51636 | 1.263 | 161.6 | Q, Q_N | 167.9 | Q_N | 6.3 | 7 | 4 | 7.66 ps/ps | 0.6 |
-| 0.51636 | 2.5074 | 124.1 | Q, Q_N | 129.0 | Q_N | 4.8 | 7 | 5 | 11 ps/ps | 0.5 |
-| 1.263 | 0.0186 | 396.9 | Q, Q_N | 431.3 | Q_N | 34.4 | 8 | 5 | 1.22 ps/ps | 2.1 |
-| 1.263 | 0.51636 | 323.6 | Q, Q_N | 335.0 | Q_N | 11.4 | 6 | 5 | 3.73 ps/ps | 1.1 |
-| 1.263 | 1.263 | 284.4 | Q, Q_N | 291.9 | Q_N | 7.5 | 5 | 5 | 6.24 ps/ps | 0.8 |
-| 1.263 | 2.5074 | 245.1 | Q, Q_N | 251.1 | Q_N | 6.0 | 5 | 4 | 8.49 ps/ps | 0.7 |
-| 2.5074 | 0.0186 | 535.3 | Q, Q_N | 575.4 | Q_N | 40.1 | 6 | 5 | 1.03 ps/ps | 2.5 |
-| 2.5074 | 0.51636 | 460.3 | Q, Q_N | 476.0 | Q_N | 15.7 | 5 | 5 | 2.6 ps/ps | 1.5 |
-| 2.5074 | 1.263 | 421.2 | Q, Q_N | 432.1 | Q_N | 10.9 | 4 | 5 | 4.26 ps/ps | 1.2 |
-| 2.5074 | 2.5074 | 383.7 | Q, Q_N | 389.9 | Q_N | 6.2 | 3 | 4 | 6.33 ps/ps | 0.9 |
+| 0.0186 | 0.11 | 81.6 | Q, Q_N | 100.1 | Q_N | 18.5 | 10 | 9 | 2.03 ps/ps | 1.5 |
+| 0.0186 | 0.23 | 67.3 | Q, Q_N | 78.8 | Q_N | 11.5 | 10 | 9 | 3.65 ps/ps | 0.9 |
+| 0.0186 | 0.51636 | 46.6 | Q, Q_N | 54.6 | Q_N | 8.0 | 8 | 8 | 6.24 ps/ps | 0.6 |
+| 0.0186 | 0.8 | 32.0 | Q, Q_N | 38.8 | Q_N | 6.8 | 8 | 5 | 7.55 ps/ps | 0.6 |
+| 0.0186 | 1.263 | 13.0 | Q, Q_N | 18.8 | Q_N | 5.8 | 7 | 5 | 8.66 ps/ps | 0.6 |
+| 0.0186 | 1.85 | -6.0 | Q, Q_N | -1.0 | Q_N | 5.0 | 6 | 5 | 10.8 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | -23.3 | Q, Q_N | -19.0 | Q_N | 4.3 | 5 | 5 | 12.3 ps/ps | 0.5 |
+| 0.23 | 0.0186 | 185.9 | Q, Q_N | 214.9 | Q_N | 29.0 | 11 | 5 | 1.29 ps/ps | 2.0 |
+| 0.23 | 0.11 | 160.7 | Q, Q_N | 179.4 | Q_N | 18.7 | 9 | 4 | 1.99 ps/ps | 1.5 |
+| 0.23 | 0.23 | 145.3 | Q, Q_N | 157.0 | Q_N | 11.7 | 5 | 4 | 3.5 ps/ps | 1.0 |
+| 0.23 | 0.51636 | 123.0 | Q, Q_N | 131.1 | Q_N | 8.1 | 6 | 4 | 5.66 ps/ps | 0.7 |
+| 0.23 | 0.8 | 107.5 | Q, Q_N | 114.4 | Q_N | 7.0 | 5 | 4 | 7.17 ps/ps | 0.6 |
+| 0.23 | 1.263 | 88.5 | Q, Q_N | 94.3 | Q_N | 5.8 | 5 | 5 | 8.84 ps/ps | 0.6 |
+| 0.23 | 1.85 | 69.3 | Q, Q_N | 74.4 | Q_N | 5.1 | 5 | 4 | 10.2 ps/ps | 0.5 |
+| 0.23 | 2.5074 | 51.9 | Q, Q_N | 56.2 | Q_N | 4.3 | 5 | 5 | 12.2 ps/ps | 0.5 |
+| 0.42 | 0.0186 | 242.6 | Q, Q_N | 272.1 | Q_N | 29.5 | 8 | 4 | 1.29 ps/ps | 2.0 |
+| 0.42 | 0.11 | 216.2 | Q, Q_N | 236.5 | Q_N | 20.2 | 5 | 4 | 1.94 ps/ps | 1.5 |
+| 0.42 | 0.23 | 199.2 | Q, Q_N | 212.4 | Q_N | 13.3 | 4 | 4 | 3.22 ps/ps | 1.0 |
+| 0.42 | 0.51636 | 175.2 | Q, Q_N | 184.6 | Q_N | 9.4 | 4 | 5 | 5.11 ps/ps | 0.8 |
+| 0.42 | 0.8 | 159.7 | Q, Q_N | 167.2 | Q_N | 7.5 | 4 | 5 | 6.33 ps/ps | 0.7 |
+| 0.42 | 1.263 | 140.2 | Q, Q_N | 146.3 | Q_N | 6.1 | 4 | 5 | 7.81 ps/ps | 0.6 |
+| 0.42 | 1.85 | 120.6 | Q, Q_N | 126.0 | Q_N | 5.4 | 4 | 4 | 9.59 ps/ps | 0.6 |
+| 0.42 | 2.5074 | 103.2 | Q, Q_N | 107.7 | Q_N | 4.6 | 4 | 4 | 11.3 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 266.3 | Q, Q_N | 295.8 | Q_N | 29.5 | 7 | 4 | 1.31 ps/ps | 1.9 |
+| 0.51636 | 0.11 | 239.1 | Q, Q_N | 260.4 | Q_N | 21.2 | 3 | 4 | 1.9 ps/ps | 1.6 |
+| 0.51636 | 0.23 | 222.1 | Q, Q_N | 235.9 | Q_N | 13.8 | 3 | 5 | 3.02 ps/ps | 1.1 |
+| 0.51636 | 0.51636 | 197.0 | Q, Q_N | 207.0 | Q_N | 10.0 | 4 | 4 | 4.8 ps/ps | 0.8 |
+| 0.51636 | 0.8 | 181.0 | Q, Q_N | 189.1 | Q_N | 8.1 | 4 | 4 | 6.42 ps/ps | 0.7 |
+| 0.51636 | 1.263 | 161.0 | Q, Q_N | 167.7 | Q_N | 6.7 | 4 | 4 | 7.7 ps/ps | 0.6 |
+| 0.51636 | 1.85 | 141.9 | Q, Q_N | 147.5 | Q_N | 5.6 | 3 | 5 | 9.03 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 124.5 | Q, Q_N | 129.1 | Q_N | 4.5 | 3 | 5 | 10.9 ps/ps | 0.5 |
+| 0.8 | 0.0186 | 324.3 | Q, Q_N | 355.7 | Q_N | 31.4 | 6 | 5 | 1.28 ps/ps | 2.0 |
+| 0.8 | 0.11 | 296.3 | Q, Q_N | 318.9 | Q_N | 22.6 | 3 | 5 | 1.82 ps/ps | 1.6 |
+| 0.8 | 0.23 | 277.6 | Q, Q_N | 293.9 | Q_N | 16.3 | 5 | 4 | 2.67 ps/ps | 1.3 |
+| 0.8 | 0.51636 | 252.5 | Q, Q_N | 263.1 | Q_N | 10.5 | 3 | 4 | 4.14 ps/ps | 1.0 |
+| 0.8 | 0.8 | 235.7 | Q, Q_N | 243.9 | Q_N | 8.2 | 3 | 5 | 5.6 ps/ps | 0.8 |
+| 0.8 | 1.263 | 214.9 | Q, Q_N | 221.7 | Q_N | 6.8 | 3 | 4 | 6.76 ps/ps | 0.7 |
+| 0.8 | 1.85 | 195.0 | Q, Q_N | 200.7 | Q_N | 5.7 | 3 | 4 | 8.07 ps/ps | 0.7 |
+| 0.8 | 2.5074 | 177.1 | Q, Q_N | 182.1 | Q_N | 5.0 | 3 | 4 | 9.73 ps/ps | 0.6 |
+| 1.263 | 0.0186 | 397.8 | Q, Q_N | 431.3 | Q_N | 33.5 | 5 | 4 | 1.24 ps/ps | 2.0 |
+| 1.263 | 0.11 | 369.8 | Q, Q_N | 394.6 | Q_N | 24.7 | 2 | 4 | 1.59 ps/ps | 1.9 |
+| 1.263 | 0.23 | 349.4 | Q, Q_N | 367.2 | Q_N | 17.8 | 5 | 5 | 2.4 ps/ps | 1.4 |
+| 1.263 | 0.51636 | 323.2 | Q, Q_N | 335.3 | Q_N | 12.1 | 3 | 4 | 3.59 ps/ps | 1.1 |
+| 1.263 | 0.8 | 305.5 | Q, Q_N | 315.3 | Q_N | 9.8 | 3 | 4 | 4.56 ps/ps | 1.0 |
+| 1.263 | 1.263 | 283.9 | Q, Q_N | 292.3 | Q_N | 8.4 | 3 | 4 | 5.66 ps/ps | 0.9 |
+| 1.263 | 1.85 | 264.0 | Q, Q_N | 270.6 | Q_N | 6.6 | 3 | 5 | 6.95 ps/ps | 0.8 |
+| 1.263 | 2.5074 | 245.4 | Q, Q_N | 250.8 | Q_N | 5.5 | 3 | 5 | 9.05 ps/ps | 0.7 |
+| 1.85 | 0.0186 | 468.6 | Q, Q_N | 506.7 | Q_N | 38.1 | 5 | 5 | 1.12 ps/ps | 2.3 |
+| 1.85 | 0.11 | 440.6 | Q, Q_N | 469.2 | Q_N | 28.6 | 2 | 5 | 1.48 ps/ps | 2.0 |
+| 1.85 | 0.23 | 420.1 | Q, Q_N | 441.8 | Q_N | 21.7 | 3 | 4 | 1.96 ps/ps | 1.7 |
+| 1.85 | 0.51636 | 394.0 | Q, Q_N | 408.6 | Q_N | 14.6 | 3 | 5 | 3.05 ps/ps | 1.3 |
+| 1.85 | 0.8 | 376.3 | Q, Q_N | 388.0 | Q_N | 11.7 | 3 | 5 | 3.93 ps/ps | 1.1 |
+| 1.85 | 1.263 | 354.7 | Q, Q_N | 364.3 | Q_N | 9.7 | 2 | 5 | 5.02 ps/ps | 1.0 |
+| 1.85 | 1.85 | 334.8 | Q, Q_N | 342.1 | Q_N | 7.3 | 2 | 5 | 5.99 ps/ps | 0.9 |
+| 1.85 | 2.5074 | 316.1 | Q, Q_N | 322.4 | Q_N | 6.2 | 3 | 4 | 7.71 ps/ps | 0.8 |
+| 2.5074 | 0.0186 | 535.5 | Q, Q_N | 575.2 | Q_N | 39.7 | 3 | 4 | 1.02 ps/ps | 2.5 |
+| 2.5074 | 0.11 | 507.5 | Q, Q_N | 537.6 | Q_N | 30.1 | 2 | 4 | 1.32 ps/ps | 2.2 |
+| 2.5074 | 0.23 | 487.0 | Q, Q_N | 509.4 | Q_N | 22.4 | 2 | 5 | 1.76 ps/ps | 1.9 |
+| 2.5074 | 0.51636 | 460.9 | Q, Q_N | 475.4 | Q_N | 14.6 | 2 | 5 | 2.7 ps/ps | 1.5 |
+| 2.5074 | 0.8 | 442.1 | Q, Q_N | 455.6 | Q_N | 13.5 | 3 | 4 | 3.41 ps/ps | 1.3 |
+| 2.5074 | 1.263 | 422.6 | Q, Q_N | 432.1 | Q_N | 9.5 | 2 | 5 | 4.22 ps/ps | 1.2 |
+| 2.5074 | 1.85 | 400.7 | Q, Q_N | 409.8 | Q, Q_N | 9.1 | 5 | 4 | 5.54 ps/ps | 1.1 |
+| 2.5074 | 2.5074 | 383.9 | Q, Q_N | 390.2 | Q_N | 6.3 | 2 | 5 | 6.4 ps/ps | 0.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of D falling to CLK when !SCE
 
@@ -250,23 +714,63 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 124.1 | Q, Q_N | 180.1 | Q_N | 56.0 | 15 | 9 | 0.968 ps/ps | 2.2 |
-| 0.0186 | 0.51636 | -2.3 | Q, Q_N | 47.4 | Q_N | 49.7 | 13 | 12 | 0.757 ps/ps | 4.7, solved 4.7, ill-conditioned |
-| 0.0186 | 1.263 | -82.6 | Q, Q_N | -32.4 | Q_N | 50.2 | 10 | 11 | 0.447 ps/ps | 10.4, solved 9.3, ill-conditioned |
-| 0.0186 | 2.5074 | -163.1 | Q, Q_N | -99.6 | Q_N | 63.5 | 7 | 10 | 0.347 ps/ps | 16.6, solved 16.0, ill-conditioned |
-| 0.51636 | 0.0186 | 277.8 | Q, Q_N | 334.7 | Q_N | 56.8 | 10 | 4 | 0.944 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 154.7 | Q, Q_N | 202.4 | Q_N | 47.7 | 9 | 5 | 0.768 ps/ps | 4.7 |
-| 0.51636 | 1.263 | 72.4 | Q, Q_N | 120.2 | Q_N | 47.9 | 7 | 11 | 0.507 ps/ps | 9.2, solved 8.4, ill-conditioned |
-| 0.51636 | 2.5074 | -11.2 | Q, Q_N | 50.7 | Q_N | 61.9 | 7 | 11 | 0.347 ps/ps | 16.7, solved 15.2, ill-conditioned |
-| 1.263 | 0.0186 | 402.4 | Q, Q_N | 461.7 | Q_N | 59.3 | 8 | 5 | 0.916 ps/ps | 2.3 |
-| 1.263 | 0.51636 | 283.4 | Q, Q_N | 331.2 | Q_N | 47.8 | 5 | 5 | 0.822 ps/ps | 4.3 |
-| 1.263 | 1.263 | 202.7 | Q, Q_N | 248.5 | Q_N | 45.8 | 5 | 10 | 0.582 ps/ps | 8.0, solved 7.7 |
-| 1.263 | 2.5074 | 118.0 | Q, Q_N | 175.4 | Q_N | 57.4 | 6 | 10 | 0.39 ps/ps | 14.8, solved 13.8, ill-conditioned |
-| 2.5074 | 0.0186 | 528.3 | Q, Q_N | 592.0 | Q_N | 63.7 | 6 | 5 | 0.841 ps/ps | 2.5 |
-| 2.5074 | 0.51636 | 413.0 | Q, Q_N | 463.3 | Q_N | 50.3 | 4 | 5 | 0.854 ps/ps | 4.2 |
-| 2.5074 | 1.263 | 335.6 | Q, Q_N | 381.4 | Q_N | 45.8 | 4 | 5 | 0.643 ps/ps | 7.2 |
-| 2.5074 | 2.5074 | 253.3 | Q, Q_N | 306.1 | Q_N | 52.8 | 5 | 10 | 0.444 ps/ps | 13.0, solved 12.2 |
+| 0.0186 | 0.16 | 69.8 | Q, Q_N | 122.1 | Q_N | 52.3 | 10 | 6 | 0.967 ps/ps | 2.8 |
+| 0.0186 | 0.33 | 29.4 | Q, Q_N | 80.1 | Q_N | 50.7 | 11 | 11 | 0.846 ps/ps | 3.8, solved 3.6 |
+| 0.0186 | 0.51636 | -2.3 | Q, Q_N | 47.4 | Q_N | 49.7 | 8 | 12 | 0.731 ps/ps | 4.9, solved 4.6, ill-conditioned |
+| 0.0186 | 0.8 | -38.5 | Q, Q_N | 10.6 | Q_N | 49.1 | 7 | 11 | 0.596 ps/ps | 6.8, solved 6.5, ill-conditioned |
+| 0.0186 | 1.263 | -82.7 | Q, Q_N | -32.5 | Q_N | 50.2 | 6 | 12 | 0.447 ps/ps | 10.4, solved 9.2, ill-conditioned |
+| 0.0186 | 1.85 | -125.1 | Q, Q_N | -70.0 | Q_N | 55.2 | 6 | 12 | 0.401 ps/ps | 13.1, solved 12.7, ill-conditioned |
+| 0.0186 | 2.5074 | -162.9 | Q, Q_N | -99.7 | Q_N | 63.2 | 5 | 10 | 0.351 ps/ps | 16.5, solved 16.0, ill-conditioned |
+| 0.23 | 0.0186 | 198.8 | Q, Q_N | 254.7 | Q_N | 56.0 | 11 | 4 | 0.951 ps/ps | 2.2 |
+| 0.23 | 0.16 | 145.0 | Q, Q_N | 197.0 | Q_N | 52.0 | 9 | 5 | 0.964 ps/ps | 2.8 |
+| 0.23 | 0.33 | 105.4 | Q, Q_N | 155.1 | Q_N | 49.7 | 4 | 5 | 0.821 ps/ps | 3.9 |
+| 0.23 | 0.51636 | 73.7 | Q, Q_N | 122.2 | Q_N | 48.4 | 4 | 11 | 0.8 ps/ps | 4.5, solved 4.8 |
+| 0.23 | 0.8 | 37.0 | Q, Q_N | 84.8 | Q_N | 47.8 | 5 | 10 | 0.606 ps/ps | 6.7, solved 6.1, ill-conditioned |
+| 0.23 | 1.263 | -7.6 | Q, Q_N | 41.8 | Q_N | 49.4 | 5 | 11 | 0.474 ps/ps | 9.8, solved 9.0, ill-conditioned |
+| 0.23 | 1.85 | -50.3 | Q, Q_N | 4.0 | Q_N | 54.3 | 5 | 10 | 0.418 ps/ps | 12.5, solved 12.3, ill-conditioned |
+| 0.23 | 2.5074 | -88.6 | Q, Q_N | -26.2 | Q_N | 62.4 | 4 | 10 | 0.331 ps/ps | 17.5, solved 15.6, ill-conditioned |
+| 0.33 | 0.0186 | 230.4 | Q, Q_N | 286.3 | Q_N | 56.0 | 8 | 4 | 0.954 ps/ps | 2.2 |
+| 0.33 | 0.16 | 177.1 | Q, Q_N | 228.8 | Q_N | 51.6 | 3 | 5 | 0.968 ps/ps | 2.8 |
+| 0.33 | 0.33 | 138.2 | Q, Q_N | 186.9 | Q_N | 48.7 | 3 | 5 | 0.86 ps/ps | 3.7 |
+| 0.33 | 0.51636 | 106.2 | Q, Q_N | 153.7 | Q_N | 47.5 | 4 | 9 | 0.649 ps/ps | 5.5, solved 4.4 |
+| 0.33 | 0.8 | 69.4 | Q, Q_N | 116.1 | Q_N | 46.7 | 4 | 11 | 0.615 ps/ps | 6.6, solved 6.0, ill-conditioned |
+| 0.33 | 1.263 | 24.3 | Q, Q_N | 72.7 | Q_N | 48.5 | 5 | 10 | 0.495 ps/ps | 9.4, solved 8.8, ill-conditioned |
+| 0.33 | 1.85 | -19.1 | Q, Q_N | 34.8 | Q_N | 53.9 | 5 | 11 | 0.421 ps/ps | 12.4, solved 12.1, ill-conditioned |
+| 0.33 | 2.5074 | -57.9 | Q, Q_N | 4.3 | Q_N | 62.2 | 4 | 11 | 0.314 ps/ps | 18.4, solved 15.4, ill-conditioned |
+| 0.51636 | 0.0186 | 278.4 | Q, Q_N | 334.4 | Q_N | 56.0 | 6 | 4 | 0.948 ps/ps | 2.2 |
+| 0.51636 | 0.16 | 225.2 | Q, Q_N | 276.8 | Q_N | 51.6 | 2 | 4 | 0.961 ps/ps | 2.8 |
+| 0.51636 | 0.33 | 186.2 | Q, Q_N | 234.9 | Q_N | 48.7 | 3 | 4 | 0.879 ps/ps | 3.6 |
+| 0.51636 | 0.51636 | 155.0 | Q, Q_N | 202.2 | Q_N | 47.2 | 3 | 5 | 0.773 ps/ps | 4.6 |
+| 0.51636 | 0.8 | 118.3 | Q, Q_N | 164.4 | Q_N | 46.1 | 3 | 10 | 0.656 ps/ps | 6.2, solved 5.8 |
+| 0.51636 | 1.263 | 72.4 | Q, Q_N | 120.1 | Q_N | 47.6 | 4 | 11 | 0.499 ps/ps | 9.3, solved 8.2, ill-conditioned |
+| 0.51636 | 1.85 | 28.2 | Q, Q_N | 81.6 | Q_N | 53.4 | 5 | 10 | 0.408 ps/ps | 12.8, solved 11.7, ill-conditioned |
+| 0.51636 | 2.5074 | -11.1 | Q, Q_N | 50.6 | Q_N | 61.7 | 5 | 10 | 0.302 ps/ps | 19.2, solved 15.1, ill-conditioned |
+| 0.8 | 0.0186 | 334.3 | Q, Q_N | 391.2 | Q_N | 56.9 | 5 | 4 | 0.935 ps/ps | 2.3 |
+| 0.8 | 0.16 | 282.4 | Q, Q_N | 334.0 | Q_N | 51.5 | 2 | 5 | 0.977 ps/ps | 2.8 |
+| 0.8 | 0.33 | 243.5 | Q, Q_N | 292.1 | Q_N | 48.6 | 2 | 4 | 0.899 ps/ps | 3.5 |
+| 0.8 | 0.51636 | 212.3 | Q, Q_N | 259.4 | Q_N | 47.1 | 3 | 4 | 0.801 ps/ps | 4.5 |
+| 0.8 | 0.8 | 175.5 | Q, Q_N | 221.5 | Q_N | 46.0 | 3 | 9 | 0.683 ps/ps | 5.9, solved 5.6 |
+| 0.8 | 1.263 | 130.1 | Q, Q_N | 177.0 | Q_N | 46.9 | 3 | 11 | 0.529 ps/ps | 8.8, solved 8.2 |
+| 0.8 | 1.85 | 85.9 | Q, Q_N | 137.6 | Q_N | 51.7 | 3 | 11 | 0.434 ps/ps | 12.1, solved 11.3, ill-conditioned |
+| 0.8 | 2.5074 | 45.7 | Q, Q_N | 105.7 | Q_N | 60.0 | 5 | 10 | 0.361 ps/ps | 16.0, solved 14.5, ill-conditioned |
+| 1.263 | 0.0186 | 403.0 | Q, Q_N | 461.6 | Q_N | 58.5 | 4 | 4 | 0.921 ps/ps | 2.3 |
+| 1.263 | 0.16 | 351.2 | Q, Q_N | 404.4 | Q_N | 53.2 | 3 | 4 | 0.994 ps/ps | 2.7 |
+| 1.263 | 0.33 | 313.8 | Q, Q_N | 363.5 | Q_N | 49.7 | 2 | 5 | 0.917 ps/ps | 3.5 |
+| 1.263 | 0.51636 | 284.0 | Q, Q_N | 331.1 | Q_N | 47.1 | 2 | 5 | 0.824 ps/ps | 4.3 |
+| 1.263 | 0.8 | 247.3 | Q, Q_N | 292.8 | Q_N | 45.5 | 3 | 5 | 0.72 ps/ps | 5.6 |
+| 1.263 | 1.263 | 202.8 | Q, Q_N | 248.4 | Q_N | 45.5 | 2 | 10 | 0.582 ps/ps | 8.0, solved 7.6 |
+| 1.263 | 1.85 | 158.2 | Q, Q_N | 208.0 | Q_N | 49.8 | 3 | 10 | 0.467 ps/ps | 11.2, solved 10.3 |
+| 1.263 | 2.5074 | 118.0 | Q, Q_N | 175.3 | Q_N | 57.3 | 3 | 10 | 0.388 ps/ps | 14.9, solved 13.7, ill-conditioned |
+| 2.5074 | 0.0186 | 527.1 | Q, Q_N | 592.1 | Q_N | 65.0 | 6 | 5 | 0.84 ps/ps | 2.5 |
+| 2.5074 | 0.16 | 477.6 | Q, Q_N | 535.6 | Q_N | 58.0 | 2 | 5 | 0.964 ps/ps | 2.8 |
+| 2.5074 | 0.33 | 442.4 | Q, Q_N | 495.2 | Q_N | 52.8 | 2 | 5 | 0.926 ps/ps | 3.4 |
+| 2.5074 | 0.51636 | 412.7 | Q, Q_N | 462.8 | Q_N | 50.1 | 2 | 4 | 0.854 ps/ps | 4.2 |
+| 2.5074 | 0.8 | 377.8 | Q, Q_N | 425.7 | Q_N | 47.9 | 2 | 5 | 0.763 ps/ps | 5.3 |
+| 2.5074 | 1.263 | 335.0 | Q, Q_N | 381.4 | Q_N | 46.4 | 2 | 5 | 0.643 ps/ps | 7.2 |
+| 2.5074 | 1.85 | 293.3 | Q, Q_N | 340.4 | Q_N | 47.1 | 4 | 10 | 0.53 ps/ps | 9.9, solved 9.5 |
+| 2.5074 | 2.5074 | 253.1 | Q, Q_N | 306.0 | Q_N | 52.9 | 3 | 10 | 0.446 ps/ps | 13.0, solved 12.1 |
 
-6 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+19 of 56 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D rising to CLK when !SCE
 
@@ -275,23 +779,71 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -102.7 | Q, Q_N | -87.9 | Q_N | 14.8 | 16 | 10 | 2.37 ps/ps | 0.9 |
-| 0.0186 | 0.51636 | -41.7 | Q, Q_N | -34.6 | Q_N | 7.1 | 11 | 7 | 5.22 ps/ps | 0.7 |
-| 0.0186 | 1.263 | -5.8 | Q, Q_N | -1.2 | Q_N | 4.5 | 11 | 8 | 9.2 ps/ps | 0.5 |
-| 0.0186 | 2.5074 | 33.3 | Q, Q_N | 36.2 | Q_N | 2.8 | 9 | 7 | 15 ps/ps | 0.4 |
-| 0.51636 | 0.0186 | -261.9 | Q, Q_N | -241.4 | Q_N | 20.5 | 10 | 6 | 1.48 ps/ps | 1.4 |
-| 0.51636 | 0.51636 | -191.6 | Q, Q_N | -182.2 | Q_N | 9.5 | 9 | 6 | 3.92 ps/ps | 0.9 |
-| 0.51636 | 1.263 | -153.9 | Q, Q_N | -148.5 | Q_N | 5.4 | 7 | 5 | 7.16 ps/ps | 0.6 |
-| 0.51636 | 2.5074 | -114.1 | Q, Q_N | -110.9 | Q_N | 3.2 | 7 | 5 | 11.6 ps/ps | 0.5 |
-| 1.263 | 0.0186 | -391.4 | Q, Q_N | -359.9 | Q_N | 31.5 | 8 | 6 | 0.927 ps/ps | 2.3 |
-| 1.263 | 0.51636 | -316.4 | Q, Q_N | -303.7 | Q_N | 12.7 | 6 | 7 | 2.85 ps/ps | 1.3 |
-| 1.263 | 1.263 | -275.2 | Q, Q_N | -269.2 | Q_N | 6.0 | 5 | 5 | 5.61 ps/ps | 0.8 |
-| 1.263 | 2.5074 | -235.4 | Q, Q_N | -230.8 | Q_N | 4.7 | 5 | 4 | 9.19 ps/ps | 0.6 |
-| 2.5074 | 0.0186 | -526.6 | Q, Q_N | -481.3 | Q_N | 45.3 | 6 | 6 | 0.644 ps/ps | 3.3 |
-| 2.5074 | 0.51636 | -451.6 | Q, Q_N | -433.1 | Q_N | 18.5 | 5 | 6 | 1.91 ps/ps | 1.9 |
-| 2.5074 | 1.263 | -412.2 | Q, Q_N | -403.0 | Q_N | 9.2 | 4 | 4 | 3.97 ps/ps | 1.2 |
-| 2.5074 | 2.5074 | -372.4 | Q, Q_N | -366.1 | Q_N | 6.3 | 3 | 5 | 6.52 ps/ps | 0.9 |
+| 0.0186 | 0.11 | -78.5 | Q, Q_N | -68.1 | Q_N | 10.4 | 10 | 8 | 3.49 ps/ps | 0.7 |
+| 0.0186 | 0.33 | -54.8 | Q, Q_N | -46.6 | Q_N | 8.2 | 11 | 6 | 4.45 ps/ps | 0.7 |
+| 0.0186 | 0.51636 | -41.7 | Q, Q_N | -34.6 | Q_N | 7.1 | 8 | 5 | 5.32 ps/ps | 0.7 |
+| 0.0186 | 0.8 | -26.1 | Q, Q_N | -20.1 | Q_N | 6.0 | 8 | 5 | 6.83 ps/ps | 0.6 |
+| 0.0186 | 1.263 | -5.8 | Q, Q_N | -1.1 | Q_N | 4.7 | 6 | 6 | 8.93 ps/ps | 0.5 |
+| 0.0186 | 1.85 | 14.6 | Q, Q_N | 18.2 | Q_N | 3.6 | 5 | 6 | 11.7 ps/ps | 0.4 |
+| 0.0186 | 2.5074 | 33.4 | Q, Q_N | 36.2 | Q_N | 2.9 | 5 | 6 | 13.8 ps/ps | 0.4 |
+| 0.23 | 0.0186 | -181.7 | Q, Q_N | -166.6 | Q_N | 15.1 | 11 | 4 | 2.03 ps/ps | 1.0 |
+| 0.23 | 0.11 | -157.0 | Q, Q_N | -145.7 | Q_N | 11.3 | 9 | 4 | 3.03 ps/ps | 0.8 |
+| 0.23 | 0.33 | -131.7 | Q, Q_N | -122.7 | Q_N | 9.0 | 5 | 5 | 4.17 ps/ps | 0.8 |
+| 0.23 | 0.51636 | -117.5 | Q, Q_N | -110.1 | Q_N | 7.4 | 4 | 5 | 4.91 ps/ps | 0.7 |
+| 0.23 | 0.8 | -101.6 | Q, Q_N | -95.4 | Q_N | 6.1 | 5 | 5 | 6.3 ps/ps | 0.6 |
+| 0.23 | 1.263 | -81.3 | Q, Q_N | -76.5 | Q_N | 4.8 | 5 | 4 | 8.63 ps/ps | 0.5 |
+| 0.23 | 1.85 | -60.6 | Q, Q_N | -57.0 | Q_N | 3.6 | 4 | 5 | 10.8 ps/ps | 0.5 |
+| 0.23 | 2.5074 | -41.9 | Q, Q_N | -38.9 | Q_N | 3.0 | 4 | 4 | 14 ps/ps | 0.4 |
+| 0.42 | 0.0186 | -238.1 | Q, Q_N | -219.9 | Q_N | 18.2 | 8 | 4 | 1.65 ps/ps | 1.3 |
+| 0.42 | 0.11 | -211.8 | Q, Q_N | -197.9 | Q_N | 13.9 | 5 | 5 | 2.31 ps/ps | 1.1 |
+| 0.42 | 0.33 | -183.9 | Q, Q_N | -174.0 | Q_N | 9.9 | 4 | 4 | 3.46 ps/ps | 0.9 |
+| 0.42 | 0.51636 | -169.7 | Q, Q_N | -161.4 | Q_N | 8.3 | 4 | 4 | 4.53 ps/ps | 0.8 |
+| 0.42 | 0.8 | -153.3 | Q, Q_N | -146.5 | Q_N | 6.8 | 4 | 5 | 5.43 ps/ps | 0.7 |
+| 0.42 | 1.263 | -132.4 | Q, Q_N | -127.2 | Q_N | 5.3 | 3 | 5 | 7.47 ps/ps | 0.6 |
+| 0.42 | 1.85 | -111.8 | Q, Q_N | -108.0 | Q_N | 3.8 | 3 | 5 | 10.3 ps/ps | 0.5 |
+| 0.42 | 2.5074 | -93.0 | Q, Q_N | -90.0 | Q_N | 3.1 | 4 | 5 | 12.7 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | -261.7 | Q, Q_N | -241.6 | Q_N | 20.1 | 7 | 5 | 1.48 ps/ps | 1.4 |
+| 0.51636 | 0.11 | -234.2 | Q, Q_N | -219.5 | Q_N | 14.7 | 3 | 5 | 2.17 ps/ps | 1.2 |
+| 0.51636 | 0.33 | -206.4 | Q, Q_N | -195.7 | Q_N | 10.7 | 4 | 4 | 3.37 ps/ps | 0.9 |
+| 0.51636 | 0.51636 | -191.7 | Q, Q_N | -182.8 | Q_N | 8.9 | 4 | 5 | 4.15 ps/ps | 0.9 |
+| 0.51636 | 0.8 | -174.7 | Q, Q_N | -167.6 | Q_N | 7.1 | 3 | 5 | 5.23 ps/ps | 0.8 |
+| 0.51636 | 1.263 | -153.8 | Q, Q_N | -148.3 | Q_N | 5.5 | 3 | 4 | 7.28 ps/ps | 0.6 |
+| 0.51636 | 1.85 | -133.2 | Q, Q_N | -129.1 | Q_N | 4.1 | 3 | 4 | 9.69 ps/ps | 0.5 |
+| 0.51636 | 2.5074 | -114.4 | Q, Q_N | -111.1 | Q_N | 3.3 | 3 | 4 | 11.8 ps/ps | 0.5 |
+| 0.8 | 0.0186 | -319.4 | Q, Q_N | -294.6 | Q_N | 24.8 | 6 | 5 | 1.18 ps/ps | 1.8 |
+| 0.8 | 0.11 | -290.9 | Q, Q_N | -272.4 | Q_N | 18.5 | 3 | 5 | 1.75 ps/ps | 1.4 |
+| 0.8 | 0.33 | -262.0 | Q, Q_N | -248.7 | Q_N | 13.3 | 3 | 5 | 2.7 ps/ps | 1.2 |
+| 0.8 | 0.51636 | -246.1 | Q, Q_N | -235.5 | Q_N | 10.6 | 3 | 5 | 3.46 ps/ps | 1.0 |
+| 0.8 | 0.8 | -228.0 | Q, Q_N | -220.1 | Q_N | 7.9 | 3 | 5 | 4.59 ps/ps | 0.9 |
+| 0.8 | 1.263 | -206.6 | Q, Q_N | -200.6 | Q_N | 6.0 | 3 | 5 | 6.25 ps/ps | 0.7 |
+| 0.8 | 1.85 | -186.0 | Q, Q_N | -181.4 | Q_N | 4.6 | 3 | 4 | 9.46 ps/ps | 0.6 |
+| 0.8 | 2.5074 | -166.7 | Q, Q_N | -163.1 | Q_N | 3.5 | 3 | 5 | 10.9 ps/ps | 0.5 |
+| 1.263 | 0.0186 | -391.5 | Q, Q_N | -360.0 | Q_N | 31.4 | 5 | 5 | 0.942 ps/ps | 2.2 |
+| 1.263 | 0.11 | -362.9 | Q, Q_N | -338.5 | Q_N | 24.4 | 3 | 5 | 1.35 ps/ps | 1.9 |
+| 1.263 | 0.33 | -331.8 | Q, Q_N | -316.4 | Q_N | 15.4 | 3 | 5 | 2.22 ps/ps | 1.4 |
+| 1.263 | 0.51636 | -316.0 | Q, Q_N | -303.8 | Q_N | 12.2 | 3 | 5 | 2.93 ps/ps | 1.2 |
+| 1.263 | 0.8 | -297.9 | Q, Q_N | -288.9 | Q_N | 9.0 | 3 | 5 | 3.85 ps/ps | 1.1 |
+| 1.263 | 1.263 | -275.8 | Q, Q_N | -269.1 | Q_N | 6.7 | 3 | 5 | 5.98 ps/ps | 0.8 |
+| 1.263 | 1.85 | -254.5 | Q, Q_N | -249.2 | Q_N | 5.3 | 3 | 4 | 7.7 ps/ps | 0.7 |
+| 1.263 | 2.5074 | -235.2 | Q, Q_N | -231.0 | Q_N | 4.2 | 3 | 4 | 9.01 ps/ps | 0.6 |
+| 1.85 | 0.0186 | -461.3 | Q, Q_N | -424.3 | Q_N | 37.0 | 3 | 5 | 0.761 ps/ps | 2.8 |
+| 1.85 | 0.11 | -433.8 | Q, Q_N | -403.9 | Q_N | 30.0 | 3 | 4 | 1.1 ps/ps | 2.3 |
+| 1.85 | 0.33 | -402.7 | Q, Q_N | -383.2 | Q_N | 19.5 | 3 | 5 | 1.82 ps/ps | 1.7 |
+| 1.85 | 0.51636 | -386.9 | Q, Q_N | -371.7 | Q_N | 15.1 | 3 | 5 | 2.38 ps/ps | 1.5 |
+| 1.85 | 0.8 | -368.8 | Q, Q_N | -357.4 | Q_N | 11.4 | 3 | 5 | 3.25 ps/ps | 1.2 |
+| 1.85 | 1.263 | -346.7 | Q, Q_N | -338.2 | Q_N | 8.5 | 2 | 5 | 4.56 ps/ps | 1.0 |
+| 1.85 | 1.85 | -325.4 | Q, Q_N | -318.9 | Q_N | 6.5 | 2 | 5 | 6.43 ps/ps | 0.8 |
+| 1.85 | 2.5074 | -305.3 | Q, Q_N | -300.4 | Q_N | 4.9 | 3 | 5 | 7.56 ps/ps | 0.8 |
+| 2.5074 | 0.0186 | -527.3 | Q, Q_N | -482.0 | Q_N | 45.2 | 4 | 5 | 0.646 ps/ps | 3.3 |
+| 2.5074 | 0.11 | -498.6 | Q, Q_N | -461.4 | Q_N | 37.2 | 3 | 5 | 0.887 ps/ps | 2.8 |
+| 2.5074 | 0.33 | -467.4 | Q, Q_N | -443.9 | Q_N | 23.6 | 2 | 4 | 1.54 ps/ps | 2.1 |
+| 2.5074 | 0.51636 | -452.7 | Q, Q_N | -434.2 | Q_N | 18.5 | 3 | 5 | 2.04 ps/ps | 1.8 |
+| 2.5074 | 0.8 | -434.6 | Q, Q_N | -420.8 | Q_N | 13.8 | 2 | 5 | 2.76 ps/ps | 1.5 |
+| 2.5074 | 1.263 | -412.6 | Q, Q_N | -402.8 | Q_N | 9.7 | 2 | 5 | 3.93 ps/ps | 1.2 |
+| 2.5074 | 1.85 | -391.3 | Q, Q_N | -384.1 | Q_N | 7.1 | 3 | 5 | 5.38 ps/ps | 1.0 |
+| 2.5074 | 2.5074 | -371.2 | Q, Q_N | -366.3 | Q_N | 4.9 | 2 | 5 | 6.65 ps/ps | 0.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of D falling to CLK when !SCE
 
@@ -300,23 +852,88 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | D slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -116.2 | Q, Q_N | -97.6 | Q_N | 18.6 | 15 | 8 | 1.97 ps/ps | 1.3 |
-| 0.0186 | 0.51636 | 7.2 | Q, Q_N | 19.0 | Q_N | 11.8 | 13 | 14 | 3.82 ps/ps | 1.0, solved 1.1 |
-| 0.0186 | 1.263 | 85.4 | Q, Q_N | 94.6 | Q_N | 9.3 | 10 | 6 | 4.79 ps/ps | 1.0 |
-| 0.0186 | 2.5074 | 164.5 | Q, Q_N | 171.9 | Q_N | 7.4 | 7 | 5 | 5.96 ps/ps | 1.0 |
-| 0.51636 | 0.0186 | -269.9 | Q, Q_N | -248.2 | Q_N | 21.8 | 10 | 5 | 1.57 ps/ps | 1.6 |
-| 0.51636 | 0.51636 | -148.7 | Q, Q_N | -134.4 | Q_N | 14.3 | 9 | 5 | 2.9 ps/ps | 1.4 |
-| 0.51636 | 1.263 | -68.3 | Q, Q_N | -56.6 | Q_N | 11.7 | 6 | 5 | 4.6 ps/ps | 1.1 |
-| 0.51636 | 2.5074 | 14.3 | Q, Q_N | 24.5 | Q_N | 10.2 | 7 | 10 | 4.67 ps/ps | 1.3, solved 1.2 |
-| 1.263 | 0.0186 | -393.4 | Q, Q_N | -362.9 | Q_N | 30.5 | 8 | 6 | 1.1 ps/ps | 2.3 |
-| 1.263 | 0.51636 | -275.5 | Q, Q_N | -256.2 | Q_N | 19.3 | 4 | 4 | 2.12 ps/ps | 1.9 |
-| 1.263 | 1.263 | -196.2 | Q, Q_N | -180.0 | Q_N | 16.2 | 5 | 5 | 2.79 ps/ps | 1.8 |
-| 1.263 | 2.5074 | -112.4 | Q, Q_N | -98.8 | Q_N | 13.7 | 5 | 5 | 3.41 ps/ps | 1.7 |
-| 2.5074 | 0.0186 | -517.0 | Q, Q_N | -475.3 | Q_N | 41.7 | 6 | 6 | 0.808 ps/ps | 3.1 |
-| 2.5074 | 0.51636 | -403.2 | Q, Q_N | -377.2 | Q_N | 26.0 | 4 | 4 | 1.68 ps/ps | 2.4 |
-| 2.5074 | 1.263 | -327.2 | Q, Q_N | -305.5 | Q_N | 21.7 | 4 | 5 | 2.15 ps/ps | 2.3 |
-| 2.5074 | 2.5074 | -245.5 | Q, Q_N | -227.3 | Q_N | 18.2 | 5 | 5 | 2.69 ps/ps | 2.2 |
+| 0.0186 | 0.11 | -78.1 | Q, Q_N | -62.4 | Q_N | 15.6 | 10 | 5 | 2.29 ps/ps | 1.3 |
+| 0.0186 | 0.23 | -44.6 | Q, Q_N | -30.3 | Q_N | 14.3 | 11 | 12 | 2.51 ps/ps | 1.3, solved 1.2 |
+| 0.0186 | 0.33 | -23.5 | Q, Q_N | -10.2 | Q_N | 13.3 | 8 | 12 | 2.91 ps/ps | 1.2, solved 1.1 |
+| 0.0186 | 0.51636 | 7.2 | Q, Q_N | 18.9 | Q_N | 11.8 | 7 | 11 | 3.7 ps/ps | 1.1, solved 1.0 |
+| 0.0186 | 0.8 | 42.3 | Q, Q_N | 52.9 | Q_N | 10.6 | 6 | 5 | 3.97 ps/ps | 1.1 |
+| 0.0186 | 1.263 | 85.5 | Q, Q_N | 94.8 | Q_N | 9.3 | 6 | 5 | 4.79 ps/ps | 1.0 |
+| 0.0186 | 1.85 | 127.3 | Q, Q_N | 135.5 | Q_N | 8.2 | 5 | 5 | 5.44 ps/ps | 1.0 |
+| 0.0186 | 2.5074 | 164.3 | Q, Q_N | 172.1 | Q_N | 7.9 | 5 | 5 | 5.9 ps/ps | 1.0 |
+| 0.23 | 0.0186 | -190.9 | Q, Q_N | -172.3 | Q_N | 18.6 | 11 | 4 | 1.93 ps/ps | 1.3 |
+| 0.23 | 0.11 | -153.3 | Q, Q_N | -137.9 | Q_N | 15.4 | 9 | 5 | 2.25 ps/ps | 1.3 |
+| 0.23 | 0.23 | -120.4 | Q, Q_N | -106.3 | Q_N | 14.1 | 3 | 4 | 2.9 ps/ps | 1.2 |
+| 0.23 | 0.33 | -99.5 | Q, Q_N | -86.2 | Q_N | 13.3 | 4 | 4 | 3.23 ps/ps | 1.1 |
+| 0.23 | 0.51636 | -68.9 | Q, Q_N | -56.7 | Q_N | 12.1 | 4 | 5 | 3.64 ps/ps | 1.1 |
+| 0.23 | 0.8 | -33.2 | Q, Q_N | -22.3 | Q_N | 10.9 | 5 | 10 | 3.84 ps/ps | 1.1, solved 1.1 |
+| 0.23 | 1.263 | 10.4 | Q, Q_N | 19.9 | Q_N | 9.5 | 5 | 9 | 4.68 ps/ps | 1.1, solved 1.0 |
+| 0.23 | 1.85 | 52.6 | Q, Q_N | 61.2 | Q_N | 8.7 | 4 | 4 | 5.04 ps/ps | 1.1 |
+| 0.23 | 2.5074 | 90.5 | Q, Q_N | 98.6 | Q_N | 8.1 | 3 | 5 | 5.71 ps/ps | 1.0 |
+| 0.33 | 0.0186 | -222.5 | Q, Q_N | -202.9 | Q_N | 19.6 | 8 | 4 | 1.78 ps/ps | 1.4 |
+| 0.33 | 0.11 | -185.4 | Q, Q_N | -169.1 | Q_N | 16.4 | 3 | 4 | 2.28 ps/ps | 1.3 |
+| 0.33 | 0.23 | -152.6 | Q, Q_N | -137.7 | Q_N | 14.8 | 3 | 5 | 2.65 ps/ps | 1.3 |
+| 0.33 | 0.33 | -131.7 | Q, Q_N | -117.7 | Q_N | 14.0 | 3 | 4 | 2.75 ps/ps | 1.3 |
+| 0.33 | 0.51636 | -101.0 | Q, Q_N | -88.1 | Q_N | 12.9 | 3 | 4 | 3.12 ps/ps | 1.3 |
+| 0.33 | 0.8 | -65.1 | Q, Q_N | -53.5 | Q_N | 11.6 | 3 | 4 | 3.76 ps/ps | 1.2 |
+| 0.33 | 1.263 | -20.9 | Q, Q_N | -10.7 | Q_N | 10.3 | 4 | 9 | 3.76 ps/ps | 1.3, solved 1.0 |
+| 0.33 | 1.85 | 21.8 | Q, Q_N | 31.2 | Q_N | 9.3 | 4 | 10 | 4.84 ps/ps | 1.1, solved 1.0 |
+| 0.33 | 2.5074 | 60.4 | Q, Q_N | 69.1 | Q_N | 8.7 | 4 | 5 | 5.18 ps/ps | 1.1 |
+| 0.42 | 0.0186 | -247.0 | Q, Q_N | -226.3 | Q_N | 20.8 | 7 | 5 | 1.67 ps/ps | 1.5 |
+| 0.42 | 0.11 | -210.0 | Q, Q_N | -192.4 | Q_N | 17.5 | 3 | 4 | 2.01 ps/ps | 1.5 |
+| 0.42 | 0.23 | -177.1 | Q, Q_N | -161.4 | Q_N | 15.7 | 3 | 5 | 2.48 ps/ps | 1.4 |
+| 0.42 | 0.33 | -156.2 | Q, Q_N | -141.5 | Q_N | 14.7 | 2 | 5 | 2.78 ps/ps | 1.3 |
+| 0.42 | 0.51636 | -125.6 | Q, Q_N | -112.0 | Q_N | 13.6 | 2 | 4 | 3.26 ps/ps | 1.2 |
+| 0.42 | 0.8 | -89.7 | Q, Q_N | -77.2 | Q_N | 12.4 | 3 | 4 | 3.44 ps/ps | 1.3 |
+| 0.42 | 1.263 | -45.2 | Q, Q_N | -34.1 | Q_N | 11.1 | 3 | 9 | 3.98 ps/ps | 1.2, solved 1.1 |
+| 0.42 | 1.85 | -2.1 | Q, Q_N | 8.0 | Q_N | 10.2 | 4 | 10 | 4.49 ps/ps | 1.2, solved 1.1 |
+| 0.42 | 2.5074 | 36.7 | Q, Q_N | 46.2 | Q_N | 9.5 | 4 | 9 | 4.92 ps/ps | 1.2, solved 1.1 |
+| 0.51636 | 0.0186 | -269.8 | Q, Q_N | -248.2 | Q_N | 21.6 | 6 | 4 | 1.57 ps/ps | 1.6 |
+| 0.51636 | 0.11 | -232.8 | Q, Q_N | -214.8 | Q_N | 18.0 | 2 | 5 | 2.04 ps/ps | 1.4 |
+| 0.51636 | 0.23 | -199.9 | Q, Q_N | -184.0 | Q_N | 15.9 | 2 | 5 | 2.43 ps/ps | 1.4 |
+| 0.51636 | 0.33 | -179.9 | Q, Q_N | -163.9 | Q_N | 16.0 | 4 | 5 | 2.57 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -148.9 | Q, Q_N | -134.4 | Q_N | 14.5 | 3 | 5 | 2.92 ps/ps | 1.4 |
+| 0.51636 | 0.8 | -113.0 | Q, Q_N | -99.8 | Q_N | 13.2 | 3 | 5 | 3.39 ps/ps | 1.3 |
+| 0.51636 | 1.263 | -68.4 | Q, Q_N | -56.6 | Q_N | 11.8 | 3 | 5 | 4.28 ps/ps | 1.2 |
+| 0.51636 | 1.85 | -24.9 | Q, Q_N | -14.1 | Q_N | 10.8 | 4 | 9 | 4.02 ps/ps | 1.3, solved 1.2 |
+| 0.51636 | 2.5074 | 14.3 | Q, Q_N | 24.4 | Q_N | 10.1 | 4 | 10 | 4.46 ps/ps | 1.3, solved 1.2 |
+| 0.8 | 0.0186 | -325.1 | Q, Q_N | -300.3 | Q_N | 24.8 | 3 | 5 | 1.34 ps/ps | 1.9 |
+| 0.8 | 0.11 | -288.8 | Q, Q_N | -268.0 | Q_N | 20.7 | 3 | 5 | 1.76 ps/ps | 1.7 |
+| 0.8 | 0.23 | -256.5 | Q, Q_N | -237.9 | Q_N | 18.6 | 3 | 4 | 2.06 ps/ps | 1.6 |
+| 0.8 | 0.33 | -236.5 | Q, Q_N | -218.2 | Q_N | 18.4 | 2 | 5 | 2.24 ps/ps | 1.6 |
+| 0.8 | 0.51636 | -205.5 | Q, Q_N | -189.1 | Q_N | 16.4 | 2 | 5 | 2.53 ps/ps | 1.6 |
+| 0.8 | 0.8 | -169.6 | Q, Q_N | -154.8 | Q_N | 14.8 | 2 | 5 | 3 ps/ps | 1.5 |
+| 0.8 | 1.263 | -125.3 | Q, Q_N | -111.6 | Q_N | 13.7 | 3 | 4 | 3.34 ps/ps | 1.5 |
+| 0.8 | 1.85 | -81.4 | Q, Q_N | -68.8 | Q_N | 12.6 | 3 | 5 | 3.66 ps/ps | 1.5 |
+| 0.8 | 2.5074 | -41.7 | Q, Q_N | -29.9 | Q_N | 11.8 | 4 | 11 | 4.02 ps/ps | 1.5, solved 1.4 |
+| 1.263 | 0.0186 | -393.7 | Q, Q_N | -364.0 | Q_N | 29.7 | 5 | 4 | 1.1 ps/ps | 2.3 |
+| 1.263 | 0.11 | -357.4 | Q, Q_N | -332.2 | Q_N | 25.2 | 3 | 5 | 1.48 ps/ps | 2.0 |
+| 1.263 | 0.23 | -325.1 | Q, Q_N | -302.8 | Q_N | 22.3 | 2 | 5 | 1.72 ps/ps | 1.9 |
+| 1.263 | 0.33 | -305.1 | Q, Q_N | -284.2 | Q_N | 20.9 | 2 | 5 | 1.89 ps/ps | 1.9 |
+| 1.263 | 0.51636 | -275.5 | Q, Q_N | -256.6 | Q_N | 18.9 | 4 | 4 | 2.19 ps/ps | 1.8 |
+| 1.263 | 0.8 | -240.8 | Q, Q_N | -222.6 | Q_N | 18.2 | 4 | 4 | 2.44 ps/ps | 1.8 |
+| 1.263 | 1.263 | -196.0 | Q, Q_N | -180.0 | Q_N | 16.0 | 3 | 5 | 2.81 ps/ps | 1.8 |
+| 1.263 | 1.85 | -152.4 | Q, Q_N | -137.8 | Q_N | 14.6 | 3 | 5 | 3.1 ps/ps | 1.7 |
+| 1.263 | 2.5074 | -112.8 | Q, Q_N | -98.9 | Q_N | 13.9 | 3 | 4 | 3.28 ps/ps | 1.8 |
+| 1.85 | 0.0186 | -457.9 | Q, Q_N | -423.1 | Q_N | 34.8 | 5 | 5 | 0.943 ps/ps | 2.7 |
+| 1.85 | 0.11 | -423.6 | Q, Q_N | -393.4 | Q_N | 30.2 | 4 | 4 | 1.23 ps/ps | 2.4 |
+| 1.85 | 0.23 | -392.4 | Q, Q_N | -365.6 | Q_N | 26.8 | 3 | 5 | 1.49 ps/ps | 2.2 |
+| 1.85 | 0.33 | -372.4 | Q, Q_N | -347.6 | Q_N | 24.8 | 3 | 5 | 1.64 ps/ps | 2.2 |
+| 1.85 | 0.51636 | -342.7 | Q, Q_N | -320.5 | Q_N | 22.3 | 2 | 5 | 1.87 ps/ps | 2.1 |
+| 1.85 | 0.8 | -308.8 | Q, Q_N | -287.9 | Q_N | 20.9 | 3 | 5 | 2.14 ps/ps | 2.1 |
+| 1.85 | 1.263 | -265.4 | Q, Q_N | -247.0 | Q_N | 18.3 | 4 | 5 | 2.49 ps/ps | 2.0 |
+| 1.85 | 1.85 | -222.3 | Q, Q_N | -205.0 | Q_N | 17.4 | 3 | 4 | 2.86 ps/ps | 1.9 |
+| 1.85 | 2.5074 | -182.6 | Q, Q_N | -166.6 | Q_N | 16.0 | 3 | 5 | 2.94 ps/ps | 2.0 |
+| 2.5074 | 0.0186 | -515.9 | Q, Q_N | -475.7 | Q_N | 40.2 | 3 | 5 | 0.811 ps/ps | 3.1 |
+| 2.5074 | 0.11 | -481.7 | Q, Q_N | -446.8 | Q_N | 34.9 | 2 | 5 | 1.07 ps/ps | 2.8 |
+| 2.5074 | 0.23 | -450.4 | Q, Q_N | -420.2 | Q_N | 30.2 | 2 | 5 | 1.29 ps/ps | 2.6 |
+| 2.5074 | 0.33 | -430.4 | Q, Q_N | -403.1 | Q_N | 27.4 | 2 | 5 | 1.45 ps/ps | 2.5 |
+| 2.5074 | 0.51636 | -402.8 | Q, Q_N | -377.9 | Q_N | 24.9 | 4 | 4 | 1.69 ps/ps | 2.4 |
+| 2.5074 | 0.8 | -368.9 | Q, Q_N | -345.9 | Q_N | 22.9 | 2 | 5 | 1.87 ps/ps | 2.3 |
+| 2.5074 | 1.263 | -327.0 | Q, Q_N | -305.6 | Q_N | 21.5 | 4 | 4 | 2.19 ps/ps | 2.3 |
+| 2.5074 | 1.85 | -284.7 | Q, Q_N | -264.9 | Q_N | 19.8 | 3 | 5 | 2.47 ps/ps | 2.2 |
+| 2.5074 | 2.5074 | -245.0 | Q, Q_N | -227.3 | Q_N | 17.7 | 2 | 5 | 2.7 ps/ps | 2.2 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 81 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCD rising to CLK when SCE
 
@@ -325,23 +942,47 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 133.7 | Q, Q_N | 163.5 | Q_N | 29.8 | 15 | 6 | 1.29 ps/ps | 2.0 |
-| 0.0186 | 0.51636 | 73.3 | Q, Q_N | 81.4 | Q_N | 8.1 | 10 | 11 | 5.78 ps/ps | 0.7 |
-| 0.0186 | 1.263 | 40.3 | Q, Q_N | 46.1 | Q_N | 5.7 | 11 | 7 | 9.5 ps/ps | 0.5 |
-| 0.0186 | 2.5074 | 4.3 | Q, Q_N | 8.8 | Q_N | 4.4 | 9 | 6 | 11.9 ps/ps | 0.5 |
-| 0.51636 | 0.0186 | 298.4 | Q, Q_N | 328.2 | Q_N | 29.8 | 10 | 4 | 1.32 ps/ps | 1.9 |
-| 0.51636 | 0.51636 | 233.6 | Q, Q_N | 243.1 | Q_N | 9.4 | 8 | 5 | 5.2 ps/ps | 0.8 |
-| 0.51636 | 1.263 | 199.0 | Q, Q_N | 205.6 | Q_N | 6.7 | 6 | 5 | 7.77 ps/ps | 0.6 |
-| 0.51636 | 2.5074 | 163.0 | Q, Q_N | 167.8 | Q_N | 4.8 | 5 | 5 | 11.1 ps/ps | 0.5 |
-| 1.263 | 0.0186 | 450.4 | Q, Q_N | 482.6 | Q_N | 32.3 | 7 | 5 | 1.25 ps/ps | 2.0 |
-| 1.263 | 0.51636 | 381.2 | Q, Q_N | 392.4 | Q_N | 11.2 | 5 | 5 | 4.09 ps/ps | 1.0 |
-| 1.263 | 1.263 | 345.5 | Q, Q_N | 352.6 | Q_N | 7.2 | 5 | 5 | 6.31 ps/ps | 0.8 |
-| 1.263 | 2.5074 | 307.8 | Q, Q_N | 312.6 | Q, Q_N | 4.8 | 4 | 5 | 9.96 ps/ps | 0.6 |
-| 2.5074 | 0.0186 | 618.1 | Q, Q_N | 654.3 | Q_N | 36.3 | 7 | 5 | 1.11 ps/ps | 2.3 |
-| 2.5074 | 0.51636 | 546.7 | Q, Q_N | 561.0 | Q_N | 14.3 | 4 | 5 | 3.18 ps/ps | 1.2 |
-| 2.5074 | 1.263 | 511.0 | Q, Q_N | 520.3 | Q_N | 9.4 | 3 | 5 | 5.04 ps/ps | 1.0 |
-| 2.5074 | 2.5074 | 473.4 | Q, Q_N | 479.5 | Q, Q_N | 6.2 | 3 | 5 | 8.24 ps/ps | 0.8 |
+| 0.0186 | 0.11 | 109.0 | Q, Q_N | 127.6 | Q_N | 18.6 | 10 | 9 | 2.01 ps/ps | 1.5 |
+| 0.0186 | 0.23 | 94.1 | Q, Q_N | 106.1 | Q_N | 12.0 | 10 | 8 | 3.57 ps/ps | 0.9 |
+| 0.0186 | 0.51636 | 73.5 | Q, Q_N | 81.4 | Q_N | 8.0 | 7 | 8 | 5.84 ps/ps | 0.7 |
+| 0.0186 | 0.8 | 58.9 | Q, Q_N | 65.8 | Q_N | 6.9 | 7 | 5 | 7.36 ps/ps | 0.6 |
+| 0.0186 | 1.263 | 40.3 | Q, Q_N | 46.1 | Q_N | 5.8 | 8 | 5 | 8.97 ps/ps | 0.5 |
+| 0.0186 | 1.85 | 21.6 | Q, Q_N | 26.5 | Q_N | 4.9 | 7 | 5 | 10.4 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | 4.3 | Q, Q_N | 8.7 | Q_N | 4.4 | 5 | 5 | 12.4 ps/ps | 0.5 |
+| 0.23 | 0.0186 | 212.2 | Q, Q_N | 241.6 | Q_N | 29.4 | 11 | 5 | 1.29 ps/ps | 2.0 |
+| 0.23 | 0.11 | 187.0 | Q, Q_N | 206.0 | Q_N | 19.1 | 9 | 4 | 1.99 ps/ps | 1.5 |
+| 0.23 | 0.23 | 172.1 | Q, Q_N | 184.1 | Q_N | 12.1 | 3 | 5 | 3.42 ps/ps | 1.0 |
+| 0.23 | 0.51636 | 150.3 | Q, Q_N | 158.6 | Q_N | 8.3 | 5 | 4 | 5.6 ps/ps | 0.7 |
+| 0.23 | 0.8 | 135.8 | Q, Q_N | 142.5 | Q_N | 6.7 | 3 | 5 | 7.21 ps/ps | 0.6 |
+| 0.23 | 1.263 | 117.1 | Q, Q_N | 122.6 | Q_N | 5.4 | 2 | 5 | 8.6 ps/ps | 0.6 |
+| 0.23 | 1.85 | 97.9 | Q, Q_N | 102.9 | Q_N | 5.0 | 5 | 4 | 10.5 ps/ps | 0.5 |
+| 0.23 | 2.5074 | 80.6 | Q, Q_N | 85.0 | Q_N | 4.4 | 3 | 5 | 12 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 298.7 | Q, Q_N | 328.1 | Q_N | 29.4 | 8 | 4 | 1.32 ps/ps | 1.9 |
+| 0.51636 | 0.11 | 272.8 | Q, Q_N | 293.0 | Q_N | 20.2 | 3 | 4 | 1.94 ps/ps | 1.5 |
+| 0.51636 | 0.23 | 256.6 | Q, Q_N | 269.9 | Q_N | 13.2 | 5 | 4 | 3.12 ps/ps | 1.1 |
+| 0.51636 | 0.51636 | 234.1 | Q, Q_N | 243.1 | Q_N | 8.9 | 3 | 5 | 5.21 ps/ps | 0.8 |
+| 0.51636 | 0.8 | 218.2 | Q, Q_N | 226.0 | Q_N | 7.8 | 5 | 4 | 6.31 ps/ps | 0.7 |
+| 0.51636 | 1.263 | 199.6 | Q, Q_N | 205.7 | Q_N | 6.0 | 3 | 5 | 7.74 ps/ps | 0.6 |
+| 0.51636 | 1.85 | 180.4 | Q, Q_N | 185.7 | Q_N | 5.3 | 3 | 5 | 9.65 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 163.1 | Q, Q_N | 167.5 | Q_N | 4.4 | 3 | 5 | 11.7 ps/ps | 0.5 |
+| 1.263 | 0.0186 | 451.4 | Q, Q_N | 482.6 | Q_N | 31.2 | 7 | 4 | 1.26 ps/ps | 2.0 |
+| 1.263 | 0.11 | 423.3 | Q, Q_N | 446.6 | Q_N | 23.2 | 5 | 4 | 1.71 ps/ps | 1.7 |
+| 1.263 | 0.23 | 405.1 | Q, Q_N | 421.4 | Q_N | 16.3 | 5 | 4 | 2.56 ps/ps | 1.3 |
+| 1.263 | 0.51636 | 382.6 | Q, Q_N | 392.4 | Q_N | 9.7 | 2 | 4 | 4.28 ps/ps | 0.9 |
+| 1.263 | 0.8 | 364.9 | Q, Q_N | 373.5 | Q_N | 8.6 | 5 | 4 | 5.55 ps/ps | 0.8 |
+| 1.263 | 1.263 | 344.5 | Q, Q_N | 352.5 | Q_N | 7.9 | 5 | 4 | 6.4 ps/ps | 0.8 |
+| 1.263 | 1.85 | 325.4 | Q, Q_N | 331.9 | Q_N | 6.6 | 2 | 5 | 7.75 ps/ps | 0.7 |
+| 1.263 | 2.5074 | 308.0 | Q, Q_N | 313.1 | Q_N | 5.1 | 2 | 5 | 9.14 ps/ps | 0.6 |
+| 2.5074 | 0.0186 | 617.4 | Q, Q_N | 654.0 | Q_N | 36.6 | 6 | 5 | 1.13 ps/ps | 2.2 |
+| 2.5074 | 0.11 | 589.4 | Q, Q_N | 618.0 | Q_N | 28.6 | 3 | 4 | 1.43 ps/ps | 2.1 |
+| 2.5074 | 0.23 | 571.2 | Q, Q_N | 591.8 | Q_N | 20.7 | 2 | 5 | 2.03 ps/ps | 1.7 |
+| 2.5074 | 0.51636 | 548.7 | Q, Q_N | 561.2 | Q_N | 12.5 | 2 | 5 | 3.14 ps/ps | 1.3 |
+| 2.5074 | 0.8 | 531.0 | Q, Q_N | 541.4 | Q_N | 10.4 | 2 | 5 | 4.18 ps/ps | 1.1 |
+| 2.5074 | 1.263 | 510.6 | Q, Q_N | 519.6 | Q_N | 9.0 | 3 | 5 | 5.35 ps/ps | 0.9 |
+| 2.5074 | 1.85 | 491.4 | Q, Q_N | 498.1 | Q_N | 6.7 | 2 | 5 | 6.22 ps/ps | 0.9 |
+| 2.5074 | 2.5074 | 474.1 | Q, Q_N | 479.4 | Q_N | 5.3 | 2 | 4 | 7.62 ps/ps | 0.8 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 40 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCD falling to CLK when SCE
 
@@ -350,23 +991,63 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 157.4 | Q, Q_N | 213.8 | Q_N | 56.4 | 15 | 8 | 0.958 ps/ps | 2.2 |
-| 0.0186 | 0.51636 | 31.8 | Q, Q_N | 80.9 | Q_N | 49.1 | 13 | 12 | 0.743 ps/ps | 4.8, solved 4.6, ill-conditioned |
-| 0.0186 | 1.263 | -48.3 | Q, Q_N | 1.2 | Q_N | 49.6 | 11 | 11 | 0.465 ps/ps | 10.0, solved 9.1, ill-conditioned |
-| 0.0186 | 2.5074 | -128.3 | Q, Q_N | -66.2 | Q_N | 62.1 | 7 | 12 | 0.355 ps/ps | 16.3, solved 15.5, ill-conditioned |
-| 0.51636 | 0.0186 | 303.4 | Q, Q_N | 359.2 | Q_N | 55.8 | 10 | 5 | 0.948 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 179.5 | Q, Q_N | 227.0 | Q_N | 47.5 | 9 | 5 | 0.768 ps/ps | 4.7 |
-| 0.51636 | 1.263 | 98.5 | Q, Q_N | 146.1 | Q_N | 47.5 | 5 | 11 | 0.506 ps/ps | 9.2, solved 8.7, ill-conditioned |
-| 0.51636 | 2.5074 | 17.3 | Q, Q_N | 77.9 | Q_N | 60.6 | 6 | 11 | 0.346 ps/ps | 16.7, solved 15.2, ill-conditioned |
-| 1.263 | 0.0186 | 431.4 | Q, Q_N | 490.1 | Q_N | 58.7 | 8 | 5 | 0.918 ps/ps | 2.3 |
-| 1.263 | 0.51636 | 310.8 | Q, Q_N | 358.1 | Q_N | 47.3 | 4 | 5 | 0.802 ps/ps | 4.5 |
-| 1.263 | 1.263 | 230.6 | Q, Q_N | 275.9 | Q_N | 45.3 | 4 | 10 | 0.561 ps/ps | 8.3, solved 7.9 |
-| 1.263 | 2.5074 | 148.8 | Q, Q_N | 204.4 | Q_N | 55.6 | 4 | 10 | 0.373 ps/ps | 15.5, solved 14.1, ill-conditioned |
-| 2.5074 | 0.0186 | 566.7 | Q, Q_N | 628.8 | Q_N | 62.1 | 7 | 5 | 0.87 ps/ps | 2.4 |
-| 2.5074 | 0.51636 | 448.6 | Q, Q_N | 498.2 | Q_N | 49.6 | 4 | 5 | 0.836 ps/ps | 4.3 |
-| 2.5074 | 1.263 | 371.7 | Q, Q_N | 416.2 | Q_N | 44.5 | 3 | 5 | 0.626 ps/ps | 7.4 |
-| 2.5074 | 2.5074 | 291.3 | Q, Q_N | 342.1 | Q_N | 50.7 | 3 | 10 | 0.449 ps/ps | 12.9, solved 12.5 |
+| 0.0186 | 0.16 | 103.3 | Q, Q_N | 155.9 | Q_N | 52.6 | 10 | 5 | 0.95 ps/ps | 2.8 |
+| 0.0186 | 0.42 | 47.1 | Q, Q_N | 96.6 | Q_N | 49.5 | 11 | 12 | 0.796 ps/ps | 4.2, solved 4.2 |
+| 0.0186 | 0.51636 | 31.8 | Q, Q_N | 80.9 | Q_N | 49.2 | 8 | 11 | 0.733 ps/ps | 4.9, solved 4.6, ill-conditioned |
+| 0.0186 | 0.8 | -4.4 | Q, Q_N | 44.0 | Q_N | 48.4 | 7 | 11 | 0.586 ps/ps | 6.9, solved 6.3, ill-conditioned |
+| 0.0186 | 1.263 | -48.3 | Q, Q_N | 1.3 | Q_N | 49.5 | 7 | 11 | 0.486 ps/ps | 9.6, solved 9.1, ill-conditioned |
+| 0.0186 | 1.85 | -90.5 | Q, Q_N | -36.2 | Q_N | 54.3 | 6 | 12 | 0.417 ps/ps | 12.5, solved 12.3, ill-conditioned |
+| 0.0186 | 2.5074 | -128.2 | Q, Q_N | -66.1 | Q_N | 62.1 | 6 | 9 | 0.346 ps/ps | 16.7, solved 15.7, ill-conditioned |
+| 0.16 | 0.0186 | 204.6 | Q, Q_N | 261.5 | Q_N | 56.9 | 9 | 4 | 0.951 ps/ps | 2.2 |
+| 0.16 | 0.16 | 151.1 | Q, Q_N | 203.4 | Q_N | 52.3 | 9 | 5 | 0.961 ps/ps | 2.8 |
+| 0.16 | 0.42 | 95.1 | Q, Q_N | 144.3 | Q_N | 49.2 | 4 | 9 | 0.788 ps/ps | 4.3, solved 4.1 |
+| 0.16 | 0.51636 | 79.8 | Q, Q_N | 128.5 | Q_N | 48.7 | 4 | 10 | 0.733 ps/ps | 4.9, solved 4.4 |
+| 0.16 | 0.8 | 43.7 | Q, Q_N | 91.8 | Q_N | 48.1 | 4 | 10 | 0.572 ps/ps | 7.1, solved 6.2, ill-conditioned |
+| 0.16 | 1.263 | -0.1 | Q, Q_N | 49.1 | Q_N | 49.2 | 3 | 10 | 0.449 ps/ps | 10.3, solved 9.0, ill-conditioned |
+| 0.16 | 1.85 | -42.2 | Q, Q_N | 11.9 | Q_N | 54.0 | 3 | 10 | 0.399 ps/ps | 13.1, solved 12.3, ill-conditioned |
+| 0.16 | 2.5074 | -79.9 | Q, Q_N | -18.1 | Q_N | 61.8 | 3 | 11 | 0.351 ps/ps | 16.5, solved 15.5, ill-conditioned |
+| 0.33 | 0.0186 | 255.6 | Q, Q_N | 312.0 | Q_N | 56.4 | 8 | 5 | 0.966 ps/ps | 2.2 |
+| 0.33 | 0.16 | 202.1 | Q, Q_N | 254.3 | Q_N | 52.2 | 3 | 4 | 0.964 ps/ps | 2.8 |
+| 0.33 | 0.42 | 146.9 | Q, Q_N | 195.4 | Q_N | 48.6 | 2 | 5 | 0.801 ps/ps | 4.2 |
+| 0.33 | 0.51636 | 132.2 | Q, Q_N | 179.6 | Q_N | 47.4 | 2 | 10 | 0.756 ps/ps | 4.7, solved 4.7 |
+| 0.33 | 0.8 | 95.2 | Q, Q_N | 142.4 | Q_N | 47.2 | 5 | 10 | 0.623 ps/ps | 6.5, solved 6.3 |
+| 0.33 | 1.263 | 51.1 | Q, Q_N | 99.4 | Q_N | 48.3 | 4 | 10 | 0.509 ps/ps | 9.1, solved 8.7, ill-conditioned |
+| 0.33 | 1.85 | 8.8 | Q, Q_N | 61.9 | Q_N | 53.1 | 4 | 10 | 0.41 ps/ps | 12.8, solved 12.0, ill-conditioned |
+| 0.33 | 2.5074 | -29.1 | Q, Q_N | 31.9 | Q_N | 61.0 | 5 | 10 | 0.325 ps/ps | 17.8, solved 15.3, ill-conditioned |
+| 0.51636 | 0.0186 | 302.7 | Q, Q_N | 359.1 | Q_N | 56.4 | 7 | 4 | 0.95 ps/ps | 2.2 |
+| 0.51636 | 0.16 | 250.4 | Q, Q_N | 301.8 | Q_N | 51.4 | 2 | 5 | 0.957 ps/ps | 2.8 |
+| 0.51636 | 0.42 | 194.6 | Q, Q_N | 242.3 | Q_N | 47.7 | 3 | 4 | 0.82 ps/ps | 4.1 |
+| 0.51636 | 0.51636 | 179.4 | Q, Q_N | 226.9 | Q_N | 47.4 | 3 | 4 | 0.769 ps/ps | 4.6 |
+| 0.51636 | 0.8 | 143.0 | Q, Q_N | 189.5 | Q_N | 46.5 | 3 | 10 | 0.641 ps/ps | 6.3, solved 6.0 |
+| 0.51636 | 1.263 | 98.6 | Q, Q_N | 145.9 | Q_N | 47.4 | 4 | 11 | 0.502 ps/ps | 9.2, solved 8.6, ill-conditioned |
+| 0.51636 | 1.85 | 55.7 | Q, Q_N | 108.1 | Q_N | 52.4 | 4 | 10 | 0.417 ps/ps | 12.6, solved 11.9, ill-conditioned |
+| 0.51636 | 2.5074 | 17.3 | Q, Q_N | 77.8 | Q_N | 60.6 | 4 | 10 | 0.349 ps/ps | 16.6, solved 15.2, ill-conditioned |
+| 0.8 | 0.0186 | 360.1 | Q, Q_N | 416.5 | Q_N | 56.4 | 6 | 4 | 0.936 ps/ps | 2.3 |
+| 0.8 | 0.16 | 306.3 | Q, Q_N | 359.3 | Q_N | 53.0 | 5 | 4 | 0.97 ps/ps | 2.8 |
+| 0.8 | 0.42 | 253.0 | Q, Q_N | 300.5 | Q_N | 47.4 | 4 | 5 | 0.831 ps/ps | 4.1 |
+| 0.8 | 0.51636 | 237.2 | Q, Q_N | 284.0 | Q_N | 46.7 | 3 | 5 | 0.788 ps/ps | 4.5 |
+| 0.8 | 0.8 | 201.4 | Q, Q_N | 246.7 | Q_N | 45.4 | 3 | 5 | 0.659 ps/ps | 6.1 |
+| 0.8 | 1.263 | 156.9 | Q, Q_N | 202.8 | Q_N | 45.9 | 3 | 10 | 0.525 ps/ps | 8.8, solved 8.1 |
+| 0.8 | 1.85 | 113.5 | Q, Q_N | 164.2 | Q_N | 50.6 | 3 | 10 | 0.433 ps/ps | 12.1, solved 11.3, ill-conditioned |
+| 0.8 | 2.5074 | 74.5 | Q, Q_N | 133.1 | Q_N | 58.6 | 4 | 10 | 0.381 ps/ps | 15.2, solved 14.4, ill-conditioned |
+| 1.263 | 0.0186 | 431.4 | Q, Q_N | 490.0 | Q_N | 58.7 | 5 | 4 | 0.928 ps/ps | 2.3 |
+| 1.263 | 0.16 | 379.4 | Q, Q_N | 432.6 | Q_N | 53.1 | 2 | 5 | 0.962 ps/ps | 2.8 |
+| 1.263 | 0.42 | 326.2 | Q, Q_N | 373.2 | Q_N | 47.0 | 2 | 5 | 0.861 ps/ps | 3.9 |
+| 1.263 | 0.51636 | 310.4 | Q, Q_N | 357.9 | Q_N | 47.5 | 2 | 4 | 0.806 ps/ps | 4.4 |
+| 1.263 | 0.8 | 275.9 | Q, Q_N | 320.4 | Q_N | 44.5 | 2 | 5 | 0.7 ps/ps | 5.8 |
+| 1.263 | 1.263 | 231.4 | Q, Q_N | 275.8 | Q_N | 44.4 | 2 | 10 | 0.559 ps/ps | 8.3, solved 7.8 |
+| 1.263 | 1.85 | 188.0 | Q, Q_N | 236.3 | Q_N | 48.2 | 3 | 10 | 0.46 ps/ps | 11.4, solved 10.7 |
+| 1.263 | 2.5074 | 149.0 | Q, Q_N | 204.3 | Q_N | 55.3 | 3 | 9 | 0.382 ps/ps | 15.1, solved 14.0, ill-conditioned |
+| 2.5074 | 0.0186 | 565.5 | Q, Q_N | 628.9 | Q_N | 63.5 | 6 | 5 | 0.869 ps/ps | 2.4 |
+| 2.5074 | 0.16 | 516.1 | Q, Q_N | 571.7 | Q_N | 55.7 | 2 | 5 | 0.956 ps/ps | 2.8 |
+| 2.5074 | 0.42 | 462.8 | Q, Q_N | 513.6 | Q_N | 50.8 | 3 | 4 | 0.864 ps/ps | 3.9 |
+| 2.5074 | 0.51636 | 449.2 | Q, Q_N | 498.3 | Q_N | 49.0 | 2 | 5 | 0.835 ps/ps | 4.3 |
+| 2.5074 | 0.8 | 414.8 | Q, Q_N | 460.0 | Q_N | 45.3 | 2 | 5 | 0.752 ps/ps | 5.4 |
+| 2.5074 | 1.263 | 372.2 | Q, Q_N | 416.1 | Q_N | 44.0 | 2 | 5 | 0.627 ps/ps | 7.4 |
+| 2.5074 | 1.85 | 330.4 | Q, Q_N | 375.6 | Q_N | 45.2 | 2 | 10 | 0.51 ps/ps | 10.3, solved 9.8 |
+| 2.5074 | 2.5074 | 291.4 | Q, Q_N | 342.0 | Q_N | 50.6 | 2 | 10 | 0.454 ps/ps | 12.7, solved 12.4 |
 
-6 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+18 of 56 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCD rising to CLK when SCE
 
@@ -375,23 +1056,63 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -125.2 | Q, Q_N | -108.9 | Q_N | 16.3 | 15 | 10 | 2.01 ps/ps | 1.1 |
-| 0.0186 | 0.51636 | -64.8 | Q, Q_N | -57.6 | Q_N | 7.2 | 10 | 7 | 5.13 ps/ps | 0.7 |
-| 0.0186 | 1.263 | -30.2 | Q, Q_N | -25.6 | Q_N | 4.6 | 11 | 8 | 7.79 ps/ps | 0.6 |
-| 0.0186 | 2.5074 | 8.2 | Q, Q_N | 11.1 | Q_N | 2.9 | 9 | 7 | 12.9 ps/ps | 0.4 |
-| 0.51636 | 0.0186 | -285.5 | Q, Q_N | -265.3 | Q_N | 20.2 | 10 | 5 | 1.49 ps/ps | 1.4 |
-| 0.51636 | 0.51636 | -220.8 | Q, Q_N | -212.2 | Q_N | 8.6 | 8 | 6 | 4.34 ps/ps | 0.8 |
-| 0.51636 | 1.263 | -185.0 | Q, Q_N | -179.8 | Q_N | 5.2 | 6 | 5 | 7.29 ps/ps | 0.6 |
-| 0.51636 | 2.5074 | -146.6 | Q, Q_N | -143.6 | Q_N | 3.0 | 5 | 5 | 11.9 ps/ps | 0.5 |
-| 1.263 | 0.0186 | -430.1 | Q, Q_N | -400.6 | Q_N | 29.5 | 8 | 6 | 0.985 ps/ps | 2.1 |
-| 1.263 | 0.51636 | -363.1 | Q, Q_N | -351.2 | Q_N | 11.9 | 5 | 6 | 2.93 ps/ps | 1.2 |
-| 1.263 | 1.263 | -327.4 | Q, Q_N | -320.3 | Q_N | 7.0 | 4 | 5 | 5.66 ps/ps | 0.8 |
-| 1.263 | 2.5074 | -288.9 | Q, Q_N | -284.6 | Q_N | 4.3 | 3 | 5 | 9.45 ps/ps | 0.6 |
-| 2.5074 | 0.0186 | -589.9 | Q, Q_N | -547.3 | Q_N | 42.6 | 7 | 6 | 0.674 ps/ps | 3.1 |
-| 2.5074 | 0.51636 | -524.5 | Q, Q_N | -506.5 | Q_N | 18.0 | 4 | 6 | 2.03 ps/ps | 1.8 |
-| 2.5074 | 1.263 | -488.8 | Q, Q_N | -481.2 | Q_N | 7.6 | 3 | 5 | 4.76 ps/ps | 1.0 |
-| 2.5074 | 2.5074 | -451.5 | Q, Q_N | -446.6 | Q_N | 4.9 | 3 | 4 | 6.74 ps/ps | 0.9 |
+| 0.0186 | 0.11 | -100.8 | Q, Q_N | -89.4 | Q_N | 11.4 | 10 | 8 | 3.03 ps/ps | 0.8 |
+| 0.0186 | 0.42 | -71.1 | Q, Q_N | -63.2 | Q_N | 7.9 | 10 | 8 | 4.5 ps/ps | 0.8 |
+| 0.0186 | 0.51636 | -64.8 | Q, Q_N | -57.6 | Q_N | 7.2 | 8 | 5 | 5.02 ps/ps | 0.7 |
+| 0.0186 | 0.8 | -49.9 | Q, Q_N | -43.8 | Q_N | 6.0 | 8 | 5 | 6.62 ps/ps | 0.6 |
+| 0.0186 | 1.263 | -30.2 | Q, Q_N | -25.5 | Q_N | 4.7 | 5 | 6 | 8.29 ps/ps | 0.6 |
+| 0.0186 | 1.85 | -10.3 | Q, Q_N | -6.6 | Q_N | 3.7 | 5 | 6 | 11 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | 8.2 | Q, Q_N | 11.1 | Q_N | 2.9 | 5 | 5 | 14.6 ps/ps | 0.4 |
+| 0.23 | 0.0186 | -202.1 | Q, Q_N | -185.4 | Q_N | 16.7 | 11 | 4 | 1.98 ps/ps | 1.1 |
+| 0.23 | 0.11 | -177.1 | Q, Q_N | -165.6 | Q_N | 11.5 | 9 | 5 | 2.86 ps/ps | 0.9 |
+| 0.23 | 0.42 | -146.3 | Q, Q_N | -138.3 | Q_N | 8.0 | 3 | 4 | 4.55 ps/ps | 0.7 |
+| 0.23 | 0.51636 | -140.0 | Q, Q_N | -132.7 | Q_N | 7.4 | 4 | 4 | 4.84 ps/ps | 0.7 |
+| 0.23 | 0.8 | -124.5 | Q, Q_N | -118.6 | Q_N | 6.0 | 3 | 5 | 6.39 ps/ps | 0.6 |
+| 0.23 | 1.263 | -105.1 | Q, Q_N | -100.2 | Q_N | 4.9 | 4 | 4 | 8.22 ps/ps | 0.6 |
+| 0.23 | 1.85 | -85.0 | Q, Q_N | -81.3 | Q_N | 3.6 | 4 | 5 | 10.9 ps/ps | 0.5 |
+| 0.23 | 2.5074 | -66.5 | Q, Q_N | -63.6 | Q_N | 2.9 | 4 | 4 | 12.8 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | -285.3 | Q, Q_N | -265.6 | Q_N | 19.6 | 8 | 5 | 1.55 ps/ps | 1.4 |
+| 0.51636 | 0.11 | -260.3 | Q, Q_N | -245.1 | Q_N | 15.1 | 2 | 4 | 2.24 ps/ps | 1.1 |
+| 0.51636 | 0.42 | -227.2 | Q, Q_N | -217.9 | Q_N | 9.3 | 5 | 5 | 3.83 ps/ps | 0.9 |
+| 0.51636 | 0.51636 | -220.9 | Q, Q_N | -212.2 | Q_N | 8.7 | 3 | 4 | 4.41 ps/ps | 0.8 |
+| 0.51636 | 0.8 | -204.8 | Q, Q_N | -198.0 | Q_N | 6.8 | 3 | 5 | 5.53 ps/ps | 0.7 |
+| 0.51636 | 1.263 | -185.4 | Q, Q_N | -180.0 | Q_N | 5.4 | 3 | 5 | 7.6 ps/ps | 0.6 |
+| 0.51636 | 1.85 | -165.3 | Q, Q_N | -161.3 | Q_N | 4.0 | 2 | 5 | 9.71 ps/ps | 0.5 |
+| 0.51636 | 2.5074 | -146.8 | Q, Q_N | -143.8 | Q_N | 3.0 | 2 | 5 | 12 ps/ps | 0.5 |
+| 0.8 | 0.0186 | -348.3 | Q, Q_N | -325.3 | Q_N | 23.0 | 8 | 5 | 1.29 ps/ps | 1.6 |
+| 0.8 | 0.11 | -322.5 | Q, Q_N | -304.7 | Q_N | 17.8 | 3 | 5 | 1.82 ps/ps | 1.4 |
+| 0.8 | 0.42 | -289.4 | Q, Q_N | -278.3 | Q_N | 11.1 | 3 | 5 | 3.33 ps/ps | 1.0 |
+| 0.8 | 0.51636 | -282.4 | Q, Q_N | -272.6 | Q_N | 9.8 | 3 | 5 | 3.72 ps/ps | 1.0 |
+| 0.8 | 0.8 | -266.4 | Q, Q_N | -258.9 | Q_N | 7.5 | 2 | 5 | 4.96 ps/ps | 0.8 |
+| 0.8 | 1.263 | -246.3 | Q, Q_N | -240.6 | Q_N | 5.7 | 3 | 5 | 6.68 ps/ps | 0.7 |
+| 0.8 | 1.85 | -226.2 | Q, Q_N | -222.3 | Q_N | 3.9 | 2 | 5 | 9.33 ps/ps | 0.6 |
+| 0.8 | 2.5074 | -208.2 | Q, Q_N | -204.4 | Q, Q_N | 3.8 | 3 | 4 | 11.1 ps/ps | 0.6 |
+| 1.263 | 0.0186 | -430.6 | Q, Q_N | -400.8 | Q_N | 29.8 | 6 | 6 | 1 ps/ps | 2.1 |
+| 1.263 | 0.11 | -403.8 | Q, Q_N | -381.2 | Q_N | 22.6 | 3 | 5 | 1.42 ps/ps | 1.8 |
+| 1.263 | 0.42 | -370.7 | Q, Q_N | -357.3 | Q_N | 13.4 | 3 | 4 | 2.75 ps/ps | 1.2 |
+| 1.263 | 0.51636 | -363.6 | Q, Q_N | -352.2 | Q_N | 11.4 | 3 | 5 | 3.16 ps/ps | 1.1 |
+| 1.263 | 0.8 | -347.6 | Q, Q_N | -339.0 | Q_N | 8.6 | 3 | 5 | 4.33 ps/ps | 0.9 |
+| 1.263 | 1.263 | -327.6 | Q, Q_N | -320.8 | Q_N | 6.8 | 3 | 4 | 6 ps/ps | 0.8 |
+| 1.263 | 1.85 | -307.4 | Q, Q_N | -302.5 | Q_N | 5.0 | 2 | 4 | 8.12 ps/ps | 0.6 |
+| 1.263 | 2.5074 | -288.8 | Q, Q_N | -284.4 | Q_N | 4.4 | 3 | 5 | 9 ps/ps | 0.6 |
+| 1.85 | 0.0186 | -513.4 | Q, Q_N | -477.7 | Q_N | 35.7 | 3 | 4 | 0.808 ps/ps | 2.6 |
+| 1.85 | 0.11 | -486.6 | Q, Q_N | -458.9 | Q_N | 27.8 | 3 | 5 | 1.16 ps/ps | 2.2 |
+| 1.85 | 0.42 | -453.5 | Q, Q_N | -437.2 | Q_N | 16.3 | 3 | 4 | 2.3 ps/ps | 1.5 |
+| 1.85 | 0.51636 | -446.5 | Q, Q_N | -432.9 | Q_N | 13.6 | 3 | 5 | 2.66 ps/ps | 1.3 |
+| 1.85 | 0.8 | -430.5 | Q, Q_N | -420.4 | Q_N | 10.1 | 2 | 5 | 3.53 ps/ps | 1.1 |
+| 1.85 | 1.263 | -410.4 | Q, Q_N | -402.8 | Q_N | 7.6 | 2 | 5 | 4.74 ps/ps | 1.0 |
+| 1.85 | 1.85 | -390.3 | Q, Q_N | -385.2 | Q_N | 5.1 | 2 | 5 | 6.91 ps/ps | 0.8 |
+| 1.85 | 2.5074 | -372.6 | Q, Q_N | -368.0 | Q_N | 4.5 | 3 | 4 | 8.16 ps/ps | 0.7 |
+| 2.5074 | 0.0186 | -589.9 | Q, Q_N | -547.9 | Q_N | 42.0 | 3 | 5 | 0.683 ps/ps | 3.1 |
+| 2.5074 | 0.11 | -563.1 | Q, Q_N | -529.1 | Q_N | 34.0 | 3 | 4 | 0.913 ps/ps | 2.8 |
+| 2.5074 | 0.42 | -530.0 | Q, Q_N | -511.4 | Q_N | 18.6 | 2 | 4 | 1.84 ps/ps | 1.8 |
+| 2.5074 | 0.51636 | -524.3 | Q, Q_N | -508.4 | Q_N | 15.9 | 3 | 4 | 2.28 ps/ps | 1.6 |
+| 2.5074 | 0.8 | -508.3 | Q, Q_N | -496.7 | Q_N | 11.6 | 2 | 5 | 3.05 ps/ps | 1.3 |
+| 2.5074 | 1.263 | -489.4 | Q, Q_N | -481.1 | Q_N | 8.3 | 3 | 5 | 4.83 ps/ps | 1.0 |
+| 2.5074 | 1.85 | -470.5 | Q, Q_N | -463.2 | Q_N | 7.2 | 3 | 4 | 5.58 ps/ps | 0.9 |
+| 2.5074 | 2.5074 | -451.6 | Q, Q_N | -445.9 | Q_N | 5.7 | 3 | 5 | 6.44 ps/ps | 0.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 56 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCD falling to CLK when SCE
 
@@ -400,23 +1121,71 @@ Margin criterion: every output's delay from the CLK edge at most 10% over its ow
 | SCD slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -147.2 | Q, Q_N | -126.9 | Q_N | 20.4 | 15 | 8 | 1.67 ps/ps | 1.5 |
-| 0.0186 | 0.51636 | -25.8 | Q, Q_N | -12.8 | Q_N | 12.9 | 13 | 15 | 3.29 ps/ps | 1.2, solved 1.2 |
-| 0.0186 | 1.263 | 51.2 | Q, Q_N | 61.3 | Q_N | 10.1 | 11 | 6 | 4.37 ps/ps | 1.1 |
-| 0.0186 | 2.5074 | 129.6 | Q, Q_N | 137.4 | Q_N | 7.8 | 7 | 6 | 5.74 ps/ps | 1.0 |
-| 0.51636 | 0.0186 | -290.0 | Q, Q_N | -266.9 | Q_N | 23.1 | 10 | 5 | 1.49 ps/ps | 1.7 |
-| 0.51636 | 0.51636 | -170.7 | Q, Q_N | -156.3 | Q_N | 14.4 | 9 | 5 | 2.91 ps/ps | 1.4 |
-| 0.51636 | 1.263 | -93.2 | Q, Q_N | -81.8 | Q_N | 11.4 | 6 | 5 | 3.89 ps/ps | 1.3 |
-| 0.51636 | 2.5074 | -13.8 | Q, Q_N | -4.3 | Q_N | 9.5 | 6 | 10 | 4.81 ps/ps | 1.2, solved 1.1 |
-| 1.263 | 0.0186 | -415.7 | Q, Q_N | -385.8 | Q_N | 29.9 | 8 | 6 | 1.12 ps/ps | 2.3 |
-| 1.263 | 0.51636 | -299.7 | Q, Q_N | -281.0 | Q_N | 18.7 | 4 | 5 | 2.31 ps/ps | 1.7 |
-| 1.263 | 1.263 | -223.3 | Q, Q_N | -208.5 | Q_N | 14.8 | 4 | 5 | 3.21 ps/ps | 1.5 |
-| 1.263 | 2.5074 | -143.9 | Q, Q_N | -131.5 | Q_N | 12.3 | 4 | 5 | 3.95 ps/ps | 1.5 |
-| 2.5074 | 0.0186 | -548.4 | Q, Q_N | -508.7 | Q_N | 39.7 | 7 | 6 | 0.833 ps/ps | 3.0 |
-| 2.5074 | 0.51636 | -435.2 | Q, Q_N | -411.1 | Q_N | 24.1 | 4 | 4 | 1.78 ps/ps | 2.2 |
-| 2.5074 | 1.263 | -360.9 | Q, Q_N | -342.2 | Q_N | 18.7 | 4 | 5 | 2.44 ps/ps | 2.0 |
-| 2.5074 | 2.5074 | -283.1 | Q, Q_N | -267.8 | Q_N | 15.4 | 4 | 5 | 3.16 ps/ps | 1.9 |
+| 0.0186 | 0.16 | -94.5 | Q, Q_N | -78.4 | Q_N | 16.2 | 10 | 6 | 2.3 ps/ps | 1.4 |
+| 0.0186 | 0.33 | -56.1 | Q, Q_N | -41.7 | Q_N | 14.4 | 10 | 12 | 2.65 ps/ps | 1.4, solved 1.3 |
+| 0.0186 | 0.51636 | -25.9 | Q, Q_N | -12.9 | Q_N | 13.0 | 8 | 12 | 3.04 ps/ps | 1.3, solved 1.2 |
+| 0.0186 | 0.8 | 8.9 | Q, Q_N | 20.2 | Q_N | 11.3 | 7 | 11 | 3.9 ps/ps | 1.1, solved 1.1 |
+| 0.0186 | 1.263 | 51.2 | Q, Q_N | 61.2 | Q_N | 10.0 | 7 | 5 | 4.47 ps/ps | 1.1 |
+| 0.0186 | 1.85 | 92.3 | Q, Q_N | 101.3 | Q_N | 9.0 | 6 | 5 | 5.02 ps/ps | 1.1 |
+| 0.0186 | 2.5074 | 129.3 | Q, Q_N | 137.6 | Q_N | 8.4 | 5 | 5 | 5.5 ps/ps | 1.1 |
+| 0.16 | 0.0186 | -193.9 | Q, Q_N | -173.8 | Q_N | 20.1 | 9 | 5 | 1.74 ps/ps | 1.5 |
+| 0.16 | 0.16 | -141.2 | Q, Q_N | -125.1 | Q_N | 16.1 | 9 | 4 | 2.33 ps/ps | 1.3 |
+| 0.16 | 0.33 | -103.3 | Q, Q_N | -89.0 | Q_N | 14.2 | 4 | 5 | 2.99 ps/ps | 1.2 |
+| 0.16 | 0.51636 | -73.1 | Q, Q_N | -60.2 | Q_N | 12.8 | 3 | 4 | 3.43 ps/ps | 1.2 |
+| 0.16 | 0.8 | -38.5 | Q, Q_N | -27.1 | Q_N | 11.4 | 5 | 11 | 3.85 ps/ps | 1.1, solved 1.2 |
+| 0.16 | 1.263 | 3.9 | Q, Q_N | 13.7 | Q_N | 9.9 | 3 | 10 | 4.41 ps/ps | 1.1, solved 1.1 |
+| 0.16 | 1.85 | 44.8 | Q, Q_N | 53.7 | Q_N | 8.8 | 3 | 5 | 5.08 ps/ps | 1.1 |
+| 0.16 | 2.5074 | 82.2 | Q, Q_N | 90.1 | Q_N | 8.0 | 2 | 5 | 5.67 ps/ps | 1.0 |
+| 0.33 | 0.0186 | -243.5 | Q, Q_N | -223.4 | Q_N | 20.1 | 8 | 4 | 1.59 ps/ps | 1.6 |
+| 0.33 | 0.16 | -191.7 | Q, Q_N | -175.6 | Q_N | 16.1 | 4 | 4 | 2.32 ps/ps | 1.4 |
+| 0.33 | 0.33 | -154.3 | Q, Q_N | -139.7 | Q_N | 14.6 | 3 | 4 | 2.78 ps/ps | 1.3 |
+| 0.33 | 0.51636 | -124.1 | Q, Q_N | -111.0 | Q_N | 13.0 | 3 | 5 | 3.26 ps/ps | 1.2 |
+| 0.33 | 0.8 | -89.5 | Q, Q_N | -77.5 | Q_N | 12.0 | 2 | 4 | 3.69 ps/ps | 1.2 |
+| 0.33 | 1.263 | -46.7 | Q, Q_N | -36.3 | Q_N | 10.4 | 5 | 10 | 4.21 ps/ps | 1.2, solved 1.1 |
+| 0.33 | 1.85 | -5.4 | Q, Q_N | 3.9 | Q_N | 9.2 | 5 | 10 | 5.14 ps/ps | 1.1, solved 1.0 |
+| 0.33 | 2.5074 | 32.0 | Q, Q_N | 40.5 | Q_N | 8.5 | 4 | 9 | 5.16 ps/ps | 1.1, solved 1.0 |
+| 0.51636 | 0.0186 | -289.1 | Q, Q_N | -266.9 | Q_N | 22.2 | 7 | 5 | 1.48 ps/ps | 1.7 |
+| 0.51636 | 0.16 | -237.9 | Q, Q_N | -220.0 | Q_N | 17.9 | 3 | 5 | 2.14 ps/ps | 1.5 |
+| 0.51636 | 0.33 | -201.0 | Q, Q_N | -184.9 | Q_N | 16.1 | 3 | 5 | 2.57 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -170.8 | Q, Q_N | -156.6 | Q_N | 14.2 | 3 | 5 | 3.02 ps/ps | 1.3 |
+| 0.51636 | 0.8 | -136.2 | Q, Q_N | -123.3 | Q_N | 12.9 | 2 | 5 | 3.29 ps/ps | 1.3 |
+| 0.51636 | 1.263 | -93.2 | Q, Q_N | -81.8 | Q_N | 11.3 | 3 | 4 | 4.08 ps/ps | 1.2 |
+| 0.51636 | 1.85 | -51.2 | Q, Q_N | -41.1 | Q_N | 10.1 | 5 | 10 | 4.45 ps/ps | 1.2, solved 1.2 |
+| 0.51636 | 2.5074 | -13.7 | Q, Q_N | -4.3 | Q_N | 9.4 | 4 | 10 | 4.72 ps/ps | 1.2, solved 1.1 |
+| 0.8 | 0.0186 | -344.7 | Q, Q_N | -319.6 | Q_N | 25.1 | 6 | 5 | 1.32 ps/ps | 1.9 |
+| 0.8 | 0.16 | -293.5 | Q, Q_N | -273.5 | Q_N | 20.0 | 2 | 5 | 1.91 ps/ps | 1.6 |
+| 0.8 | 0.33 | -256.6 | Q, Q_N | -239.2 | Q_N | 17.4 | 2 | 5 | 2.3 ps/ps | 1.6 |
+| 0.8 | 0.51636 | -227.6 | Q, Q_N | -211.5 | Q_N | 16.0 | 4 | 4 | 2.68 ps/ps | 1.5 |
+| 0.8 | 0.8 | -193.0 | Q, Q_N | -178.6 | Q_N | 14.4 | 2 | 5 | 3.09 ps/ps | 1.4 |
+| 0.8 | 1.263 | -149.9 | Q, Q_N | -137.4 | Q_N | 12.5 | 2 | 5 | 3.66 ps/ps | 1.3 |
+| 0.8 | 1.85 | -108.0 | Q, Q_N | -96.9 | Q_N | 11.1 | 2 | 5 | 4 ps/ps | 1.4 |
+| 0.8 | 2.5074 | -70.3 | Q, Q_N | -59.7 | Q_N | 10.6 | 3 | 4 | 4.55 ps/ps | 1.3 |
+| 1.263 | 0.0186 | -414.9 | Q, Q_N | -385.9 | Q_N | 29.1 | 5 | 5 | 1.12 ps/ps | 2.3 |
+| 1.263 | 0.16 | -364.7 | Q, Q_N | -341.3 | Q_N | 23.4 | 3 | 5 | 1.66 ps/ps | 1.9 |
+| 1.263 | 0.33 | -327.8 | Q, Q_N | -308.1 | Q_N | 19.7 | 2 | 5 | 2.01 ps/ps | 1.8 |
+| 1.263 | 0.51636 | -299.5 | Q, Q_N | -281.2 | Q_N | 18.3 | 3 | 4 | 2.29 ps/ps | 1.7 |
+| 1.263 | 0.8 | -265.6 | Q, Q_N | -249.3 | Q_N | 16.3 | 3 | 5 | 2.75 ps/ps | 1.6 |
+| 1.263 | 1.263 | -223.1 | Q, Q_N | -208.7 | Q_N | 14.3 | 3 | 4 | 2.88 ps/ps | 1.7 |
+| 1.263 | 1.85 | -181.1 | Q, Q_N | -168.4 | Q_N | 12.7 | 2 | 5 | 3.62 ps/ps | 1.5 |
+| 1.263 | 2.5074 | -143.8 | Q, Q_N | -131.6 | Q_N | 12.1 | 3 | 4 | 3.85 ps/ps | 1.5 |
+| 1.85 | 0.0186 | -485.5 | Q, Q_N | -451.4 | Q_N | 34.1 | 4 | 5 | 0.971 ps/ps | 2.6 |
+| 1.85 | 0.16 | -435.3 | Q, Q_N | -407.6 | Q_N | 27.7 | 3 | 5 | 1.39 ps/ps | 2.3 |
+| 1.85 | 0.33 | -398.4 | Q, Q_N | -375.6 | Q_N | 22.8 | 2 | 5 | 1.72 ps/ps | 2.1 |
+| 1.85 | 0.51636 | -371.0 | Q, Q_N | -350.2 | Q_N | 20.8 | 3 | 5 | 2.1 ps/ps | 1.9 |
+| 1.85 | 0.8 | -337.1 | Q, Q_N | -318.8 | Q_N | 18.3 | 2 | 5 | 2.38 ps/ps | 1.8 |
+| 1.85 | 1.263 | -296.1 | Q, Q_N | -279.0 | Q_N | 17.1 | 4 | 4 | 2.79 ps/ps | 1.8 |
+| 1.85 | 1.85 | -254.1 | Q, Q_N | -239.3 | Q_N | 14.8 | 2 | 5 | 3.12 ps/ps | 1.7 |
+| 1.85 | 2.5074 | -216.8 | Q, Q_N | -203.1 | Q_N | 13.6 | 2 | 5 | 3.5 ps/ps | 1.7 |
+| 2.5074 | 0.0186 | -547.6 | Q, Q_N | -509.0 | Q_N | 38.6 | 3 | 5 | 0.829 ps/ps | 3.0 |
+| 2.5074 | 0.16 | -498.6 | Q, Q_N | -467.1 | Q_N | 31.5 | 3 | 5 | 1.23 ps/ps | 2.5 |
+| 2.5074 | 0.33 | -461.7 | Q, Q_N | -436.2 | Q_N | 25.5 | 2 | 5 | 1.53 ps/ps | 2.4 |
+| 2.5074 | 0.51636 | -434.3 | Q, Q_N | -411.5 | Q_N | 22.8 | 2 | 5 | 1.8 ps/ps | 2.2 |
+| 2.5074 | 0.8 | -402.4 | Q, Q_N | -380.8 | Q_N | 21.6 | 4 | 4 | 2.08 ps/ps | 2.1 |
+| 2.5074 | 1.263 | -361.4 | Q, Q_N | -342.2 | Q_N | 19.2 | 3 | 5 | 2.46 ps/ps | 2.0 |
+| 2.5074 | 1.85 | -321.1 | Q, Q_N | -304.1 | Q_N | 16.9 | 4 | 4 | 2.74 ps/ps | 2.0 |
+| 2.5074 | 2.5074 | -283.7 | Q, Q_N | -267.9 | Q_N | 15.7 | 3 | 4 | 3.06 ps/ps | 1.9 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCE rising to CLK
 
@@ -427,23 +1196,63 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 163.0 | Q, Q_N, selecting 0 | 219.3 | Q_N, selecting 0 | 56.3 | 24 | 16 | 0.954 ps/ps | 2.2 |
-| 0.0186 | 0.51636 | 55.6 | Q, Q_N, selecting 1 | 86.4 | Q_N, selecting 0 | 30.8 | 23 | 21 | 0.741 ps/ps | 4.8, solved 4.6, ill-conditioned |
-| 0.0186 | 1.263 | 22.5 | Q, Q_N, selecting 1 | 28.2 | Q_N, selecting 1 | 5.7 | 23 | 19 | 9.33 ps/ps | 0.5 |
-| 0.0186 | 2.5074 | -13.4 | Q, Q_N, selecting 1 | -9.1 | Q_N, selecting 1 | 4.3 | 19 | 22 | 11.9 ps/ps | 0.5 |
-| 0.51636 | 0.0186 | 284.9 | Q, Q_N, selecting 1 | 324.7 | Q_N, selecting 0 | 39.8 | 18 | 8 | 0.956 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 217.3 | Q, Q_N, selecting 1 | 226.2 | Q_N, selecting 1 | 8.9 | 18 | 10 | 4.91 ps/ps | 0.8 |
-| 0.51636 | 1.263 | 180.9 | Q, Q_N, selecting 1 | 187.9 | Q_N, selecting 1 | 7.0 | 14 | 16 | 7.16 ps/ps | 0.7 |
-| 0.51636 | 2.5074 | 144.2 | Q, Q_N, selecting 1 | 149.2 | Q_N, selecting 1 | 5.0 | 14 | 20 | 10.2 ps/ps | 0.6 |
-| 1.263 | 0.0186 | 431.0 | Q, Q_N, selecting 1 | 463.6 | Q_N, selecting 1 | 32.6 | 16 | 9 | 1.22 ps/ps | 2.1 |
-| 1.263 | 0.51636 | 356.8 | Q, Q_N, selecting 1 | 368.7 | Q_N, selecting 1 | 11.8 | 12 | 11 | 3.72 ps/ps | 1.1 |
-| 1.263 | 1.263 | 318.3 | Q, Q_N, selecting 1 | 326.9 | Q_N, selecting 1 | 8.6 | 12 | 16 | 5.35 ps/ps | 0.9 |
-| 1.263 | 2.5074 | 279.1 | Q, Q_N, selecting 1 | 285.3 | Q_N, selecting 1 | 6.3 | 13 | 18 | 8.26 ps/ps | 0.7 |
-| 2.5074 | 0.0186 | 584.2 | Q, Q_N, selecting 1 | 623.3 | Q_N, selecting 1 | 39.1 | 11 | 9 | 1.08 ps/ps | 2.3 |
-| 2.5074 | 0.51636 | 510.6 | Q, Q_N, selecting 1 | 526.0 | Q_N, selecting 1 | 15.4 | 10 | 12 | 2.74 ps/ps | 1.5 |
-| 2.5074 | 1.263 | 472.7 | Q, Q_N, selecting 1 | 482.5 | Q_N, selecting 1 | 9.8 | 11 | 16 | 4.3 ps/ps | 1.1 |
-| 2.5074 | 2.5074 | 432.8 | Q, Q_N, selecting 1 | 440.6 | Q_N, selecting 1 | 7.7 | 11 | 15 | 5.88 ps/ps | 1.0 |
+| 0.0186 | 0.16 | 108.7 | Q, Q_N, selecting 0 | 161.4 | Q_N, selecting 0 | 52.7 | 20 | 12 | 0.96 ps/ps | 2.8 |
+| 0.0186 | 0.42 | 61.5 | Q, Q_N, selecting 1 | 102.1 | Q_N, selecting 0 | 40.7 | 21 | 18 | 0.805 ps/ps | 4.2, solved 4.2 |
+| 0.0186 | 0.51636 | 55.5 | Q, Q_N, selecting 1 | 86.5 | Q_N, selecting 0 | 30.9 | 18 | 16 | 0.738 ps/ps | 4.8, solved 4.7, ill-conditioned |
+| 0.0186 | 0.8 | 41.1 | Q, Q_N, selecting 1 | 49.4 | Q_N, selecting 0 | 8.3 | 17 | 16 | 0.586 ps/ps | 6.9, solved 6.3, ill-conditioned |
+| 0.0186 | 1.263 | 22.5 | Q, Q_N, selecting 1 | 28.2 | Q_N, selecting 1 | 5.7 | 17 | 20 | 8.27 ps/ps | 0.6 |
+| 0.0186 | 1.85 | 3.9 | Q, Q_N, selecting 1 | 8.7 | Q_N, selecting 1 | 4.8 | 16 | 19 | 10.7 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | -13.3 | Q, Q_N, selecting 1 | -9.0 | Q_N, selecting 1 | 4.3 | 16 | 19 | 11.7 ps/ps | 0.5 |
+| 0.07 | 0.0186 | 184.4 | Q, Q_N, selecting 0 | 240.7 | Q_N, selecting 0 | 56.3 | 18 | 8 | 0.959 ps/ps | 2.2 |
+| 0.07 | 0.16 | 130.1 | Q, Q_N, selecting 0 | 182.5 | Q_N, selecting 0 | 52.4 | 17 | 12 | 0.961 ps/ps | 2.8 |
+| 0.07 | 0.42 | 80.8 | Q, Q_N, selecting 1 | 123.7 | Q_N, selecting 0 | 42.8 | 11 | 15 | 0.789 ps/ps | 4.3, solved 4.1 |
+| 0.07 | 0.51636 | 75.0 | Q, Q_N, selecting 1 | 107.8 | Q_N, selecting 0 | 32.8 | 11 | 16 | 0.731 ps/ps | 4.9, solved 4.6 |
+| 0.07 | 0.8 | 60.4 | Q, Q_N, selecting 1 | 70.8 | Q_N, selecting 0 | 10.4 | 12 | 15 | 0.614 ps/ps | 6.6, solved 6.2, ill-conditioned |
+| 0.07 | 1.263 | 41.8 | Q, Q_N, selecting 1 | 47.5 | Q_N, selecting 1 | 5.8 | 12 | 17 | 8.15 ps/ps | 0.6 |
+| 0.07 | 1.85 | 23.1 | Q, Q_N, selecting 1 | 28.0 | Q_N, selecting 1 | 4.9 | 14 | 18 | 10.8 ps/ps | 0.5 |
+| 0.07 | 2.5074 | 5.8 | Q, Q_N, selecting 1 | 10.3 | Q_N, selecting 1 | 4.4 | 13 | 20 | 11.8 ps/ps | 0.5 |
+| 0.16 | 0.0186 | 210.4 | Q, Q_N, selecting 0 | 266.6 | Q_N, selecting 0 | 56.3 | 16 | 9 | 0.957 ps/ps | 2.2 |
+| 0.16 | 0.16 | 156.0 | Q, Q_N, selecting 0 | 208.4 | Q_N, selecting 0 | 52.4 | 10 | 11 | 0.965 ps/ps | 2.8 |
+| 0.16 | 0.42 | 115.1 | Q, Q_N, selecting 1 | 149.6 | Q_N, selecting 0 | 34.5 | 12 | 15 | 0.799 ps/ps | 4.2, solved 4.2 |
+| 0.16 | 0.51636 | 109.1 | Q, Q_N, selecting 1 | 133.7 | Q_N, selecting 0 | 24.6 | 12 | 14 | 0.793 ps/ps | 4.5, solved 4.5 |
+| 0.16 | 0.8 | 94.1 | Q, Q_N, selecting 1 | 101.3 | Q_N, selecting 1 | 7.1 | 11 | 15 | 7.18 ps/ps | 0.6 |
+| 0.16 | 1.263 | 75.8 | Q, Q_N, selecting 1 | 81.4 | Q_N, selecting 1 | 5.6 | 11 | 18 | 9.09 ps/ps | 0.5 |
+| 0.16 | 1.85 | 56.9 | Q, Q_N, selecting 1 | 61.8 | Q_N, selecting 1 | 5.0 | 13 | 17 | 10.5 ps/ps | 0.5 |
+| 0.16 | 2.5074 | 39.6 | Q, Q_N, selecting 1 | 44.0 | Q_N, selecting 1 | 4.4 | 13 | 19 | 12.1 ps/ps | 0.5 |
+| 0.33 | 0.0186 | 242.1 | Q, Q_N, selecting 0 | 299.1 | Q_N, selecting 0 | 57.1 | 13 | 9 | 0.954 ps/ps | 2.2 |
+| 0.33 | 0.16 | 198.4 | Q, Q_N, selecting 1 | 241.0 | Q_N, selecting 0 | 42.6 | 10 | 13 | 0.951 ps/ps | 2.8 |
+| 0.33 | 0.42 | 173.6 | Q, Q_N, selecting 1 | 183.5 | Q_N, selecting 1 | 9.8 | 11 | 10 | 4.68 ps/ps | 0.8 |
+| 0.33 | 0.51636 | 167.2 | Q, Q_N, selecting 1 | 176.0 | Q_N, selecting 1 | 8.7 | 11 | 14 | 5.44 ps/ps | 0.7 |
+| 0.33 | 0.8 | 151.9 | Q, Q_N, selecting 1 | 158.9 | Q_N, selecting 1 | 7.0 | 11 | 14 | 6.64 ps/ps | 0.7 |
+| 0.33 | 1.263 | 132.4 | Q, Q_N, selecting 1 | 138.7 | Q_N, selecting 1 | 6.3 | 12 | 16 | 7.92 ps/ps | 0.6 |
+| 0.33 | 1.85 | 113.3 | Q, Q_N, selecting 1 | 118.5 | Q_N, selecting 1 | 5.2 | 11 | 18 | 9.84 ps/ps | 0.6 |
+| 0.33 | 2.5074 | 96.1 | Q, Q_N, selecting 1 | 100.5 | Q_N, selecting 1 | 4.4 | 13 | 19 | 11.6 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 285.4 | Q, Q_N, selecting 1 | 324.8 | Q_N, selecting 0 | 39.4 | 12 | 9 | 0.958 ps/ps | 2.2 |
+| 0.51636 | 0.16 | 249.8 | Q, Q_N, selecting 1 | 268.0 | Q_N, selecting 1 | 18.2 | 10 | 10 | 2.22 ps/ps | 1.4 |
+| 0.51636 | 0.42 | 223.4 | Q, Q_N, selecting 1 | 234.2 | Q_N, selecting 1 | 10.8 | 11 | 11 | 4.32 ps/ps | 0.9 |
+| 0.51636 | 0.51636 | 217.0 | Q, Q_N, selecting 1 | 226.6 | Q_N, selecting 1 | 9.7 | 10 | 9 | 4.88 ps/ps | 0.8 |
+| 0.51636 | 0.8 | 200.8 | Q, Q_N, selecting 1 | 208.8 | Q_N, selecting 1 | 8.1 | 10 | 16 | 5.97 ps/ps | 0.7 |
+| 0.51636 | 1.263 | 181.3 | Q, Q_N, selecting 1 | 187.8 | Q_N, selecting 1 | 6.6 | 10 | 17 | 7.17 ps/ps | 0.7 |
+| 0.51636 | 1.85 | 161.4 | Q, Q_N, selecting 1 | 167.2 | Q_N, selecting 1 | 5.7 | 12 | 17 | 9.07 ps/ps | 0.6 |
+| 0.51636 | 2.5074 | 144.2 | Q, Q_N, selecting 1 | 148.9 | Q_N, selecting 1 | 4.7 | 10 | 19 | 10.2 ps/ps | 0.6 |
+| 1.263 | 0.0186 | 430.2 | Q, Q_N, selecting 1 | 463.2 | Q_N, selecting 1 | 33.0 | 12 | 10 | 1.24 ps/ps | 2.0 |
+| 1.263 | 0.16 | 391.8 | Q, Q_N, selecting 1 | 414.8 | Q_N, selecting 1 | 23.0 | 12 | 10 | 1.84 ps/ps | 1.7 |
+| 1.263 | 0.42 | 364.2 | Q, Q_N, selecting 1 | 378.2 | Q_N, selecting 1 | 14.0 | 9 | 11 | 3.12 ps/ps | 1.2 |
+| 1.263 | 0.51636 | 356.6 | Q, Q_N, selecting 1 | 369.0 | Q_N, selecting 1 | 12.4 | 10 | 9 | 3.65 ps/ps | 1.1 |
+| 1.263 | 0.8 | 339.2 | Q, Q_N, selecting 1 | 349.5 | Q_N, selecting 1 | 10.3 | 10 | 14 | 4.49 ps/ps | 1.0 |
+| 1.263 | 1.263 | 318.3 | Q, Q_N, selecting 1 | 326.3 | Q_N, selecting 1 | 8.0 | 10 | 15 | 5.68 ps/ps | 0.9 |
+| 1.263 | 1.85 | 297.6 | Q, Q_N, selecting 1 | 305.3 | Q_N, selecting 1 | 7.7 | 9 | 16 | 6.31 ps/ps | 0.9 |
+| 1.263 | 2.5074 | 280.1 | Q, Q_N, selecting 1 | 284.8 | Q_N, selecting 1 | 4.7 | 9 | 17 | 8.89 ps/ps | 0.7 |
+| 2.5074 | 0.0186 | 583.7 | Q, Q_N, selecting 1 | 623.2 | Q_N, selecting 1 | 39.6 | 12 | 8 | 1.08 ps/ps | 2.3 |
+| 2.5074 | 0.16 | 545.7 | Q, Q_N, selecting 1 | 573.0 | Q_N, selecting 1 | 27.3 | 9 | 11 | 1.6 ps/ps | 2.0 |
+| 2.5074 | 0.42 | 517.4 | Q, Q_N, selecting 1 | 534.5 | Q_N, selecting 1 | 17.1 | 9 | 11 | 2.5 ps/ps | 1.5 |
+| 2.5074 | 0.51636 | 511.1 | Q, Q_N, selecting 1 | 526.5 | Q_N, selecting 1 | 15.3 | 9 | 9 | 2.69 ps/ps | 1.5 |
+| 2.5074 | 0.8 | 492.9 | Q, Q_N, selecting 1 | 506.4 | Q_N, selecting 1 | 13.4 | 10 | 9 | 3.4 ps/ps | 1.3 |
+| 2.5074 | 1.263 | 472.1 | Q, Q_N, selecting 1 | 481.7 | Q_N, selecting 1 | 9.6 | 10 | 14 | 4.72 ps/ps | 1.0 |
+| 2.5074 | 1.85 | 451.3 | Q, Q_N, selecting 1 | 459.7 | Q_N, selecting 1 | 8.3 | 10 | 14 | 5.25 ps/ps | 1.0 |
+| 2.5074 | 2.5074 | 432.3 | Q, Q_N, selecting 1 | 439.6 | Q, Q_N, selecting 1 | 7.2 | 9 | 15 | 7.14 ps/ps | 0.9 |
 
-1 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+3 of 56 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Setup of SCE falling to CLK
 
@@ -454,23 +1263,71 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 138.5 | Q, Q_N, selecting 1 | 182.6 | Q_N, selecting 0 | 44.1 | 24 | 17 | 0.973 ps/ps | 2.2 |
-| 0.0186 | 0.51636 | 78.9 | Q, Q_N, selecting 1 | 87.1 | Q_N, selecting 1 | 8.2 | 23 | 21 | 6 ps/ps | 0.7 |
-| 0.0186 | 1.263 | 45.1 | Q, Q_N, selecting 1 | 50.7 | Q_N, selecting 1 | 5.7 | 22 | 19 | 8.8 ps/ps | 0.6 |
-| 0.0186 | 2.5074 | 8.7 | Q, Q_N, selecting 1 | 13.1 | Q_N, selecting 1 | 4.3 | 19 | 20 | 12.9 ps/ps | 0.5 |
-| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 319.0 | Q_N, selecting 0 | 57.0 | 18 | 9 | 0.946 ps/ps | 2.2 |
-| 0.51636 | 0.51636 | 183.5 | Q, Q_N, selecting 1 | 191.5 | Q_N, selecting 1 | 8.0 | 18 | 16 | 6.16 ps/ps | 0.6 |
-| 0.51636 | 1.263 | 149.9 | Q, Q_N, selecting 1 | 156.0 | Q_N, selecting 1 | 6.1 | 17 | 16 | 8.73 ps/ps | 0.6 |
-| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.6 | Q_N, selecting 1 | 4.4 | 17 | 21 | 12.7 ps/ps | 0.5 |
-| 1.263 | 0.0186 | 370.3 | Q, Q_N, selecting 0 | 430.1 | Q_N, selecting 0 | 59.8 | 16 | 10 | 0.914 ps/ps | 2.3 |
-| 1.263 | 0.51636 | 250.6 | Q, Q_N, selecting 0 | 298.5 | Q_N, selecting 0 | 47.9 | 14 | 10 | 0.819 ps/ps | 4.4 |
-| 1.263 | 1.263 | 212.9 | Q, Q_N, selecting 1 | 218.5 | Q_N, selecting 1 | 5.7 | 14 | 15 | 8.98 ps/ps | 0.5 |
-| 1.263 | 2.5074 | 175.9 | Q, Q_N, selecting 1 | 180.7 | Q_N, selecting 1 | 4.8 | 15 | 19 | 11.8 ps/ps | 0.5 |
-| 2.5074 | 0.0186 | 482.4 | Q, Q_N, selecting 0 | 546.5 | Q_N, selecting 0 | 64.1 | 14 | 10 | 0.852 ps/ps | 2.5 |
-| 2.5074 | 0.51636 | 366.1 | Q, Q_N, selecting 0 | 416.3 | Q_N, selecting 0 | 50.1 | 13 | 12 | 0.844 ps/ps | 4.2 |
-| 2.5074 | 1.263 | 289.5 | Q, Q_N, selecting 0 | 334.5 | Q_N, selecting 0 | 45.0 | 13 | 9 | 0.642 ps/ps | 7.2 |
-| 2.5074 | 2.5074 | 237.4 | Q, Q_N, selecting 1 | 260.0 | Q_N, selecting 0 | 22.5 | 14 | 16 | 0.444 ps/ps | 13.0, solved 12.2 |
+| 0.0186 | 0.16 | 106.9 | Q, Q_N, selecting 1 | 124.6 | Q_N, selecting 0 | 17.8 | 20 | 13 | 0.969 ps/ps | 2.8 |
+| 0.0186 | 0.33 | 91.1 | Q, Q_N, selecting 1 | 101.1 | Q_N, selecting 1 | 10.0 | 20 | 17 | 4.62 ps/ps | 0.8 |
+| 0.0186 | 0.51636 | 79.0 | Q, Q_N, selecting 1 | 86.9 | Q_N, selecting 1 | 7.9 | 17 | 17 | 6.2 ps/ps | 0.6 |
+| 0.0186 | 0.8 | 64.0 | Q, Q_N, selecting 1 | 70.9 | Q_N, selecting 1 | 6.9 | 17 | 16 | 7.34 ps/ps | 0.6 |
+| 0.0186 | 1.263 | 45.0 | Q, Q_N, selecting 1 | 50.8 | Q_N, selecting 1 | 5.8 | 16 | 19 | 8.72 ps/ps | 0.6 |
+| 0.0186 | 1.85 | 26.1 | Q, Q_N, selecting 1 | 31.0 | Q_N, selecting 1 | 4.9 | 16 | 19 | 10.8 ps/ps | 0.5 |
+| 0.0186 | 2.5074 | 8.9 | Q, Q_N, selecting 1 | 13.0 | Q_N, selecting 1 | 4.2 | 15 | 20 | 12.3 ps/ps | 0.5 |
+| 0.11 | 0.0186 | 173.6 | Q, Q_N, selecting 1 | 214.3 | Q_N, selecting 0 | 40.7 | 18 | 9 | 0.958 ps/ps | 2.2 |
+| 0.11 | 0.16 | 142.0 | Q, Q_N, selecting 1 | 156.3 | Q_N, selecting 1 | 14.2 | 18 | 12 | 2.72 ps/ps | 1.2 |
+| 0.11 | 0.33 | 125.9 | Q, Q_N, selecting 1 | 135.7 | Q_N, selecting 1 | 9.8 | 14 | 15 | 4.61 ps/ps | 0.8 |
+| 0.11 | 0.51636 | 113.7 | Q, Q_N, selecting 1 | 121.8 | Q_N, selecting 1 | 8.1 | 14 | 15 | 6.11 ps/ps | 0.7 |
+| 0.11 | 0.8 | 98.9 | Q, Q_N, selecting 1 | 105.8 | Q_N, selecting 1 | 6.9 | 11 | 16 | 7.44 ps/ps | 0.6 |
+| 0.11 | 1.263 | 80.0 | Q, Q_N, selecting 1 | 85.6 | Q_N, selecting 1 | 5.6 | 11 | 18 | 8.94 ps/ps | 0.6 |
+| 0.11 | 1.85 | 60.8 | Q, Q_N, selecting 1 | 65.8 | Q_N, selecting 1 | 4.9 | 13 | 18 | 10.8 ps/ps | 0.5 |
+| 0.11 | 2.5074 | 43.5 | Q, Q_N, selecting 1 | 47.8 | Q_N, selecting 1 | 4.4 | 12 | 19 | 12.1 ps/ps | 0.5 |
+| 0.33 | 0.0186 | 221.2 | Q, Q_N, selecting 0 | 277.4 | Q_N, selecting 0 | 56.2 | 16 | 9 | 0.958 ps/ps | 2.2 |
+| 0.33 | 0.16 | 187.3 | Q, Q_N, selecting 1 | 219.6 | Q_N, selecting 0 | 32.3 | 11 | 12 | 0.96 ps/ps | 2.8 |
+| 0.33 | 0.33 | 171.5 | Q, Q_N, selecting 1 | 180.8 | Q_N, selecting 1 | 9.3 | 12 | 11 | 4.85 ps/ps | 0.7 |
+| 0.33 | 0.51636 | 159.3 | Q, Q_N, selecting 1 | 167.0 | Q_N, selecting 1 | 7.8 | 11 | 15 | 6.06 ps/ps | 0.7 |
+| 0.33 | 0.8 | 144.1 | Q, Q_N, selecting 1 | 151.1 | Q_N, selecting 1 | 7.0 | 13 | 16 | 7.39 ps/ps | 0.6 |
+| 0.33 | 1.263 | 125.1 | Q, Q_N, selecting 1 | 131.2 | Q_N, selecting 1 | 6.1 | 14 | 16 | 8.68 ps/ps | 0.6 |
+| 0.33 | 1.85 | 106.2 | Q, Q_N, selecting 1 | 111.1 | Q_N, selecting 1 | 4.8 | 15 | 16 | 10.7 ps/ps | 0.5 |
+| 0.33 | 2.5074 | 88.4 | Q, Q_N, selecting 1 | 93.0 | Q_N, selecting 1 | 4.6 | 14 | 20 | 12 ps/ps | 0.5 |
+| 0.51636 | 0.0186 | 262.0 | Q, Q_N, selecting 0 | 318.9 | Q_N, selecting 0 | 56.9 | 15 | 9 | 0.938 ps/ps | 2.3 |
+| 0.51636 | 0.16 | 212.1 | Q, Q_N, selecting 1 | 260.7 | Q_N, selecting 0 | 48.6 | 11 | 12 | 0.978 ps/ps | 2.8 |
+| 0.51636 | 0.33 | 196.0 | Q, Q_N, selecting 1 | 219.1 | Q_N, selecting 0 | 23.1 | 10 | 9 | 0.87 ps/ps | 3.7 |
+| 0.51636 | 0.51636 | 184.1 | Q, Q_N, selecting 1 | 191.9 | Q_N, selecting 1 | 7.8 | 11 | 15 | 6.05 ps/ps | 0.7 |
+| 0.51636 | 0.8 | 169.1 | Q, Q_N, selecting 1 | 175.9 | Q_N, selecting 1 | 6.7 | 11 | 16 | 7.39 ps/ps | 0.6 |
+| 0.51636 | 1.263 | 150.4 | Q, Q_N, selecting 1 | 156.0 | Q_N, selecting 1 | 5.7 | 13 | 16 | 8.73 ps/ps | 0.6 |
+| 0.51636 | 1.85 | 130.9 | Q, Q_N, selecting 1 | 135.9 | Q_N, selecting 1 | 5.0 | 15 | 16 | 10.6 ps/ps | 0.5 |
+| 0.51636 | 2.5074 | 113.2 | Q, Q_N, selecting 1 | 117.7 | Q_N, selecting 1 | 4.4 | 13 | 19 | 12.1 ps/ps | 0.5 |
+| 0.8 | 0.0186 | 310.0 | Q, Q_N, selecting 0 | 368.2 | Q_N, selecting 0 | 58.1 | 14 | 9 | 0.932 ps/ps | 2.3 |
+| 0.8 | 0.16 | 257.6 | Q, Q_N, selecting 0 | 310.3 | Q_N, selecting 0 | 52.6 | 11 | 12 | 0.968 ps/ps | 2.8 |
+| 0.8 | 0.33 | 224.7 | Q, Q_N, selecting 1 | 268.7 | Q_N, selecting 0 | 44.0 | 11 | 9 | 0.882 ps/ps | 3.6 |
+| 0.8 | 0.51636 | 212.2 | Q, Q_N, selecting 1 | 235.6 | Q_N, selecting 0 | 23.4 | 11 | 9 | 0.792 ps/ps | 4.5 |
+| 0.8 | 0.8 | 197.2 | Q, Q_N, selecting 1 | 204.1 | Q_N, selecting 1 | 6.9 | 10 | 14 | 7.28 ps/ps | 0.6 |
+| 0.8 | 1.263 | 178.5 | Q, Q_N, selecting 1 | 184.4 | Q_N, selecting 1 | 5.9 | 11 | 17 | 8.32 ps/ps | 0.6 |
+| 0.8 | 1.85 | 159.4 | Q, Q_N, selecting 1 | 164.2 | Q_N, selecting 1 | 4.8 | 12 | 16 | 10.4 ps/ps | 0.5 |
+| 0.8 | 2.5074 | 141.6 | Q, Q_N, selecting 1 | 145.9 | Q_N, selecting 1 | 4.4 | 13 | 19 | 12.6 ps/ps | 0.5 |
+| 1.263 | 0.0186 | 371.1 | Q, Q_N, selecting 0 | 429.3 | Q_N, selecting 0 | 58.1 | 11 | 8 | 0.928 ps/ps | 2.3 |
+| 1.263 | 0.16 | 318.7 | Q, Q_N, selecting 0 | 372.6 | Q_N, selecting 0 | 53.8 | 10 | 11 | 0.962 ps/ps | 2.8 |
+| 1.263 | 0.33 | 281.4 | Q, Q_N, selecting 0 | 331.1 | Q_N, selecting 0 | 49.6 | 11 | 10 | 0.898 ps/ps | 3.5 |
+| 1.263 | 0.51636 | 251.2 | Q, Q_N, selecting 0 | 298.3 | Q_N, selecting 0 | 47.1 | 10 | 9 | 0.818 ps/ps | 4.4 |
+| 1.263 | 0.8 | 231.6 | Q, Q_N, selecting 1 | 260.4 | Q_N, selecting 0 | 28.7 | 10 | 10 | 0.703 ps/ps | 5.8 |
+| 1.263 | 1.263 | 212.5 | Q, Q_N, selecting 1 | 218.5 | Q_N, selecting 1 | 6.0 | 10 | 15 | 8.93 ps/ps | 0.6 |
+| 1.263 | 1.85 | 193.5 | Q, Q_N, selecting 1 | 198.8 | Q_N, selecting 1 | 5.3 | 11 | 16 | 10.2 ps/ps | 0.5 |
+| 1.263 | 2.5074 | 176.4 | Q, Q_N, selecting 1 | 180.5 | Q_N, selecting 1 | 4.1 | 11 | 18 | 11.8 ps/ps | 0.5 |
+| 1.85 | 0.0186 | 429.2 | Q, Q_N, selecting 0 | 491.3 | Q_N, selecting 0 | 62.2 | 13 | 10 | 0.887 ps/ps | 2.4 |
+| 1.85 | 0.16 | 378.6 | Q, Q_N, selecting 0 | 434.2 | Q_N, selecting 0 | 55.5 | 9 | 12 | 0.967 ps/ps | 2.8 |
+| 1.85 | 0.33 | 341.3 | Q, Q_N, selecting 0 | 392.0 | Q_N, selecting 0 | 50.7 | 10 | 9 | 0.907 ps/ps | 3.5 |
+| 1.85 | 0.51636 | 311.1 | Q, Q_N, selecting 0 | 360.1 | Q_N, selecting 0 | 49.0 | 9 | 9 | 0.829 ps/ps | 4.3 |
+| 1.85 | 0.8 | 276.2 | Q, Q_N, selecting 0 | 322.8 | Q_N, selecting 0 | 46.5 | 9 | 9 | 0.732 ps/ps | 5.5 |
+| 1.85 | 1.263 | 245.4 | Q, Q_N, selecting 1 | 278.1 | Q_N, selecting 0 | 32.8 | 10 | 14 | 0.605 ps/ps | 7.7, solved 7.4 |
+| 1.85 | 1.85 | 226.5 | Q, Q_N, selecting 1 | 237.7 | Q_N, selecting 0 | 11.2 | 10 | 16 | 0.492 ps/ps | 10.6, solved 9.9 |
+| 1.85 | 2.5074 | 209.1 | Q, Q_N, selecting 1 | 213.4 | Q_N, selecting 1 | 4.3 | 11 | 16 | 11.8 ps/ps | 0.5 |
+| 2.5074 | 0.0186 | 482.4 | Q, Q_N, selecting 0 | 546.2 | Q_N, selecting 0 | 63.8 | 11 | 9 | 0.852 ps/ps | 2.5 |
+| 2.5074 | 0.16 | 431.9 | Q, Q_N, selecting 0 | 489.0 | Q_N, selecting 0 | 57.2 | 10 | 10 | 0.94 ps/ps | 2.9 |
+| 2.5074 | 0.33 | 396.6 | Q, Q_N, selecting 0 | 448.1 | Q_N, selecting 0 | 51.5 | 9 | 10 | 0.915 ps/ps | 3.5 |
+| 2.5074 | 0.51636 | 366.3 | Q, Q_N, selecting 0 | 415.5 | Q_N, selecting 0 | 49.2 | 10 | 9 | 0.852 ps/ps | 4.2 |
+| 2.5074 | 0.8 | 331.4 | Q, Q_N, selecting 0 | 378.2 | Q_N, selecting 0 | 46.7 | 9 | 9 | 0.765 ps/ps | 5.3 |
+| 2.5074 | 1.263 | 289.2 | Q, Q_N, selecting 0 | 334.4 | Q_N, selecting 0 | 45.2 | 9 | 10 | 0.649 ps/ps | 7.1 |
+| 2.5074 | 1.85 | 255.2 | Q, Q_N, selecting 1 | 293.7 | Q_N, selecting 0 | 38.5 | 10 | 14 | 0.519 ps/ps | 10.1, solved 9.4 |
+| 2.5074 | 2.5074 | 237.8 | Q, Q_N, selecting 1 | 259.8 | Q_N, selecting 0 | 22.0 | 10 | 17 | 0.445 ps/ps | 13.0, solved 12.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 64 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCE rising to CLK
 
@@ -481,23 +1338,103 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -111.2 | Q, Q_N, selecting 1 | -96.0 | Q_N, selecting 1 | 15.2 | 24 | 14 | 2.23 ps/ps | 0.9 |
-| 0.0186 | 0.51636 | -32.0 | Q, Q_N, selecting 0 | -19.8 | Q_N, selecting 0 | 12.2 | 24 | 20 | 3.41 ps/ps | 1.2, solved 1.2 |
-| 0.0186 | 1.263 | 46.1 | Q, Q_N, selecting 0 | 55.7 | Q_N, selecting 0 | 9.6 | 23 | 11 | 4.39 ps/ps | 1.1 |
-| 0.0186 | 2.5074 | 124.8 | Q, Q_N, selecting 0 | 132.8 | Q_N, selecting 0 | 8.0 | 19 | 9 | 5.78 ps/ps | 1.0 |
-| 0.51636 | 0.0186 | -259.4 | Q, Q_N, selecting 0 | -240.9 | Q_N, selecting 0 | 18.5 | 18 | 11 | 1.8 ps/ps | 1.4 |
-| 0.51636 | 0.51636 | -138.0 | Q, Q_N, selecting 0 | -125.6 | Q_N, selecting 0 | 12.4 | 18 | 12 | 3.46 ps/ps | 1.1 |
-| 0.51636 | 1.263 | -60.2 | Q, Q_N, selecting 0 | -50.6 | Q_N, selecting 0 | 9.5 | 14 | 10 | 4.53 ps/ps | 1.1 |
-| 0.51636 | 2.5074 | 18.6 | Q, Q_N, selecting 0 | 26.5 | Q_N, selecting 0 | 7.8 | 15 | 10 | 6.07 ps/ps | 1.0 |
-| 1.263 | 0.0186 | -333.9 | Q, Q_N, selecting 0 | -315.4 | Q_N, selecting 0 | 18.5 | 16 | 10 | 1.88 ps/ps | 1.3 |
-| 1.263 | 0.51636 | -212.4 | Q, Q_N, selecting 0 | -200.0 | Q_N, selecting 0 | 12.4 | 12 | 11 | 3.5 ps/ps | 1.1 |
-| 1.263 | 1.263 | -134.3 | Q, Q_N, selecting 0 | -124.7 | Q_N, selecting 0 | 9.5 | 12 | 8 | 4.77 ps/ps | 1.0 |
-| 1.263 | 2.5074 | -55.8 | Q, Q_N, selecting 0 | -47.9 | Q_N, selecting 0 | 7.8 | 12 | 9 | 5.29 ps/ps | 1.1 |
-| 2.5074 | 0.0186 | -420.5 | Q, Q_N, selecting 0 | -400.8 | Q_N, selecting 0 | 19.7 | 13 | 10 | 1.76 ps/ps | 1.4 |
-| 2.5074 | 0.51636 | -299.1 | Q, Q_N, selecting 0 | -286.3 | Q_N, selecting 0 | 12.8 | 11 | 12 | 3.3 ps/ps | 1.2 |
-| 2.5074 | 1.263 | -220.9 | Q, Q_N, selecting 0 | -211.1 | Q_N, selecting 0 | 9.9 | 10 | 12 | 4.71 ps/ps | 1.0 |
-| 2.5074 | 2.5074 | -142.1 | Q, Q_N, selecting 0 | -133.9 | Q_N, selecting 0 | 8.2 | 11 | 9 | 5.46 ps/ps | 1.1 |
+| 0.0186 | 0.11 | -86.8 | Q, Q_N, selecting 1 | -75.8 | Q_N, selecting 1 | 11.0 | 19 | 10 | 2.96 ps/ps | 0.9 |
+| 0.0186 | 0.33 | -62.6 | Q, Q_N, selecting 0 | -49.0 | Q_N, selecting 0 | 13.6 | 21 | 9 | 2.95 ps/ps | 1.2 |
+| 0.0186 | 0.51636 | -32.0 | Q, Q_N, selecting 0 | -19.8 | Q_N, selecting 0 | 12.2 | 19 | 16 | 3.57 ps/ps | 1.1, solved 1.1 |
+| 0.0186 | 0.8 | 3.2 | Q, Q_N, selecting 0 | 14.0 | Q_N, selecting 0 | 10.8 | 18 | 15 | 3.93 ps/ps | 1.1, solved 1.0 |
+| 0.0186 | 1.263 | 46.2 | Q, Q_N, selecting 0 | 55.7 | Q_N, selecting 0 | 9.5 | 17 | 10 | 4.61 ps/ps | 1.1 |
+| 0.0186 | 1.85 | 87.6 | Q, Q_N, selecting 0 | 96.2 | Q_N, selecting 0 | 8.6 | 16 | 10 | 5.15 ps/ps | 1.1 |
+| 0.0186 | 2.5074 | 125.0 | Q, Q_N, selecting 0 | 132.8 | Q_N, selecting 0 | 7.9 | 16 | 9 | 5.78 ps/ps | 1.0 |
+| 0.04 | 0.0186 | -119.4 | Q, Q_N, selecting 1 | -104.0 | Q_N, selecting 1 | 15.4 | 18 | 8 | 2.24 ps/ps | 0.9 |
+| 0.04 | 0.11 | -94.7 | Q, Q_N, selecting 1 | -83.7 | Q_N, selecting 1 | 11.0 | 16 | 10 | 3.19 ps/ps | 0.8 |
+| 0.04 | 0.33 | -71.1 | Q, Q_N, selecting 1 | -58.5 | Q_N, selecting 0 | 12.5 | 15 | 9 | 3.16 ps/ps | 1.1 |
+| 0.04 | 0.51636 | -41.4 | Q, Q_N, selecting 0 | -29.3 | Q_N, selecting 0 | 12.2 | 13 | 15 | 3.3 ps/ps | 1.2, solved 1.1 |
+| 0.04 | 0.8 | -6.3 | Q, Q_N, selecting 0 | 4.5 | Q_N, selecting 0 | 10.8 | 14 | 13 | 3.93 ps/ps | 1.1, solved 1.0 |
+| 0.04 | 1.263 | 36.7 | Q, Q_N, selecting 0 | 46.1 | Q_N, selecting 0 | 9.4 | 14 | 10 | 4.75 ps/ps | 1.0 |
+| 0.04 | 1.85 | 78.3 | Q, Q_N, selecting 0 | 86.7 | Q_N, selecting 0 | 8.5 | 13 | 10 | 5.42 ps/ps | 1.0 |
+| 0.04 | 2.5074 | 115.3 | Q, Q_N, selecting 0 | 123.3 | Q_N, selecting 0 | 8.0 | 13 | 9 | 5.77 ps/ps | 1.0 |
+| 0.07 | 0.0186 | -130.7 | Q, Q_N, selecting 1 | -115.5 | Q_N, selecting 1 | 15.2 | 14 | 9 | 2.23 ps/ps | 0.9 |
+| 0.07 | 0.11 | -106.1 | Q, Q_N, selecting 1 | -95.2 | Q_N, selecting 1 | 10.9 | 10 | 9 | 3.15 ps/ps | 0.8 |
+| 0.07 | 0.33 | -82.2 | Q, Q_N, selecting 1 | -70.4 | Q_N, selecting 0 | 11.8 | 14 | 9 | 3.14 ps/ps | 1.1 |
+| 0.07 | 0.51636 | -53.5 | Q, Q_N, selecting 0 | -41.3 | Q_N, selecting 0 | 12.2 | 13 | 14 | 3.54 ps/ps | 1.1, solved 1.0 |
+| 0.07 | 0.8 | -18.4 | Q, Q_N, selecting 0 | -7.6 | Q_N, selecting 0 | 10.8 | 14 | 14 | 4.33 ps/ps | 1.0, solved 1.0 |
+| 0.07 | 1.263 | 24.6 | Q, Q_N, selecting 0 | 34.0 | Q_N, selecting 0 | 9.5 | 14 | 13 | 4.38 ps/ps | 1.1, solved 0.9 |
+| 0.07 | 1.85 | 66.2 | Q, Q_N, selecting 0 | 74.7 | Q_N, selecting 0 | 8.5 | 13 | 9 | 5.19 ps/ps | 1.0 |
+| 0.07 | 2.5074 | 103.8 | Q, Q_N, selecting 0 | 111.4 | Q_N, selecting 0 | 7.6 | 12 | 9 | 5.85 ps/ps | 1.0 |
+| 0.11 | 0.0186 | -146.2 | Q, Q_N, selecting 1 | -131.0 | Q_N, selecting 1 | 15.2 | 10 | 8 | 2.14 ps/ps | 1.0 |
+| 0.11 | 0.11 | -121.8 | Q, Q_N, selecting 1 | -110.7 | Q_N, selecting 1 | 11.1 | 10 | 9 | 3.05 ps/ps | 0.8 |
+| 0.11 | 0.33 | -96.8 | Q, Q_N, selecting 0 | -83.3 | Q_N, selecting 0 | 13.5 | 13 | 9 | 3.08 ps/ps | 1.2 |
+| 0.11 | 0.51636 | -66.2 | Q, Q_N, selecting 0 | -54.3 | Q_N, selecting 0 | 11.9 | 12 | 10 | 3.62 ps/ps | 1.1 |
+| 0.11 | 0.8 | -31.3 | Q, Q_N, selecting 0 | -20.5 | Q_N, selecting 0 | 10.8 | 13 | 15 | 3.91 ps/ps | 1.1, solved 1.0 |
+| 0.11 | 1.263 | 11.7 | Q, Q_N, selecting 0 | 21.0 | Q_N, selecting 0 | 9.4 | 13 | 14 | 4.82 ps/ps | 1.0, solved 1.0 |
+| 0.11 | 1.85 | 53.2 | Q, Q_N, selecting 0 | 61.7 | Q_N, selecting 0 | 8.6 | 13 | 9 | 5.31 ps/ps | 1.0 |
+| 0.11 | 2.5074 | 90.7 | Q, Q_N, selecting 0 | 98.3 | Q_N, selecting 0 | 7.6 | 12 | 9 | 5.83 ps/ps | 1.0 |
+| 0.16 | 0.0186 | -166.0 | Q, Q_N, selecting 1 | -150.5 | Q_N, selecting 1 | 15.5 | 10 | 8 | 2.08 ps/ps | 1.0 |
+| 0.16 | 0.11 | -141.4 | Q, Q_N, selecting 1 | -130.1 | Q_N, selecting 1 | 11.3 | 10 | 10 | 2.99 ps/ps | 0.8 |
+| 0.16 | 0.33 | -110.0 | Q, Q_N, selecting 0 | -96.4 | Q_N, selecting 0 | 13.6 | 14 | 9 | 2.96 ps/ps | 1.2 |
+| 0.16 | 0.51636 | -79.4 | Q, Q_N, selecting 0 | -67.3 | Q_N, selecting 0 | 12.1 | 11 | 8 | 3.34 ps/ps | 1.2 |
+| 0.16 | 0.8 | -44.5 | Q, Q_N, selecting 0 | -33.7 | Q_N, selecting 0 | 10.8 | 12 | 15 | 3.99 ps/ps | 1.1, solved 1.0 |
+| 0.16 | 1.263 | -1.5 | Q, Q_N, selecting 0 | 7.8 | Q_N, selecting 0 | 9.3 | 12 | 15 | 4.61 ps/ps | 1.1, solved 0.9 |
+| 0.16 | 1.85 | 40.0 | Q, Q_N, selecting 0 | 48.5 | Q_N, selecting 0 | 8.5 | 13 | 9 | 5.25 ps/ps | 1.0 |
+| 0.16 | 2.5074 | 77.5 | Q, Q_N, selecting 0 | 85.1 | Q_N, selecting 0 | 7.5 | 12 | 9 | 5.83 ps/ps | 1.0 |
+| 0.23 | 0.0186 | -192.7 | Q, Q_N, selecting 1 | -177.0 | Q_N, selecting 1 | 15.6 | 10 | 9 | 2.04 ps/ps | 1.0 |
+| 0.23 | 0.11 | -167.8 | Q, Q_N, selecting 1 | -156.2 | Q_N, selecting 1 | 11.6 | 10 | 9 | 2.86 ps/ps | 0.9 |
+| 0.23 | 0.33 | -125.1 | Q, Q_N, selecting 0 | -111.5 | Q_N, selecting 0 | 13.6 | 13 | 9 | 2.81 ps/ps | 1.3 |
+| 0.23 | 0.51636 | -94.5 | Q, Q_N, selecting 0 | -82.3 | Q_N, selecting 0 | 12.2 | 11 | 9 | 3.39 ps/ps | 1.2 |
+| 0.23 | 0.8 | -59.6 | Q, Q_N, selecting 0 | -48.7 | Q_N, selecting 0 | 10.9 | 11 | 10 | 4.04 ps/ps | 1.1 |
+| 0.23 | 1.263 | -16.6 | Q, Q_N, selecting 0 | -7.2 | Q_N, selecting 0 | 9.4 | 11 | 13 | 3.39 ps/ps | 1.4, solved 1.0 |
+| 0.23 | 1.85 | 25.1 | Q, Q_N, selecting 0 | 33.5 | Q_N, selecting 0 | 8.4 | 11 | 14 | 5.06 ps/ps | 1.1, solved 1.0 |
+| 0.23 | 2.5074 | 62.3 | Q, Q_N, selecting 0 | 70.2 | Q_N, selecting 0 | 7.9 | 15 | 10 | 5.77 ps/ps | 1.0 |
+| 0.33 | 0.0186 | -227.4 | Q, Q_N, selecting 1 | -209.7 | Q_N, selecting 1 | 17.6 | 12 | 9 | 1.81 ps/ps | 1.2 |
+| 0.33 | 0.11 | -196.3 | Q, Q_N, selecting 0 | -180.4 | Q_N, selecting 0 | 15.9 | 10 | 9 | 2.34 ps/ps | 1.3 |
+| 0.33 | 0.33 | -142.1 | Q, Q_N, selecting 0 | -128.7 | Q_N, selecting 0 | 13.4 | 12 | 10 | 2.94 ps/ps | 1.2 |
+| 0.33 | 0.51636 | -111.5 | Q, Q_N, selecting 0 | -99.4 | Q_N, selecting 0 | 12.0 | 10 | 9 | 3.57 ps/ps | 1.1 |
+| 0.33 | 0.8 | -76.7 | Q, Q_N, selecting 0 | -65.9 | Q_N, selecting 0 | 10.8 | 11 | 9 | 3.96 ps/ps | 1.1 |
+| 0.33 | 1.263 | -33.9 | Q, Q_N, selecting 0 | -24.4 | Q_N, selecting 0 | 9.5 | 11 | 14 | 4.66 ps/ps | 1.1, solved 1.0 |
+| 0.33 | 1.85 | 7.6 | Q, Q_N, selecting 0 | 16.1 | Q_N, selecting 0 | 8.5 | 14 | 13 | 5.1 ps/ps | 1.1, solved 1.0 |
+| 0.33 | 2.5074 | 44.9 | Q, Q_N, selecting 0 | 52.8 | Q_N, selecting 0 | 7.9 | 12 | 10 | 5.49 ps/ps | 1.1 |
+| 0.42 | 0.0186 | -247.1 | Q, Q_N, selecting 0 | -228.4 | Q_N, selecting 0 | 18.6 | 10 | 8 | 1.8 ps/ps | 1.4 |
+| 0.42 | 0.11 | -209.7 | Q, Q_N, selecting 0 | -193.9 | Q_N, selecting 0 | 15.9 | 10 | 9 | 2.38 ps/ps | 1.2 |
+| 0.42 | 0.33 | -155.5 | Q, Q_N, selecting 0 | -142.1 | Q_N, selecting 0 | 13.4 | 12 | 8 | 2.9 ps/ps | 1.2 |
+| 0.42 | 0.51636 | -124.9 | Q, Q_N, selecting 0 | -112.9 | Q_N, selecting 0 | 12.0 | 10 | 8 | 3.6 ps/ps | 1.1 |
+| 0.42 | 0.8 | -90.0 | Q, Q_N, selecting 0 | -79.3 | Q_N, selecting 0 | 10.7 | 11 | 10 | 4.19 ps/ps | 1.0 |
+| 0.42 | 1.263 | -47.4 | Q, Q_N, selecting 0 | -37.9 | Q_N, selecting 0 | 9.5 | 12 | 13 | 4.6 ps/ps | 1.1, solved 1.0 |
+| 0.42 | 1.85 | -5.8 | Q, Q_N, selecting 0 | 2.7 | Q_N, selecting 0 | 8.5 | 11 | 15 | 5.32 ps/ps | 1.0, solved 1.0 |
+| 0.42 | 2.5074 | 31.5 | Q, Q_N, selecting 0 | 39.3 | Q_N, selecting 0 | 7.9 | 12 | 8 | 6.09 ps/ps | 1.0 |
+| 0.51636 | 0.0186 | -259.9 | Q, Q_N, selecting 0 | -241.3 | Q_N, selecting 0 | 18.6 | 10 | 9 | 1.81 ps/ps | 1.4 |
+| 0.51636 | 0.11 | -222.6 | Q, Q_N, selecting 0 | -206.7 | Q_N, selecting 0 | 15.9 | 9 | 9 | 2.4 ps/ps | 1.2 |
+| 0.51636 | 0.33 | -168.4 | Q, Q_N, selecting 0 | -155.0 | Q_N, selecting 0 | 13.4 | 11 | 9 | 3.11 ps/ps | 1.2 |
+| 0.51636 | 0.51636 | -137.8 | Q, Q_N, selecting 0 | -125.8 | Q_N, selecting 0 | 12.0 | 10 | 9 | 3.48 ps/ps | 1.1 |
+| 0.51636 | 0.8 | -102.9 | Q, Q_N, selecting 0 | -92.2 | Q_N, selecting 0 | 10.7 | 10 | 9 | 4.06 ps/ps | 1.1 |
+| 0.51636 | 1.263 | -60.1 | Q, Q_N, selecting 0 | -50.7 | Q_N, selecting 0 | 9.4 | 11 | 10 | 4.57 ps/ps | 1.1 |
+| 0.51636 | 1.85 | -18.5 | Q, Q_N, selecting 0 | -10.2 | Q_N, selecting 0 | 8.4 | 10 | 15 | 4.64 ps/ps | 1.2, solved 1.0 |
+| 0.51636 | 2.5074 | 18.8 | Q, Q_N, selecting 0 | 26.5 | Q_N, selecting 0 | 7.7 | 10 | 9 | 6.13 ps/ps | 1.0 |
+| 0.8 | 0.0186 | -292.1 | Q, Q_N, selecting 0 | -272.9 | Q_N, selecting 0 | 19.1 | 11 | 9 | 1.8 ps/ps | 1.4 |
+| 0.8 | 0.11 | -254.1 | Q, Q_N, selecting 0 | -238.2 | Q_N, selecting 0 | 15.9 | 9 | 10 | 2.37 ps/ps | 1.2 |
+| 0.8 | 0.33 | -200.4 | Q, Q_N, selecting 0 | -187.0 | Q_N, selecting 0 | 13.4 | 10 | 10 | 2.74 ps/ps | 1.3 |
+| 0.8 | 0.51636 | -169.8 | Q, Q_N, selecting 0 | -157.8 | Q_N, selecting 0 | 12.0 | 9 | 9 | 3.44 ps/ps | 1.2 |
+| 0.8 | 0.8 | -134.9 | Q, Q_N, selecting 0 | -124.2 | Q_N, selecting 0 | 10.7 | 9 | 9 | 3.92 ps/ps | 1.1 |
+| 0.8 | 1.263 | -92.1 | Q, Q_N, selecting 0 | -82.7 | Q_N, selecting 0 | 9.4 | 9 | 9 | 4.14 ps/ps | 1.2 |
+| 0.8 | 1.85 | -50.8 | Q, Q_N, selecting 0 | -42.2 | Q_N, selecting 0 | 8.5 | 12 | 8 | 5.4 ps/ps | 1.0 |
+| 0.8 | 2.5074 | -13.5 | Q, Q_N, selecting 0 | -5.7 | Q_N, selecting 0 | 7.8 | 10 | 10 | 6.1 ps/ps | 1.0 |
+| 1.263 | 0.0186 | -334.0 | Q, Q_N, selecting 0 | -315.4 | Q_N, selecting 0 | 18.6 | 10 | 11 | 1.9 ps/ps | 1.3 |
+| 1.263 | 0.11 | -296.8 | Q, Q_N, selecting 0 | -280.4 | Q_N, selecting 0 | 16.4 | 9 | 8 | 2.37 ps/ps | 1.2 |
+| 1.263 | 0.33 | -242.5 | Q, Q_N, selecting 0 | -229.0 | Q_N, selecting 0 | 13.4 | 9 | 11 | 2.96 ps/ps | 1.2 |
+| 1.263 | 0.51636 | -212.4 | Q, Q_N, selecting 0 | -199.9 | Q_N, selecting 0 | 12.5 | 10 | 9 | 3.34 ps/ps | 1.2 |
+| 1.263 | 0.8 | -177.0 | Q, Q_N, selecting 0 | -166.1 | Q_N, selecting 0 | 10.9 | 10 | 10 | 3.97 ps/ps | 1.1 |
+| 1.263 | 1.263 | -134.2 | Q, Q_N, selecting 0 | -124.8 | Q_N, selecting 0 | 9.4 | 9 | 10 | 4.57 ps/ps | 1.1 |
+| 1.263 | 1.85 | -92.9 | Q, Q_N, selecting 0 | -84.5 | Q_N, selecting 0 | 8.4 | 9 | 10 | 5.42 ps/ps | 1.0 |
+| 1.263 | 2.5074 | -55.6 | Q, Q_N, selecting 0 | -47.9 | Q_N, selecting 0 | 7.8 | 9 | 9 | 5.61 ps/ps | 1.0 |
+| 2.5074 | 0.0186 | -420.1 | Q, Q_N, selecting 0 | -401.5 | Q_N, selecting 0 | 18.6 | 12 | 10 | 1.81 ps/ps | 1.4 |
+| 2.5074 | 0.11 | -382.9 | Q, Q_N, selecting 0 | -367.1 | Q_N, selecting 0 | 15.8 | 9 | 10 | 2.33 ps/ps | 1.3 |
+| 2.5074 | 0.33 | -329.4 | Q, Q_N, selecting 0 | -315.6 | Q_N, selecting 0 | 13.8 | 9 | 11 | 2.96 ps/ps | 1.2 |
+| 2.5074 | 0.51636 | -299.3 | Q, Q_N, selecting 0 | -286.9 | Q_N, selecting 0 | 12.4 | 9 | 10 | 3.37 ps/ps | 1.2 |
+| 2.5074 | 0.8 | -263.9 | Q, Q_N, selecting 0 | -252.5 | Q_N, selecting 0 | 11.4 | 8 | 8 | 3.81 ps/ps | 1.2 |
+| 2.5074 | 1.263 | -220.6 | Q, Q_N, selecting 0 | -211.1 | Q_N, selecting 0 | 9.5 | 9 | 10 | 4.63 ps/ps | 1.1 |
+| 2.5074 | 1.85 | -179.3 | Q, Q_N, selecting 0 | -170.4 | Q_N, selecting 0 | 8.8 | 10 | 9 | 5.02 ps/ps | 1.1 |
+| 2.5074 | 2.5074 | -142.0 | Q, Q_N, selecting 0 | -134.0 | Q_N, selecting 0 | 8.0 | 10 | 10 | 5.63 ps/ps | 1.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 96 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Hold of SCE falling to CLK
 
@@ -508,23 +1445,97 @@ Each entry is the larger of its side states (selecting 0, selecting 1), and the 
 | SCE slew (ns) | CLK slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin | slope at the margin | shift for 1% (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -117.3 | Q, Q_N, selecting 0 | -98.7 | Q_N, selecting 0 | 18.6 | 24 | 15 | 1.83 ps/ps | 1.4 |
-| 0.0186 | 0.51636 | 5.8 | Q, Q_N, selecting 0 | 17.6 | Q_N, selecting 0 | 11.8 | 23 | 20 | 3.45 ps/ps | 1.2, solved 1.1 |
-| 0.0186 | 1.263 | 84.1 | Q, Q_N, selecting 0 | 93.3 | Q_N, selecting 0 | 9.2 | 22 | 11 | 4.64 ps/ps | 1.1 |
-| 0.0186 | 2.5074 | 162.7 | Q, Q_N, selecting 0 | 170.3 | Q_N, selecting 0 | 7.7 | 19 | 9 | 5.82 ps/ps | 1.0 |
-| 0.51636 | 0.0186 | -237.6 | Q, Q_N, selecting 1 | -222.6 | Q_N, selecting 1 | 15.0 | 18 | 9 | 2.26 ps/ps | 0.9 |
-| 0.51636 | 0.51636 | -130.4 | Q, Q_N, selecting 0 | -116.1 | Q_N, selecting 0 | 14.3 | 18 | 9 | 2.88 ps/ps | 1.4 |
-| 0.51636 | 1.263 | -50.3 | Q, Q_N, selecting 0 | -38.9 | Q_N, selecting 0 | 11.4 | 17 | 15 | 3.91 ps/ps | 1.3, solved 1.2 |
-| 0.51636 | 2.5074 | 31.0 | Q, Q_N, selecting 0 | 40.6 | Q_N, selecting 0 | 9.6 | 17 | 15 | 4.85 ps/ps | 1.2, solved 1.2 |
-| 1.263 | 0.0186 | -299.9 | Q, Q_N, selecting 1 | -283.7 | Q_N, selecting 1 | 16.1 | 16 | 12 | 2.03 ps/ps | 1.0 |
-| 1.263 | 0.51636 | -237.3 | Q, Q_N, selecting 1 | -223.9 | Q_N, selecting 0 | 13.4 | 13 | 9 | 2.35 ps/ps | 1.7 |
-| 1.263 | 1.263 | -163.3 | Q, Q_N, selecting 0 | -148.3 | Q_N, selecting 0 | 15.1 | 14 | 10 | 3.07 ps/ps | 1.6 |
-| 1.263 | 2.5074 | -80.6 | Q, Q_N, selecting 0 | -67.9 | Q_N, selecting 0 | 12.7 | 15 | 9 | 3.7 ps/ps | 1.6 |
-| 2.5074 | 0.0186 | -360.5 | Q, Q_N, selecting 1 | -344.9 | Q_N, selecting 1 | 15.6 | 14 | 13 | 1.97 ps/ps | 1.1 |
-| 2.5074 | 0.51636 | -297.6 | Q, Q_N, selecting 1 | -290.1 | Q_N, selecting 1 | 7.5 | 13 | 12 | 4.95 ps/ps | 0.7 |
-| 2.5074 | 1.263 | -261.7 | Q, Q_N, selecting 1 | -257.2 | Q_N, selecting 1 | 4.4 | 13 | 10 | 8.7 ps/ps | 0.5 |
-| 2.5074 | 2.5074 | -200.8 | Q, Q_N, selecting 0 | -184.1 | Q_N, selecting 0 | 16.7 | 14 | 10 | 2.89 ps/ps | 2.0 |
+| 0.0186 | 0.11 | -79.5 | Q, Q_N, selecting 0 | -63.6 | Q_N, selecting 0 | 15.9 | 20 | 10 | 2.39 ps/ps | 1.2 |
+| 0.0186 | 0.23 | -45.8 | Q, Q_N, selecting 0 | -31.5 | Q_N, selecting 0 | 14.3 | 19 | 17 | 2.66 ps/ps | 1.3, solved 1.2 |
+| 0.0186 | 0.33 | -24.7 | Q, Q_N, selecting 0 | -11.5 | Q_N, selecting 0 | 13.2 | 17 | 17 | 3.43 ps/ps | 1.1, solved 1.1 |
+| 0.0186 | 0.51636 | 5.8 | Q, Q_N, selecting 0 | 17.6 | Q_N, selecting 0 | 11.7 | 16 | 16 | 3.48 ps/ps | 1.1, solved 1.0 |
+| 0.0186 | 0.8 | 40.8 | Q, Q_N, selecting 0 | 51.5 | Q_N, selecting 0 | 10.6 | 15 | 10 | 4.1 ps/ps | 1.1 |
+| 0.0186 | 1.263 | 83.9 | Q, Q_N, selecting 0 | 93.2 | Q_N, selecting 0 | 9.3 | 16 | 9 | 4.78 ps/ps | 1.0 |
+| 0.0186 | 1.85 | 125.3 | Q, Q_N, selecting 0 | 133.9 | Q_N, selecting 0 | 8.5 | 15 | 10 | 5.41 ps/ps | 1.0 |
+| 0.0186 | 2.5074 | 162.7 | Q, Q_N, selecting 0 | 170.4 | Q_N, selecting 0 | 7.7 | 15 | 9 | 5.95 ps/ps | 1.0 |
+| 0.11 | 0.0186 | -147.5 | Q, Q_N, selecting 0 | -129.2 | Q_N, selecting 0 | 18.3 | 18 | 9 | 1.89 ps/ps | 1.3 |
+| 0.11 | 0.11 | -109.9 | Q, Q_N, selecting 0 | -94.4 | Q_N, selecting 0 | 15.5 | 17 | 9 | 2.45 ps/ps | 1.2 |
+| 0.11 | 0.23 | -76.6 | Q, Q_N, selecting 0 | -62.4 | Q_N, selecting 0 | 14.2 | 11 | 9 | 2.81 ps/ps | 1.2 |
+| 0.11 | 0.33 | -55.5 | Q, Q_N, selecting 0 | -42.4 | Q_N, selecting 0 | 13.0 | 11 | 14 | 3.33 ps/ps | 1.1, solved 1.1 |
+| 0.11 | 0.51636 | -25.2 | Q, Q_N, selecting 0 | -13.3 | Q_N, selecting 0 | 11.9 | 12 | 15 | 3.51 ps/ps | 1.1, solved 1.1 |
+| 0.11 | 0.8 | 9.8 | Q, Q_N, selecting 0 | 20.4 | Q_N, selecting 0 | 10.6 | 13 | 14 | 4.36 ps/ps | 1.0, solved 1.0 |
+| 0.11 | 1.263 | 52.7 | Q, Q_N, selecting 0 | 61.9 | Q_N, selecting 0 | 9.2 | 13 | 10 | 4.74 ps/ps | 1.0 |
+| 0.11 | 1.85 | 94.2 | Q, Q_N, selecting 0 | 102.5 | Q_N, selecting 0 | 8.4 | 13 | 9 | 5.63 ps/ps | 1.0 |
+| 0.11 | 2.5074 | 131.6 | Q, Q_N, selecting 0 | 139.1 | Q_N, selecting 0 | 7.5 | 13 | 8 | 6.13 ps/ps | 1.0 |
+| 0.23 | 0.0186 | -184.1 | Q, Q_N, selecting 0 | -165.5 | Q_N, selecting 0 | 18.6 | 15 | 8 | 1.9 ps/ps | 1.3 |
+| 0.23 | 0.11 | -146.5 | Q, Q_N, selecting 0 | -130.9 | Q_N, selecting 0 | 15.6 | 9 | 10 | 2.46 ps/ps | 1.2 |
+| 0.23 | 0.23 | -113.2 | Q, Q_N, selecting 0 | -99.2 | Q_N, selecting 0 | 14.0 | 10 | 9 | 2.83 ps/ps | 1.2 |
+| 0.23 | 0.33 | -92.5 | Q, Q_N, selecting 0 | -79.1 | Q_N, selecting 0 | 13.4 | 12 | 9 | 3.12 ps/ps | 1.2 |
+| 0.23 | 0.51636 | -61.7 | Q, Q_N, selecting 0 | -49.7 | Q_N, selecting 0 | 12.0 | 11 | 9 | 3.47 ps/ps | 1.1 |
+| 0.23 | 0.8 | -26.4 | Q, Q_N, selecting 0 | -15.8 | Q_N, selecting 0 | 10.7 | 12 | 13 | 4 ps/ps | 1.1, solved 1.0 |
+| 0.23 | 1.263 | 16.6 | Q, Q_N, selecting 0 | 26.1 | Q_N, selecting 0 | 9.5 | 13 | 14 | 4.77 ps/ps | 1.0, solved 1.0 |
+| 0.23 | 1.85 | 58.7 | Q, Q_N, selecting 0 | 67.2 | Q_N, selecting 0 | 8.5 | 13 | 9 | 5.18 ps/ps | 1.0 |
+| 0.23 | 2.5074 | 96.5 | Q, Q_N, selecting 0 | 104.2 | Q_N, selecting 0 | 7.7 | 11 | 8 | 5.74 ps/ps | 1.0 |
+| 0.33 | 0.0186 | -211.0 | Q, Q_N, selecting 0 | -191.1 | Q_N, selecting 0 | 19.9 | 13 | 10 | 1.74 ps/ps | 1.5 |
+| 0.33 | 0.11 | -173.4 | Q, Q_N, selecting 0 | -156.9 | Q_N, selecting 0 | 16.6 | 9 | 10 | 2.33 ps/ps | 1.3 |
+| 0.33 | 0.23 | -140.4 | Q, Q_N, selecting 0 | -125.7 | Q_N, selecting 0 | 14.7 | 10 | 10 | 2.66 ps/ps | 1.3 |
+| 0.33 | 0.33 | -119.8 | Q, Q_N, selecting 0 | -105.6 | Q_N, selecting 0 | 14.1 | 10 | 9 | 2.66 ps/ps | 1.4 |
+| 0.33 | 0.51636 | -88.9 | Q, Q_N, selecting 0 | -76.1 | Q_N, selecting 0 | 12.9 | 11 | 8 | 3.29 ps/ps | 1.2 |
+| 0.33 | 0.8 | -53.4 | Q, Q_N, selecting 0 | -41.9 | Q_N, selecting 0 | 11.5 | 11 | 13 | 4.06 ps/ps | 1.1, solved 1.1 |
+| 0.33 | 1.263 | -9.7 | Q, Q_N, selecting 0 | 0.4 | Q_N, selecting 0 | 10.1 | 13 | 15 | 4.44 ps/ps | 1.1, solved 1.1 |
+| 0.33 | 1.85 | 32.5 | Q, Q_N, selecting 0 | 41.7 | Q_N, selecting 0 | 9.2 | 13 | 14 | 4.88 ps/ps | 1.1, solved 1.1 |
+| 0.33 | 2.5074 | 70.7 | Q, Q_N, selecting 0 | 79.1 | Q_N, selecting 0 | 8.4 | 11 | 9 | 5.24 ps/ps | 1.1 |
+| 0.42 | 0.0186 | -225.5 | Q, Q_N, selecting 1 | -211.0 | Q_N, selecting 1 | 14.4 | 12 | 9 | 2.25 ps/ps | 0.9 |
+| 0.42 | 0.11 | -194.2 | Q, Q_N, selecting 0 | -177.0 | Q_N, selecting 0 | 17.2 | 11 | 9 | 2.18 ps/ps | 1.4 |
+| 0.42 | 0.23 | -161.6 | Q, Q_N, selecting 0 | -145.9 | Q_N, selecting 0 | 15.7 | 10 | 8 | 2.51 ps/ps | 1.3 |
+| 0.42 | 0.33 | -140.9 | Q, Q_N, selecting 0 | -126.1 | Q_N, selecting 0 | 14.8 | 10 | 10 | 2.71 ps/ps | 1.3 |
+| 0.42 | 0.51636 | -110.1 | Q, Q_N, selecting 0 | -96.7 | Q_N, selecting 0 | 13.4 | 10 | 9 | 3.3 ps/ps | 1.2 |
+| 0.42 | 0.8 | -74.3 | Q, Q_N, selecting 0 | -62.2 | Q_N, selecting 0 | 12.1 | 11 | 8 | 3.43 ps/ps | 1.3 |
+| 0.42 | 1.263 | -30.4 | Q, Q_N, selecting 0 | -19.7 | Q_N, selecting 0 | 10.8 | 12 | 14 | 4.33 ps/ps | 1.1, solved 1.1 |
+| 0.42 | 1.85 | 12.1 | Q, Q_N, selecting 0 | 21.9 | Q_N, selecting 0 | 9.7 | 14 | 14 | 4.74 ps/ps | 1.1, solved 1.1 |
+| 0.42 | 2.5074 | 50.3 | Q, Q_N, selecting 0 | 59.5 | Q_N, selecting 0 | 9.2 | 13 | 9 | 5.03 ps/ps | 1.2 |
+| 0.51636 | 0.0186 | -237.4 | Q, Q_N, selecting 1 | -222.5 | Q_N, selecting 1 | 14.9 | 11 | 10 | 2.21 ps/ps | 1.0 |
+| 0.51636 | 0.11 | -213.0 | Q, Q_N, selecting 1 | -196.0 | Q_N, selecting 0 | 17.0 | 10 | 10 | 2.03 ps/ps | 1.5 |
+| 0.51636 | 0.23 | -181.7 | Q, Q_N, selecting 0 | -165.2 | Q_N, selecting 0 | 16.5 | 10 | 9 | 2.45 ps/ps | 1.4 |
+| 0.51636 | 0.33 | -161.1 | Q, Q_N, selecting 0 | -145.6 | Q_N, selecting 0 | 15.5 | 10 | 10 | 2.67 ps/ps | 1.4 |
+| 0.51636 | 0.51636 | -130.3 | Q, Q_N, selecting 0 | -116.2 | Q_N, selecting 0 | 14.1 | 10 | 8 | 3.33 ps/ps | 1.2 |
+| 0.51636 | 0.8 | -94.5 | Q, Q_N, selecting 0 | -81.7 | Q_N, selecting 0 | 12.7 | 11 | 8 | 3.24 ps/ps | 1.4 |
+| 0.51636 | 1.263 | -50.3 | Q, Q_N, selecting 0 | -39.0 | Q_N, selecting 0 | 11.3 | 11 | 15 | 4.17 ps/ps | 1.2, solved 1.2 |
+| 0.51636 | 1.85 | -7.5 | Q, Q_N, selecting 0 | 2.8 | Q_N, selecting 0 | 10.2 | 11 | 14 | 4.35 ps/ps | 1.2, solved 1.2 |
+| 0.51636 | 2.5074 | 31.0 | Q, Q_N, selecting 0 | 40.6 | Q_N, selecting 0 | 9.6 | 12 | 15 | 4.86 ps/ps | 1.2, solved 1.2 |
+| 0.8 | 0.0186 | -265.6 | Q, Q_N, selecting 1 | -250.5 | Q_N, selecting 1 | 15.1 | 12 | 10 | 2.22 ps/ps | 1.0 |
+| 0.8 | 0.11 | -240.9 | Q, Q_N, selecting 1 | -230.4 | Q_N, selecting 1 | 10.5 | 10 | 10 | 3.18 ps/ps | 0.8 |
+| 0.8 | 0.23 | -226.3 | Q, Q_N, selecting 1 | -212.3 | Q_N, selecting 0 | 14.0 | 9 | 10 | 2.19 ps/ps | 1.5 |
+| 0.8 | 0.33 | -209.5 | Q, Q_N, selecting 0 | -193.0 | Q_N, selecting 0 | 16.4 | 9 | 10 | 2.38 ps/ps | 1.5 |
+| 0.8 | 0.51636 | -179.5 | Q, Q_N, selecting 0 | -164.1 | Q_N, selecting 0 | 15.4 | 11 | 8 | 2.77 ps/ps | 1.4 |
+| 0.8 | 0.8 | -143.7 | Q, Q_N, selecting 0 | -129.9 | Q_N, selecting 0 | 13.9 | 10 | 9 | 3.1 ps/ps | 1.4 |
+| 0.8 | 1.263 | -99.8 | Q, Q_N, selecting 0 | -87.1 | Q_N, selecting 0 | 12.8 | 11 | 8 | 3.38 ps/ps | 1.5 |
+| 0.8 | 1.85 | -56.7 | Q, Q_N, selecting 0 | -44.9 | Q_N, selecting 0 | 11.8 | 11 | 14 | 3.75 ps/ps | 1.4, solved 1.3 |
+| 0.8 | 2.5074 | -17.6 | Q, Q_N, selecting 0 | -6.6 | Q_N, selecting 0 | 11.0 | 14 | 15 | 4.07 ps/ps | 1.4, solved 1.3 |
+| 1.263 | 0.0186 | -299.7 | Q, Q_N, selecting 1 | -284.7 | Q_N, selecting 1 | 15.0 | 12 | 11 | 2.23 ps/ps | 0.9 |
+| 1.263 | 0.11 | -275.0 | Q, Q_N, selecting 1 | -264.4 | Q_N, selecting 1 | 10.6 | 9 | 9 | 3.13 ps/ps | 0.8 |
+| 1.263 | 0.23 | -259.8 | Q, Q_N, selecting 1 | -250.4 | Q_N, selecting 1 | 9.4 | 11 | 10 | 3.81 ps/ps | 0.8 |
+| 1.263 | 0.33 | -251.0 | Q, Q_N, selecting 1 | -242.2 | Q_N, selecting 1 | 8.8 | 9 | 9 | 4.41 ps/ps | 0.7 |
+| 1.263 | 0.51636 | -237.8 | Q, Q_N, selecting 1 | -223.9 | Q_N, selecting 0 | 13.9 | 9 | 9 | 2.32 ps/ps | 1.7 |
+| 1.263 | 0.8 | -206.7 | Q, Q_N, selecting 0 | -190.7 | Q_N, selecting 0 | 16.1 | 11 | 9 | 2.65 ps/ps | 1.7 |
+| 1.263 | 1.263 | -163.3 | Q, Q_N, selecting 0 | -148.6 | Q_N, selecting 0 | 14.7 | 11 | 9 | 3.11 ps/ps | 1.6 |
+| 1.263 | 1.85 | -120.1 | Q, Q_N, selecting 0 | -106.4 | Q_N, selecting 0 | 13.7 | 11 | 8 | 3.58 ps/ps | 1.5 |
+| 1.263 | 2.5074 | -80.8 | Q, Q_N, selecting 0 | -68.0 | Q_N, selecting 0 | 12.8 | 11 | 9 | 3.69 ps/ps | 1.6 |
+| 1.85 | 0.0186 | -332.2 | Q, Q_N, selecting 1 | -317.2 | Q_N, selecting 1 | 15.0 | 12 | 11 | 2.13 ps/ps | 1.0 |
+| 1.85 | 0.11 | -307.8 | Q, Q_N, selecting 1 | -296.4 | Q_N, selecting 1 | 11.4 | 11 | 8 | 2.95 ps/ps | 0.9 |
+| 1.85 | 0.23 | -292.1 | Q, Q_N, selecting 1 | -282.4 | Q_N, selecting 1 | 9.7 | 9 | 10 | 3.66 ps/ps | 0.8 |
+| 1.85 | 0.33 | -283.3 | Q, Q_N, selecting 1 | -274.1 | Q_N, selecting 1 | 9.2 | 9 | 10 | 4.2 ps/ps | 0.8 |
+| 1.85 | 0.51636 | -269.5 | Q, Q_N, selecting 1 | -262.3 | Q_N, selecting 1 | 7.2 | 11 | 9 | 5.13 ps/ps | 0.7 |
+| 1.85 | 0.8 | -253.2 | Q, Q_N, selecting 1 | -247.9 | Q_N, selecting 1 | 5.3 | 10 | 9 | 6.5 ps/ps | 0.6 |
+| 1.85 | 1.263 | -225.8 | Q, Q_N, selecting 0 | -208.5 | Q_N, selecting 0 | 17.3 | 10 | 9 | 2.65 ps/ps | 1.9 |
+| 1.85 | 1.85 | -183.1 | Q, Q_N, selecting 0 | -167.1 | Q_N, selecting 0 | 15.9 | 11 | 9 | 2.96 ps/ps | 1.8 |
+| 1.85 | 2.5074 | -143.7 | Q, Q_N, selecting 0 | -129.2 | Q_N, selecting 0 | 14.5 | 10 | 9 | 3.25 ps/ps | 1.8 |
+| 2.5074 | 0.0186 | -360.9 | Q, Q_N, selecting 1 | -344.9 | Q_N, selecting 1 | 16.0 | 12 | 11 | 1.99 ps/ps | 1.1 |
+| 2.5074 | 0.11 | -336.2 | Q, Q_N, selecting 1 | -324.1 | Q_N, selecting 1 | 12.0 | 9 | 9 | 2.92 ps/ps | 0.9 |
+| 2.5074 | 0.23 | -320.7 | Q, Q_N, selecting 1 | -310.4 | Q_N, selecting 1 | 10.3 | 9 | 10 | 3.63 ps/ps | 0.8 |
+| 2.5074 | 0.33 | -311.4 | Q, Q_N, selecting 1 | -302.0 | Q_N, selecting 1 | 9.4 | 11 | 8 | 4 ps/ps | 0.8 |
+| 2.5074 | 0.51636 | -297.7 | Q, Q_N, selecting 1 | -290.0 | Q_N, selecting 1 | 7.7 | 9 | 9 | 4.78 ps/ps | 0.7 |
+| 2.5074 | 0.8 | -281.7 | Q, Q_N, selecting 1 | -275.4 | Q_N, selecting 1 | 6.3 | 9 | 10 | 6.13 ps/ps | 0.7 |
+| 2.5074 | 1.263 | -262.2 | Q, Q_N, selecting 1 | -256.9 | Q_N, selecting 1 | 5.2 | 11 | 8 | 8.09 ps/ps | 0.6 |
+| 2.5074 | 1.85 | -238.9 | Q, Q_N, selecting 0 | -221.4 | Q_N, selecting 0 | 17.5 | 9 | 10 | 2.61 ps/ps | 2.1 |
+| 2.5074 | 2.5074 | -200.5 | Q, Q_N, selecting 0 | -184.5 | Q_N, selecting 0 | 16.0 | 12 | 9 | 3.02 ps/ps | 2.0 |
 
-0 of 16 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
+0 of 90 entries are ill-conditioned: the margin moves by more than its accuracy bound for a 1% move of its limit.
 
 ## Non seq setup of SET_B rising to RESET_B
 
@@ -535,21 +1546,47 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | 107.5 | Q, Q_N, from operating point | 107.5 | Q, Q_N, from operating point | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | 100.3 | Q, Q_N, from operating point | 100.3 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | 112.4 | Q, Q_N, from operating point | 112.4 | Q, Q_N, from operating point | 0.0 | 16 | 0 |
-| 0.0186 | 2.5074 | 123.4 | Q, Q_N, from operating point | 123.4 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 0.0186 | 252.4 | Q, Q_N, from operating point | 252.4 | Q, Q_N, from operating point | 0.0 | 18 | 0 |
-| 0.51636 | 0.51636 | 200.2 | Q, Q_N, from operating point | 200.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 1.263 | 191.9 | Q, Q_N, from operating point | 191.9 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 0.51636 | 2.5074 | 194.2 | Q, Q_N, from operating point | 194.2 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
-| 1.263 | 0.0186 | 380.7 | Q, Q_N, from operating point | 380.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 1.263 | 0.51636 | 306.1 | Q, Q_N, from operating point | 306.1 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 1.263 | 1.263 | 280.8 | Q, Q_N, from operating point | 280.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 1.263 | 2.5074 | 265.3 | Q, Q_N, from operating point | 265.3 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 2.5074 | 0.0186 | 524.6 | Q, Q_N, from operating point | 524.6 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
-| 2.5074 | 0.51636 | 437.3 | Q, Q_N, from operating point | 437.3 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
-| 2.5074 | 1.263 | 401.8 | Q, Q_N, from operating point | 401.8 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | 378.2 | Q, Q_N, from capture | 378.2 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.0186 | 0.07 | 93.7 | Q, Q_N, from operating point | 93.7 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
+| 0.0186 | 0.23 | 93.0 | Q, Q_N, from operating point | 93.0 | Q, Q_N, from operating point | 0.0 | 17 | 0 |
+| 0.0186 | 0.51636 | 100.4 | Q, Q_N, from operating point | 100.4 | Q, Q_N, from operating point | 0.0 | 15 | 0 |
+| 0.0186 | 1.263 | 112.1 | Q, Q_N, from operating point | 112.1 | Q, Q_N, from operating point | 0.0 | 15 | 0 |
+| 0.0186 | 2.5074 | 123.3 | Q, Q_N, from operating point | 123.3 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
+| 0.33 | 0.0186 | 206.8 | Q, Q_N, from operating point | 206.8 | Q, Q_N, from operating point | 0.0 | 20 | 0 |
+| 0.33 | 0.07 | 191.5 | Q, Q_N, from operating point | 191.5 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 0.33 | 0.23 | 175.0 | Q, Q_N, from operating point | 175.0 | Q, Q_N, from operating point | 0.0 | 13 | 0 |
+| 0.33 | 0.51636 | 166.8 | Q, Q_N, from operating point | 166.8 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 0.33 | 1.263 | 166.8 | Q, Q_N, from operating point | 166.8 | Q, Q_N, from operating point | 0.0 | 14 | 0 |
+| 0.33 | 2.5074 | 175.4 | Q, Q_N, from operating point | 175.4 | Q, Q_N, from operating point | 0.0 | 13 | 0 |
+| 0.51636 | 0.0186 | 252.7 | Q, Q_N, from operating point | 252.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 0.51636 | 0.07 | 235.7 | Q, Q_N, from operating point | 235.7 | Q, Q_N, from operating point | 0.0 | 7 | 0 |
+| 0.51636 | 0.23 | 213.5 | Q, Q_N, from operating point | 213.5 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.51636 | 0.51636 | 200.2 | Q, Q_N, from operating point | 200.2 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.51636 | 1.263 | 191.6 | Q, Q_N, from operating point | 191.6 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 0.51636 | 2.5074 | 194.4 | Q, Q_N, from operating point | 194.4 | Q, Q_N, from operating point | 0.0 | 12 | 0 |
+| 0.8 | 0.0186 | 307.8 | Q, Q_N, from operating point | 307.8 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.8 | 0.07 | 290.0 | Q, Q_N, from operating point | 290.0 | Q, Q_N, from operating point | 0.0 | 6 | 0 |
+| 0.8 | 0.23 | 263.7 | Q, Q_N, from operating point | 263.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
+| 0.8 | 0.51636 | 244.7 | Q, Q_N, from operating point | 244.7 | Q, Q_N, from operating point | 0.0 | 7 | 0 |
+| 0.8 | 1.263 | 227.4 | Q, Q_N, from operating point | 227.4 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.8 | 2.5074 | 221.0 | Q, Q_N, from operating point | 221.0 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
+| 1.263 | 0.0186 | 381.5 | Q, Q_N, from operating point | 381.5 | Q, Q_N, from operating point | 0.0 | 8 | 0 |
+| 1.263 | 0.07 | 362.0 | Q, Q_N, from operating point | 362.0 | Q, Q_N, from operating point | 0.0 | 5 | 0 |
+| 1.263 | 0.23 | 330.8 | Q, Q_N, from operating point | 330.8 | Q, Q_N, from operating point | 0.0 | 7 | 0 |
+| 1.263 | 0.51636 | 305.6 | Q, Q_N, from operating point | 305.6 | Q, Q_N, from operating point | 0.0 | 7 | 0 |
+| 1.263 | 1.263 | 281.2 | Q, Q_N, from operating point | 281.2 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 1.263 | 2.5074 | 265.4 | Q, Q_N, from operating point | 265.4 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 1.85 | 0.0186 | 455.7 | Q, Q_N, from operating point | 455.7 | Q, Q_N, from operating point | 0.0 | 6 | 0 |
+| 1.85 | 0.07 | 434.5 | Q, Q_N, from operating point | 434.5 | Q, Q_N, from operating point | 0.0 | 5 | 0 |
+| 1.85 | 0.23 | 400.0 | Q, Q_N, from operating point | 400.0 | Q, Q_N, from operating point | 0.0 | 7 | 0 |
+| 1.85 | 0.51636 | 372.6 | Q, Q_N, from operating point | 372.6 | Q, Q_N, from operating point | 0.0 | 8 | 0 |
+| 1.85 | 1.263 | 341.8 | Q, Q_N, from operating point | 341.8 | Q, Q_N, from operating point | 0.0 | 8 | 0 |
+| 1.85 | 2.5074 | 320.4 | Q, Q_N, from capture | 320.4 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 0.0186 | 525.8 | Q, Q_N, from operating point | 525.8 | Q, Q_N, from operating point | 0.0 | 5 | 0 |
+| 2.5074 | 0.07 | 504.6 | Q, Q_N, from operating point | 504.6 | Q, Q_N, from operating point | 0.0 | 6 | 0 |
+| 2.5074 | 0.23 | 468.4 | Q, Q_N, from operating point | 468.4 | Q, Q_N, from operating point | 0.0 | 5 | 0 |
+| 2.5074 | 0.51636 | 437.7 | Q, Q_N, from operating point | 437.7 | Q, Q_N, from operating point | 0.0 | 6 | 0 |
+| 2.5074 | 1.263 | 402.8 | Q, Q_N, from capture | 402.8 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 2.5074 | 2.5074 | 378.6 | Q, Q_N, from capture | 378.6 | Q, Q_N, from capture | 0.0 | 7 | 0 |
 
 ## Non seq hold of SET_B rising to RESET_B
 
@@ -560,21 +1597,47 @@ Each entry is the larger of its side states (from operating point, from capture)
 | SET_B slew (ns) | RESET_B slew (ns) | pass-fail | bound by | margin | bound by | difference | runs pass-fail | runs margin |
 |---|---|---|---|---|---|---|---|---|
 | 0.0186 | 0.0186 | -103.9 | Q, Q_N, from capture | -103.9 | Q, Q_N, from capture | 0.0 | 26 | 0 |
-| 0.0186 | 0.51636 | -92.4 | Q, Q_N, from capture | -92.4 | Q, Q_N, from capture | 0.0 | 20 | 0 |
-| 0.0186 | 1.263 | -100.6 | Q, Q_N, from capture | -100.6 | Q, Q_N, from capture | 0.0 | 16 | 0 |
-| 0.0186 | 2.5074 | -108.7 | Q, Q_N, from capture | -108.7 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 0.0186 | -247.7 | Q, Q_N, from capture | -247.7 | Q, Q_N, from capture | 0.0 | 18 | 0 |
-| 0.51636 | 0.51636 | -195.6 | Q, Q_N, from capture | -195.6 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 1.263 | -185.9 | Q, Q_N, from capture | -185.9 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 0.51636 | 2.5074 | -186.1 | Q, Q_N, from capture | -186.1 | Q, Q_N, from capture | 0.0 | 14 | 0 |
-| 1.263 | 0.0186 | -376.4 | Q, Q_N, from capture | -376.4 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 0.51636 | -302.8 | Q, Q_N, from capture | -302.8 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 1.263 | -278.4 | Q, Q_N, from capture | -278.4 | Q, Q_N, from capture | 0.0 | 11 | 0 |
-| 1.263 | 2.5074 | -263.3 | Q, Q_N, from capture | -263.3 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.0186 | -521.9 | Q, Q_N, from capture | -521.9 | Q, Q_N, from capture | 0.0 | 10 | 0 |
-| 2.5074 | 0.51636 | -434.7 | Q, Q_N, from operating point | -434.7 | Q, Q_N, from operating point | 0.0 | 11 | 0 |
-| 2.5074 | 1.263 | -400.6 | Q, Q_N, from operating point | -400.6 | Q, Q_N, from operating point | 0.0 | 10 | 0 |
-| 2.5074 | 2.5074 | -376.0 | Q, Q_N, from operating point | -376.0 | Q, Q_N, from operating point | 0.0 | 9 | 0 |
+| 0.0186 | 0.07 | -90.2 | Q, Q_N, from capture | -90.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.0186 | 0.33 | -89.6 | Q, Q_N, from capture | -89.6 | Q, Q_N, from capture | 0.0 | 17 | 0 |
+| 0.0186 | 0.51636 | -92.4 | Q, Q_N, from capture | -92.4 | Q, Q_N, from capture | 0.0 | 15 | 0 |
+| 0.0186 | 1.263 | -100.5 | Q, Q_N, from capture | -100.5 | Q, Q_N, from capture | 0.0 | 14 | 0 |
+| 0.0186 | 2.5074 | -108.8 | Q, Q_N, from capture | -108.8 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 0.33 | 0.0186 | -202.2 | Q, Q_N, from capture | -202.2 | Q, Q_N, from capture | 0.0 | 20 | 0 |
+| 0.33 | 0.07 | -187.3 | Q, Q_N, from capture | -187.3 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.33 | 0.33 | -165.8 | Q, Q_N, from capture | -165.8 | Q, Q_N, from capture | 0.0 | 13 | 0 |
+| 0.33 | 0.51636 | -161.5 | Q, Q_N, from capture | -161.5 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.33 | 1.263 | -159.1 | Q, Q_N, from capture | -159.1 | Q, Q_N, from capture | 0.0 | 12 | 0 |
+| 0.33 | 2.5074 | -164.6 | Q, Q_N, from capture | -164.6 | Q, Q_N, from capture | 0.0 | 13 | 0 |
+| 0.51636 | 0.0186 | -247.8 | Q, Q_N, from capture | -247.8 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.51636 | 0.07 | -230.8 | Q, Q_N, from capture | -230.8 | Q, Q_N, from capture | 0.0 | 5 | 0 |
+| 0.51636 | 0.33 | -203.1 | Q, Q_N, from capture | -203.1 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 0.51636 | 0.51636 | -196.0 | Q, Q_N, from capture | -196.0 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 0.51636 | 1.263 | -186.1 | Q, Q_N, from capture | -186.1 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.51636 | 2.5074 | -186.2 | Q, Q_N, from capture | -186.2 | Q, Q_N, from capture | 0.0 | 11 | 0 |
+| 0.8 | 0.0186 | -303.6 | Q, Q_N, from capture | -303.6 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 0.8 | 0.07 | -285.7 | Q, Q_N, from capture | -285.7 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 0.8 | 0.33 | -250.4 | Q, Q_N, from capture | -250.4 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 0.8 | 0.51636 | -240.3 | Q, Q_N, from capture | -240.3 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 0.8 | 1.263 | -222.7 | Q, Q_N, from capture | -222.7 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 0.8 | 2.5074 | -216.4 | Q, Q_N, from capture | -216.4 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 0.0186 | -376.5 | Q, Q_N, from capture | -376.5 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 0.07 | -357.8 | Q, Q_N, from capture | -357.8 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 1.263 | 0.33 | -315.8 | Q, Q_N, from capture | -315.8 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 0.51636 | -302.5 | Q, Q_N, from capture | -302.5 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 1.263 | 1.263 | -278.2 | Q, Q_N, from capture | -278.2 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.263 | 2.5074 | -263.8 | Q, Q_N, from capture | -263.8 | Q, Q_N, from capture | 0.0 | 10 | 0 |
+| 1.85 | 0.0186 | -451.4 | Q, Q_N, from capture | -451.4 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 1.85 | 0.07 | -431.4 | Q, Q_N, from capture | -431.4 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 1.85 | 0.33 | -385.0 | Q, Q_N, from capture | -385.0 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 1.85 | 0.51636 | -368.4 | Q, Q_N, from capture | -368.4 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 1.85 | 1.263 | -339.6 | Q, Q_N, from capture | -339.6 | Q, Q_N, from capture | 0.0 | 9 | 0 |
+| 1.85 | 2.5074 | -319.7 | Q, Q_N, from capture | -319.7 | Q, Q_N, from capture | 0.0 | 8 | 0 |
+| 2.5074 | 0.0186 | -521.8 | Q, Q_N, from capture | -521.8 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 2.5074 | 0.07 | -501.8 | Q, Q_N, from capture | -501.8 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 2.5074 | 0.33 | -452.2 | Q, Q_N, from capture | -452.2 | Q, Q_N, from capture | 0.0 | 6 | 0 |
+| 2.5074 | 0.51636 | -434.4 | Q, Q_N, from capture | -434.4 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 2.5074 | 1.263 | -399.5 | Q, Q_N, from capture | -399.5 | Q, Q_N, from capture | 0.0 | 7 | 0 |
+| 2.5074 | 2.5074 | -376.0 | Q, Q_N, from capture | -376.0 | Q, Q_N, from capture | 0.0 | 9 | 0 |
 
 ## Minimum pulse width of CLK high
 
@@ -654,26 +1717,26 @@ An entry is ill-conditioned where its margin moves by more than its accuracy bou
 
 | table | entries | searched again | ill-conditioned | largest move (ps) at |
 |---|---|---|---|---|
-| recovery rise RESET_B when !SCE | 16 | 0 | 0 | 3.0 at (3, 1) |
-| removal rise RESET_B when !SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
-| recovery rise SET_B when !SCE | 16 | 13 | 9 | 44.3 at (3, 1) |
-| removal rise SET_B when !SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
-| recovery rise RESET_B when SCE | 16 | 0 | 0 | 3.0 at (3, 1) |
-| removal rise RESET_B when SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
-| recovery rise SET_B when SCE | 16 | 13 | 9 | 44.4 at (3, 1) |
-| removal rise SET_B when SCE | 16 | 0 | 0 | 0.0 at (0, 0) |
-| setup rise D when !SCE | 16 | 0 | 0 | 2.5 at (3, 0) |
-| setup fall D when !SCE | 16 | 8 | 6 | 16.0 at (0, 3) |
-| hold rise D when !SCE | 16 | 0 | 0 | 3.3 at (3, 0) |
-| hold fall D when !SCE | 16 | 2 | 0 | 3.1 at (3, 0) |
-| setup rise SCD when SCE | 16 | 0 | 0 | 2.3 at (3, 0) |
-| setup fall SCD when SCE | 16 | 8 | 6 | 15.5 at (0, 3) |
-| hold rise SCD when SCE | 16 | 0 | 0 | 3.1 at (3, 0) |
-| hold fall SCD when SCE | 16 | 2 | 0 | 3.0 at (3, 0) |
-| setup rise SCE | 16 | 1 | 1 | 4.6 at (0, 1) |
-| setup fall SCE | 16 | 1 | 0 | 12.2 at (3, 3) |
-| hold rise SCE | 16 | 1 | 0 | 1.4 at (3, 0) |
-| hold fall SCE | 16 | 3 | 0 | 2.0 at (3, 3) |
+| recovery rise RESET_B when !SCE | 64 | 0 | 0 | 3.1 at (7, 2) |
+| removal rise RESET_B when !SCE | 64 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise SET_B when !SCE | 80 | 76 | 50 | 45.4 at (9, 3) |
+| removal rise SET_B when !SCE | 64 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise RESET_B when SCE | 64 | 0 | 0 | 3.1 at (7, 2) |
+| removal rise RESET_B when SCE | 64 | 0 | 0 | 0.0 at (0, 0) |
+| recovery rise SET_B when SCE | 80 | 77 | 51 | 45.3 at (9, 3) |
+| removal rise SET_B when SCE | 64 | 0 | 0 | 0.0 at (0, 0) |
+| setup rise D when !SCE | 64 | 0 | 0 | 2.5 at (7, 0) |
+| setup fall D when !SCE | 56 | 29 | 19 | 16.0 at (0, 7) |
+| hold rise D when !SCE | 64 | 0 | 0 | 3.3 at (7, 0) |
+| hold fall D when !SCE | 81 | 13 | 0 | 3.1 at (8, 0) |
+| setup rise SCD when SCE | 40 | 0 | 0 | 2.2 at (4, 0) |
+| setup fall SCD when SCE | 56 | 29 | 18 | 15.7 at (0, 7) |
+| hold rise SCD when SCE | 56 | 0 | 0 | 3.1 at (6, 0) |
+| hold fall SCD when SCE | 64 | 10 | 0 | 3.0 at (7, 0) |
+| setup rise SCE | 56 | 8 | 3 | 6.3 at (0, 4) |
+| setup fall SCE | 64 | 4 | 0 | 12.0 at (7, 7) |
+| hold rise SCE | 96 | 18 | 0 | 1.4 at (9, 0) |
+| hold fall SCE | 90 | 18 | 0 | 2.1 at (9, 7) |
 
 ## Clock-to-output in the scan modes
 
@@ -681,28 +1744,28 @@ The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 
 
 | table | entries | runs pass-fail, mean | runs margin, mean |
 |---|---|---|---|
-| recovery rise RESET_B when !SCE | 16 | 12.6 | 10.5 |
-| removal rise RESET_B when !SCE | 16 | 12.6 | 0.0 |
-| recovery rise SET_B when !SCE | 16 | 12.7 | 22.0 |
-| removal rise SET_B when !SCE | 16 | 13.1 | 0.0 |
-| recovery rise RESET_B when SCE | 16 | 12.7 | 10.8 |
-| removal rise RESET_B when SCE | 16 | 12.6 | 0.0 |
-| recovery rise SET_B when SCE | 16 | 12.8 | 22.0 |
-| removal rise SET_B when SCE | 16 | 13.1 | 0.0 |
-| setup rise D when !SCE | 16 | 7.6 | 5.6 |
-| setup fall D when !SCE | 16 | 7.6 | 8.0 |
-| hold rise D when !SCE | 16 | 7.6 | 6.1 |
-| hold fall D when !SCE | 16 | 7.4 | 6.1 |
-| setup rise SCD when SCE | 16 | 7.0 | 5.6 |
-| setup fall SCD when SCE | 16 | 7.1 | 8.1 |
-| hold rise SCD when SCE | 16 | 6.9 | 6.0 |
-| hold fall SCD when SCE | 16 | 7.2 | 6.3 |
-| setup rise SCE | 16 | 15.6 | 14.9 |
-| setup fall SCE | 16 | 16.9 | 15.0 |
-| hold rise SCE | 16 | 15.8 | 11.1 |
-| hold fall SCE | 16 | 16.9 | 11.8 |
-| non_seq_setup rise SET_B | 16 | 13.7 | 0.0 |
-| non_seq_hold rise SET_B | 16 | 13.7 | 0.0 |
+| recovery rise RESET_B when !SCE | 64 | 8.4 | 9.5 |
+| removal rise RESET_B when !SCE | 64 | 7.8 | 0.0 |
+| recovery rise SET_B when !SCE | 80 | 7.3 | 22.5 |
+| removal rise SET_B when !SCE | 64 | 8.6 | 0.0 |
+| recovery rise RESET_B when SCE | 64 | 8.4 | 9.5 |
+| removal rise RESET_B when SCE | 64 | 7.8 | 0.0 |
+| recovery rise SET_B when SCE | 80 | 7.2 | 22.6 |
+| removal rise SET_B when SCE | 64 | 8.6 | 0.0 |
+| setup rise D when !SCE | 64 | 4.5 | 4.7 |
+| setup fall D when !SCE | 56 | 4.5 | 7.7 |
+| hold rise D when !SCE | 64 | 4.3 | 4.9 |
+| hold fall D when !SCE | 81 | 4.0 | 5.6 |
+| setup rise SCD when SCE | 40 | 5.0 | 4.9 |
+| setup fall SCD when SCE | 56 | 4.4 | 7.6 |
+| hold rise SCD when SCE | 56 | 4.1 | 4.9 |
+| hold fall SCD when SCE | 64 | 4.1 | 5.7 |
+| setup rise SCE | 56 | 12.3 | 14.1 |
+| setup fall SCE | 64 | 12.5 | 13.6 |
+| hold rise SCE | 96 | 11.9 | 10.2 |
+| hold fall SCE | 90 | 11.8 | 10.3 |
+| non_seq_setup rise SET_B | 42 | 10.0 | 0.0 |
+| non_seq_hold rise SET_B | 42 | 10.0 | 0.0 |
 | pulse high CLK | 22 | 3.4 | |
 | pulse low CLK | 22 | 3.9 | |
 | pulse low RESET_B | 22 | 5.2 | |
@@ -710,14 +1773,14 @@ The two scan modes differ by at most 0.6 ps (Q_N rising_edge rise transition at 
 
 | kind | runs per entry |
 |---|---|
-| recovery | 29.0 |
-| removal | 12.8 |
-| setup | 19.8 |
-| hold | 18.2 |
-| non seq setup | 13.7 |
-| non seq hold | 13.7 |
-| all | 19.2 |
+| recovery | 24.5 |
+| removal | 8.2 |
+| setup | 16.3 |
+| hold | 14.7 |
+| non seq setup | 10.0 |
+| non seq hold | 10.0 |
+| all | 15.6 |
 | min pulse width | 8.1 |
-| CPU seconds per run | 0.83 |
+| CPU seconds per run | 0.79 |
 
-The run made 0 ngspice runs in 0 processes (7364 more came from the cache, and 0 cache entries could not be read and were rerun) in 0.0 CPU minutes on 6 workers. The results use the records of run tt-20261221T221941Z, 7364 ngspice runs in 101.5 CPU minutes.
+The run made 1354 ngspice runs in 1322 processes (21359 more came from the cache, and 0 cache entries could not be read and were rerun) in 20.3 CPU minutes on 8 workers. The results use the records of 22713 ngspice runs in 298.5 CPU minutes: 17675 in 225.8 CPU minutes of run tt-20261222T162846Z, 3684 in 52.4 CPU minutes of run tt-20261222T183228Z and 1354 in 20.3 CPU minutes of run tt-20261222T185603Z.
