@@ -185,15 +185,15 @@ Neither start binds everywhere. In run tt-20261221T073851Z, RESET_B recovery of 
 both pins in runs tt-20261221T064746Z to tt-20261221T073851Z, the operating point bound 161 under pass-fail and
 147 under the margin criterion, and the two starts differ by up to 14.7 ps.
 
-The margin criterion is stricter and is also judged on every output. For recovery, setup and hold each
-output's clock-to-output delay may be at most 10% above its own delay at a relaxed offset (8 tau plus both
-ramps), and for removal no output may leave its reset level by more than 10% of VDD. The outputs differ: at
-tt, 1.2 V and the smallest slews the relaxed delay of recovery was 176.0 ps on Q and 127.9 ps on Q_N in run
-tt-20261221T005954Z, and Q_N reached its limit at the larger offset. The outputs that fail at the failing end
-of the final bracket are the ones whose own boundary lies inside it, and the results file and the criteria
-report name them as the outputs that bound the entry. The Liberty tables carry the margin values, the report
-prints pass-fail beside them, and the header states both limits as the user attributes
-``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
+The margin criterion is stricter and is also judged on every output. For recovery, setup and hold each output's
+clock-to-output delay may be at most 10% above its own delay at a relaxed offset (8 tau plus both ramps), and for
+removal no output may leave its reset level by more than 10% of VDD. For a latch, recovery and setup take the delay
+from the constrained edge, and hold takes the glitch limit of removal. The outputs differ: at tt, 1.2 V and the
+smallest slews the relaxed delay of recovery was 176.0 ps on Q and 127.9 ps on Q_N in run tt-20261221T005954Z, and
+Q_N reached its limit at the larger offset. The outputs that fail at the failing end of the final bracket are the
+ones whose own boundary lies inside it, and the results file and the criteria report name them as the outputs that
+bound the entry. The Liberty tables carry the margin values, the report prints pass-fail beside them, and the
+header states both limits as the user attributes ``recoverfit_pushout_pct`` and ``recoverfit_glitch_pct``.
 
 A margin boundary is only as good as the slope of its measure there. Every margin entry records the slope of
 its measure across its final bracket (the delay of the output that fails at the failing end, in ps of delay a
@@ -250,6 +250,7 @@ kit's delay template and over the cell's own load index. The kit stage reads tha
 cell's output timing tables in the kit's Liberty, reading no table value, and records it in ``build/kit.json``. A
 cell whose tables disagree, or one of whose tables has no index_2, is refused in one line that names the cell and
 the file. The kit indexes sg13g2_dfrbp_2 from 0.001 pF to 0.6 pF and the other five cells from 0.001 pF to 0.3 pF.
+While one output's tables are measured, the cell's other output is left unloaded.
 ``[grid.added_loads]`` in ``configs/sg13g2.toml`` adds points to a cell's index where ``recoverfit grid`` finds
 the table lookup at the centre of a grid cell more than 5% or 2 ps from an ngspice run there.
 
