@@ -158,6 +158,9 @@ def report(data):
             for table, axes in tables.items():
                 lines.append(f"| {table} | " + " | ".join(f"{value * 1e12:.1f}" for value in axes[axis]) + " |")
             lines.append("")
+    added = "; ".join(f"{name} {table}, {NAMES[axis]} {low:g} to {high:g} ns"
+                      for (name, table), axes in MISSED.items() for axis, intervals in axes.items()
+                      for low, high in intervals)
     lines += ["## Points of each table", "",
               f"The points of each axis of a table are chosen from its own sweep of that axis: from the smallest "
               f"slew, each point is the largest swept slew after the one before at which the margin at every swept "
@@ -166,10 +169,8 @@ def report(data):
               f"slew is the least that the table reaches along the other axis, where the margin is estimated as the "
               f"sum of the two sweeps less their shared point. The kit's points are kept. Where recoverfit "
               f"constraint-grid found the lookup beyond the bound on these points alone, the interval takes every "
-              f"swept slew inside it, or its centre where none is swept inside: " + "; ".join(f"{name} {table}, {NAMES[axis]} {low:g} to {high:g} ns"
-                                                    for (name, table), axes in MISSED.items()
-                                                    for axis, intervals in axes.items()
-                                                    for low, high in intervals) + ".", "", "| cell | table | constrained pin (ns) | related pin (ns) | entries |", "|---|---|---|---|---|"]
+              f"swept slew inside it, or its centre where none is swept inside: " + added + ".", "",
+              "| cell | table | constrained pin (ns) | related pin (ns) | entries |", "|---|---|---|---|---|"]
     total = 0
     for name, tables in data["margins"].items():
         for table, axes in tables.items():
