@@ -8,6 +8,12 @@ OPERATING_POINT = "operating point"
 CAPTURE = "capture"
 STARTS = (OPERATING_POINT, CAPTURE)
 
+# histories of a setup or hold entry: the store pulse as the bench gives it (CAPTURE), and the other history, in
+# which the latch that the related edge closes held the other level before it opened (a latch), a flip-flop's
+# master opened on the other level, or a scan flip-flop took its store through the other data pin
+OTHER_HISTORY = "other history"
+HISTORIES = (CAPTURE, OTHER_HISTORY)
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -97,6 +103,18 @@ class Cell:
     @property
     def release_starts(self):
         return STARTS
+
+    def data_histories(self, pin, edge, mode=None):
+        """The names of the two histories of a setup or hold table of `pin` (its edge `edge`, in scan mode
+        `mode`), in the order of HISTORIES."""
+        if self.latch:
+            return ["old level stored", "new level stored"]
+        if not self.scan:
+            return ["master opened on the stored level", "master opened on the other level"]
+        if pin == self.scan_enable:
+            before, after = (self.data, self.scan_data) if edge == "rise" else (self.scan_data, self.data)
+            return [f"stored through {before}", f"stored through {after}"]
+        return [f"stored through {mode['data']}", f"stored through {mode['other']}"]
 
     @property
     def selected_levels(self):

@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from ..cell import CAPTURE, OPERATING_POINT
+from ..cell import CAPTURE, OPERATING_POINT, OTHER_HISTORY
 from ..errors import RunError, SearchError, StimulusError
 from ..search import Outcome, Search, accuracy_bound, floor_for, stop_width
 
@@ -46,7 +46,8 @@ class Prediction:
 @dataclass(frozen=True)
 class Entry:
     """One table entry; `side` is the level that the scan enable's edge selects, for its own tables, and
-    `start` the history before a release."""
+    `start` the history before the constrained edge: a starting state of a release, or one of HISTORIES for a
+    setup or hold entry."""
 
     kind: str
     constrained_slew: float
@@ -79,6 +80,14 @@ def boundary_shift(passing, failing, at_passing, at_failing, limit):
         raise SearchError(f"the measure does not rise towards the failing end: {at_passing:.4e} at {passing:.4e} s "
                           f"and {at_failing:.4e} at {failing:.4e} s")
     return slope, LIMIT_STEP * limit / slope
+
+
+def history_text(entry):
+    """The history of an entry in the names of its decks and searches: a release's starting state, and the other
+    history of a setup or hold entry (the first is unnamed there)."""
+    if entry.kind in RELEASES:
+        return f" from {entry.start}"
+    return f" from the {OTHER_HISTORY}" if entry.start == OTHER_HISTORY else ""
 
 
 def needs_solving(estimate, value, floor):
@@ -237,26 +246,56 @@ class ConstraintBench(Sequential):
             # the scan enable's edge changes which data pin is taken, and `side` is the level of the one it selects
             selecting = self.pin == self.enable
             new = entry.side if selecting else int(entry.edge == "rise")
-            taken = self.scan_pins(entry.edge)[0] if selecting else self.pin
+            taken, other = self.scan_pins(entry.edge) if selecting else (self.pin, self.mode and self.mode["other"])
             # a flip-flop's hold stores the new level first, so that taking the old one at the edge switches the
             # outputs; an open latch already shows the old level
             first = new if entry.kind == "hold" and not self.latch else 1 - new
-            data = self.bench.waveform(taken, first)
-            if first == new:
-                to(data, prepare, vdd * (1 - new), fast)
-            if selecting:
-                enable = self.bench.waveform(self.pin, 1 - int(entry.edge == "rise"))
-                to(enable, constrained, vdd * int(entry.edge == "rise"), entry.constrained_slew)
-                levels[self.scan_pins(entry.edge)[1]] = new
-                waveforms = [enable, data, clock]
-            start = first
             passed = new if entry.kind == "setup" else 1 - new
-            if not selecting:
+            # the other data pin, once prepared, holds the level that the enable's edge selects, or in a scan mode
+            # the opposite of the level that a pass stores
+            other_level = new if selecting else 1 - passed
+            enable_before = 1 - int(entry.edge == "rise") if selecting else None
+            waveforms = []
+            if entry.start != OTHER_HISTORY:
+                # the store taken through the pin under test, which then waits at its level before the edge
+                data = self.bench.waveform(taken, first)
+                if first == new:
+                    to(data, prepare, vdd * (1 - new), fast)
+                if other:
+                    levels[other] = other_level
+                if selecting:
+                    enable = self.bench.waveform(self.pin, enable_before)
+                    waveforms.append(enable)
+            elif self.cell.scan:
+                # the store taken through the other data pin, the enable selecting it until the preparation; the
+                # pin under test waits at its level before the edge throughout
+                data = self.bench.waveform(taken, 1 - new)
+                stored = self.bench.waveform(other, first)
+                if first != other_level:
+                    to(stored, prepare, vdd * other_level, fast)
+                selects_taken = enable_before if selecting else self.mode["levels"][self.enable]
+                enable = self.bench.waveform(self.enable, 1 - selects_taken)
+                to(enable, prepare, vdd * selects_taken, fast)
+                waveforms += [enable, stored]
+            elif self.latch:
+                # the new level stored first and the old one back on the pin before the gate opens, so that the
+                # latch held the other level before it opened
+                data = self.bench.waveform(taken, 1 - first)
+                to(data, prepare, vdd * first, fast)
+            else:
+                # the pin at the other level while the clock is high after the store pulse, so that the master
+                # opens on it
+                data = self.bench.waveform(taken, first)
+                to(data, capture + PREPARE_TAU * self.tau / 2, vdd * (1 - first), fast)
+                if 1 - first == new:
+                    to(data, prepare, vdd * (1 - new), fast)
+            if selecting:
+                to(enable, constrained, vdd * int(entry.edge == "rise"), entry.constrained_slew)
+                waveforms += [data, clock]
+            else:
                 to(data, constrained, vdd * new, entry.constrained_slew)
-                waveforms = [data, clock]
-                # the data pin of the other mode is held opposite to the level that a pass stores
-                if self.mode:
-                    levels[self.mode["other"]] = 1 - passed
+                waveforms = [data, clock, *waveforms]
+            start = first
         # the output of an open latch follows the constrained edge itself, not the closing edge
         if self.latch:
             return Plan(self.held(waveforms, levels), constrained, related, start, passed, constrained,
@@ -274,7 +313,7 @@ class ConstraintBench(Sequential):
                                    windows={"after": [start, tstop]})
         mode = f" when {self.mode['when']}" if self.mode else ""
         side = f" selecting {entry.side}" if entry.side is not None else ""
-        start = f" from {entry.start}" if entry.kind in RELEASES else ""
+        start = history_text(entry)
         name = (f"{entry.kind} {entry.edge} {self.pin}-{self.related_pin}{mode}{side}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns at {value * 1e12:.3f}ps")
         return self.bench.run(name, plan.waveforms, self.loads(), tstop, probes), plan
@@ -377,7 +416,7 @@ class ConstraintBench(Sequential):
         return delays
 
     def name(self, entry):
-        start = f" from {entry.start}" if entry.kind in RELEASES else ""
+        start = history_text(entry)
         return (f"{self.bench.cell} {entry.kind} {entry.edge} {self.pin}{start} "
                 f"{entry.constrained_slew * 1e9:g}/{entry.related_slew * 1e9:g}ns")
 
