@@ -419,6 +419,12 @@ The figures of the repaired benches are from run tt-20261221T064746Z to tt-20261
      - Per-table grids from slew sweeps, bounded where each table is smallest; points added where the centre study
        missed.
      - ``tests/test_constraint_between.py``; ``reports/constraint_grid_*``.
+   * - X22
+     - Setup and hold from one history. From another, hold of D falling of sg13g2_dlhrq_1 at (0.0186,
+       0.0186) ns needs -39.8 ps against -44.8 ps.
+     - serious
+     - Each entry also from the other history, the worse written.
+     - ``tests/test_histories.py``; runs tt-20261222T225047Z to tt-20261222T233338Z.
 
 Findings of the review of the run-cost plan
 -------------------------------------------

@@ -54,14 +54,13 @@ run that stops before its end raises an error that names the deck, and no value 
 ngspice exits 0 with a cut raw file when its device fills up. A deck, log, run folder or cache entry whose
 write fails with ENOSPC or EDQUOT, and a raw file that is short or unreadable while less than 305 kB or no
 inode is free on its device, therefore raise ``no space left on the device of FOLDER``, which names no deck.
-Before its first run, ``characterise`` refuses a build folder whose device has less free space than 94.1 MB of
+Before its first run, ``characterise`` refuses a build folder whose device has less free space than 115.1 MB of
 cache for each cell and, in every worker's folder, a raw file of 305 kB for each trial of a merged deck and one
 for a single run (four with the configured three trials). The largest raw file, 296,967 bytes for
 sg13g2_sdfbbp_1, was measured with ``tests/cases/method/raw_size.py`` (run raw-size-20261221T220227Z), and 2.6%
 is added because the whole grid of sg13g2_dfrbp_1 reached that much above its corners in run
-tt-20261221T215410Z. Every cache entry of that run took one 4 kB block, and a cell is charged as the 22,713 runs
-whose records the committed library's sg13g2_sdfbbp_1 uses (runs tt-20261222T162846Z, tt-20261222T183228Z and
-tt-20261222T185603Z) plus 257 folders.
+tt-20261221T215410Z. Every cache entry of that run took one 4 kB block, and a cell is charged as the 27,844 runs
+whose records the committed library's sg13g2_sdfbbp_1 uses (run tt-20261222T233338Z) plus 257 folders.
 
 A characterisation holds an exclusive lock on its build folder (``build/lock``, which names the process and
 its command line), because two of them would share the worker folders and read each other's raw files. A
@@ -184,6 +183,39 @@ Neither start binds everywhere. In run tt-20261221T073851Z, RESET_B recovery of 
 -41.8 ps and -36.7 ps, so the capture binds there. Over the 320 entries of recovery, removal and the release of
 both pins in runs tt-20261221T064746Z to tt-20261221T073851Z, the operating point bound 161 under pass-fail and
 147 under the margin criterion, and the two starts differ by up to 14.7 ps.
+
+Setup and hold depend on the history of the cell as well, because nodes inside the latch that the related edge
+closes float while it is open and keep a level set before it opened. In sg13g2_dlhrq_1 one is net89, between XMN5
+(gate GATE_B) and XMN6 (gate qint_b), and in sg13g2_sdfbbp_1 net2, between XMP4 (gate SCD) and XMP5 (gate SCEb),
+floats while SCD is high and SCE low. Each setup and hold entry is therefore taken from two histories, which place
+the edges under test at the same times and store the same state.
+
+============== ============================================= ==================================================
+cell           first history                                 other history
+============== ============================================= ==================================================
+latch          the old level stored and held on D            the new level stored, and D back at the old level
+               (old level stored)                            before the gate opens (new level stored)
+flip-flop      D at the stored level as CLK falls after the  D at the other level as CLK falls, and at its
+               store (master opened on the stored level)     level before the edge 10 tau later (master opened
+                                                             on the other level)
+scan flip-flop the store taken through the data pin under    the store taken through the other data pin, with
+               test, or for SCE the one that it selects      SCE selecting it until 10 tau after the store
+               before its edge (stored through D, for D)     pulse (stored through SCD, for D)
+============== ============================================= ==================================================
+
+The first history is searched in full. The other gets one run of each criterion at the larger values of the first
+(for the tables of SCE, the larger over both selected levels), and is searched in full only where one of those
+runs fails, so the table takes the worse of the two either way. The criteria report names the history that bound
+each entry and counts the entries where the other was searched.
+
+In runs tt-20261222T225047Z to tt-20261222T233338Z, which the committed library names, the other history passed
+its two runs at every setup and hold entry of the three flip-flops (907 entries) and at every setup entry of the
+latches. It was searched in full at 342 of the 348 hold entries of the latches and bound 336 of them, by up to
+7.1 ps (hold of D falling of sg13g2_dlhrq_1 at (2.5074, 0.0186) ns, -270.6 ps against -277.7 ps). On
+sg13g2_sdfbbp_1 it was searched at 158 of 787 entries, 139 of them of SCE rising, and bound 149, by up to 11.1 ps
+(setup of SCE rising selecting 1 at (2.5074, 0.16) ns, 584.2 ps against 573.0 ps). ``tests/test_histories.py``
+searches five hold entries of the latches and of SCE from the other history and compares them with the written
+tables.
 
 The margin criterion is stricter and is also judged on every output. For recovery, setup and hold each output's
 clock-to-output delay may be at most 10% above its own delay at a relaxed offset (8 tau plus both ramps), and for
@@ -545,13 +577,16 @@ equals that of runs tt-20261221T191720Z to tt-20261221T191739Z at every one of i
 (``recoverfit compare``). CPU time depends on the machine's load, so the two cold runs differ by a third. These
 runs were all on the kit's constraint grid, 832 entries.
 
-On each table's own constraint grid (Constraint grid above), 3,460 entries, the committed library uses the
-records of 47,950 runs, 13.29 runs a constraint entry, at 0.64 CPU s a run, 8.58 CPU hours in all (runs
-tt-20261222T155926Z to tt-20261222T185603Z, which its header names). Of these the six cells' first runs with an
-empty cache (runs tt-20261222T155926Z to tt-20261222T162846Z, eight workers on a machine that ran little else) made
-44,660 runs in 41,517 processes in 63.1 minutes, and the tables that then gained points were searched again. An
-entry took fewer runs than the 17.54 on the kit's grid, where the neighbours from which its first trials are
-predicted lay further apart; no run separated that cause from others.
+On each table's own constraint grid (Constraint grid above), 3,460 entries, and with the other history of setup and
+hold, the committed library uses the records of 59,382 runs, 16.60 runs a constraint entry, at 0.72 CPU s a run,
+11.79 CPU hours in all (runs tt-20261222T225047Z to tt-20261222T233338Z, which its header names, on seven workers
+with an empty cache). The first history of sg13g2_dfrbp_1 and part of sg13g2_dfrbp_2 came from a run of the same
+decks that was stopped when the other history was added. The other history's two runs add about 3 runs to every
+setup and hold entry, and a full search where they fail. sg13g2_sdfbbp_1 took 73.5 minutes and 7.23 CPU hours, at
+0.93 CPU s a run, beside a study on two more workers. Before the other history, the same grids took 47,950 runs,
+13.29 runs a constraint entry and 8.58 CPU hours (runs tt-20261222T155926Z to tt-20261222T185603Z). An entry took
+fewer runs than the 17.54 on the kit's grid, where the neighbours from which its first trials are predicted lay
+further apart; no run separated that cause from others.
 
 The cost of one run was measured with ``tests/cases/method/run_cost.py`` (``reports/run_cost_sg13g2_dfrbp_1.md``,
 run run-cost-20261221T142730Z, taken while other characterisations ran). Start-up, a bare operating point of

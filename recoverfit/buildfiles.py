@@ -333,6 +333,11 @@ def constraint_entry(parts, entry, where, report):
         if "pruned" in side:
             parts.positive(side, "lead", side_where)
             continue
+        if "checked" in side:
+            for criterion in ("pass_fail", "margin"):
+                parts.number(parts.mapping(side, "passed_at", side_where) or {}, criterion,
+                             place(side_where, "passed_at"))
+            continue
         parts.number(side, "pass_fail", side_where)
         parts.number(side, "margin", side_where)
 

@@ -11,7 +11,7 @@ from .arcs.capacitance import CapacitanceBench
 from .arcs.constraint import COST, ConstraintBench, Entry, NonSeqBench, Prediction
 from .arcs.pulse import Pulse, PulseBench
 from .arcs.delay import ClockedBench, LatchBench, edge_events, worst
-from .cell import Cell
+from .cell import OTHER_HISTORY, Cell
 from .errors import RunError
 from .kit import write_atomic
 from .plan import constraint_grids as plan_grids
@@ -279,9 +279,10 @@ def predict(name, row, column, known, index, tau, seed=None):
 def side_leads(entry, floor):
     """How far the binding side state of a finished entry lies above each other one, in units of the accuracy
     bound at its value, the smaller of the two criteria; a side pruned there carries the lead it was pruned on.
-    None where the entry has one side state or its sides bind differently by criterion."""
-    sides = entry.get("sides")
-    if not sides or len(sides) < 2:
+    Sides of the other history that passed their check are left out. None where the entry has one side state or
+    its sides bind differently by criterion."""
+    sides = {name: side for name, side in entry.get("sides", {}).items() if "checked" not in side}
+    if len(sides) < 2:
         return None
     searched = {name: side for name, side in sides.items() if "pruned" not in side}
     binding = {criterion: max(searched, key=lambda name: searched[name][criterion])
@@ -317,45 +318,59 @@ def search_entry(bench, table, index, row, column, predictor=None, seed_entry=No
     """Both criteria of one entry in every side state, and the worst of them with the side that set it; `predictor`
     gives each side state's first bracket from its name and the sides found so far. With a seed entry whose one
     side binds every other by more than the accuracy bound, that side is searched and the others get one run of
-    each criterion at its values, which must pass; a side that fails is searched in full."""
+    each criterion at its values, which must pass; a side that fails is searched in full. The other history of a
+    setup or hold entry gets one run of each criterion at the largest values of the first, and is searched in
+    full where it fails there."""
     variants = {variant_name(table, side, start): Entry(table["kind"], index["index_1"][row] * 1e-9,
                                                         index["index_2"][column] * 1e-9, table["edge"], side, start)
                 for side, start in entry_variants(table)}
+    later = {name: entry for name, entry in variants.items()
+             if "histories" in table and entry.start == OTHER_HISTORY}
+    first = {name: entry for name, entry in variants.items() if name not in later}
     predictor = predictor or (lambda name, found: None)
     decision = prune_decision(seed_entry, floor_for(table["kind"])) if seed_entry is not None else None
-    if decision is not None and set(decision[1]) | {decision[0]} != set(variants):
+    if decision is not None and set(decision[1]) | {decision[0]} != set(first):
         decision = None
     found = {}
     if decision is None:
-        for name, entry in variants.items():
+        for name, entry in first.items():
             found[name] = bench.search(entry, predictor(name, found))
-        return worst_of_sides(found), found
-    binding, leads = decision
-    found[binding] = bench.search(variants[binding], predictor(binding, found))
-    values = {criterion: found[binding][criterion] for criterion in ("pass_fail", "margin")}
-    for name, lead in leads.items():
-        passed, runs = bench.passes_at(variants[name], values)
-        if passed:
-            found[name] = {"pruned": True, "passed_at": values, "lead": lead, "runs_pass_fail": 1,
-                           "runs_margin": runs - 1}
-        else:
-            # the runs at the binding values count too, except a relaxed run that the full search reads again and
-            # counts
-            result = bench.search(variants[name], predictor(name, found))
-            shared = 1 if "relaxed_delay" in result else 0
-            found[name] = {**result, "fell_back": True, "runs_pass_fail": result["runs_pass_fail"] + 1,
-                           "runs_margin": result["runs_margin"] + runs - 1 - shared}
+    else:
+        binding, leads = decision
+        found[binding] = bench.search(first[binding], predictor(binding, found))
+        values = {criterion: found[binding][criterion] for criterion in ("pass_fail", "margin")}
+        for name, lead in leads.items():
+            found[name] = checked_side(bench, first[name], values, lambda: predictor(name, found),
+                                       {"pruned": True, "lead": lead}, "fell_back")
+    if later:
+        values = {criterion: worst_of_sides(found)[criterion] for criterion in ("pass_fail", "margin")}
+        for name, entry in later.items():
+            found[name] = checked_side(bench, entry, values, lambda: predictor(name, found), {"checked": True},
+                                       "check_failed")
     return worst_of_sides(found), found
+
+
+def checked_side(bench, entry, values, prediction, passed_record, failed_key):
+    """One run of each criterion of a side state at `values`; where both pass, `passed_record` with the values
+    and the runs, else the side searched in full and marked `failed_key`. The runs at the values count in either
+    case, except a relaxed run that the full search reads again and counts."""
+    passed, runs = bench.passes_at(entry, values)
+    if passed:
+        return {**passed_record, "passed_at": values, "runs_pass_fail": 1, "runs_margin": runs - 1}
+    result = bench.search(entry, prediction())
+    shared = 1 if "relaxed_delay" in result else 0
+    return {**result, failed_key: True, "runs_pass_fail": result["runs_pass_fail"] + 1,
+            "runs_margin": result["runs_margin"] + runs - 1 - shared}
 
 
 def worst_of_sides(found):
     """The largest value of each criterion over the side states searched in full, with the side that gave it; a
-    pruned side passed at the binding side's values, so it cannot be larger."""
+    pruned or checked side passed at the values of the others, so it cannot be larger."""
     if not found:
         raise ValueError("no side state to pick from")
     if len(found) == 1:
         return dict(next(iter(found.values())))
-    searched = {name: result for name, result in found.items() if "pruned" not in result}
+    searched = {name: result for name, result in found.items() if "pruned" not in result and "checked" not in result}
     worst = {}
     for criterion in ("pass_fail", "margin"):
         side = max(searched, key=lambda name: searched[name][criterion])
@@ -366,12 +381,11 @@ def worst_of_sides(found):
         if criterion == "margin" and "conditioning" in searched[side]:
             worst["conditioning"] = searched[side]["conditioning"]
     worst["sides"] = dict(found)
-    pruned = [name for name, result in found.items() if "pruned" in result]
-    fell_back = [name for name, result in found.items() if result.get("fell_back")]
-    if pruned:
-        worst["pruned"] = pruned
-    if fell_back:
-        worst["fell_back"] = fell_back
+    for key, marked in (("pruned", "pruned"), ("fell_back", "fell_back"), ("checked", "checked"),
+                        ("check_failed", "check_failed")):
+        names = [name for name, result in found.items() if result.get(marked)]
+        if names:
+            worst[key] = names
     return worst
 
 

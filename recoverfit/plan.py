@@ -1,12 +1,12 @@
-from .cell import CAPTURE
+from .cell import CAPTURE, HISTORIES
 from .errors import RecoverfitError
 
 
 def constraint_tables(cell, grids=None):
-    """Recovery and removal of each asynchronous pin and setup and hold of the data pin, in each scan mode;
-    setup and hold of the scan enable, the worst over the level it selects; the release of the preset pin
-    against that of the clear pin. With `grids` (from constraint_grids), each table carries its own under
-    "index"."""
+    """Recovery and removal of each asynchronous pin, from both starting states, and setup and hold of the data
+    pin, from both histories, in each scan mode; setup and hold of the scan enable, the worst over the level it
+    selects and both histories; the release of the preset pin against that of the clear pin. With `grids` (from
+    constraint_grids), each table carries its own under "index"."""
     modes = list(enumerate(cell.scan_modes))
 
     def where(number, mode):
@@ -20,10 +20,12 @@ def constraint_tables(cell, grids=None):
                        for kind in ("recovery", "removal")]
     for number, mode in modes:
         pin = mode["data"] if mode else cell.data
-        tables += [{"kind": kind, "pin": pin, "edge": edge, **where(number, mode)}
+        tables += [{"kind": kind, "pin": pin, "edge": edge, "histories": cell.data_histories(pin, edge, mode),
+                    **where(number, mode)}
                    for kind in ("setup", "hold") for edge in ("rise", "fall")]
     if cell.scan:
-        tables += [{"kind": kind, "pin": cell.scan_enable, "edge": edge, "sides": list(cell.selected_levels)}
+        tables += [{"kind": kind, "pin": cell.scan_enable, "edge": edge, "sides": list(cell.selected_levels),
+                    "histories": cell.data_histories(cell.scan_enable, edge)}
                    for kind in ("setup", "hold") for edge in ("rise", "fall")]
     if cell.clear and cell.preset:
         tables += [{"kind": kind, "pin": cell.preset, "edge": "rise", "related": cell.clear,
@@ -95,14 +97,17 @@ def capacitance_states(cell):
 
 def entry_variants(table):
     """The side states of a table's entries, as (side, start): the level that the scan enable's edge selects,
-    and the starting state of a release."""
-    return [(side, start) for side in table.get("sides", [None]) for start in table.get("starts", [CAPTURE])]
+    and the starting state of a release or the history of a setup or hold entry."""
+    starts = table.get("starts") or (HISTORIES if "histories" in table else [CAPTURE])
+    return [(side, start) for side in table.get("sides", [None]) for start in starts]
 
 
 def variant_name(table, side, start):
     parts = [f"selecting {side}"] if side is not None else []
     if "starts" in table:
         parts.append(f"from {start}")
+    elif "histories" in table:
+        parts.append(table["histories"][HISTORIES.index(start)])
     return ", ".join(parts)
 
 

@@ -40,6 +40,14 @@ def criteria_report(results):
         if names:
             lines += [f"Each entry is the larger of its side states ({', '.join(names)}), and the bound names the one "
                       f"that set it.", ""]
+        checked = [entry for entry in table["entries"] if entry.get("checked") or entry.get("check_failed")]
+        if checked:
+            failed = sum(bool(entry.get("check_failed")) for entry in checked)
+            others = dict.fromkeys(name for entry in checked
+                                   for name in entry.get("checked", []) + entry.get("check_failed", []))
+            lines += [f"The other history ({', '.join(others)}) was run once for each criterion at the larger values "
+                      f"of the first, and searched in full where it failed there, at {failed} of "
+                      f"{len(table['entries'])} entries.", ""]
         conditioned = any("conditioning" in entry for entry in table["entries"])
         lines += [
             f"| {table['pin']} slew (ns) | {table['related_pin']} slew (ns) | pass-fail | bound by | margin | "

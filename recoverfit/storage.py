@@ -10,9 +10,9 @@ from .errors import RecoverfitError
 RAW_BYTES = 305_000
 
 # Every cache entry of sg13g2_dfrbp_1 in run tt-20261221T215410Z took one 4 kB block, and the entries filled 257
-# folders. A cell is charged as the 22,713 runs whose records the committed library's sg13g2_sdfbbp_1 uses (runs
-# tt-20261222T162846Z, tt-20261222T183228Z and tt-20261222T185603Z), the most of any cell.
-CACHE_BYTES_PER_CELL = (22713 + 257) * 4096
+# folders. A cell is charged as the 27,844 runs whose records the committed library's sg13g2_sdfbbp_1 uses (run
+# tt-20261222T233338Z), the most of any cell.
+CACHE_BYTES_PER_CELL = (27844 + 257) * 4096
 
 FULL = (errno.ENOSPC, errno.EDQUOT)
 

@@ -6,7 +6,8 @@ import pytest
 from recoverfit.arcs.bench import Bench
 from recoverfit.arcs.constraint import ConstraintBench, Entry, NonSeqBench
 from recoverfit.arcs.pulse import Pulse, PulseBench
-from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS, Cell
+from recoverfit.cell import CAPTURE, HISTORIES, OPERATING_POINT, STARTS, Cell
+from recoverfit.characterise import constraint_bench
 from recoverfit.plan import constraint_tables, criterion_record, entry_variants, variant_name
 from recoverfit.report import criteria_report
 from recoverfit.spice import Runner
@@ -119,13 +120,106 @@ def test_both_pins_released_from_each_start(testbed, start, clocked):
 
 
 def test_tables_with_two_starts(testbed):
-    names = {(table["kind"], table["pin"], table.get("when")): [variant_name(table, *variant)
-                                                               for variant in entry_variants(table)]
+    names = {(table["kind"], table["pin"], table["edge"], table.get("when")): [variant_name(table, *variant)
+                                                                              for variant in entry_variants(table)]
              for table in constraint_tables(CELLS["sg13g2_sdfbbp_1"])}
-    assert names[("recovery", "RESET_B", "!SCE")] == ["from operating point", "from capture"]
-    assert names[("non_seq_hold", "SET_B", None)] == ["from operating point", "from capture"]
-    assert names[("setup", "SCE", None)] == ["selecting 0", "selecting 1"]
-    assert names[("setup", "D", "!SCE")] == [""]
+    assert names[("recovery", "RESET_B", "rise", "!SCE")] == ["from operating point", "from capture"]
+    assert names[("non_seq_hold", "SET_B", "rise", None)] == ["from operating point", "from capture"]
+    assert names[("setup", "SCE", "fall", None)] == ["selecting 0, stored through SCD", "selecting 0, stored through D",
+                                                     "selecting 1, stored through SCD", "selecting 1, stored through D"]
+    assert names[("setup", "D", "rise", "!SCE")] == ["stored through D", "stored through SCD"]
+    assert names[("hold", "SCD", "fall", "SCE")] == ["stored through SCD", "stored through D"]
+
+
+@pytest.mark.parametrize("cell, names", [
+    ("sg13g2_dfrbp_1", ["master opened on the stored level", "master opened on the other level"]),
+    ("sg13g2_dllrq_1", ["old level stored", "new level stored"])])
+def test_histories_of_setup_and_hold(cell, names):
+    for table in constraint_tables(CELLS[cell]):
+        found = [variant_name(table, *variant) for variant in entry_variants(table)]
+        assert found == (names if table["kind"] in ("setup", "hold") else ["from operating point", "from capture"])
+
+
+# histories of a setup or hold entry
+
+PORTS = {"sg13g2_dlhrq_1": ["Q", "D", "GATE", "RESET_B", "VDD", "VSS"],
+         "sg13g2_dfrbp_1": ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"],
+         "sg13g2_sdfbbp_1": ["Q", "Q_N", "CLK", "D", "RESET_B", "SCD", "SCE", "SET_B", "VDD", "VSS"]}
+TAU = 200 * PS
+
+
+def history_plans(testbed, name, wanted, side=None):
+    """The plans of both histories of one entry of the table named `wanted`, and each plan's waveforms by pin."""
+    bench = Bench(testbed.kit, testbed.kitdata["header"], name, PORTS[name], testbed.corner, "", tau=TAU)
+    table, = [table for table in constraint_tables(CELLS[name])
+              if " ".join([table["kind"], table["edge"], table["pin"]] + ([table["when"]] if "when" in table else []))
+              == wanted]
+    constraints = constraint_bench(bench, None, CELLS[name], testbed.criteria, table)
+    plans = [constraints.plan(Entry(table["kind"], 0.0186e-9, 0.0186e-9, table["edge"], side, start), 30 * PS)
+             for start in HISTORIES]
+    return plans, [{waveform.name: waveform for waveform in plan.waveforms} for plan in plans]
+
+
+def at(waveform, time):
+    times, values = zip(*waveform.points)
+    return float(np.interp(time, times, values))
+
+
+def store_pulse(clock):
+    """The middle and the end of the first pulse of a clock or gate, which stores the starting state."""
+    times = [time for time, _ in clock.points]
+    return (times[1] + times[3]) / 2, times[3]
+
+
+@pytest.mark.parametrize("name, wanted", [("sg13g2_dlhrq_1", "hold fall D"), ("sg13g2_dlhrq_1", "setup rise D"),
+                                          ("sg13g2_dfrbp_1", "setup rise D"), ("sg13g2_dfrbp_1", "hold fall D"),
+                                          ("sg13g2_sdfbbp_1", "hold rise D !SCE")])
+def test_both_histories_share_the_edges_and_the_start(testbed, name, wanted):
+    plans, pins = history_plans(testbed, name, wanted)
+    assert plans[0].constrained == plans[1].constrained and plans[0].related == plans[1].related
+    assert plans[0].start_state == plans[1].start_state and plans[0].passed_state == plans[1].passed_state
+    # the pin under test at the same level from just before its edge
+    before, after = plans[0].constrained - 2 * TAU, plans[0].constrained + 2 * TAU
+    assert [at(pins[0]["D"], time) for time in (before, after)] == [at(pins[1]["D"], time) for time in (before, after)]
+
+
+@pytest.mark.parametrize("wanted", ["hold fall D", "setup rise D"])
+def test_latch_other_history_stores_the_new_level_first(testbed, wanted):
+    plans, pins = history_plans(testbed, "sg13g2_dlhrq_1", wanted)
+    middle, closed = store_pulse(pins[0]["GATE"])
+    old = VDD * plans[0].start_state
+    assert at(pins[0]["D"], middle) == old and at(pins[1]["D"], middle) == VDD - old
+    # the old level back on D before the gate opens again
+    opens = pins[1]["GATE"].points[5][0]
+    assert at(pins[1]["D"], opens) == old and at(pins[1]["D"], closed + TAU) == VDD - old
+
+
+@pytest.mark.parametrize("wanted", ["setup rise D", "hold rise D", "hold fall D"])
+def test_flip_flop_master_opens_on_the_other_level(testbed, wanted):
+    plans, pins = history_plans(testbed, "sg13g2_dfrbp_1", wanted)
+    stored = VDD * plans[0].start_state
+    capture = pins[0]["CLK"].points[1][0]
+    _, clock_low = store_pulse(pins[0]["CLK"])
+    assert at(pins[0]["D"], capture) == at(pins[1]["D"], capture) == stored
+    assert at(pins[0]["D"], clock_low) == stored and at(pins[1]["D"], clock_low) == VDD - stored
+
+
+@pytest.mark.parametrize("wanted, side, pin, other, enable_levels", [
+    ("hold rise D !SCE", None, "D", "SCD", (VDD, 0.0)),
+    ("setup fall SCD SCE", None, "SCD", "D", (0.0, VDD)),
+    ("hold rise SCE", 1, "D", "SCD", (VDD, 0.0)),
+    ("setup fall SCE", 0, "SCD", "D", (0.0, VDD))])
+def test_scan_other_history_stores_through_the_other_pin(testbed, wanted, side, pin, other, enable_levels):
+    plans, pins = history_plans(testbed, "sg13g2_sdfbbp_1", wanted, side)
+    middle, _ = store_pulse(pins[0]["CLK"])
+    prepared = plans[0].constrained - 3 * TAU
+    stored = VDD * plans[1].start_state
+    # the enable selects the other pin for the store and the pin under test before the edge
+    assert (at(pins[1]["SCE"], middle), at(pins[1]["SCE"], prepared)) == enable_levels
+    assert at(pins[1][other], middle) == stored
+    assert len({level for time, level in pins[1][pin].points if time < plans[0].constrained - TAU}) == 1
+    # the first history stores through the pin under test, with the enable at the level it has before the edge
+    assert at(pins[0][pin], middle) == stored and at(pins[0]["SCE"], middle) == enable_levels[1]
 
 
 # criterion of each table

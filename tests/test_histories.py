@@ -51,8 +51,6 @@ def cells(testbed, tmp_path_factory):
 
 
 @pytest.mark.spice
-@pytest.mark.xfail(strict=True, reason="listed miss: the setup and hold tables are searched from the first history "
-                                       "alone (signoff/pending, recoverfit-miss:histories/setup_hold)")
 @pytest.mark.parametrize("name, wanted, side, constrained, related", CASES)
 def test_other_history_within_the_table(testbed, cells, name, wanted, side, constrained, related):
     project, kitdata, cell, context, build = cells(name)

@@ -27,8 +27,8 @@ RECOVERY_ROWS = len(tomllib.loads(CONFIG.read_text())["grid"]["constraint_index"
 
 def complete(results):
     """make_results with every part that a criteria report and a seeded characterisation read: the runs and
-    bounds of each entry, two side states on the recovery entries, a pruned one on the removal entries, and the
-    side states of the pulse widths."""
+    bounds of each entry, two side states on the recovery entries, a pruned one on the removal entries, a checked
+    history on the hold entries, and the side states of the pulse widths."""
     for record in results["constraints"]:
         record["criterion"] = {"name": "glitch"}
         for entry in record["entries"]:
@@ -43,6 +43,10 @@ def complete(results):
             elif record["kind"] == "hold":
                 entry["conditioning"] = {"measure": "excursion", "output": "Q", "slope": None, "estimate": 0.0,
                                          "ill_conditioned": False}
+                values = {"pass_fail": entry["pass_fail"], "margin": entry["margin"]}
+                entry["sides"] = {"opened stored": values,
+                                  "opened other": {"checked": True, "passed_at": values, "runs_pass_fail": 1,
+                                                   "runs_margin": 1}}
     for record in results["pulses"]:
         for entry in record["entries"]:
             entry["sides"] = {f"stored {state}": {"width": entry["width"] - state * PS, "slew_limited": False,
@@ -182,6 +186,8 @@ def test_seed_values_refused(build, capsys, nothing_runs, change, says):
      'constraints[1].entries[2].sides["from 1"].lead must be a positive number, not NaN'),
     (set_key("constraints", 4, "entries", 0, "margin", value=-math.inf),
      "constraints[4].entries[0].margin must be a number, not -Infinity"),
+    (set_key("constraints", 4, "entries", 1, "sides", "opened other", "passed_at", "margin", value="-30e-12"),
+     'constraints[4].entries[1].sides["opened other"].passed_at.margin must be a number, not "-30e-12"'),
     (set_key("pulses", 0, "entries", 0, "sides", "stored 0", "width", value="81e-12"),
      'pulses[0].entries[0].sides["stored 0"].width must be a positive number, not "81e-12"'),
     (set_key("pulses", 2, "entries", 1, "width", value=-81e-12),
@@ -192,7 +198,7 @@ def test_seed_values_refused(build, capsys, nothing_runs, change, says):
      'pulses[0].entries[0].sides["stored 0"].runs must be a whole number of 0 or more, not 1.5'),
     (drop_key("pulses", 1, "entries", 4, "sides", "stored 1"), 'pulses[1].entries[4].sides["stored 1"] is missing'),
 ], ids=["nan tau", "negative tau", "infinite tau", "text pass_fail", "text side margin", "nan lead",
-        "infinite margin", "text width", "negative width", "null runs", "runs not whole", "pulse side missing"])
+        "infinite margin", "text checked margin", "text width", "negative width", "null runs", "runs not whole", "pulse side missing"])
 def test_seed_tables_refused(build, capsys, nothing_runs, change, says):
     edit(results_path(build), change)
     assert seeded(build, capsys) == f"recoverfit: {results_path(build)}: {says}: {rerun_tt(build)}"

@@ -97,6 +97,9 @@ class Boundary:
                 "bound_margin": ["Q"], "runs_pass_fail": 1, "runs_margin": 1,
                 "from": None if prediction is None else (prediction.centre, prediction.margin)}
 
+    def passes_at(self, entry, values):
+        return True, 3
+
 
 class Tasks:
     """A pool that runs each task on submission and hands the finished ones back in a chosen order."""

@@ -1,7 +1,7 @@
 import pytest
 
 from recoverfit.arcs.constraint import Entry
-from recoverfit.cell import CAPTURE, OPERATING_POINT, STARTS
+from recoverfit.cell import CAPTURE, HISTORIES, OPERATING_POINT, OTHER_HISTORY, STARTS
 from recoverfit.characterise import prune_decision, search_entry, side_leads, worst_of_sides
 from tests.conftest import Logged
 
@@ -191,3 +191,72 @@ def test_check_at_the_binding_values_judges_both_criteria_from_its_own_start(tes
     # pass-fail passes there, but the margin value at the failing end of this start's own bracket does not
     failing = {"pass_fail": binding["pass_fail"], "margin": own["bracket_margin"][1]}
     assert bench.passes_at(entry, failing) == (False, 3)
+
+
+# the other history of a setup or hold entry
+
+HISTORY_TABLE = {"kind": "hold", "pin": "D", "edge": "rise",
+                 "histories": ["master opened on the stored level", "master opened on the other level"]}
+STORED, OPENED = [f"from {start}" for start in HISTORIES]
+FIRST, SECOND = HISTORY_TABLE["histories"]
+
+
+def test_other_history_run_once_at_the_values_of_the_first():
+    bench = Sides({STORED: searched(62, 93)}, {OPENED: True})
+    worst, found = search_entry(bench, HISTORY_TABLE, INDEX, 0, 0)
+    values = {"pass_fail": 62 * PS, "margin": 93 * PS}
+    assert bench.calls == [("search", STORED), ("passes_at", OPENED, values)]
+    assert found[SECOND] == {"checked": True, "passed_at": values, "runs_pass_fail": 1, "runs_margin": 2}
+    assert (worst["pass_fail"], worst["margin"]) == (62 * PS, 93 * PS)
+    assert worst["bound_margin"] == ["Q_N", FIRST] and worst["checked"] == [SECOND]
+    assert "check_failed" not in worst and (worst["runs_pass_fail"], worst["runs_margin"]) == (7, 6)
+
+
+@pytest.mark.parametrize("other, latest, widest", [((70, 99), SECOND, SECOND), ((55, 85), FIRST, FIRST),
+                                                   ((70, 85), SECOND, FIRST), ((50, 99), FIRST, SECOND)],
+                         ids=["other worse", "first worse", "other latest", "other widest"])
+def test_other_history_searched_where_its_check_fails(other, latest, widest):
+    bench = Sides({STORED: searched(62, 93), OPENED: searched(*other)}, {OPENED: False})
+    worst, found = search_entry(bench, HISTORY_TABLE, INDEX, 0, 0)
+    assert [call[:2] for call in bench.calls] == [("search", STORED), ("passes_at", OPENED), ("search", OPENED)]
+    assert found[SECOND]["check_failed"] is True and worst["check_failed"] == [SECOND] and "checked" not in worst
+    assert worst["pass_fail"] == found[latest]["pass_fail"] and worst["bound_pass_fail"][-1] == latest
+    assert worst["margin"] == found[widest]["margin"] and worst["bound_margin"][-1] == widest
+    assert worst["runs_pass_fail"] + worst["runs_margin"] == 10 + 10 + 3
+
+
+class Levels:
+    """A bench for the scan enable's tables, with a full search for each selected level of the first history
+    and a verdict at the values for the other."""
+
+    def __init__(self, records):
+        self.records = records
+        self.checks = []
+
+    def search(self, entry, prediction=None):
+        return dict(self.records[entry.side])
+
+    def passes_at(self, entry, values):
+        self.checks.append((entry.side, entry.start, values))
+        return True, 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_other_history_checked_at_the_largest_values_over_the_levels(order):
+    table = {"kind": "hold", "pin": "SCE", "edge": "rise", "sides": [0, 1],
+             "histories": ["stored through D", "stored through SCD"]}
+    # one level binds pass-fail, the other the margin
+    records = dict(zip([0, 1][::order], [searched(62, 80), searched(50, 93)]))
+    bench = Levels(records)
+    worst, _ = search_entry(bench, table, INDEX, 0, 0)
+    values = {"pass_fail": 62 * PS, "margin": 93 * PS}
+    assert bench.checks == [(0, OTHER_HISTORY, values), (1, OTHER_HISTORY, values)]
+    assert worst["checked"] == ["selecting 0, stored through SCD", "selecting 1, stored through SCD"]
+
+
+def test_checked_history_left_out_of_the_seed_leads():
+    checked = {"checked": True, "passed_at": side(60, 90), "runs_pass_fail": 1, "runs_margin": 2}
+    assert side_leads(seed((FIRST, side(60, 90)), (SECOND, checked)), FLOOR) is None
+    entry = seed(("selecting 0, " + FIRST, side(60, 90)), ("selecting 1, " + FIRST, side(40, 75)),
+                 ("selecting 0, " + SECOND, checked))
+    assert prune_decision(entry, FLOOR) == ("selecting 0, " + FIRST, {"selecting 1, " + FIRST: near(3.0)})

@@ -53,3 +53,13 @@ def test_pruned_and_fallen_back_side_states_counted():
     assert "Seeded from run tt-y at tt: 1 side states of an entry were pruned" in report
     assert "and 1 failed that run and were searched in full" in report
     assert "200 ngspice runs in 180 processes" in report
+
+
+def test_checked_histories_counted():
+    found = results()
+    hold = {**found["constraints"][1], "kind": "hold", "index_1": [0.0186, 0.5, 1.0],
+            "entries": [entry(0, 6, 0, checked=["opened other"]), entry(1, 9, 4, check_failed=["opened other"]),
+                        entry(2, 8, 4, checked=["opened other"])]}
+    report = criteria_report({**found, "constraints": [hold]})
+    assert ("The other history (opened other) was run once for each criterion at the larger values of the first, "
+            "and searched in full where it failed there, at 1 of 3 entries.") in report

@@ -229,11 +229,15 @@ class Searches:
         self.calls.append((entry, prediction))
         return dict(self.records[(entry.related_slew, entry.side, entry.start)])
 
+    def passes_at(self, entry, values):
+        return True, 3
 
-@pytest.mark.parametrize("kind, pin, names", [
-    ("setup", "SCE", ["selecting 0", "selecting 1"]),
-    ("recovery", "RESET_B", ["from operating point", "from capture"])])
-def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
+
+@pytest.mark.parametrize("kind, pin, names, checked", [
+    ("setup", "SCE", ["selecting 0, stored through D", "selecting 1, stored through D"],
+     ["selecting 0, stored through SCD", "selecting 1, stored through SCD"]),
+    ("recovery", "RESET_B", ["from operating point", "from capture"], [])])
+def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names, checked):
     cell = scan[0]
     table = [table for table in constraint_tables(cell) if table["kind"] == kind and table["pin"] == pin][0]
     variants = [(side, CAPTURE) for side in table["sides"]] if "sides" in table else [(None, start) for start in STARTS]
@@ -260,7 +264,9 @@ def test_table_takes_the_worse_side_state(scan, monkeypatch, kind, pin, names):
     assert first["bound_pass_fail"] == ["Q 1", names[1]] and first["bound_margin"] == ["Q_N 1", names[1]]
     assert (second["pass_fail"], second["margin"]) == (70 * PS, 80 * PS)
     assert second["bound_pass_fail"] == ["Q 0", names[0]] and second["bound_margin"] == ["Q_N 0", names[0]]
-    assert list(first["sides"]) == names and first["runs_pass_fail"] == 12
+    # the other history of the scan enable's table passed its one run at the larger values of the first
+    assert list(first["sides"]) == names + checked
+    assert first["runs_pass_fail"] == 12 + len(checked) and first.get("checked", []) == checked
 
     # the first side state starts cold, then from its own pass-fail at the entry before; the second from the first
     # at the same entry, plus their difference at the entry before once there is one

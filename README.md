@@ -17,13 +17,13 @@ Two commands then set up a fresh machine and use it, from the repository's root:
 
 Each first runs `make setup`, which creates the Python environment in `.venv` with `python3.11 -m venv` and installs the package into it in editable mode, so that the command always runs the sources as they stand. From PyPI it installs NumPy, SciPy and liberty-parser, and the test extra of `pyproject.toml`: pytest, pytest-xdist and dask's `distributed`, which the cluster and its test use. `make setup` prints only the three commands that it runs, took 25 s on a fresh clone of commit 1a014b6 with an empty HOME, and runs again only when `pyproject.toml` or the Makefile changes. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-`make test` prints pytest's summary, with every listed miss (xfail) and its reason. It has 1,255 tests (1,252 that pass and the 3 listed misses); 1,208 of them took about 7 minutes on the two cores of a CI run (6.8 minutes for 1,207 tests at commit c64d278). The 1,183 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in about 30 s on one core, and the 72 that run ngspice took 14 minutes on one core of a machine whose other cores ran characterisations.
+`make test` prints pytest's summary, with every listed miss (xfail) and its reason. It has 1,286 tests (1,284 that pass and the 2 listed misses); 1,208 of them took about 7 minutes on the two cores of a CI run (6.8 minutes for 1,207 tests at commit c64d278). The 1,183 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in about 30 s on one core, and the 72 that run ngspice took 14 minutes on one core of a machine whose other cores ran characterisations.
 
-`make library` runs `recoverfit all --corner tt`. Each constraint table is on a grid of its own (doc/method.rst, Constraint grid), 3,460 entries over the six cells. The committed library uses the records of 47,950 ngspice runs, 8.58 CPU hours at 0.64 CPU seconds a run, of which the six cells' first runs with an empty cache made 44,660 in 63.1 minutes on eight workers of an eight-core machine that ran little else (runs tt-20261222T155926Z to tt-20261222T162846Z, in a build folder of their own): 7.1, 7.0 and 6.6 minutes for the flip-flops, 4.9 and 3.8 minutes for the latches and 33.7 minutes for the scan flip-flop. The tables to which points were then added were searched again from the cache (runs tt-20261222T175015Z for sg13g2_dllrq_1, tt-20261222T183228Z and tt-20261222T185603Z for sg13g2_sdfbbp_1); the scan flip-flop's records come to 22,713 runs. It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. On the committed grids it is 5,284 ngspice runs and 0.85 CPU hours (run tt-20261222T155926Z, on eight workers); on the kit's constraint grid it took 11.0 minutes on the two workers of CI, 1,953 runs and 0.36 CPU hours (run tt-20261221T230537Z).
+`make library` runs `recoverfit all --corner tt`. Each constraint table is on a grid of its own (doc/method.rst, Constraint grid), 3,460 entries over the six cells. The committed library uses the records of 59,382 ngspice runs, 11.79 CPU hours at 0.72 CPU seconds a run, all made with an empty cache on seven workers of an eight-core machine (runs tt-20261222T225047Z to tt-20261222T233338Z, in a build folder of their own): 8.7 minutes for sg13g2_dfrbpq_1, 5.9 minutes for each latch and 73.5 minutes for the scan flip-flop, whose 27,844 runs shared the machine with a study on two more workers. The first history of sg13g2_dfrbp_1, and of part of sg13g2_dfrbp_2, came from a run of the same decks that was stopped when the other history of setup and hold was added (doc/method.rst, Recovery, removal, setup and hold). It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. It is 6,196 ngspice runs and 1.10 CPU hours (runs tt-20261222T225047Z and tt-20261222T230323Z). Before the other history of setup and hold it took 29.9 minutes on the two workers of CI, 5,284 runs and 0.98 CPU hours (run tt-20261222T194350Z).
 
 Each cache record keeps the id of the run that measured it, so a run that takes records from the cache names the runs that measured them: the results (`measured_by`, and each entry), the criteria report and the Liberty header give them with their ngspice runs, beside the run's own figures. The committed library was written by the cold runs above, which its header names.
 
-The records are cached in build/cache, one file for each ngspice run, which takes one block of 4 kB on this machine: 196 MB for the 47,950 runs of the committed library's six cells, 17 to 22 MB for each flip-flop or latch and 93 MB for the scan flip-flop. A second run therefore takes seconds, and an interrupted run resumes where it stopped. A characterisation is refused before its first run when the build folder's device has less free space than it may need (94 MB of cache for each cell and 305 kB for each raw file that a worker can hold at once), and a write that fails for want of space says "no space left on the device of" the folder.
+The records are cached in build/cache, one file for each ngspice run, which takes one block of 4 kB on this machine: 243 MB for the 59,382 runs of the committed library's six cells, 25 to 27 MB for each flip-flop or latch and 114 MB for the scan flip-flop. A second run therefore takes seconds, and an interrupted run resumes where it stopped. A characterisation is refused before its first run when the build folder's device has less free space than it may need (115 MB of cache for each cell and 305 kB for each raw file that a worker can hold at once), and a write that fails for want of space says "no space left on the device of" the folder.
 
 One Ctrl-C (SIGINT), SIGTERM or SIGHUP stops a run: the workers and their ngspice processes are killed, the build lock is released, every record written so far stays in the cache, and the command prints `recoverfit: stopped by SIGINT (the runs finished so far stay in build/cache)` and exits with 130 (143 for SIGTERM, 129 for SIGHUP). A run started with SIGINT ignored, as a background job of a script is, is stopped with `kill`. Rerunning the same command resumes from the cache.
 
