@@ -332,15 +332,16 @@ and hold of SCE rising up to 0.23 ns. The six cells have 3,460 entries, against 
 
 ``recoverfit check-entry --slews CONSTRAINED RELATED`` searches a constraint between the points and compares it with
 the written tables read bilinearly. At (0.0186, 0.2) ns the committed library reads -67.8 ps for removal of RESET_B
-of sg13g2_dfrbp_1 against -65.1 ps searched, and 18.6 ps for hold of D falling of sg13g2_dlhrq_1 against 19.1 ps
-(``tests/test_constraint_between.py``). ``recoverfit constraint-grid`` searches every table at the centre of every
-cell of its own grid, with the bench, starting states and search of the characterisation, and compares the margin
-with the bilinear lookup. On the committed library none of the 2,669 centres is beyond the bound: the worst
-are 0.99 of it for recovery of SET_B of sg13g2_sdfbbp_1 at (0.9158, 0.29) ns, in both modes, and 0.98 for its
-setup of D falling
-(``reports/constraint_grid_CELL_tt.md``; runs of the study 15,084 for the four cells whose grids the sweep alone
-gave, and for sg13g2_dllrq_1 and sg13g2_sdfbbp_1 2,994 and 15,212 on their first grids, then 1,056, 4,263 and
-1,251 as their points were added). The study searches only the centres, not every point between the entries.
+of sg13g2_dfrbp_1 against -65.1 ps searched, and 21.9 ps for hold of D falling of sg13g2_dlhrq_1 against 22.3 ps,
+which the other history binds (``tests/test_constraint_between.py``). ``recoverfit constraint-grid`` searches every
+table at the centre of every cell of its own grid, with the bench, starting states, histories and search of the
+characterisation, and compares the margin with the bilinear lookup. On the committed library none of the 2,669 centres is beyond the bound: the
+worst are 0.99 of it for recovery of SET_B of sg13g2_sdfbbp_1 at (0.9158, 0.29) ns, in both modes, and 0.98 for its
+setup of D falling (``reports/constraint_grid_CELL_tt.md``). The latches and the scan flip-flop were studied from
+both histories on the tables of runs tt-20261222T232150Z, tt-20261222T232742Z and tt-20261222T233338Z (4,776, 5,141
+and 21,460 runs of the study). The reports of the three flip-flops are those of the study of the tables before the
+other history (15,084 runs), whose setup and hold entries it left unchanged, and were not run again from both.
+The study searches only the centres, not every point between the entries.
 
 Minimum pulse width
 -------------------

@@ -17,9 +17,9 @@ Two commands then set up a fresh machine and use it, from the repository's root:
 
 Each first runs `make setup`, which creates the Python environment in `.venv` with `python3.11 -m venv` and installs the package into it in editable mode, so that the command always runs the sources as they stand. From PyPI it installs NumPy, SciPy and liberty-parser, and the test extra of `pyproject.toml`: pytest, pytest-xdist and dask's `distributed`, which the cluster and its test use. `make setup` prints only the three commands that it runs, took 25 s on a fresh clone of commit 1a014b6 with an empty HOME, and runs again only when `pyproject.toml` or the Makefile changes. `WORKERS=N` sets the number of ngspice workers of either command (one per core by default).
 
-`make test` prints pytest's summary, with every listed miss (xfail) and its reason. It has 1,286 tests (1,284 that pass and the 2 listed misses); 1,208 of them took about 7 minutes on the two cores of a CI run (6.8 minutes for 1,207 tests at commit c64d278). The 1,183 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in about 30 s on one core, and the 72 that run ngspice took 14 minutes on one core of a machine whose other cores ran characterisations.
+`make test` prints pytest's summary, with every listed miss (xfail) and its reason. It has 1,286 tests (1,283 that pass and the 3 listed misses); All of them took 9.7 minutes on the two cores of the CI run of commit 88cc8d1. The 1,209 tests that need no ngspice run alone with `.venv/bin/python -m pytest -q -m "not spice"` in about 30 s on one core, and the other 77 run ngspice.
 
-`make library` runs `recoverfit all --corner tt`. Each constraint table is on a grid of its own (doc/method.rst, Constraint grid), 3,460 entries over the six cells. The committed library uses the records of 59,382 ngspice runs, 11.79 CPU hours at 0.72 CPU seconds a run, all made with an empty cache on seven workers of an eight-core machine (runs tt-20261222T225047Z to tt-20261222T233338Z, in a build folder of their own): 8.7 minutes for sg13g2_dfrbpq_1, 5.9 minutes for each latch and 73.5 minutes for the scan flip-flop, whose 27,844 runs shared the machine with a study on two more workers. The first history of sg13g2_dfrbp_1, and of part of sg13g2_dfrbp_2, came from a run of the same decks that was stopped when the other history of setup and hold was added (doc/method.rst, Recovery, removal, setup and hold). It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. It is 6,196 ngspice runs and 1.10 CPU hours (runs tt-20261222T225047Z and tt-20261222T230323Z). Before the other history of setup and hold it took 29.9 minutes on the two workers of CI, 5,284 runs and 0.98 CPU hours (run tt-20261222T194350Z).
+`make library` runs `recoverfit all --corner tt`. Each constraint table is on a grid of its own (doc/method.rst, Constraint grid), 3,460 entries over the six cells. The committed library uses the records of 59,382 ngspice runs, 11.79 CPU hours at 0.72 CPU seconds a run, all made with an empty cache on seven workers of an eight-core machine (runs tt-20261222T225047Z to tt-20261222T233338Z, in a build folder of their own): 8.7 minutes for sg13g2_dfrbpq_1, 5.9 minutes for each latch and 73.5 minutes for the scan flip-flop, whose 27,844 runs shared the machine with a study on two more workers. The first history of sg13g2_dfrbp_1, and of part of sg13g2_dfrbp_2, came from a run of the same decks that was stopped when the other history of setup and hold was added (doc/method.rst, Recovery, removal, setup and hold). It prints each cell's time unit tau (its clock-to-output delay), then a line for each finished table, and at least one a minute, with the searches and tables done, the ngspice runs so far and the minutes, and last the cell's own runs and ngspice processes, cache hits, CPU seconds per run, the runs that measured the records it used, and the mean runs of a constraint entry by kind. The count of searches shows the progress, not the count of tables, because every table fills at once and most of them finish near the end. `make sample`, the part that CI runs afresh, is sg13g2_dfrbp_1 alone, written to build/liberty/tt/sample/recoverfit_sg13g2_tt_sample.lib beside the library of every cell. It took 36.0 minutes on the two workers of the CI run of commit 88cc8d1, 6,196 ngspice runs and 1.18 CPU hours (run tt-20261223T010718Z).
 
 Each cache record keeps the id of the run that measured it, so a run that takes records from the cache names the runs that measured them: the results (`measured_by`, and each entry), the criteria report and the Liberty header give them with their ngspice runs, beside the run's own figures. The committed library was written by the cold runs above, which its header names.
 
@@ -31,7 +31,7 @@ The configuration (`configs/sg13g2.toml` and `configs/cells.toml`) is checked wh
 
 ## Sign-off
 
-`signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. On the two cores of a CI run it took 2.4 minutes on the sample and 0.9 minutes on the committed library, and the whole of `.ci/run` 21 minutes, when every constraint table was on the kit's grid (the run of the sample was tt-20261221T230537Z). After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
+`signoff run signoff/recoverfit.toml` judges the sample that `make sample` writes (sg13g2_dfrbp_1, the cells that CI characterises afresh), with the deliberate bugs of tests/faults/. `signoff run signoff/recoverfit.toml -D library=committed` judges the committed library of every built cell. signoff takes every core unless `-j N` gives it N. On the two cores of the CI run of commit 88cc8d1 it took 3.2 minutes on the sample and 1.4 minutes on the committed library, and the whole of `.ci/run` 50 minutes (the run of the sample was tt-20261223T010718Z). After the second run, `make kit-report` prints the median error of each arc class against the kit's tables. `.ci/run` does all of this as CI does.
 
 ## Use in OpenSTA
 
@@ -44,7 +44,7 @@ The library is read into OpenSTA alone, with transitions given for every clock a
     set_clock_transition 0.0186 [get_clocks clk]
     set_input_transition 0.0186 [all_inputs]
 
-The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261221T191720Z to tt-20261221T191739Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
+The figures of this section were taken with OpenSTA 3.1.0 on the committed library of runs tt-20261222T225047Z to tt-20261222T233338Z. `sta/checks.tcl` makes them on `sta/cells.v`, one instance of each cell on shared ports (q0 is sg13g2_dfrbp_1 and q5 sg13g2_sdfbbp_1), at a 2 ns clock. `LIBERTY` lists the files that it reads, in order:
 
     sta -no_init -exit sta/checks.tcl
     LIBERTY="liberty/recoverfit_sg13g2_tt.lib $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib" sta -no_init -exit sta/checks.tcl
@@ -55,9 +55,9 @@ OpenSTA times an arc from the last file read that has the same arc (the same pin
 
 | files read, in order | recovery, sg13g2_dfrbp_1 RESET_B | recovery, sg13g2_sdfbbp_1 RESET_B | setup, sg13g2_sdfbbp_1 SCE | arrival, sg13g2_sdfbbp_1 Q |
 |---|---|---|---|---|
-| this library | 1.8654 | 1.9232 | 1.7807 | 0.2777 |
+| this library | 1.8654 | 1.9232 | 1.7788 | 0.2777 |
 | this library, then the kit's | 1.8802 | 1.9232 | 1.8337 | 0.3005 |
-| the kit's, then this library | 1.8654 | 1.9315 | 1.7807 | 0.3005 |
+| the kit's, then this library | 1.8654 | 1.9315 | 1.7788 | 0.3005 |
 | the kit's | 1.8802 | 1.9315 | 1.8337 | 0.3005 |
 
 The first three columns are required times and the last the arrival time at q5, all in ns. The recovery of sg13g2_dfrbp_1 follows the file read last. The scan flip-flop mixes both files in either order, because its recovery, removal, setup and hold groups of D and SCD carry the scan mode as a when condition, and the kit's clock-to-output groups carry SCE as one.
